@@ -1,0 +1,4 @@
+* ---------------------------------------------------------------------------
+* wire_load.inc : local wire load scale, 1 for sign-off
+* ---------------------------------------------------------------------------
+.param wscale=1
