@@ -96,3 +96,8 @@ def test_garbled_pulse_raises():
         peak.Pulse([0.0, 1.0], [0.0, 1.0], 0.0)
     with pytest.raises(peak.ModelError):
         peak.Pulse(np.arange(10.0), np.full(10, np.nan), 0.0)
+
+
+def test_data_level_adds_half_the_other_cursors():
+    pulse = cursor_pulse({-2: 0.0, -1: 0.02, 0: 0.2, 1: 0.06, 2: 0.0}, base=-0.1)
+    assert peak.data_level(pulse, 0.0) == pytest.approx(-0.1 + 0.2 + 0.04, abs=1e-9)

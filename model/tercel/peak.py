@@ -64,6 +64,12 @@ def worst_levels(pulse, instant, neighbours=(), ui=UI, span=(-2, 12)):
     return low_one, high_zero
 
 
+def data_level(pulse, instant, ui=UI, span=(-2, 12)):
+    """Mean slicer input over random data given a 1, the level that sign-sign adaptation finds."""
+    offsets, taps = cursors(pulse, instant, span, ui)
+    return pulse.base + taps[offsets == 0][0] + 0.5 * taps[offsets != 0].sum()
+
+
 def eye_height(pulse, instant, neighbours=(), ui=UI):
     low_one, high_zero = worst_levels(pulse, instant, neighbours, ui)
     return low_one - high_zero

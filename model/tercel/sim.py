@@ -40,7 +40,8 @@ def assemble(deck, corner, netlist=None, header=None, wscale=1.0):
 
 def check_log(log):
     bad = [line for line in log.splitlines()
-           if any(word in line.lower() for word in FATAL) and "warning" not in line.lower()]
+           if any(word in line.lower() for word in FATAL) and "warning" not in line.lower()
+           and not FIGURE.match(line)]
     if bad:
         raise SimError("ngspice reported: " + " | ".join(bad[:5]))
 

@@ -1,0 +1,75 @@
+* ---------------------------------------------------------------------------
+* rx_slicer.sp : StrongARM slicer with threshold pair
+* ---------------------------------------------------------------------------
+.subckt rx_slicer inp inn thp thn ck q qb vdd vss
+
+* ---------------------------------------------------------------------------
+* Evaluation
+* ---------------------------------------------------------------------------
+* The threshold pair is crossed against the signal pair (thn beside inp), so
+* side a wins when inp - inn > thp - thn. Equal pairs give a threshold gain
+* near one and make thp = thn an exact zero. rvt keeps the pairs near weak
+* inversion, which raises their gain over the latch and lowers the channel
+* charge drawn from the amplifier.
+Ntail   tail ck   vss vss nmos_lvt  l=20n nfin=32   ; sets integration time, 43 ps resolve at ss against 50
+Nsigp   xa   inp  tail vss nmos_rvt  l=20n nfin=160 ; both pairs give 3 sigma 12.6 mV of the 15 mV target
+Nthrn   xa   thn  tail vss nmos_rvt  l=20n nfin=160 ; equal to Nsigp for unit threshold gain
+Nsign   xb   inn  tail vss nmos_rvt  l=20n nfin=160 ; as Nsigp
+Nthrp   xb   thp  tail vss nmos_rvt  l=20n nfin=160 ; as Nthrn
+
+* Integration capacitors. The pairs draw their channel charge through the
+* amplifier's 400 ohm outputs at the clock edge, which shrinks the signal
+* seen in the first picoseconds. A longer integration lets the inputs recover
+* and cuts the loss of threshold gain behind 400 ohm from 2.5 to 1.8.
+Cinta   xa   vss {5f*cscale}
+Cintb   xb   vss {5f*cscale}
+
+* regenerative pair
+Nlata   sa   sb   xa   vss nmos_slvt l=20n nfin=24  ; referred at 0.31 mV/mV, 1.6 mV sigma a device
+Nlatb   sb   sa   xb   vss nmos_slvt l=20n nfin=24  ; as Nlata
+Nlpa    sa   sb   vdd  vdd pmos_slvt l=20n nfin=12  ; referred at 0.05 mV/mV, restores the losing side
+Nlpb    sb   sa   vdd  vdd pmos_slvt l=20n nfin=12  ; as Nlpa
+
+* precharge while ck is low
+Npsa    sa   ck   vdd  vdd pmos_lvt  l=20n nfin=6   ; sa back to vdd well inside the 62 ps precharge
+Npsb    sb   ck   vdd  vdd pmos_lvt  l=20n nfin=6   ; as Npsa
+Npxa    xa   ck   vdd  vdd pmos_lvt  l=20n nfin=8   ; clears xa so no decision carries over
+Npxb    xb   ck   vdd  vdd pmos_lvt  l=20n nfin=8   ; as Npxa
+
+* ---------------------------------------------------------------------------
+* Output latch
+* ---------------------------------------------------------------------------
+* Inverters isolate sa and sb from the latch state, whose gate load would
+* otherwise differ by side and leave a hysteresis of some 30 mV.
+Nisp    sx   sa   vdd  vdd pmos_lvt  l=20n nfin=4   ; light load on sa, 2:1 for a mid-rail trip
+Nisn    sx   sa   vss  vss nmos_lvt  l=20n nfin=2   ; as Nisp
+Nibp    sy   sb   vdd  vdd pmos_lvt  l=20n nfin=4   ; as Nisp
+Nibn    sy   sb   vss  vss nmos_lvt  l=20n nfin=2   ; as Nisp
+
+* NOR set-reset pair: sx and sy both return low in precharge, so q and qb
+* hold the last decision through the next rising edge of ck.
+Nqp1    q    sy   qm   vdd pmos_lvt  l=20n nfin=8   ; stacked pull-up, twice the pull-down
+Nqp2    qm   qb   vdd  vdd pmos_lvt  l=20n nfin=8   ; as Nqp1
+Nqn1    q    sy   vss  vss nmos_lvt  l=20n nfin=4   ; drives the rx_des input gate and keeper
+Nqn2    q    qb   vss  vss nmos_lvt  l=20n nfin=4   ; as Nqn1
+Nbp1    qb   sx   qbm  vdd pmos_lvt  l=20n nfin=8   ; as Nqp1
+Nbp2    qbm  q    vdd  vdd pmos_lvt  l=20n nfin=8   ; as Nqp1
+Nbn1    qb   sx   vss  vss nmos_lvt  l=20n nfin=4   ; as Nqn1
+Nbn2    qb   q    vss  vss nmos_lvt  l=20n nfin=4   ; as Nqn1
+
+* ---------------------------------------------------------------------------
+* Local wire load
+* ---------------------------------------------------------------------------
+Ctail   tail vss {0.15f*wscale}
+Cxa     xa   vss {0.15f*wscale}
+Cxb     xb   vss {0.15f*wscale}
+Csa     sa   vss {0.15f*wscale}
+Csb     sb   vss {0.15f*wscale}
+Csx     sx   vss {0.15f*wscale}
+Csy     sy   vss {0.15f*wscale}
+Cqm     qm   vss {0.15f*wscale}
+Cqbm    qbm  vss {0.15f*wscale}
+Cq      q    vss {0.15f*wscale}
+Cqb     qb   vss {0.15f*wscale}
+
+.ends rx_slicer

@@ -1,0 +1,78 @@
+* ---------------------------------------------------------------------------
+* clock_lane.inc : forwarded clock from source to the slicer clock pins
+* ---------------------------------------------------------------------------
+* Shared by the lane deck and the interpolator deck. The including deck gives
+* the sources fc_src, ca_src and cb_src, the register inputs t0_b..t15_b, si_b
+* and sq_b, and the supplies vclk, vpi, vload, vnbr and vbench.
+
+* ---------------------------------------------------------------------------
+* Forwarded clock: driver, line with switching neighbours, receiver copy
+* ---------------------------------------------------------------------------
+Xbfc      fc_src   fc_in   vbench 0  bench_buf
+Xbca      ca_src   ca_in   vbench 0  bench_buf
+Xbcb      cb_src   cb_in   vbench 0  bench_buf
+Xdrv_c    fc_in   on on on on on on on on  cpad_tx  vclk 0  tx_drv
+Xdrv_ca   ca_in   on on on on on on on on  ca_tx    vnbr 0  tx_drv
+Xdrv_cb   cb_in   on on on on on on on on  cb_tx    vnbr 0  tx_drv
+Xline_c   ca_tx cpad_tx cb_tx  ca_rx cpad_rx cb_rx  0  line8mm
+Xpad_ct   cpad_tx 0  pad_esd
+Xpad_cr   cpad_rx 0  pad_esd
+Xpad_cta  ca_tx   0  pad_esd
+Xpad_ctb  cb_tx   0  pad_esd
+Xpad_cra  ca_rx   0  pad_esd
+Xpad_crb  cb_rx   0  pad_esd
+Xterm_c   cpad_rx ctap cref  vclk 0  rx_term
+Xterm_ca  ca_rx   ctap_a cref_a  vnbr 0  rx_term
+Xterm_cb  cb_rx   ctap_b cref_b  vnbr 0  rx_term
+Xamp_c    ctap cref  camp_p camp_n  vclk 0  rx_amp
+
+* ---------------------------------------------------------------------------
+* Polyphase filter, limiters and I/Q lines
+* ---------------------------------------------------------------------------
+Xppf      camp_p camp_n  ppf_ip ppf_in ppf_qp ppf_qn  clk_ppf
+Xlim_i    ppf_ip ppf_in  lim_ip lim_in  vclk 0  clk_lim
+Xlim_q    ppf_qp ppf_qn  lim_qp lim_qn  vclk 0  clk_lim
+Rline_ip  lim_ip  ip  {50*rscale}
+Rline_in  lim_in  in  {50*rscale}
+Rline_qp  lim_qp  qp  {50*rscale}
+Rline_qn  lim_qn  qn  {50*rscale}
+Cline_ip  ip  0  {50f*cscale}
+Cline_in  in  0  {50f*cscale}
+Cline_qp  qp  0  {50f*cscale}
+Cline_qn  qn  0  {50f*cscale}
+
+* ---------------------------------------------------------------------------
+* Interpolator of the bit and seven more as load
+* ---------------------------------------------------------------------------
+Xpi       ip in qp qn  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15  si sq  pi_p pi_n  vpi 0  clk_pi
+Xpil1     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l1p l1n  vload 0  clk_pi
+Xpil2     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l2p l2n  vload 0  clk_pi
+Xpil3     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l3p l3n  vload 0  clk_pi
+Xpil4     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l4p l4n  vload 0  clk_pi
+Xpil5     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l5p l5n  vload 0  clk_pi
+Xpil6     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l6p l6n  vload 0  clk_pi
+Xpil7     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l7p l7n  vload 0  clk_pi
+Xrt0      t0_b   t0   vbench 0  bench_reg
+Xrt1      t1_b   t1   vbench 0  bench_reg
+Xrt2      t2_b   t2   vbench 0  bench_reg
+Xrt3      t3_b   t3   vbench 0  bench_reg
+Xrt4      t4_b   t4   vbench 0  bench_reg
+Xrt5      t5_b   t5   vbench 0  bench_reg
+Xrt6      t6_b   t6   vbench 0  bench_reg
+Xrt7      t7_b   t7   vbench 0  bench_reg
+Xrt8      t8_b   t8   vbench 0  bench_reg
+Xrt9      t9_b   t9   vbench 0  bench_reg
+Xrt10     t10_b  t10  vbench 0  bench_reg
+Xrt11     t11_b  t11  vbench 0  bench_reg
+Xrt12     t12_b  t12  vbench 0  bench_reg
+Xrt13     t13_b  t13  vbench 0  bench_reg
+Xrt14     t14_b  t14  vbench 0  bench_reg
+Xrt15     t15_b  t15  vbench 0  bench_reg
+Xrsi      si_b   si   vbench 0  bench_reg
+Xrsq      sq_b   sq   vbench 0  bench_reg
+
+* ---------------------------------------------------------------------------
+* Slicer clocks
+* ---------------------------------------------------------------------------
+Xc2c      pi_p pi_n  ck ckb  vpi 0  clk_c2c
+

@@ -1,0 +1,149 @@
+* ---------------------------------------------------------------------------
+* lane.sp : one bit and the clock lane on transistors
+* ---------------------------------------------------------------------------
+.include $ROOT/channel/line.sp
+.include $ROOT/channel/pad.sp
+.include $ROOT/benches/bench.inc
+.include lane_sources.inc
+.include $ROOT/benches/lane_front.inc
+
+.include $ROOT/benches/clock_lane.inc
+
+* ---------------------------------------------------------------------------
+* Dividers
+* ---------------------------------------------------------------------------
+* 4 GHz for the even slicers toggles on CKB, for the odd slicers on CK
+Xdiv4e    ckb   ck     ck4e  ck4eb  vdes 0  clk_div
+Xdiv4o    ck    ckb    ck4o  ck4ob  vdes 0  clk_div
+Xdiv2     ck4e  ck4eb  ck2   ck2b   vdes 0  clk_div
+Xdiv1     ck2b  ck2    ck1   ck1b   vdes 0  clk_div
+Xdiv05    ck1   ck1b   ck05  ck05b  vdes 0  clk_div
+
+* ---------------------------------------------------------------------------
+* Deserialisers and word registers
+* ---------------------------------------------------------------------------
+Xdes_d0   sd0 sd0b  ck4e ck4eb ck2 ck2b  qd0_0 qd0_1 qd0_2 qd0_3  vdes 0  rx_des
+Xdes_d1   sd1 sd1b  ck4o ck4ob ck2 ck2b  qd1_0 qd1_1 qd1_2 qd1_3  vdes 0  rx_des
+Xdes_e0   se0 se0b  ck4e ck4eb ck2 ck2b  qe0_0 qe0_1 qe0_2 qe0_3  vdes 0  rx_des
+Xdes_e1   se1 se1b  ck4o ck4ob ck2 ck2b  qe1_0 qe1_1 qe1_2 qe1_3  vdes 0  rx_des
+Xw_d0_0   qd0_0 ck1 ck05  wd0_00 wd0_01 wd0_02 wd0_03  vdes 0  rx_word
+Xw_d0_1   qd0_1 ck1 ck05  wd0_10 wd0_11 wd0_12 wd0_13  vdes 0  rx_word
+Xw_d0_2   qd0_2 ck1 ck05  wd0_20 wd0_21 wd0_22 wd0_23  vdes 0  rx_word
+Xw_d0_3   qd0_3 ck1 ck05  wd0_30 wd0_31 wd0_32 wd0_33  vdes 0  rx_word
+Xw_d1_0   qd1_0 ck1 ck05  wd1_00 wd1_01 wd1_02 wd1_03  vdes 0  rx_word
+Xw_d1_1   qd1_1 ck1 ck05  wd1_10 wd1_11 wd1_12 wd1_13  vdes 0  rx_word
+Xw_d1_2   qd1_2 ck1 ck05  wd1_20 wd1_21 wd1_22 wd1_23  vdes 0  rx_word
+Xw_d1_3   qd1_3 ck1 ck05  wd1_30 wd1_31 wd1_32 wd1_33  vdes 0  rx_word
+Xw_e0_0   qe0_0 ck1 ck05  we0_00 we0_01 we0_02 we0_03  vdes 0  rx_word
+Xw_e0_1   qe0_1 ck1 ck05  we0_10 we0_11 we0_12 we0_13  vdes 0  rx_word
+Xw_e0_2   qe0_2 ck1 ck05  we0_20 we0_21 we0_22 we0_23  vdes 0  rx_word
+Xw_e0_3   qe0_3 ck1 ck05  we0_30 we0_31 we0_32 we0_33  vdes 0  rx_word
+Xw_e1_0   qe1_0 ck1 ck05  we1_00 we1_01 we1_02 we1_03  vdes 0  rx_word
+Xw_e1_1   qe1_1 ck1 ck05  we1_10 we1_11 we1_12 we1_13  vdes 0  rx_word
+Xw_e1_2   qe1_2 ck1 ck05  we1_20 we1_21 we1_22 we1_23  vdes 0  rx_word
+Xw_e1_3   qe1_3 ck1 ck05  we1_30 we1_31 we1_32 we1_33  vdes 0  rx_word
+
+* logic inputs of the word bus, a flip-flop D pin each
+Cwd0_00  wd0_00  0  0.6f
+Cwd0_01  wd0_01  0  0.6f
+Cwd0_02  wd0_02  0  0.6f
+Cwd0_03  wd0_03  0  0.6f
+Cwd0_10  wd0_10  0  0.6f
+Cwd0_11  wd0_11  0  0.6f
+Cwd0_12  wd0_12  0  0.6f
+Cwd0_13  wd0_13  0  0.6f
+Cwd0_20  wd0_20  0  0.6f
+Cwd0_21  wd0_21  0  0.6f
+Cwd0_22  wd0_22  0  0.6f
+Cwd0_23  wd0_23  0  0.6f
+Cwd0_30  wd0_30  0  0.6f
+Cwd0_31  wd0_31  0  0.6f
+Cwd0_32  wd0_32  0  0.6f
+Cwd0_33  wd0_33  0  0.6f
+Cwd1_00  wd1_00  0  0.6f
+Cwd1_01  wd1_01  0  0.6f
+Cwd1_02  wd1_02  0  0.6f
+Cwd1_03  wd1_03  0  0.6f
+Cwd1_10  wd1_10  0  0.6f
+Cwd1_11  wd1_11  0  0.6f
+Cwd1_12  wd1_12  0  0.6f
+Cwd1_13  wd1_13  0  0.6f
+Cwd1_20  wd1_20  0  0.6f
+Cwd1_21  wd1_21  0  0.6f
+Cwd1_22  wd1_22  0  0.6f
+Cwd1_23  wd1_23  0  0.6f
+Cwd1_30  wd1_30  0  0.6f
+Cwd1_31  wd1_31  0  0.6f
+Cwd1_32  wd1_32  0  0.6f
+Cwd1_33  wd1_33  0  0.6f
+Cwe0_00  we0_00  0  0.6f
+Cwe0_01  we0_01  0  0.6f
+Cwe0_02  we0_02  0  0.6f
+Cwe0_03  we0_03  0  0.6f
+Cwe0_10  we0_10  0  0.6f
+Cwe0_11  we0_11  0  0.6f
+Cwe0_12  we0_12  0  0.6f
+Cwe0_13  we0_13  0  0.6f
+Cwe0_20  we0_20  0  0.6f
+Cwe0_21  we0_21  0  0.6f
+Cwe0_22  we0_22  0  0.6f
+Cwe0_23  we0_23  0  0.6f
+Cwe0_30  we0_30  0  0.6f
+Cwe0_31  we0_31  0  0.6f
+Cwe0_32  we0_32  0  0.6f
+Cwe0_33  we0_33  0  0.6f
+Cwe1_00  we1_00  0  0.6f
+Cwe1_01  we1_01  0  0.6f
+Cwe1_02  we1_02  0  0.6f
+Cwe1_03  we1_03  0  0.6f
+Cwe1_10  we1_10  0  0.6f
+Cwe1_11  we1_11  0  0.6f
+Cwe1_12  we1_12  0  0.6f
+Cwe1_13  we1_13  0  0.6f
+Cwe1_20  we1_20  0  0.6f
+Cwe1_21  we1_21  0  0.6f
+Cwe1_22  we1_22  0  0.6f
+Cwe1_23  we1_23  0  0.6f
+Cwe1_30  we1_30  0  0.6f
+Cwe1_31  we1_31  0  0.6f
+Cwe1_32  we1_32  0  0.6f
+Cwe1_33  we1_33  0  0.6f
+
+* ---------------------------------------------------------------------------
+* Supplies, one a block group
+* ---------------------------------------------------------------------------
+Vser      vser    0  {vdd}
+Vdrv      vdrv    0  {vdd}
+Vterm     vterm   0  {vdd}
+Vamp      vamp    0  {vdd}
+Vslc      vslc    0  {vdd}
+Vdes      vdes    0  {vdd}
+Vpi       vpi     0  {vdd}
+Vclk      vclk    0  {vdd}
+Vload     vload   0  {vdd}
+Vnbr      vnbr    0  {vdd}
+Vbench    vbench  0  {vdd}
+
+* ---------------------------------------------------------------------------
+* Divider start state
+* ---------------------------------------------------------------------------
+* A symmetric divide-by-two can rest at its balanced point in a noise-free
+* transient, so every divider starts from a defined state.
+.ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd}
+.ic v(xdiv4o.s)=0 v(xdiv4o.m)=0
+.ic v(xdiv2.s)=0  v(xdiv2.m)=0
+.ic v(xdiv1.s)=0  v(xdiv1.m)={vdd}
+.ic v(xdiv05.s)=0 v(xdiv05.m)=0
+
+* Idle current nodes of the interpolators and the dynamic latch of tx_mux2 are
+* held only by leakage, so every node gets a shunt to reach an operating point.
+.option rshunt=1e9
+
+.control
+run
+write lane.raw v(dp) v(dn) v(ck) v(ckb) v(ck4e) v(ck4o) v(ck2) v(ck1) v(ck05) v(pad_rx) v(cpad_rx)
++ v(sd0) v(sd1) v(se0) v(se1) v(qd0_0) v(qd0_1) v(qd0_2) v(qd0_3) v(qd1_0) v(qd1_1) v(qd1_2) v(qd1_3)
++ v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd0_10) v(wd0_11) v(wd0_12) v(wd0_13) v(wd0_20) v(wd0_21) v(wd0_22) v(wd0_23) v(wd0_30) v(wd0_31) v(wd0_32) v(wd0_33) v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
++ i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
+.endc
+.end

@@ -1,0 +1,276 @@
+* ---------------------------------------------------------------------------
+* tx_mux4.sp : setup and hold of the four serialiser legs
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+Vbench    vbench   0  {vdd}
+Vclock    vclock   0  {vdd}
+
+* ---------------------------------------------------------------------------
+* Bench buffer
+* ---------------------------------------------------------------------------
+.subckt bench_buf a z vdd vss nout=2 pout=3
+N1n  mid  a    vss  vss  nmos_lvt l=20n nfin=2
+N1p  mid  a    vdd  vdd  pmos_lvt l=20n nfin=3
+N2n  z    mid  vss  vss  nmos_lvt l=20n nfin={nout}
+N2p  z    mid  vdd  vdd  pmos_lvt l=20n nfin={pout}
+Cmid mid  vss  0.15f
+Cz   z    vss  0.15f
+.ends bench_buf
+
+* sources written by tercel.txbench
+
+* quarter-rate phases
+Vp0        p0_src   0  pulse(0 {vdd} 90.00p 20.00p 20.00p 105.00p 250.00p)
+Vp1        p1_src   0  pulse({vdd} 0 27.50p 20.00p 20.00p 105.00p 250.00p)
+Vp2        p2_src   0  pulse({vdd} 0 90.00p 20.00p 20.00p 105.00p 250.00p)
+Vp3        p3_src   0  pulse(0 {vdd} 27.50p 20.00p 20.00p 105.00p 250.00p)
+
+* 2 GHz clock pairs
+Vck0       ck0_src  0  pulse({vdd} 0 215.00p 20.00p 20.00p 230.00p 500.00p)
+Vckb0      ckb0_src 0  pulse(0 {vdd} 215.00p 20.00p 20.00p 230.00p 500.00p)
+Vck1       ck1_src  0  pulse(0 {vdd} 27.50p 20.00p 20.00p 230.00p 500.00p)
+Vckb1      ckb1_src 0  pulse({vdd} 0 27.50p 20.00p 20.00p 230.00p 500.00p)
+Vck2       ck2_src  0  pulse(0 {vdd} 90.00p 20.00p 20.00p 230.00p 500.00p)
+Vckb2      ckb2_src 0  pulse({vdd} 0 90.00p 20.00p 20.00p 230.00p 500.00p)
+Vck3       ck3_src  0  pulse(0 {vdd} 152.50p 20.00p 20.00p 230.00p 500.00p)
+Vckb3      ckb3_src 0  pulse({vdd} 0 152.50p 20.00p 20.00p 230.00p 500.00p)
+
+* data words
+Vd00       d00_src  0  pwl(0.00p {vdd} 340.00p {vdd} 360.00p 0 1840.00p 0 1860.00p {vdd} 2340.00p {vdd} 2360.00p 0)
+Vd01       d01_src  0  pwl(0.00p {vdd} 340.00p {vdd} 360.00p 0 840.00p 0 860.00p {vdd} 1340.00p {vdd} 1360.00p 0 2340.00p 0 2360.00p {vdd})
+Vd10       d10_src  0  pwl(0.00p {vdd} 402.50p {vdd} 422.50p 0 1402.50p 0 1422.50p {vdd})
+Vd11       d11_src  0  pwl(0.00p {vdd} 902.50p {vdd} 922.50p 0 1902.50p 0 1922.50p {vdd} 2402.50p {vdd} 2422.50p 0)
+Vd20       d20_src  0  pwl(0.00p {vdd} 465.00p {vdd} 485.00p 0 1965.00p 0 1985.00p {vdd} 2465.00p {vdd} 2485.00p 0)
+Vd21       d21_src  0  pwl(0.00p {vdd} 465.00p {vdd} 485.00p 0)
+Vd30       d30_src  0  pwl(0.00p {vdd} 527.50p {vdd} 547.50p 0 1027.50p 0 1047.50p {vdd} 2027.50p {vdd} 2047.50p 0 2527.50p 0 2547.50p {vdd})
+Vd31       d31_src  0  pwl(0.00p 0 1527.50p 0 1547.50p {vdd} 2027.50p {vdd} 2047.50p 0 2527.50p 0 2547.50p {vdd})
+
+* end of written sources
+
+* ---------------------------------------------------------------------------
+* Source buffers
+* ---------------------------------------------------------------------------
+Xbp0      p0_src   p0    vclock 0  bench_buf nout=4 pout=6
+Xbp1      p1_src   p1    vclock 0  bench_buf nout=4 pout=6
+Xbp2      p2_src   p2    vclock 0  bench_buf nout=4 pout=6
+Xbp3      p3_src   p3    vclock 0  bench_buf nout=4 pout=6
+Xbck0     ck0_src  ck0   vclock 0  bench_buf
+Xbckb0    ckb0_src ckb0  vclock 0  bench_buf
+Xbck1     ck1_src  ck1   vclock 0  bench_buf
+Xbckb1    ckb1_src ckb1  vclock 0  bench_buf
+Xbck2     ck2_src  ck2   vclock 0  bench_buf
+Xbckb2    ckb2_src ckb2  vclock 0  bench_buf
+Xbck3     ck3_src  ck3   vclock 0  bench_buf
+Xbckb3    ckb3_src ckb3  vclock 0  bench_buf
+Xbd00     d00_src  d00   vbench 0  bench_buf
+Xbd01     d01_src  d01   vbench 0  bench_buf
+Xbd10     d10_src  d10   vbench 0  bench_buf
+Xbd11     d11_src  d11   vbench 0  bench_buf
+Xbd20     d20_src  d20   vbench 0  bench_buf
+Xbd21     d21_src  d21   vbench 0  bench_buf
+Xbd30     d30_src  d30   vbench 0  bench_buf
+Xbd31     d31_src  d31   vbench 0  bench_buf
+
+* ---------------------------------------------------------------------------
+* Transmitter
+* ---------------------------------------------------------------------------
+Xmux2_0   d00 d01 ck0 ckb0 q0  vbench 0  tx_mux2
+Xmux2_1   d10 d11 ck1 ckb1 q1  vbench 0  tx_mux2
+Xmux2_2   d20 d21 ck2 ckb2 q2  vbench 0  tx_mux2
+Xmux2_3   d30 d31 ck3 ckb3 q3  vbench 0  tx_mux2
+Xmux4     q0 q1 q2 q3 p0 p1 p2 p3 serial vbench 0  tx_mux4
+Xdrv      serial vbench vbench vbench vbench vbench vbench vbench vbench pad vbench 0  tx_drv
+
+* ---------------------------------------------------------------------------
+* Pad, line and termination
+* ---------------------------------------------------------------------------
+.include $ROOT/channel/line.sp
+.include $ROOT/channel/pad.sp
+Xline     quiet_a pad quiet_b quiet_c far quiet_d 0  line8mm
+Xpad_near pad     0  pad_esd
+Xpad_far  far     0  pad_esd
+Xpad_a    quiet_a 0  pad_esd
+Xpad_b    quiet_b 0  pad_esd
+Xpad_c    quiet_c 0  pad_esd
+Xpad_d    quiet_d 0  pad_esd
+Xterm     far tap ref vbench 0  rx_term
+
+* quiet neighbours, 50 ohm to VDD/2 at both ends
+Rquiet_a1 quiet_a vbench 100
+Rquiet_a2 quiet_a 0      100
+Rquiet_b1 quiet_b vbench 100
+Rquiet_b2 quiet_b 0      100
+Rquiet_c1 quiet_c vbench 100
+Rquiet_c2 quiet_c 0      100
+Rquiet_d1 quiet_d vbench 100
+Rquiet_d2 quiet_d 0      100
+
+* A 10 Gohm shunt on every node lets the operating point converge while the d1 latch
+* nodes of tx_mux2 float (ck low at t = 0). It leaks 70 pA at most.
+.option rshunt=1e10
+.tran 1p 3.1n
+
+.control
+run
+* checks written by tercel.txbench
+let td0 = 3.7500e-10
+let crossings0 = 6
+let td1 = 4.3750e-10
+let crossings1 = 7
+let td2 = 5.0000e-10
+let crossings2 = 3
+let td3 = 5.6250e-10
+let crossings3 = 5
+* end of written checks
+let mid = vbench[0]/2
+let period = 250e-12
+
+* leg 0
+meas tran open_n when v(p0)=$&mid rise=1 td=600p
+let early = open_n - 40p
+meas tran open_p when v(p2)=$&mid fall=1 td=$&early
+meas tran close_n when v(p1)=$&mid rise=1 td=$&open_n
+meas tran close_p when v(p3)=$&mid fall=1 td=$&open_n
+let t_open  = open_n
+if open_p lt t_open
+  let t_open = open_p
+end
+let t_close = close_n
+if close_p gt t_close
+  let t_close = close_p
+end
+let setup = period
+let hold  = period
+let count = 0
+let k = 1
+while k le crossings0
+  meas tran t_data when v(q0)=$&mid cross=$&k td=$&td0
+  let offset = t_data - t_open - period*floor((t_data - t_open)/period)
+  if period - offset lt setup
+    let setup = period - offset
+  end
+  if offset - (t_close - t_open) lt hold
+    let hold = offset - (t_close - t_open)
+  end
+  let count = count + 1
+  let k = k + 1
+end
+let setup0_ps = setup*1e12
+let hold0_ps  = hold*1e12
+echo "setup0_ps = $&setup0_ps"
+echo "hold0_ps = $&hold0_ps"
+echo "transitions0 = $&count"
+
+* leg 1
+meas tran open_n when v(p1)=$&mid rise=1 td=600p
+let early = open_n - 40p
+meas tran open_p when v(p3)=$&mid fall=1 td=$&early
+meas tran close_n when v(p2)=$&mid rise=1 td=$&open_n
+meas tran close_p when v(p0)=$&mid fall=1 td=$&open_n
+let t_open  = open_n
+if open_p lt t_open
+  let t_open = open_p
+end
+let t_close = close_n
+if close_p gt t_close
+  let t_close = close_p
+end
+let setup = period
+let hold  = period
+let count = 0
+let k = 1
+while k le crossings1
+  meas tran t_data when v(q1)=$&mid cross=$&k td=$&td1
+  let offset = t_data - t_open - period*floor((t_data - t_open)/period)
+  if period - offset lt setup
+    let setup = period - offset
+  end
+  if offset - (t_close - t_open) lt hold
+    let hold = offset - (t_close - t_open)
+  end
+  let count = count + 1
+  let k = k + 1
+end
+let setup1_ps = setup*1e12
+let hold1_ps  = hold*1e12
+echo "setup1_ps = $&setup1_ps"
+echo "hold1_ps = $&hold1_ps"
+echo "transitions1 = $&count"
+
+* leg 2
+meas tran open_n when v(p2)=$&mid rise=1 td=600p
+let early = open_n - 40p
+meas tran open_p when v(p0)=$&mid fall=1 td=$&early
+meas tran close_n when v(p3)=$&mid rise=1 td=$&open_n
+meas tran close_p when v(p1)=$&mid fall=1 td=$&open_n
+let t_open  = open_n
+if open_p lt t_open
+  let t_open = open_p
+end
+let t_close = close_n
+if close_p gt t_close
+  let t_close = close_p
+end
+let setup = period
+let hold  = period
+let count = 0
+let k = 1
+while k le crossings2
+  meas tran t_data when v(q2)=$&mid cross=$&k td=$&td2
+  let offset = t_data - t_open - period*floor((t_data - t_open)/period)
+  if period - offset lt setup
+    let setup = period - offset
+  end
+  if offset - (t_close - t_open) lt hold
+    let hold = offset - (t_close - t_open)
+  end
+  let count = count + 1
+  let k = k + 1
+end
+let setup2_ps = setup*1e12
+let hold2_ps  = hold*1e12
+echo "setup2_ps = $&setup2_ps"
+echo "hold2_ps = $&hold2_ps"
+echo "transitions2 = $&count"
+
+* leg 3
+meas tran open_n when v(p3)=$&mid rise=1 td=600p
+let early = open_n - 40p
+meas tran open_p when v(p1)=$&mid fall=1 td=$&early
+meas tran close_n when v(p0)=$&mid rise=1 td=$&open_n
+meas tran close_p when v(p2)=$&mid fall=1 td=$&open_n
+let t_open  = open_n
+if open_p lt t_open
+  let t_open = open_p
+end
+let t_close = close_n
+if close_p gt t_close
+  let t_close = close_p
+end
+let setup = period
+let hold  = period
+let count = 0
+let k = 1
+while k le crossings3
+  meas tran t_data when v(q3)=$&mid cross=$&k td=$&td3
+  let offset = t_data - t_open - period*floor((t_data - t_open)/period)
+  if period - offset lt setup
+    let setup = period - offset
+  end
+  if offset - (t_close - t_open) lt hold
+    let hold = offset - (t_close - t_open)
+  end
+  let count = count + 1
+  let k = k + 1
+end
+let setup3_ps = setup*1e12
+let hold3_ps  = hold*1e12
+echo "setup3_ps = $&setup3_ps"
+echo "hold3_ps = $&hold3_ps"
+echo "transitions3 = $&count"
+write tx_mux4.raw v(q0) v(q1) v(q2) v(q3) v(p0) v(p1) v(p2) v(p3) v(serial)
+.endc
+.end

@@ -1,0 +1,172 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings of the plan and their coverage
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each
+finding below changed the plan, and none eased a limit. The table gives the failing case, its severity, the fix, and
+the test or run that covers it. A finding marked pending is listed in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - All four tx_mux2 change together, so one tx_mux4 window always holds a transition and one bit in four fails.
+     - high
+     - tx_mux2 clocked on 2 GHz phases 62.5 ps apart, each tx_mux4 input changing 125 ps after its window opens.
+     - ``benches/tx_mux4.sp`` at ss and ff (setup and hold of all four legs), lane bench ``prbs_errors``
+     - @F1@
+   * - 2
+     - The even slicers' outputs land up to 50 ps after CK while ck4 follows CK by one divider delay, so capture
+       depends on the data.
+     - high
+     - Even pair retimed on CKB by a divider clocked on CKB, odd pair on CK; the same opposite-edge rule into
+       rx_word.
+     - ``benches/rx_des.sp`` at tt, ss and ff (margins at 10 and 50 ps decision times), lane bench
+     - @F2@
+   * - 3
+     - A binary interpolator code flips six lines at 31 to 32 and 63 to 0, so a skewed update shows a code 32 away and
+       the divider slips.
+     - high
+     - 16 thermometer lines and two sign lines from registers, one line per step, a sign flipped only at zero weight.
+     - ``tests/test_picode.py`` (one line per step, signs at zero weight), ``benches/interp.sp`` (sign-only writes
+       print ``sign_move_ps``); the boundary-stepping bench with clk_div running is not built
+     - @F3@
+   * - 4
+     - A DAC full scale below h0 pins the data level at 63, and the MM votes cancel near lock.
+     - high
+     - Full scale at least 1.2 times the largest h0 plus the slicer offset, ff_hr corner, a pinned code is a failure.
+     - ``benches/rx_dac.sp`` (full scale and thresholds), lane bench prints ``dac_code`` at every corner; the logic
+       case with a pinned data level is not built
+     - @F4@
+   * - 5
+     - A data level trained before the phase stalls the phase loop away from lock.
+     - high
+     - Both loops run from the start and through lock and check; starts at the unstable phase and 0.4 UI off with DAC
+       codes 0, 31 and 63.
+     - training starts of the model bench (not built)
+     - pending
+   * - 6
+     - Three words of loop latency make a one-code-per-word loop dither over ±3.5 codes.
+     - medium
+     - Votes summed over 8 words, a step of at most one code, weak integral path, dither budgeted at one step.
+     - logic bench (not built)
+     - pending
+   * - 7
+     - The clock lane lies outside the model's time base, so codes trained on the model miss on transistors.
+     - high
+     - Phase table from the bench's clock source through the whole clock lane to the slicer clock pins, in one time
+       origin with the pulse responses.
+     - lane bench (``benches/interp.sp`` phase table read by the model), ``model_timing_margin_error_pct``
+     - @F7@
+   * - 8
+     - Without pre-cursor the MM lock sits late in the eye, and a half-width rule hides a negative margin.
+     - high
+     - Margin measured from the lock to the nearer edge; peaking and a lock-bias register bring the sample near the
+       eye's centre.
+     - lane bench prints ``lock_bias_ps`` and ``timing_margin_ps`` to the nearer edge
+     - @F8@
+   * - 9
+     - The pad swing on rx_amp's gate makes the gain vary several-fold across the swing.
+     - high
+     - rx_term taps its upper leg at (pad + VDD)/2 and ref comes from a replica divider; ±1 pulses equal within 5%.
+     - ``benches/rx_amp.sp`` (±1 mismatch), lane bench ``pulse_asymmetry_pct``
+     - @F9@
+   * - 10
+     - The voltage budget missed the rx_amp offset and the driver's midpoint, either of which makes it negative.
+     - medium
+     - Budget lines for both, tx_drv pull-up and pull-down matched within 4%, a 110 mV aim at ss.
+     - ``benches/tx_drv.sp`` at every corner; the seeded mismatch bench is not built
+     - @F10@
+   * - 11
+     - Interpolator inputs too sharp give a 4.9 ps step, and one RC-CR stage cannot hold ±3.5 dB.
+     - high
+     - clk_lim fully switched with a rise of at least 35 ps at the interpolator pins at ff; the RC-CR target is its
+       ωRC ratio.
+     - ``benches/interp.sp`` at every corner (``max_step_ps``); the interpolator mismatch loop is not built
+     - @F11@
+   * - 12
+     - About 480 UI a lane run costs 8 CPU minutes, and a fault aimed at the lane reruns every corner.
+     - medium
+     - Faults aimed at short benches, interpolator temperature sweeps out of CI, the lane's cost a bit measured.
+     - lane bench prints ``cpu_lane_s_per_bit``; README records it
+     - @F12@
+   * - 13
+     - The polyphase filter loads the amplifier copy, so the limiter may see only 33 to 62 mV at ss.
+     - medium
+     - clk_lim gain set from the amplitude at its input at ss; the clock lane budgeted at 9.6 mW.
+     - ``benches/interp.sp`` (levels at each stage), lane bench ``energy_clock_lane_pj``
+     - @F13@
+   * - 14
+     - Two capture edges 1 ns apart on a 2 ns word guarantee 0.5 ns, not 0.8 ns.
+     - low
+     - Edge chosen per bit, 0.5 ns less 125 ps budgeted.
+     - logic bench word-phase sweep (not built)
+     - pending
+   * - 15
+     - A symmetric divide-by-two can rest at its balanced point in a noise-free transient.
+     - low
+     - A defined start state in every deck.
+     - ``.ic`` in ``benches/lane.sp`` and ``benches/rx_des.sp``; the lane bench reads words off the divided clocks
+     - @F15@
+
+2 Second review
+---------------
+
+A second reading of the plan and the specification gave the cases below. Each was checked against the design as
+built, and the cases that held for the plan are kept here with their fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A dead bit reads all zeros, casts no votes, keeps its codes still and passes a self-seeding checker, so it
+       reports trained.
+     - high
+     - Seven zeros in a row count as a PRBS error, and lock needs a minimum number of d[k] = 1 samples.
+     - ``tests/test_prbs.py`` (the checker's zero-run rule); the stuck-low case of the logic bench is not built
+     - pending
+   * - R2
+     - rx_word_clk sampled by wclk gives the same edge choice for a word change 0.1 ns and 0.9 ns after wclk rises.
+     - high
+     - rx_word_clk shifted a quarter word period from the word's change, so one wclk sample picks the safe edge.
+     - logic bench word-phase sweep over 2 ns (not built)
+     - pending
+   * - R3
+     - After training the die warms, the phase drifts and a frozen data level blinds the phase detector.
+     - medium
+     - Both loops keep running after done.
+     - logic bench drift case after ``trained`` (not built)
+     - pending
+   * - R4
+     - Lock uses words captured before a safe capture edge is chosen, so votes can pair a decision with the wrong
+       error sample.
+     - high
+     - Capture edge chosen before joint adaptation.
+     - training bench with words changing at the default edge (not built)
+     - pending
+   * - R5
+     - Quiet neighbours on the clock line hide about 2.3 ps of crosstalk jitter that the timing budget omits.
+     - medium
+     - The clock line's neighbours are driven with PRBS7 in the lane deck, and the jitter is measured.
+     - lane bench ``clock_jitter_pp_ps`` against the quiet-neighbour phase table
+     - @R5@

@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# test_sim.py : deck assembly, log checks and figure parsing
+# ---------------------------------------------------------------------------
+import pytest
+
+from tercel import corners, sim
+
+
+def test_figures_parse_name_number_lines_only():
+    log = "resolve_ps = 42.9\nnoise line\ntck = 1e-10 at= 2e-10\nprbs_errors = 0\n"
+    assert sim.figures(log) == {"resolve_ps": 42.9, "prbs_errors": 0.0}
+
+
+def test_log_error_raises_but_error_figure_passes():
+    sim.check_log("prbs_errors = 0\nbit_errors = 3\n")
+    with pytest.raises(sim.SimError):
+        sim.check_log("Error: measure tpd failed\n")
+    with pytest.raises(sim.SimError):
+        sim.check_log("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_header_follows_corner_table():
+    text = corners.header("ss_lr")
+    assert "7nm_SS.pm" in text and ".temp 105" in text
+    assert ".param vdd=0.665" in text and ".param rscale=0.8" in text and ".param cscale=1.2" in text
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(KeyError):
+        corners.header("nokit_corner")
+
+
+def test_assemble_keeps_title_first_and_fills_root(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nothing a\n.ends\n")
+    deck = "* title line\n.include $ROOT/channel/pad.sp\n.end\n"
+    text = sim.assemble(deck, "tt", netlist=str(netlist))
+    lines = text.splitlines()
+    assert lines[0] == "* title line"
+    assert "$ROOT" not in text and str(sim.ROOT / "channel" / "pad.sp") in text
+    assert text.index(".param wscale=1.0") < text.index(".subckt nothing")
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(OSError):
+        sim.assemble("* t\n.end\n", "tt", netlist=str(tmp_path / "none.spice"))

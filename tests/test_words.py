@@ -1,0 +1,98 @@
+# ---------------------------------------------------------------------------
+# test_words.py : receive stream from slicers and word registers
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from tercel import prbs, words
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def clock(t, period, first_rise):
+    phase = ((t - first_rise) % period) / period
+    return np.where(phase < 0.5, VDD, 0.0)
+
+
+def held(t, changes, values, initial=0):
+    """Logic net that takes values[i] at changes[i]."""
+    index = np.searchsorted(changes, t, side="right") - 1
+    level = np.where(index >= 0, np.asarray(values)[np.clip(index, 0, None)], initial)
+    return level * VDD
+
+
+def test_decisions_read_after_their_own_edge():
+    t = np.arange(0, 2e-9, STEP)
+    ck = clock(t, 125e-12, 100e-12)
+    bits = prbs.prbs7(16)
+    edges = 100e-12 + 125e-12 * np.arange(16)
+    q = held(t, edges + 30e-12, bits)
+    found_edges, found = words.decisions(t, q, ck, VDD, 0.0, 2e-9)
+    assert found.tolist() == bits[:found.size].tolist()
+    assert found_edges[0] == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_decisions_empty_window_raises():
+    t = np.arange(0, 1e-9, STEP)
+    with pytest.raises(words.WordError):
+        words.decisions(t, np.zeros_like(t), clock(t, 125e-12, 100e-12), VDD, 0.95e-9, 1e-9)
+
+
+def test_merge_interleaves_by_time():
+    even = (np.array([0.0, 125e-12, 250e-12]), np.array([1, 1, 1], dtype=np.uint8))
+    odd = (np.array([62.5e-12, 187.5e-12]), np.array([0, 0], dtype=np.uint8))
+    stream = words.merge([even, odd])
+    assert stream.bits.tolist() == [1, 0, 1, 0, 1]
+    assert stream.slicer.tolist() == [0, 1, 0, 1, 0]
+    assert stream.index.tolist() == [0, 0, 1, 1, 2]
+    late = (np.array([62.5e-12, 187.5e-12]), np.array([0, 0], dtype=np.uint8))
+    assert words.merge([late, even]).slicer.tolist() == [1, 0, 1, 0, 1]
+
+
+def test_merge_refuses_shared_instant():
+    a = (np.array([0.0, 1e-10]), np.array([0, 1], dtype=np.uint8))
+    with pytest.raises(words.WordError):
+        words.merge([a, a])
+
+
+def test_word_bits_order_is_j_plus_4k():
+    sequence = prbs.prbs7(48, 0x35)
+    t = np.arange(0, 8e-9, STEP)
+    ck05 = clock(t, 2e-9, 0.0)
+    falls = 1e-9 + 2e-9 * np.arange(3)
+    outputs = [[held(t, falls + 0.3e-9, [sequence[16 * m + j + 4 * k] for m in range(3)]) for k in range(4)]
+               for j in range(4)]
+    found = words.word_bits(t, outputs, ck05, VDD, 0.5e-9)
+    assert found.tolist() == sequence.tolist()
+    swapped = [[outputs[k][j] for k in range(4)] for j in range(4)]
+    assert words.word_bits(t, swapped, ck05, VDD, 0.5e-9).tolist() != sequence.tolist()
+
+
+def test_word_bits_shape_checked():
+    t = np.arange(0, 1e-9, STEP)
+    with pytest.raises(words.WordError):
+        words.word_bits(t, [[t] * 4] * 3, t, VDD, 0.0)
+
+
+def stream_of_two(bits):
+    even = (np.arange(0, bits.size, 2) * 62.5e-12, bits[0::2])
+    odd = (np.arange(1, bits.size, 2) * 62.5e-12, bits[1::2])
+    return words.merge([even, odd])
+
+
+def test_place_words_recovers_stream_and_counts_mismatch():
+    bits = prbs.prbs7(400)
+    stream = stream_of_two(bits)
+    delay = 7
+    even_words = bits[0::2][delay:delay + 150].copy()
+    odd_words = bits[1::2][delay:delay + 150].copy()
+    placed, start, mismatches = words.place_words(stream, [even_words, odd_words])
+    assert mismatches == 0
+    assert start == 2 * delay
+    assert placed.tolist() == bits[start:start + placed.size].tolist()
+    assert placed.size == 300
+    odd_words[20] ^= 1
+    placed, start, mismatches = words.place_words(stream, [even_words, odd_words])
+    assert mismatches == 1
+    assert placed.tolist() != bits[start:start + placed.size].tolist()
