@@ -3,6 +3,9 @@
 * ---------------------------------------------------------------------------
 .subckt clk_div ck ckb q qb vdd vss
 
+* Every deck must set m and s with .ic, because a noise-free transient can leave the
+* loop resting at mid-rail.
+
 * master latch, open while ck is low
 Nminn   sk   ckb  m    vss  nmos_lvt l=20n nfin=1   ; TG into m, sized with slave TG
 Nminp   sk   ck   m    vdd  pmos_lvt l=20n nfin=1   ; TG into m
@@ -24,8 +27,8 @@ Nsfbn   sk   ckb  s    vss  nmos_lvt l=20n nfin=1   ; keeper TG
 Nsfbp   sk   ck   s    vdd  pmos_lvt l=20n nfin=1   ; keeper TG
 
 * output buffers
-Nqon    q    sb   vss  vss  nmos_lvt l=20n nfin=4   ; up to 4 fF of latch clock gates
-Nqop    q    sb   vdd  vdd  pmos_lvt l=20n nfin=4   ; up to 4 fF of latch clock gates
+Nqon    q    sb   vss  vss  nmos_lvt l=20n nfin=4   ; 5.6 fF of rx_word buffers on ck05
+Nqop    q    sb   vdd  vdd  pmos_lvt l=20n nfin=4   ; 5.6 fF of rx_word buffers on ck05
 Nqbon   qb   s    vss  vss  nmos_lvt l=20n nfin=4   ; as q
 Nqbop   qb   s    vdd  vdd  pmos_lvt l=20n nfin=4   ; as q
 

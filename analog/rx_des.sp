@@ -6,35 +6,47 @@
 * ---------------------------------------------------------------------------
 * First rank on ck4
 * ---------------------------------------------------------------------------
+* The first rank runs on c4 and c4b, two inverters behind the pins. The delay moves its
+* aperture, which sits about 10 ps ahead of a bare ck4 edge, to the middle of the slicer's
+* valid window.
+Nk4n     k4    ck4   vss   vss  nmos_lvt l=20n nfin=1   ; first half of the aperture delay
+Nk4p     k4    ck4   vdd   vdd  pmos_lvt l=20n nfin=1   ; first half of the aperture delay
+Nc4n     c4    k4    vss   vss  nmos_lvt l=20n nfin=1   ; six TG gates, second half of the delay
+Nc4p     c4    k4    vdd   vdd  pmos_lvt l=20n nfin=1   ; six TG gates, second half of the delay
+Nk4bn    k4b   ck4b  vss   vss  nmos_lvt l=20n nfin=1   ; as k4
+Nk4bp    k4b   ck4b  vdd   vdd  pmos_lvt l=20n nfin=1   ; as k4
+Nc4bn    c4b   k4b   vss   vss  nmos_lvt l=20n nfin=1   ; as c4
+Nc4bp    c4b   k4b   vdd   vdd  pmos_lvt l=20n nfin=1   ; as c4
+
 * bit on ck4 rise
-Neinn    d     ck4b  e     vss  nmos_lvt l=20n nfin=1   ; min TG, light slicer load
-Neinp    d     ck4   e     vdd  pmos_lvt l=20n nfin=1   ; min TG, light slicer load
+Neinn    d     c4b   e     vss  nmos_lvt l=20n nfin=1   ; min TG, light slicer load
+Neinp    d     c4    e     vdd  pmos_lvt l=20n nfin=1   ; min TG, light slicer load
 Nefwn    eb    e     vss   vss  nmos_lvt l=20n nfin=2   ; two TGs and keeper
 Nefwp    eb    e     vdd   vdd  pmos_lvt l=20n nfin=2   ; two TGs and keeper
 Nekpn    ek    eb    vss   vss  nmos_lvt l=20n nfin=1   ; min keeper
 Nekpp    ek    eb    vdd   vdd  pmos_lvt l=20n nfin=1   ; min keeper
-Nefbn    ek    ck4   e     vss  nmos_lvt l=20n nfin=1   ; min keeper
-Nefbp    ek    ck4b  e     vdd  pmos_lvt l=20n nfin=1   ; min keeper
+Nefbn    ek    c4    e     vss  nmos_lvt l=20n nfin=1   ; min keeper
+Nefbp    ek    c4b   e     vdd  pmos_lvt l=20n nfin=1   ; min keeper
 
 * bit on ck4 fall, from db to balance the slicer load
-Noinn    db    ck4   o     vss  nmos_lvt l=20n nfin=1   ; min TG, light slicer load
-Noinp    db    ck4b  o     vdd  pmos_lvt l=20n nfin=1   ; min TG, light slicer load
+Noinn    db    c4    o     vss  nmos_lvt l=20n nfin=1   ; min TG, light slicer load
+Noinp    db    c4b   o     vdd  pmos_lvt l=20n nfin=1   ; min TG, light slicer load
 Nofwn    ob    o     vss   vss  nmos_lvt l=20n nfin=1   ; min, one TG load
 Nofwp    ob    o     vdd   vdd  pmos_lvt l=20n nfin=1   ; min, one TG load
 Nokpn    ok    ob    vss   vss  nmos_lvt l=20n nfin=1   ; min keeper
 Nokpp    ok    ob    vdd   vdd  pmos_lvt l=20n nfin=1   ; min keeper
-Nofbn    ok    ck4b  o     vss  nmos_lvt l=20n nfin=1   ; min keeper
-Nofbp    ok    ck4   o     vdd  pmos_lvt l=20n nfin=1   ; min keeper
+Nofbn    ok    c4b   o     vss  nmos_lvt l=20n nfin=1   ; min keeper
+Nofbp    ok    c4    o     vdd  pmos_lvt l=20n nfin=1   ; min keeper
 
 * odd bit moved to ck4 rise
-Nrinn    ob    ck4b  r     vss  nmos_lvt l=20n nfin=1   ; min TG
-Nrinp    ob    ck4   r     vdd  pmos_lvt l=20n nfin=1   ; min TG
+Nrinn    ob    c4b   r     vss  nmos_lvt l=20n nfin=1   ; min TG
+Nrinp    ob    c4    r     vdd  pmos_lvt l=20n nfin=1   ; min TG
 Nrfwn    rb    r     vss   vss  nmos_lvt l=20n nfin=2   ; two TGs and keeper
 Nrfwp    rb    r     vdd   vdd  pmos_lvt l=20n nfin=2   ; two TGs and keeper
 Nrkpn    rk    rb    vss   vss  nmos_lvt l=20n nfin=1   ; min keeper
 Nrkpp    rk    rb    vdd   vdd  pmos_lvt l=20n nfin=1   ; min keeper
-Nrfbn    rk    ck4   r     vss  nmos_lvt l=20n nfin=1   ; min keeper
-Nrfbp    rk    ck4b  r     vdd  pmos_lvt l=20n nfin=1   ; min keeper
+Nrfbn    rk    c4    r     vss  nmos_lvt l=20n nfin=1   ; min keeper
+Nrfbp    rk    c4b   r     vdd  pmos_lvt l=20n nfin=1   ; min keeper
 
 * ---------------------------------------------------------------------------
 * Second rank on ck2
@@ -95,6 +107,10 @@ Nb3fbn   b3k   ck2b  b3    vss  nmos_lvt l=20n nfin=1   ; min keeper
 Nb3fbp   b3k   ck2   b3    vdd  pmos_lvt l=20n nfin=1   ; min keeper
 
 * wire load
+Ck4      k4    vss  {0.15f*wscale}
+Ck4b     k4b   vss  {0.15f*wscale}
+Cc4      c4    vss  {0.15f*wscale}
+Cc4b     c4b   vss  {0.15f*wscale}
 Ce       e     vss  {0.15f*wscale}
 Ceb      eb    vss  {0.15f*wscale}
 Cek      ek    vss  {0.15f*wscale}

@@ -47,10 +47,10 @@ Xdiv05    ck1   ck1b   ck05  ck05b  vdd_div vss clk_div
 * Clock loads
 * ---------------------------------------------------------------------------
 * Gate fins of the real loads at about 58 aF a fin, taken from the lane clock tree.
-Cl4e      ck4e     vss  {1.0f*cscale}   ; two rx_des first ranks and Xdiv2, 17 fins
-Cl4eb     ck4eb    vss  {1.0f*cscale}
-Cl4o      ck4o     vss  {0.7f*cscale}   ; two rx_des first ranks, 12 fins
-Cl4ob     ck4ob    vss  {0.7f*cscale}
+Cl4e      ck4e     vss  {0.5f*cscale}   ; two rx_des clock inverters and Xdiv2, 9 fins
+Cl4eb     ck4eb    vss  {0.5f*cscale}
+Cl4o      ck4o     vss  {0.25f*cscale}  ; two rx_des clock inverters, 4 fins
+Cl4ob     ck4ob    vss  {0.25f*cscale}
 Cl2       ck2      vss  {3.1f*cscale}   ; four rx_des second ranks and Xdiv1, 53 fins
 Cl2b      ck2b     vss  {3.1f*cscale}
 Cl1       ck1      vss  {4.0f*cscale}   ; sixteen rx_word buffers and Xdiv05, 69 fins

@@ -29,7 +29,9 @@ NEIGHBOUR_LEAD = 2 * UI
 FRAMES = 64
 # decisions are read once the dividers and clocks have settled
 SETTLE = 1.5e-9
-WORDS_FROM = 3e-9
+# copies are read late enough that every bit they hold was decided after SETTLE
+DES_FROM = 3e-9
+WORDS_FROM = 5e-9
 COMPARED = 381
 PULSE_BITS = 224
 PULSE_ONE, PULSE_ZERO, PULSE_A, PULSE_B = 32, 96, 160, 192
@@ -116,8 +118,9 @@ def slot(k):
 # Runs
 # ---------------------------------------------------------------------------
 class Runner:
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, reuse=False):
         self.corner = corner
+        self.reuse = reuse
         self.folder = pathlib.Path(folder)
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -131,6 +134,12 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         for file_name, text in (includes or {}).items():
             (folder / file_name).write_text(text)
+        done = folder / f"{name}.log"
+        if self.reuse and done.is_file():
+            # measuring again from a finished run folder, while designing
+            log = done.read_text()
+            sim.check_log(log)
+            return folder, log
         begin = time.monotonic()
         log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name)
         self.wall[name] = time.monotonic() - begin
@@ -207,10 +216,13 @@ def measure_lane(folder, victim, vdd):
     t = data["time"]
     v = data["v(dp)"] - data["v(dn)"]
 
-    # decisions at the data slicers, then the same decisions out of the word registers
+    # decisions at the data slicers, then the same decisions out of the deserialisers
     stream = words.merge([words.decisions(t, data["v(sd0)"], data["v(ck)"], vdd, SETTLE, t[-1]),
                           words.decisions(t, data["v(sd1)"], data["v(ckb)"], vdd, SETTLE, t[-1])])
     slicer_check = prbs.compare(stream.bits[:COMPARED], victim)
+    groups = [words.des_bits(t, [data[f"v(qd{number}_{j})"] for j in range(4)], data["v(ck2)"], vdd, DES_FROM)
+              for number in (0, 1)]
+    _, _, des_mismatches = words.place_words(stream, groups)
     sequences = [words.word_bits(t, [[data[f"v(wd{number}_{j}{k})"] for k in range(4)] for j in range(4)],
                                  data["v(ck05)"], vdd, WORDS_FROM) for number in (0, 1)]
     received, start, word_mismatches = words.place_words(stream, sequences)
@@ -229,20 +241,15 @@ def measure_lane(folder, victim, vdd):
     currents = {name: data[f"i({supply})"][window] for name, supply in SUPPLIES.items()}
     energies = energy.block_energy(t[window], currents, vdd)
     per_bit = energy.energy_per_bit(energies, comparison.compared, shared=["clock_lane"])
-    checks = {"slicer_errors": slicer_check.errors, "word_mismatches": word_mismatches,
+    checks = {"slicer_errors": slicer_check.errors, "des_mismatches": des_mismatches,
+              "word_mismatches": word_mismatches,
               "clock_jitter_pp_ps": clock_jitter(t, data["v(ck)"], vdd, instants[0], instants[-1]) * 1e12}
     return comparison, height, width, per_bit, instants, checks
 
 
 def clock_jitter(t, clock, vdd, first, last):
-    """Peak-to-peak spread of the slicer clock's rising edges about their best-fit grid."""
     edges = eye.crossings(t, clock, vdd / 2, "rise")
-    edges = edges[(edges >= first) & (edges <= last)]
-    if edges.size < 8:
-        raise LaneError("too few clock edges to measure jitter")
-    count = np.arange(edges.size)
-    residual = edges - np.polyval(np.polyfit(count, edges, 1), count)
-    return float(residual.max() - residual.min())
+    return eye.edge_jitter(edges[(edges >= first) & (edges <= last)])
 
 
 SUPPLIES = {
@@ -270,10 +277,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Lane bench at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"lane_{args.corner}"
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
-    runner = Runner(args.corner, folder)
+    runner = Runner(args.corner, folder, args.reuse)
     figures = {}
 
     # blocks for the model, side by side
@@ -306,6 +314,7 @@ def main(argv=None):
     lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
     after = os.times()
     lane_cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    lane_cpu = lane_cpu or float("nan")
     comparison, height, width, per_bit, instants, checks = measure_lane(lane_folder, victim, vdd)
     figures.update(checks)
     lane_margin = peak.timing_margin(width.left, width.right) if width.width > 0 else -peak.TIMING_ALLOWANCE

@@ -137,7 +137,7 @@ Vbench    vbench  0  {vdd}
 
 * Idle current nodes of the interpolators and the dynamic latch of tx_mux2 are
 * held only by leakage, so every node gets a shunt to reach an operating point.
-.option rshunt=1e9
+.option rshunt=1e8
 
 .control
 run

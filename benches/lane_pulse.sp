@@ -30,7 +30,7 @@ Vnbr      vnbr    0  {vdd}
 Vbench    vbench  0  {vdd}
 
 * the dynamic latch of tx_mux2 floats at DC, so every node gets a shunt
-.option rshunt=1e9
+.option rshunt=1e8
 
 .control
 run

@@ -8,8 +8,7 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each
-finding below changed the plan, and none eased a limit. The table gives the failing case, its severity, the fix, and
+The plan was reviewed before any design work. Each finding below changed the plan, and none eased a limit. The table gives the failing case, its severity, the fix, and
 the test or run that covers it. A finding marked pending is listed in ``signoff/pending`` with its reason.
 
 .. list-table::
@@ -27,7 +26,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - high
      - tx_mux2 clocked on 2 GHz phases 62.5 ps apart, each tx_mux4 input changing 125 ps after its window opens.
      - ``benches/tx_mux4.sp`` at ss and ff (setup and hold of all four legs), lane bench ``prbs_errors``
-     - @F1@
+     - covered
    * - 2
      - The even slicers' outputs land up to 50 ps after CK while ck4 follows CK by one divider delay, so capture
        depends on the data.
@@ -35,7 +34,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - Even pair retimed on CKB by a divider clocked on CKB, odd pair on CK; the same opposite-edge rule into
        rx_word.
      - ``benches/rx_des.sp`` at tt, ss and ff (margins at 10 and 50 ps decision times), lane bench
-     - @F2@
+     - covered
    * - 3
      - A binary interpolator code flips six lines at 31 to 32 and 63 to 0, so a skewed update shows a code 32 away and
        the divider slips.
@@ -43,14 +42,14 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - 16 thermometer lines and two sign lines from registers, one line per step, a sign flipped only at zero weight.
      - ``tests/test_picode.py`` (one line per step, signs at zero weight), ``benches/interp.sp`` (sign-only writes
        print ``sign_move_ps``); the boundary-stepping bench with clk_div running is not built
-     - @F3@
+     - partly covered: boundary bench pending
    * - 4
      - A DAC full scale below h0 pins the data level at 63, and the MM votes cancel near lock.
      - high
      - Full scale at least 1.2 times the largest h0 plus the slicer offset, ff_hr corner, a pinned code is a failure.
      - ``benches/rx_dac.sp`` (full scale and thresholds), lane bench prints ``dac_code`` at every corner; the logic
        case with a pinned data level is not built
-     - @F4@
+     - partly covered: logic case pending
    * - 5
      - A data level trained before the phase stalls the phase loop away from lock.
      - high
@@ -70,45 +69,45 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - Phase table from the bench's clock source through the whole clock lane to the slicer clock pins, in one time
        origin with the pulse responses.
      - lane bench (``benches/interp.sp`` phase table read by the model), ``model_timing_margin_error_pct``
-     - @F7@
+     - built; the margin agreement is unmet (pending)
    * - 8
      - Without pre-cursor the MM lock sits late in the eye, and a half-width rule hides a negative margin.
      - high
      - Margin measured from the lock to the nearer edge; peaking and a lock-bias register bring the sample near the
        eye's centre.
      - lane bench prints ``lock_bias_ps`` and ``timing_margin_ps`` to the nearer edge
-     - @F8@
+     - covered
    * - 9
      - The pad swing on rx_amp's gate makes the gain vary several-fold across the swing.
      - high
      - rx_term taps its upper leg at (pad + VDD)/2 and ref comes from a replica divider; ±1 pulses equal within 5%.
      - ``benches/rx_amp.sp`` (±1 mismatch), lane bench ``pulse_asymmetry_pct``
-     - @F9@
+     - covered
    * - 10
      - The voltage budget missed the rx_amp offset and the driver's midpoint, either of which makes it negative.
      - medium
      - Budget lines for both, tx_drv pull-up and pull-down matched within 4%, a 110 mV aim at ss.
      - ``benches/tx_drv.sp`` at every corner; the seeded mismatch bench is not built
-     - @F10@
+     - partly covered: mismatch bench pending
    * - 11
      - Interpolator inputs too sharp give a 4.9 ps step, and one RC-CR stage cannot hold ±3.5 dB.
      - high
      - clk_lim fully switched with a rise of at least 35 ps at the interpolator pins at ff; the RC-CR target is its
        ωRC ratio.
      - ``benches/interp.sp`` at every corner (``max_step_ps``); the interpolator mismatch loop is not built
-     - @F11@
+     - unmet at ss, ss_lr, ff and ff_hr (pending)
    * - 12
      - About 480 UI a lane run costs 8 CPU minutes, and a fault aimed at the lane reruns every corner.
      - medium
      - Faults aimed at short benches, interpolator temperature sweeps out of CI, the lane's cost a bit measured.
      - lane bench prints ``cpu_lane_s_per_bit``; README records it
-     - @F12@
+     - covered
    * - 13
      - The polyphase filter loads the amplifier copy, so the limiter may see only 33 to 62 mV at ss.
      - medium
      - clk_lim gain set from the amplitude at its input at ss; the clock lane budgeted at 9.6 mW.
      - ``benches/interp.sp`` (levels at each stage), lane bench ``energy_clock_lane_pj``
-     - @F13@
+     - partly covered: limiter not fully switched at ss (pending)
    * - 14
      - Two capture edges 1 ns apart on a 2 ns word guarantee 0.5 ns, not 0.8 ns.
      - low
@@ -120,7 +119,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - low
      - A defined start state in every deck.
      - ``.ic`` in ``benches/lane.sp`` and ``benches/rx_des.sp``; the lane bench reads words off the divided clocks
-     - @F15@
+     - covered
 
 2 Second review
 ---------------
@@ -169,4 +168,4 @@ built, and the cases that held for the plan are kept here with their fix.
      - medium
      - The clock line's neighbours are driven with PRBS7 in the lane deck, and the jitter is measured.
      - lane bench ``clock_jitter_pp_ps`` against the quiet-neighbour phase table
-     - @R5@
+     - built; the jitter is not yet in the budget (pending)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tercel.eye import EyeError, EyeWidth, crossings, eye_height, eye_width
+from tercel.eye import EyeError, EyeWidth, crossings, edge_jitter, eye_height, eye_width
 
 UI   = 62.5e-12
 ONE  = 0.12
@@ -157,3 +157,19 @@ def test_crossing_on_a_sample_counts_once():
 def test_crossings_garbled_input_raises(t, v, edge):
     with pytest.raises(EyeError):
         crossings(t, v, 0.5, edge)
+
+
+def test_edge_jitter_of_a_known_wobble():
+    period = 125e-12
+    edges = np.arange(40) * period + 1e-9
+    wobble = np.where(np.arange(40) % 2 == 0, 1.5e-12, -1.5e-12)
+    assert edge_jitter(edges) == pytest.approx(0.0, abs=1e-15)
+    assert edge_jitter(edges + wobble) == pytest.approx(3e-12, rel=0.05)
+    assert edge_jitter(edges + 2 * wobble) == pytest.approx(6e-12, rel=0.05)
+
+
+def test_edge_jitter_refuses_few_or_unordered_edges():
+    with pytest.raises(EyeError):
+        edge_jitter([0.0, 1.0, 2.0])
+    with pytest.raises(EyeError):
+        edge_jitter(np.arange(10.0)[::-1])

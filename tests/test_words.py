@@ -96,3 +96,16 @@ def test_place_words_recovers_stream_and_counts_mismatch():
     placed, start, mismatches = words.place_words(stream, [even_words, odd_words])
     assert mismatches == 1
     assert placed.tolist() != bits[start:start + placed.size].tolist()
+
+
+def test_des_bits_order_is_j():
+    sequence = prbs.prbs7(24, 0x5A)
+    t = np.arange(0, 3e-9, STEP)
+    ck2 = clock(t, 500e-12, 0.0)
+    rises = 500e-12 * np.arange(6)
+    outputs = [held(t, rises + 100e-12, [sequence[4 * m + j] for m in range(6)]) for j in range(4)]
+    # the rise at 0 is no crossing, so the groups start at 500 ps
+    found = words.des_bits(t, outputs, ck2, VDD, 0.0)
+    assert found.tolist() == sequence[4:4 + found.size].tolist()
+    assert found.size == 20
+

@@ -141,3 +141,13 @@ def crossings(t, v, level, edge="rise"):
 
     share = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + share * (t[index + 1] - t[index])
+
+
+def edge_jitter(edges):
+    """Peak-to-peak spread of clock edges about their best-fit uniform grid, in seconds."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 8 or not np.all(np.isfinite(edges)) or not np.all(np.diff(edges) > 0):
+        raise EyeError("jitter needs at least 8 rising, finite edges")
+    count = np.arange(edges.size)
+    residual = edges - np.polyval(np.polyfit(count, edges, 1), count)
+    return float(residual.max() - residual.min())

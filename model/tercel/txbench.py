@@ -5,6 +5,7 @@ import argparse
 import sys
 
 from .corners import ROOT
+from .prbs import prbs7
 
 UI = 62.5e-12
 FRAME = 8 * UI
@@ -15,18 +16,6 @@ BEGIN = "* sources written by tercel.txbench"
 END = "* end of written sources"
 CHECK_BEGIN = "* checks written by tercel.txbench"
 CHECK_END = "* end of written checks"
-
-
-def prbs7(count, state=0x7F):
-    """PRBS7 of x^7 + x^6 + 1, first bit the oldest bit of the seed."""
-    if not 0 < state < 128:
-        raise ValueError("a PRBS7 seed is 7 bits and never zero")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | new) & 0x7F
-    return bits
 
 
 def streams(bits):
@@ -153,7 +142,7 @@ def replace_block(text, begin, end, lines):
 
 
 def write(deck, frames, check, skip_frames=2):
-    bits = prbs7(8 * frames)
+    bits = [int(bit) for bit in prbs7(8 * frames)]
     text = deck.read_text()
     text = replace_block(text, BEGIN, END, source_block(bits))
     text = replace_block(text, CHECK_BEGIN, CHECK_END, check(bits, skip_frames))

@@ -11,6 +11,8 @@ from . import eye, logic, prbs
 DECISION_DELAY = 90e-12
 # word outputs are read this long after a 500 MHz fall, midway between changes
 WORD_DELAY = 1e-9
+# deserialiser outputs settle within 215 ps of a 2 GHz rise and hold until the next
+DES_DELAY = 400e-12
 
 
 class WordError(ValueError):
@@ -63,6 +65,23 @@ def word_bits(t, outputs, ck05, vdd, first, delay=WORD_DELAY):
     for j in range(4):
         for k in range(4):
             sequence[j + 4 * k::16] = logic.sample(t, outputs[j][k], instants, vdd)
+    return sequence
+
+
+def des_bits(t, outputs, ck2, vdd, first, delay=DES_DELAY):
+    """Decision sequence of one slicer read off its four deserialiser outputs.
+
+    Output j holds decision 4 m + j of group m, which changes on a 2 GHz rise."""
+    if len(outputs) != 4:
+        raise WordError("a slicer has 4 deserialiser outputs")
+    rises = eye.crossings(t, ck2, vdd / 2, "rise")
+    instants = rises[rises >= first] + delay
+    instants = instants[instants <= t[-1]]
+    if instants.size == 0:
+        raise WordError("no deserialiser group was complete inside the run")
+    sequence = np.zeros(4 * instants.size, dtype=np.uint8)
+    for j in range(4):
+        sequence[j::4] = logic.sample(t, outputs[j], instants, vdd)
     return sequence
 
 

@@ -25,7 +25,74 @@ One bit is drawn below. The clock lane is shared by eight bits.
 
 ## 2 Results
 
-@RESULTS@
+The figures below are from transistor runs of the lane bench (`benches/lane.py`) and the block decks, and from the
+first-cut peak-distortion model (`model/tercel/peak.py`) where marked. The lane bench compares 381 bits of PRBS7,
+sent with both neighbours switching and read off the word registers, at the interpolator and DAC codes that the
+model chose from the same run's block simulations. ngspice's devices are silent in transient, so a
+transistor run proves no error rate beyond its bit count. Rows that are not met are listed in `signoff/pending`.
+
+### 2.1 Lane at tt
+
+The table gives the lane bench at tt (`python3 benches/lane.py --corner tt`, run folder `build/run/lane_tt`).
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| PRBS7 errors | 0 of 381 bits | 0 | transistors |
+| eye height at the slicer inputs, locked phase | 175 mV | ≥ 70 mV (ss) | transistors |
+| eye width around the locked phase | 0.71 UI (44.5 ps) | ≥ 0.55 UI (ss) | transistors |
+| timing margin to the nearer eye edge, less 13.1 ps of allowances | 8.4 ps | | transistors |
+| energy | 0.461 pJ/bit | ≤ 1.3 pJ/bit, stretch 0.7 | transistors |
+| slicer decisions wrong | 0 of 381 | | transistors |
+| deserialiser and word-register bits against the decisions they carry | 0 wrong | | transistors |
+| slicer clock edge spread with the clock line's neighbours switching | 3.7 ps pk-pk | | transistors |
+| model eye height at the chosen code | 186 mV (5.9% from the transistors) | within 20% | model |
+| model timing margin | 13.2 ps (56% from the transistors) | within 20% | model |
+| interpolator code, DAC code, lock bias | 1, 10, −9.0 ps | | model |
+
+### 2.2 Energy at tt
+
+The table gives the energy of each supply group over the 381 compared bits of the same run. The clock lane
+(its driver and termination, amplifier copy, polyphase filter and limiters) is divided over eight bits.
+
+| Block group | pJ/bit |
+|---|---|
+| tx_mux2 and tx_mux4 | 0.001 |
+| tx_drv with its predriver | 0.094 |
+| rx_term (termination current) | 0.161 |
+| rx_amp | 0.081 |
+| four rx_slicer and two rx_dac | 0.030 |
+| rx_des, rx_word and clk_div | 0.005 |
+| clk_pi and clk_c2c | 0.031 |
+| clock lane ÷ 8 | 0.060 |
+| total | 0.461 |
+
+### 2.3 Blocks
+
+The table gives the block decks, each at the corners named.
+
+| Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
+|---|---|---|---|---|---|---|---|
+| slicer resolve, 20 mV, worse of 0 and 105 °C (ps) | 33.5 | 42.9 | 42.4 | 26.9 | 27.2 | ≤ 50 | `benches/slicer.sp` |
+| interpolator monotonic | 1 | 1 | 0 | 1 | 1 | 1 | `benches/interp.sp` |
+| interpolator largest step (ps) | 3.76 | 5.13 | 11.07 | 7.00 | 5.29 | ≤ 4 | `benches/interp.sp` |
+| tx_drv pull-up / pull-down (Ω) | 49.5 / 50.1 | 63.8 / 62.6 | 50.3 / 48.5 | 38.8 / 39.9 | 53.6 / 55.1 | 50 ± 20% | `benches/tx_drv.sp` |
+| tx_drv pull-up to pull-down mismatch (%) | −1.3 | +1.9 | +3.6 | −2.9 | −2.7 | ≤ 4 | `benches/tx_drv.sp` |
+| tx_mux4 worst setup / hold (ps) | 115.6 / 64.2 over tt, ss and ff | | | | | ≥ 40 | `benches/tx_mux4.sp` |
+| rx_dac LSB (mV) | 5.79 | 5.47 | 5.48 | 6.08 | 6.08 | 5 to 6 | `benches/rx_dac.sp` |
+| rx_dac full scale (mV) | 365 | 345 | 345 | 383 | 383 | ≥ 1.2 h0 + offset | `benches/rx_dac.sp` |
+| rx_amp h0, symbol units (mV) | 93.6 | | 65.0 | | 107.4 | | `benches/rx_amp.sp` |
+| line loss at 8 GHz, 50 Ω ends (dB) | 3.02 | | | | | 3.0 ± 0.1 | `tests/test_channel.py` |
+
+The slicer and interpolator rows are from the decks as the sign-off command runs them; the interpolator row at
+ss_lr, ss, ff and ff_hr comes from the lane bench's own run of the same deck. The others were run while the blocks
+were designed.
+
+### 2.4 Cost
+
+The lane deck holds about 3,600 transistors and costs about 4.7 CPU seconds for each simulated bit at tt (2,409 CPU
+seconds for 512 UI at a 2 ps print step, run at a fixed code while the bench was built). The block runs before it (pulse responses, the
+interpolator sweep and the DAC) take about 10 CPU minutes more, and run side by side. The lane bench's `minutes`
+in `signoff/tercel.toml` is set from this cost.
 
 ## 3 Tools
 

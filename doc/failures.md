@@ -50,6 +50,13 @@ Each failure met while the blocks and benches were built is kept here with its c
   it to 1.8 (10 fF gave 1.1 but 58 ps at ss).
 - The first slicer bench changed its inputs 50 ps late, during evaluation, so the 2 mV cycles failed. The inputs now
   change at the falling edge of ck.
+- The first DAC (two 64:1 switch trees, 264 transistors) made the DACs 60% of the pulse deck's CPU time. The DAC is
+  now a constant-current string of binary segments with complementary shorting switches (39 transistors).
+- With slvt switches throughout, the DAC lost monotonicity at ss and 105 °C and its full scale fell to 315 mV,
+  because off switches near 0.65 V leaked up to 3 µA. The upper switches are rvt.
+- PMOS lower spares measured 36 Ω near 0.29 V, so the string current moved with the code. They are nmos_slvt.
+- The closed inner switches of any such string leave 0.3 to 0.8 mV between the outputs at code 0. A ratioed NOR
+  detects code 0 and joins both outputs to one node, so code 0 is exact to 0.1 µV.
 
 ## 6 Clock lane
 
@@ -68,4 +75,33 @@ Each failure met while the blocks and benches were built is kept here with its c
 - The code map of the plan changes two lines at each quadrant corner. Each corner step is two register writes, the
   thermometer line and then the sign, so that no write changes more than one line.
 
-## 7 Lane
+- A one-switch current steering against a fixed gate was tried to remove the interpolator's 32 complement
+  inverters. With 0.7 V the unit node moves only about 0.1 V, so the off side leaked half the current (reference at
+  0.45 V) or starved the on side (0.30 V). The interpolator keeps its complement inverters.
+
+## 7 Deserialiser and dividers
+
+- One 4 GHz divider on CKB cannot serve the odd slicers, whose outputs change where its edges fall. A second divider
+  on CK (xdiv4o) clocks the odd rx_des, so a bit has five dividers.
+- Dynamic latches were planned for the slow ranks, but an off lvt fin leaks 1.3 nA at ss and 105 °C. Every latch is
+  static, at eight transistors.
+- The odd rx_des lose every bit if ck4o does not lead ck4e by 62.5 ps. The start state of every deck sets it with
+  `.ic`; silicon needs a common reset of the two 4 GHz dividers.
+
+## 8 Lane
+
+- The first lane deck held about 4,070 transistors and cost 108 CPU seconds a simulated ns, almost all of it device
+  evaluation, static devices included. The DAC was rebuilt with 39 transistors and the print step moved from 1 ps
+  to 2 ps (the pulse response moved by at most 2.4 mV of a 191 mV peak). A run of 512 UI now takes about 40 CPU
+  minutes.
+- The operating point of the lane deck failed at ss_lr on the dynamic latch node of tx_mux2, although it converged
+  at tt with `.option rshunt=1e9`. The lane decks now use 1e8 (7 nA at 0.7 V, about 2 mV of droop over the latch's
+  250 ps).
+- At interpolator code 20 the eye measured at the slicer clock crossings read −21 mV, yet every decision was right.
+  The code placed the crossing at the eye's early edge, and the StrongARM resolves the input a few picoseconds after
+  its clock crosses mid-rail. The eye is still measured at the clock crossing, and the model's code puts that
+  crossing near the eye's centre.
+- At the code chosen by the model at tt, the words of the odd data slicer first read as 86 of 361 wrong. The bench
+  read the word registers from a time whose words held decisions made before its record of slicer decisions began,
+  so no forward alignment existed. The deserialiser outputs are now read from 3 ns and the words from 5 ns, and
+  both carry every decision.
