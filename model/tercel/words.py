@@ -49,23 +49,32 @@ def merge(per_slicer):
     return Stream(bits[order], times[order], slicer[order], index[order])
 
 
+def read_copies(t, outputs, clock, edge, vdd, first, delay):
+    """Decision sequence read off parallel outputs that change on one edge of their clock.
+
+    outputs[position] is the net that holds decision (group size) m + position of group m."""
+    if not outputs:
+        raise WordError("no outputs to read")
+    edges = eye.crossings(t, clock, vdd / 2, edge)
+    instants = edges[edges >= first] + delay
+    instants = instants[instants <= t[-1]]
+    if instants.size == 0:
+        raise WordError("no group was complete inside the run")
+    sequence = np.zeros(len(outputs) * instants.size, dtype=np.uint8)
+    for position, net in enumerate(outputs):
+        sequence[position::len(outputs)] = logic.sample(t, net, instants, vdd)
+    return sequence
+
+
 def word_bits(t, outputs, ck05, vdd, first, delay=WORD_DELAY):
     """Decision sequence of one slicer read off its 16 word outputs.
 
     outputs[j][k] is output k of the word register behind deserialiser output j,
-    and holds decision 16 m + j + 4 k of word m."""
+    and holds decision 16 m + j + 4 k of word m. Words change after a 500 MHz fall."""
     if len(outputs) != 4 or any(len(row) != 4 for row in outputs):
         raise WordError("a slicer has 4 x 4 word outputs")
-    falls = eye.crossings(t, ck05, vdd / 2, "fall")
-    instants = falls[falls >= first] + delay
-    instants = instants[instants <= t[-1]]
-    if instants.size == 0:
-        raise WordError("no word was complete inside the run")
-    sequence = np.zeros(16 * instants.size, dtype=np.uint8)
-    for j in range(4):
-        for k in range(4):
-            sequence[j + 4 * k::16] = logic.sample(t, outputs[j][k], instants, vdd)
-    return sequence
+    by_position = [outputs[position % 4][position // 4] for position in range(16)]
+    return read_copies(t, by_position, ck05, "fall", vdd, first, delay)
 
 
 def des_bits(t, outputs, ck2, vdd, first, delay=DES_DELAY):
@@ -74,15 +83,7 @@ def des_bits(t, outputs, ck2, vdd, first, delay=DES_DELAY):
     Output j holds decision 4 m + j of group m, which changes on a 2 GHz rise."""
     if len(outputs) != 4:
         raise WordError("a slicer has 4 deserialiser outputs")
-    rises = eye.crossings(t, ck2, vdd / 2, "rise")
-    instants = rises[rises >= first] + delay
-    instants = instants[instants <= t[-1]]
-    if instants.size == 0:
-        raise WordError("no deserialiser group was complete inside the run")
-    sequence = np.zeros(4 * instants.size, dtype=np.uint8)
-    for j in range(4):
-        sequence[j::4] = logic.sample(t, outputs[j], instants, vdd)
-    return sequence
+    return read_copies(t, list(outputs), ck2, "rise", vdd, first, delay)
 
 
 def place_words(stream, word_sequences):
