@@ -27,7 +27,7 @@ Nsfbn   sk   ckb  s    vss  nmos_lvt l=20n nfin=1   ; keeper TG
 Nsfbp   sk   ck   s    vdd  pmos_lvt l=20n nfin=1   ; keeper TG
 
 * output buffers
-Nqon    q    sb   vss  vss  nmos_lvt l=20n nfin=4   ; 5.6 fF of rx_word buffers on ck05
+Nqon    q    sb   vss  vss  nmos_lvt l=20n nfin=4   ; 5.6 fF of rx_word buffers on ck05, 16 x 6 fins at 58 aF (delay tt lvt)
 Nqop    q    sb   vdd  vdd  pmos_lvt l=20n nfin=4   ; 5.6 fF of rx_word buffers on ck05
 Nqbon   qb   s    vss  vss  nmos_lvt l=20n nfin=4   ; as q
 Nqbop   qb   s    vdd  vdd  pmos_lvt l=20n nfin=4   ; as q

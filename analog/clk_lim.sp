@@ -5,7 +5,7 @@
 
 * bias
 Rbias  vdd  vb    {10k*rscale}                       ; 25 uA reference
-Nbias  vb   vb    vss   vss  nmos_lvt  l=20n nfin=2   ; diode, 12.5 uA a fin
+Nbias  vb   vb    vss   vss  nmos_lvt  l=20n nfin=2   ; diode, 12.5 uA a fin, gm/ID near 8 (gmid tt lvt)
 
 * ---------------------------------------------------------------------------
 * Gain stages
@@ -14,9 +14,9 @@ Nbias  vb   vb    vss   vss  nmos_lvt  l=20n nfin=2   ; diode, 12.5 uA a fin
 * take 33 mV at ss to the level that switches the output stage.
 Rl1p   vdd  o1p   {3k*rscale}                        ; 0.42 V drop at full switch, cm near 0.49 V
 Rl1n   vdd  o1n   {3k*rscale}
-N1a    o1n  inp   s1    vss  nmos_slvt l=20n nfin=16  ; 4 to 9 uA a fin, moderate inversion
+N1a    o1n  inp   s1    vss  nmos_slvt l=20n nfin=16  ; 4 to 9 uA a fin, moderate inversion, gm/ID 15 to 10 (gmid tt slvt)
 N1b    o1p  inn   s1    vss  nmos_slvt l=20n nfin=16
-Nt1    s1   vb    vss   vss  nmos_lvt  l=20n nfin=12  ; 140 uA tail
+Nt1    s1   vb    vss   vss  nmos_lvt  l=20n nfin=12  ; 140 uA tail, 11.7 uA/fin at gm/ID 8 (gmid tt lvt)
 
 Rl2p   vdd  o2p   {3k*rscale}
 Rl2n   vdd  o2n   {3k*rscale}
@@ -38,9 +38,9 @@ Nt3    s3   vb    vss   vss  nmos_lvt  l=20n nfin=12
 * keeps the interpolator's largest step small.
 Rlop   vdd  outp  {430*rscale}                       ; 0.36 V swing at 0.84 mA
 Rlon   vdd  outn  {430*rscale}
-Noa    outn o3p   so    vss  nmos_slvt l=20n nfin=64  ; 13 uA a fin when fully switched
+Noa    outn o3p   so    vss  nmos_slvt l=20n nfin=64  ; 13 uA a fin when fully switched, gm/ID near 8 (gmid tt slvt)
 Nob    outp o3n   so    vss  nmos_slvt l=20n nfin=64
-Nto    so   vb    vss   vss  nmos_lvt  l=20n nfin=72  ; 0.84 mA tail
+Nto    so   vb    vss   vss  nmos_lvt  l=20n nfin=72  ; 0.84 mA tail, 11.7 uA/fin at gm/ID 8 (gmid tt lvt)
 
 * ---------------------------------------------------------------------------
 * Local wire load

@@ -5,7 +5,7 @@
 
 * bias
 Rbias  vdd   vb    {12k*rscale}                       ; 25 uA reference
-Nbias  vb    vb    vss   vss  nmos_lvt  l=20n nfin=2   ; diode, unit tail is twice this
+Nbias  vb    vb    vss   vss  nmos_lvt  l=20n nfin=2   ; diode, unit tail is twice this, 12 uA/fin at gm/ID 8 (gmid tt lvt)
 
 * loads
 Rlp    vdd   outp  {400*rscale}                       ; 0.37 V differential at the output at tt
@@ -16,7 +16,7 @@ Rln    vdd   outn  {400*rscale}
 * ---------------------------------------------------------------------------
 * Each phase has a straight and a crossed pair on one current node. The sign
 * switch picks the pair and only flips while the phase carries no current.
-Nipa   outn  ip    sip   vss  nmos_slvt l=20n nfin=24  ; all 16 units, 23 uA a fin at tt
+Nipa   outn  ip    sip   vss  nmos_slvt l=20n nfin=24  ; all 16 units, 23 uA a fin at tt, gm/ID near 5, fT 300 GHz (gmid tt slvt)
 Nipb   outp  in    sip   vss  nmos_slvt l=20n nfin=24
 Nima   outp  ip    sim   vss  nmos_slvt l=20n nfin=24
 Nimb   outn  in    sim   vss  nmos_slvt l=20n nfin=24

@@ -9,9 +9,9 @@
 * The first rank runs on c4 and c4b, two inverters behind the pins. The delay moves its
 * aperture, which sits about 10 ps ahead of a bare ck4 edge, to the middle of the slicer's
 * valid window.
-Nk4n     k4    ck4   vss   vss  nmos_lvt l=20n nfin=1   ; first half of the aperture delay
+Nk4n     k4    ck4   vss   vss  nmos_lvt l=20n nfin=1   ; first half of the aperture delay, FO1 2.4 ps (delay tt lvt)
 Nk4p     k4    ck4   vdd   vdd  pmos_lvt l=20n nfin=1   ; first half of the aperture delay
-Nc4n     c4    k4    vss   vss  nmos_lvt l=20n nfin=1   ; six TG gates, second half of the delay
+Nc4n     c4    k4    vss   vss  nmos_lvt l=20n nfin=1   ; six TG gates, second half of the delay, FO4 9.3 ps with wire (delay tt lvt)
 Nc4p     c4    k4    vdd   vdd  pmos_lvt l=20n nfin=1   ; six TG gates, second half of the delay
 Nk4bn    k4b   ck4b  vss   vss  nmos_lvt l=20n nfin=1   ; as k4
 Nk4bp    k4b   ck4b  vdd   vdd  pmos_lvt l=20n nfin=1   ; as k4

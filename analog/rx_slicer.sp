@@ -41,7 +41,7 @@ Npxb    xb   ck   vdd  vdd pmos_lvt  l=20n nfin=8   ; as Npxa
 * ---------------------------------------------------------------------------
 * Inverters isolate sa and sb from the latch state, whose gate load would
 * otherwise differ by side and leave a hysteresis of some 30 mV.
-Nisp    sx   sa   vdd  vdd pmos_lvt  l=20n nfin=4   ; light load on sa, 2:1 for a mid-rail trip
+Nisp    sx   sa   vdd  vdd pmos_lvt  l=20n nfin=4   ; light load on sa, 0.35 fF at 58 aF/fin (delay tt lvt), 2:1 for a mid-rail trip
 Nisn    sx   sa   vss  vss nmos_lvt  l=20n nfin=2   ; as Nisp
 Nibp    sy   sb   vdd  vdd pmos_lvt  l=20n nfin=4   ; as Nisp
 Nibn    sy   sb   vss  vss nmos_lvt  l=20n nfin=2   ; as Nisp

@@ -7,11 +7,11 @@
 * Local clock buffers
 * ---------------------------------------------------------------------------
 * The pins see one small inverter each, so a divider can drive all sixteen copies.
-Nc1bn    c1b   ck1   vss   vss  nmos_lvt l=20n nfin=2   ; four TG gates and c1
+Nc1bn    c1b   ck1   vss   vss  nmos_lvt l=20n nfin=2   ; four TG gates and c1, pin load 0.23 fF (delay tt lvt)
 Nc1bp    c1b   ck1   vdd   vdd  pmos_lvt l=20n nfin=2   ; four TG gates and c1
 Nc1n     c1    c1b   vss   vss  nmos_lvt l=20n nfin=2   ; four TG gates
 Nc1p     c1    c1b   vdd   vdd  pmos_lvt l=20n nfin=2   ; four TG gates
-Nc5bn    c5b   ck05  vss   vss  nmos_lvt l=20n nfin=3   ; twenty TG gates and c5
+Nc5bn    c5b   ck05  vss   vss  nmos_lvt l=20n nfin=3   ; twenty TG gates and c5, pin load 0.35 fF at 58 aF/fin (delay tt lvt)
 Nc5bp    c5b   ck05  vdd   vdd  pmos_lvt l=20n nfin=3   ; twenty TG gates and c5
 Nc5n     c5    c5b   vss   vss  nmos_lvt l=20n nfin=3   ; twenty TG gates
 Nc5p     c5    c5b   vdd   vdd  pmos_lvt l=20n nfin=3   ; twenty TG gates

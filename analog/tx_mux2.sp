@@ -15,7 +15,7 @@ Nlat_nb   lat     ck   lat_n   vss  nmos_lvt  l=20n  nfin=1
 Nlat_na   lat_n   d1   vss     vss  nmos_lvt  l=20n  nfin=1
 
 * select d0 while ck is high
-Nsel0_pa  sel0_p  d0b  vdd     vdd  pmos_lvt  l=20n  nfin=2   ; stack of two into the tx_mux4 leg gates
+Nsel0_pa  sel0_p  d0b  vdd     vdd  pmos_lvt  l=20n  nfin=2   ; stack of two into the tx_mux4 leg gates, 0.29 fF (delay tt lvt)
 Nsel0_pb  q       ckb  sel0_p  vdd  pmos_lvt  l=20n  nfin=2
 Nsel0_nb  q       ck   sel0_n  vss  nmos_lvt  l=20n  nfin=2
 Nsel0_na  sel0_n  d0b  vss     vss  nmos_lvt  l=20n  nfin=2

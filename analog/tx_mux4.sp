@@ -39,7 +39,7 @@ Nleg3_nb  leg3_n2  p2   leg3_n1  vss  nmos_lvt  l=20n  nfin=2
 Nleg3_na  leg3_n1  d3   vss      vss  nmos_lvt  l=20n  nfin=2
 
 * output inverter
-Nout_n    q        mux  vss      vss  nmos_lvt  l=20n  nfin=2   ; tx_drv input is 2n + 3p fins
+Nout_n    q        mux  vss      vss  nmos_lvt  l=20n  nfin=2   ; tx_drv input is 3n + 4p fins, 0.41 fF (delay tt lvt)
 Nout_p    q        mux  vdd      vdd  pmos_lvt  l=20n  nfin=3
 
 * local wire load
