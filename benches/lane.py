@@ -222,17 +222,27 @@ def measure_lane(folder, victim, vdd):
     slicer_check = prbs.compare(stream.bits[:COMPARED], victim)
     groups = [words.des_bits(t, [data[f"v(qd{number}_{j})"] for j in range(4)], data["v(ck2)"], vdd, DES_FROM)
               for number in (0, 1)]
-    _, _, des_mismatches = words.place_words(stream, groups)
     sequences = [words.word_bits(t, [[data[f"v(wd{number}_{j}{k})"] for k in range(4)] for j in range(4)],
                                  data["v(ck05)"], vdd, WORDS_FROM) for number in (0, 1)]
-    received, start, word_mismatches = words.place_words(stream, sequences)
-    if received.size < COMPARED:
-        raise LaneError(f"only {received.size} bits reached the words, {COMPARED} are compared")
-    comparison = prbs.compare(received[:COMPARED], victim)
+    checks = {"slicer_errors": slicer_check.errors}
+    for name, copies in (("des", groups), ("word", sequences)):
+        try:
+            placed, _, mismatches = words.place_words(stream, copies)
+            checks[f"{name}_mismatches"] = mismatches
+        except (words.WordError, prbs.PrbsError):
+            # a copy that aligns nowhere with the decisions counts every compared bit as wrong
+            placed = None
+            checks[f"{name}_lock"] = 0
+    if placed is None:
+        comparison = prbs.Comparison(errors=COMPARED, compared=COMPARED, shift=slicer_check.shift, runner_up=None)
+    elif placed.size < COMPARED:
+        raise LaneError(f"only {placed.size} bits reached the words, {COMPARED} are compared")
+    else:
+        comparison = prbs.compare(placed[:COMPARED], victim)
 
-    # eye at the slicer inputs over the compared bits
-    instants = stream.times[start:start + comparison.compared]
-    bits = victim[comparison.shift:comparison.shift + comparison.compared]
+    # eye at the slicer inputs over the decisions, each with the bit it sampled
+    instants = stream.times[:slicer_check.compared]
+    bits = victim[slicer_check.shift:slicer_check.shift + slicer_check.compared]
     height = eye.eye_height(t, v, instants, bits)
     width = eye.eye_width(t, v, instants, bits, UI)
 
@@ -241,9 +251,7 @@ def measure_lane(folder, victim, vdd):
     currents = {name: data[f"i({supply})"][window] for name, supply in SUPPLIES.items()}
     energies = energy.block_energy(t[window], currents, vdd)
     per_bit = energy.energy_per_bit(energies, comparison.compared, shared=["clock_lane"])
-    checks = {"slicer_errors": slicer_check.errors, "des_mismatches": des_mismatches,
-              "word_mismatches": word_mismatches,
-              "clock_jitter_pp_ps": clock_jitter(t, data["v(ck)"], vdd, instants[0], instants[-1]) * 1e12}
+    checks["clock_jitter_pp_ps"] = clock_jitter(t, data["v(ck)"], vdd, instants[0], instants[-1]) * 1e12
     return comparison, height, width, per_bit, instants, checks
 
 

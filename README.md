@@ -49,7 +49,29 @@ The table gives the lane bench at tt (`python3 benches/lane.py --corner tt`, run
 | model timing margin | 13.2 ps (56% from the transistors) | within 20% | model |
 | interpolator code, DAC code, lock bias | 1, 10, −9.0 ps | | model |
 
-### 2.2 Energy at tt
+### 2.2 Lane at every corner
+
+The table gives the lane bench at the other corners, each at the codes that the model chose from that corner's own
+block runs (run folders `build/run/lane_CORNER`). ss_lr was still running when this table was written.
+
+| Figure | tt | ss | ff | ff_hr | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors, 381 bits | 0 | 49 | 0 | 0 | 0 |
+| slicer decisions wrong | 0 | 0 | 0 | 0 | |
+| rx_des bits against the decisions | 0 wrong | 57 wrong | 0 wrong | 0 wrong | |
+| eye height (mV) | 175 | 151 | 167 | 205 | ≥ 70 |
+| eye width (UI) | 0.71 | 0.58 | 0.70 | 0.74 | ≥ 0.55 |
+| timing margin to the nearer edge (ps) | 8.4 | 2.2 | 5.9 | 8.4 | |
+| energy (pJ/bit) | 0.461 | | 0.639 | | ≤ 1.3 at tt |
+| interpolator code, DAC code | 1, 10 | 55, 10 | 42, 8 | 36, 7 | |
+| model eye height error (%) | 5.9 | 5.7 | 4.1 | 5.4 | ≤ 20 |
+| model timing margin error (%) | 56 | 315 | 138 | 63 | ≤ 20 |
+
+At ss every slicer decision is right, but the first capture of rx_des misses, so the words carry 49 errors. The
+model's timing margin is far from the transistors' because it has no duty-cycle error, clock jitter or slicer
+aperture yet. Both rows are listed in `signoff/pending`.
+
+### 2.3 Energy at tt
 
 The table gives the energy of each supply group over the 381 compared bits of the same run. The clock lane
 (its driver and termination, amplifier copy, polyphase filter and limiters) is divided over eight bits.
@@ -66,7 +88,7 @@ The table gives the energy of each supply group over the 381 compared bits of th
 | clock lane ÷ 8 | 0.060 |
 | total | 0.461 |
 
-### 2.3 Blocks
+### 2.4 Blocks
 
 The table gives the block decks, each at the corners named.
 
@@ -87,7 +109,7 @@ The slicer and interpolator rows are from the decks as the sign-off command runs
 ss_lr, ss, ff and ff_hr comes from the lane bench's own run of the same deck. The others were run while the blocks
 were designed.
 
-### 2.4 Cost
+### 2.5 Cost
 
 The lane deck holds about 3,600 transistors and costs about 4.7 CPU seconds for each simulated bit at tt (2,409 CPU
 seconds for 512 UI at a 2 ps print step, run at a fixed code while the bench was built). The block runs before it (pulse responses, the
