@@ -52,22 +52,23 @@ The table gives the lane bench at tt (`python3 benches/lane.py --corner tt`, run
 ### 2.2 Lane at every corner
 
 The table gives the lane bench at the other corners, each at the codes that the model chose from that corner's own
-block runs (run folders `build/run/lane_CORNER`). ss_lr was still running when this table was written.
+block runs (run folders `build/run/lane_CORNER`).
 
-| Figure | tt | ss | ff | ff_hr | Limit |
-|---|---|---|---|---|---|
-| PRBS7 errors, 381 bits | 0 | 49 | 0 | 0 | 0 |
-| slicer decisions wrong | 0 | 0 | 0 | 0 | |
-| rx_des bits against the decisions | 0 wrong | 57 wrong | 0 wrong | 0 wrong | |
-| eye height (mV) | 175 | 151 | 167 | 205 | ≥ 70 |
-| eye width (UI) | 0.71 | 0.58 | 0.70 | 0.74 | ≥ 0.55 |
-| timing margin to the nearer edge (ps) | 8.4 | 2.2 | 5.9 | 8.4 | |
-| energy (pJ/bit) | 0.461 | | 0.639 | | ≤ 1.3 at tt |
-| interpolator code, DAC code | 1, 10 | 55, 10 | 42, 8 | 36, 7 | |
-| model eye height error (%) | 5.9 | 5.7 | 4.1 | 5.4 | ≤ 20 |
-| model timing margin error (%) | 56 | 315 | 138 | 63 | ≤ 20 |
+| Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, 381 bits | 0 | 49 | 45 | 0 | 0 | 0 |
+| slicer decisions wrong | 0 | 0 | 0 | 0 | 0 | |
+| rx_des bits against the decisions | 0 wrong | 57 wrong | 56 wrong | 0 wrong | 0 wrong | |
+| eye height (mV) | 175 | 151 | 114 | 167 | 205 | ≥ 70 |
+| eye width (UI) | 0.71 | 0.58 | 0.57 | 0.70 | 0.74 | ≥ 0.55 |
+| timing margin to the nearer edge (ps) | 8.4 | 2.2 | 1.9 | 5.9 | 8.4 | |
+| energy (pJ/bit) | 0.461 | 0.352 | 0.454 | 0.639 | 0.488 | ≤ 1.3 at tt |
+| interpolator code, DAC code | 1, 10 | 55, 10 | 52, 9 | 42, 8 | 36, 7 | |
+| model eye height error (%) | 5.9 | 5.7 | 10.7 | 4.1 | 5.4 | ≤ 20 |
+| model timing margin error (%) | 56 | 315 | 388 | 138 | 63 | ≤ 20 |
 
-At ss every slicer decision is right, but the first capture of rx_des misses, so the words carry 49 errors. The
+At ss and ss_lr every slicer decision is right, but the first capture of rx_des misses, so the words carry 49 and
+45 errors. The
 model's timing margin is far from the transistors' because it has no duty-cycle error, clock jitter or slicer
 aperture yet. Both rows are listed in `signoff/pending`.
 

@@ -105,7 +105,7 @@ Each failure met while the blocks and benches were built is kept here with its c
   read the word registers from a time whose words held decisions made before its record of slicer decisions began,
   so no forward alignment existed. The deserialiser outputs are now read from 3 ns and the words from 5 ns, and
   both carry every decision.
-- At ss the first capture of rx_des misses 57 of 381 bits although every slicer decision is right, so the lane
-  carries 49 errors at ss. The cause is not found yet. The rx_des bench passed at ss with stand-in slicers, so the
+- At ss and ss_lr the first capture of rx_des misses 57 and 56 of 381 bits although every slicer decision is
+  right, so the lane carries 49 and 45 errors there. The cause is not found yet. The rx_des bench passed at ss with stand-in slicers, so the
   real slicer's output edges or the lane's clock duty cycle (about ±4% from the interpolator) are the first places
   to look. Listed in `signoff/pending`.
