@@ -119,7 +119,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - low
      - A defined start state in every deck.
      - ``.ic`` in ``benches/lane.sp`` and ``benches/rx_des.sp``; the lane bench reads words off the divided clocks
-     - covered
+     - partly covered: the dividers start in the wrong order at ss and ss_lr in the lane (pending)
 
 2 Second review
 ---------------

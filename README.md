@@ -67,8 +67,8 @@ block runs (run folders `build/run/lane_CORNER`).
 | model eye height error (%) | 5.9 | 5.7 | 10.7 | 4.1 | 5.4 | ≤ 20 |
 | model timing margin error (%) | 56 | 315 | 388 | 138 | 63 | ≤ 20 |
 
-At ss and ss_lr every slicer decision is right, but the first capture of rx_des misses, so the words carry 49 and
-45 errors. The
+At ss and ss_lr every slicer decision is right, but the two 4 GHz dividers start in the wrong order there, so the
+odd data rx_des loses half its bits and the words carry 49 and 45 errors. The
 model's timing margin is far from the transistors' because it has no duty-cycle error, clock jitter or slicer
 aperture yet. Both rows are listed in `signoff/pending`.
 

@@ -105,7 +105,8 @@ Each failure met while the blocks and benches were built is kept here with its c
   read the word registers from a time whose words held decisions made before its record of slicer decisions began,
   so no forward alignment existed. The deserialiser outputs are now read from 3 ns and the words from 5 ns, and
   both carry every decision.
-- At ss and ss_lr the first capture of rx_des misses 57 and 56 of 381 bits although every slicer decision is
-  right, so the lane carries 49 and 45 errors there. The cause is not found yet. The rx_des bench passed at ss with stand-in slicers, so the
-  real slicer's output edges or the lane's clock duty cycle (about ±4% from the interpolator) are the first places
-  to look. Listed in `signoff/pending`.
+- At ss and ss_lr the odd data rx_des loses 57 and 56 of 381 bits (all on its q1 and q3) although every slicer
+  decision is right, so the lane carries 49 and 45 errors there. clk_c2c starts CK and CKB at mid-rail in the
+  operating point, and at these corners the two 4 GHz dividers come up in the wrong order (ck4e rises 184 ps after
+  ck4o instead of 63 ps), which the `.ic` of the dividers alone does not prevent. The fix, not yet made, is a
+  defined start level of CK in the lane deck and a printed check of the 63 ps lead. Listed in `signoff/pending`.
