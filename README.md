@@ -52,7 +52,7 @@ The table gives the lane bench at tt (`python3 benches/lane.py --corner tt`, run
 ### 2.2 Lane at every corner
 
 The table gives the lane bench at the other corners, each at the codes that the model chose from that corner's own
-block runs (run folders `build/run/lane_CORNER`).
+block runs (run folders `build/run/lane_CORNER`). Every figure is from transistors, except the two model rows.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The table gives the energy of each supply group over the 381 compared bits of th
 
 ### 2.4 Blocks
 
-The table gives the block decks, each at the corners named.
+The table gives the block decks on transistors, each at the corners named.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
 |---|---|---|---|---|---|---|---|
