@@ -6,6 +6,8 @@ from numbers import Integral
 
 import numpy as np
 
+from . import checks
+
 
 class EnergyError(ValueError):
     pass
@@ -21,15 +23,7 @@ class EnergyPerBit:
 # Input checks
 # ---------------------------------------------------------------------------
 def _floats(name, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise EnergyError(f"{name} is not numeric") from error
-    if array.ndim != 1 or array.size == 0:
-        raise EnergyError(f"{name} must be a non-empty 1-D array")
-    if not np.all(np.isfinite(array)):
-        raise EnergyError(f"{name} holds NaN or infinite values")
-    return array
+    return checks.floats(name, values, EnergyError)
 
 
 def _count(name, value):

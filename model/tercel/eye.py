@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import checks
+
 
 class EyeError(ValueError):
     pass
@@ -21,15 +23,7 @@ class EyeWidth:
 # Input checks
 # ---------------------------------------------------------------------------
 def _floats(name, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise EyeError(f"{name} is not numeric") from error
-    if array.ndim != 1 or array.size == 0:
-        raise EyeError(f"{name} must be a non-empty 1-D array")
-    if not np.all(np.isfinite(array)):
-        raise EyeError(f"{name} holds NaN or infinite values")
-    return array
+    return checks.floats(name, values, EyeError)
 
 
 def _scalar(name, value, positive=False):
