@@ -129,6 +129,9 @@ Vbench    vbench  0  {vdd}
 * ---------------------------------------------------------------------------
 * A symmetric divide-by-two can rest at its balanced point in a noise-free
 * transient, so every divider starts from a defined state.
+* clk_c2c rests at mid-rail in the operating point, so its latch pair starts
+* with CK low and CKB high, the state the divider lines below are written for.
+.ic v(xc2c.cp)=0 v(xc2c.cn)={vdd}
 .ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd}
 .ic v(xdiv4o.s)=0 v(xdiv4o.m)=0
 .ic v(xdiv2.s)=0  v(xdiv2.m)=0

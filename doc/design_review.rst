@@ -119,7 +119,8 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - low
      - A defined start state in every deck.
      - ``.ic`` in ``benches/lane.sp`` and ``benches/rx_des.sp``; the lane bench reads words off the divided clocks
-     - partly covered: the dividers start in the wrong order at ss and ss_lr in the lane (pending)
+     - covered; the lane deck also starts clk_c2c's latch pair, because the dividers alone came up in the wrong
+       order
 
 2 Second review
 ---------------

@@ -109,3 +109,18 @@ def test_des_bits_order_is_j():
     assert found.tolist() == sequence[4:4 + found.size].tolist()
     assert found.size == 20
 
+
+
+def test_place_words_with_copies_as_long_as_the_record():
+    # copies that run to the end of the record, lagging it by 20 decisions a slicer
+    bits = prbs.prbs7(500)
+    stream = stream_of_two(bits)
+    lag = 20
+    copies = [bits[0::2][lag:].copy(), bits[1::2][lag:].copy()]
+    placed, start, mismatches = words.place_words(stream, copies)
+    assert mismatches == 0
+    assert start == 2 * lag
+    assert placed.tolist() == bits[start:start + placed.size].tolist()
+    assert placed.size == bits.size - 2 * lag
+    copies[1][100] ^= 1
+    assert words.place_words(stream, copies)[2] == 1

@@ -13,6 +13,8 @@ DECISION_DELAY = 90e-12
 WORD_DELAY = 1e-9
 # deserialiser outputs settle within 215 ps of a 2 GHz rise and hold until the next
 DES_DELAY = 400e-12
+# a copy lags its slicer's record by at most this many decisions
+MAX_LAG = 63
 
 
 class WordError(ValueError):
@@ -98,12 +100,11 @@ def place_words(stream, word_sequences):
     for number, sequence in enumerate(word_sequences):
         positions = np.nonzero(stream.slicer == number)[0]
         own = stream.bits[positions]
-        if sequence.size > own.size - 1:
-            sequence = sequence[:own.size - 1]
-        alignment = prbs.compare(sequence, own)
-        mismatches += alignment.errors
+        alignment = prbs.compare(sequence, own, max_shift=min(MAX_LAG, own.size - 8))
         targets = np.arange(sequence.size) + alignment.shift
-        placed[positions[targets]] = sequence
+        inside = targets < positions.size
+        mismatches += int(np.count_nonzero(sequence[inside] != own[targets[inside]]))
+        placed[positions[targets[inside]]] = sequence[inside]
     filled = placed >= 0
     best_start, best_length, start = 0, 0, None
     for position, full in enumerate(np.append(filled, False)):

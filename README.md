@@ -53,6 +53,10 @@ The table gives the lane bench at tt (`python3 benches/lane.py --corner tt`, run
 
 The table gives the lane bench at the other corners, each at the codes that the model chose from that corner's own
 block runs (run folders `build/run/lane_CORNER`). Every figure is from transistors, except the two model rows.
+These runs were made before the lane deck gave clk_c2c a start state. At ss and ss_lr the two 4 GHz dividers then
+came up in the wrong order, so the odd data rx_des lost half its bits. With the start state, 3 ns runs at every
+corner (at the codes the model chose there) show the dividers in the right order (ck4o leading ck4e by 57 to 66 ps);
+the full corner runs with it are those of the sign-off command in CI.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
@@ -67,8 +71,8 @@ block runs (run folders `build/run/lane_CORNER`). Every figure is from transisto
 | model eye height error (%) | 5.9 | 5.7 | 10.7 | 4.1 | 5.4 | ≤ 20 |
 | model timing margin error (%) | 56 | 315 | 388 | 138 | 63 | ≤ 20 |
 
-At ss and ss_lr every slicer decision is right, but the two 4 GHz dividers start in the wrong order there, so the
-odd data rx_des loses half its bits and the words carry 49 and 45 errors. The
+At ss and ss_lr every slicer decision is right, and the 49 and 45 errors come from the divider start order
+described above. The
 model's timing margin is far from the transistors' because it has no duty-cycle error, clock jitter or slicer
 aperture yet. Both rows are listed in `signoff/pending`.
 

@@ -105,8 +105,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   read the word registers from a time whose words held decisions made before its record of slicer decisions began,
   so no forward alignment existed. The deserialiser outputs are now read from 3 ns and the words from 5 ns, and
   both carry every decision.
-- At ss and ss_lr the odd data rx_des loses 57 and 56 of 381 bits (all on its q1 and q3) although every slicer
-  decision is right, so the lane carries 49 and 45 errors there. clk_c2c starts CK and CKB at mid-rail in the
-  operating point, and at these corners the two 4 GHz dividers come up in the wrong order (ck4e rises 184 ps after
-  ck4o instead of 63 ps), which the `.ic` of the dividers alone does not prevent. The fix, not yet made, is a
-  defined start level of CK in the lane deck and a printed check of the 63 ps lead. Listed in `signoff/pending`.
+- With the lane deck's shunt at 1e8 the two 4 GHz dividers came up in the wrong order at every corner (ck4e rising
+  184 ps after ck4o instead of 63 ps), so the odd data rx_des lost about 57 of 381 bits (all on its q1 and q3)
+  while every slicer decision was right. clk_c2c rests at mid-rail in the operating point, and which edge comes
+  first then depends on the interpolator code and the corner. The lane deck now starts the converter's latch pair
+  with CK low and CKB high, the state the dividers' start lines are written for. Silicon needs a common reset of
+  the two dividers.
+- The word stream was aligned to the slicer record with a search of a single shift when the copy ran to the end of
+  the record, so a lag of more than one decision read as no alignment. The search now covers 63 decisions.
