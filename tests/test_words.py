@@ -45,7 +45,6 @@ def test_merge_interleaves_by_time():
     stream = words.merge([even, odd])
     assert stream.bits.tolist() == [1, 0, 1, 0, 1]
     assert stream.slicer.tolist() == [0, 1, 0, 1, 0]
-    assert stream.index.tolist() == [0, 0, 1, 1, 2]
     late = (np.array([62.5e-12, 187.5e-12]), np.array([0, 0], dtype=np.uint8))
     assert words.merge([late, even]).slicer.tolist() == [1, 0, 1, 0, 1]
 

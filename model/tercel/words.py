@@ -26,7 +26,6 @@ class Stream:
     bits: np.ndarray
     times: np.ndarray
     slicer: np.ndarray
-    index: np.ndarray
 
 
 def decisions(t, q, clock, vdd, first, last, delay=DECISION_DELAY):
@@ -43,12 +42,11 @@ def merge(per_slicer):
     times = np.concatenate([edges for edges, _ in per_slicer])
     bits = np.concatenate([values for _, values in per_slicer])
     slicer = np.concatenate([np.full(len(edges), number) for number, (edges, _) in enumerate(per_slicer)])
-    index = np.concatenate([np.arange(len(edges)) for edges, _ in per_slicer])
     order = np.argsort(times, kind="stable")
     gaps = np.diff(times[order])
     if gaps.size and gaps.min() <= 0:
         raise WordError("two decisions share one instant")
-    return Stream(bits[order], times[order], slicer[order], index[order])
+    return Stream(bits[order], times[order], slicer[order])
 
 
 def read_copies(t, outputs, clock, edge, vdd, first, delay):
