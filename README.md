@@ -25,60 +25,43 @@ One bit is drawn below. The clock lane is shared by eight bits.
 
 ## 2 Results
 
-The figures below are from transistor runs of the lane bench (`benches/lane.py`) and the block decks, and from the
-first-cut peak-distortion model (`model/tercel/peak.py`) where marked. The lane bench compares 381 bits of PRBS7,
-sent with both neighbours switching and read off the word registers, at the interpolator and DAC codes that the
-model chose from the same run's block simulations. ngspice's devices are silent in transient, so a
-transistor run proves no error rate beyond its bit count. Rows that are not met are listed in `signoff/pending`.
+The figures below come from the clean-clone run of `.ci/run` on commit eafcbb0, made on 2026-12-20 on eight
+cores, whose `signoff run signoff/tercel.toml` ran the lane bench (`benches/lane.py`) and the `slicer` and `interp`
+decks at every corner (run folders `build/signoff/tercel/spec/BENCH/CORNER`). It ended SIGNOFF OPEN with every
+failed row on the pending list. Figures are from transistors unless marked model, which is the first-cut
+peak-distortion model (`model/tercel/peak.py`) built from the same run's block simulations. The lane bench compares
+381 bits of PRBS7, sent with both neighbours switching and read off the word registers, at the interpolator and DAC
+codes that the model chose. ngspice's devices are silent in transient, so a transistor run proves no error rate
+beyond its bit count. Rows that are not met are listed in `signoff/pending`.
 
-### 2.1 Lane at tt
+### 2.1 Lane at every corner
 
-The table gives the lane bench at tt (`python3 benches/lane.py --corner tt`, run folder `build/run/lane_tt`).
-
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| PRBS7 errors | 0 of 381 bits | 0 | transistors |
-| eye height at the slicer inputs, locked phase | 175 mV | ≥ 70 mV (ss) | transistors |
-| eye width around the locked phase | 0.71 UI (44.5 ps) | ≥ 0.55 UI (ss) | transistors |
-| timing margin to the nearer eye edge, less 13.1 ps of allowances | 8.4 ps | | transistors |
-| energy | 0.461 pJ/bit | ≤ 1.3 pJ/bit, stretch 0.7 | transistors |
-| slicer decisions wrong | 0 of 381 | | transistors |
-| deserialiser and word-register bits against the decisions they carry | 0 wrong | | transistors |
-| slicer clock edge spread with the clock line's neighbours switching | 3.7 ps pk-pk | | transistors |
-| model eye height at the chosen code | 186 mV (5.9% from the transistors) | within 20% | model |
-| model timing margin | 13.2 ps (56% from the transistors) | within 20% | model |
-| interpolator code, DAC code, lock bias | 1, 10, −9.0 ps | | model |
-
-### 2.2 Lane at every corner
-
-The table gives the lane bench at the other corners, each at the codes that the model chose from that corner's own
-block runs (run folders `build/run/lane_CORNER`). Every figure is from transistors, except the two model rows.
-These runs were made before the lane deck gave clk_c2c a start state. At ss and ss_lr the two 4 GHz dividers then
-came up in the wrong order, so the odd data rx_des lost half its bits. With the start state, 3 ns runs at every
-corner (at the codes the model chose there) show the dividers in the right order (ck4o leading ck4e by 57 to 66 ps);
-the full corner runs with it are those of the sign-off command in CI.
+The table gives the lane bench at each corner. The timing margin is the distance from the slicer clock's mid-rail
+crossing to the nearer eye edge, less 13.1 ps of allowances.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, 381 bits | 0 | 49 | 45 | 0 | 0 | 0 |
+| PRBS7 errors, 381 bits compared | 0 | 0 | 0 | 0 | 0 | 0 |
 | slicer decisions wrong | 0 | 0 | 0 | 0 | 0 | |
-| rx_des bits against the decisions | 0 wrong | 57 wrong | 56 wrong | 0 wrong | 0 wrong | |
-| eye height (mV) | 175 | 151 | 114 | 167 | 205 | ≥ 70 |
-| eye width (UI) | 0.71 | 0.58 | 0.57 | 0.70 | 0.74 | ≥ 0.55 |
-| timing margin to the nearer edge (ps) | 8.4 | 2.2 | 1.9 | 5.9 | 8.4 | |
-| energy (pJ/bit) | 0.461 | 0.352 | 0.454 | 0.639 | 0.488 | ≤ 1.3 at tt |
-| interpolator code, DAC code | 1, 10 | 55, 10 | 52, 9 | 42, 8 | 36, 7 | |
-| model eye height error (%) | 5.9 | 5.7 | 10.7 | 4.1 | 5.4 | ≤ 20 |
-| model timing margin error (%) | 56 | 315 | 388 | 138 | 63 | ≤ 20 |
+| rx_des and rx_word bits against the decisions they carry | 0 wrong | 0 wrong | 0 wrong | 0 wrong | 0 wrong | |
+| eye height at the slicer inputs, locked phase (mV) | 175.4 | 151.5 | 112.4 | 167.3 | 204.9 | ≥ 70 |
+| eye width around the locked phase (UI) | 0.720 | 0.592 | 0.559 | 0.707 | 0.747 | ≥ 0.55 |
+| timing margin to the nearer edge (ps) | 8.6 | 2.5 | 0.6 | 6.2 | 8.6 | |
+| slicer clock edge spread, clock line's neighbours switching (ps pk-pk) | 2.2 | 3.8 | 4.3 | 2.9 | 2.5 | |
+| energy (pJ/bit) | 0.463 | 0.353 | 0.453 | 0.640 | 0.489 | ≤ 1.3 at tt, stretch 0.7 |
+| h0 at the slicer inputs (mV) | 191.3 | 170.3 | 128.7 | 185.2 | 220.7 | |
+| interpolator code, DAC code (model) | 33, 10 | 55, 10 | 51, 9 | 42, 8 | 36, 7 | |
+| lock bias chosen for the corner (model, ps) | −9.1 | +21.6 | +0.9 | −19.1 | −4.8 | |
+| model eye height error (%) | 5.8 | 6.1 | 12.9 | 4.1 | 5.4 | ≤ 20 |
+| model timing margin error (%) | 52 | 275 | 1394 | 130 | 62 | ≤ 20 |
 
-At ss and ss_lr every slicer decision is right, and the 49 and 45 errors come from the divider start order
-described above. The
-model's timing margin is far from the transistors' because it has no duty-cycle error, clock jitter or slicer
-aperture yet. Both rows are listed in `signoff/pending`.
+The eye width at ss_lr passes by 0.6 ps. The model's timing margin is far from the transistors' because it has no
+duty-cycle error, clock jitter or slicer aperture yet, and the lock bias is still chosen for each corner from the
+model's own eye, which the logic cannot know. Both are listed in `signoff/pending`.
 
-### 2.3 Energy at tt
+### 2.2 Energy at tt
 
-The table gives the energy of each supply group over the 381 compared bits of the same run. The clock lane
+The table gives the energy of each supply group over the 381 compared bits of the same run at tt. The clock lane
 (its driver and termination, amplifier copy, polyphase filter and limiters) is divided over eight bits.
 
 | Block group | pJ/bit |
@@ -88,18 +71,18 @@ The table gives the energy of each supply group over the 381 compared bits of th
 | rx_term (termination current) | 0.161 |
 | rx_amp | 0.081 |
 | four rx_slicer and two rx_dac | 0.030 |
-| rx_des, rx_word and clk_div | 0.005 |
+| rx_des, rx_word and clk_div | 0.006 |
 | clk_pi and clk_c2c | 0.031 |
 | clock lane ÷ 8 | 0.060 |
-| total | 0.461 |
+| total | 0.463 |
 
-### 2.4 Blocks
+### 2.3 Blocks
 
 The table gives the block decks on transistors, each at the corners named.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
 |---|---|---|---|---|---|---|---|
-| slicer resolve, 20 mV, worse of 0 and 105 °C (ps) | 33.5 | 42.9 | 42.4 | 26.9 | 27.2 | ≤ 50 | `benches/slicer.sp` |
+| slicer resolve, 20 mV, worse of 0 and 105 °C (ps) | 33.5 | 43.4 | 42.8 | 27.0 | 27.4 | ≤ 50 | `benches/slicer.sp` |
 | interpolator monotonic | 1 | 1 | 0 | 1 | 1 | 1 | `benches/interp.sp` |
 | interpolator largest step (ps) | 3.76 | 5.13 | 11.07 | 7.00 | 5.29 | ≤ 4 | `benches/interp.sp` |
 | tx_drv pull-up / pull-down (Ω) | 49.5 / 50.1 | 63.8 / 62.6 | 50.3 / 48.5 | 38.8 / 39.9 | 53.6 / 55.1 | 50 ± 20% | `benches/tx_drv.sp` |
@@ -110,16 +93,29 @@ The table gives the block decks on transistors, each at the corners named.
 | rx_amp h0, symbol units (mV) | 93.6 | | 65.0 | | 107.4 | | `benches/rx_amp.sp` |
 | line loss at 8 GHz, 50 Ω ends (dB) | 3.02 | | | | | 3.0 ± 0.1 | `tests/test_channel.py` |
 
-The slicer and interpolator rows are from the decks as the sign-off command runs them; the interpolator row at
-ss_lr, ss, ff and ff_hr comes from the lane bench's own run of the same deck. The others were run while the blocks
-were designed.
+The slicer and interpolator rows are from the decks as the sign-off command ran them in the same clean-clone run.
+The others were run while the blocks were designed.
 
-### 2.5 Cost
+### 2.4 Cost
 
-The lane deck holds about 3,600 transistors and costs about 4.7 CPU seconds for each simulated bit at tt (2,409 CPU
-seconds for 512 UI at a 2 ps print step, run at a fixed code while the bench was built). The block runs before it (pulse responses, the
-interpolator sweep and the DAC) take about 10 CPU minutes more, and run side by side. The lane bench's `minutes`
-in `signoff/tercel.toml` is set from this cost.
+The table gives the cost of each bench in the same clean-clone run, in which every bench started at once on eight
+cores with one ngspice thread a run. At the start more runs than cores were waiting, so the wall minutes of the
+block runs and decks overstate their CPU minutes. The lane runs came later and their CPU time was measured. These
+are benchmarks, not timed tests.
+
+| Bench | Minutes a corner | Corners | Minutes in all |
+|---|---|---|---|
+| `slicer` deck, one temperature (wall) | 0.7 to 1.0 | 10 | 9 |
+| `interp` deck, 64 codes through the clock lane (wall) | 17 to 19 | 5 | 90 |
+| `lane`, block runs (pulse responses, phase table, DAC) side by side (wall) | 27 to 29 | 5 | 141 |
+| `lane`, transistor lane of 512 UI (CPU) | 66 to 72 | 5 | 343 |
+| the whole of `.ci/run`, 92 minutes of wall time (CPU) | | | 534 |
+
+The lane deck holds about 3,600 transistors and cost 7.7 to 8.3 CPU seconds for each simulated bit in this run
+(4.7 when it ran alone while the bench was built). The lane bench's longest corner (ff_hr) took 91.5 minutes, so
+its `minutes` in `signoff/tercel.toml` is 115, which still fits the 120 minutes that CI is given. On two cores the
+same run would take more than 260 minutes, so CI does not yet fit a two-core machine. This is listed in
+`signoff/pending`.
 
 ## 3 Tools
 
