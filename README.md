@@ -107,8 +107,8 @@ are benchmarks, not timed tests.
 |---|---|---|---|
 | `slicer` deck, one temperature (wall) | 0.7 to 1.0 | 10 | 9 |
 | `interp` deck, 64 codes through the clock lane (wall) | 17 to 19 | 5 | 90 |
-| `lane`, block runs (pulse responses, phase table, DAC) side by side (wall) | 27 to 29 | 5 | 141 |
-| `lane`, transistor lane of 512 UI (CPU) | 66 to 72 | 5 | 343 |
+| `lane`, block runs (pulse responses, phase table, DAC), sum of their wall times | 27 to 29 | 5 | 141 |
+| `lane`, transistor lane of 512 UI (CPU) | 66 to 71 | 5 | 340 |
 | the whole of `.ci/run`, 92 minutes of wall time (CPU) | | | 534 |
 
 The lane deck holds about 3,600 transistors and cost 7.7 to 8.3 CPU seconds for each simulated bit in this run
