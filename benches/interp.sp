@@ -70,13 +70,11 @@ Cdes3     sq3   0  1f
 
 * first dividers, wired as in the lane
 Xdiv4e    ckb   ck     ck4e  ck4eb  vdes 0  clk_div
-Xdiv4o    ck    ckb    ck4o  ck4ob  vdes 0  clk_div
+Xretime   ck4e  ck     ckb    ck4o  ck4ob  vdes 0  clk_retime
 Cdiv4e    ck4e  0  1f
 Cdiv4eb   ck4eb 0  1f
 Cdiv4o    ck4o  0  1f
 Cdiv4ob   ck4ob 0  1f
-.ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd}
-.ic v(xdiv4o.s)=0 v(xdiv4o.m)=0
 
 * The operating point fails at ss (every node NaN) without a 1 Gohm shunt on
 * every node, and 1e12 is not enough.

@@ -12,9 +12,10 @@
 * ---------------------------------------------------------------------------
 * Dividers
 * ---------------------------------------------------------------------------
-* 4 GHz for the even slicers toggles on CKB, for the odd slicers on CK
+* 4 GHz for the even slicers toggles on CKB, and the odd slicers' copy is its
+* complement retimed on CK, so ck4o leads ck4e by 62.5 ps from any start
 Xdiv4e    ckb   ck     ck4e  ck4eb  vdes 0  clk_div
-Xdiv4o    ck    ckb    ck4o  ck4ob  vdes 0  clk_div
+Xretime   ck4e  ck     ckb   ck4o   ck4ob  vdes 0  clk_retime
 Xdiv2     ck4e  ck4eb  ck2   ck2b   vdes 0  clk_div
 Xdiv1     ck2b  ck2    ck1   ck1b   vdes 0  clk_div
 Xdiv05    ck1   ck1b   ck05  ck05b  vdes 0  clk_div
@@ -123,20 +124,6 @@ Vclk      vclk    0  {vdd}
 Vload     vload   0  {vdd}
 Vnbr      vnbr    0  {vdd}
 Vbench    vbench  0  {vdd}
-
-* ---------------------------------------------------------------------------
-* Divider start state
-* ---------------------------------------------------------------------------
-* A symmetric divide-by-two can rest at its balanced point in a noise-free
-* transient, so every divider starts from a defined state.
-* clk_c2c rests at mid-rail in the operating point, so its latch pair starts
-* with CK low and CKB high, the state the divider lines below are written for.
-.ic v(xc2c.cp)=0 v(xc2c.cn)={vdd}
-.ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd}
-.ic v(xdiv4o.s)=0 v(xdiv4o.m)=0
-.ic v(xdiv2.s)=0  v(xdiv2.m)=0
-.ic v(xdiv1.s)=0  v(xdiv1.m)={vdd}
-.ic v(xdiv05.s)=0 v(xdiv05.m)=0
 
 * Idle current nodes of the interpolators and the dynamic latch of tx_mux2 are
 * held only by leakage, so every node gets a shunt to reach an operating point.
