@@ -7,15 +7,14 @@
 * Evaluation
 * ---------------------------------------------------------------------------
 * The threshold pair is crossed against the signal pair (thn beside inp), so
-* side a wins when inp - inn > thp - thn. Equal pairs give a threshold gain
-* near one and make thp = thn an exact zero. rvt keeps the pairs near weak
-* inversion, which raises their gain over the latch and lowers the channel
-* charge drawn from the amplifier.
+* side a wins when inp - inn > thp - thn, and thp = thn is an exact zero.
+* rvt keeps the pairs near weak inversion, which raises their gain over the
+* latch and lowers the channel charge drawn from the amplifier.
 Ntail   tail ck   vss vss nmos_lvt  l=20n nfin=32   ; sets integration time, 43 ps resolve at ss against 50
-Nsigp   xa   inp  tail vss nmos_rvt  l=20n nfin=160 ; both pairs give 3 sigma 12.6 mV of the 15 mV target
-Nthrn   xa   thn  tail vss nmos_rvt  l=20n nfin=160 ; equal to Nsigp for unit threshold gain
+Nsigp   xa   inp  tail vss nmos_rvt  l=20n nfin=160 ; 2.0 mV sigma a device for the 15 mV 3 sigma budget
+Nthrn   xa   thn  tail vss nmos_rvt  l=20n nfin=72  ; threshold gain 1.02 at tt, 160 fins gave 1.70
 Nsign   xb   inn  tail vss nmos_rvt  l=20n nfin=160 ; as Nsigp
-Nthrp   xb   thp  tail vss nmos_rvt  l=20n nfin=160 ; as Nthrn
+Nthrp   xb   thp  tail vss nmos_rvt  l=20n nfin=72  ; as Nthrn
 
 * Integration capacitors. The pairs draw their channel charge through the
 * amplifier's 400 ohm outputs at the clock edge, which shrinks the signal
@@ -33,8 +32,14 @@ Nlpb    sb   sa   vdd  vdd pmos_slvt l=20n nfin=12  ; as Nlpa
 * precharge while ck is low
 Npsa    sa   ck   vdd  vdd pmos_lvt  l=20n nfin=6   ; sa back to vdd well inside the 62 ps precharge
 Npsb    sb   ck   vdd  vdd pmos_lvt  l=20n nfin=6   ; as Npsa
-Npxa    xa   ck   vdd  vdd pmos_lvt  l=20n nfin=8   ; clears xa so no decision carries over
+Npxa    xa   ck   vdd  vdd pmos_lvt  l=20n nfin=8   ; recharges xa, the pairs and the tail in the precharge
 Npxb    xb   ck   vdd  vdd pmos_lvt  l=20n nfin=8   ; as Npxa
+Npeq    xa   ck   xb   vdd pmos_lvt  l=20n nfin=8   ; as Npxa, equalises xa and xb (see below)
+
+* At ss the side that was discharged is still 10 to 20 mV below vdd when ck
+* rises, because the precharge also charges the pairs and the tail. The
+* equaliser joins xa and xb through the precharge, so both sides start the
+* next decision equal whatever the previous one was.
 
 * ---------------------------------------------------------------------------
 * Output latch

@@ -85,6 +85,8 @@ let last = 0
 let threshold = 0
 let lowest = 0
 let highest = 0
+let thresholds = vector(4)
+let index = 0
 op
 let const.supply = v(vdd)
 let const.cm = 0.671*supply
@@ -160,7 +162,7 @@ foreach target 0 16 32 63
     alter vinp dc = $&plus
     alter vinn dc = $&minus
     tran 0.5p 120p
-    let const.last = length(v(q)) - 1
+        let const.last = length(v(q)) - 1
     if v(q)[last] > v(qb)[last]
       let const.high = middle
     else
@@ -177,5 +179,25 @@ foreach target 0 16 32 63
   end
   let const.threshold = 500*(low + high)
   echo "threshold_mv_code$target = $&threshold"
+  let const.thresholds[const.index] = const.threshold
+  let const.index = const.index + 1
 end
+setplot const
+
+* ---------------------------------------------------------------------------
+* Step referred to the slicer input
+* ---------------------------------------------------------------------------
+* Mean step over each span of codes between the thresholds above.
+let spans = vector(3)
+let spans[0] = (thresholds[1] - thresholds[0])/16
+let spans[1] = (thresholds[2] - thresholds[1])/16
+let spans[2] = (thresholds[3] - thresholds[2])/31
+let step_mv_max = vecmax(spans)
+let step_mv_min = vecmin(spans)
+let threshold_full_scale_mv = thresholds[3] - thresholds[0]
+let threshold_gain = threshold_full_scale_mv/dac_full_scale_mv
+echo "step_mv_max = $&step_mv_max"
+echo "step_mv_min = $&step_mv_min"
+echo "threshold_full_scale_mv = $&threshold_full_scale_mv"
+echo "threshold_gain = $&threshold_gain"
 .endc

@@ -23,22 +23,30 @@ Cck     ck   0 {0.15f*wscale}
 * the falling edge of ck, so it has settled through 400 ohm by the next
 * rising edge. Cycles are -20, +20, -20, +2, -2, +540 and -540 mV.
 .param cm={0.671*vdd}
-Vinp    srcp 0 pwl(0 {cm-0.010}
-+                  125p {cm-0.010}  145p {cm+0.010}
-+                  250p {cm+0.010}  270p {cm-0.010}
-+                  375p {cm-0.010}  395p {cm+0.001}
-+                  500p {cm+0.001}  520p {cm-0.001}
-+                  625p {cm-0.001}  645p {cm+0.270}
-+                  750p {cm+0.270}  770p {cm-0.270})
-Vinn    srcn 0 pwl(0 {cm+0.010}
-+                  125p {cm+0.010}  145p {cm-0.010}
-+                  250p {cm-0.010}  270p {cm+0.010}
-+                  375p {cm+0.010}  395p {cm-0.001}
-+                  500p {cm-0.001}  520p {cm+0.001}
-+                  625p {cm+0.001}  645p {cm-0.270}
-+                  750p {cm-0.270}  770p {cm+0.270})
-Rsrcp   srcp inp {400*rscale}
-Rsrcn   srcn inn {400*rscale}
+.param main=1
+Vinp    srcp 0 pwl(0 {cm-0.010*main}
++                  125p {cm-0.010*main}  145p {cm+0.010*main}
++                  250p {cm+0.010*main}  270p {cm-0.010*main}
++                  375p {cm-0.010*main}  395p {cm+0.001*main}
++                  500p {cm+0.001*main}  520p {cm-0.001*main}
++                  625p {cm-0.001*main}  645p {cm+0.270*main}
++                  750p {cm+0.270*main}  770p {cm-0.270*main})
+Vinn    srcn 0 pwl(0 {cm+0.010*main}
++                  125p {cm+0.010*main}  145p {cm-0.010*main}
++                  250p {cm-0.010*main}  270p {cm+0.010*main}
++                  375p {cm+0.010*main}  395p {cm-0.001*main}
++                  500p {cm-0.001*main}  520p {cm+0.001*main}
++                  625p {cm+0.001*main}  645p {cm-0.270*main}
++                  750p {cm-0.270*main}  770p {cm+0.270*main})
+
+* Aperture step, zero in the resolve cycles. The first decision is taken at
+* prev, then the input moves to -level and steps to +level at tstep with a
+* 10 ps edge. Both sources add to the levels above.
+.param prev=0 level=0 tstep=1n
+Vstepp  stepp srcp pwl(0 {prev/2}  105p {prev/2}  120p {-level/2}  {tstep-5p} {-level/2}  {tstep+5p} {level/2})
+Vstepn  stepn srcn pwl(0 {-prev/2} 105p {-prev/2} 120p {level/2}   {tstep-5p} {level/2}   {tstep+5p} {-level/2})
+Rsrcp   stepp inp {400*rscale}
+Rsrcn   stepn inn {400*rscale}
 
 * ---------------------------------------------------------------------------
 * Device under test
@@ -122,4 +130,69 @@ echo "resolve_rise_ps = $&resolve_rise_ps"
 echo "resolve_fall_ps = $&resolve_fall_ps"
 echo "settle_small_ps = $&settle_small_ps"
 echo "settle_large_ps = $&settle_large_ps"
+
+* ---------------------------------------------------------------------------
+* Aperture and memory
+* ---------------------------------------------------------------------------
+* A 20 mV rising step is moved across the second clock edge by bisection,
+* after a first decision of +100 or -100 mV. The flip instant is where the
+* step crosses zero at the slicer pins when it decides half the time.
+* aperture_ps is the mean flip instant after ck crosses mid-rail, and
+* memory_ps is the shift of the flip instant between the two previous
+* decisions.
+setplot const
+let early = 0
+let late = 0
+let middle = 0
+let final = 0
+let flip = vector(2)
+let case = 0
+let wins = 0
+let tck = 0
+let tin = 0
+alterparam main = 0
+alterparam level = 0.02
+foreach previous 0.1 -0.1
+  alterparam prev = $previous
+  let const.early = 165p
+  let const.late = 215p
+  while const.late - const.early > 0.2p
+    let const.middle = (const.early + const.late)/2
+    alterparam tstep = $&const.middle
+    reset
+    tran 0.5p 270p
+    let const.final = length(v(q)) - 1
+    let const.wins = v(q)[const.final] - v(qb)[const.final]
+    if const.wins > 0
+      let const.early = const.middle
+    else
+      let const.late = const.middle
+    end
+  end
+  setplot const
+  if early = 165p
+    echo "error: flip instant before its bracket"
+  end
+  if late = 215p
+    echo "error: flip instant after its bracket"
+  end
+
+  let const.middle = (const.early + const.late)/2
+  alterparam tstep = $&const.middle
+  reset
+  tran 0.5p 270p
+  let half = 0.5*v(vdd)[0]
+  meas tran m.ck when v(ck)=$&half rise=2
+  let difference = v(inp) - v(inn)
+  meas tran m.in when difference=0 cross=1 td=150p
+  let const.tck = m.ck
+  let const.tin = m.in
+  setplot const
+  let flip[case] = tin - tck
+  let case = case + 1
+end
+let aperture_ps = mean(flip)*1e12
+let memory_ps = abs(flip[0] - flip[1])*1e12
+echo "aperture_ps = $&aperture_ps"
+echo "memory_ps = $&memory_ps"
 .endc
