@@ -9,12 +9,15 @@
 * The threshold pair is crossed against the signal pair (thn beside inp), so
 * side a wins when inp - inn > thp - thn, and thp = thn is an exact zero.
 * rvt keeps the pairs near weak inversion, which raises their gain over the
-* latch and lowers the channel charge drawn from the amplifier.
+* latch and lowers the channel charge drawn from the amplifier. The signal
+* pair loses gain behind the amplifier's 400 ohm and the threshold pair does
+* not, so the threshold pair is the smaller one. At 96 fins the loss and the
+* curvature of unequal pairs leave the flattest threshold gain over the codes.
 Ntail   tail ck   vss vss nmos_lvt  l=20n nfin=32   ; sets integration time, 43 ps resolve at ss against 50
 Nsigp   xa   inp  tail vss nmos_rvt  l=20n nfin=160 ; 2.0 mV sigma a device for the 15 mV 3 sigma budget
-Nthrn   xa   thn  tail vss nmos_rvt  l=20n nfin=72  ; threshold gain 1.02 at tt, 160 fins gave 1.70
+Nthrn   xa   thn  tail vss nmos_rvt  l=20n nfin=96  ; threshold gain 1.15 and flattest over the codes (160 gave 1.70)
 Nsign   xb   inn  tail vss nmos_rvt  l=20n nfin=160 ; as Nsigp
-Nthrp   xb   thp  tail vss nmos_rvt  l=20n nfin=72  ; as Nthrn
+Nthrp   xb   thp  tail vss nmos_rvt  l=20n nfin=96  ; as Nthrn
 
 * Integration capacitors. The pairs draw their channel charge through the
 * amplifier's 400 ohm outputs at the clock edge, which shrinks the signal

@@ -154,8 +154,8 @@ alterparam main = 0
 alterparam level = 0.02
 foreach previous 0.1 -0.1
   alterparam prev = $previous
-  let const.early = 165p
-  let const.late = 215p
+  let const.early = 160p
+  let const.late = 240p
   while const.late - const.early > 0.2p
     let const.middle = (const.early + const.late)/2
     alterparam tstep = $&const.middle
@@ -170,10 +170,10 @@ foreach previous 0.1 -0.1
     end
   end
   setplot const
-  if early = 165p
+  if early = 160p
     echo "error: flip instant before its bracket"
   end
-  if late = 215p
+  if late = 240p
     echo "error: flip instant after its bracket"
   end
 

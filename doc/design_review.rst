@@ -118,9 +118,42 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - A symmetric divide-by-two can rest at its balanced point in a noise-free transient.
      - low
      - A defined start state in every deck.
-     - ``.ic`` in ``benches/lane.sp`` and ``benches/rx_des.sp``; the lane bench reads words off the divided clocks
-     - covered; the lane deck also starts clk_c2c's latch pair, because the dividers alone came up in the wrong
-       order
+     - ``benches/clk_div.sp`` from every divider and clk_c2c state, and from the operating point as the lane deck
+       starts
+     - covered; no deck starts a divider or clk_c2c with ``.ic`` (finding 16)
+   * - 16
+     - The order of the two 4 GHz dividers exists only as ``.ic``. In the wrong order ck4o lags ck4e, and the odd
+       rx_des lost 57 of 381 bits.
+     - high
+     - ck4o is ck4e's complement retimed on the CK rise by clk_retime, so the order needs no reset and no ``.ic``.
+     - ``benches/clk_div.sp`` at ss and ff (``odd_lead_min_ps``, ``odd_lead_max_ps``, ``order_wrong``),
+       ``benches/rx_des.sp`` (capture margins of both copies)
+     - covered; ``benches/rx_des.sp`` not yet rerun at ss and ff (pending)
+   * - 17
+     - The slicer decides several picoseconds after its clock crosses mid-rail, and at ss its outcome depends on
+       the previous decision.
+     - high
+     - Aperture and memory measured at every corner and both temperatures. xa and xb are equalised in the
+       precharge, which removes the memory at its cause.
+     - ``benches/slicer.sp`` (``aperture_ps``, ``memory_ps``); the lane and the model do not yet read the eye at
+       the measured instant
+     - partly covered: lane and model pending
+   * - 19
+     - The threshold pair refers to the input with a gain of 1.70, so the DAC step at the input was 9.8 mV against
+       5 to 6 mV.
+     - medium
+     - Threshold pair of 96 fins against 160 and a DAC unit of 241 ohm.
+     - ``benches/rx_dac.sp`` (``step_mv_max``, ``step_mv_min``, ``threshold_full_scale_mv``); the seeded mismatch
+       bench is not built
+     - partly covered: mismatch bench pending
+   * - 26
+     - A divider reset released from the word clock lands anywhere in the CK period, and one release in two gives
+       the wrong order.
+     - high
+     - No reset. ck4o is ck4e's complement retimed on the CK rise, with setup of 62.5 ps less the divider's
+       clock-to-output.
+     - ``benches/clk_div.sp`` from every start state at ss and ff (``retime_setup_ps``)
+     - covered
 
 2 Second review
 ---------------

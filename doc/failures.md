@@ -57,6 +57,14 @@ Each failure met while the blocks and benches were built is kept here with its c
 - PMOS lower spares measured 36 Ω near 0.29 V, so the string current moved with the code. They are nmos_slvt.
 - The closed inner switches of any such string leave 0.3 to 0.8 mV between the outputs at code 0. A ratioed NOR
   detects code 0 and joins both outputs to one node, so code 0 is exact to 0.1 µV.
+- The slicer's flip instant for a 20 mV step moved by 1.96 ps at ss and 0 °C with the sign of the previous
+  decision. The node xa or xb that the last decision discharged was still 10 to 20 mV below vdd when ck rose,
+  because the precharge also charges the pairs and the tail. A PMOS equaliser between xa and xb during precharge
+  brings the shift to 0.002 to 0.004 ps at ss and 0 °C for about 1 ps more resolve time.
+- The threshold pair of 160 fins referred the DAC step to the input at 9.8 mV near code 0 and 6.5 mV near code 63,
+  because the signal pair loses gain behind 400 Ω. Threshold pairs of 80 and 72 fins with the 290 Ω unit gave 5.7
+  to 6.3 mV and 5.1 to 6.2 mV at tt, because unequal pairs bend the transfer the other way. At 96 fins the two
+  effects cancel within 4% (6.3 to 6.8 mV), and a DAC unit of 241 Ω brings the step to 5.4 to 5.6 mV.
 
 ## 6 Clock lane
 
@@ -85,8 +93,14 @@ Each failure met while the blocks and benches were built is kept here with its c
   on CK (xdiv4o) clocks the odd rx_des, so a bit has five dividers.
 - Dynamic latches were planned for the slow ranks, but an off lvt fin leaks 1.3 nA at ss and 105 °C. Every latch is
   static, at eight transistors.
-- The odd rx_des lose every bit if ck4o does not lead ck4e by 62.5 ps. The start state of every deck sets it with
-  `.ic`; silicon needs a common reset of the two 4 GHz dividers.
+- The odd rx_des lose every bit if ck4o does not lead ck4e by 62.5 ps. The start state of every deck set it with
+  `.ic`, which silicon does not have.
+- A common reset of the two 4 GHz dividers cannot set the order either, because its release lands anywhere in the
+  CK period once the interpolator has moved CK, and a release in the 62.5 ps after a CK rise lets xdiv4e toggle
+  first. The odd copy is now ck4e's complement retimed on the CK rise (clk_retime), so the order is made by the
+  circuit and no deck starts a divider or clk_c2c with `.ic`.
+- The first retimer took q from the slave node through one inverter and was 8 ps faster than the divider, so ck4o
+  led ck4e by 70 ps instead of 62.5 ps. Its outputs now pass the same two stages as the divider's.
 
 ## 8 Lane
 
