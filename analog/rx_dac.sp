@@ -7,37 +7,36 @@
 * String
 * ---------------------------------------------------------------------------
 * 70 kohm in every code draws 10 uA and holds the midpoint of sp and sn at
-* 0.671 vdd (0.47 V at 0.7 V). One unit of 241 ohm drops vdd/290, and code k
+* 0.671 vdd (0.47 V at 0.7 V). One unit of 275 ohm drops vdd/255, and code k
 * puts 2k units between sp and sn while each spare chain keeps 63 - k units.
-* The unit sets a step of 4.8 mV here, 5.5 mV at the slicer input through the
-* threshold gain of 1.15.
-Rtop    top  vdd  {7817*rscale}
+* The step is 5.5 mV at 0.7 V, so 5.2 to 5.8 mV over the supply range.
+Rtop    top  vdd  {5675*rscale}
 
 * upper spares
-Rsu5    top  u4   {7712*rscale}
-Rsu4    u4   u3   {3856*rscale}
-Rsu3    u3   u2   {1928*rscale}
-Rsu2    u2   u1   {964*rscale}
-Rsu1    u1   u0   {482*rscale}
-Rsu0    u0   sp   {241*rscale}
+Rsu5    top  u4   {8800*rscale}
+Rsu4    u4   u3   {4400*rscale}
+Rsu3    u3   u2   {2200*rscale}
+Rsu2    u2   u1   {1100*rscale}
+Rsu1    u1   u0   {550*rscale}
+Rsu0    u0   sp   {275*rscale}
 
 * inner span, low bits in the middle
-Rin5    sp   m4   {15424*rscale}
-Rin3    m4   m3   {3856*rscale}
-Rin1    m3   m2   {964*rscale}
-Rin0    m2   m1   {482*rscale}
-Rin2    m1   m0   {1928*rscale}
-Rin4    m0   sn   {7712*rscale}
+Rin5    sp   m4   {17600*rscale}
+Rin3    m4   m3   {4400*rscale}
+Rin1    m3   m2   {1100*rscale}
+Rin0    m2   m1   {550*rscale}
+Rin2    m1   m0   {2200*rscale}
+Rin4    m0   sn   {8800*rscale}
 
 * lower spares
-Rsl0    sn   l0   {241*rscale}
-Rsl1    l0   l1   {482*rscale}
-Rsl2    l1   l2   {964*rscale}
-Rsl3    l2   l3   {1928*rscale}
-Rsl4    l3   l4   {3856*rscale}
-Rsl5    l4   bot  {7712*rscale}
+Rsl0    sn   l0   {275*rscale}
+Rsl1    l0   l1   {550*rscale}
+Rsl2    l1   l2   {1100*rscale}
+Rsl3    l2   l3   {2200*rscale}
+Rsl4    l3   l4   {4400*rscale}
+Rsl5    l4   bot  {8800*rscale}
 
-Rbot    bot  vss  {31817*rscale}
+Rbot    bot  vss  {29675*rscale}
 
 * ---------------------------------------------------------------------------
 * Code complements

@@ -9,20 +9,23 @@
 * The threshold pair is crossed against the signal pair (thn beside inp), so
 * side a wins when inp - inn > thp - thn, and thp = thn is an exact zero.
 * rvt keeps the pairs near weak inversion, which raises their gain over the
-* latch and lowers the channel charge drawn from the amplifier. The signal
-* pair loses gain behind the amplifier's 400 ohm and the threshold pair does
-* not, so the threshold pair is the smaller one. At 96 fins the loss and the
-* curvature of unequal pairs leave the flattest threshold gain over the codes.
-Ntail   tail ck   vss vss nmos_lvt  l=20n nfin=32   ; sets integration time, 43 ps resolve at ss against 50
+* latch and lowers the channel charge drawn from the amplifier.
+Ntail   tail ck   vss vss nmos_lvt  l=20n nfin=32   ; sets integration time, 45 ps resolve at ss against 50
 Nsigp   xa   inp  tail vss nmos_rvt  l=20n nfin=160 ; 2.0 mV sigma a device for the 15 mV 3 sigma budget
-Nthrn   xa   thn  tail vss nmos_rvt  l=20n nfin=96  ; threshold gain 1.15 and flattest over the codes (160 gave 1.70)
+Nthrn   xa   thg  tail vss nmos_rvt  l=20n nfin=160 ; equal to Nsigp for unit threshold gain
 Nsign   xb   inn  tail vss nmos_rvt  l=20n nfin=160 ; as Nsigp
-Nthrp   xb   thp  tail vss nmos_rvt  l=20n nfin=96  ; as Nthrn
+Nthrp   xb   tpg  tail vss nmos_rvt  l=20n nfin=160 ; as Nthrn
 
-* Integration capacitors. The pairs draw their channel charge through the
-* amplifier's 400 ohm outputs at the clock edge, which shrinks the signal
-* seen in the first picoseconds. A longer integration lets the inputs recover
-* and cuts the loss of threshold gain behind 400 ohm from 2.5 to 1.8.
+* The signal pair draws its channel charge through the amplifier's 400 ohm,
+* which cost it gain against the threshold pair on the DAC's 200 fF (a
+* threshold gain of 1.7). The same resistance in front of the threshold
+* gates makes the two paths alike, so the gain is near 1 at every code.
+Rthn    thn  thg  {400*rscale}
+Rthp    thp  tpg  {400*rscale}
+
+* Integration capacitors. The pairs draw their channel charge through 400 ohm
+* at the clock edge, which shrinks the signal seen in the first picoseconds.
+* A longer integration lets the inputs recover before the latch fires.
 Cinta   xa   vss {5f*cscale}
 Cintb   xb   vss {5f*cscale}
 
@@ -69,6 +72,8 @@ Nbn2    qb   q    vss  vss nmos_lvt  l=20n nfin=4   ; as Nqn1
 * Local wire load
 * ---------------------------------------------------------------------------
 Ctail   tail vss {0.15f*wscale}
+Cthg    thg  vss {0.15f*wscale}
+Ctpg    tpg  vss {0.15f*wscale}
 Cxa     xa   vss {0.15f*wscale}
 Cxb     xb   vss {0.15f*wscale}
 Csa     sa   vss {0.15f*wscale}

@@ -140,8 +140,8 @@ echo "dac_cm_mv = $&dac_cm_mv"
 * Slicer thresholds
 * ---------------------------------------------------------------------------
 * Bisection on one evaluation from precharge. The bracket follows the DAC
-* output of the code, because the threshold gain behind 400 ohm lies between
-* 1 and 2.5, and the search stops at 0.5 mV. A result at either end of the
+* output of the code, because the threshold gain behind 400 ohm is about 1.0
+* to 1.2, and the search stops at 0.5 mV. A result at either end of the
 * bracket is reported as an error instead of a figure.
 foreach target 0 16 32 63
   let const.bit = 0
@@ -151,8 +151,8 @@ foreach target 0 16 32 63
     let const.bit = bit + 1
   end
 
-  let const.low = 0.8*diff[$target] - 0.03
-  let const.high = 2.6*diff[$target] + 0.03
+  let const.low = 0.8*diff[$target] - 0.01
+  let const.high = 1.5*diff[$target] + 0.01
   let const.lowest = low
   let const.highest = high
   while high - low > 0.0005

@@ -142,7 +142,8 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - The threshold pair refers to the input with a gain of 1.70, so the DAC step at the input was 9.8 mV against
        5 to 6 mV.
      - medium
-     - Threshold pair of 96 fins against 160 and a DAC unit of 241 ohm.
+     - 400 ohm in front of the threshold gates, as the amplifier's load is in front of the signal gates, and a DAC
+       unit of 275 ohm.
      - ``benches/rx_dac.sp`` (``step_mv_max``, ``step_mv_min``, ``threshold_full_scale_mv``); the seeded mismatch
        bench is not built
      - partly covered: mismatch bench pending

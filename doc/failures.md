@@ -62,9 +62,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   because the precharge also charges the pairs and the tail. A PMOS equaliser between xa and xb during precharge
   brings the shift to 0.002 to 0.004 ps at ss and 0 °C for about 1 ps more resolve time.
 - The threshold pair of 160 fins referred the DAC step to the input at 9.8 mV near code 0 and 6.5 mV near code 63,
-  because the signal pair loses gain behind 400 Ω. Threshold pairs of 80 and 72 fins with the 290 Ω unit gave 5.7
-  to 6.3 mV and 5.1 to 6.2 mV at tt, because unequal pairs bend the transfer the other way. At 96 fins the two
-  effects cancel within 4% (6.3 to 6.8 mV), and a DAC unit of 241 Ω brings the step to 5.4 to 5.6 mV.
+  because the signal pair loses gain behind 400 Ω and the threshold pair on its 200 fF does not. Threshold pairs of
+  80 and 72 fins gave 5.7 to 6.3 mV and 5.1 to 6.2 mV at tt, because unequal pairs bend the transfer the other way.
+  96 fins with a 241 Ω DAC unit gave 5.4 to 5.6 mV at tt, but the loss behind 400 Ω moves with the corner, and the
+  step spanned 4.2 mV (ss) to 6.7 mV (ff). Equal pairs with 400 Ω in front of the threshold gates make both paths
+  alike, and a 275 Ω unit sets the step.
 
 ## 6 Clock lane
 
