@@ -21,7 +21,8 @@ Cck     ck   0 {0.15f*wscale}
 * ---------------------------------------------------------------------------
 * The common mode is 0.671 vdd (0.47 V at 0.7 V). Each level is applied at
 * the falling edge of ck, so it has settled through 400 ohm by the next
-* rising edge. Cycles are -20, +20, -20, +2, -2, +540 and -540 mV.
+* rising edge. Cycles are -20, +20, -20, +2, -2, +540 and -540 mV, and the
+* aperture runs below turn them off with main = 0.
 .param cm={0.671*vdd}
 .param main=1
 Vinp    srcp 0 pwl(0 {cm-0.010*main}

@@ -57,10 +57,10 @@ Each failure met while the blocks and benches were built is kept here with its c
 - PMOS lower spares measured 36 Ω near 0.29 V, so the string current moved with the code. They are nmos_slvt.
 - The closed inner switches of any such string leave 0.3 to 0.8 mV between the outputs at code 0. A ratioed NOR
   detects code 0 and joins both outputs to one node, so code 0 is exact to 0.1 µV.
-- The slicer's flip instant for a 20 mV step moved by 1.96 ps at ss and 0 °C with the sign of the previous
-  decision. The node xa or xb that the last decision discharged was still 10 to 20 mV below vdd when ck rose,
-  because the precharge also charges the pairs and the tail. A PMOS equaliser between xa and xb during precharge
-  brings the shift to 0.002 to 0.004 ps at ss and 0 °C for about 1 ps more resolve time.
+- The slicer's flip instant for a 20 mV step moved with the sign of the previous decision, by 2.0 ps at ss and
+  0 °C and 6.8 ps at ss and 105 °C. The node xa or xb that the last decision discharged was still 10 to 20 mV below
+  vdd when ck rose, because the precharge also charges the pairs and the tail. A PMOS equaliser between xa and xb
+  during precharge brings the shift under 0.01 ps at ss and ff, at both temperatures.
 - The threshold pair of 160 fins referred the DAC step to the input at 9.8 mV near code 0 and 6.5 mV near code 63,
   because the signal pair loses gain behind 400 Ω and the threshold pair on its 200 fF does not. Threshold pairs of
   80 and 72 fins gave 5.7 to 6.3 mV and 5.1 to 6.2 mV at tt, because unequal pairs bend the transfer the other way.
