@@ -128,7 +128,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - ck4o is ck4e's complement retimed on the CK rise by clk_retime, so the order needs no reset and no ``.ic``.
      - ``benches/clk_div.sp`` at ss and ff (``odd_lead_min_ps``, ``odd_lead_max_ps``, ``order_wrong``),
        ``benches/rx_des.sp`` (capture margins of both copies)
-     - covered; ``benches/rx_des.sp`` not yet rerun at ss and ff (pending)
+     - covered at ss; ``benches/rx_des.sp`` at ff and its word check are pending
    * - 17
      - The slicer decides several picoseconds after its clock crosses mid-rail, and at ss its outcome depends on
        the previous decision.

@@ -103,6 +103,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   circuit and no deck starts a divider or clk_c2c with `.ic`.
 - The first retimer took q from the slave node through one inverter and was 8 ps faster than the divider, so ck4o
   led ck4e by 70 ps instead of 62.5 ps. Its outputs now pass the same two stages as the divider's.
+- With every divider started from the operating point, the deserialiser bench gave positive capture margins on all
+  four copies at ss but 66 of 128 word bits wrong, because its sent-bit indices are written for one word alignment.
+  The bench starts xdiv4e and the slower dividers from that state again, and the retimer from the operating point.
 
 ## 8 Lane
 
