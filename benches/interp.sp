@@ -1,17 +1,15 @@
 * ---------------------------------------------------------------------------
-* interp.sp : 64-code phase sweep through the forwarded-clock chain
+* interp.sp : 64-code phase table from eight interpolators
 * ---------------------------------------------------------------------------
 .include $ROOT/channel/line.sp
 .include $ROOT/channel/pad.sp
 .include $ROOT/benches/bench.inc
-.include $ROOT/benches/clock_lane.inc
 
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
 Vclk      vclk    0  {vdd}
 Vpi       vpi     0  {vdd}
-Vload     vload   0  {vdd}
 Vnbr      vnbr    0  {vdd}
 Vbench    vbench  0  {vdd}
 Vslc      vslc    0  {vdd}
@@ -27,129 +25,431 @@ Vfc       fc_src  0  pulse(0 {vdd} 90p 20p 20p 42.5p 125p)
 Vca       ca_src  0  0
 Vcb       cb_src  0  0
 
-* ---------------------------------------------------------------------------
-* Code register inputs
-* ---------------------------------------------------------------------------
-* One line changes every 250 ps in the order of the register writes, code 0
-* to 63 and back to 0, with a sign-only write after each corner code. The
-* register inverts, so these are the complements of t0..t15, si and sq.
-Vc_t0   t0_b   0  pwl(0 {vdd}  1500p {vdd}  1520p 0  9500p 0  9520p {vdd}  10000p {vdd}  10020p 0  18000p 0  18020p {vdd})
-Vc_t1   t1_b   0  pwl(0 {vdd}  1750p {vdd}  1770p 0  9250p 0  9270p {vdd}  10250p {vdd}  10270p 0  17750p 0  17770p {vdd})
-Vc_t2   t2_b   0  pwl(0 {vdd}  2000p {vdd}  2020p 0  9000p 0  9020p {vdd}  10500p {vdd}  10520p 0  17500p 0  17520p {vdd})
-Vc_t3   t3_b   0  pwl(0 {vdd}  2250p {vdd}  2270p 0  8750p 0  8770p {vdd}  10750p {vdd}  10770p 0  17250p 0  17270p {vdd})
-Vc_t4   t4_b   0  pwl(0 {vdd}  2500p {vdd}  2520p 0  8500p 0  8520p {vdd}  11000p {vdd}  11020p 0  17000p 0  17020p {vdd})
-Vc_t5   t5_b   0  pwl(0 {vdd}  2750p {vdd}  2770p 0  8250p 0  8270p {vdd}  11250p {vdd}  11270p 0  16750p 0  16770p {vdd})
-Vc_t6   t6_b   0  pwl(0 {vdd}  3000p {vdd}  3020p 0  8000p 0  8020p {vdd}  11500p {vdd}  11520p 0  16500p 0  16520p {vdd})
-Vc_t7   t7_b   0  pwl(0 {vdd}  3250p {vdd}  3270p 0  7750p 0  7770p {vdd}  11750p {vdd}  11770p 0  16250p 0  16270p {vdd})
-Vc_t8   t8_b   0  pwl(0 {vdd}  3500p {vdd}  3520p 0  7500p 0  7520p {vdd}  12000p {vdd}  12020p 0  16000p 0  16020p {vdd})
-Vc_t9   t9_b   0  pwl(0 {vdd}  3750p {vdd}  3770p 0  7250p 0  7270p {vdd}  12250p {vdd}  12270p 0  15750p 0  15770p {vdd})
-Vc_t10  t10_b  0  pwl(0 {vdd}  4000p {vdd}  4020p 0  7000p 0  7020p {vdd}  12500p {vdd}  12520p 0  15500p 0  15520p {vdd})
-Vc_t11  t11_b  0  pwl(0 {vdd}  4250p {vdd}  4270p 0  6750p 0  6770p {vdd}  12750p {vdd}  12770p 0  15250p 0  15270p {vdd})
-Vc_t12  t12_b  0  pwl(0 {vdd}  4500p {vdd}  4520p 0  6500p 0  6520p {vdd}  13000p {vdd}  13020p 0  15000p 0  15020p {vdd})
-Vc_t13  t13_b  0  pwl(0 {vdd}  4750p {vdd}  4770p 0  6250p 0  6270p {vdd}  13250p {vdd}  13270p 0  14750p 0  14770p {vdd})
-Vc_t14  t14_b  0  pwl(0 {vdd}  5000p {vdd}  5020p 0  6000p 0  6020p {vdd}  13500p {vdd}  13520p 0  14500p 0  14520p {vdd})
-Vc_t15  t15_b  0  pwl(0 {vdd}  5250p {vdd}  5270p 0  5750p 0  5770p {vdd}  13750p {vdd}  13770p 0  14250p 0  14270p {vdd})
-Vc_si   si_b   0  pwl(0 0  5500p 0  5520p {vdd}  14000p {vdd}  14020p 0)
-Vc_sq   sq_b   0  pwl(0 0  9750p 0  9770p {vdd}  18250p {vdd}  18270p 0)
+Xbfc      fc_src   fc_in   vbench 0  bench_buf
+Xbca      ca_src   ca_in   vbench 0  bench_buf
+Xbcb      cb_src   cb_in   vbench 0  bench_buf
+Xdrv_c    fc_in   on on on on on on on on  cpad_tx  vclk 0  tx_drv
+Xdrv_ca   ca_in   on on on on on on on on  ca_tx    vnbr 0  tx_drv
+Xdrv_cb   cb_in   on on on on on on on on  cb_tx    vnbr 0  tx_drv
+Xline_c   ca_tx cpad_tx cb_tx  ca_rx cpad_rx cb_rx  0  line8mm
+Xpad_ct   cpad_tx 0  pad_esd
+Xpad_cr   cpad_rx 0  pad_esd
+Xpad_cta  ca_tx   0  pad_esd
+Xpad_ctb  cb_tx   0  pad_esd
+Xpad_cra  ca_rx   0  pad_esd
+Xpad_crb  cb_rx   0  pad_esd
+Xterm_c   cpad_rx ctap cref  vclk 0  rx_term
+Xterm_ca  ca_rx   ctap_a cref_a  vnbr 0  rx_term
+Xterm_cb  cb_rx   ctap_b cref_b  vnbr 0  rx_term
+Xamp_c    ctap cref  camp_p camp_n  vclk 0  rx_amp
 
 * ---------------------------------------------------------------------------
-* Slicer clock loads
+* Polyphase filter, limiters and I/Q lines
 * ---------------------------------------------------------------------------
-* Inputs are held 20 mV apart so that every slicer decides at once.
+Xppf      camp_p camp_n  ppf_ip ppf_in ppf_qp ppf_qn  clk_ppf
+Xlim_i    ppf_ip ppf_in  lim_ip lim_in  vclk 0  clk_lim
+Xlim_q    ppf_qp ppf_qn  lim_qp lim_qn  vclk 0  clk_lim
+Rline_ip  lim_ip  ip  {50*rscale}
+Rline_in  lim_in  in  {50*rscale}
+Rline_qp  lim_qp  qp  {50*rscale}
+Rline_qn  lim_qn  qn  {50*rscale}
+Cline_ip  ip  0  {50f*cscale}
+Cline_in  in  0  {50f*cscale}
+Cline_qp  qp  0  {50f*cscale}
+Cline_qn  qn  0  {50f*cscale}
+
+* ---------------------------------------------------------------------------
+* Code writes
+* ---------------------------------------------------------------------------
+* Interpolator b steps from code 8b to 8b + 8, one code a period, so every
+* step is taken on one interpolator between two neighbouring states. The
+* eight are staggered by one eighth of a period, and each write lands 115 ps
+* ahead of the edge it moves, so the edge before it still belongs to the old
+* code. The sign of a phase whose weight reaches zero in state 8 is left
+* alone, because it cannot move the edge.
+*
+* The first state waits about 1 ns for the clock converters' AC-coupled bias,
+* which settles from the operating point with a time constant near 0.3 ns.
+*
+* Identical lines of one interpolator share a register, and the registers
+* invert, so these sources are the complements of the lines.
+.param first  = 1002p             ; edge of code 0 in state 0
+.func  write(b, k) {first - 115p + b * 15.625p + k * 126.953p}
+
+* Every slicer decides at once, its inputs held 20 mV apart.
 Vdata_p   data_p  0  0.48
 Vdata_n   data_n  0  0.46
 Vthr      thr     0  0.47
-Xslc_d0   data_p data_n thr thr  ck   sq0 sqb0  vslc 0  rx_slicer
-Xslc_e0   data_n data_p thr thr  ck   sq1 sqb1  vslc 0  rx_slicer
-Xslc_d1   data_p data_n thr thr  ckb  sq2 sqb2  vslc 0  rx_slicer
-Xslc_e1   data_n data_p thr thr  ckb  sq3 sqb3  vslc 0  rx_slicer
-Cdes0     sq0   0  1f
-Cdes1     sq1   0  1f
-Cdes2     sq2   0  1f
-Cdes3     sq3   0  1f
 
-* first dividers, wired as in the lane
-Xdiv4e    ckb   ck     ck4e  ck4eb  vdes 0  clk_div
-Xdiv4o    ck    ckb    ck4o  ck4ob  vdes 0  clk_div
-Cdiv4e    ck4e  0  1f
-Cdiv4eb   ck4eb 0  1f
-Cdiv4o    ck4o  0  1f
-Cdiv4ob   ck4ob 0  1f
-.ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd}
-.ic v(xdiv4o.s)=0 v(xdiv4o.m)=0
+* ---------------------------------------------------------------------------
+* Interpolator 0, codes 0 to 8
+* ---------------------------------------------------------------------------
+Vb0_t0    b0_t0_b   0  pwl(0 {vdd}  {write(0,1)} {vdd}  {write(0,1)+20p} 0)
+Vb0_t1    b0_t1_b   0  pwl(0 {vdd}  {write(0,2)} {vdd}  {write(0,2)+20p} 0)
+Vb0_t2    b0_t2_b   0  pwl(0 {vdd}  {write(0,3)} {vdd}  {write(0,3)+20p} 0)
+Vb0_t3    b0_t3_b   0  pwl(0 {vdd}  {write(0,4)} {vdd}  {write(0,4)+20p} 0)
+Vb0_t4    b0_t4_b   0  pwl(0 {vdd}  {write(0,5)} {vdd}  {write(0,5)+20p} 0)
+Vb0_t5    b0_t5_b   0  pwl(0 {vdd}  {write(0,6)} {vdd}  {write(0,6)+20p} 0)
+Vb0_t6    b0_t6_b   0  pwl(0 {vdd}  {write(0,7)} {vdd}  {write(0,7)+20p} 0)
+Vb0_t7    b0_t7_b   0  pwl(0 {vdd}  {write(0,8)} {vdd}  {write(0,8)+20p} 0)
+Xrb0_t0   b0_t0_b   b0_t0   vbench 0  bench_reg
+Xrb0_t1   b0_t1_b   b0_t1   vbench 0  bench_reg
+Xrb0_t2   b0_t2_b   b0_t2   vbench 0  bench_reg
+Xrb0_t3   b0_t3_b   b0_t3   vbench 0  bench_reg
+Xrb0_t4   b0_t4_b   b0_t4   vbench 0  bench_reg
+Xrb0_t5   b0_t5_b   b0_t5   vbench 0  bench_reg
+Xrb0_t6   b0_t6_b   b0_t6   vbench 0  bench_reg
+Xrb0_t7   b0_t7_b   b0_t7   vbench 0  bench_reg
+Xrb0_hi   vbench_n  b0_hi   vbench 0  bench_reg
+Xrb0_lo   vbench    b0_lo   vbench 0  bench_reg
+Xpi0      ip in qp qn  b0_t0 b0_t1 b0_t2 b0_t3 b0_t4 b0_t5 b0_t6 b0_t7 b0_lo b0_lo b0_lo b0_lo b0_lo b0_lo b0_lo b0_lo  b0_hi b0_hi  p0p p0n  vpi 0  clk_pi
+Xc2c0     p0p p0n  ck0 ckb0  vpi 0  clk_c2c
+Xslc0d0   data_p data_n thr thr  ck0   s0q0 s0b0  vslc 0  rx_slicer
+Xslc0e0   data_n data_p thr thr  ck0   s0q1 s0b1  vslc 0  rx_slicer
+Xslc0d1   data_p data_n thr thr  ckb0  s0q2 s0b2  vslc 0  rx_slicer
+Xslc0e1   data_n data_p thr thr  ckb0  s0q3 s0b3  vslc 0  rx_slicer
+Cdes00    s0q0  0  1f
+Cdes01    s0q1  0  1f
+Cdes02    s0q2  0  1f
+Cdes03    s0q3  0  1f
+Xdiv0e    ckb0  ck0   d0e d0eb  vdes 0  clk_div
+Xdiv0o    ck0   ckb0  d0o d0ob  vdes 0  clk_div
+Cdiv0e    d0e   0  1f
+Cdiv0eb   d0eb  0  1f
+Cdiv0o    d0o   0  1f
+Cdiv0ob   d0ob  0  1f
+.ic v(xc2c0.cp)=0 v(xc2c0.cn)={vdd}
+.ic v(xdiv0e.s)=0 v(xdiv0e.m)={vdd} v(xdiv0o.s)=0 v(xdiv0o.m)=0
+
+* ---------------------------------------------------------------------------
+* Interpolator 1, codes 8 to 16
+* ---------------------------------------------------------------------------
+Vb1_t8    b1_t8_b   0  pwl(0 {vdd}  {write(1,1)} {vdd}  {write(1,1)+20p} 0)
+Vb1_t9    b1_t9_b   0  pwl(0 {vdd}  {write(1,2)} {vdd}  {write(1,2)+20p} 0)
+Vb1_t10   b1_t10_b  0  pwl(0 {vdd}  {write(1,3)} {vdd}  {write(1,3)+20p} 0)
+Vb1_t11   b1_t11_b  0  pwl(0 {vdd}  {write(1,4)} {vdd}  {write(1,4)+20p} 0)
+Vb1_t12   b1_t12_b  0  pwl(0 {vdd}  {write(1,5)} {vdd}  {write(1,5)+20p} 0)
+Vb1_t13   b1_t13_b  0  pwl(0 {vdd}  {write(1,6)} {vdd}  {write(1,6)+20p} 0)
+Vb1_t14   b1_t14_b  0  pwl(0 {vdd}  {write(1,7)} {vdd}  {write(1,7)+20p} 0)
+Vb1_t15   b1_t15_b  0  pwl(0 {vdd}  {write(1,8)} {vdd}  {write(1,8)+20p} 0)
+Xrb1_t8   b1_t8_b   b1_t8   vbench 0  bench_reg
+Xrb1_t9   b1_t9_b   b1_t9   vbench 0  bench_reg
+Xrb1_t10  b1_t10_b  b1_t10  vbench 0  bench_reg
+Xrb1_t11  b1_t11_b  b1_t11  vbench 0  bench_reg
+Xrb1_t12  b1_t12_b  b1_t12  vbench 0  bench_reg
+Xrb1_t13  b1_t13_b  b1_t13  vbench 0  bench_reg
+Xrb1_t14  b1_t14_b  b1_t14  vbench 0  bench_reg
+Xrb1_t15  b1_t15_b  b1_t15  vbench 0  bench_reg
+Xrb1_hi   vbench_n  b1_hi   vbench 0  bench_reg
+Xrb1_lo   vbench    b1_lo   vbench 0  bench_reg
+Xpi1      ip in qp qn  b1_hi b1_hi b1_hi b1_hi b1_hi b1_hi b1_hi b1_hi b1_t8 b1_t9 b1_t10 b1_t11 b1_t12 b1_t13 b1_t14 b1_t15  b1_hi b1_hi  p1p p1n  vpi 0  clk_pi
+Xc2c1     p1p p1n  ck1 ckb1  vpi 0  clk_c2c
+Xslc1d0   data_p data_n thr thr  ck1   s1q0 s1b0  vslc 0  rx_slicer
+Xslc1e0   data_n data_p thr thr  ck1   s1q1 s1b1  vslc 0  rx_slicer
+Xslc1d1   data_p data_n thr thr  ckb1  s1q2 s1b2  vslc 0  rx_slicer
+Xslc1e1   data_n data_p thr thr  ckb1  s1q3 s1b3  vslc 0  rx_slicer
+Cdes10    s1q0  0  1f
+Cdes11    s1q1  0  1f
+Cdes12    s1q2  0  1f
+Cdes13    s1q3  0  1f
+Xdiv1e    ckb1  ck1   d1e d1eb  vdes 0  clk_div
+Xdiv1o    ck1   ckb1  d1o d1ob  vdes 0  clk_div
+Cdiv1e    d1e   0  1f
+Cdiv1eb   d1eb  0  1f
+Cdiv1o    d1o   0  1f
+Cdiv1ob   d1ob  0  1f
+.ic v(xc2c1.cp)=0 v(xc2c1.cn)={vdd}
+.ic v(xdiv1e.s)=0 v(xdiv1e.m)={vdd} v(xdiv1o.s)=0 v(xdiv1o.m)=0
+
+* ---------------------------------------------------------------------------
+* Interpolator 2, codes 16 to 24
+* ---------------------------------------------------------------------------
+Vb2_t8    b2_t8_b   0  pwl(0 0  {write(2,8)} 0  {write(2,8)+20p} {vdd})
+Vb2_t9    b2_t9_b   0  pwl(0 0  {write(2,7)} 0  {write(2,7)+20p} {vdd})
+Vb2_t10   b2_t10_b  0  pwl(0 0  {write(2,6)} 0  {write(2,6)+20p} {vdd})
+Vb2_t11   b2_t11_b  0  pwl(0 0  {write(2,5)} 0  {write(2,5)+20p} {vdd})
+Vb2_t12   b2_t12_b  0  pwl(0 0  {write(2,4)} 0  {write(2,4)+20p} {vdd})
+Vb2_t13   b2_t13_b  0  pwl(0 0  {write(2,3)} 0  {write(2,3)+20p} {vdd})
+Vb2_t14   b2_t14_b  0  pwl(0 0  {write(2,2)} 0  {write(2,2)+20p} {vdd})
+Vb2_t15   b2_t15_b  0  pwl(0 0  {write(2,1)} 0  {write(2,1)+20p} {vdd})
+Xrb2_t8   b2_t8_b   b2_t8   vbench 0  bench_reg
+Xrb2_t9   b2_t9_b   b2_t9   vbench 0  bench_reg
+Xrb2_t10  b2_t10_b  b2_t10  vbench 0  bench_reg
+Xrb2_t11  b2_t11_b  b2_t11  vbench 0  bench_reg
+Xrb2_t12  b2_t12_b  b2_t12  vbench 0  bench_reg
+Xrb2_t13  b2_t13_b  b2_t13  vbench 0  bench_reg
+Xrb2_t14  b2_t14_b  b2_t14  vbench 0  bench_reg
+Xrb2_t15  b2_t15_b  b2_t15  vbench 0  bench_reg
+Xrb2_hi   vbench_n  b2_hi   vbench 0  bench_reg
+Xrb2_lo   vbench    b2_lo   vbench 0  bench_reg
+Xpi2      ip in qp qn  b2_hi b2_hi b2_hi b2_hi b2_hi b2_hi b2_hi b2_hi b2_t8 b2_t9 b2_t10 b2_t11 b2_t12 b2_t13 b2_t14 b2_t15  b2_lo b2_hi  p2p p2n  vpi 0  clk_pi
+Xc2c2     p2p p2n  ck2 ckb2  vpi 0  clk_c2c
+Xslc2d0   data_p data_n thr thr  ck2   s2q0 s2b0  vslc 0  rx_slicer
+Xslc2e0   data_n data_p thr thr  ck2   s2q1 s2b1  vslc 0  rx_slicer
+Xslc2d1   data_p data_n thr thr  ckb2  s2q2 s2b2  vslc 0  rx_slicer
+Xslc2e1   data_n data_p thr thr  ckb2  s2q3 s2b3  vslc 0  rx_slicer
+Cdes20    s2q0  0  1f
+Cdes21    s2q1  0  1f
+Cdes22    s2q2  0  1f
+Cdes23    s2q3  0  1f
+Xdiv2e    ckb2  ck2   d2e d2eb  vdes 0  clk_div
+Xdiv2o    ck2   ckb2  d2o d2ob  vdes 0  clk_div
+Cdiv2e    d2e   0  1f
+Cdiv2eb   d2eb  0  1f
+Cdiv2o    d2o   0  1f
+Cdiv2ob   d2ob  0  1f
+.ic v(xc2c2.cp)=0 v(xc2c2.cn)={vdd}
+.ic v(xdiv2e.s)=0 v(xdiv2e.m)={vdd} v(xdiv2o.s)=0 v(xdiv2o.m)=0
+
+* ---------------------------------------------------------------------------
+* Interpolator 3, codes 24 to 32
+* ---------------------------------------------------------------------------
+Vb3_t0    b3_t0_b   0  pwl(0 0  {write(3,8)} 0  {write(3,8)+20p} {vdd})
+Vb3_t1    b3_t1_b   0  pwl(0 0  {write(3,7)} 0  {write(3,7)+20p} {vdd})
+Vb3_t2    b3_t2_b   0  pwl(0 0  {write(3,6)} 0  {write(3,6)+20p} {vdd})
+Vb3_t3    b3_t3_b   0  pwl(0 0  {write(3,5)} 0  {write(3,5)+20p} {vdd})
+Vb3_t4    b3_t4_b   0  pwl(0 0  {write(3,4)} 0  {write(3,4)+20p} {vdd})
+Vb3_t5    b3_t5_b   0  pwl(0 0  {write(3,3)} 0  {write(3,3)+20p} {vdd})
+Vb3_t6    b3_t6_b   0  pwl(0 0  {write(3,2)} 0  {write(3,2)+20p} {vdd})
+Vb3_t7    b3_t7_b   0  pwl(0 0  {write(3,1)} 0  {write(3,1)+20p} {vdd})
+Xrb3_t0   b3_t0_b   b3_t0   vbench 0  bench_reg
+Xrb3_t1   b3_t1_b   b3_t1   vbench 0  bench_reg
+Xrb3_t2   b3_t2_b   b3_t2   vbench 0  bench_reg
+Xrb3_t3   b3_t3_b   b3_t3   vbench 0  bench_reg
+Xrb3_t4   b3_t4_b   b3_t4   vbench 0  bench_reg
+Xrb3_t5   b3_t5_b   b3_t5   vbench 0  bench_reg
+Xrb3_t6   b3_t6_b   b3_t6   vbench 0  bench_reg
+Xrb3_t7   b3_t7_b   b3_t7   vbench 0  bench_reg
+Xrb3_hi   vbench_n  b3_hi   vbench 0  bench_reg
+Xrb3_lo   vbench    b3_lo   vbench 0  bench_reg
+Xpi3      ip in qp qn  b3_t0 b3_t1 b3_t2 b3_t3 b3_t4 b3_t5 b3_t6 b3_t7 b3_lo b3_lo b3_lo b3_lo b3_lo b3_lo b3_lo b3_lo  b3_lo b3_hi  p3p p3n  vpi 0  clk_pi
+Xc2c3     p3p p3n  ck3 ckb3  vpi 0  clk_c2c
+Xslc3d0   data_p data_n thr thr  ck3   s3q0 s3b0  vslc 0  rx_slicer
+Xslc3e0   data_n data_p thr thr  ck3   s3q1 s3b1  vslc 0  rx_slicer
+Xslc3d1   data_p data_n thr thr  ckb3  s3q2 s3b2  vslc 0  rx_slicer
+Xslc3e1   data_n data_p thr thr  ckb3  s3q3 s3b3  vslc 0  rx_slicer
+Cdes30    s3q0  0  1f
+Cdes31    s3q1  0  1f
+Cdes32    s3q2  0  1f
+Cdes33    s3q3  0  1f
+Xdiv3e    ckb3  ck3   d3e d3eb  vdes 0  clk_div
+Xdiv3o    ck3   ckb3  d3o d3ob  vdes 0  clk_div
+Cdiv3e    d3e   0  1f
+Cdiv3eb   d3eb  0  1f
+Cdiv3o    d3o   0  1f
+Cdiv3ob   d3ob  0  1f
+.ic v(xc2c3.cp)=0 v(xc2c3.cn)={vdd}
+.ic v(xdiv3e.s)=0 v(xdiv3e.m)={vdd} v(xdiv3o.s)=0 v(xdiv3o.m)=0
+
+* ---------------------------------------------------------------------------
+* Interpolator 4, codes 32 to 40
+* ---------------------------------------------------------------------------
+Vb4_t0    b4_t0_b   0  pwl(0 {vdd}  {write(4,1)} {vdd}  {write(4,1)+20p} 0)
+Vb4_t1    b4_t1_b   0  pwl(0 {vdd}  {write(4,2)} {vdd}  {write(4,2)+20p} 0)
+Vb4_t2    b4_t2_b   0  pwl(0 {vdd}  {write(4,3)} {vdd}  {write(4,3)+20p} 0)
+Vb4_t3    b4_t3_b   0  pwl(0 {vdd}  {write(4,4)} {vdd}  {write(4,4)+20p} 0)
+Vb4_t4    b4_t4_b   0  pwl(0 {vdd}  {write(4,5)} {vdd}  {write(4,5)+20p} 0)
+Vb4_t5    b4_t5_b   0  pwl(0 {vdd}  {write(4,6)} {vdd}  {write(4,6)+20p} 0)
+Vb4_t6    b4_t6_b   0  pwl(0 {vdd}  {write(4,7)} {vdd}  {write(4,7)+20p} 0)
+Vb4_t7    b4_t7_b   0  pwl(0 {vdd}  {write(4,8)} {vdd}  {write(4,8)+20p} 0)
+Xrb4_t0   b4_t0_b   b4_t0   vbench 0  bench_reg
+Xrb4_t1   b4_t1_b   b4_t1   vbench 0  bench_reg
+Xrb4_t2   b4_t2_b   b4_t2   vbench 0  bench_reg
+Xrb4_t3   b4_t3_b   b4_t3   vbench 0  bench_reg
+Xrb4_t4   b4_t4_b   b4_t4   vbench 0  bench_reg
+Xrb4_t5   b4_t5_b   b4_t5   vbench 0  bench_reg
+Xrb4_t6   b4_t6_b   b4_t6   vbench 0  bench_reg
+Xrb4_t7   b4_t7_b   b4_t7   vbench 0  bench_reg
+Xrb4_hi   vbench_n  b4_hi   vbench 0  bench_reg
+Xrb4_lo   vbench    b4_lo   vbench 0  bench_reg
+Xpi4      ip in qp qn  b4_t0 b4_t1 b4_t2 b4_t3 b4_t4 b4_t5 b4_t6 b4_t7 b4_lo b4_lo b4_lo b4_lo b4_lo b4_lo b4_lo b4_lo  b4_lo b4_lo  p4p p4n  vpi 0  clk_pi
+Xc2c4     p4p p4n  ck4 ckb4  vpi 0  clk_c2c
+Xslc4d0   data_p data_n thr thr  ck4   s4q0 s4b0  vslc 0  rx_slicer
+Xslc4e0   data_n data_p thr thr  ck4   s4q1 s4b1  vslc 0  rx_slicer
+Xslc4d1   data_p data_n thr thr  ckb4  s4q2 s4b2  vslc 0  rx_slicer
+Xslc4e1   data_n data_p thr thr  ckb4  s4q3 s4b3  vslc 0  rx_slicer
+Cdes40    s4q0  0  1f
+Cdes41    s4q1  0  1f
+Cdes42    s4q2  0  1f
+Cdes43    s4q3  0  1f
+Xdiv4e    ckb4  ck4   d4e d4eb  vdes 0  clk_div
+Xdiv4o    ck4   ckb4  d4o d4ob  vdes 0  clk_div
+Cdiv4e    d4e   0  1f
+Cdiv4eb   d4eb  0  1f
+Cdiv4o    d4o   0  1f
+Cdiv4ob   d4ob  0  1f
+.ic v(xc2c4.cp)=0 v(xc2c4.cn)={vdd}
+.ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd} v(xdiv4o.s)=0 v(xdiv4o.m)=0
+
+* ---------------------------------------------------------------------------
+* Interpolator 5, codes 40 to 48
+* ---------------------------------------------------------------------------
+Vb5_t8    b5_t8_b   0  pwl(0 {vdd}  {write(5,1)} {vdd}  {write(5,1)+20p} 0)
+Vb5_t9    b5_t9_b   0  pwl(0 {vdd}  {write(5,2)} {vdd}  {write(5,2)+20p} 0)
+Vb5_t10   b5_t10_b  0  pwl(0 {vdd}  {write(5,3)} {vdd}  {write(5,3)+20p} 0)
+Vb5_t11   b5_t11_b  0  pwl(0 {vdd}  {write(5,4)} {vdd}  {write(5,4)+20p} 0)
+Vb5_t12   b5_t12_b  0  pwl(0 {vdd}  {write(5,5)} {vdd}  {write(5,5)+20p} 0)
+Vb5_t13   b5_t13_b  0  pwl(0 {vdd}  {write(5,6)} {vdd}  {write(5,6)+20p} 0)
+Vb5_t14   b5_t14_b  0  pwl(0 {vdd}  {write(5,7)} {vdd}  {write(5,7)+20p} 0)
+Vb5_t15   b5_t15_b  0  pwl(0 {vdd}  {write(5,8)} {vdd}  {write(5,8)+20p} 0)
+Xrb5_t8   b5_t8_b   b5_t8   vbench 0  bench_reg
+Xrb5_t9   b5_t9_b   b5_t9   vbench 0  bench_reg
+Xrb5_t10  b5_t10_b  b5_t10  vbench 0  bench_reg
+Xrb5_t11  b5_t11_b  b5_t11  vbench 0  bench_reg
+Xrb5_t12  b5_t12_b  b5_t12  vbench 0  bench_reg
+Xrb5_t13  b5_t13_b  b5_t13  vbench 0  bench_reg
+Xrb5_t14  b5_t14_b  b5_t14  vbench 0  bench_reg
+Xrb5_t15  b5_t15_b  b5_t15  vbench 0  bench_reg
+Xrb5_hi   vbench_n  b5_hi   vbench 0  bench_reg
+Xrb5_lo   vbench    b5_lo   vbench 0  bench_reg
+Xpi5      ip in qp qn  b5_hi b5_hi b5_hi b5_hi b5_hi b5_hi b5_hi b5_hi b5_t8 b5_t9 b5_t10 b5_t11 b5_t12 b5_t13 b5_t14 b5_t15  b5_lo b5_lo  p5p p5n  vpi 0  clk_pi
+Xc2c5     p5p p5n  ck5 ckb5  vpi 0  clk_c2c
+Xslc5d0   data_p data_n thr thr  ck5   s5q0 s5b0  vslc 0  rx_slicer
+Xslc5e0   data_n data_p thr thr  ck5   s5q1 s5b1  vslc 0  rx_slicer
+Xslc5d1   data_p data_n thr thr  ckb5  s5q2 s5b2  vslc 0  rx_slicer
+Xslc5e1   data_n data_p thr thr  ckb5  s5q3 s5b3  vslc 0  rx_slicer
+Cdes50    s5q0  0  1f
+Cdes51    s5q1  0  1f
+Cdes52    s5q2  0  1f
+Cdes53    s5q3  0  1f
+Xdiv5e    ckb5  ck5   d5e d5eb  vdes 0  clk_div
+Xdiv5o    ck5   ckb5  d5o d5ob  vdes 0  clk_div
+Cdiv5e    d5e   0  1f
+Cdiv5eb   d5eb  0  1f
+Cdiv5o    d5o   0  1f
+Cdiv5ob   d5ob  0  1f
+.ic v(xc2c5.cp)=0 v(xc2c5.cn)={vdd}
+.ic v(xdiv5e.s)=0 v(xdiv5e.m)={vdd} v(xdiv5o.s)=0 v(xdiv5o.m)=0
+
+* ---------------------------------------------------------------------------
+* Interpolator 6, codes 48 to 56
+* ---------------------------------------------------------------------------
+Vb6_t8    b6_t8_b   0  pwl(0 0  {write(6,8)} 0  {write(6,8)+20p} {vdd})
+Vb6_t9    b6_t9_b   0  pwl(0 0  {write(6,7)} 0  {write(6,7)+20p} {vdd})
+Vb6_t10   b6_t10_b  0  pwl(0 0  {write(6,6)} 0  {write(6,6)+20p} {vdd})
+Vb6_t11   b6_t11_b  0  pwl(0 0  {write(6,5)} 0  {write(6,5)+20p} {vdd})
+Vb6_t12   b6_t12_b  0  pwl(0 0  {write(6,4)} 0  {write(6,4)+20p} {vdd})
+Vb6_t13   b6_t13_b  0  pwl(0 0  {write(6,3)} 0  {write(6,3)+20p} {vdd})
+Vb6_t14   b6_t14_b  0  pwl(0 0  {write(6,2)} 0  {write(6,2)+20p} {vdd})
+Vb6_t15   b6_t15_b  0  pwl(0 0  {write(6,1)} 0  {write(6,1)+20p} {vdd})
+Xrb6_t8   b6_t8_b   b6_t8   vbench 0  bench_reg
+Xrb6_t9   b6_t9_b   b6_t9   vbench 0  bench_reg
+Xrb6_t10  b6_t10_b  b6_t10  vbench 0  bench_reg
+Xrb6_t11  b6_t11_b  b6_t11  vbench 0  bench_reg
+Xrb6_t12  b6_t12_b  b6_t12  vbench 0  bench_reg
+Xrb6_t13  b6_t13_b  b6_t13  vbench 0  bench_reg
+Xrb6_t14  b6_t14_b  b6_t14  vbench 0  bench_reg
+Xrb6_t15  b6_t15_b  b6_t15  vbench 0  bench_reg
+Xrb6_hi   vbench_n  b6_hi   vbench 0  bench_reg
+Xrb6_lo   vbench    b6_lo   vbench 0  bench_reg
+Xpi6      ip in qp qn  b6_hi b6_hi b6_hi b6_hi b6_hi b6_hi b6_hi b6_hi b6_t8 b6_t9 b6_t10 b6_t11 b6_t12 b6_t13 b6_t14 b6_t15  b6_hi b6_lo  p6p p6n  vpi 0  clk_pi
+Xc2c6     p6p p6n  ck6 ckb6  vpi 0  clk_c2c
+Xslc6d0   data_p data_n thr thr  ck6   s6q0 s6b0  vslc 0  rx_slicer
+Xslc6e0   data_n data_p thr thr  ck6   s6q1 s6b1  vslc 0  rx_slicer
+Xslc6d1   data_p data_n thr thr  ckb6  s6q2 s6b2  vslc 0  rx_slicer
+Xslc6e1   data_n data_p thr thr  ckb6  s6q3 s6b3  vslc 0  rx_slicer
+Cdes60    s6q0  0  1f
+Cdes61    s6q1  0  1f
+Cdes62    s6q2  0  1f
+Cdes63    s6q3  0  1f
+Xdiv6e    ckb6  ck6   d6e d6eb  vdes 0  clk_div
+Xdiv6o    ck6   ckb6  d6o d6ob  vdes 0  clk_div
+Cdiv6e    d6e   0  1f
+Cdiv6eb   d6eb  0  1f
+Cdiv6o    d6o   0  1f
+Cdiv6ob   d6ob  0  1f
+.ic v(xc2c6.cp)=0 v(xc2c6.cn)={vdd}
+.ic v(xdiv6e.s)=0 v(xdiv6e.m)={vdd} v(xdiv6o.s)=0 v(xdiv6o.m)=0
+
+* ---------------------------------------------------------------------------
+* Interpolator 7, codes 56 to 64
+* ---------------------------------------------------------------------------
+Vb7_t0    b7_t0_b   0  pwl(0 0  {write(7,8)} 0  {write(7,8)+20p} {vdd})
+Vb7_t1    b7_t1_b   0  pwl(0 0  {write(7,7)} 0  {write(7,7)+20p} {vdd})
+Vb7_t2    b7_t2_b   0  pwl(0 0  {write(7,6)} 0  {write(7,6)+20p} {vdd})
+Vb7_t3    b7_t3_b   0  pwl(0 0  {write(7,5)} 0  {write(7,5)+20p} {vdd})
+Vb7_t4    b7_t4_b   0  pwl(0 0  {write(7,4)} 0  {write(7,4)+20p} {vdd})
+Vb7_t5    b7_t5_b   0  pwl(0 0  {write(7,3)} 0  {write(7,3)+20p} {vdd})
+Vb7_t6    b7_t6_b   0  pwl(0 0  {write(7,2)} 0  {write(7,2)+20p} {vdd})
+Vb7_t7    b7_t7_b   0  pwl(0 0  {write(7,1)} 0  {write(7,1)+20p} {vdd})
+Xrb7_t0   b7_t0_b   b7_t0   vbench 0  bench_reg
+Xrb7_t1   b7_t1_b   b7_t1   vbench 0  bench_reg
+Xrb7_t2   b7_t2_b   b7_t2   vbench 0  bench_reg
+Xrb7_t3   b7_t3_b   b7_t3   vbench 0  bench_reg
+Xrb7_t4   b7_t4_b   b7_t4   vbench 0  bench_reg
+Xrb7_t5   b7_t5_b   b7_t5   vbench 0  bench_reg
+Xrb7_t6   b7_t6_b   b7_t6   vbench 0  bench_reg
+Xrb7_t7   b7_t7_b   b7_t7   vbench 0  bench_reg
+Xrb7_hi   vbench_n  b7_hi   vbench 0  bench_reg
+Xrb7_lo   vbench    b7_lo   vbench 0  bench_reg
+Xpi7      ip in qp qn  b7_t0 b7_t1 b7_t2 b7_t3 b7_t4 b7_t5 b7_t6 b7_t7 b7_lo b7_lo b7_lo b7_lo b7_lo b7_lo b7_lo b7_lo  b7_hi b7_lo  p7p p7n  vpi 0  clk_pi
+Xc2c7     p7p p7n  ck7 ckb7  vpi 0  clk_c2c
+Xslc7d0   data_p data_n thr thr  ck7   s7q0 s7b0  vslc 0  rx_slicer
+Xslc7e0   data_n data_p thr thr  ck7   s7q1 s7b1  vslc 0  rx_slicer
+Xslc7d1   data_p data_n thr thr  ckb7  s7q2 s7b2  vslc 0  rx_slicer
+Xslc7e1   data_n data_p thr thr  ckb7  s7q3 s7b3  vslc 0  rx_slicer
+Cdes70    s7q0  0  1f
+Cdes71    s7q1  0  1f
+Cdes72    s7q2  0  1f
+Cdes73    s7q3  0  1f
+Xdiv7e    ckb7  ck7   d7e d7eb  vdes 0  clk_div
+Xdiv7o    ck7   ckb7  d7o d7ob  vdes 0  clk_div
+Cdiv7e    d7e   0  1f
+Cdiv7eb   d7eb  0  1f
+Cdiv7o    d7o   0  1f
+Cdiv7ob   d7ob  0  1f
+.ic v(xc2c7.cp)=0 v(xc2c7.cn)={vdd}
+.ic v(xdiv7e.s)=0 v(xdiv7e.m)={vdd} v(xdiv7o.s)=0 v(xdiv7o.m)=0
+
+* the first measured edge, read back in the control section
+Vfirst    first_ref  0  {first}
+
+.tran 2p {first + 1160p}
 
 * The operating point fails at ss (every node NaN) without a 1 Gohm shunt on
-* every node, and 1e12 is not enough.
+* every node, and 1e12 is not enough. KLU finds it in a quarter of the time
+* that the default solver takes.
 .option rshunt=1e9
+.option klu
 
 .control
-tran 1p 18.55n
+run
+let first = v(first_ref)[0]
 
 * ---------------------------------------------------------------------------
-* Phase of every register state
+* Phase of every state
 * ---------------------------------------------------------------------------
+* State k of interpolator b is element 9 b + k, its edge due 55 ps after
+* the search opens.
 let period = 125e-12
 let origin = 100e-12
 let vmid = v(vdd)[0] / 2
-let states = 69
-let delay = vector(69)
-let k = 0
-while k < states
-  let from = 1375e-12 + k * 250e-12
-  meas tran tck when v(ck)=$&vmid rise=1 from=$&from
-  let offset = tck - origin
-  let delay[k] = offset - floor(offset / period) * period
-  let k = k + 1
-end
-
-* ---------------------------------------------------------------------------
-* Settling after a write
-* ---------------------------------------------------------------------------
-* The first ck edge more than 15 ps after each write is compared with the
-* edge used above. An edge that comes sooner than the converter delay after
-* its write still belongs to the old code, so read interp_settle.txt by gap.
-let settle = 0
-let settle_gap = 0
-let early_gap = 1
-let gaps = vector(69)
-let moves = vector(69)
-let k = 1
-while k < states
-  let written = 1260e-12 + k * 250e-12
-  let from = written + 15e-12
-  meas tran tearly when v(ck)=$&vmid rise=1 from=$&from
-  let offset = tearly - origin
-  let move = offset - floor(offset / period) * period - delay[k]
-  let move = move - floor(move / period + 0.5) * period
-  let gap = tearly - written
-  let gaps[k] = gap * 1e12
-  let moves[k] = move * 1e12
-  if abs(move) > settle
-    let settle = abs(move)
-    let settle_gap = gap
+let phase = vector(72)
+foreach b 0 1 2 3 4 5 6 7
+  let k = 0
+  while k < 9
+    let from = first - 55e-12 + $b * 15.625e-12 + k * 126.953e-12
+    meas tran tck when v(ck$b)=$&vmid rise=1 from=$&from
+    let offset = tck - origin
+    let phase[9 * $b + k] = offset - floor(offset / period) * period
+    let k = k + 1
   end
-  if gap < early_gap
-    let early_gap = gap
-  end
-  let k = k + 1
 end
 
 * ---------------------------------------------------------------------------
 * Code steps
 * ---------------------------------------------------------------------------
-* Code c sits at state c + floor(c/16), because each corner takes a second
-* write. The wrap from 63 goes to state 68, which is code 0 again.
+* Every step, the wrap from 63 to 0 included, is taken between two states of
+* one interpolator.
 let steps = vector(64)
-let table = vector(64)
 let rising = 0
 let falling = 0
 let max_step = 0
 let min_step = 1
 let c = 0
 while c < 64
-  let a = c + floor(c / 16)
-  let b = c + 1 + floor((c + 1) / 16)
-  let move = delay[b] - delay[a]
+  let a = c + floor(c / 8)
+  let move = phase[a + 1] - phase[a]
   let move = move - floor(move / period + 0.5) * period
   let steps[c] = move
   if move > 0
@@ -174,16 +474,22 @@ if falling = 64
   let monotonic = 1
 end
 
-* sign-only writes should not move the clock
-let sign_move = 0
-let k = 16
-while k < 68
-  let move = delay[k + 1] - delay[k]
-  let move = move - floor(move / period + 0.5) * period
-  if abs(move) > sign_move
-    let sign_move = abs(move)
+* Code 8b + 8 is read twice, at the end of interpolator b and at the start
+* of the next one. The difference holds the drift of the clock converters
+* over eight states and any load change between the two.
+let handover = 0
+let b = 0
+while b < 8
+  let next = 9 * (b + 1)
+  if b = 7
+    let next = 0
   end
-  let k = k + 17
+  let move = phase[9 * b + 8] - phase[next]
+  let move = move - floor(move / period + 0.5) * period
+  if abs(move) > handover
+    let handover = abs(move)
+  end
+  let b = b + 1
 end
 
 * ---------------------------------------------------------------------------
@@ -195,8 +501,8 @@ end
 let damp = v(camp_p) - v(camp_n)
 let dppf = v(ppf_ip) - v(ppf_in)
 let dpin = v(ip) - v(in)
-let dout = v(pi_p) - v(pi_n)
-let start = origin + 8 * period
+let dout = v(p0p) - v(p0n)
+let start = origin + floor((first - origin) / period - 1) * period
 let before = start - period
 meas tran pad_tx_avg avg v(cpad_tx) from=$&before to=$&start
 meas tran pad_rx_avg avg v(cpad_rx) from=$&before to=$&start
@@ -216,7 +522,7 @@ meas tran tpin when dpin=0 rise=1 from=$&from
 let from = tpin - 30e-12
 meas tran tout when dout=0 rise=1 from=$&from
 let from = tout - 30e-12
-meas tran tck0 when v(ck)=$&vmid rise=1 from=$&from
+meas tran tck0 when v(ck0)=$&vmid rise=1 from=$&from
 let path_delay = tck0 - start
 let tx_ps = (tpad_tx - start) * 1e12
 let line_ps = (tpad_rx - tpad_tx) * 1e12
@@ -225,47 +531,58 @@ let ppf_ps = (tppf - tamp) * 1e12
 let lim_ps = (tpin - tppf) * 1e12
 let pi_ps = (tout - tpin) * 1e12
 let c2c_ps = (tck0 - tout) * 1e12
-let turns = floor((path_delay - delay[0]) / period + 0.5)
-let c = 0
-let sum = delay[0] + turns * period
+
+* ---------------------------------------------------------------------------
+* Phase table
+* ---------------------------------------------------------------------------
+* Every code's delay is read from its own edge, and the turn is chosen
+* nearest to the sum of the steps below it.
+let turns = floor((path_delay - phase[0]) / period + 0.5)
+let table = vector(64)
+let table[0] = phase[0] + turns * period
+let sum = table[0]
+let c = 1
 while c < 64
-  let table[c] = sum
-  let sum = sum + steps[c]
+  let sum = sum + steps[c - 1]
+  let own = phase[c + floor(c / 8)]
+  let table[c] = own + floor((sum - own) / period + 0.5) * period
   let c = c + 1
 end
-let turn = sum - table[0]
+let turn = sum + steps[63] - table[0]
 
 * ---------------------------------------------------------------------------
 * Levels, edges and duty cycle
 * ---------------------------------------------------------------------------
+let window = start - 2 * period
 let dqpin = v(qp) - v(qn)
 let dpq = v(ppf_qp) - v(ppf_qn)
-meas tran amp_pp pp damp from=1000p to=1250p
-meas tran ppf_i_pp pp dppf from=1000p to=1250p
-meas tran ppf_q_pp pp dpq from=1000p to=1250p
-meas tran pin_i_pp pp dpin from=1000p to=1250p
-meas tran pin_q_pp pp dqpin from=1000p to=1250p
-meas tran pin_i_hi max dpin from=1000p to=1250p
-meas tran pin_i_lo min dpin from=1000p to=1250p
-meas tran pi_out_pp pp dout from=1000p to=1250p
-meas tran lim_cm avg v(lim_ip) from=1000p to=1250p
-meas tran pi_cm avg v(pi_p) from=1000p to=1250p
+meas tran amp_pp pp damp from=$&window to=$&start
+meas tran ppf_i_pp pp dppf from=$&window to=$&start
+meas tran ppf_q_pp pp dpq from=$&window to=$&start
+meas tran pin_i_pp pp dpin from=$&window to=$&start
+meas tran pin_q_pp pp dqpin from=$&window to=$&start
+meas tran pin_i_hi max dpin from=$&window to=$&start
+meas tran pin_i_lo min dpin from=$&window to=$&start
+meas tran pi_out_pp pp dout from=$&window to=$&start
+meas tran lim_cm avg v(lim_ip) from=$&window to=$&start
+meas tran pi_cm avg v(p0p) from=$&window to=$&start
 let v10 = pin_i_lo + 0.1 * (pin_i_hi - pin_i_lo)
 let v90 = pin_i_lo + 0.9 * (pin_i_hi - pin_i_lo)
-meas tran t10 when dpin=$&v10 rise=1 from=1000p
+meas tran t10 when dpin=$&v10 rise=1 from=$&window
 meas tran t90 when dpin=$&v90 rise=1 from=$&t10
 let rise_ps = (t90 - t10) * 1e12
 
-* duty cycle at every eighth code, high time over the nominal period
+let stop = first + 1120e-12
+
+* duty cycle of every interpolator at its first code
 let duty_low = 100
 let duty_high = 0
-let c = 0
-while c < 64
-  let from = 1375e-12 + (c + floor(c / 16)) * 250e-12
-  meas tran ck_rise when v(ck)=$&vmid rise=1 from=$&from
-  meas tran ck_fall when v(ck)=$&vmid fall=1 from=$&ck_rise
-  meas tran ckb_fall when v(ckb)=$&vmid fall=1 from=$&from
-  meas tran ckb_rise when v(ckb)=$&vmid rise=1 from=$&ckb_fall
+foreach b 0 1 2 3 4 5 6 7
+  let from = first - 55e-12 + $b * 15.625e-12
+  meas tran ck_rise when v(ck$b)=$&vmid rise=1 from=$&from
+  meas tran ck_fall when v(ck$b)=$&vmid fall=1 from=$&ck_rise
+  meas tran ckb_fall when v(ckb$b)=$&vmid fall=1 from=$&from
+  meas tran ckb_rise when v(ckb$b)=$&vmid rise=1 from=$&ckb_fall
   let duty_ck = (ck_fall - ck_rise) / period * 100
   let duty_ckb = 100 - (ckb_rise - ckb_fall) / period * 100
   if duty_ck < duty_low
@@ -280,33 +597,42 @@ while c < 64
   if duty_ckb > duty_high
     let duty_high = duty_ckb
   end
-  let c = c + 8
+end
+
+* lowest drain of the first and last current unit of every interpolator,
+* read in state 4 away from the writes
+let unit_drain = 1
+foreach b 0 1 2 3 4 5 6 7
+  let from = first + $b * 15.625e-12 + 4 * 126.953e-12 - 80e-12
+  let to = from + 90e-12
+  meas tran drain min v(xpi{$b}.u0) from=$&from to=$&to
+  if drain < unit_drain
+    let unit_drain = drain
+  end
+  meas tran drain min v(xpi{$b}.u15) from=$&from to=$&to
+  if drain < unit_drain
+    let unit_drain = drain
+  end
 end
 
 * ---------------------------------------------------------------------------
-* Supply power of each block
+* Supply power
 * ---------------------------------------------------------------------------
 * vclk feeds the driver, termination, amplifier copy and both limiters, and
-* vpi feeds the interpolator of the bit with its converter.
-meas tran i_clk avg i(vclk) from=1375p to=18.5n
-meas tran i_pi avg i(vpi) from=1375p to=18.5n
-meas tran i_load avg i(vload) from=1375p to=18.5n
+* vpi the eight interpolators with their converters.
+meas tran i_clk avg i(vclk) from=$&first to=$&stop
+meas tran i_pi avg i(vpi) from=$&first to=$&stop
 let clk_mw = -i_clk * v(vdd)[0] * 1e3
-let pi_mw = -i_pi * v(vdd)[0] * 1e3
-let pi_load_mw = -i_load * v(vdd)[0] / 7 * 1e3
+let pi_mw = -i_pi * v(vdd)[0] / 8 * 1e3
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
 let max_step_ps = max_step * 1e12
 let min_step_ps = min_step * 1e12
-let sign_step_ps = sign_move * 1e12
 let turn_ps = turn * 1e12
+let handover_ps = handover * 1e12
 let path_delay_ps = path_delay * 1e12
-let settle_ps = settle * 1e12
-let settle_gap_ps = settle_gap * 1e12
-let early_gap_ps = early_gap * 1e12
-let repeat_ps = (delay[68] - delay[0]) * 1e12
 let amp_mv = amp_pp * 1e3
 let ppf_i_mv = ppf_i_pp * 1e3
 let ppf_q_mv = ppf_q_pp * 1e3
@@ -315,15 +641,12 @@ let pin_q_mv = pin_q_pp * 1e3
 let pi_out_mv = pi_out_pp * 1e3
 let lim_cm_mv = lim_cm * 1e3
 let pi_cm_mv = pi_cm * 1e3
+let unit_drain_mv = unit_drain * 1e3
 echo "monotonic = $&monotonic"
 echo "max_step_ps = $&max_step_ps"
 echo "min_step_ps = $&min_step_ps"
-echo "sign_step_ps = $&sign_step_ps"
 echo "turn_ps = $&turn_ps"
-echo "repeat_ps = $&repeat_ps"
-echo "settle_ps = $&settle_ps"
-echo "settle_gap_ps = $&settle_gap_ps"
-echo "early_gap_ps = $&early_gap_ps"
+echo "handover_ps = $&handover_ps"
 echo "path_delay_ps = $&path_delay_ps"
 echo "tx_delay_ps = $&tx_ps"
 echo "line_delay_ps = $&line_ps"
@@ -343,9 +666,9 @@ echo "pin_q_pp_mv = $&pin_q_mv"
 echo "pi_out_pp_mv = $&pi_out_mv"
 echo "lim_cm_mv = $&lim_cm_mv"
 echo "pi_cm_mv = $&pi_cm_mv"
+echo "unit_drain_mv = $&unit_drain_mv"
 echo "clk_chain_mw = $&clk_mw"
 echo "pi_c2c_mw = $&pi_mw"
-echo "pi_load_mw = $&pi_load_mw"
 
 * ---------------------------------------------------------------------------
 * Phase table for the model
@@ -360,13 +683,5 @@ setscale code
 set wr_singlescale
 set wr_vecnames
 wrdata interp_phase.txt delay_ps step_ps
-
-* settling of every state, for choosing the state length
-setplot new
-let row = vector(69)
-let gap_ps = tran1.gaps
-let move_ps = tran1.moves
-setscale row
-wrdata interp_settle.txt gap_ps move_ps
 .endc
 .end

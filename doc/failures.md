@@ -72,6 +72,13 @@ Each failure met while the blocks and benches were built is kept here with its c
   found the next edge. Each stage's search now opens 30 ps before the previous crossing.
 - With a 330 Ω limiter load the step at ff was 5.2 ps (rise 30.6 ps). A 430 Ω load gives 4.45 ps, still over the
   limit (see `signoff/pending`).
+- The first phase table stepped one interpolator through all 69 register states and cost 17 to 19 CPU minutes a
+  corner. Eight interpolators, each with its own converter, slicers and dividers, now step eight codes each in one
+  run. A version that gave interpolator b the codes b + 8k, so that all eight sat at neighbouring codes, read steps
+  of 1.1 ps inside a state and 6.3 ps across states at tt, because interpolators at neighbouring phases on the same
+  I and Q lines pull each other's edges. Each interpolator now takes eight consecutive codes.
+- The clock converter's AC-coupled bias settles from the operating point with a time constant near 0.3 ns, so a
+  phase table read from 0.75 ns on lost 2.9 ps of its 125 ps turn. The first state is read at 1.0 ns.
 - The code map of the plan changes two lines at each quadrant corner. Each corner step is two register writes, the
   thermometer line and then the sign, so that no write changes more than one line.
 
