@@ -77,8 +77,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   run. A version that gave interpolator b the codes b + 8k, so that all eight sat at neighbouring codes, read steps
   of 1.1 ps inside a state and 6.3 ps across states at tt, because interpolators at neighbouring phases on the same
   I and Q lines pull each other's edges. Each interpolator now takes eight consecutive codes.
-- The clock converter's AC-coupled bias settles from the operating point with a time constant near 0.3 ns, so a
-  phase table read from 0.75 ns on lost 2.9 ps of its 125 ps turn. The first state is read at 1.0 ns.
+- The clock converter's AC-coupled bias settles from the operating point with a time constant near 0.3 ns (the
+  slicer clock edge at code 0 moved 2.0 ps after 0.48 ns and 0.1 ps after 1.35 ns). The first state is read at
+  1.0 ns.
 - The code map of the plan changes two lines at each quadrant corner. Each corner step is two register writes, the
   thermometer line and then the sign, so that no write changes more than one line.
 
