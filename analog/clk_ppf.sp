@@ -6,6 +6,14 @@
 * supply pins, so its wire loads return to the global ground.
 .subckt clk_ppf inp inn ip in qp qn
 
+* harmonic filter
+* The CR branch passes the clock's third harmonic at about twice the relative
+* level of the fundamental and the RC branch at about half, which pulls the I
+* and Q crossings toward each other. This pole with the amplifier's 260 ohm
+* loads lowers the harmonics before the split.
+Cfp    inp  0    {60f*cscale}    ; pole at 10 GHz with 260 ohm
+Cfn    inn  0    {60f*cscale}
+
 * CR branch (I)
 Chp_p  inp  ip   {10f*cscale}    ; wRC = 1.0 at 8 GHz with 2k
 Chp_n  inn  in   {10f*cscale}

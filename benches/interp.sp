@@ -404,7 +404,7 @@ Cdiv7ob   d7ob  0  1f
 * the first measured edge, read back in the control section
 Vfirst    first_ref  0  {first}
 
-.tran 2p {first + 1160p}
+.tran 2p {first + 1300p}
 
 * The operating point fails at ss (every node NaN) without a 1 Gohm shunt on
 * every node, and 1e12 is not enough. KLU finds it in a quarter of the time
@@ -425,11 +425,16 @@ let period = 125e-12
 let origin = 100e-12
 let vmid = v(vdd)[0] / 2
 let phase = vector(72)
+let missing = 0
 foreach b 0 1 2 3 4 5 6 7
   let k = 0
   while k < 9
     let from = first - 55e-12 + $b * 15.625e-12 + k * 126.953e-12
+    let tck = -1
     meas tran tck when v(ck$b)=$&vmid rise=1 from=$&from
+    if tck < 0
+      let missing = missing + 1
+    end
     let offset = tck - origin
     let phase[9 * $b + k] = offset - floor(offset / period) * period
     let k = k + 1
@@ -472,6 +477,13 @@ if rising = 64
 end
 if falling = 64
   let monotonic = 1
+end
+
+* A failed search keeps the old value, so a missing edge fails the table.
+if missing > 0
+  echo "error: $&missing slicer clock edges not found"
+  let monotonic = 0
+  let max_step = 1
 end
 
 * Code 8b + 8 is read twice, at the end of interpolator b and at the start

@@ -80,6 +80,24 @@ Each failure met while the blocks and benches were built is kept here with its c
 - The clock converter's AC-coupled bias settles from the operating point with a time constant near 0.3 ns (the
   slicer clock edge at code 0 moved 2.0 ps after 0.48 ns and 0.1 ps after 1.35 ns). The first state is read at
   1.0 ns.
+- The interpolator's unit sources sat at 0.12 V of drain, in triode (35 µA where the mirror gives 50 µA), and ss_lr
+  stepped 11.07 ps and was not monotonic. The units were halved to 25 µA on 6 fins at gm/ID 15 with 800 Ω loads.
+  The lowest unit drain rose to 133 mV at ss_lr, 159 mV at tt and 169 mV at ff, and ss_lr became monotonic with a
+  3.35 ps largest step. The step at tt rose from 3.67 to 4.53 ps and ff stayed at 7.34 ps. Their quadrants are
+  unequal (the first and third span 25 ps at tt and 22 ps at ff against 31.25 ps), because the CR branch passes the
+  clock's third harmonic at about twice the relative level of the fundamental and the RC branch at about half, which
+  pulls the I and Q crossings together.
+- 60 fF from each input of clk_ppf to ground, a pole near 10 GHz with the amplifier's 260 Ω loads, brought the
+  quadrants at tt to 29.6, 31.6, 28.2 and 34.5 ps and the largest step to 3.92 ps. At ff the step fell only to
+  6.55 ps, because it now peaks in the middle of a quadrant (0.6 ps at the corners, 6.5 ps at code 54), where the
+  sum of two sharp edges 90 degrees apart crosses zero fast.
+- 24 fF on each interpolator output (a 19 ps time constant with the load at tt, 12 ps at ff) smooths the sum of the
+  two phases. The largest step fell to 2.96 ps at tt and 4.59 ps at ff. The ff quadrants still span 25.0, 33.5,
+  24.6 and 36.6 ps, against 29.2, 33.0, 28.4 and 33.3 ps at tt. At ff the RC-CR ratio is 0.64, so I reaches
+  the limiter at 108 mV and Q at 142 mV.
+- A fourth gain stage in clk_lim, to make the limiter's delay independent of its input level, left the ff step at
+  4.63 ps, so that level difference is not the cause. It raised the interpolator pins at ss_lr from 264 to 327 mV
+  and cost 0.3 mW, and it was not kept. The ff quadrature error is still open.
 - The code map of the plan changes two lines at each quadrant corner. Each corner step is two register writes, the
   thermometer line and then the sign, so that no write changes more than one line.
 
