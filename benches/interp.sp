@@ -68,12 +68,13 @@ Cline_qn  qn  0  {50f*cscale}
 * code. The sign of a phase whose weight reaches zero in state 8 is left
 * alone, because it cannot move the edge.
 *
-* The first state waits about 1 ns for the clock converters' AC-coupled bias,
-* which settles from the operating point with a time constant near 0.3 ns.
+* The first state waits 2 ns for the clock converters' AC-coupled bias. It
+* settles from the operating point with a time constant near 0.3 ns at tt and
+* more slowly at ss, where the interpolator output is near 0.2 V pk-pk.
 *
 * Identical lines of one interpolator share a register, and the registers
 * invert, so these sources are the complements of the lines.
-.param first  = 1002p             ; edge of code 0 in state 0
+.param first  = 2002p             ; edge of code 0 in state 0
 .func  write(b, k) {first - 115p + b * 15.625p + k * 126.953p}
 
 * Every slicer decides at once, its inputs held 20 mV apart.

@@ -121,6 +121,14 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - ``.ic`` in ``benches/lane.sp`` and ``benches/rx_des.sp``; the lane bench reads words off the divided clocks
      - covered; the lane deck also starts clk_c2c's latch pair, because the dividers alone came up in the wrong
        order
+   * - 20
+     - clk_pi's unit sources sit at 0.12 V of drain, in triode (35 µA where the mirror gives 50 µA), so a unit's
+       weight moves with code and phase, and the step tracks rscale.
+     - high
+     - Units of 25 µA on 6 fins at gm/ID 15 with 800 Ω loads, 24 fF on each output to smooth the sum of the two
+       phases, and a 10 GHz pole at the input of clk_ppf against the clock's third harmonic.
+     - ``benches/interp.sp`` at every corner (``unit_drain_mv``, ``monotonic``, ``max_step_ps``)
+     - units in saturation (lowest drain 133 mV at ss_lr); the step is unmet at ss, ss_lr and ff (pending)
 
 2 Second review
 ---------------

@@ -96,8 +96,16 @@ Each failure met while the blocks and benches were built is kept here with its c
   24.6 and 36.6 ps, against 29.2, 33.0, 28.4 and 33.3 ps at tt. At ff the RC-CR ratio is 0.64, so I reaches
   the limiter at 108 mV and Q at 142 mV.
 - A fourth gain stage in clk_lim, to make the limiter's delay independent of its input level, left the ff step at
-  4.63 ps, so that level difference is not the cause. It raised the interpolator pins at ss_lr from 264 to 327 mV
-  and cost 0.3 mW, and it was not kept. The ff quadrature error is still open.
+  4.63 ps, so that level difference is not the cause, and the ff quadrature error is still open. It raised the
+  interpolator pins at ss_lr from 234 to 327 mV and cost 0.3 mW. At ss_lr it gave a 3.29 ps largest step, but that
+  run ended before the last state of two interpolators, so the stage was not kept without a full set of corners.
+- At ss_lr the final design steps 5.24 ps (read from 2.0 ns) at the first codes of a quadrant (5.2, 3.6 and 2.4 ps
+  from code 0). The limiter gives only 234 mV at the pins there, which leaves the pair carrying 15 units short of
+  a full switch while the pair carrying one unit switches fully, so the first units weigh more than their share.
+- With the 24 fF outputs and the harmonic filter the interpolator output falls to 240 mV pk-pk at ss and 150 mV at
+  ss_lr, and the clock converters' bias settles more slowly. Read from 1.0 ns, ss was not monotonic (4.36 ps,
+  handover 7.0 ps) and ss_lr stepped 5.02 ps, with the largest step at the start of each interpolator. Read from
+  2.0 ns, ss is monotonic with a 3.95 ps largest step and a 3.5 ps handover. The deck now reads from 2.0 ns.
 - The code map of the plan changes two lines at each quadrant corner. Each corner step is two register writes, the
   thermometer line and then the sign, so that no write changes more than one line.
 
