@@ -128,7 +128,8 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - Units of 25 µA on 6 fins at gm/ID 15 with 800 Ω loads, 24 fF on each output to smooth the sum of the two
        phases, and a 10 GHz pole at the input of clk_ppf against the clock's third harmonic.
      - ``benches/interp.sp`` at every corner (``unit_drain_mv``, ``monotonic``, ``max_step_ps``)
-     - units in saturation (lowest drain 133 mV at ss_lr); the step is unmet at ss, ss_lr and ff (pending)
+     - units above their saturation voltage of about 0.1 V (lowest drain 133 mV at ss_lr); the step is unmet at
+       ss_lr and ff (pending)
 
 2 Second review
 ---------------
