@@ -95,7 +95,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - clk_lim fully switched with a rise of at least 35 ps at the interpolator pins at ff; the RC-CR target is its
        ωRC ratio.
      - ``benches/interp.sp`` at every corner (``max_step_ps``); the interpolator mismatch loop is not built
-     - unmet at ss, ss_lr, ff and ff_hr (pending)
+     - unmet at ss_lr and ff (pending)
    * - 12
      - About 480 UI a lane run costs 8 CPU minutes, and a fault aimed at the lane reruns every corner.
      - medium
