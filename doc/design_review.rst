@@ -95,7 +95,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - clk_lim fully switched with a rise of at least 35 ps at the interpolator pins at ff; the RC-CR target is its
        ωRC ratio.
      - ``benches/interp.sp`` at every corner (``max_step_ps``); the interpolator mismatch loop is not built
-     - unmet at ss, ss_lr, ff and ff_hr (pending)
+     - unmet at ss_lr and ff (pending)
    * - 12
      - About 480 UI a lane run costs 8 CPU minutes, and a fault aimed at the lane reruns every corner.
      - medium
@@ -155,6 +155,15 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
        clock-to-output.
      - ``benches/clk_div.sp`` from every start state at ss and ff (``retime_setup_ps``)
      - covered
+   * - 20
+     - clk_pi's unit sources sit at 0.12 V of drain, in triode (35 µA where the mirror gives 50 µA), so a unit's
+       weight moves with code and phase, and the step tracks rscale.
+     - high
+     - Units of 25 µA on 6 fins at gm/ID 15 with 800 Ω loads, 24 fF on each output to smooth the sum of the two
+       phases, and a 10 GHz pole at the input of clk_ppf against the clock's third harmonic.
+     - ``benches/interp.sp`` at every corner (``unit_drain_mv``, ``monotonic``, ``max_step_ps``)
+     - units above their saturation voltage of about 0.1 V (lowest drain 133 mV at ss_lr); the step is unmet at
+       ss_lr and ff (pending)
 
 2 Second review
 ---------------

@@ -82,6 +82,40 @@ Each failure met while the blocks and benches were built is kept here with its c
   found the next edge. Each stage's search now opens 30 ps before the previous crossing.
 - With a 330 Ω limiter load the step at ff was 5.2 ps (rise 30.6 ps). A 430 Ω load gives 4.45 ps, still over the
   limit (see `signoff/pending`).
+- The first phase table stepped one interpolator through all 69 register states and cost 17 to 19 CPU minutes a
+  corner. Eight interpolators, each with its own converter, slicers and dividers, now step eight codes each in one
+  run. A version that gave interpolator b the codes b + 8k, so that all eight sat at neighbouring codes, read steps
+  of 1.1 ps inside a state and 6.3 ps across states at tt, because interpolators at neighbouring phases on the same
+  I and Q lines pull each other's edges. Each interpolator now takes eight consecutive codes.
+- The clock converter's AC-coupled bias settles from the operating point with a time constant near 0.3 ns (the
+  slicer clock edge at code 0 moved 2.0 ps after 0.48 ns and 0.1 ps after 1.35 ns). The first state is read at
+  1.0 ns.
+- The interpolator's unit sources sat at 0.12 V of drain, in triode (35 µA where the mirror gives 50 µA), and ss_lr
+  stepped 11.07 ps and was not monotonic. The units were halved to 25 µA on 6 fins at gm/ID 15 with 800 Ω loads.
+  The lowest unit drain rose to 133 mV at ss_lr, 159 mV at tt and 169 mV at ff, and ss_lr became monotonic with a
+  3.35 ps largest step. The step at tt rose from 3.67 to 4.53 ps and ff stayed at 7.34 ps. Their quadrants are
+  unequal (the first and third span 25 ps at tt and 22 ps at ff against 31.25 ps), because the CR branch passes the
+  clock's third harmonic at about twice the relative level of the fundamental and the RC branch at about half, which
+  pulls the I and Q crossings together.
+- 60 fF from each input of clk_ppf to ground, a pole near 10 GHz with the amplifier's 260 Ω loads, brought the
+  quadrants at tt to 29.6, 31.6, 28.2 and 34.5 ps and the largest step to 3.92 ps. At ff the step fell only to
+  6.55 ps, because it now peaks in the middle of a quadrant (0.6 ps at the corners, 6.5 ps at code 54), where the
+  sum of two sharp edges 90 degrees apart crosses zero fast.
+- 24 fF on each interpolator output (a 19 ps time constant with the load at tt, 12 ps at ff) smooths the sum of the
+  two phases. The largest step fell to 2.96 ps at tt and 4.59 ps at ff. The ff quadrants still span 25.0, 33.5,
+  24.6 and 36.6 ps, against 29.2, 33.0, 28.4 and 33.3 ps at tt. At ff the RC-CR ratio is 0.64, so I reaches
+  the limiter at 108 mV and Q at 142 mV.
+- A fourth gain stage in clk_lim, to make the limiter's delay independent of its input level, left the ff step at
+  4.63 ps, so that level difference is not the cause, and the ff quadrature error is still open. It raised the
+  interpolator pins at ss_lr from 234 to 327 mV and cost 0.3 mW. At ss_lr it gave a 3.29 ps largest step, but that
+  run ended before the last state of two interpolators, so the stage was not kept without a full set of corners.
+- At ss_lr the final design steps 5.24 ps (read from 2.0 ns) at the first codes of a quadrant (5.2, 3.6 and 2.4 ps
+  from code 0). The limiter gives only 234 mV at the pins there, which leaves the pair carrying 15 units short of
+  a full switch while the pair carrying one unit switches fully, so the first units weigh more than their share.
+- With the 24 fF outputs and the harmonic filter the interpolator output falls to 240 mV pk-pk at ss and 150 mV at
+  ss_lr, and the clock converters' bias settles more slowly. Read from 1.0 ns, ss was not monotonic (4.36 ps,
+  handover 7.0 ps) and ss_lr stepped 5.02 ps, with the largest step at the start of each interpolator. Read from
+  2.0 ns, ss is monotonic with a 3.95 ps largest step and a 3.5 ps handover. The deck now reads from 2.0 ns.
 - The code map of the plan changes two lines at each quadrant corner. Each corner step is two register writes, the
   thermometer line and then the sign, so that no write changes more than one line.
 
