@@ -1,34 +1,118 @@
 # Tercel-link logic
 
-## 1 Status
-
-The logic is not built yet, and `rtl/` is empty. Until it lands, the lane takes its interpolator and DAC codes from
-the first cut of the model (section 9 of the datasheet in the README), and the rows of the logic bench, the flow and
-training stand in `signoff/pending`. This page holds the rules that the logic must meet when it is written, so that
-its testbench has them from its first version.
-
-## 2 Modules
+## 1 Design
 
 The logic is SystemVerilog on the 500 MHz word clock `wclk`, with 32-bit words for each of eight bits. Only the
-transmit gearbox runs on the 2 GHz clock `clk2g`. The modules are listed below.
+transmit gearbox runs on the 2 GHz clock `clk2g`, which comes from the same source as `wclk`. Every register has an
+asynchronous reset on `rst_n`, and the logic holds no latch and no initial block.
+
+Each bit has its own slice. The slice takes its receive word on the `wclk` edge chosen for it, and two loops adapt it
+together: the phase loop drives the interpolator's 16 thermometer lines and two sign lines, and the data-level loop
+drives the 6-bit DAC code of the error slicers. A sequencer trains the eight slices together and raises `trained`
+or `train_fail`. The modules are listed below.
 
 | Module | Function |
 |---|---|
 | tercel_prbs_gen | PRBS7 (x^7 + x^6 + 1), 32 bits a word for each bit, seed from a register |
 | tercel_tx_gearbox | 32 bits at 500 MHz to 8 bits at 2 GHz for the four tx_mux2 |
-| tercel_rx_capture | wclk edge choice for each bit's word |
-| tercel_mm_pd | sign-sign Mueller-Muller votes on patterns 110 and 011 where d[k] = 1, plus a lock bias |
-| tercel_pi_filter | votes summed over 8 words, then a step of at most one code, to thermometer and sign registers |
+| tercel_rx_capture | `wclk` edge choice for each bit's word |
+| tercel_mm_pd | phase votes, sign-sign Mueller-Muller or data-level climb, plus the lock bias |
+| tercel_pi_filter | votes summed over 8 words, then a proportional-integral step of at most one code, to thermometer and sign registers |
 | tercel_dlev | sign-sign data-level adaptation of the 6-bit DAC code on d[k] = 1 |
 | tercel_prbs_check | self-seeding PRBS7 checker with error count |
-| tercel_train | reset, capture-edge choice, joint adaptation, lock, check and done, each with a time-out and a fail flag |
+| tercel_train | reset, edge choice, joint adaptation, lock, check and done, each with a time-out and a fail flag |
 | tercel_regs | control and status registers on a 6-bit address bus |
 | tercel_top | eight bit slices, the sequencer and the registers |
 
 The PRBS7 bit order is the one of `tercel.prbs.prbs7` in the model: bit n of the stream is the register's top bit
 after n shifts, so bits 0 to 6 are the seed, top bit first.
 
-## 3 Rules
+## 2 Ports
+
+The ports of `tercel_top` are given below. Bit b of the lane group owns the slice of each bus shown in the last
+column, and within a word or a 2 GHz group the lowest index is the earliest in time.
+
+| Port | Direction | Width | Clock | Function | Slice of bit b |
+|---|---|---|---|---|---|
+| wclk | in | 1 | | 500 MHz word clock | |
+| clk2g | in | 1 | | 2 GHz transmit clock, edges aligned with `wclk` | |
+| rst_n | in | 1 | async | reset, active low | |
+| rx_data | in | 256 | rx_word_clk | data-slicer decisions, 32 a word | [32b+31:32b] |
+| rx_err | in | 256 | rx_word_clk | error-slicer decisions of the same UIs, valid where rx_data is 1 | [32b+31:32b] |
+| rx_word_clk | in | 8 | | word clock of each bit, rising 0.5 ns after its word changes | [b] |
+| tx_data | out | 64 | clk2g | transmit bits, 8 a 2 GHz cycle | [8b+7:8b] |
+| pi_therm | out | 128 | wclk | interpolator thermometer lines t0 to t15 | [16b+15:16b] |
+| pi_sign | out | 16 | wclk | interpolator signs si (low) and sq (high), 1 for plus | [2b+1:2b] |
+| dac_code | out | 48 | wclk | error-slicer DAC code | [6b+5:6b] |
+| reg_addr | in | 6 | wclk | register address | |
+| reg_wdata | in | 32 | wclk | register write data | |
+| reg_we | in | 1 | wclk | register write strobe, one cycle a write | |
+| reg_rdata | out | 32 | wclk | register read data, registered, one cycle after reg_addr | |
+| trained | out | 1 | wclk | training passed, held until the next start | |
+| train_fail | out | 1 | wclk | a training phase timed out, held until the next start | |
+
+The thermometer and sign lines follow `tercel.picode.code_lines`, and code 0 to 63 covers one 8 GHz period from
+early to late. A code step writes one line a `wclk` cycle, so a step across a quadrant corner takes two cycles and a
+sign only moves while its phase carries no current.
+
+## 3 Registers
+
+The registers are 32 bits wide on the 6-bit address bus. A write takes effect on the `wclk` rise with `reg_we`
+asserted, and unlisted bits read as zero. The per-bit registers are at the base address plus b.
+
+| Address | Register | Field | Bits | Reset | Access |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | start, one-cycle pulse that starts or restarts training | [0] | 0 | W, reads 0 |
+| 0x01 | STATUS | training state (section 4) | [2:0] | 0 | R |
+| | | trained | [4] | 0 | R |
+| | | train_fail | [5] | 0 | R |
+| | | state that timed out | [10:8] | 0 | R |
+| | | lock flags of bits 7 to 0 | [23:16] | 0 | R |
+| | | capture edge of bits 7 to 0, 1 for falling | [31:24] | 0 | R |
+| 0x02 | DETECTOR | phase detector, 0 for Mueller-Muller, 1 for data-level climb | [0] | 1 | RW |
+| | | lock bias, signed (votes an update for Mueller-Muller, codes for the climb) | [15:8] | 0xFF | RW |
+| 0x03 | LOOP | integral shift, the integral path's weight is 2^-shift | [3:0] | 6 | RW |
+| | | dead band of the vote sum, in votes | [15:8] | 4 | RW |
+| 0x04 | WORD_CLOCK_TIMEOUT | words to wait for every word clock to toggle | [15:0] | 256 | RW |
+| 0x05 | LOCK_TIMEOUT | words of joint adaptation allowed before every bit has locked | [23:0] | 16384 | RW |
+| 0x06 | CHECK_WORDS | error-free words needed by every bit to pass the check | [15:0] | 256 | RW |
+| 0x07 | CHECK_TIMEOUT | words allowed for the check | [23:0] | 4096 | RW |
+| 0x08 | TX_SEED_LOW | PRBS7 seeds of bits 0 to 3, one a byte | [6:0], [14:8], [22:16], [30:24] | 0x7F, 0x35, 0x5A, 0x1B | RW |
+| 0x09 | TX_SEED_HIGH | PRBS7 seeds of bits 4 to 7, one a byte | [6:0], [14:8], [22:16], [30:24] | 0x66, 0x4C, 0x2D, 0x71 | RW |
+| 0x10 + b | START | phase code that training starts from | [5:0] | 0 | RW |
+| | | DAC code that training starts from | [13:8] | 31 | RW |
+| 0x18 + b | CODES | phase code of the loop, without probe and bias | [5:0] | 0 | R |
+| | | DAC code | [13:8] | 31 | R |
+| | | locked | [16] | 0 | R |
+| | | capture edge, 1 for falling | [17] | 0 | R |
+| | | word clock seen toggling | [18] | 0 | R |
+| 0x20 + b | ERRORS | PRBS errors since the check started, saturating | [31:0] | 0 | R |
+| 0x28 + b | LOCK_WORDS | words from the start of joint adaptation to lock, counting on while unlocked, saturating | [23:0] | 0 | R |
+
+A seed of zero gives an all-zero stream on that bit. Loading the start registers does not move the codes until
+training is started, and every start loads them again.
+
+## 4 Training
+
+Training is started by a write of 1 to CONTROL[0] and passes through the states below. Every state that can wait
+has its own time-out, and a time-out sets `train_fail` and records the state in STATUS[10:8].
+
+| Code | State | Action | Leaves when | Time-out |
+|---|---|---|---|---|
+| 0 | idle | codes held at the START reset values | start | none |
+| 1 | settle | codes loaded from START, loops held | every word clock has been seen high and low | WORD_CLOCK_TIMEOUT |
+| 2 | edge | one `wclk` sample of each synchronised `rx_word_clk` picks the capture edge, then 4 words to fill the pipeline | after 5 words | none |
+| 3 | adapt | both loops run, lock sought for each bit | every bit has locked | LOCK_TIMEOUT |
+| 4 | check | PRBS checkers seed themselves and count | every bit has had CHECK_WORDS error-free words in a row | CHECK_TIMEOUT |
+| 5 | done | `trained` asserted | next start | none |
+| 6 | fail | `train_fail` asserted | next start | none |
+
+A sample of `rx_word_clk` that reads high picks the rising edge of `wclk`, and one that reads low picks the falling
+edge. Both loops keep running through check, done and fail. A bit is locked when its phase code has stayed within
+±1 of the code at the start of a 64-word window, its DAC code has been neither 0 nor 63 in every word of the window,
+and the window held at least 256 samples with d[k] = 1. The lock flag is held until the next start.
+
+## 5 Rules
 
 The rules below come from the review of the plan. Each is a case that the logic's testbench must hold.
 
