@@ -1,0 +1,53 @@
+// ---------------------------------------------------------------------------
+// tercel_dlev.sv : data-level loop of one bit
+// ---------------------------------------------------------------------------
+module tercel_dlev (
+    input  logic        wclk,
+    input  logic        rst_n,
+    input  logic [31:0] data_word,
+    input  logic [31:0] err_word,
+    input  logic [3:0]  frame_word,
+    input  logic        load,
+    input  logic [5:0]  start_code,
+    input  logic        enable,
+    output logic [5:0]  code
+);
+
+    // sign-sign votes on d[k] = 1
+    logic signed [6:0] word_sum;
+
+    always_comb begin
+        word_sum = '0;
+        for (int k = 0; k < 32; k++)
+            if (data_word[k])
+                word_sum = err_word[k] ? word_sum + 7'sd1 : word_sum - 7'sd1;
+    end
+
+    // one step a frame
+    // The code moves only at the end of a 16-word frame, so both codes of a climb probe pair see the same threshold.
+    logic signed [10:0] total;
+    logic signed [10:0] frame_sum;
+
+    assign frame_sum = total + 11'(word_sum);
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) begin
+            code  <= 6'd31;
+            total <= '0;
+        end else if (load) begin
+            code  <= start_code;
+            total <= '0;
+        end else if (!enable) begin
+            total <= '0;
+        end else if (frame_word == 4'd15) begin
+            total <= '0;
+            if (frame_sum > 11'sd0 && code != 6'd63)
+                code <= code + 6'd1;
+            else if (frame_sum < 11'sd0 && code != 6'd0)
+                code <= code - 6'd1;
+        end else begin
+            total <= frame_sum;
+        end
+    end
+
+endmodule

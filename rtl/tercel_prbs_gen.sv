@@ -1,0 +1,42 @@
+// ---------------------------------------------------------------------------
+// tercel_prbs_gen.sv : PRBS7 words for one transmit bit
+// ---------------------------------------------------------------------------
+module tercel_prbs_gen (
+    input  logic        wclk,
+    input  logic        rst_n,
+    input  logic [6:0]  seed,
+    input  logic        load,
+    output logic [31:0] word
+);
+
+    // last seven bits sent, oldest in bit 0
+    logic [6:0]  history;
+    logic [38:0] stream;
+    logic [31:0] next_word;
+
+    always_comb begin
+        stream = '0;
+        if (load) begin
+            for (int i = 0; i < 7; i++)
+                stream[7 + i] = seed[6 - i];
+            for (int n = 14; n < 39; n++)
+                stream[n] = stream[n - 7] ^ stream[n - 6];
+        end else begin
+            stream[6:0] = history;
+            for (int n = 7; n < 39; n++)
+                stream[n] = stream[n - 7] ^ stream[n - 6];
+        end
+        next_word = stream[38:7];
+    end
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) begin
+            history <= '0;
+            word    <= '0;
+        end else begin
+            history <= next_word[31:25];
+            word    <= next_word;
+        end
+    end
+
+endmodule
