@@ -15,44 +15,53 @@ module tercel_rx_capture (
     output logic        clock_seen
 );
 
-    // word clock synchroniser
-    logic word_clk_meta;
-    logic word_clk_sync;
-    logic seen_high;
-    logic seen_low;
+    // word clock synchronisers on both edges
+    logic rise_meta;
+    logic rise_sync;
+    logic fall_meta;
+    logic fall_sync;
+    logic running;
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            word_clk_meta <= 1'b0;
-            word_clk_sync <= 1'b0;
+            rise_meta <= 1'b0;
+            rise_sync <= 1'b0;
         end else begin
-            word_clk_meta <= rx_word_clk;
-            word_clk_sync <= word_clk_meta;
+            rise_meta <= rx_word_clk;
+            rise_sync <= rise_meta;
         end
     end
 
-    // toggle detection and edge choice
+    always_ff @(negedge wclk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_meta <= 1'b0;
+            fall_sync <= 1'b0;
+        end else begin
+            fall_meta <= rx_word_clk;
+            fall_sync <= fall_meta;
+        end
+    end
+
+    // The word clock has the period of wclk, so a running one reads differently on the two edges of wclk and a
+    // stopped one reads the same.
+    assign running = rise_sync ^ fall_sync;
+
+    // edge choice
     // A high sample means the wclk rise falls within the middle half of the word, so the rise is kept. A low sample
     // puts the rise near a word change, and the fall one nanosecond later is in the middle half instead.
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            seen_high    <= 1'b0;
-            seen_low     <= 1'b0;
+            clock_seen   <= 1'b0;
             edge_falling <= 1'b0;
         end else begin
-            if (clear) begin
-                seen_high <= 1'b0;
-                seen_low  <= 1'b0;
-            end else begin
-                seen_high <= seen_high | word_clk_sync;
-                seen_low  <= seen_low | ~word_clk_sync;
-            end
+            if (clear)
+                clock_seen <= 1'b0;
+            else if (running)
+                clock_seen <= 1'b1;
             if (choose)
-                edge_falling <= ~word_clk_sync;
+                edge_falling <= ~rise_sync;
         end
     end
-
-    assign clock_seen = seen_high & seen_low;
 
     // falling-edge copy
     logic [31:0] data_fall;

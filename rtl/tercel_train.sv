@@ -122,7 +122,9 @@ module tercel_train (
 
     for (genvar b = 0; b < 8; b++) begin : bit_lock
         logic [5:0]  reference;
+        logic [5:0]  dac_reference;
         logic [5:0]  offset;
+        logic [5:0]  dac_offset;
         logic [5:0]  window;
         logic [9:0]  samples;
         logic [9:0]  samples_next;
@@ -134,27 +136,36 @@ module tercel_train (
         assign code         = phase_codes[6 * b +: 6];
         assign dac          = dac_codes[6 * b +: 6];
         assign offset       = code - reference;
-        assign steady       = (offset == 6'd0 || offset == 6'd1 || offset == 6'd63) && dac != 6'd0 && dac != 6'd63;
+        assign dac_offset   = dac - dac_reference;
+
+        // The DAC code must also hold within one step, because a level still on its way leaves the phase votes
+        // cancelling and the phase code still.
+        assign steady       = (offset == 6'd0 || offset == 6'd1 || offset == 6'd63)
+                           && (dac_offset == 6'd0 || dac_offset == 6'd1 || dac_offset == 6'd63)
+                           && dac != 6'd0 && dac != 6'd63;
         assign samples_next = (samples >= 10'(LOCK_SAMPLES)) ? samples : samples + {4'd0, ones[6 * b +: 6]};
 
         always_ff @(posedge wclk or negedge rst_n) begin
             if (!rst_n) begin
-                reference <= '0;
-                window    <= '0;
+                reference     <= '0;
+                dac_reference <= '0;
+                window        <= '0;
                 samples   <= '0;
                 words     <= '0;
                 locked[b] <= 1'b0;
             end else if (start) begin
-                reference <= '0;
-                window    <= '0;
+                reference     <= '0;
+                dac_reference <= '0;
+                window        <= '0;
                 samples   <= '0;
                 words     <= '0;
                 locked[b] <= 1'b0;
             end else if (adapting && !locked[b]) begin
                 words <= (words == '1) ? words : words + 24'd1;
                 if (window == 6'd0 || !steady) begin
-                    reference <= code;
-                    window    <= 6'd1;
+                    reference     <= code;
+                    dac_reference <= dac;
+                    window        <= 6'd1;
                     samples   <= {4'd0, ones[6 * b +: 6]};
                 end else if (window == 6'(LOCK_WINDOW - 1)) begin
                     if (samples_next >= 10'(LOCK_SAMPLES))
