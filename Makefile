@@ -41,6 +41,21 @@ plots: setup
 	$(PYTHON) -m tercel.plots $(RUN)/lane_tt/lane doc/plots/eye_tt.png --corner tt
 
 # ---------------------------------------------------------------------------
+# Logic: lint, synthesis without latches, smoke and reset tests on Icarus
+# ---------------------------------------------------------------------------
+RTL := $(sort $(wildcard rtl/*.sv))
+.PHONY: rtl
+
+rtl:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module tercel_top $(RTL)
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top tercel_top; synth -top tercel_top -flatten; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
+	iverilog -g2012 -s smoke_tb -o build/rtl/smoke.vvp tb/smoke_tb.sv $(RTL) 2> build/rtl/smoke_compile.log
+	vvp -n build/rtl/smoke.vvp > build/rtl/smoke.log || { cat build/rtl/smoke.log; exit 1; }
+	@grep -E '^(words|trained|line_faults|tx_errors) = ' build/rtl/smoke.log
+	$(PYTHON) -m tercel.reset --dir build/rtl
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 check: setup

@@ -167,6 +167,7 @@ module smoke_tb;
     initial begin
         logic [31:0] value;
         int          words;
+        int          bit_errors;
         for (int b = 0; b < 8; b++) begin
             history[b]  = '0;
             last_bit[b] = 1'b0;
@@ -189,6 +190,7 @@ module smoke_tb;
         $display("words = %0d", words);
         $display("trained = %0d", trained);
         $display("train_fail = %0d", train_fail);
+        bit_errors = 0;
         read_register(6'h01, value);
         $display("status = 0x%08x", value);
         for (int b = 0; b < 8; b++) begin
@@ -197,6 +199,7 @@ module smoke_tb;
             $display("bit%0d_dac_code = %0d", b, value[13:8]);
             read_register(6'h20 + 6'(b), value);
             $display("bit%0d_errors = %0d", b, value);
+            bit_errors += value;
             read_register(6'h28 + 6'(b), value);
             $display("bit%0d_lock_words = %0d", b, value);
         end
@@ -204,6 +207,8 @@ module smoke_tb;
         $display("line_faults = %0d", line_faults);
         $display("tx_bits = %0d", tx_bits);
         $display("tx_errors = %0d", tx_errors);
+        if (!trained || bit_errors != 0 || line_faults != 0 || tx_errors != 0 || tx_bits == 0)
+            $fatal(1, "smoke test failed");
         $finish;
     end
 
