@@ -64,7 +64,7 @@ module tercel_mm_pd (
     logic counted;
     logic sum_point;
 
-    assign probe     = climb & frame_word[3];
+    assign probe     = enable & climb & frame_word[3];
     assign counted   = frame_word[2];
     assign sum_point = climb ? (frame_word == 4'd15) : (frame_word[2:0] == 3'd7);
 
@@ -97,7 +97,7 @@ module tercel_mm_pd (
             end else if (sum_point) begin
                 total  <= '0;
                 update <= 1'b1;
-                votes  <= climb ? total + word_vote : total + word_vote + 12'(lock_bias);
+                votes  <= total + word_vote + 12'(lock_bias);
             end else begin
                 total  <= total + word_vote;
                 update <= 1'b0;

@@ -11,7 +11,6 @@ module tercel_pi_filter (
     input  logic signed [11:0] votes,
     input  logic [3:0]         integral_shift,
     input  logic [7:0]         dead_band,
-    input  logic [5:0]         code_offset,
     input  logic               probe,
     output logic [5:0]         code,
     output logic [15:0]        therm,
@@ -83,8 +82,7 @@ module tercel_pi_filter (
     logic        sign_i_free;
     logic        sign_q_free;
 
-    // the bias and probe offsets apply only while the loop runs, so the lines sit at the start code until then
-    assign target    = enable ? code + code_offset + {5'd0, probe} : code;
+    assign target    = code + {5'd0, probe};
     assign distance  = target - written;
     assign neighbour = distance[5] ? written - 6'd1 : written + 6'd1;
     assign wanted    = code_lines(neighbour);

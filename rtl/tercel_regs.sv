@@ -65,9 +65,9 @@ module tercel_regs (
         if (!rst_n) begin
             start              <= 1'b0;
             climb              <= 1'b1;
-            lock_bias          <= -8'sd1;
+            lock_bias          <= '0;
             integral_shift     <= 4'd6;
-            dead_band          <= 8'd4;
+            dead_band          <= '0;
             word_clock_timeout <= 16'd256;
             lock_timeout       <= 24'd16384;
             check_words        <= 16'd256;

@@ -96,7 +96,7 @@ module tercel_top (
 
         tercel_pi_filter filter (
             .wclk, .rst_n, .load, .start_code (start_phase[6 * b +: 6]), .enable (loops_enable), .update, .votes,
-            .integral_shift, .dead_band, .code_offset (climb ? lock_bias[5:0] : 6'd0), .probe,
+            .integral_shift, .dead_band, .probe,
             .code (phase_codes[6 * b +: 6]), .therm (pi_therm[16 * b +: 16]), .sign (pi_sign[2 * b +: 2])
         );
 

@@ -121,27 +121,38 @@ module tercel_train (
     assign adapting = loops_enable;
 
     for (genvar b = 0; b < 8; b++) begin : bit_lock
-        logic [5:0]  reference;
-        logic [5:0]  dac_reference;
-        logic [5:0]  offset;
-        logic [5:0]  dac_offset;
-        logic [5:0]  window;
-        logic [9:0]  samples;
-        logic [9:0]  samples_next;
-        logic [23:0] words;
-        logic [5:0]  code;
-        logic [5:0]  dac;
-        logic        steady;
+        logic [5:0]        code;
+        logic [5:0]        dac;
+        logic [5:0]        reference;
+        logic [5:0]        dac_reference;
+        logic signed [5:0] offset;
+        logic signed [5:0] dac_offset;
+        logic signed [5:0] low;
+        logic signed [5:0] high;
+        logic signed [5:0] dac_low;
+        logic signed [5:0] dac_high;
+        logic signed [5:0] low_next;
+        logic signed [5:0] high_next;
+        logic signed [5:0] dac_low_next;
+        logic signed [5:0] dac_high_next;
+        logic [5:0]        window;
+        logic [9:0]        samples;
+        logic [9:0]        samples_next;
+        logic [23:0]       words;
+        logic              steady;
 
-        assign code         = phase_codes[6 * b +: 6];
-        assign dac          = dac_codes[6 * b +: 6];
-        assign offset       = code - reference;
-        assign dac_offset   = dac - dac_reference;
+        assign code          = phase_codes[6 * b +: 6];
+        assign dac           = dac_codes[6 * b +: 6];
+        assign offset        = code - reference;
+        assign dac_offset    = dac - dac_reference;
+        assign low_next      = (offset < low) ? offset : low;
+        assign high_next     = (offset > high) ? offset : high;
+        assign dac_low_next  = (dac_offset < dac_low) ? dac_offset : dac_low;
+        assign dac_high_next = (dac_offset > dac_high) ? dac_offset : dac_high;
 
-        // The DAC code must also hold within one step, because a level still on its way leaves the phase votes
-        // cancelling and the phase code still.
-        assign steady       = (offset == 6'd0 || offset == 6'd1 || offset == 6'd63)
-                           && (dac_offset == 6'd0 || dac_offset == 6'd1 || dac_offset == 6'd63)
+        // Both codes must stay within three neighbouring values over the window. The DAC code is held to it as well,
+        // because a level still on its way leaves the phase votes cancelling and the phase code still.
+        assign steady       = (high_next - low_next <= 6'sd2) && (dac_high_next - dac_low_next <= 6'sd2)
                            && dac != 6'd0 && dac != 6'd63;
         assign samples_next = (samples >= 10'(LOCK_SAMPLES)) ? samples : samples + {4'd0, ones[6 * b +: 6]};
 
@@ -149,31 +160,47 @@ module tercel_train (
             if (!rst_n) begin
                 reference     <= '0;
                 dac_reference <= '0;
+                low           <= '0;
+                high          <= '0;
+                dac_low       <= '0;
+                dac_high      <= '0;
                 window        <= '0;
-                samples   <= '0;
-                words     <= '0;
-                locked[b] <= 1'b0;
+                samples       <= '0;
+                words         <= '0;
+                locked[b]     <= 1'b0;
             end else if (start) begin
                 reference     <= '0;
                 dac_reference <= '0;
+                low           <= '0;
+                high          <= '0;
+                dac_low       <= '0;
+                dac_high      <= '0;
                 window        <= '0;
-                samples   <= '0;
-                words     <= '0;
-                locked[b] <= 1'b0;
+                samples       <= '0;
+                words         <= '0;
+                locked[b]     <= 1'b0;
             end else if (adapting && !locked[b]) begin
                 words <= (words == '1) ? words : words + 24'd1;
                 if (window == 6'd0 || !steady) begin
                     reference     <= code;
                     dac_reference <= dac;
+                    low           <= '0;
+                    high          <= '0;
+                    dac_low       <= '0;
+                    dac_high      <= '0;
                     window        <= 6'd1;
-                    samples   <= {4'd0, ones[6 * b +: 6]};
+                    samples       <= {4'd0, ones[6 * b +: 6]};
                 end else if (window == 6'(LOCK_WINDOW - 1)) begin
                     if (samples_next >= 10'(LOCK_SAMPLES))
                         locked[b] <= 1'b1;
                     window <= 6'd0;
                 end else begin
-                    window  <= window + 6'd1;
-                    samples <= samples_next;
+                    low      <= low_next;
+                    high     <= high_next;
+                    dac_low  <= dac_low_next;
+                    dac_high <= dac_high_next;
+                    window   <= window + 6'd1;
+                    samples  <= samples_next;
                 end
             end
         end

@@ -33,8 +33,8 @@ module smoke_tb;
     // ---------------------------------------------------------------------------
     // Toy channel
     // ---------------------------------------------------------------------------
-    // The level of a one peaks at code 20 + b and falls one DAC step a code, with an ISI step from the previous bit
-    // and a random step of noise.
+    // The level of a one peaks at code 20 + b and falls one DAC step a code. The previous and next bits add ISI that
+    // tilts towards the previous one on the early side, and a random step of noise is added.
     function automatic int phase_code(input logic [15:0] therm, input logic [1:0] sign);
         int count;
         count = $countones(therm);
@@ -64,14 +64,19 @@ module smoke_tb;
         int          code;
         int          level;
         int          sample;
+        int          tilt;
+        logic [39:0] bits;
         stream[6:0] = history[b];
         for (int n = 7; n < 39; n++)
             stream[n] = stream[n - 7] ^ stream[n - 6];
         history[b] = stream[38:32];
         code  = phase_code(pi_therm[16 * b +: 16], pi_sign[2 * b +: 2]);
         level = level_of(code, 20 + b);
+        tilt  = (20 + b - code + 96) % 64 - 32;
+        tilt  = tilt > 2 ? 2 : (tilt < -2 ? -2 : tilt);
+        bits  = {1'b0, stream[38:7], last_bit[b], 6'd0};
         for (int k = 0; k < 32; k++) begin
-            sample = level + ((k == 0 ? last_bit[b] : stream[k + 6]) ? 1 : -1) + ($urandom(noise_seed) % 3) - 1;
+            sample = level + (bits[k + 6] ? tilt : -tilt) + (bits[k + 8] ? -tilt : tilt) + ($urandom(noise_seed) % 3) - 1;
             rx_data[32 * b + k] = stream[k + 7];
             rx_err[32 * b + k]  = stream[k + 7] && sample > int'(dac_code[6 * b +: 6]);
         end
@@ -178,6 +183,8 @@ module smoke_tb;
         repeat (4) @(posedge wclk);
         rst_n = 1'b1;
         write_register(6'h06, 32'd64);
+        if ($test$plusargs("mm"))
+            write_register(6'h02, 32'd0);
         write_register(6'h00, 32'd1);
 
         words = 0;
