@@ -7,9 +7,10 @@ transmit gearbox runs on the 2 GHz clock `clk2g`, which comes from the same sour
 asynchronous reset on `rst_n`, and the logic holds no latch and no initial block.
 
 Each bit has its own slice. The slice takes its receive word on the `wclk` edge chosen for it, and two loops adapt it
-together: the phase loop drives the interpolator's 16 thermometer lines and two sign lines, and the data-level loop
+together. The phase loop drives the interpolator's 16 thermometer lines and two sign lines, and the data-level loop
 drives the 6-bit DAC code of the error slicers. A sequencer trains the eight slices together and raises `trained`
-or `train_fail`. The modules are listed below.
+or `train_fail`. The phase loop climbs the data level by default (section 5), and the sign-sign Mueller-Muller
+detector remains selectable. The modules are listed below.
 
 | Module | Function |
 |---|---|
@@ -70,9 +71,9 @@ asserted, and unlisted bits read as zero. The per-bit registers are at the base 
 | | | lock flags of bits 7 to 0 | [23:16] | 0 | R |
 | | | capture edge of bits 7 to 0, 1 for falling | [31:24] | 0 | R |
 | 0x02 | DETECTOR | phase detector, 0 for Mueller-Muller, 1 for data-level climb | [0] | 1 | RW |
-| | | lock bias, signed (votes an update for Mueller-Muller, codes for the climb) | [15:8] | 0xFF | RW |
+| | | lock bias, signed votes added to every loop update | [15:8] | 0 | RW |
 | 0x03 | LOOP | integral shift, the integral path's weight is 2^-shift | [3:0] | 6 | RW |
-| | | dead band of the vote sum, in votes | [15:8] | 4 | RW |
+| | | dead band of the vote sum, in votes | [15:8] | 0 | RW |
 | 0x04 | WORD_CLOCK_TIMEOUT | words to wait for every word clock to toggle | [15:0] | 256 | RW |
 | 0x05 | LOCK_TIMEOUT | words of joint adaptation allowed before every bit has locked | [23:0] | 16384 | RW |
 | 0x06 | CHECK_WORDS | error-free words needed by every bit to pass the check | [15:0] | 256 | RW |
@@ -81,7 +82,7 @@ asserted, and unlisted bits read as zero. The per-bit registers are at the base 
 | 0x09 | TX_SEED_HIGH | PRBS7 seeds of bits 4 to 7, one a byte | [6:0], [14:8], [22:16], [30:24] | 0x66, 0x4C, 0x2D, 0x71 | RW |
 | 0x10 + b | START | phase code that training starts from | [5:0] | 0 | RW |
 | | | DAC code that training starts from | [13:8] | 31 | RW |
-| 0x18 + b | CODES | phase code of the loop, without probe and bias | [5:0] | 0 | R |
+| 0x18 + b | CODES | phase code of the loop, without the climb's probe | [5:0] | 0 | R |
 | | | DAC code | [13:8] | 31 | R |
 | | | locked | [16] | 0 | R |
 | | | capture edge, 1 for falling | [17] | 0 | R |
@@ -100,19 +101,76 @@ has its own time-out, and a time-out sets `train_fail` and records the state in 
 | Code | State | Action | Leaves when | Time-out |
 |---|---|---|---|---|
 | 0 | idle | codes held at the START reset values | start | none |
-| 1 | settle | codes loaded from START, loops held | every word clock has been seen high and low | WORD_CLOCK_TIMEOUT |
+| 1 | settle | codes loaded from START, loops held | every word clock has read differently on a rise and the next fall of `wclk` | WORD_CLOCK_TIMEOUT |
 | 2 | edge | one `wclk` sample of each synchronised `rx_word_clk` picks the capture edge, then 4 words to fill the pipeline | after 5 words | none |
 | 3 | adapt | both loops run, lock sought for each bit | every bit has locked | LOCK_TIMEOUT |
 | 4 | check | PRBS checkers seed themselves and count | every bit has had CHECK_WORDS error-free words in a row | CHECK_TIMEOUT |
 | 5 | done | `trained` asserted | next start | none |
 | 6 | fail | `train_fail` asserted | next start | none |
 
-A sample of `rx_word_clk` that reads high picks the rising edge of `wclk`, and one that reads low picks the falling
-edge. Both loops keep running through check, done and fail. A bit is locked when its phase code has stayed within
-±1 of the code at the start of a 64-word window, its DAC code has been neither 0 nor 63 in every word of the window,
-and the window held at least 256 samples with d[k] = 1. The lock flag is held until the next start.
+The word clocks run at the `wclk` rate, so a running one reads differently on the two edges of `wclk` and a stopped
+one does not. A sample of `rx_word_clk` that reads high picks the rising edge of `wclk`, and one that reads low picks
+the falling edge. Both loops keep running through check, done and fail.
 
-## 5 Rules
+A bit is locked when, over a 64-word window, its phase code and its DAC code have each stayed within a span of three
+neighbouring codes, the DAC code has been neither 0 nor 63, and at least 256 samples had d[k] = 1. The DAC code is held
+to the span because a data level still on its way leaves the phase votes cancelling and the phase code still. The
+lock flag is held until the next start.
+
+The PRBS checker seeds itself from the first seven bits of a word and then runs free, so each wrong bit counts once.
+A word with more than 8 mismatches is taken as lost alignment, and the next word seeds the checker again.
+
+## 5 Phase detector and lock placement
+
+### 5.1 Loop
+
+The phase loop sums its votes and then moves the loop code by at most one code, up when the sum plus the integral
+path (the summed votes shifted down by LOOP[3:0]) exceeds the dead band, and down when it is below minus the dead
+band. A higher code places the slicer clock later. The DAC code moves by one code at the end of every 16-word frame,
+up when most samples with d[k] = 1 were above its threshold. The lines walk to a new code one write a `wclk` cycle.
+
+The data-level climb compares two neighbouring codes within each 16-word frame. The interpolator is at the loop code c
+in words 0 to 7 and at c + 1 in words 8 to 15. The first 4 words of each half are skipped, because a code change
+reaches the captured words only after the interpolator, slicers and word registers. Each counted sample with d[k] = 1
+votes +1 when it is above the DAC threshold and −1 when below, with the sign reversed in the first half, so a
+positive sum means that c + 1 sees the higher level. The loop updates once a frame, and the DAC code holds through
+the frame so that both codes are judged against the same threshold. The lane therefore samples at c and c + 1 in
+turn, which is one step of dither.
+
+The Mueller-Muller detector votes on d[k] = 1 with the patterns 110 and 011 (in time order d[k−1] d[k] d[k+1]).
+Pattern 110 votes e[k] and pattern 011 votes its inverse, both read as the sign of h(+1) − h(−1), and the loop
+updates every 8 words.
+
+### 5.2 Placement
+
+The lock placement of each candidate rule was computed from the lane's transistor pulse responses at every corner
+(the clean-clone CI run's pulse runs), with both neighbours' crosstalk at their lane alignment, 1.0 mV rms of noise
+and 4000 random patterns, by `tercel.placement`. The eye's centre is the midpoint of the edges found by
+`tercel.peak.eye_edges` with both neighbours. Each figure below is the lock's distance from the eye's centre in ps,
+positive when late, and the register value of each row is the single one that gives the smallest worst case over
+the five corners.
+
+| Rule | Register value | tt | ss | ss_lr | ff | ff_hr | Worst |
+|---|---|---|---|---|---|---|---|
+| h(−1) = h(+1), the model's cursor lock | | +9.1 | −21.6 | −0.9 | +19.1 | +4.8 | 21.6 |
+| Mueller-Muller, sign-sign votes | bias 0 | +15.2 | −21.6 | −14.1 | +19.1 | +14.1 | 21.6 |
+| Mueller-Muller, sign-sign votes | bias +19 votes an update (+0.145 a one) | +17.2 | −20.8 | −7.5 | +19.8 | +16.9 | 20.8 |
+| Cursor ratio h(−1) = ρ·h(+1) | ρ = 0.10, searched 0 to 4 | +13.6 | +13.9 | −13.9 | +13.8 | +10.6 | 13.9 |
+| Data-level climb | bias 0 | +3.0 | +2.5 | +3.0 | +3.5 | +1.7 | 3.5 |
+| Data-level climb | bias −1 vote an update (−0.015 a one) | +2.7 | +0.9 | +2.9 | −0.2 | +1.4 | 2.9 |
+
+The pulses have almost no pre-cursor, so h(−1) stays near zero over the whole early half of the eye while h(+1)
+swings by a few mV about zero. Every cursor rule therefore locks where h(+1) happens to cross zero, and no single bias
+or ratio brings all corners within 10 ps. The climb locks at the peak of the data level, which lies 1.7 to 3.5 ps
+late of the eye's centre at every corner. It is the detector at reset, with a bias of 0. A bias of −1 vote an update
+narrows the worst case only to 2.9 ps, which is inside the uncertainty of the noise assumed, so it is not used.
+
+Note that the level is flat near its peak at tt, ss and ff. There the climb's mean vote stays within 5 of the 128
+samples counted a frame over about 10 ps, so the count noise moves the code within that span, and only the integral
+path pulls it to the peak. The loop's dither after lock must be taken from the logic's bench on the model, not from
+this analysis.
+
+## 6 Rules
 
 The rules below come from the review of the plan. Each is a case that the logic's testbench must hold.
 
@@ -135,3 +193,18 @@ The rules below come from the review of the plan. Each is a case that the logic'
 8. Training starts include, for every bit, its unstable phase and the phases 0.4 UI from lock, each with DAC codes 0,
    31 and 63. A failed start prints a lock count above the time-out.
 9. The testbench includes a closed-eye channel, on which training must time out and raise its flag.
+
+## 7 Checks
+
+The checks below are run by `make rtl`. The figures are those of the last run of each.
+
+| Check | Tool | Result |
+|---|---|---|
+| lint of every module, `-Wall` | Verilator 5.046 | no warning |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 56 854 cells of which 4 521 flip-flops |
+| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 1940 and 756 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held |
+| reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |
+
+The toy channel of the smoke testbench is a level that falls one DAC step a code from a peak at code 20 + b, with ISI
+that tilts with phase and one step of noise. It checks the logic's plumbing, and the closed loops on the lane's own
+pulse responses are left to the logic's cocotb bench.
