@@ -113,3 +113,17 @@ Each failure met while the blocks and benches were built is kept here with its c
   the two dividers.
 - The word stream was aligned to the slicer record with a search of a single shift when the copy ran to the end of
   the record, so a lag of more than one decision read as no alignment. The search now covers 63 decisions.
+
+## 9 Logic
+
+- The settle state waited for each synchronised word clock to read both high and low, and timed out on every bit.
+  The word clock runs at the `wclk` rate, so every rise samples the same level. A running word clock is now one that
+  reads differently on a rise and the next fall of `wclk`.
+- On the smoke testbench every bit declared lock at its start code. The DAC code was still walking down from 31, the
+  error samples were all low, and the phase votes cancelled, so the phase code stood still for 64 words. Lock now
+  needs the DAC code within a span of three codes over the window as well.
+- The climb's probe toggled the interpolator lines in idle, before any start. The probe now follows the loop enable.
+- With sign-sign Mueller-Muller votes no single lock bias or cursor ratio placed the lock within 10 ps of the eye's
+  centre at every corner, because the pulses have almost no pre-cursor and h(+1) swings about zero across the eye.
+  The phase loop climbs the data level instead, which lands 1.7 to 3.5 ps late at every corner (section 5.2 of the
+  logic's datasheet). The residual is listed in `signoff/pending`.
