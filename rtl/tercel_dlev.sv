@@ -14,14 +14,17 @@ module tercel_dlev (
 );
 
     // sign-sign votes on d[k] = 1
-    logic signed [6:0] word_sum;
-
-    always_comb begin
-        word_sum = '0;
+    function automatic logic [5:0] count_ones(input logic [31:0] value);
+        logic [5:0] total;
+        total = '0;
         for (int k = 0; k < 32; k++)
-            if (data_word[k])
-                word_sum = err_word[k] ? word_sum + 7'sd1 : word_sum - 7'sd1;
-    end
+            total = total + {5'd0, value[k]};
+        return total;
+    endfunction
+
+    logic signed [7:0] word_sum;
+
+    assign word_sum = $signed({1'b0, count_ones(data_word & err_word), 1'b0}) - $signed({2'b0, count_ones(data_word)});
 
     // one step a frame
     // The code moves only at the end of a 16-word frame, so both codes of a climb probe pair see the same threshold.

@@ -36,27 +36,35 @@ module tercel_mm_pd (
     // votes of one word
     // Pattern 110 gives e[k] and pattern 011 gives its inverse, both read as sign(h(+1) - h(-1)), so a positive sum
     // asks for a later sample. The level sum is the data-level loop's own vote, which the climb compares across codes.
-    logic [33:0]       padded;
+    function automatic logic [5:0] count_ones(input logic [31:0] value);
+        logic [5:0] total;
+        total = '0;
+        for (int k = 0; k < 32; k++)
+            total = total + {5'd0, value[k]};
+        return total;
+    endfunction
+
+    logic [31:0]       earlier;
+    logic [31:0]       later;
+    logic [31:0]       pattern_110;
+    logic [31:0]       pattern_011;
+    logic [31:0]       mm_up;
+    logic [31:0]       mm_down;
+    logic [5:0]        one_count;
+    logic [5:0]        above_count;
     logic signed [6:0] mm_sum;
     logic signed [6:0] level_sum;
-    logic [5:0]        one_count;
 
-    always_comb begin
-        padded    = {data_word[0], word_data, bit_before};
-        mm_sum    = '0;
-        level_sum = '0;
-        one_count = '0;
-        for (int k = 0; k < 32; k++) begin
-            if (padded[k + 1]) begin
-                one_count = one_count + 6'd1;
-                level_sum = word_err[k] ? level_sum + 7'sd1 : level_sum - 7'sd1;
-                if (padded[k] && !padded[k + 2])
-                    mm_sum = word_err[k] ? mm_sum + 7'sd1 : mm_sum - 7'sd1;
-                else if (!padded[k] && padded[k + 2])
-                    mm_sum = word_err[k] ? mm_sum - 7'sd1 : mm_sum + 7'sd1;
-            end
-        end
-    end
+    assign earlier     = {word_data[30:0], bit_before};
+    assign later       = {data_word[0], word_data[31:1]};
+    assign pattern_110 = word_data & earlier & ~later;
+    assign pattern_011 = word_data & ~earlier & later;
+    assign mm_up       = (pattern_110 & word_err) | (pattern_011 & ~word_err);
+    assign mm_down     = (pattern_110 & ~word_err) | (pattern_011 & word_err);
+    assign one_count   = count_ones(word_data);
+    assign above_count = count_ones(word_data & word_err);
+    assign mm_sum      = $signed({1'b0, count_ones(mm_up)}) - $signed({1'b0, count_ones(mm_down)});
+    assign level_sum   = $signed({1'b0, above_count}) - $signed({1'b0, one_count - above_count});
 
     // climb windows
     // Each code of the probe pair is held for 8 words, and its first 4 words are skipped because a code change

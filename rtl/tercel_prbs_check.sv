@@ -13,17 +13,24 @@ module tercel_prbs_check (
 
     // A word with more mismatches than this is taken as lost alignment, and the next word seeds the register again.
     localparam int RESEED_LIMIT = 8;
-    localparam int ZERO_RUN     = 7;
+
+    function automatic logic [5:0] count_ones(input logic [31:0] value);
+        logic [5:0] total;
+        total = '0;
+        for (int k = 0; k < 32; k++)
+            total = total + {5'd0, value[k]};
+        return total;
+    endfunction
 
     logic       seeded;
     logic [6:0] history;
-    logic [2:0] zero_run;
+    logic [6:0] last_bits;
 
     // expected bits and mismatches
     logic [38:0] expected;
+    logic [31:0] compared;
+    logic [31:0] wrong;
     logic [5:0]  mismatches;
-    logic [2:0]  run;
-    logic [5:0]  zero_runs;
 
     always_comb begin
         expected = '0;
@@ -33,29 +40,28 @@ module tercel_prbs_check (
             expected[6:0] = data_word[6:0];
         for (int n = 7; n < 39; n++)
             expected[n] = expected[n - 7] ^ expected[n - 6];
-
-        // an unseeded word compares its last 25 bits against its own first 7
-        mismatches = '0;
-        for (int k = 0; k < 32; k++) begin
-            if (seeded && data_word[k] != expected[k + 7])
-                mismatches = mismatches + 6'd1;
-            else if (!seeded && k >= 7 && data_word[k] != expected[k])
-                mismatches = mismatches + 6'd1;
-        end
-
-        // runs of seven zeros, each counted once
-        run       = zero_run;
-        zero_runs = '0;
-        for (int k = 0; k < 32; k++) begin
-            if (data_word[k]) begin
-                run = '0;
-            end else if (run != 3'(ZERO_RUN)) begin
-                run = run + 3'd1;
-                if (run == 3'(ZERO_RUN))
-                    zero_runs = zero_runs + 6'd1;
-            end
-        end
     end
+
+    // an unseeded word compares its last 25 bits against its own first 7
+    assign compared   = seeded ? expected[38:7] : {expected[31:7], data_word[6:0]};
+    assign wrong      = data_word ^ compared;
+    assign mismatches = count_ones(wrong);
+
+    // runs of seven zeros
+    // A run is counted on the bit that completes its seventh zero, found as a one followed by seven zeros, so a
+    // longer run counts once. last_bits holds the previous word's last seven bits, all ones after a clear.
+    logic [38:0] received;
+    logic [31:0] run_ends;
+    logic [5:0]  zero_runs;
+
+    assign received = {data_word, last_bits};
+
+    always_comb begin
+        for (int k = 0; k < 32; k++)
+            run_ends[k] = (received[k + 7 -: 7] == 7'd0) && received[k];
+    end
+
+    assign zero_runs = count_ones(run_ends);
 
     // counting
     logic [6:0]  word_errors;
@@ -66,23 +72,23 @@ module tercel_prbs_check (
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            seeded   <= 1'b0;
-            history  <= '0;
-            zero_run <= '0;
-            word_bad <= 1'b0;
-            errors   <= '0;
+            seeded    <= 1'b0;
+            history   <= '0;
+            last_bits <= '1;
+            word_bad  <= 1'b0;
+            errors    <= '0;
         end else if (clear) begin
-            seeded   <= 1'b0;
-            history  <= '0;
-            zero_run <= '0;
-            word_bad <= 1'b0;
-            errors   <= '0;
+            seeded    <= 1'b0;
+            history   <= '0;
+            last_bits <= '1;
+            word_bad  <= 1'b0;
+            errors    <= '0;
         end else if (enable) begin
-            seeded   <= (mismatches <= 6'(RESEED_LIMIT));
-            history  <= seeded ? expected[38:32] : expected[31:25];
-            zero_run <= run;
-            word_bad <= (word_errors != 7'd0);
-            errors   <= errors_sum[32] ? '1 : errors_sum[31:0];
+            seeded    <= (mismatches <= 6'(RESEED_LIMIT));
+            history   <= seeded ? expected[38:32] : expected[31:25];
+            last_bits <= data_word[31:25];
+            word_bad  <= (word_errors != 7'd0);
+            errors    <= errors_sum[32] ? '1 : errors_sum[31:0];
         end
     end
 

@@ -55,6 +55,7 @@ module smoke_tb;
     endfunction
 
     int         noise_seed = 1;
+    logic [7:0] stuck_low = '0;
     logic [6:0] history [8];
     logic       last_bit [8];
     int         seed_of [8] = '{7'h7F, 7'h35, 7'h5A, 7'h1B, 7'h66, 7'h4C, 7'h2D, 7'h71};
@@ -77,8 +78,8 @@ module smoke_tb;
         bits  = {1'b0, stream[38:7], last_bit[b], 6'd0};
         for (int k = 0; k < 32; k++) begin
             sample = level + (bits[k + 6] ? tilt : -tilt) + (bits[k + 8] ? -tilt : tilt) + ($urandom(noise_seed) % 3) - 1;
-            rx_data[32 * b + k] = stream[k + 7];
-            rx_err[32 * b + k]  = stream[k + 7] && sample > int'(dac_code[6 * b +: 6]);
+            rx_data[32 * b + k] = stream[k + 7] && !stuck_low[b];
+            rx_err[32 * b + k]  = rx_data[32 * b + k] && sample > int'(dac_code[6 * b +: 6]);
         end
         last_bit[b] = stream[38];
     endtask
@@ -210,6 +211,15 @@ module smoke_tb;
             read_register(6'h28 + 6'(b), value);
             $display("bit%0d_lock_words = %0d", b, value);
         end
+
+        // bit 3 held low after training must count errors
+        stuck_low[3] = 1'b1;
+        repeat (16) @(posedge wclk);
+        read_register(6'h23, value);
+        $display("stuck_bit_errors = %0d", value);
+        if (value == 0)
+            bit_errors = -1;
+
         $display("line_writes = %0d", line_writes);
         $display("line_faults = %0d", line_faults);
         $display("tx_bits = %0d", tx_bits);
