@@ -75,7 +75,7 @@ module tercel_top (
         logic signed [11:0] votes;
 
         tercel_prbs_gen generator (
-            .wclk, .rst_n, .seed (seeds[7 * b +: 7]), .load (start), .word (tx_word)
+            .wclk, .rst_n, .seed (seeds[7 * b +: 7]), .word (tx_word)
         );
 
         tercel_tx_gearbox gearbox (

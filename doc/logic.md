@@ -39,7 +39,7 @@ column, and within a word or a 2 GHz group the lowest index is the earliest in t
 | clk2g | in | 1 | | 2 GHz transmit clock, edges aligned with `wclk` | |
 | rst_n | in | 1 | async | reset, active low | |
 | rx_data | in | 256 | rx_word_clk | data-slicer decisions, 32 a word | [32b+31:32b] |
-| rx_err | in | 256 | rx_word_clk | error-slicer decisions of the same UIs, valid where rx_data is 1 | [32b+31:32b] |
+| rx_err | in | 256 | rx_word_clk | error-slicer decisions of the same UIs, 1 above the DAC threshold, valid where rx_data is 1 | [32b+31:32b] |
 | rx_word_clk | in | 8 | | word clock of each bit, rising 0.5 ns after its word changes | [b] |
 | tx_data | out | 64 | clk2g | transmit bits, 8 a 2 GHz cycle | [8b+7:8b] |
 | pi_therm | out | 128 | wclk | interpolator thermometer lines t0 to t15 | [16b+15:16b] |
@@ -90,8 +90,9 @@ asserted, and unlisted bits read as zero. The per-bit registers are at the base 
 | 0x20 + b | ERRORS | PRBS errors since the check started, saturating | [31:0] | 0 | R |
 | 0x28 + b | LOCK_WORDS | words from the start of joint adaptation to lock, counting on while unlocked, saturating | [23:0] | 0 | R |
 
-A seed of zero gives an all-zero stream on that bit. Loading the start registers does not move the codes until
-training is started, and every start loads them again.
+The transmit stream of each bit starts from its seed when reset is released and then runs free, so a seed written
+later takes effect at the next reset. A seed of zero gives an all-zero stream on that bit. Loading the start registers does not move the codes until training is
+started, and every start loads them again.
 
 ## 4 Training
 
@@ -196,14 +197,16 @@ The rules below come from the review of the plan. Each is a case that the logic'
 
 ## 7 Checks
 
-The checks below are run by `make rtl`. The figures are those of the last run of each.
+The checks below are run by `make rtl`, apart from the checker comparison, which is a pytest case. The figures are
+those of the last run of each.
 
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 56 854 cells of which 4 521 flip-flops |
-| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 1940 and 756 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 36 022 cells of which 4 553 flip-flops |
+| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 1940 and 756 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |
+| PRBS checker against `tercel.prbs.check_self_seeded` (`tests/test_prbs_check_rtl.py`) | Icarus 13 | equal counts for flipped bits and zero runs inside and across words |
 
 The toy channel of the smoke testbench is a level that falls one DAC step a code from a peak at code 20 + b, with ISI
 that tilts with phase and one step of noise. It checks the logic's plumbing, and the closed loops on the lane's own
