@@ -203,7 +203,7 @@ those of the last run of each.
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 36 022 cells of which 4 553 flip-flops |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 36 027 cells of which 4 554 flip-flops |
 | smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 1940 and 756 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |
 | PRBS checker against `tercel.prbs.check_self_seeded` (`tests/test_prbs_check_rtl.py`) | Icarus 13 | equal counts for flipped bits and zero runs inside and across words |
