@@ -70,9 +70,12 @@ module tercel_pi_filter (
 
     // line walker
     // The lines move towards the target one write a cycle. A sign is written first only where its own phase already
-    // has no current, otherwise the thermometer line goes first and empties it.
+    // has no current, otherwise the thermometer line goes first and empties it. A corner step that has begun is
+    // finished before the walker turns, because turning halfway would leave two thermometer lines to change.
     logic [5:0]  target;
     logic [5:0]  written;
+    logic [5:0]  heading;
+    logic        mid_step;
     logic [5:0]  distance;
     logic [5:0]  neighbour;
     logic [17:0] lines;
@@ -84,7 +87,8 @@ module tercel_pi_filter (
 
     assign target    = code + {5'd0, probe};
     assign distance  = target - written;
-    assign neighbour = distance[5] ? written - 6'd1 : written + 6'd1;
+    assign mid_step  = (lines != code_lines(written));
+    assign neighbour = mid_step ? heading : (distance[5] ? written - 6'd1 : written + 6'd1);
     assign wanted    = code_lines(neighbour);
     assign changed   = lines ^ wanted;
 
@@ -106,9 +110,11 @@ module tercel_pi_filter (
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             written <= '0;
+            heading <= '0;
             lines   <= code_lines(6'd0);
-        end else if (distance != 6'd0) begin
-            lines <= lines_next;
+        end else if (distance != 6'd0 || mid_step) begin
+            lines   <= lines_next;
+            heading <= neighbour;
             if (lines_next == wanted)
                 written <= neighbour;
         end

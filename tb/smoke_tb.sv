@@ -33,7 +33,7 @@ module smoke_tb;
     // ---------------------------------------------------------------------------
     // Toy channel
     // ---------------------------------------------------------------------------
-    // The level of a one peaks at code 20 + b and falls one DAC step a code. The previous and next bits add ISI that
+    // The level of a one peaks at code 20 + b (or +peak=N plus b) and falls one DAC step a code. The previous and next bits add ISI that
     // tilts towards the previous one on the early side, and a random step of noise is added.
     function automatic int phase_code(input logic [15:0] therm, input logic [1:0] sign);
         int count;
@@ -55,6 +55,7 @@ module smoke_tb;
     endfunction
 
     int         noise_seed = 1;
+    int         peak_code = 20;
     logic [7:0] stuck_low = '0;
     logic [6:0] history [8];
     logic       last_bit [8];
@@ -72,8 +73,8 @@ module smoke_tb;
             stream[n] = stream[n - 7] ^ stream[n - 6];
         history[b] = stream[38:32];
         code  = phase_code(pi_therm[16 * b +: 16], pi_sign[2 * b +: 2]);
-        level = level_of(code, 20 + b);
-        tilt  = (20 + b - code + 96) % 64 - 32;
+        level = level_of(code, (peak_code + b) % 64);
+        tilt  = (peak_code + b - code + 96) % 64 - 32;
         tilt  = tilt > 2 ? 2 : (tilt < -2 ? -2 : tilt);
         bits  = {1'b0, stream[38:7], last_bit[b], 6'd0};
         for (int k = 0; k < 32; k++) begin
@@ -174,6 +175,7 @@ module smoke_tb;
         logic [31:0] value;
         int          words;
         int          bit_errors;
+        void'($value$plusargs("peak=%d", peak_code));
         for (int b = 0; b < 8; b++) begin
             history[b]  = '0;
             last_bit[b] = 1'b0;

@@ -123,6 +123,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   error samples were all low, and the phase votes cancelled, so the phase code stood still for 64 words. Lock now
   needs the DAC code within a span of three codes over the window as well.
 - The climb's probe toggled the interpolator lines in idle, before any start. The probe now follows the loop enable.
+- A walker that turned back halfway through a corner step (the probe dropping one cycle before the loop code rose)
+  was left with two thermometer lines to change, and under random reversals it made 40 two-line writes and phase
+  jumps of two codes in 20 000 cycles. A corner step that has begun is now finished before the walker turns.
 - With sign-sign Mueller-Muller votes no single lock bias or cursor ratio placed the lock within 10 ps of the eye's
   centre at every corner, because the pulses have almost no pre-cursor and h(+1) swings about zero across the eye.
   The phase loop climbs the data level instead, which lands 1.7 to 3.5 ps late at every corner (section 5.2 of the
