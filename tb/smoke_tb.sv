@@ -175,6 +175,9 @@ module smoke_tb;
         logic [31:0] value;
         int          words;
         int          bit_errors;
+        int          failed_state;
+        int          stuck_lock_words;
+        logic        dead_start;
         void'($value$plusargs("peak=%d", peak_code));
         for (int b = 0; b < 8; b++) begin
             history[b]  = '0;
@@ -186,6 +189,13 @@ module smoke_tb;
         repeat (4) @(posedge wclk);
         rst_n = 1'b1;
         write_register(6'h06, 32'd64);
+
+        // with +dead, bit 5 reads low from the start, and training must time out in the adapt state
+        dead_start = $test$plusargs("dead");
+        if (dead_start) begin
+            stuck_low[5] = 1'b1;
+            write_register(6'h05, 32'd1500);
+        end
         if ($test$plusargs("mm"))
             write_register(6'h02, 32'd0);
         write_register(6'h00, 32'd1);
@@ -203,15 +213,26 @@ module smoke_tb;
         bit_errors = 0;
         read_register(6'h01, value);
         $display("status = 0x%08x", value);
+        failed_state = value[10:8];
         for (int b = 0; b < 8; b++) begin
             read_register(6'h18 + 6'(b), value);
             $display("bit%0d_phase_code = %0d", b, value[5:0]);
             $display("bit%0d_dac_code = %0d", b, value[13:8]);
             read_register(6'h20 + 6'(b), value);
             $display("bit%0d_errors = %0d", b, value);
-            bit_errors += value;
+            if (!stuck_low[b])
+                bit_errors += value;
             read_register(6'h28 + 6'(b), value);
             $display("bit%0d_lock_words = %0d", b, value);
+            if (stuck_low[b])
+                stuck_lock_words = value;
+        end
+
+        if (dead_start) begin
+            $display("dead_bit_lock_words = %0d", stuck_lock_words);
+            if (trained || !train_fail || failed_state != 3 || stuck_lock_words <= 1500 || line_faults != 0)
+                $fatal(1, "dead bit was not flagged");
+            $finish;
         end
 
         // bit 3 held low after training must count errors

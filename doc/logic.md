@@ -205,6 +205,7 @@ those of the last run of each.
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
 | synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 36 780 cells of which 4 602 flip-flops |
 | smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 1940 and 756 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
+| smoke testbench with bit 5 low from the start (`+dead`), LOCK_TIMEOUT 1500 | Icarus 13 | `train_fail` asserted from the adapt state, the dead bit's LOCK_WORDS 1554, the other seven bits locked |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and probe reversals | Icarus 13 | 10 888 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
 | reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |
 | PRBS checker against `tercel.prbs.check_self_seeded` (`tests/test_prbs_check_rtl.py`) | Icarus 13 | equal counts for flipped bits and zero runs inside and across words |
