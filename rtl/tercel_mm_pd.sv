@@ -35,7 +35,7 @@ module tercel_mm_pd (
 
     // votes of one word
     // Pattern 110 gives e[k] and pattern 011 gives its inverse, both read as sign(h(+1) - h(-1)), so a positive sum
-    // asks for a later sample. The level sum is the data-level loop's own vote, which the climb compares across codes.
+    // asks for a later sample.
     function automatic logic [5:0] count_ones(input logic [31:0] value);
         logic [5:0] total;
         total = '0;
@@ -53,7 +53,6 @@ module tercel_mm_pd (
     logic [5:0]        one_count;
     logic [5:0]        above_count;
     logic signed [6:0] mm_sum;
-    logic signed [6:0] level_sum;
 
     assign earlier     = {word_data[30:0], bit_before};
     assign later       = {data_word[0], word_data[31:1]};
@@ -64,7 +63,6 @@ module tercel_mm_pd (
     assign one_count   = count_ones(word_data);
     assign above_count = count_ones(word_data & word_err);
     assign mm_sum      = $signed({1'b0, count_ones(mm_up)}) - $signed({1'b0, count_ones(mm_down)});
-    assign level_sum   = $signed({1'b0, above_count}) - $signed({1'b0, one_count - above_count});
 
     // climb windows
     // Each code of the probe pair is held for 8 words, and its first 4 words are skipped because a code change
@@ -76,38 +74,64 @@ module tercel_mm_pd (
     assign counted   = frame_word[2];
     assign sum_point = climb ? (frame_word == 4'd15) : (frame_word[2:0] == 3'd7);
 
-    // accumulation
+    // Mueller-Muller sum
     logic signed [11:0] total;
-    logic signed [11:0] word_vote;
 
-    always_comb begin
-        if (!climb)
-            word_vote = 12'(mm_sum);
-        else if (!counted)
-            word_vote = '0;
-        else if (frame_word[3])
-            word_vote = 12'(level_sum);
-        else
-            word_vote = -12'(level_sum);
-    end
+    // climb counts
+    // The climb compares the fractions of ones above the DAC threshold at the two codes by cross products. A
+    // difference in the ones counts alone casts no vote, and neither does a threshold outside the level's spread
+    // (all above or all below), so the phase holds while the data level is still on its way.
+    logic [7:0]         ones_early;
+    logic [7:0]         above_early;
+    logic [7:0]         ones_late;
+    logic [7:0]         above_late;
+    logic [7:0]         ones_late_total;
+    logic [7:0]         above_late_total;
+    logic [15:0]        late_share;
+    logic [15:0]        early_share;
+    logic signed [17:0] cross_product;
+    logic signed [11:0] climb_vote;
+
+    assign ones_late_total  = ones_late + {2'd0, one_count};
+    assign above_late_total = above_late + {2'd0, above_count};
+    assign late_share       = 16'(above_late_total) * 16'(ones_early);
+    assign early_share      = 16'(above_early) * 16'(ones_late_total);
+    assign cross_product    = $signed({2'b0, late_share}) - $signed({2'b0, early_share});
+    assign climb_vote       = 12'(cross_product >>> 5);
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            total  <= '0;
-            update <= 1'b0;
-            votes  <= '0;
-            ones   <= '0;
+            total       <= '0;
+            ones_early  <= '0;
+            above_early <= '0;
+            ones_late   <= '0;
+            above_late  <= '0;
+            update      <= 1'b0;
+            votes       <= '0;
+            ones        <= '0;
         end else begin
             ones <= one_count;
+            if (!enable || (sum_point && climb)) begin
+                ones_early  <= '0;
+                above_early <= '0;
+                ones_late   <= '0;
+                above_late  <= '0;
+            end else if (climb && counted && !frame_word[3]) begin
+                ones_early  <= ones_early + {2'd0, one_count};
+                above_early <= above_early + {2'd0, above_count};
+            end else if (climb && counted) begin
+                ones_late  <= ones_late_total;
+                above_late <= above_late_total;
+            end
             if (!enable) begin
                 total  <= '0;
                 update <= 1'b0;
             end else if (sum_point) begin
                 total  <= '0;
                 update <= 1'b1;
-                votes  <= total + word_vote + 12'(lock_bias);
+                votes  <= (climb ? climb_vote : total + 12'(mm_sum)) + 12'(lock_bias);
             end else begin
-                total  <= total + word_vote;
+                total  <= total + 12'(mm_sum);
                 update <= 1'b0;
             end
         end

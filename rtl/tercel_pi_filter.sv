@@ -49,7 +49,11 @@ module tercel_pi_filter (
             integral_next = INTEGRAL_LIMIT;
         else if (integral_next < -INTEGRAL_LIMIT)
             integral_next = -INTEGRAL_LIMIT;
-        control = 16'(votes) + (integral >>> integral_shift);
+        // the shift rounds towards zero, so a small negative integral does not keep stepping the code down
+        if (integral < 0)
+            control = 16'(votes) - ((-integral) >>> integral_shift);
+        else
+            control = 16'(votes) + (integral >>> integral_shift);
     end
 
     always_ff @(posedge wclk or negedge rst_n) begin

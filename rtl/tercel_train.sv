@@ -179,6 +179,10 @@ module tercel_train (
                 samples       <= '0;
                 words         <= '0;
                 locked[b]     <= 1'b0;
+            end else if (state == ADAPT && locked[b] && (dac == 6'd0 || dac == 6'd63)) begin
+                // a DAC code pinned after lock takes the lock back, because a pinned code is never a lock
+                locked[b] <= 1'b0;
+                window    <= '0;
             end else if (adapting && !locked[b]) begin
                 words <= (words == '1) ? words : words + 24'd1;
                 if (window == 6'd0 || !steady) begin

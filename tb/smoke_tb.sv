@@ -175,6 +175,7 @@ module smoke_tb;
         logic [31:0] value;
         int          words;
         int          bit_errors;
+        int          start_dac;
         int          failed_state;
         int          stuck_lock_words;
         logic        dead_start;
@@ -198,6 +199,9 @@ module smoke_tb;
         end
         if ($test$plusargs("mm"))
             write_register(6'h02, 32'd0);
+        if ($value$plusargs("dac=%d", start_dac))
+            for (int b = 0; b < 8; b++)
+                write_register(6'h10 + 6'(b), {18'd0, 6'(start_dac), 8'd0});
         write_register(6'h00, 32'd1);
 
         words = 0;

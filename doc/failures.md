@@ -126,6 +126,14 @@ Each failure met while the blocks and benches were built is kept here with its c
 - A walker that turned back halfway through a corner step (the probe dropping one cycle before the loop code rose)
   was left with two thermometer lines to change, and under random reversals it made 40 two-line writes and phase
   jumps of two codes in 20 000 cycles. A corner step that has begun is now finished before the walker turns.
+- On the logic's cocotb bench the climb walked the phase while the DAC code came down from its start. With every
+  error sample on one side, each vote was only the difference of two ones counts, and bits ended at the eye's
+  crossing and locked there with low DAC codes. The climb now compares the fractions above the threshold by cross
+  products, which cast no vote while the threshold is outside the level's spread.
+- The integral term was an arithmetic shift, so an integral of −1 gave −1 and stepped the code down with no votes.
+  It now rounds towards zero.
+- A bit that had locked kept its flag when its DAC code later pinned at 0 or 63. A pinned code in the adapt state
+  now clears the lock.
 - With sign-sign Mueller-Muller votes no single lock bias or cursor ratio placed the lock within 10 ps of the eye's
   centre at every corner, because the pulses have almost no pre-cursor and h(+1) swings about zero across the eye.
   The phase loop climbs the data level instead, which lands 1.7 to 3.5 ps late at every corner (section 5.2 of the

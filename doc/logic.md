@@ -116,7 +116,7 @@ the falling edge. Both loops keep running through check, done and fail.
 A bit is locked when, over a 64-word window, its phase code and its DAC code have each stayed within a span of three
 neighbouring codes, the DAC code has been neither 0 nor 63, and at least 256 samples had d[k] = 1. The DAC code is held
 to the span because a data level still on its way leaves the phase votes cancelling and the phase code still. The
-lock flag is held until the next start.
+lock flag is held until the next start, except that a DAC code reaching 0 or 63 in the adapt state clears it.
 
 The PRBS checker seeds itself from the first seven bits of a word and then runs free, so each wrong bit counts once.
 A word with more than 8 mismatches is taken as lost alignment, and the next word seeds the checker again.
@@ -126,15 +126,18 @@ A word with more than 8 mismatches is taken as lost alignment, and the next word
 ### 5.1 Loop
 
 The phase loop sums its votes and then moves the loop code by at most one code, up when the sum plus the integral
-path (the summed votes shifted down by LOOP[3:0]) exceeds the dead band, and down when it is below minus the dead
+path (the summed votes shifted down by LOOP[3:0], rounded towards zero) exceeds the dead band, and down when it is below minus the dead
 band. A higher code places the slicer clock later. The DAC code moves by one code at the end of every 16-word frame,
 up when most samples with d[k] = 1 were above its threshold. The lines walk to a new code one write a `wclk` cycle.
 
 The data-level climb compares two neighbouring codes within each 16-word frame. The interpolator is at the loop code c
 in words 0 to 7 and at c + 1 in words 8 to 15. The first 4 words of each half are skipped, because a code change
-reaches the captured words only after the interpolator, slicers and word registers. Each counted sample with d[k] = 1
-votes +1 when it is above the DAC threshold and −1 when below, with the sign reversed in the first half, so a
-positive sum means that c + 1 sees the higher level. The loop updates once a frame, and the DAC code holds through
+reaches the captured words only after the interpolator, slicers and word registers. Over the 4 counted words of each
+half the detector counts the samples with d[k] = 1 and those of them above the DAC threshold, and its vote is the
+cross product (above at c + 1 times ones at c, less above at c times ones at c + 1) divided by 32. A positive vote
+means that c + 1 sees the higher level. The vote is about twice the difference of the two fractions times 64, it is
+zero when the threshold lies outside the level's spread, and a difference in the ones counts alone casts none, so the
+phase holds while the data level is still on its way. The loop updates once a frame, and the DAC code holds through
 the frame so that both codes are judged against the same threshold. The lane therefore samples at c and c + 1 in
 turn, which is one step of dither.
 
@@ -204,7 +207,7 @@ those of the last run of each.
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
 | synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 36 780 cells of which 4 602 flip-flops |
-| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 1940 and 756 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
+| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 772 and 756 words (1300 and 1268 from DAC code 63), no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | smoke testbench with bit 5 low from the start (`+dead`), LOCK_TIMEOUT 1500 | Icarus 13 | `train_fail` asserted from the adapt state, the dead bit's LOCK_WORDS 1554, the other seven bits locked |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and probe reversals | Icarus 13 | 10 888 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
 | reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |
