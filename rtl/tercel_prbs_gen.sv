@@ -11,13 +11,17 @@ module tercel_prbs_gen (
     // last seven bits sent, oldest in bit 0
     logic [6:0]  history;
     logic        running;
+    logic [6:0]  used_seed;
+    logic        restart;
     logic [38:0] stream;
     logic [31:0] next_word;
 
-    // the first word after reset starts from the seed
+    // the stream starts from the seed after reset and again whenever a new seed is written
+    assign restart = !running || seed != used_seed;
+
     always_comb begin
         stream = '0;
-        if (!running) begin
+        if (restart) begin
             for (int i = 0; i < 7; i++)
                 stream[7 + i] = seed[6 - i];
             for (int n = 14; n < 39; n++)
@@ -32,13 +36,15 @@ module tercel_prbs_gen (
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            history <= '0;
-            running <= 1'b0;
-            word    <= '0;
+            history   <= '0;
+            running   <= 1'b0;
+            used_seed <= '0;
+            word      <= '0;
         end else begin
-            history <= next_word[31:25];
-            running <= 1'b1;
-            word    <= next_word;
+            history   <= next_word[31:25];
+            running   <= 1'b1;
+            used_seed <= seed;
+            word      <= next_word;
         end
     end
 

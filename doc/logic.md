@@ -90,9 +90,9 @@ asserted, and unlisted bits read as zero. The per-bit registers are at the base 
 | 0x20 + b | ERRORS | PRBS errors since the check started, saturating | [31:0] | 0 | R |
 | 0x28 + b | LOCK_WORDS | words from the start of joint adaptation to lock, counting on while unlocked, saturating | [23:0] | 0 | R |
 
-The transmit stream of each bit starts from its seed when reset is released and then runs free, so a seed written
-later takes effect at the next reset. A seed of zero gives an all-zero stream on that bit. Loading the start registers does not move the codes until training is
-started, and every start loads them again.
+The transmit stream of each bit starts from its seed when reset is released and again whenever a different seed is
+written, and otherwise runs free. A seed of zero gives an all-zero stream on that bit. Loading the start registers
+does not move the codes until training is started, and every start loads them again.
 
 ## 4 Training
 
@@ -126,9 +126,10 @@ A word with more than 8 mismatches is taken as lost alignment, and the next word
 ### 5.1 Loop
 
 The phase loop sums its votes and then moves the loop code by at most one code, up when the sum plus the integral
-path (the summed votes shifted down by LOOP[3:0], rounded towards zero) exceeds the dead band, and down when it is below minus the dead
-band. A higher code places the slicer clock later. The DAC code moves by one code at the end of every 16-word frame,
-up when most samples with d[k] = 1 were above its threshold. The lines walk to a new code one write a `wclk` cycle.
+path (the summed votes shifted down by LOOP[3:0], rounded towards zero) exceeds the dead band, and down when it is
+below minus the dead band. A higher code places the slicer clock later. The DAC code moves by one code at the end of
+every 16-word frame, up when most samples with d[k] = 1 were above its threshold. The lines walk to a new code one
+write a `wclk` cycle.
 
 The data-level climb compares two neighbouring codes within each 16-word frame. The interpolator is at the loop code c
 in words 0 to 7 and at c + 1 in words 8 to 15. The first 4 words of each half are skipped, because a code change
@@ -206,7 +207,7 @@ those of the last run of each.
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 36 780 cells of which 4 602 flip-flops |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 45 236 cells of which 4 914 flip-flops |
 | smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 772 and 756 words (1300 and 1268 from DAC code 63), no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | smoke testbench with bit 5 low from the start (`+dead`), LOCK_TIMEOUT 1500 | Icarus 13 | `train_fail` asserted from the adapt state, the dead bit's LOCK_WORDS 1554, the other seven bits locked |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and probe reversals | Icarus 13 | 10 888 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
