@@ -63,7 +63,8 @@ module tercel_pi_filter (
         end else if (load) begin
             code     <= start_code;
             integral <= '0;
-        end else if (enable && update) begin
+        end else if (enable && update && votes != 0) begin
+            // an update without votes says nothing, so neither path moves the code on it
             integral <= integral_next;
             if (control > band)
                 code <= code + 6'd1;

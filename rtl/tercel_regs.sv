@@ -66,7 +66,7 @@ module tercel_regs (
             start              <= 1'b0;
             climb              <= 1'b1;
             lock_bias          <= '0;
-            integral_shift     <= 4'd6;
+            integral_shift     <= 4'd10;
             dead_band          <= '0;
             word_clock_timeout <= 16'd256;
             lock_timeout       <= 24'd16384;

@@ -72,7 +72,7 @@ asserted, and unlisted bits read as zero. The per-bit registers are at the base 
 | | | capture edge of bits 7 to 0, 1 for falling | [31:24] | 0 | R |
 | 0x02 | DETECTOR | phase detector, 0 for Mueller-Muller, 1 for data-level climb | [0] | 1 | RW |
 | | | lock bias, signed votes added to every loop update | [15:8] | 0 | RW |
-| 0x03 | LOOP | integral shift, the integral path's weight is 2^-shift | [3:0] | 6 | RW |
+| 0x03 | LOOP | integral shift, the integral path's weight is 2^-shift | [3:0] | 10 | RW |
 | | | dead band of the vote sum, in votes | [15:8] | 0 | RW |
 | 0x04 | WORD_CLOCK_TIMEOUT | words to wait for every word clock to toggle | [15:0] | 256 | RW |
 | 0x05 | LOCK_TIMEOUT | words of joint adaptation allowed before every bit has locked | [23:0] | 16384 | RW |
@@ -127,7 +127,8 @@ A word with more than 8 mismatches is taken as lost alignment, and the next word
 
 The phase loop sums its votes and then moves the loop code by at most one code, up when the sum plus the integral
 path (the summed votes shifted down by LOOP[3:0], rounded towards zero) exceeds the dead band, and down when it is
-below minus the dead band. A higher code places the slicer clock later. The DAC code moves by one code at the end of
+below minus the dead band. An update with no votes at all moves neither the code nor the integral, and at the reset
+shift the integral term is at most 3 votes. A higher code places the slicer clock later. The DAC code moves by one code at the end of
 every 16-word frame, up when most samples with d[k] = 1 were above its threshold. The lines walk to a new code one
 write a `wclk` cycle.
 
