@@ -134,6 +134,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   It now rounds towards zero.
 - A bit that had locked kept its flag when its DAC code later pinned at 0 or 63. A pinned code in the adapt state
   now clears the lock.
+- With the integral shift at 6 the saturated integral term (up to 63 votes) outweighed the climb's votes near the
+  level's flat top, and in the logic bench's drift case the code wandered over up to 47 codes with 11 424 errors.
+  The integral shift now resets to 10 (at most 3 votes), and an update with no votes moves neither path. The drift
+  case then gave 12 errors and a wander of up to 16 codes, and one extreme start (late, DAC code 0) still trained
+  and then counted errors while another did not lock within 2000 words. The cause is the flat top of section 5.2,
+  and it is not fixed.
 - With sign-sign Mueller-Muller votes no single lock bias or cursor ratio placed the lock within 10 ps of the eye's
   centre at every corner, because the pulses have almost no pre-cursor and h(+1) swings about zero across the eye.
   The phase loop climbs the data level instead, which lands 1.7 to 3.5 ps late at every corner (section 5.2 of the
