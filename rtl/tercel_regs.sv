@@ -67,7 +67,7 @@ module tercel_regs (
             climb              <= 1'b1;
             lock_bias          <= '0;
             integral_shift     <= 4'd10;
-            dead_band          <= '0;
+            dead_band          <= 8'd8;
             word_clock_timeout <= 16'd256;
             lock_timeout       <= 24'd16384;
             check_words        <= 16'd256;

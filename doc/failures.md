@@ -138,8 +138,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   level's flat top, and in the logic bench's drift case the code wandered over up to 47 codes with 11 424 errors.
   The integral shift now resets to 10 (at most 3 votes), and an update with no votes moves neither path. The drift
   case then gave 12 errors and a wander of up to 16 codes, and one extreme start (late, DAC code 0) still trained
-  and then counted errors while another did not lock within 2000 words. The cause is the flat top of section 5.2,
-  and it is not fixed.
+  and then counted errors while another did not lock within 2000 words. A dead band of 8 votes (now the reset
+  value) stops the wander on the flat top: the drift case gave no error and the dither after lock was at most 4
+  codes, but two of the four extreme starts (late with DAC code 0, and mixed) did not lock within 2000 words, with
+  some bits resting at DAC codes 3 and 4 near the eye's crossing. The cause is the climb's weak gradient (section
+  5.2 of the logic's datasheet), and it is not fixed.
 - With sign-sign Mueller-Muller votes no single lock bias or cursor ratio placed the lock within 10 ps of the eye's
   centre at every corner, because the pulses have almost no pre-cursor and h(+1) swings about zero across the eye.
   The phase loop climbs the data level instead, which lands 1.7 to 3.5 ps late at every corner (section 5.2 of the

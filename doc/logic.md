@@ -73,7 +73,7 @@ asserted, and unlisted bits read as zero. The per-bit registers are at the base 
 | 0x02 | DETECTOR | phase detector, 0 for Mueller-Muller, 1 for data-level climb | [0] | 1 | RW |
 | | | lock bias, signed votes added to every loop update | [15:8] | 0 | RW |
 | 0x03 | LOOP | integral shift, the integral path's weight is 2^-shift | [3:0] | 10 | RW |
-| | | dead band of the vote sum, in votes | [15:8] | 0 | RW |
+| | | dead band of the vote sum, in votes | [15:8] | 8 | RW |
 | 0x04 | WORD_CLOCK_TIMEOUT | words to wait for every word clock to toggle | [15:0] | 256 | RW |
 | 0x05 | LOCK_TIMEOUT | words of joint adaptation allowed before every bit has locked | [23:0] | 16384 | RW |
 | 0x06 | CHECK_WORDS | error-free words needed by every bit to pass the check | [15:0] | 256 | RW |
@@ -209,7 +209,7 @@ those of the last run of each.
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
 | synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 45 236 cells of which 4 914 flip-flops |
-| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 772 and 756 words (1300 and 1268 from DAC code 63), no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
+| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 724 and 772 words (1317 from DAC code 63 with the climb), no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | smoke testbench with bit 5 low from the start (`+dead`), LOCK_TIMEOUT 1500 | Icarus 13 | `train_fail` asserted from the adapt state, the dead bit's LOCK_WORDS 1554, the other seven bits locked |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and probe reversals | Icarus 13 | 10 888 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
 | reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |
