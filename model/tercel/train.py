@@ -12,18 +12,19 @@ from tercel import link, peak, picode, prbs
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
-TIMEOUT_WORDS = 2000
-HOLD_WORDS    = 256
-WORD_PS       = 2000
-LATENCY_WORDS = 2
+TIMEOUT_WORDS  = 2000
+HOLD_WORDS     = 256
+WORD_PS        = 2000
+RESET_WORDS    = 4
+# words from sampling to rx_data, for the deserialiser and the word register
+LATENCY_WORDS  = 2
 # data are unknown for this long either side of a word change
-UNSETTLED_PS  = 250
+UNSETTLED_PS   = 250
 CLOCK_DELAY_PS = 500
-RESET_WORDS   = 4
 # each period of the harness starts this long after a wclk rise, so the outputs have settled
-ORIGIN_PS     = 100
-# default word phases, skewed from bit to bit
-WORD_PHASES_PS = tuple(250 * bit for bit in range(8))
+ORIGIN_PS      = 100
+# every bit's word changes 0.75 ns after the wclk rise unless a case sweeps it
+WORD_PHASES_PS = (750,) * 8
 
 # reset values of TX_SEED_LOW and TX_SEED_HIGH
 SEEDS = (0x7F, 0x35, 0x5A, 0x1B, 0x66, 0x4C, 0x2D, 0x71)
@@ -61,7 +62,9 @@ def code_of(therm, si, sq):
 
 
 def line_faults(before, after):
-    """Rule breaks between two line states (t0..t15, si, sq): more than one line moved, or a sign under current."""
+    """Rule breaks between two line states (t0..t15, si, sq): more than one line moved, or a sign under current.
+
+    Start codes are walked to one line a cycle as well, so only the reset may move more."""
     changed = [index for index in range(picode.LINES) if before[index] != after[index]]
     faults = 0 if len(changed) <= 1 else 1
     q_units = sum(before[:picode.UNITS])
@@ -123,13 +126,14 @@ class Harness:
     Each bit's words change at its own phase within the 2 ns word (word_phases_ps), with rx_word_clk rising 0.5 ns
     after the change. Decisions reach rx_data LATENCY_WORDS words after they are sampled."""
 
-    def __init__(self, dut, case, seeds=SEEDS, seed=1, word_phases_ps=None, streams=None):
+    def __init__(self, dut, case, seeds=SEEDS, seed=1, word_phases_ps=None, streams=None, unsettled_ps=UNSETTLED_PS):
         self.dut = dut
         self.case = link.validate(case)
         self.seeds = list(seeds)
         self.streams = streams or [self.stream(value) for value in self.seeds]
         self.link = link.Link(self.case, self.streams, seed=seed)
         self.word_phases = list(word_phases_ps or WORD_PHASES_PS)
+        self.unsettled_ps = unsettled_ps
         self.word = 0
         self.queues = [[] for _ in range(link.BITS)]
         self.data = ["0"] * 256
@@ -139,7 +143,8 @@ class Harness:
         self.line_faults = 0
         self.operations = []
         self.watch = None
-        self.history = []
+        self.trace = None
+        self.driven = {}
 
     @staticmethod
     def stream(seed):
@@ -174,6 +179,8 @@ class Harness:
             self.queues[bit].append((data[bit], error[bit]))
         if self.watch is not None:
             self.watch(codes, dacs, data)
+        if self.trace is not None:
+            self.trace.append((codes, dacs))
         self.word += 1
 
     def present(self, bit, settled):
@@ -191,8 +198,9 @@ class Harness:
         """(offset in ps from the period's origin, action, bit) of every change in one word clock, in time order."""
         found = []
         for bit, phase in enumerate(self.word_phases):
-            found.append((phase - UNSETTLED_PS, "unsettled", bit))
-            found.append((phase + UNSETTLED_PS, "settled", bit))
+            if self.unsettled_ps:
+                found.append((phase - self.unsettled_ps, "unsettled", bit))
+            found.append((phase + self.unsettled_ps, "settled", bit))
             found.append((phase + CLOCK_DELAY_PS, "rise", bit))
             found.append((phase + CLOCK_DELAY_PS + WORD_PS // 2, "fall", bit))
         found.append((WORD_PS // 2, "register", None))
@@ -219,11 +227,15 @@ class Harness:
         await Timer(WORD_PS - now, unit="ps")
 
     def drive(self):
+        """Write the receive buses, each only when it has changed."""
         from cocotb.types import LogicArray
-        dut = self.dut
-        dut.rx_data.value = LogicArray("".join(self.data))
-        dut.rx_err.value = LogicArray("".join(self.error))
-        dut.rx_word_clk.value = sum(value << bit for bit, value in enumerate(self.word_clock))
+        values = {"rx_data": "".join(self.data), "rx_err": "".join(self.error),
+                  "rx_word_clk": sum(value << bit for bit, value in enumerate(self.word_clock))}
+        for name, value in values.items():
+            if self.driven.get(name) != value:
+                handle = getattr(self.dut, name)
+                handle.value = LogicArray(value) if isinstance(value, str) else value
+                self.driven[name] = value
 
     # -- register bus --------------------------------------------------------
     def register_step(self):
@@ -272,9 +284,13 @@ class Harness:
         dut.reg_wdata.value = 0
         self.drive()
         Clock(dut.wclk, WORD_PS, unit="ps").start()
-        Clock(dut.clk2g, WORD_PS // 4, unit="ps").start()
+        # The sampler sends its own PRBS streams, so tx_data is unused and clk2g is held low to save time.
+        dut.clk2g.value = 0
         await RisingEdge(dut.wclk)
         await Timer(ORIGIN_PS, unit="ps")
+        silent = (np.zeros(link.WORD, dtype=np.uint8), np.zeros(link.WORD, dtype=np.uint8))
+        for queue in self.queues:
+            queue.extend([silent] * LATENCY_WORDS)
 
     async def reset(self, codes=None):
         dut = self.dut
@@ -282,6 +298,7 @@ class Harness:
         self.operations.clear()
         for _ in range(RESET_WORDS):
             await self.period()
+            self.lines = None
         dut.rst_n.value = 1
         await self.period()
         _, codes_now, _ = self.outputs()
@@ -293,7 +310,9 @@ class Harness:
         """Train from one start; the result holds lock words, codes, dither and the error counts."""
         dut = self.dut
         await self.reset()
-        writes = {LOCK_TIMEOUT: limit}
+        self.line_faults = 0
+        # the time-out of the whole training applies to each waiting state, so none can outlast it
+        writes = {LOCK_TIMEOUT: TIMEOUT_WORDS, CHECK_TIMEOUT: TIMEOUT_WORDS}
         writes.update({TX_SEED_LOW: sum(self.seeds[bit] << (8 * bit) for bit in range(4)),
                        TX_SEED_HIGH: sum(self.seeds[4 + bit] << (8 * bit) for bit in range(4))})
         writes.update(registers or {})
@@ -384,12 +403,17 @@ if cocotb is not None:
     async def train_starts(dut):
         job = json.loads(pathlib.Path(os.environ["TERCEL_TRAIN_JOB"]).read_text())
         case = link.load(job["case"])
-        harness = Harness(dut, case, seed=job.get("seed", 1))
+        harness = Harness(dut, case, seed=job.get("seed", 1), unsettled_ps=job.get("unsettled_ps", 0))
+        if job.get("trace"):
+            harness.trace = []
         await harness.begin()
         registers = {int(address): value for address, value in job.get("registers", {}).items()}
         results = []
         for start in job["starts"]:
             results.append(await harness.train(start, registers, job.get("limit", TIMEOUT_WORDS)))
+            if harness.trace is not None:
+                results[-1]["trace"] = harness.trace
+                harness.trace = []
             pathlib.Path(job["results"]).write_text(json.dumps(results, indent=1) + "\n")
 
 
@@ -412,7 +436,7 @@ def simulator(folder):
     return runner
 
 
-def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WORDS):
+def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WORDS, trace=False):
     """Train the RTL on a case from every start; one result dict a start, in order."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -421,12 +445,14 @@ def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WOR
     results_path.unlink(missing_ok=True)
     job = {"case": str(pathlib.Path(case_path).resolve()), "starts": list(start_list), "seed": seed,
            "limit": limit, "registers": {str(key): value for key, value in (registers or {}).items()},
-           "results": str(results_path)}
+           "trace": trace, "results": str(results_path)}
     job_path = folder / "train_job.json"
     job_path.write_text(json.dumps(job, indent=1) + "\n")
     runner = simulator(folder)
-    environment = {"TERCEL_TRAIN_JOB": str(job_path),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT / "model"), os.environ.get("PYTHONPATH", "")])}
+    # cocotb's runner hands the caller's sys.path to the simulator's Python
+    if str(ROOT / "model") not in sys.path:
+        sys.path.insert(0, str(ROOT / "model"))
+    environment = {"TERCEL_TRAIN_JOB": str(job_path)}
     runner.test(test_module="tercel.train", hdl_toplevel="tercel_top", testcase="train_starts",
                 build_dir=folder / "sim_build", test_dir=folder, extra_env=environment,
                 log_file=folder / "train.log")
