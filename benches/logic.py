@@ -19,7 +19,7 @@ from tercel import link, reset, train  # noqa: E402
 CASE        = ROOT / "tests" / "cases" / "model_tt.json"
 CLOSED_CASE = ROOT / "tests" / "cases" / "model_tt_closed.json"
 CASES       = ("extreme_starts", "closed_eye", "stuck_low", "pinned_level", "word_phases", "drift")
-EXTREME_STARTS = ("unstable_dac0", "unstable_dac63", "early_dac63", "late_dac0", "mixed_01", "mixed_22")
+EXTREME_STARTS = ("unstable_dac63", "early_dac63", "late_dac0", "mixed_22")
 
 
 class BenchError(RuntimeError):

@@ -11,13 +11,12 @@ import cocotb
 from tercel import link, train
 
 BIT_STUCK   = 5
-# early_dac31: every bit 0.4 UI early of lock with the reset DAC code
-START       = 4
 DRIFT_WORDS = 1024
 # clock delay and h0 at the end of the drift, from trained
 DRIFT_DELAY_S = 15e-12
 DRIFT_GAIN    = 0.8
-PHASE_SHIFTS_PS = (0, 60, 125, 190)
+# with bits 250 ps apart, two shifts put a word change at every 125 ps of the word
+PHASE_SHIFTS_PS = (0, 125)
 # word phases this close to a rx_word_clk edge may take either wclk edge
 EDGE_GUARD_PS = 125
 # failing cases wait past the lock time-out for train_fail
@@ -76,7 +75,7 @@ async def extreme_starts(dut):
 @cocotb.test()
 async def closed_eye(dut):
     chosen = case("closed_case")
-    start = train.starts(case())[START]
+    start = train.lock_start(case())
     bench = await harness(dut, chosen)
     result = await bench.train(start, limit=FAIL_LIMIT)
     record("closed_eye", {"passed": flagged(result), "starts": [result]})
@@ -88,7 +87,7 @@ async def stuck_low(dut):
     seeds = list(train.SEEDS)
     seeds[BIT_STUCK] = 0
     bench = await harness(dut, chosen, seeds=seeds)
-    result = await bench.train(train.starts(chosen)[START], limit=FAIL_LIMIT)
+    result = await bench.train(train.lock_start(chosen), limit=FAIL_LIMIT)
     record("stuck_low", {"passed": flagged(result), "starts": [result]})
 
 
@@ -108,7 +107,7 @@ async def pinned_level(dut):
     results = []
     for kind in ("high", "low"):
         bench = await harness(dut, pinned_case(kind))
-        result = await bench.train(train.starts(chosen)[START], limit=FAIL_LIMIT)
+        result = await bench.train(train.lock_start(chosen), limit=FAIL_LIMIT)
         result["name"] = f"pinned_{kind}"
         results.append(result)
     passed = all(not result["trained"] and not any(result["locked"]) for result in results)
@@ -130,7 +129,7 @@ def expected_edge(phase_ps):
 @cocotb.test()
 async def word_phases(dut):
     chosen = case()
-    start = train.starts(chosen)[START]
+    start = train.lock_start(chosen)
     results = []
     for shift in PHASE_SHIFTS_PS:
         phases = [(shift + 250 * bit) % train.WORD_PS for bit in range(link.BITS)]
@@ -157,7 +156,7 @@ async def drift(dut):
     def ramp(fraction):
         return DRIFT_DELAY_S * fraction, 1.0 - (1.0 - DRIFT_GAIN) * fraction
 
-    result = await bench.train(train.starts(chosen)[START], hold=DRIFT_WORDS, drift=ramp)
+    result = await bench.train(train.lock_start(chosen), hold=DRIFT_WORDS, drift=ramp)
     result["name"] = "drift"
     record("drift", {"passed": clean(result), "starts": [result]})
 

@@ -81,3 +81,13 @@ def test_starts_refuse_a_garbled_case():
 def test_run_refuses_a_missing_case(tmp_path):
     with pytest.raises(OSError):
         train.run(tmp_path / "none.json", [], tmp_path)
+
+
+def test_lock_start_sits_at_each_bits_lock():
+    case = link.load(ROOT / "tests" / "cases" / "model_tt.json")
+    start = train.lock_start(case)
+    ui = case["ui_s"]
+    for bit, lock in enumerate(train.lock_instants(case)):
+        error = (case["phase_s"][start["phase"][bit]] - lock + ui / 2) % ui - ui / 2
+        assert abs(error) < 3e-12
+    assert start["dac"] == [31] * 8

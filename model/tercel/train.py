@@ -117,6 +117,13 @@ def starts(case):
     return found
 
 
+def lock_start(case, dac=31):
+    """Every bit at the code nearest its h(-1) = h(+1) instant, with the DAC code given."""
+    case = link.validate(case)
+    return {"name": f"lock_dac{dac}", "phase": [nearest_code(case, lock) for lock in lock_instants(case)],
+            "dac": [dac] * link.BITS}
+
+
 # ---------------------------------------------------------------------------
 # Closed loop in the simulator
 # ---------------------------------------------------------------------------
@@ -141,6 +148,7 @@ class Harness:
         self.word_clock = [0] * link.BITS
         self.lines = None
         self.line_faults = 0
+        self.line_fault_records = []
         self.operations = []
         self.watch = None
         self.trace = None
@@ -172,7 +180,11 @@ class Harness:
     def sample(self):
         lines, codes, dacs = self.outputs()
         if self.lines is not None:
-            self.line_faults += sum(line_faults(old, new) for old, new in zip(self.lines, lines))
+            for bit, (old, new) in enumerate(zip(self.lines, lines)):
+                faults = line_faults(old, new)
+                if faults and len(self.line_fault_records) < 8:
+                    self.line_fault_records.append({"word": self.word, "bit": bit, "before": old, "after": new})
+                self.line_faults += faults
         self.lines = lines
         data, error, _ = self.link.word(self.word, codes, dacs)
         for bit in range(link.BITS):
@@ -311,6 +323,7 @@ class Harness:
         dut = self.dut
         await self.reset()
         self.line_faults = 0
+        self.line_fault_records = []
         # the time-out of the whole training applies to each waiting state, so none can outlast it
         writes = {LOCK_TIMEOUT: TIMEOUT_WORDS, CHECK_TIMEOUT: TIMEOUT_WORDS}
         writes.update({TX_SEED_LOW: sum(self.seeds[bit] << (8 * bit) for bit in range(4)),
@@ -386,6 +399,7 @@ class Harness:
             "rtl_lock_words": lock_words,
             "decision_errors": decision_errors,
             "line_faults": self.line_faults,
+            "line_fault_records": list(self.line_fault_records),
             "status": status,
         }
 

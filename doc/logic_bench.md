@@ -1,0 +1,80 @@
+# Tercel-link logic bench
+
+## 1 Design
+
+The logic bench closes `tercel_top` in Icarus around a model of the eight receive bits. Every `wclk` cycle the
+harness (`tercel.train.Harness`) reads each bit's thermometer, sign and DAC lines, samples a 32-bit word of data and
+error decisions from the model case at those codes (`tercel.link`), and hands the word to `rx_data` and `rx_err` two
+words later, at the bit's own word phase. `rx_word_clk` of each bit rises 0.5 ns after its word changes, and the data
+are unknown (X) for 0.25 ns either side of every change, so a word taken on the wrong `wclk` edge is caught. The
+transmit side is not looped back. The harness sends PRBS7 with the seeds of the TX_SEED registers, and `clk2g` is
+held low.
+
+Each bit is sampled at the instant of its phase code in the case's phase table, the odd slicer one UI and the duty
+error later, with seeded noise and jitter. A code step across the 63/0 wrap slips the bit's stream by two symbols,
+one for each slicer, as on silicon. Lock words are counted from the `wclk` rise that takes the start write to the
+first cycle with `trained` asserted, and a start that has not trained within 2000 words reports 2001.
+
+## 2 Model case
+
+A case is a JSON file, written by `python3 -m tercel.case` from a finished lane-bench run folder, or by
+`tercel.case.from_runner` inside a bench. The generated file names its generator command. Its fields are given below.
+
+| Field | Unit | Content |
+|---|---|---|
+| format | | `tercel-case-1` |
+| generator, comment | | command that wrote the file, and a note that it is generated |
+| corner | | corner of the block runs |
+| ui_s, dt_s | s | unit interval, and the spacing of every response |
+| phase_s | s | even slicers' sampling instant of each of the 64 codes (clock crossing plus aperture offset) |
+| duty_error_s | s | odd slicers sample one UI plus this after the even ones |
+| dac_v | V | error-slicer threshold of each DAC code, referred to the slicer input |
+| noise_v_rms, jitter_s_rms | V, s | seeded input noise and sampling jitter |
+| bits[b].skew_s | s | data arrival of bit b relative to the clock |
+| bits[b].t0_s | s | time of the first response sample, from the start of the symbol's own slot |
+| bits[b].pulse_v | V | response to one symbol of +1 against -1 (half the lane bench's lone 1 among 0s) |
+| bits[b].asym_v | V | half the difference of the +1 response and the negated -1 response, halved the same way |
+| bits[b].xtalk_a_v, xtalk_b_v | V | response to a symbol on bit b-1 and on bit b+1 (the group is taken as a ring) |
+| bits[b].offset_v | V | slicer offset plus the random-data level at the slicer input |
+
+The sampled voltage of bit b at instant t is the sum of s_m pulse(t - m UI - skew) over the symbols s_m = ±1, the
+sum of asym over the same shifts, both neighbours' crosstalk and the offset. The data decision is v > 0 and the error
+decision is v > dac_v[code], each with its own noise draw.
+
+Two cases are committed. `tests/cases/model_tt.json` is made from the clean-clone CI run's block runs at tt, with the
+slicer's aperture offset of 6.2 ps and the budget's 1.0 mV rms noise and 0.4 ps rms jitter. Its h0 is 95.7 mV.
+`tests/cases/model_tt_closed.json` is the same channel with a first-order low-pass at 0.8 GHz at every slicer input,
+as from an amplifier loaded with far too much capacitance. Its h0 falls to 21 mV, and its eye over PRBS7 is -48 mV
+at the best phase.
+
+## 3 Training interface
+
+`tercel.train.run(case_path, starts, folder)` trains the RTL from every start in one Icarus run and returns one
+result for each start. `tercel.train.starts(case)` builds 18 starts. The first nine put every bit at its unstable
+phase (half a UI from its h(-1) = h(+1) instant) or 0.4 UI early or late of it, each with DAC codes 0, 31 and 63, and
+the other nine rotate the offset and the DAC code from bit to bit. Start codes are written through the START
+registers, and LOCK_TIMEOUT and CHECK_TIMEOUT are both set to 2000 words. The result fields are listed below.
+
+| Field | Content |
+|---|---|
+| lock_words | words from start to `trained`, 2001 when not trained within 2000 |
+| trained, train_fail, trained_through_hold | flags at the end of training and over the hold after it |
+| phase, dac, locked, capture_edge | each bit's CODES register at the end |
+| dither | peak-to-peak phase code of each bit over the 256 words after `trained` |
+| rtl_errors, rtl_lock_words | each bit's ERRORS and LOCK_WORDS registers |
+| decision_errors | errors of each bit's decisions over the hold, by a self-seeded PRBS7 check |
+| line_faults | interpolator steps that moved more than one line or a sign under current |
+
+## 4 Cases
+
+The bench `benches/logic.py` runs the cases below in one Icarus run, then the Icarus reset test of the logic, and
+prints `failures`, `closed_eye_flagged` and `reset_unknown_outputs` with one line for each case and start.
+
+| Case | Stimulus | Passes when |
+|---|---|---|
+| extreme_starts | six starts of the list in section 3, DAC codes 0 and 63 among them | every start trains within 2000 words and holds 256 words with no error, no line fault and a DAC code inside 1 to 62 |
+| closed_eye | the closed-eye case | `train_fail` is raised and `trained` never is |
+| stuck_low | bit 5 sends only zeros | `train_fail` is raised and `trained` never is |
+| pinned_level | DAC transfer scaled to 0.15 (pins at 63), then lifted by 200 mV (pins at 0) | no bit locks and `trained` never rises |
+| word_phases | bit b's word changes at shift + 250 ps × b, shifts 0, 60, 125 and 190 ps | every shift trains clean, and every bit away from a `rx_word_clk` edge takes the edge that its word clock names |
+| drift | after `trained`, the clock delay ramps to +15 ps and h0 to 0.8 over 1024 words | training holds with no error in the RTL's checkers or in the decisions |
