@@ -47,9 +47,9 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - A DAC full scale below h0 pins the data level at 63, and the MM votes cancel near lock.
      - high
      - Full scale at least 1.2 times the largest h0 plus the slicer offset, ff_hr corner, a pinned code is a failure.
-     - ``benches/rx_dac.sp`` (full scale and thresholds), lane bench prints ``dac_code`` at every corner; the logic
-       case with a pinned data level is not built
-     - partly covered: logic case pending
+     - ``benches/rx_dac.sp`` (full scale and thresholds), lane bench prints ``dac_code`` at every corner, logic
+       bench ``pinned_level`` case (DAC transfer scaled to 0.15, then lifted by 200 mV)
+     - partly covered: two bits lock with the DAC code at 63 (pending)
    * - 5
      - A data level trained before the phase stalls the phase loop away from lock.
      - high
@@ -61,8 +61,8 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - Three words of loop latency make a one-code-per-word loop dither over ±3.5 codes.
      - medium
      - Votes summed over 8 words, a step of at most one code, weak integral path, dither budgeted at one step.
-     - logic bench (not built)
-     - pending
+     - logic bench ``dither_codes_pp_max``
+     - pending: no start trains clean yet
    * - 7
      - The clock lane lies outside the model's time base, so codes trained on the model miss on transistors.
      - high
@@ -112,8 +112,8 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - Two capture edges 1 ns apart on a 2 ns word guarantee 0.5 ns, not 0.8 ns.
      - low
      - Edge chosen per bit, 0.5 ns less 125 ps budgeted.
-     - logic bench word-phase sweep (not built)
-     - pending
+     - logic bench ``word_phases`` case (a word change at every 125 ps of the word, bits 250 ps apart)
+     - pending: edges right, trainings fail on the climb's stall
    * - 15
      - A symmetric divide-by-two can rest at its balanced point in a noise-free transient.
      - low
@@ -143,27 +143,27 @@ built, and the cases that held for the plan are kept here with their fix.
        reports trained.
      - high
      - Seven zeros in a row count as a PRBS error, and lock needs a minimum number of d[k] = 1 samples.
-     - ``tests/test_prbs.py`` (the checker's zero-run rule); the stuck-low case of the logic bench is not built
-     - pending
+     - ``tests/test_prbs.py`` (the checker's zero-run rule), logic bench ``stuck_low`` case
+     - covered
    * - R2
      - rx_word_clk sampled by wclk gives the same edge choice for a word change 0.1 ns and 0.9 ns after wclk rises.
      - high
      - rx_word_clk shifted a quarter word period from the word's change, so one wclk sample picks the safe edge.
-     - logic bench word-phase sweep over 2 ns (not built)
-     - pending
+     - logic bench ``word_phases`` case over the whole 2 ns
+     - pending: edges right, trainings fail on the climb's stall
    * - R3
      - After training the die warms, the phase drifts and a frozen data level blinds the phase detector.
      - medium
      - Both loops keep running after done.
-     - logic bench drift case after ``trained`` (not built)
-     - pending
+     - logic bench ``drift`` case after ``trained``
+     - pending: the case never reaches ``trained``
    * - R4
      - Lock uses words captured before a safe capture edge is chosen, so votes can pair a decision with the wrong
        error sample.
      - high
      - Capture edge chosen before joint adaptation.
-     - training bench with words changing at the default edge (not built)
-     - pending
+     - logic bench ``word_phases`` case, whose first shift changes bit 0's word at the ``wclk`` rise
+     - pending: trainings fail on the climb's stall
    * - R5
      - Quiet neighbours on the clock line hide about 2.3 ps of crosstalk jitter that the timing budget omits.
      - medium

@@ -61,7 +61,11 @@ BIT_FIELDS = ("skew_s", "t0_s") + BIT_RESPONSES + ("offset_v",)
 
 
 def validate(case):
-    """The case with its arrays as numpy, or CaseError for a missing, unknown or garbled field."""
+    """The case with its arrays as numpy, or CaseError for a missing, unknown or garbled field.
+
+    A case that has been through here already is passed on as it is."""
+    if isinstance(case, dict) and isinstance(case.get("responses"), np.ndarray):
+        return case
     case = {name: value for name, value in case.items() if name not in DERIVED}
     _fields("case", case, TOP_FIELDS, OPTIONAL)
     if case["format"] != FORMAT:

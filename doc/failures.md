@@ -127,3 +127,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   centre at every corner, because the pulses have almost no pre-cursor and h(+1) swings about zero across the eye.
   The phase loop climbs the data level instead, which lands 1.7 to 3.5 ps late at every corner (section 5.2 of the
   logic's datasheet). The residual is listed in `signoff/pending`.
+- On the logic bench (tt model case) the climb let the phase code walk while the DAC code came down from its start.
+  With every error sample low, each probe vote is only the difference of the ones counts of two 4-word windows,
+  which passes the dead band of 4, so 3 of 8 bits walked from their lock to the eye's crossing. There the level
+  changes too little from one code to the next to leave the dead band, and the bits declared lock with DAC codes 3
+  to 6 and failed the check. Unstable and DAC-63 starts fail the same way. The phase loop must hold, or weigh its
+  votes by the ones counts, until the DAC code has reached the data level. Not fixed yet.
+- On the same bench two bits declared lock with the DAC code at 63 when the DAC's full scale was below the data
+  level, and the line walker cleared two thermometer lines in one cycle from the half-written 15/16 corner state.
+  Not fixed yet.
