@@ -67,8 +67,10 @@ registers, and LOCK_TIMEOUT and CHECK_TIMEOUT are both set to 2000 words. The re
 
 ## 4 Cases
 
-The bench `benches/logic.py` runs the cases below in one Icarus run, then the Icarus reset test of the logic, and
-prints `failures`, `closed_eye_flagged` and `reset_unknown_outputs` with one line for each case and start.
+The bench `benches/logic.py` runs the Icarus reset test of the logic, then the cases below in one Icarus run, and
+prints `failures`, `closed_eye_flagged` and `reset_unknown_outputs` with one line for each case and start. Every case
+but the first starts each bit at the code nearest its h(-1) = h(+1) instant with the DAC code 31 (`lock_dac31`), so
+that it tests its own rule.
 
 | Case | Stimulus | Passes when |
 |---|---|---|
@@ -78,3 +80,22 @@ prints `failures`, `closed_eye_flagged` and `reset_unknown_outputs` with one lin
 | pinned_level | DAC transfer scaled to 0.15 (pins at 63), then lifted by 200 mV (pins at 0) | no bit locks and `trained` never rises |
 | word_phases | bit b's word changes at shift + 250 ps × b, shifts 0, 60, 125 and 190 ps | every shift trains clean, and every bit away from a `rx_word_clk` edge takes the edge that its word clock names |
 | drift | after `trained`, the clock delay ramps to +15 ps and h0 to 0.8 over 1024 words | training holds with no error in the RTL's checkers or in the decisions |
+
+## 5 Results
+
+The bench was run once on the RTL of the logic's datasheet as it stood, with the case `model_tt.json`. It took 272 CPU
+seconds and printed `failures = 4`, `closed_eye_flagged = 1` and `reset_unknown_outputs = 0`. The results of each
+case are given below.
+
+| Case | Result | Figures |
+|---|---|---|
+| extreme_starts | fail | late_dac0 trained in 1575 words (bit 7 ends at DAC code 6 after 8912 check errors), unstable_dac63, early_dac63 and mixed_22 did not train in 2000 words, one line fault |
+| closed_eye | pass | `train_fail` raised after the check timed out, DAC codes 1 to 3 |
+| stuck_low | pass | `train_fail` raised, bit 5 never locked |
+| pinned_level | fail | no training, but bits 0 and 4 declared lock with the DAC code at 63 |
+| word_phases | fail | every bit took the edge its word clock names, but bits 2, 5 and 6 stalled at the eye's crossing with DAC codes 3 to 4 |
+| drift | fail | the training before the drift did not finish, for the same stall |
+
+The stall is the climb's. While the DAC code walks down to the data level every error sample is low, so each probe
+vote is the difference of the ones counts of two 4-word windows, which passes the dead band often enough to walk the
+phase code to the eye's crossing. The largest dither seen after `trained` was 8 codes peak to peak (late_dac0, bit 5).
