@@ -51,6 +51,8 @@ def flagged(result):
 
 
 async def harness(dut, chosen, **options):
+    # only the word-phase case needs the unknown data around each word change, which doubles the bus writes
+    options.setdefault("unsettled_ps", 0)
     bench = train.Harness(dut, chosen, **options)
     await bench.begin()
     return bench
@@ -133,7 +135,7 @@ async def word_phases(dut):
     results = []
     for shift in PHASE_SHIFTS_PS:
         phases = [(shift + 250 * bit) % train.WORD_PS for bit in range(link.BITS)]
-        bench = await harness(dut, chosen, word_phases_ps=phases)
+        bench = await harness(dut, chosen, word_phases_ps=phases, unsettled_ps=train.UNSETTLED_PS)
         result = await bench.train(start, hold=64)
         result["name"] = f"shift_{shift}ps"
         result["word_phases_ps"] = phases

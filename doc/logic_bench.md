@@ -5,8 +5,9 @@
 The logic bench closes `tercel_top` in Icarus around a model of the eight receive bits. Every `wclk` cycle the
 harness (`tercel.train.Harness`) reads each bit's thermometer, sign and DAC lines, samples a 32-bit word of data and
 error decisions from the model case at those codes (`tercel.link`), and hands the word to `rx_data` and `rx_err` two
-words later, at the bit's own word phase. `rx_word_clk` of each bit rises 0.5 ns after its word changes, and the data
-are unknown (X) for 0.25 ns either side of every change, so a word taken on the wrong `wclk` edge is caught. The
+words later, at the bit's own word phase. `rx_word_clk` of each bit rises 0.5 ns after its word changes. In the
+word-phase case the data are unknown (X) for 0.25 ns either side of every change, so a word taken on the wrong `wclk`
+edge is caught. The
 transmit side is not looped back. The harness sends PRBS7 with the seeds of the TX_SEED registers, and `clk2g` is
 held low.
 
