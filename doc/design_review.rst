@@ -49,7 +49,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - Full scale at least 1.2 times the largest h0 plus the slicer offset, ff_hr corner, a pinned code is a failure.
      - ``benches/rx_dac.sp`` (full scale and thresholds), lane bench prints ``dac_code`` at every corner, logic
        bench ``pinned_level`` case (DAC transfer scaled to 0.15, then lifted by 200 mV)
-     - partly covered: two bits lock with the DAC code at 63 (pending)
+     - partly covered: a bit locks with the DAC code at 63 (pending)
    * - 5
      - A data level trained before the phase stalls the phase loop away from lock.
      - high

@@ -133,6 +133,6 @@ Each failure met while the blocks and benches were built is kept here with its c
   changes too little from one code to the next to leave the dead band, and the bits declared lock with DAC codes 3
   to 6 and failed the check. Unstable and DAC-63 starts fail the same way. The phase loop must hold, or weigh its
   votes by the ones counts, until the DAC code has reached the data level. Not fixed yet.
-- On the same bench two bits declared lock with the DAC code at 63 when the DAC's full scale was below the data
+- On the same bench a bit declared lock with the DAC code at 63 when the DAC's full scale was below the data
   level, and the line walker cleared two thermometer lines in one cycle from the half-written 15/16 corner state.
   Not fixed yet.

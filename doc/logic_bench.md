@@ -84,7 +84,7 @@ that it tests its own rule.
 
 ## 5 Results
 
-The bench was run once on the RTL of the logic's datasheet as it stood, with the case `model_tt.json`. It took 272 CPU
+The bench was run on the RTL of the logic's datasheet as it stood, with the case `model_tt.json`. It took 412 CPU
 seconds and printed `failures = 4`, `closed_eye_flagged = 1` and `reset_unknown_outputs = 0`. The results of each
 case are given below.
 
@@ -93,7 +93,7 @@ case are given below.
 | extreme_starts | fail | late_dac0 trained in 1575 words (bit 7 ends at DAC code 6 after 8912 check errors), unstable_dac63, early_dac63 and mixed_22 did not train in 2000 words, one line fault |
 | closed_eye | pass | `train_fail` raised after the check timed out, DAC codes 1 to 3 |
 | stuck_low | pass | `train_fail` raised, bit 5 never locked |
-| pinned_level | fail | no training, but bits 0 and 4 declared lock with the DAC code at 63 |
+| pinned_level | fail | no training, but bit 4 declared lock with the DAC code at 63 (and bit 5 at the eye's crossing with code 32) |
 | word_phases | fail | every bit took the edge its word clock names, but bits 2, 5 and 6 stalled at the eye's crossing with DAC codes 3 to 4 |
 | drift | fail | the training before the drift did not finish, for the same stall |
 
