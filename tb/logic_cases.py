@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # logic_cases.py : cocotb cases of the logic on the model
 # ---------------------------------------------------------------------------
-import copy
 import json
 import os
 import pathlib

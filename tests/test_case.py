@@ -35,7 +35,8 @@ def test_build_resamples_onto_grid():
     assert made["dt_s"] == 0.5 * PS
     assert time[0] == pytest.approx(-3 * UI)
     assert entry["pulse_v"][np.argmin(np.abs(time - 100 * PS))] == pytest.approx(0.1, abs=1e-6)
-    assert [bit["skew_s"] for bit in made["bits"]] == pytest.approx([value * PS for value in (-12, -8, -5, -1, 2, 5, 9, 12)])
+    skews = [value * PS for value in (-12, -8, -5, -1, 2, 5, 9, 12)]
+    assert [bit["skew_s"] for bit in made["bits"]] == pytest.approx(skews)
 
 
 def test_low_pass_step_reaches_one_minus_one_over_e_at_tau():

@@ -304,7 +304,7 @@ class Harness:
         for queue in self.queues:
             queue.extend([silent] * LATENCY_WORDS)
 
-    async def reset(self, codes=None):
+    async def reset(self):
         dut = self.dut
         dut.rst_n.value = 0
         self.operations.clear()
