@@ -36,6 +36,11 @@ channel: setup
 lane: setup
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
+# logic bench: cocotb cases on the model case and the reset test
+.PHONY: logic
+logic: setup
+	$(PYTHON) benches/logic.py
+
 # eye plot of the last lane run at tt
 plots: setup
 	$(PYTHON) -m tercel.plots $(RUN)/lane_tt/lane doc/plots/eye_tt.png --corner tt
