@@ -132,7 +132,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   which passes the dead band of 4, so 3 of 8 bits walked from their lock to the eye's crossing. There the level
   changes too little from one code to the next to leave the dead band, and the bits declared lock with DAC codes 3
   to 6 and failed the check. Unstable and DAC-63 starts fail the same way. The phase loop must hold, or weigh its
-  votes by the ones counts, until the DAC code has reached the data level. Not fixed yet.
+  votes by the ones counts, until the DAC code has reached the data level. With the dead band raised through
+  LOOP[15:8] from 4 to 12 votes, 10 of the 18 training starts trained clean (8 of 18 at 24 votes), but every start
+  with a bit 0.4 UI late of its lock still stalled there at DAC codes 3 to 4, so the dead band alone is no fix.
+  Not fixed yet.
 - On the same bench a bit declared lock with the DAC code at 63 when the DAC's full scale was below the data
   level, and the line walker cleared two thermometer lines in one cycle from the half-written 15/16 corner state.
   Not fixed yet.
