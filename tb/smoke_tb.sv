@@ -33,7 +33,7 @@ module smoke_tb;
     // ---------------------------------------------------------------------------
     // Toy channel
     // ---------------------------------------------------------------------------
-    // The level of a one peaks at code 20 + b and falls one DAC step a code. The previous and next bits add ISI that
+    // The level of a one peaks at code 20 + b (or +peak=N plus b) and falls one DAC step a code. The previous and next bits add ISI that
     // tilts towards the previous one on the early side, and a random step of noise is added.
     function automatic int phase_code(input logic [15:0] therm, input logic [1:0] sign);
         int count;
@@ -55,6 +55,7 @@ module smoke_tb;
     endfunction
 
     int         noise_seed = 1;
+    int         peak_code = 20;
     logic [7:0] stuck_low = '0;
     logic [6:0] history [8];
     logic       last_bit [8];
@@ -72,8 +73,8 @@ module smoke_tb;
             stream[n] = stream[n - 7] ^ stream[n - 6];
         history[b] = stream[38:32];
         code  = phase_code(pi_therm[16 * b +: 16], pi_sign[2 * b +: 2]);
-        level = level_of(code, 20 + b);
-        tilt  = (20 + b - code + 96) % 64 - 32;
+        level = level_of(code, (peak_code + b) % 64);
+        tilt  = (peak_code + b - code + 96) % 64 - 32;
         tilt  = tilt > 2 ? 2 : (tilt < -2 ? -2 : tilt);
         bits  = {1'b0, stream[38:7], last_bit[b], 6'd0};
         for (int k = 0; k < 32; k++) begin
@@ -174,6 +175,11 @@ module smoke_tb;
         logic [31:0] value;
         int          words;
         int          bit_errors;
+        int          start_dac;
+        int          failed_state;
+        int          stuck_lock_words;
+        logic        dead_start;
+        void'($value$plusargs("peak=%d", peak_code));
         for (int b = 0; b < 8; b++) begin
             history[b]  = '0;
             last_bit[b] = 1'b0;
@@ -184,8 +190,18 @@ module smoke_tb;
         repeat (4) @(posedge wclk);
         rst_n = 1'b1;
         write_register(6'h06, 32'd64);
+
+        // with +dead, bit 5 reads low from the start, and training must time out in the adapt state
+        dead_start = $test$plusargs("dead");
+        if (dead_start) begin
+            stuck_low[5] = 1'b1;
+            write_register(6'h05, 32'd1500);
+        end
         if ($test$plusargs("mm"))
             write_register(6'h02, 32'd0);
+        if ($value$plusargs("dac=%d", start_dac))
+            for (int b = 0; b < 8; b++)
+                write_register(6'h10 + 6'(b), {18'd0, 6'(start_dac), 8'd0});
         write_register(6'h00, 32'd1);
 
         words = 0;
@@ -201,15 +217,26 @@ module smoke_tb;
         bit_errors = 0;
         read_register(6'h01, value);
         $display("status = 0x%08x", value);
+        failed_state = value[10:8];
         for (int b = 0; b < 8; b++) begin
             read_register(6'h18 + 6'(b), value);
             $display("bit%0d_phase_code = %0d", b, value[5:0]);
             $display("bit%0d_dac_code = %0d", b, value[13:8]);
             read_register(6'h20 + 6'(b), value);
             $display("bit%0d_errors = %0d", b, value);
-            bit_errors += value;
+            if (!stuck_low[b])
+                bit_errors += value;
             read_register(6'h28 + 6'(b), value);
             $display("bit%0d_lock_words = %0d", b, value);
+            if (stuck_low[b])
+                stuck_lock_words = value;
+        end
+
+        if (dead_start) begin
+            $display("dead_bit_lock_words = %0d", stuck_lock_words);
+            if (trained || !train_fail || failed_state != 3 || stuck_lock_words <= 1500 || line_faults != 0)
+                $fatal(1, "dead bit was not flagged");
+            $finish;
         end
 
         // bit 3 held low after training must count errors
