@@ -71,7 +71,8 @@ def figures(results, unknown):
     found["word_phase_edge_faults"] = sum(start["edge_faults"] for start in phases)
     found["word_phase_lock_words_max"] = max(start["lock_words"] for start in phases)
     moved = results["drift"]["starts"][0]
-    found["drift_errors"] = sum(moved["rtl_errors"]) + sum(max(value, 0) for value in moved["decision_errors"])
+    found["drift_errors"] = (sum(moved["rtl_errors_after_trained"])
+                             + sum(max(value, 0) for value in moved["decision_errors"]))
     found["closed_eye_lock_words"] = results["closed_eye"]["starts"][0]["lock_words"]
     found["stuck_low_flagged"] = 1 if results["stuck_low"]["passed"] else 0
     found["pinned_level_locks"] = sum(sum(start["locked"]) for start in results["pinned_level"]["starts"])
@@ -100,7 +101,8 @@ def main(argv=None):
         for start in result["starts"]:
             print(f"# {name} {start['name']}: lock_words {start['lock_words']} trained {int(start['trained'])} "
                   f"train_fail {int(start['train_fail'])} phase {start['phase']} dac {start['dac']} "
-                  f"dither {start['dither']} rtl_errors {sum(start['rtl_errors'])}")
+                  f"dither {start['dither']} rtl_errors {sum(start['rtl_errors'])} "
+                  f"after_trained {sum(start['rtl_errors_after_trained'])}")
     found["cpu_s"] = after.children_user + after.children_system - before.children_user - before.children_system
     found["wall_s"] = time.monotonic() - begin
     for name, value in found.items():

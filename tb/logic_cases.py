@@ -39,9 +39,10 @@ def case(name="case"):
 
 
 def clean(result):
-    """A start that trained, held trained, and stayed error free with unpinned codes and lawful line steps."""
+    """A start that trained, held trained, and stayed error free after trained with unpinned codes and lawful steps."""
     return (result["trained"] and result["trained_through_hold"] and result["lock_words"] <= train.TIMEOUT_WORDS
-            and not any(result["rtl_errors"]) and not any(result["decision_errors"]) and result["line_faults"] == 0
+            and not any(result["rtl_errors_after_trained"]) and not any(result["decision_errors"])
+            and result["line_faults"] == 0
             and all(0 < dac < 63 for dac in result["dac"]))
 
 

@@ -19,7 +19,7 @@ def bench():
 
 def start(trained=True, lock_words=600, fail=False, **extra):
     found = {"name": "s", "lock_words": lock_words, "trained": trained, "train_fail": fail, "dither": [2, 3] + [1] * 6,
-             "line_faults": 0, "rtl_errors": [0] * 8, "decision_errors": [0] * 8, "locked": [1] * 8}
+             "line_faults": 0, "rtl_errors": [0] * 8, "rtl_errors_after_trained": [0] * 8, "decision_errors": [0] * 8, "locked": [1] * 8}
     found.update(extra)
     return found
 

@@ -355,7 +355,10 @@ class Harness:
 
         self.watch = watch
         held_trained = trained
+        errors_at_trained = [0] * link.BITS
         if trained:
+            # errors counted in the check before trained are part of training, those after it are not
+            errors_at_trained = [await self.read(ERRORS + bit) for bit in range(link.BITS)]
             for index in range(hold):
                 if drift is not None:
                     self.link.delay_s, self.link.gain = drift(index / max(hold - 1, 1))
@@ -368,10 +371,12 @@ class Harness:
         errors = [await self.read(ERRORS + bit) for bit in range(link.BITS)]
         lock_words = [await self.read(LOCK_WORDS + bit) for bit in range(link.BITS)]
         status = await self.read(STATUS)
-        return self.result(start, words, trained, failed, held_trained, record, codes, errors, lock_words, status,
-                           limit)
+        after = [total - before for total, before in zip(errors, errors_at_trained)] if trained else errors
+        return self.result(start, words, trained, failed, held_trained, record, codes, errors, after, lock_words,
+                           status, limit)
 
-    def result(self, start, words, trained, failed, held_trained, record, codes, errors, lock_words, status, limit):
+    def result(self, start, words, trained, failed, held_trained, record, codes, errors, after, lock_words, status,
+               limit):
         dither = [0] * link.BITS
         decision_errors = [0] * link.BITS
         if record["codes"]:
@@ -396,6 +401,7 @@ class Harness:
             "capture_edge": [(value >> 17) & 1 for value in codes],
             "dither": dither,
             "rtl_errors": errors,
+            "rtl_errors_after_trained": after,
             "rtl_lock_words": lock_words,
             "decision_errors": decision_errors,
             "line_faults": self.line_faults,

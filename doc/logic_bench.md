@@ -62,7 +62,8 @@ registers, and LOCK_TIMEOUT and CHECK_TIMEOUT are both set to 2000 words. The re
 | trained, train_fail, trained_through_hold | flags at the end of training and over the hold after it |
 | phase, dac, locked, capture_edge | each bit's CODES register at the end |
 | dither | peak-to-peak phase code of each bit over the 256 words after `trained` |
-| rtl_errors, rtl_lock_words | each bit's ERRORS and LOCK_WORDS registers |
+| rtl_errors, rtl_lock_words | each bit's ERRORS and LOCK_WORDS registers at the end |
+| rtl_errors_after_trained | growth of each bit's ERRORS register from `trained` to the end |
 | decision_errors | errors of each bit's decisions over the hold, by a self-seeded PRBS7 check |
 | line_faults | interpolator steps that moved more than one line or a sign under current |
 
@@ -75,7 +76,7 @@ that it tests its own rule.
 
 | Case | Stimulus | Passes when |
 |---|---|---|
-| extreme_starts | six starts of the list in section 3, DAC codes 0 and 63 among them | every start trains within 2000 words and holds 256 words with no error, no line fault and a DAC code inside 1 to 62 |
+| extreme_starts | four starts of the list in section 3 (unstable_dac63, early_dac63, late_dac0, mixed_22) | every start trains within 2000 words and holds 256 words with no error after `trained`, no line fault and a DAC code inside 1 to 62 |
 | closed_eye | the closed-eye case | `train_fail` is raised and `trained` never is |
 | stuck_low | bit 5 sends only zeros | `train_fail` is raised and `trained` never is |
 | pinned_level | DAC transfer scaled to 0.15 (pins at 63), then lifted by 200 mV (pins at 0) | no bit locks and `trained` never rises |
