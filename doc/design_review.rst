@@ -49,7 +49,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - Full scale at least 1.2 times the largest h0 plus the slicer offset, ff_hr corner, a pinned code is a failure.
      - ``benches/rx_dac.sp`` (full scale and thresholds), lane bench prints ``dac_code`` at every corner, logic
        bench ``pinned_level`` case (DAC transfer scaled to 0.15, then lifted by 200 mV)
-     - partly covered: a bit locks with the DAC code at 63 (pending)
+     - covered
    * - 5
      - A data level trained before the phase stalls the phase loop away from lock.
      - high
@@ -62,7 +62,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - medium
      - Votes summed over 8 words, a step of at most one code, weak integral path, dither budgeted at one step.
      - logic bench ``dither_codes_pp_max``
-     - pending: no start trains clean yet
+     - pending: 7 codes peak to peak after ``trained``
    * - 7
      - The clock lane lies outside the model's time base, so codes trained on the model miss on transistors.
      - high
@@ -113,7 +113,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - low
      - Edge chosen per bit, 0.5 ns less 125 ps budgeted.
      - logic bench ``word_phases`` case (a word change at every 125 ps of the word, bits 250 ps apart)
-     - pending: edges right, trainings fail on the climb's stall
+     - covered
    * - 15
      - A symmetric divide-by-two can rest at its balanced point in a noise-free transient.
      - low
@@ -150,20 +150,20 @@ built, and the cases that held for the plan are kept here with their fix.
      - high
      - rx_word_clk shifted a quarter word period from the word's change, so one wclk sample picks the safe edge.
      - logic bench ``word_phases`` case over the whole 2 ns
-     - pending: edges right, trainings fail on the climb's stall
+     - covered
    * - R3
      - After training the die warms, the phase drifts and a frozen data level blinds the phase detector.
      - medium
      - Both loops keep running after done.
      - logic bench ``drift`` case after ``trained``
-     - pending: the case never reaches ``trained``
+     - pending: the RTL's checkers count errors on the two bits that cross the code wrap
    * - R4
      - Lock uses words captured before a safe capture edge is chosen, so votes can pair a decision with the wrong
        error sample.
      - high
      - Capture edge chosen before joint adaptation.
      - logic bench ``word_phases`` case, whose first shift changes bit 0's word at the ``wclk`` rise
-     - pending: trainings fail on the climb's stall
+     - covered
    * - R5
      - Quiet neighbours on the clock line hide about 2.3 ps of crosstalk jitter that the timing budget omits.
      - medium

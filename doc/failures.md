@@ -152,7 +152,8 @@ Each failure met while the blocks and benches were built is kept here with its c
   votes by the ones counts, until the DAC code has reached the data level. With the dead band raised through
   LOOP[15:8] from 4 to 12 votes, 10 of the 18 training starts trained clean (8 of 18 at 24 votes), but every start
   with a bit 0.4 UI late of its lock still stalled there at DAC codes 3 to 4, so the dead band alone is no fix.
-  Not fixed yet.
+  The climb now compares the fractions of ones above the threshold by cross products and casts no vote on the ones
+  counts alone, and every start of the bench trains.
 - On the same bench a bit declared lock with the DAC code at 63 when the DAC's full scale was below the data
   level, and the line walker cleared two thermometer lines in one cycle from the half-written 15/16 corner state.
-  Not fixed yet.
+  A pinned DAC code now clears a lock, and no line fault was seen again after the line walker was reworked.

@@ -85,19 +85,20 @@ that it tests its own rule.
 
 ## 5 Results
 
-The bench was run on the RTL of the logic's datasheet as it stood, with the case `model_tt.json`. It took 412 CPU
-seconds and printed `failures = 4`, `closed_eye_flagged = 1` and `reset_unknown_outputs = 0`. The results of each
-case are given below.
+The bench was last run on the RTL of the logic's datasheet with the cross-product climb, with the case
+`model_tt.json`. It took 329 CPU seconds and printed `failures = 1`, `closed_eye_flagged = 1` and
+`reset_unknown_outputs = 0`. The results of each case are given below.
 
 | Case | Result | Figures |
 |---|---|---|
-| extreme_starts | fail | late_dac0 trained in 1575 words (bit 7 ends at DAC code 6 after 8912 check errors), unstable_dac63, early_dac63 and mixed_22 did not train in 2000 words, one line fault |
-| closed_eye | pass | `train_fail` raised after the check timed out, DAC codes 1 to 3 |
+| extreme_starts | pass | trained in 933 to 1443 words, no error after `trained`, DAC codes 9 to 11, dither 3 to 7 codes |
+| closed_eye | pass | `train_fail` raised when the check timed out, DAC codes 1 to 3 |
 | stuck_low | pass | `train_fail` raised, bit 5 never locked |
-| pinned_level | fail | no training, but bit 4 declared lock with the DAC code at 63 (and bit 5 at the eye's crossing with code 32) |
-| word_phases | fail | every bit took the edge its word clock names, but bits 2, 5 and 6 stalled at the eye's crossing with DAC codes 3 to 4 |
-| drift | fail | the training before the drift did not finish, for the same stall |
+| pinned_level | pass | no bit locked with its DAC code at 0 or at 63 |
+| word_phases | pass | trained in 658 words at both shifts, every bit took the edge its word clock names, dither 2 to 4 codes |
+| drift | fail | trained in 707 words and tracked the drift (DAC codes 10 to 7 or 8), but the RTL's checkers counted 4 errors on bit 2 and 12 on bit 7 after `trained` |
 
-The stall is the climb's. While the DAC code walks down to the data level every error sample is low, so each probe
-vote is the difference of the ones counts of two 4-word windows, which passes the dead band often enough to walk the
-phase code to the eye's crossing. The largest dither seen after `trained` was 8 codes peak to peak (late_dac0, bit 5).
+In the drift case the harness's own self-seeded check found no error in the same decision streams. Bits 2 and 7 are
+the two whose phase codes crossed the 63/0 wrap during the drift, and the cause of the checker's count is not found
+yet. The largest dither seen after `trained` without drift was 7 codes peak to peak (late_dac0 bit 0 and mixed_22 bit
+5), against the budget's one largest interpolator step.
