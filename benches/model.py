@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py : model bench, block runs, eight-bit model and training
+# ---------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import shlex
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import numpy as np  # noqa: E402
+
+from tercel import blocks, corners, eye, lanemodel, peak, raw, sim  # noqa: E402
+
+UI = blocks.UI
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+def own_runs(runner, vdd):
+    responses = blocks.pulses(runner, vdd)
+    clock, _ = blocks.clock_and_aperture(runner, vdd)
+    return responses, clock
+
+
+def block_runs(runner, vdd):
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        own = pool.submit(own_runs, runner, vdd)
+        table = pool.submit(blocks.phase_table, runner)
+        transfer = pool.submit(blocks.dac_transfer, runner)
+    responses, clock = own.result()
+    return responses, clock, table.result(), transfer.result()
+
+
+def channel_of(responses):
+    return lanemodel.Channel(responses.time, responses.pulse, responses.asymmetry,
+                             responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
+
+
+# ---------------------------------------------------------------------------
+# Case and training
+# ---------------------------------------------------------------------------
+def write_case(responses, phases, thresholds, clock, corner, path, argv):
+    from tercel import case
+    axis = responses.time
+    built = case.build((axis, responses.pulse), (axis, responses.asymmetry),
+                       (axis, responses.neighbour_a / 2), (axis, responses.neighbour_b / 2),
+                       phases, thresholds, corner=corner,
+                       generator="python3 benches/model.py " + " ".join(shlex.quote(arg) for arg in argv),
+                       duty_error_s=clock.duty_error, offsets_v=[responses.midpoint] * len(lanemodel.SKEWS),
+                       skews_s=tuple(float(skew) for skew in lanemodel.SKEWS))
+    case.write(built, path)
+    return built
+
+
+def distance_from_centre(instant, result):
+    """Signed distance of a sampling instant from the bit's eye centre, taken modulo one UI."""
+    return (instant - result.eye.centre + UI / 2) % UI - UI / 2
+
+
+def train(case_path, folder, phases, results):
+    from tercel import link, train as trainer
+    starts = trainer.starts(link.load(case_path))
+    outcomes = trainer.run(case_path, starts, folder)
+    figures = {"training_starts": len(outcomes),
+               "lock_words": max(outcome["lock_words"] for outcome in outcomes)}
+    first = outcomes[0]
+    for result in results:
+        bit = result.bit
+        code = first["phase"][bit]
+        figures[f"trained_bit{bit}_pi_code"] = code
+        figures[f"trained_bit{bit}_dac_code"] = first["dac"][bit]
+        figures[f"trained_bit{bit}_dither_codes"] = max(outcome["dither"][bit] for outcome in outcomes)
+        if result.eye.is_open:
+            figures[f"trained_bit{bit}_from_centre_ps"] = distance_from_centre(phases[code], result) * 1e12
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def model_figures(results, responses, clock):
+    figures = {}
+    for result in results:
+        name = f"bit{result.bit}"
+        figures[f"{name}_lock_ps"] = result.lock * 1e12
+        figures[f"{name}_pi_code"] = result.code
+        figures[f"{name}_dac_code"] = result.dac
+        figures[f"{name}_eye_height_mv"] = result.height * 1e3
+        figures[f"{name}_eye_width_ps"] = result.eye.width * 1e12
+        if result.eye.is_open:
+            figures[f"{name}_eye_early_ps"] = result.eye.early * 1e12
+            figures[f"{name}_eye_late_ps"] = result.eye.late * 1e12
+            figures[f"{name}_lock_from_centre_ps"] = result.lock_from_centre * 1e12
+        if result.timing_margin is not None:
+            figures[f"{name}_timing_margin_ps"] = result.timing_margin * 1e12
+        if result.voltage_margin is not None:
+            figures[f"{name}_voltage_margin_mv"] = result.voltage_margin * 1e3
+
+    figures["eye_height_mv"] = min(result.height for result in results) * 1e3
+    figures["eye_width_ui"] = min(result.eye.width for result in results) / UI
+    timing = lanemodel.worst(result.timing_margin for result in results)
+    voltage = lanemodel.worst(result.voltage_margin for result in results)
+    if timing is not None:
+        figures["timing_margin_ps"] = timing * 1e12
+    if voltage is not None:
+        figures["voltage_margin_mv"] = voltage * 1e3
+    distances = [result.lock_from_centre for result in results if result.eye.is_open]
+    if distances:
+        figures["lock_from_centre_ps"] = max(distances, key=abs) * 1e12
+    figures.update(aperture_ps=clock.aperture * 1e12, duty_error_ps=clock.duty_error * 1e12,
+                   duty_ck_pct=clock.duty_ck * 100, duty_ckb_pct=clock.duty_ckb * 100,
+                   pulse_asymmetry_pct=responses.asymmetry_pct,
+                   h0_mv=float(responses.pulse.max()) * 2e3)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description="Model bench at one corner.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
+    parser.add_argument("--no-training", action="store_true", help="stop after the model and the case file")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"model_{args.corner}"
+    vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
+    runner = blocks.Runner(args.corner, folder, args.reuse)
+
+    # block runs
+    responses, clock, table, thresholds = block_runs(runner, vdd)
+    phases = table + clock.aperture
+
+    # model of the eight bits
+    channel = channel_of(responses)
+    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error)
+    figures = model_figures(results, responses, clock)
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
+
+    # case file and training
+    problems = [f"bit {result.bit}: the eye is closed, so it has no margin"
+                for result in results if not result.eye.is_open]
+    case_path = folder / f"case_{args.corner}.json"
+    try:
+        write_case(responses, phases, thresholds, clock, args.corner, case_path, argv)
+    except ImportError as error:
+        problems.append(f"no case file written: {error}")
+        case_path = None
+    if case_path is not None and not args.no_training:
+        before = os.times()
+        try:
+            figures.update(train(case_path, folder / "train", phases, results))
+        except ImportError as error:
+            problems.append(f"no training run: {error}")
+        after = os.times()
+        figures["cpu_training_s"] = (after.children_user + after.children_system
+                                     - before.children_user - before.children_system)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for problem in problems:
+        print(f"model bench: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, blocks.BlockError, lanemodel.ModelError, sim.SimError, raw.RawError, peak.ModelError,
+            eye.EyeError, OSError, KeyError, ValueError) as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

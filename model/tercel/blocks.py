@@ -1,0 +1,423 @@
+# ---------------------------------------------------------------------------
+# blocks.py : block runs and readers for the lane model
+# ---------------------------------------------------------------------------
+import dataclasses
+import os
+import pathlib
+import time
+
+import numpy as np
+
+from . import checks, eye, picode, raw, sim, txbench
+from .corners import ROOT
+
+UI = txbench.UI
+PERIOD = 2 * UI
+START = txbench.START
+EDGE = 20e-12
+# neighbours launch through a driver only, so they lead the serialised victim
+NEIGHBOUR_LEAD = 2 * UI
+
+# ---------------------------------------------------------------------------
+# Pulse pattern (serial slots)
+# ---------------------------------------------------------------------------
+# The victim rests at one, which is its state at the operating point, for
+# the -1 pulse and both neighbours' pulses, then steps down to zero and
+# settles for 11 slots before the +1 pulse. Every response is read from one
+# slot before its own slot to 11 after, where the tail is below 0.1 mV.
+MINUS_SLOT = 8
+NEIGHBOUR_A_SLOT = 18
+NEIGHBOUR_B_SLOT = 28
+ZEROS_FROM = 39
+PLUS_SLOT = 50
+PULSE_SLOTS = 62
+WINDOW = (-1, 11)
+HIGH_SPAN = (2, 8)
+LOW_SPAN = (47, 50)
+# responses are resampled on the case grid
+GRID_STEP = 0.5e-12
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Responses:
+    """Responses to one symbol at the slicer input, on a grid relative to the symbol's slot."""
+    time: np.ndarray
+    plus: np.ndarray
+    minus: np.ndarray
+    neighbour_a: np.ndarray
+    neighbour_b: np.ndarray
+    high: float
+    low: float
+
+    @property
+    def pulse(self):
+        """Response to one antipodal symbol, half the mean of the 0-to-1 and 1-to-0 responses."""
+        return (self.plus + self.minus) / 4
+
+    @property
+    def asymmetry(self):
+        return (self.plus - self.minus) / 4
+
+    @property
+    def midpoint(self):
+        return (self.high + self.low) / 2
+
+    @property
+    def asymmetry_pct(self):
+        return 100 * (self.plus.max() - self.minus.max()) / (self.plus.max() + self.minus.max()) * 2
+
+
+def slot(k):
+    """Start of serial slot k at the tx_mux4 pins, the time origin of every bit."""
+    return START + k * UI
+
+
+# ---------------------------------------------------------------------------
+# Sources
+# ---------------------------------------------------------------------------
+def serial_pwl(name, node, bits, first_edge, vdd):
+    """16 Gb/s PWL whose bit k is centred on first_edge + (k + 0.5) UI."""
+    points = [(0.0, bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            centre = first_edge + k * UI
+            points += [(centre - EDGE / 2, bits[k - 1]), (centre + EDGE / 2, bits[k])]
+    body = " ".join(f"{t * 1e12:.2f}p {vdd if level else 0}" for t, level in points)
+    return f"V{name:<9} {node:<8} 0  pwl({body})"
+
+
+def level(name, node, value, vdd):
+    return f"V{name:<9} {node:<8} 0  {vdd if value else 0}"
+
+
+def dac_lines(dac, vdd):
+    """Register inputs of the error DAC, the complement of each code bit."""
+    return [level(f"dac{j}_b", f"dac{j}_b", not (dac >> j) & 1, vdd) for j in range(6)]
+
+
+def register_lines(code, dac, vdd):
+    therm, si, sq = picode.code_lines(code)
+    lines = [level(f"t{j}_b", f"t{j}_b", not bit, vdd) for j, bit in enumerate(therm)]
+    lines += [level("si_b", "si_b", not si, vdd), level("sq_b", "sq_b", not sq, vdd)]
+    return lines + dac_lines(dac, vdd)
+
+
+def pulse_pattern():
+    victim = np.ones(PULSE_SLOTS, dtype=np.uint8)
+    victim[MINUS_SLOT] = 0
+    victim[ZEROS_FROM:] = 0
+    victim[PLUS_SLOT] = 1
+    neighbour_a = np.zeros(PULSE_SLOTS, dtype=np.uint8)
+    neighbour_a[NEIGHBOUR_A_SLOT] = 1
+    neighbour_b = np.zeros(PULSE_SLOTS, dtype=np.uint8)
+    neighbour_b[NEIGHBOUR_B_SLOT] = 1
+    return victim, neighbour_a, neighbour_b
+
+
+def pulse_sources(vdd):
+    victim, neighbour_a, neighbour_b = pulse_pattern()
+    frames = -(-PULSE_SLOTS // 8)
+    padded = np.concatenate([victim, np.zeros(8 * frames - PULSE_SLOTS, dtype=np.uint8)])
+    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block([int(bit) for bit in padded])]
+    lead = START - NEIGHBOUR_LEAD
+    lines.append(serial_pwl("na", "na_src", neighbour_a, lead, vdd))
+    lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead, vdd))
+    lines += dac_lines(0, vdd)
+    lines.append(f".tran 2p {slot(PULSE_SLOTS) * 1e12:.0f}p")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+class Runner:
+    """Runs decks at one corner in their own folders and keeps the CPU seconds of each."""
+
+    def __init__(self, corner, folder, reuse=False):
+        self.corner = corner
+        self.reuse = reuse
+        self.folder = pathlib.Path(folder)
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
+            if path is not None and not pathlib.Path(path).is_file():
+                raise BlockError(f"{name} names {path}, which does not exist")
+        self.cpu = {}
+
+    def run(self, name, deck, includes=None):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for file_name, text in (includes or {}).items():
+            (folder / file_name).write_text(text)
+        done = folder / f"{name}.log"
+        if self.reuse and done.is_file():
+            # measuring again from a finished run folder, while designing
+            log = done.read_text()
+            sim.check_log(log)
+            return folder, log
+        before = os.times()
+        log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name)
+        after = os.times()
+        self.cpu[name] = (after.children_user + after.children_system
+                          - before.children_user - before.children_system)
+        return folder, log
+
+
+# ---------------------------------------------------------------------------
+# Pulse responses
+# ---------------------------------------------------------------------------
+def settled(t, v, span):
+    window = (t >= slot(span[0])) & (t <= slot(span[1]))
+    if not window.any():
+        raise BlockError(f"the pulse record ends before slot {span[1]}")
+    return float(np.median(v[window]))
+
+
+def cut(t, v, centre, base, sign, grid):
+    if t[-1] < slot(centre + WINDOW[1]) or t[0] > slot(centre + WINDOW[0]):
+        raise BlockError(f"the pulse record does not cover the window of slot {centre}")
+    return sign * (np.interp(slot(centre) + grid, t, v) - base)
+
+
+def read_pulses(t, v):
+    """Victim and neighbour responses from the pulse record (differential slicer input)."""
+    t = checks.floats("pulse time", t, BlockError)
+    v = checks.floats("pulse record", v, BlockError)
+    if t.size != v.size or np.any(np.diff(t) <= 0):
+        raise BlockError("pulse record axes differ in length or time does not rise")
+    grid = np.arange(WINDOW[0] * UI, WINDOW[1] * UI + GRID_STEP / 2, GRID_STEP)
+    high, low = settled(t, v, HIGH_SPAN), settled(t, v, LOW_SPAN)
+    if high - low <= 0:
+        raise BlockError(f"the settled one ({high * 1e3:.1f} mV) is not above the zero ({low * 1e3:.1f} mV)")
+    responses = Responses(time=grid,
+                          plus=cut(t, v, PLUS_SLOT, low, 1.0, grid),
+                          minus=cut(t, v, MINUS_SLOT, high, -1.0, grid),
+                          neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, high, 1.0, grid),
+                          neighbour_b=cut(t, v, NEIGHBOUR_B_SLOT, high, 1.0, grid),
+                          high=high, low=low)
+    for name in ("plus", "minus"):
+        response = getattr(responses, name)
+        if response.max() < 0.5 * (high - low):
+            raise BlockError(f"the {name} pulse peaks at {response.max() * 1e3:.1f} mV, "
+                             f"under half the swing of {(high - low) * 1e3:.1f} mV")
+    return responses
+
+
+def pulses(runner, vdd):
+    folder, _ = runner.run("pulse", "benches/lane_pulse.sp", {"pulse_sources.inc": pulse_sources(vdd)})
+    data = raw.read(folder / "pulse.raw")
+    return read_pulses(data["time"], data["v(dp)"] - data["v(dn)"])
+
+
+# ---------------------------------------------------------------------------
+# Phase table and DAC transfer
+# ---------------------------------------------------------------------------
+def read_phase_table(text):
+    """Slicer clock edge of every code in seconds after the clock source's edge, from 'code delay_ps' lines."""
+    table = {}
+    for line in text.split("\n"):
+        fields = line.split()
+        if not fields or fields[0] == "code":
+            continue
+        try:
+            code, delay = float(fields[0]), float(fields[1]) * 1e-12
+        except (ValueError, IndexError) as error:
+            raise BlockError(f"phase table line {line!r} is not 'code delay_ps'") from error
+        if code != int(code) or int(code) in table or not np.isfinite(delay):
+            raise BlockError(f"phase table line {line!r} repeats a code or holds no finite delay")
+        table[int(code)] = delay
+    if sorted(table) != list(range(64)):
+        raise BlockError(f"the phase table holds {len(table)} codes, not 0 to 63")
+    return np.array([table[code] for code in range(64)])
+
+
+def phase_table(runner):
+    folder, _ = runner.run("interp", "benches/interp.sp")
+    path = folder / "interp_phase.txt"
+    if not path.is_file():
+        raise BlockError("the interp deck wrote no interp_phase.txt")
+    return read_phase_table(path.read_text())
+
+
+def read_dac_transfer(found):
+    """Input-referred threshold of every code from the DAC deck's figures, linear between bisected codes."""
+    measured = {}
+    for name, value in found.items():
+        if name.startswith("threshold_mv_code"):
+            measured[int(name[len("threshold_mv_code"):])] = value * 1e-3
+    if len(measured) < 3 or 0 not in measured or 63 not in measured:
+        raise BlockError("the DAC deck printed too few thresholds to build a transfer")
+    codes = np.array(sorted(measured))
+    thresholds = np.array([measured[code] for code in codes])
+    if np.any(np.diff(thresholds) <= 0):
+        raise BlockError("the DAC thresholds do not rise with the code")
+    return np.interp(np.arange(64), codes, thresholds)
+
+
+def dac_transfer(runner):
+    _, log = runner.run("dac", "benches/rx_dac.sp")
+    return read_dac_transfer(sim.figures(log))
+
+
+# ---------------------------------------------------------------------------
+# Slicer clock and aperture
+# ---------------------------------------------------------------------------
+@dataclasses.dataclass
+class Clock:
+    duty_ck: float
+    duty_ckb: float
+    duty_error: float
+    aperture: float
+
+
+def duty_cycle(t, clock, vdd, first):
+    """High time over the period, averaged over the whole periods after first."""
+    rises = eye.crossings(t, clock, vdd / 2, "rise")
+    falls = eye.crossings(t, clock, vdd / 2, "fall")
+    rises = rises[rises >= first]
+    if rises.size < 3:
+        raise BlockError("fewer than three clock periods to measure a duty cycle on")
+    highs = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise BlockError("a clock period holds no single falling edge")
+        highs.append((inside[0] - begin) / (end - begin))
+    return float(np.mean(highs))
+
+
+def odd_delay(t, ck, ckb, vdd, first):
+    """Mean time from each CK rise to the next CKB rise, less one UI: the odd slicers' sampling error."""
+    rises = eye.crossings(t, ck, vdd / 2, "rise")
+    rises_b = eye.crossings(t, ckb, vdd / 2, "rise")
+    rises = rises[(rises >= first) & (rises < rises_b.max(initial=-np.inf))]
+    if rises.size < 2:
+        raise BlockError("fewer than two CK rises with a CKB rise after them")
+    following = rises_b[np.searchsorted(rises_b, rises, side="right")]
+    gaps = following - rises
+    if np.any(gaps > 0.75 * PERIOD) or np.any(gaps < 0.25 * PERIOD):
+        raise BlockError("CKB does not rise near the middle of every CK period")
+    return float(np.mean(gaps) - UI)
+
+
+def read_aperture(steps, decisions):
+    """Aperture offset from the data crossings and the decisions that followed them.
+
+    steps holds, for each clock edge, the data's zero crossing at the slicer pins less the clock's
+    mid-rail crossing, and decisions is 1 where the slicer took the level after the step. The aperture
+    lies between the last step still caught and the first step missed."""
+    steps = checks.floats("steps", steps, BlockError)
+    decisions = np.asarray(decisions)
+    if decisions.shape != steps.shape or not np.all((decisions == 0) | (decisions == 1)):
+        raise BlockError("decisions must be 0 or 1, one for each step")
+    order = np.argsort(steps)
+    steps, decisions = steps[order], decisions[order]
+    caught, missed = steps[decisions == 1], steps[decisions == 0]
+    if caught.size == 0 or missed.size == 0:
+        raise BlockError("the steps do not bracket the aperture")
+    if caught.max() > missed.min():
+        raise BlockError("a later step was caught after an earlier one was missed")
+    return float((caught.max() + missed.min()) / 2)
+
+
+# aperture runs: data swing at the pins, first step probing the source delay, and the swept steps
+APERTURE_SWING = 0.025
+PROBE_STEP = 150e-12
+CLOCK_FROM = 250e-12
+CLOCK_STOP = 450e-12
+STEPS = 26
+DECISION_DELAY = 90e-12
+
+
+def step_offsets(count=STEPS, first=2.5e-12, spacing=0.75e-12):
+    """Step times after each clock edge, CK and CKB rises taken in turn.
+
+    The data toggles at every step, so the steps at CK rises fall and those at CKB rises rise. Each kind sweeps
+    from first at spacing, the rising steps half a spacing behind the falling ones."""
+    index = np.arange(count)
+    return first + spacing * (index // 2) + spacing / 2 * (index % 2)
+
+
+def data_sources(vdd, crossings, first_level):
+    """Differential data PWL stepping between +-swing with its ramps centred on crossings."""
+    common = 0.671 * vdd
+    sign, points = first_level, [(0.0, first_level)]
+    for centre in crossings:
+        points += [(centre - EDGE / 2, sign), (centre + EDGE / 2, -sign)]
+        sign = -sign
+    lines = []
+    for name, node, polarity in (("datp", "datp", 1), ("datn", "datn", -1)):
+        body = " ".join(f"{t * 1e12:.3f}p {common + polarity * level * APERTURE_SWING:.5f}" for t, level in points)
+        lines.append(f"V{name:<9} {node:<8} 0  pwl({body})")
+    return lines
+
+
+def aperture_sources(vdd, crossings, stop):
+    return "\n".join(data_sources(vdd, crossings, 1) + [f".tran 0.5p {stop * 1e12:.0f}p"]) + "\n"
+
+
+def pin_crossings(t, data, near, reach=30e-12):
+    """The one zero crossing of the differential data within reach of each time in near."""
+    found = np.sort(np.concatenate([eye.crossings(t, data, 0.0, "rise"), eye.crossings(t, data, 0.0, "fall")]))
+    result = []
+    for time in near:
+        inside = found[(found > time - reach) & (found < time + reach)]
+        if inside.size != 1:
+            raise BlockError(f"{inside.size} data crossings within {reach * 1e12:.0f} ps of {time * 1e12:.1f} ps")
+        result.append(inside[0])
+    return np.array(result)
+
+
+def clock_edges(t, ck, ckb, vdd, first, count):
+    """The first count rises of CK and CKB after first, in time order, and which of them are CKB."""
+    rises = eye.crossings(t, ck, vdd / 2, "rise")
+    rises_b = eye.crossings(t, ckb, vdd / 2, "rise")
+    rises, rises_b = rises[rises >= first], rises_b[rises_b >= first]
+    edges = np.concatenate([rises, rises_b])
+    odd = np.concatenate([np.zeros(rises.size, bool), np.ones(rises_b.size, bool)])
+    order = np.argsort(edges)
+    if order.size < count:
+        raise BlockError(f"{order.size} clock edges after {first * 1e12:.0f} ps, {count} needed")
+    return edges[order][:count], odd[order][:count]
+
+
+def clock_and_aperture(runner, vdd):
+    """Duty cycle of CK and CKB, then the aperture offset from data steps swept across the rises of both."""
+    folder, _ = runner.run("clock", "benches/slicer_aperture.sp",
+                           {"aperture_sources.inc": aperture_sources(vdd, [PROBE_STEP], CLOCK_STOP)})
+    data = raw.read(folder / "aperture.raw")
+    t = data["time"]
+    latency = pin_crossings(t, data["v(dp)"] - data["v(dn)"], [PROBE_STEP])[0] - PROBE_STEP
+    first, odd = clock_edges(t, data["v(ck)"], data["v(ckb)"], vdd, CLOCK_FROM, 2)
+    edges = first[0] + PERIOD * (np.arange(STEPS) // 2) + (first[1] - first[0]) * (np.arange(STEPS) % 2)
+    offsets = step_offsets()
+    targets = edges + offsets
+
+    stop = edges[-1] + PERIOD
+    folder, _ = runner.run("aperture", "benches/slicer_aperture.sp",
+                           {"aperture_sources.inc": aperture_sources(vdd, targets - latency, stop)})
+    data = raw.read(folder / "aperture.raw")
+    t = data["time"]
+    duty_ck = duty_cycle(t, data["v(ck)"], vdd, CLOCK_FROM)
+    duty_ckb = duty_cycle(t, data["v(ckb)"], vdd, CLOCK_FROM)
+    duty_error = odd_delay(t, data["v(ck)"], data["v(ckb)"], vdd, CLOCK_FROM)
+
+    # the converter's bias is still settling, so the steps are timed against the edges of this run
+    rises, odd = clock_edges(t, data["v(ck)"], data["v(ckb)"], vdd, CLOCK_FROM - 5e-12, STEPS)
+    if np.max(np.abs(rises - edges)) > 5e-12 or not np.array_equal(odd, np.arange(STEPS) % 2 == 1):
+        raise BlockError("the clock edges of the aperture run are more than 5 ps from those of the clock run")
+    crossings = pin_crossings(t, data["v(dp)"] - data["v(dn)"], targets)
+    taken = np.where(odd, np.interp(rises + DECISION_DELAY, t, data["v(sd1)"]),
+                     np.interp(rises + DECISION_DELAY, t, data["v(sd0)"])) > vdd / 2
+    # the data starts high, so even steps fall and odd steps rise
+    rising = np.arange(STEPS) % 2 == 1
+    caught = (taken == rising).astype(int)
+    steps = crossings - rises
+    apertures = [read_aperture(steps[rising == direction], caught[rising == direction])
+                 for direction in (False, True)]
+    return Clock(duty_ck=duty_ck, duty_ckb=duty_ckb, duty_error=duty_error,
+                 aperture=float(np.mean(apertures))), apertures

@@ -1,0 +1,173 @@
+# ---------------------------------------------------------------------------
+# test_blocks.py : readers of the model's block runs
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from tercel import blocks
+
+UI = blocks.UI
+PS = 1e-12
+
+
+# ---------------------------------------------------------------------------
+# Pulse record
+# ---------------------------------------------------------------------------
+def bump(time, centre, amplitude):
+    return amplitude * np.clip(1 - np.abs(time - centre) / UI, 0, None)
+
+
+def pulse_record(high=0.095, low=-0.093, plus=0.19, minus=0.18, talk_a=0.006, talk_b=-0.004):
+    """Synthetic slicer input of the pulse pattern with triangular responses peaking 1.5 UI after each slot."""
+    time = np.arange(0.0, blocks.slot(blocks.PULSE_SLOTS), 0.5 * PS)
+    record = np.where(time < blocks.slot(blocks.ZEROS_FROM) + 1.5 * UI - UI, high, low)
+    down = (time > blocks.slot(blocks.ZEROS_FROM) + 0.5 * UI) & (time < blocks.slot(blocks.ZEROS_FROM) + 2.5 * UI)
+    record[down] = high - (high - low) * (time[down] - blocks.slot(blocks.ZEROS_FROM) - 0.5 * UI) / (2 * UI)
+    peak = 1.5 * UI
+    record -= bump(time, blocks.slot(blocks.MINUS_SLOT) + peak, minus)
+    record += bump(time, blocks.slot(blocks.PLUS_SLOT) + peak, plus)
+    record += bump(time, blocks.slot(blocks.NEIGHBOUR_A_SLOT) + peak, talk_a)
+    record += bump(time, blocks.slot(blocks.NEIGHBOUR_B_SLOT) + peak, talk_b)
+    return time, record
+
+
+def test_pulse_reader_separates_every_response():
+    responses = blocks.read_pulses(*pulse_record())
+    at_peak = np.argmin(np.abs(responses.time - 1.5 * UI))
+    assert responses.plus[at_peak] == pytest.approx(0.19, abs=1e-3)
+    assert responses.minus[at_peak] == pytest.approx(0.18, abs=1e-3)
+    assert responses.neighbour_a[at_peak] == pytest.approx(0.006, abs=1e-4)
+    assert responses.neighbour_b[at_peak] == pytest.approx(-0.004, abs=1e-4)
+    assert responses.pulse[at_peak] == pytest.approx(0.0925, abs=1e-3)
+    assert responses.asymmetry[at_peak] == pytest.approx(0.0025, abs=2e-4)
+    assert responses.midpoint == pytest.approx(0.001, abs=1e-5)
+    assert responses.asymmetry_pct == pytest.approx(100 * 0.01 / 0.185, rel=1e-3)
+
+
+def test_pulse_asymmetry_keeps_its_sign():
+    responses = blocks.read_pulses(*pulse_record(plus=0.18, minus=0.19))
+    assert responses.asymmetry_pct == pytest.approx(-100 * 0.01 / 0.185, rel=1e-3)
+
+
+def test_short_or_garbled_pulse_record_fails():
+    time, record = pulse_record()
+    with pytest.raises(blocks.BlockError):
+        blocks.read_pulses(time[: time.size // 2], record[: time.size // 2])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_pulses(time[::-1], record)
+    garbled = record.copy()
+    garbled[100] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.read_pulses(time, garbled)
+
+
+def test_inverted_pulse_record_fails():
+    time, record = pulse_record()
+    with pytest.raises(blocks.BlockError):
+        blocks.read_pulses(time, -record)
+
+
+def test_pulse_pattern_holds_each_pulse_once():
+    victim, neighbour_a, neighbour_b = blocks.pulse_pattern()
+    assert victim[blocks.MINUS_SLOT] == 0 and victim[blocks.MINUS_SLOT - 1] == victim[blocks.MINUS_SLOT + 1] == 1
+    assert victim[blocks.PLUS_SLOT] == 1 and victim[blocks.PLUS_SLOT - 1] == victim[blocks.PLUS_SLOT + 1] == 0
+    assert np.flatnonzero(neighbour_a).tolist() == [blocks.NEIGHBOUR_A_SLOT]
+    assert np.flatnonzero(neighbour_b).tolist() == [blocks.NEIGHBOUR_B_SLOT]
+    assert ".tran 2p" in blocks.pulse_sources(0.7)
+
+
+# ---------------------------------------------------------------------------
+# Phase table and DAC transfer
+# ---------------------------------------------------------------------------
+def table_text(rows):
+    return " code delay_ps step_ps\n" + "".join(f" {code:.1f} {delay:.4f} 2.0\n" for code, delay in rows)
+
+
+def test_phase_table_reads_64_codes_in_seconds():
+    table = blocks.read_phase_table(table_text([(code, 150 + 2 * code) for code in range(64)]))
+    assert table[0] == pytest.approx(150 * PS) and table[63] == pytest.approx(276 * PS)
+
+
+@pytest.mark.parametrize("rows", [
+    [(code, 150.0) for code in range(63)],
+    [(code, 150.0) for code in range(64)] + [(5, 151.0)],
+    [(code, 150.0) for code in range(63)] + [(63.5, 150.0)],
+])
+def test_incomplete_phase_table_fails(rows):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_phase_table(table_text(rows))
+
+
+def test_garbled_phase_line_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_phase_table(table_text([(code, 150.0) for code in range(64)]) + " 12 abc\n")
+
+
+def test_dac_transfer_interpolates_between_bisected_codes():
+    transfer = blocks.read_dac_transfer({"threshold_mv_code0": 1.0, "threshold_mv_code32": 161.0,
+                                         "threshold_mv_code63": 316.0, "resolve_ps": 40.0})
+    assert transfer[16] == pytest.approx(0.081) and transfer[63] == pytest.approx(0.316)
+
+
+def test_dac_transfer_refuses_too_few_or_falling_thresholds():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer({"threshold_mv_code0": 1.0, "threshold_mv_code63": 316.0})
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer({"threshold_mv_code0": 1.0, "threshold_mv_code32": 400.0,
+                                  "threshold_mv_code63": 316.0})
+
+
+# ---------------------------------------------------------------------------
+# Slicer clocks
+# ---------------------------------------------------------------------------
+def square(time, first_rise, high_fraction, period=2 * UI, vdd=0.7, edge=10 * PS):
+    phase = (time - first_rise) % period
+    level = np.where(phase < high_fraction * period, vdd, 0.0)
+    return np.convolve(level, np.ones(int(edge / (0.25 * PS))) / int(edge / (0.25 * PS)), mode="same")
+
+
+def test_duty_cycle_of_a_40_percent_clock():
+    time = np.arange(0.0, 2e-9, 0.25 * PS)
+    assert blocks.duty_cycle(time, square(time, 30 * PS, 0.4), 0.7, 100 * PS) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_duty_cycle_needs_whole_periods():
+    time = np.arange(0.0, 300 * PS, 0.25 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.duty_cycle(time, square(time, 30 * PS, 0.4), 0.7, 100 * PS)
+
+
+@pytest.mark.parametrize("error", [3 * PS, -3 * PS])
+def test_odd_delay_keeps_its_sign(error):
+    time = np.arange(0.0, 2e-9, 0.25 * PS)
+    ck = square(time, 30 * PS, 0.5)
+    ckb = square(time, 30 * PS + UI + error, 0.5)
+    assert blocks.odd_delay(time, ck, ckb, 0.7, 100 * PS) == pytest.approx(error, abs=0.05 * PS)
+
+
+def test_odd_delay_refuses_a_missing_ckb():
+    time = np.arange(0.0, 2e-9, 0.25 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.odd_delay(time, square(time, 30 * PS, 0.5), np.zeros_like(time), 0.7, 100 * PS)
+
+
+def test_aperture_lies_between_last_caught_and_first_missed_in_any_order():
+    steps = np.array([2.5, 4.0, 5.5, 7.0, 8.5, 10.0]) * PS
+    caught = np.array([1, 1, 1, 1, 0, 0])
+    assert blocks.read_aperture(steps, caught) == pytest.approx(7.75 * PS)
+    order = np.array([4, 1, 5, 0, 3, 2])
+    assert blocks.read_aperture(steps[order], caught[order]) == pytest.approx(7.75 * PS)
+
+
+@pytest.mark.parametrize("caught", [[1, 1, 1], [0, 0, 0], [1, 0, 1], [1, 2, 0]])
+def test_aperture_refuses_unbracketed_or_crossed_decisions(caught):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_aperture(np.array([3.0, 6.0, 9.0]) * PS, np.array(caught))
+
+
+def test_data_sources_step_around_each_crossing():
+    line = blocks.data_sources(0.7, [200 * PS, 330 * PS], 1)[0]
+    common = 0.671 * 0.7
+    assert f"190.000p {common + blocks.APERTURE_SWING:.5f}" in line
+    assert f"210.000p {common - blocks.APERTURE_SWING:.5f}" in line
+    assert f"340.000p {common + blocks.APERTURE_SWING:.5f}" in line

@@ -1,0 +1,155 @@
+# ---------------------------------------------------------------------------
+# test_lanemodel.py : eight-bit model on responses with known answers
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from tercel import lanemodel
+
+UI = lanemodel.UI
+PS = 1e-12
+
+
+def triangle(amplitude=1.0, start=0.0, width=2 * UI):
+    """Triangle rising from start to its peak at start + width/2, back to zero at start + width."""
+    time = np.arange(-3 * UI, 6 * UI, 0.25 * PS)
+    return np.clip(amplitude * (1 - np.abs(time - start - width / 2) / (width / 2)), 0, None), time
+
+
+def channel(offset=0.0, talk=0.0, asymmetry=0.0):
+    pulse, time = triangle()
+    zero = np.zeros_like(time)
+    neighbour, _ = triangle(talk)
+    return lanemodel.Channel(time, pulse, asymmetry * pulse, neighbour if talk else zero, zero, offset)
+
+
+# ---------------------------------------------------------------------------
+# Eye
+# ---------------------------------------------------------------------------
+def test_isi_free_triangle_opens_one_ui_about_its_peak():
+    # at UI + d the main cursor is 1 - d/UI and the next symbol adds d/UI, so the eye ends at d = UI/2
+    eye = lanemodel.eye_edges(channel(), UI)
+    assert eye.early == pytest.approx(UI / 2, abs=0.05 * PS)
+    assert eye.late == pytest.approx(1.5 * UI, abs=0.05 * PS)
+    assert lanemodel.eye_height(channel(), UI) == pytest.approx(2.0)
+
+
+def test_offset_narrows_the_eye_on_both_sides():
+    eye = lanemodel.eye_edges(channel(offset=0.2), UI)
+    assert eye.width == pytest.approx(0.8 * UI, abs=0.1 * PS)
+    assert eye.centre == pytest.approx(UI, abs=0.05 * PS)
+
+
+def test_crosstalk_of_a_skewed_neighbour_counts_its_largest_sum():
+    # a neighbour a tenth as large and aligned with the victim closes the eye at d = 0.45 UI
+    eye = lanemodel.eye_edges(channel(talk=0.1), UI, neighbour_skews=(0.0, 0.0))
+    assert eye.late - UI == pytest.approx(0.45 * UI, abs=0.1 * PS)
+    assert lanemodel.eye_height(channel(talk=0.1), UI, neighbour_skews=(0.0, 0.0)) == pytest.approx(1.8)
+
+
+def test_worst_alignment_is_no_better_than_any_skew():
+    worst = lanemodel.eye_edges(channel(talk=0.1), UI, neighbour_skews=(None, None))
+    for skew in (-20 * PS, 0.0, 11 * PS):
+        aligned = lanemodel.eye_edges(channel(talk=0.1), UI, neighbour_skews=(skew, skew))
+        assert worst.width <= aligned.width + 0.01 * PS
+
+
+@pytest.mark.parametrize("duty", [5 * PS, -5 * PS])
+def test_duty_error_takes_its_size_off_the_width_either_sign(duty):
+    eye = lanemodel.eye_edges(channel(), UI, duty_error=duty)
+    assert eye.width == pytest.approx(UI - 5 * PS, abs=0.1 * PS)
+    assert eye.centre == pytest.approx(UI - duty / 2, abs=0.1 * PS)
+
+
+def test_skew_moves_lock_and_eye_together():
+    skew = 9 * PS
+    eye = lanemodel.eye_edges(channel(), UI + skew, skew=skew)
+    assert lanemodel.mm_lock(channel(), skew) == pytest.approx(UI + skew, abs=0.05 * PS)
+    assert eye.centre == pytest.approx(UI + skew, abs=0.05 * PS)
+
+
+def test_closed_eye_has_no_edges_and_no_margin():
+    closed = channel(offset=1.5)
+    eye = lanemodel.eye_edges(closed, UI)
+    assert not eye.is_open and eye.width == 0.0
+    assert lanemodel.timing_margin(eye, UI) is None
+    assert lanemodel.voltage_margin(closed, UI) is None
+
+
+# ---------------------------------------------------------------------------
+# Margins and codes
+# ---------------------------------------------------------------------------
+def test_timing_margin_takes_the_nearer_edge_less_the_allowances():
+    eye = lanemodel.Eye(10 * PS, 60 * PS)
+    assert lanemodel.timing_margin(eye, 30 * PS) == pytest.approx(20 * PS - lanemodel.TIMING_ALLOWANCE)
+    assert lanemodel.timing_margin(eye, 45 * PS) == pytest.approx(15 * PS - lanemodel.TIMING_ALLOWANCE)
+
+
+def test_voltage_margin_is_the_nearer_level_less_42_mv():
+    assert lanemodel.VOLTAGE_ALLOWANCE == pytest.approx(0.04203, abs=1e-5)
+    scaled = lanemodel.Channel(*(np.asarray(values) for values in (channel().time, channel().pulse * 0.1,
+                                                                  channel().asymmetry, channel().neighbour_a,
+                                                                  channel().neighbour_b)), 0.01)
+    # worst one 0.11, worst zero -0.09: the zero is nearer
+    assert lanemodel.voltage_margin(scaled, UI) == pytest.approx(0.09 - lanemodel.VOLTAGE_ALLOWANCE)
+
+
+def test_worst_picks_the_smallest_in_either_order_and_none_wins():
+    assert lanemodel.worst([3.0, -1.0]) == -1.0
+    assert lanemodel.worst([-1.0, 3.0]) == -1.0
+    assert lanemodel.worst([3.0, None]) is None
+    assert lanemodel.worst([None, 3.0]) is None
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.worst([])
+
+
+def test_nearest_code_wraps_modulo_one_ui():
+    phases = np.arange(64) * 2 * UI / 64
+    assert lanemodel.nearest_code(phases, 3.9 * 2 * UI / 64)[0] in (4, 36)
+    code, error = lanemodel.nearest_code(phases, -0.5 * PS)
+    assert code in (0, 32) and error == pytest.approx(0.5 * PS)
+
+
+def test_dac_code_is_nearest_threshold_and_refuses_a_falling_transfer():
+    thresholds = np.arange(64) * 5e-3
+    assert lanemodel.dac_code(0.0712, thresholds) == 14
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.dac_code(0.07, thresholds[::-1])
+
+
+def test_data_level_adds_offset_and_asymmetry():
+    assert lanemodel.data_level(channel(offset=0.01), UI) == pytest.approx(1.01)
+    assert lanemodel.data_level(channel(asymmetry=0.02), UI) == pytest.approx(1.02 + 0.0, abs=1e-3)
+
+
+def test_analyse_gives_eight_bits_in_skew_order():
+    phases = np.arange(64) * 2 * UI / 64
+    results = lanemodel.analyse(channel(), phases, np.arange(64) * 0.02, duty_error=0.0)
+    assert [result.bit for result in results] == list(range(8))
+    locks = [result.lock for result in results]
+    assert np.allclose(np.diff(locks), np.diff(lanemodel.SKEWS), atol=0.05 * PS)
+    assert all(abs(result.lock_from_centre) < 0.1 * PS for result in results)
+    assert all(result.dac == 50 for result in results)
+
+
+def test_analyse_keeps_a_closed_bit_without_margins():
+    phases = np.arange(64) * 2 * UI / 64
+    results = lanemodel.analyse(channel(offset=1.5), phases, np.arange(64) * 0.02, duty_error=0.0)
+    assert all(result.timing_margin is None and result.lock_from_centre is None for result in results)
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+def test_garbled_responses_fail():
+    pulse, time = triangle()
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.Channel(time, pulse[:-1], pulse, pulse, pulse)
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.Channel(time[::-1], pulse, pulse, pulse, pulse)
+    bad = pulse.copy()
+    bad[10] = np.nan
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.Channel(time, bad, pulse, pulse, pulse)
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.Channel(time, pulse, pulse, pulse, pulse, float("nan"))
