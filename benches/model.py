@@ -117,7 +117,7 @@ def model_figures(results, responses, clock):
     distances = [result.lock_from_centre for result in results if result.eye.is_open]
     if distances:
         figures["lock_from_centre_ps"] = max(distances, key=abs) * 1e12
-    figures.update(aperture_ps=clock.aperture * 1e12, duty_error_ps=clock.duty_error * 1e12,
+    figures.update(aperture_ps=clock.aperture * 1e12, aperture_window_ps=clock.window * 1e12, duty_error_ps=clock.duty_error * 1e12,
                    duty_ck_pct=clock.duty_ck * 100, duty_ckb_pct=clock.duty_ckb * 100,
                    pulse_asymmetry_pct=responses.asymmetry_pct,
                    h0_mv=float(responses.pulse.max()) * 2e3)

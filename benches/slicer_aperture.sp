@@ -18,11 +18,14 @@ Vdd       vdd     0  {vdd}
 * ---------------------------------------------------------------------------
 * An 8 GHz sine at the interpolator's output level, through its 400 ohm
 * loads, starts at its mean, so the converter's AC coupling needs no settling.
+* The converter's cross-coupled pair is set to the side the sine moves to
+* first, because the balanced start leaves no operating point at ss.
 Vpip      pisp    0  sin(0.6 0.09 8G 0 0 0)
 Vpin      pisn    0  sin(0.6 0.09 8G 0 0 180)
 Rpip      pisp    pi_p  {400*rscale}
 Rpin      pisn    pi_n  {400*rscale}
 Xc2c      pi_p pi_n  ck ckb  vpi 0  clk_c2c
+.ic v(xc2c.cp)={vdd} v(xc2c.cn)=0
 
 * ---------------------------------------------------------------------------
 * Data from the amplifier, 400 ohm outputs

@@ -154,13 +154,21 @@ def test_odd_delay_refuses_a_missing_ckb():
 def test_aperture_lies_between_last_caught_and_first_missed_in_any_order():
     steps = np.array([2.5, 4.0, 5.5, 7.0, 8.5, 10.0]) * PS
     caught = np.array([1, 1, 1, 1, 0, 0])
-    assert blocks.read_aperture(steps, caught) == pytest.approx(7.75 * PS)
+    assert blocks.read_aperture(steps, caught) == pytest.approx((7.75 * PS, 0.0))
     order = np.array([4, 1, 5, 0, 3, 2])
-    assert blocks.read_aperture(steps[order], caught[order]) == pytest.approx(7.75 * PS)
+    assert blocks.read_aperture(steps[order], caught[order]) == pytest.approx((7.75 * PS, 0.0))
 
 
-@pytest.mark.parametrize("caught", [[1, 1, 1], [0, 0, 0], [1, 0, 1], [1, 2, 0]])
-def test_aperture_refuses_unbracketed_or_crossed_decisions(caught):
+def test_aperture_of_a_slicer_with_memory_is_the_middle_of_its_window():
+    steps = np.array([2.0, 4.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0]) * PS
+    caught = np.array([1, 1, 1, 0, 1, 0, 0, 0])
+    aperture, window = blocks.read_aperture(steps, caught)
+    assert aperture == pytest.approx(7.5 * PS)
+    assert window == pytest.approx(1.0 * PS)
+
+
+@pytest.mark.parametrize("caught", [[1, 1, 1], [0, 0, 0], [0, 1, 1], [1, 0, 1], [1, 2, 0]])
+def test_aperture_refuses_unbracketed_or_reversed_decisions(caught):
     with pytest.raises(blocks.BlockError):
         blocks.read_aperture(np.array([3.0, 6.0, 9.0]) * PS, np.array(caught))
 

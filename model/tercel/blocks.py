@@ -272,6 +272,7 @@ class Clock:
     duty_ckb: float
     duty_error: float
     aperture: float
+    window: float
 
 
 def duty_cycle(t, clock, vdd, first):
@@ -305,23 +306,22 @@ def odd_delay(t, ck, ckb, vdd, first):
 
 
 def read_aperture(steps, decisions):
-    """Aperture offset from the data crossings and the decisions that followed them.
+    """Aperture offset and the width of the window in which the outcome is not set by the step's time alone.
 
-    steps holds, for each clock edge, the data's zero crossing at the slicer pins less the clock's
-    mid-rail crossing, and decisions is 1 where the slicer took the level after the step. The aperture
-    lies between the last step still caught and the first step missed."""
+    steps holds, for each clock edge, the data's zero crossing at the slicer pins less the clock's mid-rail
+    crossing, and decisions is 1 where the slicer took the level after the step. The aperture is the middle of
+    the span between the earliest step missed and the latest step caught. A slicer that remembers its previous
+    decision catches and misses steps in turn over a window, and the width of that window is returned as well."""
     steps = checks.floats("steps", steps, BlockError)
     decisions = np.asarray(decisions)
     if decisions.shape != steps.shape or not np.all((decisions == 0) | (decisions == 1)):
         raise BlockError("decisions must be 0 or 1, one for each step")
-    order = np.argsort(steps)
-    steps, decisions = steps[order], decisions[order]
     caught, missed = steps[decisions == 1], steps[decisions == 0]
     if caught.size == 0 or missed.size == 0:
         raise BlockError("the steps do not bracket the aperture")
-    if caught.max() > missed.min():
-        raise BlockError("a later step was caught after an earlier one was missed")
-    return float((caught.max() + missed.min()) / 2)
+    if caught.min() > missed.min() or missed.max() < caught.max():
+        raise BlockError("the earliest step was missed or the latest step caught")
+    return float((caught.max() + missed.min()) / 2), float(max(caught.max() - missed.min(), 0.0))
 
 
 # aperture runs: data swing at the pins, first step probing the source delay, and the swept steps
@@ -333,7 +333,7 @@ STEPS = 26
 DECISION_DELAY = 90e-12
 
 
-def step_offsets(count=STEPS, first=2.5e-12, spacing=0.75e-12):
+def step_offsets(count=STEPS, first=2.5e-12, spacing=1e-12):
     """Step times after each clock edge, CK and CKB rises taken in turn.
 
     The data toggles at every step, so the steps at CK rises fall and those at CKB rises rise. Each kind sweeps
@@ -402,11 +402,13 @@ def clock_and_aperture(runner, vdd):
                            {"aperture_sources.inc": aperture_sources(vdd, targets - latency, stop)})
     data = raw.read(folder / "aperture.raw")
     t = data["time"]
-    duty_ck = duty_cycle(t, data["v(ck)"], vdd, CLOCK_FROM)
-    duty_ckb = duty_cycle(t, data["v(ckb)"], vdd, CLOCK_FROM)
-    duty_error = odd_delay(t, data["v(ck)"], data["v(ckb)"], vdd, CLOCK_FROM)
+    # the converter's AC coupling settles over the first nanoseconds, so the duty cycle is read in the second half
+    settled = edges[STEPS // 2]
+    duty_ck = duty_cycle(t, data["v(ck)"], vdd, settled)
+    duty_ckb = duty_cycle(t, data["v(ckb)"], vdd, settled)
+    duty_error = odd_delay(t, data["v(ck)"], data["v(ckb)"], vdd, settled)
 
-    # the converter's bias is still settling, so the steps are timed against the edges of this run
+    # the steps are timed against the edges of this run
     rises, odd = clock_edges(t, data["v(ck)"], data["v(ckb)"], vdd, CLOCK_FROM - 5e-12, STEPS)
     if np.max(np.abs(rises - edges)) > 5e-12 or not np.array_equal(odd, np.arange(STEPS) % 2 == 1):
         raise BlockError("the clock edges of the aperture run are more than 5 ps from those of the clock run")
@@ -417,7 +419,7 @@ def clock_and_aperture(runner, vdd):
     rising = np.arange(STEPS) % 2 == 1
     caught = (taken == rising).astype(int)
     steps = crossings - rises
-    apertures = [read_aperture(steps[rising == direction], caught[rising == direction])
-                 for direction in (False, True)]
+    found = [read_aperture(steps[rising == direction], caught[rising == direction]) for direction in (False, True)]
     return Clock(duty_ck=duty_ck, duty_ckb=duty_ckb, duty_error=duty_error,
-                 aperture=float(np.mean(apertures))), apertures
+                 aperture=float(np.mean([aperture for aperture, _ in found])),
+                 window=max(window for _, window in found)), found

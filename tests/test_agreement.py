@@ -1,0 +1,88 @@
+# ---------------------------------------------------------------------------
+# test_agreement.py : model and transistor eyes on known records
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from tercel import agreement, blocks, lanemodel, prbs
+
+UI = blocks.UI
+PS = 1e-12
+VDD = 0.7
+LATENCY = 40 * PS
+CLOCK_AFTER = 25 * PS
+
+
+def lane_record():
+    """Data with 20 ps ramps centred on each bit boundary, slicers clocked CLOCK_AFTER the boundaries."""
+    victim = prbs.prbs7(agreement.LANE_BITS, agreement.SEED_VICTIM)
+    time = np.arange(0.0, blocks.START + LATENCY + (agreement.LANE_BITS + 1) * UI, 0.5 * PS)
+    boundaries = blocks.START + LATENCY + np.arange(agreement.LANE_BITS) * UI
+    previous = np.concatenate([[2.0 * victim[0] - 1], 2.0 * victim[:-1] - 1]) * 0.1
+    points = np.column_stack([boundaries - 10 * PS, boundaries + 10 * PS]).ravel()
+    values = np.column_stack([previous, (2.0 * victim - 1) * 0.1]).ravel()
+    levels = np.interp(time, points, values)
+
+    # even slicers on CK at even boundaries, odd on CKB, each holding its decision for two UI
+    edges = boundaries + CLOCK_AFTER
+    ck = np.where((time - edges[0]) % (2 * UI) < UI, VDD, 0.0)
+    ckb = np.where((time - edges[1]) % (2 * UI) < UI, VDD, 0.0)
+    index = np.clip(np.searchsorted(edges, time) - 1, 0, None)
+    held_even = victim[np.clip(index - index % 2, 0, None)] * VDD
+    held_odd = victim[np.clip(index - (index + 1) % 2, 0, None)] * VDD
+    return {"time": time, "v(dp)": 0.45 + levels / 2, "v(dn)": 0.45 - levels / 2,
+            "v(ck)": ck, "v(ckb)": ckb, "v(sd0)": held_even, "v(sd1)": held_odd}
+
+
+def test_transistor_eye_is_read_at_clock_plus_aperture():
+    found = agreement.transistor_eye(lane_record(), VDD, aperture=5 * PS)
+    # instants sit 30 ps after each boundary, which is a zero crossing
+    assert found.early == pytest.approx(-30 * PS, abs=0.3 * PS)
+    assert found.late == pytest.approx(UI - 30 * PS, abs=0.3 * PS)
+    assert found.phase == pytest.approx((LATENCY + 30 * PS) % UI, abs=0.3 * PS)
+    assert found.height == pytest.approx(0.2, abs=1e-3)
+
+
+def test_aperture_moves_the_instants_not_the_eye():
+    early = agreement.transistor_eye(lane_record(), VDD, aperture=0.0)
+    late = agreement.transistor_eye(lane_record(), VDD, aperture=8 * PS)
+    assert late.early - early.early == pytest.approx(-8 * PS, abs=0.3 * PS)
+    assert late.phase - early.phase == pytest.approx(8 * PS, abs=0.1 * PS)
+
+
+def test_missing_slicer_output_fails():
+    data = lane_record()
+    del data["v(sd1)"]
+    with pytest.raises(KeyError):
+        agreement.transistor_eye(data, VDD, aperture=0.0)
+
+
+def test_garbled_decisions_fail():
+    data = lane_record()
+    data["v(sd0)"] = VDD - data["v(sd0)"]
+    with pytest.raises(prbs.PrbsError):
+        agreement.transistor_eye(data, VDD, aperture=0.0)
+
+
+def test_slot_phase_wraps_around_the_ui():
+    instants = blocks.START + np.array([1, 2, 3]) * UI + np.array([-1.0, 1.0, -1.0]) * PS
+    assert min(agreement.slot_phase(instants), UI - agreement.slot_phase(instants)) < 0.5 * PS
+
+
+def test_beside_moves_a_phase_by_whole_ui_only():
+    model = agreement.EyeAt(61 * PS, -30 * PS, 30 * PS, 0.1)
+    lane = agreement.EyeAt(1 * PS, -29 * PS, 29 * PS, 0.1)
+    moved = agreement.beside(lane, model)
+    assert moved.phase == pytest.approx(1 * PS + UI)
+    assert agreement.beside(model, moved).phase == pytest.approx(61 * PS)
+
+
+def test_model_eye_moves_the_instant_onto_the_main_cursor():
+    time = np.arange(-3 * UI, 6 * UI, 0.25 * PS)
+    pulse = np.clip(1 - np.abs(time - UI) / UI, 0, None)
+    zero = np.zeros_like(time)
+    channel = lanemodel.Channel(time, pulse, zero, zero, zero)
+    for shift in (-2, 0, 3):
+        found = agreement.model_eye(channel, UI + 5 * PS + shift * UI, duty_error=0.0)
+        assert found.early == pytest.approx(-UI / 2 - 5 * PS, abs=0.1 * PS)
+        assert found.late == pytest.approx(UI / 2 - 5 * PS, abs=0.1 * PS)

@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py : model bench figures and refusals
+# ---------------------------------------------------------------------------
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from tercel import blocks, lanemodel
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+UI = blocks.UI
+PS = 1e-12
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_bench(tmp_path, **environment):
+    env = {**os.environ, "PYTHONPATH": str(ROOT / "model"), **environment}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt", "--dir",
+                           str(tmp_path)], capture_output=True, text=True, env=env, timeout=60)
+
+
+def responses(offset=0.0):
+    time = np.arange(-UI, 11 * UI, 0.5 * PS)
+    plus = 2 * np.clip(1 - np.abs(time - UI) / UI, 0, None) * 0.1
+    zero = np.zeros_like(time)
+    return blocks.Responses(time, plus, plus, zero, zero, 0.1 + offset, -0.1 + offset)
+
+
+def figures_of(found, offset=0.0):
+    clock = blocks.Clock(0.5, 0.5, 0.0, 7 * PS, 0.0)
+    phases = np.arange(64) * 2 * UI / 64
+    channel = found.channel_of(responses(offset))
+    results = lanemodel.analyse(channel, phases, np.arange(64) * 5e-3, clock.duty_error)
+    return found.model_figures(results, responses(offset), clock)
+
+
+def test_open_eyes_print_every_margin():
+    figures = figures_of(bench())
+    assert figures["timing_margin_ps"] == pytest.approx(UI / 2 / PS - 13.1, abs=0.1)
+    assert figures["voltage_margin_mv"] == pytest.approx(100 - 42.03, abs=0.1)
+    assert figures["lock_from_centre_ps"] == pytest.approx(0.0, abs=0.1)
+    assert all(f"bit{bit}_timing_margin_ps" in figures for bit in range(8))
+
+
+def test_closed_eye_prints_no_margin():
+    figures = figures_of(bench(), offset=0.15)
+    for name in ("timing_margin_ps", "voltage_margin_mv", "lock_from_centre_ps"):
+        assert name not in figures
+    assert not any(name.endswith("_margin_ps") or name.endswith("_margin_mv") for name in figures)
+    assert figures["eye_width_ui"] == 0.0
+
+
+def test_missing_netlist_fails_clearly(tmp_path):
+    result = run_bench(tmp_path, SIGNOFF_NETLIST=str(tmp_path / "missing.spice"))
+    assert result.returncode != 0
+    assert "SIGNOFF_NETLIST" in result.stderr and "does not exist" in result.stderr
+
+
+def test_missing_header_fails_clearly(tmp_path):
+    result = run_bench(tmp_path, SIGNOFF_HEADER=str(tmp_path / "missing.spice"))
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
