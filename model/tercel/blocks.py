@@ -357,7 +357,7 @@ def data_sources(vdd, crossings, first_level):
 
 
 def aperture_sources(vdd, crossings, stop):
-    return "\n".join(data_sources(vdd, crossings, 1) + [f".tran 0.5p {stop * 1e12:.0f}p"]) + "\n"
+    return "\n".join(data_sources(vdd, crossings, 1) + [f".tran 1p {stop * 1e12:.0f}p"]) + "\n"
 
 
 def pin_crossings(t, data, near, reach=30e-12):
