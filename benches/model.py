@@ -73,15 +73,19 @@ def train(case_path, folder, phases, results):
     outcomes = trainer.run(case_path, starts, folder)
     figures = {"training_starts": len(outcomes),
                "lock_words": max(outcome["lock_words"] for outcome in outcomes)}
-    first = outcomes[0]
+
+    # codes of the first start that trained, dither and distance from the centre over every start that trained
+    trained = [outcome for outcome in outcomes if outcome["trained"]]
+    if not trained:
+        return figures
     for result in results:
         bit = result.bit
-        code = first["phase"][bit]
-        figures[f"trained_bit{bit}_pi_code"] = code
-        figures[f"trained_bit{bit}_dac_code"] = first["dac"][bit]
-        figures[f"trained_bit{bit}_dither_codes"] = max(outcome["dither"][bit] for outcome in outcomes)
+        figures[f"trained_bit{bit}_pi_code"] = trained[0]["phase"][bit]
+        figures[f"trained_bit{bit}_dac_code"] = trained[0]["dac"][bit]
+        figures[f"trained_bit{bit}_dither_codes"] = max(outcome["dither"][bit] for outcome in trained)
         if result.eye.is_open:
-            figures[f"trained_bit{bit}_from_centre_ps"] = distance_from_centre(phases[code], result) * 1e12
+            distances = [distance_from_centre(phases[outcome["phase"][bit]], result) for outcome in trained]
+            figures[f"trained_bit{bit}_from_centre_ps"] = max(distances, key=abs) * 1e12
     return figures
 
 

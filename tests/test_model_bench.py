@@ -71,3 +71,27 @@ def test_missing_header_fails_clearly(tmp_path):
     result = run_bench(tmp_path, SIGNOFF_HEADER=str(tmp_path / "missing.spice"))
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def outcome(lock_words, trained, phase, dither):
+    return {"lock_words": lock_words, "trained": trained, "phase": [phase] * 8, "dac": [20] * 8,
+            "dither": [dither] * 8}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, order):
+    from tercel import link, train as trainer
+    found = bench()
+    outcomes = [outcome(300, True, 10, 1), outcome(2001, False, 40, 0), outcome(900, True, 12, 3)][::order]
+    monkeypatch.setattr(link, "load", lambda path: {})
+    monkeypatch.setattr(trainer, "starts", lambda case: [{}] * 3)
+    monkeypatch.setattr(trainer, "run", lambda path, starts, folder: outcomes)
+    phases = np.arange(64) * 2 * UI / 64
+    result = lanemodel.BitResult(0, 0.0, 0.0, lanemodel.Eye(phases[10] - 20 * PS, phases[10] + 20 * PS), 0.1,
+                                 1e-12, 1e-3, 10, 20)
+    figures = found.train(tmp_path / "case.json", tmp_path, phases, [result])
+    assert figures["lock_words"] == 2001
+    assert figures["training_starts"] == 3
+    assert figures["trained_bit0_dither_codes"] == 3
+    # code 12 sits two steps of 125/64 ps from the centre at code 10
+    assert figures["trained_bit0_from_centre_ps"] == pytest.approx(2 * 125 / 64, abs=1e-6)
