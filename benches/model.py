@@ -28,8 +28,9 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 def own_runs(runner, vdd):
     responses = blocks.pulses(runner, vdd)
+    delays = blocks.edges(runner, vdd)
     clock, _ = blocks.clock_and_aperture(runner, vdd)
-    return responses, clock
+    return responses, delays, clock
 
 
 def block_runs(runner, vdd):
@@ -37,13 +38,18 @@ def block_runs(runner, vdd):
         own = pool.submit(own_runs, runner, vdd)
         table = pool.submit(blocks.phase_table, runner)
         transfer = pool.submit(blocks.dac_transfer, runner)
-    responses, clock = own.result()
-    return responses, clock, table.result(), transfer.result()
+    responses, delays, clock = own.result()
+    return responses, delays, clock, table.result(), transfer.result()
 
 
 def channel_of(responses):
     return lanemodel.Channel(responses.time, responses.pulse, responses.asymmetry,
                              responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
+
+
+def edges_of(responses, delays):
+    return lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
+                                 delays, responses.neighbour_a, responses.neighbour_b)
 
 
 # ---------------------------------------------------------------------------
@@ -92,7 +98,7 @@ def train(case_path, folder, phases, results):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def model_figures(results, responses, clock):
+def model_figures(results, responses, clock, delays=None):
     figures = {}
     for result in results:
         name = f"bit{result.bit}"
@@ -125,6 +131,8 @@ def model_figures(results, responses, clock):
                    duty_ck_pct=clock.duty_ck * 100, duty_ckb_pct=clock.duty_ckb * 100,
                    pulse_asymmetry_pct=responses.asymmetry_pct,
                    h0_mv=float(responses.pulse.max()) * 2e3)
+    if delays:
+        figures["serialiser_ddj_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
     return figures
 
 
@@ -144,13 +152,13 @@ def main(argv=None):
     runner = blocks.Runner(args.corner, folder, args.reuse)
 
     # block runs
-    responses, clock, table, thresholds = block_runs(runner, vdd)
+    responses, delays, clock, table, thresholds = block_runs(runner, vdd)
     phases = table + clock.aperture
 
-    # model of the eight bits
+    # model of the eight bits: lock from the pulses, eye from the edges
     channel = channel_of(responses)
-    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error)
-    figures = model_figures(results, responses, clock)
+    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges_of(responses, delays))
+    figures = model_figures(results, responses, clock, delays)
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
 
     # case file and training

@@ -23,6 +23,8 @@ def pulse_record(high=0.095, low=-0.093, plus=0.19, minus=0.18, talk_a=0.006, ta
     record = np.where(time < blocks.slot(blocks.ZEROS_FROM) + 1.5 * UI - UI, high, low)
     down = (time > blocks.slot(blocks.ZEROS_FROM) + 0.5 * UI) & (time < blocks.slot(blocks.ZEROS_FROM) + 2.5 * UI)
     record[down] = high - (high - low) * (time[down] - blocks.slot(blocks.ZEROS_FROM) - 0.5 * UI) / (2 * UI)
+    up = np.clip((time - blocks.slot(blocks.ONES_FROM) - 0.5 * UI) / (2 * UI), 0, 1)
+    record += (high - low) * up
     peak = 1.5 * UI
     record -= bump(time, blocks.slot(blocks.MINUS_SLOT) + peak, minus)
     record += bump(time, blocks.slot(blocks.PLUS_SLOT) + peak, plus)
@@ -42,6 +44,10 @@ def test_pulse_reader_separates_every_response():
     assert responses.asymmetry[at_peak] == pytest.approx(0.0025, abs=2e-4)
     assert responses.midpoint == pytest.approx(0.001, abs=1e-5)
     assert responses.asymmetry_pct == pytest.approx(100 * 0.01 / 0.185, rel=1e-3)
+    assert responses.rise[-1] == pytest.approx(1.0) and responses.fall[-1] == pytest.approx(1.0)
+    # both steps cross halfway 1.5 UI after their slots
+    assert np.interp(0.5, responses.rise, responses.time) == pytest.approx(1.5 * UI, abs=0.5 * PS)
+    assert np.interp(0.5, responses.fall, responses.time) == pytest.approx(1.5 * UI, abs=0.5 * PS)
 
 
 def test_pulse_asymmetry_keeps_its_sign():
@@ -179,3 +185,40 @@ def test_data_sources_step_around_each_crossing():
     assert f"190.000p {common + blocks.APERTURE_SWING:.5f}" in line
     assert f"210.000p {common - blocks.APERTURE_SWING:.5f}" in line
     assert f"340.000p {common + blocks.APERTURE_SWING:.5f}" in line
+
+
+# ---------------------------------------------------------------------------
+# Serialiser edges
+# ---------------------------------------------------------------------------
+def serial_record(delays, vdd=0.7, missing=False):
+    bits = blocks.edge_pattern()
+    time = np.arange(0.0, blocks.slot(len(bits)), 0.25 * PS)
+    record = np.full(time.size, bits[0] * vdd)
+    transitions = blocks.runs_before(bits)
+    if missing:
+        transitions = transitions[:-1]
+    for k, direction, length in transitions:
+        crossing = blocks.slot(k) + 30 * PS + delays.get((direction, length), 0.0)
+        ramp = np.clip((time - crossing) / (10 * PS) + 0.5, 0, 1) * vdd
+        record = np.where(time > crossing - 5 * PS, ramp if direction else vdd - ramp, record)
+    return time, record, bits
+
+
+def test_edge_pattern_holds_every_run_in_both_directions():
+    kinds = {(direction, length) for _, direction, length in blocks.runs_before(blocks.edge_pattern())}
+    assert kinds == {(direction, length) for direction in (0, 1) for length in range(1, blocks.LONG_RUN + 1)}
+
+
+def test_edge_delays_are_read_against_the_long_run_of_each_direction():
+    time, record, bits = serial_record({(1, 1): -6 * PS, (0, 2): -4 * PS, (1, 5): 1 * PS})
+    delays = blocks.read_edges(time, record, 0.7, bits)
+    assert delays[(1, 1)] == pytest.approx(-7 * PS, abs=0.1 * PS)
+    assert delays[(0, 2)] == pytest.approx(-4 * PS, abs=0.1 * PS)
+    assert delays[(1, 5)] == pytest.approx(0.0, abs=1e-15)
+    assert delays[(0, 3)] == pytest.approx(0.0, abs=0.1 * PS)
+
+
+def test_missing_edge_fails():
+    time, record, bits = serial_record({}, missing=True)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_edges(time, record, 0.7, bits)

@@ -153,3 +153,78 @@ def test_garbled_responses_fail():
         lanemodel.Channel(time, bad, pulse, pulse, pulse)
     with pytest.raises(lanemodel.ModelError):
         lanemodel.Channel(time, pulse, pulse, pulse, pulse, float("nan"))
+
+
+# ---------------------------------------------------------------------------
+# Edge model
+# ---------------------------------------------------------------------------
+CROSSING = 20 * PS
+
+
+def edge_channel(delays=None, talk=0.0):
+    time = np.arange(-UI, 11 * UI, 0.25 * PS)
+    step = np.clip((time - CROSSING) / (20 * PS) + 0.5, 0, 1)
+    table = {(direction, length): 0.0 for direction in (0, 1) for length in range(1, 6)}
+    table.update(delays or {})
+    neighbour, _ = triangle(talk)
+    neighbour = np.interp(time, np.arange(-3 * UI, 6 * UI, 0.25 * PS), neighbour)
+    zero = np.zeros_like(time)
+    return lanemodel.EdgeChannel(time, step, step, 0.1, -0.1, table, neighbour if talk else zero, zero)
+
+
+def test_ideal_edges_open_one_ui_between_crossings():
+    eye = lanemodel.eye_edges(edge_channel(), CROSSING + UI / 2)
+    assert eye.early == pytest.approx(CROSSING, abs=0.05 * PS)
+    assert eye.late == pytest.approx(CROSSING + UI, abs=0.05 * PS)
+    assert lanemodel.eye_height(edge_channel(), CROSSING + UI / 2) == pytest.approx(0.2)
+
+
+def test_a_late_edge_closes_the_early_side_and_an_early_edge_the_late_side():
+    late_rise = lanemodel.eye_edges(edge_channel({(1, 1): 4 * PS}), CROSSING + UI / 2)
+    assert late_rise.early == pytest.approx(CROSSING + 4 * PS, abs=0.05 * PS)
+    assert late_rise.late == pytest.approx(CROSSING + UI, abs=0.05 * PS)
+    early_fall = lanemodel.eye_edges(edge_channel({(0, 2): -3 * PS}), CROSSING + UI / 2)
+    assert early_fall.early == pytest.approx(CROSSING, abs=0.05 * PS)
+    assert early_fall.late == pytest.approx(CROSSING + UI - 3 * PS, abs=0.05 * PS)
+
+
+def test_neighbour_of_the_edge_model_takes_its_full_response():
+    # a 0.01 V triangle on the neighbour lowers the worst one and raises the worst zero by its peak
+    low_one, high_zero = edge_channel(talk=0.01).worst_levels([UI], neighbour_skews=(0.0, 0.0))
+    assert low_one[0] == pytest.approx(0.1, abs=1e-6)
+    assert high_zero[0] == pytest.approx(-0.09, abs=1e-6)
+
+
+def test_runs_reaching_the_window_start_count_as_long():
+    channel = edge_channel({(1, 1): 4 * PS, (1, 2): 3 * PS, (1, 3): 2 * PS, (1, 4): 1 * PS})
+    bits, positions, changes, rising, delay = channel.patterns
+    # zeros over the whole history, then a one: the rise follows a long run
+    pattern = np.flatnonzero((bits[:, :lanemodel.HISTORY] == 0).all(axis=1) & (bits[:, lanemodel.HISTORY] == 1))
+    assert delay[pattern, lanemodel.HISTORY - 1] == pytest.approx(0.0)
+    # ... 0 0 1 0 1: the last rise follows a single zero
+    single = np.flatnonzero((bits[:, lanemodel.HISTORY - 2:lanemodel.HISTORY + 1] == [1, 0, 1]).all(axis=1))
+    assert np.allclose(delay[single, lanemodel.HISTORY - 1], 4 * PS)
+
+
+def test_edge_model_refuses_a_missing_delay_or_swapped_levels():
+    time = np.arange(-UI, 11 * UI, 0.25 * PS)
+    step = np.clip(time / (20 * PS), 0, 1)
+    zero = np.zeros_like(time)
+    table = {(direction, length): 0.0 for direction in (0, 1) for length in range(1, 6)}
+    del table[(1, 3)]
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.EdgeChannel(time, step, step, 0.1, -0.1, table, zero, zero)
+    table[(1, 3)] = 0.0
+    with pytest.raises(lanemodel.ModelError):
+        lanemodel.EdgeChannel(time, step, step, -0.1, 0.1, table, zero, zero)
+
+
+def test_analyse_takes_the_eye_from_the_edge_model_when_given():
+    phases = np.arange(64) * 2 * UI / 64
+    edges = edge_channel({(1, 1): 4 * PS})
+    results = lanemodel.analyse(channel(), phases, np.arange(64) * 0.02, duty_error=0.0, edges=edges)
+    # the lock comes from the triangle pulse (UI plus skew), the eye from the edges
+    for result in results:
+        assert result.lock == pytest.approx(UI + result.skew, abs=0.05 * PS)
+        assert result.eye.width == pytest.approx(UI - 4 * PS, abs=0.1 * PS)
+        assert 0 < result.height <= 0.2 + 1e-9

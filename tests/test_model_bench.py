@@ -34,7 +34,8 @@ def responses(offset=0.0):
     time = np.arange(-UI, 11 * UI, 0.5 * PS)
     plus = 2 * np.clip(1 - np.abs(time - UI) / UI, 0, None) * 0.1
     zero = np.zeros_like(time)
-    return blocks.Responses(time, plus, plus, zero, zero, 0.1 + offset, -0.1 + offset)
+    step = np.clip(time / UI, 0, 1)
+    return blocks.Responses(time, plus, plus, zero, zero, step, step, 0.1 + offset, -0.1 + offset)
 
 
 def figures_of(found, offset=0.0):

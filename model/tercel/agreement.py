@@ -58,12 +58,15 @@ def transistor_eye(data, vdd, aperture, victim=None, compared=COMPARED):
 # ---------------------------------------------------------------------------
 # Model eye
 # ---------------------------------------------------------------------------
-def model_eye(channel, instant, duty_error, neighbour_skews=(0.0, 0.0)):
-    """Model eye of an unskewed bit sampled at instant, moved by whole UIs onto the pulse's main cursor."""
+def model_eye(channel, instant, duty_error, neighbour_skews=(0.0, 0.0), edges=None):
+    """Model eye of an unskewed bit sampled at instant, moved by whole UIs onto the pulse's main cursor.
+
+    The eye comes from edges (an EdgeChannel) when it is given."""
     main = channel.time[np.argmax(channel.pulse)]
     instant = instant + np.round((main - instant) / UI) * UI
-    found = lanemodel.eye_edges(channel, instant, 0.0, neighbour_skews, duty_error)
-    height = lanemodel.eye_height(channel, instant, 0.0, neighbour_skews)
+    seen = channel if edges is None else edges
+    found = lanemodel.eye_edges(seen, instant, 0.0, neighbour_skews, duty_error)
+    height = lanemodel.eye_height(seen, instant, 0.0, neighbour_skews)
     if not found.is_open:
         return EyeAt(instant % UI, None, None, height)
     return EyeAt(float(instant % UI), found.early - instant, found.late - instant, height)
@@ -95,19 +98,23 @@ def main(argv=None):
     vdd = float(corners.corner(args.corner)["vdd"])
 
     runner = blocks.Runner(args.corner, args.model, reuse=True)
-    for name in ("pulse", "interp", "clock", "aperture"):
+    for name in ("pulse", "edges", "interp", "clock", "aperture"):
         if not (pathlib.Path(args.model) / name / f"{name}.log").is_file():
             raise blocks.BlockError(f"{args.model} holds no finished {name} run")
     responses = blocks.pulses(runner, vdd)
+    delays = blocks.edges(runner, vdd)
     clock, _ = blocks.clock_and_aperture(runner, vdd)
     table = blocks.phase_table(runner)
     channel = lanemodel.Channel(responses.time, responses.pulse, responses.asymmetry,
                                 responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
 
-    model = model_eye(channel, table[args.code] + clock.aperture, clock.duty_error)
+    edges = lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
+                                  delays, responses.neighbour_a, responses.neighbour_b)
+    model = model_eye(channel, table[args.code] + clock.aperture, clock.duty_error, edges=edges)
+    pulse_only = model_eye(channel, table[args.code] + clock.aperture, clock.duty_error)
     lane = beside(transistor_eye(raw.read(pathlib.Path(args.lane) / "lane.raw"), vdd, clock.aperture), model)
     figures = {}
-    for name, found in (("model", model), ("lane", lane)):
+    for name, found in (("model", model), ("pulse_model", pulse_only), ("lane", lane)):
         early, late = absolute(found)
         figures[f"{name}_phase_ps"] = found.phase * 1e12
         figures[f"{name}_height_mv"] = found.height * 1e3

@@ -23,14 +23,16 @@ NEIGHBOUR_LEAD = 2 * UI
 # ---------------------------------------------------------------------------
 # The victim rests at one, which is its state at the operating point, for
 # the -1 pulse and both neighbours' pulses, then steps down to zero and
-# settles for 11 slots before the +1 pulse. Every response is read from one
-# slot before its own slot to 11 after, where the tail is below 0.1 mV.
+# settles for 11 slots before the +1 pulse, and steps up again. Every
+# response is read from one slot before its own slot to 11 after, where the
+# tail is below 0.1 mV.
 MINUS_SLOT = 8
 NEIGHBOUR_A_SLOT = 18
 NEIGHBOUR_B_SLOT = 28
 ZEROS_FROM = 39
 PLUS_SLOT = 50
-PULSE_SLOTS = 62
+ONES_FROM = 62
+PULSE_SLOTS = 74
 WINDOW = (-1, 11)
 HIGH_SPAN = (2, 8)
 LOW_SPAN = (47, 50)
@@ -50,6 +52,8 @@ class Responses:
     minus: np.ndarray
     neighbour_a: np.ndarray
     neighbour_b: np.ndarray
+    rise: np.ndarray
+    fall: np.ndarray
     high: float
     low: float
 
@@ -68,7 +72,7 @@ class Responses:
 
     @property
     def asymmetry_pct(self):
-        return 100 * (self.plus.max() - self.minus.max()) / (self.plus.max() + self.minus.max()) * 2
+        return 200 * (self.plus.max() - self.minus.max()) / (self.plus.max() + self.minus.max())
 
 
 def slot(k):
@@ -111,6 +115,7 @@ def pulse_pattern():
     victim[MINUS_SLOT] = 0
     victim[ZEROS_FROM:] = 0
     victim[PLUS_SLOT] = 1
+    victim[ONES_FROM:] = 1
     neighbour_a = np.zeros(PULSE_SLOTS, dtype=np.uint8)
     neighbour_a[NEIGHBOUR_A_SLOT] = 1
     neighbour_b = np.zeros(PULSE_SLOTS, dtype=np.uint8)
@@ -198,7 +203,12 @@ def read_pulses(t, v):
                           minus=cut(t, v, MINUS_SLOT, high, -1.0, grid),
                           neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, high, 1.0, grid),
                           neighbour_b=cut(t, v, NEIGHBOUR_B_SLOT, high, 1.0, grid),
+                          rise=cut(t, v, ONES_FROM, low, 1.0, grid) / (high - low),
+                          fall=cut(t, v, ZEROS_FROM, high, -1.0, grid) / (high - low),
                           high=high, low=low)
+    for name in ("rise", "fall"):
+        if abs(getattr(responses, name)[-1] - 1) > 0.05:
+            raise BlockError(f"the {name} step ends {getattr(responses, name)[-1]:.3f} of the way, not settled")
     for name in ("plus", "minus"):
         response = getattr(responses, name)
         if response.max() < 0.5 * (high - low):
@@ -261,6 +271,79 @@ def read_dac_transfer(found):
 def dac_transfer(runner):
     _, log = runner.run("dac", "benches/rx_dac.sp")
     return read_dac_transfer(sim.figures(log))
+
+
+# ---------------------------------------------------------------------------
+# Serialiser edges
+# ---------------------------------------------------------------------------
+# Runs of 1 to 5 equal bits, each level in turn, after eight ones. A run of
+# LONG_RUN or more counts as long, and each edge is timed against the long
+# runs' edges of its own direction.
+LONG_RUN = 5
+EDGE_LEAD = 8
+EDGE_TAIL = 2
+
+
+def edge_pattern():
+    bits = [1] * EDGE_LEAD
+    level = 0
+    for length in range(1, LONG_RUN + 1):
+        for _ in range(2):
+            bits += [level] * length
+            level ^= 1
+    bits += [bits[-1]] * EDGE_TAIL
+    bits += [bits[-1]] * (-len(bits) % 8)
+    return np.array(bits, dtype=np.uint8)
+
+
+def runs_before(bits, cap=LONG_RUN):
+    """For each transition, its slot, direction (1 rising) and the length of the run before it, capped."""
+    found = []
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            length = 1
+            while k - 1 - length >= 0 and bits[k - 1 - length] == bits[k - 1]:
+                length += 1
+            found.append((k, int(bits[k]), min(length, cap)))
+    return found
+
+
+def edge_sources(vdd):
+    bits = edge_pattern()
+    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block([int(bit) for bit in bits])]
+    lines.append(f".tran 2p {slot(len(bits)) * 1e12:.0f}p")
+    return "\n".join(lines) + "\n"
+
+
+def read_edges(t, serial, vdd, bits):
+    """Delay of each (direction, run) edge at the serialiser's output against the long-run edge of its direction."""
+    t = checks.floats("edge time", t, BlockError)
+    serial = checks.floats("serialiser output", serial, BlockError)
+    if t.size != serial.size:
+        raise BlockError("edge record axes differ in length")
+    crossings = np.sort(np.concatenate([eye.crossings(t, serial, vdd / 2, "rise"),
+                                        eye.crossings(t, serial, vdd / 2, "fall")]))
+    transitions = runs_before(bits)
+    if crossings.size != len(transitions):
+        raise BlockError(f"{crossings.size} crossings at the serialiser output for {len(transitions)} transitions")
+    delays = {}
+    for (k, direction, length), crossing in zip(transitions, crossings):
+        delays.setdefault((direction, length), []).append(crossing - slot(k))
+    for direction in (0, 1):
+        for length in range(1, LONG_RUN + 1):
+            if (direction, length) not in delays:
+                raise BlockError(f"no {'rising' if direction else 'falling'} edge after a run of {length}")
+    reference = {direction: np.mean(delays[(direction, LONG_RUN)]) for direction in (0, 1)}
+    spread = max(np.ptp(values) for values in delays.values())
+    if spread > 0.5 * UI:
+        raise BlockError("edges of one kind differ by more than half a UI, so a crossing was missed")
+    return {key: float(np.mean(values) - reference[key[0]]) for key, values in delays.items()}
+
+
+def edges(runner, vdd):
+    folder, _ = runner.run("edges", "benches/tx_edges.sp", {"edge_sources.inc": edge_sources(vdd)})
+    data = raw.read(folder / "edges.raw")
+    return read_edges(data["time"], data["v(serial)"], vdd, edge_pattern())
 
 
 # ---------------------------------------------------------------------------

@@ -57,6 +57,9 @@ class Channel:
     def read(self, values, instants):
         return np.interp(instants, self.time, values, left=0.0, right=0.0)
 
+    def worst_levels(self, instants, skew=0.0, neighbour_skews=(0.0, 0.0)):
+        return worst_levels(self, instants, skew, neighbour_skews)
+
 
 @dataclasses.dataclass
 class Eye:
@@ -111,16 +114,16 @@ def worst_levels(channel, instants, skew=0.0, neighbour_skews=(0.0, 0.0)):
 def margin_curve(channel, instants, skew=0.0, neighbour_skews=(0.0, 0.0), duty_error=0.0):
     """Smaller distance of the worst one and worst zero from the threshold, even and odd slicers together."""
     instants = np.asarray(instants, dtype=float)
-    low_one, high_zero = worst_levels(channel, instants, skew, neighbour_skews)
+    low_one, high_zero = channel.worst_levels(instants, skew, neighbour_skews)
     even = np.minimum(low_one, -high_zero)
     if duty_error == 0.0:
         return even
-    low_one, high_zero = worst_levels(channel, instants + duty_error, skew, neighbour_skews)
+    low_one, high_zero = channel.worst_levels(instants + duty_error, skew, neighbour_skews)
     return np.minimum(even, np.minimum(low_one, -high_zero))
 
 
 def eye_height(channel, instant, skew=0.0, neighbour_skews=(0.0, 0.0)):
-    low_one, high_zero = worst_levels(channel, [instant], skew, neighbour_skews)
+    low_one, high_zero = channel.worst_levels([instant], skew, neighbour_skews)
     return float(low_one[0] - high_zero[0])
 
 
@@ -152,7 +155,8 @@ def open_span(instants, margins, near):
 
 def eye_edges(channel, near, skew=0.0, neighbour_skews=(0.0, 0.0), duty_error=0.0):
     """Eye of the bit around instant near, both slicers together; an Eye with no edges when closed."""
-    instants = near + np.arange(-UI, UI + SEARCH_STEP / 2, SEARCH_STEP)
+    step = getattr(channel, "search_step", SEARCH_STEP)
+    instants = near + np.arange(-UI, UI + step / 2, step)
     margins = margin_curve(channel, instants, skew, neighbour_skews, duty_error)
     span = open_span(instants, margins, near)
     return Eye(None, None) if span is None else Eye(*span)
@@ -175,7 +179,7 @@ def timing_margin(eye, instant, allowance=TIMING_ALLOWANCE):
 
 def voltage_margin(channel, instant, skew=0.0, neighbour_skews=(0.0, 0.0), allowance=VOLTAGE_ALLOWANCE):
     """Nearer worst level's distance from the threshold less the allowances; None for a closed eye."""
-    low_one, high_zero = worst_levels(channel, [instant], skew, neighbour_skews)
+    low_one, high_zero = channel.worst_levels([instant], skew, neighbour_skews)
     if low_one[0] <= 0 or high_zero[0] >= 0:
         return None
     return float(min(low_one[0], -high_zero[0])) - allowance
@@ -231,19 +235,22 @@ def neighbour_skews(bit, skews=SKEWS):
     return below, above
 
 
-def analyse(channel, phases, thresholds, duty_error, skews=SKEWS):
+def analyse(channel, phases, thresholds, duty_error, skews=SKEWS, edges=None):
+    """Lock, eye and margins of every bit. The lock and the data level come from the pulse channel, and the eye
+    from edges (an EdgeChannel) when it is given."""
+    seen = channel if edges is None else edges
     results = []
     for bit, skew in enumerate(skews):
         skew = float(skew)
         others = neighbour_skews(bit, skews)
         lock = mm_lock(channel, skew)
-        eye = eye_edges(channel, lock, skew, others, duty_error)
+        eye = eye_edges(seen, lock, skew, others, duty_error)
         code, _ = nearest_code(phases, lock)
         results.append(BitResult(
             bit=bit, skew=skew, lock=lock, eye=eye,
-            height=eye_height(channel, lock, skew, others),
+            height=eye_height(seen, lock, skew, others),
             timing_margin=timing_margin(eye, lock),
-            voltage_margin=voltage_margin(channel, lock, skew, others),
+            voltage_margin=voltage_margin(seen, lock, skew, others),
             code=code, dac=dac_code(data_level(channel, lock, skew), thresholds)))
     return results
 
@@ -256,3 +263,105 @@ def worst(values):
     if any(value is None for value in values):
         return None
     return min(values)
+
+
+# ---------------------------------------------------------------------------
+# Edge model
+# ---------------------------------------------------------------------------
+# Bits before the decided one whose edges are still settling, and bits after it
+HISTORY = 10
+FUTURE = 2
+
+
+@dataclasses.dataclass
+class EdgeChannel:
+    """The bit as a sum of its own rising and falling steps, each edge moved by the run before it.
+
+    rise and fall are the steps from one level to the other on a grid from the transition's slot, normalised
+    to 0 and 1; delays maps (direction, run) to an edge's delay against a long run's edge, direction 1 rising;
+    the neighbours' responses are to a 0-to-1 symbol with the victim's levels taken with the neighbours at 0."""
+    time: np.ndarray
+    rise: np.ndarray
+    fall: np.ndarray
+    high: float
+    low: float
+    delays: dict
+    neighbour_a: np.ndarray
+    neighbour_b: np.ndarray
+    search_step: float = 0.5e-12
+
+    def __post_init__(self):
+        self.time = checks.floats("time", self.time, ModelError)
+        if self.time.size < 8 or np.any(np.diff(self.time) <= 0):
+            raise ModelError("a response needs a rising time axis of at least 8 points")
+        for name in ("rise", "fall", "neighbour_a", "neighbour_b"):
+            values = checks.floats(name, getattr(self, name), ModelError)
+            if values.size != self.time.size:
+                raise ModelError(f"{name} has {values.size} points on a {self.time.size}-point axis")
+            setattr(self, name, values)
+        if not self.high > self.low:
+            raise ModelError("the high level must lie above the low level")
+        self.longest = max(length for _, length in self.delays)
+        for direction in (0, 1):
+            for length in range(1, self.longest + 1):
+                if not math.isfinite(self.delays.get((direction, length), math.nan)):
+                    raise ModelError(f"no delay for direction {direction} after a run of {length}")
+        self.patterns = self.enumerate()
+
+    def enumerate(self):
+        """Every pattern of the window, and for each transition its position, direction and delay."""
+        size = HISTORY + 1 + FUTURE
+        bits = (np.arange(2 ** size)[:, None] >> np.arange(size)[None, :]) & 1
+        positions = np.arange(-HISTORY, FUTURE + 1)
+        changes = bits[:, 1:] != bits[:, :-1]
+        rising = bits[:, 1:] == 1
+        delay = np.zeros(changes.shape)
+        for index in range(1, size):
+            # a run that reaches the window's start counts as long
+            run = np.ones(bits.shape[0], dtype=int)
+            same = np.ones(bits.shape[0], dtype=bool)
+            for back in range(2, index + 1):
+                same &= bits[:, index - back] == bits[:, index - 1]
+                run += same
+            run = np.where(same, self.longest, np.minimum(run, self.longest))
+            for direction in (0, 1):
+                for length in range(1, self.longest + 1):
+                    chosen = (rising[:, index - 1] == direction) & (run == length)
+                    delay[chosen, index - 1] = self.delays[(direction, length)]
+        return bits, positions, changes, rising, delay
+
+    def worst_levels(self, instants, skew=0.0, neighbour_skews=(0.0, 0.0)):
+        instants = np.atleast_1d(np.asarray(instants, dtype=float))
+        bits, positions, changes, rising, delay = self.patterns
+        swing = self.high - self.low
+        low_one = np.empty(instants.size)
+        high_zero = np.empty(instants.size)
+        decided = bits[:, HISTORY] == 1
+        for number, instant in enumerate(instants):
+            level = self.low + swing * bits[:, 0].astype(float)
+            for index in range(changes.shape[1]):
+                offset = instant - skew - positions[index + 1] * UI - delay[:, index]
+                step = np.where(rising[:, index], np.interp(offset, self.time, self.rise, left=0.0, right=1.0),
+                                -np.interp(offset, self.time, self.fall, left=0.0, right=1.0))
+                level += swing * np.where(changes[:, index], step, 0.0)
+            low_one[number] = level[decided].min()
+            high_zero[number] = level[~decided].max()
+        for values, skew_of in ((self.neighbour_a, neighbour_skews[0]), (self.neighbour_b, neighbour_skews[1])):
+            down, up = neighbour_extremes(self.time, values, instants, skew_of)
+            low_one += down
+            high_zero += up
+        return low_one, high_zero
+
+
+def neighbour_extremes(time, values, instants, skew):
+    """Most negative and most positive sums of a neighbour's 0-to-1 responses over its patterns."""
+    reach = int(math.ceil((time[-1] - time[0]) / UI)) + 2
+    symbols = np.arange(-reach, reach + 1)
+    phases = [skew] if skew is not None else np.arange(WORST_PHASES) * UI / WORST_PHASES
+    down = np.zeros(instants.size)
+    up = np.zeros(instants.size)
+    for phase in phases:
+        taps = np.interp(instants[:, None] - symbols[None, :] * UI - phase, time, values, left=0.0, right=0.0)
+        down = np.minimum(down, np.minimum(taps, 0).sum(axis=1))
+        up = np.maximum(up, np.maximum(taps, 0).sum(axis=1))
+    return down, up

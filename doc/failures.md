@@ -123,14 +123,14 @@ Each failure met while the blocks and benches were built is kept here with its c
   turn. The slicer's previous decision moves its sampling instant (design-review finding 17). The aperture is now
   the middle of the span between the earliest step missed and the latest step caught, and the span is printed as
   `aperture_window_ps` (2.1 ps at ss_lr, 0 at tt). The sweep reaches 15 ps, so the window fits inside it.
-- The model's eye is wider than the transistor eye at the same codes. In the clean-clone CI lane it reads
-  1.5 to 56.0 ps against 5.9 to 50.9 ps at tt (code 33), and 17.1 to 71.9 ps against 27.3 to 62.3 ps at ss_lr
-  (code 51), on the slot grid modulo one UI. Two causes were found, and neither is yet in the model.
-  - The serialiser's edges depend on the pattern. In the pulse run an isolated bit is 0.87 UI wide at tx_mux4's
-    output, and in the tt lane a transition after three or four equal bits comes up to 7 ps later than a linear sum
-    of the measured pulse predicts (a fit on the run length before each transition leaves 0.5 ps rms of 2.4 ps).
-    A sum of single-bit responses cannot carry this, so the crossings at the pad spread over 18 ps in the lane and
-    9 ps in the model at tt.
-  - The slicer clocks' duty cycle depends on the interpolator's output. At ss_lr (code 51) the lane's CKB rises
-    6.3 ps early (CK high 44.7%), while clk_c2c driven by a clean sine shows 0.02 ps. The aperture deck cannot see
-    the interpolator's share, and the case carries one duty error for every code.
+- The first model, a sum of single-bit responses, gave an eye wider than the transistor eye at the same codes. In
+  the clean-clone CI lane it read 1.5 to 56.0 ps against 5.9 to 50.9 ps at tt (code 33), on the slot grid modulo
+  one UI. The serialiser's edges depend on the pattern: in the pulse run an isolated bit is 0.87 UI wide at
+  tx_mux4's output, and at tt its edges move over 8.6 ps with the run before them. The front end adds a rise and
+  fall difference (after long runs the lane's rising crossing comes 7.2 ps after the falling one at the slicer
+  input, against 1.1 ps at tx_mux4's output). The eye is now taken from each bit's own rising and falling steps,
+  with each edge delayed by the run before it as measured at tx_mux4's output, over every pattern of 13 bits. At
+  tt this reads 6.1 to 54.3 ps, so the early edge is within 0.3 ps and the late edge is still 3.4 ps late.
+- The slicer clocks' duty cycle depends on the interpolator's output. At ss_lr (code 51) the lane's CKB rises
+  6.3 ps early (CK high 44.7%), while clk_c2c driven by a clean sine shows 0.02 ps. The aperture deck cannot see
+  the interpolator's share, and the case carries one duty error for every code.
