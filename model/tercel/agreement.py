@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, corners, eye, lanemodel, prbs, raw, sim, words
+from . import blocks, corners, eye, lanemodel, logic, prbs, raw, sim, words
 
 UI = blocks.UI
 # lane deck conventions: victim seed, settling before the first decision, compared bits
@@ -136,6 +136,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (blocks.BlockError, lanemodel.ModelError, eye.EyeError, prbs.PrbsError, words.WordError, raw.RawError,
-            sim.SimError, OSError, KeyError) as error:
+            sim.SimError, logic.LogicError, OSError, KeyError) as error:
         print(f"agreement failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

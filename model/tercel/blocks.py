@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import checks, eye, picode, raw, sim, txbench
+from . import checks, eye, logic, picode, raw, sim, txbench
 from .corners import ROOT
 
 UI = txbench.UI
@@ -475,7 +475,7 @@ def clock_and_aperture(runner, vdd):
     data = raw.read(folder / "aperture.raw")
     t = data["time"]
     latency = pin_crossings(t, data["v(dp)"] - data["v(dn)"], [PROBE_STEP])[0] - PROBE_STEP
-    first, odd = clock_edges(t, data["v(ck)"], data["v(ckb)"], vdd, CLOCK_FROM, 2)
+    first, _ = clock_edges(t, data["v(ck)"], data["v(ckb)"], vdd, CLOCK_FROM, 2)
     edges = first[0] + PERIOD * (np.arange(STEPS) // 2) + (first[1] - first[0]) * (np.arange(STEPS) % 2)
     offsets = step_offsets()
     targets = edges + offsets
@@ -496,8 +496,8 @@ def clock_and_aperture(runner, vdd):
     if np.max(np.abs(rises - edges)) > 5e-12 or not np.array_equal(odd, np.arange(STEPS) % 2 == 1):
         raise BlockError("the clock edges of the aperture run are more than 5 ps from those of the clock run")
     crossings = pin_crossings(t, data["v(dp)"] - data["v(dn)"], targets)
-    taken = np.where(odd, np.interp(rises + DECISION_DELAY, t, data["v(sd1)"]),
-                     np.interp(rises + DECISION_DELAY, t, data["v(sd0)"])) > vdd / 2
+    taken = np.where(odd, logic.sample(t, data["v(sd1)"], rises + DECISION_DELAY, vdd),
+                     logic.sample(t, data["v(sd0)"], rises + DECISION_DELAY, vdd)) == 1
     # the data starts high, so even steps fall and odd steps rise
     rising = np.arange(STEPS) % 2 == 1
     caught = (taken == rising).astype(int)
