@@ -20,6 +20,7 @@ UI = blocks.UI
 class BenchError(RuntimeError):
     pass
 
+
 # ---------------------------------------------------------------------------
 # Block runs
 # ---------------------------------------------------------------------------
@@ -29,6 +30,7 @@ def own_runs(runner, vdd):
     clock, _ = blocks.clock_and_aperture(runner, vdd)
     return responses, delays, clock
 
+
 def block_runs(runner, vdd):
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         own = pool.submit(own_runs, runner, vdd)
@@ -37,13 +39,16 @@ def block_runs(runner, vdd):
     responses, delays, clock = own.result()
     return responses, delays, clock, table.result(), transfer.result()
 
+
 def channel_of(responses):
     return lanemodel.Channel(responses.time, responses.pulse, responses.asymmetry,
                              responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
 
+
 def edges_of(responses, delays):
     return lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
                                  delays, responses.neighbour_a, responses.neighbour_b)
+
 
 # ---------------------------------------------------------------------------
 # Case and training
@@ -60,9 +65,11 @@ def write_case(responses, phases, thresholds, clock, corner, path, argv):
     case.write(built, path)
     return built
 
+
 def distance_from_centre(instant, result):
     """Signed distance of a sampling instant from the bit's eye centre, taken modulo one UI."""
     return (instant - result.eye.centre + UI / 2) % UI - UI / 2
+
 
 def train(case_path, folder, phases, results):
     from tercel import link, train as trainer
@@ -84,6 +91,7 @@ def train(case_path, folder, phases, results):
             distances = [distance_from_centre(phases[outcome["phase"][bit]], result) for outcome in trained]
             figures[f"trained_bit{bit}_from_centre_ps"] = max(distances, key=abs) * 1e12
     return figures
+
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -124,6 +132,7 @@ def model_figures(results, responses, clock, delays=None):
     if delays:
         figures["serialiser_ddj_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
     return figures
+
 
 # ---------------------------------------------------------------------------
 # Bench
@@ -174,6 +183,7 @@ def main(argv=None):
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
 
 if __name__ == "__main__":
     try:
