@@ -132,7 +132,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   with each edge delayed by the run before it as measured at tx_mux4's output, over every pattern of 13 bits. At
   tt this reads 6.1 to 54.3 ps, so the early edge is within 0.3 ps and the late edge is still 3.4 ps late. At
   ss_lr it reads 23.9 to 72.5 ps against 27.3 to 62.3 ps. In the tt lane an edge after a single bit still moves
-  by up to 5 ps with the length of the run before that bit, which a table of one run cannot hold.
+  by up to 5 ps with the length of the run before that bit, which a table of one run cannot hold. The same
+  deviations are found at the receive pad, so they arise in the transmitter, and timing the edges at the
+  driver's pad instead of tx_mux4's output changes them by less than 1 ps.
 - The slicer clocks' duty cycle depends on the interpolator's output. At ss_lr (code 51) the lane's CKB rises
   6.3 ps early (CK high 44.7%), while clk_c2c driven by a clean sine shows 0.02 ps. The aperture deck cannot see
   the interpolator's share, and the case carries one duty error for every code.
