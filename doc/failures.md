@@ -134,7 +134,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   ss_lr it reads 23.9 to 72.5 ps against 27.3 to 62.3 ps. In the tt lane an edge after a single bit still moves
   by up to 5 ps with the length of the run before that bit, which a table of one run cannot hold. The same
   deviations are found at the receive pad, so they arise in the transmitter, and timing the edges at the
-  driver's pad instead of tx_mux4's output changes them by less than 1 ps.
+  driver's pad instead of tx_mux4's output changes them by less than 1 ps. A trial with a table over the run and
+  the run before it, timed in a 112-bit serialiser run, read the tt lane's pattern as 6.0 to 54.8 ps. It was no
+  better on the late edge and was not kept.
 - The slicer clocks' duty cycle depends on the interpolator's output. At ss_lr (code 51) the lane's CKB rises
   6.3 ps early (CK high 44.7%), while clk_c2c driven by a clean sine shows 0.02 ps. The aperture deck cannot see
   the interpolator's share, and the case carries one duty error for every code.
