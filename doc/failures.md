@@ -114,7 +114,30 @@ Each failure met while the blocks and benches were built is kept here with its c
 - The word stream was aligned to the slicer record with a search of a single shift when the copy ran to the end of
   the record, so a lag of more than one decision read as no alignment. The search now covers 63 decisions.
 
-## 9 Model
+## 9 Logic
+
+- The settle state waited for each synchronised word clock to read both high and low, and timed out on every bit.
+  The word clock runs at the `wclk` rate, so every rise samples the same level. A running word clock is now one that
+  reads differently on a rise and the next fall of `wclk`.
+- On the smoke testbench every bit declared lock at its start code. The DAC code was still walking down from 31, the
+  error samples were all low, and the phase votes cancelled, so the phase code stood still for 64 words. Lock now
+  needs the DAC code within a span of three codes over the window as well.
+- The climb's probe toggled the interpolator lines in idle, before any start. The probe now follows the loop enable.
+- With sign-sign Mueller-Muller votes no single lock bias or cursor ratio placed the lock within 10 ps of the eye's
+  centre at every corner, because the pulses have almost no pre-cursor and h(+1) swings about zero across the eye.
+  The phase loop climbs the data level instead, which lands 1.7 to 3.5 ps late at every corner (section 5.2 of the
+  logic's datasheet). The residual is listed in `signoff/pending`.
+- On the logic bench (tt model case) the climb let the phase code walk while the DAC code came down from its start.
+  With every error sample low, each probe vote is only the difference of the ones counts of two 4-word windows,
+  which passes the dead band of 4, so 3 of 8 bits walked from their lock to the eye's crossing. There the level
+  changes too little from one code to the next to leave the dead band, and the bits declared lock with DAC codes 3
+  to 6 and failed the check. Unstable and DAC-63 starts fail the same way. The phase loop must hold, or weigh its
+  votes by the ones counts, until the DAC code has reached the data level. Not fixed yet.
+- On the same bench two bits declared lock with the DAC code at 63 when the DAC's full scale was below the data
+  level, and the line walker cleared two thermometer lines in one cycle from the half-written 15/16 corner state.
+  Not fixed yet.
+
+## 10 Model
 
 - The slicer aperture deck found no operating point at ss_lr. The sine that drives clk_c2c starts at its mean, so
   the converter's cross-coupled pair starts balanced. The deck now sets the pair to the side that the sine moves to
