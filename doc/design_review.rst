@@ -55,8 +55,7 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - high
      - Both loops run from the start and through lock and check; starts at the unstable phase and 0.4 UI off with DAC
        codes 0, 31 and 63.
-     - training starts of the model bench (``benches/model.py``), which at tt time out from every start at DAC code
-       31 or 63
+     - training starts of the model bench (``benches/model.py``), of which 6 of 18 train at tt
      - fails at tt, pending
    * - 6
      - Three words of loop latency make a one-code-per-word loop dither over ±3.5 codes.
