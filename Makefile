@@ -40,6 +40,9 @@ lane: setup
 .PHONY: logic
 logic: setup
 	$(PYTHON) benches/logic.py
+.PHONY: model
+model: setup
+	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # eye plot of the last lane run at tt
 plots: setup

@@ -1,0 +1,98 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py : model bench figures and refusals
+# ---------------------------------------------------------------------------
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from tercel import blocks, lanemodel
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+UI = blocks.UI
+PS = 1e-12
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_bench(tmp_path, **environment):
+    env = {**os.environ, "PYTHONPATH": str(ROOT / "model"), **environment}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt", "--dir",
+                           str(tmp_path)], capture_output=True, text=True, env=env, timeout=60)
+
+
+def responses(offset=0.0):
+    time = np.arange(-UI, 11 * UI, 0.5 * PS)
+    plus = 2 * np.clip(1 - np.abs(time - UI) / UI, 0, None) * 0.1
+    zero = np.zeros_like(time)
+    step = np.clip(time / UI, 0, 1)
+    return blocks.Responses(time, plus, plus, zero, zero, step, step, 0.1 + offset, -0.1 + offset)
+
+
+def figures_of(found, offset=0.0):
+    clock = blocks.Clock(0.5, 0.5, 0.0, 7 * PS, 0.0)
+    phases = np.arange(64) * 2 * UI / 64
+    channel = found.channel_of(responses(offset))
+    results = lanemodel.analyse(channel, phases, np.arange(64) * 5e-3, clock.duty_error)
+    return found.model_figures(results, responses(offset), clock)
+
+
+def test_open_eyes_print_every_margin():
+    figures = figures_of(bench())
+    assert figures["timing_margin_ps"] == pytest.approx(UI / 2 / PS - 13.1, abs=0.1)
+    assert figures["voltage_margin_mv"] == pytest.approx(100 - 42.03, abs=0.1)
+    assert figures["lock_from_centre_ps"] == pytest.approx(0.0, abs=0.1)
+    assert all(f"bit{bit}_timing_margin_ps" in figures for bit in range(8))
+
+
+def test_closed_eye_prints_no_margin():
+    figures = figures_of(bench(), offset=0.15)
+    for name in ("timing_margin_ps", "voltage_margin_mv", "lock_from_centre_ps"):
+        assert name not in figures
+    assert not any(name.endswith("_margin_ps") or name.endswith("_margin_mv") for name in figures)
+    assert figures["eye_width_ui"] == 0.0
+
+
+def test_missing_netlist_fails_clearly(tmp_path):
+    result = run_bench(tmp_path, SIGNOFF_NETLIST=str(tmp_path / "missing.spice"))
+    assert result.returncode != 0
+    assert "SIGNOFF_NETLIST" in result.stderr and "does not exist" in result.stderr
+
+
+def test_missing_header_fails_clearly(tmp_path):
+    result = run_bench(tmp_path, SIGNOFF_HEADER=str(tmp_path / "missing.spice"))
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+def outcome(lock_words, trained, phase, dither):
+    return {"lock_words": lock_words, "trained": trained, "phase": [phase] * 8, "dac": [20] * 8,
+            "dither": [dither] * 8}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, order):
+    from tercel import link, train as trainer
+    found = bench()
+    outcomes = [outcome(300, True, 10, 1), outcome(2001, False, 40, 0), outcome(900, True, 12, 3)][::order]
+    monkeypatch.setattr(link, "load", lambda path: {})
+    monkeypatch.setattr(trainer, "starts", lambda case: [{}] * 3)
+    monkeypatch.setattr(trainer, "run", lambda path, starts, folder: outcomes)
+    phases = np.arange(64) * 2 * UI / 64
+    result = lanemodel.BitResult(0, 0.0, 0.0, lanemodel.Eye(phases[10] - 20 * PS, phases[10] + 20 * PS), 0.1,
+                                 1e-12, 1e-3, 10, 20)
+    figures = found.train(tmp_path / "case.json", tmp_path, phases, [result])
+    assert figures["lock_words"] == 2001
+    assert figures["training_starts"] == 3
+    assert figures["trained_bit0_dither_codes"] == 3
+    # code 12 sits two steps of 125/64 ps from the centre at code 10
+    assert figures["trained_bit0_from_centre_ps"] == pytest.approx(2 * 125 / 64, abs=1e-6)

@@ -213,3 +213,30 @@ Each failure met while the blocks and benches were built is kept here with its c
 - On the same bench a bit declared lock with the DAC code at 63 when the DAC's full scale was below the data
   level, and the line walker cleared two thermometer lines in one cycle from the half-written 15/16 corner state.
   A pinned DAC code now clears a lock, and no line fault was seen again after the line walker was reworked.
+
+## 10 Model
+
+- The slicer aperture deck found no operating point at ss_lr. The sine that drives clk_c2c starts at its mean, so
+  the converter's cross-coupled pair starts balanced. The deck now sets the pair to the side that the sine moves to
+  first.
+- At ss_lr the aperture sweep refused its own decisions, because steps between 7 and 10 ps were caught and missed in
+  turn. The slicer's previous decision moves its sampling instant (design-review finding 17). The aperture is now
+  the middle of the span between the earliest step missed and the latest step caught, and the span is printed as
+  `aperture_window_ps` (2.1 ps at ss_lr, 0 at tt). The sweep reaches 15 ps, so the window fits inside it.
+- The first model, a sum of single-bit responses, gave an eye wider than the transistor eye at the same codes. In
+  the clean-clone CI lane it read 1.5 to 56.0 ps against 5.9 to 50.9 ps at tt (code 33), on the slot grid modulo
+  one UI. The serialiser's edges depend on the pattern: in the pulse run an isolated bit is 0.87 UI wide at
+  tx_mux4's output, and at tt its edges move over 8.6 ps with the run before them. The front end adds a rise and
+  fall difference (after long runs the lane's rising crossing comes 7.2 ps after the falling one at the slicer
+  input, against 1.1 ps at tx_mux4's output). The eye is now taken from each bit's own rising and falling steps,
+  with each edge delayed by the run before it as measured at tx_mux4's output, over every pattern of 13 bits. At
+  tt this reads 6.1 to 54.3 ps, so the early edge is within 0.3 ps and the late edge is still 3.4 ps late. At
+  ss_lr it reads 23.9 to 72.5 ps against 27.3 to 62.3 ps. In the tt lane an edge after a single bit still moves
+  by up to 5 ps with the length of the run before that bit, which a table of one run cannot hold. The same
+  deviations are found at the receive pad, so they arise in the transmitter, and timing the edges at the
+  driver's pad instead of tx_mux4's output changes them by less than 1 ps. A trial with a table over the run and
+  the run before it, timed in a 112-bit serialiser run, read the tt lane's pattern as 6.0 to 54.8 ps. It was no
+  better on the late edge and was not kept.
+- The slicer clocks' duty cycle depends on the interpolator's output. At ss_lr (code 51) the lane's CKB rises
+  6.3 ps early (CK high 44.7%), while clk_c2c driven by a clean sine shows 0.02 ps. The aperture deck cannot see
+  the interpolator's share, and the case carries one duty error for every code.
