@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# mismatch.py : seeded offset loops at tt, ss and ff
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import pathlib
+import resource
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from tercel import mismatch, offsets, raw, sim  # noqa: E402
+
+# Every corner of its own is run in one command, so [[bench]] mismatch has
+# no_corners. ss_lr and ff_hr differ from ss and ff only in rscale.
+
+
+def report(corner, found):
+    figures = {}
+    for key, values, scale in (("slicer_offset", found["slicer"][0], 1e3), ("amp_offset", found["amp"], 1e3)):
+        mean, sigma, extent = mismatch.spread([value * scale for value in values.values()])
+        figures[f"{key}_mean_mv_{corner}"] = mean
+        figures[f"{key}_sigma_mv_{corner}"] = sigma
+        figures[f"{key}_3sigma_mv_{corner}"] = extent
+    largest, added, nominal = found["pi"]
+    figures[f"interp_step_max_ps_{corner}"] = max(largest.values()) * 1e12
+    figures[f"interp_step_added_ps_{corner}"] = max(added.values()) * 1e12
+    figures[f"interp_step_nominal_ps_{corner}"] = nominal * 1e12
+    mean, sigma, _ = mismatch.spread([value * 1e12 for value in largest.values()])
+    figures[f"interp_step_mean_ps_{corner}"] = mean
+    figures[f"interp_step_sigma_ps_{corner}"] = sigma
+    return figures
+
+
+def summary(figures, corner_names):
+    worst = {}
+    for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "interp_step_max_ps", "interp_step_added_ps"):
+        corner_key, value = mismatch.worst({name: figures[f"{key}_{name}"] for name in corner_names})
+        worst[f"{key}_worst"] = value
+        worst[f"{key}_worst_corner_{corner_key}"] = 1
+    return worst
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Seeded mismatch loops at tt, ss and ff.")
+    parser.add_argument("--corner", action="append", choices=offsets.CORNERS, help="one corner (default: all three)")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seeds", type=int, default=len(offsets.SEEDS), help="number of seeds from 1")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / "mismatch"
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist is not None and not pathlib.Path(netlist).is_file():
+        print(f"error: SIGNOFF_NETLIST names {netlist}, which does not exist", file=sys.stderr)
+        return 1
+    corner_names = args.corner or list(offsets.CORNERS)
+    seeds = tuple(range(1, args.seeds + 1))
+    figures = {}
+    try:
+        shifts = offsets.proof(folder, netlist)
+        figures.update({f"delvtrand_{name}": value for name, value in shifts.items()})
+        for corner in corner_names:
+            figures.update(report(corner, offsets.measure(corner, folder, netlist, seeds)))
+        figures.update(summary(figures, corner_names))
+    except (sim.SimError, mismatch.MismatchError, raw.RawError, offsets.OffsetError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figures["mismatch_seeds"] = len(seeds)
+    figures["mismatch_cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

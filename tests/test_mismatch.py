@@ -1,0 +1,203 @@
+# ---------------------------------------------------------------------------
+# test_mismatch.py : seeded netlists and offset measurements
+# ---------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from tercel import mismatch, offsets, picode
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import mismatch as bench  # noqa: E402
+
+CELL = """\
+* ---------------------------------------------------------------------------
+.subckt pair inp inn outp outn vss
+Na   outn inp  s  vss nmos_rvt l=20n nfin=16  ; sixteen fins
+Nb   outp inn  s  vss nmos_rvt l=20n
++ nfin=4
+Rl   outp vss  1k
+.ends pair
+.subckt other a b
+Nc   a b b b nmos_lvt l=20n nfin=1
+.ends other
+"""
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+def test_devices_come_from_the_netlist_with_continuations():
+    ports, body = mismatch.subcircuits(CELL)["pair"]
+    assert ports == ["inp", "inn", "outp", "outn", "vss"]
+    assert mismatch.transistors(body, "pair") == [("Na", 16), ("Nb", 4)]
+
+
+def test_seeded_copy_sets_every_device_and_is_fixed_by_seed():
+    name, text, shifts = mismatch.seeded_copy(CELL, "pair", 7)
+    assert name == "pair_s7" and text.startswith(".subckt pair_s7 inp inn outp outn vss")
+    assert text.count("delvtrand=") == 2 and "Rl" in text
+    assert mismatch.seeded_copy(CELL, "pair", 7)[2] == shifts
+    assert mismatch.seeded_copy(CELL, "pair", 8)[2] != shifts
+
+
+def test_draws_scale_with_one_over_root_nfin():
+    wide = [mismatch.draw("pair", "Na", 16, seed) for seed in range(2000)]
+    narrow = [mismatch.draw("pair", "Na", 1, seed) for seed in range(2000)]
+    assert np.std(narrow) == pytest.approx(0.025, rel=0.06)
+    assert np.std(wide) == pytest.approx(0.025 / 4, rel=0.06)
+
+
+def test_missing_cell_nested_instance_or_bad_nfin_fail():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.seeded_copy(CELL, "absent", 1)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.transistors(["X1 a b pair"], "top")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.transistors(["N1 a b c d nmos_lvt l=20n nfin={n}"], "top")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.subcircuits(".subckt open a\nN1 a a a a nmos_lvt nfin=1\n")
+
+
+def test_interpolator_mirrors_found_by_unit_node():
+    units = offsets.unit_devices((pathlib.Path(__file__).resolve().parents[1] / "analog" / "clk_pi.sp").read_text())
+    assert len(units) == mismatch.UNITS and len(set(units)) == mismatch.UNITS
+
+
+# ---------------------------------------------------------------------------
+# Flip point
+# ---------------------------------------------------------------------------
+def test_flip_point_of_a_known_ramp():
+    levels = np.linspace(-0.040, 0.040, 65)
+    decisions = (levels > 0.0071).astype(int)
+    # 0.0071 lies between the 0.00625 and 0.0075 steps, so the answer is their midpoint
+    assert mismatch.flip_point(levels, decisions) == pytest.approx(0.006875)
+    assert mismatch.flip_point(levels, (levels > -0.0121).astype(int)) == pytest.approx(-0.011875)
+
+
+def test_flip_point_counts_through_a_bubble():
+    levels = np.linspace(-0.01, 0.01, 21)
+    decisions = (levels > 0.0025).astype(int)
+    decisions[14] = 0
+    decisions[12] = 1
+    assert mismatch.flip_point(levels, decisions) == pytest.approx(0.0025)
+
+
+def test_flip_point_out_of_range_or_garbled_fails():
+    levels = np.linspace(-0.01, 0.01, 21)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.flip_point(levels, np.zeros(21, dtype=int))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.flip_point(levels, np.ones(21, dtype=int))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.flip_point(levels[::-1], (levels > 0).astype(int))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.flip_point(levels, (levels > 0).astype(int)[:-1])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.flip_point(levels, np.where(levels > 0, 2, 0))
+
+
+def test_crossings_and_samples_of_a_sine():
+    time = np.linspace(0, 1e-9, 20001)
+    wave = np.sin(2 * math.pi * 8e9 * time - 0.3)
+    rising = mismatch.crossings(time, wave, 0.0)
+    assert rising[0] == pytest.approx(0.3 / (2 * math.pi * 8e9), abs=1e-14)
+    assert np.diff(rising) == pytest.approx([125e-12] * (len(rising) - 1), abs=1e-14)
+    falling = mismatch.crossings(time, wave, 0.0, rising=False)
+    assert falling[0] - rising[0] == pytest.approx(62.5e-12, abs=1e-14)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.sample(time, wave, [2e-9])
+
+
+# ---------------------------------------------------------------------------
+# Statistics and worst cases
+# ---------------------------------------------------------------------------
+def test_spread_is_mean_plus_three_sigma():
+    mean, sigma, extent = mismatch.spread([1.0, 3.0, -1.0, 5.0])
+    assert mean == pytest.approx(2.0) and sigma == pytest.approx(math.sqrt(20 / 3))
+    assert extent == pytest.approx(2.0 + 3 * math.sqrt(20 / 3))
+    assert mismatch.spread([-1.0, -3.0, 1.0, -5.0])[2] == pytest.approx(extent)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.spread([1.0])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.spread([1.0, float("nan")])
+
+
+def test_worst_in_both_orders():
+    assert mismatch.worst({"tt": 9.0, "ss": 14.0}) == ("ss", 14.0)
+    assert mismatch.worst({"ss": 14.0, "tt": 9.0}) == ("ss", 14.0)
+    assert mismatch.worst({"tt": 14.0, "ss": 9.0}) == ("tt", 14.0)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.worst({})
+
+
+def test_summary_names_the_worst_corner():
+    figures = {}
+    for corner, value in (("tt", 10.0), ("ss", 12.0), ("ff", 11.0)):
+        for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "interp_step_max_ps", "interp_step_added_ps"):
+            figures[f"{key}_{corner}"] = value
+    figures["amp_offset_3sigma_mv_ff"] = 20.0
+    worst = bench.summary(figures, ["tt", "ss", "ff"])
+    assert worst["slicer_offset_3sigma_mv_worst"] == 12.0 and worst["slicer_offset_3sigma_mv_worst_corner_ss"] == 1
+    assert worst["amp_offset_3sigma_mv_worst"] == 20.0 and worst["amp_offset_3sigma_mv_worst_corner_ff"] == 1
+
+
+# ---------------------------------------------------------------------------
+# Logs
+# ---------------------------------------------------------------------------
+def test_values_read_from_a_log():
+    log = "Doing analysis\namp_nom = 1.5e-3\namp_s1 = -2.0E-03\nnoise = 3 4\n"
+    assert mismatch.read_values(log, ["amp_nom", "amp_s1"]) == {"amp_nom": 1.5e-3, "amp_s1": -2e-3}
+
+
+def test_missing_or_garbled_log_values_fail():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_values("amp_nom = 1.5e-3\n", ["amp_nom", "amp_s1"])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_values("amp_nom = 1.5e-3\namp_s1 = 1.2.3\n", ["amp_nom", "amp_s1"])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_values("amp_nom = nan\namp_s1 = 1e-3\n", ["amp_nom", "amp_s1"])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.read_values("", ["amp_nom"])
+
+
+def test_missing_raw_file_fails(tmp_path):
+    from tercel import raw
+
+    with pytest.raises(OSError):
+        raw.read(tmp_path / "slicer.raw")
+    (tmp_path / "slicer.raw").write_bytes(b"Title: cut short\nNo. Variables: 2\n")
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "slicer.raw")
+
+
+# ---------------------------------------------------------------------------
+# Interpolator
+# ---------------------------------------------------------------------------
+def test_equal_units_give_the_ideal_table():
+    delays = mismatch.phase_table([1.0] * 16, [1.0] * 16)
+    ideal = [picode.phase_deg(*picode.code_lines(code)) / 360 * 125e-12 for code in range(64)]
+    assert np.allclose(np.mod(delays, 125e-12), np.mod(ideal, 125e-12), atol=1e-16)
+    # the mid-quadrant step of atan(8/8) - atan(7/9) is the largest
+    expected = math.degrees(math.atan(1.0) - math.atan(7 / 9)) / 360 * 125e-12
+    assert mismatch.largest_step(delays) == pytest.approx(expected)
+
+
+def test_a_strong_unit_widens_its_own_step():
+    i_side, q_side = [1.0] * 16, [1.0] * 16
+    q_side[7] = 1.3
+    i_side[7] = 1.3
+    nominal = np.diff(mismatch.phase_table([1.0] * 16, [1.0] * 16))
+    steps = np.diff(mismatch.phase_table(i_side, q_side))
+    assert steps[7] > nominal[7] * 1.1
+    assert np.argmax(steps[:16] - nominal[:16]) == 7
+
+
+def test_a_falling_table_fails():
+    delays = np.linspace(0, 120e-12, 64)
+    delays[10] = delays[9] - 1e-12
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.largest_step(delays)
