@@ -36,6 +36,10 @@ channel: setup
 lane: setup
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
+# seeded offsets and interpolator steps at tt, ss and ff
+mismatch: setup
+	$(PYTHON) benches/mismatch.py
+
 # eye plot of the last lane run at tt
 plots: setup
 	$(PYTHON) -m tercel.plots $(RUN)/lane_tt/lane doc/plots/eye_tt.png --corner tt

@@ -19,7 +19,7 @@ from tercel import mismatch, offsets, raw, sim  # noqa: E402
 
 def report(corner, found):
     figures = {}
-    for key, values, scale in (("slicer_offset", found["slicer"][0], 1e3), ("amp_offset", found["amp"], 1e3)):
+    for key, values, scale in (("slicer_offset", found["slicer"], 1e3), ("amp_offset", found["amp"], 1e3)):
         mean, sigma, extent = mismatch.spread([value * scale for value in values.values()])
         figures[f"{key}_mean_mv_{corner}"] = mean
         figures[f"{key}_sigma_mv_{corner}"] = sigma

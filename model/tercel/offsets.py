@@ -19,7 +19,7 @@ PERIOD = mismatch.PERIOD
 # q is read this long before the slicer's next rising clock edge
 READ_BEFORE = 10e-12
 # clock source crossing plus one buffer, in the cycle
-CLOCK_PHASE = 58e-12
+CLOCK_PHASE = 68e-12
 PROOF_SHIFT = 0.030
 
 
@@ -143,9 +143,9 @@ def ramp_flips(time, level, clock, output, vdd):
 
 
 def slicer_offsets(folder, corner, netlist, seeds, vdd):
-    """Input-referred offset and hysteresis of each seed in volts."""
+    """Input-referred offset of each seed in volts, the mean of the flips up and down."""
     netlist_text = pathlib.Path(netlist).read_text() if netlist else sim.block_netlist()
-    offsets, hysteresis = {}, {}
+    offsets = {}
     for first in range(0, len(seeds), SLICERS_PER_RUN):
         group = seeds[first:first + SLICERS_PER_RUN]
         name = f"slicer_{group[0]}"
@@ -159,8 +159,7 @@ def slicer_offsets(folder, corner, netlist, seeds, vdd):
             except (OffsetError, mismatch.MismatchError) as error:
                 raise OffsetError(f"{corner} seed {seed}: {error}") from error
             offsets[seed] = (up + down) / 2
-            hysteresis[seed] = up - down
-    return offsets, hysteresis
+    return offsets
 
 
 # ---------------------------------------------------------------------------
@@ -203,6 +202,11 @@ def amp_offsets(folder, corner, netlist, seeds):
 # ---------------------------------------------------------------------------
 # Interpolator units
 # ---------------------------------------------------------------------------
+# Unit currents come from one operating point with every unit on I and one
+# with every unit on Q. The codes are mapped to phase as the angle of the Q
+# and I sums, which holds for sinusoidal I and Q of equal amplitude only. The
+# rise of a step over the unseeded map is therefore the figure to add to the
+# largest step of the transient phase table.
 def unit_devices(netlist_text):
     """Names of the 16 mirror devices, found as the transistors whose drain is a unit node."""
     ports, body = mismatch.subcircuits(netlist_text)["clk_pi"]
@@ -234,7 +238,8 @@ def pi_deck(netlist_text, seeds, units):
         for side, level in (("i", "zero"), ("q", "vdd")):
             therm = " ".join([level] * mismatch.UNITS)
             instance = f"xpi_{label}_{side}"
-            lines.append(f"{instance}  high low high low {therm} vdd vdd op_{label}_{side} on_{label}_{side} vdd 0 {cell}")
+            outputs = f"op_{label}_{side} on_{label}_{side}"
+            lines.append(f"{instance}  high low high low {therm} vdd vdd {outputs} vdd 0 {cell}")
             names += [(f"{label}_{side}_{unit}", f"@n.{instance}.{device}[ids]") for unit, device in enumerate(units)]
     lines += copies
     lines += [".control", "op"]
@@ -280,6 +285,6 @@ def measure(corner, folder, netlist=None, seeds=SEEDS):
 def static_offsets(corner, folder, netlist=None, seeds=SEEDS):
     """Mean, sigma and 3-sigma extent in volts of the slicer and rx_amp offsets at the slicer input."""
     vdd = float(corners.corner(corner)["vdd"])
-    slicer, _ = slicer_offsets(pathlib.Path(folder), corner, netlist, list(seeds), vdd)
+    slicer = slicer_offsets(pathlib.Path(folder), corner, netlist, list(seeds), vdd)
     amp = amp_offsets(pathlib.Path(folder), corner, netlist, list(seeds))
     return {"slicer": mismatch.spread(slicer.values()), "amp": mismatch.spread(amp.values())}

@@ -57,6 +57,11 @@ Each failure met while the blocks and benches were built is kept here with its c
 - PMOS lower spares measured 36 Ω near 0.29 V, so the string current moved with the code. They are nmos_slvt.
 - The closed inner switches of any such string leave 0.3 to 0.8 mV between the outputs at code 0. A ratioed NOR
   detects code 0 and joins both outputs to one node, so code 0 is exact to 0.1 µV.
+- The seeded mismatch bench measured the slicer offset at 16.9 mV (tt), 15.9 mV (ss) and 20.0 mV (ff) 3σ against
+  15 mV. A least-squares fit of the 20 offsets at each corner to the pair differences of `delvtrand` refers the
+  threshold pair at 1.4 to 2.2 mV/mV, not 1, and the regenerative pair (24 fins) at 0.5 to 0.6 mV/mV, not 0.31, so
+  these two pairs give most of the spread. The fix is a threshold gain near one and a wider regenerative pair, and
+  the row stays pending until the bench meets the budget.
 
 ## 6 Clock lane
 
