@@ -201,3 +201,43 @@ def test_a_falling_table_fails():
     delays[10] = delays[9] - 1e-12
     with pytest.raises(mismatch.MismatchError):
         mismatch.largest_step(delays)
+
+
+# ---------------------------------------------------------------------------
+# Slicer record
+# ---------------------------------------------------------------------------
+def synthetic_record(offset, clock_phase=60e-12, invert=False):
+    """Ramp, clock and q of an ideal slicer that decides 30 ps after each rising edge."""
+    start, top, hold, end, stop = offsets.ramp_times()
+    time = np.arange(0.0, stop, 0.25e-12)
+    span = offsets.RAMP_SPAN
+    level = np.interp(time, [0, start, top, top + hold, end, stop], [-span, -span, span, span, -span, -span])
+    edges = np.arange(clock_phase, stop, offsets.PERIOD)
+    clock = np.where((time - clock_phase) % offsets.PERIOD < offsets.PERIOD / 2, 0.7, 0.0)
+    clock[time < clock_phase] = 0.0
+    output = np.zeros_like(time)
+    for edge in edges:
+        decided = np.interp(edge, time, level) > offset
+        output[time >= edge + 30e-12] = 0.7 * (decided != invert)
+    return time, level, clock, output
+
+
+def test_ramp_flips_find_a_known_offset():
+    step = 2 * offsets.RAMP_SPAN / offsets.RAMP_CYCLES
+    for offset in (-0.0131, 0.0, 0.0047):
+        up, down = offsets.ramp_flips(*synthetic_record(offset), 0.7)
+        assert abs(up - offset) <= step / 2 + 1e-6 and abs(down - offset) <= step / 2 + 1e-6
+        assert abs((up + down) / 2 - offset) < step / 2
+    assert offsets.ramp_flips(*synthetic_record(0.004), 0.7)[0] > offsets.ramp_flips(*synthetic_record(-0.004), 0.7)[0]
+
+
+def test_ramp_flips_fail_on_inverted_output_or_offset_outside_the_ramp():
+    with pytest.raises(mismatch.MismatchError):
+        offsets.ramp_flips(*synthetic_record(0.002, invert=True), 0.7)
+    with pytest.raises(mismatch.MismatchError):
+        offsets.ramp_flips(*synthetic_record(0.030), 0.7)
+
+
+def test_missing_netlist_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert bench.main(["--dir", str(tmp_path)]) == 1
