@@ -99,8 +99,8 @@ def slicer_deck(netlist_text, seeds):
 
     # Slicers go in pairs on CK and CKB with one DAC, as the data slicers of
     # the lane do. rx_des is left off q and qb, because the decision is taken
-    # behind the inverters that isolate sa and sb, and 80 more devices a seed
-    # would triple the cost.
+    # behind the inverters that isolate sa and sb, and its 80 devices would
+    # outweigh the 27 of the slicer in every run.
     copies, saved = [], ["v(srcp)", "v(srcn)"]
     for index, seed in enumerate(seeds):
         name, text, _ = mismatch.seeded_copy(netlist_text, "rx_slicer", seed)
