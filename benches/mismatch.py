@@ -24,6 +24,8 @@ def report(corner, found):
         figures[f"{key}_mean_mv_{corner}"] = mean
         figures[f"{key}_sigma_mv_{corner}"] = sigma
         figures[f"{key}_3sigma_mv_{corner}"] = extent
+    figures[f"random_offset_rss_mv_{corner}"] = offsets.random_offset(figures[f"slicer_offset_3sigma_mv_{corner}"],
+                                                                       figures[f"amp_offset_3sigma_mv_{corner}"])
     largest, added, nominal = found["pi"]
     figures[f"interp_step_max_ps_{corner}"] = max(largest.values()) * 1e12
     figures[f"interp_step_added_ps_{corner}"] = max(added.values()) * 1e12
@@ -36,7 +38,8 @@ def report(corner, found):
 
 def summary(figures, corner_names):
     worst = {}
-    for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "interp_step_max_ps", "interp_step_added_ps"):
+    for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "random_offset_rss_mv", "interp_step_max_ps",
+                "interp_step_added_ps"):
         corner_key, value = mismatch.worst({name: figures[f"{key}_{name}"] for name in corner_names})
         worst[f"{key}_worst"] = value
         worst[f"{key}_worst_corner_{corner_key}"] = 1

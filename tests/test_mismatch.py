@@ -137,7 +137,8 @@ def test_worst_in_both_orders():
 def test_summary_names_the_worst_corner():
     figures = {}
     for corner, value in (("tt", 10.0), ("ss", 12.0), ("ff", 11.0)):
-        for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "interp_step_max_ps", "interp_step_added_ps"):
+        for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "random_offset_rss_mv", "interp_step_max_ps",
+                    "interp_step_added_ps"):
             figures[f"{key}_{corner}"] = value
     figures["amp_offset_3sigma_mv_ff"] = 20.0
     worst = bench.summary(figures, ["tt", "ss", "ff"])
@@ -241,3 +242,10 @@ def test_ramp_flips_fail_on_inverted_output_or_offset_outside_the_ramp():
 def test_missing_netlist_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert bench.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_random_offsets_add_as_root_sum_square():
+    assert offsets.random_offset(15.0, 10.0) == pytest.approx(18.03, abs=0.01)
+    assert offsets.random_offset(10.0, 15.0) == pytest.approx(18.03, abs=0.01)
+    with pytest.raises(offsets.OffsetError):
+        offsets.random_offset(-1.0, 10.0)

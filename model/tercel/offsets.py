@@ -282,6 +282,13 @@ def measure(corner, folder, netlist=None, seeds=SEEDS):
             "pi": interpolator_steps(folder, corner, netlist, list(seeds))}
 
 
+def random_offset(slicer_extent, amp_extent):
+    """Root-sum-square of the two 3-sigma offsets, as the voltage budget adds them."""
+    if slicer_extent < 0 or amp_extent < 0:
+        raise OffsetError("a 3-sigma extent cannot be negative")
+    return float(np.hypot(slicer_extent, amp_extent))
+
+
 def static_offsets(corner, folder, netlist=None, seeds=SEEDS):
     """Mean, sigma and 3-sigma extent in volts of the slicer and rx_amp offsets at the slicer input."""
     vdd = float(corners.corner(corner)["vdd"])
