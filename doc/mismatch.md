@@ -1,0 +1,58 @@
+# Mismatch
+
+## 1 Method
+
+Every transistor of rx_slicer, rx_amp and clk_pi carries a threshold offset `delvtrand` drawn from a normal
+distribution with σ = 25 mV/√nfin. The device list is read from the netlist that the bench is given, and each seed
+gets a renamed copy of the cell. A draw is fixed by the seed, the cell and the device name, so a device added to a
+cell leaves the draws of the others unchanged. Resistors and capacitors carry no mismatch. The bench runs seeds 1
+to 20 at tt, ss and ff in one command (`make mismatch`).
+
+In the ASAP7 BSIM-CMG model a positive `delvtrand` lowers |Vth| by exactly its value. The bench checks this before
+its loops on one nmos_lvt and one pmos_lvt of 4 fins, at the gate voltage that gives 100 nA a fin, and stops if
+either shift is more than 0.5 mV from the 30 mV set.
+
+The slicer offset is the differential input at which the decision flips, referred to the source behind the
+amplifier's 400 Ω. The input ramps from −24 mV to +24 mV over 12 clock cycles and back over 12 more, with the clock
+running at 8 GHz, and the offset is the mean of the two flips, which cancels the first-order effect of any memory
+of the previous decisions. The way down samples halfway between the levels of the way up, so the offset is
+resolved to about 2 mV. A ramp of 48 cycles each way (1 mV steps) gave seeds 3 and 9 at tt within 1.5 mV of the
+bench's figures (3.7 and 12.7 mV against 5.2 and 13.2 mV). Ten
+slicers share a run, in pairs on CK and CKB with one DAC at code 0 as in the lane. rx_des is left off the outputs
+because the decision is taken behind the inverters that isolate the latch nodes.
+
+The rx_amp offset is the differential output at the operating point, less that of the unseeded amplifier. rx_term
+drives both inputs, with its pad held at VDD/2 through 50 Ω, and four slicers in evaluation load the outputs. The
+output is the slicer input, so no gain is divided out.
+
+The interpolator's unit currents come from one operating point with all 16 units on I and one with all on Q. The
+code table is the angle of the signed Q and I sums, which holds for sinusoidal I and Q of equal amplitude. The
+unseeded map gives 2.47 ps as its largest step, against 3.76 ps in the transient phase table at tt, so
+`interp_step_added_ps` (the largest rise of any step over the unseeded map) is the figure to add to the transient
+table's largest step.
+
+## 2 Results
+
+The table gives the figures of one run of 20 seeds at each corner. The 3σ figure is |mean| + 3σ. With 20 seeds a
+σ carries a standard error of about 16% of its value, so the slicer's 3σ at tt lies between about 14 and 20 mV.
+
+| Figure | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| slicer offset mean (mV) | −0.12 | −0.52 | 0.48 | |
+| slicer offset σ (mV) | 5.59 | 5.12 | 6.50 | |
+| slicer offset 3σ (mV) | 16.9 | 15.9 | 20.0 | 15 |
+| rx_amp offset mean (mV) | −0.16 | −0.15 | −0.16 | |
+| rx_amp offset σ (mV) | 2.92 | 2.69 | 3.00 | |
+| rx_amp offset 3σ (mV) | 8.9 | 8.2 | 9.2 | 10 |
+| root-sum-square of the two 3σ offsets (mV) | 19.1 | 17.9 | 22.0 | 18 |
+| largest interpolator step, seeded map (ps) | 3.02 | 2.94 | 3.00 | |
+| largest rise of a step over the unseeded map (ps) | 0.55 | 0.47 | 0.53 | |
+
+A least-squares fit of the slicer offsets to the pair differences of `delvtrand` refers the signal pair at 0.9 to
+1.1 mV/mV, the threshold pair at 1.4 to 2.2 mV/mV and the regenerative pair at 0.5 to 0.6 mV/mV. Every other pair
+refers at under 0.2 mV/mV.
+
+## 3 Cost
+
+The run of all three corners took 478 CPU seconds, about 160 a corner. At tt the slicer runs took 77 CPU seconds
+for ten seeds, the rx_amp operating point 13 and the interpolator operating points 35.
