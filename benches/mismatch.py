@@ -56,7 +56,11 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=offsets.CORNERS, help="one corner (default: all three)")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--seeds", type=int, default=len(offsets.SEEDS), help="number of seeds from 1")
+    parser.add_argument("--phase-table", help="unseeded interp_phase.txt of the one corner given, to map steps by")
     args = parser.parse_args(argv)
+    if args.phase_table and len(args.corner or []) != 1:
+        print("error: --phase-table needs exactly one --corner, the table's own", file=sys.stderr)
+        return 1
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / "mismatch"
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist is not None and not pathlib.Path(netlist).is_file():
@@ -68,8 +72,9 @@ def main(argv=None):
     try:
         shifts = offsets.proof(folder, netlist)
         figures.update({f"delvtrand_{name}": value for name, value in shifts.items()})
+        measured = offsets.read_phase_table(args.phase_table) if args.phase_table else None
         for corner in corner_names:
-            figures.update(report(corner, offsets.measure(corner, folder, netlist, seeds)))
+            figures.update(report(corner, offsets.measure(corner, folder, netlist, seeds, measured)))
         figures.update(summary(figures, corner_names))
     except (sim.SimError, mismatch.MismatchError, raw.RawError, offsets.OffsetError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)

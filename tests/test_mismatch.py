@@ -249,3 +249,29 @@ def test_random_offsets_add_as_root_sum_square():
     assert offsets.random_offset(10.0, 15.0) == pytest.approx(18.03, abs=0.01)
     with pytest.raises(offsets.OffsetError):
         offsets.random_offset(-1.0, 10.0)
+
+
+def test_measured_table_map_returns_the_table_for_equal_units():
+    measured = np.cumsum(np.linspace(1.0, 3.0, 64)) * 1e-12
+    measured *= 125e-12 / (measured[-1] + 2e-12)
+    assert np.allclose(mismatch.table_map([1.0] * 16, [1.0] * 16, measured), measured, atol=1e-18)
+    i_side, q_side = [1.0] * 16, [1.0] * 16
+    i_side[3] = q_side[3] = 1.3
+    steps = np.diff(mismatch.table_map(i_side, q_side, measured))
+    assert np.argmax(steps[:15] - np.diff(measured)[:15]) == 3
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.table_map([1.0] * 16, [1.0] * 16, measured[:63])
+
+
+def test_phase_table_file_read_and_checked(tmp_path):
+    path = tmp_path / "interp_phase.txt"
+    lines = [" code delay_ps step_ps"] + [f" {code:.10e} {150 + 1.95 * code:.6e} 1.95" for code in range(64)]
+    path.write_text("\n".join(lines) + "\n")
+    delays = offsets.read_phase_table(path)
+    assert delays[0] == pytest.approx(150e-12) and delays[63] == pytest.approx((150 + 1.95 * 63) * 1e-12)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(offsets.OffsetError):
+        offsets.read_phase_table(path)
+    path.write_text("\n".join(lines[:-1] + [" 63 garbled"]) + "\n")
+    with pytest.raises(offsets.OffsetError):
+        offsets.read_phase_table(path)

@@ -218,6 +218,31 @@ def phase_table(i_side, q_side, period=PERIOD):
     return np.unwrap(np.array(delays), period=period)
 
 
+def table_map(i_side, q_side, nominal, period=PERIOD):
+    """Delays of the 64 codes, read off a measured unseeded table at each code's share of Q current.
+
+    Within a quadrant the measured delay is taken as a function of Q / (|I| + |Q|) alone, so the shape of the
+    real I and Q waveforms carries over from the table.
+    """
+    from . import picode
+
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.shape != (picode.CODES,):
+        raise MismatchError(f"a phase table needs {picode.CODES} delays, got {nominal.size}")
+    ends = np.append(nominal, nominal[0] + period)
+    delays = []
+    for code in range(picode.CODES):
+        quadrant = code // UNITS
+        i_current, q_current = code_currents(i_side, q_side, code)
+        share = abs(q_current) / (abs(i_current) + abs(q_current))
+        steps = np.arange(UNITS + 1) / UNITS
+        shares = steps if quadrant % 2 == 0 else 1 - steps
+        segment = ends[UNITS * quadrant:UNITS * quadrant + UNITS + 1]
+        order = np.argsort(shares)
+        delays.append(float(np.interp(share, shares[order], segment[order])))
+    return np.array(delays)
+
+
 def largest_step(delays, period=PERIOD):
     """Largest step of the codes and of the wrap from the last back to the first."""
     delays = np.asarray(delays, dtype=float)

@@ -203,10 +203,14 @@ def amp_offsets(folder, corner, netlist, seeds):
 # Interpolator units
 # ---------------------------------------------------------------------------
 # Unit currents come from one operating point with every unit on I and one
-# with every unit on Q. The codes are mapped to phase as the angle of the Q
-# and I sums, which holds for sinusoidal I and Q of equal amplitude only. The
-# rise of a step over the unseeded map is therefore the figure to add to the
-# largest step of the transient phase table.
+# with every unit on Q. Without a measured table the codes are mapped to phase
+# as the angle of the Q and I sums, which holds for sinusoidal I and Q of equal
+# amplitude only, so the rise of a step over the unseeded map is the figure to
+# add to the transient table's largest step. Given the unseeded transient
+# table of the same corner, each code's delay is read off that table at its
+# share of Q current instead.
+
+
 def unit_devices(netlist_text):
     """Names of the 16 mirror devices, found as the transistors whose drain is a unit node."""
     ports, body = mismatch.subcircuits(netlist_text)["clk_pi"]
@@ -249,7 +253,7 @@ def pi_deck(netlist_text, seeds, units):
     return "\n".join(lines) + "\n", [f"unit_{name}" for name, _ in names]
 
 
-def interpolator_steps(folder, corner, netlist, seeds):
+def interpolator_steps(folder, corner, netlist, seeds, measured=None):
     """Largest step of the seeded code table, and its largest rise over the unseeded table, in seconds."""
     netlist_text = pathlib.Path(netlist).read_text() if netlist else sim.block_netlist()
     units = unit_devices(netlist_text)
@@ -257,29 +261,46 @@ def interpolator_steps(folder, corner, netlist, seeds):
     log = sim.run(deck, folder / corner / "pi", corner, netlist, name="pi")
     found = mismatch.read_values(log, names)
 
-    def table(label):
+    def code_table(label):
         sides = [[found[f"unit_{label}_{side}_{unit}"] for unit in range(mismatch.UNITS)] for side in "iq"]
-        return mismatch.phase_table(*sides)
+        return mismatch.phase_table(*sides) if measured is None else mismatch.table_map(*sides, measured)
 
-    nominal_steps = np.diff(np.append(table("nom"), table("nom")[0] + PERIOD))
+    nominal = code_table("nom")
+    nominal_steps = np.diff(np.append(nominal, nominal[0] + PERIOD))
     largest, added = {}, {}
     for seed in seeds:
-        delays = table(f"s{seed}")
+        delays = code_table(f"s{seed}")
         steps = np.diff(np.append(delays, delays[0] + PERIOD))
         largest[seed] = mismatch.largest_step(delays)
         added[seed] = float(np.max(steps - nominal_steps))
-    return largest, added, mismatch.largest_step(table("nom"))
+    return largest, added, mismatch.largest_step(nominal)
+
+
+def read_phase_table(path):
+    """Delays in seconds of the 64 codes from the interp deck's table (code, delay_ps, step_ps)."""
+    delays = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] == "code":
+            continue
+        try:
+            delays[int(float(fields[0]))] = float(fields[1]) * 1e-12
+        except (ValueError, IndexError) as error:
+            raise OffsetError(f"phase table line {line!r} is not 'code delay_ps'") from error
+    if sorted(delays) != list(range(64)):
+        raise OffsetError(f"{path} does not hold the 64 codes")
+    return np.array([delays[code] for code in range(64)])
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def measure(corner, folder, netlist=None, seeds=SEEDS):
+def measure(corner, folder, netlist=None, seeds=SEEDS, measured=None):
     """Every seeded figure of one corner, offsets in volts and steps in seconds."""
     vdd = float(corners.corner(corner)["vdd"])
     return {"slicer": slicer_offsets(folder, corner, netlist, list(seeds), vdd),
             "amp": amp_offsets(folder, corner, netlist, list(seeds)),
-            "pi": interpolator_steps(folder, corner, netlist, list(seeds))}
+            "pi": interpolator_steps(folder, corner, netlist, list(seeds), measured)}
 
 
 def random_offset(slicer_extent, amp_extent):
