@@ -17,24 +17,30 @@ amplifier's 400 Ω. The input ramps from −24 mV to +24 mV over 12 clock cycles
 running at 8 GHz, and the offset is the mean of the two flips, which cancels the first-order effect of any memory
 of the previous decisions. The way down samples halfway between the levels of the way up, so the offset is
 resolved to about 2 mV. A ramp of 48 cycles each way (1 mV steps) gave seeds 3 and 9 at tt within 1.5 mV of the
-bench's figures (3.7 and 12.7 mV against 5.2 and 13.2 mV). Ten
-slicers share a run, in pairs on CK and CKB with one DAC at code 0 as in the lane. rx_des is left off the outputs
-because the decision is taken behind the inverters that isolate the latch nodes.
+bench's figures (3.7 and 12.7 mV against 5.2 and 13.2 mV). Ten slicers share a run, in pairs on CK and CKB with
+one DAC at code 0 as in the lane. rx_des is left off the outputs because the decision is taken behind the inverters
+that isolate the latch nodes.
 
 The rx_amp offset is the differential output at the operating point, less that of the unseeded amplifier. rx_term
 drives both inputs, with its pad held at VDD/2 through 50 Ω, and four slicers in evaluation load the outputs. The
 output is the slicer input, so no gain is divided out.
 
-The interpolator's unit currents come from one operating point with all 16 units on I and one with all on Q. The
-code table is the angle of the signed Q and I sums, which holds for sinusoidal I and Q of equal amplitude. The
-unseeded map gives 2.47 ps as its largest step, against 3.76 ps in the transient phase table at tt, so
-`interp_step_added_ps` (the largest rise of any step over the unseeded map) is the figure to add to the transient
-table's largest step.
+The interpolator's unit currents come from one operating point with all 16 units on I and one with all on Q.
+By default the code table is the angle of the signed Q and I sums, which holds for sinusoidal I and Q of equal
+amplitude only. Given the unseeded transient table of the same corner (`--phase-table`, from `benches/interp.sp`),
+each code's delay is instead read off that table at the code's share of Q current, so the shape of the real I and
+Q carries over.
+
+The sinusoidal map does not reproduce the transient table at tt. Its steps run from 1.32 to 2.47 ps and peak in
+the middle of each quadrant, while the transient steps run from 1.09 to 3.76 ps and peak a few codes after 16
+and 48.
+Its rise of a step over the unseeded map (`interp_step_added_ps`, 0.55 ps at tt) is close to that of the table
+map (0.63 ps), so it is the figure to add to the transient table's largest step at corners without a table.
 
 ## 2 Results
 
 The table gives the figures of one run of 20 seeds at each corner. The 3σ figure is |mean| + 3σ. With 20 seeds a
-σ carries a standard error of about 16% of its value, so the slicer's 3σ at tt lies between about 14 and 20 mV.
+σ carries a standard error of about 16% of its value, which is about 2.7 mV on the slicer's 3σ at tt.
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -45,8 +51,13 @@ The table gives the figures of one run of 20 seeds at each corner. The 3σ figur
 | rx_amp offset σ (mV) | 2.92 | 2.69 | 3.00 | |
 | rx_amp offset 3σ (mV) | 8.9 | 8.2 | 9.2 | 10 |
 | root-sum-square of the two 3σ offsets (mV) | 19.1 | 17.9 | 22.0 | 18 |
-| largest interpolator step, seeded map (ps) | 3.02 | 2.94 | 3.00 | |
-| largest rise of a step over the unseeded map (ps) | 0.55 | 0.47 | 0.53 | |
+| largest interpolator step, sinusoidal map (ps) | 3.02 | 2.94 | 3.00 | |
+| largest rise of a step, sinusoidal map (ps) | 0.55 | 0.47 | 0.53 | |
+| largest interpolator step, table map (ps) | 4.11 | | | 4 |
+| largest rise of a step, table map (ps) | 0.63 | | | |
+
+With the table map at tt the largest step has a mean of 3.86 ps and a σ of 0.13 ps over the seeds, and 3 of the
+20 seeds exceed 4 ps.
 
 A least-squares fit of the slicer offsets to the pair differences of `delvtrand` refers the signal pair at 0.9 to
 1.1 mV/mV, the threshold pair at 1.4 to 2.2 mV/mV and the regenerative pair at 0.5 to 0.6 mV/mV. Every other pair
@@ -54,5 +65,13 @@ refers at under 0.2 mV/mV.
 
 ## 3 Cost
 
-The run of all three corners took 478 CPU seconds, about 160 a corner. At tt the slicer runs took 77 CPU seconds
-for ten seeds, the rx_amp operating point 13 and the interpolator operating points 35.
+The table gives the CPU time of each run. The two runs of all three corners ran the same code on a shared machine.
+
+| Run | CPU seconds |
+|---|---|
+| tt, ss and ff, 20 seeds each | 478 and 580 |
+| tt with the table map, 20 seeds | 182 |
+| unseeded phase table at tt (`benches/interp.sp`) | 985 |
+
+In a trial at tt the slicer runs took 77 CPU seconds for ten seeds, the rx_amp operating point 13 and the
+interpolator operating points 35.
