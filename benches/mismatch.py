@@ -13,8 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from tercel import mismatch, offsets, raw, sim  # noqa: E402
 
-# Every corner of its own is run in one command, so [[bench]] mismatch has
-# no_corners. ss_lr and ff_hr differ from ss and ff only in rscale.
+# tt, ss and ff are looped over here, so [[bench]] mismatch has no_corners
 
 
 def report(corner, found):

@@ -124,8 +124,8 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
    * - 19
      - The slicer offset referred to the input is 18.3 mV 3σ against the 15 mV of the voltage budget.
      - medium
-     - The offset is measured, never estimated, with seeded ``delvtrand`` on every slicer transistor at tt, ss and
-       ff. The DAC step referred to the slicer input is covered by the DAC bench.
+     - The offset is measured with seeded ``delvtrand`` on every slicer transistor at tt, ss and ff. The DAC step
+       referred to the slicer input is covered by the DAC bench.
      - ``benches/mismatch.py`` (``slicer_offset_3sigma_mv`` at each corner, 20 seeds)
      - pending: 16.9 mV (tt), 15.9 mV (ss) and 20.0 mV (ff)
 
