@@ -43,6 +43,9 @@ logic: setup
 .PHONY: model
 model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER)
+# seeded offsets and interpolator steps at tt, ss and ff
+mismatch: setup
+	$(PYTHON) benches/mismatch.py
 
 # eye plot of the last lane run at tt
 plots: setup

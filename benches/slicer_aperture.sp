@@ -49,10 +49,9 @@ Xslc_e1   dp dn  thdp thdn  ckb  se1 se1b  vslc 0  rx_slicer
 * The dividers only load the clocks and the deserialiser here, so their start
 * state is set.
 Xdiv4e    ckb   ck     ck4e  ck4eb  vdes 0  clk_div
-Xdiv4o    ck    ckb    ck4o  ck4ob  vdes 0  clk_div
+Xretime   ck4e  ck     ckb    ck4o  ck4ob  vdes 0  clk_retime
 Xdiv2     ck4e  ck4eb  ck2   ck2b   vdes 0  clk_div
 .ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd}
-.ic v(xdiv4o.s)=0 v(xdiv4o.m)=0
 .ic v(xdiv2.s)=0 v(xdiv2.m)=0
 Xdes_d0   sd0 sd0b  ck4e ck4eb ck2 ck2b  qd0_0 qd0_1 qd0_2 qd0_3  vdes 0  rx_des
 Xdes_d1   sd1 sd1b  ck4o ck4ob ck2 ck2b  qd1_0 qd1_1 qd1_2 qd1_3  vdes 0  rx_des

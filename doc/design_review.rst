@@ -144,9 +144,9 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - medium
      - 400 ohm in front of the threshold gates, as the amplifier's load is in front of the signal gates, and a DAC
        unit of 275 ohm.
-     - ``benches/rx_dac.sp`` (``step_mv_max``, ``step_mv_min``, ``threshold_full_scale_mv``); the seeded mismatch
-       bench is not built
-     - partly covered: mismatch bench pending
+     - ``benches/rx_dac.sp`` (``step_mv_max``, ``step_mv_min``, ``threshold_full_scale_mv``) for the step, and
+       ``benches/mismatch.py`` (``slicer_offset_3sigma_mv`` at tt, ss and ff, 20 seeds each) for the offset
+     - step covered; the offset is over 15 mV (pending)
    * - 26
      - A divider reset released from the word clock lands anywhere in the CK period, and one release in two gives
        the wrong order.

@@ -67,6 +67,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   96 fins with a 241 Ω DAC unit gave 5.4 to 5.6 mV at tt, but the loss behind 400 Ω moves with the corner, and the
   step spanned 4.2 mV (ss) to 6.7 mV (ff). Equal pairs with 400 Ω in front of the threshold gates make both paths
   alike, and a 275 Ω unit sets the step.
+- The seeded mismatch bench measured the slicer offset at 16.9 mV (tt), 15.9 mV (ss) and 20.0 mV (ff) 3σ against
+  15 mV. A least-squares fit of the 20 offsets at each corner to the pair differences of `delvtrand` refers the
+  threshold pair at 1.4 to 2.2 mV/mV, not 1, and the regenerative pair (24 fins) at 0.5 to 0.6 mV/mV, not 0.31, so
+  these two pairs give most of the spread. The fix is a threshold gain near one and a wider regenerative pair, and
+  the row stays pending until the bench meets the budget.
 
 ## 6 Clock lane
 
