@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import sys
@@ -211,48 +212,109 @@ def dac_transfer(runner):
 # ---------------------------------------------------------------------------
 # Lane measurements
 # ---------------------------------------------------------------------------
-def measure_lane(folder, victim, vdd):
-    data = raw.read(folder / "lane.raw")
-    t = data["time"]
-    v = data["v(dp)"] - data["v(dn)"]
+@dataclasses.dataclass
+class LaneResult:
+    errors: int
+    compared: int
+    height: float
+    width: eye.EyeWidth
+    margin: float | None
+    per_bit: energy.EnergyPerBit
+    checks: dict
 
-    # decisions at the data slicers, then the same decisions out of the deserialisers
-    stream = words.merge([words.decisions(t, data["v(sd0)"], data["v(ck)"], vdd, SETTLE, t[-1]),
-                          words.decisions(t, data["v(sd1)"], data["v(ckb)"], vdd, SETTLE, t[-1])])
+
+def slicer_stream(record, prefix, vdd):
+    t = record["time"]
+    return words.merge([words.decisions(t, record[f"v({prefix}0)"], record["v(ck)"], vdd, SETTLE, t[-1]),
+                        words.decisions(t, record[f"v({prefix}1)"], record["v(ckb)"], vdd, SETTLE, t[-1])])
+
+
+def slicer_copies(record, kind, vdd):
+    """Deserialiser and word-register copies of the data (kind d) or error (kind e) slicers."""
+    t = record["time"]
+    des = [words.des_bits(t, [record[f"v(q{kind}{number}_{j})"] for j in range(4)], record["v(ck2)"], vdd, DES_FROM)
+           for number in (0, 1)]
+    word = [words.word_bits(t, [[record[f"v(w{kind}{number}_{j}{k})"] for k in range(4)] for j in range(4)],
+                            record["v(ck05)"], vdd, WORDS_FROM) for number in (0, 1)]
+    return {"des": des, "word": word}
+
+
+def measure_lane(record, victim, vdd, threshold, guard):
+    """Errors, eye and energy of a lane record.
+
+    A bit is wrong when its decision or a copy of it differs from the sent bit, when its error
+    sample disagrees with the threshold (decisions of 1 only, outside +-guard of the threshold),
+    or when a copy of the error sample differs from it."""
+    t = record["time"]
+    v = record["v(dp)"] - record["v(dn)"]
+
+    # decisions of the data and error slicers
+    stream = slicer_stream(record, "sd", vdd)
+    samples = slicer_stream(record, "se", vdd)
+    if not np.array_equal(samples.times, stream.times):
+        raise LaneError("the error slicers did not decide on the data slicers' edges")
     slicer_check = prbs.compare(stream.bits[:COMPARED], victim)
-    groups = [words.des_bits(t, [data[f"v(qd{number}_{j})"] for j in range(4)], data["v(ck2)"], vdd, DES_FROM)
-              for number in (0, 1)]
-    sequences = [words.word_bits(t, [[data[f"v(wd{number}_{j}{k})"] for k in range(4)] for j in range(4)],
-                                 data["v(ck05)"], vdd, WORDS_FROM) for number in (0, 1)]
-    checks = {"slicer_errors": slicer_check.errors}
-    for name, copies in (("des", groups), ("word", sequences)):
+
+    # copies of both slicers by one layout, the error copies by the data copies' layout
+    data_copies, error_copies = slicer_copies(record, "d", vdd), slicer_copies(record, "e", vdd)
+    placed, checks = {}, {}
+    for name in ("des", "word"):
         try:
-            placed, _, mismatches = words.place_words(stream, copies)
-            checks[f"{name}_mismatches"] = mismatches
-        except (words.WordError, prbs.PrbsError):
-            # a copy that aligns nowhere with the decisions counts every compared bit as wrong
-            placed = None
+            placed[name], layout, checks[f"{name}_mismatches"] = words.place_copies(stream, data_copies[name])
+        except words.WordError:
             checks[f"{name}_lock"] = 0
-    if placed is None:
-        comparison = prbs.Comparison(errors=COMPARED, compared=COMPARED, shift=slicer_check.shift, runner_up=None)
-    elif placed.size < COMPARED:
-        raise LaneError(f"only {placed.size} bits reached the words, {COMPARED} are compared")
+            continue
+        placed[f"error_{name}"], _, checks[f"error_{name}_mismatches"] = words.place_copies(
+            samples, error_copies[name], layout)
+
+    # every bit compared once every copy holds it
+    if len(placed) < 4:
+        # a copy that aligns nowhere counts every compared bit as wrong
+        errors, compared = COMPARED, COMPARED
     else:
-        comparison = prbs.compare(placed[:COMPARED], victim)
+        covered = np.all([bits >= 0 for bits in placed.values()], axis=0)
+        start = int(np.argmax(covered))
+        window = slice(start, start + COMPARED)
+        if np.count_nonzero(covered[window]) < COMPARED:
+            raise LaneError(f"only {np.count_nonzero(covered[window])} bits reached every copy, "
+                            f"{COMPARED} are compared")
+        sent_check = prbs.compare(stream.bits[window], victim)
+        sent = victim[sent_check.shift:sent_check.shift + COMPARED]
+        wrong = stream.bits[window] != sent
+        checks["slicer_errors"] = int(np.count_nonzero(wrong))
+        for name in ("des", "word"):
+            stage = placed[name][window] != sent
+            checks[f"{name}_errors"] = int(np.count_nonzero(stage))
+            wrong |= stage
+
+        # error samples against the threshold where d[k] = 1, and their copies
+        levels = np.interp(stream.times[window], t, v)
+        judged = (stream.bits[window] == 1) & (np.abs(levels - threshold) > guard)
+        stage = judged & (samples.bits[window] != (levels > threshold))
+        checks["error_slicer_errors"] = int(np.count_nonzero(stage))
+        checks["error_samples_judged"] = int(np.count_nonzero(judged))
+        wrong |= stage
+        for name in ("des", "word"):
+            stage = placed[f"error_{name}"][window] != samples.bits[window]
+            checks[f"error_{name}_errors"] = int(np.count_nonzero(stage))
+            wrong |= stage
+        errors, compared = int(np.count_nonzero(wrong)), COMPARED
 
     # eye at the slicer inputs over the decisions, each with the bit it sampled
     instants = stream.times[:slicer_check.compared]
     bits = victim[slicer_check.shift:slicer_check.shift + slicer_check.compared]
     height = eye.eye_height(t, v, instants, bits)
     width = eye.eye_width(t, v, instants, bits, UI)
+    # a closed eye has no edges, so it gets no margin rather than a fixed one
+    margin = peak.timing_margin(width.left, width.right) if width.width > 0 else None
 
     # energy over the same span
-    window = (t >= instants[0] - UI / 2) & (t <= instants[-1] + UI / 2)
-    currents = {name: data[f"i({supply})"][window] for name, supply in SUPPLIES.items()}
-    energies = energy.block_energy(t[window], currents, vdd)
-    per_bit = energy.energy_per_bit(energies, comparison.compared, shared=["clock_lane"])
-    checks["clock_jitter_pp_ps"] = clock_jitter(t, data["v(ck)"], vdd, instants[0], instants[-1]) * 1e12
-    return comparison, height, width, per_bit, instants, checks
+    span = (t >= instants[0] - UI / 2) & (t <= instants[-1] + UI / 2)
+    currents = {name: record[f"i({supply})"][span] for name, supply in SUPPLIES.items()}
+    energies = energy.block_energy(t[span], currents, vdd)
+    per_bit = energy.energy_per_bit(energies, slicer_check.compared, shared=["clock_lane"])
+    checks["clock_jitter_pp_ps"] = clock_jitter(t, record["v(ck)"], vdd, instants[0], instants[-1]) * 1e12
+    return LaneResult(errors, compared, height, width, margin, per_bit, checks)
 
 
 def clock_jitter(t, clock, vdd, first, last):
@@ -270,6 +332,26 @@ SUPPLIES = {
     "interpolator_c2c": "vpi",
     "clock_lane": "vclk",
 }
+
+
+def lane_figures(result, model_height, model_margin):
+    figures = dict(result.checks)
+    figures.update(prbs_errors=result.errors, prbs_bits=result.compared,
+                   eye_height_mv=result.height * 1e3, eye_width_ui=result.width.width / UI,
+                   energy_pj_per_bit=result.per_bit.total)
+    figures.update({f"energy_{name}_pj": value for name, value in result.per_bit.blocks.items()})
+    figures.update(model_eye_height_error_pct=percent_error(model_height, result.height))
+    # a closed eye leaves both margin figures out, so their rows fail
+    if result.margin is not None:
+        figures.update(timing_margin_ps=result.margin * 1e12,
+                       model_timing_margin_error_pct=percent_error(model_margin, result.margin))
+    return figures
+
+
+def dac_step(transfer, code):
+    """Threshold step at a DAC code, the guard band of the error-sample check."""
+    neighbour = code + 1 if code + 1 in transfer else code - 1
+    return abs(transfer[neighbour] - transfer[code])
 
 
 def percent_error(model, measured):
@@ -323,16 +405,9 @@ def main(argv=None):
     after = os.times()
     lane_cpu = after.children_user + after.children_system - before.children_user - before.children_system
     lane_cpu = lane_cpu or float("nan")
-    comparison, height, width, per_bit, instants, checks = measure_lane(lane_folder, victim, vdd)
-    figures.update(checks)
-    lane_margin = peak.timing_margin(width.left, width.right) if width.width > 0 else -peak.TIMING_ALLOWANCE
-    figures.update(prbs_errors=comparison.errors, prbs_bits=comparison.compared,
-                   eye_height_mv=height * 1e3, eye_width_ui=width.width / UI,
-                   timing_margin_ps=lane_margin * 1e12,
-                   energy_pj_per_bit=per_bit.total)
-    figures.update({f"energy_{name}_pj": value for name, value in per_bit.blocks.items()})
-    figures.update(model_eye_height_error_pct=percent_error(model_height, height),
-                   model_timing_margin_error_pct=percent_error(model_margin, lane_margin))
+    record = raw.read(lane_folder / "lane.raw")
+    result = measure_lane(record, victim, vdd, transfer[dac], dac_step(transfer, dac))
+    figures.update(lane_figures(result, model_height, model_margin))
     figures.update({f"wall_{name}_s": seconds for name, seconds in runner.wall.items()})
     figures["cpu_lane_s_per_bit"] = lane_cpu / (8 * FRAMES)
     for name, value in figures.items():

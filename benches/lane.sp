@@ -142,11 +142,20 @@ Vbench    vbench  0  {vdd}
 * held only by leakage, so every node gets a shunt to reach an operating point.
 .option rshunt=1e8
 
+* ---------------------------------------------------------------------------
+* Saved nets
+* ---------------------------------------------------------------------------
+.save v(dp) v(dn) v(ck) v(ckb) v(ck4e) v(ck4o) v(ck2) v(ck1) v(ck05) v(pad_rx) v(cpad_rx)
++ v(sd0) v(sd1) v(se0) v(se1)
++ v(qd0_0) v(qd0_1) v(qd0_2) v(qd0_3) v(qd1_0) v(qd1_1) v(qd1_2) v(qd1_3) v(qe0_0) v(qe0_1) v(qe0_2) v(qe0_3) v(qe1_0) v(qe1_1) v(qe1_2) v(qe1_3)
++ v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd0_10) v(wd0_11) v(wd0_12) v(wd0_13) v(wd0_20) v(wd0_21) v(wd0_22) v(wd0_23) v(wd0_30) v(wd0_31) v(wd0_32) v(wd0_33)
++ v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
++ v(we0_00) v(we0_01) v(we0_02) v(we0_03) v(we0_10) v(we0_11) v(we0_12) v(we0_13) v(we0_20) v(we0_21) v(we0_22) v(we0_23) v(we0_30) v(we0_31) v(we0_32) v(we0_33)
++ v(we1_00) v(we1_01) v(we1_02) v(we1_03) v(we1_10) v(we1_11) v(we1_12) v(we1_13) v(we1_20) v(we1_21) v(we1_22) v(we1_23) v(we1_30) v(we1_31) v(we1_32) v(we1_33)
++ i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
+
 .control
 run
-write lane.raw v(dp) v(dn) v(ck) v(ckb) v(ck4e) v(ck4o) v(ck2) v(ck1) v(ck05) v(pad_rx) v(cpad_rx)
-+ v(sd0) v(sd1) v(se0) v(se1) v(qd0_0) v(qd0_1) v(qd0_2) v(qd0_3) v(qd1_0) v(qd1_1) v(qd1_2) v(qd1_3)
-+ v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd0_10) v(wd0_11) v(wd0_12) v(wd0_13) v(wd0_20) v(wd0_21) v(wd0_22) v(wd0_23) v(wd0_30) v(wd0_31) v(wd0_32) v(wd0_33) v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
-+ i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
+write lane.raw
 .endc
 .end

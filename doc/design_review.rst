@@ -170,3 +170,39 @@ built, and the cases that held for the plan are kept here with their fix.
      - The clock line's neighbours are driven with PRBS7 in the lane deck, and the jitter is measured.
      - lane bench ``clock_jitter_pp_ps`` against the quiet-neighbour phase table
      - built; the jitter is not yet in the budget (pending)
+
+3 Review of the first lane
+--------------------------
+
+The first closed lane was reviewed by reading its blocks, its deck and its measurement code. The findings below
+are those whose fix lies in the lane measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 24
+     - A closed eye gives a fixed margin of -13.1 ps on both sides, so the model's margin error reads 0% and passes.
+     - high
+     - A closed eye prints neither ``timing_margin_ps`` nor ``model_timing_margin_error_pct``, so both rows fail.
+     - ``tests/test_lane_measure.py`` (``test_closed_eye_gives_no_margin``, ``test_closed_eye_prints_no_margin``)
+     - covered
+   * - 25
+     - The even and odd copies are aligned each on its own, so a whole-word lag between them reads as clean. A
+       deserialiser copy that aligns nowhere is dropped when the word copy aligns. The error slicers' outputs are
+       never checked.
+     - high
+     - Both slicers' copies are placed on the decisions by one layout, and the error copies by the data copies'
+       layout. A copy that aligns nowhere counts every compared bit as wrong. Error samples of d[k] = 1 are
+       checked against the DAC threshold outside one DAC step of it, and their copies against them. A bit is
+       counted once when any stage holds it wrong.
+     - ``tests/test_lane_measure.py`` on a synthetic lane record (clean record, one-word and one-group lag between
+       the slicers, error copies out of step, stuck and unaligned copies, one flipped bit at the slicer, the
+       deserialiser, the word register and each error stage); ``tests/test_words.py`` (``place_copies``)
+     - covered

@@ -80,21 +80,61 @@ def stream_of_two(bits):
     return words.merge([even, odd])
 
 
-def test_place_words_recovers_stream_and_counts_mismatch():
+def test_place_copies_recovers_stream_and_counts_mismatch():
     bits = prbs.prbs7(400)
     stream = stream_of_two(bits)
     delay = 7
     even_words = bits[0::2][delay:delay + 150].copy()
     odd_words = bits[1::2][delay:delay + 150].copy()
-    placed, start, mismatches = words.place_words(stream, [even_words, odd_words])
+    placed, layout, mismatches = words.place_copies(stream, [even_words, odd_words])
     assert mismatches == 0
-    assert start == 2 * delay
-    assert placed.tolist() == bits[start:start + placed.size].tolist()
-    assert placed.size == 300
+    assert layout == (0, 2 * delay)
+    assert placed[:2 * delay].tolist() == [-1] * (2 * delay)
+    assert placed[2 * delay:2 * delay + 300].tolist() == bits[2 * delay:2 * delay + 300].tolist()
+    assert placed[2 * delay + 300:].tolist() == [-1] * (bits.size - 2 * delay - 300)
     odd_words[20] ^= 1
-    placed, start, mismatches = words.place_words(stream, [even_words, odd_words])
-    assert mismatches == 1
-    assert placed.tolist() != bits[start:start + placed.size].tolist()
+    assert words.place_copies(stream, [even_words, odd_words])[2] == 1
+
+
+def test_place_copies_finds_the_pair_order():
+    # the odd slicer's decision leads each pair that the copies hold
+    bits = prbs.prbs7(400)
+    stream = stream_of_two(bits)
+    copies = [bits[0::2][11:161].copy(), bits[1::2][10:160].copy()]
+    placed, layout, mismatches = words.place_copies(stream, copies)
+    assert layout == (1, 21)
+    assert mismatches == 0
+    assert placed[21:321].tolist() == bits[21:321].tolist()
+
+
+@pytest.mark.parametrize("lag", [4, 16])
+def test_place_copies_counts_a_lag_between_slicers(lag):
+    bits = prbs.prbs7(400)
+    stream = stream_of_two(bits)
+    copies = [bits[0::2][7:157].copy(), bits[1::2][7 + lag:157 + lag].copy()]
+    # half the bits come from the lagging copy, so about a quarter of them mismatch
+    assert words.place_copies(stream, copies)[2] > 50
+    # aligned one slicer at a time, each copy would read clean
+    for number, copy in enumerate(copies):
+        assert prbs.compare(copy, bits[number::2], max_shift=63).errors == 0
+
+
+def test_place_copies_applies_a_given_layout():
+    bits = prbs.prbs7(400)
+    stream = stream_of_two(bits)
+    copies = [bits[0::2][7:157].copy(), bits[1::2][7:157].copy()]
+    placed, layout, mismatches = words.place_copies(stream, copies, (0, 14))
+    assert layout == (0, 14) and mismatches == 0
+    assert words.place_copies(stream, copies, (0, 46))[2] > 100
+    with pytest.raises(words.WordError):
+        words.place_copies(stream, copies, (1, 14))
+
+
+def test_place_copies_refuses_a_stuck_copy():
+    bits = prbs.prbs7(400)
+    stream = stream_of_two(bits)
+    with pytest.raises(words.WordError):
+        words.place_copies(stream, [np.zeros(150, dtype=np.uint8), np.zeros(150, dtype=np.uint8)])
 
 
 def test_des_bits_order_is_j():
@@ -110,16 +150,15 @@ def test_des_bits_order_is_j():
 
 
 
-def test_place_words_with_copies_as_long_as_the_record():
+def test_place_copies_with_copies_as_long_as_the_record():
     # copies that run to the end of the record, lagging it by 20 decisions a slicer
     bits = prbs.prbs7(500)
     stream = stream_of_two(bits)
     lag = 20
     copies = [bits[0::2][lag:].copy(), bits[1::2][lag:].copy()]
-    placed, start, mismatches = words.place_words(stream, copies)
+    placed, layout, mismatches = words.place_copies(stream, copies)
     assert mismatches == 0
-    assert start == 2 * lag
-    assert placed.tolist() == bits[start:start + placed.size].tolist()
-    assert placed.size == bits.size - 2 * lag
+    assert layout == (0, 2 * lag)
+    assert placed[2 * lag:].tolist() == bits[2 * lag:].tolist()
     copies[1][100] ^= 1
-    assert words.place_words(stream, copies)[2] == 1
+    assert words.place_copies(stream, copies)[2] == 1

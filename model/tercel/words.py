@@ -86,32 +86,55 @@ def des_bits(t, outputs, ck2, vdd, first, delay=DES_DELAY):
     return read_copies(t, list(outputs), ck2, "rise", vdd, first, delay)
 
 
-def place_words(stream, word_sequences):
-    """The merged slicer stream with each decision replaced by its copy from the word registers.
+def interleave(sequences, first):
+    """One copy of the serial stream from the copies of two slicers, slicer first's bit leading each pair."""
+    if len(sequences) != 2:
+        raise WordError("a copy comes from exactly two slicers")
+    leading, trailing = sequences[first], sequences[1 - first]
+    length = min(len(leading), len(trailing))
+    merged = np.empty(2 * length, dtype=np.uint8)
+    merged[0::2] = leading[:length]
+    merged[1::2] = trailing[:length]
+    return merged
 
-    Each slicer's word sequence is aligned to that slicer's own decisions, which start
-    earlier. Returns the word stream over the longest span that every slicer filled,
-    the position of its first bit in the merged stream, and the mismatches between
-    words and decisions found while aligning."""
+
+def align_copies(stream, sequences, max_lag=MAX_LAG):
+    """Pair order and shift that place both slicers' copies on the merged stream at once.
+
+    Bit 2i of the interleaved copy must land on a decision of the slicer it came from. Every
+    layout is scored over the same leading bits, and a best layout wrong in more than a quarter
+    of them is no alignment."""
+    best = None
+    for first in (0, 1):
+        merged = interleave(sequences, first)
+        max_shift = 2 * max_lag + 1
+        compared = min(merged.size, stream.bits.size - max_shift)
+        if compared < prbs.MIN_COMPARED:
+            raise WordError(f"only {max(compared, 0)} copied bits overlap the decisions")
+        for shift in range(max_shift + 1):
+            if stream.slicer[shift] != first:
+                continue
+            errors = int(np.count_nonzero(merged[:compared] != stream.bits[shift:shift + compared]))
+            if best is None or errors < best[0]:
+                best = (errors, compared, first, shift)
+    errors, compared, first, shift = best
+    if errors > prbs.LOCK_LIMIT * compared:
+        raise WordError(f"the copy aligns nowhere: {errors} of {compared} bits wrong at its best layout")
+    return first, shift
+
+
+def place_copies(stream, sequences, layout=None):
+    """The copies of both slicers placed on the merged stream by one layout (pair order, shift).
+
+    Returns the placed bits (-1 where no copy reached), the layout and the mismatches with the
+    decisions. A given layout is applied as it is, so that a second pair of copies clocked like
+    the first is held to the same alignment."""
+    first, shift = align_copies(stream, sequences) if layout is None else layout
+    if stream.slicer[shift] != first:
+        raise WordError(f"position {shift} of the stream is not a decision of slicer {first}")
+    merged = interleave(sequences, first)
+    length = min(merged.size, stream.bits.size - shift)
     placed = np.full(stream.bits.size, -1, dtype=int)
-    mismatches = 0
-    for number, sequence in enumerate(word_sequences):
-        positions = np.nonzero(stream.slicer == number)[0]
-        own = stream.bits[positions]
-        alignment = prbs.compare(sequence, own, max_shift=min(MAX_LAG, own.size - 8))
-        targets = np.arange(sequence.size) + alignment.shift
-        inside = targets < positions.size
-        mismatches += int(np.count_nonzero(sequence[inside] != own[targets[inside]]))
-        placed[positions[targets[inside]]] = sequence[inside]
-    filled = placed >= 0
-    best_start, best_length, start = 0, 0, None
-    for position, full in enumerate(np.append(filled, False)):
-        if full and start is None:
-            start = position
-        elif not full and start is not None:
-            if position - start > best_length:
-                best_start, best_length = start, position - start
-            start = None
-    if best_length == 0:
-        raise WordError("no decision was carried to the words")
-    return placed[best_start:best_start + best_length].astype(np.uint8), best_start, mismatches
+    placed[shift:shift + length] = merged[:length]
+    mismatches = int(np.count_nonzero(merged[:length] != stream.bits[shift:shift + length]))
+    return placed, (first, shift), mismatches

@@ -1,0 +1,211 @@
+# ---------------------------------------------------------------------------
+# test_lane_measure.py : lane measurements on a synthetic lane record
+# ---------------------------------------------------------------------------
+import dataclasses
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from tercel import prbs
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+
+VDD = 0.7
+STEP = 1e-12
+UI = lane.UI
+FIRST_EDGE = 100e-12
+END = 32.1e-9
+LEVEL = 0.1
+THRESHOLD = 0.05
+GUARD = 0.01
+
+
+# ---------------------------------------------------------------------------
+# Record generator
+# ---------------------------------------------------------------------------
+def square(t, period, first_rise):
+    phase = ((t - first_rise) % period) / period
+    return np.where(phase < 0.5, VDD, 0.0)
+
+
+def held(t, changes, values):
+    index = np.searchsorted(changes, t, side="right") - 1
+    return np.where(index >= 0, np.asarray(values, dtype=float)[np.clip(index, 0, None)], 0.0) * VDD
+
+
+@dataclasses.dataclass
+class Plan:
+    """What each stage of the synthetic lane does to the bits it passes on."""
+    levels: dict = dataclasses.field(default_factory=dict)
+    slicer_flips: tuple = ()
+    error_flips: tuple = ()
+    # copy faults, keyed by (kind, stage, slicer): a lag in own decisions, flipped positions, a stuck output
+    lag: dict = dataclasses.field(default_factory=dict)
+    flips: dict = dataclasses.field(default_factory=dict)
+    stuck: dict = dataclasses.field(default_factory=dict)
+
+
+def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stuck):
+    """Outputs of a copy whose read r holds the own decisions made in the window before reads[r]."""
+    groups = []
+    for read in reads:
+        chosen = np.flatnonzero((edges >= read - window - 100e-12) & (edges < read - 100e-12))
+        groups.append(np.arange(chosen[0], chosen[0] + outputs) + lag)
+    values = np.array([[bits[index] if index < bits.size else 0 for index in group] for group in groups])
+    for read, position in flips:
+        values[read, position] ^= 1
+    nets = [held(t, reads + change, values[:, position]) for position in range(outputs)]
+    for position in stuck:
+        nets[position] = np.zeros_like(t)
+    return nets
+
+
+def lane_record(victim, plan=None):
+    plan = plan or Plan()
+    t = np.arange(0.0, END, STEP)
+    edges = FIRST_EDGE + UI * np.arange(int((END - FIRST_EDGE) / UI))
+    sent = victim[np.arange(edges.size) % victim.size]
+
+    # slicer input and decisions
+    levels = np.where(sent == 1, LEVEL, -LEVEL)
+    for index, value in plan.levels.items():
+        levels[index] = value
+    v = np.interp(t, edges, levels)
+    decided = sent.copy()
+    for index in plan.slicer_flips:
+        decided[index] ^= 1
+    samples = (levels > THRESHOLD).astype(np.uint8)
+    for index in plan.error_flips:
+        samples[index] ^= 1
+
+    record = {"time": t, "v(dp)": VDD / 2 + v / 2, "v(dn)": VDD / 2 - v / 2,
+              "v(ck)": square(t, 2 * UI, FIRST_EDGE), "v(ckb)": square(t, 2 * UI, FIRST_EDGE + UI),
+              "v(ck2)": square(t, 8 * UI, 300e-12), "v(ck05)": square(t, 32 * UI, 600e-12)}
+    for name in lane.SUPPLIES.values():
+        record[f"i({name})"] = np.full(t.size, -1e-4)
+
+    des_reads = 300e-12 + 8 * UI * np.arange(1, int(END / (8 * UI)))
+    word_reads = 1.6e-9 + 32 * UI * np.arange(int(END / (32 * UI)) - 1)
+    for kind, bits in (("d", decided), ("e", samples)):
+        for number in (0, 1):
+            own = edges[number::2]
+            record[f"v(s{kind}{number})"] = held(t, own + 30e-12, bits[number::2])
+            key = (kind, "des", number)
+            nets = copy_outputs(t, own, bits[number::2], des_reads, 8 * UI, 4, 50e-12, plan.lag.get(key, 0),
+                                plan.flips.get(key, ()), plan.stuck.get(key, ()))
+            for j in range(4):
+                record[f"v(q{kind}{number}_{j})"] = nets[j]
+            key = (kind, "word", number)
+            nets = copy_outputs(t, own, bits[number::2], word_reads, 32 * UI, 16, 200e-12, plan.lag.get(key, 0),
+                                plan.flips.get(key, ()), plan.stuck.get(key, ()))
+            for position in range(16):
+                record[f"v(w{kind}{number}_{position % 4}{position // 4})"] = nets[position]
+    return record
+
+
+def measure(plan=None):
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    return lane.measure_lane(lane_record(victim, plan), victim, VDD, THRESHOLD, GUARD)
+
+
+# ---------------------------------------------------------------------------
+# Clean record
+# ---------------------------------------------------------------------------
+def test_clean_record_passes():
+    result = measure()
+    assert result.errors == 0
+    assert result.compared == lane.COMPARED
+    assert result.height == pytest.approx(2 * LEVEL, abs=4e-3)
+    assert result.width.width == pytest.approx(UI, abs=2e-12)
+    assert result.margin is not None and result.margin > 0
+    assert all(value == 0 for name, value in result.checks.items() if name.endswith(("errors", "mismatches")))
+    assert result.checks["error_samples_judged"] > 100
+
+
+# ---------------------------------------------------------------------------
+# Copies out of step
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("stage, lag", [("word", 16), ("des", 4)])
+def test_lag_between_slicers_fails(stage, lag):
+    result = measure(Plan(lag={("d", stage, 1): lag}))
+    assert result.errors > lane.COMPARED // 8
+
+
+def test_same_lag_on_both_slicers_is_clean():
+    result = measure(Plan(lag={("d", "word", 0): 16, ("d", "word", 1): 16, ("e", "word", 0): 16,
+                               ("e", "word", 1): 16}))
+    assert result.errors == 0
+
+
+def test_error_copy_out_of_step_with_data_copy_fails():
+    result = measure(Plan(lag={("e", "word", 0): 16, ("e", "word", 1): 16}))
+    assert result.errors > lane.COMPARED // 8
+
+
+def test_copy_that_aligns_nowhere_fails_although_words_align():
+    stuck = {("d", "des", 0): range(4), ("d", "des", 1): range(4)}
+    result = measure(Plan(stuck=stuck))
+    assert result.checks["des_lock"] == 0
+    assert "word_lock" not in result.checks
+    assert result.errors == lane.COMPARED
+
+
+def test_stuck_output_counts_errors():
+    result = measure(Plan(stuck={("d", "des", 1): (2,)}))
+    assert lane.COMPARED // 32 < result.errors < lane.COMPARED // 8
+    assert result.errors == result.checks["des_errors"]
+
+
+# ---------------------------------------------------------------------------
+# Single bit errors
+# ---------------------------------------------------------------------------
+# Edge 240 is decided near 15 ns and read by des 29 and word 6, inside the compared span.
+@pytest.mark.parametrize("plan, stage", [
+    (Plan(slicer_flips=(240,)), "slicer_errors"),
+    (Plan(flips={("d", "des", 0): ((27, 1),)}), "des_errors"),
+    (Plan(flips={("d", "word", 1): ((6, 5),)}), "word_errors"),
+    (Plan(error_flips=(241,)), "error_slicer_errors"),
+    (Plan(flips={("e", "des", 1): ((27, 2),)}), "error_des_errors"),
+    (Plan(flips={("e", "word", 0): ((6, 9),)}), "error_word_errors"),
+])
+def test_one_flipped_bit_is_one_error(plan, stage):
+    result = measure(plan)
+    assert result.errors == 1
+    assert result.checks[stage] == 1
+
+
+def test_error_sample_inside_guard_is_not_judged():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    one = 240 + int(np.argmax(victim[240:] == 1))
+    result = measure(Plan(levels={one: THRESHOLD + GUARD / 2}, error_flips=(one,)))
+    assert result.errors == 0
+    result = measure(Plan(levels={one: THRESHOLD + 2 * GUARD}, error_flips=(one,)))
+    assert result.errors == 1 and result.checks["error_slicer_errors"] == 1
+
+
+# ---------------------------------------------------------------------------
+# Closed eye
+# ---------------------------------------------------------------------------
+def test_closed_eye_gives_no_margin():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    one = 100 + int(np.argmax(victim[100:] == 1))
+    result = measure(Plan(levels={one: -1.2 * LEVEL}))
+    assert result.height < 0
+    assert result.width.width == 0
+    assert result.margin is None
+
+
+def test_closed_eye_prints_no_margin():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    one = 100 + int(np.argmax(victim[100:] == 1))
+    closed = lane.lane_figures(measure(Plan(levels={one: -1.2 * LEVEL})), 0.2, 13e-12)
+    assert "timing_margin_ps" not in closed and "model_timing_margin_error_pct" not in closed
+    assert closed["eye_width_ui"] == 0
+    clean = lane.lane_figures(measure(), 0.2, 13e-12)
+    assert clean["timing_margin_ps"] == pytest.approx(clean["eye_width_ui"] * UI / 2 * 1e12
+                                                      - lane.peak.TIMING_ALLOWANCE * 1e12, abs=1.0)
