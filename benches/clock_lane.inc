@@ -42,16 +42,10 @@ Cline_qp  qp  0  {50f*cscale}
 Cline_qn  qn  0  {50f*cscale}
 
 * ---------------------------------------------------------------------------
-* Interpolator of the bit and seven more as load
+* Interpolator of the bit and the seven others as load
 * ---------------------------------------------------------------------------
 Xpi       ip in qp qn  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15  si sq  pi_p pi_n  vpi 0  clk_pi
-Xpil1     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l1p l1n  vload 0  clk_pi
-Xpil2     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l2p l2n  vload 0  clk_pi
-Xpil3     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l3p l3n  vload 0  clk_pi
-Xpil4     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l4p l4n  vload 0  clk_pi
-Xpil5     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l5p l5n  vload 0  clk_pi
-Xpil6     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l6p l6n  vload 0  clk_pi
-Xpil7     ip in qp qn  hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo  hi hi  l7p l7n  vload 0  clk_pi
+Xpil      ip in qp qn  vload 0  clk_pi_load copies=7
 Xrt0      t0_b   t0   vbench 0  bench_reg
 Xrt1      t1_b   t1   vbench 0  bench_reg
 Xrt2      t2_b   t2   vbench 0  bench_reg
@@ -76,3 +70,56 @@ Xrsq      sq_b   sq   vbench 0  bench_reg
 * ---------------------------------------------------------------------------
 Xc2c      pi_p pi_n  ck ckb  vpi 0  clk_c2c
 
+
+* ---------------------------------------------------------------------------
+* Interpolator load
+* ---------------------------------------------------------------------------
+* The input stage of clk_pi as the I and Q lines see it in the other bits,
+* each at 8 units a phase and both signs positive, so that one pair of every
+* phase conducts. An idle pair loads a line less than a conducting one. The
+* copies share every node by symmetry, so one stage with each width, current
+* and capacitance times copies stands for all of them. Static register
+* lines are tied to the rails.
+.subckt clk_pi_load ip in qp qn vdd vss copies=7
+Rbias  vdd   vb    {12k*rscale/copies}
+Nbias  vb    vb    vss   vss  nmos_lvt  l=20n nfin={2*copies}
+Rlp    vdd   outp  {400*rscale/copies}
+Rln    vdd   outn  {400*rscale/copies}
+
+* signed pairs
+Nipa   outn  ip    sip   vss  nmos_slvt l=20n nfin={24*copies}
+Nipb   outp  in    sip   vss  nmos_slvt l=20n nfin={24*copies}
+Nima   outp  ip    sim   vss  nmos_slvt l=20n nfin={24*copies}
+Nimb   outn  in    sim   vss  nmos_slvt l=20n nfin={24*copies}
+Nqpa   outn  qp    sqp   vss  nmos_slvt l=20n nfin={24*copies}
+Nqpb   outp  qn    sqp   vss  nmos_slvt l=20n nfin={24*copies}
+Nqma   outp  qp    sqm   vss  nmos_slvt l=20n nfin={24*copies}
+Nqmb   outn  qn    sqm   vss  nmos_slvt l=20n nfin={24*copies}
+
+* sign switches
+Nsip   sip   vdd   srci  vss  nmos_slvt l=20n nfin={48*copies}
+Nsim   sim   vss   srci  vss  nmos_slvt l=20n nfin={48*copies}
+Nsqp   sqp   vdd   srcq  vss  nmos_slvt l=20n nfin={48*copies}
+Nsqm   sqm   vss   srcq  vss  nmos_slvt l=20n nfin={48*copies}
+
+* eight units on each phase
+Nui    ui    vb    vss   vss  nmos_lvt  l=20n nfin={32*copies}
+Nsii   srci  vdd   ui    vss  nmos_slvt l=20n nfin={32*copies}
+Nsqi   srcq  vss   ui    vss  nmos_slvt l=20n nfin={32*copies}
+Nuq    uq    vb    vss   vss  nmos_lvt  l=20n nfin={32*copies}
+Nsiq   srci  vss   uq    vss  nmos_slvt l=20n nfin={32*copies}
+Nsqq   srcq  vdd   uq    vss  nmos_slvt l=20n nfin={32*copies}
+
+* wire load
+Cvb    vb    vss   {0.15f*wscale*copies}
+Coutp  outp  vss   {0.15f*wscale*copies}
+Coutn  outn  vss   {0.15f*wscale*copies}
+Csip   sip   vss   {0.15f*wscale*copies}
+Csim   sim   vss   {0.15f*wscale*copies}
+Csqp   sqp   vss   {0.15f*wscale*copies}
+Csqm   sqm   vss   {0.15f*wscale*copies}
+Csrci  srci  vss   {0.15f*wscale*copies}
+Csrcq  srcq  vss   {0.15f*wscale*copies}
+Cui    ui    vss   {1.2f*wscale*copies}
+Cuq    uq    vss   {1.2f*wscale*copies}
+.ends clk_pi_load
