@@ -113,3 +113,15 @@ Each failure met while the blocks and benches were built is kept here with its c
   the two dividers.
 - The word stream was aligned to the slicer record with a search of a single shift when the copy ran to the end of
   the record, so a lag of more than one decision read as no alignment. The search now covers 63 decisions.
+- The seven load interpolators cost about a fifth of the lane's device evaluations. They all sit at 8 units a phase
+  with both signs positive, so one input stage with every width, current and capacitance times seven now loads the
+  I and Q lines, and the eye and energy at tt matched the seven copies to four digits. A time step of 5 ps aborted
+  the lane at ss_lr (timestep too small at 35 ps) and 10 ps aborted it at tt, so the step is held to 3 ps. The
+  lane still costs 4.57 CPU s a bit at tt against 2. Every UI holds two source corners, and ngspice cuts its step
+  tenfold after each. Keeping the corners out of the breakpoint list (B sources of time, or a minimum breakpoint
+  spacing of 21 ps) made the run abort within the first nanosecond as well.
+- With the error slicers checked, ss_lr reads 3 errors of 381 (the data path has none). Three error samples of
+  d[k] = 1 read 1 where the input at the slicer clock crossing is 56 mV, 8 mV below the 64 mV threshold that the
+  bench interpolates between the DAC codes it bisects (guard one DAC step, 7.1 mV). The 2 ps record of the
+  clean-clone CI run shows the same at five samples. Either the slicer's aperture offset (several ps after the
+  crossing) or the interpolated threshold can cause it, and neither is yet measured at ss_lr.
