@@ -244,9 +244,9 @@ def slicer_copies(record, kind, vdd):
 def measure_lane(record, victim, vdd, threshold, guard):
     """Errors, eye and energy of a lane record.
 
-    A bit is wrong when its decision or a copy of it differs from the sent bit, when its error
-    sample disagrees with the threshold (decisions of 1 only, outside +-guard of the threshold),
-    or when a copy of the error sample differs from it."""
+    A bit is wrong when its decision or a copy of it differs from the sent bit, or when a copy of
+    its error sample differs from that sample. Error samples that disagree with the threshold
+    (decisions of 1 only, outside +-guard of it) are counted on their own."""
     t = record["time"]
     v = record["v(dp)"] - record["v(dn)"]
 
@@ -290,12 +290,13 @@ def measure_lane(record, victim, vdd, threshold, guard):
             wrong |= stage
 
         # error samples against the threshold where d[k] = 1, and their copies
+        # The level is read at the clock crossing, several ps before the slicer decides, so a
+        # disagreement is printed but not counted as a bit error.
         levels = np.interp(stream.times[window], t, v)
         judged = (stream.bits[window] == 1) & (np.abs(levels - threshold) > guard)
         stage = judged & (samples.bits[window] != (levels > threshold))
         checks["error_slicer_errors"] = int(np.count_nonzero(stage))
         checks["error_samples_judged"] = int(np.count_nonzero(judged))
-        wrong |= stage
         for name in ("des", "word"):
             stage = placed[f"error_{name}"][window] != samples.bits[window]
             checks[f"error_{name}_errors"] = int(np.count_nonzero(stage))

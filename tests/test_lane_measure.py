@@ -169,7 +169,6 @@ def test_stuck_output_counts_errors():
     (Plan(slicer_flips=(240,)), "slicer_errors"),
     (Plan(flips={("d", "des", 0): ((27, 1),)}), "des_errors"),
     (Plan(flips={("d", "word", 1): ((6, 5),)}), "word_errors"),
-    (Plan(error_flips=(241,)), "error_slicer_errors"),
     (Plan(flips={("e", "des", 1): ((27, 2),)}), "error_des_errors"),
     (Plan(flips={("e", "word", 0): ((6, 9),)}), "error_word_errors"),
 ])
@@ -179,13 +178,19 @@ def test_one_flipped_bit_is_one_error(plan, stage):
     assert result.checks[stage] == 1
 
 
+def test_flipped_error_sample_is_counted_apart_from_bit_errors():
+    result = measure(Plan(error_flips=(241,)))
+    assert result.errors == 0
+    assert result.checks["error_slicer_errors"] == 1
+
+
 def test_error_sample_inside_guard_is_not_judged():
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
     one = 240 + int(np.argmax(victim[240:] == 1))
     result = measure(Plan(levels={one: THRESHOLD + GUARD / 2}, error_flips=(one,)))
-    assert result.errors == 0
+    assert result.checks["error_slicer_errors"] == 0
     result = measure(Plan(levels={one: THRESHOLD + 2 * GUARD}, error_flips=(one,)))
-    assert result.errors == 1 and result.checks["error_slicer_errors"] == 1
+    assert result.errors == 0 and result.checks["error_slicer_errors"] == 1
 
 
 # ---------------------------------------------------------------------------
