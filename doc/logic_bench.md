@@ -42,7 +42,8 @@ The sampled voltage of bit b at instant t is the sum of s_m pulse(t - m UI - ske
 sum of asym over the same shifts, both neighbours' crosstalk and the offset. The data decision is v > 0 and the error
 decision is v > dac_v[code], each with its own noise draw.
 
-Two cases are committed. `tests/cases/model_tt.json` is made from the clean-clone CI run's block runs at tt, with the
+Two cases are committed. `tests/cases/model_tt.json` is made from the block runs at tt of a clean-clone CI run on commit c4e8f5d (the
+lane bench's folder `build/signoff/tercel/spec/lane/tt`, with the first DAC and phase-table decks), with the
 slicer's aperture offset of 6.2 ps and the budget's 1.0 mV rms noise and 0.4 ps rms jitter. Its h0 is 95.7 mV.
 `tests/cases/model_tt_closed.json` is the same channel with a first-order low-pass at 0.8 GHz at every slicer input,
 as from an amplifier loaded with far too much capacitance. Its h0 falls to 21 mV, and its eye over PRBS7 is -48 mV
