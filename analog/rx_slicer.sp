@@ -30,7 +30,7 @@ Cinta   xa   vss {5f*cscale}
 Cintb   xb   vss {5f*cscale}
 
 * regenerative pair
-Nlata   sa   sb   xa   vss nmos_slvt l=20n nfin=24  ; referred at 0.31 mV/mV, 1.6 mV sigma a device
+Nlata   sa   sb   xa   vss nmos_slvt l=20n nfin=24  ; referred at 0.42 to 0.63 mV/mV, 2.1 to 3.2 mV a device
 Nlatb   sb   sa   xb   vss nmos_slvt l=20n nfin=24  ; as Nlata
 Nlpa    sa   sb   vdd  vdd pmos_slvt l=20n nfin=12  ; referred at 0.05 mV/mV, restores the losing side
 Nlpb    sb   sa   vdd  vdd pmos_slvt l=20n nfin=12  ; as Nlpa

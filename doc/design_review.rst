@@ -140,13 +140,14 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - partly covered: lane and model pending
    * - 19
      - The threshold pair refers to the input with a gain of 1.70, so the DAC step at the input was 9.8 mV against
-       5 to 6 mV.
+       5 to 6 mV, and the slicer offset was 16.9 mV (tt), 15.9 mV (ss) and 20.0 mV (ff) 3σ against 15 mV.
      - medium
      - 400 ohm in front of the threshold gates, as the amplifier's load is in front of the signal gates, and a DAC
        unit of 275 ohm.
      - ``benches/rx_dac.sp`` (``step_mv_max``, ``step_mv_min``, ``threshold_full_scale_mv``) for the step, and
        ``benches/mismatch.py`` (``slicer_offset_3sigma_mv`` at tt, ss and ff, 20 seeds each) for the offset
-     - step covered; the offset is over 15 mV (pending)
+     - covered: threshold gain 0.98, step 5.17 to 5.49 mV (tt) and 5.29 to 5.77 mV (ff), offset 11.5 mV (tt),
+       13.8 mV (ss) and 11.5 mV (ff) 3σ
    * - 26
      - A divider reset released from the word clock lands anywhere in the CK period, and one release in two gives
        the wrong order.

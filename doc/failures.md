@@ -70,8 +70,10 @@ Each failure met while the blocks and benches were built is kept here with its c
 - The seeded mismatch bench measured the slicer offset at 16.9 mV (tt), 15.9 mV (ss) and 20.0 mV (ff) 3σ against
   15 mV. A least-squares fit of the 20 offsets at each corner to the pair differences of `delvtrand` refers the
   threshold pair at 1.4 to 2.2 mV/mV, not 1, and the regenerative pair (24 fins) at 0.5 to 0.6 mV/mV, not 0.31, so
-  these two pairs give most of the spread. The fix is a threshold gain near one and a wider regenerative pair, and
-  the row stays pending until the bench meets the budget.
+  these two pairs give most of the spread. That slicer had a threshold gain of 1.7. With the 400 Ω in front of the
+  threshold gates (gain 0.98) the same bench gives 11.5 mV (tt), 13.8 mV (ss) and 11.5 mV (ff), and the fit refers
+  the threshold pair at 1.00 to 1.08 and the regenerative pair at 0.42 to 0.63. The regenerative pair was left at
+  24 fins, because the budget is met without the extra load on xa, xb, sa and sb.
 
 ## 6 Clock lane
 

@@ -39,18 +39,20 @@ map (0.63 ps), so it is the figure to add to the transient table's largest step 
 
 ## 2 Results
 
-The table gives the figures of one run of 20 seeds at each corner. The 3σ figure is |mean| + 3σ. With 20 seeds a
-σ carries a standard error of about 16% of its value, which is about 2.7 mV on the slicer's 3σ at tt.
+The table gives the figures of 20 seeds at each corner. The slicer, rx_amp and root-sum-square rows come from a
+run with the threshold gain at 0.98 (400 Ω in front of the threshold gates), and the interpolator rows from an
+earlier run. The 3σ figure is |mean| + 3σ. With 20 seeds a σ carries a standard error of about 16% of its value,
+which is about 2.0 mV on the slicer's 3σ at ss.
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| slicer offset mean (mV) | −0.12 | −0.52 | 0.48 | |
-| slicer offset σ (mV) | 5.59 | 5.12 | 6.50 | |
-| slicer offset 3σ (mV) | 16.9 | 15.9 | 20.0 | 15 |
+| slicer offset mean (mV) | −0.42 | −0.62 | −0.42 | |
+| slicer offset σ (mV) | 3.70 | 4.40 | 3.70 | |
+| slicer offset 3σ (mV) | 11.5 | 13.8 | 11.5 | 15 |
 | rx_amp offset mean (mV) | −0.16 | −0.15 | −0.16 | |
 | rx_amp offset σ (mV) | 2.92 | 2.69 | 3.00 | |
 | rx_amp offset 3σ (mV) | 8.9 | 8.2 | 9.2 | 10 |
-| root-sum-square of the two 3σ offsets (mV) | 19.1 | 17.9 | 22.0 | 18 |
+| root-sum-square of the two 3σ offsets (mV) | 14.6 | 16.1 | 14.7 | 18 |
 | largest interpolator step, sinusoidal map (ps) | 3.02 | 2.94 | 3.00 | |
 | largest rise of a step, sinusoidal map (ps) | 0.55 | 0.47 | 0.53 | |
 | largest interpolator step, table map (ps) | 4.11 | | | 4 |
@@ -59,9 +61,12 @@ The table gives the figures of one run of 20 seeds at each corner. The 3σ figur
 With the table map at tt the largest step has a mean of 3.86 ps and a σ of 0.13 ps over the seeds, and 3 of the
 20 seeds exceed 4 ps.
 
-A least-squares fit of the slicer offsets to the pair differences of `delvtrand` refers the signal pair at 0.9 to
-1.1 mV/mV, the threshold pair at 1.4 to 2.2 mV/mV and the regenerative pair at 0.5 to 0.6 mV/mV. Every other pair
-refers at under 0.2 mV/mV.
+The slicer offsets of tt and ff have the same spread, but not seed by seed (8 of the 20 seeds differ by one 2 mV
+step). A least-squares fit of the slicer offsets to the pair differences of `delvtrand` refers the signal pair at
+0.95 to 1.02 mV/mV, the threshold pair at 1.00 to 1.08 mV/mV, the regenerative NMOS pair at 0.42 (tt, ff) to 0.63
+mV/mV (ss) and the PMOS pair at under 0.12 mV/mV. The regenerative pair is the largest term at ss. With the
+threshold gain at 1.7 the same fit gave 1.4 to 2.2 mV/mV for the threshold pair and 0.5 to 0.6 mV/mV for the
+regenerative pair.
 
 ## 3 Cost
 
@@ -70,6 +75,7 @@ The table gives the CPU time of each run. The two runs of all three corners ran 
 | Run | CPU seconds |
 |---|---|
 | tt, ss and ff, 20 seeds each | 478 and 580 |
+| tt, ss and ff one at a time, 20 seeds each, threshold gain 0.98 | 178, 189 and 180 |
 | tt with the table map, 20 seeds | 182 |
 | unseeded phase table at tt (`benches/interp.sp`) | 985 |
 
