@@ -13,6 +13,7 @@ module tercel_mm_pd (
     output logic              probe,
     output logic              update,
     output logic signed [11:0] votes,
+    output logic              sparse,
     output logic [5:0]        ones
 );
 
@@ -99,6 +100,16 @@ module tercel_mm_pd (
     assign cross_product    = $signed({2'b0, late_share}) - $signed({2'b0, early_share});
     assign climb_vote       = 12'(cross_product >>> 5);
 
+    // sparse ones
+    // Balanced data give half ones, but a slicer clock on the symbol crossing sees a one only where two ones meet,
+    // about a quarter of the samples, at a level that stays flat over several codes. The climb has no gradient
+    // there, so fewer than 3/8 ones over both halves of a frame asks the loop to step later until the eye returns.
+    localparam logic [8:0] SPARSE_ONES = 9'd96;
+
+    logic [8:0] frame_ones;
+
+    assign frame_ones = {1'b0, ones_early} + {1'b0, ones_late_total};
+
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             total       <= '0;
@@ -108,6 +119,7 @@ module tercel_mm_pd (
             above_late  <= '0;
             update      <= 1'b0;
             votes       <= '0;
+            sparse      <= 1'b0;
             ones        <= '0;
         end else begin
             ones <= one_count;
@@ -126,10 +138,12 @@ module tercel_mm_pd (
             if (!enable) begin
                 total  <= '0;
                 update <= 1'b0;
+                sparse <= 1'b0;
             end else if (sum_point) begin
                 total  <= '0;
                 update <= 1'b1;
                 votes  <= (climb ? climb_vote : total + 12'(mm_sum)) + 12'(lock_bias);
+                sparse <= climb && (frame_ones < SPARSE_ONES);
             end else begin
                 total  <= total + 12'(mm_sum);
                 update <= 1'b0;

@@ -9,6 +9,7 @@ module tercel_pi_filter (
     input  logic               enable,
     input  logic               update,
     input  logic signed [11:0] votes,
+    input  logic               sparse,
     input  logic [3:0]         integral_shift,
     input  logic [7:0]         dead_band,
     input  logic               probe,
@@ -63,6 +64,8 @@ module tercel_pi_filter (
         end else if (load) begin
             code     <= start_code;
             integral <= '0;
+        end else if (enable && update && sparse) begin
+            code <= code + 6'd1;
         end else if (enable && update && votes != 0) begin
             // an update without votes says nothing, so neither path moves the code on it
             integral <= integral_next;

@@ -72,6 +72,7 @@ module tercel_top (
         logic [31:0]        err_word;
         logic               probe;
         logic               update;
+        logic               sparse;
         logic signed [11:0] votes;
 
         tercel_prbs_gen generator (
@@ -91,11 +92,11 @@ module tercel_top (
 
         tercel_mm_pd detector (
             .wclk, .rst_n, .data_word, .err_word, .frame_word, .enable (loops_enable), .climb, .lock_bias,
-            .probe, .update, .votes, .ones (ones[6 * b +: 6])
+            .probe, .update, .votes, .sparse, .ones (ones[6 * b +: 6])
         );
 
         tercel_pi_filter filter (
-            .wclk, .rst_n, .load, .start_code (start_phase[6 * b +: 6]), .enable (loops_enable), .update, .votes,
+            .wclk, .rst_n, .load, .start_code (start_phase[6 * b +: 6]), .enable (loops_enable), .update, .votes, .sparse,
             .integral_shift, .dead_band, .probe,
             .code (phase_codes[6 * b +: 6]), .therm (pi_therm[16 * b +: 16]), .sign (pi_sign[2 * b +: 2])
         );

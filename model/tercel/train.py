@@ -364,13 +364,16 @@ class Harness:
                     self.link.delay_s, self.link.gain = drift(index / max(hold - 1, 1))
                 await self.period()
                 held_trained = held_trained and bool(dut.trained.value)
-        self.watch = None
-        self.link.delay_s, self.link.gain = 0.0, 1.0
 
-        codes = [await self.read(CODES + bit) for bit in range(link.BITS)]
+        # The error counts are read first, under the drift's last state and with the decisions still recorded.
+        # The checkers see each word a few words after it is sampled, so a drift undone before the reads would
+        # step the clock back by the whole ramp in words that the decision check never saw.
         errors = [await self.read(ERRORS + bit) for bit in range(link.BITS)]
+        self.watch = None
+        codes = [await self.read(CODES + bit) for bit in range(link.BITS)]
         lock_words = [await self.read(LOCK_WORDS + bit) for bit in range(link.BITS)]
         status = await self.read(STATUS)
+        self.link.delay_s, self.link.gain = 0.0, 1.0
         after = [total - before for total, before in zip(errors, errors_at_trained)] if trained else errors
         return self.result(start, words, trained, failed, held_trained, record, codes, errors, after, lock_words,
                            status, limit)
