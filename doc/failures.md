@@ -218,6 +218,21 @@ Each failure met while the blocks and benches were built is kept here with its c
 - On the same bench a bit declared lock with the DAC code at 63 when the DAC's full scale was below the data
   level, and the line walker cleared two thermometer lines in one cycle from the half-written 15/16 corner state.
   A pinned DAC code now clears a lock, and no line fault was seen again after the line walker was reworked.
+- The logic bench's drift case counted 4 errors on bit 2 and 12 on bit 7 after `trained` in the RTL's checkers,
+  while the decisions recorded over the hold held none. The harness undid the drift as soon as the hold ended, a
+  step of 15 ps and of h0 from 0.8 to 1.0 in one word, and only then read the CODES and ERRORS registers, so each
+  count took in words after the step that the decision check never saw (bit 7 is read last). The wrap was not the
+  cause. The sampler keeps each bit's sampling instant continuous across a 63/0 step and moves only the word
+  boundary by two symbols, so a free-running checker sees no gap, and in a drift run bit 7 crossed the wrap 21
+  times after `trained` with no count. With the dead band at 0, as on the branch that gave the counts, the old
+  harness let bit 0 count 3 errors 36 words after the step, and none during the hold. The harness now reads ERRORS
+  first, records decisions through those reads and undoes the drift after every read, and the same run then counts
+  no error. The checker needs no re-seed rule for a wrap.
+- On the model bench's tt case every start that put the bits 0.4 UI late of their lock timed out, with the bits
+  resting at DAC codes 2 to 4. There the slicer clock sits on the symbol crossing, where a decision is one only
+  where two ones meet (a quarter of the samples) at a level that stays near 30 mV over four to five codes, so the
+  climb casts no vote and the lock rule is met. A frame with fewer than 96 ones in its 256 counted samples now steps
+  the loop code up by one. PRBS7 gives 64 or 65 ones in every 128 bits, so a bit inside the eye never meets this.
 
 ## 10 Model
 

@@ -143,6 +143,12 @@ phase holds while the data level is still on its way. The loop updates once a fr
 the frame so that both codes are judged against the same threshold. The lane therefore samples at c and c + 1 in
 turn, which is one step of dither.
 
+A slicer clock on the symbol crossing sees a one only where two ones meet, so about a quarter of its decisions are
+ones, and their level stays flat over several codes (about 30 mV over codes 6 to 9 of bit 0 in the model bench's tt
+case). The climb finds no gradient there. A frame with fewer than 96 ones in its 256 counted samples therefore steps
+the loop code up by one, whatever its vote, and leaves the integral alone. PRBS7 gives 64 or 65 ones in every 128
+consecutive bits, so a bit inside the eye never meets this rule.
+
 The Mueller-Muller detector votes on d[k] = 1 with the patterns 110 and 011 (in time order d[k−1] d[k] d[k+1]).
 Pattern 110 votes e[k] and pattern 011 votes its inverse, both read as the sign of h(+1) − h(−1), and the loop
 updates every 8 words.

@@ -12,8 +12,9 @@ transmit side is not looped back. The harness sends PRBS7 with the seeds of the 
 held low.
 
 Each bit is sampled at the instant of its phase code in the case's phase table, the odd slicer one UI and the duty
-error later, with seeded noise and jitter. A code step across the 63/0 wrap slips the bit's stream by two symbols,
-one for each slicer, as on silicon. Lock words are counted from the `wclk` rise that takes the start write to the
+error later, with seeded noise and jitter. A code step across the 63/0 wrap keeps the sampling instant continuous
+and moves the word boundary by two symbols, one for each slicer, as on silicon, so the decisions in time order run
+on without a gap. Lock words are counted from the `wclk` rise that takes the start write to the
 first cycle with `trained` asserted, and a start that has not trained within 2000 words reports 2001.
 
 ## 2 Model case
@@ -63,8 +64,8 @@ registers, and LOCK_TIMEOUT and CHECK_TIMEOUT are both set to 2000 words. The re
 | phase, dac, locked, capture_edge | each bit's CODES register at the end |
 | dither | peak-to-peak phase code of each bit over the 256 words after `trained` |
 | rtl_errors, rtl_lock_words | each bit's ERRORS and LOCK_WORDS registers at the end |
-| rtl_errors_after_trained | growth of each bit's ERRORS register from `trained` to the end |
-| decision_errors | errors of each bit's decisions over the hold, by a self-seeded PRBS7 check |
+| rtl_errors_after_trained | growth of each bit's ERRORS register from `trained` to the end of the hold |
+| decision_errors | errors of each bit's decisions over the hold and the ERRORS reads, by a self-seeded PRBS7 check |
 | line_faults | interpolator steps that moved more than one line or a sign under current |
 
 ## 4 Cases
