@@ -103,8 +103,8 @@ module tercel_mm_pd (
     // sparse ones
     // Balanced data give half ones, but a slicer clock on the symbol crossing sees a one only where two ones meet,
     // about a quarter of the samples, at a level that stays flat over several codes. The climb has no gradient
-    // there, so fewer than 3/8 ones over both halves of a frame asks the loop to step later until the eye returns.
-    localparam logic [8:0] SPARSE_ONES = 9'd96;
+    // there, so fewer than 7/16 ones over both halves of a frame asks the loop to step later until the eye returns.
+    localparam logic [8:0] SPARSE_ONES = 9'd112;
 
     logic [8:0] frame_ones;
 

@@ -231,8 +231,10 @@ Each failure met while the blocks and benches were built is kept here with its c
 - On the model bench's tt case every start that put the bits 0.4 UI late of their lock timed out, with the bits
   resting at DAC codes 2 to 4. There the slicer clock sits on the symbol crossing, where a decision is one only
   where two ones meet (a quarter of the samples) at a level that stays near 30 mV over four to five codes, so the
-  climb casts no vote and the lock rule is met. A frame with fewer than 96 ones in its 256 counted samples now steps
-  the loop code up by one. PRBS7 gives 64 or 65 ones in every 128 bits, so a bit inside the eye never meets this.
+  climb casts no vote and the lock rule is met. A frame with fewer than 96 ones in its 256 counted samples was made
+  to step the loop code up by one, and every tt start then trained. At ss_lr bits also rested at the crossing's
+  edges with 31% to 39% ones, so the bound is now 112 ones (7/16). PRBS7 gives 64 or 65 ones in every 128 bits, so
+  a bit inside the eye never meets this rule.
 
 ## 10 Model
 

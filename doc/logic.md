@@ -145,7 +145,7 @@ turn, which is one step of dither.
 
 A slicer clock on the symbol crossing sees a one only where two ones meet, so about a quarter of its decisions are
 ones, and their level stays flat over several codes (about 30 mV over codes 6 to 9 of bit 0 in the model bench's tt
-case). The climb finds no gradient there. A frame with fewer than 96 ones in its 256 counted samples therefore steps
+case). The climb finds no gradient there. A frame with fewer than 112 ones in its 256 counted samples therefore steps
 the loop code up by one, whatever its vote, and leaves the integral alone. PRBS7 gives 64 or 65 ones in every 128
 consecutive bits, so a bit inside the eye never meets this rule.
 
@@ -214,8 +214,8 @@ those of the last run of each.
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 45 420 cells of which 4 914 flip-flops |
-| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 724 and 772 words (1317 from DAC code 63 with the climb), no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 45 746 cells of which 4 922 flip-flops |
+| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 788 and 772 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | smoke testbench with bit 5 low from the start (`+dead`), LOCK_TIMEOUT 1500 | Icarus 13 | `train_fail` asserted from the adapt state, the dead bit's LOCK_WORDS 1554, the other seven bits locked |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and probe reversals | Icarus 13 | 10 888 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
 | reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |

@@ -86,20 +86,18 @@ that it tests its own rule.
 
 ## 5 Results
 
-The bench was last run on the RTL of the logic's datasheet with the cross-product climb, with the case
-`model_tt.json`. It took 329 CPU seconds and printed `failures = 1`, `closed_eye_flagged = 1` and
+The bench was last run on the RTL of the logic's datasheet, with the sparse-ones rule of its section 5.1 at 112 ones,
+with the case `model_tt.json`. It took 304 CPU seconds and printed `failures = 0`, `closed_eye_flagged = 1` and
 `reset_unknown_outputs = 0`. The results of each case are given below.
 
 | Case | Result | Figures |
 |---|---|---|
-| extreme_starts | pass | trained in 933 to 1443 words, no error after `trained`, DAC codes 9 to 11, dither 3 to 7 codes |
+| extreme_starts | pass | trained in 515 to 1395 words, no error after `trained`, DAC codes 9 to 11, dither 1 to 4 codes |
 | closed_eye | pass | `train_fail` raised when the check timed out, DAC codes 1 to 3 |
 | stuck_low | pass | `train_fail` raised, bit 5 never locked |
 | pinned_level | pass | no bit locked with its DAC code at 0 or at 63 |
-| word_phases | pass | trained in 658 words at both shifts, every bit took the edge its word clock names, dither 2 to 4 codes |
-| drift | fail | trained in 707 words and tracked the drift (DAC codes 10 to 7 or 8), but the RTL's checkers counted 4 errors on bit 2 and 12 on bit 7 after `trained` |
+| word_phases | pass | trained in 658 words at both shifts, every bit took the edge its word clock names, dither 1 to 2 codes |
+| drift | pass | trained in 658 words and tracked the drift (DAC codes 10 to 7 or 8, phase codes moving by 8 to 13) with no error in the RTL's checkers or in the decisions |
 
-In the drift case the harness's own self-seeded check found no error in the same decision streams. Bits 2 and 7 are
-the two whose phase codes crossed the 63/0 wrap during the drift, and the cause of the checker's count is not found
-yet. The largest dither seen after `trained` without drift was 7 codes peak to peak (late_dac0 bit 0 and mixed_22 bit
-5), against the budget's one largest interpolator step.
+No line fault was seen in any case. The largest dither after `trained` without drift was 4 codes peak to peak
+(early_dac63 bit 7), which includes the climb's own step between c and c + 1.
