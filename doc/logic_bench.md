@@ -101,3 +101,22 @@ with the case `model_tt.json`. It took 304 CPU seconds and printed `failures = 0
 
 No line fault was seen in any case. The largest dither after `trained` without drift was 4 codes peak to peak
 (early_dac63 bit 7), which includes the climb's own step between c and c + 1.
+
+## 6 Training on the model bench's cases
+
+The 18 starts of section 3 were run by `tercel.train.run` on the same RTL with the model bench's tt and ss_lr cases,
+which carry no noise and no jitter. The distance from the eye's centre is taken at the midpoint of the loop code and
+its probe, against the middle of the span of codes whose decisions follow the PRBS7 stream with a positive margin.
+The results are given below.
+
+| Corner | Trained | Lock words | DAC codes | Dither | Distance from the eye's centre | CPU seconds |
+|---|---|---|---|---|---|---|
+| tt | 18 of 18 | 499 to 1607 | 8 to 11 | 1 to 6 codes | −12.6 to +3.1 ps | 438 |
+| ss_lr | 12 of 18 | 467 to 1607 | 1 to 10 | 1 to 3 codes | −26.0 to +20.9 ps | 523 |
+
+No start counted an error after `trained` or made a line fault. At ss_lr the six starts with bits 0.4 UI late of
+their lock time out. Bits 1 and 6 rest at codes 3 and 37 with DAC codes 1 to 7, where the level changes by less than
+one DAC step from one code to the next, so the climb's votes stay inside the dead band and the check counts errors
+while the bits drift. Several trained ss_lr bits rest on a shoulder of the level (about 45 mV for bit 1 over codes 2
+to 7, against a peak of 65 mV at code 16). The margin of ss_lr bit 1 never falls to zero between its two eyes, so
+its distance is not given.
