@@ -235,6 +235,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   to step the loop code up by one, and every tt start then trained. At ss_lr bits also rested at the crossing's
   edges with 31% to 39% ones, so the bound is now 112 ones (7/16). PRBS7 gives 64 or 65 ones in every 128 bits, so
   a bit inside the eye never meets this rule.
+- On the model bench's ss_lr case 12 of the 18 training starts trained, and the six with bits 0.4 UI late of their
+  lock timed out. Bits 1 and 6 rested at codes 3 and 37 with DAC codes 1 to 7, and several trained bits rested on a
+  shoulder of the level up to 26 ps from the eye's centre. The case carries no noise, so the fraction above the
+  threshold moves in steps of whole PRBS patterns, and over these codes the level changes by less than one DAC step
+  (9.9 mV) a code. The climb's votes then stay inside the dead band of 8 votes. This is not fixed.
 
 ## 10 Model
 
