@@ -239,7 +239,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   lock timed out. Bits 1 and 6 rested at codes 3 and 37 with DAC codes 1 to 7, and several trained bits rested on a
   shoulder of the level up to 26 ps from the eye's centre. The case carries no noise, so the fraction above the
   threshold moves in steps of whole PRBS patterns, and over these codes the level changes by less than one DAC step
-  (9.9 mV) a code. The climb's votes then stay inside the dead band of 8 votes. This is not fixed.
+  (9.9 mV) a code. The climb's votes then stay inside the dead band of 8 votes. With the dead band written to 4
+  votes through LOOP[15:8], 5 of those 6 starts trained, but one bit dithered over 9 codes after `trained`. At 2
+  votes 4 of 6 trained and two of them counted errors after `trained`. The reset value stays at 8, and the stall is
+  not fixed.
 
 ## 10 Model
 
