@@ -12,8 +12,9 @@ transmit side is not looped back. The harness sends PRBS7 with the seeds of the 
 held low.
 
 Each bit is sampled at the instant of its phase code in the case's phase table, the odd slicer one UI and the duty
-error later, with seeded noise and jitter. A code step across the 63/0 wrap slips the bit's stream by two symbols,
-one for each slicer, as on silicon. Lock words are counted from the `wclk` rise that takes the start write to the
+error later, with seeded noise and jitter. A code step across the 63/0 wrap keeps the sampling instant continuous
+and moves the word boundary by two symbols, one for each slicer, as on silicon, so the decisions in time order run
+on without a gap. Lock words are counted from the `wclk` rise that takes the start write to the
 first cycle with `trained` asserted, and a start that has not trained within 2000 words reports 2001.
 
 ## 2 Model case
@@ -64,8 +65,8 @@ registers, and LOCK_TIMEOUT and CHECK_TIMEOUT are both set to 2000 words. The re
 | phase, dac, locked, capture_edge | each bit's CODES register at the end |
 | dither | peak-to-peak phase code of each bit over the 256 words after `trained` |
 | rtl_errors, rtl_lock_words | each bit's ERRORS and LOCK_WORDS registers at the end |
-| rtl_errors_after_trained | growth of each bit's ERRORS register from `trained` to the end |
-| decision_errors | errors of each bit's decisions over the hold, by a self-seeded PRBS7 check |
+| rtl_errors_after_trained | growth of each bit's ERRORS register from `trained` to the end of the hold |
+| decision_errors | errors of each bit's decisions over the hold and the ERRORS reads, by a self-seeded PRBS7 check |
 | line_faults | interpolator steps that moved more than one line or a sign under current |
 
 ## 4 Cases
@@ -86,20 +87,37 @@ that it tests its own rule.
 
 ## 5 Results
 
-The bench was last run on the RTL of the logic's datasheet with the cross-product climb, with the case
-`model_tt.json`. It took 329 CPU seconds and printed `failures = 1`, `closed_eye_flagged = 1` and
+The bench was last run on the RTL of the logic's datasheet, with the sparse-ones rule of its section 5.1 at 112 ones,
+with the case `model_tt.json`. It took 304 CPU seconds and printed `failures = 0`, `closed_eye_flagged = 1` and
 `reset_unknown_outputs = 0`. The results of each case are given below.
 
 | Case | Result | Figures |
 |---|---|---|
-| extreme_starts | pass | trained in 933 to 1443 words, no error after `trained`, DAC codes 9 to 11, dither 3 to 7 codes |
+| extreme_starts | pass | trained in 515 to 1395 words, no error after `trained`, DAC codes 9 to 11, dither 1 to 4 codes |
 | closed_eye | pass | `train_fail` raised when the check timed out, DAC codes 1 to 3 |
 | stuck_low | pass | `train_fail` raised, bit 5 never locked |
 | pinned_level | pass | no bit locked with its DAC code at 0 or at 63 |
-| word_phases | pass | trained in 658 words at both shifts, every bit took the edge its word clock names, dither 2 to 4 codes |
-| drift | fail | trained in 707 words and tracked the drift (DAC codes 10 to 7 or 8), but the RTL's checkers counted 4 errors on bit 2 and 12 on bit 7 after `trained` |
+| word_phases | pass | trained in 658 words at both shifts, every bit took the edge its word clock names, dither 1 to 2 codes |
+| drift | pass | trained in 658 words and tracked the drift (DAC codes 10 to 7 or 8, phase codes moving by 8 to 13) with no error in the RTL's checkers or in the decisions |
 
-In the drift case the harness's own self-seeded check found no error in the same decision streams. Bits 2 and 7 are
-the two whose phase codes crossed the 63/0 wrap during the drift, and the cause of the checker's count is not found
-yet. The largest dither seen after `trained` without drift was 7 codes peak to peak (late_dac0 bit 0 and mixed_22 bit
-5), against the budget's one largest interpolator step.
+No line fault was seen in any case. The largest dither after `trained` without drift was 4 codes peak to peak
+(early_dac63 bit 7), which includes the climb's own step between c and c + 1.
+
+## 6 Training on the model bench's cases
+
+The 18 starts of section 3 were run by `tercel.train.run` on the same RTL with the model bench's tt and ss_lr cases,
+which carry no noise and no jitter. The distance from the eye's centre is taken at the midpoint of the loop code and
+its probe, against the middle of the span of codes whose decisions follow the PRBS7 stream with a positive margin.
+The results are given below.
+
+| Corner | Trained | Lock words | DAC codes | Dither | Distance from the eye's centre | CPU seconds |
+|---|---|---|---|---|---|---|
+| tt | 18 of 18 | 499 to 1607 | 8 to 11 | 1 to 6 codes | −12.6 to +3.1 ps | 438 |
+| ss_lr | 12 of 18 | 467 to 1607 | 1 to 10 | 1 to 3 codes | −26.0 to +20.9 ps | 523 |
+
+No start counted an error after `trained` or made a line fault. At ss_lr the six starts with bits 0.4 UI late of
+their lock time out. Bits 1 and 6 rest at codes 3 and 37 with DAC codes 1 to 7, where the level changes by less than
+one DAC step from one code to the next, so the climb's votes stay inside the dead band and the check counts errors
+while the bits drift. Several trained ss_lr bits rest on a shoulder of the level (about 45 mV for bit 1 over codes 2
+to 7, against a peak of 65 mV at code 16). The margin of ss_lr bit 1 never falls to zero between its two eyes, so
+its distance is not given.
