@@ -53,6 +53,11 @@ def edges_of(responses, delays):
 # ---------------------------------------------------------------------------
 # Case and training
 # ---------------------------------------------------------------------------
+# The budgets' random noise and jitter (1.0 mV and 0.4 ps rms), until a .noise run gives them.
+NOISE_V_RMS  = 1.0e-3
+JITTER_S_RMS = 0.4e-12
+
+
 def write_case(responses, phases, thresholds, clock, corner, path, argv):
     from tercel import case
     axis = responses.time
@@ -61,7 +66,8 @@ def write_case(responses, phases, thresholds, clock, corner, path, argv):
                        phases, thresholds, corner=corner,
                        generator="python3 benches/model.py " + " ".join(shlex.quote(arg) for arg in argv),
                        duty_error_s=clock.duty_error, offsets_v=[responses.midpoint] * len(lanemodel.SKEWS),
-                       skews_s=tuple(float(skew) for skew in lanemodel.SKEWS))
+                       skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
+                       noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS)
     case.write(built, path)
     return built
 
