@@ -20,11 +20,9 @@ def bump(time, centre, amplitude):
 def pulse_record(high=0.095, low=-0.093, plus=0.19, minus=0.18, talk_a=0.006, talk_b=-0.004):
     """Synthetic slicer input of the pulse pattern with triangular responses peaking 1.5 UI after each slot."""
     time = np.arange(0.0, blocks.slot(blocks.PULSE_SLOTS), 0.5 * PS)
-    record = np.where(time < blocks.slot(blocks.ZEROS_FROM) + 1.5 * UI - UI, high, low)
-    down = (time > blocks.slot(blocks.ZEROS_FROM) + 0.5 * UI) & (time < blocks.slot(blocks.ZEROS_FROM) + 2.5 * UI)
-    record[down] = high - (high - low) * (time[down] - blocks.slot(blocks.ZEROS_FROM) - 0.5 * UI) / (2 * UI)
-    up = np.clip((time - blocks.slot(blocks.ONES_FROM) - 0.5 * UI) / (2 * UI), 0, 1)
-    record += (high - low) * up
+    record = np.full(time.size, low)
+    record += (high - low) * np.clip((time - blocks.slot(blocks.ONES_FROM) - 0.5 * UI) / (2 * UI), 0, 1)
+    record -= (high - low) * np.clip((time - blocks.slot(blocks.ZEROS_FROM) - 0.5 * UI) / (2 * UI), 0, 1)
     peak = 1.5 * UI
     record -= bump(time, blocks.slot(blocks.MINUS_SLOT) + peak, minus)
     record += bump(time, blocks.slot(blocks.PLUS_SLOT) + peak, plus)

@@ -21,21 +21,21 @@ NEIGHBOUR_LEAD = 2 * UI
 # ---------------------------------------------------------------------------
 # Pulse pattern (serial slots)
 # ---------------------------------------------------------------------------
-# The victim rests at one, which is its state at the operating point, for
-# the -1 pulse and both neighbours' pulses, then steps down to zero and
-# settles for 11 slots before the +1 pulse, and steps up again. Every
-# response is read from one slot before its own slot to 11 after, where the
-# tail is below 0.1 mV.
-MINUS_SLOT = 8
+# The victim rests at zero for the +1 pulse and both neighbours' pulses, then
+# steps up to one and settles for 11 slots before the -1 pulse, and steps down
+# again. A start at one left the pulse run at ff_hr without a time step at
+# 30 ps. Every response is read from one slot before its own slot to 11
+# after, where the tail is below 0.1 mV.
+PLUS_SLOT = 8
 NEIGHBOUR_A_SLOT = 18
 NEIGHBOUR_B_SLOT = 28
-ZEROS_FROM = 39
-PLUS_SLOT = 50
-ONES_FROM = 62
+ONES_FROM = 39
+MINUS_SLOT = 50
+ZEROS_FROM = 62
 PULSE_SLOTS = 74
 WINDOW = (-1, 11)
-HIGH_SPAN = (2, 8)
-LOW_SPAN = (47, 50)
+LOW_SPAN = (2, 8)
+HIGH_SPAN = (47, 50)
 # responses are resampled on the case grid
 GRID_STEP = 0.5e-12
 
@@ -111,11 +111,11 @@ def register_lines(code, dac, vdd):
 
 
 def pulse_pattern():
-    victim = np.ones(PULSE_SLOTS, dtype=np.uint8)
-    victim[MINUS_SLOT] = 0
-    victim[ZEROS_FROM:] = 0
+    victim = np.zeros(PULSE_SLOTS, dtype=np.uint8)
     victim[PLUS_SLOT] = 1
     victim[ONES_FROM:] = 1
+    victim[MINUS_SLOT] = 0
+    victim[ZEROS_FROM:] = 0
     neighbour_a = np.zeros(PULSE_SLOTS, dtype=np.uint8)
     neighbour_a[NEIGHBOUR_A_SLOT] = 1
     neighbour_b = np.zeros(PULSE_SLOTS, dtype=np.uint8)
@@ -201,8 +201,8 @@ def read_pulses(t, v):
     responses = Responses(time=grid,
                           plus=cut(t, v, PLUS_SLOT, low, 1.0, grid),
                           minus=cut(t, v, MINUS_SLOT, high, -1.0, grid),
-                          neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, high, 1.0, grid),
-                          neighbour_b=cut(t, v, NEIGHBOUR_B_SLOT, high, 1.0, grid),
+                          neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, low, 1.0, grid),
+                          neighbour_b=cut(t, v, NEIGHBOUR_B_SLOT, low, 1.0, grid),
                           rise=cut(t, v, ONES_FROM, low, 1.0, grid) / (high - low),
                           fall=cut(t, v, ZEROS_FROM, high, -1.0, grid) / (high - low),
                           high=high, low=low)
@@ -496,8 +496,10 @@ def clock_and_aperture(runner, vdd):
     if np.max(np.abs(rises - edges)) > 5e-12 or not np.array_equal(odd, np.arange(STEPS) % 2 == 1):
         raise BlockError("the clock edges of the aperture run are more than 5 ps from those of the clock run")
     crossings = pin_crossings(t, data["v(dp)"] - data["v(dn)"], targets)
-    taken = np.where(odd, logic.sample(t, data["v(sd1)"], rises + DECISION_DELAY, vdd),
-                     logic.sample(t, data["v(sd0)"], rises + DECISION_DELAY, vdd)) == 1
+    # each slicer is read after its own edge only, because the other one is deciding then
+    taken = np.zeros(STEPS, dtype=bool)
+    taken[odd] = logic.sample(t, data["v(sd1)"], rises[odd] + DECISION_DELAY, vdd) == 1
+    taken[~odd] = logic.sample(t, data["v(sd0)"], rises[~odd] + DECISION_DELAY, vdd) == 1
     # the data starts high, so even steps fall and odd steps rise
     rising = np.arange(STEPS) % 2 == 1
     caught = (taken == rising).astype(int)
