@@ -202,7 +202,7 @@ built, and the cases that held for the plan are kept here with their fix.
      - medium
      - Both loops keep running after done.
      - logic bench ``drift`` case after ``trained``
-     - pending: the RTL's checkers count errors on the two bits that cross the code wrap
+     - covered
    * - R4
      - Lock uses words captured before a safe capture edge is chosen, so votes can pair a decision with the wrong
        error sample.
@@ -247,8 +247,41 @@ are those whose fix lies in the lane measurements.
      - Both slicers' copies are placed on the decisions by one layout, and the error copies by the data copies'
        layout. A copy that aligns nowhere counts every compared bit as wrong. Error samples of d[k] = 1 are
        checked against the DAC threshold outside one DAC step of it, and their copies against them. A bit is
-       counted once when any stage holds it wrong.
+       counted once when any stage holds it wrong. An error sample that disagrees with the threshold is printed on
+       its own, because the level is read at the clock crossing and not where the slicer decides.
      - ``tests/test_lane_measure.py`` on a synthetic lane record (clean record, one-word and one-group lag between
        the slicers, error copies out of step, stuck and unaligned copies, one flipped bit at the slicer, the
        deserialiser, the word register and each error stage); ``tests/test_words.py`` (``place_copies``)
+     - covered; the threshold check waits for the lane to read levels at the sampling instant (finding 17)
+   * - 18
+     - The lock bias is chosen for each corner from the model's eye, which the logic never sees. The model's MM
+       lock sat -9.1 ps (tt), +21.6 ps (ss), +0.9 ps (ss_lr) and -19.1 ps (ff) from the eye's centre.
+     - high
+     - The phase detector is a climb on the data level that the error slicer measures, with one register value
+       for every corner (bias 0). The lane runs at the codes that the RTL reached.
+     - model bench (``trained_bitN_from_centre_ps`` at every corner); ``model/tercel/placement.py`` and
+       ``tests/test_placement.py`` for the rule's placement on the first lane's pulse responses
+     - pending: the lane still runs at the first-cut model's codes, and trained bits sit 12.6 ps early to 3.1 ps
+       late of the centre at tt
+   * - 27
+     - A bias on sign-sign votes scales with the detector's gain, so one value that centres tt leaves ss_lr 8 ps
+       early.
+     - high
+     - The climb seeks the data level's peak, which needs no bias, instead of the h(-1) = h(+1) point.
+     - model bench, the lock's distance from the eye's centre at every corner
+     - pending: the climb places the lock 1.7 to 3.5 ps late on the first lane's responses, against about 2 ps
+   * - 28
+     - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
+     - medium
+     - The lane loads the I and Q lines with one merged input stage, saves only what it measures and steps at
+       3 ps. The phase table comes from eight interpolators in one run.
+     - README cost table from the runs of each bench
+     - pending: the lane costs 3.8 to 4.3 CPU s a bit and CI about 400 CPU minutes, against 2 and 200
+   * - 30
+     - The capture edge was chosen after lock, so a word changing inside the default edge's window corrupts
+       training in 11 to 18% of starts.
+     - medium
+     - The edge is chosen right after the dividers start and before joint adaptation.
+     - logic bench ``word_phases`` case, with words changing at every phase of the word period and skew between
+       bits
      - covered
