@@ -9,6 +9,8 @@ import pathlib
 import shlex
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
@@ -77,10 +79,10 @@ def distance_from_centre(instant, result):
     return (instant - result.eye.centre + UI / 2) % UI - UI / 2
 
 
-def train(case_path, folder, phases, results):
+def train(case_path, folder, phases, results, simulator="verilator"):
     from tercel import link, train as trainer
     starts = trainer.starts(link.load(case_path))
-    outcomes = trainer.run(case_path, starts, folder)
+    outcomes = trainer.run(case_path, starts, folder, simulator_name=simulator)
     figures = {"training_starts": len(outcomes),
                "lock_words": max(outcome["lock_words"] for outcome in outcomes)}
 
@@ -96,6 +98,30 @@ def train(case_path, folder, phases, results):
         if result.eye.is_open:
             distances = [distance_from_centre(phases[outcome["phase"][bit]], result) for outcome in trained]
             figures[f"trained_bit{bit}_from_centre_ps"] = max(distances, key=abs) * 1e12
+    return figures
+
+
+def case_results(case):
+    """Lock and eye of every bit from a case's own pulse responses, for training from a stored case."""
+    entry = case["bits"][0]
+    time = entry["t0_s"] + case["dt_s"] * np.arange(entry["pulse_v"].size)
+    if any(bit["t0_s"] != entry["t0_s"] or bit["offset_v"] != entry["offset_v"] for bit in case["bits"]):
+        raise BenchError("the case's bits differ in time origin or offset, which the pulse model does not take")
+    channel = lanemodel.Channel(time, entry["pulse_v"], entry["asym_v"], entry["xtalk_a_v"], entry["xtalk_b_v"],
+                                entry["offset_v"])
+    skews = [bit["skew_s"] for bit in case["bits"]]
+    return lanemodel.analyse(channel, case["phase_s"], case["dac_v"], case["duty_error_s"], skews=skews)
+
+
+def train_case(path, folder, simulator):
+    from tercel import link
+    case = link.load(path)
+    results = case_results(case)
+    before = os.times()
+    figures = train(path, folder / "train", case["phase_s"], results, simulator)
+    after = os.times()
+    figures["cpu_training_s"] = (after.children_user + after.children_system
+                                 - before.children_user - before.children_system)
     return figures
 
 
@@ -150,8 +176,14 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
     parser.add_argument("--no-training", action="store_true", help="stop after the model and the case file")
+    parser.add_argument("--case", help="train on this case file alone, with the eye from its pulse responses")
+    parser.add_argument("--simulator", default="verilator", choices=("verilator", "icarus"))
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"model_{args.corner}"
+    if args.case:
+        for name, value in train_case(pathlib.Path(args.case).resolve(), folder, args.simulator).items():
+            print(f"{name} = {value:.6g}")
+        return 0
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
     runner = blocks.Runner(args.corner, folder, args.reuse)
 
@@ -177,7 +209,7 @@ def main(argv=None):
     if case_path is not None and not args.no_training:
         before = os.times()
         try:
-            figures.update(train(case_path, folder / "train", phases, results))
+            figures.update(train(case_path, folder / "train", phases, results, args.simulator))
         except ImportError as error:
             problems.append(f"no training run: {error}")
         after = os.times()

@@ -38,11 +38,7 @@ module tercel_mm_pd (
     // Pattern 110 gives e[k] and pattern 011 gives its inverse, both read as sign(h(+1) - h(-1)), so a positive sum
     // asks for a later sample.
     function automatic logic [5:0] count_ones(input logic [31:0] value);
-        logic [5:0] total;
-        total = '0;
-        for (int k = 0; k < 32; k++)
-            total = total + {5'd0, value[k]};
-        return total;
+        return 6'($countones(value));
     endfunction
 
     logic [31:0]       earlier;

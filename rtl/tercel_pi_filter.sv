@@ -30,8 +30,7 @@ module tercel_pi_filter (
         count    = (quadrant[0] == 1'b0) ? {1'b0, value[3:0]} : 5'd16 - {1'b0, value[3:0]};
         sign_i   = (quadrant == 2'd0) || (quadrant == 2'd3);
         sign_q   = (quadrant == 2'd0) || (quadrant == 2'd1);
-        for (int unit = 0; unit < 16; unit++)
-            code_lines[unit] = (5'(unit) < count);
+        code_lines[15:0] = ~(16'hFFFF << count);
         code_lines[16] = sign_i;
         code_lines[17] = sign_q;
     endfunction

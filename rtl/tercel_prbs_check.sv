@@ -15,11 +15,7 @@ module tercel_prbs_check (
     localparam int RESEED_LIMIT = 8;
 
     function automatic logic [5:0] count_ones(input logic [31:0] value);
-        logic [5:0] total;
-        total = '0;
-        for (int k = 0; k < 32; k++)
-            total = total + {5'd0, value[k]};
-        return total;
+        return 6'($countones(value));
     endfunction
 
     logic       seeded;

@@ -177,6 +177,53 @@ def sampled_volts(case, instants, streams, gain=1.0):
     return gain * v + case["offset"][:, None]
 
 
+class TapTable:
+    """Each bit's voltage sums for every symbol of a periodic stream and every grid point within a UI.
+
+    It needs a UI that is a whole number of grid steps. The sum of bit b for the latest symbol m and the grid point
+    q within that symbol's UI is kept at low[b, m, q], and the same sum read one grid point later at high[b, m, q],
+    so a sample between them is interpolated as sampled_volts interpolates each response."""
+
+    def __init__(self, case, streams):
+        steps = case["ui_s"] / case["dt_s"]
+        self.steps = int(round(steps))
+        if abs(steps - self.steps) > 1e-9 * steps:
+            raise CaseError("the UI is not a whole number of grid steps")
+        responses = case["responses"]
+        length = responses.shape[2]
+        taps = math.ceil((length - 1) * case["dt_s"] / case["ui_s"]) + 1
+
+        # responses at each grid point of every symbol, zero past the window
+        index = np.arange(self.steps)[:, None] + self.steps * np.arange(taps)[None, :]
+        inside = index < length - 1
+        index = np.where(inside, index, 0)
+        low = np.where(inside, responses[:, :, index], 0.0)
+        high = np.where(inside, responses[:, :, index + 1], 0.0)
+
+        # symbols of the bit, the asymmetry, and both neighbours, for every latest symbol of the period
+        streams = np.asarray(streams)
+        self.period = streams.shape[1]
+        latest = np.broadcast_to(np.arange(self.period)[:, None] - np.arange(taps)[None, :],
+                                 (streams.shape[0], self.period, taps))
+        own = symbols(streams, latest)
+        signs = np.stack([own, np.ones_like(own), symbols(np.roll(streams, 1, axis=0), latest),
+                          symbols(np.roll(streams, -1, axis=0), latest)], axis=1)
+        self.low = np.einsum("bkqj,bkmj->bmq", low, signs)
+        self.high = np.einsum("bkqj,bkmj->bmq", high, signs)
+
+    def volts(self, case, instants, gain=1.0):
+        local = np.asarray(instants, dtype=float) - case["skew"][:, None] - case["t0"][:, None]
+        position = local / case["dt_s"]
+        latest = np.floor(local / case["ui_s"]).astype(np.int64)
+        within = position - latest * self.steps
+        point = np.clip(np.floor(within).astype(np.int64), 0, self.steps - 1)
+        fraction = within - point
+        bits = np.arange(BITS)[:, None]
+        row = np.mod(latest, self.period)
+        low, high = self.low[bits, row, point], self.high[bits, row, point]
+        return gain * (low + (high - low) * fraction) + case["offset"][:, None]
+
+
 # ---------------------------------------------------------------------------
 # Sampler
 # ---------------------------------------------------------------------------
@@ -203,6 +250,10 @@ class Link:
         self.gain = gain
         self.codes = [0] * BITS
         self.turns = [0] * BITS
+        try:
+            self.table = TapTable(self.case, self.streams)
+        except CaseError:
+            self.table = None
 
     def start(self, codes):
         """Load phase codes without a slip, as after a register write."""
@@ -245,7 +296,11 @@ class Link:
         for bit in range(BITS):
             self.follow(bit, codes[bit])
         thresholds = case["dac_v"][[self._code(dac) for dac in dacs]][:, None]
-        volts = sampled_volts(case, self.instants(word), self.streams, self.gain)
+        instants = self.instants(word)
+        if self.table is not None:
+            volts = self.table.volts(case, instants, self.gain)
+        else:
+            volts = sampled_volts(case, instants, self.streams, self.gain)
         noise = case["noise_v_rms"]
         data_noise = self.random.normal(0.0, noise, volts.shape) if noise > 0 else 0.0
         error_noise = self.random.normal(0.0, noise, volts.shape) if noise > 0 else 0.0

@@ -29,6 +29,10 @@ WORD_PHASES_PS = (750,) * 8
 # reset values of TX_SEED_LOW and TX_SEED_HIGH
 SEEDS = (0x7F, 0x35, 0x5A, 0x1B, 0x66, 0x4C, 0x2D, 0x71)
 
+# Icarus runs the logic bench and its reset test. Verilator trains the model bench, because it takes a fifth of
+# Icarus's time a word, and -O1 keeps its own compile of the runtime library short.
+SIMULATORS = {"icarus": [], "verilator": ["-CFLAGS", "-O1"]}
+
 # ---------------------------------------------------------------------------
 # Register map
 # ---------------------------------------------------------------------------
@@ -73,6 +77,33 @@ def line_faults(before, after):
     if picode.UNITS + 1 in changed and q_units != 0:
         faults += 1
     return faults
+
+
+RESOLVED = frozenset("01")
+
+
+def state_tuple(state):
+    """Lines t0..t15, si, sq of an 18-bit line state."""
+    return tuple((state >> index) & 1 for index in range(picode.LINES))
+
+
+def unpacked(state):
+    lines = state_tuple(state)
+    return list(lines[:picode.UNITS]), lines[picode.UNITS], lines[picode.UNITS + 1]
+
+
+def packed(decisions):
+    """Each bit's 32 decisions (decision 0 first) as a word with decision 0 in bit 0."""
+    return [int(word) for word in np.packbits(decisions, axis=1, bitorder="little").view("<u4")[:, 0]]
+
+
+def bus(words):
+    """The eight words as one 256-bit bus value, bit 0 lowest; a word of None is unknown."""
+    if all(word is not None for word in words):
+        return sum(word << (link.WORD * bit) for bit, word in enumerate(words))
+    from cocotb.types import LogicArray
+    text = "".join("x" * link.WORD if word is None else format(word, f"0{link.WORD}b") for word in reversed(words))
+    return LogicArray(text)
 
 
 # ---------------------------------------------------------------------------
@@ -143,8 +174,9 @@ class Harness:
         self.unsettled_ps = unsettled_ps
         self.word = 0
         self.queues = [[] for _ in range(link.BITS)]
-        self.data = ["0"] * 256
-        self.error = ["0"] * 256
+        self.data = [0] * link.BITS
+        self.error = [0] * link.BITS
+        self.state_codes = {}
         self.word_clock = [0] * link.BITS
         self.lines = None
         self.line_faults = 0
@@ -160,35 +192,43 @@ class Harness:
 
     # -- outputs of the logic ------------------------------------------------
     def outputs(self):
+        """Each bit's 18 lines as an integer (t0 lowest, then si, sq), its phase code and its DAC code."""
         dut = self.dut
-        therm = dut.pi_therm.value
-        sign = dut.pi_sign.value
-        dac = dut.dac_code.value
-        if not (therm.is_resolvable and sign.is_resolvable and dac.is_resolvable):
+        therm, sign, dac = str(dut.pi_therm.value), str(dut.pi_sign.value), str(dut.dac_code.value)
+        if not RESOLVED.issuperset(therm + sign + dac):
             raise TrainError(f"word {self.word}: interpolator or DAC lines hold X or Z")
-        therm, sign, dac = therm.to_unsigned(), sign.to_unsigned(), dac.to_unsigned()
+        therm, sign, dac = int(therm, 2), int(sign, 2), int(dac, 2)
         lines, codes, dacs = [], [], []
         for bit in range(link.BITS):
-            state = tuple((therm >> (16 * bit + unit)) & 1 for unit in range(picode.UNITS))
-            state += ((sign >> (2 * bit)) & 1, (sign >> (2 * bit + 1)) & 1)
+            state = (therm >> (16 * bit)) & 0xFFFF | ((sign >> (2 * bit)) & 3) << picode.UNITS
             lines.append(state)
-            codes.append(code_of(list(state[:picode.UNITS]), state[picode.UNITS], state[picode.UNITS + 1]))
+            codes.append(self.code_of_state(state))
             dacs.append((dac >> (6 * bit)) & 0x3F)
         return lines, codes, dacs
+
+    def code_of_state(self, state):
+        code = self.state_codes.get(state)
+        if code is None:
+            code = self.state_codes[state] = code_of(*unpacked(state))
+        return code
 
     # -- one word clock ------------------------------------------------------
     def sample(self):
         lines, codes, dacs = self.outputs()
         if self.lines is not None:
             for bit, (old, new) in enumerate(zip(self.lines, lines)):
-                faults = line_faults(old, new)
+                if old == new:
+                    continue
+                faults = line_faults(state_tuple(old), state_tuple(new))
                 if faults and len(self.line_fault_records) < 8:
-                    self.line_fault_records.append({"word": self.word, "bit": bit, "before": old, "after": new})
+                    self.line_fault_records.append({"word": self.word, "bit": bit, "before": state_tuple(old),
+                                                    "after": state_tuple(new)})
                 self.line_faults += faults
         self.lines = lines
         data, error, _ = self.link.word(self.word, codes, dacs)
+        data_words, error_words = packed(data), packed(error)
         for bit in range(link.BITS):
-            self.queues[bit].append((data[bit], error[bit]))
+            self.queues[bit].append((data_words[bit], error_words[bit]))
         if self.watch is not None:
             self.watch(codes, dacs, data)
         if self.trace is not None:
@@ -196,15 +236,11 @@ class Harness:
         self.word += 1
 
     def present(self, bit, settled):
+        """Put a bit's next word on the buses, or unknown values while it changes."""
         if settled:
-            data, error = self.queues[bit].pop(0)
-            data_chars = ["1" if value else "0" for value in data[::-1]]
-            error_chars = ["1" if value else "0" for value in error[::-1]]
+            self.data[bit], self.error[bit] = self.queues[bit].pop(0)
         else:
-            data_chars = error_chars = ["x"] * link.WORD
-        low = 256 - 32 * (bit + 1)
-        self.data[low:low + 32] = data_chars
-        self.error[low:low + 32] = error_chars
+            self.data[bit] = self.error[bit] = None
 
     def events(self):
         """(offset in ps from the period's origin, action, bit) of every change in one word clock, in time order."""
@@ -240,13 +276,11 @@ class Harness:
 
     def drive(self):
         """Write the receive buses, each only when it has changed."""
-        from cocotb.types import LogicArray
-        values = {"rx_data": "".join(self.data), "rx_err": "".join(self.error),
+        values = {"rx_data": bus(self.data), "rx_err": bus(self.error),
                   "rx_word_clk": sum(value << bit for bit, value in enumerate(self.word_clock))}
         for name, value in values.items():
             if self.driven.get(name) != value:
-                handle = getattr(self.dut, name)
-                handle.value = LogicArray(value) if isinstance(value, str) else value
+                getattr(self.dut, name).value = value
                 self.driven[name] = value
 
     # -- register bus --------------------------------------------------------
@@ -300,7 +334,7 @@ class Harness:
         dut.clk2g.value = 0
         await RisingEdge(dut.wclk)
         await Timer(ORIGIN_PS, unit="ps")
-        silent = (np.zeros(link.WORD, dtype=np.uint8), np.zeros(link.WORD, dtype=np.uint8))
+        silent = (0, 0)
         for queue in self.queues:
             queue.extend([silent] * LATENCY_WORDS)
 
@@ -433,7 +467,8 @@ if cocotb is not None:
         registers = {int(address): value for address, value in job.get("registers", {}).items()}
         results = []
         for start in job["starts"]:
-            results.append(await harness.train(start, registers, job.get("limit", TIMEOUT_WORDS)))
+            results.append(await harness.train(start, registers, job.get("limit", TIMEOUT_WORDS),
+                                               job.get("hold", HOLD_WORDS)))
             if harness.trace is not None:
                 results[-1]["trace"] = harness.trace
                 harness.trace = []
@@ -450,16 +485,20 @@ def sources():
     return found
 
 
-def simulator(folder):
-    """Icarus through cocotb's runner, built once in folder/sim_build."""
+def simulator(folder, name="icarus"):
+    """Icarus or Verilator through cocotb's runner, built once in folder/sim_build."""
     from cocotb_tools.runner import get_runner
-    runner = get_runner("icarus")
+    if name not in SIMULATORS:
+        raise TrainError(f"simulator {name!r} is not one of {', '.join(SIMULATORS)}")
+    runner = get_runner(name)
     runner.build(sources=sources(), hdl_toplevel="tercel_top", build_dir=pathlib.Path(folder) / "sim_build",
-                 timescale=("1ps", "1ps"), always=True, log_file=pathlib.Path(folder) / "build.log")
+                 timescale=("1ps", "1ps"), always=True, build_args=SIMULATORS[name],
+                 log_file=pathlib.Path(folder) / "build.log")
     return runner
 
 
-def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WORDS, trace=False):
+def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WORDS, trace=False, hold=HOLD_WORDS,
+        simulator_name="icarus"):
     """Train the RTL on a case from every start; one result dict a start, in order."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -468,10 +507,10 @@ def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WOR
     results_path.unlink(missing_ok=True)
     job = {"case": str(pathlib.Path(case_path).resolve()), "starts": list(start_list), "seed": seed,
            "limit": limit, "registers": {str(key): value for key, value in (registers or {}).items()},
-           "trace": trace, "results": str(results_path)}
+           "trace": trace, "hold": hold, "results": str(results_path)}
     job_path = folder / "train_job.json"
     job_path.write_text(json.dumps(job, indent=1) + "\n")
-    runner = simulator(folder)
+    runner = simulator(folder, simulator_name)
     # cocotb's runner hands the caller's sys.path to the simulator's Python
     if str(ROOT / "model") not in sys.path:
         sys.path.insert(0, str(ROOT / "model"))
