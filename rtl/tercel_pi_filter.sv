@@ -56,22 +56,61 @@ module tercel_pi_filter (
             control = 16'(votes) + (integral >>> integral_shift);
     end
 
+    // backward steps
+    // The interpolator can place a code earlier than the one below it, and the climb then holds the loop on the two
+    // codes either side of that step wherever the level slopes. A step that reverses the last one, with the two
+    // controls together above four dead bands, therefore continues the last step instead, which carries the loop
+    // past the backward step. Near the level's peak the controls stay small, so the rule rarely acts there.
+    logic        last_up;
+    logic        last_down;
+    logic [15:0] last_size;
+    logic [15:0] size;
+    logic        want_up;
+    logic        want_down;
+    logic        steep;
+
+    assign size      = (control < 0) ? 16'(-control) : 16'(control);
+    assign want_up   = control > band;
+    assign want_down = control < -band;
+    assign steep     = 18'(last_size) + 18'(size) > 18'({band, 1'b0}) + 18'(band);
+
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            code     <= '0;
-            integral <= '0;
+            code      <= '0;
+            integral  <= '0;
+            last_up   <= 1'b0;
+            last_down <= 1'b0;
+            last_size <= '0;
         end else if (load) begin
-            code     <= start_code;
-            integral <= '0;
+            code      <= start_code;
+            integral  <= '0;
+            last_up   <= 1'b0;
+            last_down <= 1'b0;
+            last_size <= '0;
         end else if (enable && update && sparse) begin
-            code <= code + 6'd1;
+            code      <= code + 6'd1;
+            last_up   <= 1'b0;
+            last_down <= 1'b0;
         end else if (enable && update && votes != 0) begin
             // an update without votes says nothing, so neither path moves the code on it
-            integral <= integral_next;
-            if (control > band)
-                code <= code + 6'd1;
-            else if (control < -band)
-                code <= code - 6'd1;
+            integral  <= integral_next;
+            if (want_up || want_down)
+                last_size <= size;
+            if (want_down && last_up && steep) begin
+                code    <= code + 6'd1;
+                last_up <= 1'b0;
+            end else if (want_up && last_down && steep) begin
+                code      <= code - 6'd1;
+                last_down <= 1'b0;
+            end else if (want_up) begin
+                code      <= code + 6'd1;
+                last_up   <= 1'b1;
+                last_down <= 1'b0;
+            end else if (want_down) begin
+                code      <= code - 6'd1;
+                last_up   <= 1'b0;
+                last_down <= 1'b1;
+            end
         end
     end
 
