@@ -24,28 +24,46 @@ module tercel_dlev (
 
     // one step a frame
     // The code moves only at the end of a 16-word frame, so both codes of a climb probe pair see the same threshold.
+    // A frame whose samples with d[k] = 1 all fell on one side moves it two codes, which halves the walk from a far
+    // start code and leaves the steps near the data level at one code.
     logic signed [10:0] total;
     logic signed [10:0] frame_sum;
+    logic [9:0]         ones_total;
+    logic [9:0]         frame_ones;
+    logic               all_above;
+    logic               all_below;
 
-    assign frame_sum = total + 11'(word_sum);
+    assign frame_sum  = total + 11'(word_sum);
+    assign frame_ones = ones_total + 10'(count_ones(data_word));
+    assign all_above  = frame_ones != 10'd0 && frame_sum == $signed({1'b0, frame_ones});
+    assign all_below  = frame_ones != 10'd0 && frame_sum == -$signed({1'b0, frame_ones});
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            code  <= 6'd31;
-            total <= '0;
+            code       <= 6'd31;
+            total      <= '0;
+            ones_total <= '0;
         end else if (load) begin
-            code  <= start_code;
-            total <= '0;
+            code       <= start_code;
+            total      <= '0;
+            ones_total <= '0;
         end else if (!enable) begin
-            total <= '0;
+            total      <= '0;
+            ones_total <= '0;
         end else if (frame_word == 4'd15) begin
-            total <= '0;
-            if (frame_sum > 11'sd0 && code != 6'd63)
+            total      <= '0;
+            ones_total <= '0;
+            if (all_above)
+                code <= (code >= 6'd62) ? 6'd63 : code + 6'd2;
+            else if (all_below)
+                code <= (code <= 6'd1) ? 6'd0 : code - 6'd2;
+            else if (frame_sum > 11'sd0 && code != 6'd63)
                 code <= code + 6'd1;
             else if (frame_sum < 11'sd0 && code != 6'd0)
                 code <= code - 6'd1;
         end else begin
-            total <= frame_sum;
+            total      <= frame_sum;
+            ones_total <= frame_ones;
         end
     end
 

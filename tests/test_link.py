@@ -227,3 +227,31 @@ def test_bad_codes_and_streams_are_refused():
         sampler.start([64] * 8)
     with pytest.raises(link.CaseError):
         sampler.word(0, [0] * 8, [-1] * 8)
+
+
+# ---------------------------------------------------------------------------
+# Tabled sampler
+# ---------------------------------------------------------------------------
+def test_table_reads_as_the_direct_sum():
+    pulse = ramp()
+    xtalk = list(0.3 * np.array(ramp()))
+    case = link.validate(make_case(pulse=pulse, xtalk_a=xtalk, skews=[2 * PS * bit for bit in range(8)], duty=1 * PS))
+    sampler = link.Link(case, streams())
+    assert sampler.table is not None
+    rng = np.random.default_rng(4)
+    for word in rng.integers(0, 5000, 20):
+        sampler.codes = [int(code) for code in rng.integers(0, 64, 8)]
+        sampler.turns = [int(turn) for turn in rng.integers(-3, 4, 8)]
+        instants = sampler.instants(int(word))
+        direct = link.sampled_volts(case, instants, sampler.streams, 0.9)
+        assert np.allclose(sampler.table.volts(case, instants, 0.9), direct, rtol=0, atol=1e-9)
+        assert np.ptp(direct) > 1e-3
+
+
+def test_uneven_grid_falls_back_to_the_direct_sum():
+    case = make_case()
+    case["dt_s"] = 0.6e-12
+    sampler = link.Link(case, streams())
+    assert sampler.table is None
+    data, _, volts = sampler.word(0, [0] * 8, [10] * 8)
+    assert volts.shape == (8, 32)

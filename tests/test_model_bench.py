@@ -86,7 +86,7 @@ def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, 
     outcomes = [outcome(300, True, 10, 1), outcome(2001, False, 40, 0), outcome(900, True, 12, 3)][::order]
     monkeypatch.setattr(link, "load", lambda path: {})
     monkeypatch.setattr(trainer, "starts", lambda case: [{}] * 3)
-    monkeypatch.setattr(trainer, "run", lambda path, starts, folder: outcomes)
+    monkeypatch.setattr(trainer, "run", lambda path, starts, folder, **options: outcomes)
     phases = np.arange(64) * 2 * UI / 64
     result = lanemodel.BitResult(0, 0.0, 0.0, lanemodel.Eye(phases[10] - 20 * PS, phases[10] + 20 * PS), 0.1,
                                  1e-12, 1e-3, 10, 20)
@@ -96,3 +96,22 @@ def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, 
     assert figures["trained_bit0_dither_codes"] == 3
     # code 12 sits two steps of 125/64 ps from the centre at code 10
     assert figures["trained_bit0_from_centre_ps"] == pytest.approx(2 * 125 / 64, abs=1e-6)
+
+
+def test_stored_case_gives_open_eyes_around_the_lock():
+    from tercel import link
+    case = link.load(ROOT / "tests" / "cases" / "model_tt.json")
+    results = bench().case_results(case)
+    assert len(results) == 8
+    for result in results:
+        assert result.eye.is_open
+        assert result.eye.early < result.lock < result.eye.late
+        assert 0.3 * UI < result.eye.width < UI
+
+
+def test_missing_case_file_fails(tmp_path):
+    env = {**os.environ, "PYTHONPATH": str(ROOT / "model")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--case", str(tmp_path / "none.json"),
+                             "--dir", str(tmp_path)], capture_output=True, text=True, env=env, timeout=60)
+    assert result.returncode != 0
+    assert "none.json" in result.stderr
