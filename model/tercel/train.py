@@ -1,10 +1,15 @@
 # ---------------------------------------------------------------------------
 # train.py : training of the RTL closed around the sampler
 # ---------------------------------------------------------------------------
+import fcntl
+import hashlib
 import json
 import os
 import pathlib
+import shutil
+import subprocess
 import sys
+from importlib import metadata
 
 import numpy as np
 
@@ -29,8 +34,7 @@ WORD_PHASES_PS = (750,) * 8
 # reset values of TX_SEED_LOW and TX_SEED_HIGH
 SEEDS = (0x7F, 0x35, 0x5A, 0x1B, 0x66, 0x4C, 0x2D, 0x71)
 
-# Icarus runs the logic bench and its reset test. Verilator trains the model bench, because it takes a fifth of
-# Icarus's time a word, and -O1 keeps its own compile of the runtime library short.
+# Icarus runs the logic bench and its reset test. Verilator trains the model bench in about a third of Icarus's time.
 SIMULATORS = {"icarus": [], "verilator": ["-CFLAGS", "-O1"]}
 
 # ---------------------------------------------------------------------------
@@ -485,15 +489,39 @@ def sources():
     return found
 
 
+def build_folder(folder, name):
+    """Icarus builds in the run's own folder. Verilator builds once for each set of sources, flags and version in
+    build/verilator, because its compile costs more than training at one corner."""
+    if name != "verilator":
+        return pathlib.Path(folder) / "sim_build"
+    found = shutil.which("verilator")
+    if found is None:
+        raise TrainError("verilator is not on PATH")
+    version = subprocess.run([found, "--version"], capture_output=True, text=True, check=True).stdout
+    digest = hashlib.sha256(" ".join([version, metadata.version("cocotb")] + SIMULATORS[name]).encode())
+    for path in sources():
+        digest.update(path.name.encode() + path.read_bytes())
+    return ROOT / "build" / "verilator" / digest.hexdigest()[:16]
+
+
 def simulator(folder, name="icarus"):
-    """Icarus or Verilator through cocotb's runner, built once in folder/sim_build."""
+    """Icarus or Verilator through cocotb's runner, built in build_folder(folder, name)."""
     from cocotb_tools.runner import get_runner
     if name not in SIMULATORS:
         raise TrainError(f"simulator {name!r} is not one of {', '.join(SIMULATORS)}")
     runner = get_runner(name)
-    runner.build(sources=sources(), hdl_toplevel="tercel_top", build_dir=pathlib.Path(folder) / "sim_build",
-                 timescale=("1ps", "1ps"), always=True, build_args=SIMULATORS[name],
-                 log_file=pathlib.Path(folder) / "build.log")
+    target = build_folder(folder, name)
+    target.mkdir(parents=True, exist_ok=True)
+    options = dict(sources=sources(), hdl_toplevel="tercel_top", build_dir=target, timescale=("1ps", "1ps"),
+                   build_args=SIMULATORS[name], log_file=pathlib.Path(folder) / "build.log")
+    if name == "icarus":
+        runner.build(always=True, **options)
+        return runner
+
+    # A shared build is made under a lock, so runs at other corners wait for it and then find it up to date.
+    with open(target.parent / (target.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        runner.build(always=False, **options)
     return runner
 
 
@@ -516,7 +544,7 @@ def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WOR
         sys.path.insert(0, str(ROOT / "model"))
     environment = {"TERCEL_TRAIN_JOB": str(job_path)}
     runner.test(test_module="tercel.train", hdl_toplevel="tercel_top", testcase="train_starts",
-                build_dir=folder / "sim_build", test_dir=folder, extra_env=environment,
+                build_dir=build_folder(folder, simulator_name), test_dir=folder, extra_env=environment,
                 log_file=folder / "train.log")
     if not results_path.is_file():
         raise TrainError(f"training wrote no results; see {folder / 'train.log'}")
