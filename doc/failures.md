@@ -245,6 +245,23 @@ Each failure met while the blocks and benches were built is kept here with its c
   votes through LOOP[15:8], 5 of those 6 starts trained, but one bit dithered over 9 codes after `trained`. At 2
   votes 4 of 6 trained and two of them counted errors after `trained`. The reset value stays at 8, and the stall is
   not fixed.
+- On the ss_lr case of the clean-clone CI run, the RTL of that run trained 12 of the 18 starts. The three unstable
+  starts and three mixed ones failed the check with PRBS errors on bit 7 only. The cause was not a flat shoulder. Bit 7 rested at codes 62 and
+  63, where its level is 13 to 20 mV against a peak of 61 mV, and other bits rested at codes 6 and 7 or 54 and 55,
+  up to 24 ps from the eye's centre. The case's phase table steps back by 1.56 ps from code 7 to 8, 0.49 ps from 55
+  to 56 and 1.94 ps from 63 to 0 (1.36, 2.1 and 1.92 ps at ss). Across such a step the climb's comparison of c and
+  c + 1 is reversed, so wherever the level slopes the loop rests on the two codes either side of the step and meets
+  the lock rule there. A probe pair of c and c + 2 was checked on the mean levels of every bit and still left rests
+  at codes 54 and 62 at ss and at code 6 at ss_lr, so it was not built.
+- First attempt at the backward steps: an update that reverses the last step continues that step instead when the
+  two controls together exceed four dead bands, and an update inside the dead band forgets the last step. Every
+  ss_lr start trained (worst 1,799 words), but bits still rested up to 24.4 ps early of the centre, because a rest
+  whose votes pass the dead band only now and then was never seen as a reversal.
+- Second attempt: the last step is kept through updates inside the dead band, and the bound is three dead bands.
+  Every ss_lr start trained (worst 1,635 words), and the worst bit of any start lay 8.8 ps from the centre. The
+  slowest starts were those with DAC code 63, whose data-level loop walked down one code a frame for about 50 frames
+  before the climb could vote. The DAC loop now takes two codes on a frame whose ones all fell on one side, and the
+  worst ss_lr start then trained in 1,011 words.
 
 ## 10 Model
 

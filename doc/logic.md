@@ -129,7 +129,8 @@ The phase loop sums its votes and then moves the loop code by at most one code, 
 path (the summed votes shifted down by LOOP[3:0], rounded towards zero) exceeds the dead band, and down when it is
 below minus the dead band. An update with no votes at all moves neither the code nor the integral, and at the reset
 shift the integral term is at most 3 votes. A higher code places the slicer clock later. The DAC code moves by one code at the end of
-every 16-word frame, up when most samples with d[k] = 1 were above its threshold. The lines walk to a new code one
+every 16-word frame, up when most samples with d[k] = 1 were above its threshold, and by two codes when all of
+them fell on one side, which halves the walk from a start code far from the data level. The lines walk to a new code one
 write a `wclk` cycle.
 
 The data-level climb compares two neighbouring codes within each 16-word frame. The interpolator is at the loop code c
@@ -148,6 +149,14 @@ ones, and their level stays flat over several codes (about 30 mV over codes 6 to
 case). The climb finds no gradient there. A frame with fewer than 112 ones in its 256 counted samples therefore steps
 the loop code up by one, whatever its vote, and leaves the integral alone. PRBS7 gives 64 or 65 ones in every 128
 consecutive bits, so a bit inside the eye never meets this rule.
+
+The interpolator can place a code earlier than the code below it. The model bench's phase tables at ss and ss_lr
+step back by up to 2.1 ps from code 7 to 8, 55 to 56 and 63 to 0. Across such a step the climb's comparison is
+reversed, so wherever the level slopes the loop rests on the two codes either side of it, up to 24 ps from the eye's
+centre at ss_lr. An update that would reverse the loop's last step therefore continues that step instead when the
+two controls together exceed three dead bands, and the next step is taken afresh. Near the level's peak the
+controls mostly stay within a dead band or two, so the rule seldom acts there. A sparse step or a load clears the
+last step.
 
 The Mueller-Muller detector votes on d[k] = 1 with the patterns 110 and 011 (in time order d[k−1] d[k] d[k+1]).
 Pattern 110 votes e[k] and pattern 011 votes its inverse, both read as the sign of h(+1) − h(−1), and the loop
