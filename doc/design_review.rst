@@ -54,15 +54,16 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - A data level trained before the phase stalls the phase loop away from lock.
      - high
      - Both loops run from the start and through lock and check; starts at the unstable phase and 0.4 UI off with DAC
-       codes 0, 31 and 63.
-     - training starts of the model bench (``benches/model.py``), of which 6 of 18 train at tt
-     - fails at tt, pending
+       codes 0, 31 and 63. The DAC code moves two codes on a frame whose ones all fell on one side.
+     - training starts of the model bench (``benches/model.py --case``), all 18 trained on every corner's case of the
+       clean-clone CI run, in at most 1,011 words
+     - covered
    * - 6
      - Three words of loop latency make a one-code-per-word loop dither over ±3.5 codes.
      - medium
      - Votes summed over 8 words, a step of at most one code, weak integral path, dither budgeted at one step.
-     - logic bench ``dither_codes_pp_max``
-     - pending: 7 codes peak to peak after ``trained``
+     - logic bench ``dither_codes_pp_max``, model bench ``trained_bitN_dither_codes``
+     - pending: 4 codes peak to peak after ``trained`` on the logic bench and up to 8 on the model bench's cases
    * - 7
      - The clock lane lies outside the model's time base, so codes trained on the model miss on transistors.
      - high
@@ -261,15 +262,17 @@ are those whose fix lies in the lane measurements.
        for every corner (bias 0). The lane runs at the codes that the RTL reached.
      - model bench (``trained_bitN_from_centre_ps`` at every corner); ``model/tercel/placement.py`` and
        ``tests/test_placement.py`` for the rule's placement on the first lane's pulse responses
-     - pending: the lane still runs at the first-cut model's codes, and trained bits sit 12.6 ps early to 3.1 ps
-       late of the centre at tt
+     - pending: the lane still runs at the first-cut model's codes, and on the cases of the clean-clone CI run the
+       trained bits sit up to 7.2 (tt), 11.3 (ss), 8.8 (ss_lr), 16.4 (ff) and 12.3 ps (ff_hr) from the centre of
+       each case's pulse-model eye
    * - 27
      - A bias on sign-sign votes scales with the detector's gain, so one value that centres tt leaves ss_lr 8 ps
        early.
      - high
      - The climb seeks the data level's peak, which needs no bias, instead of the h(-1) = h(+1) point.
      - model bench, the lock's distance from the eye's centre at every corner
-     - pending: the climb places the lock 1.7 to 3.5 ps late on the first lane's responses, against about 2 ps
+     - pending: the climb places the lock 1.7 to 3.5 ps late on the first lane's responses, against about 2 ps, and
+       the trained loop still wanders over the level's flat top (row 18)
    * - 28
      - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
      - medium

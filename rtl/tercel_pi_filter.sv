@@ -10,6 +10,7 @@ module tercel_pi_filter (
     input  logic               update,
     input  logic signed [11:0] votes,
     input  logic               sparse,
+    input  logic               climb,
     input  logic [3:0]         integral_shift,
     input  logic [7:0]         dead_band,
     input  logic               probe,
@@ -59,8 +60,9 @@ module tercel_pi_filter (
     // backward steps
     // The interpolator can place a code earlier than the one below it, and the climb then holds the loop on the two
     // codes either side of that step wherever the level slopes. A step that reverses the last one, with the two
-    // controls together above four dead bands, therefore continues the last step instead, which carries the loop
-    // past the backward step. Near the level's peak the controls stay small, so the rule rarely acts there.
+    // controls together above three dead bands, therefore continues the last step instead, which carries the loop
+    // past the backward step. Near the level's peak the controls stay small, so the rule seldom acts there. The
+    // Mueller-Muller votes compare no codes, so the rule is left out with that detector.
     logic        last_up;
     logic        last_down;
     logic [15:0] last_size;
@@ -72,7 +74,7 @@ module tercel_pi_filter (
     assign size      = (control < 0) ? 16'(-control) : 16'(control);
     assign want_up   = control > band;
     assign want_down = control < -band;
-    assign steep     = 18'(last_size) + 18'(size) > 18'({band, 1'b0}) + 18'(band);
+    assign steep     = climb && 18'(last_size) + 18'(size) > 18'({band, 1'b0}) + 18'(band);
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin

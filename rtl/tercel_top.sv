@@ -97,6 +97,7 @@ module tercel_top (
 
         tercel_pi_filter filter (
             .wclk, .rst_n, .load, .start_code (start_phase[6 * b +: 6]), .enable (loops_enable), .update, .votes, .sparse,
+            .climb,
             .integral_shift, .dead_band, .probe,
             .code (phase_codes[6 * b +: 6]), .therm (pi_therm[16 * b +: 16]), .sign (pi_sign[2 * b +: 2])
         );

@@ -15,6 +15,7 @@ module pi_filter_tb;
     logic               update = 1'b0;
     logic signed [11:0] votes = '0;
     logic               sparse = 1'b0;
+    logic               climb = 1'b1;
     logic [3:0]         integral_shift = 4'd15;
     logic [7:0]         dead_band = '0;
     logic               probe = 1'b0;

@@ -52,8 +52,10 @@ at the best phase.
 
 ## 3 Training interface
 
-`tercel.train.run(case_path, starts, folder)` trains the RTL from every start in one Icarus run and returns one
-result for each start. `tercel.train.starts(case)` builds 18 starts. The first nine put every bit at its unstable
+`tercel.train.run(case_path, starts, folder)` trains the RTL from every start in one simulator run and returns one
+result for each start. It runs Icarus unless `simulator_name="verilator"` is given, as the model bench does.
+Verilator is built once for each set of sources in `build/verilator`, and `tests/test_train_simulators.py` requires
+both simulators to give the same lock words, codes and error counts for every start on `model_tt.json`. `tercel.train.starts(case)` builds 18 starts. The first nine put every bit at its unstable
 phase (half a UI from its h(-1) = h(+1) instant) or 0.4 UI early or late of it, each with DAC codes 0, 31 and 63, and
 the other nine rotate the offset and the DAC code from bit to bit. Start codes are written through the START
 registers, and LOCK_TIMEOUT and CHECK_TIMEOUT are both set to 2000 words. The result fields are listed below.
@@ -87,21 +89,23 @@ that it tests its own rule.
 
 ## 5 Results
 
-The bench was last run on the RTL of the logic's datasheet, with the sparse-ones rule of its section 5.1 at 112 ones,
-with the case `model_tt.json`. It took 304 CPU seconds and printed `failures = 0`, `closed_eye_flagged = 1` and
-`reset_unknown_outputs = 0`. The results of each case are given below.
+The bench was last run on the RTL of the logic's datasheet, with the backward-step rule of its section 5.1 and the
+DAC loop's two-code steps, with the case `model_tt.json`. It took 126 CPU seconds and printed `failures = 0`,
+`closed_eye_flagged = 1` and `reset_unknown_outputs = 0`. The results of each case are given below.
 
 | Case | Result | Figures |
 |---|---|---|
-| extreme_starts | pass | trained in 515 to 1395 words, no error after `trained`, DAC codes 9 to 11, dither 1 to 4 codes |
+| extreme_starts | pass | trained in 483 to 899 words, no error after `trained`, DAC codes 9 to 10, dither 1 to 4 codes |
 | closed_eye | pass | `train_fail` raised when the check timed out, DAC codes 1 to 3 |
 | stuck_low | pass | `train_fail` raised, bit 5 never locked |
 | pinned_level | pass | no bit locked with its DAC code at 0 or at 63 |
-| word_phases | pass | trained in 658 words at both shifts, every bit took the edge its word clock names, dither 1 to 2 codes |
-| drift | pass | trained in 658 words and tracked the drift (DAC codes 10 to 7 or 8, phase codes moving by 8 to 13) with no error in the RTL's checkers or in the decisions |
+| word_phases | pass | trained in 563 words at both shifts, every bit took the edge its word clock names, dither 1 to 5 codes over 64 words |
+| drift | pass | trained in 563 words and tracked the drift (DAC codes ending at 7 to 9) with no error in the RTL's checkers or in the decisions |
 
 No line fault was seen in any case. The largest dither after `trained` without drift was 4 codes peak to peak
-(early_dac63 bit 7), which includes the climb's own step between c and c + 1.
+(late_dac0 bit 4), which includes the climb's own step between c and c + 1. With the planted fault
+`faults/logic_vote_sign.patch` applied to a copy, the same bench printed `failures = 3` (extreme_starts,
+word_phases and drift).
 
 ## 6 Training on the model bench's cases
 
