@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from tercel import blocks, corners, eye, lanemodel, logic, peak, raw, sim  # noqa: E402
+from tercel.train import TrainError  # noqa: E402
 
 UI = blocks.UI
 
@@ -227,6 +228,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, blocks.BlockError, lanemodel.ModelError, sim.SimError, raw.RawError, peak.ModelError,
-            eye.EyeError, logic.LogicError, OSError, KeyError, ValueError) as error:
+            eye.EyeError, logic.LogicError, TrainError, OSError, KeyError, ValueError) as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -91,3 +91,20 @@ def test_lock_start_sits_at_each_bits_lock():
         error = (case["phase_s"][start["phase"][bit]] - lock + ui / 2) % ui - ui / 2
         assert abs(error) < 3e-12
     assert start["dac"] == [31] * 8
+
+
+def test_missing_verilator_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(train.shutil, "which", lambda name: None)
+    with pytest.raises(train.TrainError):
+        train.build_folder(tmp_path, "verilator")
+
+
+def test_verilator_build_follows_the_sources(monkeypatch, tmp_path):
+    first = train.build_folder(tmp_path, "verilator")
+    assert first == train.build_folder(tmp_path / "other", "verilator")
+    assert first.parent == ROOT / "build" / "verilator"
+    edited = tmp_path / "edited.sv"
+    edited.write_text("module edited; endmodule\n")
+    monkeypatch.setattr(train, "sources", lambda: [edited])
+    assert train.build_folder(tmp_path, "verilator") != first
+    assert train.build_folder(tmp_path, "icarus") == tmp_path / "sim_build"

@@ -262,6 +262,17 @@ Each failure met while the blocks and benches were built is kept here with its c
   slowest starts were those with DAC code 63, whose data-level loop walked down one code a frame for about 50 frames
   before the climb could vote. The DAC loop now takes two codes on a frame whose ones all fell on one side, and the
   worst ss_lr start then trained in 1,011 words.
+- Trained on the five cases of the clean-clone CI run, the bits' final codes lie up to 7.2 (tt), 11.3 (ss), 8.8
+  (ss_lr), 16.4 (ff) and 12.3 ps (ff_hr) from the centre of each case's pulse-model eye, against about 2 ps. The
+  level is flat over about 10 ps near its peak, and the climb's mean vote there (a few votes, against a count noise
+  of about 11 votes a frame) mostly stays inside the dead band. Most bits enter their eye from the early side (those
+  of the early starts, and those that the sparse-ones rule steps later across the crossing), so at ff and ff_hr most
+  bits stop 6 to 10 ps early, where the mean vote first falls inside the dead band. The RTL of the CI run gave 10.6 ps (ff) and 9.8 ps
+  (ff_hr) on the same cases. Three changes were tried on copies and not kept. A dead band of 4 votes left ss bits up
+  to 12.1 ps away with 13 codes of dither, and one of 16 votes up to 11.3 ps with 9 codes. Stepping only when two
+  updates in a row asked for the same step cut the dither to 1 to 3 codes, but one ff_hr start did not train and a
+  bit rested 25.4 ps early. Summing four updates a step after lock, against twice the dead band, gave 9.4 ps at
+  ff_hr and 7.6 ps at ss but 9.1 ps at tt. The residual stays in `signoff/pending`.
 
 ## 10 Model
 

@@ -109,19 +109,22 @@ word_phases and drift).
 
 ## 6 Training on the model bench's cases
 
-The 18 starts of section 3 were run by `tercel.train.run` on the same RTL with the model bench's tt and ss_lr cases,
-which carry no noise and no jitter. The distance from the eye's centre is taken at the midpoint of the loop code and
-its probe, against the middle of the span of codes whose decisions follow the PRBS7 stream with a positive margin.
-The results are given below.
+The 18 starts of section 3 were run in Verilator by `python3 benches/model.py --case FILE` on the model bench's
+cases of the clean-clone CI run (commit d67df17), on the RTL of the logic's datasheet. These cases carry 1.0 mV rms
+of noise and 0.4 ps rms of jitter. The distance from the eye's centre is the bench's `trained_bitN_from_centre_ps`,
+taken at each bit's loop code at the end of the hold, against the centre of the eye that the case's own pulse
+responses give (the case holds no edge responses). The results are given below.
 
 | Corner | Trained | Lock words | DAC codes | Dither | Distance from the eye's centre | CPU seconds |
 |---|---|---|---|---|---|---|
-| tt | 18 of 18 | 499 to 1607 | 8 to 11 | 1 to 6 codes | −12.6 to +3.1 ps | 438 |
-| ss_lr | 12 of 18 | 467 to 1607 | 1 to 10 | 1 to 3 codes | −26.0 to +20.9 ps | 523 |
+| tt | 18 of 18 | 531 to 1011 | 17 to 19 | 1 to 4 codes | −7.2 to +5.2 ps | 29.6 |
+| ss | 18 of 18 | 466 to 978 | 14 to 18 | 1 to 8 codes | −3.5 to +11.3 ps | 29.6 |
+| ss_lr | 18 of 18 | 579 to 1011 | 10 to 13 | 1 to 7 codes | −8.8 to +7.5 ps | 34.3 |
+| ff | 18 of 18 | 450 to 755 | 15 to 17 | 1 to 5 codes | −16.4 to +8.0 ps | 27.0 |
+| ff_hr | 18 of 18 | 531 to 1207 | 18 to 20 | 1 to 5 codes | −12.3 to +5.4 ps | 29.0 |
 
-No start counted an error after `trained` or made a line fault. At ss_lr the six starts with bits 0.4 UI late of
-their lock time out. Bits 1 and 6 rest at codes 3 and 37 with DAC codes 1 to 7, where the level changes by less than
-one DAC step from one code to the next, so the climb's votes stay inside the dead band and the check counts errors
-while the bits drift. Several trained ss_lr bits rest on a shoulder of the level (about 45 mV for bit 1 over codes 2
-to 7, against a peak of 65 mV at code 16). The margin of ss_lr bit 1 never falls to zero between its two eyes, so
-its distance is not given.
+No start counted an error after `trained` or made a line fault. The CPU seconds are those of the 18 starts with the
+Verilator build already made. The build itself took about 68 CPU seconds, once for every corner that shares the
+clone. The same cases on the RTL of the CI run, through the same harness, gave the CI run's own lock words at tt,
+ff and ff_hr (1,475, 1,314 and 1,394), and at ss_lr six starts failed the check on bit 7 (section 9 of the design
+failures).
