@@ -128,10 +128,10 @@ A word with more than 8 mismatches is taken as lost alignment, and the next word
 The phase loop sums its votes and then moves the loop code by at most one code, up when the sum plus the integral
 path (the summed votes shifted down by LOOP[3:0], rounded towards zero) exceeds the dead band, and down when it is
 below minus the dead band. An update with no votes at all moves neither the code nor the integral, and at the reset
-shift the integral term is at most 3 votes. A higher code places the slicer clock later. The DAC code moves by one code at the end of
-every 16-word frame, up when most samples with d[k] = 1 were above its threshold, and by two codes when all of
-them fell on one side, which halves the walk from a start code far from the data level. The lines walk to a new code one
-write a `wclk` cycle.
+shift the integral term is at most 3 votes. A higher code places the slicer clock later. The DAC code moves by one
+code at the end of every 16-word frame, up when most samples with d[k] = 1 were above its threshold, and by two
+codes when all of them fell on one side, which halves the walk from a start code far from the data level. The lines
+walk to a new code one write a `wclk` cycle.
 
 The data-level climb compares two neighbouring codes within each 16-word frame. The interpolator is at the loop code c
 in words 0 to 7 and at c + 1 in words 8 to 15. The first 4 words of each half are skipped, because a code change
@@ -156,7 +156,7 @@ reversed, so wherever the level slopes the loop rests on the two codes either si
 centre at ss_lr. An update that would reverse the loop's last step therefore continues that step instead when the
 two controls together exceed three dead bands, and the next step is taken afresh. Near the level's peak the
 controls mostly stay within a dead band or two, so the rule seldom acts there. A sparse step or a load clears the
-last step.
+last step. The Mueller-Muller detector's votes compare no codes, so the rule is left out with that detector.
 
 The Mueller-Muller detector votes on d[k] = 1 with the patterns 110 and 011 (in time order d[k−1] d[k] d[k+1]).
 Pattern 110 votes e[k] and pattern 011 votes its inverse, both read as the sign of h(+1) − h(−1), and the loop
@@ -217,8 +217,8 @@ The rules below come from the review of the plan. Each is a case that the logic'
 
 ## 7 Checks
 
-The checks below are run by `make rtl`, apart from the checker and simulator comparisons, which are pytest cases. The figures are
-those of the last run of each.
+The checks below are run by `make rtl`, apart from the checker and simulator comparisons, which are pytest cases.
+The figures are those of the last run of each.
 
 | Check | Tool | Result |
 |---|---|---|

@@ -90,7 +90,7 @@ that it tests its own rule.
 ## 5 Results
 
 The bench was last run on the RTL of the logic's datasheet, with the backward-step rule of its section 5.1 and the
-DAC loop's two-code steps, with the case `model_tt.json`. It took 126 CPU seconds and printed `failures = 0`,
+DAC loop's two-code steps, with the case `model_tt.json`. It took 119 CPU seconds and printed `failures = 0`,
 `closed_eye_flagged = 1` and `reset_unknown_outputs = 0`. The results of each case are given below.
 
 | Case | Result | Figures |
