@@ -272,7 +272,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   to 12.1 ps away with 13 codes of dither, and one of 16 votes up to 11.3 ps with 9 codes. Stepping only when two
   updates in a row asked for the same step cut the dither to 1 to 3 codes, but one ff_hr start did not train and a
   bit rested 25.4 ps early. Summing four updates a step after lock, against twice the dead band, gave 9.4 ps at
-  ff_hr and 7.6 ps at ss but 9.1 ps at tt. The residual stays in `signoff/pending`.
+  ff_hr and 7.6 ps at ss but 9.1 ps at tt. A lock bias of +4 votes through DETECTOR[15:8] moved ss bits up to
+  19.5 ps late, and one of +2 votes gave 8.3 (ff_hr), 11.0 (ss) and 10.1 ps (ff). That is inside the spread that the
+  noise alone gives, because writing LOOP with its own reset value, which only moves the noise draws by a few words,
+  took the ss figure from 11.3 to 6.3 ps, so the bias stays at 0. The residual stays in `signoff/pending`.
 
 ## 10 Model
 
