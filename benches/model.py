@@ -80,6 +80,16 @@ def distance_from_centre(instant, result):
     return (instant - result.eye.centre + UI / 2) % UI - UI / 2
 
 
+def phase_of_code(phases, code):
+    """Sampling instant of a fractional code counted across turns, each turn of 64 codes two UIs later."""
+    low = int(np.floor(code))
+
+    def instant(whole):
+        return phases[whole % len(phases)] + (whole // len(phases)) * 2 * UI
+
+    return instant(low) + (instant(low + 1) - instant(low)) * (code - low)
+
+
 def train(case_path, folder, phases, results, simulator="verilator"):
     from tercel import link, train as trainer
     starts = trainer.starts(link.load(case_path))
@@ -99,6 +109,11 @@ def train(case_path, folder, phases, results, simulator="verilator"):
         if result.eye.is_open:
             distances = [distance_from_centre(phases[outcome["phase"][bit]], result) for outcome in trained]
             figures[f"trained_bit{bit}_from_centre_ps"] = max(distances, key=abs) * 1e12
+
+            # the mean over the hold includes the climb's probe, so it is where the bit samples on average
+            means = [distance_from_centre(phase_of_code(phases, outcome["mean_code"][bit]), result)
+                     for outcome in trained]
+            figures[f"trained_bit{bit}_mean_from_centre_ps"] = max(means, key=abs) * 1e12
     return figures
 
 

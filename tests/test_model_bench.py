@@ -76,7 +76,7 @@ def test_missing_header_fails_clearly(tmp_path):
 
 def outcome(lock_words, trained, phase, dither):
     return {"lock_words": lock_words, "trained": trained, "phase": [phase] * 8, "dac": [20] * 8,
-            "dither": [dither] * 8}
+            "dither": [dither] * 8, "mean_code": [phase + 0.5] * 8}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -96,6 +96,7 @@ def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, 
     assert figures["trained_bit0_dither_codes"] == 3
     # code 12 sits two steps of 125/64 ps from the centre at code 10
     assert figures["trained_bit0_from_centre_ps"] == pytest.approx(2 * 125 / 64, abs=1e-6)
+    assert figures["trained_bit0_mean_from_centre_ps"] == pytest.approx(2.5 * 125 / 64, abs=1e-6)
 
 
 def test_stored_case_gives_open_eyes_around_the_lock():
@@ -115,3 +116,12 @@ def test_missing_case_file_fails(tmp_path):
                              "--dir", str(tmp_path)], capture_output=True, text=True, env=env, timeout=60)
     assert result.returncode != 0
     assert "none.json" in result.stderr
+
+
+def test_fractional_code_counts_across_the_wrap():
+    found = bench()
+    phases = 100 * PS + np.arange(64) * 2 * UI / 64
+    assert found.phase_of_code(phases, 10.0) == pytest.approx(phases[10])
+    assert found.phase_of_code(phases, 10.25) == pytest.approx(phases[10] + 0.25 * 2 * UI / 64)
+    assert found.phase_of_code(phases, 63.5) == pytest.approx(phases[63] + 0.5 * 2 * UI / 64)
+    assert found.phase_of_code(phases, -0.5) == pytest.approx(phases[0] - 0.5 * 2 * UI / 64)

@@ -419,11 +419,13 @@ class Harness:
     def result(self, start, words, trained, failed, held_trained, record, codes, errors, after, lock_words, status,
                limit):
         dither = [0] * link.BITS
+        mean_code = [None] * link.BITS
         decision_errors = [0] * link.BITS
         if record["codes"]:
             # the first words after trained still carry the last steps of the check
             codes_held = np.array(record["codes"])
             dither = [int(value) for value in codes_held.max(axis=0) - codes_held.min(axis=0)]
+            mean_code = [float(value) for value in codes_held.mean(axis=0)]
             data = np.array(record["data"])
             for bit in range(link.BITS):
                 stream = data[:, bit, :].reshape(-1)
@@ -441,6 +443,7 @@ class Harness:
             "locked": [(value >> 16) & 1 for value in codes],
             "capture_edge": [(value >> 17) & 1 for value in codes],
             "dither": dither,
+            "mean_code": mean_code,
             "rtl_errors": errors,
             "rtl_errors_after_trained": after,
             "rtl_lock_words": lock_words,

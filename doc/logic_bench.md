@@ -111,17 +111,18 @@ word_phases and drift).
 
 The 18 starts of section 3 were run in Verilator by `python3 benches/model.py --case FILE` on the model bench's
 cases of the clean-clone CI run (commit d67df17), on the RTL of the logic's datasheet. These cases carry 1.0 mV rms
-of noise and 0.4 ps rms of jitter. The distance from the eye's centre is the bench's `trained_bitN_from_centre_ps`,
-taken at each bit's loop code at the end of the hold, against the centre of the eye that the case's own pulse
-responses give (the case holds no edge responses). The results are given below.
+of noise and 0.4 ps rms of jitter. The distance from the eye's centre is taken against the centre of the eye that
+the case's own pulse responses give (the case holds no edge responses). The bench prints it at each bit's loop code
+at the end of the hold (`trained_bitN_from_centre_ps`) and at the bit's mean code over the hold, probe steps
+included (`trained_bitN_mean_from_centre_ps`), each as the worst over the starts. The results are given below.
 
-| Corner | Trained | Lock words | DAC codes | Dither | Distance from the eye's centre | CPU seconds |
-|---|---|---|---|---|---|---|
-| tt | 18 of 18 | 531 to 1011 | 17 to 19 | 1 to 4 codes | −7.2 to +5.2 ps | 29.6 |
-| ss | 18 of 18 | 466 to 978 | 14 to 18 | 1 to 8 codes | −3.5 to +11.3 ps | 29.6 |
-| ss_lr | 18 of 18 | 579 to 1011 | 10 to 13 | 1 to 7 codes | −8.8 to +7.5 ps | 34.3 |
-| ff | 18 of 18 | 450 to 755 | 15 to 17 | 1 to 5 codes | −16.4 to +8.0 ps | 27.0 |
-| ff_hr | 18 of 18 | 531 to 1207 | 18 to 20 | 1 to 5 codes | −12.3 to +5.4 ps | 29.0 |
+| Corner | Trained | Lock words | DAC codes | Dither | From the centre, end of hold | From the centre, mean over the hold | CPU seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 18 of 18 | 531 to 1011 | 17 to 19 | 1 to 4 codes | −7.2 to +5.2 ps | −6.9 to +5.1 ps | 29.8 |
+| ss | 18 of 18 | 466 to 978 | 14 to 18 | 1 to 8 codes | −3.5 to +11.3 ps | −1.6 to +11.6 ps | 28.9 |
+| ss_lr | 18 of 18 | 579 to 1011 | 10 to 13 | 1 to 7 codes | −8.8 to +7.5 ps | −7.8 to +4.8 ps | 31.9 |
+| ff | 18 of 18 | 450 to 755 | 15 to 17 | 1 to 5 codes | −16.4 to +8.0 ps | −9.7 to +9.1 ps | 27.2 |
+| ff_hr | 18 of 18 | 531 to 1207 | 18 to 20 | 1 to 5 codes | −12.3 to +5.4 ps | −8.7 to +4.2 ps | 31.1 |
 
 No start counted an error after `trained` or made a line fault. The CPU seconds are those of the 18 starts with the
 Verilator build already made. The build itself took about 68 CPU seconds, once for every corner that shares the
