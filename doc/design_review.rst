@@ -264,7 +264,7 @@ are those whose fix lies in the lane measurements.
        ``tests/test_placement.py`` for the rule's placement on the first lane's pulse responses
      - pending: the lane still runs at the first-cut model's codes, and on the cases of the clean-clone CI run the
        trained bits sit up to 7.2 (tt), 11.3 (ss), 8.8 (ss_lr), 16.4 (ff) and 12.3 ps (ff_hr) from the centre of
-       each case's pulse-model eye
+       each case's pulse-model eye, and their mean over the hold up to 11.6 ps
    * - 27
      - A bias on sign-sign votes scales with the detector's gain, so one value that centres tt leaves ss_lr 8 ps
        early.
