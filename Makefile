@@ -43,9 +43,9 @@ logic: setup
 .PHONY: model
 model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER)
-# seeded offsets and interpolator steps at tt, ss and ff
+# seeded offsets and interpolator steps at tt, ss and ff, and the model's offset table
 mismatch: setup
-	$(PYTHON) benches/mismatch.py
+	$(PYTHON) benches/mismatch.py --table tables/mismatch.txt
 
 # eye plot of the last lane run at tt
 plots: setup

@@ -6,6 +6,7 @@ import argparse
 import os
 import pathlib
 import resource
+import shlex
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -56,9 +57,14 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--seeds", type=int, default=len(offsets.SEEDS), help="number of seeds from 1")
     parser.add_argument("--phase-table", help="unseeded interp_phase.txt of the one corner given, to map steps by")
+    parser.add_argument("--table", help="offset table to write for the model bench (tables/mismatch.txt)")
     args = parser.parse_args(argv)
+    command = "python3 benches/mismatch.py " + shlex.join(sys.argv[1:] if argv is None else argv)
     if args.phase_table and len(args.corner or []) != 1:
         print("error: --phase-table needs exactly one --corner, the table's own", file=sys.stderr)
+        return 1
+    if args.table and (args.corner or args.seeds < mismatch.TABLE_BITS):
+        print(f"error: --table needs every corner and at least {mismatch.TABLE_BITS} seeds", file=sys.stderr)
         return 1
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / "mismatch"
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -72,9 +78,13 @@ def main(argv=None):
         shifts = offsets.proof(folder, netlist)
         figures.update({f"delvtrand_{name}": value for name, value in shifts.items()})
         measured = offsets.read_phase_table(args.phase_table) if args.phase_table else None
+        found = {}
         for corner in corner_names:
-            figures.update(report(corner, offsets.measure(corner, folder, netlist, seeds, measured)))
+            found[corner] = offsets.measure(corner, folder, netlist, seeds, measured)
+            figures.update(report(corner, found[corner]))
         figures.update(summary(figures, corner_names))
+        if args.table:
+            pathlib.Path(args.table).write_text(mismatch.table_text(found, command.strip()))
     except (sim.SimError, mismatch.MismatchError, raw.RawError, offsets.OffsetError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from tercel import blocks, corners, eye, lanemodel, logic, peak, raw, sim  # noqa: E402
+from tercel import blocks, corners, eye, lanemodel, logic, mismatch, peak, raw, sim  # noqa: E402
 
 UI = blocks.UI
+MISMATCH_TABLE = ROOT / "tables" / "mismatch.txt"
 
 
 class BenchError(RuntimeError):
@@ -51,6 +52,17 @@ def edges_of(responses, delays):
 
 
 # ---------------------------------------------------------------------------
+# Static offsets
+# ---------------------------------------------------------------------------
+# ss_lr and ff_hr take the rows of ss and ff, from which they differ only in rscale.
+def static_offsets(path, corner):
+    """Each bit's static offset and the 3-sigma random offset in volts, from the mismatch bench's table."""
+    table = mismatch.load_table(path)
+    process = corners.corner(corner)["process"]
+    return mismatch.bit_offsets(table, process), mismatch.offset_extent(table, process)
+
+
+# ---------------------------------------------------------------------------
 # Case and training
 # ---------------------------------------------------------------------------
 # The budgets' random noise and jitter (1.0 mV and 0.4 ps rms), until a .noise run gives them.
@@ -58,14 +70,14 @@ NOISE_V_RMS  = 1.0e-3
 JITTER_S_RMS = 0.4e-12
 
 
-def write_case(responses, phases, thresholds, clock, corner, path, argv):
+def write_case(responses, phases, thresholds, clock, corner, path, argv, statics):
     from tercel import case
     axis = responses.time
     built = case.build((axis, responses.pulse), (axis, responses.asymmetry),
                        (axis, responses.neighbour_a / 2), (axis, responses.neighbour_b / 2),
                        phases, thresholds, corner=corner,
                        generator="python3 benches/model.py " + " ".join(shlex.quote(arg) for arg in argv),
-                       duty_error_s=clock.duty_error, offsets_v=[responses.midpoint] * len(lanemodel.SKEWS),
+                       duty_error_s=clock.duty_error, offsets_v=[responses.midpoint + static for static in statics],
                        skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
                        noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS)
     case.write(built, path)
@@ -150,9 +162,11 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
     parser.add_argument("--no-training", action="store_true", help="stop after the model and the case file")
+    parser.add_argument("--mismatch-table", default=str(MISMATCH_TABLE), help="static offsets of the mismatch bench")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"model_{args.corner}"
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
+    statics, random_offset = static_offsets(args.mismatch_table, args.corner)
     runner = blocks.Runner(args.corner, folder, args.reuse)
 
     # block runs
@@ -161,8 +175,11 @@ def main(argv=None):
 
     # model of the eight bits: lock from the pulses, eye from the edges
     channel = channel_of(responses)
-    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges_of(responses, delays))
+    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges_of(responses, delays),
+                                random_offset=random_offset)
     figures = model_figures(results, responses, clock, delays)
+    figures["random_offset_mv"] = random_offset * 1e3
+    figures.update({f"bit{bit}_static_offset_mv": static * 1e3 for bit, static in enumerate(statics)})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
 
     # case file and training
@@ -170,7 +187,7 @@ def main(argv=None):
                 for result in results if not result.eye.is_open]
     case_path = folder / f"case_{args.corner}.json"
     try:
-        write_case(responses, phases, thresholds, clock, args.corner, case_path, argv)
+        write_case(responses, phases, thresholds, clock, args.corner, case_path, argv, statics)
     except ImportError as error:
         problems.append(f"no case file written: {error}")
         case_path = None
@@ -195,6 +212,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, blocks.BlockError, lanemodel.ModelError, sim.SimError, raw.RawError, peak.ModelError,
-            eye.EyeError, logic.LogicError, OSError, KeyError, ValueError) as error:
+            eye.EyeError, logic.LogicError, mismatch.MismatchError, OSError, KeyError, ValueError) as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -94,6 +94,15 @@ def test_voltage_margin_is_the_nearer_level_less_42_mv():
     assert lanemodel.voltage_margin(scaled, UI) == pytest.approx(0.09 - lanemodel.VOLTAGE_ALLOWANCE)
 
 
+def test_measured_random_offset_replaces_the_budgets():
+    assert lanemodel.voltage_allowance() == pytest.approx(lanemodel.VOLTAGE_ALLOWANCE)
+    assert lanemodel.voltage_allowance(14.6e-3) == pytest.approx(0.0386, abs=1e-6)
+    assert lanemodel.voltage_allowance(0.0) == pytest.approx(0.024, abs=1e-6)
+    for bad in (-1e-3, float("nan"), float("inf")):
+        with pytest.raises(lanemodel.ModelError):
+            lanemodel.voltage_allowance(bad)
+
+
 def test_worst_picks_the_smallest_in_either_order_and_none_wins():
     assert lanemodel.worst([3.0, -1.0]) == -1.0
     assert lanemodel.worst([-1.0, 3.0]) == -1.0

@@ -2,6 +2,7 @@
 # test_model_bench.py : model bench figures and refusals
 # ---------------------------------------------------------------------------
 import importlib.util
+import math
 import os
 import pathlib
 import subprocess
@@ -24,10 +25,10 @@ def bench():
     return module
 
 
-def run_bench(tmp_path, **environment):
+def run_bench(tmp_path, *options, **environment):
     env = {**os.environ, "PYTHONPATH": str(ROOT / "model"), **environment}
     return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt", "--dir",
-                           str(tmp_path)], capture_output=True, text=True, env=env, timeout=60)
+                           str(tmp_path), *options], capture_output=True, text=True, env=env, timeout=60)
 
 
 def responses(offset=0.0):
@@ -38,11 +39,11 @@ def responses(offset=0.0):
     return blocks.Responses(time, plus, plus, zero, zero, step, step, 0.1 + offset, -0.1 + offset)
 
 
-def figures_of(found, offset=0.0):
+def figures_of(found, offset=0.0, random_offset=None):
     clock = blocks.Clock(0.5, 0.5, 0.0, 7 * PS, 0.0)
     phases = np.arange(64) * 2 * UI / 64
     channel = found.channel_of(responses(offset))
-    results = lanemodel.analyse(channel, phases, np.arange(64) * 5e-3, clock.duty_error)
+    results = lanemodel.analyse(channel, phases, np.arange(64) * 5e-3, clock.duty_error, random_offset=random_offset)
     return found.model_figures(results, responses(offset), clock)
 
 
@@ -52,6 +53,12 @@ def test_open_eyes_print_every_margin():
     assert figures["voltage_margin_mv"] == pytest.approx(100 - 42.03, abs=0.1)
     assert figures["lock_from_centre_ps"] == pytest.approx(0.0, abs=0.1)
     assert all(f"bit{bit}_timing_margin_ps" in figures for bit in range(8))
+
+
+def test_measured_random_offset_sets_the_voltage_margin():
+    # 100 mV less the 24 mV of linear items and the 10 mV measured
+    assert figures_of(bench(), random_offset=10e-3)["voltage_margin_mv"] == pytest.approx(66.0, abs=0.1)
+    assert figures_of(bench(), random_offset=20e-3)["voltage_margin_mv"] == pytest.approx(56.0, abs=0.1)
 
 
 def test_closed_eye_prints_no_margin():
@@ -72,6 +79,44 @@ def test_missing_header_fails_clearly(tmp_path):
     result = run_bench(tmp_path, SIGNOFF_HEADER=str(tmp_path / "missing.spice"))
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Static offsets
+# ---------------------------------------------------------------------------
+TABLE_ROWS = {"tt": ((2.0, -1.0), (-3.0, 0.5)), "ss": ((6.0, 1.0), (-4.0, -2.0)), "ff": ((1.0, 1.0), (-1.0, -1.0))}
+
+
+def write_table(path):
+    lines = ["corner  seed  slicer_mv  amp_mv"]
+    for corner, pairs in TABLE_ROWS.items():
+        for seed in range(1, 9):
+            slicer, amp = pairs[seed % 2]
+            lines.append(f"{corner}  {seed}  {slicer}  {amp}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_static_offsets_of_a_known_table(tmp_path):
+    found = bench()
+    path = write_table(tmp_path / "mismatch.txt")
+    statics, extent = found.static_offsets(path, "tt")
+    # bit 0 takes seed 1 (odd row), bit 1 seed 2 (even row)
+    assert statics == pytest.approx([-2.5e-3, 1.0e-3] * 4, abs=1e-9)
+    # slicer -3 and +2 mV: mean 0.5, sigma 2.673; rx_amp 0.5 and -1 mV: mean 0.25, sigma 0.8018
+    assert extent == pytest.approx(math.hypot(0.5 + 3 * 2.6726, 0.25 + 3 * 0.80178) * 1e-3, rel=1e-4)
+    # ss_lr reads the rows of ss
+    assert found.static_offsets(path, "ss_lr")[0] == pytest.approx([-6.0e-3, 7.0e-3] * 4, abs=1e-9)
+
+
+def test_missing_or_garbled_table_stops_the_bench(tmp_path):
+    result = run_bench(tmp_path, "--mismatch-table", str(tmp_path / "absent.txt"))
+    assert result.returncode != 0 and "make mismatch" in result.stderr
+    garbled = write_table(tmp_path / "mismatch.txt")
+    garbled.write_text(garbled.read_text().replace("ff  8  1.0  1.0", "ff  8  1.0"))
+    result = run_bench(tmp_path, "--mismatch-table", str(garbled))
+    assert result.returncode != 0 and "MismatchError" in result.stderr
+    assert not (tmp_path / "pulse").exists()
 
 
 def outcome(lock_words, trained, phase, dither):

@@ -185,6 +185,15 @@ def voltage_margin(channel, instant, skew=0.0, neighbour_skews=(0.0, 0.0), allow
     return float(min(low_one[0], -high_zero[0])) - allowance
 
 
+def voltage_allowance(random_offset=None):
+    """Allowance of the voltage margin, with a measured random offset in place of the budget's when one is given."""
+    if random_offset is None:
+        random_offset = math.hypot(*RANDOM_OFFSETS)
+    if not math.isfinite(random_offset) or random_offset < 0:
+        raise ModelError(f"random offset {random_offset!r} is not a finite extent")
+    return random_offset + sum(LINEAR_ITEMS)
+
+
 def data_level(channel, instant, skew=0.0):
     """Mean slicer input given a one over random data, where sign-sign adaptation settles."""
     symbols = channel.spans()
@@ -235,10 +244,12 @@ def neighbour_skews(bit, skews=SKEWS):
     return below, above
 
 
-def analyse(channel, phases, thresholds, duty_error, skews=SKEWS, edges=None):
+def analyse(channel, phases, thresholds, duty_error, skews=SKEWS, edges=None, random_offset=None):
     """Lock, eye and margins of every bit. The lock and the data level come from the pulse channel, and the eye
-    from edges (an EdgeChannel) when it is given."""
+    from edges (an EdgeChannel) when it is given. random_offset replaces the budget's random offsets in the
+    voltage margin."""
     seen = channel if edges is None else edges
+    allowance = voltage_allowance(random_offset)
     results = []
     for bit, skew in enumerate(skews):
         skew = float(skew)
@@ -250,7 +261,7 @@ def analyse(channel, phases, thresholds, duty_error, skews=SKEWS, edges=None):
             bit=bit, skew=skew, lock=lock, eye=eye,
             height=eye_height(seen, lock, skew, others),
             timing_margin=timing_margin(eye, lock),
-            voltage_margin=voltage_margin(seen, lock, skew, others),
+            voltage_margin=voltage_margin(seen, lock, skew, others, allowance),
             code=code, dac=dac_code(data_level(channel, lock, skew), thresholds)))
     return results
 
