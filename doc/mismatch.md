@@ -33,15 +33,15 @@ Q carries over.
 
 The sinusoidal map does not reproduce the transient table at tt. Its steps run from 1.32 to 2.47 ps and peak in
 the middle of each quadrant, while the transient steps run from 1.09 to 3.76 ps and peak a few codes after 16
-and 48.
-Its rise of a step over the unseeded map (`interp_step_added_ps`, 0.55 ps at tt) is close to that of the table
-map (0.63 ps), so it is the figure to add to the transient table's largest step at corners without a table.
+and 48. On the earlier clk_pi its rise of a step over the unseeded map (`interp_step_added_ps`, 0.55 ps at tt) was
+close to that of the table map (0.63 ps), so it is the figure to add to the transient table's largest step at
+corners without a table.
 
 ## 2 Results
 
-The table gives the figures of 20 seeds at each corner. The slicer, rx_amp and root-sum-square rows come from a
-run with the threshold gain at 0.98 (400 Ω in front of the threshold gates), and the interpolator rows from an
-earlier run. The 3σ figure is |mean| + 3σ. With 20 seeds a σ carries a standard error of about 16% of its value,
+The table gives the figures of 20 seeds at each corner. The slicer, rx_amp, root-sum-square and sinusoidal-map
+rows come from the run that wrote `tables/mismatch.txt`, with the threshold gain at 0.98 (400 Ω in front of the
+threshold gates) and the current clk_pi. The table-map rows come from an earlier run on an earlier clk_pi. The 3σ figure is |mean| + 3σ. With 20 seeds a σ carries a standard error of about 16% of its value,
 which is about 2.0 mV on the slicer's 3σ at ss.
 
 | Figure | tt | ss | ff | Budget |
@@ -53,8 +53,8 @@ which is about 2.0 mV on the slicer's 3σ at ss.
 | rx_amp offset σ (mV) | 2.92 | 2.69 | 3.00 | |
 | rx_amp offset 3σ (mV) | 8.9 | 8.2 | 9.2 | 10 |
 | root-sum-square of the two 3σ offsets (mV) | 14.6 | 16.1 | 14.7 | 18 |
-| largest interpolator step, sinusoidal map (ps) | 3.02 | 2.94 | 3.00 | |
-| largest rise of a step, sinusoidal map (ps) | 0.55 | 0.47 | 0.53 | |
+| largest interpolator step, sinusoidal map (ps) | 3.75 | 3.55 | 3.76 | |
+| largest rise of a step, sinusoidal map (ps) | 1.28 | 1.07 | 1.29 | |
 | largest interpolator step, table map (ps) | 4.11 | | | 4 |
 | largest rise of a step, table map (ps) | 0.63 | | | |
 
@@ -68,14 +68,47 @@ mV/mV (ss) and the PMOS pair at under 0.12 mV/mV. The regenerative pair is the l
 threshold gain at 1.7 the same fit gave 1.4 to 2.2 mV/mV for the threshold pair and 0.5 to 0.6 mV/mV for the
 regenerative pair.
 
-## 3 Cost
+## 3 Offsets in the model
 
-The table gives the CPU time of each run. The two runs of all three corners ran the same code on a shared machine.
+`make mismatch` writes the slicer and rx_amp offsets of every seed at tt, ss and ff to `tables/mismatch.txt`, and
+the model bench reads that table before its block runs. ss_lr and ff_hr take the rows of ss and ff, from which they
+differ only in rscale. The bench stops with an error when the table is missing, cannot be parsed, or lacks a corner
+or any of seeds 1 to 8.
+
+Bit b of the case carries the sum of the slicer and rx_amp offsets of seed b + 1 in its `offset_v`, on top of the
+level of random data, so training meets eight different offsets. The voltage margin takes the root-sum-square of
+the two 3σ extents over all 20 seeds in place of the budget's 18.0 mV, and subtracts it from the nearer of the worst
+one and the worst zero, which is the sign that hurts. The case offsets are not added to the margin again, because
+the 3σ extent already covers them.
+
+The table gives the offsets that the model bench takes from the committed table, written by the run of 20 seeds
+in section 2.
+
+| Figure | tt | ss, ss_lr | ff, ff_hr |
+|---|---|---|---|
+| random offset in the voltage margin (mV) | 14.6 | 16.1 | 14.7 |
+| voltage allowance with the linear items (mV) | 38.6 | 40.1 | 38.7 |
+| bit 0 static offset (mV) | −1.72 | −3.81 | −3.69 |
+| bit 1 static offset (mV) | −3.22 | −5.19 | −3.23 |
+| bit 2 static offset (mV) | +0.88 | +3.06 | +0.81 |
+| bit 3 static offset (mV) | −1.48 | −1.90 | −1.33 |
+| bit 4 static offset (mV) | −0.97 | −2.80 | −3.03 |
+| bit 5 static offset (mV) | +6.65 | +6.38 | +6.76 |
+| bit 6 static offset (mV) | −7.36 | −7.01 | −9.49 |
+| bit 7 static offset (mV) | +4.29 | +2.21 | +2.33 |
+
+The budget's allowance is 42.0 mV at every corner, of which 24 mV are linear items (4, 10, 7 and 3 mV).
+
+## 4 Cost
+
+The table gives the CPU time of each run. The runs of all three corners used the same decks and seeds on a shared
+machine.
 
 | Run | CPU seconds |
 |---|---|
 | tt, ss and ff, 20 seeds each | 478 and 580 |
 | tt, ss and ff one at a time, 20 seeds each, threshold gain 0.98 | 178, 189 and 180 |
+| tt, ss and ff, 20 seeds each, writing `tables/mismatch.txt` | 698 |
 | tt with the table map, 20 seeds | 182 |
 | unseeded phase table at tt (`benches/interp.sp`) | 985 |
 
