@@ -326,7 +326,7 @@ def table_lines():
     lambda lines: [line for line in lines if not line.startswith("ff")],
     lambda lines: [line for line in lines if not line.startswith("ss      5")],
     lambda lines: lines + ["tt      3     +1.000    +1.000"],
-    lambda lines: lines + ["nokit   1     +1.000    +1.000"],
+    lambda lines: lines + ["ss_lr   1     +1.000    +1.000"],
     lambda lines: lines + ["tt      9     +1.000"],
 ])
 def test_garbled_offset_table_fails(edit):
