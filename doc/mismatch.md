@@ -99,8 +99,8 @@ in section 2.
 
 The budget's allowance is 42.0 mV at every corner, of which 24 mV are linear items (4, 10, 7 and 3 mV). With the
 table at tt the model bench (`build/run/model_tt`) gave a worst voltage margin of −1.1 mV (bit 7) at the
-h(−1) = h(+1) instant, against −4.6 mV with the budget's random offsets in the CI run of the same block runs, and
-trained from all 18 starts in at most 1,410 words.
+h(−1) = h(+1) instant, against −4.6 mV with the budget's random offsets on the same eye in CI, and trained from
+all 18 starts in at most 1,410 words.
 
 ## 4 Cost
 
