@@ -77,6 +77,14 @@ Cline_qn  qn  0  {50f*cscale}
 .param first  = 2002p             ; edge of code 0 in state 0
 .func  write(b, k) {first - 115p + b * 15.625p + k * 126.953p}
 
+* Each write is a 20 ps ramp from the time given, written as a smooth
+* function of time instead of a PWL source. ngspice cuts its step tenfold
+* after every source corner, and the 128 corners of the writes cost about a
+* fifth of the run's time points. The corners are rounded over about 0.4 ps.
+.func soft(x)      {max(x, 0) + 0.02 * ln(1 + exp(-50 * abs(x)))}
+.func ramp(x)      {soft(x + 0.5) - soft(x - 0.5)}
+.func rise(w)      {ramp((time - w - 10p) / 20p)}
+
 * Every slicer decides at once, its inputs held 20 mV apart.
 Vdata_p   data_p  0  0.48
 Vdata_n   data_n  0  0.46
@@ -85,14 +93,14 @@ Vthr      thr     0  0.47
 * ---------------------------------------------------------------------------
 * Interpolator 0, codes 0 to 8
 * ---------------------------------------------------------------------------
-Vb0_t0    b0_t0_b   0  pwl(0 {vdd}  {write(0,1)} {vdd}  {write(0,1)+20p} 0)
-Vb0_t1    b0_t1_b   0  pwl(0 {vdd}  {write(0,2)} {vdd}  {write(0,2)+20p} 0)
-Vb0_t2    b0_t2_b   0  pwl(0 {vdd}  {write(0,3)} {vdd}  {write(0,3)+20p} 0)
-Vb0_t3    b0_t3_b   0  pwl(0 {vdd}  {write(0,4)} {vdd}  {write(0,4)+20p} 0)
-Vb0_t4    b0_t4_b   0  pwl(0 {vdd}  {write(0,5)} {vdd}  {write(0,5)+20p} 0)
-Vb0_t5    b0_t5_b   0  pwl(0 {vdd}  {write(0,6)} {vdd}  {write(0,6)+20p} 0)
-Vb0_t6    b0_t6_b   0  pwl(0 {vdd}  {write(0,7)} {vdd}  {write(0,7)+20p} 0)
-Vb0_t7    b0_t7_b   0  pwl(0 {vdd}  {write(0,8)} {vdd}  {write(0,8)+20p} 0)
+Bb0_t0    b0_t0_b   0  V = {vdd} * (1 - rise(write(0,1)))
+Bb0_t1    b0_t1_b   0  V = {vdd} * (1 - rise(write(0,2)))
+Bb0_t2    b0_t2_b   0  V = {vdd} * (1 - rise(write(0,3)))
+Bb0_t3    b0_t3_b   0  V = {vdd} * (1 - rise(write(0,4)))
+Bb0_t4    b0_t4_b   0  V = {vdd} * (1 - rise(write(0,5)))
+Bb0_t5    b0_t5_b   0  V = {vdd} * (1 - rise(write(0,6)))
+Bb0_t6    b0_t6_b   0  V = {vdd} * (1 - rise(write(0,7)))
+Bb0_t7    b0_t7_b   0  V = {vdd} * (1 - rise(write(0,8)))
 Xrb0_t0   b0_t0_b   b0_t0   vbench 0  bench_reg
 Xrb0_t1   b0_t1_b   b0_t1   vbench 0  bench_reg
 Xrb0_t2   b0_t2_b   b0_t2   vbench 0  bench_reg
@@ -119,20 +127,18 @@ Cdiv0e    d0e   0  1f
 Cdiv0eb   d0eb  0  1f
 Cdiv0o    d0o   0  1f
 Cdiv0ob   d0ob  0  1f
-.ic v(xc2c0.cp)=0 v(xc2c0.cn)={vdd}
-.ic v(xdiv0e.s)=0 v(xdiv0e.m)={vdd}
 
 * ---------------------------------------------------------------------------
 * Interpolator 1, codes 8 to 16
 * ---------------------------------------------------------------------------
-Vb1_t8    b1_t8_b   0  pwl(0 {vdd}  {write(1,1)} {vdd}  {write(1,1)+20p} 0)
-Vb1_t9    b1_t9_b   0  pwl(0 {vdd}  {write(1,2)} {vdd}  {write(1,2)+20p} 0)
-Vb1_t10   b1_t10_b  0  pwl(0 {vdd}  {write(1,3)} {vdd}  {write(1,3)+20p} 0)
-Vb1_t11   b1_t11_b  0  pwl(0 {vdd}  {write(1,4)} {vdd}  {write(1,4)+20p} 0)
-Vb1_t12   b1_t12_b  0  pwl(0 {vdd}  {write(1,5)} {vdd}  {write(1,5)+20p} 0)
-Vb1_t13   b1_t13_b  0  pwl(0 {vdd}  {write(1,6)} {vdd}  {write(1,6)+20p} 0)
-Vb1_t14   b1_t14_b  0  pwl(0 {vdd}  {write(1,7)} {vdd}  {write(1,7)+20p} 0)
-Vb1_t15   b1_t15_b  0  pwl(0 {vdd}  {write(1,8)} {vdd}  {write(1,8)+20p} 0)
+Bb1_t8    b1_t8_b   0  V = {vdd} * (1 - rise(write(1,1)))
+Bb1_t9    b1_t9_b   0  V = {vdd} * (1 - rise(write(1,2)))
+Bb1_t10   b1_t10_b  0  V = {vdd} * (1 - rise(write(1,3)))
+Bb1_t11   b1_t11_b  0  V = {vdd} * (1 - rise(write(1,4)))
+Bb1_t12   b1_t12_b  0  V = {vdd} * (1 - rise(write(1,5)))
+Bb1_t13   b1_t13_b  0  V = {vdd} * (1 - rise(write(1,6)))
+Bb1_t14   b1_t14_b  0  V = {vdd} * (1 - rise(write(1,7)))
+Bb1_t15   b1_t15_b  0  V = {vdd} * (1 - rise(write(1,8)))
 Xrb1_t8   b1_t8_b   b1_t8   vbench 0  bench_reg
 Xrb1_t9   b1_t9_b   b1_t9   vbench 0  bench_reg
 Xrb1_t10  b1_t10_b  b1_t10  vbench 0  bench_reg
@@ -159,20 +165,18 @@ Cdiv1e    d1e   0  1f
 Cdiv1eb   d1eb  0  1f
 Cdiv1o    d1o   0  1f
 Cdiv1ob   d1ob  0  1f
-.ic v(xc2c1.cp)=0 v(xc2c1.cn)={vdd}
-.ic v(xdiv1e.s)=0 v(xdiv1e.m)={vdd}
 
 * ---------------------------------------------------------------------------
 * Interpolator 2, codes 16 to 24
 * ---------------------------------------------------------------------------
-Vb2_t8    b2_t8_b   0  pwl(0 0  {write(2,8)} 0  {write(2,8)+20p} {vdd})
-Vb2_t9    b2_t9_b   0  pwl(0 0  {write(2,7)} 0  {write(2,7)+20p} {vdd})
-Vb2_t10   b2_t10_b  0  pwl(0 0  {write(2,6)} 0  {write(2,6)+20p} {vdd})
-Vb2_t11   b2_t11_b  0  pwl(0 0  {write(2,5)} 0  {write(2,5)+20p} {vdd})
-Vb2_t12   b2_t12_b  0  pwl(0 0  {write(2,4)} 0  {write(2,4)+20p} {vdd})
-Vb2_t13   b2_t13_b  0  pwl(0 0  {write(2,3)} 0  {write(2,3)+20p} {vdd})
-Vb2_t14   b2_t14_b  0  pwl(0 0  {write(2,2)} 0  {write(2,2)+20p} {vdd})
-Vb2_t15   b2_t15_b  0  pwl(0 0  {write(2,1)} 0  {write(2,1)+20p} {vdd})
+Bb2_t8    b2_t8_b   0  V = {vdd} * rise(write(2,8))
+Bb2_t9    b2_t9_b   0  V = {vdd} * rise(write(2,7))
+Bb2_t10   b2_t10_b  0  V = {vdd} * rise(write(2,6))
+Bb2_t11   b2_t11_b  0  V = {vdd} * rise(write(2,5))
+Bb2_t12   b2_t12_b  0  V = {vdd} * rise(write(2,4))
+Bb2_t13   b2_t13_b  0  V = {vdd} * rise(write(2,3))
+Bb2_t14   b2_t14_b  0  V = {vdd} * rise(write(2,2))
+Bb2_t15   b2_t15_b  0  V = {vdd} * rise(write(2,1))
 Xrb2_t8   b2_t8_b   b2_t8   vbench 0  bench_reg
 Xrb2_t9   b2_t9_b   b2_t9   vbench 0  bench_reg
 Xrb2_t10  b2_t10_b  b2_t10  vbench 0  bench_reg
@@ -199,20 +203,18 @@ Cdiv2e    d2e   0  1f
 Cdiv2eb   d2eb  0  1f
 Cdiv2o    d2o   0  1f
 Cdiv2ob   d2ob  0  1f
-.ic v(xc2c2.cp)=0 v(xc2c2.cn)={vdd}
-.ic v(xdiv2e.s)=0 v(xdiv2e.m)={vdd}
 
 * ---------------------------------------------------------------------------
 * Interpolator 3, codes 24 to 32
 * ---------------------------------------------------------------------------
-Vb3_t0    b3_t0_b   0  pwl(0 0  {write(3,8)} 0  {write(3,8)+20p} {vdd})
-Vb3_t1    b3_t1_b   0  pwl(0 0  {write(3,7)} 0  {write(3,7)+20p} {vdd})
-Vb3_t2    b3_t2_b   0  pwl(0 0  {write(3,6)} 0  {write(3,6)+20p} {vdd})
-Vb3_t3    b3_t3_b   0  pwl(0 0  {write(3,5)} 0  {write(3,5)+20p} {vdd})
-Vb3_t4    b3_t4_b   0  pwl(0 0  {write(3,4)} 0  {write(3,4)+20p} {vdd})
-Vb3_t5    b3_t5_b   0  pwl(0 0  {write(3,3)} 0  {write(3,3)+20p} {vdd})
-Vb3_t6    b3_t6_b   0  pwl(0 0  {write(3,2)} 0  {write(3,2)+20p} {vdd})
-Vb3_t7    b3_t7_b   0  pwl(0 0  {write(3,1)} 0  {write(3,1)+20p} {vdd})
+Bb3_t0    b3_t0_b   0  V = {vdd} * rise(write(3,8))
+Bb3_t1    b3_t1_b   0  V = {vdd} * rise(write(3,7))
+Bb3_t2    b3_t2_b   0  V = {vdd} * rise(write(3,6))
+Bb3_t3    b3_t3_b   0  V = {vdd} * rise(write(3,5))
+Bb3_t4    b3_t4_b   0  V = {vdd} * rise(write(3,4))
+Bb3_t5    b3_t5_b   0  V = {vdd} * rise(write(3,3))
+Bb3_t6    b3_t6_b   0  V = {vdd} * rise(write(3,2))
+Bb3_t7    b3_t7_b   0  V = {vdd} * rise(write(3,1))
 Xrb3_t0   b3_t0_b   b3_t0   vbench 0  bench_reg
 Xrb3_t1   b3_t1_b   b3_t1   vbench 0  bench_reg
 Xrb3_t2   b3_t2_b   b3_t2   vbench 0  bench_reg
@@ -239,20 +241,18 @@ Cdiv3e    d3e   0  1f
 Cdiv3eb   d3eb  0  1f
 Cdiv3o    d3o   0  1f
 Cdiv3ob   d3ob  0  1f
-.ic v(xc2c3.cp)=0 v(xc2c3.cn)={vdd}
-.ic v(xdiv3e.s)=0 v(xdiv3e.m)={vdd}
 
 * ---------------------------------------------------------------------------
 * Interpolator 4, codes 32 to 40
 * ---------------------------------------------------------------------------
-Vb4_t0    b4_t0_b   0  pwl(0 {vdd}  {write(4,1)} {vdd}  {write(4,1)+20p} 0)
-Vb4_t1    b4_t1_b   0  pwl(0 {vdd}  {write(4,2)} {vdd}  {write(4,2)+20p} 0)
-Vb4_t2    b4_t2_b   0  pwl(0 {vdd}  {write(4,3)} {vdd}  {write(4,3)+20p} 0)
-Vb4_t3    b4_t3_b   0  pwl(0 {vdd}  {write(4,4)} {vdd}  {write(4,4)+20p} 0)
-Vb4_t4    b4_t4_b   0  pwl(0 {vdd}  {write(4,5)} {vdd}  {write(4,5)+20p} 0)
-Vb4_t5    b4_t5_b   0  pwl(0 {vdd}  {write(4,6)} {vdd}  {write(4,6)+20p} 0)
-Vb4_t6    b4_t6_b   0  pwl(0 {vdd}  {write(4,7)} {vdd}  {write(4,7)+20p} 0)
-Vb4_t7    b4_t7_b   0  pwl(0 {vdd}  {write(4,8)} {vdd}  {write(4,8)+20p} 0)
+Bb4_t0    b4_t0_b   0  V = {vdd} * (1 - rise(write(4,1)))
+Bb4_t1    b4_t1_b   0  V = {vdd} * (1 - rise(write(4,2)))
+Bb4_t2    b4_t2_b   0  V = {vdd} * (1 - rise(write(4,3)))
+Bb4_t3    b4_t3_b   0  V = {vdd} * (1 - rise(write(4,4)))
+Bb4_t4    b4_t4_b   0  V = {vdd} * (1 - rise(write(4,5)))
+Bb4_t5    b4_t5_b   0  V = {vdd} * (1 - rise(write(4,6)))
+Bb4_t6    b4_t6_b   0  V = {vdd} * (1 - rise(write(4,7)))
+Bb4_t7    b4_t7_b   0  V = {vdd} * (1 - rise(write(4,8)))
 Xrb4_t0   b4_t0_b   b4_t0   vbench 0  bench_reg
 Xrb4_t1   b4_t1_b   b4_t1   vbench 0  bench_reg
 Xrb4_t2   b4_t2_b   b4_t2   vbench 0  bench_reg
@@ -279,20 +279,18 @@ Cdiv4e    d4e   0  1f
 Cdiv4eb   d4eb  0  1f
 Cdiv4o    d4o   0  1f
 Cdiv4ob   d4ob  0  1f
-.ic v(xc2c4.cp)=0 v(xc2c4.cn)={vdd}
-.ic v(xdiv4e.s)=0 v(xdiv4e.m)={vdd}
 
 * ---------------------------------------------------------------------------
 * Interpolator 5, codes 40 to 48
 * ---------------------------------------------------------------------------
-Vb5_t8    b5_t8_b   0  pwl(0 {vdd}  {write(5,1)} {vdd}  {write(5,1)+20p} 0)
-Vb5_t9    b5_t9_b   0  pwl(0 {vdd}  {write(5,2)} {vdd}  {write(5,2)+20p} 0)
-Vb5_t10   b5_t10_b  0  pwl(0 {vdd}  {write(5,3)} {vdd}  {write(5,3)+20p} 0)
-Vb5_t11   b5_t11_b  0  pwl(0 {vdd}  {write(5,4)} {vdd}  {write(5,4)+20p} 0)
-Vb5_t12   b5_t12_b  0  pwl(0 {vdd}  {write(5,5)} {vdd}  {write(5,5)+20p} 0)
-Vb5_t13   b5_t13_b  0  pwl(0 {vdd}  {write(5,6)} {vdd}  {write(5,6)+20p} 0)
-Vb5_t14   b5_t14_b  0  pwl(0 {vdd}  {write(5,7)} {vdd}  {write(5,7)+20p} 0)
-Vb5_t15   b5_t15_b  0  pwl(0 {vdd}  {write(5,8)} {vdd}  {write(5,8)+20p} 0)
+Bb5_t8    b5_t8_b   0  V = {vdd} * (1 - rise(write(5,1)))
+Bb5_t9    b5_t9_b   0  V = {vdd} * (1 - rise(write(5,2)))
+Bb5_t10   b5_t10_b  0  V = {vdd} * (1 - rise(write(5,3)))
+Bb5_t11   b5_t11_b  0  V = {vdd} * (1 - rise(write(5,4)))
+Bb5_t12   b5_t12_b  0  V = {vdd} * (1 - rise(write(5,5)))
+Bb5_t13   b5_t13_b  0  V = {vdd} * (1 - rise(write(5,6)))
+Bb5_t14   b5_t14_b  0  V = {vdd} * (1 - rise(write(5,7)))
+Bb5_t15   b5_t15_b  0  V = {vdd} * (1 - rise(write(5,8)))
 Xrb5_t8   b5_t8_b   b5_t8   vbench 0  bench_reg
 Xrb5_t9   b5_t9_b   b5_t9   vbench 0  bench_reg
 Xrb5_t10  b5_t10_b  b5_t10  vbench 0  bench_reg
@@ -319,20 +317,18 @@ Cdiv5e    d5e   0  1f
 Cdiv5eb   d5eb  0  1f
 Cdiv5o    d5o   0  1f
 Cdiv5ob   d5ob  0  1f
-.ic v(xc2c5.cp)=0 v(xc2c5.cn)={vdd}
-.ic v(xdiv5e.s)=0 v(xdiv5e.m)={vdd}
 
 * ---------------------------------------------------------------------------
 * Interpolator 6, codes 48 to 56
 * ---------------------------------------------------------------------------
-Vb6_t8    b6_t8_b   0  pwl(0 0  {write(6,8)} 0  {write(6,8)+20p} {vdd})
-Vb6_t9    b6_t9_b   0  pwl(0 0  {write(6,7)} 0  {write(6,7)+20p} {vdd})
-Vb6_t10   b6_t10_b  0  pwl(0 0  {write(6,6)} 0  {write(6,6)+20p} {vdd})
-Vb6_t11   b6_t11_b  0  pwl(0 0  {write(6,5)} 0  {write(6,5)+20p} {vdd})
-Vb6_t12   b6_t12_b  0  pwl(0 0  {write(6,4)} 0  {write(6,4)+20p} {vdd})
-Vb6_t13   b6_t13_b  0  pwl(0 0  {write(6,3)} 0  {write(6,3)+20p} {vdd})
-Vb6_t14   b6_t14_b  0  pwl(0 0  {write(6,2)} 0  {write(6,2)+20p} {vdd})
-Vb6_t15   b6_t15_b  0  pwl(0 0  {write(6,1)} 0  {write(6,1)+20p} {vdd})
+Bb6_t8    b6_t8_b   0  V = {vdd} * rise(write(6,8))
+Bb6_t9    b6_t9_b   0  V = {vdd} * rise(write(6,7))
+Bb6_t10   b6_t10_b  0  V = {vdd} * rise(write(6,6))
+Bb6_t11   b6_t11_b  0  V = {vdd} * rise(write(6,5))
+Bb6_t12   b6_t12_b  0  V = {vdd} * rise(write(6,4))
+Bb6_t13   b6_t13_b  0  V = {vdd} * rise(write(6,3))
+Bb6_t14   b6_t14_b  0  V = {vdd} * rise(write(6,2))
+Bb6_t15   b6_t15_b  0  V = {vdd} * rise(write(6,1))
 Xrb6_t8   b6_t8_b   b6_t8   vbench 0  bench_reg
 Xrb6_t9   b6_t9_b   b6_t9   vbench 0  bench_reg
 Xrb6_t10  b6_t10_b  b6_t10  vbench 0  bench_reg
@@ -359,20 +355,18 @@ Cdiv6e    d6e   0  1f
 Cdiv6eb   d6eb  0  1f
 Cdiv6o    d6o   0  1f
 Cdiv6ob   d6ob  0  1f
-.ic v(xc2c6.cp)=0 v(xc2c6.cn)={vdd}
-.ic v(xdiv6e.s)=0 v(xdiv6e.m)={vdd}
 
 * ---------------------------------------------------------------------------
 * Interpolator 7, codes 56 to 64
 * ---------------------------------------------------------------------------
-Vb7_t0    b7_t0_b   0  pwl(0 0  {write(7,8)} 0  {write(7,8)+20p} {vdd})
-Vb7_t1    b7_t1_b   0  pwl(0 0  {write(7,7)} 0  {write(7,7)+20p} {vdd})
-Vb7_t2    b7_t2_b   0  pwl(0 0  {write(7,6)} 0  {write(7,6)+20p} {vdd})
-Vb7_t3    b7_t3_b   0  pwl(0 0  {write(7,5)} 0  {write(7,5)+20p} {vdd})
-Vb7_t4    b7_t4_b   0  pwl(0 0  {write(7,4)} 0  {write(7,4)+20p} {vdd})
-Vb7_t5    b7_t5_b   0  pwl(0 0  {write(7,3)} 0  {write(7,3)+20p} {vdd})
-Vb7_t6    b7_t6_b   0  pwl(0 0  {write(7,2)} 0  {write(7,2)+20p} {vdd})
-Vb7_t7    b7_t7_b   0  pwl(0 0  {write(7,1)} 0  {write(7,1)+20p} {vdd})
+Bb7_t0    b7_t0_b   0  V = {vdd} * rise(write(7,8))
+Bb7_t1    b7_t1_b   0  V = {vdd} * rise(write(7,7))
+Bb7_t2    b7_t2_b   0  V = {vdd} * rise(write(7,6))
+Bb7_t3    b7_t3_b   0  V = {vdd} * rise(write(7,5))
+Bb7_t4    b7_t4_b   0  V = {vdd} * rise(write(7,4))
+Bb7_t5    b7_t5_b   0  V = {vdd} * rise(write(7,3))
+Bb7_t6    b7_t6_b   0  V = {vdd} * rise(write(7,2))
+Bb7_t7    b7_t7_b   0  V = {vdd} * rise(write(7,1))
 Xrb7_t0   b7_t0_b   b7_t0   vbench 0  bench_reg
 Xrb7_t1   b7_t1_b   b7_t1   vbench 0  bench_reg
 Xrb7_t2   b7_t2_b   b7_t2   vbench 0  bench_reg
@@ -399,18 +393,18 @@ Cdiv7e    d7e   0  1f
 Cdiv7eb   d7eb  0  1f
 Cdiv7o    d7o   0  1f
 Cdiv7ob   d7ob  0  1f
-.ic v(xc2c7.cp)=0 v(xc2c7.cn)={vdd}
-.ic v(xdiv7e.s)=0 v(xdiv7e.m)={vdd}
 
 * the first measured edge, read back in the control section
 Vfirst    first_ref  0  {first}
 
-.tran 2p {first + 1300p}
+.tran 2p {first + 1250p}
 
-* The operating point fails at ss (every node NaN) without a 1 Gohm shunt on
-* every node, and 1e12 is not enough. KLU finds it in a quarter of the time
-* that the default solver takes.
-.option rshunt=1e9
+* The operating point fails at ss (every node NaN) without a shunt on every
+* node, and 1e12 is not enough. With no .ic on the converters and dividers,
+* ss_lr also fails at 1e9, so the shunt is 1e8 as in the lane decks. KLU
+* finds the operating point in a quarter of the time that the default solver
+* takes.
+.option rshunt=1e8
 .option klu
 
 .control
@@ -420,26 +414,62 @@ let first = v(first_ref)[0]
 * ---------------------------------------------------------------------------
 * Phase of every state
 * ---------------------------------------------------------------------------
-* State k of interpolator b is element 9 b + k, its edge due 55 ps after
-* the search opens.
+* State k of interpolator b is element 9 b + k. Its edge is the first CK rise
+* after the interpolator output's first rising zero crossing that comes 40 ps
+* or more after the write. The search is tied to the interpolator output,
+* because the converter's delay spans 30 to 75 ps over the corners, and a
+* search opened at a fixed time ahead of CK caught the next state's edge at ss.
 let period = 125e-12
 let origin = 100e-12
 let vmid = v(vdd)[0] / 2
 let phase = vector(72)
+let lead = vector(72)
 let missing = 0
 foreach b 0 1 2 3 4 5 6 7
+  let dpi = v(p{$b}p) - v(p{$b}n)
   let k = 0
   while k < 9
-    let from = first - 55e-12 + $b * 15.625e-12 + k * 126.953e-12
+    let written = first - 115e-12 + $b * 15.625e-12 + k * 126.953e-12
+    let from = written + 40e-12
+    let tpi = -1
     let tck = -1
-    meas tran tck when v(ck$b)=$&vmid rise=1 from=$&from
+    meas tran tpi when dpi=0 rise=1 from=$&from
+    if tpi > 0
+      meas tran tck when v(ck$b)=$&vmid rise=1 from=$&tpi
+    end
+    if tpi < 0
+      let missing = missing + 1
+    end
     if tck < 0
       let missing = missing + 1
     end
+    if tck - tpi > period
+      let missing = missing + 1
+    end
+    let lead[9 * $b + k] = tpi - written
     let offset = tck - origin
     let phase[9 * $b + k] = offset - floor(offset / period) * period
     let k = k + 1
   end
+end
+
+* Every even divider must toggle three times before its first state, so that
+* its load on CK is the same for every state. The dividers start with no
+* .ic, and some rest at mid-rail for up to 1 ns.
+let idle = 0
+foreach b 0 1 2 3 4 5 6 7
+  let opens = first - 75e-12 + $b * 15.625e-12
+  let tdiv = -1
+  meas tran tdiv when v(d{$b}e)=$&vmid cross=3
+  if tdiv < 0
+    let idle = idle + 1
+  end
+  if tdiv > opens
+    let idle = idle + 1
+  end
+end
+if idle > 0
+  echo "error: $&idle even dividers not running before their first state"
 end
 
 * ---------------------------------------------------------------------------
@@ -655,6 +685,8 @@ let pi_out_mv = pi_out_pp * 1e3
 let lim_cm_mv = lim_cm * 1e3
 let pi_cm_mv = pi_cm * 1e3
 let unit_drain_mv = unit_drain * 1e3
+let lead_min_ps = vecmin(lead) * 1e12
+let lead_max_ps = vecmax(lead) * 1e12
 echo "monotonic = $&monotonic"
 echo "max_step_ps = $&max_step_ps"
 echo "min_step_ps = $&min_step_ps"
@@ -680,6 +712,8 @@ echo "pi_out_pp_mv = $&pi_out_mv"
 echo "lim_cm_mv = $&lim_cm_mv"
 echo "pi_cm_mv = $&pi_cm_mv"
 echo "unit_drain_mv = $&unit_drain_mv"
+echo "write_lead_min_ps = $&lead_min_ps"
+echo "write_lead_max_ps = $&lead_max_ps"
 echo "clk_chain_mw = $&clk_mw"
 echo "pi_c2c_mw = $&pi_mw"
 

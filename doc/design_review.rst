@@ -120,9 +120,8 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - A defined start state in every deck.
      - ``benches/clk_div.sp`` from every divider and clk_c2c state, and from the operating point as the lane deck
        starts
-     - covered in the lane decks, which start no divider or clk_c2c with ``.ic`` (finding 16); the interp deck
-       still sets its eight converters and even dividers, because without them its table at ss read non-monotonic
-       (pending)
+     - covered in the lane decks and the interp deck, which start no divider or clk_c2c with ``.ic`` (finding 16);
+       the interp deck fails if an even divider has not started before its first state
    * - 16
      - The order of the two 4 GHz dividers exists only as ``.ic``. In the wrong order ck4o lags ck4e, and the odd
        rx_des lost 57 of 381 bits.

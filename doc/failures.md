@@ -130,6 +130,36 @@ Each failure met while the blocks and benches were built is kept here with its c
   inverters. With 0.7 V the unit node moves only about 0.1 V, so the off side leaked half the current (reference at
   0.45 V) or starved the on side (0.30 V). The interpolator keeps its complement inverters.
 
+- With no `.ic` on its converters and even dividers, the merged interp deck read non-monotonic at ss (largest step
+  3.88 ps), and with them it stepped −0.36 ps from code 55 to 56. Both came from the edge search, not the circuit.
+  Each state's CK edge was searched from 55 ps ahead of its due time, a window that suits the converter's delay at
+  tt. At ss the converter takes up to 75 ps, so the CK edges of interpolators 6 and 7 lay within 1 ps of the end of
+  the window, and a few tenths of a picosecond decided whether the search caught the state's own edge or the one
+  before. The search now starts at the interpolator output's first rising zero crossing 40 ps or more after the
+  write and takes the next CK rise. Read that way, the ss runs with and without `.ic` are both monotonic (3.95 and
+  3.88 ps), and their edges differ by at most 0.05 ps at every state, with the sign alternating from code to code.
+  That difference is the even divider's load on CK, which depends on the divider's state, and the start only
+  decides which of two successive CK rises sees which state. The deck now starts no divider or converter with
+  `.ic`.
+- From the operating point some even dividers rest at mid-rail for up to 1 ns before they toggle (ss). The deck
+  stops with an error if a divider has not crossed mid-rail three times before its first state.
+- Without the `.ic` lines the operating point at ss_lr failed with `rshunt=1e9`, as the lane deck's had. The deck
+  now uses 1e8.
+- Starting the forwarded clock from mid-rail did not shorten the converters' settling (the CK edges from 0.9 ns on
+  matched those of the run from zero within 0.5 ps), because what settles is the converter's own self-bias, which
+  finds the duty balance of its input. At ss the CK edge of interpolator 6 is 11 ps from its final phase at 0.9 ns
+  and still 0.7 ps away at 1.5 ns, so the first state stays at 2.0 ns.
+- ngspice cuts its step tenfold after every corner of a PULSE or PWL source. In the interp deck the 128 corners of
+  the code writes cost about a fifth of the time points (1,927 against 2,329 over a similar span), so the writes
+  are now smooth functions of time. The same change on the forwarded clock moved the whole table by 0.21 ps at tt
+  and was not kept.
+- The converter's self-bias also moves after every code change. In a trial at ss_lr that held each state for four
+  periods, the CK edge went on moving after the first rise by up to 2.3 ps over the next three periods (−2.3 ps on
+  interpolator 0, +1.7 ps on interpolator 4), with a time constant near 0.25 ns. The deck reads the first rise
+  after each write, one code a period, so its table is not the static one. The largest step at ss_lr (5.27 ps,
+  code 0 to 1) reads 3.09 ps from the fourth rise. A static table needs each state held for about 1 ns, which
+  would cost about three times the present run, and is not built.
+
 ## 7 Deserialiser and dividers
 
 - One 4 GHz divider on CKB cannot serve the odd slicers, whose outputs change where its edges fall. A second divider
