@@ -417,8 +417,9 @@ let first = v(first_ref)[0]
 * State k of interpolator b is element 9 b + k. Its edge is the first CK rise
 * after the interpolator output's first rising zero crossing that comes 40 ps
 * or more after the write. The search is tied to the interpolator output,
-* because the converter's delay spans 30 to 75 ps over the corners, and a
-* search opened at a fixed time ahead of CK caught the next state's edge at ss.
+* because the converter's delay spans 22 to 75 ps over the corners, and a
+* search opened at a fixed time ahead of CK caught a neighbouring state's edge
+* at ss.
 let period = 125e-12
 let origin = 100e-12
 let vmid = v(vdd)[0] / 2
@@ -453,9 +454,9 @@ foreach b 0 1 2 3 4 5 6 7
   end
 end
 
-* Every even divider must toggle three times before its first state, so that
-* its load on CK is the same for every state. The dividers start with no
-* .ic, and some rest at mid-rail for up to 1 ns.
+* Every even divider must have crossed mid-rail three times before its first
+* state, so that no state is read while a divider still rests there. The
+* dividers start with no .ic, and at ss some rest at mid-rail for up to 1 ns.
 let idle = 0
 foreach b 0 1 2 3 4 5 6 7
   let opens = first - 75e-12 + $b * 15.625e-12

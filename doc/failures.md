@@ -150,8 +150,8 @@ Each failure met while the blocks and benches were built is kept here with its c
   finds the duty balance of its input. At ss the CK edge of interpolator 6 is 11 ps from its final phase at 0.9 ns
   and still 0.7 ps away at 1.5 ns, so the first state stays at 2.0 ns.
 - ngspice cuts its step tenfold after every corner of a PULSE or PWL source. In the interp deck the 128 corners of
-  the code writes cost about a fifth of the time points (1,927 against 2,329 over a similar span), so the writes
-  are now smooth functions of time. The same change on the forwarded clock moved the whole table by 0.21 ps at tt
+  the code writes cost about a fifth of the time points (1,927 with smooth writes at tt against 2,329 with PWL
+  writes at ss, over spans within 2% of each other), so the writes are now smooth functions of time. The same change on the forwarded clock moved the whole table by 0.21 ps at tt
   and was not kept.
 - The converter's self-bias also moves after every code change. In a trial at ss_lr that held each state for four
   periods, the CK edge went on moving after the first rise by up to 2.3 ps over the next three periods (−2.3 ps on
