@@ -153,12 +153,13 @@ Each failure met while the blocks and benches were built is kept here with its c
   the code writes cost about a fifth of the time points (1,927 with smooth writes at tt against 2,329 with PWL
   writes at ss, over spans within 2% of each other), so the writes are now smooth functions of time. The same change on the forwarded clock moved the whole table by 0.21 ps at tt
   and was not kept.
-- The converter's self-bias also moves after every code change. In a trial at ss_lr that held each state for four
-  periods, the CK edge went on moving after the first rise by up to 2.3 ps over the next three periods (−2.3 ps on
-  interpolator 0, +1.7 ps on interpolator 4), with a time constant near 0.25 ns. The deck reads the first rise
-  after each write, one code a period, so its table is not the static one. The largest step at ss_lr (5.27 ps,
-  code 0 to 1) reads 3.09 ps from the fourth rise. A static table needs each state held for about 1 ns, which
-  would cost about three times the present run, and is not built.
+- The converter's self-bias also moves after every code change. In trials that held each of the first three states
+  of every interpolator for eight periods, the CK edge went on moving after the first rise by up to 2.6 ps at ss_lr
+  (−2.6 ps on interpolator 0, +2.1 ps on interpolator 4) and 0.7 ps at tt, with a time constant near 0.25 ns. The
+  deck reads the first rise after each write, one code a period, so its table is not the static one. From the
+  eighth rise the first two steps of every interpolator at ss_lr are at most 3.45 ps, where the first rise gives
+  5.26 ps (code 0 to 1) and 4.26 ps (48 to 49). A static table needs each state held for about 1 ns, which would
+  cost more than three times the present run, and is not built.
 
 ## 7 Deserialiser and dividers
 
