@@ -136,11 +136,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   tt. At ss the converter takes up to 75 ps, so the CK edges of interpolators 6 and 7 lay within 1 ps of the end of
   the window, and a few tenths of a picosecond decided whether the search caught the state's own edge or the one
   before. The search now starts at the interpolator output's first rising zero crossing 40 ps or more after the
-  write and takes the next CK rise. Read that way, the ss runs with and without `.ic` are both monotonic (3.95 and
-  3.88 ps), and their edges differ by at most 0.05 ps at every state, with the sign alternating from code to code.
-  That difference is the even divider's load on CK, which depends on the divider's state, and the start only
-  decides which of two successive CK rises sees which state. The deck now starts no divider or converter with
-  `.ic`.
+  write and takes the next CK rise. With it, the deck with and without the former `.ic` lines gives tables within
+  0.05 ps of each other at ss and ss_lr, with the sign alternating from code to code, so a step moves by up to
+  0.1 ps (5.22 against 5.31 ps at ss_lr). That difference is the even divider's load on CK, which depends on the
+  divider's state, and the start only decides which of two successive CK rises sees which state. The deck now
+  starts no divider or converter with `.ic`.
 - From the operating point some even dividers rest at mid-rail for up to 1 ns before they toggle (ss). The deck
   stops with an error if a divider has not crossed mid-rail three times before its first state.
 - Without the `.ic` lines the operating point at ss_lr failed with `rshunt=1e9`, as the lane deck's had. The deck
