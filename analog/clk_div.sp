@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 .subckt clk_div ck ckb q qb vdd vss
 
-* Every deck must set m and s with .ic, because a noise-free transient can leave the
-* loop resting at mid-rail.
+* A noise-free transient can leave the loop at mid-rail for up to 1 ns at ss, so
+* benches read the dividers only after they are seen to toggle.
 
 * master latch, open while ck is low
 Nminn   sk   ckb  m    vss  nmos_lvt l=20n nfin=1   ; TG into m, sized with slave TG
