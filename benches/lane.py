@@ -1,31 +1,30 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# lane.py : lane bench, block runs, first-cut model, transistor lane
+# lane.py : lane bench, model, training and transistor lane
 # ---------------------------------------------------------------------------
 import argparse
-import concurrent.futures
 import dataclasses
+import importlib.util
 import os
 import pathlib
+import shlex
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import numpy as np  # noqa: E402
 
-from tercel import corners, energy, eye, logic, peak, picode, prbs, raw, sim, txbench, words  # noqa: E402
+from tercel import blocks, case, corners, energy, eye, lanemodel, link, logic, peak, prbs, raw, sim  # noqa: E402
+from tercel import txbench, words  # noqa: E402
+from tercel.blocks import NEIGHBOUR_LEAD, register_lines, serial_pwl  # noqa: E402
 
-UI = peak.UI
+UI = blocks.UI
 PERIOD = 2 * UI
-START = txbench.START
-EDGE = 20e-12
+START = blocks.START
 
 # seeds of the victim, its neighbours and the clock line's neighbours
 SEED_VICTIM, SEED_A, SEED_B, SEED_CA, SEED_CB = 0x7F, 0x35, 0x5A, 0x1B, 0x66
-# neighbours launch through a driver only, so they lead the serialised victim
-NEIGHBOUR_LEAD = 2 * UI
 
 FRAMES = 64
 # decisions are read once the dividers and clocks have settled
@@ -34,8 +33,6 @@ SETTLE = 1.5e-9
 DES_FROM = 3e-9
 WORDS_FROM = 5e-9
 COMPARED = 381
-PULSE_BITS = 224
-PULSE_ONE, PULSE_ZERO, PULSE_A, PULSE_B = 32, 96, 160, 192
 
 
 class LaneError(RuntimeError):
@@ -45,30 +42,6 @@ class LaneError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
-def serial_pwl(name, node, bits, first_edge, vdd):
-    """16 Gb/s PWL whose bit k is centred on first_edge + (k + 0.5) UI."""
-    points = [(0.0, bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            centre = first_edge + k * UI
-            points += [(centre - EDGE / 2, bits[k - 1]), (centre + EDGE / 2, bits[k])]
-    body = " ".join(f"{t * 1e12:.2f}p {vdd if level else 0}" for t, level in points)
-    return f"V{name:<9} {node:<8} 0  pwl({body})"
-
-
-def level(name, node, value, vdd):
-    return f"V{name:<9} {node:<8} 0  {vdd if value else 0}"
-
-
-def register_lines(code, dac, vdd):
-    """Static inputs of the register inverters: the inverse of each line."""
-    therm, si, sq = picode.code_lines(code)
-    lines = [level(f"t{j}_b", f"t{j}_b", not bit, vdd) for j, bit in enumerate(therm)]
-    lines += [level("si_b", "si_b", not si, vdd), level("sq_b", "sq_b", not sq, vdd)]
-    lines += [level(f"dac{j}_b", f"dac{j}_b", not (dac >> j) & 1, vdd) for j in range(6)]
-    return lines
-
-
 def transmit_sources(victim, neighbour_a, neighbour_b, vdd):
     lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block(list(victim))]
     lead = START - NEIGHBOUR_LEAD
@@ -90,125 +63,6 @@ def lane_sources(vdd, code, dac, stop):
     # and at 10 ps at tt, in both cases within the first nanosecond.
     lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
     return "\n".join(lines) + "\n", victim
-
-
-def pulse_pattern():
-    victim = np.zeros(PULSE_BITS, dtype=np.uint8)
-    victim[PULSE_ONE] = 1
-    victim[PULSE_ZERO - 32:PULSE_ZERO + 32] = 1
-    victim[PULSE_ZERO] = 0
-    neighbour_a = np.zeros(PULSE_BITS, dtype=np.uint8)
-    neighbour_a[PULSE_A] = 1
-    neighbour_b = np.zeros(PULSE_BITS, dtype=np.uint8)
-    neighbour_b[PULSE_B] = 1
-    return victim, neighbour_a, neighbour_b
-
-
-def pulse_sources(vdd):
-    victim, neighbour_a, neighbour_b = pulse_pattern()
-    lines = transmit_sources(victim, neighbour_a, neighbour_b, vdd)
-    lines += [line for line in register_lines(0, 0, vdd) if line.startswith("Vdac")]
-    lines.append(f".tran 2p {(START + (PULSE_BITS + 8) * UI) * 1e12:.0f}p")
-    return "\n".join(lines) + "\n"
-
-
-def slot(k):
-    """Start of serial slot k at the tx_mux4 pins, the time origin of every bit."""
-    return START + k * UI
-
-
-# ---------------------------------------------------------------------------
-# Runs
-# ---------------------------------------------------------------------------
-class Runner:
-    def __init__(self, corner, folder, reuse=False):
-        self.corner = corner
-        self.reuse = reuse
-        self.folder = pathlib.Path(folder)
-        self.header = os.environ.get("SIGNOFF_HEADER")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
-            if path is not None and not pathlib.Path(path).is_file():
-                raise LaneError(f"{name} names {path}, which does not exist")
-        self.wall = {}
-
-    def run(self, name, deck, includes=None):
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        for file_name, text in (includes or {}).items():
-            (folder / file_name).write_text(text)
-        done = folder / f"{name}.log"
-        if self.reuse and done.is_file():
-            # measuring again from a finished run folder, while designing
-            log = done.read_text()
-            sim.check_log(log)
-            return folder, log
-        begin = time.monotonic()
-        log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name)
-        self.wall[name] = time.monotonic() - begin
-        return folder, log
-
-
-def pulses(runner, vdd):
-    folder, _ = runner.run("pulse", "benches/lane_pulse.sp", {"pulse_sources.inc": pulse_sources(vdd)})
-    data = raw.read(folder / "pulse.raw")
-    t, v = data["time"], data["v(dp)"] - data["v(dn)"]
-
-    def settled(first, last):
-        window = (t >= slot(first)) & (t <= slot(last))
-        if not window.any():
-            raise LaneError("pulse run ended before its settling windows")
-        return float(np.median(v[window]))
-
-    def cut(centre, base, sign):
-        window = (t >= slot(centre - 4)) & (t <= slot(centre + 28))
-        return peak.Pulse(t[window], sign * (v[window] - base), base)
-
-    low, high = settled(PULSE_ONE - 12, PULSE_ONE - 2), settled(PULSE_ZERO - 12, PULSE_ZERO - 2)
-    plus, minus = cut(PULSE_ONE, low, 1.0), cut(PULSE_ZERO, high, -1.0)
-    shift = (PULSE_ZERO - PULSE_ONE) * UI
-    minus_aligned = np.interp(plus.time, minus.time - shift, minus.response, left=0.0, right=0.0)
-    victim = peak.Pulse(plus.time, (plus.response + minus_aligned) / 2, low)
-    low_a, low_b = settled(PULSE_A - 12, PULSE_A - 2), settled(PULSE_B - 12, PULSE_B - 2)
-    neighbour_a = cut(PULSE_A, low_a, 1.0)
-    neighbour_b = cut(PULSE_B, low_b, 1.0)
-    asymmetry = (plus.response.max() - minus.response.max()) / victim.response.max()
-    return victim, (neighbour_a, neighbour_b), asymmetry
-
-
-def phase_table(runner):
-    """Slicer clock edge of every code, in seconds after the clock source's edge."""
-    folder, _ = runner.run("interp", "benches/interp.sp")
-    path = folder / "interp_phase.txt"
-    if not path.is_file():
-        raise LaneError("the interp deck wrote no interp_phase.txt")
-    table = {}
-    for line in path.read_text().split("\n"):
-        fields = line.split()
-        if not fields or fields[0] == "code":
-            continue
-        try:
-            table[int(float(fields[0]))] = float(fields[1]) * 1e-12
-        except (ValueError, IndexError) as error:
-            raise LaneError(f"phase table line {line!r} is not 'code delay_ps'") from error
-    if sorted(table) != list(range(64)):
-        raise LaneError("phase table does not hold the 64 codes")
-    return {code: START + delay for code, delay in table.items()}
-
-
-def dac_transfer(runner):
-    """Input-referred threshold of every code, interpolated between the codes the DAC deck bisects."""
-    _, log = runner.run("dac", "benches/rx_dac.sp")
-    found = sim.figures(log)
-    measured = {}
-    for name, value in found.items():
-        if name.startswith("threshold_mv_code"):
-            measured[int(name[len("threshold_mv_code"):])] = value * 1e-3
-    if len(measured) < 3 or 0 not in measured or 63 not in measured:
-        raise LaneError("the DAC deck printed too few thresholds to build a transfer")
-    codes = np.array(sorted(measured))
-    thresholds = np.array([measured[code] for code in codes])
-    return {code: float(np.interp(code, codes, thresholds)) for code in range(64)}
 
 
 # ---------------------------------------------------------------------------
@@ -346,14 +200,15 @@ def lane_figures(result, model_height, model_margin):
     figures.update(model_eye_height_error_pct=percent_error(model_height, result.height))
     # a closed eye leaves both margin figures out, so their rows fail
     if result.margin is not None:
-        figures.update(timing_margin_ps=result.margin * 1e12,
-                       model_timing_margin_error_pct=percent_error(model_margin, result.margin))
+        figures.update(timing_margin_ps=result.margin * 1e12)
+    if result.margin is not None and model_margin is not None:
+        figures.update(model_timing_margin_error_pct=percent_error(model_margin, result.margin))
     return figures
 
 
 def dac_step(transfer, code):
     """Threshold step at a DAC code, the guard band of the error-sample check."""
-    neighbour = code + 1 if code + 1 in transfer else code - 1
+    neighbour = code + 1 if code + 1 < len(transfer) else code - 1
     return abs(transfer[neighbour] - transfer[code])
 
 
@@ -364,55 +219,117 @@ def percent_error(model, measured):
 
 
 # ---------------------------------------------------------------------------
+# Model, case and training
+# ---------------------------------------------------------------------------
+# The deck's bit has no skew against the clock, and both neighbours switch on its
+# own symbol edges. Bit 3 (skew -1 ps, neighbours at -5 and +2 ps) lies nearest
+# that, so the lane runs at the codes that the RTL holds for bit 3.
+LANE_BIT = 3
+DECK_SKEW = 0.0
+DECK_NEIGHBOUR_SKEWS = (0.0, 0.0)
+
+# START register values after reset
+RESET_START = {"name": "reset", "phase": [0] * link.BITS, "dac": [31] * link.BITS}
+
+
+def model_bench():
+    """benches/model.py as a module, for its block runs and the noise of its cases."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def train_from_reset(case_path, folder, trainer=None):
+    """One training of the RTL from the reset start; the outcome, or LaneError unless it reached trained."""
+    if trainer is None:
+        from tercel import train
+        trainer = train.run
+    outcomes = trainer(case_path, [RESET_START], folder)
+    if len(outcomes) != 1:
+        raise LaneError(f"training returned {len(outcomes)} outcomes for one start")
+    outcome = outcomes[0]
+    if not outcome["trained"]:
+        raise LaneError(f"training from the reset start did not reach trained (train_fail "
+                        f"{int(bool(outcome['train_fail']))}, lock_words {outcome['lock_words']})")
+    return outcome
+
+
+def lane_codes(outcome):
+    """Phase and DAC codes that the RTL holds for the lane's bit."""
+    return int(outcome["phase"][LANE_BIT]), int(outcome["dac"][LANE_BIT])
+
+
+def model_at_code(edges, phases, code, duty_error):
+    """Edge model of the deck's bit at a phase code: eye height and timing margin over both slicers."""
+    instant = float(phases[code])
+    low_one, high_zero = edges.worst_levels([instant, instant + duty_error], DECK_SKEW, DECK_NEIGHBOUR_SKEWS)
+    height = float(low_one.min() - high_zero.max())
+    found = lanemodel.eye_edges(edges, instant, DECK_SKEW, DECK_NEIGHBOUR_SKEWS, duty_error)
+    return height, lanemodel.timing_margin(found, instant), found
+
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(description="Lane bench at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
+    parser.add_argument("--jobs", type=int, default=3, help="block runs at a time")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"lane_{args.corner}"
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
-    runner = Runner(args.corner, folder, args.reuse)
-    figures = {}
+    runner = blocks.Runner(args.corner, folder, args.reuse)
+    models = model_bench()
 
-    # blocks for the model, side by side
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        pulse_job = pool.submit(pulses, runner, vdd)
-        table_job = pool.submit(phase_table, runner)
-        transfer_job = pool.submit(dac_transfer, runner)
-    victim_pulse, neighbours, asymmetry = pulse_job.result()
-    table, transfer = table_job.result(), transfer_job.result()
+    # block runs and the eight-bit model
+    responses, delays, clock, table, thresholds = models.block_runs(runner, vdd, args.jobs)
+    phases = table + clock.aperture
+    edges = models.edges_of(responses, delays)
+    results = lanemodel.analyse(models.channel_of(responses), phases, thresholds, clock.duty_error, edges=edges)
+    figures = {"pulse_asymmetry_pct": responses.asymmetry_pct, "h0_mv": float(responses.pulse.max()) * 2e3,
+               "aperture_ps": clock.aperture * 1e12, "duty_error_ps": clock.duty_error * 1e12}
 
-    # first-cut model: lock, codes, eye
-    # the lock-bias register moves the sample from the MM lock to the model eye's centre
-    lock = peak.mm_lock(victim_pulse)
-    early, late = peak.eye_edges(victim_pulse, lock, neighbours)
-    aim = lock + (early + late) / 2
-    code, code_error = peak.choose_code(table, aim)
-    instant = aim + code_error
-    dac = peak.dac_code(peak.data_level(victim_pulse, instant), transfer)
-    model_height = peak.eye_height(victim_pulse, instant, neighbours)
-    early, late = peak.eye_edges(victim_pulse, instant, neighbours)
-    model_margin = peak.timing_margin(early, late)
-    figures.update(pi_code=code, dac_code=dac, lock_bias_ps=(aim - lock) * 1e12, model_eye_height_mv=model_height * 1e3,
-                   model_timing_margin_ps=model_margin * 1e12, pulse_asymmetry_pct=asymmetry * 100,
-                   h0_mv=float(victim_pulse.at(instant)) * 1e3)
+    # case and one training from reset
+    case_path = folder / f"case_{args.corner}.json"
+    built = case.from_blocks(responses, phases, thresholds, corner=args.corner,
+                             generator="python3 benches/lane.py " + " ".join(shlex.quote(arg) for arg in argv),
+                             duty_error_s=clock.duty_error, skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
+                             noise_v_rms=models.NOISE_V_RMS, jitter_s_rms=models.JITTER_S_RMS)
+    case.write(built, case_path)
+    before = os.times()
+    outcome = train_from_reset(case_path, folder / "train")
+    after = os.times()
+    cpu_training = after.children_user + after.children_system - before.children_user - before.children_system
+    code, dac = lane_codes(outcome)
+    figures.update(rtl_pi_code=code, rtl_dac_code=dac, lock_words_lane=outcome["lock_words"],
+                   rtl_dither_codes=outcome["dither"][LANE_BIT])
+    if results[LANE_BIT].eye.is_open:
+        figures["rtl_from_centre_ps"] = models.distance_from_centre(phases[code], results[LANE_BIT]) * 1e12
 
-    # transistor lane with those codes
+    # edge model of the deck's bit at the RTL's phase code
+    model_height, model_margin, model_eye = model_at_code(edges, phases, code, clock.duty_error)
+    figures["model_eye_height_mv"] = model_height * 1e3
+    figures["model_eye_width_ui"] = model_eye.width / UI
+    if model_margin is not None:
+        figures["model_timing_margin_ps"] = model_margin * 1e12
+
+    # transistor lane at the RTL's codes
     stop = START + 8 * FRAMES * UI
     sources, victim = lane_sources(vdd, code, dac, stop)
-    before = os.times()
     lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
-    after = os.times()
-    lane_cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    lane_cpu = lane_cpu or float("nan")
     record = raw.read(lane_folder / "lane.raw")
-    result = measure_lane(record, victim, vdd, transfer[dac], dac_step(transfer, dac))
+    result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac))
     figures.update(lane_figures(result, model_height, model_margin))
-    figures.update({f"wall_{name}_s": seconds for name, seconds in runner.wall.items()})
-    figures["cpu_lane_s_per_bit"] = lane_cpu / (8 * FRAMES)
+
+    # CPU of each run, the model part being the block runs and the training
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
+    figures["cpu_training_s"] = cpu_training
+    figures["cpu_model_part_s"] = cpu_training + sum(seconds for name, seconds in runner.cpu.items() if name != "lane")
+    figures["cpu_lane_s_per_bit"] = runner.cpu.get("lane", float("nan")) / (8 * FRAMES)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -421,7 +338,8 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, sim.SimError, raw.RawError, peak.ModelError, prbs.PrbsError, eye.EyeError,
-            energy.EnergyError, logic.LogicError, OSError, KeyError) as error:
+    except (LaneError, blocks.BlockError, lanemodel.ModelError, link.CaseError, sim.SimError, raw.RawError,
+            peak.ModelError, prbs.PrbsError, eye.EyeError, energy.EnergyError, logic.LogicError, OSError,
+            KeyError) as error:
         print(f"lane bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -31,8 +31,8 @@ def own_runs(runner, vdd):
     return responses, delays, clock
 
 
-def block_runs(runner, vdd):
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+def block_runs(runner, vdd, workers=3):
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         own = pool.submit(own_runs, runner, vdd)
         table = pool.submit(blocks.phase_table, runner)
         transfer = pool.submit(blocks.dac_transfer, runner)
@@ -60,14 +60,10 @@ JITTER_S_RMS = 0.4e-12
 
 def write_case(responses, phases, thresholds, clock, corner, path, argv):
     from tercel import case
-    axis = responses.time
-    built = case.build((axis, responses.pulse), (axis, responses.asymmetry),
-                       (axis, responses.neighbour_a / 2), (axis, responses.neighbour_b / 2),
-                       phases, thresholds, corner=corner,
-                       generator="python3 benches/model.py " + " ".join(shlex.quote(arg) for arg in argv),
-                       duty_error_s=clock.duty_error, offsets_v=[responses.midpoint] * len(lanemodel.SKEWS),
-                       skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
-                       noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS)
+    built = case.from_blocks(responses, phases, thresholds, corner=corner,
+                             generator="python3 benches/model.py " + " ".join(shlex.quote(arg) for arg in argv),
+                             duty_error_s=clock.duty_error, skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
+                             noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS)
     case.write(built, path)
     return built
 
