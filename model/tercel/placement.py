@@ -2,12 +2,11 @@
 # placement.py : where each phase-detector rule locks against the eye
 # ---------------------------------------------------------------------------
 import argparse
-import pathlib
 import sys
 
 import numpy as np
 
-from . import peak
+from . import blocks, peak
 
 UI = peak.UI
 SPAN = (-2, 12)
@@ -152,19 +151,19 @@ def level_peak(pulse, neighbours, centre):
 # ---------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock placement of each detector rule from lane pulse runs.")
-    parser.add_argument("folders", nargs="+", help="lane run folders CORNER=PATH, each holding pulse/pulse.raw")
+    parser.add_argument("folders", nargs="+", help="run folders CORNER=PATH, each holding pulse/pulse.raw")
     args = parser.parse_args(argv)
-    root = pathlib.Path(__file__).resolve().parents[2]
-    sys.path.insert(0, str(root / "benches"))
-    import lane
 
+    # each victim pulse is a 1 among 0s, twice the response to one symbol
     corner_pulses = {}
     for entry in args.folders:
         corner, _, path = entry.partition("=")
         if not path:
             raise PlacementError(f"{entry!r} is not CORNER=PATH")
-        runner = lane.Runner(corner, path, reuse=True)
-        victim, neighbours, _ = lane.pulses(runner, 0.7)
+        found = blocks.pulses(blocks.Runner(corner, path, reuse=True), 0.7)
+        victim = peak.Pulse(found.time, 2 * found.pulse, found.low)
+        neighbours = tuple(peak.Pulse(found.time, values, found.low)
+                           for values in (found.neighbour_a, found.neighbour_b))
         corner_pulses[corner] = (victim, neighbours)
     names, rows = table_of_rules(corner_pulses)
     for rule, offsets in rows.items():
@@ -176,6 +175,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PlacementError, peak.ModelError, OSError) as error:
+    except (PlacementError, blocks.BlockError, peak.ModelError, OSError) as error:
         print(f"placement failed: {error}", file=sys.stderr)
         sys.exit(1)
