@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import numpy as np  # noqa: E402
 
 from tercel import blocks, case, corners, energy, eye, lanemodel, link, logic, peak, prbs, raw, sim  # noqa: E402
-from tercel import txbench, words  # noqa: E402
-from tercel.blocks import NEIGHBOUR_LEAD, register_lines, serial_pwl  # noqa: E402
+from tercel import picode, txbench, words  # noqa: E402
+from tercel.blocks import EDGE, NEIGHBOUR_LEAD, level, serial_pwl  # noqa: E402
 
 UI = blocks.UI
 PERIOD = 2 * UI
@@ -33,6 +33,9 @@ SETTLE = 1.5e-9
 DES_FROM = 3e-9
 WORDS_FROM = 5e-9
 COMPARED = 381
+# START register values after reset, phase and DAC
+RESET_CODES = (0, 31)
+LOAD_AT = 50e-12
 
 
 class LaneError(RuntimeError):
@@ -50,6 +53,27 @@ def transmit_sources(victim, neighbour_a, neighbour_b, vdd):
     return lines
 
 
+def register_loads(code, dac, vdd, start=RESET_CODES):
+    """Register inputs, the complement of each line, stepping from the reset codes to code and dac at LOAD_AT.
+
+    At tt the operating point of the lane fails at codes 14 and 18 (timestep too small at the initial
+    timepoint) but is found at the reset codes, so the registers are loaded as the logic would, after reset."""
+    def lines(code, dac):
+        therm, si, sq = picode.code_lines(code)
+        named = [(f"t{j}", bit) for j, bit in enumerate(therm)] + [("si", si), ("sq", sq)]
+        return named + [(f"dac{j}", (dac >> j) & 1) for j in range(6)]
+
+    found = []
+    for (name, before), (_, after) in zip(lines(*start), lines(code, dac)):
+        if before == after:
+            found.append(level(f"{name}_b", f"{name}_b", not after, vdd))
+            continue
+        first, last = (0 if before else vdd), (0 if after else vdd)
+        body = f"0 {first} {LOAD_AT * 1e12:.0f}p {first} {(LOAD_AT + EDGE) * 1e12:.0f}p {last}"
+        found.append(f"V{name + '_b':<9} {name + '_b':<8} 0  pwl({body})")
+    return found
+
+
 def lane_sources(vdd, code, dac, stop):
     bits = 8 * FRAMES
     victim = prbs.prbs7(bits, SEED_VICTIM)
@@ -58,7 +82,7 @@ def lane_sources(vdd, code, dac, stop):
     lead = START - NEIGHBOUR_LEAD
     lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd))
     lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd))
-    lines += register_lines(code, dac, vdd)
+    lines += register_loads(code, dac, vdd)
     # Steps are held to 3 ps. At 5 ps the run aborts (timestep too small) at ss_lr,
     # and at 10 ps at tt, in both cases within the first nanosecond.
     lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
@@ -228,8 +252,7 @@ LANE_BIT = 3
 DECK_SKEW = 0.0
 DECK_NEIGHBOUR_SKEWS = (0.0, 0.0)
 
-# START register values after reset
-RESET_START = {"name": "reset", "phase": [0] * link.BITS, "dac": [31] * link.BITS}
+RESET_START = {"name": "reset", "phase": [RESET_CODES[0]] * link.BITS, "dac": [RESET_CODES[1]] * link.BITS}
 
 
 def model_bench():

@@ -37,13 +37,14 @@ def stub_trainer(phase, dac, trained=True, seen=None):
     return run
 
 
-def register_values(sources):
-    """Phase and DAC codes held by the register lines of a generated source file."""
+def register_values(sources, settled=True):
+    """Phase and DAC codes held by the register lines of a generated source file, at the end or at the start."""
     levels = {}
     for line in sources.split("\n"):
-        fields = line.split()
-        if fields and fields[0].endswith("_b") and len(fields) == 4:
-            levels[fields[0][1:-2]] = float(fields[3]) == 0.0
+        fields = line.split(maxsplit=3)
+        if fields and fields[0].endswith("_b") and fields[0][1] in "tsd":
+            values = fields[3].removeprefix("pwl(").removesuffix(")").split()
+            levels[fields[0][1:-2]] = float(values[-1] if settled else values[min(1, len(values) - 1)]) == 0.0
     therm = [int(levels[f"t{unit}"]) for unit in range(picode.UNITS)]
     code = LINE_CODE[picode.weights(therm, int(levels["si"]), int(levels["sq"]))]
     dac = sum(int(levels[f"dac{bit}"]) << bit for bit in range(6))
@@ -60,6 +61,7 @@ def test_trained_codes_reach_the_register_lines(tmp_path, phase, dac):
     assert lane.lane_codes(outcome) == (phase, dac)
     sources, _ = lane.lane_sources(VDD, *lane.lane_codes(outcome), 1e-9)
     assert register_values(sources) == (phase, dac)
+    assert register_values(sources, settled=False) == lane.RESET_CODES
 
 
 def test_training_starts_from_the_reset_values(tmp_path):

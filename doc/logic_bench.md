@@ -19,8 +19,9 @@ first cycle with `trained` asserted, and a start that has not trained within 200
 
 ## 2 Model case
 
-A case is a JSON file, written by `python3 -m tercel.case` from a finished lane-bench run folder, or by
-`tercel.case.from_runner` inside a bench. The generated file names its generator command. Its fields are given below.
+A case is a JSON file, written by `python3 -m tercel.case` from a finished run folder of block runs, or by
+`tercel.case.from_blocks` inside the model and lane benches. The generated file names its generator command. Its
+fields are given below.
 
 | Field | Unit | Content |
 |---|---|---|
