@@ -283,9 +283,11 @@ def lane_codes(outcome):
     return int(outcome["phase"][LANE_BIT]), int(outcome["dac"][LANE_BIT])
 
 
-def model_at_code(edges, phases, code, duty_error):
-    """Edge model of the deck's bit at a phase code: eye height and timing margin over both slicers."""
-    instant = float(phases[code])
+def model_at_code(edges, phases, code, duty_error, near):
+    """Edge model of the deck's bit at a phase code: eye height and timing margin over both slicers.
+
+    Either slicer can take the bit, so the code's instant is moved by whole UIs to within half a UI of near."""
+    instant = near + (float(phases[code]) - near + UI / 2) % UI - UI / 2
     low_one, high_zero = edges.worst_levels([instant, instant + duty_error], DECK_SKEW, DECK_NEIGHBOUR_SKEWS)
     height = float(low_one.min() - high_zero.max())
     found = lanemodel.eye_edges(edges, instant, DECK_SKEW, DECK_NEIGHBOUR_SKEWS, duty_error)
@@ -312,7 +314,8 @@ def main(argv=None):
     responses, delays, clock, table, thresholds = models.block_runs(runner, vdd, args.jobs)
     phases = table + clock.aperture
     edges = models.edges_of(responses, delays)
-    results = lanemodel.analyse(models.channel_of(responses), phases, thresholds, clock.duty_error, edges=edges)
+    channel = models.channel_of(responses)
+    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges)
     figures = {"pulse_asymmetry_pct": responses.asymmetry_pct, "h0_mv": float(responses.pulse.max()) * 2e3,
                "aperture_ps": clock.aperture * 1e12, "duty_error_ps": clock.duty_error * 1e12}
 
@@ -334,7 +337,8 @@ def main(argv=None):
         figures["rtl_from_centre_ps"] = models.distance_from_centre(phases[code], results[LANE_BIT]) * 1e12
 
     # edge model of the deck's bit at the RTL's phase code
-    model_height, model_margin, model_eye = model_at_code(edges, phases, code, clock.duty_error)
+    lock = lanemodel.mm_lock(channel, DECK_SKEW)
+    model_height, model_margin, model_eye = model_at_code(edges, phases, code, clock.duty_error, lock)
     figures["model_eye_height_mv"] = model_height * 1e3
     figures["model_eye_width_ui"] = model_eye.width / UI
     if model_margin is not None:

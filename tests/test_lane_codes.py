@@ -94,11 +94,12 @@ def ramp_channel():
 
 
 @pytest.mark.parametrize("duty, height_mv, margin_ps", [(5 * PS, 104.0, 3.15), (-5 * PS, 136.0, 8.15)])
-def test_model_at_code_takes_the_worse_slicer(duty, height_mv, margin_ps):
+@pytest.mark.parametrize("turns", [0, 1, -2])
+def test_model_at_code_takes_the_worse_slicer(duty, height_mv, margin_ps, turns):
     edges = ramp_channel()
     phases = np.arange(64) * 2 * UI / 64
-    phases[21] = UI + 10 * PS
-    height, margin, found = lane.model_at_code(edges, phases, 21, duty)
+    phases[21] = (1 + turns) * UI + 10 * PS
+    height, margin, found = lane.model_at_code(edges, phases, 21, duty, UI)
     assert height * 1e3 == pytest.approx(height_mv, abs=0.5)
     assert margin / PS == pytest.approx(margin_ps, abs=0.2)
     assert found.width / PS == pytest.approx(UI / PS - 5, abs=0.2)
@@ -109,5 +110,5 @@ def test_model_at_code_closed_eye_has_no_margin():
     phases = np.arange(64) * 2 * UI / 64
     phases[5] = UI + 10 * PS
     edges.high, edges.low = 0.35, 0.15
-    _, margin, found = lane.model_at_code(edges, phases, 5, 0.0)
+    _, margin, found = lane.model_at_code(edges, phases, 5, 0.0, UI)
     assert margin is None and not found.is_open

@@ -173,6 +173,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   the two dividers.
 - The word stream was aligned to the slicer record with a search of a single shift when the copy ran to the end of
   the record, so a lag of more than one decision read as no alignment. The search now covers 63 decisions.
+- At tt the operating point of the lane failed at the codes that the RTL trained to (phase 14, DAC 18). Gmin and
+  source stepping both failed, and the run stopped with timestep too small at the initial timepoint. The same deck
+  converged at the reset codes (0 and 31) and at 23 and 19. The register inputs now hold the reset codes through
+  the operating point and step to the trained codes at 50 ps, as the logic loads them after reset, and decisions
+  are still read from 1.5 ns.
 
 ## 9 Logic
 
