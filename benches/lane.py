@@ -247,7 +247,9 @@ def percent_error(model, measured):
 # ---------------------------------------------------------------------------
 # The deck's bit has no skew against the clock, and both neighbours switch on its
 # own symbol edges. Bit 3 (skew -1 ps, neighbours at -5 and +2 ps) lies nearest
-# that, so the lane runs at the codes that the RTL holds for bit 3.
+# that, so the lane runs at the codes that the RTL holds for bit 3. Its data
+# arrive 1 ps later in the deck than in the case, and the model is compared in
+# the deck's own alignment.
 LANE_BIT = 3
 DECK_SKEW = 0.0
 DECK_NEIGHBOUR_SKEWS = (0.0, 0.0)
