@@ -259,17 +259,21 @@ are those whose fix lies in the lane measurements.
      - high
      - The phase detector is a climb on the data level that the error slicer measures, with one register value
        for every corner (bias 0). The lane runs at the codes that the RTL reached.
-     - model bench (``trained_bitN_from_centre_ps`` at every corner); ``model/tercel/placement.py`` and
-       ``tests/test_placement.py`` for the rule's placement on the first lane's pulse responses
-     - pending: the lane still runs at the first-cut model's codes, and trained bits sit 12.6 ps early to 3.1 ps
-       late of the centre at tt
+     - model bench (``trained_bitN_from_centre_ps`` at every corner); lane bench (``rtl_pi_code``,
+       ``rtl_dac_code``, ``rtl_from_centre_ps``), which trains the RTL from reset on its own case and runs the lane
+       at bit 3's codes; ``tests/test_lane_codes.py``; ``model/tercel/placement.py`` and ``tests/test_placement.py``
+       for the rule's placement on the pulse responses
+     - the lane runs at the RTL's codes (tt: phase 14, DAC 18, no errors in 381 bits); pending: bit 3 locks 7.2 ps
+       early of its model eye's centre at tt, and the transistor timing margin there is −6.6 ps
    * - 27
      - A bias on sign-sign votes scales with the detector's gain, so one value that centres tt leaves ss_lr 8 ps
        early.
      - high
      - The climb seeks the data level's peak, which needs no bias, instead of the h(-1) = h(+1) point.
-     - model bench, the lock's distance from the eye's centre at every corner
-     - pending: the climb places the lock 1.7 to 3.5 ps late on the first lane's responses, against about 2 ps
+     - model bench, the lock's distance from the eye's centre at every corner; lane bench
+       (``rtl_from_centre_ps``)
+     - pending: trained from reset on the lane bench's own case, bit 3 locks 7.2 ps early of the model eye's
+       centre at tt
    * - 28
      - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
      - medium
