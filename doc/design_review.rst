@@ -263,8 +263,9 @@ are those whose fix lies in the lane measurements.
        ``rtl_dac_code``, ``rtl_from_centre_ps``), which trains the RTL from reset on its own case and runs the lane
        at bit 3's codes; ``tests/test_lane_codes.py``; ``model/tercel/placement.py`` and ``tests/test_placement.py``
        for the rule's placement on the pulse responses
-     - the lane runs at the RTL's codes (tt: phase 14, DAC 18, no errors in 381 bits); pending: bit 3 locks 7.2 ps
-       early of its model eye's centre at tt, and the transistor timing margin there is −6.6 ps
+     - the lane runs at the RTL's codes (phase 14 and DAC 18 at tt, 4 and 11 at ss_lr, no errors in 381 bits at
+       either); pending: bit 3 locks 7.2 ps (tt) and 2.4 ps (ss_lr) early of its model eye's centre, and the
+       transistor timing margin there is −6.6 ps and −7.1 ps
    * - 27
      - A bias on sign-sign votes scales with the detector's gain, so one value that centres tt leaves ss_lr 8 ps
        early.
@@ -272,8 +273,8 @@ are those whose fix lies in the lane measurements.
      - The climb seeks the data level's peak, which needs no bias, instead of the h(-1) = h(+1) point.
      - model bench, the lock's distance from the eye's centre at every corner; lane bench
        (``rtl_from_centre_ps``)
-     - pending: trained from reset on the lane bench's own case, bit 3 locks 7.2 ps early of the model eye's
-       centre at tt
+     - pending: trained from reset on the lane bench's own case, bit 3 locks 7.2 ps (tt) and 2.4 ps (ss_lr) early
+       of the model eye's centre
    * - 28
      - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
      - medium
