@@ -35,8 +35,8 @@ def own_runs(runner, vdd):
     return responses, delays, clock
 
 
-def block_runs(runner, vdd):
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+def block_runs(runner, vdd, workers=3):
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         own = pool.submit(own_runs, runner, vdd)
         table = pool.submit(blocks.phase_table, runner)
         transfer = pool.submit(blocks.dac_transfer, runner)
@@ -75,14 +75,11 @@ JITTER_S_RMS = 0.4e-12
 
 def write_case(responses, phases, thresholds, clock, corner, path, argv, statics):
     from tercel import case
-    axis = responses.time
-    built = case.build((axis, responses.pulse), (axis, responses.asymmetry),
-                       (axis, responses.neighbour_a / 2), (axis, responses.neighbour_b / 2),
-                       phases, thresholds, corner=corner,
-                       generator="python3 benches/model.py " + " ".join(shlex.quote(arg) for arg in argv),
-                       duty_error_s=clock.duty_error, offsets_v=[responses.midpoint + static for static in statics],
-                       skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
-                       noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS)
+    built = case.from_blocks(responses, phases, thresholds, corner=corner,
+                             generator="python3 benches/model.py " + " ".join(shlex.quote(arg) for arg in argv),
+                             duty_error_s=clock.duty_error, offsets_v=list(statics),
+                             skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
+                             noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS)
     case.write(built, path)
     return built
 

@@ -259,19 +259,23 @@ are those whose fix lies in the lane measurements.
      - high
      - The phase detector is a climb on the data level that the error slicer measures, with one register value
        for every corner (bias 0). The lane runs at the codes that the RTL reached.
-     - model bench (``trained_bitN_from_centre_ps`` at every corner); ``model/tercel/placement.py`` and
-       ``tests/test_placement.py`` for the rule's placement on the first lane's pulse responses
-     - pending: the lane still runs at the first-cut model's codes, and on the cases of the clean-clone CI run the
-       trained bits sit up to 7.2 (tt), 11.3 (ss), 8.8 (ss_lr), 16.4 (ff) and 12.3 ps (ff_hr) from the centre of
-       each case's pulse-model eye, and their mean over the hold up to 11.6 ps
+     - model bench (``trained_bitN_from_centre_ps`` at every corner); lane bench (``rtl_pi_code``,
+       ``rtl_dac_code``, ``rtl_from_centre_ps``), which trains the RTL from reset on its own case and runs the lane
+       at bit 3's codes; ``tests/test_lane_codes.py``; ``model/tercel/placement.py`` and ``tests/test_placement.py``
+       for the rule's placement on the pulse responses
+     - the lane runs at the RTL's codes (phase 14 and DAC 18 at tt, 4 and 11 at ss_lr, no errors in 381 bits at
+       either); pending: on the cases of the clean-clone CI run the trained bits sit up to 7.2 (tt), 11.3 (ss),
+       8.8 (ss_lr), 16.4 (ff) and 12.3 ps (ff_hr) from the centre of each case's pulse-model eye, and in the lane
+       bench bit 3 locks 7.2 ps (tt) and 2.4 ps (ss_lr) early of its model eye's centre
    * - 27
      - A bias on sign-sign votes scales with the detector's gain, so one value that centres tt leaves ss_lr 8 ps
        early.
      - high
      - The climb seeks the data level's peak, which needs no bias, instead of the h(-1) = h(+1) point.
-     - model bench, the lock's distance from the eye's centre at every corner
-     - pending: the climb places the lock 1.7 to 3.5 ps late on the first lane's responses, against about 2 ps, and
-       the trained loop still wanders over the level's flat top (row 18)
+     - model bench, the lock's distance from the eye's centre at every corner; lane bench
+       (``rtl_from_centre_ps``)
+     - pending: the trained loop wanders over the level's flat top (row 18), and trained from reset on the lane
+       bench's own case, bit 3 locks 7.2 ps (tt) and 2.4 ps (ss_lr) early of the model eye's centre
    * - 28
      - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
      - medium
