@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import numpy as np  # noqa: E402
 
-from tercel import corners, energy, eye, logic, peak, picode, prbs, raw, sim, txbench, words  # noqa: E402
+from tercel import blocks, corners, energy, eye, logic, peak, picode, prbs, raw, sim, txbench, words  # noqa: E402
 
 UI = peak.UI
 PERIOD = 2 * UI
@@ -241,12 +241,18 @@ def slicer_copies(record, kind, vdd):
     return {"des": des, "word": word}
 
 
-def measure_lane(record, victim, vdd, threshold, guard):
+def measure_lane(record, victim, vdd, threshold, guard, aperture):
     """Errors, eye and energy of a lane record.
 
     A bit is wrong when its decision or a copy of it differs from the sent bit, or when a copy of
-    its error sample differs from that sample. Error samples that disagree with the threshold
-    (decisions of 1 only, outside +-guard of it) are counted on their own."""
+    its error sample differs from that sample. The eye, the margin and the error samples are read
+    at each slicer clock's mid-rail crossing plus the slicer's aperture offset. Error samples that
+    disagree with the threshold (decisions of 1 only, outside +-guard of it) are counted on their own."""
+    missing = [name for name in ("time", "v(dp)", "v(dn)", "v(ck)", "v(ckb)") if name not in record]
+    if missing:
+        raise LaneError(f"the lane record holds no {', '.join(missing)}")
+    if not np.isfinite(aperture) or not 0 <= aperture < UI / 2:
+        raise LaneError(f"aperture offset {aperture * 1e12:.3g} ps is not between 0 and half a UI")
     t = record["time"]
     v = record["v(dp)"] - record["v(dn)"]
 
@@ -290,9 +296,9 @@ def measure_lane(record, victim, vdd, threshold, guard):
             wrong |= stage
 
         # error samples against the threshold where d[k] = 1, and their copies
-        # The level is read at the clock crossing, several ps before the slicer decides, so a
-        # disagreement is printed but not counted as a bit error.
-        levels = np.interp(stream.times[window], t, v)
+        # A disagreement is printed but not counted as a bit error, because the threshold
+        # is interpolated between the codes that the DAC deck bisects.
+        levels = np.interp(stream.times[window] + aperture, t, v)
         judged = (stream.bits[window] == 1) & (np.abs(levels - threshold) > guard)
         stage = judged & (samples.bits[window] != (levels > threshold))
         checks["error_slicer_errors"] = int(np.count_nonzero(stage))
@@ -303,8 +309,9 @@ def measure_lane(record, victim, vdd, threshold, guard):
             wrong |= stage
         errors, compared = int(np.count_nonzero(wrong)), COMPARED
 
-    # eye at the slicer inputs over the decisions, each with the bit it sampled
-    instants = stream.times[:slicer_check.compared]
+    # eye at the slicer inputs where each decision is taken, with the bit it sampled
+    clock_edges = stream.times[:slicer_check.compared]
+    instants = clock_edges + aperture
     bits = victim[slicer_check.shift:slicer_check.shift + slicer_check.compared]
     height = eye.eye_height(t, v, instants, bits)
     width = eye.eye_width(t, v, instants, bits, UI)
@@ -312,11 +319,11 @@ def measure_lane(record, victim, vdd, threshold, guard):
     margin = peak.timing_margin(width.left, width.right) if width.width > 0 else None
 
     # energy over the same span
-    span = (t >= instants[0] - UI / 2) & (t <= instants[-1] + UI / 2)
+    span = (t >= clock_edges[0] - UI / 2) & (t <= clock_edges[-1] + UI / 2)
     currents = {name: record[f"i({supply})"][span] for name, supply in SUPPLIES.items()}
     energies = energy.block_energy(t[span], currents, vdd)
     per_bit = energy.energy_per_bit(energies, slicer_check.compared, shared=["clock_lane"])
-    checks["clock_jitter_pp_ps"] = clock_jitter(t, record["v(ck)"], vdd, instants[0], instants[-1]) * 1e12
+    checks["clock_jitter_pp_ps"] = clock_jitter(t, record["v(ck)"], vdd, clock_edges[0], clock_edges[-1]) * 1e12
     return LaneResult(errors, compared, height, width, margin, per_bit, checks)
 
 
@@ -371,6 +378,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
+    parser.add_argument("--code", type=int, help="interpolator code of the lane run instead of the model's")
+    parser.add_argument("--dac", type=int, help="error DAC code of the lane run instead of the model's")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"lane_{args.corner}"
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
@@ -385,20 +394,28 @@ def main(argv=None):
     victim_pulse, neighbours, asymmetry = pulse_job.result()
     table, transfer = table_job.result(), transfer_job.result()
 
+    # slicer aperture, where the lane and the model are read
+    clock, _ = blocks.clock_and_aperture(runner, vdd)
+
     # first-cut model: lock, codes, eye
     # the lock-bias register moves the sample from the MM lock to the model eye's centre
     lock = peak.mm_lock(victim_pulse)
     early, late = peak.eye_edges(victim_pulse, lock, neighbours)
     aim = lock + (early + late) / 2
-    code, code_error = peak.choose_code(table, aim)
+    code, code_error = peak.choose_code(table, aim - clock.aperture)
     instant = aim + code_error
     dac = peak.dac_code(peak.data_level(victim_pulse, instant), transfer)
+    if args.code is not None:
+        code = args.code
+        instant = table[code] + clock.aperture
+        instant += np.round((aim - instant) / UI) * UI
+    dac = dac if args.dac is None else args.dac
     model_height = peak.eye_height(victim_pulse, instant, neighbours)
     early, late = peak.eye_edges(victim_pulse, instant, neighbours)
     model_margin = peak.timing_margin(early, late)
     figures.update(pi_code=code, dac_code=dac, lock_bias_ps=(aim - lock) * 1e12, model_eye_height_mv=model_height * 1e3,
                    model_timing_margin_ps=model_margin * 1e12, pulse_asymmetry_pct=asymmetry * 100,
-                   h0_mv=float(victim_pulse.at(instant)) * 1e3)
+                   h0_mv=float(victim_pulse.at(instant)) * 1e3, aperture_ps=clock.aperture * 1e12)
 
     # transistor lane with those codes
     stop = START + 8 * FRAMES * UI
@@ -409,7 +426,7 @@ def main(argv=None):
     lane_cpu = after.children_user + after.children_system - before.children_user - before.children_system
     lane_cpu = lane_cpu or float("nan")
     record = raw.read(lane_folder / "lane.raw")
-    result = measure_lane(record, victim, vdd, transfer[dac], dac_step(transfer, dac))
+    result = measure_lane(record, victim, vdd, transfer[dac], dac_step(transfer, dac), clock.aperture)
     figures.update(lane_figures(result, model_height, model_margin))
     figures.update({f"wall_{name}_s": seconds for name, seconds in runner.wall.items()})
     figures["cpu_lane_s_per_bit"] = lane_cpu / (8 * FRAMES)
@@ -421,7 +438,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, sim.SimError, raw.RawError, peak.ModelError, prbs.PrbsError, eye.EyeError,
+    except (LaneError, blocks.BlockError, sim.SimError, raw.RawError, peak.ModelError, prbs.PrbsError, eye.EyeError,
             energy.EnergyError, logic.LogicError, OSError, KeyError) as error:
         print(f"lane bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

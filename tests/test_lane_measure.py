@@ -28,9 +28,10 @@ GUARD = 0.01
 # ---------------------------------------------------------------------------
 # Record generator
 # ---------------------------------------------------------------------------
-def square(t, period, first_rise):
-    phase = ((t - first_rise) % period) / period
-    return np.where(phase < 0.5, VDD, 0.0)
+def square(t, period, first_rise, ramp=2e-12):
+    """Clock with linear ramps centred on its edges, so it crosses mid-rail exactly at them."""
+    from_middle = (t - first_rise - period / 4 + period / 2) % period - period / 2
+    return VDD * np.clip(0.5 + (period / 4 - np.abs(from_middle)) / ramp, 0.0, 1.0)
 
 
 def held(t, changes, values):
@@ -42,6 +43,8 @@ def held(t, changes, values):
 class Plan:
     """What each stage of the synthetic lane does to the bits it passes on."""
     levels: dict = dataclasses.field(default_factory=dict)
+    # the data at the slicer input lags the clock edges by this much
+    delay: float = 0.0
     slicer_flips: tuple = ()
     error_flips: tuple = ()
     # copy faults, keyed by (kind, stage, slicer): a lag in own decisions, flipped positions, a stuck output
@@ -75,7 +78,7 @@ def lane_record(victim, plan=None):
     levels = np.where(sent == 1, LEVEL, -LEVEL)
     for index, value in plan.levels.items():
         levels[index] = value
-    v = np.interp(t, edges, levels)
+    v = np.interp(t, edges + plan.delay, levels)
     decided = sent.copy()
     for index in plan.slicer_flips:
         decided[index] ^= 1
@@ -108,9 +111,9 @@ def lane_record(victim, plan=None):
     return record
 
 
-def measure(plan=None):
+def measure(plan=None, aperture=0.0):
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
-    return lane.measure_lane(lane_record(victim, plan), victim, VDD, THRESHOLD, GUARD)
+    return lane.measure_lane(lane_record(victim, plan), victim, VDD, THRESHOLD, GUARD, aperture)
 
 
 # ---------------------------------------------------------------------------
@@ -214,3 +217,58 @@ def test_closed_eye_prints_no_margin():
     clean = lane.lane_figures(measure(), 0.2, 13e-12)
     assert clean["timing_margin_ps"] == pytest.approx(clean["eye_width_ui"] * UI / 2 * 1e12
                                                       - lane.peak.TIMING_ALLOWANCE * 1e12, abs=1.0)
+
+
+# ---------------------------------------------------------------------------
+# Sampling instant
+# ---------------------------------------------------------------------------
+DELAY = 8e-12
+LAGGING = Plan(delay=DELAY)
+PS = 1e-12
+
+
+def test_eye_is_read_at_crossing_plus_aperture():
+    result = measure(LAGGING, aperture=DELAY)
+    assert result.height == pytest.approx(2 * LEVEL, abs=4e-3)
+    assert result.width.left == pytest.approx(-UI / 2, abs=0.5 * PS)
+    assert result.width.right == pytest.approx(UI / 2, abs=0.5 * PS)
+    assert result.margin == pytest.approx(UI / 2 - lane.peak.TIMING_ALLOWANCE, abs=0.5 * PS)
+
+
+def test_instant_before_the_data_centre_is_nearer_the_early_edge():
+    result = measure(LAGGING, aperture=0.0)
+    assert result.width.left == pytest.approx(DELAY - UI / 2, abs=0.5 * PS)
+    assert result.width.right == pytest.approx(DELAY + UI / 2, abs=0.5 * PS)
+    assert result.margin == pytest.approx(UI / 2 - DELAY - lane.peak.TIMING_ALLOWANCE, abs=0.5 * PS)
+    assert result.height < 2 * LEVEL - 0.02
+
+
+def test_instant_after_the_data_centre_is_nearer_the_late_edge():
+    result = measure(LAGGING, aperture=2 * DELAY)
+    assert result.width.left == pytest.approx(-DELAY - UI / 2, abs=0.5 * PS)
+    assert result.width.right == pytest.approx(UI / 2 - DELAY, abs=0.5 * PS)
+    assert result.margin == pytest.approx(UI / 2 - DELAY - lane.peak.TIMING_ALLOWANCE, abs=0.5 * PS)
+
+
+def test_error_sample_is_judged_at_the_instant():
+    # an isolated one just above the threshold reads below it at the clock crossing
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    one = next(k for k in range(240, 400) if victim[k - 1:k + 2].tolist() == [0, 1, 0])
+    plan = Plan(levels={one: THRESHOLD + 2 * GUARD}, delay=12e-12)
+    assert measure(plan, aperture=12e-12).checks["error_slicer_errors"] == 0
+    result = measure(plan, aperture=0.0)
+    assert result.checks["error_slicer_errors"] == 1 and result.errors == 0
+
+
+def test_record_without_clock_fails():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim)
+    del record["v(ckb)"]
+    with pytest.raises(lane.LaneError):
+        lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, DELAY)
+
+
+@pytest.mark.parametrize("aperture", [float("nan"), -DELAY, UI])
+def test_aperture_out_of_range_fails(aperture):
+    with pytest.raises(lane.LaneError):
+        measure(aperture=aperture)
