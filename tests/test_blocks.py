@@ -48,6 +48,26 @@ def test_pulse_reader_separates_every_response():
     assert np.interp(0.5, responses.fall, responses.time) == pytest.approx(1.5 * UI, abs=0.5 * PS)
 
 
+def test_responses_are_read_from_the_settled_low():
+    # the run settles from its start over the first slots, 2 mV high at slot 5
+    time, record = pulse_record()
+    record = record + 0.02 * np.exp(-(time - blocks.slot(0)) / (2.4 * UI))
+    responses = blocks.read_pulses(time, record)
+    assert responses.low == pytest.approx(-0.093, abs=1e-5)
+    late = responses.time > 4 * UI
+    assert np.abs(responses.neighbour_a[late]).max() < 1e-5
+    assert np.abs(responses.neighbour_b[late]).max() < 1e-5
+
+
+def test_next_pulse_is_cut_from_the_window():
+    responses = blocks.read_pulses(*pulse_record(talk_a=0.05, talk_b=-0.05))
+    cut = responses.time >= (blocks.NEIGHBOUR_A_SLOT - blocks.PLUS_SLOT - 1) * UI
+    assert np.all(responses.plus[cut] == 0) and np.all(responses.neighbour_a[cut] == 0)
+    at_peak = np.argmin(np.abs(responses.time - 1.5 * UI))
+    assert responses.neighbour_a[at_peak] == pytest.approx(0.05, rel=1e-2)
+    assert responses.neighbour_b[at_peak] == pytest.approx(-0.05, rel=1e-2)
+
+
 def test_pulse_asymmetry_keeps_its_sign():
     responses = blocks.read_pulses(*pulse_record(plus=0.18, minus=0.19))
     assert responses.asymmetry_pct == pytest.approx(-100 * 0.01 / 0.185, rel=1e-3)

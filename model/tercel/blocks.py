@@ -26,6 +26,12 @@ NEIGHBOUR_LEAD = 2 * UI
 # again. A start at one left the pulse run at ff_hr without a time step at
 # 30 ps. Every response is read from one slot before its own slot to 11
 # after, where the tail is below 0.1 mV.
+#
+# The low level is read after the neighbours' pulses, because the run is still
+# settling from its start at slot 8 (1.4 mV high at tt). A neighbour's
+# crosstalk reaches the slicer at its own slot, two slots ahead of the victim,
+# so the +1 pulse and neighbour A hold the next pulse at their window's end.
+# Their responses are cut to zero from one slot before that pulse's slot.
 PLUS_SLOT = 8
 NEIGHBOUR_A_SLOT = 18
 NEIGHBOUR_B_SLOT = 28
@@ -34,7 +40,7 @@ MINUS_SLOT = 50
 ZEROS_FROM = 62
 PULSE_SLOTS = 74
 WINDOW = (-1, 11)
-LOW_SPAN = (2, 8)
+LOW_SPAN = (32, 38)
 HIGH_SPAN = (47, 50)
 # responses are resampled on the case grid
 GRID_STEP = 0.5e-12
@@ -182,10 +188,13 @@ def settled(t, v, span):
     return float(np.median(v[window]))
 
 
-def cut(t, v, centre, base, sign, grid):
+def cut(t, v, centre, base, sign, grid, following=None):
     if t[-1] < slot(centre + WINDOW[1]) or t[0] > slot(centre + WINDOW[0]):
         raise BlockError(f"the pulse record does not cover the window of slot {centre}")
-    return sign * (np.interp(slot(centre) + grid, t, v) - base)
+    response = sign * (np.interp(slot(centre) + grid, t, v) - base)
+    if following is not None:
+        response[grid >= (following - centre - 1) * UI] = 0.0
+    return response
 
 
 def read_pulses(t, v):
@@ -199,9 +208,9 @@ def read_pulses(t, v):
     if high - low <= 0:
         raise BlockError(f"the settled one ({high * 1e3:.1f} mV) is not above the zero ({low * 1e3:.1f} mV)")
     responses = Responses(time=grid,
-                          plus=cut(t, v, PLUS_SLOT, low, 1.0, grid),
+                          plus=cut(t, v, PLUS_SLOT, low, 1.0, grid, NEIGHBOUR_A_SLOT),
                           minus=cut(t, v, MINUS_SLOT, high, -1.0, grid),
-                          neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, low, 1.0, grid),
+                          neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, low, 1.0, grid, NEIGHBOUR_B_SLOT),
                           neighbour_b=cut(t, v, NEIGHBOUR_B_SLOT, low, 1.0, grid),
                           rise=cut(t, v, ONES_FROM, low, 1.0, grid) / (high - low),
                           fall=cut(t, v, ZEROS_FROM, high, -1.0, grid) / (high - low),
