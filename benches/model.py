@@ -27,8 +27,9 @@ class BenchError(RuntimeError):
 def own_runs(runner, vdd):
     responses = blocks.pulses(runner, vdd)
     delays = blocks.edges(runner, vdd)
+    crossings = blocks.crossings(runner, vdd)
     clock, _ = blocks.clock_and_aperture(runner, vdd)
-    return responses, delays, clock
+    return responses, (delays, crossings), clock
 
 
 def block_runs(runner, vdd):
@@ -45,9 +46,11 @@ def channel_of(responses):
                              responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
 
 
-def edges_of(responses, delays):
-    return lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
-                                 delays, responses.neighbour_a, responses.neighbour_b)
+def edges_of(responses, delays, crossings):
+    """Edge model whose delays put every transition class where the crossing run found it at the slicer input."""
+    edges = lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
+                                  delays, responses.neighbour_a, responses.neighbour_b)
+    return edges.fitted(blocks.crossing_pattern(), crossings)
 
 
 # ---------------------------------------------------------------------------
@@ -156,13 +159,16 @@ def main(argv=None):
     runner = blocks.Runner(args.corner, folder, args.reuse)
 
     # block runs
-    responses, delays, clock, table, thresholds = block_runs(runner, vdd)
+    responses, (delays, crossings), clock, table, thresholds = block_runs(runner, vdd)
     phases = table + clock.aperture
 
     # model of the eight bits: lock from the pulses, eye from the edges
     channel = channel_of(responses)
-    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges_of(responses, delays))
+    edges = edges_of(responses, delays, crossings)
+    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges)
     figures = model_figures(results, responses, clock, delays)
+    found = edges.crossings(blocks.crossing_pattern())
+    figures["crossing_fit_ps"] = max(abs(found[key] - value) for key, value in crossings.items()) * 1e12
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
 
     # case file and training

@@ -86,3 +86,50 @@ def test_model_eye_moves_the_instant_onto_the_main_cursor():
         found = agreement.model_eye(channel, UI + 5 * PS + shift * UI, duty_error=0.0)
         assert found.early == pytest.approx(-UI / 2 - 5 * PS, abs=0.1 * PS)
         assert found.late == pytest.approx(UI / 2 - 5 * PS, abs=0.1 * PS)
+
+
+# ---------------------------------------------------------------------------
+# Model over the lane's own bits
+# ---------------------------------------------------------------------------
+def ideal_edges():
+    """Edges crossing halfway 20 ps after their slots, every delay zero, quiet neighbours."""
+    time = np.arange(-UI, 11 * UI, 0.25 * PS)
+    step = np.clip((time - 20 * PS) / (20 * PS) + 0.5, 0, 1)
+    delays = {(direction, run): 0.0 for direction in (0, 1) for run in range(1, 6)}
+    zero = np.zeros_like(time)
+    return lanemodel.EdgeChannel(time, step, step, 0.1, -0.1, delays, zero, zero)
+
+
+def test_pattern_eye_is_centred_where_the_instants_meet_the_bit_centres():
+    # crossings 20 ps after each slot, so bit centres lie 51.25 ps after their slots
+    found = agreement.pattern_eye(ideal_edges(), 40 * PS, 11.25 * PS, duty_error=0.0)
+    assert found.early == pytest.approx(-UI / 2, abs=0.3 * PS)
+    assert found.late == pytest.approx(UI / 2, abs=0.3 * PS)
+    assert found.height == pytest.approx(0.2, abs=1e-3)
+    assert found.margin == pytest.approx(UI / 2 - lanemodel.TIMING_ALLOWANCE, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("duty, early, late", [(4 * PS, -UI / 2, UI / 2 - 4 * PS), (-4 * PS, -UI / 2 + 4 * PS, UI / 2)])
+def test_pattern_eye_takes_the_odd_slicers_late_or_early(duty, early, late):
+    found = agreement.pattern_eye(ideal_edges(), 40 * PS, 11.25 * PS, duty_error=duty)
+    assert found.early == pytest.approx(early, abs=0.3 * PS)
+    assert found.late == pytest.approx(late, abs=0.3 * PS)
+    assert found.margin == pytest.approx(UI / 2 - 4 * PS - lanemodel.TIMING_ALLOWANCE, abs=0.3 * PS)
+
+
+def test_pattern_eye_moves_with_the_clock_not_the_bits():
+    centred = agreement.pattern_eye(ideal_edges(), 40 * PS, 11.25 * PS, duty_error=0.0)
+    later = agreement.pattern_eye(ideal_edges(), 46 * PS, 11.25 * PS, duty_error=0.0)
+    assert later.early - centred.early == pytest.approx(-6 * PS, abs=0.3 * PS)
+    assert later.phase - centred.phase == pytest.approx(6 * PS, abs=0.1 * PS)
+
+
+def test_lane_clock_reads_crossing_and_duty_error():
+    data = lane_record()
+    crossing, duty = agreement.lane_clock(data, VDD)
+    # CK rises at the even boundaries plus CLOCK_AFTER, CKB exactly one UI later
+    assert crossing == pytest.approx((LATENCY + CLOCK_AFTER) % (2 * UI), abs=0.3 * PS)
+    assert duty == pytest.approx(0.0, abs=0.3 * PS)
+    del data["v(ckb)"]
+    with pytest.raises(KeyError):
+        agreement.lane_clock(data, VDD)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tercel import blocks
+from tercel import blocks, lanemodel
 
 UI = blocks.UI
 PS = 1e-12
@@ -240,3 +240,50 @@ def test_missing_edge_fails():
     time, record, bits = serial_record({}, missing=True)
     with pytest.raises(blocks.BlockError):
         blocks.read_edges(time, record, 0.7, bits)
+
+
+# ---------------------------------------------------------------------------
+# Crossings at the slicer input
+# ---------------------------------------------------------------------------
+def crossing_record(shifts, drop=False):
+    """Slicer input of the crossing pattern, every crossing 1.5 UI after its slot plus its class's shift."""
+    bits = blocks.crossing_pattern()
+    time = np.arange(0.0, blocks.slot(len(bits) + 2), 0.5 * PS)
+    record = np.full(time.size, -0.1)
+    moves = lanemodel.transitions(bits, blocks.LONG_RUN)
+    if drop:
+        moves = moves[:-1]
+    for k, direction, run, prev in moves:
+        crossing = blocks.slot(k) + 1.5 * UI + shifts.get((direction, run, prev), 0.0)
+        ramp = np.clip((time - crossing) / (20 * PS), -0.5, 0.5) * 0.2
+        record = np.where(time > crossing - 10 * PS, ramp if direction else -ramp, record)
+    return time, record, bits
+
+
+def test_crossing_pattern_sends_every_pair_of_runs_both_ways():
+    pairs = blocks.run_pairs()
+    assert {(first, second) for first, second in zip(pairs, pairs[1:])} == {
+        (first, second) for first in range(1, 6) for second in range(1, 6)}
+    kinds = {(direction, run, prev) for _, direction, run, prev in
+             lanemodel.transitions(blocks.crossing_pattern(), blocks.LONG_RUN)}
+    assert len(kinds) == 50
+    assert blocks.crossing_pattern()[:blocks.CROSSING_LEAD].tolist() == [0] * blocks.CROSSING_LEAD
+
+
+def test_crossings_are_read_for_each_class():
+    shifts = {(0, 1, 4): -7 * PS, (1, 1, 1): 5 * PS}
+    found = blocks.read_crossings(*crossing_record(shifts))
+    assert found[(0, 1, 4)] == pytest.approx(1.5 * UI - 7 * PS, abs=0.1 * PS)
+    assert found[(1, 1, 1)] == pytest.approx(1.5 * UI + 5 * PS, abs=0.1 * PS)
+    assert found[(0, 1, 1)] == pytest.approx(1.5 * UI, abs=0.1 * PS)
+
+
+def test_missing_crossing_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_crossings(*crossing_record({}, drop=True))
+    time, record, bits = crossing_record({})
+    record[1000] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.read_crossings(time, record, bits)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_crossings(time[:-1], record[1:], bits)

@@ -228,3 +228,40 @@ def test_analyse_takes_the_eye_from_the_edge_model_when_given():
         assert result.lock == pytest.approx(UI + result.skew, abs=0.05 * PS)
         assert result.eye.width == pytest.approx(UI - 4 * PS, abs=0.1 * PS)
         assert 0 < result.height <= 0.2 + 1e-9
+
+
+def test_transitions_give_each_run_and_the_run_before_it():
+    bits = [1, 1, 1, 0, 1, 0, 0, 1, 1, 1, 1, 1, 1, 0]
+    assert lanemodel.transitions(bits, 5) == [(3, 0, 5, 5), (4, 1, 1, 5), (5, 0, 1, 1), (7, 1, 2, 1),
+                                               (13, 0, 5, 2)]
+
+
+def test_edge_model_crossings_follow_each_class_delay():
+    channel = edge_channel({(1, 1): 4 * PS, (0, 2): -3 * PS})
+    bits = [0] * 8 + [1, 0, 0, 1, 1, 1, 1, 1, 1, 0, 1] + [0] * 8
+    found = channel.crossings(bits)
+    assert found[(1, 5, 5)] == pytest.approx(CROSSING, abs=0.05 * PS)
+    assert found[(1, 2, 1)] == pytest.approx(CROSSING, abs=0.05 * PS)
+    assert found[(1, 1, 5)] == pytest.approx(CROSSING + 4 * PS, abs=0.05 * PS)
+
+
+def test_fitted_edges_meet_the_measured_crossings_in_both_directions():
+    from tercel import blocks
+    channel = edge_channel()
+    bits = blocks.crossing_pattern()
+    measured = channel.crossings(bits)
+    measured[(0, 1, 4)] += 3 * PS
+    measured[(1, 2, 1)] -= 2 * PS
+    fitted = channel.fitted(bits, measured)
+    found = fitted.crossings(bits)
+    for key, crossing in measured.items():
+        assert found[key] == pytest.approx(crossing, abs=0.05 * PS)
+    assert fitted.delays[(0, 1, 4)] == pytest.approx(3 * PS, abs=0.1 * PS)
+    assert fitted.delays[(1, 2, 1)] == pytest.approx(-2 * PS, abs=0.1 * PS)
+    # the window model takes the same delays
+    bits_of, delay_of = fitted.patterns[0], fitted.patterns[4]
+    window = slice(lanemodel.HISTORY - 7, lanemodel.HISTORY + 1)
+    after_four = np.flatnonzero((bits_of[:, window] == [1, 0, 0, 0, 0, 1, 0, 0]).all(axis=1))
+    after_long = np.flatnonzero((bits_of[:, window] == [0, 0, 0, 0, 0, 1, 0, 0]).all(axis=1))
+    assert np.allclose(delay_of[after_four, lanemodel.HISTORY - 2], 3 * PS, rtol=0, atol=0.1 * PS)
+    assert np.allclose(delay_of[after_long, lanemodel.HISTORY - 2], 0.0, rtol=0, atol=0.1 * PS)

@@ -11,8 +11,9 @@ import numpy as np
 from . import blocks, corners, eye, lanemodel, logic, prbs, raw, sim, words
 
 UI = blocks.UI
-# lane deck conventions: victim seed, settling before the first decision, compared bits
+# lane deck conventions: seeds of the victim and its neighbours, settling before the first decision, compared bits
 SEED_VICTIM = 0x7F
+SEED_A, SEED_B = 0x35, 0x5A
 SETTLE = 1.5e-9
 COMPARED = 381
 LANE_BITS = 512
@@ -29,6 +30,13 @@ class EyeAt:
     @property
     def width(self):
         return 0.0 if self.early is None else self.late - self.early
+
+    @property
+    def margin(self):
+        """Distance from the sampling phase to the nearer edge less the allowances; None for a closed eye."""
+        if self.early is None:
+            return None
+        return min(self.late, -self.early) - lanemodel.TIMING_ALLOWANCE
 
 
 def slot_phase(instants):
@@ -72,6 +80,38 @@ def model_eye(channel, instant, duty_error, neighbour_skews=(0.0, 0.0), edges=No
     return EyeAt(float(instant % UI), found.early - instant, found.late - instant, height)
 
 
+def pattern_eye(edges, crossing, aperture, duty_error, victim=None, neighbours=None, compared=COMPARED):
+    """Model eye over the lane's own bits, sampled where the lane's slicers decide.
+
+    The victim is built from its edges and each neighbour from its response to its own bits. crossing is the
+    CK rise after the clock source's edge (the phase table's entry), CKB follows one UI later plus duty_error,
+    and every instant is that crossing plus aperture. The first compared decisions after the lane's settling
+    time are read, each with the bit whose main cursor it falls on."""
+    victim = prbs.prbs7(LANE_BITS, SEED_VICTIM) if victim is None else np.asarray(victim)
+    if neighbours is None:
+        neighbours = (prbs.prbs7(LANE_BITS, SEED_A), prbs.prbs7(LANE_BITS, SEED_B))
+    step = 0.25e-12
+    t = np.arange(0.0, victim.size * UI, step)
+    v = edges.waveform(t, victim)
+    for bits, response in zip(neighbours, (edges.neighbour_a, edges.neighbour_b)):
+        for k in np.flatnonzero(bits):
+            v += np.interp(t - k * UI, edges.time, response, left=0.0, right=0.0)
+
+    # decisions of both slicers in time order, each moved onto the main cursor of its bit
+    main = (np.interp(0.5, edges.rise, edges.time) + np.interp(0.5, edges.fall, edges.time) + UI) / 2
+    count = np.arange(2 * victim.size)
+    clock = blocks.START + crossing + UI * count + np.where(count % 2 == 1, duty_error, 0.0)
+    instants = clock[clock >= SETTLE] + aperture - blocks.START
+    decided = np.round((instants - main) / UI).astype(int)
+    keep = (decided >= 0) & (instants + UI < t[-1])
+    instants, decided = instants[keep][:compared], decided[keep][:compared]
+    if instants.size < compared:
+        raise lanemodel.ModelError(f"{instants.size} decisions inside {victim.size} bits, {compared} needed")
+    bits = victim[decided]
+    width = eye.eye_width(t, v, instants, bits, UI)
+    return EyeAt(slot_phase(instants + blocks.START), width.left, width.right, eye.eye_height(t, v, instants, bits))
+
+
 def beside(found, reference):
     """found with its phase moved by one UI where that brings it nearer the reference's phase."""
     shift = np.round((reference.phase - found.phase) / UI) * UI
@@ -83,6 +123,27 @@ def absolute(found):
     if found.early is None:
         return None, None
     return found.phase + found.early, found.phase + found.late
+
+
+def lane_clock(data, vdd):
+    """Mean CK rise after the clock source's edge, modulo one period, and CKB's mean delay after CK less one UI."""
+    t = data["time"]
+    rises = eye.crossings(t, data["v(ck)"], vdd / 2, "rise")
+    rises = rises[rises >= SETTLE]
+    rises_b = eye.crossings(t, data["v(ckb)"], vdd / 2, "rise")
+    following = np.searchsorted(rises_b, rises)
+    rises, following = rises[following < rises_b.size], following[following < rises_b.size]
+    if rises.size < 8:
+        raise blocks.BlockError("fewer than 8 CK rises with a CKB rise after them in the lane record")
+    angles = 2 * np.pi * (rises - blocks.START) / (2 * UI)
+    crossing = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) / (2 * np.pi) * 2 * UI
+    return float(crossing), float(np.mean(rises_b[following] - rises) - UI)
+
+
+def percent_error(model, measured):
+    if measured is None or model is None or measured == 0:
+        return None
+    return 100.0 * abs(model - measured) / abs(measured)
 
 
 # ---------------------------------------------------------------------------
@@ -98,35 +159,58 @@ def main(argv=None):
     vdd = float(corners.corner(args.corner)["vdd"])
 
     runner = blocks.Runner(args.corner, args.model, reuse=True)
-    for name in ("pulse", "edges", "interp", "clock", "aperture"):
+    for name in ("pulse", "edges", "crossings", "interp", "clock", "aperture"):
         if not (pathlib.Path(args.model) / name / f"{name}.log").is_file():
             raise blocks.BlockError(f"{args.model} holds no finished {name} run")
     responses = blocks.pulses(runner, vdd)
     delays = blocks.edges(runner, vdd)
+    measured = blocks.crossings(runner, vdd)
     clock, _ = blocks.clock_and_aperture(runner, vdd)
     table = blocks.phase_table(runner)
     channel = lanemodel.Channel(responses.time, responses.pulse, responses.asymmetry,
                                 responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
-
     edges = lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
                                   delays, responses.neighbour_a, responses.neighbour_b)
-    model = model_eye(channel, table[args.code] + clock.aperture, clock.duty_error, edges=edges)
-    pulse_only = model_eye(channel, table[args.code] + clock.aperture, clock.duty_error)
-    lane = beside(transistor_eye(raw.read(pathlib.Path(args.lane) / "lane.raw"), vdd, clock.aperture), model)
+    fitted = edges.fitted(blocks.crossing_pattern(), measured)
+    data = raw.read(pathlib.Path(args.lane) / "lane.raw")
+    crossing, duty = lane_clock(data, vdd)
+
+    # worst case over every pattern, and the lane's own bits at the model's clock and at the lane's
+    instant = table[args.code] + clock.aperture
+    lane = transistor_eye(data, vdd, clock.aperture)
+    found = {
+        "model": model_eye(channel, instant, clock.duty_error, edges=fitted),
+        "pattern": pattern_eye(fitted, table[args.code], clock.aperture, clock.duty_error),
+        "pattern_lane_clock": pattern_eye(fitted, crossing, clock.aperture, duty),
+        "pattern_tx_edges": pattern_eye(edges, table[args.code], clock.aperture, clock.duty_error),
+    }
+    found = {name: beside(eye_at, lane) for name, eye_at in found.items()}
+    found["lane"] = lane
+
     figures = {}
-    for name, found in (("model", model), ("pulse_model", pulse_only), ("lane", lane)):
-        early, late = absolute(found)
-        figures[f"{name}_phase_ps"] = found.phase * 1e12
-        figures[f"{name}_height_mv"] = found.height * 1e3
-        figures[f"{name}_width_ps"] = found.width * 1e12
+    for name, eye_at in found.items():
+        early, late = absolute(eye_at)
+        figures[f"{name}_phase_ps"] = eye_at.phase * 1e12
+        figures[f"{name}_height_mv"] = eye_at.height * 1e3
+        figures[f"{name}_width_ps"] = eye_at.width * 1e12
         if early is not None:
             figures[f"{name}_early_ps"] = early * 1e12
             figures[f"{name}_late_ps"] = late * 1e12
-    if "model_early_ps" in figures and "lane_early_ps" in figures:
-        figures["early_error_ps"] = figures["model_early_ps"] - figures["lane_early_ps"]
-        figures["late_error_ps"] = figures["model_late_ps"] - figures["lane_late_ps"]
-    figures["aperture_ps"] = clock.aperture * 1e12
-    figures["duty_error_ps"] = clock.duty_error * 1e12
+            figures[f"{name}_margin_ps"] = eye_at.margin * 1e12
+    for name in found:
+        if name == "lane":
+            continue
+        if f"{name}_early_ps" in figures and "lane_early_ps" in figures:
+            figures[f"{name}_early_error_ps"] = figures[f"{name}_early_ps"] - figures["lane_early_ps"]
+            figures[f"{name}_late_error_ps"] = figures[f"{name}_late_ps"] - figures["lane_late_ps"]
+        for kind, model, transistor in (("height", found[name].height, lane.height),
+                                        ("margin", found[name].margin, lane.margin)):
+            error = percent_error(model, transistor)
+            if error is not None:
+                figures[f"{name}_{kind}_error_pct"] = error
+    figures.update(aperture_ps=clock.aperture * 1e12, duty_error_ps=clock.duty_error * 1e12,
+                   table_crossing_ps=table[args.code] % (2 * UI) * 1e12, lane_crossing_ps=crossing * 1e12,
+                   lane_duty_error_ps=duty * 1e12)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

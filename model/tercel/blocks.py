@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import checks, eye, logic, picode, raw, sim, txbench
+from . import checks, eye, lanemodel, logic, picode, raw, sim, txbench
 from .corners import ROOT
 
 UI = txbench.UI
@@ -353,6 +353,93 @@ def edges(runner, vdd):
     folder, _ = runner.run("edges", "benches/tx_edges.sp", {"edge_sources.inc": edge_sources(vdd)})
     data = raw.read(folder / "edges.raw")
     return read_edges(data["time"], data["v(serial)"], vdd, edge_pattern())
+
+
+# ---------------------------------------------------------------------------
+# Crossings at the slicer input
+# ---------------------------------------------------------------------------
+# The driver and the front end are not linear, so a crossing at the slicer
+# input moves with the run before the transition and the run before that, by
+# up to 10 ps at tt. The crossing run sends every pair of run lengths, 1 to 4
+# and long (6 bits), as a rising and as a falling transition, through the
+# pulse deck with quiet neighbours.
+CROSSING_LEAD = 8
+CROSSING_TAIL = 8
+
+
+def run_pairs(lengths=LONG_RUN):
+    """Run lengths in which every ordered pair of 1..lengths follows once (a de Bruijn sequence)."""
+    # Hierholzer's walk over the pairs, built back to front
+    sequence = []
+    visited = set()
+    stack = [1]
+    while stack:
+        last = stack[-1]
+        following = next((n for n in range(1, lengths + 1) if (last, n) not in visited), None)
+        if following is None:
+            sequence.append(stack.pop())
+        else:
+            visited.add((last, following))
+            stack.append(following)
+    return sequence[::-1]
+
+
+def crossing_pattern():
+    """Zeros, then the run pairs twice, the second pass one run out of step so each pair also takes the other
+    direction, then a long tail."""
+    pairs = run_pairs()
+    lengths = pairs + pairs[1:]
+    bits = [0] * CROSSING_LEAD
+    level = 1
+    for length in lengths:
+        bits += [level] * (LONG_RUN + 1 if length == LONG_RUN else length)
+        level ^= 1
+    bits += [level] * CROSSING_TAIL
+    bits += [level] * (-len(bits) % 8)
+    return np.array(bits, dtype=np.uint8)
+
+
+def crossing_sources(vdd):
+    bits = crossing_pattern()
+    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block([int(bit) for bit in bits])]
+    quiet = np.zeros(len(bits), dtype=np.uint8)
+    lead = START - NEIGHBOUR_LEAD
+    lines.append(serial_pwl("na", "na_src", quiet, lead, vdd))
+    lines.append(serial_pwl("nb", "nb_src", quiet, lead, vdd))
+    lines += dac_lines(0, vdd)
+    lines.append(f".tran 2p {slot(len(bits)) * 1e12:.0f}p")
+    return "\n".join(lines) + "\n"
+
+
+def read_crossings(t, v, bits):
+    """Mean crossing of zero at the slicer input of every (direction, run, run before) transition, after its slot."""
+    t = checks.floats("crossing time", t, BlockError)
+    v = checks.floats("crossing record", v, BlockError)
+    if t.size != v.size or np.any(np.diff(t) <= 0):
+        raise BlockError("crossing record axes differ in length or time does not rise")
+    found = np.sort(np.concatenate([eye.crossings(t, v, 0.0, "rise"), eye.crossings(t, v, 0.0, "fall")]))
+    # the run starts from an operating point on the wrong side of zero
+    found = found[found > slot(CROSSING_LEAD // 2)]
+    moves = lanemodel.transitions(bits, LONG_RUN)
+    if found.size != len(moves):
+        raise BlockError(f"{found.size} crossings at the slicer input for {len(moves)} transitions")
+    times = {}
+    for (k, direction, run, prev), crossing in zip(moves, found):
+        times.setdefault((direction, run, prev), []).append(crossing - slot(k))
+    for direction in (0, 1):
+        for run in range(1, LONG_RUN + 1):
+            for prev in range(1, LONG_RUN + 1):
+                if (direction, run, prev) not in times:
+                    raise BlockError(f"no transition of direction {direction} after runs {prev} and {run}")
+    if max(np.ptp(values) for values in times.values()) > 0.25 * UI:
+        raise BlockError("crossings of one kind differ by more than a quarter UI, so one was missed")
+    return {key: float(np.mean(values)) for key, values in times.items()}
+
+
+def crossings(runner, vdd):
+    folder, _ = runner.run("crossings", "benches/lane_pulse.sp", {"pulse_sources.inc": crossing_sources(vdd)})
+    data = raw.read(folder / "pulse.raw")
+    return read_crossings(data["time"], data["v(dp)"] - data["v(dn)"], crossing_pattern())
 
 
 # ---------------------------------------------------------------------------

@@ -273,13 +273,37 @@ HISTORY = 10
 FUTURE = 2
 
 
+def transitions(bits, cap):
+    """Slot, direction (1 rising), run before and the run before that, both capped, of every transition.
+
+    A run that reaches the start of the bits counts as long."""
+    found = []
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        run = 1
+        while k - 1 - run >= 0 and bits[k - 1 - run] == bits[k - 1]:
+            run += 1
+        first = k - run
+        prev = 1
+        while first - 1 - prev >= 0 and bits[first - 1 - prev] == bits[first - 1]:
+            prev += 1
+        if first == 0 or first - 1 - prev < 0:
+            prev = cap
+        if first == 0:
+            run = cap
+        found.append((k, int(bits[k]), min(run, cap), min(prev, cap)))
+    return found
+
+
 @dataclasses.dataclass
 class EdgeChannel:
-    """The bit as a sum of its own rising and falling steps, each edge moved by the run before it.
+    """The bit as a sum of its own rising and falling steps, each edge moved by the runs before it.
 
     rise and fall are the steps from one level to the other on a grid from the transition's slot, normalised
-    to 0 and 1; delays maps (direction, run) to an edge's delay against a long run's edge, direction 1 rising;
-    the neighbours' responses are to a 0-to-1 symbol with the victim's levels taken with the neighbours at 0."""
+    to 0 and 1. delays maps (direction, run) or (direction, run, run before that) to an edge's delay against a
+    long run's edge, direction 1 rising. The neighbours' responses are to a 0-to-1 symbol with the victim's
+    levels taken with the neighbours at 0."""
     time: np.ndarray
     rise: np.ndarray
     fall: np.ndarray
@@ -301,11 +325,16 @@ class EdgeChannel:
             setattr(self, name, values)
         if not self.high > self.low:
             raise ModelError("the high level must lie above the low level")
-        self.longest = max(length for _, length in self.delays)
+        self.longest = max(key[1] for key in self.delays)
+        lengths = range(1, self.longest + 1)
+        if all(len(key) == 2 for key in self.delays):
+            self.delays = {(direction, run, prev): self.delays.get((direction, run), math.nan)
+                           for direction in (0, 1) for run in lengths for prev in lengths}
         for direction in (0, 1):
-            for length in range(1, self.longest + 1):
-                if not math.isfinite(self.delays.get((direction, length), math.nan)):
-                    raise ModelError(f"no delay for direction {direction} after a run of {length}")
+            for run in lengths:
+                for prev in lengths:
+                    if not math.isfinite(self.delays.get((direction, run, prev), math.nan)):
+                        raise ModelError(f"no delay for direction {direction} after runs {prev} and {run}")
         self.patterns = self.enumerate()
 
     def enumerate(self):
@@ -315,20 +344,63 @@ class EdgeChannel:
         positions = np.arange(-HISTORY, FUTURE + 1)
         changes = bits[:, 1:] != bits[:, :-1]
         rising = bits[:, 1:] == 1
+        # length of the run ending at each bit, and whether it reaches the window's start
+        length = np.ones(bits.shape, dtype=int)
+        for index in range(1, size):
+            length[:, index] = np.where(bits[:, index] == bits[:, index - 1], length[:, index - 1] + 1, 1)
+        whole = length == np.arange(1, size + 1)
+        capped = np.where(whole, self.longest, np.minimum(length, self.longest))
+        table = np.array([[[self.delays.get((direction, run, prev), 0.0) for prev in range(self.longest + 1)]
+                           for run in range(self.longest + 1)] for direction in (0, 1)])
+        rows = np.arange(bits.shape[0])
         delay = np.zeros(changes.shape)
         for index in range(1, size):
-            # a run that reaches the window's start counts as long
-            run = np.ones(bits.shape[0], dtype=int)
-            same = np.ones(bits.shape[0], dtype=bool)
-            for back in range(2, index + 1):
-                same &= bits[:, index - back] == bits[:, index - 1]
-                run += same
-            run = np.where(same, self.longest, np.minimum(run, self.longest))
-            for direction in (0, 1):
-                for length in range(1, self.longest + 1):
-                    chosen = (rising[:, index - 1] == direction) & (run == length)
-                    delay[chosen, index - 1] = self.delays[(direction, length)]
+            before = np.maximum(index - 1 - length[:, index - 1], 0)
+            prev = np.where(whole[:, index - 1], self.longest, capped[rows, before])
+            delay[:, index - 1] = table[rising[:, index - 1].astype(int), capped[:, index - 1], prev]
         return bits, positions, changes, rising, delay
+
+    def waveform(self, times, bits):
+        """Victim level at times for bits sent from slot 0, neighbours quiet."""
+        times = np.asarray(times, dtype=float)
+        swing = self.high - self.low
+        level = np.full(times.size, self.low + swing * float(bits[0]))
+        for k, direction, run, prev in transitions(bits, self.longest):
+            offset = times - k * UI - self.delays[(direction, run, prev)]
+            if direction:
+                level += swing * np.interp(offset, self.time, self.rise, left=0.0, right=1.0)
+            else:
+                level -= swing * np.interp(offset, self.time, self.fall, left=0.0, right=1.0)
+        return level
+
+    def crossings(self, bits, step=0.25e-12):
+        """Mean zero crossing of every (direction, run, run before) transition of bits, after its slot."""
+        times = np.arange(-UI, (len(bits) + 1) * UI, step)
+        level = self.waveform(times, bits)
+        sign = level > 0
+        index = np.flatnonzero(sign[:-1] != sign[1:])
+        found = times[index] - level[index] * step / (level[index + 1] - level[index])
+        moves = transitions(bits, self.longest)
+        if found.size != len(moves):
+            raise ModelError(f"{found.size} crossings of the edge model for {len(moves)} transitions")
+        classes = {}
+        for (k, direction, run, prev), crossing in zip(moves, found):
+            classes.setdefault((direction, run, prev), []).append(crossing - k * UI)
+        return {key: float(np.mean(values)) for key, values in classes.items()}
+
+    def fitted(self, bits, measured, rounds=4):
+        """A copy whose delays put the mean crossing of every transition class of bits where measured has it.
+
+        A crossing moves about one for one with its own edge's delay, and a little with the others', so the
+        delays are corrected over a few rounds."""
+        delays = dict(self.delays)
+        fitted = self
+        for _ in range(rounds):
+            found = fitted.crossings(bits)
+            for key, crossing in measured.items():
+                delays[key] -= found[key] - crossing
+            fitted = dataclasses.replace(self, delays=dict(delays))
+        return fitted
 
     def worst_levels(self, instants, skew=0.0, neighbour_skews=(0.0, 0.0)):
         instants = np.atleast_1d(np.asarray(instants, dtype=float))
