@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tercel import blocks, lanemodel
+from tercel import blocks, lanemodel, picode
 
 UI = blocks.UI
 PS = 1e-12
@@ -287,3 +287,42 @@ def test_missing_crossing_fails():
         blocks.read_crossings(time, record, bits)
     with pytest.raises(blocks.BlockError):
         blocks.read_crossings(time[:-1], record[1:], bits)
+
+
+# ---------------------------------------------------------------------------
+# Slicer clocks at one code
+# ---------------------------------------------------------------------------
+def slicer_clocks(crossing, duty, stop=4.5e-9):
+    time = np.arange(0.0, stop, 0.25 * PS)
+
+    def clock(first):
+        from_middle = (time - first - blocks.PERIOD / 4 + blocks.PERIOD / 2) % blocks.PERIOD - blocks.PERIOD / 2
+        return 0.7 * np.clip(0.5 + (blocks.PERIOD / 4 - np.abs(from_middle)) / (10 * PS), 0, 1)
+
+    return time, clock(blocks.START + crossing), clock(blocks.START + crossing + UI + duty)
+
+
+@pytest.mark.parametrize("crossing, duty", [(94.1 * PS, 3.3 * PS), (45.8 * PS, -1.5 * PS)])
+def test_slicer_clock_reads_crossing_and_duty_error(crossing, duty):
+    time, ck, ckb = slicer_clocks(crossing, duty)
+    found, odd = blocks.read_slicer_clock(time, ck, ckb, 0.7, blocks.CLOCK_CODE_FROM)
+    assert found == pytest.approx(crossing, abs=0.1 * PS)
+    assert odd == pytest.approx(duty, abs=0.1 * PS)
+
+
+def test_slicer_clock_refuses_a_missing_or_stuck_ckb():
+    time, ck, ckb = slicer_clocks(94.1 * PS, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_slicer_clock(time, ck, np.zeros_like(ck), 0.7, blocks.CLOCK_CODE_FROM)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_slicer_clock(time, ck, ck, 0.7, blocks.CLOCK_CODE_FROM)
+
+
+@pytest.mark.parametrize("code", [23, 45])
+def test_clock_code_sources_hold_the_code(code):
+    lines = blocks.clock_code_sources(0.7, code).splitlines()
+    therm, si, sq = picode.code_lines(code)
+    for j, bit in enumerate(therm):
+        assert f"V{f't{j}_b':<9} {f't{j}_b':<8} 0  {0 if bit else 0.7}" in lines
+    assert any(line.startswith("Vsi_b") and line.endswith(f"{0 if si else 0.7}") for line in lines)
+    assert lines[-1].startswith(".tran")

@@ -112,6 +112,15 @@ def pattern_eye(edges, crossing, aperture, duty_error, victim=None, neighbours=N
     return EyeAt(slot_phase(instants + blocks.START), width.left, width.right, eye.eye_height(t, v, instants, bits))
 
 
+def model_at_code(channel, edges, clock, code_clock):
+    """Worst-case model eye at a code, sampled where the clock run at that code puts CK and CKB, plus the aperture.
+
+    channel gives the main cursor, edges (the fitted EdgeChannel) the eye, clock the aperture, and code_clock the
+    crossing and duty error that blocks.clock_at_code read."""
+    crossing, duty_error = code_clock
+    return model_eye(channel, crossing + clock.aperture, duty_error, edges=edges)
+
+
 def beside(found, reference):
     """found with its phase moved by one UI where that brings it nearer the reference's phase."""
     shift = np.round((reference.phase - found.phase) / UI) * UI
@@ -126,18 +135,8 @@ def absolute(found):
 
 
 def lane_clock(data, vdd):
-    """Mean CK rise after the clock source's edge, modulo one period, and CKB's mean delay after CK less one UI."""
-    t = data["time"]
-    rises = eye.crossings(t, data["v(ck)"], vdd / 2, "rise")
-    rises = rises[rises >= SETTLE]
-    rises_b = eye.crossings(t, data["v(ckb)"], vdd / 2, "rise")
-    following = np.searchsorted(rises_b, rises)
-    rises, following = rises[following < rises_b.size], following[following < rises_b.size]
-    if rises.size < 8:
-        raise blocks.BlockError("fewer than 8 CK rises with a CKB rise after them in the lane record")
-    angles = 2 * np.pi * (rises - blocks.START) / (2 * UI)
-    crossing = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) / (2 * np.pi) * 2 * UI
-    return float(crossing), float(np.mean(rises_b[following] - rises) - UI)
+    """CK crossing and CKB's duty error in the lane record, read as the clock run at one code reads them."""
+    return blocks.read_slicer_clock(data["time"], data["v(ck)"], data["v(ckb)"], vdd, SETTLE)
 
 
 def percent_error(model, measured):
@@ -152,7 +151,8 @@ def percent_error(model, measured):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model eye against the transistor lane at the lane's codes.")
     parser.add_argument("--lane", required=True, help="lane run folder holding lane.raw")
-    parser.add_argument("--model", required=True, help="finished model-bench run folder of the same corner")
+    parser.add_argument("--model", required=True,
+                        help="model-bench run folder of the same corner; the clock run at the code is added to it")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--code", type=int, required=True, help="interpolator code of the lane run")
     args = parser.parse_args(argv)
@@ -172,17 +172,19 @@ def main(argv=None):
     edges = lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
                                   delays, responses.neighbour_a, responses.neighbour_b)
     fitted = edges.fitted(blocks.crossing_pattern(), measured)
+    code_crossing, code_duty = blocks.clock_at_code(runner, vdd, args.code)
     data = raw.read(pathlib.Path(args.lane) / "lane.raw")
     crossing, duty = lane_clock(data, vdd)
 
-    # worst case over every pattern, and the lane's own bits at the model's clock and at the lane's
+    # worst case at the phase table's clock and at the code run's, and the lane's own bits at the code run's
+    # clock and at the lane's
     instant = table[args.code] + clock.aperture
     lane = transistor_eye(data, vdd, clock.aperture)
     found = {
-        "model": model_eye(channel, instant, clock.duty_error, edges=fitted),
-        "pattern": pattern_eye(fitted, table[args.code], clock.aperture, clock.duty_error),
+        "model_table_clock": model_eye(channel, instant, clock.duty_error, edges=fitted),
+        "model": model_at_code(channel, fitted, clock, (code_crossing, code_duty)),
+        "pattern": pattern_eye(fitted, code_crossing, clock.aperture, code_duty),
         "pattern_lane_clock": pattern_eye(fitted, crossing, clock.aperture, duty),
-        "pattern_tx_edges": pattern_eye(edges, table[args.code], clock.aperture, clock.duty_error),
     }
     found = {name: beside(eye_at, lane) for name, eye_at in found.items()}
     found["lane"] = lane
@@ -209,7 +211,8 @@ def main(argv=None):
             if error is not None:
                 figures[f"{name}_{kind}_error_pct"] = error
     figures.update(aperture_ps=clock.aperture * 1e12, duty_error_ps=clock.duty_error * 1e12,
-                   table_crossing_ps=table[args.code] % (2 * UI) * 1e12, lane_crossing_ps=crossing * 1e12,
+                   table_crossing_ps=table[args.code] % (2 * UI) * 1e12, code_crossing_ps=code_crossing * 1e12,
+                   code_duty_error_ps=code_duty * 1e12, lane_crossing_ps=crossing * 1e12,
                    lane_duty_error_ps=duty * 1e12)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

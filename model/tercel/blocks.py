@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import checks, eye, lanemodel, logic, picode, raw, sim, txbench
+from . import checks, eye, lanemodel, logic, picode, prbs, raw, sim, txbench
 from .corners import ROOT
 
 UI = txbench.UI
@@ -440,6 +440,56 @@ def crossings(runner, vdd):
     folder, _ = runner.run("crossings", "benches/lane_pulse.sp", {"pulse_sources.inc": crossing_sources(vdd)})
     data = raw.read(folder / "pulse.raw")
     return read_crossings(data["time"], data["v(dp)"] - data["v(dn)"], crossing_pattern())
+
+
+# ---------------------------------------------------------------------------
+# Slicer clocks at one code
+# ---------------------------------------------------------------------------
+# The lane's CK crosses 1.7 ps after the phase table's edge of its code, and
+# its CKB is 3.3 ps late at tt (code 23) and 1.5 ps early at ss_lr (code 45),
+# where the converter driven by a clean sine shows 0.02 ps. The clock lane is
+# therefore run on its own at the code, with the lane's clock neighbours, and
+# read once the converter's AC coupling has settled.
+SEED_CA, SEED_CB = 0x1B, 0x66
+CLOCK_CODE_FROM = 3e-9
+CLOCK_CODE_STOP = 4.5e-9
+
+
+def clock_code_sources(vdd, code, stop=CLOCK_CODE_STOP):
+    slots = int(np.ceil(stop / UI)) + 8
+    lead = START - NEIGHBOUR_LEAD
+    lines = [txbench.clock_pulse("fc", "fc_src", START, PERIOD, vdd=f"{vdd}"),
+             serial_pwl("ca", "ca_src", prbs.prbs7(slots, SEED_CA), lead, vdd),
+             serial_pwl("cb", "cb_src", prbs.prbs7(slots, SEED_CB), lead, vdd)]
+    therm, si, sq = picode.code_lines(code)
+    lines += [level(f"t{j}_b", f"t{j}_b", not bit, vdd) for j, bit in enumerate(therm)]
+    lines += [level("si_b", "si_b", not si, vdd), level("sq_b", "sq_b", not sq, vdd)]
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
+    return "\n".join(lines) + "\n"
+
+
+def read_slicer_clock(t, ck, ckb, vdd, first):
+    """Mean CK rise after the clock source's edge, modulo one period, and CKB's mean delay after CK less one UI."""
+    rises = eye.crossings(t, ck, vdd / 2, "rise")
+    rises = rises[rises >= first]
+    rises_b = eye.crossings(t, ckb, vdd / 2, "rise")
+    following = np.searchsorted(rises_b, rises)
+    rises, following = rises[following < rises_b.size], following[following < rises_b.size]
+    if rises.size < 8:
+        raise BlockError(f"{rises.size} CK rises with a CKB rise after them, at least 8 needed")
+    gaps = rises_b[following] - rises
+    if np.any(np.abs(gaps - UI) > UI / 2):
+        raise BlockError("CKB does not rise near the middle of every CK period")
+    angles = 2 * np.pi * (rises - START) / PERIOD
+    crossing = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) / (2 * np.pi) * PERIOD
+    return float(crossing), float(np.mean(gaps) - UI)
+
+
+def clock_at_code(runner, vdd, code):
+    folder, _ = runner.run(f"clock_code{code}", "benches/clock_code.sp",
+                           {"clock_sources.inc": clock_code_sources(vdd, code)})
+    data = raw.read(folder / "clock.raw")
+    return read_slicer_clock(data["time"], data["v(ck)"], data["v(ckb)"], vdd, CLOCK_CODE_FROM)
 
 
 # ---------------------------------------------------------------------------
