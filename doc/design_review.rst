@@ -137,9 +137,11 @@ the test or run that covers it. A finding marked pending is listed in ``signoff/
      - high
      - Aperture and memory measured at every corner and both temperatures. xa and xb are equalised in the
        precharge, which removes the memory at its cause.
-     - ``benches/slicer.sp`` (``aperture_ps``, ``memory_ps``); the lane and the model do not yet read the eye at
-       the measured instant
-     - partly covered: lane and model pending
+     - ``benches/slicer.sp`` (``aperture_ps``, ``memory_ps``); ``tests/test_lane_measure.py`` (eye, margin and
+       error samples at the crossing plus the aperture, with the early and the late edge nearer in turn);
+       ``python3 -m tercel.agreement`` with ``benches/clock_code.sp`` at the lane's code, on the lane runs at tt and
+       ss_lr and the clean-clone CI lanes at ss, ff and ff_hr
+     - covered
    * - 19
      - The threshold pair refers to the input with a gain of 1.70, so the DAC step at the input was 9.8 mV against
        5 to 6 mV, and the slicer offset was 16.9 mV (tt), 15.9 mV (ss) and 20.0 mV (ff) 3σ against 15 mV.
@@ -248,11 +250,12 @@ are those whose fix lies in the lane measurements.
        layout. A copy that aligns nowhere counts every compared bit as wrong. Error samples of d[k] = 1 are
        checked against the DAC threshold outside one DAC step of it, and their copies against them. A bit is
        counted once when any stage holds it wrong. An error sample that disagrees with the threshold is printed on
-       its own, because the level is read at the clock crossing and not where the slicer decides.
+       its own, because the threshold is interpolated between the codes that the DAC deck bisects.
      - ``tests/test_lane_measure.py`` on a synthetic lane record (clean record, one-word and one-group lag between
        the slicers, error copies out of step, stuck and unaligned copies, one flipped bit at the slicer, the
        deserialiser, the word register and each error stage); ``tests/test_words.py`` (``place_copies``)
-     - covered; the threshold check waits for the lane to read levels at the sampling instant (finding 17)
+     - covered; read at the sampling instant, the error samples still disagree with the DAC deck's transfer
+       (pending)
    * - 18
      - The lock bias is chosen for each corner from the model's eye, which the logic never sees. The model's MM
        lock sat -9.1 ps (tt), +21.6 ps (ss), +0.9 ps (ss_lr) and -19.1 ps (ff) from the eye's centre.

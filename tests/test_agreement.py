@@ -133,3 +133,17 @@ def test_lane_clock_reads_crossing_and_duty_error():
     del data["v(ckb)"]
     with pytest.raises(KeyError):
         agreement.lane_clock(data, VDD)
+
+
+@pytest.mark.parametrize("duty", [6 * PS, -6 * PS])
+def test_model_eye_takes_height_over_both_slicers_and_phase_between_them(duty):
+    time = np.arange(-3 * UI, 6 * UI, 0.25 * PS)
+    pulse = np.clip(1 - np.abs(time - UI) / UI, 0, None)
+    zero = np.zeros_like(time)
+    channel = lanemodel.Channel(time, pulse, zero, zero, zero)
+    alone = agreement.model_eye(channel, UI, duty_error=0.0)
+    both = agreement.model_eye(channel, UI, duty_error=duty)
+    # away from the peak the main cursor falls and the neighbouring cursor rises, each by |duty| / UI
+    assert both.height == pytest.approx(alone.height - 4 * abs(duty) / UI, abs=1e-3)
+    assert both.phase == pytest.approx((UI + duty / 2) % UI, abs=0.1 * PS)
+    assert both.margin < alone.margin - 5 * PS

@@ -67,17 +67,21 @@ def transistor_eye(data, vdd, aperture, victim=None, compared=COMPARED):
 # Model eye
 # ---------------------------------------------------------------------------
 def model_eye(channel, instant, duty_error, neighbour_skews=(0.0, 0.0), edges=None):
-    """Model eye of an unskewed bit sampled at instant, moved by whole UIs onto the pulse's main cursor.
+    """Model eye of an unskewed bit sampled at instant by the even slicers and duty_error later by the odd ones,
+    moved by whole UIs onto the pulse's main cursor.
 
-    The eye comes from edges (an EdgeChannel) when it is given."""
+    The eye comes from edges (an EdgeChannel) when it is given. As in the lane, the height is taken over both
+    slicers, the edges are offsets common to both, and the phase is their mean."""
     main = channel.time[np.argmax(channel.pulse)]
     instant = instant + np.round((main - instant) / UI) * UI
     seen = channel if edges is None else edges
     found = lanemodel.eye_edges(seen, instant, 0.0, neighbour_skews, duty_error)
-    height = lanemodel.eye_height(seen, instant, 0.0, neighbour_skews)
+    low_one, high_zero = seen.worst_levels([instant, instant + duty_error], 0.0, neighbour_skews)
+    height = float(low_one.min() - high_zero.max())
+    phase = float((instant + duty_error / 2) % UI)
     if not found.is_open:
-        return EyeAt(instant % UI, None, None, height)
-    return EyeAt(float(instant % UI), found.early - instant, found.late - instant, height)
+        return EyeAt(phase, None, None, height)
+    return EyeAt(phase, found.early - instant, found.late - instant, height)
 
 
 def pattern_eye(edges, crossing, aperture, duty_error, victim=None, neighbours=None, compared=COMPARED):

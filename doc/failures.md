@@ -284,3 +284,57 @@ Each failure met while the blocks and benches were built is kept here with its c
   bench interpolates between the DAC codes it bisects (guard one DAC step, 7.1 mV). The 2 ps record of the
   clean-clone CI run shows the same at five samples. Either the slicer's aperture offset (several ps after the
   crossing) or the interpolated threshold can cause it, and neither is yet measured at ss_lr.
+- The lane and the model read the eye at the slicer clock's mid-rail crossing, several ps before the slicer
+  decides (design-review finding 17). Both now read it at the crossing plus the aperture offset of the aperture
+  deck (7.8 ps at tt, 9.6 ps at ss, 9.9 ps at ss_lr, 5.4 ps at ff and 5.5 ps at ff_hr). Read again at that instant,
+  the clean-clone CI lanes of commit d05742e give margins of -3.9 ps (tt), -2.3 ps (ss), -4.4 ps (ss_lr), 4.4 ps
+  (ff) and 1.3 ps (ff_hr), against 3.9, 4.1, 5.5, 9.8 and 6.8 ps at the crossing, because their codes were chosen
+  for the crossing. The first-cut code choice now aims the crossing one aperture ahead of the eye's centre. At
+  the instant the error slicers disagree with the DAC deck's transfer more often than at the crossing (16 of 79
+  judged samples at tt, 43 of 91 at ss, 109 of 109 at ss_lr, 153 of 153 at ff and 192 of 192 at ff_hr), so the
+  instant does not explain the error slicer's threshold in the lane.
+- The pulse reader took the low level at slots 2 to 8, where the pulse run is still settling from its start
+  (1.4 mV high at tt and 1.6 mV at ss_lr). Every sample of both neighbour responses and of the +1 pulse carried
+  that offset, so the worst case summed about 17 mV of crosstalk that does not exist for each neighbour. The +1
+  pulse and neighbour A also held the next pulse at the end of their windows, because a neighbour's crosstalk
+  reaches the slicer at its own slot, two slots ahead of the victim. The low level is now read at slots 32 to 38
+  and each response is cut to zero from one slot before the next pulse. With the serialiser's edge table the
+  model over the lane's own bits then read 5.9 to 54.1 ps at tt against 6.5 to 51.6 ps (even slicers) and 6.1 to
+  51.8 ps (odd slicers) in the lane, and 23.8 to 72.4 ps against 24.9 to 64.4 and 25.3 to 65.2 ps at ss_lr, so
+  the late edge still lay 2.3 ps and 7 to 8 ps outside.
+- A crossing at the slicer input depends on the run before the transition and on the run before that. A falling
+  edge after a single one crosses 5 ps (tt) and 8 ps (ss_lr) earlier when the one follows a long run of zeros than
+  when it follows a single zero, and the same is seen at the receive pad. A linear fit of the tt lane's slicer
+  input on 17 victim taps and both neighbours leaves up to 17.9 mV rms, and products of neighbouring victim bits
+  halve that, so the driver and the front end are not linear and steps timed at tx_mux4's output cannot hold it.
+  A crossing run now sends every ordered pair of run lengths (1 to 4 and long) in both directions through the
+  pulse deck with quiet neighbours (184 slots, 165 to 190 CPU s). The edge model's delays are keyed by direction,
+  run and the run before that, and are corrected over four rounds until every class crosses zero where the run
+  found it (residual below 0.01 ps). Over the lane's own bits at the lane's own clock the model's edges then lie
+  0.7 ps (early) and 0.1 ps (late) outside the transistor eye at tt, and 1.6 and 0.6 ps at ss_lr.
+- The phase table's edge of a code is not where the lane's CK crosses. At code 23 (tt) the lane's CK crosses 1.65
+  ps after the table's edge and CKB rises 3.26 ps late, and at code 45 (ss_lr) 1.68 ps after and 1.52 ps early,
+  against 0.02 ps from clk_c2c driven by a clean sine. The phase sweep writes every code about 50 ps before the
+  CKB edge that follows its CK edge, so it cannot give a CKB edge for each code. A run of the clock lane alone at
+  one code (benches/clock_code.sp), with the lane's slicer and divider loads and its switching clock neighbours,
+  reads CK at 94.05 ps and CKB 3.17 ps late at tt (lane 94.13 and 3.26 ps), and 45.69 ps and 1.51 ps early at
+  ss_lr (lane 45.79 and 1.52 ps), for 59 to 69 CPU s. The model is now sampled there.
+- Sampled at the clock run's CK and CKB plus the aperture, the worst-case model with the fitted edges was judged
+  against the lane at the same codes. The tt and ss_lr lanes are this revision's own runs at fixed codes, and the
+  ss, ff and ff_hr lanes are the clean-clone CI records of commit d05742e, whose deck is unchanged. The table
+  gives the eye height and the timing margin of both, each margin less the 13.1 ps of allowances.
+
+  | Corner | Code | Lane height (mV) | Model height (mV) | Error | Lane margin (ps) | Model margin (ps) | Error |
+  |--------|------|------------------|-------------------|-------|------------------|-------------------|-------|
+  | tt     | 23   | 140.9            | 142.2             | 0.9%  | -3.89            | -3.96             | 1.7%  |
+  | ss     | 9    | 132.7            | 134.9             | 1.6%  | -2.34            | -1.72             | 26.3% |
+  | ss_lr  | 45   | 84.5             | 96.8              | 14.6% | -4.36            | -3.99             | 8.7%  |
+  | ff     | 63   | 153.5            | 155.7             | 1.4%  | 4.41             | 3.96              | 10.3% |
+  | ff_hr  | 24   | 199.5            | 186.3             | 6.6%  | 1.28             | 1.61              | 25.6% |
+
+  The margin misses 20% at ss and ff_hr by 0.62 ps and 0.33 ps. The lanes ran at codes chosen for the clock
+  crossing, so their margins are within 4.4 ps of zero and an error of a fraction of a picosecond is a large share
+  of them. The crossing run's rising edges cross 1.0 to 2.0 ps earlier than the lane's rising edges of the same
+  class at tt and ss, while the falling edges agree within 0.6 ps except after alternating bits, where the lane
+  spreads over 3.4 ps (tt) to 7.5 ps (ss) with the longer history. The crossing run's slicers are not clocked, so
+  their kickback at the crossings is not in it.
