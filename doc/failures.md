@@ -310,8 +310,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   A crossing run now sends every ordered pair of run lengths (1 to 4 and long) in both directions through the
   pulse deck with quiet neighbours (184 slots, 165 to 190 CPU s). The edge model's delays are keyed by direction,
   run and the run before that, and are corrected over four rounds until every class crosses zero where the run
-  found it (residual below 0.01 ps). Over the lane's own bits at the lane's own clock the model's edges then lie
-  0.7 ps (early) and 0.1 ps (late) outside the transistor eye at tt, and 1.6 and 0.6 ps at ss_lr.
+  found it (residual below 0.01 ps). Over the lane's own bits at the lane's own clock the model's early edge then
+  lies 0.7 ps outside the transistor eye and its late edge 0.1 ps inside at tt, and both lie outside by 1.6 ps and
+  0.6 ps at ss_lr.
 - The phase table's edge of a code is not where the lane's CK crosses. At code 23 (tt) the lane's CK crosses 1.65
   ps after the table's edge and CKB rises 3.26 ps late, and at code 45 (ss_lr) 1.68 ps after and 1.52 ps early,
   against 0.02 ps from clk_c2c driven by a clean sine. The phase sweep writes every code about 50 ps before the
@@ -337,4 +338,4 @@ Each failure met while the blocks and benches were built is kept here with its c
   of them. The crossing run's rising edges cross 1.0 to 2.0 ps earlier than the lane's rising edges of the same
   class at tt and ss, while the falling edges agree within 0.6 ps except after alternating bits, where the lane
   spreads over 3.4 ps (tt) to 7.5 ps (ss) with the longer history. The crossing run's slicers are not clocked, so
-  their kickback at the crossings is not in it.
+  their kickback is not in it. Whether that explains the rising edges has not been checked.
