@@ -338,4 +338,6 @@ Each failure met while the blocks and benches were built is kept here with its c
   of them. The crossing run's rising edges cross 1.0 to 2.0 ps earlier than the lane's rising edges of the same
   class at tt and ss, while the falling edges agree within 0.6 ps except after alternating bits, where the lane
   spreads over 3.4 ps (tt) to 7.5 ps (ss) with the longer history. The crossing run's slicers are not clocked, so
-  their kickback is not in it. Whether that explains the rising edges has not been checked.
+  their kickback is not in it. Whether that explains the rising edges has not been checked. In the lane, a
+  transition after two single bits also moves with the third run back, by up to 4.1 ps at ss and 2.6 ps at tt
+  (a single bit against a run of two), which a table over two runs cannot hold.
