@@ -125,6 +125,36 @@ def model_at_code(channel, edges, clock, code_clock):
     return model_eye(channel, crossing + clock.aperture, duty_error, edges=edges)
 
 
+@dataclasses.dataclass
+class Model:
+    """Block-run results that the model of one corner is built from."""
+    channel: lanemodel.Channel
+    edges: lanemodel.EdgeChannel
+    fitted: lanemodel.EdgeChannel
+    clock: blocks.Clock
+    table: np.ndarray
+
+
+def build_model(runner, vdd):
+    """Pulse, edge, crossing, clock and phase-table runs of one corner, and the edge model fitted to the crossings."""
+    responses = blocks.pulses(runner, vdd)
+    delays = blocks.edges(runner, vdd)
+    measured = blocks.crossings(runner, vdd)
+    clock, _ = blocks.clock_and_aperture(runner, vdd)
+    table = blocks.phase_table(runner)
+    channel = lanemodel.Channel(responses.time, responses.pulse, responses.asymmetry,
+                                responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
+    edges = lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
+                                  delays, responses.neighbour_a, responses.neighbour_b)
+    return Model(channel, edges, edges.fitted(blocks.crossing_pattern(), measured), clock, table)
+
+
+def model_at_lane_code(runner, vdd, code):
+    """The model eye that the lane at code is judged against: its height and margin are the agreement's model side."""
+    model = build_model(runner, vdd)
+    return model_at_code(model.channel, model.fitted, model.clock, blocks.clock_at_code(runner, vdd, code))
+
+
 def beside(found, reference):
     """found with its phase moved by one UI where that brings it nearer the reference's phase."""
     shift = np.round((reference.phase - found.phase) / UI) * UI
@@ -166,16 +196,8 @@ def main(argv=None):
     for name in ("pulse", "edges", "crossings", "interp", "clock", "aperture"):
         if not (pathlib.Path(args.model) / name / f"{name}.log").is_file():
             raise blocks.BlockError(f"{args.model} holds no finished {name} run")
-    responses = blocks.pulses(runner, vdd)
-    delays = blocks.edges(runner, vdd)
-    measured = blocks.crossings(runner, vdd)
-    clock, _ = blocks.clock_and_aperture(runner, vdd)
-    table = blocks.phase_table(runner)
-    channel = lanemodel.Channel(responses.time, responses.pulse, responses.asymmetry,
-                                responses.neighbour_a / 2, responses.neighbour_b / 2, responses.midpoint)
-    edges = lanemodel.EdgeChannel(responses.time, responses.rise, responses.fall, responses.high, responses.low,
-                                  delays, responses.neighbour_a, responses.neighbour_b)
-    fitted = edges.fitted(blocks.crossing_pattern(), measured)
+    model = build_model(runner, vdd)
+    channel, fitted, clock, table = model.channel, model.fitted, model.clock, model.table
     code_crossing, code_duty = blocks.clock_at_code(runner, vdd, args.code)
     data = raw.read(pathlib.Path(args.lane) / "lane.raw")
     crossing, duty = lane_clock(data, vdd)
