@@ -334,11 +334,15 @@ Each failure met while the blocks and benches were built is kept here with its c
   | ff_hr  | 24   | 199.5            | 186.3             | 6.6%  | 1.28             | 1.61              | 25.6% |
 
   The model's late edge lies within 0.6 ps of the lane's at every corner, and its early edge 0.5 ps (tt), 1.9 ps
-  (ss), 1.4 ps (ss_lr), 0.3 ps (ff) and 0.5 ps (ff_hr) outside. The margin misses 20% at ss and ff_hr by 0.62 ps and
-  0.33 ps. The lanes ran at codes chosen for the clock crossing, so their margins are within 4.4 ps of zero and an
-  error of a fraction of a picosecond is a large share of them. The crossing run's rising edges cross 1.0 to 2.0 ps
-  earlier than the lane's rising edges of the same class at tt and ss, while the falling edges agree within 0.6 ps
-  except after alternating bits, where the lane spreads over 3.4 ps (tt) to 7.5 ps (ss) with the longer history. The
-  crossing run's slicers are not clocked, so their kickback is not in it. Whether that explains the rising edges has
-  not been checked. In the lane, a transition after two single bits also moves with the third run back, by up to 4.1
-  ps at ss and 2.6 ps at tt (a single bit against a run of two), which a table over two runs cannot hold.
+  (ss), 1.4 ps (ss_lr), 0.3 ps (ff) and 0.5 ps (ff_hr) outside. The margin misses 20% at ss and ff_hr by 0.62 ps
+  and 0.33 ps. The lanes ran at codes chosen for the clock crossing, so their margins are within 4.4 ps of zero
+  and an error of a fraction of a picosecond is a large share of them. The crossing run's rising edges cross 1.0
+  to 2.0 ps earlier than the lane's rising edges of the same class at tt and ss, while the falling edges agree
+  within 0.6 ps except after alternating bits, where the lane spreads over 3.4 ps (tt) to 7.5 ps (ss) with the
+  longer history. The crossing run's slicers are not clocked, so their kickback is not in it. Whether that
+  explains the rising edges has not been checked. In the lane, a transition after three single bits crosses 2.6 ps
+  (tt) to 4.8 ps (ss) earlier than one whose third run back is longer, while the fitted model moves by less than
+  0.2 ps with it, because a table over two runs cannot hold it. The model's crossings of these alternating
+  patterns lie 3.1 ps (tt) and 5.8 ps (ss) late for a falling edge and 1.8 ps and 3.8 ps late for a rising edge.
+  They are not the earliest crossings, which set the late edge. The rising ones after a longer third run lie 0.4
+  to 1.0 ps early in the model.
