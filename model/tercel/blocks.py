@@ -27,8 +27,8 @@ NEIGHBOUR_LEAD = 2 * UI
 # 30 ps. Every response is read from one slot before its own slot to 11
 # after, where the tail is below 0.1 mV.
 #
-# The low level is read after the neighbours' pulses, because the run is still
-# settling from its start at slot 8 (1.4 mV high at tt). A neighbour's
+# The low level is read after the neighbours' pulses, because up to slot 8 the
+# run is still settling from its start (1.4 mV high at tt). A neighbour's
 # crosstalk reaches the slicer at its own slot, two slots ahead of the victim,
 # so the +1 pulse and neighbour A hold the next pulse at their window's end.
 # Their responses are cut to zero from one slot before that pulse's slot.
@@ -360,9 +360,9 @@ def edges(runner, vdd):
 # ---------------------------------------------------------------------------
 # The driver and the front end are not linear, so a crossing at the slicer
 # input moves with the run before the transition and the run before that, by
-# up to 10 ps at tt. The crossing run sends every pair of run lengths, 1 to 4
-# and long (6 bits), as a rising and as a falling transition, through the
-# pulse deck with quiet neighbours.
+# 6.6 ps at tt after a single one. The crossing run sends every pair of run
+# lengths, 1 to 4 and long (6 bits), as a rising and as a falling transition,
+# through the pulse deck with quiet neighbours.
 CROSSING_LEAD = 8
 CROSSING_TAIL = 8
 
