@@ -322,8 +322,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   ss_lr (lane 45.79 and 1.52 ps), for 59 to 69 CPU s. The model is now sampled there.
 - Sampled at the clock run's CK and CKB plus the aperture, the worst-case model with the fitted edges was judged
   against the lane at the same codes. The tt and ss_lr lanes are this revision's own runs at fixed codes, and the
-  ss, ff and ff_hr lanes are the clean-clone CI records of commit d05742e, whose deck is unchanged. The table
-  gives the eye height and the timing margin of both, each margin less the 13.1 ps of allowances.
+  ss, ff and ff_hr lanes are the clean-clone CI records of commit d05742e, whose deck is unchanged (the own runs
+  repeat those records exactly). The table gives the eye height and the timing margin of both, each margin less the
+  13.1 ps of allowances.
 
   | Corner | Code | Lane height (mV) | Model height (mV) | Error | Lane margin (ps) | Model margin (ps) | Error |
   |--------|------|------------------|-------------------|-------|------------------|-------------------|-------|
