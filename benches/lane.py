@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import numpy as np  # noqa: E402
 
-from tercel import blocks, case, corners, energy, eye, lanemodel, link, logic, peak, prbs, raw, sim  # noqa: E402
-from tercel import picode, txbench, words  # noqa: E402
+from tercel import agreement, blocks, case, corners, energy, eye, lanemodel, link, logic, peak, prbs, raw  # noqa: E402
+from tercel import picode, sim, txbench, words  # noqa: E402
 from tercel.blocks import EDGE, NEIGHBOUR_LEAD, level, serial_pwl  # noqa: E402
 
 UI = blocks.UI
@@ -119,12 +119,18 @@ def slicer_copies(record, kind, vdd):
     return {"des": des, "word": word}
 
 
-def measure_lane(record, victim, vdd, threshold, guard):
+def measure_lane(record, victim, vdd, threshold, guard, aperture):
     """Errors, eye and energy of a lane record.
 
     A bit is wrong when its decision or a copy of it differs from the sent bit, or when a copy of
-    its error sample differs from that sample. Error samples that disagree with the threshold
-    (decisions of 1 only, outside +-guard of it) are counted on their own."""
+    its error sample differs from that sample. The eye, the margin and the error samples are read
+    at each slicer clock's mid-rail crossing plus the slicer's aperture offset. Error samples that
+    disagree with the threshold (decisions of 1 only, outside +-guard of it) are counted on their own."""
+    missing = [name for name in ("time", "v(dp)", "v(dn)", "v(ck)", "v(ckb)") if name not in record]
+    if missing:
+        raise LaneError(f"the lane record holds no {', '.join(missing)}")
+    if not np.isfinite(aperture) or not 0 <= aperture < UI / 2:
+        raise LaneError(f"aperture offset {aperture * 1e12:.3g} ps is not between 0 and half a UI")
     t = record["time"]
     v = record["v(dp)"] - record["v(dn)"]
 
@@ -168,9 +174,9 @@ def measure_lane(record, victim, vdd, threshold, guard):
             wrong |= stage
 
         # error samples against the threshold where d[k] = 1, and their copies
-        # The level is read at the clock crossing, several ps before the slicer decides, so a
-        # disagreement is printed but not counted as a bit error.
-        levels = np.interp(stream.times[window], t, v)
+        # A disagreement is printed but not counted as a bit error, because the threshold
+        # is interpolated between the codes that the DAC deck bisects.
+        levels = np.interp(stream.times[window] + aperture, t, v)
         judged = (stream.bits[window] == 1) & (np.abs(levels - threshold) > guard)
         stage = judged & (samples.bits[window] != (levels > threshold))
         checks["error_slicer_errors"] = int(np.count_nonzero(stage))
@@ -181,8 +187,9 @@ def measure_lane(record, victim, vdd, threshold, guard):
             wrong |= stage
         errors, compared = int(np.count_nonzero(wrong)), COMPARED
 
-    # eye at the slicer inputs over the decisions, each with the bit it sampled
-    instants = stream.times[:slicer_check.compared]
+    # eye at the slicer inputs where each decision is taken, with the bit it sampled
+    clock_edges = stream.times[:slicer_check.compared]
+    instants = clock_edges + aperture
     bits = victim[slicer_check.shift:slicer_check.shift + slicer_check.compared]
     height = eye.eye_height(t, v, instants, bits)
     width = eye.eye_width(t, v, instants, bits, UI)
@@ -190,11 +197,11 @@ def measure_lane(record, victim, vdd, threshold, guard):
     margin = peak.timing_margin(width.left, width.right) if width.width > 0 else None
 
     # energy over the same span
-    span = (t >= instants[0] - UI / 2) & (t <= instants[-1] + UI / 2)
+    span = (t >= clock_edges[0] - UI / 2) & (t <= clock_edges[-1] + UI / 2)
     currents = {name: record[f"i({supply})"][span] for name, supply in SUPPLIES.items()}
     energies = energy.block_energy(t[span], currents, vdd)
     per_bit = energy.energy_per_bit(energies, slicer_check.compared, shared=["clock_lane"])
-    checks["clock_jitter_pp_ps"] = clock_jitter(t, record["v(ck)"], vdd, instants[0], instants[-1]) * 1e12
+    checks["clock_jitter_pp_ps"] = clock_jitter(t, record["v(ck)"], vdd, clock_edges[0], clock_edges[-1]) * 1e12
     return LaneResult(errors, compared, height, width, margin, per_bit, checks)
 
 
@@ -249,10 +256,8 @@ def percent_error(model, measured):
 # own symbol edges. Bit 3 (skew -1 ps, neighbours at -5 and +2 ps) lies nearest
 # that, so the lane runs at the codes that the RTL holds for bit 3. Its data
 # arrive 1 ps later in the deck than in the case, and the model is compared in
-# the deck's own alignment.
+# the deck's own alignment, with no skew.
 LANE_BIT = 3
-DECK_SKEW = 0.0
-DECK_NEIGHBOUR_SKEWS = (0.0, 0.0)
 
 RESET_START = {"name": "reset", "phase": [RESET_CODES[0]] * link.BITS, "dac": [RESET_CODES[1]] * link.BITS}
 
@@ -285,17 +290,6 @@ def lane_codes(outcome):
     return int(outcome["phase"][LANE_BIT]), int(outcome["dac"][LANE_BIT])
 
 
-def model_at_code(edges, phases, code, duty_error, near):
-    """Edge model of the deck's bit at a phase code: eye height and timing margin over both slicers.
-
-    Either slicer can take the bit, so the code's instant is moved by whole UIs to within half a UI of near."""
-    instant = near + (float(phases[code]) - near + UI / 2) % UI - UI / 2
-    low_one, high_zero = edges.worst_levels([instant, instant + duty_error], DECK_SKEW, DECK_NEIGHBOUR_SKEWS)
-    height = float(low_one.min() - high_zero.max())
-    found = lanemodel.eye_edges(edges, instant, DECK_SKEW, DECK_NEIGHBOUR_SKEWS, duty_error)
-    return height, lanemodel.timing_margin(found, instant), found
-
-
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -306,6 +300,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
     parser.add_argument("--jobs", type=int, default=3, help="block runs at a time")
+    parser.add_argument("--code", type=int, help="interpolator code of the lane run instead of the RTL's")
+    parser.add_argument("--dac", type=int, help="error DAC code of the lane run instead of the RTL's")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"lane_{args.corner}"
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
@@ -313,9 +309,9 @@ def main(argv=None):
     models = model_bench()
 
     # block runs and the eight-bit model
-    responses, delays, clock, table, thresholds = models.block_runs(runner, vdd, args.jobs)
+    responses, (delays, crossings), clock, table, thresholds = models.block_runs(runner, vdd, args.jobs)
     phases = table + clock.aperture
-    edges = models.edges_of(responses, delays)
+    edges = models.edges_of(responses, delays, crossings)
     channel = models.channel_of(responses)
     results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges)
     figures = {"pulse_asymmetry_pct": responses.asymmetry_pct, "h0_mv": float(responses.pulse.max()) * 2e3,
@@ -337,12 +333,15 @@ def main(argv=None):
                    rtl_dither_codes=outcome["dither"][LANE_BIT])
     if results[LANE_BIT].eye.is_open:
         figures["rtl_from_centre_ps"] = models.distance_from_centre(phases[code], results[LANE_BIT]) * 1e12
+    code = code if args.code is None else args.code
+    dac = dac if args.dac is None else args.dac
+    figures.update(pi_code=code, dac_code=dac)
 
-    # edge model of the deck's bit at the RTL's phase code
-    lock = lanemodel.mm_lock(channel, DECK_SKEW)
-    model_height, model_margin, model_eye = model_at_code(edges, phases, code, clock.duty_error, lock)
+    # edge model of the deck's bit where the clock lane at that code puts CK and CKB
+    model = agreement.model_at_code(channel, edges, clock, blocks.clock_at_code(runner, vdd, code))
+    model_height, model_margin = model.height, model.margin
     figures["model_eye_height_mv"] = model_height * 1e3
-    figures["model_eye_width_ui"] = model_eye.width / UI
+    figures["model_eye_width_ui"] = model.width / UI
     if model_margin is not None:
         figures["model_timing_margin_ps"] = model_margin * 1e12
 
@@ -351,7 +350,7 @@ def main(argv=None):
     sources, victim = lane_sources(vdd, code, dac, stop)
     lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
     record = raw.read(lane_folder / "lane.raw")
-    result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac))
+    result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac), clock.aperture)
     figures.update(lane_figures(result, model_height, model_margin))
 
     # CPU of each run, the model part being the block runs and the training

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tercel import blocks
+from tercel import blocks, lanemodel, picode
 
 UI = blocks.UI
 PS = 1e-12
@@ -46,6 +46,26 @@ def test_pulse_reader_separates_every_response():
     # both steps cross halfway 1.5 UI after their slots
     assert np.interp(0.5, responses.rise, responses.time) == pytest.approx(1.5 * UI, abs=0.5 * PS)
     assert np.interp(0.5, responses.fall, responses.time) == pytest.approx(1.5 * UI, abs=0.5 * PS)
+
+
+def test_responses_are_read_from_the_settled_low():
+    # the run settles from its start over the first slots, 2 mV high at slot 5
+    time, record = pulse_record()
+    record = record + 0.02 * np.exp(-(time - blocks.slot(0)) / (2.4 * UI))
+    responses = blocks.read_pulses(time, record)
+    assert responses.low == pytest.approx(-0.093, abs=1e-5)
+    late = responses.time > 4 * UI
+    assert np.abs(responses.neighbour_a[late]).max() < 1e-5
+    assert np.abs(responses.neighbour_b[late]).max() < 1e-5
+
+
+def test_next_pulse_is_cut_from_the_window():
+    responses = blocks.read_pulses(*pulse_record(talk_a=0.05, talk_b=-0.05))
+    cut = responses.time >= (blocks.NEIGHBOUR_A_SLOT - blocks.PLUS_SLOT - 1) * UI
+    assert np.all(responses.plus[cut] == 0) and np.all(responses.neighbour_a[cut] == 0)
+    at_peak = np.argmin(np.abs(responses.time - 1.5 * UI))
+    assert responses.neighbour_a[at_peak] == pytest.approx(0.05, rel=1e-2)
+    assert responses.neighbour_b[at_peak] == pytest.approx(-0.05, rel=1e-2)
 
 
 def test_pulse_asymmetry_keeps_its_sign():
@@ -220,3 +240,89 @@ def test_missing_edge_fails():
     time, record, bits = serial_record({}, missing=True)
     with pytest.raises(blocks.BlockError):
         blocks.read_edges(time, record, 0.7, bits)
+
+
+# ---------------------------------------------------------------------------
+# Crossings at the slicer input
+# ---------------------------------------------------------------------------
+def crossing_record(shifts, drop=False):
+    """Slicer input of the crossing pattern, every crossing 1.5 UI after its slot plus its class's shift."""
+    bits = blocks.crossing_pattern()
+    time = np.arange(0.0, blocks.slot(len(bits) + 2), 0.5 * PS)
+    record = np.full(time.size, -0.1)
+    moves = lanemodel.transitions(bits, blocks.LONG_RUN)
+    if drop:
+        moves = moves[:-1]
+    for k, direction, run, prev in moves:
+        crossing = blocks.slot(k) + 1.5 * UI + shifts.get((direction, run, prev), 0.0)
+        ramp = np.clip((time - crossing) / (20 * PS), -0.5, 0.5) * 0.2
+        record = np.where(time > crossing - 10 * PS, ramp if direction else -ramp, record)
+    return time, record, bits
+
+
+def test_crossing_pattern_sends_every_pair_of_runs_both_ways():
+    pairs = blocks.run_pairs()
+    assert {(first, second) for first, second in zip(pairs, pairs[1:])} == {
+        (first, second) for first in range(1, 6) for second in range(1, 6)}
+    kinds = {(direction, run, prev) for _, direction, run, prev in
+             lanemodel.transitions(blocks.crossing_pattern(), blocks.LONG_RUN)}
+    assert len(kinds) == 50
+    assert blocks.crossing_pattern()[:blocks.CROSSING_LEAD].tolist() == [0] * blocks.CROSSING_LEAD
+
+
+def test_crossings_are_read_for_each_class():
+    shifts = {(0, 1, 4): -7 * PS, (1, 1, 1): 5 * PS}
+    found = blocks.read_crossings(*crossing_record(shifts))
+    assert found[(0, 1, 4)] == pytest.approx(1.5 * UI - 7 * PS, abs=0.1 * PS)
+    assert found[(1, 1, 1)] == pytest.approx(1.5 * UI + 5 * PS, abs=0.1 * PS)
+    assert found[(0, 1, 1)] == pytest.approx(1.5 * UI, abs=0.1 * PS)
+
+
+def test_missing_crossing_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_crossings(*crossing_record({}, drop=True))
+    time, record, bits = crossing_record({})
+    record[1000] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.read_crossings(time, record, bits)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_crossings(time[:-1], record[1:], bits)
+
+
+# ---------------------------------------------------------------------------
+# Slicer clocks at one code
+# ---------------------------------------------------------------------------
+def slicer_clocks(crossing, duty, stop=4.5e-9):
+    time = np.arange(0.0, stop, 0.25 * PS)
+
+    def clock(first):
+        from_middle = (time - first - blocks.PERIOD / 4 + blocks.PERIOD / 2) % blocks.PERIOD - blocks.PERIOD / 2
+        return 0.7 * np.clip(0.5 + (blocks.PERIOD / 4 - np.abs(from_middle)) / (10 * PS), 0, 1)
+
+    return time, clock(blocks.START + crossing), clock(blocks.START + crossing + UI + duty)
+
+
+@pytest.mark.parametrize("crossing, duty", [(94.1 * PS, 3.3 * PS), (45.8 * PS, -1.5 * PS)])
+def test_slicer_clock_reads_crossing_and_duty_error(crossing, duty):
+    time, ck, ckb = slicer_clocks(crossing, duty)
+    found, odd = blocks.read_slicer_clock(time, ck, ckb, 0.7, blocks.CLOCK_CODE_FROM)
+    assert found == pytest.approx(crossing, abs=0.1 * PS)
+    assert odd == pytest.approx(duty, abs=0.1 * PS)
+
+
+def test_slicer_clock_refuses_a_missing_or_stuck_ckb():
+    time, ck, ckb = slicer_clocks(94.1 * PS, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_slicer_clock(time, ck, np.zeros_like(ck), 0.7, blocks.CLOCK_CODE_FROM)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_slicer_clock(time, ck, ck, 0.7, blocks.CLOCK_CODE_FROM)
+
+
+@pytest.mark.parametrize("code", [23, 45])
+def test_clock_code_sources_hold_the_code(code):
+    lines = blocks.clock_code_sources(0.7, code).splitlines()
+    therm, si, sq = picode.code_lines(code)
+    for j, bit in enumerate(therm):
+        assert f"V{f't{j}_b':<9} {f't{j}_b':<8} 0  {0 if bit else 0.7}" in lines
+    assert any(line.startswith("Vsi_b") and line.endswith(f"{0 if si else 0.7}") for line in lines)
+    assert lines[-1].startswith(".tran")

@@ -1,13 +1,12 @@
 # ---------------------------------------------------------------------------
-# test_lane_codes.py : lane codes from training, model at the code
+# test_lane_codes.py : lane codes from training
 # ---------------------------------------------------------------------------
 import pathlib
 import sys
 
-import numpy as np
 import pytest
 
-from tercel import blocks, picode
+from tercel import picode
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -79,36 +78,3 @@ def test_untrained_result_fails(tmp_path):
 def test_missing_outcome_fails(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.train_from_reset(tmp_path / "case.json", tmp_path, lambda path, starts, folder: [])
-
-
-# ---------------------------------------------------------------------------
-# Edge model at the code
-# ---------------------------------------------------------------------------
-def ramp_channel():
-    """Edges that ramp linearly over one UI from their slot, so the eye spans UI/2 to 3 UI/2 at 0.2 V."""
-    time = np.arange(-UI, 11 * UI, 0.5 * PS)
-    step = np.clip(time / UI, 0, 1)
-    zero = np.zeros_like(time)
-    delays = {(direction, run): 0.0 for direction in (0, 1) for run in range(1, blocks.LONG_RUN + 1)}
-    return lane.lanemodel.EdgeChannel(time, step, step, 0.1, -0.1, delays, zero, zero)
-
-
-@pytest.mark.parametrize("duty, height_mv, margin_ps", [(5 * PS, 104.0, 3.15), (-5 * PS, 136.0, 8.15)])
-@pytest.mark.parametrize("turns", [0, 1, -2])
-def test_model_at_code_takes_the_worse_slicer(duty, height_mv, margin_ps, turns):
-    edges = ramp_channel()
-    phases = np.arange(64) * 2 * UI / 64
-    phases[21] = (1 + turns) * UI + 10 * PS
-    height, margin, found = lane.model_at_code(edges, phases, 21, duty, UI)
-    assert height * 1e3 == pytest.approx(height_mv, abs=0.5)
-    assert margin / PS == pytest.approx(margin_ps, abs=0.2)
-    assert found.width / PS == pytest.approx(UI / PS - 5, abs=0.2)
-
-
-def test_model_at_code_closed_eye_has_no_margin():
-    edges = ramp_channel()
-    phases = np.arange(64) * 2 * UI / 64
-    phases[5] = UI + 10 * PS
-    edges.high, edges.low = 0.35, 0.15
-    _, margin, found = lane.model_at_code(edges, phases, 5, 0.0, UI)
-    assert margin is None and not found.is_open

@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import checks, eye, logic, picode, raw, sim, txbench
+from . import checks, eye, lanemodel, logic, picode, prbs, raw, sim, txbench
 from .corners import ROOT
 
 UI = txbench.UI
@@ -26,6 +26,12 @@ NEIGHBOUR_LEAD = 2 * UI
 # again. A start at one left the pulse run at ff_hr without a time step at
 # 30 ps. Every response is read from one slot before its own slot to 11
 # after, where the tail is below 0.1 mV.
+#
+# The low level is read after the neighbours' pulses, because up to slot 8 the
+# run is still settling from its start (1.4 mV high at tt). A neighbour's
+# crosstalk reaches the slicer at its own slot, two slots ahead of the victim,
+# so the +1 pulse and neighbour A hold the next pulse at their window's end.
+# Their responses are cut to zero from one slot before that pulse's slot.
 PLUS_SLOT = 8
 NEIGHBOUR_A_SLOT = 18
 NEIGHBOUR_B_SLOT = 28
@@ -34,7 +40,7 @@ MINUS_SLOT = 50
 ZEROS_FROM = 62
 PULSE_SLOTS = 74
 WINDOW = (-1, 11)
-LOW_SPAN = (2, 8)
+LOW_SPAN = (32, 38)
 HIGH_SPAN = (47, 50)
 # responses are resampled on the case grid
 GRID_STEP = 0.5e-12
@@ -182,10 +188,13 @@ def settled(t, v, span):
     return float(np.median(v[window]))
 
 
-def cut(t, v, centre, base, sign, grid):
+def cut(t, v, centre, base, sign, grid, following=None):
     if t[-1] < slot(centre + WINDOW[1]) or t[0] > slot(centre + WINDOW[0]):
         raise BlockError(f"the pulse record does not cover the window of slot {centre}")
-    return sign * (np.interp(slot(centre) + grid, t, v) - base)
+    response = sign * (np.interp(slot(centre) + grid, t, v) - base)
+    if following is not None:
+        response[grid >= (following - centre - 1) * UI] = 0.0
+    return response
 
 
 def read_pulses(t, v):
@@ -199,9 +208,9 @@ def read_pulses(t, v):
     if high - low <= 0:
         raise BlockError(f"the settled one ({high * 1e3:.1f} mV) is not above the zero ({low * 1e3:.1f} mV)")
     responses = Responses(time=grid,
-                          plus=cut(t, v, PLUS_SLOT, low, 1.0, grid),
+                          plus=cut(t, v, PLUS_SLOT, low, 1.0, grid, NEIGHBOUR_A_SLOT),
                           minus=cut(t, v, MINUS_SLOT, high, -1.0, grid),
-                          neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, low, 1.0, grid),
+                          neighbour_a=cut(t, v, NEIGHBOUR_A_SLOT, low, 1.0, grid, NEIGHBOUR_B_SLOT),
                           neighbour_b=cut(t, v, NEIGHBOUR_B_SLOT, low, 1.0, grid),
                           rise=cut(t, v, ONES_FROM, low, 1.0, grid) / (high - low),
                           fall=cut(t, v, ZEROS_FROM, high, -1.0, grid) / (high - low),
@@ -344,6 +353,143 @@ def edges(runner, vdd):
     folder, _ = runner.run("edges", "benches/tx_edges.sp", {"edge_sources.inc": edge_sources(vdd)})
     data = raw.read(folder / "edges.raw")
     return read_edges(data["time"], data["v(serial)"], vdd, edge_pattern())
+
+
+# ---------------------------------------------------------------------------
+# Crossings at the slicer input
+# ---------------------------------------------------------------------------
+# The driver and the front end are not linear, so a crossing at the slicer
+# input moves with the run before the transition and the run before that, by
+# 6.6 ps at tt after a single one. The crossing run sends every pair of run
+# lengths, 1 to 4 and long (6 bits), as a rising and as a falling transition,
+# through the pulse deck with quiet neighbours.
+CROSSING_LEAD = 8
+CROSSING_TAIL = 8
+
+
+def run_pairs(lengths=LONG_RUN):
+    """Run lengths in which every ordered pair of 1..lengths follows once (a de Bruijn sequence)."""
+    # Hierholzer's walk over the pairs, built back to front
+    sequence = []
+    visited = set()
+    stack = [1]
+    while stack:
+        last = stack[-1]
+        following = next((n for n in range(1, lengths + 1) if (last, n) not in visited), None)
+        if following is None:
+            sequence.append(stack.pop())
+        else:
+            visited.add((last, following))
+            stack.append(following)
+    return sequence[::-1]
+
+
+def crossing_pattern():
+    """Zeros, then the run pairs twice, the second pass one run out of step so each pair also takes the other
+    direction, then a long tail."""
+    pairs = run_pairs()
+    lengths = pairs + pairs[1:]
+    bits = [0] * CROSSING_LEAD
+    level = 1
+    for length in lengths:
+        bits += [level] * (LONG_RUN + 1 if length == LONG_RUN else length)
+        level ^= 1
+    bits += [level] * CROSSING_TAIL
+    bits += [level] * (-len(bits) % 8)
+    return np.array(bits, dtype=np.uint8)
+
+
+def crossing_sources(vdd):
+    bits = crossing_pattern()
+    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block([int(bit) for bit in bits])]
+    quiet = np.zeros(len(bits), dtype=np.uint8)
+    lead = START - NEIGHBOUR_LEAD
+    lines.append(serial_pwl("na", "na_src", quiet, lead, vdd))
+    lines.append(serial_pwl("nb", "nb_src", quiet, lead, vdd))
+    lines += dac_lines(0, vdd)
+    lines.append(f".tran 2p {slot(len(bits)) * 1e12:.0f}p")
+    return "\n".join(lines) + "\n"
+
+
+def read_crossings(t, v, bits):
+    """Mean crossing of zero at the slicer input of every (direction, run, run before) transition, after its slot."""
+    t = checks.floats("crossing time", t, BlockError)
+    v = checks.floats("crossing record", v, BlockError)
+    if t.size != v.size or np.any(np.diff(t) <= 0):
+        raise BlockError("crossing record axes differ in length or time does not rise")
+    found = np.sort(np.concatenate([eye.crossings(t, v, 0.0, "rise"), eye.crossings(t, v, 0.0, "fall")]))
+    # the run starts from an operating point on the wrong side of zero
+    found = found[found > slot(CROSSING_LEAD // 2)]
+    moves = lanemodel.transitions(bits, LONG_RUN)
+    if found.size != len(moves):
+        raise BlockError(f"{found.size} crossings at the slicer input for {len(moves)} transitions")
+    times = {}
+    for (k, direction, run, prev), crossing in zip(moves, found):
+        times.setdefault((direction, run, prev), []).append(crossing - slot(k))
+    for direction in (0, 1):
+        for run in range(1, LONG_RUN + 1):
+            for prev in range(1, LONG_RUN + 1):
+                if (direction, run, prev) not in times:
+                    raise BlockError(f"no transition of direction {direction} after runs {prev} and {run}")
+    if max(np.ptp(values) for values in times.values()) > 0.25 * UI:
+        raise BlockError("crossings of one kind differ by more than a quarter UI, so one was missed")
+    return {key: float(np.mean(values)) for key, values in times.items()}
+
+
+def crossings(runner, vdd):
+    folder, _ = runner.run("crossings", "benches/lane_pulse.sp", {"pulse_sources.inc": crossing_sources(vdd)})
+    data = raw.read(folder / "pulse.raw")
+    return read_crossings(data["time"], data["v(dp)"] - data["v(dn)"], crossing_pattern())
+
+
+# ---------------------------------------------------------------------------
+# Slicer clocks at one code
+# ---------------------------------------------------------------------------
+# The lane's CK crosses 1.7 ps after the phase table's edge of its code, and
+# its CKB is 3.3 ps late at tt (code 23) and 1.5 ps early at ss_lr (code 45),
+# where the converter driven by a clean sine shows 0.02 ps. The clock lane is
+# therefore run on its own at the code, with the lane's clock neighbours, and
+# read once the converter's AC coupling has settled.
+SEED_CA, SEED_CB = 0x1B, 0x66
+CLOCK_CODE_FROM = 3e-9
+CLOCK_CODE_STOP = 4.5e-9
+
+
+def clock_code_sources(vdd, code, stop=CLOCK_CODE_STOP):
+    slots = int(np.ceil(stop / UI)) + 8
+    lead = START - NEIGHBOUR_LEAD
+    lines = [txbench.clock_pulse("fc", "fc_src", START, PERIOD, vdd=f"{vdd}"),
+             serial_pwl("ca", "ca_src", prbs.prbs7(slots, SEED_CA), lead, vdd),
+             serial_pwl("cb", "cb_src", prbs.prbs7(slots, SEED_CB), lead, vdd)]
+    therm, si, sq = picode.code_lines(code)
+    lines += [level(f"t{j}_b", f"t{j}_b", not bit, vdd) for j, bit in enumerate(therm)]
+    lines += [level("si_b", "si_b", not si, vdd), level("sq_b", "sq_b", not sq, vdd)]
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
+    return "\n".join(lines) + "\n"
+
+
+def read_slicer_clock(t, ck, ckb, vdd, first):
+    """Mean CK rise after the clock source's edge, modulo one period, and CKB's mean delay after CK less one UI."""
+    rises = eye.crossings(t, ck, vdd / 2, "rise")
+    rises = rises[rises >= first]
+    rises_b = eye.crossings(t, ckb, vdd / 2, "rise")
+    following = np.searchsorted(rises_b, rises)
+    rises, following = rises[following < rises_b.size], following[following < rises_b.size]
+    if rises.size < 8:
+        raise BlockError(f"{rises.size} CK rises with a CKB rise after them, at least 8 needed")
+    gaps = rises_b[following] - rises
+    if np.any(np.abs(gaps - UI) > UI / 2):
+        raise BlockError("CKB does not rise near the middle of every CK period")
+    angles = 2 * np.pi * (rises - START) / PERIOD
+    crossing = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) / (2 * np.pi) * PERIOD
+    return float(crossing), float(np.mean(gaps) - UI)
+
+
+def clock_at_code(runner, vdd, code):
+    folder, _ = runner.run(f"clock_code{code}", "benches/clock_code.sp",
+                           {"clock_sources.inc": clock_code_sources(vdd, code)})
+    data = raw.read(folder / "clock.raw")
+    return read_slicer_clock(data["time"], data["v(ck)"], data["v(ckb)"], vdd, CLOCK_CODE_FROM)
 
 
 # ---------------------------------------------------------------------------
