@@ -13,8 +13,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 
-UI = lane.UI
-PS = 1e-12
 VDD = 0.7
 LINE_CODE = {picode.weights(*picode.code_lines(code)): code for code in range(picode.CODES)}
 
