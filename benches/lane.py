@@ -27,7 +27,9 @@ SEED_VICTIM, SEED_A, SEED_B, SEED_CA, SEED_CB = 0x7F, 0x35, 0x5A, 0x1B, 0x66
 # neighbours launch through a driver only, so they lead the serialised victim
 NEIGHBOUR_LEAD = 2 * UI
 
-FRAMES = 64
+# The word registers hold every decision from 3.5 to 4 ns on, in groups of 32, so
+# 480 UI leave 384 bits in every copy at each corner, three more than are compared.
+FRAMES = 60
 # decisions are read once the dividers and clocks have settled
 SETTLE = 1.5e-9
 # copies are read late enough that every bit they hold was decided after SETTLE
