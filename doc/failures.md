@@ -173,6 +173,28 @@ Each failure met while the blocks and benches were built is kept here with its c
   the two dividers.
 - The word stream was aligned to the slicer record with a search of a single shift when the copy ran to the end of
   the record, so a lag of more than one decision read as no alignment. The search now covers 63 decisions.
+- The lane cost 4.06 to 4.73 CPU s a simulated bit in the clean-clone CI run against 2. A run of 128 UI at tt
+  (codes 23 and 19) was profiled with `rusage`. The deck holds 3,006 FinFETs, of which the sixteen rx_word copies
+  hold 1,664, tx_drv 336 and rx_des 320. Every corner of the 25 sources falls 27.5 ps or 47.5 ps after a multiple
+  of the UI, so the corners already coincide. The run took 27 time points a UI, 63% of the steps at the 3 ps
+  limit and none rejected, with 4.2 Newton iterations a point. Device evaluation took 655 of the transient's
+  843 CPU s, and the default sparse solver spent 252 s in factor, reorder and solve over the whole run. The lane
+  deck now selects KLU, which cut the solver's time to 33 s with the same time points and moved the slicer input
+  by at most 0.01 mV. The limit
+  step was raised to 4 ps, which saved 18% of the time points and 12% of the iterations. Against the 3 ps run
+  the eye height moved by 0.23%, the eye width by 0.03 ps and the energy per bit by 0.06%, and every decision was
+  the same. The run was also cut from 512 to 480 UI. The word copies hold 416 bits in groups of 32, so 480 UI
+  leave 384 in every copy, and the clean-clone CI records of all five corners, cut at 480 UI, give the same
+  figures.
+- Four other changes were tried on the same 128 UI run at tt and dropped. They are listed in the table below with
+  the short run's time points against 3,507 (KLU, 3 ps).
+
+  | Change | Result | Reason dropped |
+  |--------|--------|----------------|
+  | 5 ps step, also with `itl4=50`, or with gear integration | aborted at 0.77 to 0.78 ns (timestep too small at tx_drv's input or in the line ladder) | The truncation error of the line ladder cut the step to nothing, with few Newton iterations at the last point. |
+  | Sources as B-source PWLs of time behind 1 kΩ and 5 fF, so that no corner is a breakpoint | no operating point (every node NaN after source stepping), also with each B source scaled by the bench supply | A single buffer with such a source settles, so the cause lies in the full deck and was not found. |
+  | Every source ramp one UI long, so all corners fall on one instant a UI | 3,120 points (−11%) | The 8 GHz forwarded clock becomes a triangle at its buffer, and the slicer clock moved by 39 ps and the receive pad's edges by 5 ps. |
+  | `reltol=2e-3` | 14,251 iterations against 14,556 (−2%) | Too small a saving, because the iterations are not set by the tolerance. |
 
 ## 9 Logic
 
