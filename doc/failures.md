@@ -186,6 +186,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   the same. The run was also cut from 512 to 480 UI. The word copies hold 416 bits in groups of 32, so 480 UI
   leave 384 in every copy, and the clean-clone CI records of all five corners, cut at 480 UI, give the same
   figures.
+- Full runs of 480 UI with KLU and 4 ps steps cost 3.66 CPU s a bit at tt and 3.34 at ss_lr on a shared machine,
+  against 4.44 to 5.29 and 4.06 to 4.82 in the two clean-clone CI runs at 3 ps. Against those runs the eye height
+  moved by −0.61% (tt) and −0.19% (ss_lr), the eye width by 0.05 ps and 0.21 ps, and the energy per bit by 0.03%
+  at most, with no PRBS error. The slicer clock's edge spread at tt grew from 1.90 to 2.32 ps pk-pk. The lane is
+  still above the aim of 2 CPU s a bit.
 - Four other changes were tried on the same 128 UI run at tt and dropped. They are listed in the table below with
   the short run's time points against 3,507 (KLU, 3 ps).
 
