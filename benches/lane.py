@@ -88,9 +88,9 @@ def lane_sources(vdd, code, dac, stop):
     lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd))
     lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd))
     lines += register_lines(code, dac, vdd)
-    # Steps are held to 4 ps. At 5 ps the run aborts (timestep too small) at ss_lr,
-    # and at tt in the line ladder, in both cases within the first nanosecond.
-    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 4p")
+    # Steps are held to 3 ps. Within the first nanosecond the run aborts (timestep
+    # too small) at 4 ps at ff_hr, and at 5 ps at tt and ss_lr.
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
     return "\n".join(lines) + "\n", victim
 
 

@@ -180,18 +180,18 @@ Each failure met while the blocks and benches were built is kept here with its c
   limit and none rejected, with 4.2 Newton iterations a point. Device evaluation took 655 of the transient's
   843 CPU s, and the default sparse solver spent 252 s in factor, reorder and solve over the whole run. The lane
   deck now selects KLU, which cut the solver's time to 33 s with the same time points and moved the slicer input
-  by at most 0.01 mV. The limit
-  step was raised to 4 ps, which saved 18% of the time points and 12% of the iterations. Against the 3 ps run
-  the eye height moved by 0.23%, the eye width by 0.03 ps and the energy per bit by 0.06%, and every decision was
-  the same. The run was also cut from 512 to 480 UI. The word copies hold 416 bits in groups of 32, so 480 UI
-  leave 384 in every copy, and the clean-clone CI records of all five corners, cut at 480 UI, give the same
-  figures.
-- Full runs of 480 UI with KLU and 4 ps steps cost 3.66 CPU s a bit at tt and 3.34 at ss_lr on a shared machine,
-  against 4.44 to 5.29 and 4.06 to 4.82 in the two clean-clone CI runs at 3 ps. Against those runs the eye height
-  moved by −0.61% (tt) and −0.19% (ss_lr), the eye width by 0.05 ps and 0.21 ps, and the energy per bit by 0.03%
-  at most, with no PRBS error. The slicer clock's edge spread at tt grew from 1.90 to 2.32 ps pk-pk. The lane is
-  still above the aim of 2 CPU s a bit.
-- Four other changes were tried on the same 128 UI run at tt and dropped. They are listed in the table below with
+  by at most 0.01 mV. The run was also cut from 512 to 480 UI. The word copies hold 416 bits in groups of 32, so
+  480 UI leave 384 in every copy, and the clean-clone CI records of all five corners, cut at 480 UI, give the
+  same figures.
+- A limit step of 4 ps saved 18% of the time points and 12% of the iterations in the 128 UI run at tt. Against
+  the 3 ps run the eye height moved by 0.23%, the eye width by 0.03 ps and the energy per bit by 0.06%, and every
+  decision was the same. Full runs of 480 UI with KLU and 4 ps steps cost 3.66 CPU s a bit at tt and 3.34 at ss_lr
+  on a shared machine, against 4.44 to 5.29 and 4.06 to 4.82 in the two clean-clone CI runs at 3 ps. Against
+  those runs the eye height moved by −0.61% (tt) and −0.19% (ss_lr), the eye width by 0.05 ps and 0.21 ps, and
+  the energy per bit by 0.03% at most, with no PRBS error. The slicer clock's edge spread at tt grew from 1.90 to
+  2.32 ps pk-pk. A 64 UI run at ff_hr then aborted at 0.71 ns (timestep too small at node `on`), so the step is
+  held to 3 ps at every corner.
+- Four more changes were tried on the same 128 UI run at tt and dropped. They are listed in the table below with
   the short run's time points against 3,507 (KLU, 3 ps).
 
   | Change | Result | Reason dropped |
