@@ -129,7 +129,7 @@ Vbench    vbench  0  {vdd}
 * held only by leakage, so every node gets a shunt to reach an operating point.
 .option rshunt=1e8
 
-* KLU factors this matrix (the line ladders and about 3,000 FinFETs) in a fifth
+* KLU factors this matrix (the line ladders and about 3,000 FinFETs) in an eighth
 * of the time that the default sparse solver takes, with the same waveforms.
 .option klu
 
