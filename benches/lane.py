@@ -26,7 +26,9 @@ START = blocks.START
 # seeds of the victim, its neighbours and the clock line's neighbours
 SEED_VICTIM, SEED_A, SEED_B, SEED_CA, SEED_CB = 0x7F, 0x35, 0x5A, 0x1B, 0x66
 
-FRAMES = 64
+# The word registers hold every decision from 3.5 to 4 ns on, in groups of 32, so
+# 480 UI leave 384 bits in every copy at each corner, three more than are compared.
+FRAMES = 60
 # decisions are read once the dividers and clocks have settled
 SETTLE = 1.5e-9
 # copies are read late enough that every bit they hold was decided after SETTLE
@@ -83,8 +85,8 @@ def lane_sources(vdd, code, dac, stop):
     lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd))
     lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd))
     lines += register_loads(code, dac, vdd)
-    # Steps are held to 3 ps. At 5 ps the run aborts (timestep too small) at ss_lr,
-    # and at 10 ps at tt, in both cases within the first nanosecond.
+    # Steps are held to 3 ps. Within the first nanosecond the run aborts (timestep
+    # too small) at 4 ps at ff_hr, and at 5 ps at tt and ss_lr.
     lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
     return "\n".join(lines) + "\n", victim
 

@@ -209,6 +209,33 @@ Each failure met while the blocks and benches were built is kept here with its c
   converged at the reset codes (0 and 31) and at 23 and 19. The register inputs now hold the reset codes through
   the operating point and step to the trained codes at 50 ps, as the logic loads them after reset, and decisions
   are still read from 1.5 ns.
+- The lane cost 4.06 to 4.73 CPU s a simulated bit in the clean-clone CI run against 2. A run of 128 UI at tt
+  (codes 23 and 19) was profiled with `rusage`. The deck holds 3,006 FinFETs, of which the sixteen rx_word copies
+  hold 1,664, tx_drv 336 and rx_des 320. Every corner of the 25 sources falls 27.5 ps or 47.5 ps after a multiple
+  of the UI, so the corners already coincide. The run took 27 time points a UI, 63% of the steps at the 3 ps
+  limit and none rejected, with 4.2 Newton iterations a point. Device evaluation took 655 of the transient's
+  843 CPU s, and the default sparse solver spent 252 s in factor, reorder and solve over the whole run. The lane
+  deck now selects KLU, which cut the solver's time to 33 s with the same time points and moved the slicer input
+  by at most 0.01 mV. The run was also cut from 512 to 480 UI. The word copies hold 416 bits in groups of 32, so
+  480 UI leave 384 in every copy, and the clean-clone CI records of all five corners, cut at 480 UI, give the
+  same figures.
+- A limit step of 4 ps saved 18% of the time points and 12% of the iterations in the 128 UI run at tt. Against
+  the 3 ps run the eye height moved by 0.23%, the eye width by 0.03 ps and the energy per bit by 0.06%, and every
+  decision was the same. Full runs of 480 UI with KLU and 4 ps steps cost 3.66 CPU s a bit at tt and 3.34 at ss_lr
+  on a shared machine, against 4.44 to 5.29 and 4.06 to 4.82 in the two clean-clone CI runs at 3 ps. Against
+  those runs the eye height moved by −0.61% (tt) and −0.19% (ss_lr), the eye width by 0.05 ps and 0.21 ps, and
+  the energy per bit by 0.03% at most, with no PRBS error. The slicer clock's edge spread at tt grew from 1.90 to
+  2.32 ps pk-pk. A 64 UI run at ff_hr then aborted at 0.71 ns (timestep too small at node `on`), so the step is
+  held to 3 ps at every corner.
+- Four more changes were tried on the same 128 UI run at tt and dropped. They are listed in the table below with
+  the short run's time points against 3,507 (KLU, 3 ps).
+
+  | Change | Result | Reason dropped |
+  |--------|--------|----------------|
+  | 5 ps step, also with `itl4=50`, or with gear integration | aborted at 0.77 to 0.78 ns (timestep too small at tx_drv's input or in the line ladder) | The truncation error of the line ladder cut the step to nothing, with few Newton iterations at the last point. |
+  | Sources as B-source PWLs of time behind 1 kΩ and 5 fF, so that no corner is a breakpoint | no operating point (every node NaN after source stepping), also with each B source scaled by the bench supply | A single buffer with such a source settles, so the cause lies in the full deck and was not found. |
+  | Every source ramp one UI long, so all corners fall on one instant a UI | 3,120 points (−11%) | The 8 GHz forwarded clock becomes a triangle at its buffer, and the slicer clock moved by 39 ps and the receive pad's edges by 5 ps. |
+  | `reltol=2e-3` | 14,251 iterations against 14,556 (−2%) | Too small a saving, because the iterations are not set by the tolerance. |
 
 ## 9 Logic
 
