@@ -190,7 +190,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   those runs the eye height moved by −0.61% (tt) and −0.19% (ss_lr), the eye width by 0.05 ps and 0.21 ps, and
   the energy per bit by 0.03% at most, with no PRBS error. The slicer clock's edge spread at tt grew from 1.90 to
   2.32 ps pk-pk. A 64 UI run at ff_hr then aborted at 0.71 ns (timestep too small at node `on`), so the step is
-  held to 3 ps at every corner.
+  held to 3 ps at every corner. With KLU and 3 ps steps the same 64 UI run at ff_hr completed.
+- Full runs of 480 UI with KLU and 3 ps steps cost 3.46 CPU s a bit at tt and 3.50 at ss_lr on a shared machine
+  (1,660 and 1,680 CPU s). Every printed figure matches the clean-clone CI runs to four digits or better. The lane
+  is still above the aim of 2 CPU s a bit.
 - Four more changes were tried on the same 128 UI run at tt and dropped. They are listed in the table below with
   the short run's time points against 3,507 (KLU, 3 ps).
 
