@@ -47,6 +47,11 @@ model: setup
 mismatch: setup
 	$(PYTHON) benches/mismatch.py
 
+# block benches at the crossed corners, two runs at a time
+.PHONY: crossed
+crossed: setup
+	$(PYTHON) benches/crossed.py --jobs 2
+
 # eye plot of the last lane run at tt
 plots: setup
 	$(PYTHON) -m tercel.plots $(RUN)/lane_tt/lane doc/plots/eye_tt.png --corner tt

@@ -32,7 +32,11 @@ def corner(name):
 
 def header(name, seed=1):
     """The same lines that the sign-off command writes in front of a deck."""
-    found = corner(name)
+    return header_for(name, corner(name), seed)
+
+
+def header_for(name, found, seed=1):
+    """Header of a corner given as a table entry, locked or not."""
     model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILE[found["process"]]
     if not model.is_file():
         raise FileNotFoundError(f"ASAP7 model card missing: {model}")
