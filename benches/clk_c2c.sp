@@ -41,8 +41,9 @@ Cdes3     sq3   0  1f
 Cdiv_ck   ck    0  3f       ; stand-in for the divider's clock input
 Cdiv_ckb  ckb   0  3f
 
-* The operating point does not converge without a 1 Gohm shunt on every node.
-.option rshunt=1e9
+* The operating point needs a shunt on every node. 1 Gohm gave NaN at 105 C
+* with rscale 0.8 (ss_lr), so it is 100 Mohm, which leaks 7 nA at most.
+.option rshunt=1e8
 
 .control
 tran 0.5p 2.5n

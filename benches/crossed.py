@@ -99,8 +99,7 @@ CHECKS = [
     Check("clk_div", "2 GHz period (ps)",                 ["div2_period_ps"],                495, 505, f"{ARCH}, section 4"),
     Check("clk_div", "1 GHz period (ps)",                 ["div1_period_ps"],                990, 1010, f"{ARCH}, section 4"),
     Check("clk_div", "500 MHz period (ps)",               ["div05_period_ps"],               1980, 2020, f"{ARCH}, section 4"),
-    Check("clk_ppf", "Q behind I (°)",                    ["q_lag_deg"],                     88, 92,  f"{ARCH}, section 4"),
-    Check("clk_ppf", "Q over I (dB)",                     ["ratio_db"],                      -3.9, 3.2, f"{ARCH}, section 4"),
+    Check("clk_ppf", "Q behind I (°)",                    ["q_lag_deg"],                     89.5, 90.5, f"{ARCH}, section 4"),
     Check("clk_lim", "swing at the interpolator pins (mV)", ["pin_pp_mv"],                   300, None, f"{ARCH}, section 4"),
     Check("clk_lim", "rise at the interpolator pins (ps)", ["pin_rise_ps"],                  35, None, f"{ARCH}, section 4"),
     Check("clk_c2c", "CK and CKB duty cycle (%)",         ["duty_pct", "ckb_duty_pct"],      48, 52,  f"{ARCH}, section 4"),
@@ -240,7 +239,10 @@ def render(results, generator="python3 benches/crossed.py --table"):
               "specification's row or from the block's target in the architecture, as the source column says. "
               "The DAC headroom is the threshold reach at the slicer input less 1.2 times the rx_amp h0 of the "
               "same crossing and the 15 mV slicer offset. A bench that fails to run or prints no figure fails "
-              "every one of its checks.", "",
+              "every one of its checks. Figures for which neither document gives a limit (delays, powers, the "
+              "slicer's aperture and settling, the polyphase filter's amplitude ratio) stay in each run's log "
+              "and are not judged. The amplitude ratio follows ωRC, and the crossings give it the same RC products "
+              "(0.64 and 1.44) as ff and ss.", "",
               "| Bench | Check | Limit | Source | " + " | ".join(names) + " |",
               "|---|---|---|---|" + "---|" * len(names)]
     for check in CHECKS:
