@@ -284,3 +284,33 @@ Each failure met while the blocks and benches were built is kept here with its c
   bench interpolates between the DAC codes it bisects (guard one DAC step, 7.1 mV). The 2 ps record of the
   clean-clone CI run shows the same at five samples. Either the slicer's aperture offset (several ps after the
   crossing) or the interpolated threshold can cause it, and neither is yet measured at ss_lr.
+
+## 11 Crossed corners
+
+The block decks were run once at the four crossed corners of `doc/crossed.md` (slow and cold, fast and hot at low
+supply, and both process corners with R and C moved together).
+
+- The clk_c2c deck's operating point returned NaN on every node at ff_hot_lv and ss_lrc, and at the locked ss_lr as
+  well, so the deck printed no figure at 105 °C with rscale 0.8. The shunt on every node was lowered from 1 GΩ to
+  100 MΩ, as in the lane decks. The deck then runs at every corner, and at tt, ss, ff and ff_hr the duty cycle moved
+  by at most 0.008% and the CK to CKB skew by 0.01 ps (runs `build/c2c_before_*` and `build/c2c_after_*`).
+- tx_drv with all eight segments on reads 60.3 Ω pull-down at ss_cold and a 10-90% pad edge of 28.6 ps (ss_cold),
+  29.9 ps (ss_lrc) and 25.2 ps (ff_hot_lv) against 15 to 25 ps. The same deck reads 63.8 and 62.6 Ω with 32.2 ps and
+  30.9 ps edges at the locked ss, so the crossings add nothing beyond the enable count that a replica must set at the
+  slow corners. Not mended.
+- The DAC step at the slicer input is 4.95 mV (ss_cold), 4.96 mV (ff_hot_lv) and 4.91 mV (ss_lrc) against 5 to 6 mV,
+  while ff_hrc reaches 5.78 mV and the locked ff_hr 5.85 mV. Over the corners the step spans 1.19 to 1, against the
+  1.2 to 1 of the window, so a scale of the string alone would leave about 0.05 mV at either end. Not mended.
+- rx_amp's +1 and −1 pulses differ by 5.47% at ff_hrc against 5%, and its h(−1) = h(+1) point lies −12.3 ps
+  (ss_cold), +15.1 ps (ff_hot_lv), +14.9 ps (ss_lrc) and −17.0 ps (ff_hrc) from the pulse eye's centre against 5 ps.
+  The lock is now placed by the data-level climb of the logic, so the cursor point no longer sets the sampling
+  phase, but the target stands in the timing budget. Not mended.
+- The odd error copy of rx_des keeps 17.4 ps of setup at ss_cold against 20 ps (19.4 ps at the locked ss). Its
+  stand-in slicer decides 57 ps after its edge, the slow end of the slicer. Not mended.
+- At ff_hot_lv the limiter's 10-90% rise at the interpolator pins is 34.8 ps in the clk_lim deck and 32.9 ps in the
+  interp deck, against at least 35 ps. The interpolator's largest step there is 3.40 ps, inside 4 ps.
+- At ss_lrc the interp deck gives only 228 mV at the interpolator pins against 300 mV, as at the locked ss_lr
+  (234 mV). The clk_lim deck, without the interpolators' load, gives 304 mV there.
+- The slicer clocks in the interp deck have a duty cycle of 44.7 to 54.3% over the crossings against 50 ± 2%, while
+  clk_c2c on its own trapezoid gives 49.5 to 49.9%. The interpolator's output shapes the duty cycle, as in the lane
+  at ss_lr (CK high 44.7%).
