@@ -296,15 +296,17 @@ supply, and both process corners with R and C moved together).
   by at most 0.008% and the CK to CKB skew by 0.01 ps (runs `build/c2c_before_*` and `build/c2c_after_*`).
 - tx_drv with all eight segments on reads 60.3 Ω pull-down at ss_cold and a 10-90% pad edge of 28.6 ps (ss_cold),
   29.9 ps (ss_lrc) and 25.2 ps (ff_hot_lv) against 15 to 25 ps. The same deck reads 63.8 and 62.6 Ω with 32.2 ps and
-  30.9 ps edges at the locked ss, so the crossings add nothing beyond the enable count that a replica must set at the
-  slow corners. Not mended.
+  30.9 ps edges at the locked ss and a 29.8 ps rise at ss_lr, and its pull-up is 38.8 Ω at ff. The crossings add
+  nothing beyond the enable count that a replica must set at every corner. Not mended.
 - The DAC step at the slicer input is 4.95 mV (ss_cold), 4.96 mV (ff_hot_lv) and 4.91 mV (ss_lrc) against 5 to 6 mV,
-  while ff_hrc reaches 5.78 mV and the locked ff_hr 5.85 mV. Over the corners the step spans 1.19 to 1, against the
-  1.2 to 1 of the window, so a scale of the string alone would leave about 0.05 mV at either end. Not mended.
+  while the locked ss_lr gives 5.06 mV, ff_hrc 5.78 mV and the locked ff_hr 5.85 mV. Over the corners the step spans
+  1.19 to 1, against the 1.2 to 1 of the window, so a scale of the string alone (about 1.022) would leave only
+  0.02 mV at either end and move every trained DAC code. Not mended.
 - rx_amp's +1 and −1 pulses differ by 5.47% at ff_hrc against 5%, and its h(−1) = h(+1) point lies −12.3 ps
   (ss_cold), +15.1 ps (ff_hot_lv), +14.9 ps (ss_lrc) and −17.0 ps (ff_hrc) from the pulse eye's centre against 5 ps.
   The lock is now placed by the data-level climb of the logic, so the cursor point no longer sets the sampling
-  phase, but the target stands in the timing budget. Not mended.
+  phase, but the target stands in the timing budget. At the locked ff_hr the same deck gives 3.0% and +12.8 ps, so
+  the pulse mismatch is new at ff_hrc, where the degeneration capacitor is 1.2 times nominal. Not mended.
 - The odd error copy of rx_des keeps 17.4 ps of setup at ss_cold against 20 ps (19.4 ps at the locked ss). Its
   stand-in slicer decides 57 ps after its edge, the slow end of the slicer. Not mended.
 - At ff_hot_lv the limiter's 10-90% rise at the interpolator pins is 34.8 ps in the clk_lim deck and 32.9 ps in the
