@@ -193,8 +193,9 @@ def run_one(bench, crossing, runs=RUNS):
     if not found and error is None:
         error = "no figure printed"
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     result = {"bench": bench, "crossing": crossing, "figures": found, "error": error,
-              "cpu_s": round(cpu, 1), "folder": str(folder.relative_to(ROOT))}
+              "cpu_s": round(cpu, 1), "folder": str(shown)}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 

@@ -29,9 +29,9 @@ The table gives the worst printed figure of each check against its limit. A limi
 | rx_dac | step at the slicer input (mV) | 5 to 6 | architecture, section 4 | **4.953** fails | **4.958** fails | **4.909** fails | 5.78 |
 | rx_dac | threshold reach over 1.2 h0 + 15 mV (mV) | ≥ 0 | architecture, sections 4 and 6 | 193.2 | 216.9 | 230 | 200.6 |
 | slicer | resolve, 20 mV (ps) | ≤ 50 | specification, slicer row | 44.92 | 30.9 | 40.97 | 28.6 |
-| rx_des | rx_des setup, four copies (ps) | ≥ 20 | architecture, section 4 | **17.35** fails | 22.19 | fails (not run) | fails (not run) |
-| rx_des | rx_des hold, four copies (ps) | ≥ 20 | architecture, section 4 | 49.21 | 51.34 | fails (not run) | fails (not run) |
-| rx_des | rx_word bits wrong | ≤ 0 | architecture, section 4 | 0 | 0 | fails (not run) | fails (not run) |
+| rx_des | rx_des setup, four copies (ps) | ≥ 20 | architecture, section 4 | **17.35** fails | 22.19 | **19.39** fails | fails (not run) |
+| rx_des | rx_des hold, four copies (ps) | ≥ 20 | architecture, section 4 | 49.21 | 51.34 | 47.84 | fails (not run) |
+| rx_des | rx_word bits wrong | ≤ 0 | architecture, section 4 | 0 | 0 | 0 | fails (not run) |
 | clk_div | 4 GHz order wrong, 16 starts | ≤ 0 | architecture, section 4 | 0 | 0 | 0 | 0 |
 | clk_div | 4 GHz period (ps) | 247.5 to 252.5 | architecture, section 4 | 250 | 250 | 250 | 250 |
 | clk_div | 2 GHz period (ps) | 495 to 505 | architecture, section 4 | 500 | 500 | 500 | 500 |
@@ -66,11 +66,9 @@ The checks below miss their limit or did not run.
 | rx_dac | step at the slicer input (mV) | ff_hot_lv | step_mv_min | 4.958 | 5 to 6 |
 | rx_dac | step at the slicer input (mV) | ss_lrc | step_mv_min | 4.909 | 5 to 6 |
 | rx_des | rx_des setup, four copies (ps) | ss_cold | des_setup_err1_ps | 17.35 | ≥ 20 |
-| rx_des | rx_des setup, four copies (ps) | ss_lrc | not run | none | ≥ 20 |
+| rx_des | rx_des setup, four copies (ps) | ss_lrc | des_setup_err1_ps | 19.39 | ≥ 20 |
 | rx_des | rx_des setup, four copies (ps) | ff_hrc | not run | none | ≥ 20 |
-| rx_des | rx_des hold, four copies (ps) | ss_lrc | not run | none | ≥ 20 |
 | rx_des | rx_des hold, four copies (ps) | ff_hrc | not run | none | ≥ 20 |
-| rx_des | rx_word bits wrong | ss_lrc | not run | none | ≤ 0 |
 | rx_des | rx_word bits wrong | ff_hrc | not run | none | ≤ 0 |
 | clk_lim | rise at the interpolator pins (ps) | ff_hot_lv | pin_rise_ps | 34.77 | ≥ 35 |
 | interp | swing at the interpolator pins (mV) | ss_lrc | pin_i_pp_mv | 228.2 | ≥ 300 |
@@ -87,7 +85,7 @@ The table gives the CPU seconds of each ngspice run, measured with other runs sh
 | Bench | ss_cold | ff_hot_lv | ss_lrc | ff_hrc |
 |---|---|---|---|---|
 | interp | 270 | 292 | 284 | 335 |
-| rx_des | 2438 | 2128 | not run | not run |
+| rx_des | 2438 | 2128 | 2112 | not run |
 | slicer | 88 | 94 | 115 | 116 |
 | tx_mux4 | 26 | 28 | 29 | 32 |
 | rx_dac | 64 | 49 | 44 | 55 |
@@ -98,4 +96,4 @@ The table gives the CPU seconds of each ngspice run, measured with other runs sh
 | clk_c2c | 14 | 14 | 17 | 14 |
 | clk_ppf | 0 | 0 | 0 | 0 |
 
-The runs took 130.1 CPU minutes in all.
+The runs took 165.3 CPU minutes in all.
