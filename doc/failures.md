@@ -307,8 +307,8 @@ supply, and both process corners with R and C moved together).
   The lock is now placed by the data-level climb of the logic, so the cursor point no longer sets the sampling
   phase, but the target stands in the timing budget. At the locked ff_hr the same deck gives 3.0% and +12.8 ps, so
   the pulse mismatch is new at ff_hrc, where the degeneration capacitor is 1.2 times nominal. Not mended.
-- The odd error copy of rx_des keeps 17.4 ps of setup at ss_cold and 19.4 ps at ss_lrc against 20 ps (19.4 ps at ss). Its
-  stand-in slicer decides 57 ps after its edge, the slow end of the slicer. Not mended.
+- The odd error copy of rx_des keeps 17.4 ps of setup at ss_cold and 19.4 ps at ss_lrc against 20 ps (19.4 ps at
+  ss). Its stand-in slicer decides 57 ps after its edge, the slow end of the slicer. Not mended.
 - At ff_hot_lv the limiter's 10-90% rise at the interpolator pins is 34.8 ps in the clk_lim deck and 32.9 ps in the
   interp deck, against at least 35 ps. The interpolator's largest step there is 3.40 ps, inside 4 ps.
 - At ss_lrc the interp deck gives only 228 mV at the interpolator pins against 300 mV, as at the locked ss_lr
