@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_sim.py : deck assembly, log checks and figure parsing
 # ---------------------------------------------------------------------------
+import concurrent.futures
+import sys
+
 import pytest
 
 from tercel import corners, sim
@@ -44,3 +47,27 @@ def test_assemble_keeps_title_first_and_fills_root(tmp_path):
 def test_missing_netlist_raises(tmp_path):
     with pytest.raises(OSError):
         sim.assemble("* t\n.end\n", "tt", netlist=str(tmp_path / "none.spice"))
+
+
+# ---------------------------------------------------------------------------
+# CPU of a run
+# ---------------------------------------------------------------------------
+BUSY = "import time\nstart = time.process_time()\nwhile time.process_time() - start < {seconds}:\n    pass\n"
+
+
+def test_cpu_counts_only_its_own_child_when_runs_overlap(tmp_path):
+    jobs = {"short": 0.3, "long": 0.9}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = {name: pool.submit(sim.execute, [sys.executable, "-c", BUSY.format(seconds=seconds)], tmp_path,
+                                   tmp_path / f"{name}.log")
+                 for name, seconds in jobs.items()}
+    for name, seconds in jobs.items():
+        code, _, cpu = found[name].result()
+        assert code == 0
+        assert seconds <= cpu < seconds + 0.25
+
+
+def test_failed_command_gives_its_exit_code_and_output(tmp_path):
+    code, log, cpu = sim.execute([sys.executable, "-c", "print('half'); raise SystemExit(3)"], tmp_path,
+                                 tmp_path / "run.log")
+    assert code == 3 and "half" in log and cpu >= 0

@@ -170,11 +170,8 @@ class Runner:
             log = done.read_text()
             sim.check_log(log)
             return folder, log
-        before = os.times()
-        log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name)
-        after = os.times()
-        self.cpu[name] = (after.children_user + after.children_system
-                          - before.children_user - before.children_system)
+        log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name,
+                      cpu=self.cpu)
         return folder, log
 
 

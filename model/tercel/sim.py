@@ -46,19 +46,32 @@ def check_log(log):
         raise SimError("ngspice reported: " + " | ".join(bad[:5]))
 
 
-def run(deck, folder, corner="tt", netlist=None, header=None, wscale=1.0, name="run"):
-    """Writes the deck with its header into folder, runs ngspice, returns the log text."""
+def execute(command, folder, log_path):
+    """Runs command in folder with its output in log_path; exit code, log text and the child's own CPU seconds.
+
+    The CPU comes from the child's rusage, so runs made side by side in threads each count only their own."""
+    with open(log_path, "w") as out:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, pathlib.Path(log_path).read_text(), usage.ru_utime + usage.ru_stime
+
+
+def run(deck, folder, corner="tt", netlist=None, header=None, wscale=1.0, name="run", cpu=None):
+    """Writes the deck with its header into folder, runs ngspice, returns the log text.
+
+    cpu, a dict, gets the run's own CPU seconds under name."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(corners.spiceinit())
     text = assemble(deck, corner, netlist, header, wscale)
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimError(f"ngspice exited {result.returncode}; see {folder / (name + '.log')}")
+    code, log, seconds = execute(["ngspice", "-b", f"{name}.sp"], folder, folder / f"{name}.log")
+    if cpu is not None:
+        cpu[name] = seconds
+    if code != 0:
+        raise SimError(f"ngspice exited {code}; see {folder / (name + '.log')}")
     check_log(log)
     return log
 
