@@ -129,9 +129,8 @@ Vbench    vbench  0  {vdd}
 * held only by leakage, so every node gets a shunt to reach an operating point.
 .option rshunt=1e8
 
-* KLU factors this matrix (the line ladders and about 3,000 FinFETs) in an eighth
-* of the time that the default sparse solver takes, with the same waveforms.
-.option klu
+* The default sparse solver is kept. With KLU the operating point at ff (codes
+* 1 and 17) needed source stepping and the transient stopped at 177 ps.
 
 * ---------------------------------------------------------------------------
 * Saved nets

@@ -239,6 +239,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   | Sources as B-source PWLs of time behind 1 kΩ and 5 fF, so that no corner is a breakpoint | no operating point (every node NaN after source stepping), also with each B source scaled by the bench supply | A single buffer with such a source settles, so the cause lies in the full deck and was not found. |
   | Every source ramp one UI long, so all corners fall on one instant a UI | 3,120 points (−11%) | The 8 GHz forwarded clock becomes a triangle at its buffer, and the slicer clock moved by 39 ps and the receive pad's edges by 5 ps. |
   | `reltol=2e-3` | 14,251 iterations against 14,556 (−2%) | Too small a saving, because the iterations are not set by the tolerance. |
+- KLU did not hold at ff. In the lane bench of the merged design at ff (trained codes 1 and 17,
+  build/smoke/lane_ff) dynamic and true gmin stepping failed, source stepping found an operating point, and the
+  transient stopped at 177 ps with timestep too small in the line ladder. The same deck with the default sparse
+  solver found its operating point by gmin stepping and ran through 1.5 ns. The lane deck is back on the default
+  solver at every corner, so of the cost work only the cut to 480 UI is kept.
 
 ## 9 Logic
 
