@@ -10,7 +10,9 @@ module tercel_dlev (
     input  logic        load,
     input  logic [5:0]  start_code,
     input  logic        enable,
-    output logic [5:0]  code
+    input  logic [5:0]  floor,
+    output logic [5:0]  code,
+    output logic        at_floor
 );
 
     // sign-sign votes on d[k] = 1
@@ -38,6 +40,17 @@ module tercel_dlev (
     assign all_above  = frame_ones != 10'd0 && frame_sum == $signed({1'b0, frame_ones});
     assign all_below  = frame_ones != 10'd0 && frame_sum == -$signed({1'b0, frame_ones});
 
+    // floor from the other bits
+    // A bit whose phase has walked onto the symbol crossing sees a low level of ones that follow ones, and the code
+    // would follow it down and hold the climb there. Downward steps therefore stop at the floor, which is set from
+    // the other bits' codes, and a code below a floor that has risen steps up one code a frame.
+    logic [5:0] down_one;
+    logic [5:0] down_two;
+
+    assign at_floor = code <= floor;
+    assign down_one = (code <= floor) ? code : code - 6'd1;
+    assign down_two = (code <= floor) ? code : (code <= floor + 6'd2) ? floor : code - 6'd2;
+
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             code       <= 6'd31;
@@ -55,12 +68,14 @@ module tercel_dlev (
             ones_total <= '0;
             if (all_above)
                 code <= (code >= 6'd62) ? 6'd63 : code + 6'd2;
+            else if (code < floor)
+                code <= code + 6'd1;
             else if (all_below)
-                code <= (code <= 6'd1) ? 6'd0 : code - 6'd2;
+                code <= (code <= 6'd1) ? 6'd0 : down_two;
             else if (frame_sum > 11'sd0 && code != 6'd63)
                 code <= code + 6'd1;
             else if (frame_sum < 11'sd0 && code != 6'd0)
-                code <= code - 6'd1;
+                code <= down_one;
         end else begin
             total      <= frame_sum;
             ones_total <= frame_ones;

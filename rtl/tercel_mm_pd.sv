@@ -10,6 +10,7 @@ module tercel_mm_pd (
     input  logic              enable,
     input  logic              climb,
     input  logic signed [7:0] lock_bias,
+    input  logic              at_floor,
     output logic              probe,
     output logic              update,
     output logic signed [11:0] votes,
@@ -103,8 +104,15 @@ module tercel_mm_pd (
     localparam logic [8:0] SPARSE_ONES = 9'd112;
 
     logic [8:0] frame_ones;
+    logic [8:0] frame_above;
+    logic       starved;
 
-    assign frame_ones = {1'b0, ones_early} + {1'b0, ones_late_total};
+    assign frame_ones  = {1'b0, ones_early} + {1'b0, ones_late_total};
+    assign frame_above = {1'b0, above_early} + {1'b0, above_late_total};
+
+    // A DAC code held at its floor with fewer than 1/16 of the ones above it means the level has collapsed, which
+    // happens only near the symbol crossing. The frame then steps later like a sparse one.
+    assign starved = at_floor && frame_ones != 9'd0 && {frame_above, 4'd0} < {4'd0, frame_ones};
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -139,7 +147,7 @@ module tercel_mm_pd (
                 total  <= '0;
                 update <= 1'b1;
                 votes  <= (climb ? climb_vote : total + 12'(mm_sum)) + 12'(lock_bias);
-                sparse <= climb && (frame_ones < SPARSE_ONES);
+                sparse <= climb && (frame_ones < SPARSE_ONES || starved);
             end else begin
                 total  <= total + 12'(mm_sum);
                 update <= 1'b0;

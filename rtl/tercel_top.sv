@@ -49,6 +49,13 @@ module tercel_top (
     logic [47:0]        ones;
     logic [7:0]         word_bad;
     logic [255:0]       errors;
+    logic [8:0]         dac_sum;
+
+    always_comb begin
+        dac_sum = '0;
+        for (int b = 0; b < 8; b++)
+            dac_sum = dac_sum + 9'(dac_code[6 * b +: 6]);
+    end
 
     tercel_regs registers (
         .wclk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -74,6 +81,18 @@ module tercel_top (
         logic               update;
         logic               sparse;
         logic signed [11:0] votes;
+        logic [5:0]         dac_floor;
+        logic               at_floor;
+
+        // DAC floor
+        // The floor is the other seven bits' codes summed and divided by 16, rounded up, so it lies near half
+        // their mean and above the level that a bit sees on the symbol crossing.
+        always_ff @(posedge wclk or negedge rst_n) begin
+            if (!rst_n)
+                dac_floor <= '0;
+            else
+                dac_floor <= 6'((dac_sum - 9'(dac_code[6 * b +: 6]) + 9'd15) >> 4);
+        end
 
         tercel_prbs_gen generator (
             .wclk, .rst_n, .seed (seeds[7 * b +: 7]), .word (tx_word)
@@ -92,7 +111,7 @@ module tercel_top (
 
         tercel_mm_pd detector (
             .wclk, .rst_n, .data_word, .err_word, .frame_word, .enable (loops_enable), .climb, .lock_bias,
-            .probe, .update, .votes, .sparse, .ones (ones[6 * b +: 6])
+            .at_floor, .probe, .update, .votes, .sparse, .ones (ones[6 * b +: 6])
         );
 
         tercel_pi_filter filter (
@@ -104,7 +123,7 @@ module tercel_top (
 
         tercel_dlev level (
             .wclk, .rst_n, .data_word, .err_word, .frame_word, .load, .start_code (start_dac[6 * b +: 6]),
-            .enable (loops_enable), .code (dac_code[6 * b +: 6])
+            .enable (loops_enable), .floor (dac_floor), .code (dac_code[6 * b +: 6]), .at_floor
         );
 
         tercel_prbs_check error_counter (
