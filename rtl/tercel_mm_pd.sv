@@ -110,9 +110,9 @@ module tercel_mm_pd (
     assign frame_ones  = {1'b0, ones_early} + {1'b0, ones_late_total};
     assign frame_above = {1'b0, above_early} + {1'b0, above_late_total};
 
-    // A DAC code held at its floor with fewer than 1/16 of the ones above it means the level has collapsed, which
+    // A DAC code held at its floor with fewer than a quarter of the ones above it means the level has collapsed, which
     // happens only near the symbol crossing. The frame then steps later like a sparse one.
-    assign starved = at_floor && frame_ones != 9'd0 && {frame_above, 4'd0} < {4'd0, frame_ones};
+    assign starved = at_floor && frame_ones != 9'd0 && {frame_above, 2'd0} < {2'd0, frame_ones};
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
