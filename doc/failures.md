@@ -342,6 +342,22 @@ Each failure met while the blocks and benches were built is kept here with its c
   19.5 ps late, and one of +2 votes gave 8.3 (ff_hr), 11.0 (ss) and 10.1 ps (ff). That is inside the spread that the
   noise alone gives, because writing LOOP with its own reset value, which only moves the noise draws by a few words,
   took the ss figure from 11.3 to 6.3 ps, so the bias stays at 0. The residual stays in `signoff/pending`.
+- On the merged model bench's cases, which carry each bit's static offset from the mismatch table and the pulse
+  reader's settled low level, 3 of the 18 tt starts did not train within 2000 words (late_dac31, late_dac63 and
+  mixed_11). In each, bit 1 stepped from its start code 62 to 63, so that its probe pair (63 and 0) sat just after
+  the symbol crossing. There the ones fall into two groups, about 31 mV after a one and a few mV after a zero, against
+  94 mV inside the eye, and the DAC code followed them down to 5 or 6. With the threshold between the groups the
+  fraction above it was larger at code 63 than at code 0, so the climb held the loop there, the bit met the lock rule
+  and the check then failed on bit 1 until the time-out. In late_dac63 the bit left at about word 1,800 and had not
+  finished its check. The DAC code now has a floor, the sum of the other seven bits' codes plus 15, divided by 16,
+  below which it never steps down, and a frame at the floor with fewer than a quarter of its ones above the
+  threshold steps the loop code up as a sparse frame does. A first version took the floor without the 15 and stepped
+  only on a frame with no one above the threshold. It trained every tt start, but on the ss_lr case of the
+  clean-clone CI run two starts stalled with bits at DAC codes 4 and 5 near their crossing, and a bit that had
+  reached a code below a risen floor stayed there. Such a code now climbs one code a frame. With the rule as built,
+  all 18 starts train at every corner on both sets of cases, and the worst bit of the merged ss_lr case lies 8.3 ps
+  from the eye's centre, against 15.4 ps before. At ff_hr bit 5 of the merged case still rests 26.0 ps early with
+  DAC code 10 in two late starts, as before the change, because its code stays above the floor of 9.
 
 ## 10 Model
 

@@ -19,7 +19,7 @@ detector remains selectable. The modules are listed below.
 | tercel_rx_capture | `wclk` edge choice for each bit's word |
 | tercel_mm_pd | phase votes, sign-sign Mueller-Muller or data-level climb, plus the lock bias |
 | tercel_pi_filter | votes summed over 8 words, then a proportional-integral step of at most one code, to thermometer and sign registers |
-| tercel_dlev | sign-sign data-level adaptation of the 6-bit DAC code on d[k] = 1 |
+| tercel_dlev | sign-sign data-level adaptation of the 6-bit DAC code on d[k] = 1, above a floor set by the other bits |
 | tercel_prbs_check | self-seeding PRBS7 checker with error count |
 | tercel_train | reset, edge choice, joint adaptation, lock, check and done, each with a time-out and a fail flag |
 | tercel_regs | control and status registers on a 6-bit address bus |
@@ -130,8 +130,10 @@ path (the summed votes shifted down by LOOP[3:0], rounded towards zero) exceeds 
 below minus the dead band. An update with no votes at all moves neither the code nor the integral, and at the reset
 shift the integral term is at most 3 votes. A higher code places the slicer clock later. The DAC code moves by one
 code at the end of every 16-word frame, up when most samples with d[k] = 1 were above its threshold, and by two
-codes when all of them fell on one side, which halves the walk from a start code far from the data level. The lines
-walk to a new code one write a `wclk` cycle.
+codes when all of them fell on one side, which halves the walk from a start code far from the data level. The DAC
+code never steps below its floor, which is the sum of the other seven bits' DAC codes plus 15, divided by 16 (about
+half their mean), and a code below a floor that has risen climbs one code a frame. The lines walk to a new code one
+write a `wclk` cycle.
 
 The data-level climb compares two neighbouring codes within each 16-word frame. The interpolator is at the loop code c
 in words 0 to 7 and at c + 1 in words 8 to 15. The first 4 words of each half are skipped, because a code change
@@ -149,6 +151,13 @@ ones, and their level stays flat over several codes (about 30 mV over codes 6 to
 case). The climb finds no gradient there. A frame with fewer than 112 ones in its 256 counted samples therefore steps
 the loop code up by one, whatever its vote, and leaves the integral alone. PRBS7 gives 64 or 65 ones in every 128
 consecutive bits, so a bit inside the eye never meets this rule.
+
+Just after the crossing the ones fall into two groups, those after a one at well under half the data level and
+those after a zero near zero. A DAC code that followed them down would put the threshold between the groups, where
+the fraction above it can fall from c to c + 1 and hold the climb at the crossing. The floor of the DAC code keeps
+the threshold above both groups there. A frame whose DAC code is at its floor, with fewer than a quarter of its ones
+above the threshold, therefore steps the loop code up in the same way as a sparse frame. A bit inside its eye has
+nearly all its ones above half the other bits' level, so it never meets this rule.
 
 The interpolator can place a code earlier than the code below it. The model bench's phase tables at ss and ss_lr
 step back by up to 2.1 ps from code 7 to 8, 55 to 56 and 63 to 0. Across such a step the climb's comparison is
@@ -223,7 +232,7 @@ The figures are those of the last run of each.
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 48 612 cells of which 5 146 flip-flops |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 50 460 cells of which 5 186 flip-flops |
 | smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 965 and 628 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | smoke testbench with bit 5 low from the start (`+dead`), LOCK_TIMEOUT 1500 | Icarus 13 | `train_fail` asserted from the adapt state, the dead bit's LOCK_WORDS 1554, the other seven bits locked |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and probe reversals | Icarus 13 | 11 052 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
