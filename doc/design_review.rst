@@ -285,7 +285,7 @@ are those whose fix lies in the lane measurements.
      - The lane loads the I and Q lines with one merged input stage, saves only what it measures and steps at
        3 ps. The phase table comes from eight interpolators in one run.
      - README cost table from the runs of each bench
-     - pending: the lane costs 3.8 to 4.3 CPU s a bit and CI about 400 CPU minutes, against 2 and 200
+     - pending: the lane costs 4.1 to 4.7 CPU s a bit and CI an estimated 400 CPU minutes, against 2 and 200
    * - 30
      - The capture edge was chosen after lock, so a word changing inside the default edge's window corrupts
        training in 11 to 18% of starts.

@@ -25,113 +25,105 @@ One bit is drawn below. The clock lane is shared by eight bits.
 
 ## 2 Results
 
-This revision adds the logic (`rtl/`) with its cocotb bench, the model bench and the mismatch bench, makes the
-order of the 4 GHz clocks in the circuit (`clk_retime`), removes the slicer's memory of its last decision, brings
-the DAC step at the slicer input to 5 to 6 mV and gives the interpolator's units headroom. The figures below come
-from runs of one bench at one corner at a time on the merged design, made before its clean-clone CI run (run folders
-under `build/run/`, not committed). They are from transistors unless marked model. ngspice's devices are silent in
+This revision trains the logic on the model and runs the transistor lane at the codes that the logic reached. The
+lane bench makes the model bench's block runs, builds the eight-bit model and its case, trains the RTL from reset
+(Verilator) and runs the lane at the phase and DAC codes that the RTL holds for bit 3. The lane and the model are
+now both read where the slicer decides, at the clock crossing plus the slicer's aperture offset. The model's edges
+are fitted to a crossing run at the slicer input, the model takes its static offsets from the mismatch bench, and a
+third planted fault (an rx_dac slip) moves the model's training. The figures below come from bench runs of the
+merged design at one corner at a time, made before its clean-clone CI run (run folders under `build/smoke/` and
+`build/run/`, not committed). They are from transistors unless marked model. ngspice's devices are silent in
 transient, so a transistor run proves no error rate beyond its bit count. The CI run's `signoff run` measures every
 row at every corner, and every row that is not met is listed with its reason in `signoff/pending`.
 
 ### 2.1 Lane
 
-The table gives the lane bench (`benches/lane.py`) at tt and ss_lr. It compares 381 bits of PRBS7, sent with both
-neighbours switching and read off the word registers, at the interpolator and DAC codes that the first-cut
-peak-distortion model chose from its own eye. The lane does not yet run at the codes that the logic reaches on the
-model bench. The timing margin is the distance from the slicer clock's mid-rail crossing to the nearer eye edge,
-less 13.1 ps of allowances, so it does not yet hold the slicer's aperture offset of section 2.3.
+The table gives the lane bench (`benches/lane.py`, runs `build/smoke/lane_CORNER`). It compares 381 bits of PRBS7,
+sent with both neighbours switching and read off the word registers, at the codes that the RTL reached for bit 3 in
+one training from reset on the bench's own model case. The timing margin is the distance from the sampling instant
+(clock crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of allowances.
 
-| Figure | tt | ss_lr | Limit |
-|---|---|---|---|
-| PRBS7 errors, 381 bits compared | 0 | 0 | 0 |
-| slicer decisions, rx_des and rx_word copies wrong | 0 | 0 | |
-| error samples judged against the threshold, and those that disagree | 64, 0 | 8, 6 | |
-| eye height at the slicer inputs, locked phase (mV) | 172.9 | 119.1 | ≥ 70 |
-| eye width around the locked phase (UI) | 0.672 | 0.601 | ≥ 0.55 |
-| timing margin to the nearer edge (ps) | 3.9 | 5.5 | |
-| slicer clock edge spread (ps pk-pk) | 1.9 | 5.7 | |
-| energy (pJ/bit) | 0.457 | 0.450 | ≤ 1.3 at tt, stretch 0.7 |
-| h0 at the slicer inputs (mV) | 191.4 | 128.8 | |
-| interpolator code, DAC code (first-cut model) | 23, 19 | 45, 13 | |
-| model eye height error (%) | 7.6 | 6.7 | ≤ 20 |
-| model timing margin error (%) | 227 | 76 | ≤ 20 |
-| CPU s a simulated bit | 4.25 | 3.76 | |
+LANE_TABLE
 
-The runs are `build/run/lane_tt` and `build/run/lane_ss_lr`. The error slicers' samples are read at the clock
-crossing, several picoseconds before the slicer decides, so a sample that disagrees with the threshold there is
-printed on its own and not counted as a bit error. At ss_lr six of the eight samples judged disagree.
+The model columns compare the transistor eye with the fitted edge model sampled where the clock lane at the same
+code puts CK and CKB (`benches/clock_code.sp`). Error-slicer samples that disagree with the DAC deck's threshold are
+printed apart from the PRBS errors (`signoff/pending`, error_slicer_threshold).
 
-### 2.2 Energy at tt
+### 2.2 Blocks
 
-The table gives the energy of each supply group over the compared bits of the same tt run. The clock lane (its
-driver and termination, amplifier copy, polyphase filter and limiters) is divided over eight bits.
-
-| Block group | pJ/bit |
-|---|---|
-| tx_mux2 and tx_mux4 | 0.001 |
-| tx_drv with its predriver | 0.094 |
-| rx_term (termination current) | 0.160 |
-| rx_amp | 0.081 |
-| four rx_slicer and two rx_dac | 0.030 |
-| rx_des, rx_word, clk_div and clk_retime | 0.006 |
-| clk_pi and clk_c2c | 0.025 |
-| clock lane ÷ 8 | 0.060 |
-| total | 0.457 |
-
-### 2.3 Blocks
-
-The table gives the block decks. Resolve, aperture and memory are the worse of 0 and 105 °C, and the offsets are
-3σ over 20 seeds referred to the slicer input.
+The table gives the block decks at the five corners. Resolve is the worse of 0 and 105 °C, and the offsets are 3σ
+over 20 seeds referred to the slicer input (`benches/mismatch.py`, run `build/run/mismatch`).
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
 |---|---|---|---|---|---|---|---|
 | slicer resolve, 20 mV (ps) | 34.3 | 44.9 | 44.1 | 27.5 | 28.0 | ≤ 50 | `benches/slicer.sp` |
-| slicer aperture offset, 0 / 105 °C (ps) | 7.4 / 6.9 | 10.4 / 8.9 | 10.2 / 8.8 | 4.9 / 4.7 | 5.1 / 4.8 | | `benches/slicer.sp` |
-| slicer memory of the last decision (ps) | 0.004 | 0.004 | 0.16 | 0.006 | 0.007 | | `benches/slicer.sp` |
-| interpolator monotonic | 1 | 0 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
-| interpolator largest step (ps) | 3.12 | 3.95 | 5.27 | 4.59 | 3.34 | ≤ 4 | `benches/interp.sp` |
-| DAC step at the slicer input (mV) | 5.17 to 5.49 | 5.05 to 5.18 | not run | 5.29 to 5.77 | 5.43 to 5.85 | 5 to 6 | `benches/rx_dac.sp` |
-| DAC full scale at the slicer input (mV) | 339 | 323 | not run | 355 | 357 | ≥ 1.2 h0 + offset | `benches/rx_dac.sp` |
-| ck4o ahead of ck4e over 16 start states (ps) | | 63.2 to 66.0 | | 60.8 to 64.1 | | 62.5 nominal | `benches/clk_div.sp` |
+| interpolator monotonic | 1 | 1 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
+| interpolator largest step (ps) | 3.01 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
+| interpolator deck CPU (s) | 309 | 220 | 267 | 268 | 279 | | `benches/interp.sp` |
+| DAC step at the slicer input (mV) | 5.17 to 5.49 | 5.05 to 5.18 | 5.06 | 5.29 to 5.77 | 5.43 to 5.85 | 5 to 6 | `benches/rx_dac.sp` |
 | slicer offset, 3σ (mV) | 11.5 | 13.8 | | 11.5 | | ≤ 15 | `benches/mismatch.py` |
 | rx_amp offset at the slicer, 3σ (mV) | 8.9 | 8.2 | | 9.2 | | ≤ 10 | `benches/mismatch.py` |
-| tx_drv pull-up / pull-down (Ω) | 49.5 / 50.1 | 63.8 / 62.6 | 50.3 / 48.5 | 38.8 / 39.9 | 53.6 / 55.1 | 50 ± 20% | `benches/tx_drv.sp` |
-| tx_mux4 worst setup / hold (ps) | 115.6 / 64.2 over tt, ss and ff | | | | | ≥ 40 | `benches/tx_mux4.sp` |
-| rx_amp h0, symbol units (mV) | 93.6 | | 65.0 | | 107.4 | | `benches/rx_amp.sp` |
-| line loss at 8 GHz, 50 Ω ends (dB) | 3.02 | | | | | 3.0 ± 0.1 | `tests/test_channel.py` |
 
-The interpolator rows are from one run of the merged deck at each corner. At ss the step from code 55 to 56 is
-−0.36 ps, and the step is over 4 ps at ss_lr and ff, so these rows stay in `signoff/pending` with their attempts in
-`doc/failures.md`. The tx_drv, tx_mux4, rx_amp and line rows are from the first lane, whose blocks did not change.
+The interpolator rows come from the interp deck of this revision (runs `build/run/interp_CORNER`), which finds each
+edge from the interpolator output and starts no converter or divider with `.ic`. The step misses 4 ps at ss, ss_lr
+and ff. At ss and ss_lr the largest step is the first of an interpolator, read while the converter's self-bias still
+moves the edge, and read from the eighth edge after the write the same steps at ss_lr are at most 3.45 ps. The row
+stays in `signoff/pending` with its attempts in `doc/failures.md`.
 
-### 2.4 Logic and training
+The block decks were also run at four crossed corners outside CI (`make crossed`, table in `doc/crossed.md`): slow
+and cold, fast and hot at low supply, and slow and fast transistors with R and C at the opposite ends. No row of the
+specification fails there. Slicer resolve is at most 44.9 ps, the interpolator is monotonic with a largest step of
+3.70 ps, and the dividers start in order from all 16 states. Block targets of the architecture miss at some
+crossings: the tx_drv pull-down (60.3 Ω) and its pad edge (up to 29.9 ps), the DAC step (4.91 to 4.96 mV), rx_amp's
+±1 asymmetry and its cursor-lock placement, the odd error copy's setup in rx_des (17.4 ps), the limiter's rise and
+swing at the interpolator pins and the slicer clocks' duty cycle over the codes. Each is listed in
+`signoff/pending`. The rx_des deck at the fast, high-R crossing had not finished when the table was written.
 
-The logic bench (`benches/logic.py`) closes both loops of the RTL in Icarus around the model case
-`tests/cases/model_tt.json` and passes all six of its cases (failures 0): extreme starts lock in 515 to 1,395 words
-with at most 4 codes of dither, the closed-eye case raises `train_fail`, a stuck-low bit fails, a pinned data level
-never locks, words changing at every phase over the word period take the right capture edge, and drift of the clock
-delay and h0 after `trained` is tracked with no error. Its Icarus reset test finds no unknown output after reset.
-Synthesis with Yosys gives 45,746 generic cells with 4,922 flip-flops and no latch.
+### 2.3 Logic and training
 
-The phase detector is a data-level climb (`doc/logic.md`, section 5), chosen because with one register value every cursor rule
-left some corner 13.9 to 21.6 ps from the eye's centre on the first lane's pulse responses. On those responses the
-climb locks 1.7 to 3.5 ps late of the centre (model). Trained on the model bench's cases from 18 starts (model), the
-RTL trains from every start at tt (worst 1,475 words), ss (1,234) and ff_hr (1,394) in the model bench runs
-`build/run/model_tt2`, `model_ss` and `model_ff_hr`. At ss_lr, on an earlier case without noise, 12 of 18 trained,
-because six starts with bits 0.4 UI late stall on a flat shoulder of the data level. The details are in
-`doc/logic_bench.md`.
+The logic bench (`benches/logic.py`, Icarus) closes both loops of the RTL around the model case
+`tests/cases/model_tt.json` and passes its six cases with failures 0, closed_eye_flagged 1 and
+reset_unknown_outputs 0 in a run on this revision's RTL (105 CPU s), where the extreme starts lock in 483 to
+931 words with at most 4 codes of dither. Synthesis with Yosys gives 50,460 generic cells with 5,186 flip-flops and no
+latch. The model bench trains the RTL (Verilator, the same results as Icarus on the tt
+case, `tests/test_train_simulators.py`) from 18 starts: every bit's unstable phase and the phases 0.4 UI from lock,
+each with DAC codes 0, 31 and 63.
 
-### 2.5 Model
+The table gives the training on the model bench's cases of this revision (model bench runs
+`build/smoke/model_CORNER`, trained again on the final RTL). The distance is the worst bit's, at the end of the hold,
+from the centre of the model eye.
 
-The model bench (`benches/model.py`) builds the eight-bit peak-distortion model from short block runs at the corner:
-the ±1 pulse responses of the victim and both neighbours, the serialiser's pattern-dependent edges, the phase table,
-the slicer clocks' duty cycle, the slicer's aperture offset and the DAC transfer. At tt (model) its worst bit has an
-eye of 146 mV and 0.736 UI, its h(−1) = h(+1) point lies 7.5 ps late of the eye's centre, the aperture offset is
-7.8 ps, the duty error −0.02 ps, the timing margin 2.4 ps and the voltage margin 29 mV. Against the transistor eye of
-the first lane at the same codes, its early edge lies within 0.2 ps and its late edge 3.4 ps outside at tt, and
-3.4 ps and 10.3 ps outside at ss_lr (`doc/failures.md`, section 10).
+| Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
+|---|---|---|---|---|---|---|
+| starts trained, of 18 | 18 | 18 | 18 | 18 | 18 | 16 or more |
+| lock words, worst start | 995 | 1,187 | 994 | 755 | 947 | ≤ 2000 |
+| worst bit from the eye's centre (ps) | −6.5 | +14.6 | +8.0 | −15.2 | −26.0 | about 2 |
+| training CPU of 18 starts (s) | 24.6 | 22.8 | 23.1 | 22.3 | 24.1 | |
 
-### 2.6 Cost
+At ff_hr bit 5 rests 26 ps early at DAC code 10 in two of the late starts. On the same cases the RTL of the first
+merge left three tt starts untrained (bit 1 followed the level down to DAC code 5 just after the symbol crossing),
+which a floor on each bit's DAC code, taken from the other bits' codes, now prevents (`doc/failures.md`, section 9).
+
+The phase detector climbs the data level that the error slicer measures, with no corner-dependent bias. Near the
+level's flat top its vote is a few counts against about 11 counts of noise a frame, so the trained bits rest up to
+the distances above from the model eye's centre, against about 2 ps (`signoff/pending`, review_18_lane_codes).
+
+### 2.4 Model
+
+The model bench (`benches/model.py`) builds the eight-bit peak-distortion model from block runs at the corner: the
+±1 pulse responses of the victim and both neighbours, the serialiser's edges, a crossing run that fits each edge to
+the slicer input by the run before it and the run before that, the phase table, the slicer clocks' duty cycle, the
+slicer's aperture offset and the DAC transfer. Its voltage margin takes the root-sum-square of the mismatch bench's
+3σ offsets (14.6 mV at tt, 16.1 at ss and ss_lr, 14.7 at ff and ff_hr) in place of the budget's 18 mV, and each
+bit carries the static offset of one seed. Error rates from the model are estimates with 1.0 mV and 0.4 ps rms of
+noise and jitter from the budgets.
+
+On the clean-clone CI lanes of the previous revision at their own codes, the fitted model sampled at the clock run's
+CK and CKB placed the late edge within 0.6 ps of the transistor eye at every corner and the early edge 0.3 to
+1.9 ps outside it. Its eye height was within 0.9 to 14.6% and its timing margin within 1.7% (tt), 26.3% (ss), 8.7%
+(ss_lr), 10.3% (ff) and 25.6% (ff_hr), on margins within 4.4 ps of zero (`doc/failures.md`, section 10).
+
+### 2.5 Cost
 
 The table gives the CPU minutes of each bench, measured while other runs shared the machine. These are benchmarks,
 not timed tests.
@@ -139,20 +131,23 @@ not timed tests.
 | Bench | CPU minutes a run | Runs in CI | CPU minutes in all, estimated |
 |---|---|---|---|
 | `slicer` deck, one temperature | 1.1 to 1.9 | 10 | 15 |
-| `interp` deck, 64 codes on eight interpolators | 3.8 to 5.7 | 5 | 25 |
-| `model`, block runs | about 12 at tt | 5 | 60 |
-| `model`, training of 18 starts | 5 to 9 | 5 | 35 |
-| `lane`, block runs (pulse responses, phase table, DAC) | about 12 | 5 | 60 |
-| `lane`, transistor lane of 512 UI | 32 (ss_lr) to 36 (tt) | 5 | 175 |
-| `logic`, six cases and the reset test | 5 | 1 | 5 |
-| `mismatch`, 20 seeds at tt, ss and ff | 9 | 1 | 9 |
-| planted faults (slicer rows at every corner, logic bench) | | 2 | 22 |
+| `interp` deck, 64 codes on eight interpolators | 3.7 to 5.2 | 5 | 23 |
+| `model`, block runs and training of 18 starts | 10.5 to 11 | 5 | 54 |
+| `lane`, the same block runs, one training and the clock run at the code | about 11 | 5 | 55 |
+| `lane`, transistor lane of 480 UI | about 33 to 38 | 5 | 180 |
+| `logic`, six cases and the reset test | 2 | 1 | 2 |
+| unit tests, with the Verilator build and the two-simulator test | 5 | 1 | 5 |
+| planted faults (slicer rows, logic bench, model bench at up to four corners) | | 3 | 60 |
 | the whole of `.ci/run` | | | about 400 |
 
-The lane deck now loads the I and Q lines with one merged input stage standing for the seven other interpolators,
-saves only the nets it measures and steps at 3 ps, which took it from 7.1 to 4.57 CPU s a bit at tt. It is still
-above the 2 CPU s a bit aimed at, and the CI run does not fit 120 minutes on two cores. Both are listed in
-`signoff/pending`.
+The model bench's figures are from `build/smoke/model_CORNER` (user time of the bench and its runs). The lane's
+transistor run is estimated from the previous clean-clone CI run (4.06 to 4.73 CPU s a bit over 512 UI with the
+default solver), cut to 480 UI. The block runs now count each ngspice run's own CPU, so runs made side by side are
+no longer counted twice.
+
+The lane is still above the 2 CPU s a bit aimed at, and the CI run does not fit 120 minutes on two cores. KLU cut
+the lane's solver time by seven eighths at tt and ss_lr but stopped the lane at ff, so the deck stays on the default
+solver. Both targets are listed in `signoff/pending`.
 
 ## 3 Tools
 
@@ -163,7 +158,8 @@ The project needs these tools on the machine:
 | ngspice 45 with OSDI | every circuit simulation (one thread a run) |
 | ASAP7 in `$PDK_ROOT/asap7` | BSIM-CMG models and OSDI library |
 | Python 3.11 with numpy, matplotlib, pytest, cocotb | model, measurements, plots, tests and the logic bench (`requirements.txt`) |
-| Icarus Verilog 13 | logic simulation, training on the model and the reset test |
+| Icarus Verilog 13 | the logic bench and the reset test |
+| Verilator 5 | training of the RTL on the model in the model and lane benches, and lint |
 | Yosys and Verilator | synthesis and lint of the logic (`make rtl`) |
 | `signoff` | the project's sign-off command |
 
@@ -181,8 +177,9 @@ Two commands do all the set-up on a fresh machine that has the tools above:
 | `make test` | installs the Python packages, runs the unit tests and then `signoff run` on every configuration in `signoff/` |
 
 `make model`, `make logic`, `make mismatch` and `make rtl` run the model bench at one corner, the logic bench, the
-mismatch bench and the logic's lint, synthesis and Icarus tests. `make tables` regenerates the sizing tables and
-`make channel` the line model and its plot. `.ci/run` calls `make test`.
+mismatch bench (and its offset table `tables/mismatch.txt`) and the logic's lint, synthesis and Icarus tests.
+`make crossed` runs the block decks at the crossed corners and writes `doc/crossed.md`. `make tables` regenerates
+the sizing tables and `make channel` the line model and its plot. `.ci/run` calls `make test`.
 
 ## 5 Layout of the repository
 

@@ -407,7 +407,8 @@ Each failure met while the blocks and benches were built is kept here with its c
   deck (7.8 ps at tt, 9.6 ps at ss, 9.9 ps at ss_lr, 5.4 ps at ff and 5.5 ps at ff_hr). Read again at that instant,
   the clean-clone CI lanes of commit d05742e give margins of -3.9 ps (tt), -2.3 ps (ss), -4.4 ps (ss_lr), 4.4 ps
   (ff) and 1.3 ps (ff_hr), against 3.9, 4.1, 5.5, 9.8 and 6.8 ps at the crossing, because their codes were chosen
-  for the crossing. The first-cut code choice now aims the crossing one aperture ahead of the eye's centre. At
+  for the crossing. The first-cut code choice was then made to aim the
+  crossing one aperture ahead of the eye's centre, before the lane took the RTL's codes. At
   the instant the error slicers disagree with the DAC deck's transfer more often than at the crossing (16 of 79
   judged samples at tt, 43 of 91 at ss, 109 of 109 at ss_lr, 153 of 153 at ff and 192 of 192 at ff_hr), so the
   instant does not explain the error slicer's threshold in the lane.
