@@ -266,10 +266,10 @@ are those whose fix lies in the lane measurements.
        ``rtl_dac_code``, ``rtl_from_centre_ps``), which trains the RTL from reset on its own case and runs the lane
        at bit 3's codes; ``tests/test_lane_codes.py``; ``model/tercel/placement.py`` and ``tests/test_placement.py``
        for the rule's placement on the pulse responses
-     - the lane runs at the RTL's codes (phase 14 and DAC 18 at tt, 4 and 11 at ss_lr, no errors in 381 bits at
-       either); pending: on the cases of the clean-clone CI run the trained bits sit up to 7.2 (tt), 11.3 (ss),
-       8.8 (ss_lr), 16.4 (ff) and 12.3 ps (ff_hr) from the centre of each case's pulse-model eye, and in the lane
-       bench bit 3 locks 7.2 ps (tt) and 2.4 ps (ss_lr) early of its model eye's centre
+     - the lane runs at the RTL's codes with no errors in 381 bits (runs ``build/smoke/lane_CORNER``), and bit 3
+       locks -2.0 (tt), +3.0 (ss), +1.4 (ss_lr) and -4.3 ps (ff_hr) from its model eye's centre; pending: trained
+       from 18 starts on the model bench's cases of this revision, the worst bit rests up to 6.5 (tt), 14.6 (ss),
+       8.0 (ss_lr), 15.2 (ff) and 26.0 ps (ff_hr) from the centre
    * - 27
      - A bias on sign-sign votes scales with the detector's gain, so one value that centres tt leaves ss_lr 8 ps
        early.
@@ -277,8 +277,8 @@ are those whose fix lies in the lane measurements.
      - The climb seeks the data level's peak, which needs no bias, instead of the h(-1) = h(+1) point.
      - model bench, the lock's distance from the eye's centre at every corner; lane bench
        (``rtl_from_centre_ps``)
-     - pending: the trained loop wanders over the level's flat top (row 18), and trained from reset on the lane
-       bench's own case, bit 3 locks 7.2 ps (tt) and 2.4 ps (ss_lr) early of the model eye's centre
+     - pending: the trained loop wanders over the level's flat top (row 18); trained from reset on the lane
+       bench's own case, bit 3 locks within 4.3 ps of the model eye's centre at tt, ss, ss_lr and ff_hr
    * - 28
      - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
      - medium
