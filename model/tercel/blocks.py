@@ -129,17 +129,22 @@ def pulse_pattern():
     return victim, neighbour_a, neighbour_b
 
 
-def pulse_sources(vdd):
-    victim, neighbour_a, neighbour_b = pulse_pattern()
-    frames = -(-PULSE_SLOTS // 8)
-    padded = np.concatenate([victim, np.zeros(8 * frames - PULSE_SLOTS, dtype=np.uint8)])
-    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block([int(bit) for bit in padded])]
+def serial_sources(victim, neighbour_a, neighbour_b, slots, vdd):
+    """Serialiser words of the victim, both neighbours' drivers, the DAC at code 0 and a run of slots."""
+    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block([int(bit) for bit in victim])]
     lead = START - NEIGHBOUR_LEAD
     lines.append(serial_pwl("na", "na_src", neighbour_a, lead, vdd))
     lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead, vdd))
     lines += dac_lines(0, vdd)
-    lines.append(f".tran 2p {slot(PULSE_SLOTS) * 1e12:.0f}p")
+    lines.append(f".tran 2p {slot(slots) * 1e12:.0f}p")
     return "\n".join(lines) + "\n"
+
+
+def pulse_sources(vdd):
+    victim, neighbour_a, neighbour_b = pulse_pattern()
+    frames = -(-PULSE_SLOTS // 8)
+    padded = np.concatenate([victim, np.zeros(8 * frames - PULSE_SLOTS, dtype=np.uint8)])
+    return serial_sources(padded, neighbour_a, neighbour_b, PULSE_SLOTS, vdd)
 
 
 # ---------------------------------------------------------------------------
@@ -398,14 +403,8 @@ def crossing_pattern():
 
 def crossing_sources(vdd):
     bits = crossing_pattern()
-    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block([int(bit) for bit in bits])]
     quiet = np.zeros(len(bits), dtype=np.uint8)
-    lead = START - NEIGHBOUR_LEAD
-    lines.append(serial_pwl("na", "na_src", quiet, lead, vdd))
-    lines.append(serial_pwl("nb", "nb_src", quiet, lead, vdd))
-    lines += dac_lines(0, vdd)
-    lines.append(f".tran 2p {slot(len(bits)) * 1e12:.0f}p")
-    return "\n".join(lines) + "\n"
+    return serial_sources(bits, quiet, quiet, len(bits), vdd)
 
 
 def read_crossings(t, v, bits):
