@@ -45,24 +45,26 @@ one training from reset on the bench's own model case. The timing margin is the 
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, 381 bits compared | 0 | 0 | 0 | FF | 0 | 0 |
-| RTL's phase and DAC codes for bit 3 | 17, 18 | 4, 16 | 5, 12 | FF | 51, 19 |  |
-| word clocks to trained, from reset | 723 | 562 | 547 | FF | 674 | ≤ 2000 |
-| lock from the model eye's centre (ps) | -2.0 | +3.0 | +1.4 | FF | -4.3 |  |
-| eye height at the slicer inputs (mV) | 159.8 | 138.3 | 102.1 | FF | 202.4 | ≥ 70 |
-| eye width (UI) | 0.720 | 0.665 | 0.655 | FF | 0.741 | ≥ 0.55 |
-| timing margin to the nearer edge (ps) | 6.98 | 6.37 | 3.97 | FF | 4.19 |  |
-| model timing margin (ps) | 7.27 | 6.38 | 4.62 | FF | 4.43 |  |
-| model eye height error (%) | 6.7 | 4.8 | 8.1 | FF | 0.0 | ≤ 20 |
-| model timing margin error (%) | 4.2 | 0.1 | 16.2 | FF | 5.8 | ≤ 20 |
-| error samples judged, and those that disagree | 125, 0 | 95, 2 | 27, 11 | FF | 192, 192 |  |
-| energy (pJ/bit) | 0.458 | 0.348 | 0.450 | FF | 0.477 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit | 3.96 | 3.84 | 3.73 | FF | 4.13 |  |
+| PRBS7 errors, 381 bits compared | 0 | 0 | 0 | not run | 0 | 0 |
+| RTL's phase and DAC codes for bit 3 | 17, 18 | 4, 16 | 5, 12 | 1, 17 | 51, 19 |  |
+| word clocks to trained, from reset | 723 | 562 | 547 | 515 | 674 | ≤ 2000 |
+| lock from the model eye's centre (ps) | -2.0 | +3.0 | +1.4 | | -4.3 |  |
+| eye height at the slicer inputs (mV) | 159.8 | 138.3 | 102.1 | | 202.4 | ≥ 70 |
+| eye width (UI) | 0.720 | 0.665 | 0.655 | | 0.741 | ≥ 0.55 |
+| timing margin to the nearer edge (ps) | 6.98 | 6.37 | 3.97 | | 4.19 |  |
+| model timing margin (ps) | 7.27 | 6.38 | 4.62 | | 4.43 |  |
+| model eye height error (%) | 6.7 | 4.8 | 8.1 | | 0.0 | ≤ 20 |
+| model timing margin error (%) | 4.2 | 0.1 | 16.2 | | 5.8 | ≤ 20 |
+| error samples judged, and those that disagree | 125, 0 | 95, 2 | 27, 11 | | 192, 192 |  |
+| energy (pJ/bit) | 0.458 | 0.348 | 0.450 | | 0.477 | ≤ 1.3 at tt, stretch 0.7 |
+| CPU s a simulated bit | 3.96 | 3.84 | 3.73 | | 4.13 |  |
 
 The model rows compare the transistor eye with the fitted edge model sampled where the clock lane at the same
 code puts CK and CKB (`benches/clock_code.sp`). The runs at tt, ss, ss_lr and ff_hr used the KLU solver, which gave
 the same figures as the default solver to four digits at tt and ss_lr but stopped the lane at ff, so the deck is
-back on the default solver and ff was run with it. Error-slicer samples that disagree with the DAC deck's threshold are
+back on the default solver. With it the ff lane stopped at 16.9 ns (timestep too small at the driver's input), so
+the deck now integrates with the Gear rule and allows 100 iterations a time point. The ff lane with that setting
+comes from the clean-clone CI run only, and the other corners' runs above used the trapezoidal rule. Error-slicer samples that disagree with the DAC deck's threshold are
 printed apart from the PRBS errors (`signoff/pending`, error_slicer_threshold).
 
 ### 2.2 Blocks
