@@ -132,11 +132,6 @@ Vbench    vbench  0  {vdd}
 * The default sparse solver is kept. With KLU the operating point at ff (codes
 * 1 and 17) needed source stepping and the transient stopped at 177 ps.
 
-* Gear integration, and up to 100 iterations at a time point before the step is
-* cut: with the trapezoidal rule and the default 10 the ff lane stopped at 16.9 ns
-* (timestep too small at the driver's input).
-.option method=gear itl4=100
-
 * ---------------------------------------------------------------------------
 * Saved nets
 * ---------------------------------------------------------------------------

@@ -62,9 +62,9 @@ one training from reset on the bench's own model case. The timing margin is the 
 The model rows compare the transistor eye with the fitted edge model sampled where the clock lane at the same
 code puts CK and CKB (`benches/clock_code.sp`). The runs at tt, ss, ss_lr and ff_hr used the KLU solver, which gave
 the same figures as the default solver to four digits at tt and ss_lr but stopped the lane at ff, so the deck is
-back on the default solver. With it the ff lane stopped at 16.9 ns (timestep too small at the driver's input), so
-the deck now integrates with the Gear rule and allows 100 iterations a time point. The ff lane with that setting
-comes from the clean-clone CI run only, and the other corners' runs above used the trapezoidal rule. Error-slicer samples that disagree with the DAC deck's threshold are
+back on the default solver. With it the ff lane at its trained codes stopped at 16.9 ns (timestep too small at the
+driver's input), and neither the Gear rule nor more iterations a time point carried it through, so ff has no
+figures yet (`signoff/pending`, lane_ff_timestep). Error-slicer samples that disagree with the DAC deck's threshold are
 printed apart from the PRBS errors (`signoff/pending`, error_slicer_threshold).
 
 ### 2.2 Blocks

@@ -244,10 +244,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   transient stopped at 177 ps with timestep too small in the line ladder. The same deck with the default sparse
   solver found its operating point by gmin stepping and ran through 1.5 ns. The lane deck is back on the default
   solver at every corner, so of the cost work only the cut to 480 UI is kept.
-- With the default solver the same ff lane (build/smoke/lane_ff) then stopped at 16.9 ns, timestep too small at
-  tx_drv's input node, after 1,580 CPU s. The lane deck now integrates with the Gear rule and allows 100 iterations
-  at a time point before the step is cut. Runs of the ff deck with each change alone were started beside the
-  clean-clone CI run of this revision and had not finished when it began.
+- With the default solver the same ff lane (build/smoke/lane_ff, trained codes 1 and 17) then stopped at 16.9 ns,
+  timestep too small at tx_drv's input node, after 1,580 CPU s. Allowing 100 iterations at a time point stopped it
+  at the same instant and node, so the step is cut by the truncation error and not by Newton. The Gear rule stopped
+  it at 13.4 ns at the shared enable node `on`, and in a clean-clone CI run with both changes the ff_hr lane stopped
+  at 4.2 ns at the same node, where the trapezoidal rule had run it through. Both changes were taken out again.
+  The ff lane at its trained codes does not yet run through.
 
 ## 9 Logic
 
