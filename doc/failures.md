@@ -249,8 +249,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   at the same instant and node, so the step is cut by the truncation error and not by Newton. The Gear rule stopped
   it at 13.4 ns at the shared enable node `on`, and in a clean-clone CI run with both changes the ff_hr lane stopped
   at 4.2 ns at the same node, where the trapezoidal rule had run it through. Both changes were taken out again.
-  A damped trapezoidal rule (xmu = 0.4) stopped the ff lane at 0.79 ns, again at `on`. The ff lane at its trained
-  codes does not yet run through.
+  A damped trapezoidal rule (xmu = 0.4) stopped the ff lane at 0.79 ns, again at `on`. A trial giving each of the
+  six drivers its own enable register stopped it at 177 ps in the line ladder, the instant at which KLU had stopped
+  it too. The ff lane at its trained codes does not yet run through.
 
 ## 9 Logic
 
