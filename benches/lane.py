@@ -112,13 +112,17 @@ def slicer_stream(record, prefix, vdd):
 
 
 def slicer_copies(record, kind, vdd):
-    """Deserialiser and word-register copies of the data (kind d) or error (kind e) slicers."""
+    """Deserialiser and word-register copies of the data (kind d) or error (kind e) slicers.
+
+    The deck runs the error slicers' word registers as pin loads, so their copies end at rx_des."""
     t = record["time"]
-    des = [words.des_bits(t, [record[f"v(q{kind}{number}_{j})"] for j in range(4)], record["v(ck2)"], vdd, DES_FROM)
-           for number in (0, 1)]
-    word = [words.word_bits(t, [[record[f"v(w{kind}{number}_{j}{k})"] for k in range(4)] for j in range(4)],
-                            record["v(ck05)"], vdd, WORDS_FROM) for number in (0, 1)]
-    return {"des": des, "word": word}
+    copies = {"des": [words.des_bits(t, [record[f"v(q{kind}{number}_{j})"] for j in range(4)], record["v(ck2)"],
+                                     vdd, DES_FROM) for number in (0, 1)]}
+    if kind == "d":
+        copies["word"] = [words.word_bits(t, [[record[f"v(w{kind}{number}_{j}{k})"] for k in range(4)]
+                                              for j in range(4)], record["v(ck05)"], vdd, WORDS_FROM)
+                          for number in (0, 1)]
+    return copies
 
 
 def measure_lane(record, victim, vdd, threshold, guard, aperture):
@@ -152,11 +156,12 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
         except words.WordError:
             checks[f"{name}_lock"] = 0
             continue
-        placed[f"error_{name}"], _, checks[f"error_{name}_mismatches"] = words.place_copies(
-            samples, error_copies[name], layout)
+        if name in error_copies:
+            placed[f"error_{name}"], _, checks[f"error_{name}_mismatches"] = words.place_copies(
+                samples, error_copies[name], layout)
 
     # every bit compared once every copy holds it
-    if len(placed) < 4:
+    if any(name.endswith("_lock") for name in checks):
         # a copy that aligns nowhere counts every compared bit as wrong
         errors, compared = COMPARED, COMPARED
     else:
@@ -183,7 +188,7 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
         stage = judged & (samples.bits[window] != (levels > threshold))
         checks["error_slicer_errors"] = int(np.count_nonzero(stage))
         checks["error_samples_judged"] = int(np.count_nonzero(judged))
-        for name in ("des", "word"):
+        for name in error_copies:
             stage = placed[f"error_{name}"][window] != samples.bits[window]
             checks[f"error_{name}_errors"] = int(np.count_nonzero(stage))
             wrong |= stage

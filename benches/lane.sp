@@ -35,14 +35,17 @@ Xw_d1_0   qd1_0 ck1 ck05  wd1_00 wd1_01 wd1_02 wd1_03  vdes 0  rx_word
 Xw_d1_1   qd1_1 ck1 ck05  wd1_10 wd1_11 wd1_12 wd1_13  vdes 0  rx_word
 Xw_d1_2   qd1_2 ck1 ck05  wd1_20 wd1_21 wd1_22 wd1_23  vdes 0  rx_word
 Xw_d1_3   qd1_3 ck1 ck05  wd1_30 wd1_31 wd1_32 wd1_33  vdes 0  rx_word
-Xw_e0_0   qe0_0 ck1 ck05  we0_00 we0_01 we0_02 we0_03  vdes 0  rx_word
-Xw_e0_1   qe0_1 ck1 ck05  we0_10 we0_11 we0_12 we0_13  vdes 0  rx_word
-Xw_e0_2   qe0_2 ck1 ck05  we0_20 we0_21 we0_22 we0_23  vdes 0  rx_word
-Xw_e0_3   qe0_3 ck1 ck05  we0_30 we0_31 we0_32 we0_33  vdes 0  rx_word
-Xw_e1_0   qe1_0 ck1 ck05  we1_00 we1_01 we1_02 we1_03  vdes 0  rx_word
-Xw_e1_1   qe1_1 ck1 ck05  we1_10 we1_11 we1_12 we1_13  vdes 0  rx_word
-Xw_e1_2   qe1_2 ck1 ck05  we1_20 we1_21 we1_22 we1_23  vdes 0  rx_word
-Xw_e1_3   qe1_3 ck1 ck05  we1_30 we1_31 we1_32 we1_33  vdes 0  rx_word
+* The error copies' word registers are represented by the devices that their
+* pins and first rank put on rx_des and the dividers. The same circuit is run
+* in full on the data copies, and the error samples are compared at rx_des.
+Xw_e0_0   qe0_0 ck1 ck05  vdes 0  rx_word_pins
+Xw_e0_1   qe0_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_e0_2   qe0_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_e0_3   qe0_3 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_0   qe1_0 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_1   qe1_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_2   qe1_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_3   qe1_3 ck1 ck05  vdes 0  rx_word_pins
 
 * logic inputs of the word bus, a flip-flop D pin each
 Cwd0_00  wd0_00  0  0.6f
@@ -77,38 +80,46 @@ Cwd1_30  wd1_30  0  0.6f
 Cwd1_31  wd1_31  0  0.6f
 Cwd1_32  wd1_32  0  0.6f
 Cwd1_33  wd1_33  0  0.6f
-Cwe0_00  we0_00  0  0.6f
-Cwe0_01  we0_01  0  0.6f
-Cwe0_02  we0_02  0  0.6f
-Cwe0_03  we0_03  0  0.6f
-Cwe0_10  we0_10  0  0.6f
-Cwe0_11  we0_11  0  0.6f
-Cwe0_12  we0_12  0  0.6f
-Cwe0_13  we0_13  0  0.6f
-Cwe0_20  we0_20  0  0.6f
-Cwe0_21  we0_21  0  0.6f
-Cwe0_22  we0_22  0  0.6f
-Cwe0_23  we0_23  0  0.6f
-Cwe0_30  we0_30  0  0.6f
-Cwe0_31  we0_31  0  0.6f
-Cwe0_32  we0_32  0  0.6f
-Cwe0_33  we0_33  0  0.6f
-Cwe1_00  we1_00  0  0.6f
-Cwe1_01  we1_01  0  0.6f
-Cwe1_02  we1_02  0  0.6f
-Cwe1_03  we1_03  0  0.6f
-Cwe1_10  we1_10  0  0.6f
-Cwe1_11  we1_11  0  0.6f
-Cwe1_12  we1_12  0  0.6f
-Cwe1_13  we1_13  0  0.6f
-Cwe1_20  we1_20  0  0.6f
-Cwe1_21  we1_21  0  0.6f
-Cwe1_22  we1_22  0  0.6f
-Cwe1_23  we1_23  0  0.6f
-Cwe1_30  we1_30  0  0.6f
-Cwe1_31  we1_31  0  0.6f
-Cwe1_32  we1_32  0  0.6f
-Cwe1_33  we1_33  0  0.6f
+
+* ---------------------------------------------------------------------------
+* Pin load of rx_word
+* ---------------------------------------------------------------------------
+* Clock buffers and the three input gates of rx_word at its own sizes. The
+* internal clock nets carry the TG gates that are left out as capacitance.
+.subckt rx_word_pins d ck1 ck05 vdd vss
+Nc1bn    c1b   ck1   vss   vss  nmos_lvt l=20n nfin=2
+Nc1bp    c1b   ck1   vdd   vdd  pmos_lvt l=20n nfin=2
+Nc1n     c1    c1b   vss   vss  nmos_lvt l=20n nfin=2
+Nc1p     c1    c1b   vdd   vdd  pmos_lvt l=20n nfin=2
+Nc5bn    c5b   ck05  vss   vss  nmos_lvt l=20n nfin=3
+Nc5bp    c5b   ck05  vdd   vdd  pmos_lvt l=20n nfin=3
+Nc5n     c5    c5b   vss   vss  nmos_lvt l=20n nfin=3
+Nc5p     c5    c5b   vdd   vdd  pmos_lvt l=20n nfin=3
+Nvinn    d     c1    v     vss  nmos_lvt l=20n nfin=1
+Nvinp    d     c1b   v     vdd  pmos_lvt l=20n nfin=1
+Nvfwn    vb    v     vss   vss  nmos_lvt l=20n nfin=1
+Nvfwp    vb    v     vdd   vdd  pmos_lvt l=20n nfin=1
+Na1inn   d     c5b   a1    vss  nmos_lvt l=20n nfin=1
+Na1inp   d     c5    a1    vdd  pmos_lvt l=20n nfin=1
+Na1fwn   a1b   a1    vss   vss  nmos_lvt l=20n nfin=1
+Na1fwp   a1b   a1    vdd   vdd  pmos_lvt l=20n nfin=1
+Nb3inn   d     c5    b3    vss  nmos_lvt l=20n nfin=1
+Nb3inp   d     c5b   b3    vdd  pmos_lvt l=20n nfin=1
+Nb3fwn   b3b   b3    vss   vss  nmos_lvt l=20n nfin=1
+Nb3fwp   b3b   b3    vdd   vdd  pmos_lvt l=20n nfin=1
+
+* wire load, with 3 (c1) and 18 (c5) TG fins at 58 aF
+Cc1b     c1b   vss  {0.15f*wscale+0.17f}
+Cc1      c1    vss  {0.15f*wscale+0.17f}
+Cc5b     c5b   vss  {0.15f*wscale+1.04f}
+Cc5      c5    vss  {0.15f*wscale+1.04f}
+Cv       v     vss  {0.15f*wscale}
+Cvb      vb    vss  {0.15f*wscale}
+Ca1      a1    vss  {0.15f*wscale}
+Ca1b     a1b   vss  {0.15f*wscale}
+Cb3      b3    vss  {0.15f*wscale}
+Cb3b     b3b   vss  {0.15f*wscale}
+.ends rx_word_pins
 
 * ---------------------------------------------------------------------------
 * Supplies, one a block group
@@ -140,8 +151,6 @@ Vbench    vbench  0  {vdd}
 + v(qd0_0) v(qd0_1) v(qd0_2) v(qd0_3) v(qd1_0) v(qd1_1) v(qd1_2) v(qd1_3) v(qe0_0) v(qe0_1) v(qe0_2) v(qe0_3) v(qe1_0) v(qe1_1) v(qe1_2) v(qe1_3)
 + v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd0_10) v(wd0_11) v(wd0_12) v(wd0_13) v(wd0_20) v(wd0_21) v(wd0_22) v(wd0_23) v(wd0_30) v(wd0_31) v(wd0_32) v(wd0_33)
 + v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
-+ v(we0_00) v(we0_01) v(we0_02) v(we0_03) v(we0_10) v(we0_11) v(we0_12) v(we0_13) v(we0_20) v(we0_21) v(we0_22) v(we0_23) v(we0_30) v(we0_31) v(we0_32) v(we0_33)
-+ v(we1_00) v(we1_01) v(we1_02) v(we1_03) v(we1_10) v(we1_11) v(we1_12) v(we1_13) v(we1_20) v(we1_21) v(we1_22) v(we1_23) v(we1_30) v(we1_31) v(we1_32) v(we1_33)
 + i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
 
 .control

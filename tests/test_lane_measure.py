@@ -103,6 +103,8 @@ def lane_record(victim, plan=None):
                                 plan.flips.get(key, ()), plan.stuck.get(key, ()))
             for j in range(4):
                 record[f"v(q{kind}{number}_{j})"] = nets[j]
+            if kind == "e":
+                continue
             key = (kind, "word", number)
             nets = copy_outputs(t, own, bits[number::2], word_reads, 32 * UI, 16, 200e-12, plan.lag.get(key, 0),
                                 plan.flips.get(key, ()), plan.stuck.get(key, ()))
@@ -140,14 +142,21 @@ def test_lag_between_slicers_fails(stage, lag):
 
 
 def test_same_lag_on_both_slicers_is_clean():
-    result = measure(Plan(lag={("d", "word", 0): 16, ("d", "word", 1): 16, ("e", "word", 0): 16,
-                               ("e", "word", 1): 16}))
+    result = measure(Plan(lag={("d", "word", 0): 16, ("d", "word", 1): 16}))
+    assert result.errors == 0
+    result = measure(Plan(lag={("d", "des", 0): 4, ("d", "des", 1): 4, ("e", "des", 0): 4, ("e", "des", 1): 4}))
     assert result.errors == 0
 
 
 def test_error_copy_out_of_step_with_data_copy_fails():
-    result = measure(Plan(lag={("e", "word", 0): 16, ("e", "word", 1): 16}))
+    result = measure(Plan(lag={("e", "des", 0): 4, ("e", "des", 1): 4}))
     assert result.errors > lane.COMPARED // 8
+
+
+def test_error_copies_end_at_the_deserialiser():
+    result = measure(Plan(flips={("e", "des", 0): ((27, 1),)}))
+    assert "error_word_errors" not in result.checks
+    assert result.checks["error_des_errors"] == 1
 
 
 def test_copy_that_aligns_nowhere_fails_although_words_align():
@@ -173,7 +182,6 @@ def test_stuck_output_counts_errors():
     (Plan(flips={("d", "des", 0): ((27, 1),)}), "des_errors"),
     (Plan(flips={("d", "word", 1): ((6, 5),)}), "word_errors"),
     (Plan(flips={("e", "des", 1): ((27, 2),)}), "error_des_errors"),
-    (Plan(flips={("e", "word", 0): ((6, 9),)}), "error_word_errors"),
 ])
 def test_one_flipped_bit_is_one_error(plan, stage):
     result = measure(plan)
