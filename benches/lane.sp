@@ -143,6 +143,13 @@ Vbench    vbench  0  {vdd}
 * The default sparse solver is kept. With KLU the operating point at ff (codes
 * 1 and 17) needed source stepping and the transient stopped at 177 ps.
 
+* At ff the transient stopped with timestep too small in the victim driver's
+* predriver (at 177 ps or 16.9 ns, as the deck changed), so every node gets
+* 10 aF to ground, a fifteenth of the smallest wire load. With it the operating
+* point at tt failed until the pivots were chosen more strictly.
+.option cshunt=1e-17
+.option pivrel=1e-2
+
 * ---------------------------------------------------------------------------
 * Saved nets
 * ---------------------------------------------------------------------------
