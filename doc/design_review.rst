@@ -248,12 +248,13 @@ are those whose fix lies in the lane measurements.
      - high
      - Both slicers' copies are placed on the decisions by one layout, and the error copies by the data copies'
        layout. A copy that aligns nowhere counts every compared bit as wrong. Error samples of d[k] = 1 are
-       checked against the DAC threshold outside one DAC step of it, and their copies against them. A bit is
+       checked against the DAC threshold outside one DAC step of it, and their deserialiser copies against them
+       (the lane deck runs the error path's word registers as their pin loads). A bit is
        counted once when any stage holds it wrong. An error sample that disagrees with the threshold is printed on
        its own, because the threshold is interpolated between the codes that the DAC deck bisects.
      - ``tests/test_lane_measure.py`` on a synthetic lane record (clean record, one-word and one-group lag between
        the slicers, error copies out of step, stuck and unaligned copies, one flipped bit at the slicer, the
-       deserialiser, the word register and each error stage); ``tests/test_words.py`` (``place_copies``)
+       deserialiser, the word register and the error copy at rx_des); ``tests/test_words.py`` (``place_copies``)
      - covered; read at the sampling instant, the error samples still disagree with the DAC deck's transfer
        (pending)
    * - 18
@@ -266,8 +267,9 @@ are those whose fix lies in the lane measurements.
        ``rtl_dac_code``, ``rtl_from_centre_ps``), which trains the RTL from reset on its own case and runs the lane
        at bit 3's codes; ``tests/test_lane_codes.py``; ``model/tercel/placement.py`` and ``tests/test_placement.py``
        for the rule's placement on the pulse responses
-     - the lane runs at the RTL's codes with no errors in 381 bits (runs ``build/smoke/lane_CORNER``), and bit 3
-       locks -2.0 (tt), +3.0 (ss), +1.4 (ss_lr) and -4.3 ps (ff_hr) from its model eye's centre; pending: trained
+     - the lane runs at the RTL's codes with no errors in 381 bits at every corner (runs ``build/final/lane_CORNER``),
+       and bit 3 locks -2.0 (tt), +3.0 (ss), +1.4 (ss_lr), +9.8 (ff) and -4.3 ps (ff_hr) from its model eye's
+       centre; pending: trained
        from 18 starts on the model bench's cases of this revision, the worst bit rests up to 6.5 (tt), 14.6 (ss),
        8.0 (ss_lr), 15.2 (ff) and 26.0 ps (ff_hr) from the centre
    * - 27

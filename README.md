@@ -31,41 +31,45 @@ lane bench makes the model bench's block runs, builds the eight-bit model and it
 now both read where the slicer decides, at the clock crossing plus the slicer's aperture offset. The model's edges
 are fitted to a crossing run at the slicer input, the model takes its static offsets from the mismatch bench, and a
 third planted fault (an rx_dac slip) moves the model's training. The figures below come from bench runs of the
-merged design at one corner at a time, made before its clean-clone CI run (run folders under `build/smoke/` and
-`build/run/`, not committed). They are from transistors unless marked model. ngspice's devices are silent in
+merged design at one corner at a time, made before its clean-clone CI run (run folders under `build/final/`,
+`build/smoke/` and `build/run/`, not committed). They are from transistors unless marked model. ngspice's devices are silent in
 transient, so a transistor run proves no error rate beyond its bit count. The CI run's `signoff run` measures every
 row at every corner, and every row that is not met is listed with its reason in `signoff/pending`.
 
 ### 2.1 Lane
 
-The table gives the lane bench (`benches/lane.py`, runs `build/smoke/lane_CORNER`). It compares 381 bits of PRBS7,
-sent with both neighbours switching and read off the word registers, at the codes that the RTL reached for bit 3 in
-one training from reset on the bench's own model case. The timing margin is the distance from the sampling instant
-(clock crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of allowances.
+The table gives the lane bench (`benches/lane.py`, runs `build/final/lane_CORNER` on this revision's deck, with the
+block runs and training of `build/smoke/lane_CORNER`). It compares 381 bits of PRBS7, sent with both neighbours
+switching and read off the word registers, at the codes that the RTL reached for bit 3 in one training from reset on
+the bench's own model case. The timing margin is the distance from the sampling instant (clock crossing plus
+aperture offset) to the nearer eye edge, less 13.1 ps of allowances.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, 381 bits compared | 0 | 0 | 0 | not run | 0 | 0 |
+| PRBS7 errors, 381 bits compared | 0 | 0 | 0 | 0 | 0 | 0 |
 | RTL's phase and DAC codes for bit 3 | 17, 18 | 4, 16 | 5, 12 | 1, 17 | 51, 19 |  |
 | word clocks to trained, from reset | 723 | 562 | 547 | 515 | 674 | ≤ 2000 |
-| lock from the model eye's centre (ps) | -2.0 | +3.0 | +1.4 | | -4.3 |  |
-| eye height at the slicer inputs (mV) | 159.8 | 138.3 | 102.1 | | 202.4 | ≥ 70 |
-| eye width (UI) | 0.720 | 0.665 | 0.655 | | 0.741 | ≥ 0.55 |
-| timing margin to the nearer edge (ps) | 6.98 | 6.37 | 3.97 | | 4.19 |  |
-| model timing margin (ps) | 7.27 | 6.38 | 4.62 | | 4.43 |  |
-| model eye height error (%) | 6.7 | 4.8 | 8.1 | | 0.0 | ≤ 20 |
-| model timing margin error (%) | 4.2 | 0.1 | 16.2 | | 5.8 | ≤ 20 |
-| error samples judged, and those that disagree | 125, 0 | 95, 2 | 27, 11 | | 192, 192 |  |
-| energy (pJ/bit) | 0.458 | 0.348 | 0.450 | | 0.477 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit | 3.96 | 3.84 | 3.73 | | 4.13 |  |
+| lock from the model eye's centre (ps) | -2.0 | +3.0 | +1.4 | +9.8 | -4.3 |  |
+| eye height at the slicer inputs (mV) | 159.8 | 138.1 | 101.7 | 141.8 | 200.1 | ≥ 70 |
+| eye width (UI) | 0.714 | 0.655 | 0.643 | 0.746 | 0.738 | ≥ 0.55 |
+| timing margin to the nearer edge (ps) | 6.90 | 6.28 | 3.83 | 1.95 | 4.11 |  |
+| model timing margin (ps) | 7.27 | 6.38 | 4.62 | 1.33 | 4.43 |  |
+| model eye height error (%) | 6.7 | 4.9 | 8.4 | 6.1 | 1.1 | ≤ 20 |
+| model timing margin error (%) | 5.5 | 1.5 | 20.4 | 31.7 | 7.8 | ≤ 20 |
+| error samples judged, and those that disagree | 118, 0 | 93, 2 | 27, 11 | 118, 55 | 192, 192 |  |
+| slicer clock edge spread (ps pk-pk) | 2.0 | 3.7 | 3.7 | 3.6 | 3.2 |  |
+| energy (pJ/bit) | 0.458 | 0.347 | 0.449 | 0.625 | 0.477 | ≤ 1.3 at tt, stretch 0.7 |
+| CPU s a simulated bit | 4.67 | 4.68 | 4.17 | 4.97 | 4.84 |  |
 
 The model rows compare the transistor eye with the fitted edge model sampled where the clock lane at the same
-code puts CK and CKB (`benches/clock_code.sp`). The runs at tt, ss, ss_lr and ff_hr used the KLU solver, which gave
-the same figures as the default solver to four digits at tt and ss_lr but stopped the lane at ff, so the deck is
-back on the default solver. With it the ff lane at its trained codes stopped at 16.9 ns (timestep too small at the
-driver's input), and neither the Gear rule nor more iterations a time point carried it through, so ff has no
-figures yet (`signoff/pending`, lane_ff_timestep). Error-slicer samples that disagree with the DAC deck's threshold are
-printed apart from the PRBS errors (`signoff/pending`, error_slicer_threshold).
+code puts CK and CKB (`benches/clock_code.sp`). The margin agreement misses 20% at ss_lr and ff, where the margins
+are 3.83 and 1.95 ps, and stays in `signoff/pending`. Error-slicer samples that disagree with the DAC deck's
+threshold are printed apart from the PRBS errors (`signoff/pending`, error_slicer_threshold).
+
+The deck runs the error copies' word registers as their pin loads, and compares the error samples at the slicer
+and at rx_des. At ff the lane stopped with timestep too small until every node was given 10 aF, and the tt
+operating point then needed stricter pivots. The deck carries both settings at every corner, and the attempts are
+in `doc/failures.md`, section 8. The CPU figures were taken with seven runs sharing eight cores.
 
 ### 2.2 Blocks
 
@@ -152,20 +156,19 @@ not timed tests.
 | `interp` deck, 64 codes on eight interpolators | 3.7 to 5.2 | 5 | 23 |
 | `model`, block runs and training of 18 starts | 10.5 to 11 | 5 | 54 |
 | `lane`, the same block runs, one training and the clock run at the code | about 11 | 5 | 55 |
-| `lane`, transistor lane of 480 UI | about 33 to 38 | 5 | 180 |
+| `lane`, transistor lane of 480 UI | 33 to 40 | 5 | 190 |
 | `logic`, six cases and the reset test | 2 | 1 | 2 |
 | unit tests, with the Verilator build and the two-simulator test | 5 | 1 | 5 |
 | planted faults (slicer rows, logic bench, model bench at up to four corners) | | 3 | 60 |
 | the whole of `.ci/run` | | | about 400 |
 
-The model bench's figures are from `build/smoke/model_CORNER` (user time of the bench and its runs). The lane's
-transistor run is estimated from the previous clean-clone CI run (4.06 to 4.73 CPU s a bit over 512 UI with the
-default solver), cut to 480 UI. The block runs now count each ngspice run's own CPU, so runs made side by side are
-no longer counted twice.
+The model bench's figures are from `build/smoke/model_CORNER` (user time of the bench and its runs), and the
+lane's transistor runs from `build/final/lane_CORNER` (2,000 to 2,386 CPU s, 4.17 to 4.97 CPU s a bit). The block
+runs count each ngspice run's own CPU, so runs made side by side are not counted twice.
 
-The lane is still above the 2 CPU s a bit aimed at, and the CI run does not fit 120 minutes on two cores. KLU cut
-the lane's solver time by seven eighths at tt and ss_lr but stopped the lane at ff, so the deck stays on the default
-solver. Both targets are listed in `signoff/pending`.
+The lane is still above the 2 CPU s a bit aimed at, and the CI run does not fit 120 minutes on two cores. Running
+the error copies' word registers as pin loads saved 24% of a short tt run, but the settings that carry the ff lane
+through cost more than that. Both targets are listed in `signoff/pending`.
 
 ## 3 Tools
 

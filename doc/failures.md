@@ -252,6 +252,31 @@ Each failure met while the blocks and benches were built is kept here with its c
   A damped trapezoidal rule (xmu = 0.4) stopped the ff lane at 0.79 ns, again at `on`. A trial giving each of the
   six drivers its own enable register stopped it at 177 ps in the line ladder, the instant at which KLU had stopped
   it too. The ff lane at its trained codes does not yet run through.
+- The error copies' eight word registers were replaced in the lane deck by their pin loads: the clock buffers and
+  the three input gates of rx_word at their own sizes, with the left-out TG gates as capacitance on the internal
+  clock nets. The deck went from 3,006 to 2,334 FinFETs. A 3 ns run at tt (codes 17 and 18, default solver) took
+  266.5 CPU s against 350.6 for the full deck on the same loaded machine (−24%, build/numx/tt_new and tt_old). The
+  ck1 and ck05 edges moved by at most 0.06 ps and the slicer inputs not at all. The error samples are compared at
+  the slicer and at rx_des, and the word register is run in full on the data copies.
+- With that deck the ff lane stopped at 177 ps (timestep too small at the victim driver's `inb`). Four settings
+  were run on the full ff lane (codes 1 and 17, build/numx):
+
+  | Setting | Result |
+  |---------|--------|
+  | `cshunt=1e-17` (10 aF on every node) | ran through 30.1 ns (2,240 CPU s on a loaded machine) |
+  | Gear rule with `cshunt=1e-17` | stopped at 15.8 ns in the line ladder |
+  | `pivrel=1e-2` alone | stopped at 1.5 ns in the line ladder |
+  | `cshunt=1e-17` and `pivrel=1e-2` | ran through in the lane bench at every corner (build/final/lane_CORNER) |
+
+  With `cshunt` alone the tt lane then found no operating point (gmin and source stepping failed at node `on`).
+  Stricter pivots (`pivrel=1e-2`) found it, and 3 ns runs at tt with both settings ran. The lane deck now carries
+  both at every corner. On the older deck a 2.5 ps step limit and `trtol=1` were stopped unfinished, so their
+  outcome is not known.
+- The stricter pivots cost more than the pin loads saved: the lane bench runs took 4.17 to 4.97 CPU s a bit with
+  seven runs sharing eight cores, and 3 ns at tt took 427 CPU s against 266 without them. A start with no
+  operating point (supplies ramped from 0 in 100 ps, `uic`, neither setting) ran the tt and ff lanes through at
+  3.80 and 4.10 CPU s a bit (build/numx/pu_tt and pu_ff). At tt its slicer clock still moved by 95.7 ps pk-pk over
+  the decisions read from 1.5 ns, so the eye read closed, and that start was not taken further.
 
 ## 9 Logic
 
