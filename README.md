@@ -59,7 +59,7 @@ aperture offset) to the nearer eye edge, less 13.1 ps of allowances.
 | error samples judged, and those that disagree | 118, 0 | 93, 2 | 27, 11 | 118, 55 | 192, 192 |  |
 | slicer clock edge spread (ps pk-pk) | 2.0 | 3.7 | 3.7 | 3.6 | 3.2 |  |
 | energy (pJ/bit) | 0.458 | 0.347 | 0.449 | 0.625 | 0.477 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit | 4.67 | 4.68 | 4.17 | 4.97 | 4.84 |  |
+| CPU s a simulated bit, clean-clone CI run | 3.81 | 3.90 | 3.53 | 4.10 | 3.89 |  |
 
 The model rows compare the transistor eye with the fitted edge model sampled where the clock lane at the same
 code puts CK and CKB (`benches/clock_code.sp`). The margin agreement misses 20% at ss_lr and ff, where the margins
@@ -69,7 +69,8 @@ threshold are printed apart from the PRBS errors (`signoff/pending`, error_slice
 The deck runs the error copies' word registers as their pin loads, and compares the error samples at the slicer
 and at rx_des. At ff the lane stopped with timestep too small until every node was given 10 aF, and the tt
 operating point then needed stricter pivots. The deck carries both settings at every corner, and the attempts are
-in `doc/failures.md`, section 8. The CPU figures were taken with seven runs sharing eight cores.
+in `doc/failures.md`, section 8. The clean-clone CI run of this revision made the same lane sources at every
+corner and printed the same figures, and its CPU figures are given here.
 
 ### 2.2 Blocks
 
@@ -147,28 +148,27 @@ CK and CKB placed the late edge within 0.6 ps of the transistor eye at every cor
 
 ### 2.5 Cost
 
-The table gives the CPU minutes of each bench, measured while other runs shared the machine. These are benchmarks,
-not timed tests.
+The table gives the CPU minutes of each bench. The model and lane rows and the total come from the clean-clone CI
+run of this revision (eight cores, empty HOME), the others from bench runs on a shared machine. These are
+benchmarks, not timed tests.
 
-| Bench | CPU minutes a run | Runs in CI | CPU minutes in all, estimated |
+| Bench | CPU minutes a run | Runs in CI | CPU minutes in all |
 |---|---|---|---|
-| `slicer` deck, one temperature | 1.1 to 1.9 | 10 | 15 |
-| `interp` deck, 64 codes on eight interpolators | 3.7 to 5.2 | 5 | 23 |
-| `model`, block runs and training of 18 starts | 10.5 to 11 | 5 | 54 |
-| `lane`, the same block runs, one training and the clock run at the code | about 11 | 5 | 55 |
-| `lane`, transistor lane of 480 UI | 33 to 40 | 5 | 190 |
+| `slicer` deck, one temperature | 1.1 to 1.9 | 10 | about 15 |
+| `interp` deck, 64 codes on eight interpolators | 3.7 to 5.2 | 5 | about 23 |
+| `model`, block runs and training of 18 starts | 8.9 to 11.9 | 5 | 51 |
+| `lane`, the same block runs, one training and the clock run at the code | 11.3 to 12.3 | 5 | 59 |
+| `lane`, transistor lane of 480 UI (3.53 to 4.10 CPU s a bit) | 28.3 to 32.8 | 5 | 154 |
 | `logic`, six cases and the reset test | 2 | 1 | 2 |
-| unit tests, with the Verilator build and the two-simulator test | 5 | 1 | 5 |
-| planted faults (slicer rows, logic bench, model bench at up to four corners) | | 3 | 60 |
-| the whole of `.ci/run` | | | about 400 |
+| unit tests, with the Verilator build and the two-simulator test | about 3 | 1 | 3 |
+| planted rx_dac fault, the model bench at every corner | 8.2 to 12.2 | 5 | 51 |
+| the whole of `.ci/run` (user and system time) | | | 379 |
 
-The model bench's figures are from `build/smoke/model_CORNER` (user time of the bench and its runs), and the
-lane's transistor runs from `build/final/lane_CORNER` (2,000 to 2,386 CPU s, 4.17 to 4.97 CPU s a bit). The block
-runs count each ngspice run's own CPU, so runs made side by side are not counted twice.
-
-The lane is still above the 2 CPU s a bit aimed at, and the CI run does not fit 120 minutes on two cores. Running
-the error copies' word registers as pin loads saved 24% of a short tt run, but the settings that carry the ff lane
-through cost more than that. Both targets are listed in `signoff/pending`.
+The CI run took 67.6 minutes on eight cores. Its model and lane rows are the sums of each ngspice run's own CPU and
+the training, which the benches print. The lane is still above the 2 CPU s a bit aimed at, and the whole run is
+above 200 CPU minutes, so it does not fit 120 minutes on two cores. Running the error copies' word registers as pin
+loads saved 24% of a short tt run, but the settings that carry the ff lane through cost more than that. Both
+targets are listed in `signoff/pending`.
 
 ## 3 Tools
 
