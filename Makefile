@@ -69,10 +69,8 @@ rtl:
 	iverilog -g2012 -s smoke_tb -o build/rtl/smoke.vvp tb/smoke_tb.sv $(RTL) 2> build/rtl/smoke_compile.log
 	vvp -n build/rtl/smoke.vvp > build/rtl/smoke.log || { cat build/rtl/smoke.log; exit 1; }
 	@grep -E '^(words|trained|line_faults|tx_errors) = ' build/rtl/smoke.log
-	vvp -n build/rtl/smoke.vvp +mm > build/rtl/smoke_mm.log || { cat build/rtl/smoke_mm.log; exit 1; }
-	@grep -E '^(words|trained) = ' build/rtl/smoke_mm.log
 	vvp -n build/rtl/smoke.vvp +dead > build/rtl/smoke_dead.log || { cat build/rtl/smoke_dead.log; exit 1; }
-	@grep -E '^(train_fail|dead_bit_lock_words) = ' build/rtl/smoke_dead.log
+	@grep -E '^(train_fail|locked) = ' build/rtl/smoke_dead.log
 	iverilog -g2012 -s pi_filter_tb -o build/rtl/pi_filter.vvp tb/pi_filter_tb.sv rtl/tercel_pi_filter.sv 2> build/rtl/pi_filter_compile.log
 	vvp -n build/rtl/pi_filter.vvp > build/rtl/pi_filter.log || { cat build/rtl/pi_filter.log; exit 1; }
 	@grep -E '^(writes|faults|jumps|codes_visited) = ' build/rtl/pi_filter.log

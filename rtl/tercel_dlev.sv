@@ -9,25 +9,34 @@ module tercel_dlev (
     input  logic [3:0]  frame_word,
     input  logic        load,
     input  logic [5:0]  start_code,
+    input  logic        search_begin,
+    input  logic        search_count,
+    input  logic        search_step,
     input  logic        enable,
-    input  logic [5:0]  floor,
     output logic [5:0]  code,
-    output logic        at_floor
+    output logic [5:0]  ones
 );
 
-    // sign-sign votes on d[k] = 1
-    function automatic logic [5:0] count_ones(input logic [31:0] value);
-        return 6'($countones(value));
-    endfunction
+    // counts of one word on d[k] = 1
+    logic [5:0] above;
 
-    logic signed [7:0] word_sum;
+    assign ones  = 6'($countones(data_word));
+    assign above = 6'($countones(data_word & err_word));
 
-    assign word_sum = $signed({1'b0, count_ones(data_word & err_word), 1'b0}) - $signed({2'b0, count_ones(data_word)});
+    // successive approximation
+    // Each trial sets the next lower bit of the code and keeps it when most ones lie above the threshold, so six
+    // trials find the level's code from any start.
+    logic [2:0] trial;
+    logic [8:0] trial_ones;
+    logic [8:0] trial_above;
+    logic       keep;
 
-    // one step a frame
-    // The code moves only at the end of a 16-word frame, so both codes of a climb probe pair see the same threshold.
-    // A frame whose samples with d[k] = 1 all fell on one side moves it two codes, which halves the walk from a far
-    // start code and leaves the steps near the data level at one code.
+    assign keep = {trial_above, 1'b0} > {1'b0, trial_ones};
+
+    // sign-sign votes, one step a frame
+    // A frame whose samples with d[k] = 1 all fell on one side moves the code two codes, which halves the walk
+    // after a step of the level and leaves the steps near it at one code.
+    logic signed [7:0]  word_sum;
     logic signed [10:0] total;
     logic signed [10:0] frame_sum;
     logic [9:0]         ones_total;
@@ -35,31 +44,43 @@ module tercel_dlev (
     logic               all_above;
     logic               all_below;
 
+    assign word_sum   = $signed({1'b0, above, 1'b0}) - $signed({2'b0, ones});
     assign frame_sum  = total + 11'(word_sum);
-    assign frame_ones = ones_total + 10'(count_ones(data_word));
+    assign frame_ones = ones_total + 10'(ones);
     assign all_above  = frame_ones != 10'd0 && frame_sum == $signed({1'b0, frame_ones});
     assign all_below  = frame_ones != 10'd0 && frame_sum == -$signed({1'b0, frame_ones});
 
-    // floor from the other bits
-    // A bit whose phase has walked onto the symbol crossing sees a low level of ones that follow ones, and the code
-    // would follow it down and hold the climb there. Downward steps therefore stop at the floor, which is set from
-    // the other bits' codes, and a code below a floor that has risen steps up one code a frame.
-    logic [5:0] down_one;
-    logic [5:0] down_two;
-
-    assign at_floor = code <= floor;
-    assign down_one = (code <= floor) ? code : code - 6'd1;
-    assign down_two = (code <= floor) ? code : (code <= floor + 6'd2) ? floor : code - 6'd2;
-
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            code       <= 6'd31;
-            total      <= '0;
-            ones_total <= '0;
+            code        <= 6'd31;
+            trial       <= '0;
+            trial_ones  <= '0;
+            trial_above <= '0;
+            total       <= '0;
+            ones_total  <= '0;
         end else if (load) begin
-            code       <= start_code;
-            total      <= '0;
-            ones_total <= '0;
+            code        <= start_code;
+            trial       <= '0;
+            trial_ones  <= '0;
+            trial_above <= '0;
+            total       <= '0;
+            ones_total  <= '0;
+        end else if (search_begin) begin
+            code        <= 6'd32;
+            trial       <= 3'd5;
+            trial_ones  <= '0;
+            trial_above <= '0;
+        end else if (search_step) begin
+            if (!keep)
+                code[trial] <= 1'b0;
+            if (trial != 3'd0)
+                code[trial - 3'd1] <= 1'b1;
+            trial       <= (trial == 3'd0) ? 3'd0 : trial - 3'd1;
+            trial_ones  <= '0;
+            trial_above <= '0;
+        end else if (search_count) begin
+            trial_ones  <= trial_ones + {3'd0, ones};
+            trial_above <= trial_above + {3'd0, above};
         end else if (!enable) begin
             total      <= '0;
             ones_total <= '0;
@@ -68,14 +89,12 @@ module tercel_dlev (
             ones_total <= '0;
             if (all_above)
                 code <= (code >= 6'd62) ? 6'd63 : code + 6'd2;
-            else if (code < floor)
-                code <= code + 6'd1;
             else if (all_below)
-                code <= (code <= 6'd1) ? 6'd0 : down_two;
+                code <= (code <= 6'd1) ? 6'd0 : code - 6'd2;
             else if (frame_sum > 11'sd0 && code != 6'd63)
                 code <= code + 6'd1;
             else if (frame_sum < 11'sd0 && code != 6'd0)
-                code <= down_one;
+                code <= code - 6'd1;
         end else begin
             total      <= frame_sum;
             ones_total <= frame_ones;

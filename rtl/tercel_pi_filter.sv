@@ -6,15 +6,15 @@ module tercel_pi_filter (
     input  logic               rst_n,
     input  logic               load,
     input  logic [5:0]         start_code,
+    input  logic               placing,
+    input  logic [5:0]         place_code,
     input  logic               enable,
     input  logic               update,
     input  logic signed [11:0] votes,
-    input  logic               sparse,
-    input  logic               climb,
     input  logic [3:0]         integral_shift,
     input  logic [7:0]         dead_band,
-    input  logic               probe,
     output logic [5:0]         code,
+    output logic               arrived,
     output logic [15:0]        therm,
     output logic [1:0]         sign
 );
@@ -42,7 +42,7 @@ module tercel_pi_filter (
     logic signed [15:0] control;
     logic signed [15:0] band;
 
-    assign band       = 16'(dead_band);
+    assign band = 16'(dead_band);
 
     always_comb begin
         integral_next = integral + 16'(votes);
@@ -57,70 +57,31 @@ module tercel_pi_filter (
             control = 16'(votes) + (integral >>> integral_shift);
     end
 
-    // backward steps
-    // The interpolator can place a code earlier than the one below it, and the climb then holds the loop on the two
-    // codes either side of that step wherever the level slopes. A step that reverses the last one, with the two
-    // controls together above three dead bands, therefore continues the last step instead, which carries the loop
-    // past the backward step. Near the level's peak the controls stay small, so the rule seldom acts there. The
-    // Mueller-Muller votes compare no codes, so the rule is left out with that detector.
-    logic        last_up;
-    logic        last_down;
-    logic [15:0] last_size;
-    logic [15:0] size;
-    logic        want_up;
-    logic        want_down;
-    logic        steep;
-
-    assign size      = (control < 0) ? 16'(-control) : 16'(control);
-    assign want_up   = control > band;
-    assign want_down = control < -band;
-    assign steep     = climb && 18'(last_size) + 18'(size) > 18'({band, 1'b0}) + 18'(band);
-
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            code      <= '0;
-            integral  <= '0;
-            last_up   <= 1'b0;
-            last_down <= 1'b0;
-            last_size <= '0;
+            code     <= '0;
+            integral <= '0;
         end else if (load) begin
-            code      <= start_code;
-            integral  <= '0;
-            last_up   <= 1'b0;
-            last_down <= 1'b0;
-            last_size <= '0;
-        end else if (enable && update && sparse) begin
-            code      <= code + 6'd1;
-            last_up   <= 1'b0;
-            last_down <= 1'b0;
+            code     <= start_code;
+            integral <= '0;
+        end else if (placing) begin
+            code     <= place_code;
+            integral <= '0;
         end else if (enable && update && votes != 0) begin
             // an update without votes says nothing, so neither path moves the code on it
-            integral  <= integral_next;
-            if (want_up || want_down)
-                last_size <= size;
-            if (want_down && last_up && steep) begin
-                code    <= code + 6'd1;
-                last_up <= 1'b0;
-            end else if (want_up && last_down && steep) begin
-                code      <= code - 6'd1;
-                last_down <= 1'b0;
-            end else if (want_up) begin
-                code      <= code + 6'd1;
-                last_up   <= 1'b1;
-                last_down <= 1'b0;
-            end else if (want_down) begin
-                code      <= code - 6'd1;
-                last_up   <= 1'b0;
-                last_down <= 1'b1;
-            end
+            integral <= integral_next;
+            if (control > band)
+                code <= code + 6'd1;
+            else if (control < -band)
+                code <= code - 6'd1;
         end
     end
 
     // line walker
-    // The lines move towards the target one write a cycle. A sign is written first only where its own phase already
-    // has no current, otherwise the thermometer line goes first and empties it. A corner step that has begun is
-    // finished before the walker turns, because turning halfway would leave two thermometer lines to change.
-    logic [5:0]  target;
+    // The lines move towards the code one write a cycle, by the shorter way round. A sign is written first only
+    // where its own phase already has no current, otherwise the thermometer line goes first and empties it. A
+    // corner step that has begun is finished before the walker turns, because turning halfway would leave two
+    // thermometer lines to change.
     logic [5:0]  written;
     logic [5:0]  heading;
     logic        mid_step;
@@ -133,12 +94,12 @@ module tercel_pi_filter (
     logic        sign_i_free;
     logic        sign_q_free;
 
-    assign target    = code + {5'd0, probe};
-    assign distance  = target - written;
+    assign distance  = code - written;
     assign mid_step  = (lines != code_lines(written));
     assign neighbour = mid_step ? heading : (distance[5] ? written - 6'd1 : written + 6'd1);
     assign wanted    = code_lines(neighbour);
     assign changed   = lines ^ wanted;
+    assign arrived   = (distance == 6'd0) && !mid_step && (!placing || code == place_code);
 
     assign sign_i_free = &lines[15:0];
     assign sign_q_free = ~|lines[15:0];
@@ -160,7 +121,7 @@ module tercel_pi_filter (
             written <= '0;
             heading <= '0;
             lines   <= code_lines(6'd0);
-        end else if (distance != 6'd0 || mid_step) begin
+        end else if (!arrived) begin
             lines   <= lines_next;
             heading <= neighbour;
             if (lines_next == wanted)

@@ -7,6 +7,8 @@ module tercel_prbs_check (
     input  logic [31:0] data_word,
     input  logic        clear,
     input  logic        enable,
+    input  logic        counting,
+    output logic [6:0]  word_errors,
     output logic        word_bad,
     output logic [31:0] errors
 );
@@ -60,7 +62,8 @@ module tercel_prbs_check (
     assign zero_runs = count_ones(run_ends);
 
     // counting
-    logic [6:0]  word_errors;
+    // The checker runs through the scan as well, where the sequencer sums word_errors at each code, but only the
+    // check counts into the error register.
     logic [32:0] errors_sum;
 
     assign word_errors = {1'b0, mismatches} + {1'b0, zero_runs};
@@ -83,8 +86,10 @@ module tercel_prbs_check (
             seeded    <= (mismatches <= 6'(RESEED_LIMIT));
             history   <= seeded ? expected[38:32] : expected[31:25];
             last_bits <= data_word[31:25];
-            word_bad  <= (word_errors != 7'd0);
-            errors    <= errors_sum[32] ? '1 : errors_sum[31:0];
+            if (counting) begin
+                word_bad <= (word_errors != 7'd0);
+                errors   <= errors_sum[32] ? '1 : errors_sum[31:0];
+            end
         end
     end
 

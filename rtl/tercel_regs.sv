@@ -11,8 +11,9 @@ module tercel_regs (
 
     // control
     output logic               start,
-    output logic               climb,
-    output logic signed [7:0]  lock_bias,
+    output logic [13:0]        track_slope,
+    output logic [3:0]         settle_words,
+    output logic [3:0]         count_words,
     output logic [3:0]         integral_shift,
     output logic [7:0]         dead_band,
     output logic [15:0]        word_clock_timeout,
@@ -24,8 +25,8 @@ module tercel_regs (
     output logic [47:0]        start_dac,
 
     // status
-    input  logic [2:0]         state,
-    input  logic [2:0]         failed_state,
+    input  logic [3:0]         state,
+    input  logic [3:0]         failed_state,
     input  logic               trained,
     input  logic               train_fail,
     input  logic [7:0]         locked,
@@ -33,13 +34,21 @@ module tercel_regs (
     input  logic [7:0]         clock_seen,
     input  logic [47:0]        phase_codes,
     input  logic [47:0]        dac_codes,
+    input  logic [7:0]         passed,
+    input  logic [7:0]         track,
+    input  logic [7:0]         loop_sign,
+    input  logic [47:0]        centres,
+    input  logic [47:0]        open_codes,
+    input  logic [23:0]        open_runs,
+    input  logic [79:0]        centre_votes,
+    input  logic [111:0]       slopes,
     input  logic [255:0]       errors,
     input  logic [191:0]       lock_words
 );
 
     localparam logic [5:0] CONTROL            = 6'h00;
     localparam logic [5:0] STATUS             = 6'h01;
-    localparam logic [5:0] DETECTOR           = 6'h02;
+    localparam logic [5:0] TRACK              = 6'h02;
     localparam logic [5:0] LOOP               = 6'h03;
     localparam logic [5:0] WORD_CLOCK_TIMEOUT = 6'h04;
     localparam logic [5:0] LOCK_TIMEOUT       = 6'h05;
@@ -47,10 +56,16 @@ module tercel_regs (
     localparam logic [5:0] CHECK_TIMEOUT      = 6'h07;
     localparam logic [5:0] TX_SEED_LOW        = 6'h08;
     localparam logic [5:0] TX_SEED_HIGH       = 6'h09;
+    localparam logic [5:0] SCAN               = 6'h0A;
     localparam logic [2:0] START_BASE         = 3'b010;
     localparam logic [2:0] CODES_BASE         = 3'b011;
     localparam logic [2:0] ERRORS_BASE        = 3'b100;
     localparam logic [2:0] LOCK_WORDS_BASE    = 3'b101;
+    localparam logic [2:0] SCAN_BASE          = 3'b110;
+    localparam logic [2:0] SWEEP_BASE         = 3'b111;
+
+    // least slope sum for tracking, in votes times codes over the sweep's 9 codes
+    localparam logic [13:0] TRACK_SLOPE_RESET = 14'd900;
 
     localparam logic [55:0] SEED_RESET = {7'h71, 7'h2D, 7'h4C, 7'h66, 7'h1B, 7'h5A, 7'h35, 7'h7F};
 
@@ -64,8 +79,9 @@ module tercel_regs (
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             start              <= 1'b0;
-            climb              <= 1'b1;
-            lock_bias          <= '0;
+            track_slope        <= TRACK_SLOPE_RESET;
+            settle_words       <= 4'd4;
+            count_words        <= 4'd8;
             integral_shift     <= 4'd10;
             dead_band          <= 8'd8;
             word_clock_timeout <= 16'd256;
@@ -79,9 +95,10 @@ module tercel_regs (
             start <= reg_we && reg_addr == CONTROL && reg_wdata[0];
             if (reg_we) begin
                 case (reg_addr)
-                    DETECTOR: begin
-                        climb     <= reg_wdata[0];
-                        lock_bias <= reg_wdata[15:8];
+                    TRACK: track_slope <= reg_wdata[13:0];
+                    SCAN: begin
+                        settle_words <= reg_wdata[3:0];
+                        count_words  <= (reg_wdata[11:8] == 4'd0) ? 4'd1 : reg_wdata[11:8];
                     end
                     LOOP: begin
                         integral_shift <= reg_wdata[3:0];
@@ -113,9 +130,10 @@ module tercel_regs (
     always_comb begin
         read_value = '0;
         case (reg_addr)
-            STATUS:             read_value = {edge_falling, locked, 5'd0, failed_state, 2'd0, train_fail, trained,
-                                              1'b0, state};
-            DETECTOR:           read_value = {16'd0, lock_bias, 7'd0, climb};
+            STATUS:             read_value = {edge_falling, locked, 4'd0, failed_state, 2'd0, train_fail, trained,
+                                              state};
+            TRACK:              read_value = {18'd0, track_slope};
+            SCAN:               read_value = {20'd0, count_words, 4'd0, settle_words};
             LOOP:               read_value = {16'd0, dead_band, 4'd0, integral_shift};
             WORD_CLOCK_TIMEOUT: read_value = {16'd0, word_clock_timeout};
             LOCK_TIMEOUT:       read_value = {8'd0, lock_timeout};
@@ -132,12 +150,19 @@ module tercel_regs (
                     START_BASE:
                         read_value = {18'd0, start_dac[6 * bit_index +: 6], 2'd0, start_phase[6 * bit_index +: 6]};
                     CODES_BASE:
-                        read_value = {13'd0, clock_seen[bit_index], edge_falling[bit_index], locked[bit_index],
+                        read_value = {10'd0, loop_sign[bit_index], track[bit_index], passed[bit_index],
+                                      clock_seen[bit_index], edge_falling[bit_index], locked[bit_index],
                                       2'd0, dac_codes[6 * bit_index +: 6], 2'd0, phase_codes[6 * bit_index +: 6]};
                     ERRORS_BASE:
                         read_value = errors[32 * bit_index +: 32];
                     LOCK_WORDS_BASE:
                         read_value = {8'd0, lock_words[24 * bit_index +: 24]};
+                    SCAN_BASE:
+                        read_value = {13'd0, open_runs[3 * bit_index +: 3], 2'd0, open_codes[6 * bit_index +: 6],
+                                      2'd0, centres[6 * bit_index +: 6]};
+                    SWEEP_BASE:
+                        read_value = {{2{slopes[14 * bit_index + 13]}}, slopes[14 * bit_index +: 14],
+                                      {6{centre_votes[10 * bit_index + 9]}}, centre_votes[10 * bit_index +: 10]};
                     default: ;
                 endcase
         endcase

@@ -22,8 +22,9 @@ module tercel_top (
 
     // control and status
     logic               start;
-    logic               climb;
-    logic signed [7:0]  lock_bias;
+    logic [13:0]        track_slope;
+    logic [3:0]         settle_words;
+    logic [3:0]         count_words;
     logic [3:0]         integral_shift;
     logic [7:0]         dead_band;
     logic [15:0]        word_clock_timeout;
@@ -33,43 +34,64 @@ module tercel_top (
     logic [55:0]        seeds;
     logic [47:0]        start_phase;
     logic [47:0]        start_dac;
-    logic [2:0]         state;
-    logic [2:0]         failed_state;
+    logic [3:0]         state;
+    logic [3:0]         failed_state;
     logic               load;
     logic               choose;
+    logic               placing;
+    logic [1:0]         place_kind;
+    logic [5:0]         scan_index;
+    logic signed [3:0]  sweep_offset;
+    logic               scan_count;
+    logic               scan_done;
+    logic               scan_first;
+    logic               scan_wrap;
+    logic               sweep_count;
+    logic               sweep_done;
+    logic               sweep_end;
+    logic               search_begin;
+    logic               search_count;
+    logic               search_step;
+    logic               level_enable;
     logic               loops_enable;
     logic               check_clear;
-    logic               check_enable;
+    logic               check_run;
+    logic               check_count;
     logic [3:0]         frame_word;
     logic [7:0]         locked;
     logic [191:0]       lock_words;
     logic [7:0]         edge_falling;
     logic [7:0]         clock_seen;
+    logic [7:0]         arrived;
+    logic [7:0]         passed;
+    logic [7:0]         track;
+    logic [7:0]         loop_sign;
+    logic [47:0]        centres;
+    logic [47:0]        open_codes;
+    logic [23:0]        open_runs;
+    logic [79:0]        centre_votes;
+    logic [111:0]       slopes;
     logic [47:0]        phase_codes;
     logic [47:0]        ones;
     logic [7:0]         word_bad;
     logic [255:0]       errors;
-    logic [8:0]         dac_sum;
-
-    always_comb begin
-        dac_sum = '0;
-        for (int b = 0; b < 8; b++)
-            dac_sum = dac_sum + 9'(dac_code[6 * b +: 6]);
-    end
 
     tercel_regs registers (
         .wclk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .start, .climb, .lock_bias, .integral_shift, .dead_band, .word_clock_timeout, .lock_timeout, .check_words,
-        .check_timeout, .seeds, .start_phase, .start_dac,
+        .start, .track_slope, .settle_words, .count_words, .integral_shift, .dead_band, .word_clock_timeout,
+        .lock_timeout, .check_words, .check_timeout, .seeds, .start_phase, .start_dac,
         .state, .failed_state, .trained, .train_fail, .locked, .edge_falling, .clock_seen, .phase_codes,
-        .dac_codes (dac_code), .errors, .lock_words
+        .dac_codes (dac_code), .passed, .track, .loop_sign, .centres, .open_codes, .open_runs, .centre_votes,
+        .slopes, .errors, .lock_words
     );
 
     tercel_train sequencer (
-        .wclk, .rst_n, .start, .clock_seen, .phase_codes, .dac_codes (dac_code), .ones, .word_bad,
-        .word_clock_timeout, .lock_timeout, .check_words, .check_timeout,
-        .state, .failed_state, .trained, .train_fail, .load, .choose, .loops_enable, .check_clear, .check_enable,
-        .frame_word, .locked, .lock_words
+        .wclk, .rst_n, .start, .clock_seen, .arrived, .passed, .phase_codes, .dac_codes (dac_code), .ones, .word_bad,
+        .word_clock_timeout, .lock_timeout, .check_words, .check_timeout, .settle_words, .count_words,
+        .state, .failed_state, .trained, .train_fail, .load, .choose, .placing, .place_kind, .scan_index,
+        .sweep_offset, .scan_count, .scan_done, .scan_first, .scan_wrap, .sweep_count, .sweep_done, .sweep_end,
+        .search_begin, .search_count, .search_step, .level_enable, .loops_enable, .check_clear, .check_run,
+        .check_count, .frame_word, .locked, .lock_words
     );
 
     // bit slices
@@ -77,21 +99,23 @@ module tercel_top (
         logic [31:0]        tx_word;
         logic [31:0]        data_word;
         logic [31:0]        err_word;
-        logic               probe;
+        logic [6:0]         word_errors;
+        logic signed [6:0]  word_votes;
         logic               update;
-        logic               sparse;
         logic signed [11:0] votes;
-        logic [5:0]         dac_floor;
-        logic               at_floor;
+        logic [5:0]         place_code;
 
-        // DAC floor
-        // The floor is the other seven bits' codes summed and divided by 16, rounded up, so it lies near half
-        // their mean and above the level that a bit sees on the symbol crossing.
-        always_ff @(posedge wclk or negedge rst_n) begin
-            if (!rst_n)
-                dac_floor <= '0;
+        // place code
+        // A bit that failed its scan waits at its start code.
+        always_comb begin
+            if (place_kind == 2'd0)
+                place_code = start_phase[6 * b +: 6] + scan_index;
+            else if (!passed[b])
+                place_code = start_phase[6 * b +: 6];
+            else if (place_kind == 2'd2)
+                place_code = centres[6 * b +: 6] + 6'(sweep_offset);
             else
-                dac_floor <= 6'((dac_sum - 9'(dac_code[6 * b +: 6]) + 9'd15) >> 4);
+                place_code = centres[6 * b +: 6];
         end
 
         tercel_prbs_gen generator (
@@ -109,26 +133,35 @@ module tercel_top (
             .edge_falling (edge_falling[b]), .clock_seen (clock_seen[b])
         );
 
+        tercel_prbs_check error_counter (
+            .wclk, .rst_n, .data_word, .clear (check_clear), .enable (check_run), .counting (check_count),
+            .word_errors, .word_bad (word_bad[b]), .errors (errors[32 * b +: 32])
+        );
+
+        tercel_scan scan (
+            .wclk, .rst_n, .clear (load), .code (place_code), .scan_count, .scan_done, .scan_first, .scan_wrap,
+            .word_errors, .sweep_count, .sweep_done, .sweep_offset, .sweep_end, .word_votes, .track_slope,
+            .passed (passed[b]), .centre (centres[6 * b +: 6]), .open_codes (open_codes[6 * b +: 6]), .open_runs (open_runs[3 * b +: 3]),
+            .centre_votes (centre_votes[10 * b +: 10]), .slope (slopes[14 * b +: 14]), .loop_sign (loop_sign[b]),
+            .track (track[b])
+        );
+
         tercel_mm_pd detector (
-            .wclk, .rst_n, .data_word, .err_word, .frame_word, .enable (loops_enable), .climb, .lock_bias,
-            .at_floor, .probe, .update, .votes, .sparse, .ones (ones[6 * b +: 6])
+            .wclk, .rst_n, .data_word, .err_word, .frame_word (frame_word[2:0]), .enable (loops_enable && track[b]),
+            .loop_sign (loop_sign[b]), .centre_votes (centre_votes[10 * b +: 10]), .word_votes, .update, .votes
         );
 
         tercel_pi_filter filter (
-            .wclk, .rst_n, .load, .start_code (start_phase[6 * b +: 6]), .enable (loops_enable), .update, .votes, .sparse,
-            .climb,
-            .integral_shift, .dead_band, .probe,
-            .code (phase_codes[6 * b +: 6]), .therm (pi_therm[16 * b +: 16]), .sign (pi_sign[2 * b +: 2])
+            .wclk, .rst_n, .load, .start_code (start_phase[6 * b +: 6]), .placing, .place_code,
+            .enable (loops_enable && track[b]), .update, .votes, .integral_shift, .dead_band,
+            .code (phase_codes[6 * b +: 6]), .arrived (arrived[b]), .therm (pi_therm[16 * b +: 16]),
+            .sign (pi_sign[2 * b +: 2])
         );
 
         tercel_dlev level (
             .wclk, .rst_n, .data_word, .err_word, .frame_word, .load, .start_code (start_dac[6 * b +: 6]),
-            .enable (loops_enable), .floor (dac_floor), .code (dac_code[6 * b +: 6]), .at_floor
-        );
-
-        tercel_prbs_check error_counter (
-            .wclk, .rst_n, .data_word, .clear (check_clear), .enable (check_enable),
-            .word_bad (word_bad[b]), .errors (errors[32 * b +: 32])
+            .search_begin (search_begin && passed[b]), .search_count, .search_step (search_step && passed[b]),
+            .enable (level_enable && passed[b]), .code (dac_code[6 * b +: 6]), .ones (ones[6 * b +: 6])
         );
     end
 

@@ -2,67 +2,139 @@
 // tercel_train.sv : training sequencer and lock detection
 // ---------------------------------------------------------------------------
 module tercel_train (
-    input  logic        wclk,
-    input  logic        rst_n,
-    input  logic        start,
-    input  logic [7:0]  clock_seen,
-    input  logic [47:0] phase_codes,
-    input  logic [47:0] dac_codes,
-    input  logic [47:0] ones,
-    input  logic [7:0]  word_bad,
-    input  logic [15:0] word_clock_timeout,
-    input  logic [23:0] lock_timeout,
-    input  logic [15:0] check_words,
-    input  logic [23:0] check_timeout,
-    output logic [2:0]  state,
-    output logic [2:0]  failed_state,
-    output logic        trained,
-    output logic        train_fail,
-    output logic        load,
-    output logic        choose,
-    output logic        loops_enable,
-    output logic        check_clear,
-    output logic        check_enable,
-    output logic [3:0]  frame_word,
-    output logic [7:0]  locked,
+    input  logic         wclk,
+    input  logic         rst_n,
+    input  logic         start,
+    input  logic [7:0]   clock_seen,
+    input  logic [7:0]   arrived,
+    input  logic [7:0]   passed,
+    input  logic [47:0]  phase_codes,
+    input  logic [47:0]  dac_codes,
+    input  logic [47:0]  ones,
+    input  logic [7:0]   word_bad,
+    input  logic [15:0]  word_clock_timeout,
+    input  logic [23:0]  lock_timeout,
+    input  logic [15:0]  check_words,
+    input  logic [23:0]  check_timeout,
+    input  logic [3:0]   settle_words,
+    input  logic [3:0]   count_words,
+    output logic [3:0]   state,
+    output logic [3:0]   failed_state,
+    output logic         trained,
+    output logic         train_fail,
+    output logic         load,
+    output logic         choose,
+    output logic         placing,
+    output logic [1:0]   place_kind,
+    output logic [5:0]   scan_index,
+    output logic signed [3:0] sweep_offset,
+    output logic         scan_count,
+    output logic         scan_done,
+    output logic         scan_first,
+    output logic         scan_wrap,
+    output logic         sweep_count,
+    output logic         sweep_done,
+    output logic         sweep_end,
+    output logic         search_begin,
+    output logic         search_count,
+    output logic         search_step,
+    output logic         level_enable,
+    output logic         loops_enable,
+    output logic         check_clear,
+    output logic         check_run,
+    output logic         check_count,
+    output logic [3:0]   frame_word,
+    output logic [7:0]   locked,
     output logic [191:0] lock_words
 );
 
-    localparam logic [2:0] IDLE   = 3'd0;
-    localparam logic [2:0] SETTLE = 3'd1;
-    localparam logic [2:0] EDGE   = 3'd2;
-    localparam logic [2:0] ADAPT  = 3'd3;
-    localparam logic [2:0] CHECK  = 3'd4;
-    localparam logic [2:0] DONE   = 3'd5;
-    localparam logic [2:0] FAIL   = 3'd6;
+    localparam logic [3:0] IDLE   = 4'd0;
+    localparam logic [3:0] SETTLE = 4'd1;
+    localparam logic [3:0] EDGE   = 4'd2;
+    localparam logic [3:0] SCAN   = 4'd3;
+    localparam logic [3:0] CENTRE = 4'd4;
+    localparam logic [3:0] LEVEL  = 4'd5;
+    localparam logic [3:0] SWEEP  = 4'd6;
+    localparam logic [3:0] TRACK  = 4'd7;
+    localparam logic [3:0] CHECK  = 4'd8;
+    localparam logic [3:0] DONE   = 4'd9;
+    localparam logic [3:0] FAIL   = 4'd10;
+
+    // place codes of the filter while placing
+    localparam logic [1:0] PLACE_SCAN   = 2'd0;
+    localparam logic [1:0] PLACE_CENTRE = 2'd1;
+    localparam logic [1:0] PLACE_SWEEP  = 2'd2;
 
     localparam int EDGE_WORDS   = 5;
+    localparam int SEARCH_WORDS = 4;
+    localparam int SEARCH_STEPS = 6;
+    localparam int LEVEL_WORDS  = 32;
+    localparam int SWEEP_WORDS  = 8;
     localparam int LOCK_WINDOW  = 64;
     localparam int LOCK_SAMPLES = 256;
+
+    // dwell at one code
+    // Every placing step waits until each bit's lines have reached its code, then settle_words words for the slicer
+    // clock and the receive pipeline, then counts over a window of words, then ends with a one-cycle done.
+    logic        walking;
+    logic [4:0]  dwell;
+    logic [4:0]  window_words;
+    logic [4:0]  window_end;
+    logic        counting;
+    logic        window_done;
+    logic        all_arrived;
+    logic [5:0]  step;
+
+    assign all_arrived  = &arrived;
+    assign window_words = (state == SCAN) ? {1'b0, count_words} : (state == SWEEP) ? 5'(SWEEP_WORDS)
+                        : 5'(SEARCH_WORDS);
+    assign window_end   = {1'b0, settle_words} + window_words;
+    assign counting     = !walking && dwell >= {1'b0, settle_words} && dwell < window_end;
+    assign window_done  = !walking && dwell == window_end;
 
     // sequencer
     logic [23:0] timer;
     logic [15:0] clean_words [8];
     logic        all_clean;
+    logic        all_locked;
+    logic        placed;
 
     always_comb begin
         all_clean = 1'b1;
         for (int b = 0; b < 8; b++)
-            if (clean_words[b] < check_words)
+            if (passed[b] && clean_words[b] < check_words)
                 all_clean = 1'b0;
     end
+
+    assign all_locked = &(locked | ~passed);
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             failed_state <= IDLE;
             timer        <= '0;
+            walking      <= 1'b0;
+            dwell        <= '0;
+            step         <= '0;
+            placed       <= 1'b0;
         end else if (start) begin
             state        <= SETTLE;
             failed_state <= IDLE;
             timer        <= '0;
+            walking      <= 1'b0;
+            dwell        <= '0;
+            step         <= '0;
+            placed       <= 1'b0;
         end else begin
             timer <= (timer == '1) ? timer : timer + 24'd1;
+            if (walking) begin
+                if (all_arrived) begin
+                    walking <= 1'b0;
+                    dwell   <= '0;
+                end
+            end else if (dwell != 5'h1F) begin
+                dwell <= dwell + 5'd1;
+            end
             case (state)
                 SETTLE:
                     if (&clock_seen) begin
@@ -74,36 +146,116 @@ module tercel_train (
                     end
                 EDGE:
                     if (timer == 24'(EDGE_WORDS - 1)) begin
-                        state <= ADAPT;
-                        timer <= '0;
+                        state   <= SCAN;
+                        step    <= '0;
+                        walking <= 1'b1;
                     end
-                ADAPT:
-                    if (&locked) begin
+                SCAN:
+                    if (window_done) begin
+                        walking <= 1'b1;
+                        step    <= step + 6'd1;
+                        if (step == 6'd63)
+                            state <= CENTRE;
+                    end
+                CENTRE:
+                    // The scan's results are complete only after the wrap strobe of the first cycle here, so the
+                    // walk to the centre is armed again after it.
+                    if (scan_wrap) begin
+                        walking <= 1'b1;
+                    end else if (passed == '0) begin
+                        state        <= FAIL;
+                        failed_state <= SCAN;
+                    end else if (!walking) begin
+                        state   <= LEVEL;
+                        step    <= '0;
+                        dwell   <= '0;
+                    end
+                LEVEL:
+                    if (step < 6'(SEARCH_STEPS)) begin
+                        if (window_done) begin
+                            step  <= step + 6'd1;
+                            dwell <= '0;
+                        end
+                    end else if (timer >= 24'(LEVEL_WORDS)) begin
+                        state   <= SWEEP;
+                        step    <= '0;
+                        walking <= 1'b1;
+                    end
+                SWEEP:
+                    if (step == 6'd9) begin
+                        if (!walking) begin
+                            state  <= TRACK;
+                            timer  <= '0;
+                            placed <= 1'b1;
+                        end
+                    end else if (window_done) begin
+                        walking <= 1'b1;
+                        step    <= step + 6'd1;
+                    end
+                TRACK:
+                    if (all_locked) begin
                         state <= CHECK;
                         timer <= '0;
                     end else if (timer >= lock_timeout) begin
                         state        <= FAIL;
-                        failed_state <= ADAPT;
+                        failed_state <= TRACK;
                     end
                 CHECK:
                     if (all_clean && timer != '0) begin
-                        state <= DONE;
+                        // a bit that failed its scan has stayed out of lock and check, and fails the training here
+                        if (&passed) begin
+                            state <= DONE;
+                        end else begin
+                            state        <= FAIL;
+                            failed_state <= SCAN;
+                        end
                     end else if (timer >= check_timeout) begin
                         state        <= FAIL;
                         failed_state <= CHECK;
                     end
                 default: ;
             endcase
+            // the level's time after the search counts from the search's last step
+            if (state == LEVEL && step == 6'(SEARCH_STEPS - 1) && window_done)
+                timer <= '0;
         end
     end
+
+    // strobes of the scan, the level search and the sweep
+    logic scan_wrap_pending;
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n)
+            scan_wrap_pending <= 1'b0;
+        else
+            scan_wrap_pending <= !start && state == SCAN && window_done && step == 6'd63;
+    end
+
+    assign scan_index   = step;
+    assign sweep_offset = (step >= 6'd9) ? 4'sd0 : 4'(step) - 4'sd4;
+    assign scan_count   = (state == SCAN) && counting;
+    assign scan_done    = (state == SCAN) && window_done;
+    assign scan_first   = scan_done && step == 6'd0;
+    assign scan_wrap    = scan_wrap_pending;
+    assign sweep_count  = (state == SWEEP) && step < 6'd9 && counting;
+    assign sweep_done   = (state == SWEEP) && step < 6'd9 && window_done;
+    assign sweep_end    = sweep_done && step == 6'd8;
+    assign search_begin = (state == CENTRE) && !walking && !scan_wrap && passed != '0 && failed_state == IDLE;
+    assign search_count = (state == LEVEL) && step < 6'(SEARCH_STEPS) && counting;
+    assign search_step  = (state == LEVEL) && step < 6'(SEARCH_STEPS) && window_done;
+    assign level_enable = (state == LEVEL && step >= 6'(SEARCH_STEPS)) || loops_enable;
+
+    assign placing    = (state == SCAN) || (state == CENTRE) || (state == LEVEL) || (state == SWEEP);
+    assign place_kind = (state == SCAN) ? PLACE_SCAN : (state == SWEEP && step < 6'd9) ? PLACE_SWEEP : PLACE_CENTRE;
 
     assign trained      = (state == DONE);
     assign train_fail   = (state == FAIL);
     assign load         = start;
     assign choose       = (state == EDGE) && (timer == '0);
-    assign loops_enable = (state == ADAPT) || (state == CHECK) || (state == DONE) || (state == FAIL);
-    assign check_clear  = (state != CHECK) && (state != DONE) && (state != FAIL);
-    assign check_enable = (state == CHECK) || (state == DONE) || (state == FAIL);
+    assign loops_enable = placed && state >= TRACK;
+    assign check_run    = (state == SCAN) || (state == CHECK) || (state == DONE) || (state == FAIL);
+    assign check_clear  = !check_run;
+    assign check_count  = (state == CHECK) || (state == DONE) || (state == FAIL);
 
     // frame of the loops
     always_ff @(posedge wclk or negedge rst_n) begin
@@ -116,9 +268,11 @@ module tercel_train (
     end
 
     // lock detection and clean words of each bit
-    logic adapting;
+    logic tracking;
+    logic training;
 
-    assign adapting = loops_enable;
+    assign tracking = loops_enable;
+    assign training = state != IDLE && state != DONE && state != FAIL;
 
     for (genvar b = 0; b < 8; b++) begin : bit_lock
         logic [5:0]        code;
@@ -138,7 +292,7 @@ module tercel_train (
         logic [5:0]        window;
         logic [9:0]        samples;
         logic [9:0]        samples_next;
-        logic [23:0]       words;
+        logic [11:0]       words;
         logic              steady;
 
         assign code          = phase_codes[6 * b +: 6];
@@ -166,7 +320,6 @@ module tercel_train (
                 dac_high      <= '0;
                 window        <= '0;
                 samples       <= '0;
-                words         <= '0;
                 locked[b]     <= 1'b0;
             end else if (start) begin
                 reference     <= '0;
@@ -177,14 +330,12 @@ module tercel_train (
                 dac_high      <= '0;
                 window        <= '0;
                 samples       <= '0;
-                words         <= '0;
                 locked[b]     <= 1'b0;
-            end else if (state == ADAPT && locked[b] && (dac == 6'd0 || dac == 6'd63)) begin
+            end else if (state == TRACK && locked[b] && (dac == 6'd0 || dac == 6'd63)) begin
                 // a DAC code pinned after lock takes the lock back, because a pinned code is never a lock
                 locked[b] <= 1'b0;
                 window    <= '0;
-            end else if (adapting && !locked[b]) begin
-                words <= (words == '1) ? words : words + 24'd1;
+            end else if (tracking && passed[b] && !locked[b]) begin
                 if (window == 6'd0 || !steady) begin
                     reference     <= code;
                     dac_reference <= dac;
@@ -209,12 +360,22 @@ module tercel_train (
             end
         end
 
-        assign lock_words[24 * b +: 24] = words;
+        // words from the start to lock, counting on while unlocked
+        always_ff @(posedge wclk or negedge rst_n) begin
+            if (!rst_n)
+                words <= '0;
+            else if (start)
+                words <= '0;
+            else if (training && !locked[b] && words != '1)
+                words <= words + 12'd1;
+        end
+
+        assign lock_words[24 * b +: 24] = {12'd0, words};
 
         always_ff @(posedge wclk or negedge rst_n) begin
             if (!rst_n)
                 clean_words[b] <= '0;
-            else if (!check_enable || word_bad[b])
+            else if (!check_count || word_bad[b])
                 clean_words[b] <= '0;
             else if (clean_words[b] != '1)
                 clean_words[b] <= clean_words[b] + 16'd1;

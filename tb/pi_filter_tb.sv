@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// pi_filter_tb.sv : line writes under random steps and probe reversals
+// pi_filter_tb.sv : line writes under random steps and place-code jumps
 // ---------------------------------------------------------------------------
 `timescale 1ps / 1ps
 
@@ -11,15 +11,15 @@ module pi_filter_tb;
     logic               rst_n = 1'b0;
     logic               load = 1'b0;
     logic [5:0]         start_code = '0;
+    logic               placing = 1'b0;
+    logic [5:0]         place_code = '0;
     logic               enable = 1'b0;
     logic               update = 1'b0;
     logic signed [11:0] votes = '0;
-    logic               sparse = 1'b0;
-    logic               climb = 1'b1;
     logic [3:0]         integral_shift = 4'd15;
     logic [7:0]         dead_band = '0;
-    logic               probe = 1'b0;
     logic [5:0]         code;
+    logic               arrived;
     logic [15:0]        therm;
     logic [1:0]         sign;
 
@@ -55,7 +55,11 @@ module pi_filter_tb;
         enable = 1'b1;
         previous = {sign, therm};
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
-            probe  = ($urandom(seed) % 3) == 0;
+            // placing phases of 64 cycles jump the code anywhere, and loop phases step it
+            if (cycle % 64 == 0)
+                placing = ($urandom(seed) % 2) == 0;
+            if (($urandom(seed) % 16) == 0)
+                place_code = 6'($urandom(seed));
             update = ($urandom(seed) % 4) == 0;
             votes  = ($urandom(seed) % 2) ? 12'sd5 : -12'sd5;
             if (cycle % 4000 == 0)

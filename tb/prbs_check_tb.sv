@@ -12,6 +12,8 @@ module prbs_check_tb;
     logic [31:0] data_word = '0;
     logic        clear = 1'b1;
     logic        enable = 1'b0;
+    logic        counting = 1'b1;
+    logic [6:0]  word_errors;
     logic        word_bad;
     logic [31:0] errors;
     logic [31:0] words [MAX_WORDS];

@@ -33,8 +33,10 @@ module smoke_tb;
     // ---------------------------------------------------------------------------
     // Toy channel
     // ---------------------------------------------------------------------------
-    // The level of a one peaks at code 20 + b (or +peak=N plus b) and falls one DAC step a code. The previous and next bits add ISI that
-    // tilts towards the previous one on the early side, and a random step of noise is added.
+    // The 64 codes span two UIs, so the eye repeats every 32 codes. The level of a one peaks at code 20 + b (or
+    // +peak=N plus b) and 32 codes later, and falls one DAC step a code. Further than 10 codes from a peak the eye is
+    // shut and every decision is random. The previous and next bits add ISI that tilts towards the previous one on
+    // the early side, and a random step of noise is added.
     function automatic int phase_code(input logic [15:0] therm, input logic [1:0] sign);
         int count;
         count = $countones(therm);
@@ -48,9 +50,9 @@ module smoke_tb;
 
     function automatic int level_of(input int code, input int peak);
         int distance;
-        distance = (code - peak + 64) % 64;
-        if (distance > 32)
-            distance = 64 - distance;
+        distance = (code - peak + 64) % 32;
+        if (distance > 16)
+            distance = 32 - distance;
         return 40 - distance;
     endfunction
 
@@ -74,12 +76,12 @@ module smoke_tb;
         history[b] = stream[38:32];
         code  = phase_code(pi_therm[16 * b +: 16], pi_sign[2 * b +: 2]);
         level = level_of(code, (peak_code + b) % 64);
-        tilt  = (peak_code + b - code + 96) % 64 - 32;
+        tilt  = (peak_code + b - code + 80) % 32 - 16;
         tilt  = tilt > 2 ? 2 : (tilt < -2 ? -2 : tilt);
         bits  = {1'b0, stream[38:7], last_bit[b], 6'd0};
         for (int k = 0; k < 32; k++) begin
             sample = level + (bits[k + 6] ? tilt : -tilt) + (bits[k + 8] ? -tilt : tilt) + ($urandom(noise_seed) % 3) - 1;
-            rx_data[32 * b + k] = stream[k + 7] && !stuck_low[b];
+            rx_data[32 * b + k] = (level < 30 ? 1'($urandom(noise_seed) % 2) : stream[k + 7]) && !stuck_low[b];
             rx_err[32 * b + k]  = rx_data[32 * b + k] && sample > int'(dac_code[6 * b +: 6]);
         end
         last_bit[b] = stream[38];
@@ -178,6 +180,7 @@ module smoke_tb;
         int          start_dac;
         int          failed_state;
         int          stuck_lock_words;
+        logic [7:0]  dead_locked;
         logic        dead_start;
         void'($value$plusargs("peak=%d", peak_code));
         for (int b = 0; b < 8; b++) begin
@@ -191,14 +194,11 @@ module smoke_tb;
         rst_n = 1'b1;
         write_register(6'h06, 32'd64);
 
-        // with +dead, bit 5 reads low from the start, and training must time out in the adapt state
+        // with +dead, bit 5 reads low from the start, fails its scan, and fails the training after the others lock
         dead_start = $test$plusargs("dead");
         if (dead_start) begin
             stuck_low[5] = 1'b1;
-            write_register(6'h05, 32'd1500);
         end
-        if ($test$plusargs("mm"))
-            write_register(6'h02, 32'd0);
         if ($value$plusargs("dac=%d", start_dac))
             for (int b = 0; b < 8; b++)
                 write_register(6'h10 + 6'(b), {18'd0, 6'(start_dac), 8'd0});
@@ -217,7 +217,8 @@ module smoke_tb;
         bit_errors = 0;
         read_register(6'h01, value);
         $display("status = 0x%08x", value);
-        failed_state = value[10:8];
+        failed_state = value[11:8];
+        dead_locked  = value[23:16];
         for (int b = 0; b < 8; b++) begin
             read_register(6'h18 + 6'(b), value);
             $display("bit%0d_phase_code = %0d", b, value[5:0]);
@@ -234,7 +235,8 @@ module smoke_tb;
 
         if (dead_start) begin
             $display("dead_bit_lock_words = %0d", stuck_lock_words);
-            if (trained || !train_fail || failed_state != 3 || stuck_lock_words <= 1500 || line_faults != 0)
+            $display("locked = 0x%02x", dead_locked);
+            if (trained || !train_fail || failed_state != 3 || dead_locked != 8'hDF || line_faults != 0)
                 $fatal(1, "dead bit was not flagged");
             $finish;
         end

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, peak
+from . import blocks, link, peak, prbs
 
 UI = peak.UI
 SPAN = (-2, 12)
@@ -144,6 +144,100 @@ def table_of_rules(corner_pulses):
 def level_peak(pulse, neighbours, centre):
     levels = [peak.data_level(pulse, centre + offset) for offset in GRID]
     return float(GRID[int(np.argmax(levels))])
+
+
+# ---------------------------------------------------------------------------
+# Eye of a model case, as the logic's sampler sees it
+# ---------------------------------------------------------------------------
+EYE_STEP = 0.25e-12
+
+
+def case_margins(case, instants, streams):
+    """Worst signed data margin in volts of each bit at each even-slicer instant (bits x instants).
+
+    Each instant's even decisions and the odd ones one UI plus the duty error later are read over two periods of
+    the streams, noise free, and each is signed by the symbol whose pulse peaks nearest it."""
+    ui = case["ui_s"]
+    table = link.TapTable(case, streams)
+    period = table.period
+    slots = np.arange(2 * period)
+    peaks = np.array([entry["t0_s"] + np.argmax(entry["pulse_v"]) * case["dt_s"] for entry in case["bits"]])
+    peaks = peaks + case["skew"]
+    worst = np.empty((link.BITS, len(instants)))
+    for index, instant in enumerate(instants):
+        times = instant + slots * ui + np.where(slots % 2 == 1, case["duty_error_s"], 0.0)
+        times = np.broadcast_to(times, (link.BITS, slots.size))
+        volts = table.volts(case, times)
+        symbol = np.rint((times - peaks[:, None]) / ui).astype(np.int64)
+        sent = link.symbols(np.asarray(streams), symbol)
+        worst[:, index] = (volts * sent).min(axis=1)
+    return worst
+
+
+def case_eyes(case, seeds, step=EYE_STEP):
+    """Early edge, late edge and centre in seconds of each bit's eye in a case, on the phase table's time axis.
+
+    The eye is the span about the pulse's peak where every decision of the case's own PRBS7 streams, with both
+    neighbours, is right without noise. A bit whose eye is shut gives NaN."""
+    case = link.validate(case)
+    ui = case["ui_s"]
+    streams = np.array([prbs.prbs7(prbs.PERIOD, seed) if seed else np.zeros(prbs.PERIOD, dtype=np.uint8)
+                        for seed in seeds])
+    peaks = np.array([entry["t0_s"] + np.argmax(entry["pulse_v"]) * case["dt_s"] for entry in case["bits"]])
+    peaks = peaks + case["skew"]
+    offsets = np.arange(-ui / 2, ui / 2 + step / 2, step)
+    eyes = []
+    for bit in range(link.BITS):
+        instants = peaks[bit] + offsets
+        margin = case_margins(case, instants, streams)[bit]
+        open_ = margin > 0
+        if not open_.any():
+            eyes.append((np.nan, np.nan, np.nan))
+            continue
+        # the open span nearest the peak, its edges interpolated where the margin crosses zero
+        middle = int(np.argmin(np.where(open_, np.abs(offsets), np.inf)))
+        low, high = middle, middle
+        while low > 0 and open_[low - 1]:
+            low -= 1
+        while high < offsets.size - 1 and open_[high + 1]:
+            high += 1
+        if low == 0 or high == offsets.size - 1:
+            raise PlacementError(f"bit {bit}: the eye reaches the end of the search span")
+        early = instants[low - 1] + step * margin[low - 1] / (margin[low - 1] - margin[low])
+        late = instants[high] + step * margin[high] / (margin[high] - margin[high + 1])
+        eyes.append((early, late, (early + late) / 2))
+    return eyes
+
+
+def from_centre(instant, centre, ui):
+    """Signed distance of a sampling instant from an eye centre, taken modulo one UI, positive when late."""
+    return (instant - centre + ui / 2) % ui - ui / 2
+
+
+def midpoint_error(phases, ui, lengths=range(20, 25)):
+    """Worst distance in seconds of the midpoint code of any run of codes from the midpoint of its ends in time.
+
+    The table spans two UIs, so a run that crosses the wrap continues two UIs later. A midpoint between two codes
+    is read halfway between them."""
+    phases = np.asarray(phases, dtype=float)
+    codes = phases.size
+    if codes < max(lengths) + 1 or not np.all(np.isfinite(phases)):
+        raise PlacementError("the phase table is too short or holds NaN")
+
+    def instant(code):
+        return phases[code % codes] + (code // codes) * 2 * ui
+
+    worst = 0.0
+    for first in range(codes):
+        for length in lengths:
+            last = first + length - 1
+            middle = (first + last) / 2
+            below = int(np.floor(middle))
+            code_time = (instant(below) + instant(int(np.ceil(middle)))) / 2
+            error = code_time - (instant(first) + instant(last)) / 2
+            if abs(error) > abs(worst):
+                worst = error
+    return worst
 
 
 # ---------------------------------------------------------------------------

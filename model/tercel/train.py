@@ -42,16 +42,19 @@ SIMULATORS = {"icarus": [], "verilator": ["-CFLAGS", "-O1"]}
 # ---------------------------------------------------------------------------
 CONTROL       = 0x00
 STATUS        = 0x01
-DETECTOR      = 0x02
+TRACK         = 0x02
 LOOP          = 0x03
 LOCK_TIMEOUT  = 0x05
 CHECK_TIMEOUT = 0x07
 TX_SEED_LOW   = 0x08
 TX_SEED_HIGH  = 0x09
+SCAN          = 0x0A
 START         = 0x10
 CODES         = 0x18
 ERRORS        = 0x20
 LOCK_WORDS    = 0x28
+SCAN_RESULT   = 0x30
+SWEEP         = 0x38
 
 
 class TrainError(RuntimeError):
@@ -84,6 +87,11 @@ def line_faults(before, after):
 
 
 RESOLVED = frozenset("01")
+
+
+def signed(value, width):
+    """A two's-complement field of the given width as a Python integer."""
+    return value - (1 << width) if value >> (width - 1) & 1 else value
 
 
 def state_tuple(state):
@@ -410,14 +418,16 @@ class Harness:
         self.watch = None
         codes = [await self.read(CODES + bit) for bit in range(link.BITS)]
         lock_words = [await self.read(LOCK_WORDS + bit) for bit in range(link.BITS)]
+        scans = [await self.read(SCAN_RESULT + bit) for bit in range(link.BITS)]
+        sweeps = [await self.read(SWEEP + bit) for bit in range(link.BITS)]
         status = await self.read(STATUS)
         self.link.delay_s, self.link.gain = 0.0, 1.0
         after = [total - before for total, before in zip(errors, errors_at_trained)] if trained else errors
         return self.result(start, words, trained, failed, held_trained, record, codes, errors, after, lock_words,
-                           status, limit)
+                           status, limit, scans, sweeps)
 
     def result(self, start, words, trained, failed, held_trained, record, codes, errors, after, lock_words, status,
-               limit):
+               limit, scans=(), sweeps=()):
         dither = [0] * link.BITS
         mean_code = [None] * link.BITS
         decision_errors = [0] * link.BITS
@@ -442,6 +452,14 @@ class Harness:
             "dac": [(value >> 8) & 0x3F for value in codes],
             "locked": [(value >> 16) & 1 for value in codes],
             "capture_edge": [(value >> 17) & 1 for value in codes],
+            "scan_passed": [(value >> 19) & 1 for value in codes],
+            "tracking": [(value >> 20) & 1 for value in codes],
+            "loop_sign": [(value >> 21) & 1 for value in codes],
+            "scan_centre": [value & 0x3F for value in scans],
+            "open_codes": [(value >> 8) & 0x3F for value in scans],
+            "open_runs": [(value >> 16) & 7 for value in scans],
+            "centre_votes": [signed(value & 0xFFFF, 16) for value in sweeps],
+            "vote_slope": [signed(value >> 16, 16) for value in sweeps],
             "dither": dither,
             "mean_code": mean_code,
             "rtl_errors": errors,
