@@ -14,19 +14,26 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # cocotb's runner hands this path to the simulator's Python, which imports the cases from tb/
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "tb")]
 
-from tercel import link, reset, train  # noqa: E402
+from tercel import link, placement, reset, train  # noqa: E402
 
-CASE        = ROOT / "tests" / "cases" / "model_tt.json"
-CLOSED_CASE = ROOT / "tests" / "cases" / "model_tt_closed.json"
-CASES       = ("extreme_starts", "closed_eye", "stuck_low", "pinned_level", "word_phases", "drift")
+CASES_DIR    = ROOT / "tests" / "cases"
+CASE         = CASES_DIR / "model_tt.json"
+CLOSED_CASE  = CASES_DIR / "model_tt_closed.json"
+CORNER_CASES = tuple(CASES_DIR / f"model_{corner}.json" for corner in ("ss", "ff_hr"))
+MISSES       = CASES_DIR / "logic_misses.txt"
+CASES = ("extreme_starts", "corners", "asymmetry", "marginal_eye", "closed_eye", "stuck_low", "dead_bits",
+         "pinned_level", "word_phases", "drift")
 EXTREME_STARTS = ("unstable_dac63", "early_dac63", "late_dac0", "mixed_22")
+# cases whose bits must lock, so each live bit's final code is held to the placement limit
+PLACED = ("extreme_starts", "corners", "asymmetry", "marginal_eye", "dead_bits", "word_phases", "drift")
+PLACEMENT_LIMIT_S = 3e-12
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def cocotb_cases(folder):
+def cocotb_cases(folder, corner_cases=CORNER_CASES):
     """Run every case in one Icarus simulation; their results by case name."""
     try:
         import cocotb  # noqa: F401
@@ -35,8 +42,8 @@ def cocotb_cases(folder):
         raise BenchError("cocotb is not installed (make setup installs requirements.txt)") from error
     results_path = folder / "logic_results.json"
     results_path.unlink(missing_ok=True)
-    job = {"case": str(CASE), "closed_case": str(CLOSED_CASE), "extreme_starts": list(EXTREME_STARTS),
-           "results": str(results_path)}
+    job = {"case": str(CASE), "closed_case": str(CLOSED_CASE), "corner_cases": [str(path) for path in corner_cases],
+           "extreme_starts": list(EXTREME_STARTS), "results": str(results_path)}
     job_path = folder / "logic_job.json"
     job_path.write_text(json.dumps(job, indent=1) + "\n")
 
@@ -53,30 +60,123 @@ def cocotb_cases(folder):
     return results
 
 
-def figures(results, unknown):
-    found = {"failures": sum(0 if results[name]["passed"] else 1 for name in CASES),
+# ---------------------------------------------------------------------------
+# Listed misses
+# ---------------------------------------------------------------------------
+def read_misses(path=MISSES):
+    """Cases allowed to fail, by name, with the reason given on each line as "name: reason"."""
+    if not pathlib.Path(path).is_file():
+        raise BenchError(f"{path} is missing")
+    misses = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(":")
+        name, reason = name.strip(), reason.strip()
+        if name not in CASES or not reason:
+            raise BenchError(f"{path}:{number}: {line!r} is not 'case: reason' for a case of the bench")
+        misses[name] = reason
+    return misses
+
+
+# ---------------------------------------------------------------------------
+# Placement against each case's eye
+# ---------------------------------------------------------------------------
+def check_start(start, eyes_of):
+    """Distance of every live bit's final code from its eye's centre, against 3 ps plus the midpoint error.
+
+    A drift case is judged with the clock delay it ends at. The figures are added to the start, and the start
+    passes when every live bit is inside the limit."""
+    path = start["case_path"]
+    case = link.load(path)
+    seeds = [0 if dead else seed for dead, seed in zip(start.get("dead", [0] * link.BITS), train.SEEDS)]
+    key = (path, tuple(seeds))
+    if key not in eyes_of:
+        eyes_of[key] = (placement.case_eyes(case, seeds), placement.midpoint_error(case["phase_s"], case["ui_s"]))
+    eyes, midpoint = eyes_of[key]
+    limit = PLACEMENT_LIMIT_S + abs(midpoint)
+    distances = []
+    for bit in range(link.BITS):
+        if not seeds[bit]:
+            distances.append(None)
+            continue
+        instant = case["phase_s"][start["phase"][bit]] + start.get("delay_s", 0.0)
+        distances.append(placement.from_centre(instant, eyes[bit][2], case["ui_s"]))
+    start["from_centre_ps"] = [None if value is None else value * 1e12 for value in distances]
+    start["midpoint_error_ps"] = midpoint * 1e12
+    start["placement_limit_ps"] = limit * 1e12
+    # a live bit whose eye is shut gives NaN, which is never inside the limit
+    start["placed"] = all(value is not None and abs(value) <= limit for value, seed in zip(distances, seeds) if seed)
+    return start["placed"]
+
+
+def place(results, eyes_of=None):
+    """Every placed case's starts checked by check_start; a start outside the limit fails its case."""
+    eyes_of = {} if eyes_of is None else eyes_of
+    for name in PLACED:
+        for start in results[name]["starts"]:
+            if not check_start(start, eyes_of):
+                results[name]["passed"] = False
+    return results
+
+
+def figures(results, unknown, misses=None):
+    misses = misses or {}
+    failing = [name for name in CASES if not results[name]["passed"]]
+    found = {"failures": sum(1 for name in failing if name not in misses),
+             "listed_misses": sum(1 for name in failing if name in misses),
              "closed_eye_flagged": 1 if results["closed_eye"]["passed"] else 0,
              "reset_unknown_outputs": sum(unknown.values())}
     for name in CASES:
         found[f"{name}_passed"] = 1 if results[name]["passed"] else 0
 
+    # placement of every live bit of the placed cases, worst by size with its sign
+    distances = [value for name in PLACED for start in results[name]["starts"]
+                 for value in start.get("from_centre_ps", []) if value is not None]
+    if distances:
+        found["placement_worst_ps"] = max(distances, key=abs)
+    limits = [start["placement_limit_ps"] for name in PLACED for start in results[name]["starts"]
+              if "placement_limit_ps" in start]
+    if limits:
+        found["placement_limit_min_ps"] = min(limits)
+
     # training figures of the starts that should lock
     starts = results["extreme_starts"]["starts"]
     found["extreme_lock_words_max"] = max(start["lock_words"] for start in starts)
     found["extreme_starts_failed"] = sum(1 for start in starts if start["lock_words"] > train.TIMEOUT_WORDS)
-    found["dither_codes_pp_max"] = max(max(start["dither"]) for start in starts if start["trained"]) \
-        if any(start["trained"] for start in starts) else float("nan")
+    locking = [start for name in ("extreme_starts", "corners", "asymmetry", "marginal_eye", "word_phases", "drift")
+               for start in results[name]["starts"]]
+    found["lock_words_max"] = max(start["lock_words"] for start in locking)
+    trained = [start for start in starts if start["trained"]]
+    found["dither_codes_pp_max"] = max(max(start["dither"]) for start in trained) if trained else float("nan")
     found["line_faults"] = sum(start["line_faults"] for name in CASES for start in results[name]["starts"])
     phases = results["word_phases"]["starts"]
     found["word_phase_edge_faults"] = sum(start["edge_faults"] for start in phases)
     found["word_phase_lock_words_max"] = max(start["lock_words"] for start in phases)
-    moved = results["drift"]["starts"][0]
-    found["drift_errors"] = (sum(moved["rtl_errors_after_trained"])
-                             + sum(max(value, 0) for value in moved["decision_errors"]))
+    for moved in results["drift"]["starts"]:
+        found[f"{moved['name']}_rtl_errors"] = sum(moved["rtl_errors_after_trained"])
+        found[f"{moved['name']}_decision_errors"] = sum(max(value, 0) for value in moved["decision_errors"])
+    found["drift_errors"] = sum(found[f"{moved['name']}_rtl_errors"] + found[f"{moved['name']}_decision_errors"]
+                                for moved in results["drift"]["starts"])
     found["closed_eye_lock_words"] = results["closed_eye"]["starts"][0]["lock_words"]
     found["stuck_low_flagged"] = 1 if results["stuck_low"]["passed"] else 0
     found["pinned_level_locks"] = sum(sum(start["locked"]) for start in results["pinned_level"]["starts"])
     return found
+
+
+def report(results):
+    for name, result in results.items():
+        for start in result["starts"]:
+            placed = ""
+            if "from_centre_ps" in start:
+                values = " ".join("dead" if value is None else f"{value:+.1f}" for value in start["from_centre_ps"])
+                placed = f" from_centre_ps [{values}] limit {start['placement_limit_ps']:.1f}"
+            print(f"# {name} {start['name']}: lock_words {start['lock_words']} trained {int(start['trained'])} "
+                  f"train_fail {int(start['train_fail'])} phase {start['phase']} dac {start['dac']} "
+                  f"scan {start.get('scan_passed')} track {start.get('tracking')} "
+                  f"dither {start['dither']} rtl_errors {sum(start['rtl_errors'])} "
+                  f"after_trained {sum(start['rtl_errors_after_trained'])}{placed}")
 
 
 def main(argv=None):
@@ -87,34 +187,34 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("vvp") is None:
         raise BenchError("vvp is not on PATH")
-    for path in (CASE, CLOSED_CASE):
+    for path in (CASE, CLOSED_CASE) + CORNER_CASES:
         link.load(path)
+    misses = read_misses()
 
     before = os.times()
     begin = time.monotonic()
     unknown = reset.unknown_outputs(folder / "reset")
-    results = cocotb_cases(folder)
+    results = place(cocotb_cases(folder))
     after = os.times()
 
-    found = figures(results, unknown)
-    for name, result in results.items():
-        for start in result["starts"]:
-            print(f"# {name} {start['name']}: lock_words {start['lock_words']} trained {int(start['trained'])} "
-                  f"train_fail {int(start['train_fail'])} phase {start['phase']} dac {start['dac']} "
-                  f"dither {start['dither']} rtl_errors {sum(start['rtl_errors'])} "
-                  f"after_trained {sum(start['rtl_errors_after_trained'])}")
+    found = figures(results, unknown, misses)
+    report(results)
+    for name in CASES:
+        if not results[name]["passed"]:
+            print(f"# miss {name}: {misses.get(name, 'not listed')}")
     found["cpu_s"] = after.children_user + after.children_system - before.children_user - before.children_system
     found["wall_s"] = time.monotonic() - begin
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    (folder / "logic_placed.json").write_text(json.dumps(results, indent=1) + "\n")
     return 0
 
 
 if __name__ == "__main__":
     try:
         status = main()
-    except (BenchError, train.TrainError, reset.ResetError, link.CaseError, OSError, KeyError, ValueError,
-            SystemExit) as error:
+    except (BenchError, train.TrainError, reset.ResetError, link.CaseError, placement.PlacementError, OSError,
+            KeyError, ValueError, SystemExit) as error:
         # cocotb's runner leaves by SystemExit when a simulator is missing
         print(f"logic bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         status = 1

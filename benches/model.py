@@ -102,30 +102,50 @@ def phase_of_code(phases, code):
     return instant(low) + (instant(low + 1) - instant(low)) * (code - low)
 
 
+# placement limit beside the phase table's midpoint error
+PLACEMENT_LIMIT_PS = 3.0
+
+
 def train(case_path, folder, phases, results, simulator="verilator"):
-    from tercel import link, train as trainer
-    starts = trainer.starts(link.load(case_path))
+    from tercel import link, placement, train as trainer
+    case = link.load(case_path)
+    starts = trainer.starts(case)
     outcomes = trainer.run(case_path, starts, folder, simulator_name=simulator)
     figures = {"training_starts": len(outcomes),
                "lock_words": max(outcome["lock_words"] for outcome in outcomes)}
+    midpoint = placement.midpoint_error(phases, UI)
+    figures["phase_midpoint_error_ps"] = midpoint * 1e12
+    figures["placement_limit_ps"] = PLACEMENT_LIMIT_PS + abs(midpoint) * 1e12
 
     # codes of the first start that trained, dither and distance from the centre over every start that trained
     trained = [outcome for outcome in outcomes if outcome["trained"]]
     if not trained:
         return figures
+    worst = []
     for result in results:
         bit = result.bit
         figures[f"trained_bit{bit}_pi_code"] = trained[0]["phase"][bit]
         figures[f"trained_bit{bit}_dac_code"] = trained[0]["dac"][bit]
         figures[f"trained_bit{bit}_dither_codes"] = max(outcome["dither"][bit] for outcome in trained)
+        figures[f"trained_bit{bit}_tracking"] = trained[0]["tracking"][bit]
+        figures[f"trained_bit{bit}_rtl_vote_slope"] = trained[0]["vote_slope"][bit]
         if result.eye.is_open:
             distances = [distance_from_centre(phases[outcome["phase"][bit]], result) for outcome in trained]
             figures[f"trained_bit{bit}_from_centre_ps"] = max(distances, key=abs) * 1e12
+            worst.append(figures[f"trained_bit{bit}_from_centre_ps"])
 
-            # the mean over the hold includes the climb's probe, so it is where the bit samples on average
             means = [distance_from_centre(phase_of_code(phases, outcome["mean_code"][bit]), result)
                      for outcome in trained]
             figures[f"trained_bit{bit}_mean_from_centre_ps"] = max(means, key=abs) * 1e12
+    if worst:
+        figures["placement_worst_ps"] = max(worst, key=abs)
+
+    # Mueller-Muller vote against code about the first trained start's codes, with its DAC codes held
+    curve = placement.vote_curve(case, trained[0]["phase"], trained[0]["dac"], trainer.SEEDS)
+    for bit in range(link.BITS):
+        for offset, votes in zip(placement.SWEEP_OFFSETS, curve[bit]):
+            figures[f"bit{bit}_mm_votes_{offset:+d}"] = votes
+        figures[f"bit{bit}_mm_vote_slope"] = placement.vote_slope(curve[bit:bit + 1])[0]
     return figures
 
 

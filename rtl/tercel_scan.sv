@@ -38,6 +38,10 @@ module tercel_scan (
     // open runs around the circle
     // The 64 codes span two UIs, so an open eye shows as exactly two open runs, one a UI. The scan may start inside
     // a run, so the codes open from the first code on are kept as a prefix and joined to the last run at the wrap.
+    // Where the phase table steps back inside the crossing, a code or two there can read open between closed ones,
+    // so a run shorter than MIN_RUN codes is taken as part of the crossing and not counted.
+    localparam logic [5:0] MIN_RUN = 6'd8;
+
     logic       first_open;
     logic [7:0] first_errors;
     logic [5:0] first_code;
@@ -146,7 +150,6 @@ module tercel_scan (
                         prefix_after <= errors;
                     end
                 end else if (!last_open && open) begin
-                    open_runs  <= (open_runs == 3'd7) ? open_runs : open_runs + 3'd1;
                     run_start  <= code;
                     run_length <= 6'd1;
                     run_before <= last_errors;
@@ -154,11 +157,10 @@ module tercel_scan (
                     run_length <= run_length + 6'd1;
                 end
             end
-            if (scan_wrap) begin
+            if (scan_wrap)
                 scanned <= 1'b1;
-                if (!last_open && first_open)
-                    open_runs <= (open_runs == 3'd7) ? open_runs : open_runs + 3'd1;
-            end
+            if (candidate && candidate_length >= MIN_RUN && open_runs != 3'd7)
+                open_runs <= open_runs + 3'd1;
             // the first of two equal runs is kept
             if (candidate && candidate_length > best_length) begin
                 best_start  <= candidate_start;

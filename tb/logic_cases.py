@@ -9,15 +9,18 @@ import cocotb
 
 from tercel import link, train
 
+DEAD_BITS   = {"dead_two": (2, 5), "dead_four": (1, 3, 5, 7)}
 BIT_STUCK   = 5
 DRIFT_WORDS = 1024
-# clock delay and h0 at the end of the drift, from trained
-DRIFT_DELAY_S = 15e-12
-DRIFT_GAIN    = 0.8
-# with bits 250 ps apart, two shifts put a word change at every 125 ps of the word
-PHASE_SHIFTS_PS = (0, 125)
+# clock delay and h0 at the end of each drift, from trained; the delay is the 15 ps used until the clock path's
+# measured drift is given
+DRIFTS = {"drift_late": (15e-12, 1.2), "drift_early": (-15e-12, 0.8)}
+# bits 250 ps apart, so four shifts put a word change every 62.5 ps of the word
+PHASE_SHIFTS_PS = (0, 60, 125, 190)
 # word phases this close to a rx_word_clk edge may take either wclk edge
 EDGE_GUARD_PS = 125
+# the marginal eye carries this much noise on every slicer
+MARGINAL_NOISE_V = 6e-3
 # failing cases wait past the lock time-out for train_fail
 FAIL_LIMIT = 2 * train.TIMEOUT_WORDS + 200
 
@@ -34,8 +37,16 @@ def record(name, result):
     path.write_text(json.dumps(results, indent=1) + "\n")
 
 
-def case(name="case"):
-    return link.load(job()[name])
+def stored(name, changed):
+    """Write a changed case beside the results, so the bench finds its eye; the checked case and its path."""
+    path = pathlib.Path(job()["results"]).parent / "cases" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(changed) + "\n")
+    return link.load(path), str(path)
+
+
+def raw(name="case"):
+    return json.loads(pathlib.Path(job()[name]).read_text())
 
 
 def clean(result):
@@ -50,68 +61,157 @@ def flagged(result):
     return result["train_fail"] and not result["trained"]
 
 
+BENCH = {}
+
+
 async def harness(dut, chosen, **options):
-    # only the word-phase case needs the unknown data around each word change, which doubles the bus writes
+    """The harness of the running test, set to a case. cocotb ends a test's clock with the test, so every test
+    starts its own harness with fresh(), and its later cases reuse it with the clock still running.
+
+    Only the word-phase case needs the unknown data around each word change, which doubles the bus writes."""
     options.setdefault("unsettled_ps", 0)
-    bench = train.Harness(dut, chosen, **options)
-    await bench.begin()
-    return bench
+    if "bench" not in BENCH:
+        BENCH["bench"] = train.Harness(dut, chosen, **options)
+        await BENCH["bench"].begin()
+    else:
+        BENCH["bench"].use(chosen, **options)
+    return BENCH["bench"]
+
+
+def fresh():
+    BENCH.clear()
+
+
+async def trained_on(dut, name, path, start, **options):
+    chosen = link.load(path)
+    settings = {key: options.pop(key) for key in ("seeds", "word_phases_ps", "unsettled_ps") if key in options}
+    bench = await harness(dut, chosen, **settings)
+    result = await bench.train(start, **options)
+    result["name"] = name
+    result["case_path"] = path
+    return result
 
 
 # ---------------------------------------------------------------------------
-# Lock from the extreme starts
+# Lock from the extreme starts, and at the model's corners
 # ---------------------------------------------------------------------------
 @cocotb.test()
 async def extreme_starts(dut):
-    chosen = case()
+    fresh()
+    chosen = link.load(job()["case"])
     names = job()["extreme_starts"]
     starts = [start for start in train.starts(chosen) if start["name"] in names]
     bench = await harness(dut, chosen)
-    results = [await bench.train(start) for start in starts]
+    results = []
+    for start in starts:
+        result = await bench.train(start)
+        result["case_path"] = job()["case"]
+        results.append(result)
     record("extreme_starts", {"passed": all(clean(result) for result in results), "starts": results})
 
 
+@cocotb.test()
+async def corners(dut):
+    fresh()
+    results = []
+    for path in job()["corner_cases"]:
+        chosen = link.load(path)
+        # each corner's bits start half a UI from their h(-1) = h(+1) instant, with the DAC at 63
+        start = next(start for start in train.starts(chosen) if start["name"] == "unstable_dac63")
+        result = await trained_on(dut, f"corner_{chosen['corner']}", path, start)
+        results.append(result)
+    record("corners", {"passed": all(clean(result) for result in results), "starts": results})
+
+
 # ---------------------------------------------------------------------------
-# Closed eye, stuck-low bit, pinned data level
+# The pulse's +1/-1 asymmetry set to zero and reversed, and a marginal eye
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def asymmetry(dut):
+    fresh()
+    results = []
+    for name, factor in (("asymmetry_zero", 0.0), ("asymmetry_reversed", -1.0)):
+        changed = raw()
+        for bit in changed["bits"]:
+            bit["asym_v"] = [factor * value for value in bit["asym_v"]]
+        changed["comment"] = f"model_tt.json with every bit's asym_v times {factor:g}, written by the logic bench"
+        chosen, path = stored(name, changed)
+        results.append(await trained_on(dut, name, path, train.lock_start(chosen, dac=0)))
+    record("asymmetry", {"passed": all(clean(result) for result in results), "starts": results})
+
+
+@cocotb.test()
+async def marginal_eye(dut):
+    fresh()
+    changed = raw()
+    changed["noise_v_rms"] = MARGINAL_NOISE_V
+    changed["comment"] = f"model_tt.json with {MARGINAL_NOISE_V * 1e3:g} mV rms of noise, written by the logic bench"
+    chosen, path = stored("marginal_eye", changed)
+    result = await trained_on(dut, "marginal_eye", path, train.lock_start(chosen, dac=63))
+    record("marginal_eye", {"passed": clean(result), "starts": [result]})
+
+
+# ---------------------------------------------------------------------------
+# Closed eye, stuck-low and dead bits, pinned data level
 # ---------------------------------------------------------------------------
 @cocotb.test()
 async def closed_eye(dut):
-    chosen = case("closed_case")
-    start = train.lock_start(case())
-    bench = await harness(dut, chosen)
-    result = await bench.train(start, limit=FAIL_LIMIT)
+    fresh()
+    start = train.lock_start(link.load(job()["case"]))
+    result = await trained_on(dut, "closed_eye", job()["closed_case"], start, limit=FAIL_LIMIT)
     record("closed_eye", {"passed": flagged(result), "starts": [result]})
 
 
 @cocotb.test()
 async def stuck_low(dut):
-    chosen = case()
+    fresh()
     seeds = list(train.SEEDS)
     seeds[BIT_STUCK] = 0
-    bench = await harness(dut, chosen, seeds=seeds)
-    result = await bench.train(train.lock_start(chosen), limit=FAIL_LIMIT)
-    record("stuck_low", {"passed": flagged(result), "starts": [result]})
+    start = train.lock_start(link.load(job()["case"]))
+    result = await trained_on(dut, "stuck_low", job()["case"], start, seeds=seeds, limit=FAIL_LIMIT)
+    passed = flagged(result) and not result["scan_passed"][BIT_STUCK]
+    record("stuck_low", {"passed": passed, "starts": [result]})
+
+
+@cocotb.test()
+async def dead_bits(dut):
+    """Dead bits fail their scans alone, the others still lock, and training ends with train_fail."""
+    fresh()
+    chosen = link.load(job()["case"])
+    results = []
+    for name, dead in DEAD_BITS.items():
+        seeds = [0 if bit in dead else seed for bit, seed in enumerate(train.SEEDS)]
+        result = await trained_on(dut, name, job()["case"], train.lock_start(chosen, dac=63), seeds=seeds,
+                                  limit=FAIL_LIMIT)
+        live = [bit for bit in range(link.BITS) if bit not in dead]
+        result["dead"] = [1 if bit in dead else 0 for bit in range(link.BITS)]
+        result["live_locked"] = all(result["locked"][bit] for bit in live)
+        result["dead_passed_scan"] = sum(result["scan_passed"][bit] for bit in dead)
+        results.append(result)
+    passed = all(flagged(result) and result["live_locked"] and result["dead_passed_scan"] == 0
+                 for result in results)
+    record("dead_bits", {"passed": passed, "starts": results})
 
 
 def pinned_case(kind):
     """The DAC's transfer made too small for the data level (pins at 63) or lifted above it (pins at 0)."""
-    changed = json.loads(pathlib.Path(job()["case"]).read_text())
+    changed = raw()
     if kind == "high":
         changed["dac_v"] = [value * 0.15 for value in changed["dac_v"]]
     else:
         changed["dac_v"] = [value + 0.2 for value in changed["dac_v"]]
-    return link.validate(changed)
+    changed["comment"] = f"model_tt.json with the DAC pinned {kind}, written by the logic bench"
+    return stored(f"pinned_{kind}", changed)
 
 
 @cocotb.test()
 async def pinned_level(dut):
-    chosen = case()
+    fresh()
+    start = train.lock_start(link.load(job()["case"]))
     results = []
     for kind in ("high", "low"):
-        bench = await harness(dut, pinned_case(kind))
-        result = await bench.train(train.lock_start(chosen), limit=FAIL_LIMIT)
-        result["name"] = f"pinned_{kind}"
-        results.append(result)
+        _, path = pinned_case(kind)
+        results.append(await trained_on(dut, f"pinned_{kind}", path, start, limit=FAIL_LIMIT))
     passed = all(not result["trained"] and not any(result["locked"]) for result in results)
     record("pinned_level", {"passed": passed, "starts": results})
 
@@ -130,14 +230,13 @@ def expected_edge(phase_ps):
 
 @cocotb.test()
 async def word_phases(dut):
-    chosen = case()
-    start = train.lock_start(chosen)
+    fresh()
+    start = train.lock_start(link.load(job()["case"]))
     results = []
     for shift in PHASE_SHIFTS_PS:
         phases = [(shift + 250 * bit) % train.WORD_PS for bit in range(link.BITS)]
-        bench = await harness(dut, chosen, word_phases_ps=phases, unsettled_ps=train.UNSETTLED_PS)
-        result = await bench.train(start, hold=64)
-        result["name"] = f"shift_{shift}ps"
+        result = await trained_on(dut, f"shift_{shift}ps", job()["case"], start, word_phases_ps=phases,
+                                  unsettled_ps=train.UNSETTLED_PS, hold=64)
         result["word_phases_ps"] = phases
         expected = [expected_edge(phase) for phase in phases]
         result["edge_faults"] = sum(1 for want, got in zip(expected, result["capture_edge"])
@@ -152,13 +251,15 @@ async def word_phases(dut):
 # ---------------------------------------------------------------------------
 @cocotb.test()
 async def drift(dut):
-    chosen = case()
-    bench = await harness(dut, chosen)
+    fresh()
+    start = train.lock_start(link.load(job()["case"]))
+    results = []
+    for name, (delay, gain) in DRIFTS.items():
+        def ramp(fraction, delay=delay, gain=gain):
+            return delay * fraction, 1.0 + (gain - 1.0) * fraction
 
-    def ramp(fraction):
-        return DRIFT_DELAY_S * fraction, 1.0 - (1.0 - DRIFT_GAIN) * fraction
-
-    result = await bench.train(train.lock_start(chosen), hold=DRIFT_WORDS, drift=ramp)
-    result["name"] = "drift"
-    record("drift", {"passed": clean(result), "starts": [result]})
-
+        result = await trained_on(dut, name, job()["case"], start, hold=DRIFT_WORDS, drift=ramp)
+        result["delay_s"] = delay
+        result["gain"] = gain
+        results.append(result)
+    record("drift", {"passed": all(clean(result) for result in results), "starts": results})

@@ -150,27 +150,28 @@ def level_peak(pulse, neighbours, centre):
 # Eye of a model case, as the logic's sampler sees it
 # ---------------------------------------------------------------------------
 EYE_STEP = 0.25e-12
+# margins below this are rounding residue of the sums, not an open eye
+OPEN_V = 1e-9
 
 
 def case_margins(case, instants, streams):
-    """Worst signed data margin in volts of each bit at each even-slicer instant (bits x instants).
+    """Worst signed data margin in volts of each bit at each of its even-slicer instants (bits x instants).
 
     Each instant's even decisions and the odd ones one UI plus the duty error later are read over two periods of
     the streams, noise free, and each is signed by the symbol whose pulse peaks nearest it."""
     ui = case["ui_s"]
     table = link.TapTable(case, streams)
-    period = table.period
-    slots = np.arange(2 * period)
+    slots = np.arange(2 * table.period)
+    late = slots * ui + np.where(slots % 2 == 1, case["duty_error_s"], 0.0)
     peaks = np.array([entry["t0_s"] + np.argmax(entry["pulse_v"]) * case["dt_s"] for entry in case["bits"]])
     peaks = peaks + case["skew"]
-    worst = np.empty((link.BITS, len(instants)))
-    for index, instant in enumerate(instants):
-        times = instant + slots * ui + np.where(slots % 2 == 1, case["duty_error_s"], 0.0)
-        times = np.broadcast_to(times, (link.BITS, slots.size))
+    instants = np.asarray(instants, dtype=float)
+    worst = np.empty(instants.shape)
+    for index in range(instants.shape[1]):
+        times = instants[:, index, None] + late[None, :]
         volts = table.volts(case, times)
         symbol = np.rint((times - peaks[:, None]) / ui).astype(np.int64)
-        sent = link.symbols(np.asarray(streams), symbol)
-        worst[:, index] = (volts * sent).min(axis=1)
+        worst[:, index] = (volts * link.symbols(np.asarray(streams), symbol)).min(axis=1)
     return worst
 
 
@@ -178,7 +179,7 @@ def case_eyes(case, seeds, step=EYE_STEP):
     """Early edge, late edge and centre in seconds of each bit's eye in a case, on the phase table's time axis.
 
     The eye is the span about the pulse's peak where every decision of the case's own PRBS7 streams, with both
-    neighbours, is right without noise. A bit whose eye is shut gives NaN."""
+    neighbours, is right without noise. A bit whose eye is shut, or whose stream never changes, gives NaN."""
     case = link.validate(case)
     ui = case["ui_s"]
     streams = np.array([prbs.prbs7(prbs.PERIOD, seed) if seed else np.zeros(prbs.PERIOD, dtype=np.uint8)
@@ -186,12 +187,13 @@ def case_eyes(case, seeds, step=EYE_STEP):
     peaks = np.array([entry["t0_s"] + np.argmax(entry["pulse_v"]) * case["dt_s"] for entry in case["bits"]])
     peaks = peaks + case["skew"]
     offsets = np.arange(-ui / 2, ui / 2 + step / 2, step)
+    margins = case_margins(case, peaks[:, None] + offsets[None, :], streams) - OPEN_V
     eyes = []
     for bit in range(link.BITS):
         instants = peaks[bit] + offsets
-        margin = case_margins(case, instants, streams)[bit]
+        margin = margins[bit]
         open_ = margin > 0
-        if not open_.any():
+        if streams[bit].min() == streams[bit].max() or not open_.any():
             eyes.append((np.nan, np.nan, np.nan))
             continue
         # the open span nearest the peak, its edges interpolated where the margin crosses zero
@@ -238,6 +240,48 @@ def midpoint_error(phases, ui, lengths=range(20, 25)):
             if abs(error) > abs(worst):
                 worst = error
     return worst
+
+
+# ---------------------------------------------------------------------------
+# Mueller-Muller vote against code, as the logic counts it
+# ---------------------------------------------------------------------------
+SWEEP_OFFSETS = tuple(range(-4, 5))
+UPDATE_WORDS = 8
+
+
+def mm_word_votes(data, error):
+    """Sign-sign votes of a run of decisions: pattern 110 votes e[k], pattern 011 votes its inverse, +1 for later."""
+    data, error = np.asarray(data, dtype=int), np.asarray(error, dtype=int)
+    before, centre, after = data[:-2], data[1:-1], data[2:]
+    sign = 2 * error[1:-1] - 1
+    pattern_110 = (before == 1) & (centre == 1) & (after == 0)
+    pattern_011 = (before == 0) & (centre == 1) & (after == 1)
+    return int(sign[pattern_110].sum() - sign[pattern_011].sum())
+
+
+def vote_curve(case, codes, dacs, seeds, offsets=SWEEP_OFFSETS, words=64, seed=5):
+    """Each bit's mean votes an 8-word update at its code plus each offset, with its DAC code held (bits x offsets)."""
+    case = link.validate(case)
+    streams = [prbs.prbs7(prbs.PERIOD, value) if value else np.zeros(prbs.PERIOD, dtype=np.uint8) for value in seeds]
+    sampler = link.Link(case, streams, seed=seed)
+    curve = np.zeros((link.BITS, len(offsets)))
+    for column, offset in enumerate(offsets):
+        placed = [(code + offset) % link.CODES for code in codes]
+        sampler.start(placed)
+        data, error = [], []
+        for word in range(words):
+            bits, above, _ = sampler.word(word, placed, dacs)
+            data.append(bits)
+            error.append(above)
+        data, error = np.concatenate(data, axis=1), np.concatenate(error, axis=1)
+        for bit in range(link.BITS):
+            curve[bit, column] = mm_word_votes(data[bit], error[bit]) * UPDATE_WORDS / words
+    return curve
+
+
+def vote_slope(curve, offsets=SWEEP_OFFSETS):
+    """Sum of offset times votes, the quantity the logic compares with TRACK, for each row of a vote curve."""
+    return np.asarray(curve) @ np.asarray(offsets, dtype=float)
 
 
 # ---------------------------------------------------------------------------

@@ -178,12 +178,8 @@ class Harness:
 
     def __init__(self, dut, case, seeds=SEEDS, seed=1, word_phases_ps=None, streams=None, unsettled_ps=UNSETTLED_PS):
         self.dut = dut
-        self.case = link.validate(case)
-        self.seeds = list(seeds)
-        self.streams = streams or [self.stream(value) for value in self.seeds]
-        self.link = link.Link(self.case, self.streams, seed=seed)
-        self.word_phases = list(word_phases_ps or WORD_PHASES_PS)
-        self.unsettled_ps = unsettled_ps
+        self.seed = seed
+        self.use(case, seeds, word_phases_ps, streams, unsettled_ps)
         self.word = 0
         self.queues = [[] for _ in range(link.BITS)]
         self.data = [0] * link.BITS
@@ -197,6 +193,15 @@ class Harness:
         self.watch = None
         self.trace = None
         self.driven = {}
+
+    def use(self, case, seeds=SEEDS, word_phases_ps=None, streams=None, unsettled_ps=UNSETTLED_PS):
+        """Take another case, seeds or word phases for the next training, with the clock left running."""
+        self.case = link.validate(case)
+        self.seeds = list(seeds)
+        self.streams = streams or [self.stream(value) for value in self.seeds]
+        self.link = link.Link(self.case, self.streams, seed=self.seed)
+        self.word_phases = list(word_phases_ps or WORD_PHASES_PS)
+        self.unsettled_ps = unsettled_ps
 
     @staticmethod
     def stream(seed):
@@ -503,14 +508,15 @@ if cocotb is not None:
 # ---------------------------------------------------------------------------
 # Runner
 # ---------------------------------------------------------------------------
-def sources():
-    found = sorted((ROOT / "rtl").glob("*.sv"))
+def sources(rtl=None):
+    folder = pathlib.Path(rtl) if rtl else ROOT / "rtl"
+    found = sorted(folder.glob("*.sv"))
     if not found:
-        raise TrainError("rtl/ holds no SystemVerilog")
+        raise TrainError(f"{folder} holds no SystemVerilog")
     return found
 
 
-def build_folder(folder, name):
+def build_folder(folder, name, rtl=None):
     """Icarus builds in the run's own folder. Verilator builds once for each set of sources, flags and version in
     build/verilator, because its compile costs more than training at one corner."""
     if name != "verilator":
@@ -520,20 +526,20 @@ def build_folder(folder, name):
         raise TrainError("verilator is not on PATH")
     version = subprocess.run([found, "--version"], capture_output=True, text=True, check=True).stdout
     digest = hashlib.sha256(" ".join([version, metadata.version("cocotb")] + SIMULATORS[name]).encode())
-    for path in sources():
+    for path in sources(rtl):
         digest.update(path.name.encode() + path.read_bytes())
     return ROOT / "build" / "verilator" / digest.hexdigest()[:16]
 
 
-def simulator(folder, name="icarus"):
-    """Icarus or Verilator through cocotb's runner, built in build_folder(folder, name)."""
+def simulator(folder, name="icarus", rtl=None):
+    """Icarus or Verilator through cocotb's runner, built in build_folder(folder, name), from rtl/ or another copy."""
     from cocotb_tools.runner import get_runner
     if name not in SIMULATORS:
         raise TrainError(f"simulator {name!r} is not one of {', '.join(SIMULATORS)}")
     runner = get_runner(name)
-    target = build_folder(folder, name)
+    target = build_folder(folder, name, rtl)
     target.mkdir(parents=True, exist_ok=True)
-    options = dict(sources=sources(), hdl_toplevel="tercel_top", build_dir=target, timescale=("1ps", "1ps"),
+    options = dict(sources=sources(rtl), hdl_toplevel="tercel_top", build_dir=target, timescale=("1ps", "1ps"),
                    build_args=SIMULATORS[name], log_file=pathlib.Path(folder) / "build.log")
     if name == "icarus":
         runner.build(always=True, **options)
@@ -547,7 +553,7 @@ def simulator(folder, name="icarus"):
 
 
 def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WORDS, trace=False, hold=HOLD_WORDS,
-        simulator_name="icarus"):
+        simulator_name="icarus", rtl=None):
     """Train the RTL on a case from every start; one result dict a start, in order."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -559,13 +565,13 @@ def run(case_path, start_list, folder, registers=None, seed=1, limit=TIMEOUT_WOR
            "trace": trace, "hold": hold, "results": str(results_path)}
     job_path = folder / "train_job.json"
     job_path.write_text(json.dumps(job, indent=1) + "\n")
-    runner = simulator(folder, simulator_name)
+    runner = simulator(folder, simulator_name, rtl)
     # cocotb's runner hands the caller's sys.path to the simulator's Python
     if str(ROOT / "model") not in sys.path:
         sys.path.insert(0, str(ROOT / "model"))
     environment = {"TERCEL_TRAIN_JOB": str(job_path)}
     runner.test(test_module="tercel.train", hdl_toplevel="tercel_top", testcase="train_starts",
-                build_dir=build_folder(folder, simulator_name), test_dir=folder, extra_env=environment,
+                build_dir=build_folder(folder, simulator_name, rtl), test_dir=folder, extra_env=environment,
                 log_file=folder / "train.log")
     if not results_path.is_file():
         raise TrainError(f"training wrote no results; see {folder / 'train.log'}")
