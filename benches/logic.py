@@ -19,7 +19,7 @@ from tercel import link, placement, reset, train  # noqa: E402
 CASES_DIR    = ROOT / "tests" / "cases"
 CASE         = CASES_DIR / "model_tt.json"
 CLOSED_CASE  = CASES_DIR / "model_tt_closed.json"
-CORNER_CASES = tuple(CASES_DIR / f"model_{corner}.json" for corner in ("ss", "ff_hr"))
+CORNER_CASES = tuple(CASES_DIR / f"model_bench_{corner}.json" for corner in ("tt", "ss", "ss_lr", "ff_hr"))
 MISSES       = CASES_DIR / "logic_misses.txt"
 CASES = ("extreme_starts", "corners", "asymmetry", "marginal_eye", "closed_eye", "stuck_low", "dead_bits",
          "pinned_level", "word_phases", "drift")

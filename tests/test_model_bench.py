@@ -121,15 +121,17 @@ def test_missing_or_garbled_table_stops_the_bench(tmp_path):
 
 def outcome(lock_words, trained, phase, dither):
     return {"lock_words": lock_words, "trained": trained, "phase": [phase] * 8, "dac": [20] * 8,
-            "dither": [dither] * 8, "mean_code": [phase + 0.5] * 8}
+            "dither": [dither] * 8, "mean_code": [phase + 0.5] * 8, "tracking": [0] * 8, "vote_slope": [-40] * 8}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, order):
-    from tercel import link, train as trainer
+    from tercel import link, placement, train as trainer
     found = bench()
     outcomes = [outcome(300, True, 10, 1), outcome(2001, False, 40, 0), outcome(900, True, 12, 3)][::order]
     monkeypatch.setattr(link, "load", lambda path: {})
+    curve = np.tile(np.arange(-4.0, 5.0), (8, 1))
+    monkeypatch.setattr(placement, "vote_curve", lambda case, codes, dacs, seeds: curve)
     monkeypatch.setattr(trainer, "starts", lambda case: [{}] * 3)
     monkeypatch.setattr(trainer, "run", lambda path, starts, folder, **options: outcomes)
     phases = np.arange(64) * 2 * UI / 64
@@ -142,6 +144,13 @@ def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, 
     # code 12 sits two steps of 125/64 ps from the centre at code 10
     assert figures["trained_bit0_from_centre_ps"] == pytest.approx(2 * 125 / 64, abs=1e-6)
     assert figures["trained_bit0_mean_from_centre_ps"] == pytest.approx(2.5 * 125 / 64, abs=1e-6)
+    assert figures["placement_worst_ps"] == pytest.approx(2 * 125 / 64, abs=1e-6)
+    # a linear table has no midpoint error, so the limit is the bare 3 ps
+    assert figures["phase_midpoint_error_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["placement_limit_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["bit0_mm_votes_-4"] == -4 and figures["bit0_mm_votes_+4"] == 4
+    assert figures["bit0_mm_vote_slope"] == pytest.approx(60.0)
+    assert figures["trained_bit0_rtl_vote_slope"] == -40
 
 
 def test_stored_case_gives_open_eyes_around_the_lock():

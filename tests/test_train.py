@@ -105,6 +105,15 @@ def test_verilator_build_follows_the_sources(monkeypatch, tmp_path):
     assert first.parent == ROOT / "build" / "verilator"
     edited = tmp_path / "edited.sv"
     edited.write_text("module edited; endmodule\n")
-    monkeypatch.setattr(train, "sources", lambda: [edited])
+    monkeypatch.setattr(train, "sources", lambda rtl=None: [edited])
     assert train.build_folder(tmp_path, "verilator") != first
+    monkeypatch.undo()
+    # a copy of the RTL with one file changed builds apart from rtl/
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    for path in train.sources():
+        (copy / path.name).write_bytes(path.read_bytes())
+    assert train.build_folder(tmp_path, "verilator", copy) == first
+    (copy / "tercel_scan.sv").write_text((copy / "tercel_scan.sv").read_text() + "\n")
+    assert train.build_folder(tmp_path, "verilator", copy) != first
     assert train.build_folder(tmp_path, "icarus") == tmp_path / "sim_build"

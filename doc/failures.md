@@ -397,6 +397,21 @@ Each failure met while the blocks and benches were built is kept here with its c
   from the eye's centre, against 15.4 ps before. At ff_hr bit 5 of the merged case still rests 26.0 ps early with
   DAC code 10 in two late starts, as before the change, because its code stays above the floor of 9.
 
+- The eye scan was first built to pass a bit with exactly one open run around the code circle, as planned. The 64
+  codes span one 8 GHz period, which is two UIs, so the tt case showed two open runs of 23 to 28 codes on every bit
+  (a sampler scan of `model_tt.json` at 8 words a code), and every bit would have failed. The scan now needs
+  exactly two open runs, one a UI, and places the bit in the longer.
+- On the model bench's ss case the scan failed bit 6 in every start with three open runs. The ss phase table steps
+  back by 2.1 ps from code 55 to 56, inside bit 6's crossing, so code 55 read open between closed codes. An open run
+  shorter than 8 codes is now taken as part of the crossing, and every bit of the ss case passes its scan.
+- The data-level climb and its DAC floor were removed with the scan. The climb's vote was 1 to 3 counts a code
+  against about 11 counts of noise a frame, and the floor taken from the other bits let dead bits starve live ones.
+- With every bit holding its scanned code, the logic bench's drift cases (15 ps of clock delay with h0 at 1.2 and
+  0.8 of its value) end with bits 10.1 to 19.9 ps from the eye's centre, outside the placement limit of 11.3 ps,
+  though no PRBS error is counted. No bit's vote slope on the model cases reaches the 15 votes a code that tracking
+  needs, so the drift of the clock path must be measured and fitted in the timing margin. The case stays in as a
+  listed miss.
+
 ## 10 Model
 
 - The slicer aperture deck found no operating point at ss_lr. The sine that drives clk_c2c starts at its mean, so

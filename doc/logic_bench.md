@@ -17,6 +17,14 @@ and moves the word boundary by two symbols, one for each slicer, as on silicon, 
 on without a gap. Lock words are counted from the `wclk` rise that takes the start write to the
 first cycle with `trained` asserted, and a start that has not trained within 2000 words reports 2001.
 
+Every case whose bits must lock is held to a placement limit. Each live bit's final phase code is read through the
+case's phase table, with the clock delay of a drift case added, and its distance from the centre of that bit's eye
+is taken modulo one UI. The eye is the span about the pulse's peak where every decision of the case's own PRBS7
+streams, with both neighbours' crosstalk, the duty error and the offsets, is right without noise
+(`tercel.placement.case_eyes`). The limit is 3 ps plus the case's midpoint error, the worst distance of the midpoint
+code of any 20 to 24 codes from the midpoint of their ends in time (`tercel.placement.midpoint_error`), because the
+scan takes its midpoint in codes. Both are printed for each start.
+
 ## 2 Model case
 
 A case is a JSON file, written by `python3 -m tercel.case` from a finished run folder of block runs, or by
@@ -44,16 +52,21 @@ The sampled voltage of bit b at instant t is the sum of s_m pulse(t - m UI - ske
 sum of asym over the same shifts, both neighbours' crosstalk and the offset. The data decision is v > 0 and the error
 decision is v > dac_v[code], each with its own noise draw.
 
-Two cases are committed. `tests/cases/model_tt.json` is made from the block runs at tt of a clean-clone CI run on commit c4e8f5d (the
-lane bench's folder `build/signoff/tercel/spec/lane/tt`, with the first DAC and phase-table decks), with the
-slicer's aperture offset of 6.2 ps and the budget's 1.0 mV rms noise and 0.4 ps rms jitter. Its h0 is 95.7 mV.
-`tests/cases/model_tt_closed.json` is the same channel with a first-order low-pass at 0.8 GHz at every slicer input,
-as from an amplifier loaded with far too much capacitance. Its h0 falls to 21 mV, and its eye over PRBS7 is -48 mV
-at the best phase.
+The committed cases are listed below. Each names its generator command in the file.
+
+| File | Made by | Content |
+|---|---|---|
+| `model_tt.json` | `tercel.case` from the block runs at tt of a clean-clone CI run on commit c4e8f5d (the lane bench's folder `build/signoff/tercel/spec/lane/tt`, with the first DAC and phase-table decks) | eight bits with one offset, the slicer's aperture offset of 6.2 ps, 1.0 mV rms of noise and 0.4 ps rms of jitter, h0 95.7 mV |
+| `model_tt_closed.json` | the same, with a first-order low-pass at 0.8 GHz at every slicer input | h0 21 mV, eye over PRBS7 -48 mV at the best phase |
+| `model_bench_CORNER.json` | `python3 benches/model.py --corner CORNER --no-training` at tt, ss, ss_lr and ff_hr on this revision's decks | the model bench's case, with the clock's duty error, each bit's static offset from the mismatch table, 1.0 mV rms of noise and 0.4 ps rms of jitter |
+
+The model bench's block runs were made one deck at a time for these cases, which changes no result. The cases that
+the bench changes from `model_tt.json` (asymmetry, marginal eye, pinned level) are written into the run folder under
+`cases/`, each with a comment that says how it was changed.
 
 ## 3 Training interface
 
-`tercel.train.run(case_path, starts, folder)` trains the RTL from every start in one simulator run and returns one
+`tercel.train.run(case_path, starts, folder)` trains the RTL (or a copy of it given by `rtl=`) from every start in one simulator run and returns one
 result for each start. It runs Icarus unless `simulator_name="verilator"` is given, as the model bench does.
 Verilator is built once for each set of sources in `build/verilator`, and `tests/test_train_simulators.py` requires
 both simulators to give the same lock words, codes and error counts for every start on `model_tt.json`. `tercel.train.starts(case)` builds 18 starts. The first nine put every bit at its unstable
@@ -68,25 +81,38 @@ registers, and LOCK_TIMEOUT and CHECK_TIMEOUT are both set to 2000 words. The re
 | phase, dac, locked, capture_edge | each bit's CODES register at the end |
 | dither | peak-to-peak phase code of each bit over the 256 words after `trained` |
 | rtl_errors, rtl_lock_words | each bit's ERRORS and LOCK_WORDS registers at the end |
+| scan_passed, tracking, loop_sign | each bit's scan result, tracking choice and loop sign from CODES |
+| scan_centre, open_codes, open_runs | each bit's SCAN_RESULT register |
+| centre_votes, vote_slope | each bit's SWEEP register, the votes at the scanned code and the slope sum |
 | rtl_errors_after_trained | growth of each bit's ERRORS register from `trained` to the end of the hold |
 | decision_errors | errors of each bit's decisions over the hold and the ERRORS reads, by a self-seeded PRBS7 check |
 | line_faults | interpolator steps that moved more than one line or a sign under current |
 
 ## 4 Cases
 
-The bench `benches/logic.py` runs the Icarus reset test of the logic, then the cases below in one Icarus run, and
-prints `failures`, `closed_eye_flagged` and `reset_unknown_outputs` with one line for each case and start. Every case
-but the first starts each bit at the code nearest its h(-1) = h(+1) instant with the DAC code 31 (`lock_dac31`), so
-that it tests its own rule.
+The bench `benches/logic.py` runs the Icarus reset test of the logic, then the cases below in one Icarus run. It
+prints `failures`, `listed_misses`, `closed_eye_flagged`, `reset_unknown_outputs`, `placement_worst_ps` and the lock
+words, with one line for each case and start. A case that fails counts in `failures` unless it is listed, with its
+reason, in `tests/cases/logic_misses.txt` (one `case: reason` a line), where it counts in `listed_misses` instead.
+The cases are given below.
 
 | Case | Stimulus | Passes when |
 |---|---|---|
-| extreme_starts | four starts of the list in section 3 (unstable_dac63, early_dac63, late_dac0, mixed_22) | every start trains within 2000 words and holds 256 words with no error after `trained`, no line fault and a DAC code inside 1 to 62 |
+| extreme_starts | four starts of the list in section 3 (unstable_dac63, early_dac63, late_dac0, mixed_22) on `model_tt.json` | every start trains within 2000 words and holds 256 words with no error after `trained`, no line fault, a DAC code inside 1 to 62 and every bit inside the placement limit |
+| corners | each `model_bench_CORNER.json`, every bit half a UI from its h(-1) = h(+1) instant with DAC code 63 | the same |
+| asymmetry | `model_tt.json` with every bit's +1/-1 asymmetry set to zero, and reversed, DAC code 0 | the same |
+| marginal_eye | `model_tt.json` with 10 mV rms of noise, DAC code 63 | the same |
 | closed_eye | the closed-eye case | `train_fail` is raised and `trained` never is |
-| stuck_low | bit 5 sends only zeros | `train_fail` is raised and `trained` never is |
+| stuck_low | bit 5 sends only zeros | `train_fail` is raised, `trained` never is, and bit 5 fails its scan |
+| dead_bits | bits 2 and 5, then bits 1, 3, 5 and 7, send only zeros, DAC code 63 | `train_fail` is raised, `trained` never is, no dead bit passes its scan, every live bit locks inside the placement limit |
 | pinned_level | DAC transfer scaled to 0.15 (pins at 63), then lifted by 200 mV (pins at 0) | no bit locks and `trained` never rises |
-| word_phases | bit b's word changes at shift + 250 ps × b, shifts 0, 60, 125 and 190 ps | every shift trains clean, and every bit away from a `rx_word_clk` edge takes the edge that its word clock names |
-| drift | after `trained`, the clock delay ramps to +15 ps and h0 to 0.8 over 1024 words | training holds with no error in the RTL's checkers or in the decisions |
+| word_phases | bit b's word changes at shift + 250 ps × b, shifts 0, 60, 125 and 190 ps | every shift trains clean inside the placement limit, and every bit away from a `rx_word_clk` edge takes the edge that its word clock names |
+| drift | after `trained`, the clock delay ramps to +15 ps with h0 to 1.2, then to -15 ps with h0 to 0.8, over 1024 words | no error in the RTL's checkers or in the decisions, and every bit inside the placement limit at the end |
+
+The drift of 15 ps stands for the clock path's drift against the data path from 0 to 105 °C until that drift is
+measured. A test (`tests/test_logic_placement.py`) patches `tests/cases/placement_slip.patch` into a copy of the RTL,
+which moves every scanned centre four codes late, trains one start on `model_tt.json`, and requires the placement
+check to fail while the PRBS check stays clean.
 
 ## 5 Results
 
