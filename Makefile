@@ -77,6 +77,29 @@ rtl:
 	$(PYTHON) -m tercel.reset --dir build/rtl
 
 # ---------------------------------------------------------------------------
+# Logic timing: asap7 synthesis and OpenSTA at the slow corner
+# ---------------------------------------------------------------------------
+STA_DIR ?= build/sta
+STA_RTL ?= $(RTL)
+ASAP7_LIB := /opt/orfs/flow/platforms/asap7/lib/NLDM
+STA_LIBS := SIMPLE_RVT_SS_nldm_211120 INVBUF_RVT_SS_nldm_220122 AO_RVT_SS_nldm_211120 OA_RVT_SS_nldm_211120
+.PHONY: sta
+
+sta:
+	@mkdir -p $(STA_DIR)/lib
+	@for name in $(STA_LIBS); do zcat $(ASAP7_LIB)/asap7sc7p5t_$$name.lib.gz > $(STA_DIR)/lib/$$name.lib; done
+	cp $(ASAP7_LIB)/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib $(STA_DIR)/lib/SEQ_RVT_SS.lib
+	yosys -q -l $(STA_DIR)/synth.log -p "read_slang $(STA_RTL) --top tercel_top; synth -top tercel_top -flatten; \
+		dfflibmap -liberty $(STA_DIR)/lib/SEQ_RVT_SS.lib; \
+		abc -D 2000 -script rtl/tercel_abc.script $(foreach name,$(STA_LIBS) SEQ_RVT_SS,-liberty $(STA_DIR)/lib/$(name).lib); \
+		hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L; setundef -zero; opt_clean; \
+		tee -o $(STA_DIR)/stat.txt stat; write_verilog -noattr -noexpr $(STA_DIR)/netlist.v"
+	@echo "cells = $$(awk '/cells$$/ {print $$1; exit}' $(STA_DIR)/stat.txt)"
+	@echo "flip_flops = $$(awk '/DFF/ {sum += $$1} END {print sum}' $(STA_DIR)/stat.txt)"
+	STA_DIR=$(STA_DIR) sta -no_splash -exit rtl/tercel_sta.tcl > $(STA_DIR)/sta.log
+	@grep -E '^(wns|tns) |Startpoint|Endpoint' $(STA_DIR)/sta.log
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 check: setup
