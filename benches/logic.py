@@ -136,6 +136,10 @@ def figures(results, unknown, misses=None):
                  for value in start.get("from_centre_ps", []) if value is not None]
     if distances:
         found["placement_worst_ps"] = max(distances, key=abs)
+    held = [value for name in PLACED if name != "drift" for start in results[name]["starts"]
+            for value in start.get("from_centre_ps", []) if value is not None]
+    if held:
+        found["placement_worst_without_drift_ps"] = max(held, key=abs)
     limits = [start["placement_limit_ps"] for name in PLACED for start in results[name]["starts"]
               if "placement_limit_ps" in start]
     if limits:

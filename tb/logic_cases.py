@@ -20,7 +20,7 @@ PHASE_SHIFTS_PS = (0, 60, 125, 190)
 # word phases this close to a rx_word_clk edge may take either wclk edge
 EDGE_GUARD_PS = 125
 # the marginal eye carries this much noise on every slicer
-MARGINAL_NOISE_V = 10e-3
+MARGINAL_NOISE_V = 20e-3
 # failing cases wait past the lock time-out for train_fail
 FAIL_LIMIT = 2 * train.TIMEOUT_WORDS + 200
 

@@ -73,7 +73,10 @@ def test_placement_worst_keeps_its_sign_in_either_order():
         results = copy.deepcopy(passing())
         results["corners"]["starts"][0]["from_centre_ps"] = [first, None] + [1.0] * 6
         results["asymmetry"]["starts"][1]["from_centre_ps"] = [second] + [0.5] * 7
-        assert bench().figures(results, {})["placement_worst_ps"] == -7.5
+        results["drift"]["starts"][0]["from_centre_ps"] = [15.0] * 8
+        found = bench().figures(results, {})
+        assert found["placement_worst_ps"] == 15.0
+        assert found["placement_worst_without_drift_ps"] == -7.5
 
 
 def test_misses_file_is_read_and_garbled_lines_refused(tmp_path):

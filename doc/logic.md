@@ -250,20 +250,25 @@ The rules below come from the review of the plan. Each is a case that the logic'
 
 ## 7 Checks
 
-The checks below are run by `make rtl`, apart from the checker and simulator comparisons, which are pytest cases.
-The figures are those of the last run of each.
+The checks below are run by `make rtl`, apart from the checker and simulator comparisons, which are pytest cases,
+and `make sta`. The figures are those of the last run of each.
 
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 50 460 cells of which 5 186 flip-flops |
-| smoke testbench (`tb/smoke_tb.sv`) on a toy channel, climb and Mueller-Muller (`+mm`) | Icarus 13 | trained in 965 and 628 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
-| smoke testbench with bit 5 low from the start (`+dead`), LOCK_TIMEOUT 1500 | Icarus 13 | `train_fail` asserted from the adapt state, the dead bit's LOCK_WORDS 1554, the other seven bits locked |
-| line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and probe reversals | Icarus 13 | 11 052 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 47 483 cells of which 5 423 flip-flops |
+| smoke testbench (`tb/smoke_tb.sv`) on a toy channel | Icarus 13 | trained in 1 370 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
+| smoke testbench with bit 5 low from the start (`+dead`) | Icarus 13 | bit 5 failed its scan, the other seven bits locked (STATUS lock flags 0xDF), then `train_fail` with STATUS[11:8] = 3 |
+| line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and place-code jumps | Icarus 13 | 9 631 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
 | reset test (`tb/reset_tb.sv`, `tercel.reset`) | Icarus 13 | 0 output bits unknown in reset, after release and over a read of every address |
 | PRBS checker against `tercel.prbs.check_self_seeded` (`tests/test_prbs_check_rtl.py`) | Icarus 13 | equal counts for flipped bits and zero runs inside and across words |
 | training of all 18 starts on `model_tt.json` (`tests/test_train_simulators.py`) | Icarus 13 and Verilator 5.046 | equal lock words, codes, lock flags, capture edges and error counts for every start |
+| slow-corner timing (`make sta`) | yosys 0.69 mapped to the asap7 RVT SS libraries, OpenSTA | section 8 |
 
-The toy channel of the smoke testbench is a level that falls one DAC step a code from a peak at code 20 + b, with ISI
-that tilts with phase and one step of noise. It checks the logic's plumbing, and the closed loops on the lane's own
-pulse responses are left to the logic's cocotb bench.
+The toy channel of the smoke testbench repeats its eye every 32 codes, with random decisions further than 10 codes
+from each peak. It checks the logic's plumbing, and the closed loops on the lane's own pulse responses are left to
+the logic's cocotb bench.
+
+## 8 Timing
+
+@@TIMING@@

@@ -101,7 +101,7 @@ The cases are given below.
 | extreme_starts | four starts of the list in section 3 (unstable_dac63, early_dac63, late_dac0, mixed_22) on `model_tt.json` | every start trains within 2000 words and holds 256 words with no error after `trained`, no line fault, a DAC code inside 1 to 62 and every bit inside the placement limit |
 | corners | each `model_bench_CORNER.json`, every bit half a UI from its h(-1) = h(+1) instant with DAC code 63 | the same |
 | asymmetry | `model_tt.json` with every bit's +1/-1 asymmetry set to zero, and reversed, DAC code 0 | the same |
-| marginal_eye | `model_tt.json` with 10 mV rms of noise, DAC code 63 | the same |
+| marginal_eye | `model_tt.json` with 20 mV rms of noise, DAC code 63, which shortens the open runs to 18 to 26 codes | the same |
 | closed_eye | the closed-eye case | `train_fail` is raised and `trained` never is |
 | stuck_low | bit 5 sends only zeros | `train_fail` is raised, `trained` never is, and bit 5 fails its scan |
 | dead_bits | bits 2 and 5, then bits 1, 3, 5 and 7, send only zeros, DAC code 63 | `train_fail` is raised, `trained` never is, no dead bit passes its scan, every live bit locks inside the placement limit |
@@ -136,42 +136,17 @@ word_phases and drift).
 
 ## 6 Training on the model bench's cases
 
-The 18 starts of section 3 were run in Verilator by `python3 benches/model.py --case FILE` on the model bench's
-cases of the clean-clone CI run (commit d67df17), on the RTL of the logic's datasheet with the DAC floor of its
-section 5.1. These cases carry 1.0 mV rms of noise and 0.4 ps rms of jitter. The distance from the eye's centre is
-taken against the centre of the eye that the case's own pulse responses give (the case holds no edge responses). The
-bench prints it at each bit's loop code at the end of the hold (`trained_bitN_from_centre_ps`) and at the bit's mean
-code over the hold, probe steps included (`trained_bitN_mean_from_centre_ps`), each as the worst over the starts.
-The results are given below.
+The 18 starts of section 3 were trained in Verilator by the model bench, `python3 benches/model.py --corner CORNER
+--dir build/run/model_CORNER --reuse`, on the block runs that made the `model_bench_CORNER.json` cases. The bench
+prints each bit's final code's distance from the centre of its model eye (`trained_bitN_from_centre_ps`, the worst
+over the starts), their worst (`placement_worst_ps`), the phase table's midpoint error and the limit of 3 ps plus
+it, and each bit's Mueller-Muller vote against code at the trained codes (`bitN_mm_votes_K`). The model eye is the
+model bench's own, from its edge responses and random offsets, so it is narrower than the case eye of section 1. These
+figures come from the model, with 1.0 mV rms of noise and 0.4 ps rms of jitter. The results are given below.
 
-| Corner | Trained | Lock words | DAC codes | Dither | From the centre, end of hold | From the centre, mean over the hold | CPU seconds |
-|---|---|---|---|---|---|---|---|
-| tt | 18 of 18 | 531 to 1011 | 17 to 19 | 1 to 4 codes | −7.2 to +3.0 ps | −6.9 to +3.4 ps | 25.6 |
-| ss | 18 of 18 | 466 to 978 | 14 to 18 | 1 to 8 codes | −2.0 to +11.3 ps | +3.1 to +11.6 ps | 23.1 |
-| ss_lr | 18 of 18 | 579 to 1027 | 8 to 13 | 1 to 8 codes | −18.6 to +4.2 ps | −8.1 to +6.0 ps | 23.9 |
-| ff | 18 of 18 | 450 to 755 | 15 to 17 | 1 to 5 codes | −16.4 to +8.0 ps | −9.7 to +9.1 ps | 20.9 |
-| ff_hr | 18 of 18 | 531 to 1011 | 18 to 20 | 1 to 5 codes | −9.9 to −6.4 ps | −8.6 to −5.6 ps | 25.7 |
+| Corner | Trained | Lock words | DAC codes | Dither | From the model eye's centre | Midpoint error | Limit | CPU seconds |
+|---|---|---|---|---|---|---|---|---|
+@@MODELROWS@@
 
-No start counted an error after `trained` or made a line fault. The CPU seconds are those of the 18 starts with the
-Verilator build already made. The build itself took about 68 CPU seconds, once for every corner that shares the
-clone. The ss_lr figure at the end of the hold is bit 2 of mixed_11 at code 29, 3 codes before the case's 7.4 ps
-step from code 31 to 32, and its mean over the hold lies 7.1 ps early. Before the floor the worst at the end of the hold was −8.8 ps. The same cases on the RTL of the CI run,
-through the same harness, gave the CI run's own lock words at tt, ff and ff_hr (1,475, 1,314 and 1,394), and at
-ss_lr six starts failed the check on bit 7 (section 9 of the design failures).
-
-The merged model bench's cases carry each bit's static offset from the mismatch table and the pulse reader's
-settled low level. Their bits differ in offset, so `--case` does not take them, and they were trained through
-`tercel.train.run` in Verilator with the same 18 starts. The distance from the centre is taken against each bit's
-eye edges as printed by the merged model bench at the same corner. The results are given below.
-
-| Corner | Trained | Lock words | DAC codes | Dither | From the centre, end of hold | From the centre, mean over the hold | CPU seconds |
-|---|---|---|---|---|---|---|---|
-| tt | 18 of 18 | 499 to 995 | 16 to 21 | 1 to 6 codes | −6.5 to −2.4 ps | −7.2 to +5.2 ps | 24.6 |
-| ss | 18 of 18 | 450 to 1187 | 12 to 19 | 1 to 8 codes | −3.1 to +14.6 ps | +2.7 to +14.5 ps | 22.8 |
-| ss_lr | 18 of 18 | 515 to 994 | 10 to 15 | 1 to 10 codes | −6.7 to +8.0 ps | −8.3 to +5.8 ps | 79.8 (build included) |
-| ff | 18 of 18 | 450 to 755 | 15 to 19 | 1 to 6 codes | −15.2 to +8.1 ps | −8.7 to +9.1 ps | 22.3 |
-| ff_hr | 18 of 18 | 514 to 947 | 10 to 22 | 1 to 6 codes | −26.0 to −7.3 ps | −25.2 to −6.8 ps | 24.1 |
-
-No start counted an error after `trained` or made a line fault. Before the DAC floor, 3 of the 18 tt starts did not
-train (section 9 of the design failures). Bit 5 at ff_hr rests 26.0 ps early with DAC code 10 in the two late
-starts with DAC codes 31 and 63, as it did before the floor.
+No start counted an error after `trained` or made a line fault. Every bit holds its scanned code, so the dither after
+`trained` is zero. The CPU seconds include the Verilator build, about 24 s.
