@@ -296,3 +296,73 @@ are those whose fix lies in the lane measurements.
      - logic bench ``word_phases`` case, with words changing at every phase of the word period and skew between
        bits
      - covered
+   * - 32
+     - The data-level climb rests anywhere on the level's flat top, up to 18.4 ps from the eye's centre in 314
+       trainings on unseen tt cases, with `trained` raised while a bit sits 17 to 23 ps late.
+     - high
+     - Each bit is placed by an eye scan of all 64 codes that counts the PRBS checker's errors and takes the midpoint
+       of the longest open run; the climb is removed.
+     - logic bench placement check on every case (``placement_worst_ps``); model bench ``placement_worst_ps`` over
+       18 starts at each corner with a case
+     - covered at tt, ss, ss_lr and ff_hr within 3 ps plus the phase table's midpoint error (worst -5.4 ps on the
+       model bench's cases, +5.5 ps on the logic bench's); pending: the midpoint error itself (row 40)
+   * - 33
+     - A DAC floor taken from the other bits lets dead bits stop live ones.
+     - medium
+     - The floor is removed. A bit that fails its scan fails alone and takes no part in level, sweep, lock or check,
+       and training ends with ``train_fail`` once the others have passed.
+     - logic bench ``dead_bits`` (two and four dead bits) and ``stuck_low``
+     - covered
+   * - 34
+     - The logic bench cannot fail on placement, and runs one open-eye channel and two of four word phases.
+     - high
+     - A placement limit on each final code (3 ps plus the case's midpoint error); model-bench cases with duty error
+       and per-bit offsets at tt, ss, ss_lr and ff_hr; asymmetry zero and reversed; a marginal eye; dead bits; all
+       four word phases; two drifts with their errors printed. A planted slip is caught.
+     - logic bench; ``tests/test_logic_placement.py`` with ``tests/cases/placement_slip.patch``
+     - covered; drift listed as a miss (row 41)
+   * - 37
+     - The logic is larger and deeper than a 2 ns clock needs.
+     - medium
+     - The climb's multipliers and probe are removed with the scan. Shared popcounts, a register between vote and
+       filter and shorter counters are not done yet.
+     - ``make sta`` cell and flip-flop counts (doc/logic.md, section 8)
+     - pending: 41,494 mapped cells and 5,423 flip-flops against 43,883 and 5,186 before
+   * - 38
+     - A share of ones above a fixed fraction of the level cannot see the eye's edges.
+     - high
+     - The scan counts the self-seeded PRBS7 checker's errors at each code and needs exactly two open runs of at
+       least 8 codes, one a UI, since the 64 codes span two UIs.
+     - logic bench ``asymmetry`` (the +1/-1 asymmetry zero and reversed), ``closed_eye``, ``stuck_low``
+     - covered
+   * - 39
+     - The Mueller-Muller vote is zero away from the data level, so a sweep with the level elsewhere measures nothing.
+     - high
+     - The level is found at the scanned code first and held while the votes are counted at the scanned code and 4
+       codes either side; bias and loop sign come from that sweep.
+     - SWEEP registers read by the logic bench; model bench ``bitN_mm_votes_K`` at every corner with a case
+     - covered; every bit holds at tt, ss, ss_lr and ff_hr (slopes below TRACK)
+   * - 40
+     - The midpoint is taken in codes, and the phase table's nonlinearity moves it by up to 10 ps from the time
+       midpoint.
+     - high
+     - A linearity target for the interpolator; until then the placement limit carries the table's midpoint error.
+     - model bench ``phase_midpoint_error_ps``; logic bench ``midpoint_error_ps`` of each case
+     - pending: +5.1 (tt), +10.1 (ss), -6.8 (ss_lr) and +6.4 ps (ff_hr) on this revision's cases, -8.3 ps on
+       ``model_tt.json``
+   * - 41
+     - A held phase has no room for drift.
+     - high
+     - The clock path's drift against the data path from 0 to 105 °C must be measured, and a holding bit must fit
+       it.
+     - logic bench ``drift`` case at 15 ps until the drift is measured
+     - pending: every bit holds, so 15 ps of drift leaves bits 10.1 to 19.9 ps from the centre (no PRBS error); the
+       drift has not been measured
+   * - 43
+     - The logic misses its 2 ns clock by about 1 ns at the slow corner.
+     - high
+     - Pipeline the vote, filter and counter paths, share popcounts, shorten counters, and meet 2 ns on the
+       synthesised netlist.
+     - ``make sta`` (OpenSTA on the synthesised netlist at the slow corner)
+     - pending: worst setup slack -1,306.5 ps at 2 ns on the unbuffered netlist (-982.0 ps before the eye scan),
+       led by the start pulse's fanout of 661; the paths are not pipelined

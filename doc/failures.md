@@ -412,6 +412,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   needs, so the drift of the clock path must be measured and fitted in the timing margin. The case stays in as a
   listed miss.
 
+- `make sta` maps the logic onto the asap7 RVT SS libraries and gives a worst setup slack of -1,306.5 ps at 2 ns,
+  against -982.0 ps for the RTL before the eye scan. The worst path starts at the start pulse, whose output drives
+  661 loads without a buffer tree and takes 1,871 ps alone, and ends in the scan's run registers. The vote, filter
+  and counter paths have not been pipelined and the popcounts are not shared, so the slow-corner timing is not met.
+
 ## 10 Model
 
 - The slicer aperture deck found no operating point at ss_lr. The sine that drives clk_c2c starts at its mean, so

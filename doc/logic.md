@@ -155,9 +155,9 @@ A word with more than 8 mismatches is taken as lost alignment, and the next word
 checker runs through the scan as well, where only its per-word error count is used, and it is cleared before the
 check.
 
-On the model cases of the logic bench the training takes 1,599 to 1,622 words from the start write to `trained`:
-about 10 to settle and choose the edge, 930 for the scan, 20 to 40 to reach the scanned code, 86 for the level, 135
-for the sweep, 64 to 128 to lock and 257 for the check.
+On every model case of the logic bench and the model bench the training takes 1,596 to 1,622 words from the start
+write to `trained`, of the 2,000 allowed. The scan takes about 930 of them, the level search and its 32 words 86,
+the sweep about 135, and the lock window and the check at least 64 and 257.
 
 ## 5 Placement
 
@@ -177,8 +177,9 @@ The scanned code is the midpoint of the longest run, counted in codes from its f
 number of codes has its midpoint between two codes, and it is rounded towards the end whose closed neighbour counted
 fewer errors, because that neighbour lies nearer the eye's edge. The midpoint is taken in codes, so the phase
 table's integral nonlinearity moves it from the eye's centre in time. On the logic bench's cases that error is
--8.3 ps (tt) and +10.1 ps (ss) for the worst run of 20 to 24 codes, which is why the placement limit of the logic
-bench is 3 ps plus that error.
+-8.3 ps for `model_tt.json`, and +5.1 (tt), +10.1 (ss), -6.8 (ss_lr) and +6.4 ps (ff_hr) for the model bench's
+cases of this revision, each the worst run of 20 to 24 codes. The placement limit of the logic bench is therefore
+3 ps plus that error.
 
 ### 5.2 Data level
 
@@ -205,24 +206,41 @@ slope the restoring vote 2 codes from the scanned code is 30, which is the dead 
 update at the level (about 11 votes for about 120 votes an update). A bit below it holds its scanned code, and the
 drift of the clock path against the data path must then fit inside its timing margin until the next training.
 
-The vote against code was measured by the RTL's own sweep on the model cases, and by the model bench from the case
-at the trained codes with the trained DAC codes held (`bitN_mm_votes_K`). The slope sums of the RTL's sweep are given
-below, for the start unstable_dac63. No bit at tt or ss reaches 900, so every bit holds its scanned code there. The
-model bench's curves at the final DAC codes reach 395 at tt and 340 at ss, because the votes swing between about -64
-and +30 within the nine codes wherever the level sits at the threshold's edge. That is a slope of the vote's mean,
-not a restoring force that holds against its noise within a code or two.
+The vote against code was measured by the RTL's own sweep in the model bench's training on its cases, and by the
+model bench from each case at the trained codes with the trained DAC codes held (`bitN_mm_votes_K` and
+`bitN_mm_vote_slope`). The slope sums of the RTL's sweep in the first start (unstable_dac0) are given below. No bit at
+any corner with a case reaches 900, so every bit holds its scanned code. The model bench's slope sums at the final
+DAC codes reach 546 (tt), 340 (ss), 212 (ss_lr) and 402 (ff_hr). In both, the votes swing between about -64 and +30
+within the nine codes wherever the threshold sits at the edge of the level's spread, so the slope is that of the
+vote's mean and is no restoring force within a code or two. tt, ss and ss_lr give both signs of slope among the
+bits, so no single loop sign could serve.
 
-| Corner | Slope sums of bits 0 to 7 | Largest size | Bits tracking |
+| Corner | Slope sums of bits 0 to 7 (RTL sweep) | Largest size | Bits tracking |
 |---|---|---|---|
-| tt | -69, 1, 201, 221, -4, -85, -2, -47 | 221 | none |
+| tt | 553, -122, 459, 566, 357, 301, 356, 421 | 566 | none |
 | ss | -125, -350, -48, 283, -292, -328, 20, 284 | 350 | none |
+| ss_lr | -4, 317, 112, 167, 86, -24, 248, 107 | 317 | none |
+| ff_hr | 394, 76, 412, 407, 95, 256, 303, 245 | 412 | none |
+
+The ss and ff corners without their own resistor scaling were not run, because no case was made for them.
 
 ### 5.4 Placement on the model cases
 
 The placement of each bit's final code was checked against the centre of its eye in each case, as found from the
-case's own pulse responses, crosstalk and PRBS7 streams without noise (`tercel.placement.case_eyes`). The results of
-the logic bench are given in the logic bench's datasheet, and those of the model bench's 18 starts at each corner in
-its section 6.
+case's own pulse responses, crosstalk and PRBS7 streams without noise (`tercel.placement.case_eyes`), and by the
+model bench against its model eye. The results are summarised below from the logic bench's datasheet (sections 5
+and 6). Every figure comes from the model, with 1.0 mV rms of noise and 0.4 ps rms of jitter.
+
+| Case | Run | From the eye's centre | Limit |
+|---|---|---|---|
+| `model_tt.json`, every start and changed case | logic bench | +0.6 to +5.5 ps | 11.3 ps |
+| `model_bench_tt.json` | model bench, 18 starts | -3.4 to +3.6 ps | 8.1 ps |
+| `model_bench_ss.json` | model bench, 18 starts | -5.4 to +1.1 ps | 13.1 ps |
+| `model_bench_ss_lr.json` | model bench, 18 starts | -1.8 to +4.0 ps | 9.8 ps |
+| `model_bench_ff_hr.json` | model bench, 18 starts | -2.6 to +5.0 ps | 9.4 ps |
+
+The placement rests inside 3 ps plus the midpoint error on every case. The midpoint error itself, up to 10.1 ps, is
+the phase table's, and is left to the interpolator's linearity target.
 
 ## 6 Rules
 
@@ -271,4 +289,19 @@ the logic's cocotb bench.
 
 ## 8 Timing
 
-@@TIMING@@
+`make sta` maps the logic with yosys onto the asap7sc7p5t RVT SS libraries of the OpenROAD-flow-scripts platform
+(flip-flops by `dfflibmap`, the rest by ABC with its buffering and sizing), and times the netlist with OpenSTA at
+2 ns on `wclk` and 0.5 ns on `clk2g` with ideal clocks and no wires. The receive buses and `rst_n` are taken as
+false paths. The results before the eye scan (the RTL of commit 4d4962e) and with it are given below. Synthesis
+took about 85 CPU seconds and timing 7.
+
+| RTL | Cells | Flip-flops | Worst setup slack | Total negative slack |
+|---|---|---|---|---|
+| data-level climb (4d4962e) | 43 883 | 5 186 | -982.0 ps | -365 500 ps |
+| eye scan (this revision) | 41 494 | 5 423 | -1 306.5 ps | -1 972 685 ps |
+
+The netlist carries no buffer tree on a flip-flop's output, because ABC buffers only inside the logic it maps. The
+worst path with the eye scan starts at the start pulse in tercel_regs, whose output drives 661 loads and takes
+1 871 ps alone, and ends 1 381 ps later in the scan's run registers. The slack therefore says little about logic
+depth until the flow has buffered the high-fanout nets. The climb's multipliers are gone with the scan, but the
+vote, filter and counter paths have not been pipelined, and the logic does not yet meet 2 ns here.

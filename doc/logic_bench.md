@@ -101,7 +101,7 @@ The cases are given below.
 | extreme_starts | four starts of the list in section 3 (unstable_dac63, early_dac63, late_dac0, mixed_22) on `model_tt.json` | every start trains within 2000 words and holds 256 words with no error after `trained`, no line fault, a DAC code inside 1 to 62 and every bit inside the placement limit |
 | corners | each `model_bench_CORNER.json`, every bit half a UI from its h(-1) = h(+1) instant with DAC code 63 | the same |
 | asymmetry | `model_tt.json` with every bit's +1/-1 asymmetry set to zero, and reversed, DAC code 0 | the same |
-| marginal_eye | `model_tt.json` with 20 mV rms of noise, DAC code 63, which shortens the open runs to 18 to 26 codes | the same |
+| marginal_eye | `model_tt.json` with 20 mV rms of noise, DAC code 63, which shortens the open runs from 27 to 30 codes to 19 to 26 | the same |
 | closed_eye | the closed-eye case | `train_fail` is raised and `trained` never is |
 | stuck_low | bit 5 sends only zeros | `train_fail` is raised, `trained` never is, and bit 5 fails its scan |
 | dead_bits | bits 2 and 5, then bits 1, 3, 5 and 7, send only zeros, DAC code 63 | `train_fail` is raised, `trained` never is, no dead bit passes its scan, every live bit locks inside the placement limit |
@@ -116,23 +116,29 @@ check to fail while the PRBS check stays clean.
 
 ## 5 Results
 
-The bench was last run on the RTL of the logic's datasheet, with the backward-step rule of its section 5.1 and the
-DAC loop's two-code steps and floor, with the case `model_tt.json`. It took 105 CPU seconds and printed `failures = 0`,
-`closed_eye_flagged = 1` and `reset_unknown_outputs = 0`. The results of each case are given below.
+The bench was last run (`python3 benches/logic.py --dir build/run/logic`) on the RTL of the logic's datasheet, with
+the eye scan, the level search and the vote sweep. It took 276 CPU seconds and printed `failures = 0`,
+`listed_misses = 1` (drift), `closed_eye_flagged = 1`, `reset_unknown_outputs = 0`, `placement_worst_ps = +19.9`
+(the drift case) and `placement_worst_without_drift_ps = +6.5`. Every figure comes from the model, with the noise
+and jitter of each case. The results of each case are given below.
 
 | Case | Result | Figures |
 |---|---|---|
-| extreme_starts | pass | trained in 483 to 931 words, no error after `trained`, DAC codes 9 to 10, dither 1 to 4 codes |
-| closed_eye | pass | `train_fail` raised when the check timed out, DAC codes 1 to 3 |
-| stuck_low | pass | `train_fail` raised, bit 5 never locked |
+| extreme_starts | pass | trained in 1 599 to 1 614 words, no error after `trained`, DAC codes 9 to 11, no dither, +0.6 to +4.9 ps from the centre against 11.3 ps |
+| corners | pass | trained in 1 598 to 1 615 words; from the centre -3.5 to +0.1 ps (tt, limit 8.1), -5.2 to +1.5 (ss, 13.1), -2.1 to +2.9 (ss_lr, 9.8) and -2.5 to +1.7 ps (ff_hr, 9.4) |
+| asymmetry | pass | trained in 1 622 words with the asymmetry zero and reversed, +0.7 to +5.5 ps from the centre |
+| marginal_eye | pass | trained in 1 619 words with open runs of 19 to 26 codes, +0.6 to +6.5 ps from the centre |
+| closed_eye | pass | no bit passed its scan, `train_fail` raised right after it |
+| stuck_low | pass | bit 5 failed its scan, the others locked, `train_fail` raised after the check |
+| dead_bits | pass | the dead bits failed their scans, every live bit locked within +0.6 to +4.8 ps of the centre, `train_fail` raised after the check |
 | pinned_level | pass | no bit locked with its DAC code at 0 or at 63 |
-| word_phases | pass | trained in 563 words at both shifts, every bit took the edge its word clock names, dither 1 to 5 codes over 64 words |
-| drift | pass | trained in 563 words and tracked the drift (DAC codes ending at 7 to 9) with no error in the RTL's checkers or in the decisions |
+| word_phases | pass | all four shifts trained in 1 622 words, every bit took the edge its word clock names |
+| drift | listed miss | no error in the RTL's checkers or in the decisions over 1 024 words of drift, but the bits hold their codes, so they end +15.6 to +19.9 ps (late drift) and -10.1 to -14.4 ps (early drift) from the centre against 11.3 ps |
 
-No line fault was seen in any case. The largest dither after `trained` without drift was 4 codes peak to peak
-(late_dac0 bit 4), which includes the climb's own step between c and c + 1. With the planted fault
-`faults/logic_vote_sign.patch` applied to a copy, the same bench printed `failures = 3` (extreme_starts,
-word_phases and drift).
+No line fault was seen in any case, and no bit tracked, so the phase codes stayed still after `trained`. With the
+planted fault `faults/logic_vote_sign.patch` applied to a copy, two starts on `model_tt.json` trained with no error
+but left bits up to 17.7 ps from the centre, so every placed case fails its check. The planted slip of
+`tests/cases/placement_slip.patch` is caught by `tests/test_logic_placement.py` in the same way.
 
 ## 6 Training on the model bench's cases
 
@@ -146,7 +152,12 @@ figures come from the model, with 1.0 mV rms of noise and 0.4 ps rms of jitter. 
 
 | Corner | Trained | Lock words | DAC codes | Dither | From the model eye's centre | Midpoint error | Limit | CPU seconds |
 |---|---|---|---|---|---|---|---|---|
-@@MODELROWS@@
+| tt | 18 of 18 | 1 608 to 1 618 | 16 to 21 | 0 | -3.4 to +3.6 ps | +5.1 ps | 8.1 ps | 43.6 |
+| ss | 18 of 18 | 1 604 to 1 620 | 15 to 19 | 0 | -5.4 to +1.1 ps | +10.1 ps | 13.1 ps | 36.4 |
+| ss_lr | 18 of 18 | 1 596 to 1 610 | 11 to 15 | 0 | -1.8 to +4.0 ps | -6.8 ps | 9.8 ps | 37.7 |
+| ff_hr | 18 of 18 | 1 598 to 1 612 | 17 to 22 | 0 | -2.6 to +5.0 ps | +6.4 ps | 9.4 ps | 37.3 |
 
 No start counted an error after `trained` or made a line fault. Every bit holds its scanned code, so the dither after
-`trained` is zero. The CPU seconds include the Verilator build, about 24 s.
+`trained` is zero. The CPU seconds are those of the 18 starts (`cpu_training_s`), with the Verilator build already
+made. The model eye's width is 44.6 ps (tt), 40.2 (ss), 39.9 (ss_lr) and 46.6 ps (ff_hr) at its narrowest bit. The
+ss and ff corners were not run, because no case was made for them.
