@@ -292,8 +292,8 @@ the logic's cocotb bench.
 `make sta` maps the logic with yosys onto the asap7sc7p5t RVT SS libraries of the OpenROAD-flow-scripts platform
 (flip-flops by `dfflibmap`, the rest by ABC with its buffering and sizing), and times the netlist with OpenSTA at
 2 ns on `wclk` and 0.5 ns on `clk2g` with ideal clocks and no wires. The receive buses and `rst_n` are taken as
-false paths. The results before the eye scan (the RTL of commit 4d4962e) and with it are given below. Synthesis
-took about 85 CPU seconds and timing 7.
+false paths. The results before the eye scan (the RTL of commit 4d4962e, run in `build/sta_main`) and with it
+(`build/sta_final`) are given below. The target took 121 CPU seconds.
 
 | RTL | Cells | Flip-flops | Worst setup slack | Total negative slack |
 |---|---|---|---|---|
