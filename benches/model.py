@@ -30,8 +30,7 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 def own_runs(runner, vdd):
     responses = blocks.pulses(runner, vdd)
-    delays = blocks.edges(runner, vdd)
-    crossings = blocks.crossings(runner, vdd)
+    delays, crossings = blocks.crossings_and_edges(runner, vdd)
     clock, _ = blocks.clock_and_aperture(runner, vdd)
     return responses, (delays, crossings), clock
 

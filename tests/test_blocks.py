@@ -242,6 +242,22 @@ def test_missing_edge_fails():
         blocks.read_edges(time, record, 0.7, bits)
 
 
+def test_edges_before_first_are_not_read():
+    # the record starts on the wrong level and crosses over in the first slot
+    time, record, bits = serial_record({(1, 1): -6 * PS})
+    start = time < blocks.slot(1)
+    record[start] = np.where(time[start] < blocks.slot(0), 0.0, record[start])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_edges(time, record, 0.7, bits)
+    delays = blocks.read_edges(time, record, 0.7, bits, blocks.slot(2))
+    assert delays[(1, 1)] == pytest.approx(-6 * PS, abs=0.1 * PS)
+
+
+def test_crossing_pattern_holds_every_serialiser_edge():
+    kinds = {(direction, length) for _, direction, length in blocks.runs_before(blocks.crossing_pattern())}
+    assert kinds == {(direction, length) for direction in (0, 1) for length in range(1, blocks.LONG_RUN + 1)}
+
+
 # ---------------------------------------------------------------------------
 # Crossings at the slicer input
 # ---------------------------------------------------------------------------
@@ -326,3 +342,67 @@ def test_clock_code_sources_hold_the_code(code):
         assert f"V{f't{j}_b':<9} {f't{j}_b':<8} 0  {0 if bit else 0.7}" in lines
     assert any(line.startswith("Vsi_b") and line.endswith(f"{0 if si else 0.7}") for line in lines)
     assert lines[-1].startswith(".tran")
+
+
+# ---------------------------------------------------------------------------
+# Clock line crosstalk
+# ---------------------------------------------------------------------------
+def moved_clock(moves, offset=94.1 * PS, stop=4.5e-9):
+    """CK whose rises from 3 ns on are moved by moves, one a period, from the ideal grid."""
+    time = np.arange(0.0, stop, 0.25 * PS)
+    first = int(np.ceil((blocks.CLOCK_CODE_FROM - blocks.START - offset) / blocks.PERIOD))
+    rises = blocks.START + offset + blocks.PERIOD * np.arange(first - 4, first + len(moves) + 2)
+    rises[4:4 + len(moves)] += moves
+    clock = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip(0.5 + (time - rise) / (10 * PS), 0, 1)
+        down = np.clip(0.5 - (time - rise - blocks.PERIOD / 2) / (10 * PS), 0, 1)
+        clock = np.maximum(clock, np.minimum(up, down))
+    return time, 0.7 * clock
+
+
+def test_grid_residuals_hold_each_edges_move():
+    moves = np.array([0, 1.0, -0.5, 0, 2.0, 0, 0, -1.0, 0, 0, 0.5]) * PS
+    time, ck = moved_clock(moves)
+    residuals = blocks.grid_residuals(time, ck, 0.7, blocks.CLOCK_CODE_FROM, moves.size)
+    assert residuals - residuals[0] == pytest.approx(moves, abs=0.02 * PS)
+    assert blocks.edge_spread(residuals) == pytest.approx(3.0 * PS, abs=0.02 * PS)
+
+
+def test_grid_residuals_refuse_a_missing_rise():
+    time, ck = moved_clock(np.zeros(11))
+    held = (time > 3.3e-9) & (time < 3.45e-9)
+    ck[held] = 0.0
+    with pytest.raises(blocks.BlockError):
+        blocks.grid_residuals(time, ck, 0.7, blocks.CLOCK_CODE_FROM, 11)
+    with pytest.raises(blocks.BlockError):
+        blocks.grid_residuals(time, ck, 0.7, blocks.CLOCK_CODE_FROM, 40)
+
+
+def test_crosstalk_counts_only_what_the_neighbours_add():
+    quiet = np.array([0.0, 0.4, -0.3, 0.2, 0.0, -0.4]) * PS
+    added = np.array([0.0, 1.5, -0.5, 0.0, 0.5, -0.5]) * PS
+    # a common shift of every edge is not jitter
+    switching = quiet + added + 3 * PS
+    assert blocks.crosstalk_move(switching, quiet) == pytest.approx(1.5 * PS - np.mean(added), abs=1e-16)
+    assert blocks.crosstalk_move(quiet, quiet) == 0.0
+    # the sign of the move does not matter, its size does
+    assert blocks.crosstalk_move(quiet - added, quiet) == pytest.approx(1.5 * PS - np.mean(added), abs=1e-16)
+
+
+def test_crosstalk_refuses_unmatched_or_missing_edges():
+    with pytest.raises(blocks.BlockError):
+        blocks.crosstalk_move(np.zeros(5), np.zeros(6))
+    with pytest.raises(blocks.BlockError):
+        blocks.crosstalk_move(np.array([0.0, np.nan]), np.zeros(2))
+
+
+def test_quiet_clock_sources_hold_the_neighbours_low():
+    switching = blocks.clock_code_sources(0.7, 23).splitlines()
+    quiet = blocks.clock_code_sources(0.7, 23, quiet=True).splitlines()
+    for name in ("Vca", "Vcb"):
+        assert any(line.startswith(name) and line.count("p ") > 10 for line in switching)
+        line = next(line for line in quiet if line.startswith(name))
+        assert line.endswith("pwl(0.00p 0)")
+    assert [line for line in switching if not line.startswith(("Vca", "Vcb"))] == \
+        [line for line in quiet if not line.startswith(("Vca", "Vcb"))]

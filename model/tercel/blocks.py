@@ -4,7 +4,7 @@
 import dataclasses
 import os
 import pathlib
-import time
+import sys
 
 import numpy as np
 
@@ -153,8 +153,9 @@ def pulse_sources(vdd):
 class Runner:
     """Runs decks at one corner in their own folders and keeps the CPU seconds of each."""
 
-    def __init__(self, corner, folder, reuse=False):
+    def __init__(self, corner, folder, reuse=False, progress=None):
         self.corner = corner
+        self.progress = sys.stderr if progress is None else progress
         self.reuse = reuse
         self.folder = pathlib.Path(folder)
         self.header = os.environ.get("SIGNOFF_HEADER")
@@ -175,9 +176,16 @@ class Runner:
             log = done.read_text()
             sim.check_log(log)
             return folder, log
-        log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name,
-                      cpu=self.cpu)
+        self.report(f"block run {name} at {self.corner} started")
+        try:
+            log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name,
+                          cpu=self.cpu)
+        finally:
+            self.report(f"block run {name} at {self.corner} ended, {self.cpu.get(name, float('nan')):.1f} CPU s")
         return folder, log
+
+    def report(self, line):
+        print(line, file=self.progress, flush=True)
 
 
 # ---------------------------------------------------------------------------
@@ -326,14 +334,17 @@ def edge_sources(vdd):
     return "\n".join(lines) + "\n"
 
 
-def read_edges(t, serial, vdd, bits):
-    """Delay of each (direction, run) edge at the serialiser's output against the long-run edge of its direction."""
+def read_edges(t, serial, vdd, bits, first=0.0):
+    """Delay of each (direction, run) edge at the serialiser's output against the long-run edge of its direction.
+
+    Crossings before first, where a run may still leave its operating point, are not read."""
     t = checks.floats("edge time", t, BlockError)
     serial = checks.floats("serialiser output", serial, BlockError)
     if t.size != serial.size:
         raise BlockError("edge record axes differ in length")
     crossings = np.sort(np.concatenate([eye.crossings(t, serial, vdd / 2, "rise"),
                                         eye.crossings(t, serial, vdd / 2, "fall")]))
+    crossings = crossings[crossings > first]
     transitions = runs_before(bits)
     if crossings.size != len(transitions):
         raise BlockError(f"{crossings.size} crossings at the serialiser output for {len(transitions)} transitions")
@@ -432,10 +443,22 @@ def read_crossings(t, v, bits):
     return {key: float(np.mean(values)) for key, values in times.items()}
 
 
-def crossings(runner, vdd):
+def crossing_record(runner, vdd):
     folder, _ = runner.run("crossings", "benches/lane_pulse.sp", {"pulse_sources.inc": crossing_sources(vdd)})
-    data = raw.read(folder / "pulse.raw")
+    return raw.read(folder / "pulse.raw")
+
+
+def crossings(runner, vdd):
+    data = crossing_record(runner, vdd)
     return read_crossings(data["time"], data["v(dp)"] - data["v(dn)"], crossing_pattern())
+
+
+def crossings_and_edges(runner, vdd):
+    """Serialiser edges at tx_mux4's output and crossings at the slicer input, both from the crossing run."""
+    data = crossing_record(runner, vdd)
+    bits = crossing_pattern()
+    delays = read_edges(data["time"], data["v(serial)"], vdd, bits, slot(CROSSING_LEAD // 2))
+    return delays, read_crossings(data["time"], data["v(dp)"] - data["v(dn)"], bits)
 
 
 # ---------------------------------------------------------------------------
@@ -451,12 +474,16 @@ CLOCK_CODE_FROM = 3e-9
 CLOCK_CODE_STOP = 4.5e-9
 
 
-def clock_code_sources(vdd, code, stop=CLOCK_CODE_STOP):
+def clock_code_sources(vdd, code, stop=CLOCK_CODE_STOP, quiet=False):
+    """Sources of the clock run at one code, its clock line's neighbours sending PRBS7 or held at zero."""
     slots = int(np.ceil(stop / UI)) + 8
     lead = START - NEIGHBOUR_LEAD
+    neighbour_a, neighbour_b = prbs.prbs7(slots, SEED_CA), prbs.prbs7(slots, SEED_CB)
+    if quiet:
+        neighbour_a, neighbour_b = np.zeros_like(neighbour_a), np.zeros_like(neighbour_b)
     lines = [txbench.clock_pulse("fc", "fc_src", START, PERIOD, vdd=f"{vdd}"),
-             serial_pwl("ca", "ca_src", prbs.prbs7(slots, SEED_CA), lead, vdd),
-             serial_pwl("cb", "cb_src", prbs.prbs7(slots, SEED_CB), lead, vdd)]
+             serial_pwl("ca", "ca_src", neighbour_a, lead, vdd),
+             serial_pwl("cb", "cb_src", neighbour_b, lead, vdd)]
     therm, si, sq = picode.code_lines(code)
     lines += [level(f"t{j}_b", f"t{j}_b", not bit, vdd) for j, bit in enumerate(therm)]
     lines += [level("si_b", "si_b", not si, vdd), level("sq_b", "sq_b", not sq, vdd)]
@@ -479,6 +506,56 @@ def read_slicer_clock(t, ck, ckb, vdd, first):
     angles = 2 * np.pi * (rises - START) / PERIOD
     crossing = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) / (2 * np.pi) * PERIOD
     return float(crossing), float(np.mean(gaps) - UI)
+
+
+def grid_residuals(t, clock, vdd, first, count):
+    """The first count rises after first, each less its own place on the ideal period grid."""
+    rises = eye.crossings(t, clock, vdd / 2, "rise")
+    rises = rises[rises >= first]
+    if rises.size < count:
+        raise BlockError(f"{rises.size} clock rises after {first * 1e12:.0f} ps, {count} needed")
+    rises = rises[:count]
+    if np.any(np.abs(np.diff(rises) - PERIOD) > PERIOD / 4):
+        raise BlockError("a clock rise is missing or doubled, so the rises do not follow the period")
+    return rises - PERIOD * np.arange(count)
+
+
+def edge_spread(residuals):
+    """Peak-to-peak spread of edges about their ideal period grid."""
+    residuals = checks.floats("edge residuals", residuals, BlockError)
+    return float(np.ptp(residuals))
+
+
+def crosstalk_move(switching, quiet):
+    """Largest move of one edge from its mean place, counting only the part the switching neighbours add."""
+    switching = checks.floats("edges with switching neighbours", switching, BlockError)
+    quiet = checks.floats("edges with quiet neighbours", quiet, BlockError)
+    if switching.size != quiet.size:
+        raise BlockError(f"{switching.size} edges with switching neighbours against {quiet.size} with quiet ones")
+    moves = switching - quiet
+    return float(np.max(np.abs(moves - np.mean(moves))))
+
+
+# clock edges read by the crosstalk runs, from the same start as the clock run at a code
+CROSSTALK_EDGES = 11
+
+
+def clock_crosstalk(runner, vdd, code):
+    """Slicer clock edge spread with the clock line's neighbours switching and quiet, and the crosstalk's share."""
+    residuals = {}
+    for kind in ("switching", "quiet"):
+        folder, _ = runner.run(f"clock_{kind}{code}", "benches/clock_code.sp",
+                               {"clock_sources.inc": clock_code_sources(vdd, code, quiet=kind == "quiet")})
+        data = raw.read(folder / "clock.raw")
+        for pin in ("ck", "ckb"):
+            residuals[kind, pin] = grid_residuals(data["time"], data[f"v({pin})"], vdd, CLOCK_CODE_FROM,
+                                                  CROSSTALK_EDGES)
+    figures = {}
+    for pin in ("ck", "ckb"):
+        figures[f"{pin}_spread_switching"] = edge_spread(residuals["switching", pin])
+        figures[f"{pin}_spread_quiet"] = edge_spread(residuals["quiet", pin])
+        figures[f"{pin}_crosstalk"] = crosstalk_move(residuals["switching", pin], residuals["quiet", pin])
+    return figures
 
 
 def clock_at_code(runner, vdd, code):
