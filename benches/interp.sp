@@ -17,20 +17,37 @@ Vdes      vdes    0  {vdd}
 Vdd       vdd     0  {vdd}
 
 * ---------------------------------------------------------------------------
+* Quiet neighbour driver
+* ---------------------------------------------------------------------------
+* The output legs of tx_drv holding its pad low, the eight legs merged into
+* one of eight times the fins, a resistor of one eighth and eight times the
+* wire load. Its gates sit at the rails, where the predriver of a quiet
+* driver holds them, so the pad sees the same pull-down and capacitance.
+.subckt drv_low pad vdd vss
+Nupen     upen     vss  vdd   vdd  pmos_lvt l=20n nfin=2080   ; 8 x 260, enabled
+Nup       updrain  vdd  upen  vdd  pmos_lvt l=20n nfin=1040   ; 8 x 130, off
+Ndn       dndrain  vdd  dnen  vss  nmos_lvt l=20n nfin=768    ; 8 x 96, on
+Ndnen     dnen     vdd  vss   vss  nmos_lvt l=20n nfin=1536   ; 8 x 192, enabled
+Rup       updrain  pad  {303/8*rscale}
+Rdn       dndrain  pad  {310/8*rscale}
+Cupen     upen     vss  {8*0.15f*wscale}
+Cupdrain  updrain  vss  {8*0.15f*wscale}
+Cdnen     dnen     vss  {8*0.15f*wscale}
+Cdndrain  dndrain  vss  {8*0.15f*wscale}
+Cpad      pad      vss  {0.15f*wscale}
+.ends drv_low
+
+* ---------------------------------------------------------------------------
 * Forwarded clock and quiet neighbours
 * ---------------------------------------------------------------------------
 * The 50% crossings of fc_src rise at 100 ps + k * 125 ps, the time origin
 * shared with the lane deck.
 Vfc       fc_src  0  pulse(0 {vdd} 90p 20p 20p 42.5p 125p)
-Vca       ca_src  0  0
-Vcb       cb_src  0  0
 
 Xbfc      fc_src   fc_in   vbench 0  bench_buf
-Xbca      ca_src   ca_in   vbench 0  bench_buf
-Xbcb      cb_src   cb_in   vbench 0  bench_buf
 Xdrv_c    fc_in   on on on on on on on on  cpad_tx  vclk 0  tx_drv
-Xdrv_ca   ca_in   on on on on on on on on  ca_tx    vnbr 0  tx_drv
-Xdrv_cb   cb_in   on on on on on on on on  cb_tx    vnbr 0  tx_drv
+Xdrv_ca   ca_tx    vnbr 0  drv_low
+Xdrv_cb   cb_tx    vnbr 0  drv_low
 Xline_c   ca_tx cpad_tx cb_tx  ca_rx cpad_rx cb_rx  0  line8mm
 Xpad_ct   cpad_tx 0  pad_esd
 Xpad_cr   cpad_rx 0  pad_esd
@@ -403,9 +420,11 @@ Vfirst    first_ref  0  {first}
 * node, and 1e12 is not enough. With no .ic on the converters and dividers,
 * ss_lr also fails at 1e9, so the shunt is 1e8 as in the lane decks. KLU
 * finds the operating point in a quarter of the time that the default solver
-* takes.
+* takes. Gmin stepping is skipped, because at tt both its methods fail after
+* about 1,000 iterations before source stepping finds the point.
 .option rshunt=1e8
 .option klu
+.option gminsteps=0
 
 .control
 run

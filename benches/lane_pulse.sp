@@ -29,8 +29,11 @@ Vslc      vslc    0  {vdd}
 Vnbr      vnbr    0  {vdd}
 Vbench    vbench  0  {vdd}
 
-* the dynamic latch of tx_mux2 floats at DC, so every node gets a shunt
+* The dynamic latch of tx_mux2 floats at DC, so every node gets a shunt.
+* Gmin stepping fails here at tt before source stepping finds the operating
+* point, and skipping it cut the pulse run by 30% with the same responses.
 .option rshunt=1e8
+.option gminsteps=0
 
 .control
 run
