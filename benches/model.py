@@ -179,6 +179,8 @@ def model_figures(results, responses, clock, delays=None):
     voltage = lanemodel.worst(result.voltage_margin for result in results)
     if timing is not None:
         figures["timing_margin_ps"] = timing * 1e12
+    figures["timing_allowance_ps"] = lanemodel.MODEL_TIMING_ALLOWANCE * 1e12
+    figures["clock_crosstalk_ps"] = lanemodel.CLOCK_CROSSTALK * 1e12
     if voltage is not None:
         figures["voltage_margin_mv"] = voltage * 1e3
     distances = [result.lock_from_centre for result in results if result.eye.is_open]

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tercel import lanemodel
+from tercel import lanemodel, peak
 
 UI = lanemodel.UI
 PS = 1e-12
@@ -81,8 +81,15 @@ def test_closed_eye_has_no_edges_and_no_margin():
 # ---------------------------------------------------------------------------
 def test_timing_margin_takes_the_nearer_edge_less_the_allowances():
     eye = lanemodel.Eye(10 * PS, 60 * PS)
-    assert lanemodel.timing_margin(eye, 30 * PS) == pytest.approx(20 * PS - lanemodel.TIMING_ALLOWANCE)
-    assert lanemodel.timing_margin(eye, 45 * PS) == pytest.approx(15 * PS - lanemodel.TIMING_ALLOWANCE)
+    assert lanemodel.timing_margin(eye, 30 * PS) == pytest.approx(20 * PS - lanemodel.MODEL_TIMING_ALLOWANCE)
+    assert lanemodel.timing_margin(eye, 45 * PS) == pytest.approx(15 * PS - lanemodel.MODEL_TIMING_ALLOWANCE)
+
+
+def test_model_budget_holds_the_clock_crosstalk_and_the_lanes_does_not():
+    assert lanemodel.MODEL_TIMING_ALLOWANCE == pytest.approx(peak.TIMING_ALLOWANCE + lanemodel.CLOCK_CROSSTALK)
+    assert lanemodel.TIMING_ALLOWANCE == pytest.approx(peak.TIMING_ALLOWANCE)
+    assert peak.TIMING_ALLOWANCE == pytest.approx(13.1 * PS)
+    assert lanemodel.CLOCK_CROSSTALK == pytest.approx(1.91 * PS)
 
 
 def test_voltage_margin_is_the_nearer_level_less_42_mv():

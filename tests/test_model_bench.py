@@ -49,7 +49,10 @@ def figures_of(found, offset=0.0, random_offset=None):
 
 def test_open_eyes_print_every_margin():
     figures = figures_of(bench())
-    assert figures["timing_margin_ps"] == pytest.approx(UI / 2 / PS - 13.1, abs=0.1)
+    crosstalk = lanemodel.CLOCK_CROSSTALK / PS
+    assert figures["timing_margin_ps"] == pytest.approx(UI / 2 / PS - 13.1 - crosstalk, abs=0.1)
+    assert figures["timing_allowance_ps"] == pytest.approx(13.1 + crosstalk)
+    assert figures["clock_crosstalk_ps"] == pytest.approx(crosstalk)
     assert figures["voltage_margin_mv"] == pytest.approx(100 - 42.03, abs=0.1)
     assert figures["lock_from_centre_ps"] == pytest.approx(0.0, abs=0.1)
     assert all(f"bit{bit}_timing_margin_ps" in figures for bit in range(8))

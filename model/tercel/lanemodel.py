@@ -15,7 +15,16 @@ SKEWS = np.array([-12.0, -8.0, -5.0, -1.0, 2.0, 5.0, 9.0, 12.0]) * 1e-12
 RANDOM_OFFSETS = (15e-3, 10e-3)
 LINEAR_ITEMS = (4e-3, 10e-3, 7e-3, 3e-3)
 VOLTAGE_ALLOWANCE = math.hypot(*RANDOM_OFFSETS) + sum(LINEAR_ITEMS)
-TIMING_ALLOWANCE = peak.TIMING_ALLOWANCE
+
+# timing budget
+# The lane's slicer clock edges move with the clock line's switching neighbours,
+# which neither the phase table (quiet neighbours) nor a clock run's mean edge
+# shows. The model's margins take the largest such move of a CK or CKB edge over
+# the corners as a line of its own. The transistor lane sees its real edges, so
+# its margin, and the model side of the agreement with it, keep the other lines.
+TIMING_ALLOWANCE       = peak.TIMING_ALLOWANCE
+CLOCK_CROSSTALK        = 1.91e-12
+MODEL_TIMING_ALLOWANCE = TIMING_ALLOWANCE + CLOCK_CROSSTALK
 
 # sampling grid of the edge search
 SEARCH_STEP = 0.1e-12
@@ -170,7 +179,7 @@ def mm_lock(channel, skew=0.0):
     return peak.mm_lock(peak.Pulse(channel.time, channel.pulse, 0.0)) + skew
 
 
-def timing_margin(eye, instant, allowance=TIMING_ALLOWANCE):
+def timing_margin(eye, instant, allowance=MODEL_TIMING_ALLOWANCE):
     """Distance from instant to the nearer edge less the allowances; None for a closed eye."""
     if not eye.is_open:
         return None
