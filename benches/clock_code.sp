@@ -43,7 +43,6 @@ Vnbr      vnbr    0  {vdd}
 Vbench    vbench  0  {vdd}
 
 .option rshunt=1e8
-.option gminsteps=0
 
 .control
 run

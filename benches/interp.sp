@@ -420,11 +420,9 @@ Vfirst    first_ref  0  {first}
 * node, and 1e12 is not enough. With no .ic on the converters and dividers,
 * ss_lr also fails at 1e9, so the shunt is 1e8 as in the lane decks. KLU
 * finds the operating point in a quarter of the time that the default solver
-* takes. Gmin stepping is skipped, because at tt both its methods fail after
-* about 1,000 iterations before source stepping finds the point.
+* takes.
 .option rshunt=1e8
 .option klu
-.option gminsteps=0
 
 .control
 run

@@ -57,7 +57,6 @@ Xdes_d0   sd0 sd0b  ck4e ck4eb ck2 ck2b  qd0_0 qd0_1 qd0_2 qd0_3  vdes 0  rx_des
 Xdes_d1   sd1 sd1b  ck4o ck4ob ck2 ck2b  qd1_0 qd1_1 qd1_2 qd1_3  vdes 0  rx_des
 
 .option rshunt=1e9
-.option gminsteps=0
 
 .control
 run

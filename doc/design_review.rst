@@ -215,9 +215,11 @@ built, and the cases that held for the plan are kept here with their fix.
    * - R5
      - Quiet neighbours on the clock line hide about 2.3 ps of crosstalk jitter that the timing budget omits.
      - medium
-     - The clock line's neighbours are driven with PRBS7 in the lane deck, and the jitter is measured.
-     - lane bench ``clock_jitter_pp_ps`` against the quiet-neighbour phase table
-     - built; the jitter is not yet in the budget (pending)
+     - The clock line's neighbours are driven with PRBS7 in the lane deck. Clock runs at one code with the
+       neighbours switching and quiet separate the crosstalk, and its largest edge move over the corners
+       (1.91 ps at ss_lr) is a line of the model's timing budget.
+     - ``benches/clock_crosstalk.py`` at every corner, model bench ``clock_crosstalk_ps``
+     - covered
 
 3 Review of the first lane
 --------------------------

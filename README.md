@@ -81,14 +81,16 @@ over 20 seeds referred to the slicer input (`benches/mismatch.py`, run `build/ru
 |---|---|---|---|---|---|---|---|
 | slicer resolve, 20 mV (ps) | 34.3 | 44.9 | 44.1 | 27.5 | 28.0 | ≤ 50 | `benches/slicer.sp` |
 | interpolator monotonic | 1 | 1 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
-| interpolator largest step (ps) | 3.01 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
-| interpolator deck CPU (s) | 309 | 220 | 267 | 268 | 279 | | `benches/interp.sp` |
+| interpolator largest step (ps) | 3.07 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
+| interpolator deck CPU (s) | 296 | 220 | 224 | 286 | 275 | | `benches/interp.sp` |
 | DAC step at the slicer input (mV) | 5.17 to 5.49 | 5.05 to 5.18 | 5.06 | 5.29 to 5.77 | 5.43 to 5.85 | 5 to 6 | `benches/rx_dac.sp` |
 | slicer offset, 3σ (mV) | 11.5 | 13.8 | | 11.5 | | ≤ 15 | `benches/mismatch.py` |
 | rx_amp offset at the slicer, 3σ (mV) | 8.9 | 8.2 | | 9.2 | | ≤ 10 | `benches/mismatch.py` |
 
-The interpolator rows come from the interp deck of this revision (runs `build/run/interp_CORNER`), which finds each
-edge from the interpolator output and starts no converter or divider with `.ic`. The step misses 4 ps at ss, ss_lr
+The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and, at ff_hr, the model
+bench's run `build/final_ff_hr/interp`, near a load of 11 on eight cores), which finds each edge from the
+interpolator output, starts no converter or divider with `.ic` and holds its quiet clock neighbours low with the
+merged output legs of a driver. With the previous deck's full drivers the largest step at tt was 3.01 ps. The step misses 4 ps at ss, ss_lr
 and ff. At ss and ss_lr the largest step is the first of an interpolator, read while the converter's self-bias still
 moves the edge, and read from the eighth edge after the write the same steps at ss_lr are at most 3.45 ps. The row
 stays in `signoff/pending` with its attempts in `doc/failures.md`.
@@ -134,8 +136,8 @@ the distances above from the model eye's centre, against about 2 ps (`signoff/pe
 ### 2.4 Model
 
 The model bench (`benches/model.py`) builds the eight-bit peak-distortion model from block runs at the corner: the
-±1 pulse responses of the victim and both neighbours, the serialiser's edges, a crossing run that fits each edge to
-the slicer input by the run before it and the run before that, the phase table, the slicer clocks' duty cycle, the
+±1 pulse responses of the victim and both neighbours, a crossing run that fits each edge to the slicer input by
+the run before it and the run before that (the serialiser's edges are read from the same run), the phase table, the slicer clocks' duty cycle, the
 slicer's aperture offset and the DAC transfer. Its voltage margin takes the root-sum-square of the mismatch bench's
 3σ offsets (14.6 mV at tt, 16.1 at ss and ss_lr, 14.7 at ff and ff_hr) in place of the budget's 18 mV, and each
 bit carries the static offset of one seed. Error rates from the model are estimates with 1.0 mV and 0.4 ps rms of
@@ -145,6 +147,40 @@ On the clean-clone CI lanes of the previous revision at their own codes, the fit
 CK and CKB placed the late edge within 0.6 ps of the transistor eye at every corner and the early edge 0.3 to
 1.9 ps outside it. Its eye height was within 0.9 to 14.6% and its timing margin within 1.7% (tt), 26.3% (ss), 8.7%
 (ss_lr), 10.3% (ff) and 25.6% (ff_hr), on margins within 4.4 ps of zero (`doc/failures.md`, section 10).
+
+The model's timing margin is the distance from the sampling instant to the nearer eye edge less the timing budget
+below. The transistor lane's margin, and the model margin that the lane bench compares with it, take every line
+but the clock crosstalk, because the lane reads its eye at its real slicer clock edges.
+
+| Line | Allowance (ps) |
+|---|---|
+| phase quantisation | 2.0 |
+| loop dither | 4.0 |
+| duty cycle | 1.3 |
+| jitter | 2.8 |
+| slicer aperture | 3.0 |
+| slicer clock crosstalk, model only | 1.91 |
+| total, model bench | 15.01 |
+| total, transistor lane | 13.1 |
+
+The crosstalk line is the largest move of one slicer clock edge that the clock line's switching neighbours cause,
+over the corners. It comes from pairs of clock runs at one code (`benches/clock_crosstalk.py`, runs
+`build/xtalk_CORNER`, transistors), one with the neighbours sending PRBS7 and one with them held low, each read over
+the 11 CK and CKB rises from 3 ns on. The table gives the spread of the rises about the ideal 125 ps grid in both
+runs, and the largest move of an edge from its mean position in the difference of the two runs.
+
+| Corner | Code | CK spread, switching (ps pk-pk) | CK spread, quiet | CKB spread, switching | CKB spread, quiet | Largest move (ps) |
+|---|---|---|---|---|---|---|
+| tt    | 17 | 1.58 | 0.04 | 2.23 | 0.01 | 1.27 |
+| ss    | 4  | 3.00 | 0.05 | 3.10 | 0.02 | 1.80 |
+| ss_lr | 5  | 2.98 | 0.04 | 2.36 | 0.02 | 1.91 |
+| ff    | 1  | 2.57 | 0.04 | 1.81 | 0.01 | 1.51 |
+| ff_hr | 51 | 1.82 | 0.04 | 1.63 | 0.01 | 1.08 |
+
+With quiet neighbours the edges spread by 0.05 ps or less, so the spread is crosstalk. The ff and ff_hr pairs ran
+with gmin stepping skipped in the operating point, which at tt gave the same edges within 1e-6 ps. The codes are those of the
+lane runs in section 2.1, whose spread over 480 UI (2.0 to 3.7 ps pk-pk) is wider than that of the 11 edges here.
+Half of the largest lane spread (1.85 ps) lies within the line.
 
 ### 2.5 Cost
 
@@ -169,6 +205,27 @@ the training, which the benches print. The lane is still above the 2 CPU s a bit
 above 200 CPU minutes, so it does not fit 120 minutes on two cores. Running the error copies' word registers as pin
 loads saved 24% of a short tt run, but the settings that carry the ff lane through cost more than that. Both
 targets are listed in `signoff/pending`.
+
+The table below gives the model bench's block runs at tt and ss_lr with the previous decks (runs
+`build/base_CORNER`, the machine near a load of 9 on eight cores) and with this revision's (`build/check_CORNER`,
+whose runs were made between 09:40 and 10:45 UTC near a load of 11). This revision skips gmin stepping in the pulse
+and crossing decks, reads the serialiser's edges from the crossing run and holds the interp deck's quiet clock
+neighbours low with merged driver legs. The CPU of one run moves by up to 45% with the machine's load, so runs made
+at different times compare only roughly.
+
+| Run | Time points | tt, previous (CPU s) | tt, this revision | ss_lr, previous | ss_lr, this revision |
+|---|---|---|---|---|---|
+| pulse | 2,805 | 66.7 | 52.1 | 98.4 | 73.3 |
+| crossing run | 6,875 | 150.0 | 155.8 | 234.0 | 133.4 |
+| serialiser edges | 1,547 | 7.8 | | 15.8 | |
+| phase table (interp deck) | 1,927 at tt | 214.9 | TT_INTERP | 288.7 | 223.8 |
+| clock and aperture | 464 and 2,134 | 48.8 | 48.8 | 52.5 | 52.5 |
+| DAC | | 59.9 | 32.9 | 69.0 | 33.8 |
+| total | | 548 | TT_TOTAL | 758 | 517 |
+
+The clock and aperture decks are unchanged, so their runs are those of the previous decks. At ff_hr every block run
+of this revision took 588 CPU s (`build/final_ff_hr`). The block runs stay above the 4-minute aim
+(`signoff/pending`, model_block_cost, and `doc/failures.md`, section 10).
 
 ## 3 Tools
 
