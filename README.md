@@ -82,13 +82,14 @@ over 20 seeds referred to the slicer input (`benches/mismatch.py`, run `build/ru
 | slicer resolve, 20 mV (ps) | 34.3 | 44.9 | 44.1 | 27.5 | 28.0 | ≤ 50 | `benches/slicer.sp` |
 | interpolator monotonic | 1 | 1 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
 | interpolator largest step (ps) | 3.07 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
-| interpolator deck CPU (s) | 296 | 220 | 224 | 286 | 275 | | `benches/interp.sp` |
+| interpolator deck CPU (s) | 214 | 220 | 224 | 286 | 275 | | `benches/interp.sp` |
 | DAC step at the slicer input (mV) | 5.17 to 5.49 | 5.05 to 5.18 | 5.06 | 5.29 to 5.77 | 5.43 to 5.85 | 5 to 6 | `benches/rx_dac.sp` |
 | slicer offset, 3σ (mV) | 11.5 | 13.8 | | 11.5 | | ≤ 15 | `benches/mismatch.py` |
 | rx_amp offset at the slicer, 3σ (mV) | 8.9 | 8.2 | | 9.2 | | ≤ 10 | `benches/mismatch.py` |
 
-The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and, at ff_hr, the model
-bench's run `build/final_ff_hr/interp`, near a load of 11 on eight cores), which finds each edge from the
+The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER`, at ff_hr the model
+bench's run `build/final_ff_hr/interp`, and for the tt CPU `build/exp/pair_new_tt`, near a load of 10 on eight
+cores), which finds each edge from the
 interpolator output, starts no converter or divider with `.ic` and holds its quiet clock neighbours low with the
 merged output legs of a driver. With the previous deck's full drivers the largest step at tt was 3.01 ps. The step misses 4 ps at ss, ss_lr
 and ff. At ss and ss_lr the largest step is the first of an interpolator, read while the converter's self-bias still
@@ -208,7 +209,7 @@ targets are listed in `signoff/pending`.
 
 The table below gives the model bench's block runs at tt and ss_lr with the previous decks (runs
 `build/base_CORNER`, the machine near a load of 9 on eight cores) and with this revision's (`build/check_CORNER`,
-whose runs were made between 09:40 and 10:45 UTC near a load of 11). This revision skips gmin stepping in the pulse
+whose runs were made later near a load of 10 to 11). This revision skips gmin stepping in the pulse
 and crossing decks, reads the serialiser's edges from the crossing run and holds the interp deck's quiet clock
 neighbours low with merged driver legs. The CPU of one run moves by up to 45% with the machine's load, so runs made
 at different times compare only roughly.
@@ -218,13 +219,15 @@ at different times compare only roughly.
 | pulse | 2,805 | 66.7 | 52.1 | 98.4 | 73.3 |
 | crossing run | 6,875 | 150.0 | 155.8 | 234.0 | 133.4 |
 | serialiser edges | 1,547 | 7.8 | | 15.8 | |
-| phase table (interp deck) | 1,927 at tt | 214.9 | TT_INTERP | 288.7 | 223.8 |
+| phase table (interp deck) | 1,927 at tt | 214.9 | 214.3 | 288.7 | 223.8 |
 | clock and aperture | 464 and 2,134 | 48.8 | 48.8 | 52.5 | 52.5 |
 | DAC | | 59.9 | 32.9 | 69.0 | 33.8 |
-| total | | 548 | TT_TOTAL | 758 | 517 |
+| total | | 548 | 504 | 758 | 517 |
 
-The clock and aperture decks are unchanged, so their runs are those of the previous decks. At ff_hr every block run
-of this revision took 588 CPU s (`build/final_ff_hr`). The block runs stay above the 4-minute aim
+The clock and aperture decks are unchanged, so their runs are those of the previous decks. Run side by side at tt,
+the previous interp deck took 267 CPU s and this revision's 214 s (`build/exp/pair_old_tt`,
+`build/exp/pair_new_tt`, the same table as `build/exp/is_tt`). At ff_hr every block run of this revision took
+588 CPU s (`build/final_ff_hr`). The block runs stay above the 4-minute aim
 (`signoff/pending`, model_block_cost, and `doc/failures.md`, section 10).
 
 ## 3 Tools

@@ -168,10 +168,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   and the deck found no operating point (`build/final_ss2`), so gmin stepping stays. The quiet clock neighbours are
   now the output legs of tx_drv holding the pad low, merged into one leg of eight times the fins, with the gates at
   the rails where a quiet predriver holds them (4 transistors in place of 60 for each neighbour and its source
-  buffer). With them dynamic gmin stepping completes at tt in 744 iterations (run to 0.7 ns,
-  `build/exp/ss_tt`), but at another
-  operating point, and the table moves by up to 0.05 ps (largest step 3.07 against 3.01 ps, `build/exp/is_tt`). That
-  is the size of the divider-state effect above. At ss the largest step is 4.10 ps as before (`build/exp/is_ss`).
+  buffer). With them dynamic gmin stepping completes at tt in 744 iterations (run to 0.7 ns, `build/exp/ss_tt`), but
+  at another operating point, and the table moves by up to 0.05 ps (largest step 3.07 against 3.01 ps,
+  `build/exp/is_tt`). That is the size of the divider-state effect above. At ss the largest step is 4.10 ps as
+  before (`build/exp/is_ss`).
 - A first state 1.5 ns after the start instead of 2.0 ns cost 148 CPU s at ss_lr against 173 s
   (`build/exp/w15_ss_lr`) and moved the table by up to 0.16 ps against the 2.0 ns run of the same deck (largest step
   5.20 against 5.22 ps). The table already moves on after each write (see above), so the wait stays at 2.0 ns. A 3
@@ -515,41 +515,31 @@ Each failure met while the blocks and benches were built is kept here with its c
   patterns lie 3.1 ps (tt) and 5.8 ps (ss) late for a falling edge and 1.8 ps and 3.8 ps late for a rising edge.
   They are not the earliest crossings, which set the late edge. The rising ones after a longer third run lie 0.4
   to 1.0 ps early in the model.
-- The model bench's block runs took 548 CPU s at tt and 758 s at ss_lr (runs `build/base_CORNER`, a shared machine
-  near a load of 9 on eight cores), against the 4-minute aim. At tt the pulse, crossing and interp decks found
-  their operating point by source stepping after both gmin stepping methods had failed, so the pulse and crossing
-  decks now skip gmin stepping as the interp deck does (section 6). They give the same responses and crossings
-  within 2e-5 mV and 2e-6 ps at tt (`build/exp/pulseg0_tt`, `build/exp/crossg0_tt`). The aperture and clock-code
-  decks, whose dynamic gmin stepping completes, took about half their CPU without it (aperture 18.8 against
-  40.3 s at tt, the clock run at code 17 35 s against 77 s with the same CK and CKB within 1e-6 ps), but at ss
-  the aperture deck then found no operating point (source stepping failed, `build/final_ss/clock`), so both keep
-  gmin stepping. The serialiser's edges are now read at tx_mux4's
-  output in the crossing run, so the edge run is gone. The fitted edge model and the eye are the same to five
-  digits at tt, and the serialiser's edge spread reads 5.8 ps against 8.6 ps, because each class is now averaged
-  over every run before it. The table gives each run before and after (`build/base_CORNER`, `build/final_CORNER`).
-
-  | Run | Deck | Time points | tt before (CPU s) | tt after | ss_lr before | ss_lr after |
-  |-----------|------------------------|-------|-------|-------|-------|-------|
-  | pulse     | `lane_pulse.sp`        | 2,805 | 66.7  | 52.1  | 98.4  | 73.3  |
-  | crossings | `lane_pulse.sp`        | 6,875 | 150.0 | 155.8 | 234.0 | 133.4 |
-  | edges     | `tx_edges.sp`          | 1,547 | 7.8   |       | 15.8  |       |
-  | phase table | `interp.sp`          | 1,927 | 214.9 | 172.7 | 288.7 | 172.5 |
-  | clock     | `slicer_aperture.sp`   | 464   | 8.5   | 8.2   | 11.6  | 7.0   |
-  | aperture  | `slicer_aperture.sp`   | 2,134 | 40.3  | 25.5  | 40.9  | 22.5  |
-  | DAC       | `rx_dac.sp`            |       | 59.9  | 32.9  | 69.0  | 33.8  |
-  | total     |                        |       | 548   | 447   | 758   | 443   |
-
-  The CPU of one run moves by up to 45% with the machine's load. The crossing run took 107 CPU s at tt with the
-  same 6,875 time points when fewer runs shared the machine (`build/exp/crossg0_tt`), and the DAC run, which was
-  not changed, took 33 to 69 s. The phase table and the crossing run remain about two thirds of the total.
+- The model bench's block runs took 548 CPU s at tt and 758 s at ss_lr (runs `build/base_CORNER`), against the
+  4-minute aim. At tt the pulse, crossing and interp decks found their operating point by source stepping after both
+  gmin stepping methods had failed, so the pulse and crossing decks now skip gmin stepping. They give the same
+  responses and crossings within 2e-5 mV and 2e-6 ps at tt (`build/exp/pulseg0_tt`, `build/exp/crossg0_tt`), and at
+  ss_lr, where dynamic gmin stepping had completed, h0 moves by 0.001 mV and the pulse asymmetry by 0.003 points.
+  The aperture and clock-code decks took about half their CPU without gmin stepping (aperture 18.8 against 40.3 s at
+  tt, the clock run at code 17 35 s against 77 s with the same CK and CKB within 1e-6 ps), but at ss the aperture
+  deck then found no operating point (`build/final_ss/clock`), so both keep it, as the interp deck does (section 6).
+  The serialiser's edges are now read at tx_mux4's output in the crossing run, so the edge run is gone. The fitted
+  edge model and the eye are the same to six digits at tt, and the serialiser's edge spread reads 5.8 ps against 8.6
+  ps, because each class is now averaged over every run before it. With every change the model bench at tt
+  (`build/check_tt`) gives the same h0, eye, lock and aperture offset as before, 994 lock words against 995, and a
+  timing margin lower by the 1.91 ps crosstalk line (section 2.4 of the README). At ss_lr (`build/check_ss_lr`) h0
+  moves by 0.001 mV, the eye height by 0.015 mV, the lock by 0.017 ps and the lock words from 994 to 1,043. The
+  phase table moves by up to 0.05 ps at tt and 0.006 ps at ss_lr. The README's cost section gives each run before
+  and after.
 - A 3 ps step limit in the pulse run took 2,048 time points against 2,805, but no less CPU (86 s against 67 s on
   a busier machine), and moved the ±1 pulses by up to 5.5 mV (h0 by 0.4 mV), so the step stays at 2 ps. A 2 ps
   step in the aperture run saved 1.3 of 18.8 CPU s and moved the aperture offset by 0.05 ps, and was not kept.
   The pulse and crossing patterns in one run would save one operating point and two slots, which after skipping
   gmin stepping is a few seconds, and were not merged.
-- With the block runs at about 7.4 CPU minutes a corner, the 4-minute aim is not met. The two thirds that remain
-  are set by the time points of the phase table (the 2.0 ns wait and the 2 ps step) and of the 184-slot crossing
-  run, and by the devices that the decks carry as loads.
+- With the block runs at 8.4 to 9.8 CPU minutes a corner on a busy machine (tt, ss_lr and ff_hr of this revision),
+  the 4-minute aim is not met. What remains is set by the time points of the phase table (the 2.0 ns wait and the 2
+  ps step) and of the 184-slot crossing run, and by the devices that the decks carry as loads. The DAC run (33 to 76
+  s) was timed as it is.
 
 ## 11 Crossed corners
 
