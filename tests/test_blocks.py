@@ -395,6 +395,10 @@ def test_crosstalk_refuses_unmatched_or_missing_edges():
         blocks.crosstalk_move(np.zeros(5), np.zeros(6))
     with pytest.raises(blocks.BlockError):
         blocks.crosstalk_move(np.array([0.0, np.nan]), np.zeros(2))
+    # from the fourth edge on the two runs pair edges a period apart
+    edges = blocks.PERIOD * np.arange(6)
+    with pytest.raises(blocks.BlockError):
+        blocks.crosstalk_move(edges, np.concatenate([edges[1:], [6 * blocks.PERIOD]]) - blocks.PERIOD * (np.arange(6) >= 3))
 
 
 def test_quiet_clock_sources_hold_the_neighbours_low():

@@ -532,8 +532,10 @@ def crosstalk_move(switching, quiet):
     quiet = checks.floats("edges with quiet neighbours", quiet, BlockError)
     if switching.size != quiet.size:
         raise BlockError(f"{switching.size} edges with switching neighbours against {quiet.size} with quiet ones")
-    moves = switching - quiet
-    return float(np.max(np.abs(moves - np.mean(moves))))
+    moves = np.abs(switching - quiet - np.mean(switching - quiet))
+    if moves.max() > PERIOD / 4:
+        raise BlockError("the two runs' edges are not the same edges, one run starts a period later")
+    return float(moves.max())
 
 
 # clock edges read by the crosstalk runs, from the same start as the clock run at a code
