@@ -179,9 +179,9 @@ runs, and the largest move of an edge from its mean position in the difference o
 | ff_hr | 51 | 1.82 | 0.04 | 1.63 | 0.01 | 1.08 |
 
 With quiet neighbours the edges spread by 0.05 ps or less, so the spread is crosstalk. The ff and ff_hr pairs ran
-with gmin stepping skipped in the operating point, which at tt gave the same edges within 1e-6 ps. The codes are those of the
-lane runs in section 2.1, whose spread over 480 UI (2.0 to 3.7 ps pk-pk) is wider than that of the 11 edges here.
-Half of the largest lane spread (1.85 ps) lies within the line.
+with gmin stepping skipped in the operating point, which at tt gave the same edges within 1e-6 ps. The codes are
+those of the lane runs in section 2.1, whose spread over 480 UI (2.0 to 3.7 ps pk-pk) is wider than that of the 11
+edges here. Half of the largest lane spread (1.85 ps) lies within the line.
 
 ### 2.5 Cost
 
