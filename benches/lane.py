@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import numpy as np  # noqa: E402
 
 from tercel import agreement, blocks, case, corners, energy, eye, lanemodel, link, logic, peak, prbs, raw  # noqa: E402
-from tercel import picode, sim, txbench, words  # noqa: E402
+from tercel import picode, rows, sim, txbench, words  # noqa: E402
 from tercel.blocks import EDGE, NEIGHBOUR_LEAD, level, serial_pwl  # noqa: E402
 
 UI = blocks.UI
@@ -47,11 +47,11 @@ class LaneError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
-def transmit_sources(victim, neighbour_a, neighbour_b, vdd):
+def transmit_sources(victim, neighbour_a, neighbour_b, vdd, shifts=(0.0, 0.0)):
     lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block(list(victim))]
     lead = START - NEIGHBOUR_LEAD
-    lines.append(serial_pwl("na", "na_src", neighbour_a, lead, vdd))
-    lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead, vdd))
+    lines.append(serial_pwl("na", "na_src", neighbour_a, lead + shifts[0], vdd))
+    lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead + shifts[1], vdd))
     return lines
 
 
@@ -76,12 +76,17 @@ def register_loads(code, dac, vdd, start=RESET_CODES):
     return found
 
 
-def lane_sources(vdd, code, dac, stop):
+def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0)):
+    """Sources of the lane run, skews being the data arrival of the victim and its two neighbours against the
+    forwarded clock. The forwarded clock and its line's neighbours are sent the victim's skew early, so that the
+    victim's serialiser keeps the timing of the pulse runs."""
     bits = 8 * FRAMES
     victim = prbs.prbs7(bits, SEED_VICTIM)
-    lines = transmit_sources(victim, prbs.prbs7(bits, SEED_A), prbs.prbs7(bits, SEED_B), vdd)
-    lines.append(txbench.clock_pulse("fc", "fc_src", START, PERIOD, vdd=f"{vdd}"))
-    lead = START - NEIGHBOUR_LEAD
+    own, skew_a, skew_b = skews
+    lines = transmit_sources(victim, prbs.prbs7(bits, SEED_A), prbs.prbs7(bits, SEED_B), vdd,
+                             (skew_a - own, skew_b - own))
+    lines.append(txbench.clock_pulse("fc", "fc_src", START - own, PERIOD, vdd=f"{vdd}"))
+    lead = START - NEIGHBOUR_LEAD - own
     lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd))
     lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd))
     lines += register_loads(code, dac, vdd)
@@ -103,6 +108,8 @@ class LaneResult:
     margin: float | None
     per_bit: energy.EnergyPerBit
     checks: dict
+    instants: np.ndarray
+    sent: np.ndarray
 
 
 def slicer_stream(record, prefix, vdd):
@@ -128,10 +135,11 @@ def slicer_copies(record, kind, vdd):
 def measure_lane(record, victim, vdd, threshold, guard, aperture):
     """Errors, eye and energy of a lane record.
 
-    A bit is wrong when its decision or a copy of it differs from the sent bit, or when a copy of
-    its error sample differs from that sample. The eye, the margin and the error samples are read
-    at each slicer clock's mid-rail crossing plus the slicer's aperture offset. Error samples that
-    disagree with the threshold (decisions of 1 only, outside +-guard of it) are counted on their own."""
+    Every decision in the record is compared with the sent bit at the slicer and at each copy
+    that holds it, and each copy of an error sample with that sample. The eye, the margin and the
+    error samples are read at each slicer clock's mid-rail crossing plus the slicer's aperture
+    offset. Error samples that disagree with the threshold (decisions of 1 only, outside +-guard
+    of it) are counted on their own."""
     missing = [name for name in ("time", "v(dp)", "v(dn)", "v(ck)", "v(ckb)") if name not in record]
     if missing:
         raise LaneError(f"the lane record holds no {', '.join(missing)}")
@@ -140,12 +148,16 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
     t = record["time"]
     v = record["v(dp)"] - record["v(dn)"]
 
-    # decisions of the data and error slicers
+    # decisions of the data and error slicers, each with the bit sent
     stream = slicer_stream(record, "sd", vdd)
     samples = slicer_stream(record, "se", vdd)
     if not np.array_equal(samples.times, stream.times):
         raise LaneError("the error slicers did not decide on the data slicers' edges")
     slicer_check = prbs.compare(stream.bits[:COMPARED], victim)
+    count = min(stream.bits.size, victim.size - slicer_check.shift)
+    sent_index = slicer_check.shift + np.arange(count)
+    sent = victim[sent_index]
+    decided, judged_samples = stream.bits[:count], samples.bits[:count]
 
     # copies of both slicers by one layout, the error copies by the data copies' layout
     data_copies, error_copies = slicer_copies(record, "d", vdd), slicer_copies(record, "e", vdd)
@@ -159,57 +171,53 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
         if name in error_copies:
             placed[f"error_{name}"], _, checks[f"error_{name}_mismatches"] = words.place_copies(
                 samples, error_copies[name], layout)
+    placed = {name: bits[:count] for name, bits in placed.items()}
 
-    # every bit compared once every copy holds it
+    # every decision at every stage that holds it
+    wrong = decided != sent
+    checks["slicer_errors"], checks["slicer_bits"] = int(np.count_nonzero(wrong)), count
+    for name, bits in placed.items():
+        reached = bits >= 0
+        reference = judged_samples if name.startswith("error_") else sent
+        stage = reached & (bits != reference)
+        checks[f"{name}_errors"], checks[f"{name}_bits"] = int(np.count_nonzero(stage)), int(np.count_nonzero(reached))
+        wrong |= stage
+    covered = np.all([bits >= 0 for bits in placed.values()], axis=0) if placed else np.zeros(count, bool)
     if any(name.endswith("_lock") for name in checks):
-        # a copy that aligns nowhere counts every compared bit as wrong
-        errors, compared = COMPARED, COMPARED
+        # a copy that aligns nowhere counts every decision as wrong
+        errors, compared = count, count
     else:
-        covered = np.all([bits >= 0 for bits in placed.values()], axis=0)
-        start = int(np.argmax(covered))
-        window = slice(start, start + COMPARED)
-        if np.count_nonzero(covered[window]) < COMPARED:
-            raise LaneError(f"only {np.count_nonzero(covered[window])} bits reached every copy, "
-                            f"{COMPARED} are compared")
-        sent_check = prbs.compare(stream.bits[window], victim)
-        sent = victim[sent_check.shift:sent_check.shift + COMPARED]
-        wrong = stream.bits[window] != sent
-        checks["slicer_errors"] = int(np.count_nonzero(wrong))
-        for name in ("des", "word"):
-            stage = placed[name][window] != sent
-            checks[f"{name}_errors"] = int(np.count_nonzero(stage))
-            wrong |= stage
+        if np.count_nonzero(covered) < COMPARED:
+            raise LaneError(f"only {np.count_nonzero(covered)} bits reached every copy, {COMPARED} are needed")
+        errors, compared = int(np.count_nonzero(wrong)), int(np.count_nonzero(covered))
+    checks["decisions_compared"] = count
 
-        # error samples against the threshold where d[k] = 1, and their copies
-        # A disagreement is printed but not counted as a bit error, because the threshold
-        # is interpolated between the codes that the DAC deck bisects.
-        levels = np.interp(stream.times[window] + aperture, t, v)
-        judged = (stream.bits[window] == 1) & (np.abs(levels - threshold) > guard)
-        stage = judged & (samples.bits[window] != (levels > threshold))
-        checks["error_slicer_errors"] = int(np.count_nonzero(stage))
-        checks["error_samples_judged"] = int(np.count_nonzero(judged))
-        for name in error_copies:
-            stage = placed[f"error_{name}"][window] != samples.bits[window]
-            checks[f"error_{name}_errors"] = int(np.count_nonzero(stage))
-            wrong |= stage
-        errors, compared = int(np.count_nonzero(wrong)), COMPARED
+    # error samples against the threshold where the decision is 1
+    # A disagreement is not a bit error, because the threshold is interpolated between the codes that the DAC
+    # deck bisects.
+    instants = stream.times[:count] + aperture
+    levels = np.interp(instants, t, v)
+    judged = (decided == 1) & (np.abs(levels - threshold) > guard)
+    disagree = judged & (judged_samples != (levels > threshold))
+    checks["error_slicer_errors"] = int(np.count_nonzero(disagree))
+    checks["error_samples_judged"] = int(np.count_nonzero(judged))
+    if checks["error_samples_judged"]:
+        checks["error_sample_disagree_pct"] = 100.0 * checks["error_slicer_errors"] / checks["error_samples_judged"]
 
     # eye at the slicer inputs where each decision is taken, with the bit it sampled
-    clock_edges = stream.times[:slicer_check.compared]
-    instants = clock_edges + aperture
-    bits = victim[slicer_check.shift:slicer_check.shift + slicer_check.compared]
-    height = eye.eye_height(t, v, instants, bits)
-    width = eye.eye_width(t, v, instants, bits, UI)
+    height = eye.eye_height(t, v, instants, sent)
+    width = eye.eye_width(t, v, instants, sent, UI)
     # a closed eye has no edges, so it gets no margin rather than a fixed one
     margin = peak.timing_margin(width.left, width.right) if width.width > 0 else None
 
     # energy over the same span
+    clock_edges = stream.times[:count]
     span = (t >= clock_edges[0] - UI / 2) & (t <= clock_edges[-1] + UI / 2)
     currents = {name: record[f"i({supply})"][span] for name, supply in SUPPLIES.items()}
     energies = energy.block_energy(t[span], currents, vdd)
-    per_bit = energy.energy_per_bit(energies, slicer_check.compared, shared=["clock_lane"])
+    per_bit = energy.energy_per_bit(energies, count, shared=["clock_lane"])
     checks["clock_jitter_pp_ps"] = clock_jitter(t, record["v(ck)"], vdd, clock_edges[0], clock_edges[-1]) * 1e12
-    return LaneResult(errors, compared, height, width, margin, per_bit, checks)
+    return LaneResult(errors, compared, height, width, margin, per_bit, checks, instants, sent_index)
 
 
 def clock_jitter(t, clock, vdd, first, last):
@@ -229,18 +237,35 @@ SUPPLIES = {
 }
 
 
-def lane_figures(result, model_height, model_margin):
+def lane_figures(result, model, worst):
+    """Lane figures with the model's eye on the lane's own bits and instants (model) and the worst case over
+    every pattern at the lane's mean clock (worst), both agreement.EyeAt."""
     figures = dict(result.checks)
     figures.update(prbs_errors=result.errors, prbs_bits=result.compared,
                    eye_height_mv=result.height * 1e3, eye_width_ui=result.width.width / UI,
                    energy_pj_per_bit=result.per_bit.total)
     figures.update({f"energy_{name}_pj": value for name, value in result.per_bit.blocks.items()})
-    figures.update(model_eye_height_error_pct=percent_error(model_height, result.height))
-    # a closed eye leaves both margin figures out, so their rows fail
+
+    # agreement on the lane's own bits and instants
+    figures.update(model_eye_height_mv=model.height * 1e3, model_eye_width_ui=model.width / UI,
+                   model_eye_height_error_pct=percent_error(model.height, result.height))
+    # a closed eye leaves its margin and edge figures out, so their rows fail
     if result.margin is not None:
-        figures.update(timing_margin_ps=result.margin * 1e12)
-    if result.margin is not None and model_margin is not None:
-        figures.update(model_timing_margin_error_pct=percent_error(model_margin, result.margin))
+        figures.update(timing_margin_ps=result.margin * 1e12, eye_early_ps=result.width.left * 1e12,
+                       eye_late_ps=result.width.right * 1e12)
+    if model.margin is not None:
+        figures.update(model_timing_margin_ps=model.margin * 1e12, model_eye_early_ps=model.early * 1e12,
+                       model_eye_late_ps=model.late * 1e12)
+    if result.margin is not None and model.margin is not None:
+        figures.update(model_timing_margin_error_pct=percent_error(model.margin, result.margin),
+                       model_early_edge_error_ps=(model.early - result.width.left) * 1e12,
+                       model_late_edge_error_ps=(model.late - result.width.right) * 1e12)
+
+    # worst case over every pattern, beside them
+    figures["model_worst_eye_height_mv"] = worst.height * 1e3
+    if worst.margin is not None:
+        figures.update(model_worst_timing_margin_ps=worst.margin * 1e12, model_worst_early_ps=worst.early * 1e12,
+                       model_worst_late_ps=worst.late * 1e12)
     return figures
 
 
@@ -259,13 +284,6 @@ def percent_error(model, measured):
 # ---------------------------------------------------------------------------
 # Model, case and training
 # ---------------------------------------------------------------------------
-# The deck's bit has no skew against the clock, and both neighbours switch on its
-# own symbol edges. Bit 3 (skew -1 ps, neighbours at -5 and +2 ps) lies nearest
-# that, so the lane runs at the codes that the RTL holds for bit 3. Its data
-# arrive 1 ps later in the deck than in the case, and the model is compared in
-# the deck's own alignment, with no skew.
-LANE_BIT = 3
-
 RESET_START = {"name": "reset", "phase": [RESET_CODES[0]] * link.BITS, "dac": [RESET_CODES[1]] * link.BITS}
 
 
@@ -292,9 +310,44 @@ def train_from_reset(case_path, folder, trainer=None):
     return outcome
 
 
-def lane_codes(outcome):
-    """Phase and DAC codes that the RTL holds for the lane's bit."""
-    return int(outcome["phase"][LANE_BIT]), int(outcome["dac"][LANE_BIT])
+def lane_codes(outcome, bit):
+    """Phase and DAC codes that the RTL holds for a bit."""
+    return int(outcome["phase"][bit]), int(outcome["dac"][bit])
+
+
+def distance_from_centre(instant, found):
+    """Signed distance of a sampling instant from an open eye's centre, taken modulo one UI."""
+    return (instant - found.centre + UI / 2) % UI - UI / 2
+
+
+def worst_bit(outcome, phases, results):
+    """Bit whose RTL code lies farthest from its model eye's centre, and every bit's signed distance.
+
+    A closed eye has no centre, so its distance is None and the bit counts as the worst. Of equal distances the
+    lower bit is taken."""
+    codes = outcome["phase"]
+    if len(codes) != len(results):
+        raise LaneError(f"training holds {len(codes)} phase codes for {len(results)} bits")
+    distances = []
+    for result in results:
+        code = int(codes[result.bit])
+        if not 0 <= code < len(phases):
+            raise LaneError(f"bit {result.bit} holds phase code {code}, outside the {len(phases)}-code table")
+        distances.append(distance_from_centre(phases[code], result.eye) if result.eye.is_open else None)
+    scores = [np.inf if distance is None else abs(distance) for distance in distances]
+    return int(np.argmax(scores)), distances
+
+
+def lane_skews(bit, skews=lanemodel.SKEWS):
+    """Data arrival of a bit and its two neighbours against the forwarded clock.
+
+    An outer bit has one neighbour, so the lane's other neighbour switches on the bit's own edges."""
+    if not 0 <= bit < len(skews):
+        raise LaneError(f"no bit {bit} among {len(skews)}")
+    own = float(skews[bit])
+    below = float(skews[bit - 1]) if bit > 0 else own
+    above = float(skews[bit + 1]) if bit < len(skews) - 1 else own
+    return own, below, above
 
 
 # ---------------------------------------------------------------------------
@@ -335,30 +388,37 @@ def main(argv=None):
     outcome = train_from_reset(case_path, folder / "train")
     after = os.times()
     cpu_training = after.children_user + after.children_system - before.children_user - before.children_system
-    code, dac = lane_codes(outcome)
-    figures.update(rtl_pi_code=code, rtl_dac_code=dac, lock_words_lane=outcome["lock_words"],
-                   rtl_dither_codes=outcome["dither"][LANE_BIT])
-    if results[LANE_BIT].eye.is_open:
-        figures["rtl_from_centre_ps"] = models.distance_from_centre(phases[code], results[LANE_BIT]) * 1e12
+
+    # the bit whose placement is worst, at the RTL's codes and its own skew
+    bit, distances = worst_bit(outcome, phases, results)
+    code, dac = lane_codes(outcome, bit)
+    figures.update(lane_bit=bit, rtl_pi_code=code, rtl_dac_code=dac, lock_words_lane=outcome["lock_words"],
+                   rtl_dither_codes=outcome["dither"][bit])
+    figures.update({f"bit{number}_rtl_from_centre_ps": distance * 1e12
+                    for number, distance in enumerate(distances) if distance is not None})
+    if distances[bit] is not None:
+        figures["rtl_from_centre_ps"] = distances[bit] * 1e12
     code = code if args.code is None else args.code
     dac = dac if args.dac is None else args.dac
-    figures.update(pi_code=code, dac_code=dac)
+    skews = lane_skews(bit)
+    figures.update(pi_code=code, dac_code=dac, lane_skew_ps=skews[0] * 1e12)
 
-    # edge model of the deck's bit where the clock lane at that code puts CK and CKB
-    model = agreement.model_at_code(channel, edges, clock, blocks.clock_at_code(runner, vdd, code))
-    model_height, model_margin = model.height, model.margin
-    figures["model_eye_height_mv"] = model_height * 1e3
-    figures["model_eye_width_ui"] = model.width / UI
-    if model_margin is not None:
-        figures["model_timing_margin_ps"] = model_margin * 1e12
-
-    # transistor lane at the RTL's codes
+    # transistor lane
     stop = START + 8 * FRAMES * UI
-    sources, victim = lane_sources(vdd, code, dac, stop)
+    sources, victim = lane_sources(vdd, code, dac, stop, skews)
     lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
     record = raw.read(lane_folder / "lane.raw")
     result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac), clock.aperture)
-    figures.update(lane_figures(result, model_height, model_margin))
+
+    # model on the lane's own bits and neighbours at its own instants, and the worst case at its mean clock
+    bits = 8 * FRAMES
+    neighbours = (prbs.prbs7(bits, SEED_A), prbs.prbs7(bits, SEED_B))
+    shifts = (skews[1] - skews[0], skews[2] - skews[0])
+    model = agreement.eye_at_instants(edges, result.instants - START, result.sent, victim, neighbours, shifts)
+    crossing, duty = agreement.lane_clock(record, vdd)
+    worst = agreement.model_eye(channel, crossing + clock.aperture, duty, shifts, edges)
+    figures.update(lane_crossing_ps=crossing * 1e12, lane_duty_error_ps=duty * 1e12)
+    figures.update(lane_figures(result, model, worst))
 
     # CPU of each run, the model part being the block runs and the training
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
@@ -367,6 +427,7 @@ def main(argv=None):
     figures["cpu_lane_s_per_bit"] = runner.cpu.get("lane", float("nan")) / (8 * FRAMES)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    rows.summary("lane", args.corner, figures)
     return 0
 
 
@@ -374,7 +435,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (LaneError, blocks.BlockError, lanemodel.ModelError, link.CaseError, sim.SimError, raw.RawError,
-            peak.ModelError, prbs.PrbsError, eye.EyeError, energy.EnergyError, logic.LogicError, OSError,
-            KeyError) as error:
+            peak.ModelError, prbs.PrbsError, eye.EyeError, energy.EnergyError, logic.LogicError, words.WordError,
+            rows.RowError, OSError, KeyError) as error:
         print(f"lane bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from tercel import blocks, corners, eye, lanemodel, logic, mismatch, peak, raw, sim  # noqa: E402
+from tercel import blocks, corners, drift, eye, lanemodel, logic, mismatch, peak, raw, rows, sim  # noqa: E402
 from tercel.train import TrainError  # noqa: E402
 
 UI = blocks.UI
@@ -252,8 +252,12 @@ def main(argv=None):
         figures["cpu_training_s"] = (after.children_user + after.children_system
                                      - before.children_user - before.children_system)
 
+    # clock-path drift from 0 to 105 C against the holding bits' margins
+    figures.update(drift.bench_figures(runner, vdd, results, figures))
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    rows.summary("model", args.corner, figures)
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)
     return 1 if problems else 0
@@ -263,7 +267,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, blocks.BlockError, lanemodel.ModelError, sim.SimError, raw.RawError, peak.ModelError,
-            eye.EyeError, logic.LogicError, mismatch.MismatchError, TrainError, OSError, KeyError,
-            ValueError) as error:
+            eye.EyeError, logic.LogicError, mismatch.MismatchError, TrainError, drift.DriftError, rows.RowError,
+            OSError, KeyError, ValueError) as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tercel import agreement, blocks, lanemodel, prbs
+from tercel import agreement, blocks, eye, lanemodel, prbs
 
 UI = blocks.UI
 PS = 1e-12
@@ -147,3 +147,65 @@ def test_model_eye_takes_height_over_both_slicers_and_phase_between_them(duty):
     assert both.height == pytest.approx(alone.height - 4 * abs(duty) / UI, abs=1e-3)
     assert both.phase == pytest.approx((UI + duty / 2) % UI, abs=0.1 * PS)
     assert both.margin < alone.margin - 5 * PS
+
+
+# ---------------------------------------------------------------------------
+# Model at the lane's own instants
+# ---------------------------------------------------------------------------
+BITS = 160
+VICTIM = prbs.prbs7(BITS, agreement.SEED_VICTIM)
+QUIET = (np.zeros(BITS, dtype=np.uint8), np.zeros(BITS, dtype=np.uint8))
+DECIDED = np.arange(20, 140)
+CENTRES = DECIDED * UI + 51.25 * PS
+
+
+def test_eye_at_instants_of_the_bit_centres():
+    found = agreement.eye_at_instants(ideal_edges(), CENTRES, DECIDED, VICTIM, QUIET)
+    assert found.early == pytest.approx(-UI / 2, abs=0.3 * PS)
+    assert found.late == pytest.approx(UI / 2, abs=0.3 * PS)
+    assert found.height == pytest.approx(0.2, abs=1e-3)
+    assert found.margin == pytest.approx(UI / 2 - lanemodel.TIMING_ALLOWANCE, abs=0.3 * PS)
+
+
+def test_eye_at_instants_follows_each_instant():
+    # the odd decisions 6 ps late take the late edge in by 6 ps, the early edge stays
+    late = CENTRES + np.where(DECIDED % 2 == 1, 6 * PS, 0.0)
+    found = agreement.eye_at_instants(ideal_edges(), late, DECIDED, VICTIM, QUIET)
+    assert found.early == pytest.approx(-UI / 2, abs=0.3 * PS)
+    assert found.late == pytest.approx(UI / 2 - 6 * PS, abs=0.3 * PS)
+
+
+def neighbour_edges():
+    """Ideal edges with neighbour a pulling its victim 30 mV down within 10 ps of 51.25 ps after its slot."""
+    edges = ideal_edges()
+    dip = -0.03 * np.clip(1 - np.abs(edges.time - 51.25 * PS) / (10 * PS), 0, None)
+    return lanemodel.EdgeChannel(edges.time, edges.rise, edges.fall, 0.1, -0.1,
+                                 {(direction, run): 0.0 for direction in (0, 1) for run in range(1, 6)},
+                                 dip, np.zeros_like(dip))
+
+
+@pytest.mark.parametrize("shift, height", [(0.0, 0.17), (15 * PS, 0.2), (-15 * PS, 0.2), (4 * PS, 0.182)])
+def test_neighbour_is_read_at_its_own_shift(shift, height):
+    one = int(DECIDED[np.argmax(VICTIM[DECIDED] == 1)])
+    neighbour = np.zeros(BITS, dtype=np.uint8)
+    neighbour[one] = 1
+    found = agreement.eye_at_instants(neighbour_edges(), CENTRES, DECIDED, VICTIM, (neighbour, QUIET[1]),
+                                      (shift, 0.0))
+    assert found.height == pytest.approx(height, abs=1e-3)
+
+
+@pytest.mark.parametrize("instants, decided", [
+    (CENTRES, DECIDED[:-1]),
+    (CENTRES, DECIDED + BITS),
+    (CENTRES, DECIDED - 30),
+    (CENTRES, DECIDED.astype(float)),
+    (CENTRES[::-1], DECIDED[::-1]),
+])
+def test_garbled_instants_or_bits_fail(instants, decided):
+    with pytest.raises((lanemodel.ModelError, eye.EyeError)):
+        agreement.eye_at_instants(ideal_edges(), instants, decided, VICTIM, QUIET)
+
+
+def test_wrong_neighbour_count_fails():
+    with pytest.raises(lanemodel.ModelError):
+        agreement.eye_at_instants(ideal_edges(), CENTRES, DECIDED, VICTIM, QUIET, (0.0,))

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from tercel import prbs
+from tercel import agreement, prbs
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -124,7 +124,8 @@ def measure(plan=None, aperture=0.0):
 def test_clean_record_passes():
     result = measure()
     assert result.errors == 0
-    assert result.compared == lane.COMPARED
+    assert result.compared == result.checks["word_bits"] > lane.COMPARED
+    assert result.checks["decisions_compared"] == result.checks["slicer_bits"] > result.compared
     assert result.height == pytest.approx(2 * LEVEL, abs=4e-3)
     assert result.width.width == pytest.approx(UI, abs=2e-12)
     assert result.margin is not None and result.margin > 0
@@ -164,7 +165,7 @@ def test_copy_that_aligns_nowhere_fails_although_words_align():
     result = measure(Plan(stuck=stuck))
     assert result.checks["des_lock"] == 0
     assert "word_lock" not in result.checks
-    assert result.errors == lane.COMPARED
+    assert result.errors == result.compared == result.checks["decisions_compared"]
 
 
 def test_stuck_output_counts_errors():
@@ -189,10 +190,33 @@ def test_one_flipped_bit_is_one_error(plan, stage):
     assert result.checks[stage] == 1
 
 
+# Edge 30 is decided near 2 ns, and des read 5 near 3.3 ns, both before the first word copy.
+@pytest.mark.parametrize("plan, stage", [
+    (Plan(slicer_flips=(30,)), "slicer_errors"),
+    (Plan(flips={("d", "des", 0): ((5, 1),)}), "des_errors"),
+    (Plan(flips={("e", "des", 1): ((5, 2),)}), "error_des_errors"),
+])
+def test_flip_before_the_word_copies_is_one_error(plan, stage):
+    result = measure(plan)
+    assert result.errors == 1
+    assert result.checks[stage] == 1
+
+
+def test_every_decision_of_the_record_is_compared():
+    result = measure()
+    # decisions from 1.5 ns to the last bit sent, one a UI
+    first = int(np.ceil((lane.SETTLE - FIRST_EDGE) / UI))
+    assert result.checks["decisions_compared"] == 8 * lane.FRAMES - first
+    assert result.checks["des_bits"] < result.checks["decisions_compared"]
+    assert result.checks["word_bits"] < result.checks["des_bits"]
+    assert result.instants.size == result.sent.size == result.checks["decisions_compared"]
+
+
 def test_flipped_error_sample_is_counted_apart_from_bit_errors():
     result = measure(Plan(error_flips=(241,)))
     assert result.errors == 0
     assert result.checks["error_slicer_errors"] == 1
+    assert result.checks["error_sample_disagree_pct"] == pytest.approx(100 / result.checks["error_samples_judged"])
 
 
 def test_error_sample_inside_guard_is_not_judged():
@@ -216,15 +240,56 @@ def test_closed_eye_gives_no_margin():
     assert result.margin is None
 
 
+LAGGING_FIGURES = Plan(delay=8e-12)
+MODEL = agreement.EyeAt(0.0, -UI / 2, UI / 2, 0.2)
+WORST = agreement.EyeAt(0.0, -20e-12, 25e-12, 0.15)
+
+
 def test_closed_eye_prints_no_margin():
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
     one = 100 + int(np.argmax(victim[100:] == 1))
-    closed = lane.lane_figures(measure(Plan(levels={one: -1.2 * LEVEL})), 0.2, 13e-12)
+    closed = lane.lane_figures(measure(Plan(levels={one: -1.2 * LEVEL})), MODEL, WORST)
     assert "timing_margin_ps" not in closed and "model_timing_margin_error_pct" not in closed
+    assert "model_early_edge_error_ps" not in closed
     assert closed["eye_width_ui"] == 0
-    clean = lane.lane_figures(measure(), 0.2, 13e-12)
+    clean = lane.lane_figures(measure(), MODEL, WORST)
     assert clean["timing_margin_ps"] == pytest.approx(clean["eye_width_ui"] * UI / 2 * 1e12
                                                       - lane.peak.TIMING_ALLOWANCE * 1e12, abs=1.0)
+
+
+# ---------------------------------------------------------------------------
+# Agreement figures
+# ---------------------------------------------------------------------------
+def test_agreement_figures_compare_like_with_like():
+    result = measure(LAGGING_FIGURES, aperture=0.0)
+    # the lane's eye runs from 8 ps - UI/2 to 8 ps + UI/2 about its instants
+    model = agreement.EyeAt(0.0, -UI / 2 + 6e-12, UI / 2 + 9e-12, 0.18)
+    figures = lane.lane_figures(result, model, WORST)
+    assert figures["model_early_edge_error_ps"] == pytest.approx(-2.0, abs=0.5)
+    assert figures["model_late_edge_error_ps"] == pytest.approx(1.0, abs=0.5)
+    lane_margin = UI / 2 - 8e-12 - lane.peak.TIMING_ALLOWANCE
+    model_margin = UI / 2 - 6e-12 - lane.peak.TIMING_ALLOWANCE
+    assert figures["timing_margin_ps"] == pytest.approx(lane_margin * 1e12, abs=0.5)
+    assert figures["model_timing_margin_ps"] == pytest.approx(model_margin * 1e12, abs=1e-6)
+    assert figures["model_timing_margin_error_pct"] == pytest.approx(
+        100 * abs(model_margin - result.margin) / result.margin, abs=1e-6)
+    assert figures["model_eye_height_error_pct"] == pytest.approx(100 * abs(0.18 - result.height) / result.height)
+    # the worst case is printed beside them and enters no agreement
+    assert figures["model_worst_eye_height_mv"] == pytest.approx(150)
+    assert figures["model_worst_timing_margin_ps"] == pytest.approx(20 - lane.peak.TIMING_ALLOWANCE * 1e12)
+    assert figures["model_worst_early_ps"] == pytest.approx(-20)
+
+
+def test_closed_model_eye_leaves_its_margin_out():
+    closed = agreement.EyeAt(0.0, None, None, -0.01)
+    figures = lane.lane_figures(measure(), closed, closed)
+    assert "model_timing_margin_error_pct" not in figures and "model_worst_timing_margin_ps" not in figures
+    assert figures["model_eye_height_error_pct"] > 100
+
+
+def test_zero_lane_height_cannot_anchor_an_agreement():
+    with pytest.raises(lane.LaneError):
+        lane.percent_error(0.1, 0.0)
 
 
 # ---------------------------------------------------------------------------

@@ -116,6 +116,40 @@ def pattern_eye(edges, crossing, aperture, duty_error, victim=None, neighbours=N
     return EyeAt(slot_phase(instants + blocks.START), width.left, width.right, eye.eye_height(t, v, instants, bits))
 
 
+def lane_waveform(edges, t, victim, neighbours, shifts=(0.0, 0.0)):
+    """Model slicer input for the lane's own sources, t counted from the victim's first slot.
+
+    The victim is built from its edges and each neighbour from its response to its own bits, sent shifts[i]
+    later than the victim's slots."""
+    victim = np.asarray(victim)
+    if len(neighbours) != 2 or len(shifts) != 2:
+        raise lanemodel.ModelError("the lane has two neighbours, each with one shift")
+    v = edges.waveform(t, victim)
+    for bits, response, shift in zip(neighbours, (edges.neighbour_a, edges.neighbour_b), shifts):
+        for k in np.flatnonzero(np.asarray(bits)):
+            v += np.interp(t - k * UI - shift, edges.time, response, left=0.0, right=0.0)
+    return v
+
+
+def eye_at_instants(edges, instants, decided, victim, neighbours, shifts=(0.0, 0.0), step=0.25e-12):
+    """Model eye at the lane's own sampling instants, each with the index of the victim bit it decided.
+
+    instants are counted from the victim's first slot, as the lane's are from the deck's START, so model and
+    transistors are read at the same instants on the same bits."""
+    instants = np.asarray(instants, dtype=float)
+    decided = np.asarray(decided)
+    victim = np.asarray(victim)
+    if instants.size == 0 or decided.shape != instants.shape:
+        raise lanemodel.ModelError(f"{instants.size} instants for {decided.size} decided bits")
+    if decided.dtype.kind not in "iu" or decided.min() < 0 or decided.max() >= victim.size:
+        raise lanemodel.ModelError("a decided bit lies outside the victim's bits")
+    t = np.arange(instants.min() - UI - 2 * step, instants.max() + UI + 2 * step, step)
+    v = lane_waveform(edges, t, victim, neighbours, shifts)
+    bits = victim[decided]
+    width = eye.eye_width(t, v, instants, bits, UI)
+    return EyeAt(slot_phase(instants + blocks.START), width.left, width.right, eye.eye_height(t, v, instants, bits))
+
+
 def model_at_code(channel, edges, clock, code_clock):
     """Worst-case model eye at a code, sampled where the clock run at that code puts CK and CKB, plus the aperture.
 
