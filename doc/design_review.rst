@@ -296,3 +296,28 @@ are those whose fix lies in the lane measurements.
      - logic bench ``word_phases`` case, with words changing at every phase of the word period and skew between
        bits
      - covered
+   * - 35
+     - The model side of the agreement rows was the worst case over 2^13 victim patterns and every neighbour
+       pattern at one mean clock crossing, and the lane side 381 PRBS7 bits at each CK and CKB edge, so pattern
+       coverage and model error could cancel inside the 20%.
+     - high
+     - The agreement rows take the fitted edge model on the lane's own victim and neighbour bits at each of the
+       lane's sampling instants, against the transistor eye at the same instants and bits. The worst case at the
+       lane's mean clock is printed beside them, and both eye edges are compared in ps.
+     - ``tests/test_agreement.py``, ``tests/test_lane_measure.py``; lane bench (``model_eye_height_error_pct``,
+       ``model_timing_margin_error_pct``, ``model_early_edge_error_ps``, ``model_worst_*``) at tt and ff
+     - pending: in the tt lane at bit 6 (``build/lane_tt``, transistors against the model) the edges agree
+       within 1.3 ps and the height within 13.0%, the slicers' kickback at the sampling instant being outside
+       the model, and the margin row reads 59% on a margin of -1.12 ps; ss, ss_lr and ff_hr not run
+   * - 41
+     - A held phase has no room for drift, and the drift of the clock path against the data path over
+       temperature was not measured.
+     - high
+     - The model bench measures the drift from clock-lane and pulse runs at 0 and 105 °C at its corner, at one
+       code, and prints whether each holding bit's margin at its trained code fits it.
+     - ``tests/test_drift.py``; model bench (``clock_path_drift_ps``, ``bit*_holding_margin_ps``,
+       ``drift_fits_bits``)
+     - pending: the drift from the transistor runs is 3.05 ps at tt (code 49, ``build/model_tt``), which every
+       bit's model margin at its trained code fits with 0.10 ps to spare, and 1.00 ps at ff (code 0,
+       ``build/lane_ff``), where bits 2 and 7 have -4.81 and -0.49 ps of model margin at their trained codes
+       before any drift; ss, ss_lr and ff_hr not run

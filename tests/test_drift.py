@@ -92,6 +92,7 @@ def test_bits_that_fit_the_drift(margins, fits):
     values = drift.drift_figures(found, margins)
     assert values["clock_path_drift_ps"] == pytest.approx(3.0)
     assert values["drift_fits_bits"] == fits
+    assert values["bit0_holding_margin_ps"] == pytest.approx(margins[0] / PS)
     assert values["holding_margin_less_drift_ps"] == pytest.approx(min(m for m in margins if m) / PS - 3.0)
 
 
@@ -126,6 +127,6 @@ def test_header_without_one_temperature_fails(header):
 
 def test_sources_end_with_the_short_run():
     assert drift.data_sources(VDD).rstrip().split("\n")[-1] == ".tran 2p 1000p 0 3p"
-    assert drift.clock_sources(VDD, 17).rstrip().split("\n")[-1] == ".tran 2p 1250p 0 4p"
+    assert drift.clock_sources(VDD, 17).rstrip().split("\n")[-1] == ".tran 2p 1300p 0 4p"
     with pytest.raises(drift.DriftError):
         drift.with_steps("Vx x 0 0\n", 1e-9, 3e-12)

@@ -14,7 +14,7 @@ START = blocks.START
 TEMPERATURES = (0, 105)
 
 # Short runs keep the drift's CPU small. The data run sends 0011 from rest for
-# 1.0 ns and the clock run holds one code for 1.25 ns. At tt, runs of 1.85 and
+# 1.0 ns and the clock run holds one code for 1.3 ns. At tt, runs of 1.85 and
 # 2.4 ns showed the difference of the two temperatures settled within 0.1 ps by
 # 0.5 ns on the data and by 1.0 ns on CK, while the timing itself still moves, so
 # both temperatures are read over the same window. The data deck stops at 33 ps
@@ -22,7 +22,7 @@ TEMPERATURES = (0, 105)
 DATA_STOP = 1.0e-9
 DATA_FROM = 0.5e-9
 DATA_STEP = 3e-12
-CLOCK_STOP = 1.25e-9
+CLOCK_STOP = 1.3e-9
 CLOCK_FROM = 1.0e-9
 CLOCK_STEP = 4e-12
 
@@ -182,6 +182,8 @@ def drift_figures(found, margins):
     values = {f"clock_path_{low:g}c_ps": found.clock[0] * 1e12, f"clock_path_{high:g}c_ps": found.clock[1] * 1e12,
               f"data_path_{low:g}c_ps": found.data[0] * 1e12, f"data_path_{high:g}c_ps": found.data[1] * 1e12,
               "clock_path_drift_ps": found.drift * 1e12}
+    values.update({f"bit{bit}_holding_margin_ps": margin * 1e12
+                   for bit, margin in enumerate(margins) if margin is not None})
     values["drift_fits_bits"] = sum(margin is not None and margin >= abs(found.drift) for margin in margins)
     known = [margin for margin in margins if margin is not None]
     if known:

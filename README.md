@@ -27,7 +27,7 @@ One bit is drawn below. The clock lane is shared by eight bits.
 
 This revision trains the logic on the model and runs the transistor lane at the codes that the logic reached. The
 lane bench makes the model bench's block runs, builds the eight-bit model and its case, trains the RTL from reset
-(Verilator) and runs the lane at the phase and DAC codes that the RTL holds for bit 3. The lane and the model are
+(Verilator) and runs the lane at the phase and DAC codes that the RTL holds for the worst-placed bit. The lane and the model are
 now both read where the slicer decides, at the clock crossing plus the slicer's aperture offset. The model's edges
 are fitted to a crossing run at the slicer input, the model takes its static offsets from the mismatch bench, and a
 third planted fault (an rx_dac slip) moves the model's training. The figures below come from bench runs of the
@@ -38,11 +38,58 @@ row at every corner, and every row that is not met is listed with its reason in 
 
 ### 2.1 Lane
 
-The table gives the lane bench (`benches/lane.py`, runs `build/final/lane_CORNER` on this revision's deck, with the
-block runs and training of `build/smoke/lane_CORNER`). It compares 381 bits of PRBS7, sent with both neighbours
-switching and read off the word registers, at the codes that the RTL reached for bit 3 in one training from reset on
-the bench's own model case. The timing margin is the distance from the sampling instant (clock crossing plus
-aperture offset) to the nearer eye edge, less 13.1 ps of allowances.
+The lane bench (`benches/lane.py`) trains the RTL from reset on its own model case and runs the transistor lane at
+the codes that the RTL holds for the bit whose placement is worst at the corner, the bit whose phase code lies
+farthest from its model eye's centre. That bit's data arrive at its stated skew against the forwarded clock, so the
+deck sends the forwarded clock and its line's neighbours that skew early and each data neighbour at its own skew.
+Every slicer decision of the run is compared with the bit sent, at the slicer and at each copy (rx_des, word
+registers) that holds it, and the bits that reach every copy are counted as compared. The timing margin is the
+distance from the sampling instant (clock crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of
+allowances.
+
+The table gives the lane bench runs of this revision (`build/lane_tt` and `build/lane_ff`). Rows marked RTL come
+from the training of the RTL on the model case, rows marked model from the model, and the others from transistors.
+The model rows read the fitted edge model on the lane's own victim and neighbour bits at the lane's own sampling
+instants, and the worst case over every pattern at the lane's mean clock is given beside them. ss, ss_lr and ff_hr
+have not been run at the worst bit.
+
+| Figure | tt | ff | Limit |
+|---|---|---|---|
+| bit run, the worst placed (RTL) | 6 | FF_BIT | |
+| phase and DAC codes of that bit (RTL) | 58, 16 | FF_CODES | |
+| word clocks to trained, from reset (RTL) | 723 | FF_WORDS | ≤ 2000 |
+| code from the model eye's centre (ps, RTL) | +11.4 | FF_FROM | |
+| PRBS7 errors in bits through every copy | 0 of 384 | FF_PRBS | 0, 381 bits or more |
+| slicer decisions compared | 457 | FF_DEC | |
+| eye height at the slicer inputs (mV) | 143.4 | FF_H | ≥ 70 |
+| eye width (UI) | 0.686 | FF_W | ≥ 0.55 |
+| eye edges about the sampling instant (ps) | −30.91, +11.98 | FF_E | |
+| timing margin to the nearer edge (ps) | −1.12 | FF_M | |
+| eye height, model (mV) | 162.0 | FF_MH | |
+| eye edges, model (ps) | −32.18, +11.32 | FF_ME | |
+| timing margin, model (ps) | −1.78 | FF_MM | |
+| eye height, model's worst case (mV) | 153.0 | FF_WH | |
+| timing margin, model's worst case (ps) | −2.10 | FF_WM | |
+| model eye height error (%) | 13.0 | FF_HE | ≤ 20 |
+| model timing margin error (%) | 59.1 | FF_ME2 | ≤ 20 |
+| error samples judged, and those that disagree | 186, 1 | FF_ES | ≤ 2% disagree |
+| slicer clock edge spread (ps pk-pk) | 3.2 | FF_J | |
+| energy (pJ/bit) | 0.459 | FF_EN | ≤ 1.3 at tt, stretch 0.7 |
+| CPU s a simulated bit | 4.73 | FF_CPU | |
+
+At tt the RTL holds bit 6 at code 58, 11.4 ps late of its model eye's centre, so the lane reads no error but a
+timing margin of −1.12 ps (`signoff/pending`, review_18_lane_codes). The model's edges lie within 1.3 ps of the
+lane's, but its height is 13.0% above the lane's, because at the sampling instant the slicers' kickback lifts the
+zeros by about 21 mV, which the pulse run with its slicer clocks held cannot see (`doc/failures.md`, section 10).
+The margin row misses 20% on a margin within 2 ps of zero. Error-slicer samples are judged where the decision is 1
+and the slicer input lies more than one DAC step from the model's threshold at the trained code, and the
+configuration's own row allows 2% of them to disagree (`signoff/pending`, error_slicer_agreement). The bench ends
+with a table on standard error of every row that signoff judges from it at the corner.
+
+The table below gives the previous revision's lane runs at the codes that the RTL reached for bit 3, with no skew
+in the deck (runs `build/final/lane_CORNER` on that deck, block runs and training of `build/smoke/lane_CORNER`). It
+compared 381 bits from the first bit held by every copy, and its model rows took the worst case over every
+pattern, sampled where the clock lane at the same code puts CK and CKB (`benches/clock_code.sp`).
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
@@ -61,10 +108,7 @@ aperture offset) to the nearer eye edge, less 13.1 ps of allowances.
 | energy (pJ/bit) | 0.458 | 0.347 | 0.449 | 0.625 | 0.477 | ≤ 1.3 at tt, stretch 0.7 |
 | CPU s a simulated bit, clean-clone CI run | 3.81 | 3.90 | 3.53 | 4.10 | 3.89 |  |
 
-The model rows compare the transistor eye with the fitted edge model sampled where the clock lane at the same
-code puts CK and CKB (`benches/clock_code.sp`). The margin agreement misses 20% at ss_lr and ff, where the margins
-are 3.83 and 1.95 ps, and stays in `signoff/pending`. Error-slicer samples that disagree with the DAC deck's
-threshold are printed apart from the PRBS errors (`signoff/pending`, error_slicer_threshold).
+On those runs the margin agreement missed 20% at ss_lr and ff, where the margins were 3.83 and 1.95 ps.
 
 The deck runs the error copies' word registers as their pin loads, and compares the error samples at the slicer
 and at rx_des. At ff the lane stopped with timestep too small until every node was given 10 aF, and the tt
@@ -141,10 +185,31 @@ slicer's aperture offset and the DAC transfer. Its voltage margin takes the root
 bit carries the static offset of one seed. Error rates from the model are estimates with 1.0 mV and 0.4 ps rms of
 noise and jitter from the budgets.
 
-On the clean-clone CI lanes of the previous revision at their own codes, the fitted model sampled at the clock run's
-CK and CKB placed the late edge within 0.6 ps of the transistor eye at every corner and the early edge 0.3 to
-1.9 ps outside it. Its eye height was within 0.9 to 14.6% and its timing margin within 1.7% (tt), 26.3% (ss), 8.7%
-(ss_lr), 10.3% (ff) and 25.6% (ff_hr), on margins within 4.4 ps of zero (`doc/failures.md`, section 10).
+The lane bench judges the model against the transistor lane like for like. The fitted edge model is evaluated on
+the lane's own victim and neighbour bits, with the lane's skews, at each of the lane's own sampling instants, and
+its eye height, edges and timing margin are compared with the transistor eye read at the same instants on the same
+bits (section 2.1). The worst case over every pattern is printed beside them and enters no agreement row. On the
+previous revision's clean-clone CI lanes the worst case read above the lanes' own eyes at four of five corners, so
+pattern coverage and model error could cancel. In the tt lane of this revision the model on the lane's bits reads
+162.0 mV against 143.4 mV, and the worst case 153.0 mV (`doc/failures.md`, section 10).
+
+The model bench also measures the drift of the clock path against the data path from 0 to 105 °C, from a clock-lane
+run at one code and a run of the pulse deck at each temperature, and prints the timing margin that each bit keeps
+at its trained code (`model/tercel/drift.py`). The table gives the transistor runs' drift and the model's margins
+(runs `build/model_tt` and `build/lane_ff`). ss, ss_lr and ff_hr have not been run.
+
+| Figure | tt | ff |
+|---|---|---|
+| code of the runs | 49 | 0 |
+| clock path, 0 to 105 °C (ps) | +8.67 | +6.08 |
+| data path, 0 to 105 °C (ps) | +5.61 | +5.08 |
+| drift of the clock path against the data path (ps) | +3.05 | +1.00 |
+| smallest margin at a trained code, worst of 18 starts (ps, model) | 3.15 | −4.81 |
+| bits whose margin holds the drift, of 8 | 8 | 6 |
+| CPU of the four runs (s) | 94 | 74 |
+
+A holding bit fits the drift at tt with 0.10 ps to spare. At ff bits 2 and 7 rest 15.2 and 10.6 ps from their eye
+centres in the worst start, and have no margin left before any drift (`signoff/pending`, clock_path_drift).
 
 ### 2.5 Cost
 
@@ -194,7 +259,7 @@ Two commands do all the set-up on a fresh machine that has the tools above:
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, runs the lane bench at tt and prints its figures (`CORNER=ss` for another corner) |
+| `make lane` | installs the Python packages, runs the lane bench at tt and prints its figures, with a table of the rows it judges on standard error (`CORNER=ss` for another corner) |
 | `make test` | installs the Python packages, runs the unit tests and then `signoff run` on every configuration in `signoff/` |
 
 `make model`, `make logic`, `make mismatch` and `make rtl` run the model bench at one corner, the logic bench, the

@@ -500,6 +500,35 @@ Each failure met while the blocks and benches were built is kept here with its c
   They are not the earliest crossings, which set the late edge. The rising ones after a longer third run lie 0.4
   to 1.0 ps early in the model.
 
+- The agreement rows compared the worst case over every pattern at one mean clock crossing with 381 PRBS7 bits at
+  each real CK and CKB edge (design-review finding 35), so pattern coverage and model error could cancel inside
+  the 20%. The lane bench now builds the fitted edge model's slicer input from the lane's own victim and neighbour
+  bits, each neighbour at its own skew, and reads it at every sampling instant of the lane (each CK or CKB crossing
+  plus the aperture offset) on the bit that the lane decided there. The transistor eye is read at the same
+  instants on the same bits, and the worst case at the lane's mean CK crossing and duty error is printed beside
+  them. In the tt lane at bit 6 (`build/lane_tt`, 457 decisions) the model's edges lie 1.27 ps outside (early)
+  and 0.66 ps inside (late) the transistor eye, but its height is 162.0 mV against 143.4 mV (13.0%), and the worst
+  case reads 153.0 mV, so the bound still lies above the lane. The ones agree within 0.4 mV on average, while the
+  zeros lie 21 mV higher in the lane. At the sampling instant `dp` stands 18 to 29 mV above its level half a UI
+  later (457 mV in the pulse run), and `dn` 7 to 20 mV above, so the slicers' kickback inside the aperture moves
+  the lane's eye and the pulse run, with the slicer clocks held, cannot see it. The margins are -1.12 ps (lane)
+  and -1.78 ps (model), so the margin row reads 59% on a margin within 2 ps of zero.
+- The drift of the clock path against the data path (design-review finding 41) is measured by the model bench
+  from a clock-lane run at one code (`benches/clock_code.sp`) and a run of 0011 through the pulse deck with quiet
+  neighbours, each at 0 and 105 °C (`model/tercel/drift.py`). In runs of 2.4 ns (clock) and 1.85 ns (data) at tt
+  the difference between the temperatures settled within 0.1 ps after 1.0 ns at CK and 0.5 ns at the slicer
+  input, while the timing itself still moved, so the bench runs 1.3 ns and 1.0 ns and reads both temperatures over
+  the same window. The pulse deck stopped at 33 ps (timestep too small) with 4 ps steps, so the data run keeps
+  3 ps and the clock run takes 4 ps. The short runs read 2.89 ps at tt against 2.67 ps from the long runs with
+  2 ps steps. A first window of 1.0 to 1.25 ns held a single CK rise at code 49, and the window now ends at 1.3 ns.
+  Each run's operating point (dynamic gmin stepping) costs 12 to 14 CPU s before any transient, so the four runs
+  take 94 CPU s at tt and 74 at ff against the 60 s aimed at.
+- With that drift, a holding bit fits at tt but not at ff. At tt (`build/model_tt`, code 49) the clock path moves
+  8.67 ps later from 0 to 105 °C and the data path 5.61 ps, a drift of 3.05 ps, and the smallest margin at a
+  trained code (worst of 18 starts) is 3.15 ps, so every bit fits with 0.10 ps to spare. At ff (`build/lane_ff`,
+  code 0) the drift is 1.00 ps (clock 6.08 ps, data 5.08 ps), but bits 2 and 7 rest 15.2 and 10.6 ps from their
+  eye centres in the worst start, which leaves -4.81 and -0.49 ps of margin before any drift, so 6 of 8 bits fit.
+
 ## 11 Crossed corners
 
 The block decks were run once at the four crossed corners of `doc/crossed.md` (slow and cold, fast and hot at low
