@@ -209,3 +209,18 @@ def test_garbled_instants_or_bits_fail(instants, decided):
 def test_wrong_neighbour_count_fails():
     with pytest.raises(lanemodel.ModelError):
         agreement.eye_at_instants(ideal_edges(), CENTRES, DECIDED, VICTIM, QUIET, (0.0,))
+
+
+@pytest.mark.parametrize("shift, height", [(-8 * PS, 0.17), (8 * PS, 0.2)])
+def test_neighbour_sent_early_moves_its_crosstalk_early(shift, height):
+    # the dip peaks 8 ps after the decided bit's instant, so only a neighbour sent 8 ps early lands it there
+    edges = neighbour_edges()
+    late_dip = np.interp(edges.time - 8 * PS, edges.time, edges.neighbour_a, left=0.0, right=0.0)
+    edges = lanemodel.EdgeChannel(edges.time, edges.rise, edges.fall, 0.1, -0.1,
+                                  {(direction, run): 0.0 for direction in (0, 1) for run in range(1, 6)},
+                                  late_dip, np.zeros_like(late_dip))
+    one = int(DECIDED[np.argmax(VICTIM[DECIDED] == 1)])
+    neighbour = np.zeros(BITS, dtype=np.uint8)
+    neighbour[one] = 1
+    found = agreement.eye_at_instants(edges, CENTRES, DECIDED, VICTIM, (neighbour, QUIET[1]), (shift, 0.0))
+    assert found.height == pytest.approx(height, abs=1e-3)

@@ -345,3 +345,11 @@ def test_record_without_clock_fails():
 def test_aperture_out_of_range_fails(aperture):
     with pytest.raises(lane.LaneError):
         measure(aperture=aperture)
+
+
+def test_no_judged_sample_gives_no_disagreement_figure():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    # every one lies inside the guard about a threshold at the data level
+    result = lane.measure_lane(lane_record(victim), victim, VDD, LEVEL, 2 * GUARD, 0.0)
+    assert result.checks["error_samples_judged"] == 0
+    assert "error_sample_disagree_pct" not in result.checks
