@@ -308,7 +308,8 @@ are those whose fix lies in the lane measurements.
        ``model_timing_margin_error_pct``, ``model_early_edge_error_ps``, ``model_worst_*``) at tt and ff
      - pending: in the tt lane at bit 6 (``build/lane_tt``, transistors against the model) the edges agree
        within 1.3 ps and the height within 13.0%, the slicers' kickback at the sampling instant being outside
-       the model, and the margin row reads 59% on a margin of -1.12 ps; ss, ss_lr and ff_hr not run
+       the model, and the margin row reads 59% on a margin of -1.12 ps; the ff lane at bit 0 stopped at
+       23.1 ns (``build/lane_ff``), and its 345 decisions read 12.1% and 39.9%; ss, ss_lr and ff_hr not run
    * - 41
      - A held phase has no room for drift, and the drift of the clock path against the data path over
        temperature was not measured.

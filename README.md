@@ -47,44 +47,52 @@ registers) that holds it, and the bits that reach every copy are counted as comp
 distance from the sampling instant (clock crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of
 allowances.
 
-The table gives the lane bench runs of this revision (`build/lane_tt` and `build/lane_ff`). Rows marked RTL come
+The table gives the lane bench run of this revision at tt (`build/lane_tt`, 2,269 CPU s). Rows marked RTL come
 from the training of the RTL on the model case, rows marked model from the model, and the others from transistors.
 The model rows read the fitted edge model on the lane's own victim and neighbour bits at the lane's own sampling
-instants, and the worst case over every pattern at the lane's mean clock is given beside them. ss, ss_lr and ff_hr
-have not been run at the worst bit.
+instants, and the worst case over every pattern at the lane's mean clock is given beside them. The ff lane at its
+worst bit stopped at 23.1 ns of 30.1 ns (see below), and ss, ss_lr and ff_hr have not been run at the worst bit.
 
-| Figure | tt | ff | Limit |
-|---|---|---|---|
-| bit run, the worst placed (RTL) | 6 | FF_BIT | |
-| phase and DAC codes of that bit (RTL) | 58, 16 | FF_CODES | |
-| word clocks to trained, from reset (RTL) | 723 | FF_WORDS | ≤ 2000 |
-| code from the model eye's centre (ps, RTL) | +11.4 | FF_FROM | |
-| PRBS7 errors in bits through every copy | 0 of 384 | FF_PRBS | 0, 381 bits or more |
-| slicer decisions compared | 457 | FF_DEC | |
-| eye height at the slicer inputs (mV) | 143.4 | FF_H | ≥ 70 |
-| eye width (UI) | 0.686 | FF_W | ≥ 0.55 |
-| eye edges about the sampling instant (ps) | −30.91, +11.98 | FF_E | |
-| timing margin to the nearer edge (ps) | −1.12 | FF_M | |
-| eye height, model (mV) | 162.0 | FF_MH | |
-| eye edges, model (ps) | −32.18, +11.32 | FF_ME | |
-| timing margin, model (ps) | −1.78 | FF_MM | |
-| eye height, model's worst case (mV) | 153.0 | FF_WH | |
-| timing margin, model's worst case (ps) | −2.10 | FF_WM | |
-| model eye height error (%) | 13.0 | FF_HE | ≤ 20 |
-| model timing margin error (%) | 59.1 | FF_ME2 | ≤ 20 |
-| error samples judged, and those that disagree | 186, 1 | FF_ES | ≤ 2% disagree |
-| slicer clock edge spread (ps pk-pk) | 3.2 | FF_J | |
-| energy (pJ/bit) | 0.459 | FF_EN | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit | 4.73 | FF_CPU | |
+| Figure | tt | Limit |
+|---|---|---|
+| bit run, the worst placed (RTL) | 6 | |
+| phase and DAC codes of that bit (RTL) | 58, 16 | |
+| word clocks to trained, from reset (RTL) | 723 | ≤ 2000 |
+| code from the model eye's centre (ps, RTL) | +11.4 | |
+| PRBS7 errors in bits through every copy | 0 of 384 | 0, 381 bits or more |
+| slicer decisions compared | 457 | |
+| eye height at the slicer inputs (mV) | 143.4 | ≥ 70 |
+| eye width (UI) | 0.686 | ≥ 0.55 |
+| eye edges about the sampling instant (ps) | −30.91, +11.98 | |
+| timing margin to the nearer edge (ps) | −1.12 | |
+| eye height, model (mV) | 162.0 | |
+| eye edges, model (ps) | −32.18, +11.32 | |
+| timing margin, model (ps) | −1.78 | |
+| eye height, model's worst case (mV) | 153.0 | |
+| timing margin, model's worst case (ps) | −2.10 | |
+| model eye height error (%) | 13.0 | ≤ 20 |
+| model timing margin error (%) | 59.1 | ≤ 20 |
+| error samples judged, and those that disagree | 186, 1 | ≤ 2% disagree |
+| slicer clock edge spread (ps pk-pk) | 3.2 | |
+| energy (pJ/bit) | 0.459 | ≤ 1.3 at tt, stretch 0.7 |
+| CPU s a simulated bit | 4.73 | |
 
 At tt the RTL holds bit 6 at code 58, 11.4 ps late of its model eye's centre, so the lane reads no error but a
 timing margin of −1.12 ps (`signoff/pending`, review_18_lane_codes). The model's edges lie within 1.3 ps of the
 lane's, but its height is 13.0% above the lane's, because at the sampling instant the slicers' kickback lifts the
 zeros by about 21 mV, which the pulse run with its slicer clocks held cannot see (`doc/failures.md`, section 10).
-The margin row misses 20% on a margin within 2 ps of zero. Error-slicer samples are judged where the decision is 1
-and the slicer input lies more than one DAC step from the model's threshold at the trained code, and the
-configuration's own row allows 2% of them to disagree (`signoff/pending`, error_slicer_agreement). The bench ends
-with a table on standard error of every row that signoff judges from it at the corner.
+The margin row misses 20% on a margin within 2 ps of zero.
+
+At ff the RTL holds bit 0 (skew −12 ps) at codes 59 and 16, 13.7 ps late of its model eye's centre, after 515 word
+clocks. That lane stopped at 23.1 ns with timestep too small at the first neighbour's source buffer
+(`build/lane_ff`, 2,150 CPU s), so the bench printed no figures. Read from the 345 decisions in its record, the
+slicers made no error, the eye is 130.4 mV high with a margin of −2.71 ps, and the model on the same bits reads
+146.2 mV (12.1%) and −3.80 ps (39.9%), its worst case 135.4 mV and −4.21 ps.
+
+Error-slicer samples are judged where the decision is 1 and the slicer input lies more than one DAC step from the
+model's threshold at the trained code, and the configuration's own row allows 2% of them to disagree
+(`signoff/pending`, error_slicer_agreement). The bench ends with a table on standard error of every row that
+signoff judges from it at the corner.
 
 The table below gives the previous revision's lane runs at the codes that the RTL reached for bit 3, with no skew
 in the deck (runs `build/final/lane_CORNER` on that deck, block runs and training of `build/smoke/lane_CORNER`). It
@@ -234,6 +242,10 @@ the training, which the benches print. The lane is still above the 2 CPU s a bit
 above 200 CPU minutes, so it does not fit 120 minutes on two cores. Running the error copies' word registers as pin
 loads saved 24% of a short tt run, but the settings that carry the ff lane through cost more than that. Both
 targets are listed in `signoff/pending`.
+
+Since that CI run the lane bench no longer makes the clock run at its code (59 to 74 CPU s a corner), because the
+model is read at the lane's own clock instants, and the model bench adds the four drift runs, 94 CPU s at tt and 74
+at ff (`signoff/pending`, clock_path_drift).
 
 ## 3 Tools
 

@@ -513,6 +513,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   later (457 mV in the pulse run), and `dn` 7 to 20 mV above, so the slicers' kickback inside the aperture moves
   the lane's eye and the pulse run, with the slicer clocks held, cannot see it. The margins are -1.12 ps (lane)
   and -1.78 ps (model), so the margin row reads 59% on a margin within 2 ps of zero.
+- The ff lane at its worst-placed bit (bit 0, skew -12 ps, so the forwarded clock and its line's neighbours are
+  sent 12 ps early and neighbour b 4 ps late) stopped at 23.1 ns of 30.1 ns with timestep too small at `na_in`, the
+  first neighbour's source buffer (`build/lane_ff`, 2,150 CPU s). The previous revision's ff lane at bit 3 with no
+  skew ran through. Whether the shifted source corners, now a few ps apart, or the ff settings of the deck cause it
+  has not been found, and the run was not repeated. Its record holds 345 decisions with no slicer error, an eye of
+  130.4 mV with a margin of -2.71 ps, and the model on the same bits reads 146.2 mV and -3.80 ps.
 - The drift of the clock path against the data path (design-review finding 41) is measured by the model bench
   from a clock-lane run at one code (`benches/clock_code.sp`) and a run of 0011 through the pulse deck with quiet
   neighbours, each at 0 and 105 °C (`model/tercel/drift.py`). In runs of 2.4 ns (clock) and 1.85 ns (data) at tt
