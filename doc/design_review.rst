@@ -318,7 +318,7 @@ are those whose fix lies in the lane measurements.
        code, and prints whether each holding bit's margin at its trained code fits it.
      - ``tests/test_drift.py``; model bench (``clock_path_drift_ps``, ``bit*_holding_margin_ps``,
        ``drift_fits_bits``)
-     - pending: the drift from the transistor runs is 3.05 ps at tt (code 49, ``build/model_tt``), which every
-       bit's model margin at its trained code fits with 0.10 ps to spare, and 1.00 ps at ff (code 0,
-       ``build/lane_ff``), where bits 2 and 7 have -4.81 and -0.49 ps of model margin at their trained codes
-       before any drift; ss, ss_lr and ff_hr not run
+     - pending: the drift from the transistor runs (``build/drift2_CORNER``) is 2.91 ps (tt), 1.92 (ss),
+       10.09 (ss_lr), 0.81 (ff) and 0.28 ps (ff_hr). At tt every bit's model margin at its trained code holds it
+       with 0.24 ps to spare, at ff bits 2 and 7 have -4.81 and -0.49 ps before any drift, and at ss_lr it
+       exceeds the previous lane's 3.83 ps margin; the model bench was not run at ss, ss_lr and ff_hr

@@ -17,11 +17,12 @@ TEMPERATURES = (0, 105)
 # 1.0 ns and the clock run holds one code for 1.3 ns. At tt, runs of 1.85 and
 # 2.4 ns showed the difference of the two temperatures settled within 0.1 ps by
 # 0.5 ns on the data and by 1.0 ns on CK, while the timing itself still moves, so
-# both temperatures are read over the same window. The data deck stops at 33 ps
-# (timestep too small) with steps of 4 ps, so it keeps 3 ps.
+# both temperatures are read over the same window. The data run keeps the pulse
+# run's 2 ps steps, because it stopped at 33 ps (tt) with 4 ps and at 52 ps (ss,
+# 105 C) with 3 ps (timestep too small).
 DATA_STOP = 1.0e-9
 DATA_FROM = 0.5e-9
-DATA_STEP = 3e-12
+DATA_STEP = 2e-12
 CLOCK_STOP = 1.3e-9
 CLOCK_FROM = 1.0e-9
 CLOCK_STEP = 4e-12

@@ -203,21 +203,24 @@ pattern coverage and model error could cancel. In the tt lane of this revision t
 
 The model bench also measures the drift of the clock path against the data path from 0 to 105 °C, from a clock-lane
 run at one code and a run of the pulse deck at each temperature, and prints the timing margin that each bit keeps
-at its trained code (`model/tercel/drift.py`). The table gives the transistor runs' drift and the model's margins
-(runs `build/model_tt` and `build/lane_ff`). ss, ss_lr and ff_hr have not been run.
+at its trained code (`model/tercel/drift.py`). The table gives the drift from transistor runs of those decks
+(`build/drift2_CORNER`, at the model bench's code 49 at tt and code 0 elsewhere) and the model's margins from the
+model bench runs at tt and ff (`build/model_tt`, `build/lane_ff`). The short windows were checked against longer
+runs at tt only.
 
-| Figure | tt | ff |
-|---|---|---|
-| code of the runs | 49 | 0 |
-| clock path, 0 to 105 °C (ps) | +8.67 | +6.08 |
-| data path, 0 to 105 °C (ps) | +5.61 | +5.08 |
-| drift of the clock path against the data path (ps) | +3.05 | +1.00 |
-| smallest margin at a trained code, worst of 18 starts (ps, model) | 3.15 | −4.81 |
-| bits whose margin holds the drift, of 8 | 8 | 6 |
-| CPU of the four runs (s) | 94 | 74 |
+| Figure | tt | ss | ss_lr | ff | ff_hr |
+|---|---|---|---|---|---|
+| clock path, 0 to 105 °C (ps) | +8.67 | +8.30 | +16.53 | +6.08 | +5.76 |
+| data path, 0 to 105 °C (ps) | +5.76 | +6.37 | +6.44 | +5.27 | +5.48 |
+| drift of the clock path against the data path (ps) | +2.91 | +1.92 | +10.09 | +0.81 | +0.28 |
+| smallest margin at a trained code, worst of 18 starts (ps, model) | 3.15 | | | −4.81 | |
+| bits whose margin holds the drift, of 8 | 8 | | | 6 | |
+| CPU of the four runs (s) | 84 | 96 | 116 | 112 | 118 |
 
-A holding bit fits the drift at tt with 0.10 ps to spare. At ff bits 2 and 7 rest 15.2 and 10.6 ps from their eye
-centres in the worst start, and have no margin left before any drift (`signoff/pending`, clock_path_drift).
+A holding bit fits the drift at tt with 0.24 ps to spare. At ff bits 2 and 7 rest 15.2 and 10.6 ps from their eye
+centres in the worst start and have no margin left before any drift. At ss_lr the clock path moves 16.5 ps, so the
+drift of 10.1 ps exceeds the 3.83 ps margin of the previous revision's ss_lr lane (`signoff/pending`,
+clock_path_drift).
 
 ### 2.5 Cost
 
@@ -244,8 +247,8 @@ loads saved 24% of a short tt run, but the settings that carry the ff lane throu
 targets are listed in `signoff/pending`.
 
 Since that CI run the lane bench no longer makes the clock run at its code (59 to 74 CPU s a corner), because the
-model is read at the lane's own clock instants, and the model bench adds the four drift runs, 94 CPU s at tt and 74
-at ff (`signoff/pending`, clock_path_drift).
+model is read at the lane's own clock instants, and the model bench adds the four drift runs, 84 to 118 CPU s a
+corner (`signoff/pending`, clock_path_drift).
 
 ## 3 Tools
 

@@ -524,16 +524,19 @@ Each failure met while the blocks and benches were built is kept here with its c
   neighbours, each at 0 and 105 °C (`model/tercel/drift.py`). In runs of 2.4 ns (clock) and 1.85 ns (data) at tt
   the difference between the temperatures settled within 0.1 ps after 1.0 ns at CK and 0.5 ns at the slicer
   input, while the timing itself still moved, so the bench runs 1.3 ns and 1.0 ns and reads both temperatures over
-  the same window. The pulse deck stopped at 33 ps (timestep too small) with 4 ps steps, so the data run keeps
-  3 ps and the clock run takes 4 ps. The short runs read 2.89 ps at tt against 2.67 ps from the long runs with
-  2 ps steps. A first window of 1.0 to 1.25 ns held a single CK rise at code 49, and the window now ends at 1.3 ns.
-  Each run's operating point (dynamic gmin stepping) costs 12 to 14 CPU s before any transient, so the four runs
-  take 94 CPU s at tt and 74 at ff against the 60 s aimed at.
-- With that drift, a holding bit fits at tt but not at ff. At tt (`build/model_tt`, code 49) the clock path moves
-  8.67 ps later from 0 to 105 °C and the data path 5.61 ps, a drift of 3.05 ps, and the smallest margin at a
-  trained code (worst of 18 starts) is 3.15 ps, so every bit fits with 0.10 ps to spare. At ff (`build/lane_ff`,
-  code 0) the drift is 1.00 ps (clock 6.08 ps, data 5.08 ps), but bits 2 and 7 rest 15.2 and 10.6 ps from their
-  eye centres in the worst start, which leaves -4.81 and -0.49 ps of margin before any drift, so 6 of 8 bits fit.
+  the same window. The data run stopped at 33 ps (tt) with 4 ps steps and at 52 ps (ss, 105 °C) with 3 ps steps
+  (timestep too small), so it keeps the pulse run's 2 ps, and the clock run takes 4 ps. The short runs read
+  2.91 ps at tt against 2.67 ps from the long runs. A first window of 1.0 to 1.25 ns held a single CK rise at code
+  49, and the window now ends at 1.3 ns. Each run's operating point (dynamic gmin stepping) costs 12 to 14 CPU s
+  before any transient, so the four runs take 84 to 118 CPU s a corner against the 60 s aimed at.
+- The drift is 2.91 ps (tt), 1.92 (ss), 10.09 (ss_lr), 0.81 (ff) and 0.28 ps (ff_hr) (`build/drift2_CORNER`). At
+  ss_lr the clock path alone moves 16.5 ps, against 8.3 ps at ss, which differs only in rscale. The short window
+  was checked at tt only, and at ss_lr the converter's self-bias settles slowest, so that figure may hold some
+  settling. At tt the smallest margin at a trained code (worst of 18 starts, `build/model_tt`) is 3.15 ps, so
+  every bit holds the drift with 0.24 ps to spare. At ff bits 2 and 7 rest 15.2 and 10.6 ps from their eye centres
+  in the worst start (`build/lane_ff`), which leaves -4.81 and -0.49 ps before any drift, so 6 of 8 bits hold it.
+  At ss_lr the drift exceeds the 3.83 ps margin of the previous revision's lane, so a holding bit cannot fit it
+  there, which points to the error slicers' own interpolator code of the timing budget.
 
 ## 11 Crossed corners
 
