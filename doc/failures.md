@@ -561,6 +561,44 @@ Each failure met while the blocks and benches were built is kept here with its c
   ps step) and of the 184-slot crossing run, and by the devices that the decks carry as loads. The DAC run (33 to 76
   s) was timed as it is.
 
+- The agreement rows compared the worst case over every pattern at one mean clock crossing with 381 PRBS7 bits at
+  each real CK and CKB edge (design-review finding 35), so pattern coverage and model error could cancel inside
+  the 20%. The lane bench now builds the fitted edge model's slicer input from the lane's own victim and neighbour
+  bits, each neighbour at its own skew, and reads it at every sampling instant of the lane (each CK or CKB crossing
+  plus the aperture offset) on the bit that the lane decided there. The transistor eye is read at the same
+  instants on the same bits, and the worst case at the lane's mean CK crossing and duty error is printed beside
+  them. In the tt lane at bit 6 (`build/lane_tt`, 457 decisions) the model's edges lie 1.27 ps outside (early)
+  and 0.66 ps inside (late) the transistor eye, but its height is 162.0 mV against 143.4 mV (13.0%), and the worst
+  case reads 153.0 mV, so the bound still lies above the lane. The ones agree within 0.4 mV on average, while the
+  zeros lie 21 mV higher in the lane. At the sampling instant `dp` stands 18 to 29 mV above its level half a UI
+  later (457 mV in the pulse run), and `dn` 7 to 20 mV above, so the slicers' kickback inside the aperture moves
+  the lane's eye and the pulse run, with the slicer clocks held, cannot see it. The margins are -1.12 ps (lane)
+  and -1.78 ps (model), so the margin row reads 59% on a margin within 2 ps of zero.
+- The ff lane at its worst-placed bit (bit 0, skew -12 ps, so the forwarded clock and its line's neighbours are
+  sent 12 ps early and neighbour b 4 ps late) stopped at 23.1 ns of 30.1 ns with timestep too small at `na_in`, the
+  first neighbour's source buffer (`build/lane_ff`, 2,150 CPU s). The previous revision's ff lane at bit 3 with no
+  skew ran through. Whether the shifted source corners, now a few ps apart, or the ff settings of the deck cause it
+  has not been found, and the run was not repeated. Its record holds 345 decisions with no slicer error, an eye of
+  130.4 mV with a margin of -2.71 ps, and the model on the same bits reads 146.2 mV and -3.80 ps.
+- The drift of the clock path against the data path (design-review finding 41) is measured by the model bench
+  from a clock-lane run at one code (`benches/clock_code.sp`) and a run of 0011 through the pulse deck with quiet
+  neighbours, each at 0 and 105 °C (`model/tercel/drift.py`). In runs of 2.4 ns (clock) and 1.85 ns (data) at tt
+  the difference between the temperatures settled within 0.1 ps after 1.0 ns at CK and 0.5 ns at the slicer
+  input, while the timing itself still moved, so the bench runs 1.3 ns and 1.0 ns and reads both temperatures over
+  the same window. The data run stopped at 33 ps (tt) with 4 ps steps and at 52 ps (ss, 105 °C) with 3 ps steps
+  (timestep too small), so it keeps the pulse run's 2 ps, and the clock run takes 4 ps. The short runs read
+  2.91 ps at tt against 2.67 ps from the long runs. A first window of 1.0 to 1.25 ns held a single CK rise at code
+  49, and the window now ends at 1.3 ns. Each run's operating point (dynamic gmin stepping) costs 12 to 14 CPU s
+  before any transient, so the four runs take 84 to 118 CPU s a corner against the 60 s aimed at.
+- The drift is 2.91 ps (tt), 1.92 (ss), 10.09 (ss_lr), 0.81 (ff) and 0.28 ps (ff_hr) (`build/drift2_CORNER`). At
+  ss_lr the clock path alone moves 16.5 ps, against 8.3 ps at ss, which differs only in rscale. The short window
+  was checked at tt only, and at ss_lr the converter's self-bias settles slowest, so that figure may hold some
+  settling. At tt the smallest margin at a trained code (worst of 18 starts, `build/model_tt`) is 3.15 ps, so
+  every bit holds the drift with 0.24 ps to spare. At ff bits 2 and 7 rest 15.2 and 10.6 ps from their eye centres
+  in the worst start (`build/lane_ff`), which leaves -4.81 and -0.49 ps before any drift, so 6 of 8 bits hold it.
+  At ss_lr the drift exceeds the 3.83 ps margin of the previous revision's lane, so a holding bit cannot fit it
+  there, which points to the error slicers' own interpolator code of the timing budget.
+
 ## 11 Crossed corners
 
 The block decks were run once at the four crossed corners of `doc/crossed.md` (slow and cold, fast and hot at low
