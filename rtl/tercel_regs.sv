@@ -11,6 +11,9 @@ module tercel_regs (
 
     // control
     output logic               start,
+    output logic [7:0]         slice_start,
+    output logic [7:0]         scan_start,
+    output logic [7:0]         lock_start,
     output logic [13:0]        track_slope,
     output logic [3:0]         settle_words,
     output logic [3:0]         count_words,
@@ -75,10 +78,47 @@ module tercel_regs (
     assign bit_index = reg_addr[2:0];
     assign group     = reg_addr[5:3];
 
+    // start pulse and its copies
+    // Each bit slice, its scan and its lock detector take their own copy of the start register, because one
+    // flip-flop cannot drive the clears of every slice within a word. The copies are kept, since synthesis would
+    // otherwise merge the identical registers back into one.
+    logic start_write;
+
+    assign start_write = reg_we && reg_addr == CONTROL && reg_wdata[0];
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n)
+            start <= 1'b0;
+        else
+            start <= start_write;
+    end
+
+    for (genvar b = 0; b < 8; b++) begin : start_copy
+        (* keep *) always_ff @(posedge wclk or negedge rst_n) begin
+            if (!rst_n)
+                slice_start[b] <= 1'b0;
+            else
+                slice_start[b] <= start_write;
+        end
+
+        (* keep *) always_ff @(posedge wclk or negedge rst_n) begin
+            if (!rst_n)
+                scan_start[b] <= 1'b0;
+            else
+                scan_start[b] <= start_write;
+        end
+
+        (* keep *) always_ff @(posedge wclk or negedge rst_n) begin
+            if (!rst_n)
+                lock_start[b] <= 1'b0;
+            else
+                lock_start[b] <= start_write;
+        end
+    end
+
     // writes
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            start              <= 1'b0;
             track_slope        <= TRACK_SLOPE_RESET;
             settle_words       <= 4'd4;
             count_words        <= 4'd8;
@@ -92,7 +132,6 @@ module tercel_regs (
             start_phase        <= '0;
             start_dac          <= {8{6'd31}};
         end else begin
-            start <= reg_we && reg_addr == CONTROL && reg_wdata[0];
             if (reg_we) begin
                 case (reg_addr)
                     TRACK: track_slope <= reg_wdata[13:0];

@@ -22,6 +22,9 @@ module tercel_top (
 
     // control and status
     logic               start;
+    logic [7:0]         slice_start;
+    logic [7:0]         scan_start;
+    logic [7:0]         lock_start;
     logic [13:0]        track_slope;
     logic [3:0]         settle_words;
     logic [3:0]         count_words;
@@ -36,7 +39,6 @@ module tercel_top (
     logic [47:0]        start_dac;
     logic [3:0]         state;
     logic [3:0]         failed_state;
-    logic               load;
     logic               choose;
     logic               placing;
     logic [1:0]         place_kind;
@@ -78,7 +80,8 @@ module tercel_top (
 
     tercel_regs registers (
         .wclk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .start, .track_slope, .settle_words, .count_words, .integral_shift, .dead_band, .word_clock_timeout,
+        .start, .slice_start, .scan_start, .lock_start, .track_slope, .settle_words, .count_words, .integral_shift,
+        .dead_band, .word_clock_timeout,
         .lock_timeout, .check_words, .check_timeout, .seeds, .start_phase, .start_dac,
         .state, .failed_state, .trained, .train_fail, .locked, .edge_falling, .clock_seen, .phase_codes,
         .dac_codes (dac_code), .passed, .track, .loop_sign, .centres, .open_codes, .open_runs, .centre_votes,
@@ -86,9 +89,9 @@ module tercel_top (
     );
 
     tercel_train sequencer (
-        .wclk, .rst_n, .start, .clock_seen, .arrived, .passed, .phase_codes, .dac_codes (dac_code), .ones, .word_bad,
-        .word_clock_timeout, .lock_timeout, .check_words, .check_timeout, .settle_words, .count_words,
-        .state, .failed_state, .trained, .train_fail, .load, .choose, .placing, .place_kind, .scan_index,
+        .wclk, .rst_n, .start, .lock_start, .clock_seen, .arrived, .passed, .phase_codes, .dac_codes (dac_code), .ones,
+        .word_bad, .word_clock_timeout, .lock_timeout, .check_words, .check_timeout, .settle_words, .count_words,
+        .state, .failed_state, .trained, .train_fail, .choose, .placing, .place_kind, .scan_index,
         .sweep_offset, .scan_count, .scan_done, .scan_first, .scan_wrap, .sweep_count, .sweep_done, .sweep_end,
         .search_begin, .search_count, .search_step, .level_enable, .loops_enable, .check_clear, .check_run,
         .check_count, .frame_word, .locked, .lock_words
@@ -129,7 +132,7 @@ module tercel_top (
         tercel_rx_capture capture (
             .wclk, .rst_n,
             .rx_data (rx_data[32 * b +: 32]), .rx_err (rx_err[32 * b +: 32]), .rx_word_clk (rx_word_clk[b]),
-            .clear (load), .choose, .data_word, .err_word,
+            .clear (slice_start[b]), .choose, .data_word, .err_word,
             .edge_falling (edge_falling[b]), .clock_seen (clock_seen[b])
         );
 
@@ -139,8 +142,8 @@ module tercel_top (
         );
 
         tercel_scan scan (
-            .wclk, .rst_n, .clear (load), .code (place_code), .scan_count, .scan_done, .scan_first, .scan_wrap,
-            .word_errors, .sweep_count, .sweep_done, .sweep_offset, .sweep_end, .word_votes, .track_slope,
+            .wclk, .rst_n, .clear (scan_start[b]), .code (place_code), .scan_count, .scan_done, .scan_first,
+            .scan_wrap, .word_errors, .sweep_count, .sweep_done, .sweep_offset, .sweep_end, .word_votes, .track_slope,
             .passed (passed[b]), .centre (centres[6 * b +: 6]), .open_codes (open_codes[6 * b +: 6]), .open_runs (open_runs[3 * b +: 3]),
             .centre_votes (centre_votes[10 * b +: 10]), .slope (slopes[14 * b +: 14]), .loop_sign (loop_sign[b]),
             .track (track[b])
@@ -152,14 +155,15 @@ module tercel_top (
         );
 
         tercel_pi_filter filter (
-            .wclk, .rst_n, .load, .start_code (start_phase[6 * b +: 6]), .placing, .place_code,
+            .wclk, .rst_n, .load (slice_start[b]), .start_code (start_phase[6 * b +: 6]), .placing, .place_code,
             .enable (loops_enable && track[b]), .update, .votes, .integral_shift, .dead_band,
             .code (phase_codes[6 * b +: 6]), .arrived (arrived[b]), .therm (pi_therm[16 * b +: 16]),
             .sign (pi_sign[2 * b +: 2])
         );
 
         tercel_dlev level (
-            .wclk, .rst_n, .data_word, .err_word, .frame_word, .load, .start_code (start_dac[6 * b +: 6]),
+            .wclk, .rst_n, .data_word, .err_word, .frame_word, .load (slice_start[b]),
+            .start_code (start_dac[6 * b +: 6]),
             .search_begin (search_begin && passed[b]), .search_count, .search_step (search_step && passed[b]),
             .enable (level_enable && passed[b]), .code (dac_code[6 * b +: 6]), .ones (ones[6 * b +: 6])
         );

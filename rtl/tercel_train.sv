@@ -5,6 +5,7 @@ module tercel_train (
     input  logic         wclk,
     input  logic         rst_n,
     input  logic         start,
+    input  logic [7:0]   lock_start,
     input  logic [7:0]   clock_seen,
     input  logic [7:0]   arrived,
     input  logic [7:0]   passed,
@@ -22,7 +23,6 @@ module tercel_train (
     output logic [3:0]   failed_state,
     output logic         trained,
     output logic         train_fail,
-    output logic         load,
     output logic         choose,
     output logic         placing,
     output logic [1:0]   place_kind,
@@ -250,7 +250,6 @@ module tercel_train (
 
     assign trained      = (state == DONE);
     assign train_fail   = (state == FAIL);
-    assign load         = start;
     assign choose       = (state == EDGE) && (timer == '0);
     assign loops_enable = placed && state >= TRACK;
     assign check_run    = (state == SCAN) || (state == CHECK) || (state == DONE) || (state == FAIL);
@@ -321,7 +320,7 @@ module tercel_train (
                 window        <= '0;
                 samples       <= '0;
                 locked[b]     <= 1'b0;
-            end else if (start) begin
+            end else if (lock_start[b]) begin
                 reference     <= '0;
                 dac_reference <= '0;
                 low           <= '0;
@@ -364,7 +363,7 @@ module tercel_train (
         always_ff @(posedge wclk or negedge rst_n) begin
             if (!rst_n)
                 words <= '0;
-            else if (start)
+            else if (lock_start[b])
                 words <= '0;
             else if (training && !locked[b] && words != '1)
                 words <= words + 12'd1;
