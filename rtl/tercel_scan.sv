@@ -28,12 +28,17 @@ module tercel_scan (
 );
 
     // errors at the present code
+    // word_errors trails its word by one cycle, so each word is summed one cycle after its count strobe, and the
+    // last word of a code arrives with scan_done and is taken into that code's sum there.
+    logic       counted;
     logic [7:0] errors;
     logic [7:0] errors_sum;
+    logic [7:0] code_errors;
     logic       open;
 
-    assign errors_sum = {1'b0, errors} + {1'b0, word_errors} > 9'd255 ? 8'd255 : errors + {1'b0, word_errors};
-    assign open       = (errors == 8'd0);
+    assign errors_sum  = {1'b0, errors} + {1'b0, word_errors} > 9'd255 ? 8'd255 : errors + {1'b0, word_errors};
+    assign code_errors = counted ? errors_sum : errors;
+    assign open        = (code_errors == 8'd0);
 
     // open runs around the circle
     // The 64 codes span two UIs, so an open eye shows as exactly two open runs, one a UI. The scan may start inside
@@ -71,7 +76,7 @@ module tercel_scan (
         candidate_start  = run_start;
         candidate_length = run_length;
         candidate_before = run_before;
-        candidate_after  = errors;
+        candidate_after  = code_errors;
         if (scan_done && !scan_first && !in_prefix && last_open && !open) begin
             candidate = 1'b1;
         end else if (scan_wrap && last_open && first_open && !in_prefix) begin
@@ -92,6 +97,7 @@ module tercel_scan (
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
+            counted       <= 1'b0;
             errors        <= '0;
             first_open    <= 1'b0;
             first_errors  <= '0;
@@ -111,6 +117,7 @@ module tercel_scan (
             open_runs     <= '0;
             scanned       <= 1'b0;
         end else if (clear) begin
+            counted       <= 1'b0;
             errors        <= '0;
             first_open    <= 1'b0;
             first_errors  <= '0;
@@ -130,15 +137,16 @@ module tercel_scan (
             open_runs     <= '0;
             scanned       <= 1'b0;
         end else begin
-            if (scan_count)
+            counted <= scan_count;
+            if (counted)
                 errors <= errors_sum;
             if (scan_done) begin
                 errors      <= '0;
                 last_open   <= open;
-                last_errors <= errors;
+                last_errors <= code_errors;
                 if (scan_first) begin
                     first_open    <= open;
-                    first_errors  <= errors;
+                    first_errors  <= code_errors;
                     first_code    <= code;
                     in_prefix     <= open;
                     prefix_length <= {5'd0, open};
@@ -147,7 +155,7 @@ module tercel_scan (
                         prefix_length <= prefix_length + 6'd1;
                     else begin
                         in_prefix    <= 1'b0;
-                        prefix_after <= errors;
+                        prefix_after <= code_errors;
                     end
                 end else if (!last_open && open) begin
                     run_start  <= code;

@@ -39,6 +39,10 @@ module prbs_check_tb;
             enable    = 1'b1;
             @(negedge wclk);
         end
+
+        // the error register trails its word by one cycle
+        enable = 1'b0;
+        @(negedge wclk);
         $display("errors %0d", errors);
         $finish;
     end
