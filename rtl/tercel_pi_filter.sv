@@ -37,12 +37,16 @@ module tercel_pi_filter (
     endfunction
 
     // proportional-integral step
+    // The integral term is shifted into its own register a cycle after the integral moves, which is in time for
+    // the next update 8 words later, so the shift stays out of the path from the votes to the code.
     logic signed [15:0] integral;
     logic signed [15:0] integral_next;
+    logic signed [12:0] integral_term;
     logic signed [15:0] control;
     logic signed [15:0] band;
 
-    assign band = 16'(dead_band);
+    assign band    = 16'(dead_band);
+    assign control = 16'(votes) + 16'(integral_term);
 
     always_comb begin
         integral_next = integral + 16'(votes);
@@ -50,11 +54,16 @@ module tercel_pi_filter (
             integral_next = INTEGRAL_LIMIT;
         else if (integral_next < -INTEGRAL_LIMIT)
             integral_next = -INTEGRAL_LIMIT;
-        // the shift rounds towards zero, so a small negative integral does not keep stepping the code down
-        if (integral < 0)
-            control = 16'(votes) - ((-integral) >>> integral_shift);
+    end
+
+    // the shift rounds towards zero, so a small negative integral does not keep stepping the code down
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n)
+            integral_term <= '0;
+        else if (integral < 0)
+            integral_term <= 13'(-((-integral) >>> integral_shift));
         else
-            control = 16'(votes) + (integral >>> integral_shift);
+            integral_term <= 13'(integral >>> integral_shift);
     end
 
     always_ff @(posedge wclk or negedge rst_n) begin
