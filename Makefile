@@ -93,11 +93,16 @@ sta:
 		dfflibmap -liberty $(STA_DIR)/lib/SEQ_RVT_SS.lib; \
 		abc -D 2000 -script rtl/tercel_abc.script $(foreach name,$(STA_LIBS) SEQ_RVT_SS,-liberty $(STA_DIR)/lib/$(name).lib); \
 		hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L; setundef -zero; opt_clean; \
-		tee -o $(STA_DIR)/stat.txt stat; write_verilog -noattr -noexpr $(STA_DIR)/netlist.v"
+		tee -o $(STA_DIR)/stat.txt stat; write_verilog -noexpr $(STA_DIR)/netlist_src.v; \
+		write_verilog -noattr -noexpr $(STA_DIR)/netlist.v"
 	@echo "cells = $$(awk '/cells$$/ {print $$1; exit}' $(STA_DIR)/stat.txt)"
 	@echo "flip_flops = $$(awk '/DFF/ {sum += $$1} END {print sum}' $(STA_DIR)/stat.txt)"
 	STA_DIR=$(STA_DIR) sta -no_splash -exit rtl/tercel_sta.tcl > $(STA_DIR)/sta.log
-	@grep -E '^(wns|tns) |Startpoint|Endpoint' $(STA_DIR)/sta.log
+	@grep -E '^(worst slack|wns|tns) |Startpoint|Endpoint|slack \(' $(STA_DIR)/sta.log
+	@# source line of each start and end register, from the copy of the netlist that keeps its attributes
+	@awk '/^(Startpoint|Endpoint):/ {print $$1, $$2}' $(STA_DIR)/sta.log | while read kind cell; do \
+		echo "$$kind $$cell $$(grep -B1 " $$cell (" $(STA_DIR)/netlist_src.v | grep -o 'src = "[^"|]*' | cut -d'"' -f2)"; \
+	done
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

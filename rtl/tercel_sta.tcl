@@ -19,5 +19,6 @@ set_output_delay 0 -clock wclk [all_outputs]
 set_false_path -from [get_ports {rx_data* rx_err* rx_word_clk* rst_n}]
 
 report_checks -path_delay max -group_path_count 1 -digits 1 -fields {fanout cap}
+report_worst_slack -max -digits 1
 report_wns -digits 1
 report_tns -digits 1
