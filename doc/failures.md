@@ -416,6 +416,14 @@ Each failure met while the blocks and benches were built is kept here with its c
   against -982.0 ps for the RTL before the eye scan. The worst path starts at the start pulse, whose output drives
   661 loads without a buffer tree and takes 1,871 ps alone, and ends in the scan's run registers. The vote, filter
   and counter paths have not been pipelined and the popcounts are not shared, so the slow-corner timing is not met.
+- With the start pulse copied into each slice, the next paths were the checker's (-800.9 ps), which summed two
+  popcounts into the 33-bit error count in one cycle, the phase filter's variable shift of the integral in front of
+  the code (-354.7 ps) and the level loop's popcounts in front of its frame compares (-249.1 ps). Each word's counts
+  are now registered before any sum, and the shifted integral has its own register. The checker's reseed loop then
+  missed by 72.3 ps, because `seeded` drove 49 loads ahead of the popcount. Both mismatch counts are now made at once
+  and `seeded` only chooses between them. The gearbox's load register drove 56 loads at 2 GHz (+169.2 ps), and is
+  now two kept copies. Yosys merged the first start copies, which were identical registers, until each copy was
+  given the `keep` attribute. The netlist then gives +279.9 ps at 2 ns and +236.2 ps at 0.5 ns (`build/sta_timing`).
 
 ## 10 Model
 

@@ -153,7 +153,8 @@ and fail.
 The PRBS checker seeds itself from the first seven bits of a word and then runs free, so each wrong bit counts once.
 A word with more than 8 mismatches is taken as lost alignment, and the next word seeds the checker again. The
 checker runs through the scan as well, where only its per-word error count is used, and it is cleared before the
-check.
+check. Each word's count is registered before it is summed, so ERRORS trails the word by one `wclk` cycle, while the
+clean-word count of the check sees every word in its own cycle.
 
 On every model case of the logic bench and the model bench the training takes 1,596 to 1,622 words from the start
 write to `trained`, of the 2,000 allowed. The scan takes about 930 of them, the level search and its 32 words 86,
@@ -186,9 +187,10 @@ cases of this revision, each the worst run of 20 to 24 codes. The placement limi
 With the phase at its scanned code, the DAC code is found by successive approximation. Each of six trials sets the
 next lower bit of the code, waits the settle words, counts the samples with d[k] = 1 and those above the threshold
 over 4 words, and keeps the bit when more than half were above. The sign-sign loop then takes over. It moves the
-code by one at the end of every 16-word frame, up when most samples with d[k] = 1 were above its threshold, and by
-two codes when all of them fell on one side. The level is held through the sweep and runs again from the track
-state on. No floor is taken from the other bits.
+code by one after every 16-word frame, up when most samples with d[k] = 1 were above its threshold, and by two codes
+when all of them fell on one side. Each word's counts are registered before they are summed. A search step takes
+its last word as it steps, and the loop moves the code in the word after its frame. The level is held through the
+sweep and runs again from the track state on. No floor is taken from the other bits.
 
 ### 5.3 Vote sweep and tracking
 
@@ -274,7 +276,7 @@ and `make sta`. The figures are those of the last run of each.
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 47 483 cells of which 5 423 flip-flops |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 50 299 cells of which 5 750 flip-flops |
 | smoke testbench (`tb/smoke_tb.sv`) on a toy channel | Icarus 13 | trained in 1 370 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | smoke testbench with bit 5 low from the start (`+dead`) | Icarus 13 | bit 5 failed its scan, the other seven bits locked (STATUS lock flags 0xDF), then `train_fail` with STATUS[11:8] = 3 |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and place-code jumps | Icarus 13 | 9 631 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
@@ -292,16 +294,48 @@ the logic's cocotb bench.
 `make sta` maps the logic with yosys onto the asap7sc7p5t RVT SS libraries of the OpenROAD-flow-scripts platform
 (flip-flops by `dfflibmap`, the rest by ABC with its buffering and sizing), and times the netlist with OpenSTA at
 2 ns on `wclk` and 0.5 ns on `clk2g` with ideal clocks and no wires. The receive buses and `rst_n` are taken as
-false paths. The results before the eye scan (the RTL of commit 4d4962e, run in `build/sta_main`) and with it
-(`build/sta_final`) are given below. The target took 121 CPU seconds.
+false paths. The target prints the worst path of each clock with the source line of its start and end registers.
+The runs on three revisions of the RTL are given below. The last took 122 CPU seconds.
 
-| RTL | Cells | Flip-flops | Worst setup slack | Total negative slack |
-|---|---|---|---|---|
-| data-level climb (4d4962e) | 43 883 | 5 186 | -982.0 ps | -365 500 ps |
-| eye scan (this revision) | 41 494 | 5 423 | -1 306.5 ps | -1 972 685 ps |
+| RTL | Run | Cells | Flip-flops | Worst setup slack, `wclk` | Worst setup slack, `clk2g` | Total negative slack |
+|---|---|---|---|---|---|---|
+| data-level climb (4d4962e) | `build/sta_main` | 43 883 | 5 186 | -982.0 ps | | -365 500 ps |
+| eye scan (e7782f7) | `build/sta_before` | 41 494 | 5 423 | -1 306.5 ps | +169.2 ps | -1 972 685 ps |
+| this revision | `build/sta_timing` | 42 866 | 5 750 | +279.9 ps | +236.2 ps | 0 |
 
-The netlist carries no buffer tree on a flip-flop's output, because ABC buffers only inside the logic it maps. The
-worst path with the eye scan starts at the start pulse in tercel_regs, whose output drives 661 loads and takes
-1 871 ps alone, and ends 1 381 ps later in the scan's run registers. The slack therefore says little about logic
-depth until the flow has buffered the high-fanout nets. The climb's multipliers are gone with the scan, but the
-vote, filter and counter paths have not been pipelined, and the logic does not yet meet 2 ns here.
+ABC buffers only inside the logic it maps, so a flip-flop's output net carries no buffer tree, and a register with
+a large fanout sets the slack. The eye scan's worst path started at the start pulse, whose output drove 661 loads
+and took 1 871 ps alone. The structure of this revision is therefore built so that no register drives more than a
+few tens of loads and no cycle holds a popcount followed by a wide sum. The changes are listed below.
+
+| Path | Change | Added latency |
+|---|---|---|
+| start pulse to every slice's clears | 24 copies of the start register, one for each slice, scan and lock detector, besides the sequencer's own | none |
+| gearbox load to the 32 transmit registers | load decided a 2 GHz cycle ahead, in two registers for the two halves of the word | none |
+| checker's reseed loop | each word counted against the running register and against its own first seven bits at once, and the count chosen last | none |
+| checker's count to ERRORS and to the scan | the word's count is registered, and the scan takes the last word of each code at its done strobe | ERRORS one cycle |
+| level counts to the search and the loop | each word's counts are registered, and the search takes its last word at its step | DAC code one word |
+| integral path of the phase filter | the shifted integral is held in its own register, a cycle after the integral and in time for the next update | none |
+
+The copies carry the `keep` attribute, because yosys merges identical registers. The scan, the sweep and the
+training sequence count exactly the words they counted before. On the logic bench (run `build/logic_after` against
+`build/logic_before` on commit e7782f7) every case gives the same phase codes, lock words (1 598 to 1 622 words on
+the placed cases) and placement as before, with `failures = 0` and the drift case as its listed miss. The DAC codes
+differ by up to two codes on some bits, because the level loop moves one word later and so meets other noise. The
+closed eye's error count, read a few words after `train_fail`, is 593 against 672, because ERRORS trails its word.
+The 18 starts of section 6 of the logic bench's datasheet were trained in Verilator on each `model_bench_CORNER.json`
+case by both revisions (`build/starts_before_CORNER` and `build/starts_after_CORNER`). All 72 starts trained, with
+the same phase codes and lock words (1 596 to 1 620 words), and 30 to 44 of each corner's 144 DAC codes differ by
+one or two codes, within the same range as before. These figures come from the model.
+
+The worst path at 2 ns runs from the receive register to a register of the PRBS checker, and the worst at 0.5 ns
+from the gearbox's load register to its transmit bits. Neither includes wires or clock skew, which the flow adds. The
+popcounts are not shared between the loops, and the checker now has two mismatch counts, so every bit carries seven
+32-bit popcounts. No multiplier is left. The status counters already match their register fields. Every flip-flop
+keeps its asynchronous reset, which maps to DFFASRHQNx1, the only asap7 flip-flop with one, so each still takes a
+tie cell on its set input.
+
+A hold check of the same netlists with the asap7 RVT FF libraries and ideal clocks was run by hand
+(`build/hold_ff`, OpenSTA with `report_checks -path_delay min`). Between registers the worst hold slack is +34.0 ps
+(+34.6 ps before), from `wclk` to the gearbox's `clk2g` registers. A register address input with no input delay
+gives -3.7 ps, on both revisions, which the flow's input constraints must cover.

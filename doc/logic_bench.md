@@ -116,8 +116,8 @@ check to fail while the PRBS check stays clean.
 
 ## 5 Results
 
-The bench was last run (`python3 benches/logic.py --dir build/run/logic`) on the RTL of the logic's datasheet, with
-the eye scan, the level search and the vote sweep. It took 276 CPU seconds and printed `failures = 0`,
+The bench was last run (`python3 benches/logic.py --dir build/logic_after`) on the RTL of the logic's datasheet, with
+the eye scan, the level search and the vote sweep. It took 334 CPU seconds and printed `failures = 0`,
 `listed_misses = 1` (drift), `closed_eye_flagged = 1`, `reset_unknown_outputs = 0`, `placement_worst_ps = +19.9`
 (the drift case) and `placement_worst_without_drift_ps = +6.5`. Every figure comes from the model, with the noise
 and jitter of each case. The results of each case are given below.
