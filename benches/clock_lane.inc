@@ -11,9 +11,10 @@
 Xbfc      fc_src   fc_in   vbench 0  bench_buf
 Xbca      ca_src   ca_in   vbench 0  bench_buf
 Xbcb      cb_src   cb_in   vbench 0  bench_buf
-Xdrv_c    fc_in   on on on on on on on on  cpad_tx  vclk 0  tx_drv
-Xdrv_ca   ca_in   on on on on on on on on  ca_tx    vnbr 0  tx_drv
-Xdrv_cb   cb_in   on on on on on on on on  cb_tx    vnbr 0  tx_drv
+Xdrv_c    fc_in   cen cen cen cen cen cen cen cen  cpad_tx  vclk 0  tx_drv
+Xcen      vbench_n  cen  vbench 0  bench_reg nfin=8
+Xdrv_ca   ca_in   ca_tx  vnbr 0  bench_nbr
+Xdrv_cb   cb_in   cb_tx  vnbr 0  bench_nbr
 Xline_c   ca_tx cpad_tx cb_tx  ca_rx cpad_rx cb_rx  0  line8mm
 Xpad_ct   cpad_tx 0  pad_esd
 Xpad_cr   cpad_rx 0  pad_esd

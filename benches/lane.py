@@ -7,8 +7,10 @@ import dataclasses
 import importlib.util
 import os
 import pathlib
+import re
 import shlex
 import sys
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -88,6 +90,7 @@ def lane_sources(vdd, code, dac, stop):
     # Steps are held to 3 ps. Within the first nanosecond the run aborts (timestep
     # too small) at 4 ps at ff_hr, and at 5 ps at tt and ss_lr.
     lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
+    lines += run_control(stop)
     return "\n".join(lines) + "\n", victim
 
 
@@ -300,6 +303,77 @@ def lane_codes(outcome):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+# The lane run pauses at every PROGRESS_STEP of simulated time, and ngspice logs each pause
+# on standard error at once, so the bench can report how far the run has gone.
+PROGRESS_STEP = 2e-9
+PAUSE = re.compile(r"condition met: stop\s+when time = ([-+0-9.eE]+)")
+# log polls a second
+POLLS = 2
+
+
+def run_control(stop, step=PROGRESS_STEP):
+    """Control block that runs the transient with a pause at each multiple of step before stop.
+
+    A resume after the last point restarts the analysis from zero, so no pause may lie at or after stop."""
+    pauses = [step * number for number in range(1, int(stop / step) + 1) if step * number < stop - UI]
+    lines = [".control"] + [f"stop when time = {pause * 1e9:g}n" for pause in pauses] + ["run"]
+    lines += ["resume"] * len(pauses) + [".endc"]
+    return lines
+
+
+def simulated_marks(log_text):
+    """Simulated times of the pauses logged so far."""
+    return [float(value) for value in PAUSE.findall(log_text)]
+
+
+def follow_log(path, done, report):
+    """Reports each pause that the run logs until done is set."""
+    shown = 0
+    while not done.wait(1 / POLLS):
+        try:
+            marks = simulated_marks(path.read_text(errors="replace"))
+        except FileNotFoundError:
+            continue
+        for mark in marks[shown:]:
+            report(f"{path.stem}: {mark * 1e9:.0f} ns simulated")
+        shown = max(shown, len(marks))
+
+
+class ProgressRunner(blocks.Runner):
+    """A runner that reports on standard error each run as it starts and ends, and the simulated time of the lane."""
+
+    def __init__(self, *args, followed=("lane",), stream=sys.stderr, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.followed = followed
+        self.stream = stream
+
+    def report(self, text):
+        print(text, file=self.stream, flush=True)
+
+    def run(self, name, deck, includes=None):
+        self.report(f"{name}: started")
+        done = threading.Event()
+        watcher = None
+        if name in self.followed and not self.reuse:
+            # a log left by an earlier run would be read before ngspice starts its own
+            log = self.folder / name / f"{name}.log"
+            log.unlink(missing_ok=True)
+            watcher = threading.Thread(target=follow_log, args=(log, done, self.report), daemon=True)
+            watcher.start()
+        try:
+            result = super().run(name, deck, includes)
+        except Exception:
+            self.report(f"{name}: failed")
+            raise
+        finally:
+            done.set()
+            if watcher is not None:
+                watcher.join()
+        seconds = self.cpu.get(name)
+        self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
+        return result
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(description="Lane bench at one corner.")
@@ -312,7 +386,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"lane_{args.corner}"
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
-    runner = blocks.Runner(args.corner, folder, args.reuse)
+    runner = ProgressRunner(args.corner, folder, args.reuse)
     models = model_bench()
 
     # block runs and the eight-bit model

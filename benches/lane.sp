@@ -160,8 +160,8 @@ Vbench    vbench  0  {vdd}
 + v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
 + i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
 
+* lane_sources.inc holds the run with its progress pauses
 .control
-run
 write lane.raw
 .endc
 .end

@@ -38,11 +38,14 @@ Xmux2_1   d10 d11 txck1 txckb1 ser1  vser 0  tx_mux2
 Xmux2_2   d20 d21 txck2 txckb2 ser2  vser 0  tx_mux2
 Xmux2_3   d30 d31 txck3 txckb3 ser3  vser 0  tx_mux2
 Xmux4     ser0 ser1 ser2 ser3 p0 p1 p2 p3 serial  vser 0  tx_mux4
-Xdrv      serial  on on on on on on on on  pad_tx  vdrv 0  tx_drv
+Xdrv      serial  en en en en en en en en  pad_tx  vdrv 0  tx_drv
 
-* neighbours, each a copy of the driver
-Xdrv_a    na_in   on on on on on on on on  na_tx   vnbr 0  tx_drv
-Xdrv_b    nb_in   on on on on on on on on  nb_tx   vnbr 0  tx_drv
+* segment enables, about 90 fF of gates
+Xen       vbench_n  en  vbench 0  bench_reg nfin=8
+
+* neighbours, bench sources with the driver's impedance and edge
+Xdrv_a    na_in   na_tx  vnbr 0  bench_nbr
+Xdrv_b    nb_in   nb_tx  vnbr 0  bench_nbr
 
 * ---------------------------------------------------------------------------
 * Data line and pads
