@@ -78,7 +78,8 @@ def register_loads(code, dac, vdd, start=RESET_CODES):
     return found
 
 
-def lane_sources(vdd, code, dac, stop):
+def bench_sources(vdd, code, dac):
+    """Sources of the lane deck, the victim's bits and the registers' steps from the reset codes."""
     bits = 8 * FRAMES
     victim = prbs.prbs7(bits, SEED_VICTIM)
     lines = transmit_sources(victim, prbs.prbs7(bits, SEED_A), prbs.prbs7(bits, SEED_B), vdd)
@@ -87,9 +88,14 @@ def lane_sources(vdd, code, dac, stop):
     lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd))
     lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd))
     lines += register_loads(code, dac, vdd)
-    # Steps are held to 3 ps. Within the first nanosecond the run aborts (timestep
-    # too small) at 4 ps at ff_hr, and at 5 ps at tt and ss_lr.
-    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
+    return lines, victim
+
+
+def lane_sources(vdd, code, dac, stop):
+    lines, victim = bench_sources(vdd, code, dac)
+    # Steps are held to 4 ps. At 5 ps the earlier deck aborted (timestep too small)
+    # within the first nanosecond at tt and ss_lr.
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 4p")
     lines += run_control(stop)
     return "\n".join(lines) + "\n", victim
 
@@ -354,9 +360,9 @@ class ProgressRunner(blocks.Runner):
         self.report(f"{name}: started")
         done = threading.Event()
         watcher = None
-        if name in self.followed and not self.reuse:
+        log = self.folder / name / f"{name}.log"
+        if name in self.followed and not (self.reuse and log.is_file()):
             # a log left by an earlier run would be read before ngspice starts its own
-            log = self.folder / name / f"{name}.log"
             log.unlink(missing_ok=True)
             watcher = threading.Thread(target=follow_log, args=(log, done, self.report), daemon=True)
             watcher.start()
@@ -405,10 +411,12 @@ def main(argv=None):
                              duty_error_s=clock.duty_error, skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
                              noise_v_rms=models.NOISE_V_RMS, jitter_s_rms=models.JITTER_S_RMS)
     case.write(built, case_path)
+    runner.report("training: started")
     before = os.times()
     outcome = train_from_reset(case_path, folder / "train")
     after = os.times()
     cpu_training = after.children_user + after.children_system - before.children_user - before.children_system
+    runner.report(f"training: ended, {cpu_training:.0f} CPU s")
     code, dac = lane_codes(outcome)
     figures.update(rtl_pi_code=code, rtl_dac_code=dac, lock_words_lane=outcome["lock_words"],
                    rtl_dither_codes=outcome["dither"][LANE_BIT])

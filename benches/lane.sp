@@ -140,15 +140,11 @@ Vbench    vbench  0  {vdd}
 * held only by leakage, so every node gets a shunt to reach an operating point.
 .option rshunt=1e8
 
-* The default sparse solver is kept. With KLU the operating point at ff (codes
-* 1 and 17) needed source stepping and the transient stopped at 177 ps.
+* The default sparse solver is kept. With KLU the operating point failed at ss
+* and ff_hr, and from the default solver's operating point the ff_hr transient
+* stopped at 21 ps in the line ladder.
 
-* At ff the transient stopped with timestep too small in the victim driver's
-* predriver (at 177 ps or 16.9 ns, as the deck changed), so every node gets
-* 10 aF to ground, a fifteenth of the smallest wire load. With it the operating
-* point at tt failed until the pivots were chosen more strictly.
-.option cshunt=1e-17
-.option pivrel=1e-2
+* lane_sources.inc holds the run and its progress pauses.
 
 * ---------------------------------------------------------------------------
 * Saved nets
@@ -160,7 +156,6 @@ Vbench    vbench  0  {vdd}
 + v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
 + i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
 
-* lane_sources.inc holds the run with its progress pauses
 .control
 write lane.raw
 .endc
