@@ -93,9 +93,9 @@ def bench_sources(vdd, code, dac):
 
 def lane_sources(vdd, code, dac, stop):
     lines, victim = bench_sources(vdd, code, dac)
-    # Steps are held to 4 ps. At 5 ps the earlier deck aborted (timestep too small)
-    # within the first nanosecond at tt and ss_lr.
-    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 4p")
+    # Steps are held to 3 ps. At 4 ps the ff transient stopped at 6.6 ns in the line
+    # ladder (timestep too small), and at 5 ps within the first nanosecond at tt.
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
     lines += run_control(stop)
     return "\n".join(lines) + "\n", victim
 
@@ -320,11 +320,13 @@ POLLS = 2
 def run_control(stop, step=PROGRESS_STEP):
     """Control block that runs the transient with a pause at each multiple of step before stop.
 
-    A resume after the last point restarts the analysis from zero, so no pause may lie at or after stop."""
+    A resume after the last point or after an abort starts the analysis again from zero, so no
+    pause lies at or after stop, and each resume is made only if the run reached its pause."""
     pauses = [step * number for number in range(1, int(stop / step) + 1) if step * number < stop - UI]
     lines = [".control"] + [f"stop when time = {pause * 1e9:g}n" for pause in pauses] + ["run"]
-    lines += ["resume"] * len(pauses) + [".endc"]
-    return lines
+    for pause in pauses:
+        lines += [f"if time[length(time)-1] >= {pause * 1e9:g}n", "resume", "end"]
+    return lines + [".endc"]
 
 
 def simulated_marks(log_text):

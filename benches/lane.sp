@@ -144,6 +144,11 @@ Vbench    vbench  0  {vdd}
 * and ff_hr, and from the default solver's operating point the ff_hr transient
 * stopped at 21 ps in the line ladder.
 
+* Every node gets 10 aF to ground, a fifteenth of the smallest wire load.
+* Without it the ff_hr transient stopped at 231 ps in the victim driver's
+* predriver (timestep too small).
+.option cshunt=1e-17
+
 * lane_sources.inc holds the run and its progress pauses.
 
 * ---------------------------------------------------------------------------

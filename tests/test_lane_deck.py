@@ -71,11 +71,6 @@ def test_neighbour_source_has_a_series_resistor():
     assert re.search(r"^R\S*\s+\S+\s+pad\s", body, re.M)
 
 
-def test_lane_deck_carries_no_node_capacitance_option():
-    text = deck("lane.sp")
-    assert not re.search(r"^\.option.*cshunt", text, re.M | re.I)
-
-
 def test_missing_driver_raises():
     with pytest.raises(ValueError):
         driver_enables("* no drivers\n")

@@ -24,7 +24,9 @@ def lane():
 def test_pauses_lie_before_the_end(lane):
     lines = lane.run_control(7e-9, step=2e-9)
     assert lines == [".control", "stop when time = 2n", "stop when time = 4n", "stop when time = 6n", "run",
-                     "resume", "resume", "resume", ".endc"]
+                     "if time[length(time)-1] >= 2n", "resume", "end",
+                     "if time[length(time)-1] >= 4n", "resume", "end",
+                     "if time[length(time)-1] >= 6n", "resume", "end", ".endc"]
 
 
 def test_no_pause_at_the_last_point(lane):
@@ -32,6 +34,28 @@ def test_no_pause_at_the_last_point(lane):
     lines = lane.run_control(6e-9, step=2e-9)
     assert "stop when time = 6n" not in lines
     assert lines.count("resume") == sum(line.startswith("stop when") for line in lines) == 2
+
+
+def test_run_that_stopped_early_is_not_resumed(tmp_path):
+    """An aborted run must not be resumed, because a resume would start it again from zero."""
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+    lane = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lane)
+    # the transient ends at 3 ns, short of the 4 ns pause that the control block expects
+    deck = ["* early end", "V1 a 0 pulse(0 1 0 10p 10p 50p 100p)", "R1 a b 1k", "C1 b 0 10f", ".tran 1p 3n"]
+    deck += [line for line in lane.run_control(9e-9, step=2e-9) if not line.startswith(".endc")]
+    deck += ["let points = length(time)", "echo \"points $&points\"", ".endc", ".end"]
+    (tmp_path / "early.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "early.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert log.count("condition met") == 1
+    assert log.count("Initial Transient Solution") == 1
+    points = int(log.split("points ")[1].split()[0])
+    assert points > 1000
 
 
 def test_short_run_has_no_pause(lane):
