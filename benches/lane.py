@@ -93,8 +93,8 @@ def bench_sources(vdd, code, dac):
 
 def lane_sources(vdd, code, dac, stop):
     lines, victim = bench_sources(vdd, code, dac)
-    # Steps are held to 3 ps. At 4 ps the ff transient stopped at 6.6 ns in the line
-    # ladder (timestep too small), and at 5 ps within the first nanosecond at tt.
+    # Steps are held to 3 ps. Without the deck's 10 aF on every node, 4 ps steps stopped
+    # the ff and ff_hr transients in the line ladder at 6.6 and 1.5 ns (timestep too small).
     lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
     lines += run_control(stop)
     return "\n".join(lines) + "\n", victim

@@ -145,8 +145,9 @@ Vbench    vbench  0  {vdd}
 * stopped at 21 ps in the line ladder.
 
 * Every node gets 10 aF to ground, a fifteenth of the smallest wire load.
-* Without it the ff_hr transient stopped at 231 ps in the victim driver's
-* predriver (timestep too small).
+* Without it the ff transient of the earlier deck stopped with timestep too
+* small in the victim driver's predriver, at 177 ps or 16.9 ns as the deck
+* changed.
 .option cshunt=1e-17
 
 * lane_sources.inc holds the run and its progress pauses.
