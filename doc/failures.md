@@ -277,6 +277,42 @@ Each failure met while the blocks and benches were built is kept here with its c
   operating point (supplies ramped from 0 in 100 ps, `uic`, neither setting) ran the tt and ff lanes through at
   3.80 and 4.10 CPU s a bit (build/numx/pu_tt and pu_ff). At tt its slicer clock still moved by 95.7 ps pk-pk over
   the decisions read from 1.5 ns, so the eye read closed, and that start was not taken further.
+- The four neighbour lines (na, nb and the clock line's ca and cb) were driven by copies of tx_drv, and all six
+  drivers took their segment enables from one node `on` held by one small inverter. The neighbours are now bench
+  sources (`bench_nbr` in `benches/bench.inc`), four inverters whose last stage (400 and 540 fins) drives the line
+  through 32 Ω, and the victim and clock drivers each have their own enable register of 8 fins. In the tx_drv bench
+  the source reads 49.1, 65.9 and 37.8 Ω pull-up (tt, ss, ff) against 49.5, 63.8 and 38.8 Ω for tx_drv, with pad
+  edges within 3.3 ps and mid-rail crossings within 5.9 ps of it (build/nbr). The deck went from 2,334 to 2,146
+  FinFETs. A 3 ns run at tt (codes 17 and 18, both numerical settings) took 309 CPU s against 406 for the previous
+  deck (build/short/new_tt_both and old_tt_both), with every decision the same, the slicer input within 3.5 mV,
+  the clock edges within 0.21 ps and each counted supply's charge within 0.06%. In the pulse run at tt the
+  neighbour responses peak at 5.50 mV, 39 ps into their window, against 6.04 mV at 35 ps, and the victim's
+  pulses moved by at most 0.04 mV (build/lane_tt/pulse against the same run on the previous deck). With this model
+  the RTL trained bit 3 to phase codes 19 (tt), 62 (ff) and 3 (ss_lr) instead of 17, 1 and 5.
+- Without `cshunt` and `pivrel` the new deck found its operating point and ran 3 ns at tt and ff (3 ps steps) and
+  2 ns at ff_hr (4 ps). At tt the run took 176 CPU s against 309 with both settings (build/short/new_tt_none), with
+  every decision the same, but the slicer input moved by up to 7.8 mV and the clock edges by up to 1.1 ps. At 4 ps
+  the tt run took 1,075 time points against 1,315 at 3 ps, every decision the same. The full lanes with neither
+  setting and 4 ps steps then stopped with timestep too small in the line ladder at 6.6 ns (ff, codes 62 and 17)
+  and 1.46 ns (ff_hr, codes 56 and 18), and the second stop was repeated in a run of its own
+  (build/short/e3_ffhr). After the stop each progress pause's `resume` started the analysis again from zero, so
+  the control block now resumes only a run that reached its pause.
+- KLU was tried again on the new deck with 4 ps steps and neither setting. It took 67 s of transient for 2 ns at tt
+  where the default solver took about twice that on the same machine, but its gmin stepping failed at every
+  corner. Source stepping found the operating point at tt, ff and ss_lr and failed at ss and ff_hr. A nodeset of
+  the clock receiver's nodes carried ff_hr through its operating point but not ss. Started from the default
+  solver's operating point (a nodeset of every node from a run of its own), ss ran through 1 ns, and ff_hr stopped
+  at 21 ps with singular-matrix warnings on the clock line ladder's inductor branches. The deck stays on the
+  default solver.
+- With 10 aF on every node, no stricter pivots and 3 ps steps, the lane bench ran 480 UI at tt (codes 19 and 19)
+  and ff (62 and 17) with no PRBS error in 381 bits, eye heights of 161.2 and 149.1 mV and eye widths of 0.700 and
+  0.739 UI (build/lane_tt and lane_ff). The tt operating point needed source stepping. The lanes cost 4.00 (tt)
+  and 3.88 (ff) CPU s a bit (1,918 and 1,862 CPU s) with three of these runs and other work sharing eight cores.
+  The energy at tt is 0.4581 pJ a bit against 0.458 on the previous deck at codes 17 and 18, because the neighbour
+  supply is not counted and the counted blocks did not change. The same deck reached 4 ns at ss_lr and ff_hr
+  before those runs were stopped to free their cores, and the ff_hr lane with neither setting and 3 ps steps went
+  past the 1.46 ns at which 4 ps steps had stopped it (build/lane_ff_hr_nocs). The lane is still about twice the
+  2 CPU s a bit aimed at.
 
 ## 9 Logic
 
