@@ -285,7 +285,7 @@ Each failure met while the blocks and benches were built is kept here with its c
   edges within 3.3 ps and mid-rail crossings within 5.9 ps of it (build/nbr). The deck went from 2,334 to 2,146
   FinFETs. A 3 ns run at tt (codes 17 and 18, both numerical settings) took 309 CPU s against 406 for the previous
   deck (build/short/new_tt_both and old_tt_both), with every decision the same, the slicer input within 3.5 mV,
-  the clock edges within 0.21 ps and each counted supply's charge within 0.06%. In the pulse run at tt the
+  the clock edges within 0.21 ps and each counted supply's charge within 0.07%. In the pulse run at tt the
   neighbour responses peak at 5.50 mV, 39 ps into their window, against 6.04 mV at 35 ps, and the victim's
   pulses moved by at most 0.04 mV (build/lane_tt/pulse against the same run on the previous deck). With this model
   the RTL trained bit 3 to phase codes 19 (tt), 62 (ff) and 3 (ss_lr) instead of 17, 1 and 5.
@@ -298,8 +298,8 @@ Each failure met while the blocks and benches were built is kept here with its c
   (build/short/e3_ffhr). After the stop each progress pause's `resume` started the analysis again from zero, so
   the control block now resumes only a run that reached its pause.
 - KLU was tried again on the new deck with 4 ps steps and neither setting. It took 67 s of transient for 2 ns at tt
-  where the default solver took about twice that on the same machine, but its gmin stepping failed at every
-  corner. Source stepping found the operating point at tt, ff and ss_lr and failed at ss and ff_hr. A nodeset of
+  where the default solver took 103 to 135 s on the same machine, but its gmin stepping failed at tt, ss, ff and
+  ff_hr. Source stepping then found the operating point at tt and ff and failed at ss and ff_hr. A nodeset of
   the clock receiver's nodes carried ff_hr through its operating point but not ss. Started from the default
   solver's operating point (a nodeset of every node from a run of its own), ss ran through 1 ns, and ff_hr stopped
   at 21 ps with singular-matrix warnings on the clock line ladder's inductor branches. The deck stays on the
