@@ -35,9 +35,9 @@ N1n   ab   a    vss  vss  nmos_lvt l=20n nfin=3     ; as tx_drv's input stage
 N1p   ab   a    vdd  vdd  pmos_lvt l=20n nfin=4
 N2n   aa   ab   vss  vss  nmos_lvt l=20n nfin=10
 N2p   aa   ab   vdd  vdd  pmos_lvt l=20n nfin=14
-N3n   g    aa   vss  vss  nmos_lvt l=20n nfin=20    ; fanout 11 into the output pair
+N3n   g    aa   vss  vss  nmos_lvt l=20n nfin=20    ; fanout 20 into the output pair
 N3p   g    aa   vdd  vdd  pmos_lvt l=20n nfin=28
-N4n   out  g    vss  vss  nmos_lvt l=20n nfin=400   ; 20 ohm in triode
+N4n   out  g    vss  vss  nmos_lvt l=20n nfin=400   ; 17 ohm, 49 with Rout at tt
 N4p   out  g    vdd  vdd  pmos_lvt l=20n nfin=540
 Rout  out  pad  {32*rscale}                        ; keeps the source near linear
 Cab   ab   vss  0.15f

@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * clock_lane.inc : forwarded clock from source to the slicer clock pins
 * ---------------------------------------------------------------------------
-* Shared by the lane deck and the interpolator deck. The including deck gives
-* the sources fc_src, ca_src and cb_src, the register inputs t0_b..t15_b, si_b
-* and sq_b, and the supplies vclk, vpi, vload, vnbr and vbench.
+* Shared by the lane deck and the clock run at one code (clock_code.sp). The
+* including deck gives the sources fc_src, ca_src and cb_src, the register
+* inputs t0_b..t15_b, si_b and sq_b, and the supplies vclk, vpi, vload, vnbr
+* and vbench.
 
 * ---------------------------------------------------------------------------
 * Forwarded clock: driver, line with switching neighbours, receiver copy
