@@ -7,8 +7,10 @@ import dataclasses
 import importlib.util
 import os
 import pathlib
+import re
 import shlex
 import sys
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -76,8 +78,8 @@ def register_loads(code, dac, vdd, start=RESET_CODES):
     return found
 
 
-def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0)):
-    """Sources of the lane run, skews being the data arrival of the victim and its two neighbours against the
+def bench_sources(vdd, code, dac, skews=(0.0, 0.0, 0.0)):
+    """Sources of the lane deck, skews being the data arrival of the victim and its two neighbours against the
     forwarded clock. The forwarded clock and its line's neighbours are sent the victim's skew early, so that the
     victim's serialiser keeps the timing of the pulse runs."""
     bits = 8 * FRAMES
@@ -90,9 +92,15 @@ def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0)):
     lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd))
     lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd))
     lines += register_loads(code, dac, vdd)
-    # Steps are held to 3 ps. Within the first nanosecond the run aborts (timestep
-    # too small) at 4 ps at ff_hr, and at 5 ps at tt and ss_lr.
+    return lines, victim
+
+
+def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0)):
+    lines, victim = bench_sources(vdd, code, dac, skews)
+    # Steps are held to 3 ps. Without the deck's 10 aF on every node, 4 ps steps stopped
+    # the ff and ff_hr transients in the line ladder at 6.6 and 1.5 ns (timestep too small).
     lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
+    lines += run_control(stop)
     return "\n".join(lines) + "\n", victim
 
 
@@ -353,6 +361,79 @@ def lane_skews(bit, skews=lanemodel.SKEWS):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+# The lane run pauses at every PROGRESS_STEP of simulated time, and ngspice logs each pause
+# on standard error at once, so the bench can report how far the run has gone.
+PROGRESS_STEP = 2e-9
+PAUSE = re.compile(r"condition met: stop\s+when time = ([-+0-9.eE]+)")
+# log polls a second
+POLLS = 2
+
+
+def run_control(stop, step=PROGRESS_STEP):
+    """Control block that runs the transient with a pause at each multiple of step before stop.
+
+    A resume after the last point or after an abort starts the analysis again from zero, so no
+    pause lies at or after stop, and each resume is made only if the run reached its pause."""
+    pauses = [step * number for number in range(1, int(stop / step) + 1) if step * number < stop - UI]
+    lines = [".control"] + [f"stop when time = {pause * 1e9:g}n" for pause in pauses] + ["run"]
+    for pause in pauses:
+        lines += [f"if time[length(time)-1] >= {pause * 1e9:g}n", "resume", "end"]
+    return lines + [".endc"]
+
+
+def simulated_marks(log_text):
+    """Simulated times of the pauses logged so far."""
+    return [float(value) for value in PAUSE.findall(log_text)]
+
+
+def follow_log(path, done, report):
+    """Reports each pause that the run logs until done is set."""
+    shown = 0
+    while not done.wait(1 / POLLS):
+        try:
+            marks = simulated_marks(path.read_text(errors="replace"))
+        except FileNotFoundError:
+            continue
+        for mark in marks[shown:]:
+            report(f"{path.stem}: {mark * 1e9:.0f} ns simulated")
+        shown = max(shown, len(marks))
+
+
+class ProgressRunner(blocks.Runner):
+    """A runner that reports on standard error each run as it starts and ends, and the simulated time of the lane."""
+
+    def __init__(self, *args, followed=("lane",), stream=sys.stderr, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.followed = followed
+        self.stream = stream
+
+    def report(self, text):
+        print(text, file=self.stream, flush=True)
+
+    def run(self, name, deck, includes=None):
+        self.report(f"{name}: started")
+        done = threading.Event()
+        watcher = None
+        log = self.folder / name / f"{name}.log"
+        if name in self.followed and not (self.reuse and log.is_file()):
+            # a log left by an earlier run would be read before ngspice starts its own
+            log.unlink(missing_ok=True)
+            watcher = threading.Thread(target=follow_log, args=(log, done, self.report), daemon=True)
+            watcher.start()
+        try:
+            result = super().run(name, deck, includes)
+        except Exception:
+            self.report(f"{name}: failed")
+            raise
+        finally:
+            done.set()
+            if watcher is not None:
+                watcher.join()
+        seconds = self.cpu.get(name)
+        self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
+        return result
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(description="Lane bench at one corner.")
@@ -365,7 +446,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"lane_{args.corner}"
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corner(args.corner)["vdd"]))
-    runner = blocks.Runner(args.corner, folder, args.reuse)
+    runner = ProgressRunner(args.corner, folder, args.reuse)
     models = model_bench()
 
     # block runs and the eight-bit model
@@ -384,10 +465,12 @@ def main(argv=None):
                              duty_error_s=clock.duty_error, skews_s=tuple(float(skew) for skew in lanemodel.SKEWS),
                              noise_v_rms=models.NOISE_V_RMS, jitter_s_rms=models.JITTER_S_RMS)
     case.write(built, case_path)
+    runner.report("training: started")
     before = os.times()
     outcome = train_from_reset(case_path, folder / "train")
     after = os.times()
     cpu_training = after.children_user + after.children_system - before.children_user - before.children_system
+    runner.report(f"training: ended, {cpu_training:.0f} CPU s")
 
     # the bit whose placement is worst, at the RTL's codes and its own skew
     bit, distances = worst_bit(outcome, phases, results)

@@ -140,15 +140,17 @@ Vbench    vbench  0  {vdd}
 * held only by leakage, so every node gets a shunt to reach an operating point.
 .option rshunt=1e8
 
-* The default sparse solver is kept. With KLU the operating point at ff (codes
-* 1 and 17) needed source stepping and the transient stopped at 177 ps.
+* The default sparse solver is kept. With KLU the operating point failed at ss
+* and ff_hr, and from the default solver's operating point the ff_hr transient
+* stopped at 21 ps in the line ladder.
 
-* At ff the transient stopped with timestep too small in the victim driver's
-* predriver (at 177 ps or 16.9 ns, as the deck changed), so every node gets
-* 10 aF to ground, a fifteenth of the smallest wire load. With it the operating
-* point at tt failed until the pivots were chosen more strictly.
+* Every node gets 10 aF to ground, a fifteenth of the smallest wire load.
+* Without it the ff transient of the earlier deck stopped with timestep too
+* small in the victim driver's predriver, at 177 ps or 16.9 ns as the deck
+* changed.
 .option cshunt=1e-17
-.option pivrel=1e-2
+
+* lane_sources.inc holds the run and its progress pauses.
 
 * ---------------------------------------------------------------------------
 * Saved nets
@@ -161,7 +163,6 @@ Vbench    vbench  0  {vdd}
 + i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
 
 .control
-run
 write lane.raw
 .endc
 .end
