@@ -326,10 +326,12 @@ are those whose fix lies in the lane measurements.
    * - 37
      - The logic is larger and deeper than a 2 ns clock needs.
      - medium
-     - The climb's multipliers and probe are removed with the scan. Shared popcounts, a register between vote and
-       filter and shorter counters are not done yet.
+     - The climb's multipliers and probe are removed with the scan. The start pulse is copied into each slice, the
+       checker's and level loop's counts are registered before their sums, and the integral term has its own
+       register. The popcounts are not shared, and the counters already match their register fields.
      - ``make sta`` cell and flip-flop counts (doc/logic.md, section 8)
-     - pending: 41,494 mapped cells and 5,423 flip-flops against 43,883 and 5,186 before
+     - covered: 42,866 mapped cells and 5,750 flip-flops (``build/sta_timing``), against 43,883 and 5,186 before the
+       eye scan; the popcounts are not shared
    * - 38
      - A share of ones above a fixed fraction of the level cannot see the eye's edges.
      - high
@@ -366,8 +368,9 @@ are those whose fix lies in the lane measurements.
      - Pipeline the vote, filter and counter paths, share popcounts, shorten counters, and meet 2 ns on the
        synthesised netlist.
      - ``make sta`` (OpenSTA on the synthesised netlist at the slow corner)
-     - pending: worst setup slack -1,306.5 ps at 2 ns on the unbuffered netlist (-982.0 ps before the eye scan),
-       led by the start pulse's fanout of 661; the paths are not pipelined
+     - covered on the synthesised netlist with ideal clocks and no wires: worst setup slack +279.9 ps on ``wclk``
+       and +236.2 ps on ``clk2g`` at the slow corner (``build/sta_timing``), against -1,306.5 ps before; the routed
+       slack waits for the flow (``signoff/pending``, setup_slack)
    * - 35
      - The model side of the agreement rows was the worst case over 2^13 victim patterns and every neighbour
        pattern at one mean clock crossing, and the lane side 381 PRBS7 bits at each CK and CKB edge, so pattern
