@@ -11,13 +11,13 @@
 * ---------------------------------------------------------------------------
 Cacp   inp  ap    {20f*cscale}                        ; 10x the inverter gate, under 1 dB loss
 Rfbp   bp   ap    {40k*rscale}                        ; bias time constant 0.8 ns, 6 clock periods
-N1pn   bp   ap    vss   vss  nmos_lvt l=20n nfin=2    ; crowbar current near 15 uA at the trip point, 6.0 uA/fin at vgs 0.35 V (gmid tt lvt)
+N1pn   bp   ap    vss   vss  nmos_lvt l=20n nfin=2    ; crowbar current about 12 uA at the trip point, 6.0 uA/fin at vgs 0.35 V (gmid tt lvt)
 N1pp   bp   ap    vdd   vdd  pmos_lvt l=20n nfin=2
 N2pn   cp   bp    vss   vss  nmos_lvt l=20n nfin=2
 N2pp   cp   bp    vdd   vdd  pmos_lvt l=20n nfin=2
 N3pn   dp   cp    vss   vss  nmos_lvt l=20n nfin=6    ; fan-out of four into the output stage, FO4 7.7 ps (delay tt lvt)
 N3pp   dp   cp    vdd   vdd  pmos_lvt l=20n nfin=6
-N4pn   ck   dp    vss   vss  nmos_lvt l=20n nfin=24   ; two slicer clocks and the divider, about 15 fF, fanout 5 at 58 aF/fin (delay tt lvt)
+N4pn   ck   dp    vss   vss  nmos_lvt l=20n nfin=24   ; two slicers, divider and retimer, 146 fins or 8.5 fF at 58 aF/fin (delay tt lvt), fanout 3
 N4pp   ck   dp    vdd   vdd  pmos_lvt l=20n nfin=24
 
 * ---------------------------------------------------------------------------

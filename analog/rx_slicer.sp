@@ -16,15 +16,15 @@ Nthrn   xa   thg  tail vss nmos_rvt  l=20n nfin=160 ; equal to Nsigp for unit th
 Nsign   xb   inn  tail vss nmos_rvt  l=20n nfin=160 ; as Nsigp
 Nthrp   xb   tpg  tail vss nmos_rvt  l=20n nfin=160 ; as Nthrn
 
-* The signal pair draws its channel charge through the amplifier's 400 ohm,
-* which cost it gain against the threshold pair on the DAC's 200 fF (a
-* threshold gain of 1.7). The same resistance in front of the threshold
-* gates makes the two paths alike, so the gain is near 1 at every code.
+* The signal pair draws its channel charge through rx_amp's 260 ohm loads.
+* With the threshold gates held still by the DAC's 200 fF alone the
+* threshold gain was 1.7, so 400 ohm in front of them lets the threshold
+* pair lose its share of the signal at the clock edge as the signal pair does.
 Rthn    thn  thg  {400*rscale}
 Rthp    thp  tpg  {400*rscale}
 
-* Integration capacitors. The pairs draw their channel charge through 400 ohm
-* at the clock edge, which shrinks the signal seen in the first picoseconds.
+* Integration capacitors. The pairs draw their channel charge through 260 to
+* 400 ohm at the clock edge, which shrinks the signal seen in the first picoseconds.
 * A longer integration lets the inputs recover before the latch fires.
 Cinta   xa   vss {5f*cscale}
 Cintb   xb   vss {5f*cscale}
