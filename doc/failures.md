@@ -75,6 +75,25 @@ Each failure met while the blocks and benches were built is kept here with its c
   the threshold pair at 1.00 to 1.08 and the regenerative pair at 0.42 to 0.63. The regenerative pair was left at
   24 fins, because the budget is met without the extra load on xa, xb, sa and sb.
 
+- The DAC deck drives both slicer inputs at 0.671 vdd, but in the lane dp rests at rx_amp's output level (0.457 V
+  at tt, 0.420 V at ff_hr) and only dn moves, so the deck's transfer does not hold in the lane at ff and ff_hr
+  (design-review finding 31). A trial rx_dac took thp from a quarter-size replica of rx_amp's reference side and
+  moved thn alone, with a deck that drove dp from rx_amp and dn through rx_amp's 260 Ω, loaded by four slicers
+  and two DACs as in the lane. With thp exactly at outp the error slicer read above the level at every input over
+  0 mV (tt, code 18), because at the sampling instant the slicers push dp and dn up by 20 to 30 mV while the
+  threshold gates dip by 15 to 25 mV. Lifted by 32 mV (tt) to 46 mV (ff_hr) at every code but 0, the threshold
+  still flattened below the data level: 0.2, 16.4, 28.4, 37.1, 42.1, 44.9, 46.0 and 46.4 mV at codes 0 to 28 in
+  steps of 4 at tt (1,075 CPU s for the deck), and 1.2, 13.5 and 21.3 mV at codes 0, 4 and 8 at ff_hr. The input
+  pairs run in weak inversion, so the threshold device, T below outp, carries about exp(-T/nUT) of the current of
+  the two devices at outp's level (1/16 at 100 mV), and any difference between dp and the thp gate moves the
+  threshold by 16 times as much (finding 42). Over 20 seeds the error slicer's offset at its data-level code was
+  79.6 mV (tt), 101.8 mV (ss) and 44.2 mV (ff) 3σ against 15 mV. With that rx_dac the lane bench at ff_hr stopped
+  in the aperture run (three data crossings within 3.2 ps from a 1.4 mV kick), and the model and lane benches
+  stopped at the DAC transfer. The trial was not adopted, and rx_dac stays as it was. An error slicer at the -1
+  level avoids the weak-inversion gain: a trial deck at tt with thn 100 mV above outp flipped between 65 and
+  69 mV, and a 5 mV shift of thp either way moved the flip by at most 4 mV. It needs the logic, the model and the
+  lane measurement to take error samples of data zeros, and is not built.
+
 ## 6 Clock lane
 
 - A limiter of two stages with a 32-fin output pair gave 250 mV at the interpolator pins, not switched, because each
