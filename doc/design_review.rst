@@ -298,6 +298,42 @@ are those whose fix lies in the lane measurements.
      - logic bench ``word_phases`` case, with words changing at every phase of the word period and skew between
        bits
      - covered
+4 Review of the trained lane
+----------------------------
+
+The lane that trains on the model was reviewed by reading the logic, the model, the measurements and every changed
+block, by short block runs and by training the RTL on cases that the project never uses. The changed plan was
+read once more before any of it was built. The findings below carry their fix, test and status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 31
+     - rx_amp is pseudo-differential, so outp stays at the amplifier's output level while outn carries the swing,
+       but the error slicer's threshold pair sits near 0.671 vdd and the DAC deck drives the slicer symmetrically
+       there. At ff_hr the lane's error slicer fired on none of 105 data ones at 121 to 137 mV against 103 mV.
+     - high
+     - thp from a replica of rx_amp's reference output and the DAC deck driven as the lane drives it. A trial
+       rx_dac of that kind was built and run and not adopted, because its threshold flattened below the data
+       level (finding 42, ``doc/failures.md`` section 5).
+     - lane bench ``error_sample_disagree_pct`` (row error_slicer_agreement of the project's configuration)
+     - pending
+   * - 42
+     - A threshold device T below outp runs in weak inversion, so the pair's mismatch and any difference between
+       dp and the thp gate are multiplied by the ratio of the currents.
+     - high
+     - Not built. An error slicer at the -1 level keeps the deciding devices at the most current (a trial deck
+       at tt flipped within 4 mV for a 5 mV shift of thp), and needs error samples of data zeros in the logic,
+       the model and the lane measurement.
+     - mismatch bench at the data-level code (the trial gave 79.6, 101.8 and 44.2 mV 3 sigma at tt, ss and ff)
+     - pending
    * - 32
      - The data-level climb rests anywhere on the level's flat top, up to 18.4 ps from the eye's centre in 314
        trainings on unseen tt cases, with `trained` raised while a bit sits 17 to 23 ps late.
@@ -354,14 +390,6 @@ are those whose fix lies in the lane measurements.
      - model bench ``phase_midpoint_error_ps``; logic bench ``midpoint_error_ps`` of each case
      - pending: +5.1 (tt), +10.1 (ss), -6.8 (ss_lr) and +6.4 ps (ff_hr) on this revision's cases, -8.3 ps on
        ``model_tt.json``
-   * - 41
-     - A held phase has no room for drift.
-     - high
-     - The clock path's drift against the data path from 0 to 105 °C must be measured, and a holding bit must fit
-       it.
-     - logic bench ``drift`` case at 15 ps until the drift is measured
-     - pending: every bit holds, so 15 ps of drift leaves bits 10.1 to 19.9 ps from the centre (no PRBS error); the
-       drift has not been measured
    * - 43
      - The logic misses its 2 ns clock by about 1 ns at the slow corner.
      - high
