@@ -398,7 +398,7 @@ def main(argv=None):
     models = model_bench()
 
     # block runs and the eight-bit model
-    responses, (delays, crossings), clock, table, thresholds = models.block_runs(runner, vdd, args.jobs)
+    responses, (delays, crossings), clock, table, thresholds = models.block_runs(runner, vdd, args.jobs, edges=True)
     phases = table + clock.aperture
     edges = models.edges_of(responses, delays, crossings)
     channel = models.channel_of(responses)

@@ -28,16 +28,19 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Block runs
 # ---------------------------------------------------------------------------
-def own_runs(runner, vdd):
+def own_runs(runner, vdd, edges):
     responses = blocks.pulses(runner, vdd)
-    delays, crossings = blocks.crossings_and_edges(runner, vdd)
+    delays = blocks.crossings_and_edges(runner, vdd) if edges else None
     clock, _ = blocks.clock_and_aperture(runner, vdd)
-    return responses, (delays, crossings), clock
+    return responses, delays, clock
 
 
-def block_runs(runner, vdd, workers=3):
+def block_runs(runner, vdd, workers=3, edges=False):
+    """Pulse, phase table, clock and aperture and DAC runs, and the crossing run for the edge model if edges is set.
+
+    The crossing run's (delays, crossings) come back as None without it."""
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        own = pool.submit(own_runs, runner, vdd)
+        own = pool.submit(own_runs, runner, vdd, edges)
         table = pool.submit(blocks.phase_table, runner)
         transfer = pool.submit(blocks.dac_transfer, runner)
     responses, delays, clock = own.result()
@@ -155,7 +158,7 @@ def train_case(path, folder, simulator):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def model_figures(results, responses, clock, delays=None):
+def model_figures(results, responses, clock):
     figures = {}
     for result in results:
         name = f"bit{result.bit}"
@@ -190,8 +193,6 @@ def model_figures(results, responses, clock, delays=None):
                    duty_ck_pct=clock.duty_ck * 100, duty_ckb_pct=clock.duty_ckb * 100,
                    pulse_asymmetry_pct=responses.asymmetry_pct,
                    h0_mv=float(responses.pulse.max()) * 2e3)
-    if delays:
-        figures["serialiser_ddj_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
     return figures
 
 
@@ -219,19 +220,15 @@ def main(argv=None):
     runner = blocks.Runner(args.corner, folder, args.reuse)
 
     # block runs
-    responses, (delays, crossings), clock, table, thresholds = block_runs(runner, vdd)
+    responses, _, clock, table, thresholds = block_runs(runner, vdd)
     phases = table + clock.aperture
 
-    # model of the eight bits: lock from the pulses, eye from the edges
+    # model of the eight bits, lock and eye from the pulses as the case holds them
     channel = channel_of(responses)
-    edges = edges_of(responses, delays, crossings)
-    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges,
-                                random_offset=random_offset)
-    figures = model_figures(results, responses, clock, delays)
+    results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, random_offset=random_offset)
+    figures = model_figures(results, responses, clock)
     figures["random_offset_mv"] = random_offset * 1e3
     figures.update({f"bit{bit}_static_offset_mv": static * 1e3 for bit, static in enumerate(statics)})
-    found = edges.crossings(blocks.crossing_pattern())
-    figures["crossing_fit_ps"] = max(abs(found[key] - value) for key, value in crossings.items()) * 1e12
     figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
 
     # case file and training

@@ -173,3 +173,29 @@ def test_fractional_code_counts_across_the_wrap():
     assert found.phase_of_code(phases, 10.25) == pytest.approx(phases[10] + 0.25 * 2 * UI / 64)
     assert found.phase_of_code(phases, 63.5) == pytest.approx(phases[63] + 0.5 * 2 * UI / 64)
     assert found.phase_of_code(phases, -0.5) == pytest.approx(phases[0] - 0.5 * 2 * UI / 64)
+
+
+class Calls:
+    def __init__(self):
+        self.names = []
+
+    def __call__(self, name, value):
+        def run(*arguments):
+            self.names.append(name)
+            return value
+        return run
+
+
+@pytest.mark.parametrize("edges", [False, True])
+def test_crossing_run_only_for_the_edge_model(monkeypatch, edges):
+    found = bench()
+    calls = Calls()
+    monkeypatch.setattr(found.blocks, "pulses", calls("pulse", "responses"))
+    monkeypatch.setattr(found.blocks, "crossings_and_edges", calls("crossings", ("delays", "crossings")))
+    monkeypatch.setattr(found.blocks, "clock_and_aperture", calls("clock", ("clock", "aperture")))
+    monkeypatch.setattr(found.blocks, "phase_table", calls("interp", "table"))
+    monkeypatch.setattr(found.blocks, "dac_transfer", calls("dac", "transfer"))
+    runs = found.block_runs(None, 0.7, edges=edges)
+    delays = ("delays", "crossings") if edges else None
+    assert runs == ("responses", delays, "clock", "table", "transfer")
+    assert sorted(calls.names) == sorted(["pulse", "clock", "interp", "dac"] + (["crossings"] if edges else []))
