@@ -350,6 +350,8 @@ def follow_log(path, done, report):
 class ProgressRunner(blocks.Runner):
     """A runner that reports on standard error each run as it starts and ends, and the simulated time of the lane."""
 
+    announce = False
+
     def __init__(self, *args, followed=("lane",), stream=sys.stderr, **kwargs):
         super().__init__(*args, **kwargs)
         self.followed = followed

@@ -153,6 +153,9 @@ def pulse_sources(vdd):
 class Runner:
     """Runs decks at one corner in their own folders and keeps the CPU seconds of each."""
 
+    # a subclass that reports each run in its own words sets this False
+    announce = True
+
     def __init__(self, corner, folder, reuse=False, progress=None):
         self.corner = corner
         self.progress = sys.stderr if progress is None else progress
@@ -176,12 +179,14 @@ class Runner:
             log = done.read_text()
             sim.check_log(log)
             return folder, log
-        self.report(f"block run {name} at {self.corner} started")
+        if self.announce:
+            self.report(f"block run {name} at {self.corner} started")
         try:
             log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name,
                           cpu=self.cpu)
         finally:
-            self.report(f"block run {name} at {self.corner} ended, {self.cpu.get(name, float('nan')):.1f} CPU s")
+            if self.announce:
+                self.report(f"block run {name} at {self.corner} ended, {self.cpu.get(name, float('nan')):.1f} CPU s")
         return folder, log
 
     def report(self, line):

@@ -28,8 +28,8 @@ One bit is drawn below. The clock lane is shared by eight bits.
 This revision trains the logic on the model and runs the transistor lane at the codes that the logic reached. The
 lane bench makes the model bench's block runs, builds the eight-bit model and its case, trains the RTL from reset
 (Verilator) and runs the lane at the phase and DAC codes that the RTL holds for bit 3. The lane and the model are
-now both read where the slicer decides, at the clock crossing plus the slicer's aperture offset. The model's edges
-are fitted to a crossing run at the slicer input, the model takes its static offsets from the mismatch bench, and a
+now both read where the slicer decides, at the clock crossing plus the slicer's aperture offset. In the lane bench
+the model's edges are fitted to a crossing run at the slicer input, the model takes its static offsets from the mismatch bench, and a
 third planted fault (an rx_dac slip) moves the model's training. The figures below come from bench runs of the
 merged design at one corner at a time, made before its clean-clone CI run (run folders under `build/final/`,
 `build/smoke/` and `build/run/`, not committed). They are from transistors unless marked model. ngspice's devices are silent in
@@ -80,26 +80,32 @@ over 20 seeds referred to the slicer input (`benches/mismatch.py`, run `build/ru
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
 |---|---|---|---|---|---|---|---|
 | slicer resolve, 20 mV (ps) | 34.3 | 44.9 | 44.1 | 27.5 | 28.0 | ≤ 50 | `benches/slicer.sp` |
-| interpolator monotonic | 1 | 1 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
-| interpolator largest step (ps) | 3.07 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
-| interpolator deck CPU (s) | 214 | 220 | 224 | 286 | 275 | | `benches/interp.sp` |
+| interpolator monotonic | 1 | 0 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
+| interpolator largest step (ps) | 3.24 | 4.66 | 5.34 | 4.66 | 3.30 | ≤ 4 | `benches/interp.sp` |
+| interpolator deck CPU (s) | 147 | 172 | 143 | 168 | 212 | | `benches/interp.sp` |
 | DAC step at the slicer input (mV) | 5.17 to 5.49 | 5.05 to 5.18 | 5.06 | 5.29 to 5.77 | 5.43 to 5.85 | 5 to 6 | `benches/rx_dac.sp` |
 | slicer offset, 3σ (mV) | 11.5 | 13.8 | | 11.5 | | ≤ 15 | `benches/mismatch.py` |
 | rx_amp offset at the slicer, 3σ (mV) | 8.9 | 8.2 | | 9.2 | | ≤ 10 | `benches/mismatch.py` |
 
-The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER`, at ff_hr the model
-bench's run `build/final_ff_hr/interp`, and for the tt CPU `build/exp/pair_new_tt`, near a load of 10 on eight
-cores), which finds each edge from the
-interpolator output, starts no converter or divider with `.ic` and holds its quiet clock neighbours low with the
-merged output legs of a driver. With the previous deck's full drivers the largest step at tt was 3.01 ps. The step misses 4 ps at ss, ss_lr
-and ff. At ss and ss_lr the largest step is the first of an interpolator, read while the converter's self-bias still
-moves the edge, and read from the eighth edge after the write the same steps at ss_lr are at most 3.45 ps. The row
-stays in `signoff/pending` with its attempts in `doc/failures.md`.
+The interpolator rows come from the interp deck of this revision (runs `build/exp/new_CORNER`, transistors, at
+most two runs at a time on a shared machine). The deck includes the lane's own clock path
+(`benches/clock_lane.inc`) with the clock line's neighbours held low, loads CK and CKB with the lane's four slicers
+and dividers, and steps the bit's interpolator through all 64 codes and the wrap to 0. It makes the 68 register
+writes one a period in the order of the logic, so a corner code (16, 32, 48 and 0) takes its thermometer write and
+then its sign write, and each code is read at the first CK rise after its last write, from 2.0 ns on.
+
+The largest step misses 4 ps at ss, ss_lr and ff. At tt and ss it is the step from 48 to 49, the first after a sign
+write, at ss_lr the first step from code 0, read while the converter's self-bias still moves the edge, and at ff the
+middle of the fourth quadrant (code 54), where the clock's third harmonic gives quadrature error. At ss the wrap
+from 63 to 0 steps back by 0.29 ps, because the sign write at the wrap reads 1.28 ps earlier than the thermometer
+write before it, so the table is not monotonic there. The previous deck, with eight interpolators of eight codes
+each and no sign write at the wrap, read monotonic at every corner with largest steps of 3.07, 4.10, 5.22, 4.56 and
+3.31 ps. Both rows stay in `signoff/pending` with their attempts in `doc/failures.md`, section 6.
 
 The block decks were also run at four crossed corners outside CI (`make crossed`, table in `doc/crossed.md`): slow
 and cold, fast and hot at low supply, and slow and fast transistors with R and C at the opposite ends. No row of the
-specification fails there. Slicer resolve is at most 44.9 ps, the interpolator is monotonic with a largest step of
-3.70 ps, and the dividers start in order from all 16 states. Block targets of the architecture miss at some
+specification fails there. Slicer resolve is at most 44.9 ps, the previous interp deck is monotonic with a largest step
+of 3.70 ps, and the dividers start in order from all 16 states. Block targets of the architecture miss at some
 crossings: the tx_drv pull-down (60.3 Ω) and its pad edge (up to 29.9 ps), the DAC step (4.91 to 4.96 mV), rx_amp's
 ±1 asymmetry and its cursor-lock placement, the odd error copy's setup in rx_des (17.4 ps), the limiter's rise and
 swing at the interpolator pins and the slicer clocks' duty cycle over the codes. Each is listed in
@@ -137,14 +143,24 @@ the distances above from the model eye's centre, against about 2 ps (`signoff/pe
 ### 2.4 Model
 
 The model bench (`benches/model.py`) builds the eight-bit peak-distortion model from block runs at the corner: the
-±1 pulse responses of the victim and both neighbours, a crossing run that fits each edge to the slicer input by
-the run before it and the run before that (the serialiser's edges are read from the same run), the phase table, the slicer clocks' duty cycle, the
-slicer's aperture offset and the DAC transfer. Its voltage margin takes the root-sum-square of the mismatch bench's
-3σ offsets (14.6 mV at tt, 16.1 at ss and ss_lr, 14.7 at ff and ff_hr) in place of the budget's 18 mV, and each
+±1 pulse responses of the victim and both neighbours, the phase table, the slicer clocks' duty cycle, the slicer's
+aperture offset and the DAC transfer. These are what the case file holds, and the bench prints the lock, eye and
+margins of this pulse model, as training from a stored case does. The lane bench adds a crossing run that fits each
+edge to the slicer input by the run before it and the run before that (the serialiser's edges are read from the
+same run), and compares that fitted edge model with the transistor lane.
+
+The pulse model reads a wider eye than the fitted edges. On the same block runs at tt (those of `build/final_tt`
+with the previous interp deck, measured again in `build/reuse_old` and `build/reuse_new`) the model bench's worst
+timing margin is +1.36 ps against −2.98 ps with the fitted edges, its eye 0.85 UI wide against 0.71 UI and its
+height 163.4 against 157.1 mV. The case file is the same with and without the crossing run, so training is not
+changed. With this revision's phase table the model bench at tt (`build/model_tt`, Verilator) locked all 18 starts
+within 979 word clocks, in 92 CPU s of training.
+
+The model bench's voltage margin takes the root-sum-square of the mismatch bench's 3σ offsets (14.6 mV at tt, 16.1 at ss and ss_lr, 14.7 at ff and ff_hr) in place of the budget's 18 mV, and each
 bit carries the static offset of one seed. Error rates from the model are estimates with 1.0 mV and 0.4 ps rms of
 noise and jitter from the budgets.
 
-On the clean-clone CI lanes of the previous revision at their own codes, the fitted model sampled at the clock run's
+On the clean-clone CI lanes of the previous revision at their own codes, the fitted edge model sampled at the clock run's
 CK and CKB placed the late edge within 0.6 ps of the transistor eye at every corner and the early edge 0.3 to
 1.9 ps outside it. Its eye height was within 0.9 to 14.6% and its timing margin within 1.7% (tt), 26.3% (ss), 8.7%
 (ss_lr), 10.3% (ff) and 25.6% (ff_hr), on margins within 4.4 ps of zero (`doc/failures.md`, section 10).
@@ -186,13 +202,14 @@ edges here. Half of the largest lane spread (1.85 ps) lies within the line.
 ### 2.5 Cost
 
 The table gives the CPU minutes of each bench. The model and lane rows and the total come from the clean-clone CI
-run of this revision (eight cores, empty HOME), the others from bench runs on a shared machine. These are
+run of the revision before the present interp deck and model bench (eight cores, empty HOME), the others from bench
+runs on a shared machine. These are
 benchmarks, not timed tests.
 
 | Bench | CPU minutes a run | Runs in CI | CPU minutes in all |
 |---|---|---|---|
 | `slicer` deck, one temperature | 1.1 to 1.9 | 10 | about 15 |
-| `interp` deck, 64 codes on eight interpolators | 3.7 to 5.2 | 5 | about 23 |
+| `interp` deck, 64 codes and the wrap on the lane's clock path | 2.4 to 3.5 | 5 | about 14 |
 | `model`, block runs and training of 18 starts | 8.9 to 11.9 | 5 | 51 |
 | `lane`, the same block runs, one training and the clock run at the code | 11.3 to 12.3 | 5 | 59 |
 | `lane`, transistor lane of 480 UI (3.53 to 4.10 CPU s a bit) | 28.3 to 32.8 | 5 | 154 |
@@ -207,28 +224,30 @@ above 200 CPU minutes, so it does not fit 120 minutes on two cores. Running the 
 loads saved 24% of a short tt run, but the settings that carry the ff lane through cost more than that. Both
 targets are listed in `signoff/pending`.
 
-The table below gives the model bench's block runs at tt and ss_lr with the previous decks (runs
-`build/base_CORNER`, the machine near a load of 9 on eight cores) and with this revision's (`build/check_CORNER`,
-whose runs were made later near a load of 10 to 11). This revision skips gmin stepping in the pulse
-and crossing decks, reads the serialiser's edges from the crossing run and holds the interp deck's quiet clock
-neighbours low with merged driver legs. The CPU of one run moves by up to 45% with the machine's load, so runs made
-at different times compare only roughly.
+The table below gives the model bench's block runs at tt and ss_lr with the first decks (runs
+`build/base_CORNER`, the machine near a load of 9 on eight cores), with the merged decks (`build/check_CORNER`,
+made later near a load of 10 to 11) and at tt with this revision (`build/model_tt`, one run at a time). The merged
+decks skip gmin stepping in the pulse and crossing decks, read the serialiser's edges from the crossing run and hold
+the interp deck's quiet clock neighbours low with merged driver legs. This revision's interp deck steps one
+interpolator on the lane's clock path, and the model bench makes no crossing run, which only the lane bench needs.
+The CPU of one run moves by up to 45% with the machine's load, so runs made at different times compare only
+roughly.
 
-| Run | Time points | tt, previous (CPU s) | tt, this revision | ss_lr, previous | ss_lr, this revision |
-|---|---|---|---|---|---|
-| pulse | 2,805 | 66.7 | 52.1 | 98.4 | 73.3 |
-| crossing run | 6,875 | 150.0 | 155.8 | 234.0 | 133.4 |
-| serialiser edges | 1,547 | 7.8 | | 15.8 | |
-| phase table (interp deck) | 1,927 at tt | 214.9 | 214.3 | 288.7 | 223.8 |
-| clock and aperture | 464 and 2,134 | 48.8 | 48.8 | 52.5 | 52.5 |
-| DAC | | 59.9 | 32.9 | 69.0 | 33.8 |
-| total | | 548 | 504 | 758 | 517 |
+| Run | Time points | tt, first (CPU s) | tt, merged | ss_lr, first | ss_lr, merged | tt, this revision |
+|---|---|---|---|---|---|---|
+| pulse | 2,805 | 66.7 | 52.1 | 98.4 | 73.3 | 60.3 |
+| crossing run | 6,875 | 150.0 | 155.8 | 234.0 | 133.4 | |
+| serialiser edges | 1,547 | 7.8 | | 15.8 | | |
+| phase table (interp deck) | 1,927, now 6,337 | 214.9 | 214.3 | 288.7 | 223.8 | 143.6 |
+| clock and aperture | 464 and 2,134 | 48.8 | 48.8 | 52.5 | 52.5 | 40.4 |
+| DAC | | 59.9 | 32.9 | 69.0 | 33.8 | 35.8 |
+| total | | 548 | 504 | 758 | 517 | 280 |
 
-The clock and aperture decks are unchanged, so their runs are those of the previous decks. Run side by side at tt,
-the previous interp deck took 267 CPU s and this revision's 214 s (`build/exp/pair_old_tt`,
-`build/exp/pair_new_tt`, the same table as `build/exp/is_tt`). At ff_hr every block run of this revision took
-588 CPU s (`build/final_ff_hr`). The block runs stay above the 4-minute aim
-(`signoff/pending`, model_block_cost, and `doc/failures.md`, section 10).
+The clock and aperture decks of the merged columns are unchanged, so their runs are those of the first decks. Run
+side by side, the eight-interpolator interp deck took 227 CPU s at tt and 225 s at ss_lr and this revision's 147 s
+and 143 s (`build/exp/old_CORNER`, `build/exp/new_CORNER`). At tt the model bench's block runs now take 280 CPU s,
+still above the 4-minute aim (`signoff/pending`, model_block_cost, and `doc/failures.md`, sections 6 and 10). The
+lane bench makes the same runs and the crossing run.
 
 ## 3 Tools
 
