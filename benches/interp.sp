@@ -60,8 +60,9 @@ Cck2b     ck2b   0  0.6f
 * 32, 48, 0) takes two writes, the thermometer line and then the sign of the
 * phase that has just lost its last unit. Write w lands 115 ps ahead of the
 * edge it moves, and each code moves that edge one code (125/64 ps) later.
+* Every 17th write is a sign write and moves no code.
 *
-* The first write waits 2 ns for the clock converters' AC-coupled bias. It
+* The first write waits 2 ns for the clock converter's AC-coupled bias, which
 * settles from the operating point with a time constant near 0.3 ns at tt and
 * more slowly at ss.
 .param first  = 2002p             ; edge of code 0 before any write
