@@ -226,27 +226,29 @@ targets are listed in `signoff/pending`.
 
 The table below gives the model bench's block runs at tt and ss_lr with the first decks (runs
 `build/base_CORNER`, the machine near a load of 9 on eight cores), with the merged decks (`build/check_CORNER`,
-made later near a load of 10 to 11) and at tt with this revision (`build/model_tt`, one run at a time). The merged
+made later near a load of 10 to 11) and with this revision (`build/model_CORNER`, at tt one run at a time on a busy
+machine, at ss_lr two at a time near a load of 2 to 5). The merged
 decks skip gmin stepping in the pulse and crossing decks, read the serialiser's edges from the crossing run and hold
 the interp deck's quiet clock neighbours low with merged driver legs. This revision's interp deck steps one
 interpolator on the lane's clock path, and the model bench makes no crossing run, which only the lane bench needs.
 The CPU of one run moves by up to 45% with the machine's load, so runs made at different times compare only
 roughly.
 
-| Run | Time points | tt, first (CPU s) | tt, merged | ss_lr, first | ss_lr, merged | tt, this revision |
-|---|---|---|---|---|---|---|
-| pulse | 2,805 | 66.7 | 52.1 | 98.4 | 73.3 | 60.3 |
-| crossing run | 6,875 | 150.0 | 155.8 | 234.0 | 133.4 | |
-| serialiser edges | 1,547 | 7.8 | | 15.8 | | |
-| phase table (interp deck) | 1,927, now 6,337 | 214.9 | 214.3 | 288.7 | 223.8 | 143.6 |
-| clock and aperture | 464 and 2,134 | 48.8 | 48.8 | 52.5 | 52.5 | 40.4 |
-| DAC | | 59.9 | 32.9 | 69.0 | 33.8 | 35.8 |
-| total | | 548 | 504 | 758 | 517 | 280 |
+| Run | Time points | tt, first (CPU s) | tt, merged | tt, this revision | ss_lr, first | ss_lr, merged | ss_lr, this revision |
+|---|---|---|---|---|---|---|---|
+| pulse | 2,805 | 66.7 | 52.1 | 60.3 | 98.4 | 73.3 | 40.3 |
+| crossing run | 6,875 | 150.0 | 155.8 | | 234.0 | 133.4 | |
+| serialiser edges | 1,547 | 7.8 | | | 15.8 | | |
+| phase table (interp deck) | 1,927, now 6,337 | 214.9 | 214.3 | 143.6 | 288.7 | 223.8 | 114.6 |
+| clock and aperture | 464 and 2,134 | 48.8 | 48.8 | 40.4 | 52.5 | 52.5 | 26.2 |
+| DAC | | 59.9 | 32.9 | 35.8 | 69.0 | 33.8 | 35.8 |
+| total | | 548 | 504 | 280 | 758 | 517 | 217 |
 
 The clock and aperture decks of the merged columns are unchanged, so their runs are those of the first decks. Run
 side by side, the eight-interpolator interp deck took 227 CPU s at tt and 225 s at ss_lr and this revision's 147 s
-and 143 s (`build/exp/old_CORNER`, `build/exp/new_CORNER`). At tt the model bench's block runs now take 280 CPU s,
-still above the 4-minute aim (`signoff/pending`, model_block_cost, and `doc/failures.md`, sections 6 and 10). The
+and 143 s (`build/exp/old_CORNER`, `build/exp/new_CORNER`). Made again at tt two at a time on a quieter machine
+(`build/model_tt2`), the block runs took 237 CPU s, so with this revision they lie at the 4-minute aim and over it on
+a busy machine (`signoff/pending`, model_block_cost, and `doc/failures.md`, sections 6 and 10). The
 lane bench makes the same runs and the crossing run.
 
 ## 3 Tools
