@@ -402,6 +402,8 @@ def follow_log(path, done, report):
 class ProgressRunner(blocks.Runner):
     """A runner that reports on standard error each run as it starts and ends, and the simulated time of the lane."""
 
+    announce = False
+
     def __init__(self, *args, followed=("lane",), stream=sys.stderr, **kwargs):
         super().__init__(*args, **kwargs)
         self.followed = followed
@@ -450,7 +452,7 @@ def main(argv=None):
     models = model_bench()
 
     # block runs and the eight-bit model
-    responses, (delays, crossings), clock, table, thresholds = models.block_runs(runner, vdd, args.jobs)
+    responses, (delays, crossings), clock, table, thresholds = models.block_runs(runner, vdd, args.jobs, edges=True)
     phases = table + clock.aperture
     edges = models.edges_of(responses, delays, crossings)
     channel = models.channel_of(responses)
