@@ -310,9 +310,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   and 3.88 (ff) CPU s a bit (1,918 and 1,862 CPU s) with three of these runs and other work sharing eight cores.
   The energy at tt is 0.4581 pJ a bit against 0.458 on the previous deck at codes 17 and 18, because the neighbour
   supply is not counted and the counted blocks did not change. The same deck reached 4 ns at ss_lr and ff_hr
-  before those runs were stopped to free their cores, and the ff_hr lane with neither setting and 3 ps steps went
-  past the 1.46 ns at which 4 ps steps had stopped it (build/lane_ff_hr_nocs). The lane is still about twice the
-  2 CPU s a bit aimed at.
+  before those runs were stopped to free their cores. The ff_hr lane with neither setting and 3 ps steps (codes 56
+  and 18, build/lane_ff_hr_nocs) ran through with no PRBS error, an eye of 192.2 mV and 0.719 UI and 0.477 pJ a
+  bit, and cost 3.96 CPU s a bit (1,902 CPU s). Dropping the node capacitance therefore saves little in a full
+  run, although it saved 43% of a 3 ns run, and the lane is still about twice the 2 CPU s a bit aimed at.
 
 ## 9 Logic
 
