@@ -2,9 +2,12 @@
 
 Tercel-link is a 16 Gb/s NRZ die-to-die lane group for chiplets on a silicon interposer, designed on the ASAP7
 predictive FinFET models at 0.7 V ±5% from 0 to 105 °C. Eight single-ended data bits run beside one forwarded
-half-rate clock at 8 GHz over an 8 mm, 50 Ω interposer line. Each bit places its own samples with a baud-rate
-Mueller-Muller loop that reads only its data and error slicers, so the lane has no edge samplers and one phase
-interpolator a bit is its whole clock recovery.
+half-rate clock at 8 GHz over an 8 mm, 50 Ω interposer line. Each bit places its own samples in training by an
+eye scan: the logic steps the bit's phase interpolator over all 64 codes, counts the PRBS7 checker's errors at
+each, sets the phase to the middle of the open codes and then finds the data level there. A baud-rate
+Mueller-Muller loop, measured over nine codes about the scanned code, tracks only where its slope can hold the
+code. On every model case of this revision it cannot, so each bit holds its scanned code until the next training.
+The lane has no edge samplers, and one phase interpolator a bit is its whole clock recovery.
 
 This is a pre-layout design. Every block is a hand-written SPICE subcircuit of ASAP7 transistors with ideal
 resistors and capacitors scaled by corner, and every local net carries 0.15 fF of estimated wire load.
