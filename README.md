@@ -68,10 +68,10 @@ threshold are printed apart from the PRBS errors (`signoff/pending`, error_slice
 
 The table comes from the previous deck. The current deck drives the four neighbour lines from bench sources with
 tx_drv's impedance and edges, which lowers the neighbours' pulse responses at tt from 6.04 to 5.50 mV, and gives the
-victim and clock drivers their own enable registers. On it the RTL trained to codes 19 and 19 (tt) and 62 and 17
-(ff), and the lanes of 480 UI (build/lane_tt and lane_ff) read no PRBS error in 381 bits, eye heights of 161.2 and
-149.1 mV, eye widths of 0.700 and 0.739 UI, timing margins of 6.87 and 5.51 ps and 0.458 and 0.625 pJ a bit. The
-other corners have not run the full lane on this deck.
+victim and clock drivers their own enable registers. On it the RTL trained to codes 19 and 19 (tt), 62 and 17
+(ff) and 3 and 16 (ss), and the lanes of 480 UI (build/lane_CORNER) read no PRBS error in 381 bits, eye heights of
+161.2, 149.1 and 139.1 mV, eye widths of 0.700, 0.739 and 0.665 UI, timing margins of 6.87, 5.51 and 4.55 ps and
+0.458, 0.625 and 0.347 pJ a bit. ss_lr and ff_hr have not run the full lane on this deck.
 
 The deck runs the error copies' word registers as their pin loads, and compares the error samples at the slicer
 and at rx_des. At ff the lane stopped with timestep too small until every node was given 10 aF, and the tt
@@ -165,7 +165,7 @@ benchmarks, not timed tests.
 | `interp` deck, 64 codes on eight interpolators | 3.7 to 5.2 | 5 | about 23 |
 | `model`, block runs and training of 18 starts | 8.9 to 11.9 | 5 | 51 |
 | `lane`, the same block runs, one training and the clock run at the code | 11.3 to 12.3 | 5 | 59 |
-| `lane`, transistor lane of 480 UI (3.53 to 4.10 CPU s a bit; 3.88 and 4.00 at ff and tt on the current deck, build/lane_CORNER on a shared machine) | 28.3 to 32.8 | 5 | 154 |
+| `lane`, transistor lane of 480 UI (3.53 to 4.10 CPU s a bit; 3.15 to 4.00 at ss, ff and tt on the current deck, build/lane_CORNER on a shared machine) | 28.3 to 32.8 | 5 | 154 |
 | `logic`, six cases and the reset test | 2 | 1 | 2 |
 | unit tests, with the Verilator build and the two-simulator test | about 3 | 1 | 3 |
 | planted rx_dac fault, the model bench at every corner | 8.2 to 12.2 | 5 | 51 |
@@ -176,8 +176,8 @@ the training, which the benches print. The lane is still above the 2 CPU s a bit
 above 200 CPU minutes, so it does not fit 120 minutes on two cores. Running the error copies' word registers as pin
 loads saved 24% of a short tt run, but the settings that carry the ff lane through cost more than that. Both
 targets are listed in `signoff/pending`. The current deck drives the neighbour lines from bench sources and gives
-each driver its own enable register, and its lanes of 480 UI at tt and ff (build/lane_tt and lane_ff) cost 4.00 and
-3.88 CPU s a bit with 10 aF on every node and 3 ps steps.
+each driver its own enable register, and its lanes of 480 UI at tt, ff and ss (build/lane_CORNER) cost 4.00, 3.88 and
+3.15 CPU s a bit with 10 aF on every node and 3 ps steps.
 
 ## 3 Tools
 

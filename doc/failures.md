@@ -309,8 +309,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   0.739 UI (build/lane_tt and lane_ff). The tt operating point needed source stepping. The lanes cost 4.00 (tt)
   and 3.88 (ff) CPU s a bit (1,918 and 1,862 CPU s) with three of these runs and other work sharing eight cores.
   The energy at tt is 0.4581 pJ a bit against 0.458 on the previous deck at codes 17 and 18, because the neighbour
-  supply is not counted and the counted blocks did not change. The same deck reached 4 ns at ss_lr and ff_hr
-  before those runs were stopped to free their cores. The ff_hr lane with neither setting and 3 ps steps (codes 56
+  supply is not counted and the counted blocks did not change. At ss (codes 3 and 16, build/lane_ss) it read no PRBS
+  error, 139.1 mV, 0.665 UI and 0.347 pJ a bit at 3.15 CPU s a bit (1,514 CPU s). The same deck reached 4 ns at
+  ss_lr and ff_hr before those runs were stopped to free their cores. The ff_hr lane with neither setting and 3 ps steps (codes 56
   and 18, build/lane_ff_hr_nocs) ran through with no PRBS error, an eye of 192.2 mV and 0.719 UI and 0.477 pJ a
   bit, and cost 3.96 CPU s a bit (1,902 CPU s). Dropping the node capacitance therefore saves little in a full
   run, although it saved 43% of a 3 ns run, and the lane is still about twice the 2 CPU s a bit aimed at.
