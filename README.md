@@ -175,32 +175,48 @@ swing at the interpolator pins and the slicer clocks' duty cycle over the codes.
 
 ### 2.3 Logic and training
 
-The logic bench (`benches/logic.py`, Icarus) closes both loops of the RTL around the model case
-`tests/cases/model_tt.json` and passes its six cases with failures 0, closed_eye_flagged 1 and
-reset_unknown_outputs 0 in a run on this revision's RTL (105 CPU s), where the extreme starts lock in 483 to
-931 words with at most 4 codes of dither. Synthesis with Yosys gives 50,460 generic cells with 5,186 flip-flops and no
-latch. The model bench trains the RTL (Verilator, the same results as Icarus on the tt
-case, `tests/test_train_simulators.py`) from 18 starts: every bit's unstable phase and the phases 0.4 UI from lock,
-each with DAC codes 0, 31 and 63.
+The logic places each bit by an eye scan in training (doc/logic.md, section 5). It steps the bit's interpolator over
+all 64 codes, counts the PRBS7 checker's errors at each, and passes the bit only with exactly two open runs of at
+least 8 codes, one a UI, since the 64 codes span two UIs. The phase goes to the midpoint of the longer run, rounded
+towards the end whose closed neighbour counted fewer errors, and the data level is then searched at that code. With
+the level held, the Mueller-Muller vote is counted at the scanned code and 4 codes either side. Its bias is the vote
+at the scanned code and its loop sign the measured slope, and the bit tracks only where that slope reaches the
+TRACK register (900, 15 votes a code). No bit on any model case reaches it (largest slope sums 317 to 566), so every
+bit holds its scanned code. A bit that fails its scan fails alone, no DAC floor is kept, and `trained` is raised only
+after placement.
 
-The table gives the training on the model bench's cases of this revision (model bench runs
-`build/smoke/model_CORNER`, trained again on the final RTL). The distance is the worst bit's, at the end of the hold,
-from the centre of the model eye.
+The model bench trains the RTL (Verilator) on its own case from 18 starts: every bit's unstable phase and the phases
+0.4 UI from lock, each with DAC codes 0, 31 and 63. The table gives the model bench runs of this revision at tt and
+ff (`build/v/model_CORNER`) and the training of the same RTL on the model bench's cases at ss, ss_lr and ff_hr
+(`tests/cases/model_bench_CORNER.json`, the logic's timing revision in `build/starts_after_CORNER`). Placement is
+the worst bit's distance from its model eye's centre over every start, and its limit is 3 ps plus the phase
+table's midpoint error, because the scan takes its midpoint in codes. All figures come from the model, with 1.0 mV
+rms of noise and 0.4 ps rms of jitter.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
 | starts trained, of 18 | 18 | 18 | 18 | 18 | 18 | 16 or more |
-| lock words, worst start | 995 | 1,187 | 994 | 755 | 947 | ≤ 2000 |
-| worst bit from the eye's centre (ps) | −6.5 | +14.6 | +8.0 | −15.2 | −26.0 | about 2 |
-| training CPU of 18 starts (s) | 24.6 | 22.8 | 23.1 | 22.3 | 24.1 | |
+| lock words, worst start | 1,618 | 1,620 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
+| worst placement (ps) | −3.4 | −5.4 | +4.0 | +5.8 | +5.0 | |
+| phase table's midpoint error (ps) | +5.1 | +10.1 | −6.8 | | +6.4 | 1 (interpolator target) |
 
-At ff_hr bit 5 rests 26 ps early at DAC code 10 in two of the late starts. On the same cases the RTL of the first
-merge left three tt starts untrained (bit 1 followed the level down to DAC code 5 just after the symbol crossing),
-which a floor on each bit's DAC code, taken from the other bits' codes, now prevents (`doc/failures.md`, section 9).
+Placement is inside 3 ps plus the midpoint error at every corner with a case, and outside 3 ps alone, because the
+phase table's integral nonlinearity moves the midpoint code from the midpoint in time (`signoff/pending`,
+review_40_midpoint).
 
-The phase detector climbs the data level that the error slicer measures, with no corner-dependent bias. Near the
-level's flat top its vote is a few counts against about 11 counts of noise a frame, so the trained bits rest up to
-the distances above from the model eye's centre, against about 2 ps (`signoff/pending`, review_18_lane_codes).
+The logic bench (`benches/logic.py`, cocotb on Icarus) closes the RTL around the stored model cases: the extreme
+starts, the model bench's cases at tt, ss, ss_lr and ff_hr with duty error and per-bit offsets, the ±1 asymmetry set
+to zero and reversed, a marginal eye, two and four dead bits, a stuck-low bit, the closed eye, a pinned data level,
+the word-phase sweep, and drift after `trained` of the clock delay by 15 ps and of h0 by ±20%. Each live bit's
+final code is held to 3 ps plus its case's midpoint error. Its run on this revision's RTL (`build/logic_after`,
+334 CPU s) printed `failures = 0`, `listed_misses = 1`, `closed_eye_flagged = 1` and `reset_unknown_outputs = 0`.
+The listed miss is the 15 ps clock drift, which leaves the holding bits 10.1 to 19.9 ps from their centres with no
+PRBS error (`tests/cases/logic_misses.txt`). Without it the worst placement is +6.5 ps.
+
+Mapped onto the asap7 RVT slow libraries and timed by OpenSTA with ideal clocks and no wires (`make sta`, run
+`build/sta_timing`), the logic has 42,866 cells and 5,750 flip-flops and a worst setup slack of +279.9 ps at 2 ns on
+`wclk` and +236.2 ps at 0.5 ns on `clk2g`. Before the pipelining the eye-scan RTL read −1,306.5 ps. Yosys finds no
+latch. The routed flow is not built (`signoff/pending`).
 
 ### 2.4 Model
 
