@@ -198,7 +198,7 @@ rms of noise and 0.4 ps rms of jitter.
 | starts trained, of 18 | 18 | 18 | 18 | 18 | 18 | 16 or more |
 | lock words, worst start | 1,618 | 1,620 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
 | worst placement (ps) | −3.4 | −5.4 | +4.0 | +5.8 | +5.0 | |
-| phase table's midpoint error (ps) | +5.1 | +10.1 | −6.8 | | +6.4 | 1 (interpolator target) |
+| phase table's midpoint error (ps) | +5.0 | +10.1 | −6.8 | +8.6 | +6.4 | 1 (interpolator target) |
 
 Placement is inside 3 ps plus the midpoint error at every corner with a case, and outside 3 ps alone, because the
 phase table's integral nonlinearity moves the midpoint code from the midpoint in time (`signoff/pending`,
