@@ -226,8 +226,7 @@ The pulse model reads a wider eye than the fitted edges. On the same block runs 
 with the previous interp deck, measured again in `build/reuse_old` and `build/reuse_new`) the model bench's worst
 timing margin is +1.36 ps against −2.98 ps with the fitted edges, its eye 0.85 UI wide against 0.71 UI and its
 height 163.4 against 157.1 mV. The case file is the same with and without the crossing run, so training is not
-changed. With this revision's phase table the model bench at tt (`build/model_tt`, Verilator) locked all 18 starts
-within 979 word clocks, in 92 CPU s of training.
+changed.
 
 The model bench's voltage margin takes the root-sum-square of the mismatch bench's 3σ offsets (14.6 mV at tt, 16.1 at ss and ss_lr, 14.7 at ff and ff_hr) in place of the budget's 18 mV, and each
 bit carries the static offset of one seed. Error rates from the model are estimates with 1.0 mV and 0.4 ps rms of
@@ -244,23 +243,22 @@ pattern coverage and model error could cancel. In the tt lane of this revision t
 The model bench also measures the drift of the clock path against the data path from 0 to 105 °C, from a clock-lane
 run at one code and a run of the pulse deck at each temperature, and prints the timing margin that each bit keeps
 at its trained code (`model/tercel/drift.py`). The table gives the drift from transistor runs of those decks
-(`build/drift2_CORNER`, at the model bench's code 49 at tt and code 0 elsewhere) and the model's margins from the
-model bench runs at tt and ff (`build/model_tt`, `build/lane_ff`). The short windows were checked against longer
-runs at tt only.
+(`build/drift2_CORNER`, at code 49 at tt and code 0 elsewhere) and the model's holding margins from the model bench
+runs of this revision at tt and ff (`build/v/model_CORNER`, which measured the drift again as 2.85 and 0.78 ps). The
+short windows were checked against longer runs at tt only.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr |
 |---|---|---|---|---|---|
 | clock path, 0 to 105 °C (ps) | +8.67 | +8.30 | +16.53 | +6.08 | +5.76 |
 | data path, 0 to 105 °C (ps) | +5.76 | +6.37 | +6.44 | +5.27 | +5.48 |
 | drift of the clock path against the data path (ps) | +2.91 | +1.92 | +10.09 | +0.81 | +0.28 |
-| smallest margin at a trained code, worst of 18 starts (ps, model) | 3.15 | | | −4.81 | |
-| bits whose margin holds the drift, of 8 | 8 | | | 6 | |
+| smallest margin at a trained code, worst of 18 starts (ps, model) | 10.54 | | | 7.70 | |
+| bits whose margin holds the drift, of 8 | 8 | | | 8 | |
 | CPU of the four runs (s) | 84 | 96 | 116 | 112 | 118 |
 
-A holding bit fits the drift at tt with 0.24 ps to spare. At ff bits 2 and 7 rest 15.2 and 10.6 ps from their eye
-centres in the worst start and have no margin left before any drift. At ss_lr the clock path moves 16.5 ps, so the
-drift of 10.1 ps exceeds the 3.83 ps margin of the previous revision's ss_lr lane (`signoff/pending`,
-clock_path_drift).
+With the eye scan every holding bit fits the drift at tt and ff, with 7.7 and 6.9 ps to spare in the model. At
+ss_lr the clock path moves 16.5 ps, and the drift of 10.1 ps has not been set against a model bench run of this
+revision there (`signoff/pending`, clock_path_drift).
 
 The model's timing margin is the distance from the sampling instant to the nearer eye edge less the timing budget
 below. The transistor lane's margin, and the model margin that the lane bench compares with it, take every line
