@@ -181,8 +181,8 @@ bit holds its scanned code. A bit that fails its scan fails alone, no DAC floor 
 after placement.
 
 The model bench trains the RTL (Verilator) on its own case from 18 starts: every bit's unstable phase and the phases
-0.4 UI from lock, each with DAC codes 0, 31 and 63. The table gives the model bench runs of this revision at tt and
-ff (`build/v/model_CORNER`) and the training of the same RTL on the model bench's cases at ss, ss_lr and ff_hr
+0.4 UI from lock, each with DAC codes 0, 31 and 63. The table gives the model bench runs of this revision at tt,
+ss_lr and ff (`build/v/model_CORNER`) and the training of the same RTL on the model bench's cases at ss and ff_hr
 (`tests/cases/model_bench_CORNER.json`, the logic's timing revision in `build/starts_after_CORNER`). Placement is
 the worst bit's distance from its model eye's centre over every start, and its limit is 3 ps plus the phase
 table's midpoint error, because the scan takes its midpoint in codes. All figures come from the model, with 1.0 mV
@@ -192,7 +192,7 @@ rms of noise and 0.4 ps rms of jitter.
 |---|---|---|---|---|---|---|
 | starts trained, of 18 | 18 | 18 | 18 | 18 | 18 | 16 or more |
 | lock words, worst start | 1,618 | 1,620 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
-| worst placement (ps) | −3.4 | −5.4 | +4.0 | +5.8 | +5.0 | |
+| worst placement (ps) | −3.4 | −5.4 | +3.8 | +5.8 | +5.0 | |
 | phase table's midpoint error (ps) | +5.0 | +10.1 | −6.8 | +8.6 | +6.4 | 1 (interpolator target) |
 
 Placement is inside 3 ps plus the midpoint error at every corner with a case, and outside 3 ps alone, because the
@@ -244,7 +244,8 @@ The model bench also measures the drift of the clock path against the data path 
 run at one code and a run of the pulse deck at each temperature, and prints the timing margin that each bit keeps
 at its trained code (`model/tercel/drift.py`). The table gives the drift from transistor runs of those decks
 (`build/drift2_CORNER`, at code 49 at tt and code 0 elsewhere) and the model's holding margins from the model bench
-runs of this revision at tt and ff (`build/v/model_CORNER`, which measured the drift again as 2.85 and 0.78 ps). The
+runs of this revision at tt, ss_lr and ff (`build/v/model_CORNER`, which measured the drift again as 2.85, 8.82 and
+0.78 ps). The
 short windows were checked against longer runs at tt only.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr |
@@ -252,13 +253,12 @@ short windows were checked against longer runs at tt only.
 | clock path, 0 to 105 °C (ps) | +8.67 | +8.30 | +16.53 | +6.08 | +5.76 |
 | data path, 0 to 105 °C (ps) | +5.76 | +6.37 | +6.44 | +5.27 | +5.48 |
 | drift of the clock path against the data path (ps) | +2.91 | +1.92 | +10.09 | +0.81 | +0.28 |
-| smallest margin at a trained code, worst of 18 starts (ps, model) | 10.54 | | | 7.70 | |
-| bits whose margin holds the drift, of 8 | 8 | | | 8 | |
+| smallest margin at a trained code, worst of 18 starts (ps, model) | 10.54 | | 10.86 | 7.70 | |
+| bits whose margin holds the drift, of 8 | 8 | | 8 | 8 | |
 | CPU of the four runs (s) | 84 | 96 | 116 | 112 | 118 |
 
-With the eye scan every holding bit fits the drift at tt and ff, with 7.7 and 6.9 ps to spare in the model. At
-ss_lr the clock path moves 16.5 ps, and the drift of 10.1 ps has not been set against a model bench run of this
-revision there (`signoff/pending`, clock_path_drift).
+With the eye scan every holding bit fits the drift at tt, ss_lr and ff, with 7.7, 2.0 and 6.9 ps to spare in the
+model. ss and ff_hr were not run with the eye scan (`signoff/pending`, clock_path_drift).
 
 The model's timing margin is the distance from the sampling instant to the nearer eye edge less the timing budget
 below. The transistor lane's margin, and the model margin that the lane bench compares with it, take every line
