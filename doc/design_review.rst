@@ -422,6 +422,6 @@ read once more before any of it was built. The findings below carry their fix, t
      - ``tests/test_drift.py``; model bench (``clock_path_drift_ps``, ``bit*_holding_margin_ps``,
        ``drift_fits_bits``)
      - pending: the drift from the transistor runs (``build/drift2_CORNER``) is 2.91 ps (tt), 1.92 (ss),
-       10.09 (ss_lr), 0.81 (ff) and 0.28 ps (ff_hr). At tt every bit's model margin at its trained code holds it
-       with 0.24 ps to spare, at ff bits 2 and 7 have -4.81 and -0.49 ps before any drift, and at ss_lr it
-       exceeds the previous lane's 3.83 ps margin; the model bench was not run at ss, ss_lr and ff_hr
+       10.09 (ss_lr), 0.81 (ff) and 0.28 ps (ff_hr). With the eye scan every bit's model margin at its trained
+       code holds it at tt, ss_lr and ff (smallest 10.54, 10.86 and 7.70 ps, ``build/v/model_CORNER``); ss and
+       ff_hr were not run with the eye scan, and the logic bench's 15 ps drift case is a listed miss
