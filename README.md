@@ -28,111 +28,71 @@ One bit is drawn below. The clock lane is shared by eight bits.
 
 ## 2 Results
 
-This revision trains the logic on the model and runs the transistor lane at the codes that the logic reached. The
-lane bench makes the model bench's block runs, builds the eight-bit model and its case, trains the RTL from reset
-(Verilator) and runs the lane at the phase and DAC codes that the RTL holds for the worst-placed bit. The lane and the model are
-now both read where the slicer decides, at the clock crossing plus the slicer's aperture offset. The model's edges
-are fitted to a crossing run at the slicer input, the model takes its static offsets from the mismatch bench, and a
-third planted fault (an rx_dac slip) moves the model's training. The figures below come from bench runs of the
-merged design at one corner at a time, made before its clean-clone CI run (run folders under `build/final/`,
-`build/smoke/` and `build/run/`, not committed). They are from transistors unless marked model. ngspice's devices are silent in
-transient, so a transistor run proves no error rate beyond its bit count. The CI run's `signoff run` measures every
-row at every corner, and every row that is not met is listed with its reason in `signoff/pending`.
+This revision places each bit by an eye scan in the logic, trains the RTL on the model at every corner and runs the
+transistor lane at the codes that the RTL reached for the bit whose placement is worst. The figures below come from
+bench runs of the integrated design at one corner a bench, five lanes side by side on eight cores (run folders under
+`build/v/` and the other `build/` folders named, not committed). They are from transistors unless marked model or
+RTL. ngspice's devices are silent in transient, so a transistor run proves no error rate beyond its bit count. The
+CI run's `signoff run` measures every row at every corner, and every row that is not met is listed with its reason
+in `signoff/pending`.
 
 ### 2.1 Lane
 
-The lane bench (`benches/lane.py`) trains the RTL from reset on its own model case and runs the transistor lane at
-the codes that the RTL holds for the bit whose placement is worst at the corner, the bit whose phase code lies
+The lane bench (`benches/lane.py`) makes the block runs, builds the eight-bit model and its case, trains the RTL from
+reset (Verilator) and runs the transistor lane at the codes that the RTL holds for the bit whose phase code lies
 farthest from its model eye's centre. That bit's data arrive at its stated skew against the forwarded clock, so the
 deck sends the forwarded clock and its line's neighbours that skew early and each data neighbour at its own skew.
-Every slicer decision of the run is compared with the bit sent, at the slicer and at each copy (rx_des, word
-registers) that holds it, and the bits that reach every copy are counted as compared. The timing margin is the
-distance from the sampling instant (clock crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of
-allowances.
+The neighbour lines are driven by bench sources with tx_drv's impedance and pad edge. Every slicer decision is
+compared with the bit sent, at the slicer and at each copy (rx_des, word registers) that holds it, and the bits that
+reach every copy are counted as compared. The timing margin is the distance from the sampling instant (clock
+crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of allowances. The model rows read the fitted
+edge model on the lane's own victim and neighbour bits at the lane's own sampling instants, and the model's worst
+case over every pattern is given beside them.
 
-The table gives the lane bench run of this revision at tt (`build/lane_tt`, 2,269 CPU s). Rows marked RTL come
-from the training of the RTL on the model case, rows marked model from the model, and the others from transistors.
-The model rows read the fitted edge model on the lane's own victim and neighbour bits at the lane's own sampling
-instants, and the worst case over every pattern at the lane's mean clock is given beside them. The ff lane at its
-worst bit stopped at 23.1 ns of 30.1 ns (see below), and ss, ss_lr and ff_hr have not been run at the worst bit.
-
-| Figure | tt | Limit |
-|---|---|---|
-| bit run, the worst placed (RTL) | 6 | |
-| phase and DAC codes of that bit (RTL) | 58, 16 | |
-| word clocks to trained, from reset (RTL) | 723 | ≤ 2000 |
-| code from the model eye's centre (ps, RTL) | +11.4 | |
-| PRBS7 errors in bits through every copy | 0 of 384 | 0, 381 bits or more |
-| slicer decisions compared | 457 | |
-| eye height at the slicer inputs (mV) | 143.4 | ≥ 70 |
-| eye width (UI) | 0.686 | ≥ 0.55 |
-| eye edges about the sampling instant (ps) | −30.91, +11.98 | |
-| timing margin to the nearer edge (ps) | −1.12 | |
-| eye height, model (mV) | 162.0 | |
-| eye edges, model (ps) | −32.18, +11.32 | |
-| timing margin, model (ps) | −1.78 | |
-| eye height, model's worst case (mV) | 153.0 | |
-| timing margin, model's worst case (ps) | −2.10 | |
-| model eye height error (%) | 13.0 | ≤ 20 |
-| model timing margin error (%) | 59.1 | ≤ 20 |
-| error samples judged, and those that disagree | 186, 1 | ≤ 2% disagree |
-| slicer clock edge spread (ps pk-pk) | 3.2 | |
-| energy (pJ/bit) | 0.459 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit | 4.73 | |
-
-At tt the RTL holds bit 6 at code 58, 11.4 ps late of its model eye's centre, so the lane reads no error but a
-timing margin of −1.12 ps (`signoff/pending`, review_18_lane_codes). The model's edges lie within 1.3 ps of the
-lane's, but its height is 13.0% above the lane's, because at the sampling instant the slicers' kickback lifts the
-zeros by about 21 mV, which the pulse run with its slicer clocks held cannot see (`doc/failures.md`, section 10).
-The margin row misses 20% on a margin within 2 ps of zero.
-
-At ff the RTL holds bit 0 (skew −12 ps) at codes 59 and 16, 13.7 ps late of its model eye's centre, after 515 word
-clocks. That lane stopped at 23.1 ns with timestep too small at the first neighbour's source buffer
-(`build/lane_ff`, 2,150 CPU s), so the bench printed no figures. Read from the 345 decisions in its record, the
-slicers made no error, the eye is 130.4 mV high with a margin of −2.71 ps, and the model on the same bits reads
-146.2 mV (12.1%) and −3.80 ps (39.9%), its worst case 135.4 mV and −4.21 ps.
-
-Error-slicer samples are judged where the decision is 1 and the slicer input lies more than one DAC step from the
-model's threshold at the trained code, and the configuration's own row allows 2% of them to disagree
-(`signoff/pending`, error_slicer_agreement). The bench ends with a table on standard error of every row that
-signoff judges from it at the corner.
-
-The table below gives the previous revision's lane runs at the codes that the RTL reached for bit 3, with no skew
-in the deck (runs `build/final/lane_CORNER` on that deck, block runs and training of `build/smoke/lane_CORNER`). It
-compared 381 bits from the first bit held by every copy, and its model rows took the worst case over every
-pattern, sampled where the clock lane at the same code puts CK and CKB (`benches/clock_code.sp`).
+The table gives the lane bench runs of this revision (`build/v/lane_CORNER`).
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, 381 bits compared | 0 | 0 | 0 | 0 | 0 | 0 |
-| RTL's phase and DAC codes for bit 3 | 17, 18 | 4, 16 | 5, 12 | 1, 17 | 51, 19 |  |
-| word clocks to trained, from reset | 723 | 562 | 547 | 515 | 674 | ≤ 2000 |
-| lock from the model eye's centre (ps) | -2.0 | +3.0 | +1.4 | +9.8 | -4.3 |  |
-| eye height at the slicer inputs (mV) | 159.8 | 138.1 | 101.7 | 141.8 | 200.1 | ≥ 70 |
-| eye width (UI) | 0.714 | 0.655 | 0.643 | 0.746 | 0.738 | ≥ 0.55 |
-| timing margin to the nearer edge (ps) | 6.90 | 6.28 | 3.83 | 1.95 | 4.11 |  |
-| model timing margin (ps) | 7.27 | 6.38 | 4.62 | 1.33 | 4.43 |  |
-| model eye height error (%) | 6.7 | 4.9 | 8.4 | 6.1 | 1.1 | ≤ 20 |
-| model timing margin error (%) | 5.5 | 1.5 | 20.4 | 31.7 | 7.8 | ≤ 20 |
-| error samples judged, and those that disagree | 118, 0 | 93, 2 | 27, 11 | 118, 55 | 192, 192 |  |
-| slicer clock edge spread (ps pk-pk) | 2.0 | 3.7 | 3.7 | 3.6 | 3.2 |  |
-| energy (pJ/bit) | 0.458 | 0.347 | 0.449 | 0.625 | 0.477 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit, clean-clone CI run | 3.81 | 3.90 | 3.53 | 4.10 | 3.89 |  |
+| bit run, the worst placed (RTL) | 5 | 7 | 2 | 4 | 4 | |
+| its skew against the clock (ps) | +5 | +12 | −5 | +2 | +2 | |
+| phase and DAC codes (RTL) | 20, 19 | 8, 17 | 3, 13 | 33, 17 | 22, 20 | |
+| code from the model eye's centre (ps, RTL) | −2.4 | −5.4 | +3.2 | +6.0 | −2.2 | |
+| word clocks to trained, from reset (RTL) | 1,563 | 1,568 | 1,550 | 1,570 | 1,566 | ≤ 2000 |
+| PRBS7 errors in bits through every copy | 0 of 384 | 0 of 384 | 0 of 384 | 0 of 384 | 0 of 384 | 0, 381 bits or more |
+| eye height at the slicer inputs (mV) | 160.0 | 134.7 | 104.9 | 146.3 | 194.3 | ≥ 70 |
+| eye width (UI) | 0.693 | 0.619 | 0.639 | 0.747 | 0.719 | ≥ 0.55 |
+| eye edges about the sampling instant (ps) | −21.0, +22.3 | −13.3, +25.4 | −19.2, +20.7 | −29.9, +16.7 | −22.4, +22.5 | |
+| timing margin to the nearer edge (ps) | 7.92 | 0.23 | 6.12 | 3.63 | 9.32 | |
+| eye height, model (mV) | 174.9 | 152.6 | 121.6 | 164.6 | 204.2 | |
+| timing margin, model (ps) | 8.67 | 1.38 | 6.15 | 2.95 | 9.93 | |
+| model edges against the lane's, early and late (ps) | −0.82, −0.54 | −1.14, −1.19 | −0.83, −1.44 | −1.00, −0.68 | −0.60, +0.73 | |
+| eye height and margin, model's worst case (mV, ps) | 170.2, 8.45 | 146.5, 2.51 | 115.2, 6.61 | 156.6, 2.63 | 200.9, 9.30 | |
+| model eye height error (%) | 9.3 | 13.3 | 15.9 | 12.6 | 5.1 | ≤ 20 |
+| model timing margin error (%) | 9.4 | 491 | 0.5 | 18.7 | 6.5 | ≤ 20 |
+| error samples judged | 53 | 88 | 98 | 136 | 226 | ≥ 20 |
+| error samples that disagree with the model's threshold (%) | 49.1 | 65.9 | 98.0 | 50.0 | 66.8 | ≤ 2 |
+| slicer clock edge spread (ps pk-pk) | 2.3 | 4.9 | 3.7 | 1.9 | 2.6 | |
+| energy (pJ/bit) | 0.459 | 0.348 | 0.449 | 0.626 | 0.478 | ≤ 1.3 at tt, stretch 0.7 |
+| CPU s a simulated bit, five lanes and a model bench sharing eight cores | 5.03 | 4.11 | 4.89 | 5.44 | 5.40 | |
 
-On those runs the margin agreement missed 20% at ss_lr and ff, where the margins were 3.83 and 1.95 ps.
+The eye rows, the PRBS rows and the height agreement are met at every corner. The margin agreement misses 20% at
+ss, where the scan places bit 7 5.4 ps early and leaves a margin of 0.23 ps, so a picosecond decides the row
+(`signoff/pending`, model_margin_agreement). The model's eye lies 5 to 16% above the lane's, because at the
+sampling instant the slicers' kickback lifts the zeros by about 20 mV, which the pulse run with its slicer clocks
+held cannot see (`doc/failures.md`, section 10). Its edges lie within 1.5 ps of the lane's at every corner.
 
-The table comes from the previous deck. The current deck drives the four neighbour lines from bench sources with
-tx_drv's impedance and edges, which lowers the neighbours' pulse responses at tt from 6.04 to 5.50 mV, and gives the
-victim and clock drivers their own enable registers. On it the RTL trained to codes 19 and 19 (tt), 62 and 17
-(ff) and 3 and 16 (ss), and the lanes of 480 UI (build/lane_CORNER) read no PRBS error in 381 bits, eye heights of
-161.2, 149.1 and 139.1 mV, eye widths of 0.700, 0.739 and 0.665 UI, timing margins of 6.87, 5.51 and 4.55 ps and
-0.458, 0.625 and 0.347 pJ a bit. ss_lr and ff_hr have not run the full lane on this deck.
+The error slicers disagree with the DAC deck's threshold on half or more of the judged samples at every corner.
+rx_amp's outp stays at the amplifier's output level while the DAC's threshold pair sits near 0.671 VDD, so the
+threshold in the lane is not the one the DAC deck measures (design-review finding 31). A replica-referenced rx_dac
+was tried and not adopted, because its threshold devices in weak inversion flatten the threshold below the data
+level (`doc/failures.md`, section 5). The row of the project's configuration that holds them to 2% is pending
+(`signoff/pending`, error_slicer_agreement). The PRBS check does not use the error slicers, and the placement comes
+from the data slicers' errors, so the lane's codes do not depend on that threshold.
 
-The deck runs the error copies' word registers as their pin loads, and compares the error samples at the slicer
-and at rx_des. At ff the lane stopped with timestep too small until every node was given 10 aF, and the tt
-operating point then needed stricter pivots. The deck carries both settings at every corner, and the attempts are
-in `doc/failures.md`, section 8. The clean-clone CI run of this revision made the same lane sources at every
-corner and printed the same figures, and its CPU figures are given here.
+Since the previous revision the lane deck drives the four neighbour lines from bench sources instead of tx_drv
+copies and gives the victim and clock drivers their own enable registers (`doc/failures.md`, section 8). The
+bench reports each block run, the training and the lane's simulated time on standard error, and ends with a table
+of the rows that signoff judges from it.
 
 ### 2.2 Blocks
 
