@@ -86,8 +86,8 @@ rx_amp's outp stays at the amplifier's output level while the DAC's threshold pa
 threshold in the lane is not the one the DAC deck measures (design-review finding 31). A replica-referenced rx_dac
 was tried and not adopted, because its threshold devices in weak inversion flatten the threshold below the data
 level (`doc/failures.md`, section 5). The row of the project's configuration that holds them to 2% is pending
-(`signoff/pending`, error_slicer_agreement). The PRBS check does not use the error slicers, and the placement comes
-from the data slicers' errors, so the lane's codes do not depend on that threshold.
+(`signoff/pending`, error_slicer_agreement). The PRBS check does not use the error slicers, and the scan places the phase from the data
+slicers' errors, so the phase code does not depend on that threshold.
 
 Since the previous revision the lane deck drives the four neighbour lines from bench sources instead of tx_drv
 copies and gives the victim and clock drivers their own enable registers (`doc/failures.md`, section 8). The
@@ -256,59 +256,31 @@ edges here. Half of the largest lane spread (1.85 ps) lies within the line.
 
 ### 2.5 Cost
 
-The table gives the CPU minutes of each bench. The model and lane rows and the total come from the clean-clone CI
-run of the revision before the present interp deck and model bench (eight cores, empty HOME), the others from bench
-runs on a shared machine. These are
-benchmarks, not timed tests.
+The table gives the CPU minutes of each bench in the runs of this revision (`build/v/`, five lanes and a model bench
+sharing eight cores; interp, logic and unit tests from the runs named in sections 2.2 and 2.3). The benches print
+each ngspice run's own CPU and the training's. These are benchmarks, not timed tests, and the CPU of one run moves
+by up to 45% with the machine's load.
 
-| Bench | CPU minutes a run | Runs in CI | CPU minutes in all |
+| Bench | CPU minutes a run | Runs in CI | CPU minutes in all, estimated |
 |---|---|---|---|
-| `slicer` deck, one temperature | 1.1 to 1.9 | 10 | about 15 |
-| `interp` deck, 64 codes and the wrap on the lane's clock path | 2.4 to 3.5 | 5 | about 14 |
-| `model`, block runs and training of 18 starts | 8.9 to 11.9 | 5 | 51 |
-| `lane`, the same block runs, one training and the clock run at the code | 11.3 to 12.3 | 5 | 59 |
-| `lane`, transistor lane of 480 UI (3.53 to 4.10 CPU s a bit; 3.15 to 4.00 at ss, ff and tt on the current deck, build/lane_CORNER on a shared machine) | 28.3 to 32.8 | 5 | 154 |
-| `logic`, six cases and the reset test | 2 | 1 | 2 |
-| unit tests, with the Verilator build and the two-simulator test | about 3 | 1 | 3 |
-| planted rx_dac fault, the model bench at every corner | 8.2 to 12.2 | 5 | 51 |
-| the whole of `.ci/run` (user and system time) | | | 379 |
+| `slicer` deck, one temperature | 1.0 to 1.9 | 10 | about 13 |
+| `interp` deck, 64 codes on eight interpolators | 3.6 to 4.8 | 5 | about 21 |
+| `model`, block runs (pulse, phase table, clock and aperture, DAC), drift runs and training of 18 starts | 7.9 to 8.7 | 5 | about 42 |
+| `lane`, the same block runs and the crossing run, one training | 7.4 to 9.2 | 5 | about 42 |
+| `lane`, transistor lane of 480 UI (4.11 to 5.44 CPU s a bit) | 32.9 to 43.5 | 5 | about 200 |
+| `logic`, cocotb cases and the reset test | 5.6 | 1 | 6 |
+| unit tests | about 7 | 1 | 7 |
+| planted faults: rx_dac (model bench at every corner), slicer tail (slicer deck), vote sign (logic bench) | | | about 65 |
+| the whole of `.ci/run` | | | about 395 |
 
-The CI run took 67.6 minutes on eight cores. Its model and lane rows are the sums of each ngspice run's own CPU and
-the training, which the benches print. The lane is still above the 2 CPU s a bit aimed at, and the whole run is
-above 200 CPU minutes, so it does not fit 120 minutes on two cores. Running the error copies' word registers as pin
-loads saved 24% of a short tt run, but the settings that carry the ff lane through cost more than that. Both
-targets are listed in `signoff/pending`. The current deck drives the neighbour lines from bench sources and gives
-each driver its own enable register, and its lanes of 480 UI at tt, ff and ss (build/lane_CORNER) cost 4.00, 3.88 and
-3.15 CPU s a bit with 10 aF on every node and 3 ps steps.
-
-The table below gives the model bench's block runs at tt and ss_lr with the first decks (runs
-`build/base_CORNER`, the machine near a load of 9 on eight cores), with the merged decks (`build/check_CORNER`,
-made later near a load of 10 to 11) and with this revision (`build/model_CORNER`, at tt one run at a time on a busy
-machine, at ss_lr two at a time near a load of 2 to 5). The merged
-decks skip gmin stepping in the pulse and crossing decks, read the serialiser's edges from the crossing run and hold
-the interp deck's quiet clock neighbours low with merged driver legs. This revision's interp deck steps one
-interpolator on the lane's clock path, and the model bench makes no crossing run, which only the lane bench needs.
-The CPU of one run moves by up to 45% with the machine's load, so runs made at different times compare only
-roughly.
-
-| Run | Time points | tt, first (CPU s) | tt, merged | tt, this revision | ss_lr, first | ss_lr, merged | ss_lr, this revision |
-|---|---|---|---|---|---|---|---|
-| pulse | 2,805 | 66.7 | 52.1 | 60.3 | 98.4 | 73.3 | 40.3 |
-| crossing run | 6,875 | 150.0 | 155.8 | | 234.0 | 133.4 | |
-| serialiser edges | 1,547 | 7.8 | | | 15.8 | | |
-| phase table (interp deck) | 1,927, now 6,337 | 214.9 | 214.3 | 143.6 | 288.7 | 223.8 | 114.6 |
-| clock and aperture | 464 and 2,134 | 48.8 | 48.8 | 40.4 | 52.5 | 52.5 | 26.2 |
-| DAC | | 59.9 | 32.9 | 35.8 | 69.0 | 33.8 | 35.8 |
-| total | | 548 | 504 | 280 | 758 | 517 | 217 |
-
-The clock and aperture decks are unchanged, so their runs are those of the previous decks. Run side by side at tt,
-the previous interp deck took 267 CPU s and this revision's 214 s (`build/exp/pair_old_tt`,
-`build/exp/pair_new_tt`, the same table as `build/exp/is_tt`). At ff_hr every block run of this revision took
-588 CPU s (`build/final_ff_hr`). The block runs stay above the 4-minute aim
-(`signoff/pending`, model_block_cost, and `doc/failures.md`, section 10).
-Since that CI run the lane bench no longer makes the clock run at its code (59 to 74 CPU s a corner), because the
-model is read at the lane's own clock instants, and the model bench adds the four drift runs, 84 to 118 CPU s a
-corner (`signoff/pending`, clock_path_drift).
+The lane costs twice the 2 CPU s a bit aimed at. Bench sources on the neighbour lines and an enable register for
+each driver saved 24% of a 3 ns run at tt, but little of a full run, and the node capacitance and 3 ps steps that
+carry the ff and ff_hr lanes through stay (`doc/failures.md`, section 8). The model bench no longer makes the
+crossing run, which only the lane bench needs, and reads the serialiser's edges from it, and the lane bench no
+longer makes a clock run at its code. The drift runs add 59 to 70 CPU s a corner. The whole run is therefore about
+twice the 200 CPU minutes aimed at and does not fit 120 minutes on two cores (`signoff/pending`, ci_two_cores,
+lane_cpu_per_bit and model_block_cost). The largest saving left is to run six of the eight data word registers as
+their pin loads (about 24% of the deck's devices).
 
 ## 3 Tools
 
