@@ -197,8 +197,8 @@ the lane's own victim and neighbour bits, with the lane's skews, at each of the 
 its eye height, edges and timing margin are compared with the transistor eye read at the same instants on the same
 bits (section 2.1). The worst case over every pattern is printed beside them and enters no agreement row. On the
 previous revision's clean-clone CI lanes the worst case read above the lanes' own eyes at four of five corners, so
-pattern coverage and model error could cancel. In the tt lane of this revision the model on the lane's bits reads
-162.0 mV against 143.4 mV, and the worst case 153.0 mV (`doc/failures.md`, section 10).
+pattern coverage and model error could cancel. In this revision's lanes the model on the lane's bits reads 5 to 16%
+above the transistor eye, and its worst case lies between the two (section 2.1, `doc/failures.md`, section 10).
 
 The model bench also measures the drift of the clock path against the data path from 0 to 105 °C, from a clock-lane
 run at one code and a run of the pulse deck at each temperature, and prints the timing margin that each bit keeps
