@@ -409,10 +409,10 @@ read once more before any of it was built. The findings below carry their fix, t
        lane's mean clock is printed beside them, and both eye edges are compared in ps.
      - ``tests/test_agreement.py``, ``tests/test_lane_measure.py``; lane bench (``model_eye_height_error_pct``,
        ``model_timing_margin_error_pct``, ``model_early_edge_error_ps``, ``model_worst_*``) at tt and ff
-     - pending: in the tt lane at bit 6 (``build/lane_tt``, transistors against the model) the edges agree
-       within 1.3 ps and the height within 13.0%, the slicers' kickback at the sampling instant being outside
-       the model, and the margin row reads 59% on a margin of -1.12 ps; the ff lane at bit 0 stopped at
-       23.1 ns (``build/lane_ff``), and its 345 decisions read 12.1% and 39.9%; ss, ss_lr and ff_hr not run
+     - pending: in this revision's lanes at the worst-placed bit (``build/v/lane_CORNER``, transistors against
+       the model) the edges agree within 1.5 ps and the height within 5.1 to 15.9% at every corner, the slicers'
+       kickback at the sampling instant being outside the model; the margin row reads 0.5 to 18.7% but 491% at
+       ss, where the margin is 0.23 ps
    * - 41
      - A held phase has no room for drift, and the drift of the clock path against the data path over
        temperature was not measured.

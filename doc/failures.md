@@ -662,6 +662,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   skew ran through. Whether the shifted source corners, now a few ps apart, or the ff settings of the deck cause it
   has not been found, and the run was not repeated. Its record holds 345 decisions with no slicer error, an eye of
   130.4 mV with a margin of -2.71 ps, and the model on the same bits reads 146.2 mV and -3.80 ps.
+  On the integrated deck (bench sources on the neighbour lines, an enable register for each driver) and with the
+  eye-scan RTL the ff lane runs bit 4 (skew +2 ps) at codes 33 and 17 and ran through with no PRBS error
+  (`build/v/lane_ff`), so this stop was not met again; it was not rerun on the deck where it happened.
 - The drift of the clock path against the data path (design-review finding 41) is measured by the model bench
   from a clock-lane run at one code (`benches/clock_code.sp`) and a run of 0011 through the pulse deck with quiet
   neighbours, each at 0 and 105 °C (`model/tercel/drift.py`). In runs of 2.4 ns (clock) and 1.85 ns (data) at tt
