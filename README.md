@@ -271,11 +271,12 @@ by up to 45% with the machine's load.
 | `logic`, cocotb cases and the reset test | 5.6 | 1 | 6 |
 | unit tests | about 7 | 1 | 7 |
 | planted faults: rx_dac (model bench at every corner), slicer tail (slicer deck), vote sign (logic bench) | | | about 65 |
-| the whole of `.ci/run` | | | about 395 |
+| the whole of `.ci/run`, measured in the clean-clone CI run | | | 437 |
 
-In the clean-clone CI run of this revision (eight cores, empty HOME) the unit tests took 5.9 minutes and the spec
-stage of `signoff run` 58.5 minutes, with 15 of its 22 items met and every other on the pending list. The lane
-costs twice the 2 CPU s a bit aimed at. Bench sources on the neighbour lines and an enable register for
+In the clean-clone CI run of this revision (commit fdcb146, eight cores, empty HOME) the unit tests took 5.9
+minutes, the spec stage of `signoff run` 58.5 minutes with 15 of its 22 items met and every other on the pending
+list, and the three planted faults 16.7 minutes, all caught. The whole of `.ci/run` took 81.1 minutes and 437 CPU
+minutes (user and system time). The lane costs twice the 2 CPU s a bit aimed at. Bench sources on the neighbour lines and an enable register for
 each driver saved 24% of a 3 ns run at tt, but little of a full run, and the node capacitance and 3 ps steps that
 carry the ff and ff_hr lanes through stay (`doc/failures.md`, section 8). The model bench no longer makes the
 crossing run, which only the lane bench needs, and reads the serialiser's edges from it, and the lane bench no
