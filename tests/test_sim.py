@@ -71,3 +71,20 @@ def test_failed_command_gives_its_exit_code_and_output(tmp_path):
     code, log, cpu = sim.execute([sys.executable, "-c", "print('half'); raise SystemExit(3)"], tmp_path,
                                  tmp_path / "run.log")
     assert code == 3 and "half" in log and cpu >= 0
+
+
+# ---------------------------------------------------------------------------
+# Printed values
+# ---------------------------------------------------------------------------
+def test_printed_keeps_measures_and_repeats_in_order():
+    log = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+           "tpi                 =  1.995015e-09 at=  1.995015e-09\n"
+           "tpi                 =  2.121659e-09 at=  2.121659e-09\n"
+           "monotonic = 1\nmax_step_ps = 3.071\n"
+           "Total analysis time (seconds) = 0.3\nbad = nan\nlead = -4.5e-12 from= 0 to= 1e-9\n")
+    assert sim.printed(log) == [("tpi", 1.995015e-09), ("tpi", 2.121659e-09), ("monotonic", 1.0),
+                                ("max_step_ps", 3.071), ("lead", -4.5e-12)]
+
+
+def test_printed_of_an_empty_log_is_empty():
+    assert sim.printed("") == [] and sim.printed("no values here\n") == []

@@ -12,6 +12,7 @@ from . import corners
 
 ROOT = corners.ROOT
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$")
 # ngspice goes on after these and may still exit 0, so the log is read
 FATAL = ("error", "fatal", "aborted", "timestep too small", "singular matrix", "no such vector",
          "failed", "undefined", "cannot compute", "unknown subckt", "could not find")
@@ -29,13 +30,22 @@ def block_netlist():
     return "".join(path.read_text() + "\n" for path in files)
 
 
-def assemble(deck, corner, netlist=None, header=None, wscale=1.0):
+def parts(deck, corner, netlist=None, header=None, wscale=1.0):
+    """Title, header, wire load, block netlist and body of a deck, in the order that assemble joins them."""
     lines = deck.splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     header_text = pathlib.Path(header).read_text() if header else corners.header(corner)
     netlist_text = pathlib.Path(netlist).read_text() if netlist else block_netlist()
     body = body.replace("$ROOT", str(ROOT))
-    return "\n".join([title, header_text, f".param wscale={wscale}", netlist_text, body, ""])
+    return title, header_text, f".param wscale={wscale}", netlist_text, body
+
+
+def join(title, header_text, wire_load, netlist_text, body):
+    return "\n".join([title, header_text, wire_load, netlist_text, body, ""])
+
+
+def assemble(deck, corner, netlist=None, header=None, wscale=1.0):
+    return join(*parts(deck, corner, netlist, header, wscale))
 
 
 def check_log(log):
@@ -62,10 +72,14 @@ def run(deck, folder, corner="tt", netlist=None, header=None, wscale=1.0, name="
     """Writes the deck with its header into folder, runs ngspice, returns the log text.
 
     cpu, a dict, gets the run's own CPU seconds under name."""
+    return simulate(assemble(deck, corner, netlist, header, wscale), folder, name, cpu)
+
+
+def simulate(text, folder, name="run", cpu=None):
+    """Runs an assembled deck in folder as name.sp, like run."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(corners.spiceinit())
-    text = assemble(deck, corner, netlist, header, wscale)
     (folder / f"{name}.sp").write_text(text)
     code, log, seconds = execute(["ngspice", "-b", f"{name}.sp"], folder, folder / f"{name}.log")
     if cpu is not None:
@@ -74,6 +88,17 @@ def run(deck, folder, corner="tt", netlist=None, header=None, wscale=1.0, name="
         raise SimError(f"ngspice exited {code}; see {folder / (name + '.log')}")
     check_log(log)
     return log
+
+
+def printed(log):
+    """Every (name, value) that a log prints as 'name = number', measures with their trailing text included,
+    repeats kept in order."""
+    found = []
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    return found
 
 
 def figures(log):
