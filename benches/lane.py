@@ -412,7 +412,7 @@ class ProgressRunner(blocks.Runner):
     def report(self, text):
         print(text, file=self.stream, flush=True)
 
-    def run(self, name, deck, includes=None):
+    def run(self, name, deck, includes=None, header=None, stored=True):
         self.report(f"{name}: started")
         done = threading.Event()
         watcher = None
@@ -423,7 +423,7 @@ class ProgressRunner(blocks.Runner):
             watcher = threading.Thread(target=follow_log, args=(log, done, self.report), daemon=True)
             watcher.start()
         try:
-            result = super().run(name, deck, includes)
+            result = super().run(name, deck, includes, header, stored)
         except Exception:
             self.report(f"{name}: failed")
             raise
@@ -432,7 +432,10 @@ class ProgressRunner(blocks.Runner):
             if watcher is not None:
                 watcher.join()
         seconds = self.cpu.get(name)
-        self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
+        if name in self.reused:
+            self.report(f"{name}: ended, reused, no CPU here")
+        else:
+            self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
         return result
 
 
@@ -442,7 +445,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
-    parser.add_argument("--jobs", type=int, default=3, help="block runs at a time")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TERCEL_JOBS", 3)),
+                        help="block runs at a time")
     parser.add_argument("--code", type=int, help="interpolator code of the lane run instead of the RTL's")
     parser.add_argument("--dac", type=int, help="error DAC code of the lane run instead of the RTL's")
     args = parser.parse_args(argv)
@@ -491,7 +495,8 @@ def main(argv=None):
     # transistor lane
     stop = START + 8 * FRAMES * UI
     sources, victim = lane_sources(vdd, code, dac, stop, skews)
-    lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
+    # the lane run is made once a corner and is too large to keep
+    lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources}, stored=False)
     record = raw.read(lane_folder / "lane.raw")
     result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac), clock.aperture)
 
@@ -510,6 +515,7 @@ def main(argv=None):
     figures["cpu_training_s"] = cpu_training
     figures["cpu_model_part_s"] = cpu_training + sum(seconds for name, seconds in runner.cpu.items() if name != "lane")
     figures["cpu_lane_s_per_bit"] = runner.cpu.get("lane", float("nan")) / (8 * FRAMES)
+    figures["cpu_reused_runs"] = len(runner.reused)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     rows.summary("lane", args.corner, figures)

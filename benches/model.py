@@ -228,6 +228,8 @@ def main(argv=None):
     parser.add_argument("--no-training", action="store_true", help="stop after the model and the case file")
     parser.add_argument("--case", help="train on this case file alone, with the eye from its pulse responses")
     parser.add_argument("--simulator", default="verilator", choices=("verilator", "icarus"))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TERCEL_JOBS", 3)),
+                        help="block runs at a time")
     parser.add_argument("--mismatch-table", default=str(MISMATCH_TABLE), help="static offsets of the mismatch bench")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "run" / f"model_{args.corner}"
@@ -240,7 +242,7 @@ def main(argv=None):
     runner = blocks.Runner(args.corner, folder, args.reuse)
 
     # block runs
-    responses, _, clock, table, thresholds = block_runs(runner, vdd)
+    responses, _, clock, table, thresholds = block_runs(runner, vdd, args.jobs)
     phases = table + clock.aperture
 
     # model of the eight bits, lock and eye from the pulses as the case holds them
@@ -272,6 +274,7 @@ def main(argv=None):
 
     # clock-path drift from 0 to 105 C against the holding bits' margins
     figures.update(drift.bench_figures(runner, vdd, results, figures))
+    figures["cpu_reused_runs"] = len(runner.reused)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

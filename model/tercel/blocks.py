@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import checks, eye, lanemodel, logic, picode, prbs, raw, sim, txbench
+from . import checks, eye, lanemodel, logic, picode, prbs, raw, sim, store, txbench
 from .corners import ROOT
 
 UI = txbench.UI
@@ -151,27 +151,36 @@ def pulse_sources(vdd):
 # Runs
 # ---------------------------------------------------------------------------
 class Runner:
-    """Runs decks at one corner in their own folders and keeps the CPU seconds of each."""
+    """Runs decks at one corner in their own folders and keeps the CPU seconds of each.
+
+    A run whose deck, included files, start-up file and simulator match a finished run in the store is handed
+    over from there. It then adds no CPU to this runner, and reused holds its name against the stored key."""
 
     # a subclass that reports each run in its own words sets this False
     announce = True
 
-    def __init__(self, corner, folder, reuse=False, progress=None):
+    def __init__(self, corner, folder, reuse=False, progress=None, store_folder=None):
         self.corner = corner
         self.progress = sys.stderr if progress is None else progress
         self.reuse = reuse
         self.folder = pathlib.Path(folder)
+        self.store_folder = store_folder
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
         for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
             if path is not None and not pathlib.Path(path).is_file():
                 raise BlockError(f"{name} names {path}, which does not exist")
         self.cpu = {}
+        self.reused = {}
 
-    def run(self, name, deck, includes=None):
+    def run(self, name, deck, includes=None, header=None, stored=True):
+        """Runs deck as name in its own folder; the folder and the log.
+
+        header replaces the corner's header file, and a run that is not stored goes straight to ngspice."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for file_name, text in (includes or {}).items():
+            (folder / file_name).unlink(missing_ok=True)
             (folder / file_name).write_text(text)
         done = folder / f"{name}.log"
         if self.reuse and done.is_file():
@@ -179,15 +188,35 @@ class Runner:
             log = done.read_text()
             sim.check_log(log)
             return folder, log
+        header = header or self.header
         if self.announce:
             self.report(f"block run {name} at {self.corner} started")
+        if not stored:
+            try:
+                log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, header, name=name,
+                              cpu=self.cpu)
+            finally:
+                if self.announce:
+                    self.report(f"block run {name} at {self.corner} ended, "
+                                f"{self.cpu.get(name, float('nan')):.1f} CPU s")
+            return folder, log
+
         try:
-            log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, self.header, name=name,
-                          cpu=self.cpu)
-        finally:
+            made = store.run(name, (ROOT / deck).read_text(), folder, self.corner, includes, self.netlist, header,
+                             store=self.store_folder, report=self.report)
+        except sim.SimError:
             if self.announce:
-                self.report(f"block run {name} at {self.corner} ended, {self.cpu.get(name, float('nan')):.1f} CPU s")
-        return folder, log
+                self.report(f"block run {name} at {self.corner} failed")
+            raise
+        if made.reused:
+            self.reused[name] = made.key
+            self.report(f"block run {name} at {self.corner} reused stored run {made.key} "
+                        f"(made in {made.cpu:.1f} CPU s, none here)")
+        else:
+            self.cpu[name] = made.cpu
+            if self.announce:
+                self.report(f"block run {name} at {self.corner} ended, {made.cpu:.1f} CPU s, stored as {made.key}")
+        return folder, made.log
 
     def report(self, line):
         print(line, file=self.progress, flush=True)

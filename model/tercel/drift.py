@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from . import blocks, corners, eye, lanemodel, raw, sim
+from . import blocks, corners, eye, lanemodel, raw
 
 UI = blocks.UI
 START = blocks.START
@@ -131,21 +131,14 @@ def difference(later, earlier, period=2 * UI):
 # ---------------------------------------------------------------------------
 def run_at(runner, name, deck, includes, temperature):
     """One deck of the runner's corner at temperature, in its own folder; the folder."""
-    folder = runner.folder / f"{name}_{temperature:g}c"
+    run_name = f"{name}_{temperature:g}c"
+    folder = runner.folder / run_name
     folder.mkdir(parents=True, exist_ok=True)
-    for file_name, text in includes.items():
-        (folder / file_name).write_text(text)
-    done = folder / f"{name}.log"
-    if runner.reuse and done.is_file():
-        sim.check_log(done.read_text())
-        return folder
     base = pathlib.Path(runner.header).read_text() if runner.header else corners.header(runner.corner)
     header = folder / "header.sp"
     header.write_text(header_at(base, temperature))
-    sim.run((corners.ROOT / deck).read_text(), folder, runner.corner, runner.netlist, str(header), name=name,
-            cpu=runner.cpu)
-    runner.cpu[f"{name}_{temperature:g}c"] = runner.cpu.pop(name)
-    return folder
+    found, _ = runner.run(run_name, deck, includes, header=str(header))
+    return found
 
 
 def measure(runner, vdd, code, temperatures=TEMPERATURES):
