@@ -345,6 +345,7 @@ def run(name, deck, folder, corner, written=None, netlist=None, header=None, wsc
                 hand_over_failed(staging, folder)
                 raise sim.SimError(f"{error}".replace(str(staging), str(folder))) from error
             manifest = write_manifest(staging, found, name, cpu[name])
+            staging.chmod(0o755)
             staging.rename(entry)
         finally:
             shutil.rmtree(staging, ignore_errors=True)
