@@ -212,6 +212,19 @@ def test_broken_entry_is_run_again_and_replaced(tmp_path, fake, own_store, damag
     assert isinstance(store.check_entry(own_store / first.key, first.key), dict)
 
 
+def test_stopped_run_is_cleared_and_made_again(tmp_path, fake, own_store):
+    deck, netlist, header = small(tmp_path)
+    written = {"sources.inc": "V1 in 0 1\n"}
+    _, found = store.prepare(deck, "tt", written, netlist, header)
+    stale = own_store / f"{found}.abc123.new"
+    stale.mkdir(parents=True)
+    (stale / "pulse.log").write_text("half a log\n")
+    lines = []
+    made = store.run("pulse", deck, tmp_path / "a", "tt", written, netlist, header, report=lines.append)
+    assert not made.reused and runs(fake) == ["pulse.sp"]
+    assert not stale.exists() and any("stopped" in line for line in lines)
+
+
 def test_failed_run_leaves_no_entry_and_its_log_in_the_run_folder(tmp_path, fake, own_store):
     deck, netlist, header = small(tmp_path)
     fake.code = 1

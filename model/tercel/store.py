@@ -333,6 +333,10 @@ def run(name, deck, folder, corner, written=None, netlist=None, header=None, wsc
             broken = manifest
             report(f"{name}: stored run {found} is broken ({broken}), so it is run again")
             shutil.rmtree(entry)
+        # under the key's lock a staging folder of the key can only be left by a stopped run
+        for stale in store.glob(f"{found}.*.new"):
+            report(f"{name}: removes {stale.name}, a run of the key that was stopped before it finished")
+            shutil.rmtree(stale)
 
         staging = pathlib.Path(tempfile.mkdtemp(prefix=f"{found}.", suffix=".new", dir=store))
         try:
