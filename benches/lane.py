@@ -410,7 +410,8 @@ class ProgressRunner(blocks.Runner):
         self.stream = stream
 
     def report(self, text):
-        print(text, file=self.stream, flush=True)
+        self.stream.write(text + "\n")
+        self.stream.flush()
 
     def run(self, name, deck, includes=None, header=None, stored=True):
         self.report(f"{name}: started")

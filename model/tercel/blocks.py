@@ -219,7 +219,9 @@ class Runner:
         return folder, made.log
 
     def report(self, line):
-        print(line, file=self.progress, flush=True)
+        # one write a line, so that lines of runs in other threads do not run together
+        self.progress.write(line + "\n")
+        self.progress.flush()
 
 
 # ---------------------------------------------------------------------------
