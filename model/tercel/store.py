@@ -177,13 +177,17 @@ def included(text, written, base=RUN_FOLDER, seen=None):
 # ---------------------------------------------------------------------------
 @functools.lru_cache(maxsize=None)
 def ngspice_version():
+    """ngspice's banner and the digest of its program, since this build's banner carries no real build date."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise StoreError("ngspice is not on PATH")
     try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+        done = subprocess.run([found, "-v"], capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise StoreError(f"ngspice -v did not run: {error}") from error
     if done.returncode != 0 or "ngspice" not in done.stdout:
         raise StoreError(f"ngspice -v exited {done.returncode} without its version")
-    return done.stdout
+    return done.stdout + f"program {file_digest(found)}\n"
 
 
 def placeheld(text, root=ROOT):
