@@ -195,15 +195,15 @@ Each failure met while the blocks and benches were built is kept here with its c
   (`build/exp/w15_ss_lr`) and moved the table by up to 0.16 ps against the 2.0 ns run of the same deck (largest step
   5.20 against 5.22 ps). The table already moves on after each write (see above), so the wait stays at 2.0 ns. A 3
   ps step limit had moved the tt table by 0.62 ps and was not tried again.
-- The eight-interpolator deck costs 215 to 290 CPU s a corner and was run three times a corner (the interp bench
-  and the block runs of the model and lane benches). It is now made once a corner and stored (section 10). A
-  trial deck included the lane's clock path (`benches/clock_lane.inc`), loaded CK and CKB with the lane's four slicers and dividers, and stepped the bit's
-  interpolator through all 64 codes and the wrap, 68 register writes one a period in the order of the logic. Run
-  side by side with the eight-interpolator deck it took 147 against 227 CPU s at tt and 143 against 225 s at ss_lr
-  (6,337 time points against 1,927, about 450 transistors against 2,370). Its tables agreed within 0.08 ps (tt) and
-  0.18 ps (ss_lr) at code 0 and moved by up to 1.6 ps (tt) and 2.8 ps (ss_lr) at the eight-interpolator deck's
-  handovers (codes 8, 24, 32, 40 and 56), where that deck's two readings of one code lie up to 1.5 ps (tt) and
-  5.0 ps (ss_lr) apart.
+- The eight-interpolator deck costs 215 to 290 CPU s a corner and was run three times a corner (the interp bench and
+  the block runs of the model and lane benches). It is now made once a corner and stored (section 10). A trial deck
+  included the lane's clock path (`benches/clock_lane.inc`), loaded CK and CKB with the lane's four slicers and
+  dividers, and stepped the bit's interpolator through all 64 codes and the wrap, 68 register writes one a period in
+  the order of the logic. Run side by side with the eight-interpolator deck it took 147 against 227 CPU s at tt and
+  143 against 225 s at ss_lr (6,337 time points against 1,927, about 450 transistors against 2,370). Its tables
+  agreed within 0.08 ps (tt) and 0.18 ps (ss_lr) at code 0 and moved by up to 1.6 ps (tt) and 2.8 ps (ss_lr) at the
+  eight-interpolator deck's handovers (codes 8, 24, 32, 40 and 56), where that deck's two readings of one code lie up
+  to 1.5 ps (tt) and 5.0 ps (ss_lr) apart.
 - At ss the trial deck read the wrap from 63 to 0 as a step back of 0.29 ps. Code 0 is read after the sign write,
   one period after the thermometer write, and that edge comes 1.28 ps earlier than the one before it. With the
   sign held at the wrap the same edge still comes 0.95 ps earlier, so most of the move is the converter's self-bias
