@@ -31,6 +31,7 @@ def main(argv=None):
     print(f"crosstalk_ps = {max(figures['ck_crosstalk'], figures['ckb_crosstalk']) * 1e12:.6g}")
     for name, seconds in runner.cpu.items():
         print(f"cpu_{name}_s = {seconds:.6g}")
+    print(f"cpu_reused_runs = {len(runner.reused)}")
     return 0
 
 
