@@ -683,21 +683,21 @@ Each failure met while the blocks and benches were built is kept here with its c
   in the worst start (`build/lane_ff`), which leaves -4.81 and -0.49 ps before any drift, so 6 of 8 bits hold it.
   At ss_lr the drift exceeds the 3.83 ps margin of the previous revision's lane, so a holding bit cannot fit it
   there, which points to the error slicers' own interpolator code of the timing budget.
-- The same block runs were made up to three times a corner. The interp bench ran the phase-table deck, the model
-  and lane benches each made the pulse, phase-table, DAC, clock and aperture runs, and the planted rx_dac fault
-  reran the whole model bench, although its patch reaches neither the phase-table nor the drift clock runs. Every
-  run that goes through `blocks.Runner` is now stored in `build/blocks`, keyed by the deck that ngspice is given
-  (its netlist cut to the subcircuits it reaches), the files it includes, the start-up file with its OSDI library
-  and the ngspice program. The interp bench is a command that makes the same run. At tt the model bench alone
-  took 488 CPU s with an empty store (block runs 361, drift runs 73, training 50) and 50 CPU s with every run
-  stored. After it the interp bench took 2.4 CPU s against 232 for the deck bench, with all 254 printed values
-  and the phase table equal, and the lane bench's runs up to the transistor lane took 204 CPU s, the crossing
-  run (160) and training (15) being the only work left. The rx_dac fault's model bench at tt, in a copy of the
-  project with its build and the patch applied, took 306 CPU s against about 573 without the store (phase table
-  and both drift clock runs reused) and still failed training_lock at 2,001 lock words. Runs in
-  `build/meas/model_tt_empty_store`, `model_tt_full_store`, `interp_tt_deck`, `interp_tt_command`,
-  `lane_tt_blocks` and `fault_dac_string_current_tt`. The transistor lane is not stored, and it still sets the
-  cost of CI.
+- The same block runs were made up to three times a corner. The interp bench ran the phase-table deck, the model and
+  lane benches each made the pulse, phase-table, DAC, clock and aperture runs, and the planted rx_dac fault reran the
+  whole model bench, although its patch reaches neither the phase-table nor the drift clock runs. Every run that goes
+  through `blocks.Runner` is now stored in `build/blocks`, keyed by the deck that ngspice is given (its netlist cut
+  to the subcircuits it reaches), the files it includes, the start-up file with its OSDI library and the ngspice
+  program. The interp bench is a command that makes the same run. At tt the model bench alone took 488 CPU s with an
+  empty store (block runs 361, drift runs 73, training 50) and 50 CPU s with every run stored. After it the interp
+  bench took 2.4 CPU s against 232 for the deck bench, with all 254 printed values and the phase table equal, and the
+  lane bench's runs up to the transistor lane took 204 CPU s against 583 without the store, the crossing run (160)
+  and training (15) being the only work left. The rx_dac fault's model bench at tt, in a copy of the project with its
+  build and the patch applied, took 306 CPU s against about 573 without the store (phase table and both drift clock
+  runs reused) and still failed training_lock at 2,001 lock words. Runs in `build/meas/model_tt_empty_store`,
+  `model_tt_full_store`, `interp_tt_deck`, `interp_tt_command`, `lane_tt_blocks` and `fault_dac_string_current_tt`,
+  and `build/before/run_lane_tt` for the lane bench without the store. The transistor lane is not stored, and it
+  still sets the cost of CI.
 
 ## 11 Crossed corners
 
