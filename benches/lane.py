@@ -126,16 +126,30 @@ def slicer_stream(record, prefix, vdd):
                         words.decisions(t, record[f"v({prefix}1)"], record["v(ckb)"], vdd, SETTLE, t[-1])])
 
 
+# deserialiser outputs whose word register the deck runs in full, behind each data slicer
+FULL_WORDS = (0,)
+
+
 def slicer_copies(record, kind, vdd):
     """Deserialiser and word-register copies of the data (kind d) or error (kind e) slicers.
 
-    The deck runs the error slicers' word registers as pin loads, so their copies end at rx_des."""
+    The deck runs the error slicers' word registers as pin loads, so their copies end at rx_des. Of the data
+    slicers' word registers only those behind the outputs in FULL_WORDS are run in full, and the others are
+    pin loads, so the word copies hold the decisions of those outputs only."""
     t = record["time"]
+    nets = [f"v(q{kind}{number}_{j})" for number in (0, 1) for j in range(4)]
+    if kind == "d":
+        nets += [f"v(w{kind}{number}_{j}{k})" for number in (0, 1) for j in FULL_WORDS for k in range(4)]
+    missing = [name for name in nets + ["v(ck2)", "v(ck05)"] if name not in record]
+    if missing:
+        raise LaneError(f"the lane record holds no {', '.join(missing)}")
+
     copies = {"des": [words.des_bits(t, [record[f"v(q{kind}{number}_{j})"] for j in range(4)], record["v(ck2)"],
                                      vdd, DES_FROM) for number in (0, 1)]}
     if kind == "d":
         copies["word"] = [words.word_bits(t, [[record[f"v(w{kind}{number}_{j}{k})"] for k in range(4)]
-                                              for j in range(4)], record["v(ck05)"], vdd, WORDS_FROM)
+                                              if j in FULL_WORDS else None for j in range(4)],
+                                          record["v(ck05)"], vdd, WORDS_FROM)
                           for number in (0, 1)]
     return copies
 
@@ -182,6 +196,8 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
     placed = {name: bits[:count] for name, bits in placed.items()}
 
     # every decision at every stage that holds it
+    # A decision counts as compared once every copy has reached it, a copy that holds no output for it
+    # (words.NOT_HELD) included.
     wrong = decided != sent
     checks["slicer_errors"], checks["slicer_bits"] = int(np.count_nonzero(wrong)), count
     for name, bits in placed.items():
@@ -190,7 +206,8 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
         stage = reached & (bits != reference)
         checks[f"{name}_errors"], checks[f"{name}_bits"] = int(np.count_nonzero(stage)), int(np.count_nonzero(reached))
         wrong |= stage
-    covered = np.all([bits >= 0 for bits in placed.values()], axis=0) if placed else np.zeros(count, bool)
+    covered = (np.all([(bits >= 0) | (bits == words.NOT_HELD) for bits in placed.values()], axis=0) if placed
+               else np.zeros(count, bool))
     if any(name.endswith("_lock") for name in checks):
         # a copy that aligns nowhere counts every decision as wrong
         errors, compared = count, count

@@ -28,73 +28,63 @@ Xdes_d1   sd1 sd1b  ck4o ck4ob ck2 ck2b  qd1_0 qd1_1 qd1_2 qd1_3  vdes 0  rx_des
 Xdes_e0   se0 se0b  ck4e ck4eb ck2 ck2b  qe0_0 qe0_1 qe0_2 qe0_3  vdes 0  rx_des
 Xdes_e1   se1 se1b  ck4o ck4ob ck2 ck2b  qe1_0 qe1_1 qe1_2 qe1_3  vdes 0  rx_des
 Xw_d0_0   qd0_0 ck1 ck05  wd0_00 wd0_01 wd0_02 wd0_03  vdes 0  rx_word
-Xw_d0_1   qd0_1 ck1 ck05  wd0_10 wd0_11 wd0_12 wd0_13  vdes 0  rx_word
-Xw_d0_2   qd0_2 ck1 ck05  wd0_20 wd0_21 wd0_22 wd0_23  vdes 0  rx_word
-Xw_d0_3   qd0_3 ck1 ck05  wd0_30 wd0_31 wd0_32 wd0_33  vdes 0  rx_word
 Xw_d1_0   qd1_0 ck1 ck05  wd1_00 wd1_01 wd1_02 wd1_03  vdes 0  rx_word
-Xw_d1_1   qd1_1 ck1 ck05  wd1_10 wd1_11 wd1_12 wd1_13  vdes 0  rx_word
-Xw_d1_2   qd1_2 ck1 ck05  wd1_20 wd1_21 wd1_22 wd1_23  vdes 0  rx_word
-Xw_d1_3   qd1_3 ck1 ck05  wd1_30 wd1_31 wd1_32 wd1_33  vdes 0  rx_word
-* The error copies' word registers are represented by the devices that their
-* pins and first rank put on rx_des and the dividers. The same circuit is run
-* in full on the data copies, and the error samples are compared at rx_des.
-Xw_e0_0   qe0_0 ck1 ck05  vdes 0  rx_word_pins
-Xw_e0_1   qe0_1 ck1 ck05  vdes 0  rx_word_pins
-Xw_e0_2   qe0_2 ck1 ck05  vdes 0  rx_word_pins
-Xw_e0_3   qe0_3 ck1 ck05  vdes 0  rx_word_pins
-Xw_e1_0   qe1_0 ck1 ck05  vdes 0  rx_word_pins
-Xw_e1_1   qe1_1 ck1 ck05  vdes 0  rx_word_pins
-Xw_e1_2   qe1_2 ck1 ck05  vdes 0  rx_word_pins
-Xw_e1_3   qe1_3 ck1 ck05  vdes 0  rx_word_pins
+* Every other word register is represented by the devices that its pins and
+* first rank put on rx_des and the dividers. Each data rx_des keeps one full
+* register, whose words carry a quarter of the bits, and every bit is
+* compared at the slicer and at rx_des. The fourteen pin loads share one
+* clock buffer stage at fourteen times the fins and load, because the
+* buffers of every copy see the same nets.
+Xw_clk    ck1 ck05  wc1 wc1b wc5 wc5b  vdes 0  rx_word_clocks copies=14
+Xw_d0_1   qd0_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_d0_2   qd0_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_d0_3   qd0_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_d1_1   qd1_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_d1_2   qd1_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_d1_3   qd1_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e0_0   qe0_0 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e0_1   qe0_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e0_2   qe0_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e0_3   qe0_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e1_0   qe1_0 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e1_1   qe1_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e1_2   qe1_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+Xw_e1_3   qe1_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
 
 * logic inputs of the word bus, a flip-flop D pin each
 Cwd0_00  wd0_00  0  0.6f
 Cwd0_01  wd0_01  0  0.6f
 Cwd0_02  wd0_02  0  0.6f
 Cwd0_03  wd0_03  0  0.6f
-Cwd0_10  wd0_10  0  0.6f
-Cwd0_11  wd0_11  0  0.6f
-Cwd0_12  wd0_12  0  0.6f
-Cwd0_13  wd0_13  0  0.6f
-Cwd0_20  wd0_20  0  0.6f
-Cwd0_21  wd0_21  0  0.6f
-Cwd0_22  wd0_22  0  0.6f
-Cwd0_23  wd0_23  0  0.6f
-Cwd0_30  wd0_30  0  0.6f
-Cwd0_31  wd0_31  0  0.6f
-Cwd0_32  wd0_32  0  0.6f
-Cwd0_33  wd0_33  0  0.6f
 Cwd1_00  wd1_00  0  0.6f
 Cwd1_01  wd1_01  0  0.6f
 Cwd1_02  wd1_02  0  0.6f
 Cwd1_03  wd1_03  0  0.6f
-Cwd1_10  wd1_10  0  0.6f
-Cwd1_11  wd1_11  0  0.6f
-Cwd1_12  wd1_12  0  0.6f
-Cwd1_13  wd1_13  0  0.6f
-Cwd1_20  wd1_20  0  0.6f
-Cwd1_21  wd1_21  0  0.6f
-Cwd1_22  wd1_22  0  0.6f
-Cwd1_23  wd1_23  0  0.6f
-Cwd1_30  wd1_30  0  0.6f
-Cwd1_31  wd1_31  0  0.6f
-Cwd1_32  wd1_32  0  0.6f
-Cwd1_33  wd1_33  0  0.6f
 
 * ---------------------------------------------------------------------------
 * Pin load of rx_word
 * ---------------------------------------------------------------------------
-* Clock buffers and the three input gates of rx_word at its own sizes. The
-* internal clock nets carry the TG gates that are left out as capacitance.
-.subckt rx_word_pins d ck1 ck05 vdd vss
-Nc1bn    c1b   ck1   vss   vss  nmos_lvt l=20n nfin=2
-Nc1bp    c1b   ck1   vdd   vdd  pmos_lvt l=20n nfin=2
-Nc1n     c1    c1b   vss   vss  nmos_lvt l=20n nfin=2
-Nc1p     c1    c1b   vdd   vdd  pmos_lvt l=20n nfin=2
-Nc5bn    c5b   ck05  vss   vss  nmos_lvt l=20n nfin=3
-Nc5bp    c5b   ck05  vdd   vdd  pmos_lvt l=20n nfin=3
-Nc5n     c5    c5b   vss   vss  nmos_lvt l=20n nfin=3
-Nc5p     c5    c5b   vdd   vdd  pmos_lvt l=20n nfin=3
+* Clock buffers of rx_word at its own sizes, for the given number of copies.
+* The internal clock nets carry the TG gates that are left out as capacitance.
+.subckt rx_word_clocks ck1 ck05 c1 c1b c5 c5b vdd vss copies=1
+Nc1bn    c1b   ck1   vss   vss  nmos_lvt l=20n nfin={2*copies}
+Nc1bp    c1b   ck1   vdd   vdd  pmos_lvt l=20n nfin={2*copies}
+Nc1n     c1    c1b   vss   vss  nmos_lvt l=20n nfin={2*copies}
+Nc1p     c1    c1b   vdd   vdd  pmos_lvt l=20n nfin={2*copies}
+Nc5bn    c5b   ck05  vss   vss  nmos_lvt l=20n nfin={3*copies}
+Nc5bp    c5b   ck05  vdd   vdd  pmos_lvt l=20n nfin={3*copies}
+Nc5n     c5    c5b   vss   vss  nmos_lvt l=20n nfin={3*copies}
+Nc5p     c5    c5b   vdd   vdd  pmos_lvt l=20n nfin={3*copies}
+
+* wire load, with 3 (c1) and 18 (c5) TG fins at 58 aF
+Cc1b     c1b   vss  {(0.15f*wscale+0.17f)*copies}
+Cc1      c1    vss  {(0.15f*wscale+0.17f)*copies}
+Cc5b     c5b   vss  {(0.15f*wscale+1.04f)*copies}
+Cc5      c5    vss  {(0.15f*wscale+1.04f)*copies}
+.ends rx_word_clocks
+
+* The three input gates of rx_word that rx_des drives, on shared clock nets.
+.subckt rx_word_inputs d c1 c1b c5 c5b vdd vss
 Nvinn    d     c1    v     vss  nmos_lvt l=20n nfin=1
 Nvinp    d     c1b   v     vdd  pmos_lvt l=20n nfin=1
 Nvfwn    vb    v     vss   vss  nmos_lvt l=20n nfin=1
@@ -108,18 +98,14 @@ Nb3inp   d     c5b   b3    vdd  pmos_lvt l=20n nfin=1
 Nb3fwn   b3b   b3    vss   vss  nmos_lvt l=20n nfin=1
 Nb3fwp   b3b   b3    vdd   vdd  pmos_lvt l=20n nfin=1
 
-* wire load, with 3 (c1) and 18 (c5) TG fins at 58 aF
-Cc1b     c1b   vss  {0.15f*wscale+0.17f}
-Cc1      c1    vss  {0.15f*wscale+0.17f}
-Cc5b     c5b   vss  {0.15f*wscale+1.04f}
-Cc5      c5    vss  {0.15f*wscale+1.04f}
+* wire load
 Cv       v     vss  {0.15f*wscale}
 Cvb      vb    vss  {0.15f*wscale}
 Ca1      a1    vss  {0.15f*wscale}
 Ca1b     a1b   vss  {0.15f*wscale}
 Cb3      b3    vss  {0.15f*wscale}
 Cb3b     b3b   vss  {0.15f*wscale}
-.ends rx_word_pins
+.ends rx_word_inputs
 
 * ---------------------------------------------------------------------------
 * Supplies, one a block group
@@ -158,8 +144,7 @@ Vbench    vbench  0  {vdd}
 .save v(dp) v(dn) v(ck) v(ckb) v(ck4e) v(ck4o) v(ck2) v(ck1) v(ck05) v(pad_rx) v(cpad_rx)
 + v(sd0) v(sd1) v(se0) v(se1)
 + v(qd0_0) v(qd0_1) v(qd0_2) v(qd0_3) v(qd1_0) v(qd1_1) v(qd1_2) v(qd1_3) v(qe0_0) v(qe0_1) v(qe0_2) v(qe0_3) v(qe1_0) v(qe1_1) v(qe1_2) v(qe1_3)
-+ v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd0_10) v(wd0_11) v(wd0_12) v(wd0_13) v(wd0_20) v(wd0_21) v(wd0_22) v(wd0_23) v(wd0_30) v(wd0_31) v(wd0_32) v(wd0_33)
-+ v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
++ v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03)
 + i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
 
 .control

@@ -108,8 +108,10 @@ def lane_record(victim, plan=None):
             key = (kind, "word", number)
             nets = copy_outputs(t, own, bits[number::2], word_reads, 32 * UI, 16, 200e-12, plan.lag.get(key, 0),
                                 plan.flips.get(key, ()), plan.stuck.get(key, ()))
+            # only the word registers that the deck runs in full have outputs
             for position in range(16):
-                record[f"v(w{kind}{number}_{position % 4}{position // 4})"] = nets[position]
+                if position % 4 in lane.FULL_WORDS:
+                    record[f"v(w{kind}{number}_{position % 4}{position // 4})"] = nets[position]
     return record
 
 
@@ -124,7 +126,10 @@ def measure(plan=None, aperture=0.0):
 def test_clean_record_passes():
     result = measure()
     assert result.errors == 0
-    assert result.compared == result.checks["word_bits"] > lane.COMPARED
+    # 26 words of 16 decisions reach every copy, and the word stage holds a quarter of them
+    assert lane.FULL_WORDS == (0,)
+    assert result.compared == 416 > lane.COMPARED
+    assert result.checks["word_bits"] == 104
     assert result.checks["decisions_compared"] == result.checks["slicer_bits"] > result.compared
     assert result.height == pytest.approx(2 * LEVEL, abs=4e-3)
     assert result.width.width == pytest.approx(UI, abs=2e-12)
@@ -139,7 +144,8 @@ def test_clean_record_passes():
 @pytest.mark.parametrize("stage, lag", [("word", 16), ("des", 4)])
 def test_lag_between_slicers_fails(stage, lag):
     result = measure(Plan(lag={("d", stage, 1): lag}))
-    assert result.errors > lane.COMPARED // 8
+    # about half of the lagging slicer's bits held at that stage read wrong
+    assert result.errors == result.checks[f"{stage}_errors"] > result.checks[f"{stage}_bits"] // 8
 
 
 def test_same_lag_on_both_slicers_is_clean():
@@ -174,14 +180,37 @@ def test_stuck_output_counts_errors():
     assert result.errors == result.checks["des_errors"]
 
 
+def test_stuck_word_output_counts_errors():
+    # one of the 8 held word outputs low reads wrong on about half of its 13 words
+    result = measure(Plan(stuck={("d", "word", 0): (8,)}))
+    assert 2 < result.errors == result.checks["word_errors"] < 13
+
+
+def test_record_without_a_full_word_output_fails():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim)
+    del record["v(wd1_02)"]
+    with pytest.raises(lane.LaneError):
+        lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, DELAY)
+
+
+def test_word_copy_holds_no_pin_load_position():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    assert "v(wd0_10)" not in lane_record(victim)
+    result = measure()
+    assert result.checks["word_bits"] * 4 == result.compared
+
+
 # ---------------------------------------------------------------------------
 # Single bit errors
 # ---------------------------------------------------------------------------
-# Edge 240 is decided near 15 ns and read by des 29 and word 6, inside the compared span.
+# Edge 240 is decided near 15 ns and read by des 29 and word 6, inside the compared span. Word
+# positions 0, 4, 8 and 12 come from the full word register behind des output 0.
 @pytest.mark.parametrize("plan, stage", [
     (Plan(slicer_flips=(240,)), "slicer_errors"),
     (Plan(flips={("d", "des", 0): ((27, 1),)}), "des_errors"),
-    (Plan(flips={("d", "word", 1): ((6, 5),)}), "word_errors"),
+    (Plan(flips={("d", "word", 1): ((6, 4),)}), "word_errors"),
+    (Plan(flips={("d", "word", 0): ((6, 12),)}), "word_errors"),
     (Plan(flips={("e", "des", 1): ((27, 2),)}), "error_des_errors"),
 ])
 def test_one_flipped_bit_is_one_error(plan, stage):

@@ -68,6 +68,20 @@ def test_word_bits_order_is_j_plus_4k():
     assert words.word_bits(t, swapped, ck05, VDD, 0.5e-9).tolist() != sequence.tolist()
 
 
+def test_word_bits_of_one_full_register_hold_its_positions_only():
+    sequence = prbs.prbs7(48, 0x35)
+    t = np.arange(0, 8e-9, STEP)
+    ck05 = clock(t, 2e-9, 0.0)
+    falls = 1e-9 + 2e-9 * np.arange(3)
+    row = [held(t, falls + 0.3e-9, [sequence[16 * m + 2 + 4 * k] for m in range(3)]) for k in range(4)]
+    found = words.word_bits(t, [None, None, row, None], ck05, VDD, 0.5e-9)
+    positions = np.arange(48)
+    assert found[positions % 4 == 2].tolist() == sequence[positions % 4 == 2].tolist()
+    assert set(found[positions % 4 != 2].tolist()) == {words.NOT_HELD}
+    with pytest.raises(words.WordError):
+        words.word_bits(t, [None] * 4, ck05, VDD, 0.5e-9)
+
+
 def test_word_bits_shape_checked():
     t = np.arange(0, 1e-9, STEP)
     with pytest.raises(words.WordError):
@@ -162,3 +176,42 @@ def test_place_copies_with_copies_as_long_as_the_record():
     assert placed[2 * lag:].tolist() == bits[2 * lag:].tolist()
     copies[1][100] ^= 1
     assert words.place_copies(stream, copies)[2] == 1
+
+
+def quarter_held(copy, position=0):
+    """A copy whose decisions at all but every fourth place are not held."""
+    found = np.full(copy.size, words.NOT_HELD, dtype=np.int8)
+    found[position::4] = copy[position::4]
+    return found
+
+
+def test_place_copies_with_a_quarter_held():
+    bits = prbs.prbs7(500)
+    stream = stream_of_two(bits)
+    delay = 12
+    copies = [quarter_held(bits[number::2][delay:delay + 160].copy()) for number in (0, 1)]
+    placed, layout, mismatches = words.place_copies(stream, copies)
+    assert layout == (0, 2 * delay) and mismatches == 0
+    span = placed[2 * delay:2 * delay + 320]
+    held = span >= 0
+    assert np.count_nonzero(held) == 80
+    assert span[held].tolist() == bits[2 * delay:2 * delay + 320][held].tolist()
+    assert set(span[~held].tolist()) == {words.NOT_HELD}
+    copies[1][8] ^= 1
+    assert words.place_copies(stream, copies)[2] == 1
+
+
+def test_place_copies_with_a_quarter_held_counts_a_lag_between_slicers():
+    bits = prbs.prbs7(500)
+    stream = stream_of_two(bits)
+    copies = [quarter_held(bits[0::2][12:172].copy()), quarter_held(bits[1::2][28:188].copy())]
+    # the lagging copy's 40 held bits read about half wrong
+    assert 10 < words.place_copies(stream, copies)[2] < 40
+
+
+def test_place_copies_refuses_a_copy_that_holds_nothing():
+    bits = prbs.prbs7(400)
+    stream = stream_of_two(bits)
+    empty = np.full(150, words.NOT_HELD, dtype=np.int8)
+    with pytest.raises(words.WordError):
+        words.place_copies(stream, [empty, empty.copy()])

@@ -15,6 +15,8 @@ WORD_DELAY = 1e-9
 DES_DELAY = 400e-12
 # a copy lags its slicer's record by at most this many decisions
 MAX_LAG = 63
+# position of a copy whose output is not built in the deck
+NOT_HELD = -2
 
 
 class WordError(ValueError):
@@ -52,17 +54,19 @@ def merge(per_slicer):
 def read_copies(t, outputs, clock, edge, vdd, first, delay):
     """Decision sequence read off parallel outputs that change on one edge of their clock.
 
-    outputs[position] is the net that holds decision (group size) m + position of group m."""
-    if not outputs:
+    outputs[position] is the net that holds decision (group size) m + position of group m, or None where
+    that output is not built, whose positions read NOT_HELD."""
+    if not outputs or all(net is None for net in outputs):
         raise WordError("no outputs to read")
     edges = eye.crossings(t, clock, vdd / 2, edge)
     instants = edges[edges >= first] + delay
     instants = instants[instants <= t[-1]]
     if instants.size == 0:
         raise WordError("no group was complete inside the run")
-    sequence = np.zeros(len(outputs) * instants.size, dtype=np.uint8)
+    sequence = np.full(len(outputs) * instants.size, NOT_HELD, dtype=np.int8)
     for position, net in enumerate(outputs):
-        sequence[position::len(outputs)] = logic.sample(t, net, instants, vdd)
+        if net is not None:
+            sequence[position::len(outputs)] = logic.sample(t, net, instants, vdd)
     return sequence
 
 
@@ -70,10 +74,12 @@ def word_bits(t, outputs, ck05, vdd, first, delay=WORD_DELAY):
     """Decision sequence of one slicer read off its 16 word outputs.
 
     outputs[j][k] is output k of the word register behind deserialiser output j,
-    and holds decision 16 m + j + 4 k of word m. Words change after a 500 MHz fall."""
-    if len(outputs) != 4 or any(len(row) != 4 for row in outputs):
+    and holds decision 16 m + j + 4 k of word m. Words change after a 500 MHz fall.
+    A row of None stands for a word register that the deck holds as a pin load."""
+    if len(outputs) != 4 or any(row is not None and len(row) != 4 for row in outputs):
         raise WordError("a slicer has 4 x 4 word outputs")
-    by_position = [outputs[position % 4][position // 4] for position in range(16)]
+    by_position = [None if outputs[position % 4] is None else outputs[position % 4][position // 4]
+                   for position in range(16)]
     return read_copies(t, by_position, ck05, "fall", vdd, first, delay)
 
 
@@ -92,7 +98,7 @@ def interleave(sequences, first):
         raise WordError("a copy comes from exactly two slicers")
     leading, trailing = sequences[first], sequences[1 - first]
     length = min(len(leading), len(trailing))
-    merged = np.empty(2 * length, dtype=np.uint8)
+    merged = np.empty(2 * length, dtype=np.int8)
     merged[0::2] = leading[:length]
     merged[1::2] = trailing[:length]
     return merged
@@ -102,19 +108,21 @@ def align_copies(stream, sequences, max_lag=MAX_LAG):
     """Pair order and shift that place both slicers' copies on the merged stream at once.
 
     Bit 2i of the interleaved copy must land on a decision of the slicer it came from. Every
-    layout is scored over the same leading bits, and a best layout wrong in more than a quarter
-    of them is no alignment."""
+    layout is scored over the held bits among the same leading bits, and a best layout wrong in
+    more than a quarter of them is no alignment."""
     best = None
     for first in (0, 1):
         merged = interleave(sequences, first)
         max_shift = 2 * max_lag + 1
-        compared = min(merged.size, stream.bits.size - max_shift)
+        span = max(min(merged.size, stream.bits.size - max_shift), 0)
+        held = merged[:span] >= 0
+        compared = int(np.count_nonzero(held))
         if compared < prbs.MIN_COMPARED:
-            raise WordError(f"only {max(compared, 0)} copied bits overlap the decisions")
+            raise WordError(f"only {compared} copied bits overlap the decisions")
         for shift in range(max_shift + 1):
             if stream.slicer[shift] != first:
                 continue
-            errors = int(np.count_nonzero(merged[:compared] != stream.bits[shift:shift + compared]))
+            errors = int(np.count_nonzero(held & (merged[:span] != stream.bits[shift:shift + span])))
             if best is None or errors < best[0]:
                 best = (errors, compared, first, shift)
     errors, compared, first, shift = best
@@ -126,8 +134,8 @@ def align_copies(stream, sequences, max_lag=MAX_LAG):
 def place_copies(stream, sequences, layout=None):
     """The copies of both slicers placed on the merged stream by one layout (pair order, shift).
 
-    Returns the placed bits (-1 where no copy reached), the layout and the mismatches with the
-    decisions. A given layout is applied as it is, so that a second pair of copies clocked like
+    Returns the placed bits (-1 where no copy reached, NOT_HELD where the copy reached but holds
+    no output for that decision), the layout and the mismatches with the decisions. A given layout is applied as it is, so that a second pair of copies clocked like
     the first is held to the same alignment."""
     first, shift = align_copies(stream, sequences) if layout is None else layout
     if stream.slicer[shift] != first:
@@ -136,5 +144,6 @@ def place_copies(stream, sequences, layout=None):
     length = min(merged.size, stream.bits.size - shift)
     placed = np.full(stream.bits.size, -1, dtype=int)
     placed[shift:shift + length] = merged[:length]
-    mismatches = int(np.count_nonzero(merged[:length] != stream.bits[shift:shift + length]))
+    held = merged[:length] >= 0
+    mismatches = int(np.count_nonzero(held & (merged[:length] != stream.bits[shift:shift + length])))
     return placed, (first, shift), mismatches
