@@ -128,20 +128,13 @@ Vbench    vbench  0  {vdd}
 
 * The default sparse solver is kept. With KLU the operating point failed at ss
 * and ff_hr, and from the default solver's operating point the ff_hr transient
-* stopped at 21 ps in the line ladder. With the node capacitance below, KLU
-* still found no operating point at ff_hr.
+* stopped at 21 ps in the line ladder.
 
 * Every node gets 10 aF to ground, a fifteenth of the smallest wire load.
 * Without it the ff transient of the earlier deck stopped with timestep too
 * small in the victim driver's predriver, at 177 ps or 16.9 ns as the deck
 * changed.
 .option cshunt=1e-17
-
-* Source corners closer than 5 ps share one breakpoint. The neighbour and
-* clock sources are skewed from the victim's by a few picoseconds, and each
-* breakpoint restarts the step at a tenth of the last, so without this the
-* transient took twice the time points.
-.option minbreak=5p
 
 * lane_sources.inc holds the run and its progress pauses.
 
