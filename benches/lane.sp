@@ -128,7 +128,8 @@ Vbench    vbench  0  {vdd}
 
 * The default sparse solver is kept. With KLU the operating point failed at ss
 * and ff_hr, and from the default solver's operating point the ff_hr transient
-* stopped at 21 ps in the line ladder.
+* stopped at 21 ps in the line ladder. With the node capacitance below, KLU
+* still found no operating point at ff_hr.
 
 * Every node gets 10 aF to ground, a fifteenth of the smallest wire load.
 * Without it the ff transient of the earlier deck stopped with timestep too

@@ -367,6 +367,47 @@ Each failure met while the blocks and benches were built is kept here with its c
   and 18, build/lane_ff_hr_nocs) ran through with no PRBS error, an eye of 192.2 mV and 0.719 UI and 0.477 pJ a
   bit, and cost 3.96 CPU s a bit (1,902 CPU s). Dropping the node capacitance therefore saves little in a full
   run, although it saved 43% of a 3 ns run, and the lane is still about twice the 2 CPU s a bit aimed at.
+- The deck of this revision (2,146 FinFETs, default solver, 10 aF on every node, 3 ps steps) was profiled with
+  `rusage all` on a 4 ns run at tt (codes 19 and 19 with bit 3's skews, build/trial/r0_old). It took 516.7 CPU s.
+  The operating point took about 180 s and 5,260 iterations, because dynamic and true gmin stepping failed before
+  source stepping found it. The transient took 2,889 time points (45 a UI) with 3.6 Newton iterations a point, and
+  of its 383 s device evaluation took 291 s and the solver's factor and solve 76 s. Only 30% of the steps were at
+  the 3 ps limit. Each source corner is a breakpoint, after which the step restarts at a tenth of the last and
+  doubles back to 3 ps over about ten points. The data neighbours and the clock line's sources are skewed by 1 to
+  4 ps from the victim's sources, so a UI held up to eight breakpoints instead of two.
+- Six of the eight data word registers are now pin loads, and each data rx_des keeps the full register on its
+  output 0, whose words hold a quarter of that slicer's decisions. The fourteen pin loads share one clock buffer
+  stage at fourteen times the fins and wire load, because every copy's buffers see the same ck1 and ck05. The deck
+  went from 2,146 to 1,538 FinFETs, and the 4 ns run took 377.3 CPU s against 516.7 with the same time points and
+  iterations (build/trial/r2_merged). The slicer inputs moved by at most 0.002 mV, the clock edges by at most
+  0.04 ps and no decision changed. The deserialiser supply's charge fell by 9.3% (36 fC in 2.5 ns, 0.07% of the
+  lane's charge), which is the switching inside the six registers no longer run, so the deserialiser's energy now
+  leaves out the internal nodes of fourteen of the sixteen word registers. A decision is counted as compared once
+  it has reached every copy that holds it, so every bit is compared at the slicer and at rx_des and a quarter of
+  them also at the word registers.
+- With `.option minbreak=5p` on the smaller deck, source corners within 5 ps of a breakpoint are stepped over
+  instead of landed on. The 4 ns run took 1,342 time points (21 a UI, nearly every step at the limit) and 5,896
+  iterations, and 251.1 CPU s (build/trial/r3_mb5), of which the operating point was about half. Against a run with
+  a 1 ps limit (build/trial/r5_ref1p, 5,173 points) the slicer input at the decision instants differs by at most
+  1.57 mV (1.39 mV with every breakpoint kept), and the rising edges of the slicer clock and the receive pad lie
+  0.96 and 1.04 ps late (0.59 and 0.47 ps with every breakpoint), so data and clock move together. No decision
+  changed. In the lane bench the setting failed in two ways. The ff_hr lane (codes 22 and 20) stopped at 2.73 ns
+  with timestep too small (4e-24 s) at the mid node of the p0 source buffer, 0.75 ps before a corner of that
+  source (build/keep/mb5_failed/ff_hr_lane). In the tt lane no progress pause came in 13 CPU minutes, well past
+  2 ns at the short run's pace, presumably because each pause is a breakpoint and was merged with a source corner,
+  and the control block would then have resumed the finished run from zero. The setting was dropped. The cause of the ff_hr stop was not found. A breakpoint also drops the integration order to
+  one, which damps trapezoidal ringing, and the line ladder's sections ring far faster than 3 ps, so fewer
+  breakpoints may leave that ringing undamped.
+- KLU was tried again on the smaller deck with the 10 aF on every node, a combination not run before. At tt (codes
+  19 and 19) it gave the same time points and slicer inputs within 0.001 mV, and cut the operating point from about
+  158 s to 39 s and the run from 377.3 to 265.9 CPU s (build/trial/r4_klu), or to 147.1 CPU s with the breakpoint
+  setting (build/trial/r6_klu_mb5). At ff_hr (codes 56 and 18, build/trial/r7_ffhr) gmin and source stepping
+  failed with singular-matrix warnings on the clock line's inductor branches, and the transient start stopped with
+  timestep too small at the victim driver's `upen0`. With `pivrel=1e-2` as well it stopped at node `on`
+  (build/trial/r8_ffhr_piv). The deck stays on the default solver.
+- A 4 ps step limit with the breakpoint setting and the default solver stopped the same 4 ns run at tt at 3.36 ns
+  with timestep too small at the mid node of the p0 source buffer, after 863 time points of which 14 were
+  rejected (build/trial/r9_mb5_4p). The step is held to 3 ps, and the deck keeps every breakpoint.
 
 ## 9 Logic
 
