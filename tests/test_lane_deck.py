@@ -1,12 +1,17 @@
 # ---------------------------------------------------------------------------
-# test_lane_deck.py : drivers and neighbour sources of the lane decks
+# test_lane_deck.py : drivers, neighbour sources and word loads of the lane decks
 # ---------------------------------------------------------------------------
 import pathlib
 import re
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+
 INCLUDES = ("lane_front.inc", "clock_lane.inc")
 NEIGHBOURS = ("na_tx", "nb_tx", "ca_tx", "cb_tx")
 
@@ -74,3 +79,36 @@ def test_neighbour_source_has_a_series_resistor():
 def test_missing_driver_raises():
     with pytest.raises(ValueError):
         driver_enables("* no drivers\n")
+
+
+def word_layout(text):
+    """Deserialiser output of every full word register and of every pin load, by slicer copy."""
+    full, pins = {}, {}
+    for cell, found in (("rx_word", full), ("rx_word_inputs", pins)):
+        for nodes in instances(text, cell):
+            match = re.fullmatch(r"q([de]\d)_(\d)", nodes[0])
+            if not match:
+                raise ValueError(f"{cell} input {nodes[0]} is no deserialiser output")
+            found.setdefault(match.group(1), []).append(int(match.group(2)))
+    return full, pins
+
+
+def test_every_deserialiser_output_has_one_word_load():
+    full, pins = word_layout(deck("lane.sp"))
+    assert {copy: sorted(outputs) for copy, outputs in full.items()} == {"d0": list(lane.FULL_WORDS),
+                                                                         "d1": list(lane.FULL_WORDS)}
+    for copy in ("d0", "d1", "e0", "e1"):
+        assert sorted(full.get(copy, []) + pins.get(copy, [])) == [0, 1, 2, 3]
+
+
+def test_full_word_outputs_are_saved():
+    text = deck("lane.sp")
+    saved = set(re.findall(r"v\((\w+)\)", text[text.index(".save"):]))
+    for number in (0, 1):
+        for j in lane.FULL_WORDS:
+            assert {f"wd{number}_{j}{k}" for k in range(4)} <= saved
+
+
+def test_word_load_on_no_deserialiser_output_is_caught():
+    with pytest.raises(ValueError):
+        word_layout("Xw   sd0 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs\n")
