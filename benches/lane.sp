@@ -32,24 +32,21 @@ Xw_d1_0   qd1_0 ck1 ck05  wd1_00 wd1_01 wd1_02 wd1_03  vdes 0  rx_word
 * Every other word register is represented by the devices that its pins and
 * first rank put on rx_des and the dividers. Each data rx_des keeps one full
 * register, whose words carry a quarter of the bits, and every bit is
-* compared at the slicer and at rx_des. The fourteen pin loads share one
-* clock buffer stage at fourteen times the fins and load, because the
-* buffers of every copy see the same nets.
-Xw_clk    ck1 ck05  wc1 wc1b wc5 wc5b  vdes 0  rx_word_clocks copies=14
-Xw_d0_1   qd0_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_d0_2   qd0_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_d0_3   qd0_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_d1_1   qd1_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_d1_2   qd1_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_d1_3   qd1_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e0_0   qe0_0 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e0_1   qe0_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e0_2   qe0_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e0_3   qe0_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e1_0   qe1_0 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e1_1   qe1_1 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e1_2   qe1_2 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
-Xw_e1_3   qe1_3 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs
+* compared at the slicer and at rx_des.
+Xw_d0_1   qd0_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_d0_2   qd0_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_d0_3   qd0_3 ck1 ck05  vdes 0  rx_word_pins
+Xw_d1_1   qd1_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_d1_2   qd1_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_d1_3   qd1_3 ck1 ck05  vdes 0  rx_word_pins
+Xw_e0_0   qe0_0 ck1 ck05  vdes 0  rx_word_pins
+Xw_e0_1   qe0_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_e0_2   qe0_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_e0_3   qe0_3 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_0   qe1_0 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_1   qe1_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_2   qe1_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_e1_3   qe1_3 ck1 ck05  vdes 0  rx_word_pins
 
 * logic inputs of the word bus, a flip-flop D pin each
 Cwd0_00  wd0_00  0  0.6f
@@ -64,27 +61,17 @@ Cwd1_03  wd1_03  0  0.6f
 * ---------------------------------------------------------------------------
 * Pin load of rx_word
 * ---------------------------------------------------------------------------
-* Clock buffers of rx_word at its own sizes, for the given number of copies.
-* The internal clock nets carry the TG gates that are left out as capacitance.
-.subckt rx_word_clocks ck1 ck05 c1 c1b c5 c5b vdd vss copies=1
-Nc1bn    c1b   ck1   vss   vss  nmos_lvt l=20n nfin={2*copies}
-Nc1bp    c1b   ck1   vdd   vdd  pmos_lvt l=20n nfin={2*copies}
-Nc1n     c1    c1b   vss   vss  nmos_lvt l=20n nfin={2*copies}
-Nc1p     c1    c1b   vdd   vdd  pmos_lvt l=20n nfin={2*copies}
-Nc5bn    c5b   ck05  vss   vss  nmos_lvt l=20n nfin={3*copies}
-Nc5bp    c5b   ck05  vdd   vdd  pmos_lvt l=20n nfin={3*copies}
-Nc5n     c5    c5b   vss   vss  nmos_lvt l=20n nfin={3*copies}
-Nc5p     c5    c5b   vdd   vdd  pmos_lvt l=20n nfin={3*copies}
-
-* wire load, with 3 (c1) and 18 (c5) TG fins at 58 aF
-Cc1b     c1b   vss  {(0.15f*wscale+0.17f)*copies}
-Cc1      c1    vss  {(0.15f*wscale+0.17f)*copies}
-Cc5b     c5b   vss  {(0.15f*wscale+1.04f)*copies}
-Cc5      c5    vss  {(0.15f*wscale+1.04f)*copies}
-.ends rx_word_clocks
-
-* The three input gates of rx_word that rx_des drives, on shared clock nets.
-.subckt rx_word_inputs d c1 c1b c5 c5b vdd vss
+* Clock buffers and the three input gates of rx_word at its own sizes. The
+* internal clock nets carry the TG gates that are left out as capacitance.
+.subckt rx_word_pins d ck1 ck05 vdd vss
+Nc1bn    c1b   ck1   vss   vss  nmos_lvt l=20n nfin=2
+Nc1bp    c1b   ck1   vdd   vdd  pmos_lvt l=20n nfin=2
+Nc1n     c1    c1b   vss   vss  nmos_lvt l=20n nfin=2
+Nc1p     c1    c1b   vdd   vdd  pmos_lvt l=20n nfin=2
+Nc5bn    c5b   ck05  vss   vss  nmos_lvt l=20n nfin=3
+Nc5bp    c5b   ck05  vdd   vdd  pmos_lvt l=20n nfin=3
+Nc5n     c5    c5b   vss   vss  nmos_lvt l=20n nfin=3
+Nc5p     c5    c5b   vdd   vdd  pmos_lvt l=20n nfin=3
 Nvinn    d     c1    v     vss  nmos_lvt l=20n nfin=1
 Nvinp    d     c1b   v     vdd  pmos_lvt l=20n nfin=1
 Nvfwn    vb    v     vss   vss  nmos_lvt l=20n nfin=1
@@ -98,14 +85,18 @@ Nb3inp   d     c5b   b3    vdd  pmos_lvt l=20n nfin=1
 Nb3fwn   b3b   b3    vss   vss  nmos_lvt l=20n nfin=1
 Nb3fwp   b3b   b3    vdd   vdd  pmos_lvt l=20n nfin=1
 
-* wire load
+* wire load, with 3 (c1) and 18 (c5) TG fins at 58 aF
+Cc1b     c1b   vss  {0.15f*wscale+0.17f}
+Cc1      c1    vss  {0.15f*wscale+0.17f}
+Cc5b     c5b   vss  {0.15f*wscale+1.04f}
+Cc5      c5    vss  {0.15f*wscale+1.04f}
 Cv       v     vss  {0.15f*wscale}
 Cvb      vb    vss  {0.15f*wscale}
 Ca1      a1    vss  {0.15f*wscale}
 Ca1b     a1b   vss  {0.15f*wscale}
 Cb3      b3    vss  {0.15f*wscale}
 Cb3b     b3b   vss  {0.15f*wscale}
-.ends rx_word_inputs
+.ends rx_word_pins
 
 * ---------------------------------------------------------------------------
 * Supplies, one a block group

@@ -84,7 +84,7 @@ def test_missing_driver_raises():
 def word_layout(text):
     """Deserialiser output of every full word register and of every pin load, by slicer copy."""
     full, pins = {}, {}
-    for cell, found in (("rx_word", full), ("rx_word_inputs", pins)):
+    for cell, found in (("rx_word", full), ("rx_word_pins", pins)):
         for nodes in instances(text, cell):
             match = re.fullmatch(r"q([de]\d)_(\d)", nodes[0])
             if not match:
@@ -111,4 +111,4 @@ def test_full_word_outputs_are_saved():
 
 def test_word_load_on_no_deserialiser_output_is_caught():
     with pytest.raises(ValueError):
-        word_layout("Xw   sd0 wc1 wc1b wc5 wc5b  vdes 0  rx_word_inputs\n")
+        word_layout("Xw   sd0 ck1 ck05  vdes 0  rx_word_pins\n")

@@ -377,14 +377,21 @@ Each failure met while the blocks and benches were built is kept here with its c
   4 ps from the victim's sources, so a UI held up to eight breakpoints instead of two.
 - Six of the eight data word registers are now pin loads, and each data rx_des keeps the full register on its
   output 0, whose words hold a quarter of that slicer's decisions. The fourteen pin loads share one clock buffer
-  stage at fourteen times the fins and wire load, because every copy's buffers see the same ck1 and ck05. The deck
-  went from 2,146 to 1,538 FinFETs, and the 4 ns run took 377.3 CPU s against 516.7 with the same time points and
-  iterations (build/trial/r2_merged). The slicer inputs moved by at most 0.002 mV, the clock edges by at most
+  stage at fourteen times the fins and wire load, because every copy's buffers see the same ck1 and ck05 (but see
+  the ff stop below). The deck went from 2,146 to 1,538 FinFETs, and the 4 ns run took 377.3 CPU s against 516.7
+  with the same time points and iterations (build/trial/r2_merged). The slicer inputs moved by at most 0.002 mV, the clock edges by at most
   0.04 ps and no decision changed. The deserialiser supply's charge fell by 9.3% (36 fC in 2.5 ns, 0.07% of the
   lane's charge), which is the switching inside the six registers no longer run, so the deserialiser's energy now
   leaves out the internal nodes of fourteen of the sixteen word registers. A decision is counted as compared once
   it has reached every copy that holds it, so every bit is compared at the slicer and at rx_des and a quarter of
   them also at the word registers.
+- In the lane bench the deck of 1,538 FinFETs ran 480 UI at tt, ff_hr, ss and ss_lr with every figure of the
+  previous deck's runs at the same codes to four digits, but at ff (codes 33 and 17) it stopped at 128.8 ps with
+  timestep too small in the victim line's ladder (node `v27`, build/keep/ff_lane_merged_failed), and a 0.6 ns run
+  of its own stopped at the same instant and node (build/trial/r13_ff_merged). The deck with each pin load's own
+  clock buffers (1,642 FinFETs) ran the same 0.6 ns at ff (build/trial/r14_ff_sixpins), so the lane deck keeps
+  the fourteen pin loads with their own buffers. Like the earlier ff stops, this one follows a small change of the
+  deck and not a change of the circuit that the lane measures.
 - With `.option minbreak=5p` on the smaller deck, source corners within 5 ps of a breakpoint are stepped over
   instead of landed on. The 4 ns run took 1,342 time points (21 a UI, nearly every step at the limit) and 5,896
   iterations, and 251.1 CPU s (build/trial/r3_mb5), of which the operating point was about half. Against a run with
