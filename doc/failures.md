@@ -385,8 +385,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   leaves out the internal nodes of fourteen of the sixteen word registers. A decision is counted as compared once
   it has reached every copy that holds it, so every bit is compared at the slicer and at rx_des and a quarter of
   them also at the word registers.
-- In the lane bench the deck of 1,538 FinFETs ran 480 UI at tt, ff_hr, ss and ss_lr with every figure of the
-  previous deck's runs at the same codes to four digits, but at ff (codes 33 and 17) it stopped at 128.8 ps with
+- In the lane bench the deck of 1,538 FinFETs ran 480 UI at tt, ff_hr, ss and ss_lr (build/l/CORNER) at the codes
+  of this revision's runs, with no PRBS error in 384 bits and the eye height, eye width, timing margin and energy
+  of those runs to four digits (tt 160.0 mV, 0.693 UI, 7.92 ps, 0.458 pJ a bit). It cost 3.79 (tt), 4.05 (ff_hr),
+  3.19 (ss) and 3.48 (ss_lr) CPU s a bit with five to six ngspice runs sharing the eight cores, against 5.03, 5.40,
+  4.11 and 4.89 in this revision's runs with more sharing. The transient took 36 to 44 time points a UI, because
+  every breakpoint was kept. At ff (codes 33 and 17) it stopped at 128.8 ps with
   timestep too small in the victim line's ladder (node `v27`, build/keep/ff_lane_merged_failed), and a 0.6 ns run
   of its own stopped at the same instant and node (build/trial/r13_ff_merged). The deck with each pin load's own
   clock buffers (1,642 FinFETs) ran the same 0.6 ns at ff (build/trial/r14_ff_sixpins), so the lane deck keeps
