@@ -394,7 +394,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   timestep too small in the victim line's ladder (node `v27`, build/keep/ff_lane_merged_failed), and a 0.6 ns run
   of its own stopped at the same instant and node (build/trial/r13_ff_merged). The deck with each pin load's own
   clock buffers (1,642 FinFETs) ran the same 0.6 ns at ff (build/trial/r14_ff_sixpins), so the lane deck keeps
-  the fourteen pin loads with their own buffers. Like the earlier ff stops, this one follows a small change of the
+  the fourteen pin loads with their own buffers. On the 4 ns run at tt that deck took 317.3 CPU s against 517.8
+  for the deck of 2,146 FinFETs run just before it (build/trial/r17_tt_sixpins and r16_tt_old), with the same
+  2,889 time points, a transient of 253 s against 354 s, and an operating point found by dynamic gmin stepping
+  alone (about 65 s against 167 s). The slicer inputs moved by at most 0.03 mV, the clock edges by at most
+  0.12 ps and no decision changed. Its full ff lane (build/l/ff) had reached 18 ns without a stop when this
+  revision's work ended, and its full runs at the other corners were not made. Like the earlier ff stops, this one follows a small change of the
   deck and not a change of the circuit that the lane measures.
 - With `.option minbreak=5p` on the smaller deck, source corners within 5 ps of a breakpoint are stepped over
   instead of landed on. The 4 ns run took 1,342 time points (21 a UI, nearly every step at the limit) and 5,896
