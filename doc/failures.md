@@ -423,7 +423,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   (build/trial/r8_ffhr_piv). The deck stays on the default solver.
 - A 4 ps step limit with the breakpoint setting and the default solver stopped the same 4 ns run at tt at 3.36 ns
   with timestep too small at the mid node of the p0 source buffer, after 863 time points of which 14 were
-  rejected (build/trial/r9_mb5_4p). The step is held to 3 ps, and the deck keeps every breakpoint.
+  rejected (build/trial/r9_mb5_4p). With every breakpoint kept, 4 ps steps ran 4 ns at tt (codes 19 and 19) and
+  ff_hr (codes 22 and 20) on the deck of 1,538 FinFETs (build/trial/r12_tt_4p and r10_ffhr_4p). At tt they saved
+  9% of the time points (2,623 against 2,889), no decision changed and the slicer input at the decision instants
+  moved by at most 1.35 mV. Full runs were not made, so the step is held to 3 ps and the deck keeps every
+  breakpoint.
 
 ## 9 Logic
 
