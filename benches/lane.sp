@@ -28,16 +28,17 @@ Xdes_d1   sd1 sd1b  ck4o ck4ob ck2 ck2b  qd1_0 qd1_1 qd1_2 qd1_3  vdes 0  rx_des
 Xdes_e0   se0 se0b  ck4e ck4eb ck2 ck2b  qe0_0 qe0_1 qe0_2 qe0_3  vdes 0  rx_des
 Xdes_e1   se1 se1b  ck4o ck4ob ck2 ck2b  qe1_0 qe1_1 qe1_2 qe1_3  vdes 0  rx_des
 Xw_d0_0   qd0_0 ck1 ck05  wd0_00 wd0_01 wd0_02 wd0_03  vdes 0  rx_word
-Xw_d0_1   qd0_1 ck1 ck05  wd0_10 wd0_11 wd0_12 wd0_13  vdes 0  rx_word
-Xw_d0_2   qd0_2 ck1 ck05  wd0_20 wd0_21 wd0_22 wd0_23  vdes 0  rx_word
-Xw_d0_3   qd0_3 ck1 ck05  wd0_30 wd0_31 wd0_32 wd0_33  vdes 0  rx_word
 Xw_d1_0   qd1_0 ck1 ck05  wd1_00 wd1_01 wd1_02 wd1_03  vdes 0  rx_word
-Xw_d1_1   qd1_1 ck1 ck05  wd1_10 wd1_11 wd1_12 wd1_13  vdes 0  rx_word
-Xw_d1_2   qd1_2 ck1 ck05  wd1_20 wd1_21 wd1_22 wd1_23  vdes 0  rx_word
-Xw_d1_3   qd1_3 ck1 ck05  wd1_30 wd1_31 wd1_32 wd1_33  vdes 0  rx_word
-* The error copies' word registers are represented by the devices that their
-* pins and first rank put on rx_des and the dividers. The same circuit is run
-* in full on the data copies, and the error samples are compared at rx_des.
+* Every other word register is represented by the devices that its pins and
+* first rank put on rx_des and the dividers. Each data rx_des keeps one full
+* register, whose words carry a quarter of the bits, and every bit is
+* compared at the slicer and at rx_des.
+Xw_d0_1   qd0_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_d0_2   qd0_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_d0_3   qd0_3 ck1 ck05  vdes 0  rx_word_pins
+Xw_d1_1   qd1_1 ck1 ck05  vdes 0  rx_word_pins
+Xw_d1_2   qd1_2 ck1 ck05  vdes 0  rx_word_pins
+Xw_d1_3   qd1_3 ck1 ck05  vdes 0  rx_word_pins
 Xw_e0_0   qe0_0 ck1 ck05  vdes 0  rx_word_pins
 Xw_e0_1   qe0_1 ck1 ck05  vdes 0  rx_word_pins
 Xw_e0_2   qe0_2 ck1 ck05  vdes 0  rx_word_pins
@@ -52,34 +53,10 @@ Cwd0_00  wd0_00  0  0.6f
 Cwd0_01  wd0_01  0  0.6f
 Cwd0_02  wd0_02  0  0.6f
 Cwd0_03  wd0_03  0  0.6f
-Cwd0_10  wd0_10  0  0.6f
-Cwd0_11  wd0_11  0  0.6f
-Cwd0_12  wd0_12  0  0.6f
-Cwd0_13  wd0_13  0  0.6f
-Cwd0_20  wd0_20  0  0.6f
-Cwd0_21  wd0_21  0  0.6f
-Cwd0_22  wd0_22  0  0.6f
-Cwd0_23  wd0_23  0  0.6f
-Cwd0_30  wd0_30  0  0.6f
-Cwd0_31  wd0_31  0  0.6f
-Cwd0_32  wd0_32  0  0.6f
-Cwd0_33  wd0_33  0  0.6f
 Cwd1_00  wd1_00  0  0.6f
 Cwd1_01  wd1_01  0  0.6f
 Cwd1_02  wd1_02  0  0.6f
 Cwd1_03  wd1_03  0  0.6f
-Cwd1_10  wd1_10  0  0.6f
-Cwd1_11  wd1_11  0  0.6f
-Cwd1_12  wd1_12  0  0.6f
-Cwd1_13  wd1_13  0  0.6f
-Cwd1_20  wd1_20  0  0.6f
-Cwd1_21  wd1_21  0  0.6f
-Cwd1_22  wd1_22  0  0.6f
-Cwd1_23  wd1_23  0  0.6f
-Cwd1_30  wd1_30  0  0.6f
-Cwd1_31  wd1_31  0  0.6f
-Cwd1_32  wd1_32  0  0.6f
-Cwd1_33  wd1_33  0  0.6f
 
 * ---------------------------------------------------------------------------
 * Pin load of rx_word
@@ -142,7 +119,8 @@ Vbench    vbench  0  {vdd}
 
 * The default sparse solver is kept. With KLU the operating point failed at ss
 * and ff_hr, and from the default solver's operating point the ff_hr transient
-* stopped at 21 ps in the line ladder.
+* stopped at 21 ps in the line ladder. With the node capacitance below, KLU
+* still found no operating point at ff_hr.
 
 * Every node gets 10 aF to ground, a fifteenth of the smallest wire load.
 * Without it the ff transient of the earlier deck stopped with timestep too
@@ -158,8 +136,7 @@ Vbench    vbench  0  {vdd}
 .save v(dp) v(dn) v(ck) v(ckb) v(ck4e) v(ck4o) v(ck2) v(ck1) v(ck05) v(pad_rx) v(cpad_rx)
 + v(sd0) v(sd1) v(se0) v(se1)
 + v(qd0_0) v(qd0_1) v(qd0_2) v(qd0_3) v(qd1_0) v(qd1_1) v(qd1_2) v(qd1_3) v(qe0_0) v(qe0_1) v(qe0_2) v(qe0_3) v(qe1_0) v(qe1_1) v(qe1_2) v(qe1_3)
-+ v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd0_10) v(wd0_11) v(wd0_12) v(wd0_13) v(wd0_20) v(wd0_21) v(wd0_22) v(wd0_23) v(wd0_30) v(wd0_31) v(wd0_32) v(wd0_33)
-+ v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03) v(wd1_10) v(wd1_11) v(wd1_12) v(wd1_13) v(wd1_20) v(wd1_21) v(wd1_22) v(wd1_23) v(wd1_30) v(wd1_31) v(wd1_32) v(wd1_33)
++ v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03)
 + i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
 
 .control
