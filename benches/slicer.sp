@@ -84,6 +84,8 @@ Xdes    q qb ck4 ck4b ck2 ck2b d0 d1 d2 d3 vdd 0 rx_des
 * Measurements
 * ---------------------------------------------------------------------------
 .control
+* second rising edge of ck, kept for the aperture bracket
+let clock = 0
 tran 0.25p 1000p
 let half = 0.5*v(vdd)[0]
 
@@ -95,6 +97,9 @@ while n < 7
   let edge = n + 1
   let tck = 1
   meas tran tck when v(ck)=$&half rise=$&edge
+  if n = 1
+    let const.clock = tck
+  end
   let tq = 1
   let tqb = 1
   if expect[n] > 0.5
@@ -141,47 +146,90 @@ echo "settle_large_ps = $&settle_large_ps"
 * aperture_ps is the mean flip instant after ck crosses mid-rail, and
 * memory_ps is the shift of the flip instant between the two previous
 * decisions.
+*
+* The first case searches 25 ps about the second clock edge of the resolve
+* run, and the second searches the 16 cells of the first case's final bracket
+* around its flip, so the cases take seven and four runs on the grid of the
+* first. A search whose bracket end was never moved is repeated over 160 to
+* 240 ps, to avoid missing a flip that lies outside the narrow bracket. The
+* bisection runs read only the decision held by the NOR latch at 270 ps, so
+* they take a 1 ps step. With the tail halved the decision was still open at
+* 250 ps, so the stop stays at 270 ps and an open decision is an error. The
+* last run of each case reads the pins at 0.5 ps and stops 30 ps after the step.
 setplot const
 let early = 0
 let late = 0
+let first = 0
+let last = 0
 let middle = 0
 let final = 0
+let found = 0
+let tries = 0
 let flip = vector(2)
 let case = 0
 let wins = 0
 let tck = 0
 let tin = 0
+let stop = 0
 alterparam main = 0
 alterparam level = 0.02
 foreach previous 0.1 -0.1
   alterparam prev = $previous
-  let const.early = 160p
-  let const.late = 240p
-  while const.late - const.early > 0.2p
-    let const.middle = (const.early + const.late)/2
-    alterparam tstep = $&const.middle
-    reset
-    tran 0.5p 270p
-    let const.final = length(v(q)) - 1
-    let const.wins = v(q)[const.final] - v(qb)[const.final]
-    if const.wins > 0
-      let const.early = const.middle
-    else
-      let const.late = const.middle
+  if case = 0
+    let first = clock - 6p
+    let last = clock + 19p
+  else
+    let first = early - 7*(late - early)
+    let last = late + 8*(late - early)
+  end
+  let found = 0
+  let tries = 0
+  while found = 0
+    let const.early = const.first
+    let const.late = const.last
+    while const.late - const.early > 0.2p
+      let const.middle = (const.early + const.late)/2
+      alterparam tstep = $&const.middle
+      reset
+      tran 1p 270p
+      let const.final = length(v(q)) - 1
+      let const.wins = v(q)[const.final] - v(qb)[const.final]
+      if abs(const.wins) < 0.5*v(vdd)[0]
+        echo "error: decision not latched at the end of a bisection run"
+      end
+      if const.wins > 0
+        let const.early = const.middle
+      else
+        let const.late = const.middle
+      end
     end
-  end
-  setplot const
-  if early = 160p
-    echo "error: flip instant before its bracket"
-  end
-  if late = 240p
-    echo "error: flip instant after its bracket"
+    setplot const
+    let found = 1
+    if early = first
+      let found = 0
+    end
+    if late = last
+      let found = 0
+    end
+    if tries > 0
+      if early = 160p
+        echo "error: flip instant before its bracket"
+      end
+      if late = 240p
+        echo "error: flip instant after its bracket"
+      end
+      let found = 1
+    end
+    let first = 160p
+    let last = 240p
+    let tries = tries + 1
   end
 
   let const.middle = (const.early + const.late)/2
   alterparam tstep = $&const.middle
+  let const.stop = const.middle + 30p
   reset
-  tran 0.5p 270p
+  tran 0.5p $&const.stop
   let half = 0.5*v(vdd)[0]
   meas tran m.ck when v(ck)=$&half rise=2
   let difference = v(inp) - v(inn)
