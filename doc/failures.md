@@ -94,6 +94,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   69 mV, and a 5 mV shift of thp either way moved the flip by at most 4 mV. It needs the logic, the model and the
   lane measurement to take error samples of data zeros, and is not built.
 
+- Stopping the slicer deck's bisection runs at 250 ps instead of 270 ps left the decision open with the tail halved
+  (ss, 0 °C, the planted tail fault). q − qb ended below half the 665 mV supply in 11 of 20 runs, the second case settled 6.3 ps
+  from the first, and memory read 6.33 ps where the full runs read 0.004 ps (run `build/faultdiag/n250`). The runs
+  stop at 270 ps again, where every decision had latched by at least 643 mV (`build/faultdiag/n270`), and a
+  decision below half the supply at the end of a bisection run now stops the deck with an error.
+
 ## 6 Clock lane
 
 - A limiter of two stages with a 32-fin output pair gave 250 mV at the interpolator pins, not switched, because each
