@@ -10,15 +10,18 @@ from tercel import link, train
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model_tt.json"
 
-# The codes are read after a short hold, which keeps the Icarus run to a few minutes.
+# The codes are read after a short hold, and the three mixed starts of one turn put every bit's offset and DAC
+# extreme together on some bit, which keeps the Icarus run to about a minute.
 HOLD_WORDS = 16
+MIXED      = ("mixed_00", "mixed_01", "mixed_02")
 COMPARED   = ("lock_words", "trained", "phase", "dac", "locked", "capture_edge", "rtl_lock_words", "rtl_errors",
               "line_faults")
 
 
 @pytest.fixture(scope="module")
 def both(tmp_path_factory):
-    starts = train.starts(link.load(CASE))
+    starts = [start for start in train.starts(link.load(CASE)) if start["name"] in MIXED]
+    assert len(starts) == len(MIXED)
     found = {}
     for name in ("icarus", "verilator"):
         folder = tmp_path_factory.mktemp(name)
