@@ -398,7 +398,7 @@ Each failure met while the blocks and benches were built is kept here with its c
   for the deck of 2,146 FinFETs run just before it (build/trial/r17_tt_sixpins and r16_tt_old), with the same
   2,889 time points, a transient of 253 s against 354 s, and an operating point found by dynamic gmin stepping
   alone (about 65 s against 167 s). The slicer inputs moved by at most 0.03 mV, the clock edges by at most
-  0.12 ps and no decision changed. Its full ff lane (build/l/ff) had reached 18 ns without a stop when this
+  0.12 ps and no decision changed. Its full ff lane (build/l/ff) had reached 26 ns without a stop when this
   revision's work ended, and its full runs at the other corners were not made. Like the earlier ff stops, this one follows a small change of the
   deck and not a change of the circuit that the lane measures.
 - With `.option minbreak=5p` on the smaller deck, source corners within 5 ps of a breakpoint are stepped over
