@@ -286,10 +286,12 @@ are those whose fix lies in the lane measurements.
    * - 28
      - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
      - medium
-     - The lane loads the I and Q lines with one merged input stage, saves only what it measures and steps at
-       3 ps. The phase table comes from eight interpolators in one run.
-     - README cost table from the runs of each bench
-     - pending: the lane costs 4.1 to 4.7 CPU s a bit and CI an estimated 400 CPU minutes, against 2 and 200
+     - The lane loads the I and Q lines with one merged input stage, runs fourteen of its sixteen word registers
+       as pin loads, saves only what it measures and steps at 3 ps. The phase table comes from eight
+       interpolators in one run. Block runs are kept by content in ``build/blocks``, so the interp, model and lane
+       benches and the planted faults make each one once a corner.
+     - README cost table from the clean-clone CI run and the runs of each bench
+     - pending: the lane costs 3.7 to 4.6 CPU s a bit and CI more than 200 CPU minutes (README, section 2.5)
    * - 30
      - The capture edge was chosen after lock, so a word changing inside the default edge's window corrupts
        training in 11 to 18% of starts.
@@ -423,5 +425,5 @@ read once more before any of it was built. The findings below carry their fix, t
        ``drift_fits_bits``)
      - pending: the drift from the transistor runs (``build/drift2_CORNER``) is 2.91 ps (tt), 1.92 (ss),
        10.09 (ss_lr), 0.81 (ff) and 0.28 ps (ff_hr). With the eye scan every bit's model margin at its trained
-       code holds it at tt, ss_lr and ff (smallest 10.54, 10.86 and 7.70 ps, ``build/v/model_CORNER``); ss and
-       ff_hr were not run with the eye scan, and the logic bench's 15 ps drift case is a listed miss
+       code holds the drift at every corner in the clean-clone CI run (smallest 10.54, 9.15, 10.86, 7.70 and
+       8.22 ps against 2.85, 1.47, 8.82, 0.78 and 1.72 ps), and the logic bench's 15 ps drift case is a listed miss

@@ -29,9 +29,10 @@ One bit is drawn below. The clock lane is shared by eight bits.
 ## 2 Results
 
 This revision places each bit by an eye scan in the logic, trains the RTL on the model at every corner and runs the
-transistor lane at the codes that the RTL reached for the bit whose placement is worst. The figures below come from
-bench runs of the integrated design at one corner a bench, five lanes side by side on eight cores (run folders under
-`build/v/` and the other `build/` folders named, not committed). They are from transistors unless marked model or
+transistor lane at the codes that the RTL reached for the bit whose placement is worst. The lane and model figures
+below come from the clean-clone CI run of this revision (commit 3f59166, `.ci/run` on six cores), whose lane decisions
+and eye figures equal the earlier bench runs of the same codes (`build/v/`). Other figures come from the bench runs
+named with them (run folders under `build/`, not committed). They are from transistors unless marked model or
 RTL. ngspice's devices are silent in transient, so a transistor run proves no error rate beyond its bit count. The
 CI run's `signoff run` measures every row at every corner, and every row that is not met is listed with its reason
 in `signoff/pending`.
@@ -49,7 +50,7 @@ crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of allowance
 edge model on the lane's own victim and neighbour bits at the lane's own sampling instants, and the model's worst
 case over every pattern is given beside them.
 
-The table gives the lane bench runs of this revision (`build/v/lane_CORNER`).
+The table gives the lane bench runs of the clean-clone CI run (`build/signoff/tercel/spec/lane/CORNER`).
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
@@ -73,7 +74,7 @@ The table gives the lane bench runs of this revision (`build/v/lane_CORNER`).
 | error samples that disagree with the model's threshold (%) | 49.1 | 65.9 | 98.0 | 50.0 | 66.8 | ≤ 2 |
 | slicer clock edge spread (ps pk-pk) | 2.3 | 4.9 | 3.7 | 1.9 | 2.6 | |
 | energy (pJ/bit) | 0.459 | 0.348 | 0.449 | 0.626 | 0.478 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit, five lanes and a model bench sharing eight cores | 5.03 | 4.11 | 4.89 | 5.44 | 5.40 | |
+| CPU s a simulated bit, five lanes sharing six cores | 4.24 | 3.69 | 4.06 | 4.49 | 4.64 | |
 
 The eye rows, the PRBS rows and the height agreement are met at every corner. The margin agreement misses 20% at
 ss, where the scan places bit 7 5.4 ps early and leaves a margin of 0.23 ps, so a picosecond decides the row
@@ -89,10 +90,12 @@ level (`doc/failures.md`, section 5). The row of the project's configuration tha
 (`signoff/pending`, error_slicer_agreement). The PRBS check does not use the error slicers, and the scan places the phase from the data
 slicers' errors, so the phase code does not depend on that threshold.
 
-Since the previous revision the lane deck drives the four neighbour lines from bench sources instead of tx_drv
-copies and gives the victim and clock drivers their own enable registers (`doc/failures.md`, section 8). The
-bench reports each block run, the training and the lane's simulated time on standard error, and ends with a table
-of the rows that signoff judges from it.
+Since the previous revision six of the eight data word registers of the lane deck are pin loads, like the error
+copies' eight, so the deck holds 1,642 FinFETs instead of 2,146. Each data rx_des keeps the full word register on
+its output 0, so every bit is compared at the slicer and at rx_des and a quarter of the bits also at a word
+register. On a 4 ns run at tt the slicer input moved by at most 0.03 mV and the clock edges by 0.12 ps, and no
+decision changed (`doc/failures.md`, section 8). The bench reports each block run, the training and the lane's
+simulated time on standard error, and ends with a table of the rows that signoff judges from it.
 
 ### 2.2 Blocks
 
@@ -141,9 +144,8 @@ bit holds its scanned code. A bit that fails its scan fails alone, no DAC floor 
 after placement.
 
 The model bench trains the RTL (Verilator) on its own case from 18 starts: every bit's unstable phase and the phases
-0.4 UI from lock, each with DAC codes 0, 31 and 63. The table gives the model bench runs of this revision at tt,
-ss_lr and ff (`build/v/model_CORNER`) and the training of the same RTL on the model bench's cases at ss and ff_hr
-(`tests/cases/model_bench_CORNER.json`, the logic's timing revision in `build/starts_after_CORNER`). Placement is
+0.4 UI from lock, each with DAC codes 0, 31 and 63. The table gives the model bench runs of the clean-clone CI run
+(`build/signoff/tercel/spec/model/CORNER`). Placement is
 the worst bit's distance from its model eye's centre over every start, and its limit is 3 ps plus the phase
 table's midpoint error, because the scan takes its midpoint in codes. All figures come from the model, with 1.0 mV
 rms of noise and 0.4 ps rms of jitter.
@@ -151,11 +153,11 @@ rms of noise and 0.4 ps rms of jitter.
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
 | starts trained, of 18 | 18 | 18 | 18 | 18 | 18 | 16 or more |
-| lock words, worst start | 1,618 | 1,620 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
-| worst placement (ps) | −3.4 | −5.4 | +3.8 | +5.8 | +5.0 | |
+| lock words, worst start | 1,618 | 1,617 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
+| worst placement (ps) | −3.4 | −4.9 | +3.8 | +5.8 | +5.4 | |
 | phase table's midpoint error (ps) | +5.0 | +10.1 | −6.8 | +8.6 | +6.4 | 1 (interpolator target) |
 
-Placement is inside 3 ps plus the midpoint error at every corner with a case, and outside 3 ps alone, because the
+Placement is inside 3 ps plus the midpoint error at every corner, and outside 3 ps alone, because the
 phase table's integral nonlinearity moves the midpoint code from the midpoint in time (`signoff/pending`,
 review_40_midpoint).
 
@@ -204,21 +206,21 @@ The model bench also measures the drift of the clock path against the data path 
 run at one code and a run of the pulse deck at each temperature, and prints the timing margin that each bit keeps
 at its trained code (`model/tercel/drift.py`). The table gives the drift from transistor runs of those decks
 (`build/drift2_CORNER`, at code 49 at tt and code 0 elsewhere) and the model's holding margins from the model bench
-runs of this revision at tt, ss_lr and ff (`build/v/model_CORNER`, which measured the drift again as 2.85, 8.82 and
-0.78 ps). The
-short windows were checked against longer runs at tt only.
+runs of the clean-clone CI run (`build/signoff/tercel/spec/model/CORNER`), which measured the drift again at the
+corner's own clock code as 2.85, 1.47, 8.82, 0.78 and 1.72 ps. The short windows were checked against longer runs
+at tt only.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr |
 |---|---|---|---|---|---|
 | clock path, 0 to 105 °C (ps) | +8.67 | +8.30 | +16.53 | +6.08 | +5.76 |
 | data path, 0 to 105 °C (ps) | +5.76 | +6.37 | +6.44 | +5.27 | +5.48 |
 | drift of the clock path against the data path (ps) | +2.91 | +1.92 | +10.09 | +0.81 | +0.28 |
-| smallest margin at a trained code, worst of 18 starts (ps, model) | 10.54 | | 10.86 | 7.70 | |
-| bits whose margin holds the drift, of 8 | 8 | | 8 | 8 | |
+| smallest margin at a trained code, worst of 18 starts (ps, model) | 10.54 | 9.15 | 10.86 | 7.70 | 8.22 |
+| bits whose margin holds the drift, of 8 | 8 | 8 | 8 | 8 | 8 |
 | CPU of the four runs (s) | 84 | 96 | 116 | 112 | 118 |
 
-With the eye scan every holding bit fits the drift at tt, ss_lr and ff, with 7.7, 2.0 and 6.9 ps to spare in the
-model. ss and ff_hr were not run with the eye scan (`signoff/pending`, clock_path_drift).
+With the eye scan every holding bit fits the drift at every corner, with 7.7 (tt), 7.7 (ss), 2.0 (ss_lr), 6.9 (ff)
+and 6.5 ps (ff_hr) to spare in the model (`signoff/pending`, clock_path_drift).
 
 The model's timing margin is the distance from the sampling instant to the nearer eye edge less the timing budget
 below. The transistor lane's margin, and the model margin that the lane bench compares with it, take every line
@@ -256,34 +258,35 @@ edges here. Half of the largest lane spread (1.85 ps) lies within the line.
 
 ### 2.5 Cost
 
-The table gives the CPU minutes of each bench in the runs of this revision (`build/v/`, five lanes and a model bench
-sharing eight cores; interp, logic and unit tests from the runs named in sections 2.2 and 2.3). The benches print
-each ngspice run's own CPU and the training's. These are benchmarks, not timed tests, and the CPU of one run moves
-by up to 45% with the machine's load.
+Finished block runs are kept by content in `build/blocks`, so the pulse, phase-table, DAC, clock and aperture runs
+are made once a corner by whichever of the interp, model and lane benches comes first, and the planted faults reuse
+every run that their patch does not reach. The benches print each ngspice run's own CPU, the training's and
+`cpu_reused_runs`, the runs taken from the store, which add no CPU. The table gives the CPU minutes of the
+clean-clone CI run of this revision (commit 3f59166, `.ci/run` on six cores, empty HOME), where the lane benches came
+first and made the shared runs. These are benchmarks, not timed tests, and the CPU of one run moves by up to 45%
+with the machine's load.
 
-| Bench | CPU minutes a run | Runs in CI | CPU minutes in all, estimated |
+| Part | CPU minutes a run | Runs in CI | CPU minutes in all |
 |---|---|---|---|
-| `slicer` deck, one temperature | 1.0 to 1.9 | 10 | about 13 |
-| `interp` deck, 64 codes on eight interpolators | 3.6 to 4.8 | 5 | about 21 |
-| `model`, block runs (pulse, phase table, clock and aperture, DAC), drift runs and training of 18 starts | 7.9 to 8.7 | 5 | about 42 |
-| `lane`, the same block runs and the crossing run, one training | 7.4 to 9.2 | 5 | about 42 |
-| `lane`, transistor lane of 480 UI (4.11 to 5.44 CPU s a bit) | 32.9 to 43.5 | 5 | about 200 |
-| `logic`, cocotb cases and the reset test | 5.6 | 1 | 6 |
-| unit tests | about 7 | 1 | 7 |
-| planted faults: rx_dac (model bench at every corner), slicer tail (slicer deck), vote sign (logic bench) | | | about 65 |
-| the whole of `.ci/run`, measured in the clean-clone CI run | | | 437 |
+| `lane`, transistor lane of 480 UI (3.69 to 4.64 CPU s a bit) | 29.5 to 37.1 | 5 | 169 |
+| `lane`, the shared block runs, the crossing run and one training | 10.4 to 11.6 | 5 | 54 |
+| `model`, drift runs and training of 18 starts, block runs reused | 1.9 to 2.2 | 5 | 10 |
+| `interp`, phase-table run reused | under 0.1 | 5 | under 1 |
+| `logic`, cocotb cases and the reset test | 6.0 | 1 | 6 |
+| unit tests | 2.8 | 1 | 3 |
+| `slicer` deck, one temperature, and the three planted faults | | | about 45 |
+| the whole of `.ci/run`, user and system time | | | 288 |
 
-In the clean-clone CI run of this revision (commit fdcb146, eight cores, empty HOME) the unit tests took 5.9
-minutes, the spec stage of `signoff run` 58.5 minutes with 15 of its 22 items met and every other on the pending
-list, and the three planted faults 16.7 minutes, all caught. The whole of `.ci/run` took 81.1 minutes and 437 CPU
-minutes (user and system time). The lane costs twice the 2 CPU s a bit aimed at. Bench sources on the neighbour lines and an enable register for
-each driver saved 24% of a 3 ns run at tt, but little of a full run, and the node capacitance and 3 ps steps that
-carry the ff and ff_hr lanes through stay (`doc/failures.md`, section 8). The model bench no longer makes the
-crossing run, which only the lane bench needs, and reads the serialiser's edges from it, and the lane bench no
-longer makes a clock run at its code. The drift runs add 59 to 70 CPU s a corner. The whole run is therefore about
-twice the 200 CPU minutes aimed at and does not fit 120 minutes on two cores (`signoff/pending`, ci_two_cores,
-lane_cpu_per_bit and model_block_cost). The largest saving left is to run six of the eight data word registers as
-their pin loads (about 24% of the deck's devices).
+The run took 58.8 minutes of wall time: unit tests 2.8 minutes, the spec stage of `signoff run` 48.1 minutes with 15
+of its 22 items met and every other on the pending list, and the three planted faults 7.9 minutes, all caught. The
+previous revision's clean-clone run took 437 CPU minutes. The store saved the interp deck and the repeated block
+runs (about 60 CPU minutes), six of the eight data word registers as pin loads cut the lanes from about 200 to 169
+CPU minutes, and the slicer deck's narrower aperture brackets cut its runs from 72 to 80 CPU s to 47 to 64 CPU s
+(bench runs `build/base` and `build/new`). The unit tests compare Icarus with Verilator on the three mixed starts of
+one turn, which hold every bit's offset and DAC extreme, instead of all 18 starts. The run is still 88 CPU minutes
+over the 200 aimed at, and at about 144 minutes of CPU a core it does not fit 120 minutes on two cores
+(`signoff/pending`, ci_two_cores and lane_cpu_per_bit). The lanes are what is left: breakpoints at every source
+corner set about 45 time points a UI where the 3 ps limit alone would set 21 (`doc/failures.md`, section 8).
 
 ## 3 Tools
 
@@ -317,13 +320,18 @@ mismatch bench (and its offset table `tables/mismatch.txt`) and the logic's lint
 `make crossed` runs the block decks at the crossed corners and writes `doc/crossed.md`. `make tables` regenerates
 the sizing tables and `make channel` the line model and its plot. `.ci/run` calls `make test`.
 
+Finished block runs are kept in `build/blocks`, keyed by what ngspice simulates: the deck with its netlist cut to
+the subcircuits it reaches, every file it includes, the start-up file with its OSDI library and the ngspice
+program. A bench takes a run that another bench made at the same corner instead of repeating it, and says so on
+standard error. `make clean` empties it.
+
 ## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one block a file, one `.subckt` each, sizes with their reasons |
 | `channel/` | the coupled line and the pad model, generated by `model/tercel/channel.py` |
-| `benches/` | ngspice decks, their shared includes and the lane, model, logic and mismatch bench scripts |
+| `benches/` | ngspice decks, their shared includes and the lane, model, interp, logic and mismatch bench scripts |
 | `model/tercel/` | sizing sweeps, channel generator, peak-distortion model, measurements |
 | `tables/` | gm/ID and delay tables, generated by `model/tercel/sizing.py` |
 | `rtl/` | the logic, one module a file |

@@ -93,6 +93,18 @@ Each failure met while the blocks and benches were built is kept here with its c
   level avoids the weak-inversion gain: a trial deck at tt with thn 100 mV above outp flipped between 65 and
   69 mV, and a 5 mV shift of thp either way moved the flip by at most 4 mV. It needs the logic, the model and the
   lane measurement to take error samples of data zeros, and is not built.
+- A -1-level rx_dac and the logic, model and lane measurement on data zeros were then built side by side and not
+  merged. The DAC took thp from a half-size replica of rx_amp's reference side (within 0.26 mV of outp at every
+  corner) and set thn = L + k (vdd - L)/63 with a ratio string from vdd to the replica output. Its DAC deck, driven
+  through rx_amp with four slicers as in the lane, read a monotonic threshold with a gain of 1.04 to 1.07 and a full
+  scale of 194 to 326 mV, but a step of 2.91 to 3.55 mV at ss_lr and 4.90 to 5.55 mV at ff_hr against 5 to 6 mV,
+  because thn cannot rise above vdd and 63 codes must fit in rx_amp's load drop of 181 to 315 mV. The error
+  slicer's offset at its data-level code was 13.6 (tt), 14.0 (ss) and 13.1 mV (ff) 3σ over 20 seeds. The logic
+  passed `make rtl`, the logic bench (no failure, one listed miss) and the model bench at tt with the old transfer
+  (lock words 1,618). Three things kept it out. Its planted DAC slip flattened the transfer, so the model bench
+  stopped at the DAC reader, which is a crash and no catch for the sign-off command. The DAC deck grew from about
+  1 to 4 to 6.5 CPU minutes a corner (64 operating points and bisection at nine codes), and the mismatch bench in
+  CI added 29 CPU minutes. The model bench was not run with the new transfer at any corner, nor the lane.
 
 - Stopping the slicer deck's bisection runs at 250 ps instead of 270 ps left the decision open with the tail halved
   (ss, 0 °C, the planted tail fault). q − qb ended below half the 665 mV supply in 11 of 20 runs, the second case settled 6.3 ps
