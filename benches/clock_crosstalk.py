@@ -29,9 +29,8 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name}_ps = {value * 1e12:.6g}")
     print(f"crosstalk_ps = {max(figures['ck_crosstalk'], figures['ckb_crosstalk']) * 1e12:.6g}")
-    for name, seconds in runner.cpu.items():
-        print(f"cpu_{name}_s = {seconds:.6g}")
-    print(f"cpu_reused_runs = {len(runner.reused)}")
+    for name, value in runner.cost_figures().items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -31,9 +31,8 @@ def main(argv=None):
     # every value that the deck prints, its measures' repeats as well
     for name, value in sim.printed(log):
         print(f"{name} = {value:.10g}")
-    for name, seconds in runner.cpu.items():
-        print(f"cpu_{name}_s = {seconds:.6g}")
-    print(f"cpu_reused_runs = {len(runner.reused)}")
+    for name, value in runner.cost_figures().items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

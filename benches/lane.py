@@ -529,11 +529,10 @@ def main(argv=None):
     figures.update(lane_figures(result, model, worst))
 
     # CPU of each run, the model part being the block runs and the training
-    figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
+    figures.update(runner.cost_figures())
     figures["cpu_training_s"] = cpu_training
     figures["cpu_model_part_s"] = cpu_training + sum(seconds for name, seconds in runner.cpu.items() if name != "lane")
     figures["cpu_lane_s_per_bit"] = runner.cpu.get("lane", float("nan")) / (8 * FRAMES)
-    figures["cpu_reused_runs"] = len(runner.reused)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     rows.summary("lane", args.corner, figures)

@@ -251,7 +251,6 @@ def main(argv=None):
     figures = model_figures(results, responses, clock)
     figures["random_offset_mv"] = random_offset * 1e3
     figures.update({f"bit{bit}_static_offset_mv": static * 1e3 for bit, static in enumerate(statics)})
-    figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
 
     # case file and training
     problems = [f"bit {result.bit}: the eye is closed, so it has no margin"
@@ -274,7 +273,7 @@ def main(argv=None):
 
     # clock-path drift from 0 to 105 C against the holding bits' margins
     figures.update(drift.bench_figures(runner, vdd, results, figures))
-    figures["cpu_reused_runs"] = len(runner.reused)
+    figures.update(runner.cost_figures())
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -272,3 +272,6 @@ def test_runner_reuses_a_real_run_and_adds_no_cpu(tmp_path):
     assert log_again == log
     assert list(made.cpu) == ["divider"] and made.reused == {}
     assert again.cpu == {} and list(again.reused) == ["divider"]
+    assert set(made.cost_figures()) == {"cpu_divider_s", "cpu_reused_runs"}
+    assert made.cost_figures()["cpu_reused_runs"] == 0
+    assert again.cost_figures() == {"cpu_reused_runs": 1}

@@ -218,6 +218,12 @@ class Runner:
                 self.report(f"block run {name} at {self.corner} ended, {made.cpu:.1f} CPU s, stored as {made.key}")
         return folder, made.log
 
+    def cost_figures(self):
+        """CPU seconds of each run made here, as cpu_NAME_s, and the count of runs taken from the store."""
+        figures = {f"cpu_{name}_s": seconds for name, seconds in self.cpu.items()}
+        figures["cpu_reused_runs"] = len(self.reused)
+        return figures
+
     def report(self, line):
         # one write a line, so that lines of runs in other threads do not run together
         self.progress.write(line + "\n")
