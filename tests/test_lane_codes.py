@@ -137,14 +137,15 @@ def test_skews_of_an_inner_bit_and_the_outer_ones():
 
 
 def source_line(sources, name):
-    return next(line for line in sources.split("\n") if line.startswith(f"V{name} "))
+    return next(line for line in sources.split("\n") if line.startswith((f"V{name} ", f"B{name} ")))
 
 
 def first_change(line):
     """First ramp's start of a pwl source, or the delay of a pulse source, in ps."""
+    if line.startswith("B"):
+        body = line.split("pwl(time,", 1)[1].rstrip(")").split(",")
+        return float(body[2]) * 1e12
     body = line.split("(", 1)[1].rstrip(")").split()
-    if line.split()[3].startswith("pulse"):
-        return float(body[2].rstrip("p"))
     return float(body[2].rstrip("p"))
 
 
@@ -158,5 +159,5 @@ def test_skew_moves_the_clock_early_and_the_neighbours_by_their_own():
     assert first_change(source_line(skewed, "na")) - first_change(source_line(still, "na")) == pytest.approx(-3)
     assert first_change(source_line(skewed, "nb")) - first_change(source_line(still, "nb")) == pytest.approx(4)
     # the victim's own sources are not moved
-    victim_lines = [line for line in still.split("\n") if line.startswith(("Vp", "Vck", "Vd"))]
+    victim_lines = [line for line in still.split("\n") if line.startswith(("Bp", "Bck", "Bd"))]
     assert victim_lines and all(line in skewed.split("\n") for line in victim_lines)

@@ -89,15 +89,14 @@ def slot(k):
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
-def serial_pwl(name, node, bits, first_edge, vdd):
+def serial_pwl(name, node, bits, first_edge, vdd, breakpoints=True):
     """16 Gb/s PWL whose bit k is centred on first_edge + (k + 0.5) UI."""
     points = [(0.0, bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             centre = first_edge + k * UI
             points += [(centre - EDGE / 2, bits[k - 1]), (centre + EDGE / 2, bits[k])]
-    body = " ".join(f"{t * 1e12:.2f}p {vdd if level else 0}" for t, level in points)
-    return f"V{name:<9} {node:<8} 0  pwl({body})"
+    return txbench.pwl_source(name, node, [(time, vdd if level else 0) for time, level in points], breakpoints)
 
 
 def level(name, node, value, vdd):

@@ -43,8 +43,10 @@ def word_change(mux):
     return START + mux * UI - 4 * UI
 
 
-def clock_pulse(name, node, rise, period, vdd="{vdd}"):
-    """A 50% pulse source whose 50% crossings rise at rise + k*period, right from t = 0."""
+def clock_pulse(name, node, rise, period, vdd="{vdd}", stop=None):
+    """A 50% pulse source whose 50% crossings rise at rise + k*period, right from t = 0.
+
+    With stop, the same wave up to stop is written as a behavioural pwl, which sets no breakpoints."""
     half = period / 2
     first_rise = rise % period
     first_fall = (rise + half) % period
@@ -53,11 +55,34 @@ def clock_pulse(name, node, rise, period, vdd="{vdd}"):
     else:
         levels, edge = ("0", vdd), first_rise
     delay = max(edge - EDGE / 2, 0.0)
-    return (f"V{name:<9} {node:<8} 0  pulse({levels[0]} {levels[1]} {ps(delay)} {ps(EDGE)} {ps(EDGE)} "
-            f"{ps(half - EDGE)} {ps(period)})")
+    if stop is None:
+        return (f"V{name:<9} {node:<8} 0  pulse({levels[0]} {levels[1]} {ps(delay)} {ps(EDGE)} {ps(EDGE)} "
+                f"{ps(half - EDGE)} {ps(period)})")
+    points = [(0.0, levels[0])]
+    start = delay
+    while start < stop:
+        points += [(start, levels[0]), (start + EDGE, levels[1]),
+                   (start + half, levels[1]), (start + half + EDGE, levels[0])]
+        start += period
+    if points[1][0] == 0.0:
+        points = points[1:]
+    return pwl_source(name, node, points, breakpoints=False)
 
 
-def data_pwl(name, node, values, change):
+def pwl_source(name, node, points, breakpoints=True):
+    """A pwl source of (time, value) points.
+
+    A V source sets a breakpoint at every corner, and after each one ngspice restarts with small steps. A B
+    source of the same pwl sets none, so a deck with sources on many time grids takes a third to half fewer
+    steps."""
+    if breakpoints:
+        body = " ".join(f"{ps(time)} {value}" for time, value in points)
+        return f"V{name:<9} {node:<8} 0  pwl({body})"
+    body = ", ".join(f"{time * 1e12:.2f}e-12, {value}" for time, value in points)
+    return f"B{name:<9} {node:<8} 0  V=pwl(time, {body})"
+
+
+def data_pwl(name, node, values, change, breakpoints=True):
     """PWL with EDGE-long ramps centred on change + n*FRAME, word n held for one frame."""
     points = [(0.0, values[0])]
     for n in range(1, len(values)):
@@ -65,29 +90,30 @@ def data_pwl(name, node, values, change):
             centre = change + n * FRAME
             points.append((centre - EDGE / 2, values[n - 1]))
             points.append((centre + EDGE / 2, values[n]))
-    body = " ".join(f"{ps(time)} {'{vdd}' if level else '0'}" for time, level in points)
-    return f"V{name:<9} {node:<8} 0  pwl({body})"
+    return pwl_source(name, node, [(time, "{vdd}" if level else "0") for time, level in points], breakpoints)
 
 
 def ps(value):
     return f"{value * 1e12:.2f}p"
 
 
-def source_block(bits):
+def source_block(bits, stop=None):
+    """Sources of the serialiser; with stop, behavioural sources up to stop that set no breakpoints."""
+    breakpoints = stop is None
     lines = [BEGIN]
     lines.append("")
     lines.append("* quarter-rate phases")
     for i in range(4):
-        lines.append(clock_pulse(f"p{i}", f"p{i}_src", p_rise(i), 4 * UI))
+        lines.append(clock_pulse(f"p{i}", f"p{i}_src", p_rise(i), 4 * UI, stop=stop))
     lines.append("")
     lines.append("* 2 GHz clock pairs")
     for mux in range(4):
-        lines.append(clock_pulse(f"ck{mux}", f"ck{mux}_src", ck_rise(mux), 8 * UI))
-        lines.append(clock_pulse(f"ckb{mux}", f"ckb{mux}_src", ck_rise(mux) + 4 * UI, 8 * UI))
+        lines.append(clock_pulse(f"ck{mux}", f"ck{mux}_src", ck_rise(mux), 8 * UI, stop=stop))
+        lines.append(clock_pulse(f"ckb{mux}", f"ckb{mux}_src", ck_rise(mux) + 4 * UI, 8 * UI, stop=stop))
     lines.append("")
     lines.append("* data words")
     for (mux, j), values in streams(bits).items():
-        lines.append(data_pwl(f"d{mux}{j}", f"d{mux}{j}_src", values, word_change(mux)))
+        lines.append(data_pwl(f"d{mux}{j}", f"d{mux}{j}_src", values, word_change(mux), breakpoints=breakpoints))
     lines.append("")
     lines.append(END)
     return lines
