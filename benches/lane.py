@@ -50,12 +50,12 @@ class LaneError(RuntimeError):
 # Sources
 # ---------------------------------------------------------------------------
 def transmit_sources(victim, neighbour_a, neighbour_b, vdd, shifts=(0.0, 0.0), stop=None):
-    """Serialiser and neighbour sources; with stop, behavioural sources that set no breakpoints."""
+    """Serialiser and neighbour sources; with stop, smooth sources up to stop that set no breakpoints."""
     lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block(list(victim), stop)]
     lead = START - NEIGHBOUR_LEAD
     breakpoints = stop is None
-    lines.append(serial_pwl("na", "na_src", neighbour_a, lead + shifts[0], vdd, breakpoints=breakpoints))
-    lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead + shifts[1], vdd, breakpoints=breakpoints))
+    lines.append(serial_pwl("na", "na_src", neighbour_a, lead + shifts[0], vdd, breakpoints))
+    lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead + shifts[1], vdd, breakpoints))
     return lines
 
 
@@ -83,26 +83,26 @@ def register_loads(code, dac, vdd, start=RESET_CODES):
 def bench_sources(vdd, code, dac, skews=(0.0, 0.0, 0.0), stop=None):
     """Sources of the lane deck, skews being the data arrival of the victim and its two neighbours against the
     forwarded clock. The forwarded clock and its line's neighbours are sent the victim's skew early, so that the
-    victim's serialiser keeps the timing of the pulse runs. With stop, every source but the registers' is a
-    behavioural pwl up to stop, which sets no breakpoints."""
+    victim's serialiser keeps the timing of the pulse runs. With stop, every source but the registers' has smooth
+    edges up to stop and sets no breakpoints."""
     bits = 8 * FRAMES
     victim = prbs.prbs7(bits, SEED_VICTIM)
     own, skew_a, skew_b = skews
+    breakpoints = stop is None
     lines = transmit_sources(victim, prbs.prbs7(bits, SEED_A), prbs.prbs7(bits, SEED_B), vdd,
                              (skew_a - own, skew_b - own), stop)
     lines.append(txbench.clock_pulse("fc", "fc_src", START - own, PERIOD, vdd=f"{vdd}", stop=stop))
     lead = START - NEIGHBOUR_LEAD - own
-    breakpoints = stop is None
-    lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd, breakpoints=breakpoints))
-    lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd, breakpoints=breakpoints))
+    lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd, breakpoints))
+    lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd, breakpoints))
     lines += register_loads(code, dac, vdd)
     return lines, victim
 
 
 def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0)):
-    # Behavioural sources keep the victim, its neighbours and the clock line off each other's breakpoints,
-    # which took the skewed lane from about 45 time points a UI to 21. The register steps stay V sources:
-    # as B sources the run stopped at 0.25 ns in the line ladder (timestep too small).
+    # Smooth sources set no breakpoints. As ramps, each skew added its own corners to every UI, and ngspice
+    # restarts with small steps after each one. The register steps stay V sources, because as B sources they
+    # stopped the run at 0.25 ns in the line ladder (timestep too small).
     lines, victim = bench_sources(vdd, code, dac, skews, stop)
     # Steps are held to 3 ps. Without the deck's 10 aF on every node, 4 ps steps stopped
     # the ff and ff_hr transients in the line ladder at 6.6 and 1.5 ns (timestep too small).

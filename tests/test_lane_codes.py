@@ -2,6 +2,7 @@
 # test_lane_codes.py : lane codes from training
 # ---------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -141,10 +142,9 @@ def source_line(sources, name):
 
 
 def first_change(line):
-    """First ramp's start of a pwl source, or the delay of a pulse source, in ps."""
+    """First ramp's start of a pwl source, the delay of a pulse source, or a smooth source's first edge, in ps."""
     if line.startswith("B"):
-        body = line.split("pwl(time,", 1)[1].rstrip(")").split(",")
-        return float(body[2]) * 1e12
+        return float(re.search(r"time-([-+0-9.eE]+)\)", line).group(1)) * 1e12 - 10
     body = line.split("(", 1)[1].rstrip(")").split()
     return float(body[2].rstrip("p"))
 

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_txbench.py : serialiser stream split and bench sources
 # ---------------------------------------------------------------------------
+import math
+
 import pytest
 
 from tercel import txbench
@@ -33,33 +35,42 @@ def test_ck_rise_plan():
     assert [round(txbench.ck_rise(mux) * 1e12, 1) for mux in range(4)] == [475.0, 537.5, 100.0, 162.5]
 
 
-def pwl_points(line):
-    body = line.split("pwl(time,", 1)[1].rstrip(")").split(",")
-    return [(round(float(time) * 1e12, 2), value.strip()) for time, value in zip(body[0::2], body[1::2])]
+def smooth_wave(line, vdd=0.7):
+    """The B source's voltage as a function of time."""
+    expression = line.split("V=", 1)[1].replace("{vdd}", str(vdd))
+    return lambda time: eval(expression, {"tanh": math.tanh, "time": time})
 
 
-def test_behavioural_clock_follows_the_pulse_corners():
-    # same wave as pulse(0.7 0 27.50p 20p 20p 42.50p 125p)
-    line = txbench.clock_pulse("fc", "fc_src", 100e-12, 125e-12, vdd="0.7", stop=200e-12)
+def test_smooth_clock_crosses_where_the_pulse_does():
+    # pulse(0.7 0 27.50p 20p 20p 42.50p 125p): falls through 0.35 V at 37.5 ps, rises at 100 ps
+    line = txbench.clock_pulse("fc", "fc_src", 100e-12, 125e-12, vdd="0.7", stop=400e-12)
     assert line.startswith("Bfc ")
-    assert pwl_points(line) == [(0.0, "0.7"), (27.5, "0.7"), (47.5, "0"), (90.0, "0"), (110.0, "0.7"),
-                                (152.5, "0.7"), (172.5, "0"), (215.0, "0"), (235.0, "0.7")]
-    # a first rise at 10 ps starts low
-    late = txbench.clock_pulse("fc", "fc_src", 20e-12, 125e-12, vdd="0.7", stop=100e-12)
-    assert pwl_points(late)[:3] == [(0.0, "0"), (10.0, "0"), (30.0, "0.7")]
+    wave = smooth_wave(line)
+    assert wave(0.0) == pytest.approx(0.7, abs=1e-3)
+    assert wave(37.5e-12) == pytest.approx(0.35, abs=1e-6)
+    assert wave(68.75e-12) == pytest.approx(0.0, abs=1e-3)
+    assert wave(100e-12) == pytest.approx(0.35, abs=1e-6)
+    assert wave(131.25e-12) == pytest.approx(0.7, abs=1e-3)
+    # 10% to 90% in 16 ps, as the 20 ps ramp
+    assert wave(100e-12 - 8e-12) == pytest.approx(0.07, abs=1e-3)
+    assert wave(100e-12 + 8e-12) == pytest.approx(0.63, abs=1e-3)
 
 
-def test_pwl_source_in_both_forms():
-    points = [(0.0, 0), (152.5e-12, 0), (172.5e-12, 0.7)]
-    assert txbench.pwl_source("na", "na_src", points) == "Vna        na_src   0  pwl(0.00p 0 152.50p 0 172.50p 0.7)"
-    line = txbench.pwl_source("na", "na_src", points, breakpoints=False)
-    assert pwl_points(line) == [(0.0, "0"), (152.5, "0"), (172.5, "0.7")]
-
-
-def test_behavioural_data_words_keep_their_changes():
-    values = [0, 1, 1, 0]
+def test_smooth_data_holds_each_word():
+    values = [1, 1, 0, 0, 1]
     stepped = txbench.data_pwl("d00", "d00_src", values, 50e-12)
     smooth = txbench.data_pwl("d00", "d00_src", values, 50e-12, breakpoints=False)
     assert stepped.startswith("Vd00 ") and smooth.startswith("Bd00 ")
-    # changes centred on 50 ps + n frames of 500 ps, 20 ps ramps
-    assert pwl_points(smooth) == [(0.0, "0"), (540.0, "0"), (560.0, "{vdd}"), (1540.0, "{vdd}"), (1560.0, "0")]
+    wave = smooth_wave(smooth, vdd=0.7)
+    # changes centred on 50 ps + n frames of 500 ps
+    for n, level in enumerate(values):
+        assert wave(50e-12 + n * 500e-12 + 250e-12) == pytest.approx(0.7 * level, abs=1e-6)
+    assert wave(1050e-12) == pytest.approx(0.35, abs=1e-6)
+    assert wave(2050e-12) == pytest.approx(0.35, abs=1e-6)
+
+
+def test_ramp_source_keeps_its_corners():
+    points = txbench.ramp_points([0, 1, 1, 0], [0, 162.5e-12, 225e-12, 287.5e-12], 0.7)
+    assert [(round(time * 1e12, 2), level) for time, level in points] == [(0.0, 0), (152.5, 0), (172.5, 0.7),
+                                                                           (277.5, 0.7), (297.5, 0)]
+    assert txbench.pwl_source("na", "na_src", points) == "Vna        na_src   0  pwl(0.00p 0 152.50p 0 172.50p 0.7 277.50p 0.7 297.50p 0)"

@@ -90,13 +90,11 @@ def slot(k):
 # Sources
 # ---------------------------------------------------------------------------
 def serial_pwl(name, node, bits, first_edge, vdd, breakpoints=True):
-    """16 Gb/s PWL whose bit k is centred on first_edge + (k + 0.5) UI."""
-    points = [(0.0, bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            centre = first_edge + k * UI
-            points += [(centre - EDGE / 2, bits[k - 1]), (centre + EDGE / 2, bits[k])]
-    return txbench.pwl_source(name, node, [(time, vdd if level else 0) for time, level in points], breakpoints)
+    """16 Gb/s source whose bit k is centred on first_edge + (k + 0.5) UI, with ramps or with smooth edges."""
+    centres = [first_edge + k * UI for k in range(len(bits))]
+    if breakpoints:
+        return txbench.pwl_source(name, node, txbench.ramp_points(bits, centres, vdd))
+    return txbench.smooth_source(name, node, bool(bits[0]), txbench.ramp_edges(bits, centres), vdd)
 
 
 def level(name, node, value, vdd):

@@ -2,6 +2,7 @@
 # txbench.py : PRBS and clock sources for the transmit benches
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import sys
 
 from .corners import ROOT
@@ -46,7 +47,7 @@ def word_change(mux):
 def clock_pulse(name, node, rise, period, vdd="{vdd}", stop=None):
     """A 50% pulse source whose 50% crossings rise at rise + k*period, right from t = 0.
 
-    With stop, the same wave up to stop is written as a behavioural pwl, which sets no breakpoints."""
+    With stop, the same crossings up to stop are written as a smooth source, which sets no breakpoints."""
     half = period / 2
     first_rise = rise % period
     first_fall = (rise + half) % period
@@ -58,39 +59,55 @@ def clock_pulse(name, node, rise, period, vdd="{vdd}", stop=None):
     if stop is None:
         return (f"V{name:<9} {node:<8} 0  pulse({levels[0]} {levels[1]} {ps(delay)} {ps(EDGE)} {ps(EDGE)} "
                 f"{ps(half - EDGE)} {ps(period)})")
-    points = [(0.0, levels[0])]
-    start = delay
-    while start < stop:
-        points += [(start, levels[0]), (start + EDGE, levels[1]),
-                   (start + half, levels[1]), (start + half + EDGE, levels[0])]
-        start += period
-    if points[1][0] == 0.0:
-        points = points[1:]
-    return pwl_source(name, node, points, breakpoints=False)
+    starts_high = levels[0] != "0"
+    edges = []
+    centre = delay + EDGE / 2
+    while centre < stop:
+        edges += [(centre, not starts_high), (centre + half, starts_high)]
+        centre += period
+    return smooth_source(name, node, starts_high, edges, vdd)
 
 
-def pwl_source(name, node, points, breakpoints=True):
-    """A pwl source of (time, value) points.
+def pwl_source(name, node, points):
+    """A V source of (time, value) points, which sets a breakpoint at every corner."""
+    body = " ".join(f"{ps(time)} {value}" for time, value in points)
+    return f"V{name:<9} {node:<8} 0  pwl({body})"
 
-    A V source sets a breakpoint at every corner, and after each one ngspice restarts with small steps. A B
-    source of the same pwl sets none, so a deck with sources on many time grids takes a third to half fewer
-    steps."""
-    if breakpoints:
-        body = " ".join(f"{ps(time)} {value}" for time, value in points)
-        return f"V{name:<9} {node:<8} 0  pwl({body})"
-    body = ", ".join(f"{time * 1e12:.2f}e-12, {value}" for time, value in points)
-    return f"B{name:<9} {node:<8} 0  V=pwl(time, {body})"
+
+# A tanh edge of this time constant rises from 10% to 90% in 16 ps, as the EDGE-long ramp does.
+SMOOTH_TAU = 0.8 * EDGE / (2 * math.atanh(0.8))
+
+
+def smooth_source(name, node, starts_high, edges, high):
+    """A B source from 0 or high with a tanh edge at each (centre, rising) of edges.
+
+    After each corner of a V source ngspice restarts with small steps, so sources on several time grids
+    cost many steps. This wave has no corner and sets no breakpoint."""
+    terms = "".join(f"{'+' if rising else '-'}tanh((time-{centre:.5e})*{1 / SMOOTH_TAU:.6e})"
+                    for centre, rising in edges)
+    offset = (1 if starts_high else 0) + sum(0.5 if rising else -0.5 for _, rising in edges)
+    return f"B{name:<9} {node:<8} 0  V={high}*({offset:g}+0.5*(0{terms}))"
+
+
+def ramp_edges(values, centres):
+    """Edges of a sequence of levels whose change before level n is centred on centres[n]."""
+    return [(centres[n], bool(values[n])) for n in range(1, len(values)) if values[n] != values[n - 1]]
+
+
+def ramp_points(values, centres, high):
+    """Corners of EDGE-long ramps between the levels."""
+    points = [(0.0, high if values[0] else 0)]
+    for centre, rising in ramp_edges(values, centres):
+        points += [(centre - EDGE / 2, 0 if rising else high), (centre + EDGE / 2, high if rising else 0)]
+    return points
 
 
 def data_pwl(name, node, values, change, breakpoints=True):
-    """PWL with EDGE-long ramps centred on change + n*FRAME, word n held for one frame."""
-    points = [(0.0, values[0])]
-    for n in range(1, len(values)):
-        if values[n] != values[n - 1]:
-            centre = change + n * FRAME
-            points.append((centre - EDGE / 2, values[n - 1]))
-            points.append((centre + EDGE / 2, values[n]))
-    return pwl_source(name, node, [(time, "{vdd}" if level else "0") for time, level in points], breakpoints)
+    """EDGE-long ramps centred on change + n*FRAME, word n held for one frame."""
+    centres = [change + n * FRAME for n in range(len(values))]
+    if breakpoints:
+        return pwl_source(name, node, ramp_points(values, centres, "{vdd}"))
+    return smooth_source(name, node, bool(values[0]), ramp_edges(values, centres), "{vdd}")
 
 
 def ps(value):

@@ -446,6 +446,24 @@ Each failure met while the blocks and benches were built is kept here with its c
   9% of the time points (2,623 against 2,889), no decision changed and the slicer input at the decision instants
   moved by at most 1.35 mV. Full runs were not made, so the step is held to 3 ps and the deck keeps every
   breakpoint.
+- Sources without breakpoints were tried on 4 ns runs at tt with bit 3's skews (codes 40 and 31, the cost runs
+  `build/exp`). With the neighbours, the forwarded clock and the clock line's neighbours as B sources of the same
+  pwl (`pwl(time, ...)`, which sets no breakpoints) the run took 1,747 time points and 270 CPU s against 2,892
+  and 374 with V sources, run side by side (h3 and v3). With every source but the register steps as such B
+  sources it took 1,351 points (x3) and also ran 4 ns at ff and ff_hr. Against a run of V sources with a 1 ps
+  step limit (ref, 5,177 points) the slicer input at the sampling instants differed by 1.60 mV rms with V sources
+  and 2.09 mV with B sources, and the slicer clock's rising edges lay 0.54 and 0.95 ps late with the receive
+  pad's edges 0.24 and 0.51 ps late, so clock and data moved together by a fraction of a picosecond. The
+  register steps as B sources stopped the run at 0.25 ns with timestep too small in the line ladder, also with
+  the Gear rule, and with cosine-shaped edges at 0.68 ns, so they stay V sources. The full tt lane with every
+  other source as a B pwl stopped at 29.1 ns with timestep too small at the mid node of the p0 source buffer,
+  as the merged breakpoints had stopped ff_hr, and the pwl's corners were taken to be the cause.
+- The lane's sources now have tanh edges (`txbench.smooth_source`, 10% to 90% in 16 ps as the 20 ps ramps), a
+  wave with no corner. The 4 ns run took 1,351 time points, and against the 1 ps run the slicer input at the
+  sampling instants differed by 1.95 mV rms and the pad's edges by −0.03 ps on average (t3).
+- Capacitors in place of the fourteen word-register pin loads (the pins' measured charge at tt, build/pins) saved
+  nothing: 206 CPU s either way for the 4 ns run with the same 1,353 time points and the same waves upstream (xn
+  and xc), because quiet devices cost little. The pin loads stay transistors.
 
 ## 9 Logic
 
