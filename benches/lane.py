@@ -49,13 +49,12 @@ class LaneError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
-def transmit_sources(victim, neighbour_a, neighbour_b, vdd, shifts=(0.0, 0.0), stop=None):
-    """Serialiser and neighbour sources; with stop, smooth sources up to stop that set no breakpoints."""
-    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block(list(victim), stop)]
+def transmit_sources(victim, neighbour_a, neighbour_b, vdd, shifts=(0.0, 0.0), smooth=False):
+    """Serialiser and neighbour sources, the neighbours with smooth edges if smooth is set."""
+    lines = [line.replace("{vdd}", f"{vdd}") for line in txbench.source_block(list(victim))]
     lead = START - NEIGHBOUR_LEAD
-    breakpoints = stop is None
-    lines.append(serial_pwl("na", "na_src", neighbour_a, lead + shifts[0], vdd, breakpoints))
-    lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead + shifts[1], vdd, breakpoints))
+    lines.append(serial_pwl("na", "na_src", neighbour_a, lead + shifts[0], vdd, breakpoints=not smooth))
+    lines.append(serial_pwl("nb", "nb_src", neighbour_b, lead + shifts[1], vdd, breakpoints=not smooth))
     return lines
 
 
@@ -83,26 +82,28 @@ def register_loads(code, dac, vdd, start=RESET_CODES):
 def bench_sources(vdd, code, dac, skews=(0.0, 0.0, 0.0), stop=None):
     """Sources of the lane deck, skews being the data arrival of the victim and its two neighbours against the
     forwarded clock. The forwarded clock and its line's neighbours are sent the victim's skew early, so that the
-    victim's serialiser keeps the timing of the pulse runs. With stop, every source but the registers' has smooth
-    edges up to stop and sets no breakpoints."""
+    victim's serialiser keeps the timing of the pulse runs. With stop, the neighbours, the forwarded clock and its
+    line's neighbours have smooth edges up to stop and set no breakpoints."""
     bits = 8 * FRAMES
     victim = prbs.prbs7(bits, SEED_VICTIM)
     own, skew_a, skew_b = skews
-    breakpoints = stop is None
+    smooth = stop is not None
     lines = transmit_sources(victim, prbs.prbs7(bits, SEED_A), prbs.prbs7(bits, SEED_B), vdd,
-                             (skew_a - own, skew_b - own), stop)
+                             (skew_a - own, skew_b - own), smooth)
     lines.append(txbench.clock_pulse("fc", "fc_src", START - own, PERIOD, vdd=f"{vdd}", stop=stop))
     lead = START - NEIGHBOUR_LEAD - own
-    lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd, breakpoints))
-    lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd, breakpoints))
+    lines.append(serial_pwl("ca", "ca_src", prbs.prbs7(bits, SEED_CA), lead, vdd, breakpoints=not smooth))
+    lines.append(serial_pwl("cb", "cb_src", prbs.prbs7(bits, SEED_CB), lead, vdd, breakpoints=not smooth))
     lines += register_loads(code, dac, vdd)
     return lines, victim
 
 
 def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0)):
-    # Smooth sources set no breakpoints. As ramps, each skew added its own corners to every UI, and ngspice
-    # restarts with small steps after each one. The register steps stay V sources, because as B sources they
-    # stopped the run at 0.25 ns in the line ladder (timestep too small).
+    # The skewed sources have smooth edges and set no breakpoints, so that only the victim's serialiser
+    # sources, whose corners share one grid, set them. As ramps each skew added its own corners to every UI,
+    # and ngspice restarts with small steps after each one. Without breakpoints at the serialiser's clock
+    # corners the ff_hr lane stopped at 2.73 ns at the mid node of the p0 buffer (timestep too small, with
+    # the trapezoidal and the Gear rule alike), and the register steps as B sources stopped it at 0.25 ns.
     lines, victim = bench_sources(vdd, code, dac, skews, stop)
     # Steps are held to 3 ps. Without the deck's 10 aF on every node, 4 ps steps stopped
     # the ff and ff_hr transients in the line ladder at 6.6 and 1.5 ns (timestep too small).

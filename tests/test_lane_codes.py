@@ -159,5 +159,5 @@ def test_skew_moves_the_clock_early_and_the_neighbours_by_their_own():
     assert first_change(source_line(skewed, "na")) - first_change(source_line(still, "na")) == pytest.approx(-3)
     assert first_change(source_line(skewed, "nb")) - first_change(source_line(still, "nb")) == pytest.approx(4)
     # the victim's own sources are not moved
-    victim_lines = [line for line in still.split("\n") if line.startswith(("Bp", "Bck", "Bd"))]
+    victim_lines = [line for line in still.split("\n") if line.startswith(("Vp", "Vck", "Vd"))]
     assert victim_lines and all(line in skewed.split("\n") for line in victim_lines)
