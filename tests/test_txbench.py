@@ -63,3 +63,8 @@ def test_behavioural_data_words_keep_their_changes():
     assert stepped.startswith("Vd00 ") and smooth.startswith("Bd00 ")
     # changes centred on 50 ps + n frames of 500 ps, 20 ps ramps
     assert pwl_points(smooth) == [(0.0, "0"), (540.0, "0"), (560.0, "{vdd}"), (1540.0, "{vdd}"), (1560.0, "0")]
+
+
+def test_behavioural_source_of_one_point_holds_its_value():
+    assert txbench.pwl_source("na", "na_src", [(0.0, 0)], breakpoints=False) == "Bna        na_src   0  V=0"
+    assert txbench.pwl_source("na", "na_src", [(0.0, 0.7)]) == "Vna        na_src   0  pwl(0.00p 0.7)"

@@ -78,6 +78,9 @@ def pwl_source(name, node, points, breakpoints=True):
     if breakpoints:
         body = " ".join(f"{ps(time)} {value}" for time, value in points)
         return f"V{name:<9} {node:<8} 0  pwl({body})"
+    if len(points) == 1:
+        # ngspice refuses a behavioural pwl of one point
+        return f"B{name:<9} {node:<8} 0  V={points[0][1]}"
     body = ", ".join(f"{time * 1e12:.2f}e-12, {value}" for time, value in points)
     return f"B{name:<9} {node:<8} 0  V=pwl(time, {body})"
 
