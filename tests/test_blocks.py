@@ -205,25 +205,11 @@ def test_data_sources_step_around_each_crossing():
     assert f"340.000p {common + blocks.APERTURE_SWING:.5f}" in line
 
 
-def test_behavioural_data_sources_keep_the_corners():
-    hard = blocks.data_sources(0.7, [200 * PS, 330 * PS], 1, breakpoints=True)
-    soft = blocks.data_sources(0.7, [200 * PS, 330 * PS], 1, breakpoints=False)
-    assert [line[:5] for line in soft] == ["Bdatp", "Bdatn"]
-    for stepped, smooth in zip(hard, soft):
-        corners = stepped.split("pwl(", 1)[1].rstrip(")").split()
-        values = smooth.split("pwl(time,", 1)[1].rstrip(")").split(",")
-        assert [float(time.rstrip("p")) for time in corners[0::2]] == \
-            pytest.approx([float(time) * 1e12 for time in values[0::2]])
-        assert corners[1::2] == [value.strip() for value in values[1::2]]
-    # datn mirrors datp about the common level, low first
-    common = 0.671 * 0.7
-    assert soft[1].split(",")[2].strip() == f"{common - blocks.APERTURE_SWING:.5f}"
-
-
-def test_aperture_sources_set_no_breakpoints_and_cap_the_step():
+def test_aperture_sources_cap_the_step():
     lines = blocks.aperture_sources(0.7, [200 * PS, 330 * PS], 900 * PS).rstrip("\n").split("\n")
-    assert [line[:5] for line in lines[:2]] == ["Bdatp", "Bdatn"]
-    assert "190.000e-12, 0.49470, 210.000e-12, 0.44470, 320.000e-12, 0.44470, 340.000e-12, 0.49470" in lines[0]
+    assert [line[:5] for line in lines[:2]] == ["Vdatp", "Vdatn"]
+    assert "190.000p 0.49470 210.000p 0.44470 320.000p 0.44470 340.000p 0.49470" in lines[0]
+    assert "190.000p 0.44470 210.000p 0.49470" in lines[1]
     assert lines[2] == ".tran 1p 900p 0 2p"
 
 

@@ -688,10 +688,8 @@ def step_offsets(count=STEPS, first=2.5e-12, spacing=1e-12):
     return first + spacing * (index // 2) + spacing / 2 * (index % 2)
 
 
-def data_sources(vdd, crossings, first_level, breakpoints=True):
-    """Differential data PWL stepping between +-swing with its ramps centred on crossings.
-
-    Without breakpoints, the two sources are behavioural pwl sources of the same corners."""
+def data_sources(vdd, crossings, first_level):
+    """Differential data PWL stepping between +-swing with its ramps centred on crossings."""
     common = 0.671 * vdd
     sign, points = first_level, [(0.0, first_level)]
     for centre in crossings:
@@ -699,20 +697,15 @@ def data_sources(vdd, crossings, first_level, breakpoints=True):
         sign = -sign
     lines = []
     for name, node, polarity in (("datp", "datp", 1), ("datn", "datn", -1)):
-        values = [(t, f"{common + polarity * level * APERTURE_SWING:.5f}") for t, level in points]
-        if breakpoints:
-            body = " ".join(f"{t * 1e12:.3f}p {value}" for t, value in values)
-            lines.append(f"V{name:<9} {node:<8} 0  pwl({body})")
-        else:
-            body = ", ".join(f"{t * 1e12:.3f}e-12, {value}" for t, value in values)
-            lines.append(f"B{name:<9} {node:<8} 0  V=pwl(time, {body})")
+        body = " ".join(f"{t * 1e12:.3f}p {common + polarity * level * APERTURE_SWING:.5f}" for t, level in points)
+        lines.append(f"V{name:<9} {node:<8} 0  pwl({body})")
     return lines
 
 
 def aperture_sources(vdd, crossings, stop):
-    # Behavioural data sources set no breakpoints, and with 2 ps steps the tt run took 994 time points
-    # against 2,134 with the aperture 0.015 ps earlier. With 3 ps steps it moved 0.075 ps.
-    lines = data_sources(vdd, crossings, 1, breakpoints=False)
+    # 2 ps steps moved the aperture by 0.05 ps or less at every corner. The data sources keep their
+    # breakpoints, because as behavioural sources one step's decision turned at ff (0.38 ps).
+    lines = data_sources(vdd, crossings, 1)
     return "\n".join(lines + [f".tran 1p {stop * 1e12:.0f}p 0 {APERTURE_STEP * 1e12:g}p"]) + "\n"
 
 
