@@ -230,6 +230,15 @@ Each failure met while the blocks and benches were built is kept here with its c
   this. The trial deck was not adopted, because the monotonic row is met on the eight-interpolator deck and the
   trial would have left it unmet at ss. The sign-write move is listed in `signoff/pending` (interp_sign_write), and
   the DC-coupled converter of the clock-lane changes is its fix.
+- Three cheaper phase-table runs were tried at tt against the committed deck (1,927 time points, 251 CPU s,
+  `build/exp/interp_v_tt`), and none was kept. With the forwarded clock as a behavioural pwl, which sets no
+  breakpoints, the run took 1,634 points and 239 CPU s, but every code read later, by 0.02 to 0.15 ps (0.09 ps on
+  average), where 0.1 ps is allowed (`build/exp/interp_b_tt`). The first state read at 1.5 ns instead of 2 ns took
+  1,631 points and 207 CPU s and moved codes by up to 0.18 ps, the converter delay going from 29.83 to 29.94 ps
+  (`build/exp/interp_vv15_tt`). A 3 ps step limit took 1,408 points and 199 CPU s and moved codes by up to 0.68 ps
+  (`build/exp/interp_vs3_tt`). Source stepping alone for the operating point (`gminsteps=0`) held every code within
+  0.05 ps at tt, but at ss source stepping failed and the transient found no operating point
+  (`build/exp/op_interp_op_g_ss`).
 
 ## 7 Deserialiser and dividers
 
@@ -777,6 +786,33 @@ Each failure met while the blocks and benches were built is kept here with its c
   `model_tt_full_store`, `interp_tt_deck`, `interp_tt_command`, `lane_tt_blocks` and `fault_dac_string_current_tt`,
   and `build/before/run_lane_tt` for the lane bench without the store. The transistor lane is not stored, and it
   still sets the cost of CI.
+- The shared block runs were tried at tt with behavioural pwl sources, which set no breakpoints, and with longer
+  steps, against the model bench's runs with an empty store (`build/m_tt_before`). In the pulse deck the
+  behavioural serialiser sources stopped the pulse run at 2.00 ns with timestep too small in the p0 bench buffer,
+  with 2 ps and with 3 ps steps, and the crossing run at 10.49 ns in the same buffer (`build/exp/pulse_b_tt`,
+  `pulse_bc3_tt`, `crossings_b_tt`). The lane deck's 10 aF on every node moved the V-source pulse responses by up
+  to 7.7 mV (0.6 ps), so it was not used to get them running (`build/exp/pulse_v_cshunt_tt`). A 3 ps step limit
+  with the V sources took the pulse run from 2,805 to 2,049 time points and from 65 to 38 CPU s, but moved the
+  responses by up to 5.5 mV (0.32 ps later), against 0.3 mV allowed. It took the crossing run from 6,875 to 5,019
+  points and from 172 to 101 CPU s, but moved the fitted edges by up to 0.59 ps (0.45 ps on average), against
+  0.2 ps (`build/exp/pulse_vs3_tt`, `crossings_vs3_tt` against `crossings_v_tt`). Both runs are unchanged.
+- The clock run at code 49 with a behavioural clock and neighbours took 1,509 time points and 46 CPU s against
+  1,953 and 62, but its CK edge moved 0.22 ps later. Behavioural neighbours with the V clock gave the same points
+  and edges, because the neighbours' corners fall on the clock's. With behavioural sources the four drift runs took
+  334 and 508 points against 468 and 600, but the drift went from 2.85 to 2.68 ps and the clock timing moved by up
+  to 0.64 ps. Source stepping alone for the clock deck's operating point cut the clock run from 62 to 49 CPU s and
+  the drift clock runs from 21 and 28 to 13 and 14 CPU s at tt, with edges within 0.004 ps, but at ff the drift
+  clock run then stopped at 21 ps with timestep too small in the I limiter. These runs are unchanged
+  (`build/exp/clock_vc49_tt`, `clock_bc49_tt`, `clock_mc49_tt`, `drift_bc49_tt`, `dclock_gc49_tt`,
+  `dclock_gc49_ff`).
+- The aperture runs with behavioural data sources and 2 ps steps took 991 to 999 time points against 2,128 to 2,145
+  and held the aperture within 0.07 ps at tt, ss and ss_lr and 0.09 ps at ff_hr (`build/m_ffhr_after`), but at ff one
+  step's decision turned and the aperture moved from 5.40 to 5.79 ps (`build/exp/aperture_a_ff` against
+  `aperture_o_ff`). With 1 ps steps the behavioural sources saved only 7% of the points. The data sources keep their
+  breakpoints, and the runs take 2 ps steps, which moved the aperture by 0.05 ps or less at every corner
+  (`build/exp/aperture_ov2_*`).
+- A quiet neighbour written as a behavioural pwl of one point stopped ngspice before the run (the abscissa of a pwl
+  must be monotonic). Such a source is now written as a constant.
 
 ## 11 Crossed corners
 
