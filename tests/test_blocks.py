@@ -205,6 +205,14 @@ def test_data_sources_step_around_each_crossing():
     assert f"340.000p {common + blocks.APERTURE_SWING:.5f}" in line
 
 
+def test_aperture_sources_cap_the_step():
+    lines = blocks.aperture_sources(0.7, [200 * PS, 330 * PS], 900 * PS).rstrip("\n").split("\n")
+    assert [line[:5] for line in lines[:2]] == ["Vdatp", "Vdatn"]
+    assert "190.000p 0.49470 210.000p 0.44470 320.000p 0.44470 340.000p 0.49470" in lines[0]
+    assert "190.000p 0.44470 210.000p 0.49470" in lines[1]
+    assert lines[2] == ".tran 1p 900p 0 2p"
+
+
 # ---------------------------------------------------------------------------
 # Serialiser edges
 # ---------------------------------------------------------------------------

@@ -74,3 +74,10 @@ def test_ramp_source_keeps_its_corners():
     assert [(round(time * 1e12, 2), level) for time, level in points] == [(0.0, 0), (152.5, 0), (172.5, 0.7),
                                                                            (277.5, 0.7), (297.5, 0)]
     assert txbench.pwl_source("na", "na_src", points) == "Vna        na_src   0  pwl(0.00p 0 152.50p 0 172.50p 0.7 277.50p 0.7 297.50p 0)"
+
+
+def test_smooth_source_without_edges_holds_its_level():
+    wave = smooth_wave(txbench.smooth_source("na", "na_src", False, [], 0.7))
+    assert wave(0.0) == wave(1e-9) == 0.0
+    wave = smooth_wave(txbench.smooth_source("na", "na_src", True, [], 0.7))
+    assert wave(1e-9) == pytest.approx(0.7)

@@ -674,6 +674,7 @@ CLOCK_FROM = 250e-12
 CLOCK_STOP = 450e-12
 STEPS = 26
 DECISION_DELAY = 90e-12
+APERTURE_STEP = 2e-12
 
 
 def step_offsets(count=STEPS, first=2.5e-12, spacing=1e-12):
@@ -700,7 +701,10 @@ def data_sources(vdd, crossings, first_level):
 
 
 def aperture_sources(vdd, crossings, stop):
-    return "\n".join(data_sources(vdd, crossings, 1) + [f".tran 1p {stop * 1e12:.0f}p"]) + "\n"
+    # 2 ps steps moved the aperture by 0.05 ps or less at every corner. The data sources keep their
+    # breakpoints, because as behavioural sources one step's decision turned at ff (0.38 ps).
+    lines = data_sources(vdd, crossings, 1)
+    return "\n".join(lines + [f".tran 1p {stop * 1e12:.0f}p 0 {APERTURE_STEP * 1e12:g}p"]) + "\n"
 
 
 def pin_crossings(t, data, near, reach=30e-12):
