@@ -467,9 +467,19 @@ Each failure met while the blocks and benches were built is kept here with its c
   the Gear rule, and with cosine-shaped edges at 0.68 ns, so they stay V sources. The full tt lane with every
   other source as a B pwl stopped at 29.1 ns with timestep too small at the mid node of the p0 source buffer,
   as the merged breakpoints had stopped ff_hr, and the pwl's corners were taken to be the cause.
-- The lane's sources now have tanh edges (`txbench.smooth_source`, 10% to 90% in 16 ps as the 20 ps ramps), a
-  wave with no corner. The 4 ns run took 1,351 time points, and against the 1 ps run the slicer input at the
-  sampling instants differed by 1.95 mV rms and the pad's edges by −0.03 ps on average (t3).
+- Sources with tanh edges (`txbench.smooth_source`, 10% to 90% in 16 ps as the 20 ps ramps) have no corner at all.
+  With every source but the register steps in that form the 4 ns run at tt took 1,351 time points, and against
+  the 1 ps run the slicer input at the sampling instants differed by 1.95 mV rms and the pad's edges by −0.03 ps on
+  average (t3). The ff_hr lane in that form (codes of its training) stopped at 2.733 ns with timestep too small at
+  the mid node of the p0 source buffer, at the end of a falling edge of p0, with the trapezoidal and the Gear rule
+  alike (build/s_ff_hr, and 3 ns runs f_smooth and f_gear), where the merged breakpoints had stopped it at
+  2.73 ns. With the four serialiser phase sources p0 to p3 as V pulse sources the same 3 ns run went through
+  (f_pv), and the pulse and crossing runs with breakpoint-free serialiser sources had stopped in the same buffer.
+  The lane deck therefore keeps every source of the victim's serialiser as a V source, whose corners share one
+  grid, and writes only the skewed sources (both neighbours, the forwarded clock and the clock line's neighbours)
+  with tanh edges. A full tt lane with those five as B pwl sources took 13,063 time points (27 a UI, against 45)
+  with the figures of the clean-clone CI run to three digits (PRBS 0 of 384, 160.0 mV, 0.697 UI, 0.4581 pJ a bit,
+  build/lane_tt).
 - Capacitors in place of the fourteen word-register pin loads (the pins' measured charge at tt, build/pins) saved
   nothing: 206 CPU s either way for the 4 ns run with the same 1,353 time points and the same waves upstream (xn
   and xc), because quiet devices cost little. The pin loads stay transistors.
