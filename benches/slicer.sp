@@ -7,8 +7,18 @@
 * ---------------------------------------------------------------------------
 Vsupply vdd 0 {vdd}
 
-* 20 ps pulse edges sharpened by an inverter pair, as from clk_c2c
-Vclock  ckin 0  pulse(0 {vdd} 40p 20p 20p 42.5p 125p)
+* 20 ps edges sharpened by an inverter pair, as from clk_c2c. Every source of
+* the deck is a behavioural pwl, which sets no breakpoints, and each ends on a
+* flat point because a B source extends its last segment.
+Bclock  ckin  0  V=pwl(time, 0, 0,
++                  40p, 0,     60p, {vdd},  102.5p, {vdd},  122.5p, 0,
++                  165p, 0,    185p, {vdd}, 227.5p, {vdd},  247.5p, 0,
++                  290p, 0,    310p, {vdd}, 352.5p, {vdd},  372.5p, 0,
++                  415p, 0,    435p, {vdd}, 477.5p, {vdd},  497.5p, 0,
++                  540p, 0,    560p, {vdd}, 602.5p, {vdd},  622.5p, 0,
++                  665p, 0,    685p, {vdd}, 727.5p, {vdd},  747.5p, 0,
++                  790p, 0,    810p, {vdd}, 852.5p, {vdd},  872.5p, 0,
++                  1n, 0)
 Nckp1   ckm  ckin vdd vdd pmos_lvt l=20n nfin=6
 Nckn1   ckm  ckin 0   0   nmos_lvt l=20n nfin=4
 Nckp2   ck   ckm  vdd vdd pmos_lvt l=20n nfin=24
@@ -25,27 +35,30 @@ Cck     ck   0 {0.15f*wscale}
 * aperture runs below turn them off with main = 0.
 .param cm={0.671*vdd}
 .param main=1
-Vinp    srcp 0 pwl(0 {cm-0.010*main}
-+                  125p {cm-0.010*main}  145p {cm+0.010*main}
-+                  250p {cm+0.010*main}  270p {cm-0.010*main}
-+                  375p {cm-0.010*main}  395p {cm+0.001*main}
-+                  500p {cm+0.001*main}  520p {cm-0.001*main}
-+                  625p {cm-0.001*main}  645p {cm+0.270*main}
-+                  750p {cm+0.270*main}  770p {cm-0.270*main})
-Vinn    srcn 0 pwl(0 {cm+0.010*main}
-+                  125p {cm+0.010*main}  145p {cm-0.010*main}
-+                  250p {cm-0.010*main}  270p {cm+0.010*main}
-+                  375p {cm+0.010*main}  395p {cm-0.001*main}
-+                  500p {cm-0.001*main}  520p {cm+0.001*main}
-+                  625p {cm+0.001*main}  645p {cm-0.270*main}
-+                  750p {cm-0.270*main}  770p {cm+0.270*main})
-
+Binp    srcp  0  V=pwl(time, 0, {cm-0.010*main},
++                  125p, {cm-0.010*main},  145p, {cm+0.010*main},
++                  250p, {cm+0.010*main},  270p, {cm-0.010*main},
++                  375p, {cm-0.010*main},  395p, {cm+0.001*main},
++                  500p, {cm+0.001*main},  520p, {cm-0.001*main},
++                  625p, {cm-0.001*main},  645p, {cm+0.270*main},
++                  750p, {cm+0.270*main},  770p, {cm-0.270*main},
++                  1n,   {cm-0.270*main})
+Binn    srcn  0  V=pwl(time, 0, {cm+0.010*main},
++                  125p, {cm+0.010*main},  145p, {cm-0.010*main},
++                  250p, {cm-0.010*main},  270p, {cm+0.010*main},
++                  375p, {cm+0.010*main},  395p, {cm-0.001*main},
++                  500p, {cm-0.001*main},  520p, {cm+0.001*main},
++                  625p, {cm+0.001*main},  645p, {cm-0.270*main},
++                  750p, {cm-0.270*main},  770p, {cm+0.270*main},
++                  1n,   {cm+0.270*main})
 * Aperture step, zero in the resolve cycles. The first decision is taken at
 * prev, then the input moves to -level and steps to +level at tstep with a
 * 10 ps edge. Both sources add to the levels above.
 .param prev=0 level=0 tstep=1n
-Vstepp  stepp srcp pwl(0 {prev/2}  105p {prev/2}  120p {-level/2}  {tstep-5p} {-level/2}  {tstep+5p} {level/2})
-Vstepn  stepn srcn pwl(0 {-prev/2} 105p {-prev/2} 120p {level/2}   {tstep-5p} {level/2}   {tstep+5p} {-level/2})
+Bstepp  stepp srcp V=pwl(time, 0, {prev/2},  105p, {prev/2},  120p, {-level/2},
++                  {tstep-5p}, {-level/2},  {tstep+5p}, {level/2},  2n, {level/2})
+Bstepn  stepn srcn V=pwl(time, 0, {-prev/2}, 105p, {-prev/2}, 120p, {level/2},
++                  {tstep-5p}, {level/2},   {tstep+5p}, {-level/2}, 2n, {-level/2})
 Rsrcp   stepp inp {400*rscale}
 Rsrcn   stepn inn {400*rscale}
 
@@ -69,10 +82,20 @@ Cmid    mid  0 {0.15f*wscale}
 Cout    out  0 {0.15f*wscale}
 .ends bench_driver
 
-Vck4    src4  0 pulse(0 {vdd} 120p 20p 20p 105p 250p)
-Vck4b   src4b 0 pulse({vdd} 0 120p 20p 20p 105p 250p)
-Vck2    src2  0 pulse(0 {vdd} 120p 20p 20p 230p 500p)
-Vck2b   src2b 0 pulse({vdd} 0 120p 20p 20p 230p 500p)
+Bck4    src4  0  V=pwl(time, 0, 0,          120p, 0,      140p, {vdd},
++                  245p, {vdd},  265p, 0,      370p, 0,      390p, {vdd},
++                  495p, {vdd},  515p, 0,      620p, 0,      640p, {vdd},
++                  745p, {vdd},  765p, 0,      870p, 0,      890p, {vdd},  1n, {vdd})
+Bck4b   src4b 0  V=pwl(time, 0, {vdd},      120p, {vdd},  140p, 0,
++                  245p, 0,      265p, {vdd},  370p, {vdd},  390p, 0,
++                  495p, 0,      515p, {vdd},  620p, {vdd},  640p, 0,
++                  745p, 0,      765p, {vdd},  870p, {vdd},  890p, 0,      1n, 0)
+Bck2    src2  0  V=pwl(time, 0, 0,          120p, 0,      140p, {vdd},
++                  370p, {vdd},  390p, 0,      620p, 0,      640p, {vdd},
++                  870p, {vdd},  890p, 0,      1n, 0)
+Bck2b   src2b 0  V=pwl(time, 0, {vdd},      120p, {vdd},  140p, 0,
++                  370p, 0,      390p, {vdd},  620p, {vdd},  640p, 0,
++                  870p, 0,      890p, {vdd},  1n, {vdd})
 Xdrv4   src4  ck4  vdd bench_driver
 Xdrv4b  src4b ck4b vdd bench_driver
 Xdrv2   src2  ck2  vdd bench_driver
@@ -83,16 +106,23 @@ Xdes    q qb ck4 ck4b ck2 ck2b d0 d1 d2 d3 vdd 0 rx_des
 * ---------------------------------------------------------------------------
 * Measurements
 * ---------------------------------------------------------------------------
+* Every operating point of the deck falls back to gmin stepping, because the
+* NOR latch starts at its metastable point, so the direct attempt is skipped.
+.option noopiter
+
 .control
-* second rising edge of ck, kept for the aperture bracket
+* second rising edge of ck, kept for the aperture grid
 let clock = 0
-tran 0.25p 1000p
+let centre = 0
+tran 0.5p 900p
 let half = 0.5*v(vdd)[0]
 
-* settle time of each cycle, the later of the q and qb crossings
+* settle time of each cycle, the later of the q and qb crossings. The first
+* cycle starts from the NOR latch's metastable operating point (q = qb), so
+* its crossings depend on rounding and it is not measured.
 let settle = vector(7)
 let expect = vector(7) - 2*floor(vector(7)/2)
-let n = 0
+let n = 1
 while n < 7
   let edge = n + 1
   let tck = 1
@@ -137,6 +167,9 @@ echo "resolve_fall_ps = $&resolve_fall_ps"
 echo "settle_small_ps = $&settle_small_ps"
 echo "settle_large_ps = $&settle_large_ps"
 
+* centre of the first aperture bracket, in cells, from the resolve time
+let const.centre = floor(1.4*resolve_ps + 9)
+
 * ---------------------------------------------------------------------------
 * Aperture and memory
 * ---------------------------------------------------------------------------
@@ -147,49 +180,99 @@ echo "settle_large_ps = $&settle_large_ps"
 * memory_ps is the shift of the flip instant between the two previous
 * decisions.
 *
-* The first case searches 25 ps about the second clock edge of the resolve
-* run, and the second searches the 16 cells of the first case's final bracket
-* around its flip, so the cases take seven and four runs on the grid of the
-* first. A search whose bracket end was never moved is repeated over 160 to
-* 240 ps, to avoid missing a flip that lies outside the narrow bracket. The
-* bisection runs read only the decision held by the NOR latch at 270 ps, so
-* they take a 1 ps step. With the tail halved the decision was still open at
-* 250 ps, so the stop stays at 270 ps and an open decision is an error. The
-* last run of each case reads the pins at 0.5 ps and stops 30 ps after the step.
+* The step instant lies on a grid of 128 cells over 25 ps from 6 ps before
+* the second clock edge of the resolve run. The first case searches 32 cells
+* about 1.4 resolve_ps + 9, the flip cell fitted over the corners at 0 and
+* 105 C to within 4 cells (5 at ss with the tail halved), and the second
+* searches the four cells about the first case's flip. A search whose
+* bracket end was never moved is repeated over the whole grid, or the 16
+* cells about the first case's flip, keeping an end already moved, and then
+* over 160 to 240 ps, to avoid missing a flip outside the narrow bracket.
+*
+* Each run reads the decision held by the NOR latch at 270 ps on a 1 ps
+* step, because a 2 ps step moved the flip by 0.1 ps at ss. With the tail
+* halved the decision was still open at 250 ps, so the stop stays at 270 ps
+* and an open decision is an error. The flip instant is the mean of the
+* step's zero crossings at the two ends of the final cell less the mean of
+* their clock crossings, which saves a run at the cell's middle.
 setplot const
-let early = 0
-let late = 0
-let first = 0
-let last = 0
+let cell = 0
+let origin = 0
+let low = 0
+let high = 0
+let moved_low = 0
+let moved_high = 0
 let middle = 0
+let instant = 0
 let final = 0
 let found = 0
 let tries = 0
+let wins = 0
+let flip_cell = 0
+let wide_low = 0
+let wide_high = 0
+let flip_size = 0
+let flip_origin = 0
+let in_low = 0
+let in_high = 0
+let ck_low = 0
+let ck_high = 0
 let flip = vector(2)
 let case = 0
-let wins = 0
-let tck = 0
-let tin = 0
-let stop = 0
 alterparam main = 0
 alterparam level = 0.02
 foreach previous 0.1 -0.1
   alterparam prev = $previous
-  if case = 0
-    let first = clock - 6p
-    let last = clock + 19p
-  else
-    let first = early - 7*(late - early)
-    let last = late + 8*(late - early)
-  end
   let found = 0
   let tries = 0
   while found = 0
-    let const.early = const.first
-    let const.late = const.last
-    while const.late - const.early > 0.2p
-      let const.middle = (const.early + const.late)/2
-      alterparam tstep = $&const.middle
+
+    * bracket of this try, in cells of its grid
+    if tries = 0
+      if case = 0
+        let cell = 25p/128
+        let origin = clock - 6p
+        let low = centre - 16
+        let high = centre + 16
+      else
+        let cell = flip_size
+        let origin = flip_origin
+        let low = flip_cell - 2
+        let high = flip_cell + 2
+      end
+      let moved_low = 0
+      let moved_high = 0
+    end
+
+    * the wider bracket on the same grid keeps an end that is already known
+    if tries = 1
+      let wide_low = 0
+      let wide_high = 128
+      if case = 1
+        let wide_low = flip_cell - 7
+        let wide_high = flip_cell + 9
+      end
+      if moved_low = 0
+        let low = wide_low
+      end
+      if moved_high = 0
+        let high = wide_high
+      end
+    end
+    if tries = 2
+      let cell = 80p/512
+      let origin = 160p
+      let low = 0
+      let high = 512
+      let moved_low = 0
+      let moved_high = 0
+    end
+
+    * bisection on whole cells
+    while const.high - const.low > 1
+      let const.middle = floor((const.low + const.high)/2)
+      let const.instant = const.origin + const.middle*const.cell
+      alterparam tstep = $&const.instant
       reset
       tran 1p 270p
       let const.final = length(v(q)) - 1
@@ -197,47 +280,41 @@ foreach previous 0.1 -0.1
       if abs(const.wins) < 0.5*v(vdd)[0]
         echo "error: decision not latched at the end of a bisection run"
       end
+      let half = 0.5*v(vdd)[0]
+      meas tran m.ck when v(ck)=$&half rise=2
+      let difference = v(inp) - v(inn)
+      meas tran m.in when difference=0 cross=1 td=150p
       if const.wins > 0
-        let const.early = const.middle
+        let const.low = const.middle
+        let const.moved_low = 1
+        let const.in_low = m.in
+        let const.ck_low = m.ck
       else
-        let const.late = const.middle
+        let const.high = const.middle
+        let const.moved_high = 1
+        let const.in_high = m.in
+        let const.ck_high = m.ck
       end
     end
     setplot const
-    let found = 1
-    if early = first
-      let found = 0
-    end
-    if late = last
-      let found = 0
-    end
-    if tries > 0
-      if early = 160p
+
+    let found = moved_low * moved_high
+    if tries = 2
+      if moved_low = 0
         echo "error: flip instant before its bracket"
       end
-      if late = 240p
+      if moved_high = 0
         echo "error: flip instant after its bracket"
       end
       let found = 1
     end
-    let first = 160p
-    let last = 240p
     let tries = tries + 1
   end
 
-  let const.middle = (const.early + const.late)/2
-  alterparam tstep = $&const.middle
-  let const.stop = const.middle + 30p
-  reset
-  tran 0.5p $&const.stop
-  let half = 0.5*v(vdd)[0]
-  meas tran m.ck when v(ck)=$&half rise=2
-  let difference = v(inp) - v(inn)
-  meas tran m.in when difference=0 cross=1 td=150p
-  let const.tck = m.ck
-  let const.tin = m.in
-  setplot const
-  let flip[case] = tin - tck
+  let flip_cell = low
+  let flip_size = cell
+  let flip_origin = origin
+  let flip[case] = (in_low + in_high)/2 - (ck_low + ck_high)/2
   let case = case + 1
 end
 let aperture_ps = mean(flip)*1e12
