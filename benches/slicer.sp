@@ -182,12 +182,12 @@ let const.centre = floor(1.4*resolve_ps + 9)
 *
 * The step instant lies on a grid of 128 cells over 25 ps from 6 ps before
 * the second clock edge of the resolve run. The first case searches 32 cells
-* about 1.4 resolve_ps + 9, the flip cell fitted over the corners at 0 and
-* 105 C to within 4 cells (5 at ss with the tail halved), and the second
-* searches the four cells about the first case's flip. A search whose
-* bracket end was never moved is repeated over the whole grid, or the 16
-* cells about the first case's flip, keeping an end already moved, and then
-* over 160 to 240 ps, to avoid missing a flip outside the narrow bracket.
+* about 1.4 resolve_ps + 9, from which the flip lay 3 cells below to 6 above
+* over the corners at 0 and 105 C (7 above at ss with the tail halved), and
+* the second searches the four cells about the first case's flip. A search
+* whose bracket end was never moved is repeated over the whole grid, or the
+* 16 cells about the first case's flip, keeping an end already moved, and
+* then over 160 to 240 ps, to avoid missing a flip outside the narrow bracket.
 *
 * Each run reads the decision held by the NOR latch at 270 ps on a 1 ps
 * step, because a 2 ps step moved the flip by 0.1 ps at ss. With the tail

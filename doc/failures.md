@@ -111,6 +111,21 @@ Each failure met while the blocks and benches were built is kept here with its c
   from the first, and memory read 6.33 ps where the full runs read 0.004 ps (run `build/faultdiag/n250`). The runs
   stop at 270 ps again, where every decision had latched by at least 643 mV (`build/faultdiag/n270`), and a
   decision below half the supply at the end of a bisection run now stops the deck with an error.
+- The slicer deck's sources were made behavioural pwl sources, which set no breakpoints. A B source extends its
+  last segment past its last point, so the step and the data sources, whose last points lie before the end of the
+  runs, kept ramping. At tt and 0 °C settle_small_ps read 282.14 ps against 275.41 ps and aperture_ps 7.880 ps
+  against 7.478 ps (run `build/exp/v1bug_tt0`). Every source of the deck now ends on a flat point beyond the longest run,
+  which `tests/test_slicer_deck.py` checks.
+- A 2 ps step in the slicer deck's bisection runs moved the flip instant at ss and 0 °C from 8.709 to 8.806 ps after
+  the clock edge, half a bisection cell (runs `build/exp/f1_ss` and `build/exp/f2_ss`), so the runs keep their
+  1 ps step.
+- The cheaper slicer deck's resolve run has a 0.5 ps step, which moves the second clock edge, and with it the
+  bisection grid, by up to 0.006 ps. At ff_hr and 105 °C the flip lies between 190.510 ps, where the previous grid
+  point decides high, and 190.516 ps, where the new one decides low, so both cases settle one cell (0.195 ps)
+  earlier and aperture_ps reads 4.647 ps against 4.861 ps (runs `build/exp/v0t_ffhr105` and
+  `build/exp/nt_ffhr105`). Every other figure at the ten corners and temperatures lies within 0.03 ps of the
+  previous deck's. A resolve run on the previous 0.25 ps step gives the previous edge to 0.0001 ps
+  (`build/exp/rb025`), but it costs about 5 CPU s a run more, so the 0.5 ps step was kept.
 
 ## 6 Clock lane
 
