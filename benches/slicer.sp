@@ -106,10 +106,6 @@ Xdes    q qb ck4 ck4b ck2 ck2b d0 d1 d2 d3 vdd 0 rx_des
 * ---------------------------------------------------------------------------
 * Measurements
 * ---------------------------------------------------------------------------
-* Every operating point of the deck falls back to gmin stepping, because the
-* NOR latch starts at its metastable point, so the direct attempt is skipped.
-.option noopiter
-
 .control
 * second rising edge of ck, kept for the aperture grid
 let clock = 0

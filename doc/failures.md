@@ -126,6 +126,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   `build/exp/nt_ffhr105`). Every other figure at the ten corners and temperatures lies within 0.03 ps of the
   previous deck's. A resolve run on the previous 0.25 ps step gives the previous edge to 0.0001 ps
   (`build/exp/rb025`), but it costs about 5 CPU s a run more, so the 0.5 ps step was kept.
+- Skipping the direct Newton attempt at each of the slicer deck's operating points (`.option noopiter`), which
+  always end in gmin stepping there, saved 5% of the Newton iterations at ss but raised them from 14,923 to 23,063
+  at ff and 105 °C (runs `build/exp/iter_nonoop_ss0`, `build/exp/iter_nonoop_ff105` and `build/trace/ff_105`), so
+  the option was dropped.
 
 ## 6 Clock lane
 
