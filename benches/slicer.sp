@@ -230,6 +230,12 @@ foreach previous 0.1 -0.1
         let origin = clock - 6p
         let low = centre - 16
         let high = centre + 16
+        if low < 0
+          let low = 0
+        end
+        if high > 128
+          let high = 128
+        end
       else
         let cell = flip_size
         let origin = flip_origin
