@@ -498,7 +498,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   grid, and writes only the skewed sources (both neighbours, the forwarded clock and the clock line's neighbours)
   with tanh edges. A full tt lane with those five as B pwl sources took 13,063 time points (27 a UI, against 45)
   with the figures of the clean-clone CI run to three digits (PRBS 0 of 384, 160.0 mV, 0.697 UI, 0.4581 pJ a bit,
-  build/lane_tt).
+  build/lane_tt). A B pwl keeps the slope of its last segment past its last point, so in that run those five
+  sources ran off the rails from their last edge, 29.86 to 30.11 ns, to the end of the run at 30.1 ns. The tanh
+  edges hold their last level.
 - Capacitors in place of the fourteen word-register pin loads (the pins' measured charge at tt, build/pins) saved
   nothing: 206 CPU s either way for the 4 ns run with the same 1,353 time points and the same waves upstream (xn
   and xc), because quiet devices cost little. The pin loads stay transistors.
