@@ -90,12 +90,14 @@ level (`doc/failures.md`, section 5). The row of the project's configuration tha
 (`signoff/pending`, error_slicer_agreement). The PRBS check does not use the error slicers, and the scan places the phase from the data
 slicers' errors, so the phase code does not depend on that threshold.
 
-Since the previous revision six of the eight data word registers of the lane deck are pin loads, like the error
-copies' eight, so the deck holds 1,642 FinFETs instead of 2,146. Each data rx_des keeps the full word register on
-its output 0, so every bit is compared at the slicer and at rx_des and a quarter of the bits also at a word
-register. On a 4 ns run at tt the slicer input moved by at most 0.03 mV and the clock edges by 0.12 ps, and no
-decision changed (`doc/failures.md`, section 8). The bench reports each block run, the training and the lane's
-simulated time on standard error, and ends with a table of the rows that signoff judges from it.
+The deck holds 1,642 FinFETs. Six of the eight data word registers and all eight of the error copies are pin
+loads, and each data rx_des keeps the full word register on its output 0, so every bit is compared at the slicer
+and at rx_des and a quarter of the bits also at a word register. The victim's serialiser is fed by V sources with
+20 ps ramps, whose corners share one time grid. The two data neighbours, the forwarded clock and the clock line's
+neighbours, which arrive at their own skews, are fed by sources with tanh edges of the same 10% to 90% time, which
+set no breakpoints. With ramps on those five as well, every skew added its own corners to each UI and the run took
+45 time points a UI. It now takes 27 (`doc/failures.md`, section 8). The bench reports each block run, the training
+and the lane's simulated time on standard error, and ends with a table of the rows that signoff judges from it.
 
 ### 2.2 Blocks
 

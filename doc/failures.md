@@ -130,6 +130,24 @@ Each failure met while the blocks and benches were built is kept here with its c
   always end in gmin stepping there, saved 5% of the Newton iterations at ss but raised them from 14,923 to 23,063
   at ff and 105 °C (runs `build/exp/iter_nonoop_ss0`, `build/exp/iter_nonoop_ff105` and `build/trace/ff_105`), so
   the option was dropped.
+- The -1-level rx_dac was taken further and is still not merged. Its DAC deck was split in two: the DAC alone
+  reads the string's output at all 64 codes in one transient (a DC sweep stopped at single codes, or with gmin of
+  1e-9 put code 48 at ff_hr 2.09 mV low), and the error slicer is bisected with the lane's loads at codes 0, 24
+  and 63, the other codes placed linearly in the string's output. The two decks take 52 to 63 CPU s a corner
+  against 4 to 6.5 CPU minutes, and the interpolated codes read within 1.6 mV of the nine bisected codes of the
+  previous deck. The planted slip now hangs the string's top from the replica's gate bias, which leaves a
+  monotonic transfer of 42.6 mV full scale, so every bit's DAC code pins at 63 and the model bench at tt prints
+  lock words 2,001 and exits normally. The model bench trained on its transfer at tt and ff_hr (lock words 1,618
+  and 1,613). The step cannot reach 5 mV at four corners: with equal threshold and signal devices the threshold is
+  thn − L at a gain of 1.04 to 1.07, thn cannot rise above vdd, so any monotonic 64-code DAC between L and vdd has
+  a mean step of at most (vdd − L)/63 times that gain, 3.1 mV at ss_lr, 3.7 at ss, 4.1 at tt, 4.7 at ff and 5.2 at
+  ff_hr (measured 3.08, 3.68, 4.12, 4.69 and 5.19 mV). A split reference with thp below L adds 20 to 85 mV by the
+  nmos_rvt rows of the gm/ID table, while ss_lr lacks 134 mV. A threshold pair of twice the fins refers a thn step
+  at 1.7 to 2 times, but a ratio string's step follows vdd − L, which spans 1.74 to 1 over the corners against
+  the 1.2 to 1 that 5 to 6 mV allows, and the larger pair would raise the data slicers' offset to about 14 mV (tt)
+  and 16 mV (ss) 3σ. A string fed from a current source needs about 0.1 V of the 181 mV at ss_lr. None of these
+  was built. The mismatch bench with the error slicer at its data-level code read 13.7, 14.4 and 13.1 mV 3σ at tt,
+  ss and ff, and took 31 CPU minutes.
 
 ## 6 Clock lane
 
@@ -501,6 +519,16 @@ Each failure met while the blocks and benches were built is kept here with its c
   build/lane_tt). A B pwl keeps the slope of its last segment past its last point, so in that run those five
   sources ran off the rails from their last edge, 29.86 to 30.11 ns, to the end of the run at 30.1 ns. The tanh
   edges hold their last level.
+- With the five skewed sources' tanh edges and every serialiser source a V source, the lane bench ran 480 UI at
+  every corner at the codes of the clean-clone CI run (build/h_CORNER of the cost runs, five lanes and other
+  runs sharing eight cores). Every run took 13,063 to 13,107 time points (27 a UI, against 45), no PRBS error in
+  384 bits and eye heights of 160.2, 133.1, 104.6, 147.9 and 196.1 mV (tt, ss, ss_lr, ff, ff_hr) against 160.0,
+  134.7, 104.9, 146.3 and 194.3 in the CI run. The cost was 2.85, 2.79, 2.85, 3.14 and 3.33 CPU s a bit, against
+  4.24, 3.69, 4.06, 4.49 and 4.64, still over the 2 aimed at. Nearly every step is now at the 3 ps limit or in the
+  restart after one of the serialiser's two corners a UI, so what is left is the step limit, and the serialiser
+  phase sources' breakpoints that the ff_hr lane needs. The timing margin at ss moved from 0.23 to −0.20 ps and
+  the model's margin error there from 491% to 599%, with the forwarded clock and the neighbours on tanh edges
+  in place of ramps.
 - Capacitors in place of the fourteen word-register pin loads (the pins' measured charge at tt, build/pins) saved
   nothing: 206 CPU s either way for the 4 ns run with the same 1,353 time points and the same waves upstream (xn
   and xc), because quiet devices cost little. The pin loads stay transistors.
