@@ -287,11 +287,14 @@ are those whose fix lies in the lane measurements.
      - CI on two cores cannot hold five lanes at 7 CPU s a bit, block runs made twice and the fault reruns.
      - medium
      - The lane loads the I and Q lines with one merged input stage, runs fourteen of its sixteen word registers
-       as pin loads, saves only what it measures and steps at 3 ps. The phase table comes from eight
-       interpolators in one run. Block runs are kept by content in ``build/blocks``, so the interp, model and lane
-       benches and the planted faults make each one once a corner.
+       as pin loads, saves only what it measures and steps at 3 ps. Its skewed sources have tanh edges and set
+       no breakpoints, so only the serialiser's own corners do. The phase table comes from eight interpolators in
+       one run. Block runs are kept by content in ``build/blocks``, so the interp, model and lane benches and the
+       planted faults make each one once a corner. The slicer deck bisects on a bracket placed from its resolve
+       time, 8 runs a corner and temperature against 14.
      - README cost table from the clean-clone CI run and the runs of each bench
-     - pending: the lane costs 3.7 to 4.6 CPU s a bit and CI more than 200 CPU minutes (README, section 2.5)
+     - pending: the lane costs 2.8 to 3.2 CPU s a bit and CI 220 CPU minutes, against 2 and 200 (README,
+       section 2.5)
    * - 30
      - The capture edge was chosen after lock, so a word changing inside the default edge's window corrupts
        training in 11 to 18% of starts.
@@ -411,10 +414,10 @@ read once more before any of it was built. The findings below carry their fix, t
        lane's mean clock is printed beside them, and both eye edges are compared in ps.
      - ``tests/test_agreement.py``, ``tests/test_lane_measure.py``; lane bench (``model_eye_height_error_pct``,
        ``model_timing_margin_error_pct``, ``model_early_edge_error_ps``, ``model_worst_*``) at tt and ff
-     - pending: in this revision's lanes at the worst-placed bit (``build/v/lane_CORNER``, transistors against
-       the model) the edges agree within 1.5 ps and the height within 5.1 to 15.9% at every corner, the slicers'
-       kickback at the sampling instant being outside the model; the margin row reads 0.5 to 18.7% but 491% at
-       ss, where the margin is 0.23 ps
+     - pending: in the clean-clone CI run's lanes at the worst-placed bit (``build/signoff/tercel/spec/lane/CORNER``,
+       transistors against the model) the edges agree within 1.8 ps and the height within 4.1 to 16.0% at every
+       corner, the slicers' kickback at the sampling instant being outside the model; the margin row reads 11.9 to
+       19.4% but 656% at ss, where the margin is −0.18 ps
    * - 41
      - A held phase has no room for drift, and the drift of the clock path against the data path over
        temperature was not measured.

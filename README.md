@@ -30,8 +30,8 @@ One bit is drawn below. The clock lane is shared by eight bits.
 
 This revision places each bit by an eye scan in the logic, trains the RTL on the model at every corner and runs the
 transistor lane at the codes that the RTL reached for the bit whose placement is worst. The lane and model figures
-below come from the clean-clone CI run of this revision (commit 3f59166, `.ci/run` on six cores), whose lane decisions
-and eye figures equal the earlier bench runs of the same codes (`build/v/`). Other figures come from the bench runs
+below come from the clean-clone CI run of this revision (commit 5497fb4, `.ci/run` on six cores), whose lane decisions
+and eye figures equal the bench runs of the same codes (`build/h_CORNER`) to three digits. Other figures come from the bench runs
 named with them (run folders under `build/`, not committed). They are from transistors unless marked model or
 RTL. ngspice's devices are silent in transient, so a transistor run proves no error rate beyond its bit count. The
 CI run's `signoff run` measures every row at every corner, and every row that is not met is listed with its reason
@@ -57,30 +57,30 @@ The table gives the lane bench runs of the clean-clone CI run (`build/signoff/te
 | bit run, the worst placed (RTL) | 5 | 7 | 2 | 4 | 4 | |
 | its skew against the clock (ps) | +5 | +12 | −5 | +2 | +2 | |
 | phase and DAC codes (RTL) | 20, 19 | 8, 17 | 3, 13 | 33, 17 | 22, 20 | |
-| code from the model eye's centre (ps, RTL) | −2.4 | −5.4 | +3.2 | +6.0 | −2.2 | |
+| code from the model eye's centre (ps, RTL) | −2.4 | −5.4 | +3.3 | +6.0 | −2.3 | |
 | word clocks to trained, from reset (RTL) | 1,563 | 1,568 | 1,550 | 1,570 | 1,566 | ≤ 2000 |
 | PRBS7 errors in bits through every copy | 0 of 384 | 0 of 384 | 0 of 384 | 0 of 384 | 0 of 384 | 0, 381 bits or more |
-| eye height at the slicer inputs (mV) | 160.0 | 134.7 | 104.9 | 146.3 | 194.3 | ≥ 70 |
-| eye width (UI) | 0.693 | 0.619 | 0.639 | 0.747 | 0.719 | ≥ 0.55 |
-| eye edges about the sampling instant (ps) | −21.0, +22.3 | −13.3, +25.4 | −19.2, +20.7 | −29.9, +16.7 | −22.4, +22.5 | |
-| timing margin to the nearer edge (ps) | 7.92 | 0.23 | 6.12 | 3.63 | 9.32 | |
-| eye height, model (mV) | 174.9 | 152.6 | 121.6 | 164.6 | 204.2 | |
-| timing margin, model (ps) | 8.67 | 1.38 | 6.15 | 2.95 | 9.93 | |
-| model edges against the lane's, early and late (ps) | −0.82, −0.54 | −1.14, −1.19 | −0.83, −1.44 | −1.00, −0.68 | −0.60, +0.73 | |
-| eye height and margin, model's worst case (mV, ps) | 170.2, 8.45 | 146.5, 2.51 | 115.2, 6.61 | 156.6, 2.63 | 200.9, 9.30 | |
-| model eye height error (%) | 9.3 | 13.3 | 15.9 | 12.6 | 5.1 | ≤ 20 |
-| model timing margin error (%) | 9.4 | 491 | 0.5 | 18.7 | 6.5 | ≤ 20 |
-| error samples judged | 53 | 88 | 98 | 136 | 226 | ≥ 20 |
-| error samples that disagree with the model's threshold (%) | 49.1 | 65.9 | 98.0 | 50.0 | 66.8 | ≤ 2 |
-| slicer clock edge spread (ps pk-pk) | 2.3 | 4.9 | 3.7 | 1.9 | 2.6 | |
-| energy (pJ/bit) | 0.459 | 0.348 | 0.449 | 0.626 | 0.478 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit, five lanes sharing six cores | 4.24 | 3.69 | 4.06 | 4.49 | 4.64 | |
+| eye height at the slicer inputs (mV) | 160.2 | 133.2 | 104.6 | 147.9 | 196.1 | ≥ 70 |
+| eye width (UI) | 0.696 | 0.623 | 0.642 | 0.744 | 0.711 | ≥ 0.55 |
+| eye edges about the sampling instant (ps) | −20.7, +22.9 | −12.9, +26.0 | −18.7, +21.4 | −29.3, +17.1 | −21.7, +22.7 | |
+| timing margin to the nearer edge (ps) | 7.55 | −0.18 | 5.62 | 4.04 | 8.60 | |
+| eye height, model (mV) | 175.1 | 150.8 | 121.4 | 165.1 | 204.1 | |
+| timing margin, model (ps) | 8.53 | 1.00 | 6.54 | 3.26 | 9.63 | |
+| model edges against the lane's, early and late (ps) | −0.97, −0.79 | −1.18, −1.50 | −1.11, −1.79 | −1.22, −0.78 | −1.03, +0.51 | |
+| eye height and margin, model's worst case (mV, ps) | 170.4, 8.70 | 145.9, 2.13 | 115.0, 6.96 | 157.4, 3.00 | 201.0, 9.41 | |
+| model eye height error (%) | 9.3 | 13.2 | 16.0 | 11.6 | 4.1 | ≤ 20 |
+| model timing margin error (%) | 12.9 | 656 | 16.3 | 19.4 | 11.9 | ≤ 20 |
+| error samples judged | 58 | 89 | 100 | 138 | 225 | ≥ 20 |
+| error samples that disagree with the model's threshold (%) | 51.7 | 66.3 | 98.0 | 50.0 | 67.1 | ≤ 2 |
+| slicer clock edge spread (ps pk-pk) | 2.1 | 4.8 | 3.7 | 1.8 | 2.5 | |
+| energy (pJ/bit) | 0.458 | 0.347 | 0.449 | 0.625 | 0.478 | ≤ 1.3 at tt, stretch 0.7 |
+| CPU s a simulated bit, five lanes sharing six cores | 2.85 | 2.77 | 2.83 | 3.04 | 3.18 | ≤ 2 (cost aim) |
 
 The eye rows, the PRBS rows and the height agreement are met at every corner. The margin agreement misses 20% at
-ss, where the scan places bit 7 5.4 ps early and leaves a margin of 0.23 ps, so a picosecond decides the row
-(`signoff/pending`, model_margin_agreement). The model's eye lies 5 to 16% above the lane's, because at the
+ss, where the scan places bit 7 5.4 ps early and leaves a margin of −0.18 ps, so a picosecond decides the row
+(`signoff/pending`, model_margin_agreement). The model's eye lies 4 to 16% above the lane's, because at the
 sampling instant the slicers' kickback lifts the zeros by about 20 mV, which the pulse run with its slicer clocks
-held cannot see (`doc/failures.md`, section 10). Its edges lie within 1.5 ps of the lane's at every corner.
+held cannot see (`doc/failures.md`, section 10). Its edges lie within 1.8 ps of the lane's at every corner.
 
 The error slicers disagree with the DAC deck's threshold on half or more of the judged samples at every corner.
 rx_amp's outp stays at the amplifier's output level while the DAC's threshold pair sits near 0.671 VDD, so the
@@ -107,7 +107,7 @@ transistors.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
 |---|---|---|---|---|---|---|---|
-| slicer resolve, 20 mV (ps) | 34.3 | 44.9 | 44.1 | 27.5 | 28.0 | ≤ 50 | `benches/slicer.sp` |
+| slicer resolve, 20 mV (ps) | 34.3 | 44.9 | 44.1 | 27.6 | 28.0 | ≤ 50 | `benches/slicer.sp` |
 | interpolator monotonic | 1 | 1 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
 | interpolator largest step (ps) | 3.07 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
 | interpolator deck CPU (s) | 214 | 220 | 224 | 286 | 275 | | `benches/interp.sp` |
@@ -155,8 +155,8 @@ rms of noise and 0.4 ps rms of jitter.
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
 | starts trained, of 18 | 18 | 18 | 18 | 18 | 18 | 16 or more |
-| lock words, worst start | 1,618 | 1,617 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
-| worst placement (ps) | −3.4 | −4.9 | +3.8 | +5.8 | +5.4 | |
+| lock words, worst start | 1,618 | 1,620 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
+| worst placement (ps) | −3.4 | −4.9 | +3.8 | +5.8 | +5.3 | |
 | phase table's midpoint error (ps) | +5.0 | +10.1 | −6.8 | +8.6 | +6.4 | 1 (interpolator target) |
 
 Placement is inside 3 ps plus the midpoint error at every corner, and outside 3 ps alone, because the
@@ -201,7 +201,7 @@ the lane's own victim and neighbour bits, with the lane's skews, at each of the 
 its eye height, edges and timing margin are compared with the transistor eye read at the same instants on the same
 bits (section 2.1). The worst case over every pattern is printed beside them and enters no agreement row. On the
 previous revision's clean-clone CI lanes the worst case read above the lanes' own eyes at four of five corners, so
-pattern coverage and model error could cancel. In this revision's lanes the model on the lane's bits reads 5 to 16%
+pattern coverage and model error could cancel. In this revision's lanes the model on the lane's bits reads 4 to 16%
 above the transistor eye, and its worst case lies between the two (section 2.1, `doc/failures.md`, section 10).
 
 The model bench also measures the drift of the clock path against the data path from 0 to 105 °C, from a clock-lane
@@ -209,7 +209,7 @@ run at one code and a run of the pulse deck at each temperature, and prints the 
 at its trained code (`model/tercel/drift.py`). The table gives the drift from transistor runs of those decks
 (`build/drift2_CORNER`, at code 49 at tt and code 0 elsewhere) and the model's holding margins from the model bench
 runs of the clean-clone CI run (`build/signoff/tercel/spec/model/CORNER`), which measured the drift again at the
-corner's own clock code as 2.85, 1.47, 8.82, 0.78 and 1.72 ps. The short windows were checked against longer runs
+corner's own clock code as 2.85, 1.47, 9.84, 0.78 and 1.72 ps. The short windows were checked against longer runs
 at tt only.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr |
@@ -217,11 +217,11 @@ at tt only.
 | clock path, 0 to 105 °C (ps) | +8.67 | +8.30 | +16.53 | +6.08 | +5.76 |
 | data path, 0 to 105 °C (ps) | +5.76 | +6.37 | +6.44 | +5.27 | +5.48 |
 | drift of the clock path against the data path (ps) | +2.91 | +1.92 | +10.09 | +0.81 | +0.28 |
-| smallest margin at a trained code, worst of 18 starts (ps, model) | 10.54 | 9.15 | 10.86 | 7.70 | 8.22 |
+| smallest margin at a trained code, worst of 18 starts (ps, model) | 10.60 | 9.17 | 10.83 | 7.72 | 8.25 |
 | bits whose margin holds the drift, of 8 | 8 | 8 | 8 | 8 | 8 |
 | CPU of the four runs (s) | 84 | 96 | 116 | 112 | 118 |
 
-With the eye scan every holding bit fits the drift at every corner, with 7.7 (tt), 7.7 (ss), 2.0 (ss_lr), 6.9 (ff)
+With the eye scan every holding bit fits the drift at every corner, with 7.7 (tt), 7.7 (ss), 1.0 (ss_lr), 6.9 (ff)
 and 6.5 ps (ff_hr) to spare in the model (`signoff/pending`, clock_path_drift).
 
 The model's timing margin is the distance from the sampling instant to the nearer eye edge less the timing budget
@@ -264,31 +264,33 @@ Finished block runs are kept by content in `build/blocks`, so the pulse, phase-t
 are made once a corner by whichever of the interp, model and lane benches comes first, and the planted faults reuse
 every run that their patch does not reach. The benches print each ngspice run's own CPU, the training's and
 `cpu_reused_runs`, the runs taken from the store, which add no CPU. The table gives the CPU minutes of the
-clean-clone CI run of this revision (commit 3f59166, `.ci/run` on six cores, empty HOME), where the lane benches came
+clean-clone CI run of this revision (commit 5497fb4, `.ci/run` on six cores, empty HOME), where the lane benches came
 first and made the shared runs. These are benchmarks, not timed tests, and the CPU of one run moves by up to 45%
 with the machine's load.
 
 | Part | CPU minutes a run | Runs in CI | CPU minutes in all |
 |---|---|---|---|
-| `lane`, transistor lane of 480 UI (3.69 to 4.64 CPU s a bit) | 29.5 to 37.1 | 5 | 169 |
-| `lane`, the shared block runs, the crossing run and one training | 10.4 to 11.6 | 5 | 54 |
-| `model`, drift runs and training of 18 starts, block runs reused | 1.9 to 2.2 | 5 | 10 |
+| `lane`, transistor lane of 480 UI (2.77 to 3.18 CPU s a bit) | 22.2 to 25.5 | 5 | 117 |
+| `lane`, the shared block runs, the crossing run and one training | 8.9 to 10.5 | 5 | 48 |
+| `model`, drift runs and training of 18 starts, block runs reused | 1.8 to 2.0 | 5 | 9 |
 | `interp`, phase-table run reused | under 0.1 | 5 | under 1 |
-| `logic`, cocotb cases and the reset test | 6.0 | 1 | 6 |
+| `logic`, cocotb cases and the reset test | 5.7 | 1 | 6 |
 | unit tests | 2.8 | 1 | 3 |
-| `slicer` deck, one temperature, and the three planted faults | | | about 45 |
-| the whole of `.ci/run`, user and system time | | | 288 |
+| `slicer` deck, both temperatures (bench runs `build/new`) | 0.7 to 0.9 | 5 | about 4 |
+| the three planted faults, builds and the rest | | | about 33 |
+| the whole of `.ci/run`, user and system time | | | 220 |
 
-The run took 58.8 minutes of wall time: unit tests 2.8 minutes, the spec stage of `signoff run` 48.1 minutes with 15
-of its 22 items met and every other on the pending list, and the three planted faults 7.9 minutes, all caught. The
-previous revision's clean-clone run took 437 CPU minutes. The store saved the interp deck and the repeated block
-runs (about 60 CPU minutes), six of the eight data word registers as pin loads cut the lanes from about 200 to 169
-CPU minutes, and the slicer deck's narrower aperture brackets cut its runs from 72 to 80 CPU s to 47 to 64 CPU s
-(bench runs `build/base` and `build/new`). The unit tests compare Icarus with Verilator on the three mixed starts of
-one turn, which hold every bit's offset and DAC extreme, instead of all 18 starts. The run is still 88 CPU minutes
-over the 200 aimed at, and at about 144 minutes of CPU a core it does not fit 120 minutes on two cores
-(`signoff/pending`, ci_two_cores and lane_cpu_per_bit). The lanes are what is left: breakpoints at every source
-corner set about 45 time points a UI where the 3 ps limit alone would set 21 (`doc/failures.md`, section 8).
+The run took 47.3 minutes of wall time: unit tests 2.8 minutes, the spec stage of `signoff run` 35.6 minutes with 15
+of its 22 items met and every other on the pending list, and the three planted faults 8.8 minutes, all caught. The
+previous revision's clean-clone run took 288 CPU minutes. The lane's skewed sources now have tanh edges and set no
+breakpoints, which took the lane from about 45 to 27 time points a UI and from 169 to 117 CPU minutes (section 2.1,
+`doc/failures.md`, section 8). The slicer deck bisects on a first bracket placed from its resolve time and reads
+the flip from the two ends of its cell, so each corner and temperature takes 8 runs and 3,754 time points instead
+of 14 and about 8,800, and the five corners took 256 CPU s against 628 in bench runs (`build/new`, `build/base`).
+The aperture deck's runs take 2 ps steps, which moved the aperture by 0.05 ps or less. The lane at 2.8 to 3.2 CPU s a
+bit and the run at 220 CPU minutes are still over the 2 and 200 aimed at. Almost every lane step now lies at the
+3 ps limit or in the restart after one of the serialiser's two corners a UI, and those corners stay because without
+them the ff_hr lane stopped at 2.73 ns (`signoff/pending`, lane_cpu_per_bit and ci_two_cores).
 
 ## 3 Tools
 
