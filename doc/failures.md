@@ -529,6 +529,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   phase sources' breakpoints that the ff_hr lane needs. The timing margin at ss moved from 0.23 to −0.20 ps and
   the model's margin error there from 491% to 599%, with the forwarded clock and the neighbours on tanh edges
   in place of ramps.
+- On that deck a 3.5 ps step limit cut a 4 ns run at the lane codes by 11% of the time points and 7% of the Newton
+  iterations at tt (1,555 against 1,747 points, 6,714 against 7,229 iterations) and by 10% and 7% at ff_hr, and the
+  transient by 7 to 9% of its CPU (build/exp/st_tt_3, st_tt_3.5, st_ff_hr_3 and st_ff_hr_3.5). Each Newton
+  iteration took about 23 ms, so the lane is set by about 3.5 iterations at each of 27 points a UI, and a longer
+  limit alone cannot bring it to 2 CPU s a bit. The limit stays at 3 ps.
 - Capacitors in place of the fourteen word-register pin loads (the pins' measured charge at tt, build/pins) saved
   nothing: 206 CPU s either way for the 4 ns run with the same 1,353 time points and the same waves upstream (xn
   and xc), because quiet devices cost little. The pin loads stay transistors.
