@@ -520,14 +520,15 @@ Each failure met while the blocks and benches were built is kept here with its c
   sources ran off the rails from their last edge, 29.86 to 30.11 ns, to the end of the run at 30.1 ns. The tanh
   edges hold their last level.
 - With the five skewed sources' tanh edges and every serialiser source a V source, the lane bench ran 480 UI at
-  every corner at the codes of the clean-clone CI run (build/h_CORNER of the cost runs, five lanes and other
+  every corner at the codes of the previous clean-clone CI run (build/h_CORNER of the cost runs, five lanes and other
   runs sharing eight cores). Every run took 13,063 to 13,107 time points (27 a UI, against 45), no PRBS error in
   384 bits and eye heights of 160.2, 133.1, 104.6, 147.9 and 196.1 mV (tt, ss, ss_lr, ff, ff_hr) against 160.0,
-  134.7, 104.9, 146.3 and 194.3 in the CI run. The cost was 2.85, 2.79, 2.85, 3.14 and 3.33 CPU s a bit, against
-  4.24, 3.69, 4.06, 4.49 and 4.64, still over the 2 aimed at. Nearly every step is now at the 3 ps limit or in the
+  134.7, 104.9, 146.3 and 194.3 in that CI run. The cost was 2.85, 2.79, 2.85, 3.14 and 3.33 CPU s a bit, against
+  4.24, 3.69, 4.06, 4.49 and 4.64, still over the 2 aimed at, and the clean-clone CI run of this deck read 2.77 to
+  3.18. Nearly every step is now at the 3 ps limit or in the
   restart after one of the serialiser's two corners a UI, so what is left is the step limit, and the serialiser
   phase sources' breakpoints that the ff_hr lane needs. The timing margin at ss moved from 0.23 to −0.20 ps and
-  the model's margin error there from 491% to 599%, with the forwarded clock and the neighbours on tanh edges
+  the model's margin error there from 491% to 599% (−0.18 ps and 656% in the CI run of this deck), with the forwarded clock and the neighbours on tanh edges
   in place of ramps.
 - On that deck a 3.5 ps step limit cut a 4 ns run at the lane codes by 11% of the time points and 7% of the Newton
   iterations at tt (1,555 against 1,747 points, 6,714 against 7,229 iterations) and by 10% and 7% at ff_hr, and the
