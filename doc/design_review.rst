@@ -293,8 +293,8 @@ are those whose fix lies in the lane measurements.
        planted faults make each one once a corner. The slicer deck bisects on a bracket placed from its resolve
        time, 8 runs a corner and temperature against 14.
      - README cost table from the clean-clone CI run and the runs of each bench
-     - pending: the lane costs 2.8 to 3.2 CPU s a bit and CI 220 CPU minutes, against 2 and 200 (README,
-       section 2.5)
+     - pending: CI fits two cores in 115.8 minutes, but the lane costs 2.8 to 3.2 CPU s a bit and CI 211 to
+       220 CPU minutes, against 2 and 200 (README, section 2.5)
    * - 30
      - The capture edge was chosen after lock, so a word changing inside the default edge's window corrupts
        training in 11 to 18% of starts.

@@ -281,14 +281,17 @@ with the machine's load.
 | the whole of `.ci/run`, user and system time | | | 220 |
 
 The run took 47.3 minutes of wall time: unit tests 2.8 minutes, the spec stage of `signoff run` 35.6 minutes with 15
-of its 22 items met and every other on the pending list, and the three planted faults 8.8 minutes, all caught. The
+of its 22 items met and every other on the pending list, and the three planted faults 8.8 minutes, all caught. A
+second clean-clone run of the same commit, pinned to two cores beside it, ended the same way in 115.8 minutes and 211
+CPU minutes (unit tests 2.9, spec stage 94.5, faults 18.3), so CI fits 120 minutes on two cores with 4 minutes to
+spare. The
 previous revision's clean-clone run took 288 CPU minutes. The lane's skewed sources now have tanh edges and set no
 breakpoints, which took the lane from about 45 to 27 time points a UI and from 169 to 117 CPU minutes (section 2.1,
 `doc/failures.md`, section 8). The slicer deck bisects on a first bracket placed from its resolve time and reads
 the flip from the two ends of its cell, so each corner and temperature takes 8 runs and 3,754 time points instead
 of 14 and about 8,800, and the five corners took 256 CPU s against 628 in bench runs (`build/new`, `build/base`).
 The aperture deck's runs take 2 ps steps, which moved the aperture by 0.05 ps or less. The lane at 2.8 to 3.2 CPU s a
-bit and the run at 220 CPU minutes are still over the 2 and 200 aimed at. Almost every lane step now lies at the
+bit and the run at 211 to 220 CPU minutes are still over the 2 and 200 aimed at. Almost every lane step now lies at the
 3 ps limit or in the restart after one of the serialiser's two corners a UI, and those corners stay because without
 them the ff_hr lane stopped at 2.73 ns (`signoff/pending`, lane_cpu_per_bit and ci_two_cores).
 
