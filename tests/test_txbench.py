@@ -56,17 +56,22 @@ def test_smooth_clock_crosses_where_the_pulse_does():
     assert wave(100e-12 + 8e-12) == pytest.approx(0.63, abs=1e-3)
 
 
-def test_smooth_data_holds_each_word():
+def test_smooth_source_holds_each_level():
     values = [1, 1, 0, 0, 1]
-    stepped = txbench.data_pwl("d00", "d00_src", values, 50e-12)
-    smooth = txbench.data_pwl("d00", "d00_src", values, 50e-12, breakpoints=False)
-    assert stepped.startswith("Vd00 ") and smooth.startswith("Bd00 ")
-    wave = smooth_wave(smooth, vdd=0.7)
-    # changes centred on 50 ps + n frames of 500 ps
+    centres = [50e-12 + n * 500e-12 for n in range(len(values))]
+    line = txbench.smooth_source("d00", "d00_src", True, txbench.ramp_edges(values, centres), "{vdd}")
+    assert line.startswith("Bd00 ")
+    wave = smooth_wave(line, vdd=0.7)
+    # level n held from its change at centres[n] for 500 ps
     for n, level in enumerate(values):
-        assert wave(50e-12 + n * 500e-12 + 250e-12) == pytest.approx(0.7 * level, abs=1e-6)
+        assert wave(centres[n] + 250e-12) == pytest.approx(0.7 * level, abs=1e-6)
     assert wave(1050e-12) == pytest.approx(0.35, abs=1e-6)
     assert wave(2050e-12) == pytest.approx(0.35, abs=1e-6)
+
+
+def test_data_words_are_ramps():
+    line = txbench.data_pwl("d00", "d00_src", [0, 1], 50e-12)
+    assert line == "Vd00       d00_src  0  pwl(0.00p 0 540.00p 0 560.00p {vdd})"
 
 
 def test_ramp_source_keeps_its_corners():

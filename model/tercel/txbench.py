@@ -102,35 +102,33 @@ def ramp_points(values, centres, high):
     return points
 
 
-def data_pwl(name, node, values, change, breakpoints=True):
+def data_pwl(name, node, values, change):
     """EDGE-long ramps centred on change + n*FRAME, word n held for one frame."""
     centres = [change + n * FRAME for n in range(len(values))]
-    if breakpoints:
-        return pwl_source(name, node, ramp_points(values, centres, "{vdd}"))
-    return smooth_source(name, node, bool(values[0]), ramp_edges(values, centres), "{vdd}")
+    return pwl_source(name, node, ramp_points(values, centres, "{vdd}"))
 
 
 def ps(value):
     return f"{value * 1e12:.2f}p"
 
 
-def source_block(bits, stop=None):
-    """Sources of the serialiser; with stop, behavioural sources up to stop that set no breakpoints."""
-    breakpoints = stop is None
+def source_block(bits):
+    """Sources of the serialiser. They keep their corners as breakpoints: without them the ff_hr lane and the
+    pulse and crossing runs stopped in the p0 source buffer (timestep too small)."""
     lines = [BEGIN]
     lines.append("")
     lines.append("* quarter-rate phases")
     for i in range(4):
-        lines.append(clock_pulse(f"p{i}", f"p{i}_src", p_rise(i), 4 * UI, stop=stop))
+        lines.append(clock_pulse(f"p{i}", f"p{i}_src", p_rise(i), 4 * UI))
     lines.append("")
     lines.append("* 2 GHz clock pairs")
     for mux in range(4):
-        lines.append(clock_pulse(f"ck{mux}", f"ck{mux}_src", ck_rise(mux), 8 * UI, stop=stop))
-        lines.append(clock_pulse(f"ckb{mux}", f"ckb{mux}_src", ck_rise(mux) + 4 * UI, 8 * UI, stop=stop))
+        lines.append(clock_pulse(f"ck{mux}", f"ck{mux}_src", ck_rise(mux), 8 * UI))
+        lines.append(clock_pulse(f"ckb{mux}", f"ckb{mux}_src", ck_rise(mux) + 4 * UI, 8 * UI))
     lines.append("")
     lines.append("* data words")
     for (mux, j), values in streams(bits).items():
-        lines.append(data_pwl(f"d{mux}{j}", f"d{mux}{j}_src", values, word_change(mux), breakpoints=breakpoints))
+        lines.append(data_pwl(f"d{mux}{j}", f"d{mux}{j}_src", values, word_change(mux)))
     lines.append("")
     lines.append(END)
     return lines
