@@ -84,17 +84,26 @@ def read_misses(path=MISSES):
 # Placement against each case's eye
 # ---------------------------------------------------------------------------
 def check_start(start, eyes_of):
-    """Distance of every live bit's final code from its eye's centre, against 3 ps plus the midpoint error.
+    """Distance of every live bit's final code from its eye's centre, against 3 ps plus the midpoint error at the
+    open-run lengths that the start's scan found.
 
     A drift case is judged with the clock delay it ends at. The figures are added to the start, and the start
-    passes when every live bit is inside the limit."""
+    passes when every live bit is inside the limit. A start whose scan passed no bit has no limit and fails."""
     path = start["case_path"]
     case = link.load(path)
     seeds = [0 if dead else seed for dead, seed in zip(start.get("dead", [0] * link.BITS), train.SEEDS)]
     key = (path, tuple(seeds))
     if key not in eyes_of:
-        eyes_of[key] = (placement.case_eyes(case, seeds), placement.midpoint_error(case["phase_s"], case["ui_s"]))
-    eyes, midpoint = eyes_of[key]
+        eyes_of[key] = placement.case_eyes(case, seeds)
+    eyes = eyes_of[key]
+    lengths = sorted({start["open_codes"][bit] for bit in range(link.BITS)
+                      if seeds[bit] and start["scan_passed"][bit]})
+    start["scan_run_codes"] = lengths
+    if not lengths:
+        start["from_centre_ps"] = [None] * link.BITS
+        start["placed"] = False
+        return False
+    midpoint = placement.midpoint_error(case["phase_s"], case["ui_s"], lengths)
     limit = PLACEMENT_LIMIT_S + abs(midpoint)
     distances = []
     for bit in range(link.BITS):
@@ -144,6 +153,15 @@ def figures(results, unknown, misses=None):
               if "placement_limit_ps" in start]
     if limits:
         found["placement_limit_min_ps"] = min(limits)
+    lengths = [length for name in PLACED for start in results[name]["starts"]
+               for length in start.get("scan_run_codes", [])]
+    if lengths:
+        found["scan_run_codes_min"] = min(lengths)
+        found["scan_run_codes_max"] = max(lengths)
+    midpoints = [start["midpoint_error_ps"] for name in PLACED for start in results[name]["starts"]
+                 if "midpoint_error_ps" in start]
+    if midpoints:
+        found["midpoint_error_worst_ps"] = max(midpoints, key=abs)
 
     # training figures of the starts that should lock
     starts = results["extreme_starts"]["starts"]
@@ -173,9 +191,12 @@ def report(results):
     for name, result in results.items():
         for start in result["starts"]:
             placed = ""
-            if "from_centre_ps" in start:
+            if "placement_limit_ps" in start:
                 values = " ".join("dead" if value is None else f"{value:+.1f}" for value in start["from_centre_ps"])
-                placed = f" from_centre_ps [{values}] limit {start['placement_limit_ps']:.1f}"
+                placed = (f" runs {start['scan_run_codes']} midpoint_error_ps {start['midpoint_error_ps']:+.1f}"
+                          f" from_centre_ps [{values}] limit {start['placement_limit_ps']:.1f}")
+            elif "scan_run_codes" in start:
+                placed = " no open run, so no placement limit"
             print(f"# {name} {start['name']}: lock_words {start['lock_words']} trained {int(start['trained'])} "
                   f"train_fail {int(start['train_fail'])} phase {start['phase']} dac {start['dac']} "
                   f"scan {start.get('scan_passed')} track {start.get('tracking')} "

@@ -115,9 +115,16 @@ def train(case_path, folder, phases, results, simulator="verilator"):
     outcomes = trainer.run(case_path, starts, folder, simulator_name=simulator)
     figures = {"training_starts": len(outcomes),
                "lock_words": max(outcome["lock_words"] for outcome in outcomes)}
-    midpoint = placement.midpoint_error(phases, UI)
-    figures["phase_midpoint_error_ps"] = midpoint * 1e12
-    figures["placement_limit_ps"] = PLACEMENT_LIMIT_PS + abs(midpoint) * 1e12
+
+    # midpoint error at the open-run lengths that the scan found, over every start and bit that passed it
+    lengths = sorted({outcome["open_codes"][bit] for outcome in outcomes for bit in range(link.BITS)
+                      if outcome["scan_passed"][bit]})
+    if lengths:
+        midpoint = placement.midpoint_error(phases, UI, lengths)
+        figures["scan_run_codes_min"] = lengths[0]
+        figures["scan_run_codes_max"] = lengths[-1]
+        figures["phase_midpoint_error_ps"] = midpoint * 1e12
+        figures["placement_limit_ps"] = PLACEMENT_LIMIT_PS + abs(midpoint) * 1e12
 
     # codes of the first start that trained, dither and distance from the centre over every start that trained
     trained = [outcome for outcome in outcomes if outcome["trained"]]
@@ -152,15 +159,22 @@ def train(case_path, folder, phases, results, simulator="verilator"):
 
 
 def case_results(case):
-    """Lock and eye of every bit from a case's own pulse responses, for training from a stored case."""
+    """Lock and eye of every bit from a case's own pulse responses, each bit with its own offset and skew.
+
+    The pulse model takes one set of responses for the eight bits, so a case whose bits' responses differ is
+    refused."""
     entry = case["bits"][0]
+    same = all(bit["t0_s"] == entry["t0_s"] and all(np.array_equal(bit[name], entry[name]) for name in
+                                                    ("pulse_v", "asym_v", "xtalk_a_v", "xtalk_b_v"))
+               for bit in case["bits"])
+    if not same:
+        raise BenchError("the case's bits differ in time origin or responses, which the pulse model does not take")
     time = entry["t0_s"] + case["dt_s"] * np.arange(entry["pulse_v"].size)
-    if any(bit["t0_s"] != entry["t0_s"] or bit["offset_v"] != entry["offset_v"] for bit in case["bits"]):
-        raise BenchError("the case's bits differ in time origin or offset, which the pulse model does not take")
-    channel = lanemodel.Channel(time, entry["pulse_v"], entry["asym_v"], entry["xtalk_a_v"], entry["xtalk_b_v"],
-                                entry["offset_v"])
+    channel = lanemodel.Channel(time, entry["pulse_v"], entry["asym_v"], entry["xtalk_a_v"], entry["xtalk_b_v"])
     skews = [bit["skew_s"] for bit in case["bits"]]
-    return lanemodel.analyse(channel, case["phase_s"], case["dac_v"], case["duty_error_s"], skews=skews)
+    offsets = [bit["offset_v"] for bit in case["bits"]]
+    return lanemodel.analyse(channel, case["phase_s"], case["dac_v"], case["duty_error_s"], skews=skews,
+                             offsets=offsets)
 
 
 def train_case(path, folder, simulator):

@@ -32,14 +32,14 @@ module tercel_mm_pd (
     end
 
     // votes of one word
-    // Pattern 110 gives e[k] and pattern 011 gives its inverse, both read as sign(h(+1) - h(-1)), so a positive sum
-    // asks for a later sample.
+    // The error slicer sits at the -1 level, so only d[k] = 0 carries a valid error sample. Pattern 100 gives e[k]
+    // and pattern 001 gives its inverse, both read as sign(h(+1) - h(-1)), so a positive sum asks for a later sample.
     logic [31:0]       centre;
     logic [31:0]       earlier;
     logic [31:0]       later;
     logic [31:0]       centre_err;
-    logic [31:0]       pattern_110;
-    logic [31:0]       pattern_011;
+    logic [31:0]       pattern_100;
+    logic [31:0]       pattern_001;
     logic [31:0]       mm_up;
     logic [31:0]       mm_down;
     logic signed [6:0] word_sum;
@@ -48,10 +48,10 @@ module tercel_mm_pd (
     assign earlier     = {data_word[29:0], data_before};
     assign later       = data_word;
     assign centre_err  = {err_word[30:0], err_before};
-    assign pattern_110 = centre & earlier & ~later;
-    assign pattern_011 = centre & ~earlier & later;
-    assign mm_up       = (pattern_110 & centre_err) | (pattern_011 & ~centre_err);
-    assign mm_down     = (pattern_110 & ~centre_err) | (pattern_011 & centre_err);
+    assign pattern_100 = ~centre & earlier & ~later;
+    assign pattern_001 = ~centre & ~earlier & later;
+    assign mm_up       = (pattern_100 & centre_err) | (pattern_001 & ~centre_err);
+    assign mm_down     = (pattern_100 & ~centre_err) | (pattern_001 & centre_err);
     assign word_sum    = $signed({1'b0, 6'($countones(mm_up))}) - $signed({1'b0, 6'($countones(mm_down))});
 
     // loop update every 8 words

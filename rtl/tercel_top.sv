@@ -74,7 +74,7 @@ module tercel_top (
     logic [79:0]        centre_votes;
     logic [111:0]       slopes;
     logic [47:0]        phase_codes;
-    logic [47:0]        ones;
+    logic [47:0]        zeros;
     logic [7:0]         word_bad;
     logic [255:0]       errors;
 
@@ -89,7 +89,7 @@ module tercel_top (
     );
 
     tercel_train sequencer (
-        .wclk, .rst_n, .start, .lock_start, .clock_seen, .arrived, .passed, .phase_codes, .dac_codes (dac_code), .ones,
+        .wclk, .rst_n, .start, .lock_start, .clock_seen, .arrived, .passed, .phase_codes, .dac_codes (dac_code), .zeros,
         .word_bad, .word_clock_timeout, .lock_timeout, .check_words, .check_timeout, .settle_words, .count_words,
         .state, .failed_state, .trained, .train_fail, .choose, .placing, .place_kind, .scan_index,
         .sweep_offset, .scan_count, .scan_done, .scan_first, .scan_wrap, .sweep_count, .sweep_done, .sweep_end,
@@ -165,7 +165,7 @@ module tercel_top (
             .wclk, .rst_n, .data_word, .err_word, .frame_word, .load (slice_start[b]),
             .start_code (start_dac[6 * b +: 6]),
             .search_begin (search_begin && passed[b]), .search_count, .search_step (search_step && passed[b]),
-            .enable (level_enable && passed[b]), .code (dac_code[6 * b +: 6]), .ones (ones[6 * b +: 6])
+            .enable (level_enable && passed[b]), .code (dac_code[6 * b +: 6]), .zeros (zeros[6 * b +: 6])
         );
     end
 

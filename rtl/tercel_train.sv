@@ -11,7 +11,7 @@ module tercel_train (
     input  logic [7:0]   passed,
     input  logic [47:0]  phase_codes,
     input  logic [47:0]  dac_codes,
-    input  logic [47:0]  ones,
+    input  logic [47:0]  zeros,
     input  logic [7:0]   word_bad,
     input  logic [15:0]  word_clock_timeout,
     input  logic [23:0]  lock_timeout,
@@ -307,7 +307,7 @@ module tercel_train (
         // because a level still on its way leaves the phase votes cancelling and the phase code still.
         assign steady       = (high_next - low_next <= 6'sd2) && (dac_high_next - dac_low_next <= 6'sd2)
                            && dac != 6'd0 && dac != 6'd63;
-        assign samples_next = (samples >= 10'(LOCK_SAMPLES)) ? samples : samples + {4'd0, ones[6 * b +: 6]};
+        assign samples_next = (samples >= 10'(LOCK_SAMPLES)) ? samples : samples + {4'd0, zeros[6 * b +: 6]};
 
         always_ff @(posedge wclk or negedge rst_n) begin
             if (!rst_n) begin
@@ -343,7 +343,7 @@ module tercel_train (
                     dac_low       <= '0;
                     dac_high      <= '0;
                     window        <= 6'd1;
-                    samples       <= {4'd0, ones[6 * b +: 6]};
+                    samples       <= {4'd0, zeros[6 * b +: 6]};
                 end else if (window == 6'(LOCK_WINDOW - 1)) begin
                     if (samples_next >= 10'(LOCK_SAMPLES))
                         locked[b] <= 1'b1;

@@ -33,10 +33,11 @@ module smoke_tb;
     // ---------------------------------------------------------------------------
     // Toy channel
     // ---------------------------------------------------------------------------
-    // The 64 codes span two UIs, so the eye repeats every 32 codes. The level of a one peaks at code 20 + b (or
+    // The 64 codes span two UIs, so the eye repeats every 32 codes. The level of a zero peaks at code 20 + b (or
     // +peak=N plus b) and 32 codes later, and falls one DAC step a code. Further than 10 codes from a peak the eye is
     // shut and every decision is random. The previous and next bits add ISI that tilts towards the previous one on
-    // the early side, and a random step of noise is added.
+    // the early side, and a random step of noise is added. The error slicer sits at the -1 level and reads 1 for
+    // every one, as on the lane.
     function automatic int phase_code(input logic [15:0] therm, input logic [1:0] sign);
         int count;
         count = $countones(therm);
@@ -80,9 +81,9 @@ module smoke_tb;
         tilt  = tilt > 2 ? 2 : (tilt < -2 ? -2 : tilt);
         bits  = {1'b0, stream[38:7], last_bit[b], 6'd0};
         for (int k = 0; k < 32; k++) begin
-            sample = level + (bits[k + 6] ? tilt : -tilt) + (bits[k + 8] ? -tilt : tilt) + ($urandom(noise_seed) % 3) - 1;
+            sample = level + (bits[k + 6] ? -tilt : tilt) + (bits[k + 8] ? tilt : -tilt) + ($urandom(noise_seed) % 3) - 1;
             rx_data[32 * b + k] = (level < 30 ? 1'($urandom(noise_seed) % 2) : stream[k + 7]) && !stuck_low[b];
-            rx_err[32 * b + k]  = rx_data[32 * b + k] && sample > int'(dac_code[6 * b +: 6]);
+            rx_err[32 * b + k]  = rx_data[32 * b + k] || sample < int'(dac_code[6 * b +: 6]);
         end
         last_bit[b] = stream[38];
     endtask

@@ -138,6 +138,13 @@ def test_data_level_adds_offset_and_asymmetry():
     assert lanemodel.data_level(channel(asymmetry=0.02), UI) == pytest.approx(1.02 + 0.0, abs=1e-3)
 
 
+def test_zero_level_takes_offset_and_asymmetry_off_the_cursor():
+    assert lanemodel.zero_level(channel(), UI) == pytest.approx(1.0)
+    assert lanemodel.zero_level(channel(offset=0.01), UI) == pytest.approx(0.99)
+    assert lanemodel.zero_level(channel(asymmetry=0.02), UI) == pytest.approx(0.98, abs=1e-3)
+    assert lanemodel.zero_level(channel(offset=-0.01), UI) == pytest.approx(1.01)
+
+
 def test_analyse_gives_eight_bits_in_skew_order():
     phases = np.arange(64) * 2 * UI / 64
     results = lanemodel.analyse(channel(), phases, np.arange(64) * 0.02, duty_error=0.0)

@@ -66,13 +66,16 @@ def test_single_cursor_gives_plus_minus_h0():
     assert np.array_equal(data, np.array([stream[:32] for stream in sent]))
 
 
-def test_error_decision_against_dac_threshold():
+def test_error_decision_against_the_minus_one_level():
+    # a zero reads -100 mV: beyond -98 mV (code 49) it reads 0, inside -102 mV (code 51) it reads 1, and a one
+    # reads 1 at both, which a threshold at +T would not give at code 51
     sampler = link.Link(make_case(), streams())
     sampler.start([0] * 8)
-    _, above, _ = sampler.word(0, [0] * 8, [49] * 8)
-    _, below, _ = sampler.word(0, [0] * 8, [51] * 8)
-    ones = np.array([stream[:32] for stream in streams()]) == 1
-    assert np.all(above[ones] == 1) and np.all(below == 0)
+    _, small, _ = sampler.word(0, [0] * 8, [49] * 8)
+    _, large, _ = sampler.word(0, [0] * 8, [51] * 8)
+    zeros = np.array([stream[:32] for stream in streams()]) == 0
+    assert np.all(small[zeros] == 0) and np.all(large[zeros] == 1)
+    assert np.all(small[~zeros] == 1) and np.all(large[~zeros] == 1)
 
 
 def test_off_cursor_code_reads_nothing():

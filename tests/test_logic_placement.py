@@ -48,16 +48,43 @@ def test_slip_trains_clean_but_fails_placement(slipped):
     assert max(abs(value) for value in slipped["from_centre_ps"]) > slipped["placement_limit_ps"]
 
 
+# scanned codes and open runs of the tt case's bits
+CENTRED = [25, 28, 30, 32, 33, 2, 3, 4]
+RUNS    = [27, 27, 27, 29, 29, 29, 29, 30]
+
+
+def scanned(phase=CENTRED, **extra):
+    return {"case_path": str(CASE), "phase": list(phase), "open_codes": list(RUNS), "scan_passed": [1] * 8,
+            **extra}
+
+
 def test_centred_start_passes_and_a_shifted_one_fails():
-    # the same check on codes moved by hand: the scanned codes of the tt case, then four codes later
-    centred = {"case_path": str(CASE), "phase": [25, 28, 30, 32, 33, 2, 3, 4]}
+    # the same check on codes moved by hand: the scanned codes of the tt case, then six codes later
+    centred = scanned()
     assert bench().check_start(centred, {})
-    late = dict(centred, phase=[(code + 6) % 64 for code in centred["phase"]])
+    assert centred["scan_run_codes"] == [27, 29, 30]
+    late = scanned([(code + 6) % 64 for code in CENTRED])
     assert not bench().check_start(late, {})
 
 
+def test_limit_is_taken_at_the_run_lengths_found():
+    from tercel import placement
+    start = scanned()
+    bench().check_start(start, {})
+    phases = link.load(CASE)["phase_s"]
+    expected = placement.midpoint_error(phases, 62.5e-12, [27, 29, 30])
+    assert start["midpoint_error_ps"] == pytest.approx(expected * 1e12, abs=1e-9)
+    assert start["placement_limit_ps"] == pytest.approx(3.0 + abs(expected) * 1e12, abs=1e-9)
+
+
+def test_start_with_no_open_run_has_no_limit_and_fails():
+    start = scanned(scan_passed=[0] * 8)
+    assert not bench().check_start(start, {})
+    assert start["scan_run_codes"] == [] and "placement_limit_ps" not in start
+
+
 def test_dead_bits_are_left_out_and_a_missing_case_fails(tmp_path):
-    start = {"case_path": str(CASE), "phase": [25, 28, 30, 32, 33, 2, 3, 4], "dead": [0, 0, 1, 0, 0, 1, 0, 0]}
+    start = scanned(dead=[0, 0, 1, 0, 0, 1, 0, 0])
     assert bench().check_start(start, {})
     assert start["from_centre_ps"][2] is None and start["from_centre_ps"][5] is None
     with pytest.raises(OSError):

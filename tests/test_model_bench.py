@@ -122,16 +122,17 @@ def test_missing_or_garbled_table_stops_the_bench(tmp_path):
     assert not (tmp_path / "pulse").exists()
 
 
-def outcome(lock_words, trained, phase, dither):
+def outcome(lock_words, trained, phase, dither, runs=26):
     return {"lock_words": lock_words, "trained": trained, "phase": [phase] * 8, "dac": [20] * 8,
-            "dither": [dither] * 8, "mean_code": [phase + 0.5] * 8, "tracking": [0] * 8, "vote_slope": [-40] * 8}
+            "dither": [dither] * 8, "mean_code": [phase + 0.5] * 8, "tracking": [0] * 8, "vote_slope": [-40] * 8,
+            "open_codes": [runs] * 8, "scan_passed": [1 if trained else 0] * 8}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, order):
     from tercel import link, placement, train as trainer
     found = bench()
-    outcomes = [outcome(300, True, 10, 1), outcome(2001, False, 40, 0), outcome(900, True, 12, 3)][::order]
+    outcomes = [outcome(300, True, 10, 1, 25), outcome(2001, False, 40, 0, 5), outcome(900, True, 12, 3, 33)][::order]
     monkeypatch.setattr(link, "load", lambda path: {})
     curve = np.tile(np.arange(-4.0, 5.0), (8, 1))
     monkeypatch.setattr(placement, "vote_curve", lambda case, codes, dacs, seeds: curve)
@@ -151,6 +152,8 @@ def test_training_prints_the_worst_start_in_either_order(monkeypatch, tmp_path, 
     # a linear table has no midpoint error, so the limit is the bare 3 ps
     assert figures["phase_midpoint_error_ps"] == pytest.approx(0.0, abs=1e-6)
     assert figures["placement_limit_ps"] == pytest.approx(3.0, abs=1e-6)
+    # the start that failed its scans gives no run length
+    assert (figures["scan_run_codes_min"], figures["scan_run_codes_max"]) == (25, 33)
     assert figures["bit0_mm_votes_-4"] == -4 and figures["bit0_mm_votes_+4"] == 4
     assert figures["bit0_mm_vote_slope"] == pytest.approx(60.0)
     assert figures["trained_bit0_rtl_vote_slope"] == -40
@@ -165,6 +168,33 @@ def test_stored_case_gives_open_eyes_around_the_lock():
         assert result.eye.is_open
         assert result.eye.early < result.lock < result.eye.late
         assert 0.3 * UI < result.eye.width < UI
+
+
+def test_bench_case_with_its_own_offsets_is_measured():
+    # the model bench's cases give each bit its own static offset, and a bit's offset moves its zero level
+    from tercel import link
+    case = link.load(ROOT / "tests" / "cases" / "model_bench_tt.json")
+    offsets = [bit["offset_v"] for bit in case["bits"]]
+    assert len(set(offsets)) > 1
+    results = bench().case_results(case)
+    assert all(result.eye.is_open for result in results)
+    stored = {name: value for name, value in case.items() if name not in link.DERIVED}
+    same = bench().case_results(link.validate({**stored, "bits": [dict(bit, offset_v=offsets[0])
+                                                                  for bit in case["bits"]]}))
+    margins = [result.voltage_margin for result in results]
+    assert margins != [result.voltage_margin for result in same]
+    assert margins[0] == pytest.approx(same[0].voltage_margin, abs=1e-12)
+
+
+def test_case_whose_bits_differ_in_response_is_refused():
+    from tercel import link
+    case = link.load(ROOT / "tests" / "cases" / "model_tt.json")
+    bits = [dict(bit) for bit in case["bits"]]
+    bits[3]["pulse_v"] = bits[3]["pulse_v"] * 0.9
+    changed = {name: value for name, value in case.items() if name not in link.DERIVED}
+    found = bench()
+    with pytest.raises(found.BenchError):
+        found.case_results(link.validate({**changed, "bits": bits}))
 
 
 def test_missing_case_file_fails(tmp_path):

@@ -148,7 +148,7 @@ def linear_table():
 
 
 def test_linear_table_has_no_midpoint_error():
-    assert placement.midpoint_error(linear_table(), UI) == pytest.approx(0.0, abs=1e-16)
+    assert placement.midpoint_error(linear_table(), UI, [21, 28]) == pytest.approx(0.0, abs=1e-16)
 
 
 @pytest.mark.parametrize("bump", [2e-12, -2e-12])
@@ -157,29 +157,52 @@ def test_bumped_code_gives_its_bump_as_the_worst(bump):
     # where it errs by half of it against the opposite sign
     table = linear_table()
     table[30] += bump
-    assert placement.midpoint_error(table, UI) == pytest.approx(bump, abs=1e-16)
+    assert placement.midpoint_error(table, UI, [27]) == pytest.approx(bump, abs=1e-16)
 
 
-def test_midpoint_error_refuses_a_garbled_table():
+def sine_table(amplitude):
+    return [code * 2 * UI / 64 + amplitude * np.sin(2 * np.pi * code / 64) for code in range(64)]
+
+
+@pytest.mark.parametrize("lengths, expected", [([21], 2e-12 * (1 - np.cos(2 * np.pi * 10 / 64))),
+                                               ([31], 2e-12 * (1 - np.cos(2 * np.pi * 15 / 64))),
+                                               ([21, 31], 2e-12 * (1 - np.cos(2 * np.pi * 15 / 64))),
+                                               ([31, 21], 2e-12 * (1 - np.cos(2 * np.pi * 15 / 64)))])
+def test_midpoint_error_is_taken_at_the_run_lengths_given(lengths, expected):
+    # a sine of 2 ps over the circle errs by A (1 - cos(2 pi n / 64)) at a run of 2n + 1 codes, about twice as much
+    # at 31 codes as at 21
+    assert abs(placement.midpoint_error(sine_table(2e-12), UI, lengths)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_midpoint_error_refuses_a_garbled_table_or_run_length():
     table = linear_table()
     table[5] = float("nan")
     with pytest.raises(PlacementError):
-        placement.midpoint_error(table, UI)
+        placement.midpoint_error(table, UI, [25])
     with pytest.raises(PlacementError):
-        placement.midpoint_error(linear_table()[:10], UI)
+        placement.midpoint_error(linear_table()[:10], UI, [25])
+    for lengths in ([], [0], [64], [25.5], [True], ["25"]):
+        with pytest.raises(PlacementError):
+            placement.midpoint_error(linear_table(), UI, lengths)
 
 
 # ---------------------------------------------------------------------------
 # Vote against code
 # ---------------------------------------------------------------------------
 def test_word_votes_follow_the_patterns():
-    # 1 1 0 with the error high votes later, 0 1 1 with it high votes earlier, other patterns abstain
-    assert placement.mm_word_votes([1, 1, 0], [0, 1, 0]) == 1
-    assert placement.mm_word_votes([1, 1, 0], [0, 0, 0]) == -1
-    assert placement.mm_word_votes([0, 1, 1], [0, 1, 0]) == -1
-    assert placement.mm_word_votes([0, 1, 1], [0, 0, 0]) == 1
-    assert placement.mm_word_votes([1, 1, 1, 0, 0, 0], [1, 1, 1, 1, 1, 1]) == 1
-    assert placement.mm_word_votes([0, 1, 0], [1, 1, 1]) == 0
+    # 1 0 0 with the error high votes later, 0 0 1 with it high votes earlier, other patterns abstain
+    assert placement.mm_word_votes([1, 0, 0], [0, 1, 0]) == 1
+    assert placement.mm_word_votes([1, 0, 0], [0, 0, 0]) == -1
+    assert placement.mm_word_votes([0, 0, 1], [0, 1, 0]) == -1
+    assert placement.mm_word_votes([0, 0, 1], [0, 0, 0]) == 1
+    assert placement.mm_word_votes([0, 0, 0, 1, 1, 1], [1, 1, 1, 1, 1, 1]) == -1
+    assert placement.mm_word_votes([1, 0, 1], [1, 1, 1]) == 0
+
+
+def test_ones_carry_no_vote():
+    # the error samples of ones are not valid at the -1 level, so the old patterns 110 and 011 abstain
+    assert placement.mm_word_votes([1, 1, 0], [1, 1, 1]) == 0
+    assert placement.mm_word_votes([0, 1, 1], [0, 0, 0]) == 0
 
 
 def cursor_case(post):

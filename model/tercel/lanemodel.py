@@ -211,6 +211,14 @@ def data_level(channel, instant, skew=0.0):
                  + channel.offset)
 
 
+def zero_level(channel, instant, skew=0.0):
+    """Size of the mean slicer input given a zero over random data, where the error slicer's level settles."""
+    symbols = channel.spans()
+    shifted = instant - symbols * UI - skew
+    return float(channel.read(channel.pulse, instant - skew) - channel.read(channel.asymmetry, shifted).sum()
+                 - channel.offset)
+
+
 def nearest_code(phases, instant, ui=UI):
     """Code whose sampling instant falls nearest instant, modulo one UI."""
     phases = checks.floats("phases", phases, ModelError)
@@ -253,14 +261,21 @@ def neighbour_skews(bit, skews=SKEWS):
     return below, above
 
 
-def analyse(channel, phases, thresholds, duty_error, skews=SKEWS, edges=None, random_offset=None):
+def analyse(channel, phases, thresholds, duty_error, skews=SKEWS, edges=None, random_offset=None, offsets=None):
     """Lock, eye and margins of every bit. The lock and the data level come from the pulse channel, and the eye
     from edges (an EdgeChannel) when it is given. random_offset replaces the budget's random offsets in the
-    voltage margin."""
-    seen = channel if edges is None else edges
+    voltage margin. offsets, one a bit, replace the pulse channel's own offset bit by bit."""
+    if offsets is not None:
+        offsets = checks.floats("offsets", offsets, ModelError)
+        if offsets.size != len(skews) or edges is not None:
+            raise ModelError("offsets need one value a bit and the pulse channel alone")
     allowance = voltage_allowance(random_offset)
     results = []
+    base = channel
     for bit, skew in enumerate(skews):
+        if offsets is not None:
+            channel = dataclasses.replace(base, offset=float(offsets[bit]))
+        seen = channel if edges is None else edges
         skew = float(skew)
         others = neighbour_skews(bit, skews)
         lock = mm_lock(channel, skew)
@@ -271,7 +286,7 @@ def analyse(channel, phases, thresholds, duty_error, skews=SKEWS, edges=None, ra
             height=eye_height(seen, lock, skew, others),
             timing_margin=timing_margin(eye, lock),
             voltage_margin=voltage_margin(seen, lock, skew, others, allowance),
-            code=code, dac=dac_code(data_level(channel, lock, skew), thresholds)))
+            code=code, dac=dac_code(zero_level(channel, lock, skew), thresholds)))
     return results
 
 

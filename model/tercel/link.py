@@ -305,5 +305,6 @@ class Link:
         data_noise = self.random.normal(0.0, noise, volts.shape) if noise > 0 else 0.0
         error_noise = self.random.normal(0.0, noise, volts.shape) if noise > 0 else 0.0
         data = (volts + data_noise > 0).astype(np.uint8)
-        error = (volts + error_noise > thresholds).astype(np.uint8)
+        # the error slicer sits at the -1 level, so a DAC code's level T reads as -T
+        error = (volts + error_noise > -thresholds).astype(np.uint8)
         return data, error, volts

@@ -55,7 +55,10 @@ def samples(pulse, neighbours, instant, table):
 # Vote curves, positive asking for a later sample
 # ---------------------------------------------------------------------------
 def mm_votes(pulse, neighbours, instant, table):
-    """Sign-sign Mueller-Muller votes a one, patterns 110 and 011, threshold at the median level."""
+    """Sign-sign Mueller-Muller votes a zero, patterns 100 and 001, threshold at the median level.
+
+    A zero's level is a one's less the main cursor, which the median threshold takes out, so the ones' samples
+    serve unchanged."""
     bits, _ = table
     level = samples(pulse, neighbours, instant, table)
     above = np.sign(level - np.median(level))
@@ -216,13 +219,15 @@ def from_centre(instant, centre, ui):
     return (instant - centre + ui / 2) % ui - ui / 2
 
 
-def midpoint_error(phases, ui, lengths=range(20, 25)):
-    """Worst distance in seconds of the midpoint code of any run of codes from the midpoint of its ends in time.
+def midpoint_error(phases, ui, lengths):
+    """Worst distance in seconds of the midpoint code of any run of the given lengths from the midpoint of its ends
+    in time, over every position around the table.
 
-    The table spans two UIs, so a run that crosses the wrap continues two UIs later. A midpoint between two codes
-    is read halfway between them."""
+    The lengths are those of the open runs that the scan found. The table spans two UIs, so a run that crosses the
+    wrap continues two UIs later. A midpoint between two codes is read halfway between them."""
     phases = np.asarray(phases, dtype=float)
     codes = phases.size
+    lengths = sorted(set(run_lengths(lengths)))
     if codes < max(lengths) + 1 or not np.all(np.isfinite(phases)):
         raise PlacementError("the phase table is too short or holds NaN")
 
@@ -242,6 +247,17 @@ def midpoint_error(phases, ui, lengths=range(20, 25)):
     return worst
 
 
+def run_lengths(lengths):
+    """Open-run lengths in codes as a list of ints, refusing an empty list and any length outside 2 to 63."""
+    found = list(lengths)
+    if not found:
+        raise PlacementError("no open run was found, so there is no run length to take the midpoint error at")
+    for length in found:
+        if isinstance(length, bool) or not isinstance(length, (int, np.integer)) or not 2 <= length < link.CODES:
+            raise PlacementError(f"open run length {length!r} is not a whole number of 2 to {link.CODES - 1} codes")
+    return [int(length) for length in found]
+
+
 # ---------------------------------------------------------------------------
 # Mueller-Muller vote against code, as the logic counts it
 # ---------------------------------------------------------------------------
@@ -250,13 +266,14 @@ UPDATE_WORDS = 8
 
 
 def mm_word_votes(data, error):
-    """Sign-sign votes of a run of decisions: pattern 110 votes e[k], pattern 011 votes its inverse, +1 for later."""
+    """Sign-sign votes of a run of decisions on d[k] = 0: pattern 100 votes e[k], pattern 001 votes its inverse,
+    +1 for later."""
     data, error = np.asarray(data, dtype=int), np.asarray(error, dtype=int)
     before, centre, after = data[:-2], data[1:-1], data[2:]
     sign = 2 * error[1:-1] - 1
-    pattern_110 = (before == 1) & (centre == 1) & (after == 0)
-    pattern_011 = (before == 0) & (centre == 1) & (after == 1)
-    return int(sign[pattern_110].sum() - sign[pattern_011].sum())
+    pattern_100 = (before == 1) & (centre == 0) & (after == 0)
+    pattern_001 = (before == 0) & (centre == 0) & (after == 1)
+    return int(sign[pattern_100].sum() - sign[pattern_001].sum())
 
 
 def vote_curve(case, codes, dacs, seeds, offsets=SWEEP_OFFSETS, words=64, seed=5):
