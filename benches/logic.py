@@ -199,7 +199,7 @@ def report(results):
                 placed = " no open run, so no placement limit"
             print(f"# {name} {start['name']}: lock_words {start['lock_words']} trained {int(start['trained'])} "
                   f"train_fail {int(start['train_fail'])} phase {start['phase']} dac {start['dac']} "
-                  f"scan {start.get('scan_passed')} track {start.get('tracking')} "
+                  f"scan {start.get('scan_passed')} open_runs {start.get('open_runs')} track {start.get('tracking')} "
                   f"dither {start['dither']} rtl_errors {sum(start['rtl_errors'])} "
                   f"after_trained {sum(start['rtl_errors_after_trained'])}{placed}")
 

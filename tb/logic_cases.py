@@ -23,6 +23,8 @@ EDGE_GUARD_PS = 125
 MARGINAL_NOISE_V = 20e-3
 # failing cases wait past the lock time-out for train_fail
 FAIL_LIMIT = 2 * train.TIMEOUT_WORDS + 200
+# STATUS[11:8] of a training that failed on a bit's scan
+SCAN_STATE = 3
 
 
 def job():
@@ -50,15 +52,24 @@ def raw(name="case"):
 
 
 def clean(result):
-    """A start that trained, held trained, and stayed error free after trained with unpinned codes and lawful steps."""
+    """A start that trained, held trained, and stayed error free after trained with unpinned codes and lawful steps,
+    every bit's scan having found exactly two open runs."""
     return (result["trained"] and result["trained_through_hold"] and result["lock_words"] <= train.TIMEOUT_WORDS
             and not any(result["rtl_errors_after_trained"]) and not any(result["decision_errors"])
             and result["line_faults"] == 0
-            and all(0 < dac < 63 for dac in result["dac"]))
+            and all(0 < dac < 63 for dac in result["dac"])
+            and all(runs == 2 for runs in result["open_runs"]))
 
 
 def flagged(result):
     return result["train_fail"] and not result["trained"]
+
+
+def scan_failed(result, bits=range(link.BITS)):
+    """Every given bit failed its scan, having found other than two open runs of at least 8 codes, and the fail
+    state names the scan."""
+    return (all(not result["scan_passed"][bit] and result["open_runs"][bit] != 2 for bit in bits)
+            and (result["status"] >> 8) & 0xF == SCAN_STATE)
 
 
 BENCH = {}
@@ -159,7 +170,7 @@ async def closed_eye(dut):
     fresh()
     start = train.lock_start(link.load(job()["case"]))
     result = await trained_on(dut, "closed_eye", job()["closed_case"], start, limit=FAIL_LIMIT)
-    record("closed_eye", {"passed": flagged(result), "starts": [result]})
+    record("closed_eye", {"passed": flagged(result) and scan_failed(result), "starts": [result]})
 
 
 @cocotb.test()
@@ -169,7 +180,7 @@ async def stuck_low(dut):
     seeds[BIT_STUCK] = 0
     start = train.lock_start(link.load(job()["case"]))
     result = await trained_on(dut, "stuck_low", job()["case"], start, seeds=seeds, limit=FAIL_LIMIT)
-    passed = flagged(result) and not result["scan_passed"][BIT_STUCK]
+    passed = flagged(result) and scan_failed(result, [BIT_STUCK])
     record("stuck_low", {"passed": passed, "starts": [result]})
 
 
@@ -187,9 +198,10 @@ async def dead_bits(dut):
         result["dead"] = [1 if bit in dead else 0 for bit in range(link.BITS)]
         result["live_locked"] = all(result["locked"][bit] for bit in live)
         result["dead_passed_scan"] = sum(result["scan_passed"][bit] for bit in dead)
+        result["live_two_runs"] = all(result["open_runs"][bit] == 2 for bit in live)
         results.append(result)
-    passed = all(flagged(result) and result["live_locked"] and result["dead_passed_scan"] == 0
-                 for result in results)
+    passed = all(flagged(result) and result["live_locked"] and result["live_two_runs"]
+                 and scan_failed(result, dead) for result in results)
     record("dead_bits", {"passed": passed, "starts": results})
 
 
