@@ -199,9 +199,10 @@ async def dead_bits(dut):
         result["live_locked"] = all(result["locked"][bit] for bit in live)
         result["dead_passed_scan"] = sum(result["scan_passed"][bit] for bit in dead)
         result["live_two_runs"] = all(result["open_runs"][bit] == 2 for bit in live)
+        result["dead_scans_failed"] = scan_failed(result, dead)
         results.append(result)
-    passed = all(flagged(result) and result["live_locked"] and result["live_two_runs"]
-                 and scan_failed(result, dead) for result in results)
+    passed = all(flagged(result) and result["live_locked"] and result["live_two_runs"] and result["dead_scans_failed"]
+                 for result in results)
     record("dead_bits", {"passed": passed, "starts": results})
 
 
