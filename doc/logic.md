@@ -22,9 +22,9 @@ the next training. The modules are listed below.
 | tercel_rx_capture | `wclk` edge choice for each bit's word |
 | tercel_prbs_check | self-seeding PRBS7 checker with error count, and each word's error count for the scan |
 | tercel_scan | open runs of the scan and their midpoint, and the vote sweep's bias, loop sign and tracking choice |
-| tercel_mm_pd | sign-sign Mueller-Muller votes on patterns 110 and 011, less the scanned code's vote, times the loop sign |
+| tercel_mm_pd | sign-sign Mueller-Muller votes on patterns 100 and 001, less the scanned code's vote, times the loop sign |
 | tercel_pi_filter | proportional-integral step of at most one code every 8 words, placed codes, and the line walker |
-| tercel_dlev | data-level code by a six-step search, then sign-sign adaptation on d[k] = 1 |
+| tercel_dlev | data-level code by a six-step search, then sign-sign adaptation on d[k] = 0 |
 | tercel_train | reset, edge choice, scan, level, sweep, lock, check and done, with time-outs and a fail flag |
 | tercel_regs | control and status registers on a 6-bit address bus |
 | tercel_top | eight bit slices, the sequencer and the registers |
@@ -43,7 +43,7 @@ column, and within a word or a 2 GHz group the lowest index is the earliest in t
 | clk2g | in | 1 | | 2 GHz transmit clock, edges aligned with `wclk` | |
 | rst_n | in | 1 | async | reset, active low | |
 | rx_data | in | 256 | rx_word_clk | data-slicer decisions, 32 a word | [32b+31:32b] |
-| rx_err | in | 256 | rx_word_clk | error-slicer decisions of the same UIs, 1 above the DAC threshold, valid where rx_data is 1 | [32b+31:32b] |
+| rx_err | in | 256 | rx_word_clk | error-slicer decisions of the same UIs, 1 above the DAC threshold at the -1 level, valid where rx_data is 0 | [32b+31:32b] |
 | rx_word_clk | in | 8 | | word clock of each bit, rising 0.5 ns after its word changes | [b] |
 | tx_data | out | 64 | clk2g | transmit bits, 8 a 2 GHz cycle | [8b+7:8b] |
 | pi_therm | out | 128 | wclk | interpolator thermometer lines t0 to t15 | [16b+15:16b] |
@@ -145,7 +145,7 @@ the fail state with STATUS[11:8] = 3. If no bit passes its scan, training fails 
 therefore raised only when every bit has been placed by its own scan.
 
 A bit is locked when, over a 64-word window, its phase code and its DAC code have each stayed within a span of three
-neighbouring codes, the DAC code has been neither 0 nor 63, and at least 256 samples had d[k] = 1. The DAC code is
+neighbouring codes, the DAC code has been neither 0 nor 63, and at least 256 samples had d[k] = 0. The DAC code is
 held to the span because a data level still on its way is no lock. The lock flag is held until the next start,
 except that a DAC code reaching 0 or 63 in the track state clears it. Both loops keep running through check, done
 and fail.
@@ -177,25 +177,45 @@ run shorter than 8 codes (about 16 ps) is taken as part of the crossing and not 
 The scanned code is the midpoint of the longest run, counted in codes from its first open code. A run of an even
 number of codes has its midpoint between two codes, and it is rounded towards the end whose closed neighbour counted
 fewer errors, because that neighbour lies nearer the eye's edge. The midpoint is taken in codes, so the phase
-table's integral nonlinearity moves it from the eye's centre in time. On the logic bench's cases that error is
--8.3 ps for `model_tt.json`, and +5.1 (tt), +10.1 (ss), -6.8 (ss_lr) and +6.4 ps (ff_hr) for the model bench's
-cases of this revision, each the worst run of 20 to 24 codes. The placement limit of the logic bench is therefore
-3 ps plus that error.
+table's integral nonlinearity moves it from the eye's centre in time. The placement limit of both benches is 3 ps
+plus that error, taken over every position of a run around the phase table at the lengths of the runs that the scan
+placed its bits on. The lengths found and the error at them on the logic bench's cases (run `build/run/logic_final`)
+are given below.
+
+| Case | Open runs (codes) | Midpoint error |
+|---|---|---|
+| `model_tt.json`, every start of a placed case | 25 to 32 | -8.0 to -7.7 ps, +7.1 ps with the asymmetry zero |
+| `model_tt.json` with 20 mV rms of noise | 19 to 26 | -8.2 ps |
+| `model_bench_tt.json` | 27 to 29 | +4.8 ps |
+| `model_bench_ss.json` | 28 to 34 | +9.7 ps |
+| `model_bench_ss_lr.json` | 27 to 32 | +7.0 ps |
+| `model_bench_ff_hr.json` | 27 to 29 | +5.7 ps |
+
+Over 20 to 24 codes, the lengths that the limit took before, the same tables gave -8.3, +5.1, +10.1, -6.8 and
++6.4 ps. At the lengths found, the ss_lr error changes sign and grows by 0.2 ps, and the others are 0.3 to 0.7 ps
+smaller.
 
 ### 5.2 Data level
 
+The error slicers sit at the -1 level. DAC code k sets a threshold level T_k > 0 that rises with the code, and the
+error slicer reads 1 when its input v > -T_k, so only a sample with d[k] = 0 is valid. A zero that reads 0 lies
+beyond the threshold and asks for a larger code, and a zero that reads 1 asks for a smaller one. Every one reads 1
+and is ignored.
+
 With the phase at its scanned code, the DAC code is found by successive approximation. Each of six trials sets the
-next lower bit of the code, waits the settle words, counts the samples with d[k] = 1 and those above the threshold
-over 4 words, and keeps the bit when more than half were above. The sign-sign loop then takes over. It moves the
-code by one after every 16-word frame, up when most samples with d[k] = 1 were above its threshold, and by two codes
+next lower bit of the code, waits the settle words, counts the samples with d[k] = 0 and those beyond the threshold
+over 4 words, and keeps the bit when more than half were beyond. The sign-sign loop then takes over. It moves the
+code by one after every 16-word frame, up when most samples with d[k] = 0 were beyond its threshold, and by two codes
 when all of them fell on one side. Each word's counts are registered before they are summed. A search step takes
 its last word as it steps, and the loop moves the code in the word after its frame. The level is held through the
 sweep and runs again from the track state on. No floor is taken from the other bits.
 
 ### 5.3 Vote sweep and tracking
 
-The Mueller-Muller detector votes on d[k] = 1 with the patterns 110 and 011 (in time order d[k-1] d[k] d[k+1]).
-Pattern 110 votes e[k] and pattern 011 votes its inverse, both read as the sign of h(+1) - h(-1). The vote is zero
+The Mueller-Muller detector votes on d[k] = 0 with the patterns 100 and 001 (in time order d[k-1] d[k] d[k+1]).
+A zero of pattern 100 reads -h0 + h(+1) - h(-1) and one of pattern 001 reads -h0 - h(+1) + h(-1), so against a
+threshold at the level -h0 pattern 100 votes e[k] and pattern 001 votes its inverse, both read as the sign of
+h(+1) - h(-1). These are the patterns 110 and 011 of a detector on ones with d[k] inverted. The vote is zero
 away from the data level, because the error sample is then the same for every pattern, so it is measured only after
 the level has settled at the scanned code. With the level held, the sweep counts the votes of one 8-word update at
 the scanned code and at 4 codes either side. The update at the scanned code becomes the bias, which is taken off
@@ -208,21 +228,23 @@ slope the restoring vote 2 codes from the scanned code is 30, which is the dead 
 update at the level (about 11 votes for about 120 votes an update). A bit below it holds its scanned code, and the
 drift of the clock path against the data path must then fit inside its timing margin until the next training.
 
-The vote against code was measured by the RTL's own sweep in the model bench's training on its cases, and by the
-model bench from each case at the trained codes with the trained DAC codes held (`bitN_mm_votes_K` and
-`bitN_mm_vote_slope`). The slope sums of the RTL's sweep in the first start (unstable_dac0) are given below. No bit at
-any corner with a case reaches 900, so every bit holds its scanned code. The model bench's slope sums at the final
-DAC codes reach 546 (tt), 340 (ss), 212 (ss_lr) and 402 (ff_hr). In both, the votes swing between about -64 and +30
-within the nine codes wherever the threshold sits at the edge of the level's spread, so the slope is that of the
-vote's mean and is no restoring force within a code or two. tt, ss and ss_lr give both signs of slope among the
-bits, so no single loop sign could serve.
+The vote against code was measured by the RTL's own sweep on the logic bench's corner cases (start unstable_dac63,
+run `build/run/logic_final`), and by the model bench at tt from its own case at the trained codes with the trained
+DAC codes held (`bitN_mm_votes_K` and `bitN_mm_vote_slope`, run `build/run/model_tt`). The slope sums of the RTL's
+sweep are given below. No bit at any corner reaches 900, so every bit holds its scanned code. The model bench's
+slope sums at tt lie between -28 and +552. The votes at the scanned code are mostly negative (-65 to +22), and the
+slope is that of the vote's mean, which is no restoring force within a code or two. ss, ss_lr and ff_hr give both
+signs of slope among the bits, so no single loop sign could serve. At ss the same bit's slope sum changes sign
+between starts (bit 1 reads +166 here and -219 in the first start of the model bench's `--case` run on the same
+case), so the sweep there reads noise. A pure post-cursor of 20% of h0 votes later and a pure pre-cursor votes
+earlier on zeros (`tests/test_placement.py`), which fixes the sense of the patterns.
 
 | Corner | Slope sums of bits 0 to 7 (RTL sweep) | Largest size | Bits tracking |
 |---|---|---|---|
-| tt | 553, -122, 459, 566, 357, 301, 356, 421 | 566 | none |
-| ss | -125, -350, -48, 283, -292, -328, 20, 284 | 350 | none |
-| ss_lr | -4, 317, 112, 167, 86, -24, 248, 107 | 317 | none |
-| ff_hr | 394, 76, 412, 407, 95, 256, 303, 245 | 412 | none |
+| tt | 561, 285, 375, 300, 365, 230, 594, 521 | 594 | none |
+| ss | -104, 166, 57, 114, -248, -107, 160, 196 | 248 | none |
+| ss_lr | 222, 301, 3, -28, 81, 225, 325, 242 | 325 | none |
+| ff_hr | 395, 306, 438, -47, 266, 266, 477, 402 | 477 | none |
 
 The ss and ff corners without their own resistor scaling were not run, because no case was made for them.
 
@@ -231,18 +253,23 @@ The ss and ff corners without their own resistor scaling were not run, because n
 The placement of each bit's final code was checked against the centre of its eye in each case, as found from the
 case's own pulse responses, crosstalk and PRBS7 streams without noise (`tercel.placement.case_eyes`), and by the
 model bench against its model eye. The results are summarised below from the logic bench's datasheet (sections 5
-and 6). Every figure comes from the model, with 1.0 mV rms of noise and 0.4 ps rms of jitter.
+and 6). Every figure comes from the model, with 1.0 mV rms of noise and 0.4 ps rms of jitter, and every limit is
+3 ps plus the midpoint error at the run lengths found.
 
 | Case | Run | From the eye's centre | Limit |
 |---|---|---|---|
-| `model_tt.json`, every start and changed case | logic bench | +0.6 to +5.5 ps | 11.3 ps |
-| `model_bench_tt.json` | model bench, 18 starts | -3.4 to +3.6 ps | 8.1 ps |
-| `model_bench_ss.json` | model bench, 18 starts | -5.4 to +1.1 ps | 13.1 ps |
-| `model_bench_ss_lr.json` | model bench, 18 starts | -1.8 to +4.0 ps | 9.8 ps |
-| `model_bench_ff_hr.json` | model bench, 18 starts | -2.6 to +5.0 ps | 9.4 ps |
+| `model_tt.json`, every start and changed case | logic bench | +0.6 to +6.5 ps | 10.1 to 11.2 ps |
+| `model_bench_tt.json`, start unstable_dac63 | logic bench | -3.5 to +0.1 ps | 7.8 ps |
+| `model_bench_ss.json`, start unstable_dac63 | logic bench | -5.2 to +1.5 ps | 12.7 ps |
+| `model_bench_ss_lr.json`, start unstable_dac63 | logic bench | -2.1 to +2.9 ps | 10.0 ps |
+| `model_bench_ff_hr.json`, start unstable_dac63 | logic bench | -2.5 to +1.7 ps | 8.7 ps |
+| the model bench's own tt case | model bench, 18 starts | -3.4 to +0.2 ps | 7.8 ps |
 
-The placement rests inside 3 ps plus the midpoint error on every case. The midpoint error itself, up to 10.1 ps, is
-the phase table's, and is left to the interpolator's linearity target.
+The placement rests inside its limit on every case. With `benches/model.py --case` on the same four
+`model_bench_CORNER.json` cases, all 18 starts of each trained and rested -5.0 to +5.0 ps from the centre, inside
+limits of 7.8 to 13.1 ps (logic bench datasheet, section 6). The midpoint error itself, up to 10.1 ps, is the phase
+table's, and is left to the interpolator's linearity target. The model bench was not run from block runs at ss,
+ss_lr and ff_hr on this revision.
 
 ## 6 Rules
 
@@ -257,7 +284,7 @@ The rules below come from the review of the plan. Each is a case that the logic'
    where the vote slope allows the phase loop to track, and the data level always does. The testbench drifts the
    clock delay and h0 after `trained` and requires error-free operation and the placement limit.
 4. Lock needs the phase code within ±1 for 64 words, a DAC code that is neither 0 nor 63, and at least 256 samples
-   with d[k] = 1 in that window. A pinned DAC code is a failure, never a lock.
+   with d[k] = 0 in that window. A pinned DAC code is a failure, never a lock.
 5. The PRBS checker counts every run of seven or more zeros as an error, so a stuck-low bit never passes. The
    testbench has a stuck-low bit whose training must time out and raise `train_fail`.
 6. `rx_word_clk` of each bit is shifted by a quarter word period (0.5 ns) from the instant its word changes, so one
@@ -276,7 +303,7 @@ and `make sta`. The figures are those of the last run of each.
 | Check | Tool | Result |
 |---|---|---|
 | lint of every module, `-Wall` | Verilator 5.046 | no warning |
-| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 50 299 cells of which 5 750 flip-flops |
+| synthesis, `synth -flatten`, `check -assert`, no `$dlatch` | yosys 0.69 with `read_slang` | no latch, 50 051 cells of which 5 750 flip-flops |
 | smoke testbench (`tb/smoke_tb.sv`) on a toy channel | Icarus 13 | trained in 1 370 words, no PRBS error, no line write that changed more than one line or moved a sign under current, transmit PRBS7 recurrence held, a bit held low after training counts errors |
 | smoke testbench with bit 5 low from the start (`+dead`) | Icarus 13 | bit 5 failed its scan, the other seven bits locked (STATUS lock flags 0xDF), then `train_fail` with STATUS[11:8] = 3 |
 | line walker (`tb/pi_filter_tb.sv`), 20 000 cycles of random loop steps and place-code jumps | Icarus 13 | 9 631 writes, none changing more than one line or moving a sign under current, no phase jump over one code, all 64 codes visited |
@@ -295,13 +322,14 @@ the logic's cocotb bench.
 (flip-flops by `dfflibmap`, the rest by ABC with its buffering and sizing), and times the netlist with OpenSTA at
 2 ns on `wclk` and 0.5 ns on `clk2g` with ideal clocks and no wires. The receive buses and `rst_n` are taken as
 false paths. The target prints the worst path of each clock with the source line of its start and end registers.
-The runs on three revisions of the RTL are given below. The last took 122 CPU seconds.
+The runs on four revisions of the RTL are given below. The last took 117 CPU seconds.
 
 | RTL | Run | Cells | Flip-flops | Worst setup slack, `wclk` | Worst setup slack, `clk2g` | Total negative slack |
 |---|---|---|---|---|---|---|
 | data-level climb (4d4962e) | `build/sta_main` | 43 883 | 5 186 | -982.0 ps | | -365 500 ps |
 | eye scan (e7782f7) | `build/sta_before` | 41 494 | 5 423 | -1 306.5 ps | +169.2 ps | -1 972 685 ps |
-| this revision | `build/sta_timing` | 42 866 | 5 750 | +279.9 ps | +236.2 ps | 0 |
+| timing rework (de84b30) | `build/sta_timing` | 42 866 | 5 750 | +279.9 ps | +236.2 ps | 0 |
+| error slicers at the -1 level (this revision) | `build/sta_zeros` | 42 815 | 5 750 | +261.7 ps | +236.2 ps | 0 |
 
 ABC buffers only inside the logic it maps, so a flip-flop's output net carries no buffer tree, and a register with
 a large fanout sets the slack. The eye scan's worst path started at the start pulse, whose output drove 661 loads
