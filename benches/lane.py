@@ -438,7 +438,7 @@ class ProgressRunner(blocks.Runner):
         self.stream.write(text + "\n")
         self.stream.flush()
 
-    def run(self, name, deck, includes=None, header=None, stored=True):
+    def make(self, name, deck, includes=None, header=None):
         self.report(f"{name}: started")
         done = threading.Event()
         watcher = None
@@ -449,7 +449,7 @@ class ProgressRunner(blocks.Runner):
             watcher = threading.Thread(target=follow_log, args=(log, done, self.report), daemon=True)
             watcher.start()
         try:
-            result = super().run(name, deck, includes, header, stored)
+            result = super().make(name, deck, includes, header)
         except Exception:
             self.report(f"{name}: failed")
             raise
@@ -458,10 +458,7 @@ class ProgressRunner(blocks.Runner):
             if watcher is not None:
                 watcher.join()
         seconds = self.cpu.get(name)
-        if name in self.reused:
-            self.report(f"{name}: ended, reused, no CPU here")
-        else:
-            self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
+        self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
         return result
 
 
@@ -470,7 +467,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Lane bench at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure again from the finished runs in this bench's own --dir (never in sign-off)")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("TERCEL_JOBS", 3)),
                         help="block runs at a time")
     parser.add_argument("--code", type=int, help="interpolator code of the lane run instead of the RTL's")
@@ -483,12 +481,13 @@ def main(argv=None):
 
     # block runs and the eight-bit model
     responses, (delays, crossings), clock, table, thresholds = models.block_runs(runner, vdd, args.jobs, edges=True)
-    phases = table + clock.aperture
+    phases = table.delays + clock.aperture
     edges = models.edges_of(responses, delays, crossings)
     channel = models.channel_of(responses)
     results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges)
     figures = {"pulse_asymmetry_pct": responses.asymmetry_pct, "h0_mv": float(responses.pulse.max()) * 2e3,
                "aperture_ps": clock.aperture * 1e12, "duty_error_ps": clock.duty_error * 1e12}
+    figures.update(table.figures)
 
     # case and one training from reset
     case_path = folder / f"case_{args.corner}.json"
@@ -521,8 +520,7 @@ def main(argv=None):
     # transistor lane
     stop = START + 8 * FRAMES * UI
     sources, victim = lane_sources(vdd, code, dac, stop, skews)
-    # the lane run is made once a corner and is too large to keep
-    lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources}, stored=False)
+    lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
     record = raw.read(lane_folder / "lane.raw")
     result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac), clock.aperture)
 
@@ -541,6 +539,7 @@ def main(argv=None):
     figures["cpu_training_s"] = cpu_training
     figures["cpu_model_part_s"] = cpu_training + sum(seconds for name, seconds in runner.cpu.items() if name != "lane")
     figures["cpu_lane_s_per_bit"] = runner.cpu.get("lane", float("nan")) / (8 * FRAMES)
+    figures["cpu_bench_s"] = models.bench_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     rows.summary("lane", args.corner, figures)

@@ -38,10 +38,11 @@ def own_runs(runner, vdd, edges):
 def block_runs(runner, vdd, workers=3, edges=False):
     """Pulse, phase table, clock and aperture and DAC runs, and the crossing run for the edge model if edges is set.
 
-    The crossing run's (delays, crossings) come back as None without it."""
+    The phase table comes back as a blocks.PhaseTable with the interp deck's figures, and the crossing run's
+    (delays, crossings) as None without it."""
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         own = pool.submit(own_runs, runner, vdd, edges)
-        table = pool.submit(blocks.phase_table, runner)
+        table = pool.submit(blocks.interp_run, runner)
         transfer = pool.submit(blocks.dac_transfer, runner)
     responses, delays, clock = own.result()
     return responses, delays, clock, table.result(), transfer.result()
@@ -216,6 +217,12 @@ def model_figures(results, responses, clock):
     return figures
 
 
+def bench_cpu():
+    """User and system seconds of this process and every child it has waited for."""
+    spent = os.times()
+    return spent.user + spent.system + spent.children_user + spent.children_system
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -224,7 +231,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Model bench at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure again from the finished runs in this bench's own --dir (never in sign-off)")
     parser.add_argument("--no-training", action="store_true", help="stop after the model and the case file")
     parser.add_argument("--case", help="train on this case file alone, with the eye from its pulse responses")
     parser.add_argument("--simulator", default="verilator", choices=("verilator", "icarus"))
@@ -243,12 +251,13 @@ def main(argv=None):
 
     # block runs
     responses, _, clock, table, thresholds = block_runs(runner, vdd, args.jobs)
-    phases = table + clock.aperture
+    phases = table.delays + clock.aperture
 
     # model of the eight bits, lock and eye from the pulses as the case holds them
     channel = channel_of(responses)
     results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, random_offset=random_offset)
     figures = model_figures(results, responses, clock)
+    figures.update(table.figures)
     figures["random_offset_mv"] = random_offset * 1e3
     figures.update({f"bit{bit}_static_offset_mv": static * 1e3 for bit, static in enumerate(statics)})
 
@@ -274,6 +283,7 @@ def main(argv=None):
     # clock-path drift from 0 to 105 C against the holding bits' margins
     figures.update(drift.bench_figures(runner, vdd, results, figures))
     figures.update(runner.cost_figures())
+    figures["cpu_bench_s"] = bench_cpu()
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -202,7 +202,7 @@ def test_crossing_run_only_for_the_edge_model(monkeypatch, edges):
     monkeypatch.setattr(found.blocks, "pulses", calls("pulse", "responses"))
     monkeypatch.setattr(found.blocks, "crossings_and_edges", calls("crossings", ("delays", "crossings")))
     monkeypatch.setattr(found.blocks, "clock_and_aperture", calls("clock", ("clock", "aperture")))
-    monkeypatch.setattr(found.blocks, "phase_table", calls("interp", "table"))
+    monkeypatch.setattr(found.blocks, "interp_run", calls("interp", "table"))
     monkeypatch.setattr(found.blocks, "dac_transfer", calls("dac", "transfer"))
     runs = found.block_runs(None, 0.7, edges=edges)
     delays = ("delays", "crossings") if edges else None

@@ -5,10 +5,11 @@ import dataclasses
 import os
 import pathlib
 import sys
+import threading
 
 import numpy as np
 
-from . import checks, eye, lanemodel, logic, picode, prbs, raw, sim, store, txbench
+from . import checks, eye, lanemodel, logic, picode, prbs, raw, sim, txbench
 from .corners import ROOT
 
 UI = txbench.UI
@@ -148,32 +149,49 @@ def pulse_sources(vdd):
 # Runs
 # ---------------------------------------------------------------------------
 class Runner:
-    """Runs decks at one corner in their own folders and keeps the CPU seconds of each.
+    """Runs decks at one corner, each in its own folder under the bench's run folder, and keeps the CPU of each.
 
-    A run whose deck, included files, start-up file and simulator match a finished run in the store is handed
-    over from there. It then adds no CPU to this runner, and reused holds its name against the stored key."""
+    A run that a second measurement of the same bench asks for is made once and handed to both."""
 
     # a subclass that reports each run in its own words sets this False
     announce = True
 
-    def __init__(self, corner, folder, reuse=False, progress=None, store_folder=None):
+    def __init__(self, corner, folder, reuse=False, progress=None):
         self.corner = corner
         self.progress = sys.stderr if progress is None else progress
         self.reuse = reuse
         self.folder = pathlib.Path(folder)
-        self.store_folder = store_folder
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
         for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
             if path is not None and not pathlib.Path(path).is_file():
                 raise BlockError(f"{name} names {path}, which does not exist")
         self.cpu = {}
-        self.reused = {}
+        self.made = {}
+        self.guard = threading.Lock()
+        self.waits = {}
 
-    def run(self, name, deck, includes=None, header=None, stored=True):
+    def run(self, name, deck, includes=None, header=None):
         """Runs deck as name in its own folder; the folder and the log.
 
-        header replaces the corner's header file, and a run that is not stored goes straight to ngspice."""
+        header replaces the corner's header file. A name asked for again gets the first run, and asking for it
+        with another deck, header or include raises BlockError, because both would share one folder."""
+        inputs = (str(deck), header or self.header, tuple(sorted((includes or {}).items())))
+        with self.guard:
+            wait = self.waits.setdefault(name, threading.Lock())
+        # threads asking for one name wait here until the first has made the run
+        with wait:
+            if name in self.made:
+                earlier, folder, log = self.made[name]
+                if earlier != inputs:
+                    raise BlockError(f"run {name} was asked for twice with different inputs")
+                self.report(f"block run {name} at {self.corner} taken from this bench's own run")
+                return folder, log
+            folder, log = self.make(name, deck, includes, header)
+            self.made[name] = (inputs, folder, log)
+            return folder, log
+
+    def make(self, name, deck, includes=None, header=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for file_name, text in (includes or {}).items():
@@ -181,45 +199,26 @@ class Runner:
             (folder / file_name).write_text(text)
         done = folder / f"{name}.log"
         if self.reuse and done.is_file():
-            # measuring again from a finished run folder, while designing
+            # measured again from this bench's own finished folder, never in sign-off
             log = done.read_text()
             sim.check_log(log)
             return folder, log
-        header = header or self.header
         if self.announce:
             self.report(f"block run {name} at {self.corner} started")
-        if not stored:
-            try:
-                log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, header, name=name,
-                              cpu=self.cpu)
-            finally:
-                if self.announce:
-                    self.report(f"block run {name} at {self.corner} ended, "
-                                f"{self.cpu.get(name, float('nan')):.1f} CPU s")
-            return folder, log
-
         try:
-            made = store.run(name, (ROOT / deck).read_text(), folder, self.corner, includes, self.netlist, header,
-                             store=self.store_folder, report=self.report)
+            log = sim.run((ROOT / deck).read_text(), folder, self.corner, self.netlist, header or self.header,
+                          name=name, cpu=self.cpu)
         except sim.SimError:
             if self.announce:
                 self.report(f"block run {name} at {self.corner} failed")
             raise
-        if made.reused:
-            self.reused[name] = made.key
-            self.report(f"block run {name} at {self.corner} reused stored run {made.key} "
-                        f"(made in {made.cpu:.1f} CPU s, none here)")
-        else:
-            self.cpu[name] = made.cpu
-            if self.announce:
-                self.report(f"block run {name} at {self.corner} ended, {made.cpu:.1f} CPU s, stored as {made.key}")
-        return folder, made.log
+        if self.announce:
+            self.report(f"block run {name} at {self.corner} ended, {self.cpu[name]:.1f} CPU s")
+        return folder, log
 
     def cost_figures(self):
-        """CPU seconds of each run made here, as cpu_NAME_s, and the count of runs taken from the store."""
-        figures = {f"cpu_{name}_s": seconds for name, seconds in self.cpu.items()}
-        figures["cpu_reused_runs"] = len(self.reused)
-        return figures
+        """CPU seconds of each run made here, as cpu_NAME_s."""
+        return {f"cpu_{name}_s": seconds for name, seconds in self.cpu.items()}
 
     def report(self, line):
         # one write a line, so that lines of runs in other threads do not run together
@@ -303,12 +302,43 @@ def read_phase_table(text):
     return np.array([table[code] for code in range(64)])
 
 
-def phase_table(runner):
-    folder, _ = runner.run("interp", "benches/interp.sp")
+# every figure that the interp deck prints, the two interpolator rows first
+INTERP_FIGURES = (
+    "monotonic", "max_step_ps", "min_step_ps", "turn_ps", "handover_ps",
+    "path_delay_ps", "tx_delay_ps", "line_delay_ps", "amp_delay_ps", "ppf_delay_ps",
+    "lim_delay_ps", "pi_delay_ps", "c2c_delay_ps", "duty_min_pct", "duty_max_pct",
+    "pin_rise_ps", "amp_pp_mv", "ppf_i_pp_mv", "ppf_q_pp_mv", "pin_i_pp_mv",
+    "pin_q_pp_mv", "pi_out_pp_mv", "lim_cm_mv", "pi_cm_mv", "unit_drain_mv",
+    "write_lead_min_ps", "write_lead_max_ps", "clk_chain_mw", "pi_c2c_mw",
+)
+
+
+@dataclasses.dataclass
+class PhaseTable:
+    delays: np.ndarray
+    figures: dict
+
+
+def read_interp_figures(log):
+    """The interp deck's figures, each under the name interp_NAME; BlockError if the deck left one out."""
+    found = sim.figures(log)
+    missing = [name for name in INTERP_FIGURES if name not in found]
+    if missing:
+        raise BlockError(f"the interp deck printed no {', '.join(missing)}")
+    return {f"interp_{name}": found[name] for name in INTERP_FIGURES}
+
+
+def interp_run(runner):
+    """Phase table and figures of the interp deck, both from one run."""
+    folder, log = runner.run("interp", "benches/interp.sp")
     path = folder / "interp_phase.txt"
     if not path.is_file():
         raise BlockError("the interp deck wrote no interp_phase.txt")
-    return read_phase_table(path.read_text())
+    return PhaseTable(read_phase_table(path.read_text()), read_interp_figures(log))
+
+
+def phase_table(runner):
+    return interp_run(runner).delays
 
 
 def read_dac_transfer(found):
