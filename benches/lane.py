@@ -28,14 +28,19 @@ START = blocks.START
 # seeds of the victim, its neighbours and the clock line's neighbours
 SEED_VICTIM, SEED_A, SEED_B, SEED_CA, SEED_CB = 0x7F, 0x35, 0x5A, 0x1B, 0x66
 
-# The word registers hold every decision from 3.5 to 4 ns on, in groups of 32, so
-# 480 UI leave 384 bits in every copy at each corner, three more than are compared.
-FRAMES = 60
 # decisions are read once the dividers and clocks have settled
 SETTLE = 1.5e-9
 # copies are read late enough that every bit they hold was decided after SETTLE
-DES_FROM = 3e-9
-WORDS_FROM = 5e-9
+DES_FROM = 2e-9
+# A word shown on a ck05 fall holds the 32 decisions made 2.09 to 0.16 ns before
+# it (tt), so falls are read from 2.5 ns after SETTLE.
+WORDS_FROM = 4e-9
+# Word outputs change 34 ps after the fall at tt. They are read 0.5 ns after it,
+# not midway, because that last half nanosecond would otherwise be simulated.
+WORD_READ = 0.5e-9
+# The first fall read lies anywhere in the 2 ns after WORDS_FROM, set by the
+# dividers' start, and 456 UI leave twelve words (384 bits) at every phase.
+FRAMES = 57
 COMPARED = 381
 # START register values after reset, phase and DAC
 RESET_CODES = (0, 31)
@@ -157,7 +162,7 @@ def slicer_copies(record, kind, vdd):
     if kind == "d":
         copies["word"] = [words.word_bits(t, [[record[f"v(w{kind}{number}_{j}{k})"] for k in range(4)]
                                               if j in FULL_WORDS else None for j in range(4)],
-                                          record["v(ck05)"], vdd, WORDS_FROM)
+                                          record["v(ck05)"], vdd, WORDS_FROM, WORD_READ)
                           for number in (0, 1)]
     return copies
 

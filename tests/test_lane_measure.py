@@ -19,7 +19,11 @@ VDD = 0.7
 STEP = 1e-12
 UI = lane.UI
 FIRST_EDGE = 100e-12
-END = 32.1e-9
+# Most records send 480 bits over 512 UI, longer than the lane, so that a copy
+# lagging by a word still leaves enough bits. The lane's own run stops at LANE_END.
+SENT = 480
+END = 32.0e-9
+LANE_END = lane.START + 8 * lane.FRAMES * lane.UI
 LEVEL = 0.1
 THRESHOLD = 0.05
 GUARD = 0.01
@@ -68,10 +72,11 @@ def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stu
     return nets
 
 
-def lane_record(victim, plan=None):
+def lane_record(victim, plan=None, word_phase=0.0, end=END):
+    """Synthetic lane record up to end; word_phase moves the 500 MHz clock and the words it shows."""
     plan = plan or Plan()
-    t = np.arange(0.0, END, STEP)
-    edges = FIRST_EDGE + UI * np.arange(int((END - FIRST_EDGE) / UI))
+    t = np.arange(0.0, end, STEP)
+    edges = FIRST_EDGE + UI * np.arange(int((end - FIRST_EDGE) / UI))
     sent = victim[np.arange(edges.size) % victim.size]
 
     # slicer input and decisions
@@ -88,12 +93,12 @@ def lane_record(victim, plan=None):
 
     record = {"time": t, "v(dp)": VDD / 2 + v / 2, "v(dn)": VDD / 2 - v / 2,
               "v(ck)": square(t, 2 * UI, FIRST_EDGE), "v(ckb)": square(t, 2 * UI, FIRST_EDGE + UI),
-              "v(ck2)": square(t, 8 * UI, 300e-12), "v(ck05)": square(t, 32 * UI, 600e-12)}
+              "v(ck2)": square(t, 8 * UI, 300e-12), "v(ck05)": square(t, 32 * UI, 600e-12 + word_phase)}
     for name in lane.SUPPLIES.values():
         record[f"i({name})"] = np.full(t.size, -1e-4)
 
-    des_reads = 300e-12 + 8 * UI * np.arange(1, int(END / (8 * UI)))
-    word_reads = 1.6e-9 + 32 * UI * np.arange(int(END / (32 * UI)) - 1)
+    des_reads = 300e-12 + 8 * UI * np.arange(1, int(end / (8 * UI)))
+    word_reads = 1.6e-9 + word_phase + 32 * UI * np.arange(int((end - 1.6e-9 - word_phase) / (32 * UI)) + 1)
     for kind, bits in (("d", decided), ("e", samples)):
         for number in (0, 1):
             own = edges[number::2]
@@ -116,7 +121,7 @@ def lane_record(victim, plan=None):
 
 
 def measure(plan=None, aperture=0.0):
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     return lane.measure_lane(lane_record(victim, plan), victim, VDD, THRESHOLD, GUARD, aperture)
 
 
@@ -126,10 +131,10 @@ def measure(plan=None, aperture=0.0):
 def test_clean_record_passes():
     result = measure()
     assert result.errors == 0
-    # 26 words of 16 decisions reach every copy, and the word stage holds a quarter of them
+    # 24 words of 16 decisions reach every copy, and the word stage holds a quarter of them
     assert lane.FULL_WORDS == (0,)
-    assert result.compared == 416 > lane.COMPARED
-    assert result.checks["word_bits"] == 104
+    assert result.compared == 384 > lane.COMPARED
+    assert result.checks["word_bits"] == 96
     assert result.checks["decisions_compared"] == result.checks["slicer_bits"] > result.compared
     assert result.height == pytest.approx(2 * LEVEL, abs=4e-3)
     assert result.width.width == pytest.approx(UI, abs=2e-12)
@@ -187,7 +192,7 @@ def test_stuck_word_output_counts_errors():
 
 
 def test_record_without_a_full_word_output_fails():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     record = lane_record(victim)
     del record["v(wd1_02)"]
     with pytest.raises(lane.LaneError):
@@ -195,7 +200,7 @@ def test_record_without_a_full_word_output_fails():
 
 
 def test_word_copy_holds_no_pin_load_position():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     assert "v(wd0_10)" not in lane_record(victim)
     result = measure()
     assert result.checks["word_bits"] * 4 == result.compared
@@ -231,11 +236,31 @@ def test_flip_before_the_word_copies_is_one_error(plan, stage):
     assert result.checks[stage] == 1
 
 
+# The first word read lies anywhere in the 2 ns after WORDS_FROM. Phases 0.35 and
+# 0.399 ns put it 2 ns later than 0.4 ns does, at the end of the lane's run.
+@pytest.mark.parametrize("phase", [0.0, 0.35e-9, 0.399e-9, 0.4e-9, 1.0e-9, 1.9e-9])
+def test_lane_length_holds_twelve_words_at_every_divider_phase(phase):
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim, word_phase=phase, end=LANE_END)
+    result = lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0)
+    assert result.errors == 0
+    assert result.compared == 384 >= lane.COMPARED
+    assert result.checks["des_bits"] >= lane.COMPARED and result.checks["slicer_bits"] >= lane.COMPARED
+
+
+def test_word_read_after_the_last_fall_in_the_run_is_missed():
+    # a run 0.2 ns shorter loses the twelfth word at the latest phase, so the lane fails
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim, word_phase=0.399e-9, end=LANE_END - 0.2e-9)
+    with pytest.raises(lane.LaneError, match="reached every copy"):
+        lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0)
+
+
 def test_every_decision_of_the_record_is_compared():
     result = measure()
     # decisions from 1.5 ns to the last bit sent, one a UI
     first = int(np.ceil((lane.SETTLE - FIRST_EDGE) / UI))
-    assert result.checks["decisions_compared"] == 8 * lane.FRAMES - first
+    assert result.checks["decisions_compared"] == SENT - first
     assert result.checks["des_bits"] < result.checks["decisions_compared"]
     assert result.checks["word_bits"] < result.checks["des_bits"]
     assert result.instants.size == result.sent.size == result.checks["decisions_compared"]
@@ -249,7 +274,7 @@ def test_flipped_error_sample_is_counted_apart_from_bit_errors():
 
 
 def test_error_sample_inside_guard_is_not_judged():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = 240 + int(np.argmax(victim[240:] == 1))
     result = measure(Plan(levels={one: THRESHOLD + GUARD / 2}, error_flips=(one,)))
     assert result.checks["error_slicer_errors"] == 0
@@ -261,7 +286,7 @@ def test_error_sample_inside_guard_is_not_judged():
 # Closed eye
 # ---------------------------------------------------------------------------
 def test_closed_eye_gives_no_margin():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = 100 + int(np.argmax(victim[100:] == 1))
     result = measure(Plan(levels={one: -1.2 * LEVEL}))
     assert result.height < 0
@@ -275,7 +300,7 @@ WORST = agreement.EyeAt(0.0, -20e-12, 25e-12, 0.15)
 
 
 def test_closed_eye_prints_no_margin():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = 100 + int(np.argmax(victim[100:] == 1))
     closed = lane.lane_figures(measure(Plan(levels={one: -1.2 * LEVEL})), MODEL, WORST)
     assert "timing_margin_ps" not in closed and "model_timing_margin_error_pct" not in closed
@@ -354,7 +379,7 @@ def test_instant_after_the_data_centre_is_nearer_the_late_edge():
 
 def test_error_sample_is_judged_at_the_instant():
     # an isolated one just above the threshold reads below it at the clock crossing
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = next(k for k in range(240, 400) if victim[k - 1:k + 2].tolist() == [0, 1, 0])
     plan = Plan(levels={one: THRESHOLD + 2 * GUARD}, delay=12e-12)
     assert measure(plan, aperture=12e-12).checks["error_slicer_errors"] == 0
@@ -363,7 +388,7 @@ def test_error_sample_is_judged_at_the_instant():
 
 
 def test_record_without_clock_fails():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     record = lane_record(victim)
     del record["v(ckb)"]
     with pytest.raises(lane.LaneError):
@@ -377,7 +402,7 @@ def test_aperture_out_of_range_fails(aperture):
 
 
 def test_no_judged_sample_gives_no_disagreement_figure():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     # every one lies inside the guard about a threshold at the data level
     result = lane.measure_lane(lane_record(victim), victim, VDD, LEVEL, 2 * GUARD, 0.0)
     assert result.checks["error_samples_judged"] == 0
