@@ -57,11 +57,13 @@ class Plan:
     stuck: dict = dataclasses.field(default_factory=dict)
 
 
-def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stuck):
-    """Outputs of a copy whose read r holds the own decisions made in the window before reads[r]."""
+def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stuck, lead=100e-12):
+    """Outputs of a copy whose read r holds the own decisions made in the window ending lead before reads[r]."""
     groups = []
     for read in reads:
-        chosen = np.flatnonzero((edges >= read - window - 100e-12) & (edges < read - 100e-12))
+        # 1 fs keeps an edge that lies on the window's start inside it, whatever the rounding
+        start = read - window - lead - 1e-15
+        chosen = np.flatnonzero((edges >= start) & (edges < start + window))
         groups.append(np.arange(chosen[0], chosen[0] + outputs) + lag)
     values = np.array([[bits[index] if index < bits.size else 0 for index in group] for group in groups])
     for read, position in flips:
@@ -72,8 +74,11 @@ def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stu
     return nets
 
 
-def lane_record(victim, plan=None, word_phase=0.0, end=END):
-    """Synthetic lane record up to end; word_phase moves the 500 MHz clock and the words it shows."""
+def lane_record(victim, plan=None, word_phase=0.0, end=END, leads=(-0.21e-9, 0.16e-9)):
+    """Synthetic lane record up to end.
+
+    word_phase moves the 2 GHz and 500 MHz clocks together, with the copies they show, and leads holds the
+    time from the last decision of an rx_des group and of a word to the clock edge that shows it."""
     plan = plan or Plan()
     t = np.arange(0.0, end, STEP)
     edges = FIRST_EDGE + UI * np.arange(int((end - FIRST_EDGE) / UI))
@@ -93,26 +98,27 @@ def lane_record(victim, plan=None, word_phase=0.0, end=END):
 
     record = {"time": t, "v(dp)": VDD / 2 + v / 2, "v(dn)": VDD / 2 - v / 2,
               "v(ck)": square(t, 2 * UI, FIRST_EDGE), "v(ckb)": square(t, 2 * UI, FIRST_EDGE + UI),
-              "v(ck2)": square(t, 8 * UI, 300e-12), "v(ck05)": square(t, 32 * UI, 600e-12 + word_phase)}
+              "v(ck2)": square(t, 8 * UI, 300e-12 + word_phase), "v(ck05)": square(t, 32 * UI, 600e-12 + word_phase)}
     for name in lane.SUPPLIES.values():
         record[f"i({name})"] = np.full(t.size, -1e-4)
 
-    des_reads = 300e-12 + 8 * UI * np.arange(1, int(end / (8 * UI)))
+    des_reads = 300e-12 + word_phase + 8 * UI * np.arange(int(end / (8 * UI)))
     word_reads = 1.6e-9 + word_phase + 32 * UI * np.arange(int((end - 1.6e-9 - word_phase) / (32 * UI)) + 1)
+    des_reads, word_reads = des_reads[des_reads < end], word_reads[word_reads < end]
     for kind, bits in (("d", decided), ("e", samples)):
         for number in (0, 1):
             own = edges[number::2]
             record[f"v(s{kind}{number})"] = held(t, own + 30e-12, bits[number::2])
             key = (kind, "des", number)
             nets = copy_outputs(t, own, bits[number::2], des_reads, 8 * UI, 4, 50e-12, plan.lag.get(key, 0),
-                                plan.flips.get(key, ()), plan.stuck.get(key, ()))
+                                plan.flips.get(key, ()), plan.stuck.get(key, ()), leads[0])
             for j in range(4):
                 record[f"v(q{kind}{number}_{j})"] = nets[j]
             if kind == "e":
                 continue
             key = (kind, "word", number)
             nets = copy_outputs(t, own, bits[number::2], word_reads, 32 * UI, 16, 200e-12, plan.lag.get(key, 0),
-                                plan.flips.get(key, ()), plan.stuck.get(key, ()))
+                                plan.flips.get(key, ()), plan.stuck.get(key, ()), leads[1])
             # only the word registers that the deck runs in full have outputs
             for position in range(16):
                 if position % 4 in lane.FULL_WORDS:
@@ -131,10 +137,10 @@ def measure(plan=None, aperture=0.0):
 def test_clean_record_passes():
     result = measure()
     assert result.errors == 0
-    # 24 words of 16 decisions reach every copy, and the word stage holds a quarter of them
+    # 26 words of 16 decisions reach every copy, and the word stage holds a quarter of them
     assert lane.FULL_WORDS == (0,)
-    assert result.compared == 384 > lane.COMPARED
-    assert result.checks["word_bits"] == 96
+    assert result.compared == 416 > lane.COMPARED
+    assert result.checks["word_bits"] == 104
     assert result.checks["decisions_compared"] == result.checks["slicer_bits"] > result.compared
     assert result.height == pytest.approx(2 * LEVEL, abs=4e-3)
     assert result.width.width == pytest.approx(UI, abs=2e-12)
@@ -236,22 +242,28 @@ def test_flip_before_the_word_copies_is_one_error(plan, stage):
     assert result.checks[stage] == 1
 
 
-# The first word read lies anywhere in the 2 ns after WORDS_FROM. Phases 0.35 and
-# 0.399 ns put it 2 ns later than 0.4 ns does, at the end of the lane's run.
-@pytest.mark.parametrize("phase", [0.0, 0.35e-9, 0.399e-9, 0.4e-9, 1.0e-9, 1.9e-9])
+# Copy timing of the tt lane record: an rx_des group shown on a ck2 rise holds
+# decisions up to 0.21 ns after it, and a word shown on a ck05 fall those up to
+# 0.16 ns before it, with ck05 falling 0.31 ns after a ck2 rise. The phase sweeps
+# the dividers' start over one word.
+LANE_LEADS = (-0.21e-9, 0.16e-9)
+PHASES = [0.0, 0.05e-9, 0.39e-9, 0.399e-9, 0.4e-9, 0.6e-9, 1.0e-9, 1.5e-9, 1.99e-9]
+
+
+@pytest.mark.parametrize("phase", PHASES)
 def test_lane_length_holds_twelve_words_at_every_divider_phase(phase):
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
-    record = lane_record(victim, word_phase=phase, end=LANE_END)
+    record = lane_record(victim, word_phase=phase, end=LANE_END, leads=LANE_LEADS)
     result = lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0)
     assert result.errors == 0
-    assert result.compared == 384 >= lane.COMPARED
-    assert result.checks["des_bits"] >= lane.COMPARED and result.checks["slicer_bits"] >= lane.COMPARED
+    assert result.compared >= lane.COMPARED
+    assert result.checks["des_bits"] >= result.compared and result.checks["slicer_bits"] >= result.compared
 
 
-def test_word_read_after_the_last_fall_in_the_run_is_missed():
-    # a run 0.2 ns shorter loses the twelfth word at the latest phase, so the lane fails
+def test_a_shorter_run_misses_the_twelfth_word():
+    # at the latest phase the twelfth word is read 0.1 ns before the lane's run stops
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
-    record = lane_record(victim, word_phase=0.399e-9, end=LANE_END - 0.2e-9)
+    record = lane_record(victim, word_phase=0.399e-9, end=LANE_END - 0.2e-9, leads=LANE_LEADS)
     with pytest.raises(lane.LaneError, match="reached every copy"):
         lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0)
 
