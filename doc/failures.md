@@ -894,6 +894,14 @@ Each failure met while the blocks and benches were built is kept here with its c
   `aperture_o_ff`). With 1 ps steps the behavioural sources saved only 7% of the points. The data sources keep their
   breakpoints, and the runs take 2 ps steps, which moved the aperture by 0.05 ps or less at every corner
   (`build/exp/aperture_ov2_*`).
+- The block run store was taken out again. It let a bench take runs that another bench had made, so the model
+  bench's printed CPU was not its cost, a planted fault reran only what its patch reached, and two benches could not
+  fail apart. Each bench now makes every run that it reads in its own folder, and a run that two of its own
+  measurements read is made once. The interp bench went with it, and the model bench prints the interpolator rows
+  from its own phase-table run. At tt the model bench then took 516 CPU s (block runs 390, drift runs 80, training
+  44) against about 230 s in the budget, and the lane bench's block runs 358 CPU s against 190
+  (`build/meas/model_tt` and `lane_tt_before`, one run at a time, load average about 6 on 8 cores). The block runs
+  are over budget again (`signoff/pending`, model_block_cost and interp_deck_cost).
 
 ## 11 Crossed corners
 
