@@ -251,7 +251,8 @@ Each failure met while the blocks and benches were built is kept here with its c
   5.20 against 5.22 ps). The table already moves on after each write (see above), so the wait stays at 2.0 ns. A 3
   ps step limit had moved the tt table by 0.62 ps and was not tried again.
 - The eight-interpolator deck costs 215 to 290 CPU s a corner and was run three times a corner (the interp bench and
-  the block runs of the model and lane benches). It is now made once a corner and stored (section 10). A trial deck
+  the block runs of the model and lane benches). It was then stored for a while and is now made twice a corner, by the
+  model and lane benches (section 10). A trial deck
   included the lane's clock path (`benches/clock_lane.inc`), loaded CK and CKB with the lane's four slicers and
   dividers, and stepped the bit's interpolator through all 64 codes and the wrap, 68 register writes one a period in
   the order of the logic. Run side by side with the eight-interpolator deck it took 147 against 227 CPU s at tt and
@@ -857,9 +858,9 @@ Each failure met while the blocks and benches were built is kept here with its c
 - The same block runs were made up to three times a corner. The interp bench ran the phase-table deck, the model and
   lane benches each made the pulse, phase-table, DAC, clock and aperture runs, and the planted rx_dac fault reran the
   whole model bench, although its patch reaches neither the phase-table nor the drift clock runs. Every run that goes
-  through `blocks.Runner` is now stored in `build/blocks`, keyed by the deck that ngspice is given (its netlist cut
+  through `blocks.Runner` was then stored in `build/blocks`, keyed by the deck that ngspice is given (its netlist cut
   to the subcircuits it reaches), the files it includes, the start-up file with its OSDI library and the ngspice
-  program. The interp bench is a command that makes the same run. At tt the model bench alone took 488 CPU s with an
+  program. The interp bench was a command that made the same run. At tt the model bench alone took 488 CPU s with an
   empty store (block runs 361, drift runs 73, training 50) and 50 CPU s with every run stored. After it the interp
   bench took 2.4 CPU s against 232 for the deck bench, with all 254 printed values and the phase table equal, and the
   lane bench's runs up to the transistor lane took 204 CPU s against 583 without the store, the crossing run (160)
