@@ -28,14 +28,19 @@ START = blocks.START
 # seeds of the victim, its neighbours and the clock line's neighbours
 SEED_VICTIM, SEED_A, SEED_B, SEED_CA, SEED_CB = 0x7F, 0x35, 0x5A, 0x1B, 0x66
 
-# The word registers hold every decision from 3.5 to 4 ns on, in groups of 32, so
-# 480 UI leave 384 bits in every copy at each corner, three more than are compared.
-FRAMES = 60
 # decisions are read once the dividers and clocks have settled
 SETTLE = 1.5e-9
 # copies are read late enough that every bit they hold was decided after SETTLE
-DES_FROM = 3e-9
-WORDS_FROM = 5e-9
+DES_FROM = 2e-9
+# A word shown on a ck05 fall holds the 32 decisions made 2.09 to 0.16 ns before
+# it (tt), so falls are read from 2.5 ns after SETTLE.
+WORDS_FROM = 4e-9
+# Word outputs change 34 ps after the fall at tt. They are read 0.5 ns after it,
+# not midway, because that last half nanosecond would otherwise be simulated.
+WORD_READ = 0.5e-9
+# The first fall read lies anywhere in the 2 ns after WORDS_FROM, set by the
+# dividers' start, and 456 UI leave twelve words (384 bits) at every phase.
+FRAMES = 57
 COMPARED = 381
 # START register values after reset, phase and DAC
 RESET_CODES = (0, 31)
@@ -157,7 +162,7 @@ def slicer_copies(record, kind, vdd):
     if kind == "d":
         copies["word"] = [words.word_bits(t, [[record[f"v(w{kind}{number}_{j}{k})"] for k in range(4)]
                                               if j in FULL_WORDS else None for j in range(4)],
-                                          record["v(ck05)"], vdd, WORDS_FROM)
+                                          record["v(ck05)"], vdd, WORDS_FROM, WORD_READ)
                           for number in (0, 1)]
     return copies
 
@@ -438,7 +443,7 @@ class ProgressRunner(blocks.Runner):
         self.stream.write(text + "\n")
         self.stream.flush()
 
-    def run(self, name, deck, includes=None, header=None, stored=True):
+    def make(self, name, deck, includes=None, header=None):
         self.report(f"{name}: started")
         done = threading.Event()
         watcher = None
@@ -449,7 +454,7 @@ class ProgressRunner(blocks.Runner):
             watcher = threading.Thread(target=follow_log, args=(log, done, self.report), daemon=True)
             watcher.start()
         try:
-            result = super().run(name, deck, includes, header, stored)
+            result = super().make(name, deck, includes, header)
         except Exception:
             self.report(f"{name}: failed")
             raise
@@ -458,10 +463,7 @@ class ProgressRunner(blocks.Runner):
             if watcher is not None:
                 watcher.join()
         seconds = self.cpu.get(name)
-        if name in self.reused:
-            self.report(f"{name}: ended, reused, no CPU here")
-        else:
-            self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
+        self.report(f"{name}: ended" + ("" if seconds is None else f", {seconds:.0f} CPU s"))
         return result
 
 
@@ -470,7 +472,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Lane bench at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--reuse", action="store_true", help="measure again from the runs already in the folder")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure again from the finished runs in this bench's own --dir (never in sign-off)")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("TERCEL_JOBS", 3)),
                         help="block runs at a time")
     parser.add_argument("--code", type=int, help="interpolator code of the lane run instead of the RTL's")
@@ -483,12 +486,13 @@ def main(argv=None):
 
     # block runs and the eight-bit model
     responses, (delays, crossings), clock, table, thresholds = models.block_runs(runner, vdd, args.jobs, edges=True)
-    phases = table + clock.aperture
+    phases = table.delays + clock.aperture
     edges = models.edges_of(responses, delays, crossings)
     channel = models.channel_of(responses)
     results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges)
     figures = {"pulse_asymmetry_pct": responses.asymmetry_pct, "h0_mv": float(responses.pulse.max()) * 2e3,
                "aperture_ps": clock.aperture * 1e12, "duty_error_ps": clock.duty_error * 1e12}
+    figures.update(table.figures)
 
     # case and one training from reset
     case_path = folder / f"case_{args.corner}.json"
@@ -521,8 +525,7 @@ def main(argv=None):
     # transistor lane
     stop = START + 8 * FRAMES * UI
     sources, victim = lane_sources(vdd, code, dac, stop, skews)
-    # the lane run is made once a corner and is too large to keep
-    lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources}, stored=False)
+    lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
     record = raw.read(lane_folder / "lane.raw")
     result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac), clock.aperture)
 
@@ -541,6 +544,7 @@ def main(argv=None):
     figures["cpu_training_s"] = cpu_training
     figures["cpu_model_part_s"] = cpu_training + sum(seconds for name, seconds in runner.cpu.items() if name != "lane")
     figures["cpu_lane_s_per_bit"] = runner.cpu.get("lane", float("nan")) / (8 * FRAMES)
+    figures["cpu_bench_s"] = models.bench_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     rows.summary("lane", args.corner, figures)

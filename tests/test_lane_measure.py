@@ -19,7 +19,11 @@ VDD = 0.7
 STEP = 1e-12
 UI = lane.UI
 FIRST_EDGE = 100e-12
-END = 32.1e-9
+# Most records send 480 bits over 512 UI, longer than the lane, so that a copy
+# lagging by a word still leaves enough bits. The lane's own run stops at LANE_END.
+SENT = 480
+END = 32.0e-9
+LANE_END = lane.START + 8 * lane.FRAMES * lane.UI
 LEVEL = 0.1
 THRESHOLD = 0.05
 GUARD = 0.01
@@ -53,11 +57,13 @@ class Plan:
     stuck: dict = dataclasses.field(default_factory=dict)
 
 
-def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stuck):
-    """Outputs of a copy whose read r holds the own decisions made in the window before reads[r]."""
+def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stuck, lead=100e-12):
+    """Outputs of a copy whose read r holds the own decisions made in the window ending lead before reads[r]."""
     groups = []
     for read in reads:
-        chosen = np.flatnonzero((edges >= read - window - 100e-12) & (edges < read - 100e-12))
+        # 1 fs keeps an edge that lies on the window's start inside it, whatever the rounding
+        start = read - window - lead - 1e-15
+        chosen = np.flatnonzero((edges >= start) & (edges < start + window))
         groups.append(np.arange(chosen[0], chosen[0] + outputs) + lag)
     values = np.array([[bits[index] if index < bits.size else 0 for index in group] for group in groups])
     for read, position in flips:
@@ -68,10 +74,14 @@ def copy_outputs(t, edges, bits, reads, window, outputs, change, lag, flips, stu
     return nets
 
 
-def lane_record(victim, plan=None):
+def lane_record(victim, plan=None, word_phase=0.0, end=END, leads=(-0.21e-9, 0.16e-9)):
+    """Synthetic lane record up to end.
+
+    word_phase moves the 2 GHz and 500 MHz clocks together, with the copies they show, and leads holds the
+    time from the last decision of an rx_des group and of a word to the clock edge that shows it."""
     plan = plan or Plan()
-    t = np.arange(0.0, END, STEP)
-    edges = FIRST_EDGE + UI * np.arange(int((END - FIRST_EDGE) / UI))
+    t = np.arange(0.0, end, STEP)
+    edges = FIRST_EDGE + UI * np.arange(int((end - FIRST_EDGE) / UI))
     sent = victim[np.arange(edges.size) % victim.size]
 
     # slicer input and decisions
@@ -88,26 +98,27 @@ def lane_record(victim, plan=None):
 
     record = {"time": t, "v(dp)": VDD / 2 + v / 2, "v(dn)": VDD / 2 - v / 2,
               "v(ck)": square(t, 2 * UI, FIRST_EDGE), "v(ckb)": square(t, 2 * UI, FIRST_EDGE + UI),
-              "v(ck2)": square(t, 8 * UI, 300e-12), "v(ck05)": square(t, 32 * UI, 600e-12)}
+              "v(ck2)": square(t, 8 * UI, 300e-12 + word_phase), "v(ck05)": square(t, 32 * UI, 600e-12 + word_phase)}
     for name in lane.SUPPLIES.values():
         record[f"i({name})"] = np.full(t.size, -1e-4)
 
-    des_reads = 300e-12 + 8 * UI * np.arange(1, int(END / (8 * UI)))
-    word_reads = 1.6e-9 + 32 * UI * np.arange(int(END / (32 * UI)) - 1)
+    des_reads = 300e-12 + word_phase + 8 * UI * np.arange(int(end / (8 * UI)))
+    word_reads = 1.6e-9 + word_phase + 32 * UI * np.arange(int((end - 1.6e-9 - word_phase) / (32 * UI)) + 1)
+    des_reads, word_reads = des_reads[des_reads < end], word_reads[word_reads < end]
     for kind, bits in (("d", decided), ("e", samples)):
         for number in (0, 1):
             own = edges[number::2]
             record[f"v(s{kind}{number})"] = held(t, own + 30e-12, bits[number::2])
             key = (kind, "des", number)
             nets = copy_outputs(t, own, bits[number::2], des_reads, 8 * UI, 4, 50e-12, plan.lag.get(key, 0),
-                                plan.flips.get(key, ()), plan.stuck.get(key, ()))
+                                plan.flips.get(key, ()), plan.stuck.get(key, ()), leads[0])
             for j in range(4):
                 record[f"v(q{kind}{number}_{j})"] = nets[j]
             if kind == "e":
                 continue
             key = (kind, "word", number)
             nets = copy_outputs(t, own, bits[number::2], word_reads, 32 * UI, 16, 200e-12, plan.lag.get(key, 0),
-                                plan.flips.get(key, ()), plan.stuck.get(key, ()))
+                                plan.flips.get(key, ()), plan.stuck.get(key, ()), leads[1])
             # only the word registers that the deck runs in full have outputs
             for position in range(16):
                 if position % 4 in lane.FULL_WORDS:
@@ -116,7 +127,7 @@ def lane_record(victim, plan=None):
 
 
 def measure(plan=None, aperture=0.0):
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     return lane.measure_lane(lane_record(victim, plan), victim, VDD, THRESHOLD, GUARD, aperture)
 
 
@@ -187,7 +198,7 @@ def test_stuck_word_output_counts_errors():
 
 
 def test_record_without_a_full_word_output_fails():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     record = lane_record(victim)
     del record["v(wd1_02)"]
     with pytest.raises(lane.LaneError):
@@ -195,7 +206,7 @@ def test_record_without_a_full_word_output_fails():
 
 
 def test_word_copy_holds_no_pin_load_position():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     assert "v(wd0_10)" not in lane_record(victim)
     result = measure()
     assert result.checks["word_bits"] * 4 == result.compared
@@ -231,11 +242,37 @@ def test_flip_before_the_word_copies_is_one_error(plan, stage):
     assert result.checks[stage] == 1
 
 
+# Copy timing of the tt lane record: an rx_des group shown on a ck2 rise holds
+# decisions up to 0.21 ns after it, and a word shown on a ck05 fall those up to
+# 0.16 ns before it, with ck05 falling 0.31 ns after a ck2 rise. The phase sweeps
+# the dividers' start over one word.
+LANE_LEADS = (-0.21e-9, 0.16e-9)
+PHASES = [0.0, 0.05e-9, 0.39e-9, 0.399e-9, 0.4e-9, 0.6e-9, 1.0e-9, 1.5e-9, 1.99e-9]
+
+
+@pytest.mark.parametrize("phase", PHASES)
+def test_lane_length_holds_twelve_words_at_every_divider_phase(phase):
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim, word_phase=phase, end=LANE_END, leads=LANE_LEADS)
+    result = lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0)
+    assert result.errors == 0
+    assert result.compared >= lane.COMPARED
+    assert result.checks["des_bits"] >= result.compared and result.checks["slicer_bits"] >= result.compared
+
+
+def test_a_shorter_run_misses_the_twelfth_word():
+    # at the latest phase the twelfth word is read 0.1 ns before the lane's run stops
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim, word_phase=0.399e-9, end=LANE_END - 0.2e-9, leads=LANE_LEADS)
+    with pytest.raises(lane.LaneError, match="reached every copy"):
+        lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0)
+
+
 def test_every_decision_of_the_record_is_compared():
     result = measure()
     # decisions from 1.5 ns to the last bit sent, one a UI
     first = int(np.ceil((lane.SETTLE - FIRST_EDGE) / UI))
-    assert result.checks["decisions_compared"] == 8 * lane.FRAMES - first
+    assert result.checks["decisions_compared"] == SENT - first
     assert result.checks["des_bits"] < result.checks["decisions_compared"]
     assert result.checks["word_bits"] < result.checks["des_bits"]
     assert result.instants.size == result.sent.size == result.checks["decisions_compared"]
@@ -249,7 +286,7 @@ def test_flipped_error_sample_is_counted_apart_from_bit_errors():
 
 
 def test_error_sample_inside_guard_is_not_judged():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = 240 + int(np.argmax(victim[240:] == 1))
     result = measure(Plan(levels={one: THRESHOLD + GUARD / 2}, error_flips=(one,)))
     assert result.checks["error_slicer_errors"] == 0
@@ -261,7 +298,7 @@ def test_error_sample_inside_guard_is_not_judged():
 # Closed eye
 # ---------------------------------------------------------------------------
 def test_closed_eye_gives_no_margin():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = 100 + int(np.argmax(victim[100:] == 1))
     result = measure(Plan(levels={one: -1.2 * LEVEL}))
     assert result.height < 0
@@ -275,7 +312,7 @@ WORST = agreement.EyeAt(0.0, -20e-12, 25e-12, 0.15)
 
 
 def test_closed_eye_prints_no_margin():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = 100 + int(np.argmax(victim[100:] == 1))
     closed = lane.lane_figures(measure(Plan(levels={one: -1.2 * LEVEL})), MODEL, WORST)
     assert "timing_margin_ps" not in closed and "model_timing_margin_error_pct" not in closed
@@ -354,7 +391,7 @@ def test_instant_after_the_data_centre_is_nearer_the_late_edge():
 
 def test_error_sample_is_judged_at_the_instant():
     # an isolated one just above the threshold reads below it at the clock crossing
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     one = next(k for k in range(240, 400) if victim[k - 1:k + 2].tolist() == [0, 1, 0])
     plan = Plan(levels={one: THRESHOLD + 2 * GUARD}, delay=12e-12)
     assert measure(plan, aperture=12e-12).checks["error_slicer_errors"] == 0
@@ -363,7 +400,7 @@ def test_error_sample_is_judged_at_the_instant():
 
 
 def test_record_without_clock_fails():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     record = lane_record(victim)
     del record["v(ckb)"]
     with pytest.raises(lane.LaneError):
@@ -377,7 +414,7 @@ def test_aperture_out_of_range_fails(aperture):
 
 
 def test_no_judged_sample_gives_no_disagreement_figure():
-    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    victim = prbs.prbs7(SENT, lane.SEED_VICTIM)
     # every one lies inside the guard about a threshold at the data level
     result = lane.measure_lane(lane_record(victim), victim, VDD, LEVEL, 2 * GUARD, 0.0)
     assert result.checks["error_samples_judged"] == 0
