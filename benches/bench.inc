@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * bench.inc : bench drivers, source buffers and register outputs
 * ---------------------------------------------------------------------------
-* Every bench clock and data source reaches the circuit through two ASAP7
-* inverters, so edges and source impedance are those of real gates.
+* Every bench data source reaches the circuit through two ASAP7 inverters, and
+* every serialiser clock through one ahead of tx_ckbuf, so edges and source
+* impedance are those of real gates.
 .subckt bench_buf a z vdd vss nout=2 pout=3
 N1n   mid  a    vss  vss  nmos_lvt l=20n nfin=2
 N1p   mid  a    vdd  vdd  pmos_lvt l=20n nfin=3
@@ -11,6 +12,13 @@ N2p   z    mid  vdd  vdd  pmos_lvt l=20n nfin={pout}
 Cmid  mid  vss  0.15f
 Cz    z    vss  0.15f
 .ends bench_buf
+
+* first stage of a serialiser clock, ahead of tx_ckbuf
+.subckt bench_inv a z vdd vss
+Nn    z    a    vss  vss  nmos_lvt l=20n nfin=2
+Np    z    a    vdd  vdd  pmos_lvt l=20n nfin=3
+Cz    z    vss  0.15f
+.ends bench_inv
 
 * register output, one inverter from a static level
 .subckt bench_reg a z vdd vss nfin=2

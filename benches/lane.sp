@@ -102,6 +102,7 @@ Cb3b     b3b   vss  {0.15f*wscale}
 * Supplies, one a block group
 * ---------------------------------------------------------------------------
 Vser      vser    0  {vdd}
+Vserck    vserck  0  {vdd}
 Vdrv      vdrv    0  {vdd}
 Vterm     vterm   0  {vdd}
 Vamp      vamp    0  {vdd}
@@ -137,7 +138,7 @@ Vbench    vbench  0  {vdd}
 + v(sd0) v(sd1) v(se0) v(se1)
 + v(qd0_0) v(qd0_1) v(qd0_2) v(qd0_3) v(qd1_0) v(qd1_1) v(qd1_2) v(qd1_3) v(qe0_0) v(qe0_1) v(qe0_2) v(qe0_3) v(qe1_0) v(qe1_1) v(qe1_2) v(qe1_3)
 + v(wd0_00) v(wd0_01) v(wd0_02) v(wd0_03) v(wd1_00) v(wd1_01) v(wd1_02) v(wd1_03)
-+ i(vser) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
++ i(vser) i(vserck) i(vdrv) i(vterm) i(vamp) i(vslc) i(vdes) i(vpi) i(vclk)
 
 .control
 write lane.raw

@@ -22,6 +22,7 @@ Nse1n  se1x  se1  0     0     nmos_lvt l=20n nfin=1
 Nse1p  se1x  se1  vbench vbench pmos_lvt l=20n nfin=1
 
 Vser      vser    0  {vdd}
+Vserck    vserck  0  {vdd}
 Vdrv      vdrv    0  {vdd}
 Vterm     vterm   0  {vdd}
 Vamp      vamp    0  {vdd}

@@ -6,7 +6,7 @@
 * Supplies
 * ---------------------------------------------------------------------------
 Vbench    vbench   0  {vdd}
-Vclock    vclock   0  {vdd}
+Vserck    vserck   0  {vdd}
 Vmux2_0   vmux2_0  0  {vdd}
 Vmux2_1   vmux2_1  0  {vdd}
 Vmux2_2   vmux2_2  0  {vdd}
@@ -16,7 +16,7 @@ Vdrv      vdrv     0  {vdd}
 Vterm     vterm    0  {vdd}
 
 * ---------------------------------------------------------------------------
-* Bench buffer
+* Bench buffers
 * ---------------------------------------------------------------------------
 .subckt bench_buf a z vdd vss nout=2 pout=3
 N1n  mid  a    vss  vss  nmos_lvt l=20n nfin=2
@@ -26,6 +26,12 @@ N2p  z    mid  vdd  vdd  pmos_lvt l=20n nfin={pout}
 Cmid mid  vss  0.15f
 Cz   z    vss  0.15f
 .ends bench_buf
+
+.subckt bench_inv a z vdd vss
+Nn   z    a    vss  vss  nmos_lvt l=20n nfin=2
+Np   z    a    vdd  vdd  pmos_lvt l=20n nfin=3
+Cz   z    vss  0.15f
+.ends bench_inv
 
 * sources written by tercel.txbench
 
@@ -60,18 +66,18 @@ Vd31       d31_src  0  pwl(0.00p 0 1527.50p 0 1547.50p {vdd} 2027.50p {vdd} 2047
 * ---------------------------------------------------------------------------
 * Source buffers
 * ---------------------------------------------------------------------------
-Xbp0      p0_src   p0    vclock 0  bench_buf nout=4 pout=6
-Xbp1      p1_src   p1    vclock 0  bench_buf nout=4 pout=6
-Xbp2      p2_src   p2    vclock 0  bench_buf nout=4 pout=6
-Xbp3      p3_src   p3    vclock 0  bench_buf nout=4 pout=6
-Xbck0     ck0_src  ck0   vclock 0  bench_buf
-Xbckb0    ckb0_src ckb0  vclock 0  bench_buf
-Xbck1     ck1_src  ck1   vclock 0  bench_buf
-Xbckb1    ckb1_src ckb1  vclock 0  bench_buf
-Xbck2     ck2_src  ck2   vclock 0  bench_buf
-Xbckb2    ckb2_src ckb2  vclock 0  bench_buf
-Xbck3     ck3_src  ck3   vclock 0  bench_buf
-Xbckb3    ckb3_src ckb3  vclock 0  bench_buf
+Xbp0      p0_src   p0_in    vbench 0  bench_inv
+Xbp1      p1_src   p1_in    vbench 0  bench_inv
+Xbp2      p2_src   p2_in    vbench 0  bench_inv
+Xbp3      p3_src   p3_in    vbench 0  bench_inv
+Xbck0     ck0_src  ck0_in   vbench 0  bench_inv
+Xbckb0    ckb0_src ckb0_in  vbench 0  bench_inv
+Xbck1     ck1_src  ck1_in   vbench 0  bench_inv
+Xbckb1    ckb1_src ckb1_in  vbench 0  bench_inv
+Xbck2     ck2_src  ck2_in   vbench 0  bench_inv
+Xbckb2    ckb2_src ckb2_in  vbench 0  bench_inv
+Xbck3     ck3_src  ck3_in   vbench 0  bench_inv
+Xbckb3    ckb3_src ckb3_in  vbench 0  bench_inv
 Xbd00     d00_src  d00   vbench 0  bench_buf
 Xbd01     d01_src  d01   vbench 0  bench_buf
 Xbd10     d10_src  d10   vbench 0  bench_buf
@@ -84,6 +90,7 @@ Xbd31     d31_src  d31   vbench 0  bench_buf
 * ---------------------------------------------------------------------------
 * Transmitter
 * ---------------------------------------------------------------------------
+Xckbuf    p0_in p1_in p2_in p3_in ck0_in ckb0_in ck1_in ckb1_in ck2_in ckb2_in ck3_in ckb3_in  p0 p1 p2 p3 ck0 ckb0 ck1 ckb1 ck2 ckb2 ck3 ckb3  vserck 0  tx_ckbuf
 Xmux2_0   d00 d01 ck0 ckb0 q0  vmux2_0 0  tx_mux2
 Xmux2_1   d10 d11 ck1 ckb1 q1  vmux2_1 0  tx_mux2
 Xmux2_2   d20 d21 ck2 ckb2 q2  vmux2_2 0  tx_mux2
@@ -162,18 +169,18 @@ meas tran q_mux2_3 integ i(vmux2_3) from=$&first_slot to=$&t_end
 meas tran q_mux4   integ i(vmux4)   from=$&first_slot to=$&t_end
 meas tran q_drv    integ i(vdrv)    from=$&first_slot to=$&t_end
 meas tran q_term   integ i(vterm)   from=$&first_slot to=$&t_end
-meas tran q_clock  integ i(vclock)  from=$&first_slot to=$&t_end
+meas tran q_serck  integ i(vserck)  from=$&first_slot to=$&t_end
 let scale = -supply*1e12/bit_count
 let mux2_pj_per_bit  = (q_mux2_0 + q_mux2_1 + q_mux2_2 + q_mux2_3)*scale
 let mux4_pj_per_bit  = q_mux4*scale
 let drv_pj_per_bit   = q_drv*scale
 let term_pj_per_bit  = q_term*scale
-let clock_pj_per_bit = q_clock*scale
+let serck_pj_per_bit = q_serck*scale
 echo "mux2_pj_per_bit = $&mux2_pj_per_bit"
 echo "mux4_pj_per_bit = $&mux4_pj_per_bit"
 echo "drv_pj_per_bit = $&drv_pj_per_bit"
 echo "term_pj_per_bit = $&term_pj_per_bit"
-echo "clock_pj_per_bit = $&clock_pj_per_bit"
+echo "serck_pj_per_bit = $&serck_pj_per_bit"
 write tx.raw v(pad) v(serial) v(q0) v(q1) v(q2) v(q3) v(p0) v(ck0) v(d00) v(d01)
 .endc
 .end

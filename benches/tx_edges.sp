@@ -9,6 +9,7 @@
 * Supplies
 * ---------------------------------------------------------------------------
 Vser      vser    0  {vdd}
+Vserck    vserck  0  {vdd}
 Vdrv      vdrv    0  {vdd}
 Vterm     vterm   0  {vdd}
 Vbench    vbench  0  {vdd}
@@ -16,18 +17,18 @@ Vbench    vbench  0  {vdd}
 * ---------------------------------------------------------------------------
 * Source buffers
 * ---------------------------------------------------------------------------
-Xbp0      p0_src    p0      vbench 0  bench_buf nout=4 pout=6
-Xbp1      p1_src    p1      vbench 0  bench_buf nout=4 pout=6
-Xbp2      p2_src    p2      vbench 0  bench_buf nout=4 pout=6
-Xbp3      p3_src    p3      vbench 0  bench_buf nout=4 pout=6
-Xbck0     ck0_src   txck0   vbench 0  bench_buf
-Xbckb0    ckb0_src  txckb0  vbench 0  bench_buf
-Xbck1     ck1_src   txck1   vbench 0  bench_buf
-Xbckb1    ckb1_src  txckb1  vbench 0  bench_buf
-Xbck2     ck2_src   txck2   vbench 0  bench_buf
-Xbckb2    ckb2_src  txckb2  vbench 0  bench_buf
-Xbck3     ck3_src   txck3   vbench 0  bench_buf
-Xbckb3    ckb3_src  txckb3  vbench 0  bench_buf
+Xbp0      p0_src    p0_in    vbench 0  bench_inv
+Xbp1      p1_src    p1_in    vbench 0  bench_inv
+Xbp2      p2_src    p2_in    vbench 0  bench_inv
+Xbp3      p3_src    p3_in    vbench 0  bench_inv
+Xbck0     ck0_src   ck0_in   vbench 0  bench_inv
+Xbckb0    ckb0_src  ckb0_in  vbench 0  bench_inv
+Xbck1     ck1_src   ck1_in   vbench 0  bench_inv
+Xbckb1    ckb1_src  ckb1_in  vbench 0  bench_inv
+Xbck2     ck2_src   ck2_in   vbench 0  bench_inv
+Xbckb2    ckb2_src  ckb2_in  vbench 0  bench_inv
+Xbck3     ck3_src   ck3_in   vbench 0  bench_inv
+Xbckb3    ckb3_src  ckb3_in  vbench 0  bench_inv
 Xbd00     d00_src   d00     vbench 0  bench_buf
 Xbd01     d01_src   d01     vbench 0  bench_buf
 Xbd10     d10_src   d10     vbench 0  bench_buf
@@ -40,6 +41,7 @@ Xbd31     d31_src   d31     vbench 0  bench_buf
 * ---------------------------------------------------------------------------
 * Serialiser and driver
 * ---------------------------------------------------------------------------
+Xckbuf    p0_in p1_in p2_in p3_in ck0_in ckb0_in ck1_in ckb1_in ck2_in ckb2_in ck3_in ckb3_in  p0 p1 p2 p3 txck0 txckb0 txck1 txckb1 txck2 txckb2 txck3 txckb3  vserck 0  tx_ckbuf
 Xmux2_0   d00 d01 txck0 txckb0 ser0  vser 0  tx_mux2
 Xmux2_1   d10 d11 txck1 txckb1 ser1  vser 0  tx_mux2
 Xmux2_2   d20 d21 txck2 txckb2 ser2  vser 0  tx_mux2

@@ -6,10 +6,10 @@
 * Supplies
 * ---------------------------------------------------------------------------
 Vbench    vbench   0  {vdd}
-Vclock    vclock   0  {vdd}
+Vserck    vserck   0  {vdd}
 
 * ---------------------------------------------------------------------------
-* Bench buffer
+* Bench buffers
 * ---------------------------------------------------------------------------
 .subckt bench_buf a z vdd vss nout=2 pout=3
 N1n  mid  a    vss  vss  nmos_lvt l=20n nfin=2
@@ -19,6 +19,12 @@ N2p  z    mid  vdd  vdd  pmos_lvt l=20n nfin={pout}
 Cmid mid  vss  0.15f
 Cz   z    vss  0.15f
 .ends bench_buf
+
+.subckt bench_inv a z vdd vss
+Nn   z    a    vss  vss  nmos_lvt l=20n nfin=2
+Np   z    a    vdd  vdd  pmos_lvt l=20n nfin=3
+Cz   z    vss  0.15f
+.ends bench_inv
 
 * sources written by tercel.txbench
 
@@ -53,18 +59,18 @@ Vd31       d31_src  0  pwl(0.00p 0 1527.50p 0 1547.50p {vdd} 2027.50p {vdd} 2047
 * ---------------------------------------------------------------------------
 * Source buffers
 * ---------------------------------------------------------------------------
-Xbp0      p0_src   p0    vclock 0  bench_buf nout=4 pout=6
-Xbp1      p1_src   p1    vclock 0  bench_buf nout=4 pout=6
-Xbp2      p2_src   p2    vclock 0  bench_buf nout=4 pout=6
-Xbp3      p3_src   p3    vclock 0  bench_buf nout=4 pout=6
-Xbck0     ck0_src  ck0   vclock 0  bench_buf
-Xbckb0    ckb0_src ckb0  vclock 0  bench_buf
-Xbck1     ck1_src  ck1   vclock 0  bench_buf
-Xbckb1    ckb1_src ckb1  vclock 0  bench_buf
-Xbck2     ck2_src  ck2   vclock 0  bench_buf
-Xbckb2    ckb2_src ckb2  vclock 0  bench_buf
-Xbck3     ck3_src  ck3   vclock 0  bench_buf
-Xbckb3    ckb3_src ckb3  vclock 0  bench_buf
+Xbp0      p0_src   p0_in    vbench 0  bench_inv
+Xbp1      p1_src   p1_in    vbench 0  bench_inv
+Xbp2      p2_src   p2_in    vbench 0  bench_inv
+Xbp3      p3_src   p3_in    vbench 0  bench_inv
+Xbck0     ck0_src  ck0_in   vbench 0  bench_inv
+Xbckb0    ckb0_src ckb0_in  vbench 0  bench_inv
+Xbck1     ck1_src  ck1_in   vbench 0  bench_inv
+Xbckb1    ckb1_src ckb1_in  vbench 0  bench_inv
+Xbck2     ck2_src  ck2_in   vbench 0  bench_inv
+Xbckb2    ckb2_src ckb2_in  vbench 0  bench_inv
+Xbck3     ck3_src  ck3_in   vbench 0  bench_inv
+Xbckb3    ckb3_src ckb3_in  vbench 0  bench_inv
 Xbd00     d00_src  d00   vbench 0  bench_buf
 Xbd01     d01_src  d01   vbench 0  bench_buf
 Xbd10     d10_src  d10   vbench 0  bench_buf
@@ -77,6 +83,7 @@ Xbd31     d31_src  d31   vbench 0  bench_buf
 * ---------------------------------------------------------------------------
 * Transmitter
 * ---------------------------------------------------------------------------
+Xckbuf    p0_in p1_in p2_in p3_in ck0_in ckb0_in ck1_in ckb1_in ck2_in ckb2_in ck3_in ckb3_in  p0 p1 p2 p3 ck0 ckb0 ck1 ckb1 ck2 ckb2 ck3 ckb3  vserck 0  tx_ckbuf
 Xmux2_0   d00 d01 ck0 ckb0 q0  vbench 0  tx_mux2
 Xmux2_1   d10 d11 ck1 ckb1 q1  vbench 0  tx_mux2
 Xmux2_2   d20 d21 ck2 ckb2 q2  vbench 0  tx_mux2
