@@ -260,6 +260,7 @@ def clock_jitter(t, clock, vdd, first, last):
 
 SUPPLIES = {
     "serialiser": "vser",
+    "serialiser_clocks": "vserck",
     "driver": "vdrv",
     "termination": "vterm",
     "amplifier": "vamp",
