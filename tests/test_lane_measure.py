@@ -382,3 +382,27 @@ def test_no_judged_sample_gives_no_disagreement_figure():
     result = lane.measure_lane(lane_record(victim), victim, VDD, LEVEL, 2 * GUARD, 0.0)
     assert result.checks["error_samples_judged"] == 0
     assert "error_sample_disagree_pct" not in result.checks
+
+
+# ---------------------------------------------------------------------------
+# Energy lines
+# ---------------------------------------------------------------------------
+def test_energy_lines_follow_their_supplies():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim)
+    record["i(vserck)"] = np.full(record["time"].size, -3e-4)
+    blocks = lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0).per_bit.blocks
+    assert set(blocks) == set(lane.SUPPLIES)
+
+    # 0.1 mA for one UI a bit, the clock lane shared over eight bits
+    assert blocks["serialiser"] == pytest.approx(VDD * 1e-4 * UI * 1e12, rel=1e-3)
+    assert blocks["serialiser_clocks"] == pytest.approx(3 * blocks["serialiser"], rel=1e-9)
+    assert blocks["clock_lane"] == pytest.approx(blocks["serialiser"] / 8, rel=1e-9)
+
+
+def test_record_without_serialiser_clock_current_fails():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim)
+    del record["i(vserck)"]
+    with pytest.raises(KeyError):
+        lane.measure_lane(record, victim, VDD, THRESHOLD, GUARD, 0.0)
