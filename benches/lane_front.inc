@@ -67,8 +67,8 @@ Xterm_b   nb_rx   tap_b ref_b  vnbr 0  rx_term
 Xamp      tap ref  dp dn  vamp 0  rx_amp
 
 * thresholds: data slicers at code 0, error slicers at the trained code
-Xdac_d    zero zero zero zero zero zero  thdp thdn  vslc 0  rx_dac
-Xdac_e    dac0 dac1 dac2 dac3 dac4 dac5  thep then  vslc 0  rx_dac
+Xdac_d    zero zero zero zero zero zero  ref  thdp thdn  vslc 0  rx_dac
+Xdac_e    dac0 dac1 dac2 dac3 dac4 dac5  ref  thep then  vslc 0  rx_dac
 Xzero     vbench zero  vbench 0  bench_reg
 Xrdac0    dac0_b dac0  vbench 0  bench_reg
 Xrdac1    dac1_b dac1  vbench 0  bench_reg

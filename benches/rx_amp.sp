@@ -36,7 +36,7 @@ Xamp     tap  ref  outp  outn  vdd_amp  0  rx_amp
 
 * Slicers are held in evaluation (ck high), where the input pairs show their
 * full gate capacitance, so the pulse response carries no kickback.
-Xdac     0 0 0 0 0 0  thp  thn  vbench  0  rx_dac
+Xdac     0 0 0 0 0 0  ref  thp  thn  vbench  0  rx_dac
 Xdeven   outp outn thp thn vbench qde qdeb vbench 0 rx_slicer
 Xdodd    outp outn thp thn vbench qdo qdob vbench 0 rx_slicer
 Xeeven   outp outn thp thn vbench qee qeeb vbench 0 rx_slicer

@@ -65,7 +65,9 @@ Rsrcn   stepn inn {400*rscale}
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xdac    0 0 0 0 0 0 thp thn vdd 0 rx_dac
+* replica reference for the DAC
+Xrterm  rpad rtap dacref vdd 0 rx_term
+Xdac    0 0 0 0 0 0 dacref thp thn vdd 0 rx_dac
 Xslicer inp inn thp thn ck q qb vdd 0 rx_slicer
 
 * ---------------------------------------------------------------------------

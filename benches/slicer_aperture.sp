@@ -36,7 +36,9 @@ Rdatn     datn    dn  {400*rscale}
 * ---------------------------------------------------------------------------
 * Slicers as in the lane
 * ---------------------------------------------------------------------------
-Xdac_d    zero zero zero zero zero zero  thdp thdn  vslc 0  rx_dac
+* replica reference for the DAC
+Xrterm    rpad rtap dacref  vslc 0  rx_term
+Xdac_d    zero zero zero zero zero zero  dacref  thdp thdn  vslc 0  rx_dac
 Xzero     vbench zero  vbench 0  bench_reg
 Xslc_d0   dp dn  thdp thdn  ck   sd0 sd0b  vslc 0  rx_slicer
 Xslc_e0   dp dn  thdp thdn  ck   se0 se0b  vslc 0  rx_slicer
