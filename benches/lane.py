@@ -168,8 +168,9 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
     Every decision in the record is compared with the sent bit at the slicer and at each copy
     that holds it, and each copy of an error sample with that sample. The eye, the margin and the
     error samples are read at each slicer clock's mid-rail crossing plus the slicer's aperture
-    offset. Error samples that disagree with the threshold (decisions of 1 only, outside +-guard
-    of it) are counted on their own."""
+    offset. The error slicer reads 1 where the slicer input lies above -threshold, and only the
+    samples of decisions of 0 that lie outside +-guard of it are judged. Those that disagree with
+    it are counted on their own."""
     missing = [name for name in ("time", "v(dp)", "v(dn)", "v(ck)", "v(ckb)") if name not in record]
     if missing:
         raise LaneError(f"the lane record holds no {', '.join(missing)}")
@@ -225,13 +226,13 @@ def measure_lane(record, victim, vdd, threshold, guard, aperture):
         errors, compared = int(np.count_nonzero(wrong)), int(np.count_nonzero(covered))
     checks["decisions_compared"] = count
 
-    # error samples against the threshold where the decision is 1
+    # error samples of data zeros against the -1 level
     # A disagreement is not a bit error, because the threshold is interpolated between the codes that the DAC
     # deck bisects.
     instants = stream.times[:count] + aperture
     levels = np.interp(instants, t, v)
-    judged = (decided == 1) & (np.abs(levels - threshold) > guard)
-    disagree = judged & (judged_samples != (levels > threshold))
+    judged = (decided == 0) & (np.abs(levels + threshold) > guard)
+    disagree = judged & (judged_samples != (levels > -threshold))
     checks["error_slicer_errors"] = int(np.count_nonzero(disagree))
     checks["error_samples_judged"] = int(np.count_nonzero(judged))
     if checks["error_samples_judged"]:
@@ -489,6 +490,8 @@ def main(argv=None):
     results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, edges=edges)
     figures = {"pulse_asymmetry_pct": responses.asymmetry_pct, "h0_mv": float(responses.pulse.max()) * 2e3,
                "aperture_ps": clock.aperture * 1e12, "duty_error_ps": clock.duty_error * 1e12}
+    largest = max(abs(lanemodel.data_level(channel, result.lock, result.skew)) for result in results)
+    figures.update(blocks.dac_figures(thresholds, largest))
 
     # case and one training from reset
     case_path = folder / f"case_{args.corner}.json"

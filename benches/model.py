@@ -249,6 +249,8 @@ def main(argv=None):
     channel = channel_of(responses)
     results = lanemodel.analyse(channel, phases, thresholds, clock.duty_error, random_offset=random_offset)
     figures = model_figures(results, responses, clock)
+    largest = max(abs(lanemodel.data_level(channel, result.lock, result.skew)) for result in results)
+    figures.update(blocks.dac_figures(thresholds, largest))
     figures["random_offset_mv"] = random_offset * 1e3
     figures.update({f"bit{bit}_static_offset_mv": static * 1e3 for bit, static in enumerate(statics)})
 

@@ -1,65 +1,77 @@
 * ---------------------------------------------------------------------------
-* rx_dac.sp : threshold DAC transfer and slicer thresholds
+* rx_dac.sp : error slicer threshold, front end and slicers as in the lane
 * ---------------------------------------------------------------------------
+.include $ROOT/benches/bench.inc
 
 * ---------------------------------------------------------------------------
-* Supply and clock
+* Supplies and front end
 * ---------------------------------------------------------------------------
-Vsupply vdd 0 {vdd}
+Vsupply vdd    0 {vdd}
+Vbench  vbench 0 {vdd}
 
-Vclock  ckin 0  pulse(0 {vdd} 40p 20p 20p 42.5p 125p)
-Nckp1   ckm  ckin vdd vdd pmos_lvt l=20n nfin=6
-Nckn1   ckm  ckin 0   0   nmos_lvt l=20n nfin=4
-Nckp2   ck   ckm  vdd vdd pmos_lvt l=20n nfin=24
-Nckn2   ck   ckm  0   0   nmos_lvt l=20n nfin=16
-Cckm    ckm  0 {0.15f*wscale}
-Cck     ck   0 {0.15f*wscale}
+* pad at rest behind the line's 50 ohm
+Vpad    padsrc 0 {vdd/2}
+Rpad    padsrc pad 50
+Xterm   pad tap ref vdd 0 rx_term
+Xamp    tap ref dp outn vdd 0 rx_amp
+
+* dn comes from a source behind rx_amp's 260 ohm load, because the threshold
+* at code 63 lies beyond the swing that the amplifier's own outn can reach.
+Vdn     dnsrc 0 {0.6*vdd}
+Rdn     dnsrc dn {260*rscale}
+Cdn     dn 0 {0.15f*wscale}
+
+* ---------------------------------------------------------------------------
+* Clocks
+* ---------------------------------------------------------------------------
+* CKB starts in evaluation and falls as CK rises, as in the lane.
+Vck     ckin  0 pulse(0 {vdd} 10p 20p 20p 42.5p 125p)
+Vckb    ckbin 0 pulse({vdd} 0 10p 20p 20p 42.5p 125p)
+Xbck    ckin  ck  vbench 0 bench_buf nout=16 pout=24
+Xbckb   ckbin ckb vbench 0 bench_buf nout=16 pout=24
 
 * ---------------------------------------------------------------------------
 * Code lines
 * ---------------------------------------------------------------------------
-* Each bit is set by altering its source and buffered by two inverters.
-Vbit0   b0 0 0
-Vbit1   b1 0 0
-Vbit2   b2 0 0
-Vbit3   b3 0 0
-Vbit4   b4 0 0
-Vbit5   b5 0 0
-.subckt bench_buffer in out vdd
-Np1     mid  in   vdd vdd pmos_lvt l=20n nfin=1
-Nn1     mid  in   0   0   nmos_lvt l=20n nfin=1
-Np2     out  mid  vdd vdd pmos_lvt l=20n nfin=1
-Nn2     out  mid  0   0   nmos_lvt l=20n nfin=1
-Cmid    mid  0 {0.15f*wscale}
-Cout    out  0 {0.15f*wscale}
-.ends bench_buffer
-Xbuf0   b0 c0 vdd bench_buffer
-Xbuf1   b1 c1 vdd bench_buffer
-Xbuf2   b2 c2 vdd bench_buffer
-Xbuf3   b3 c3 vdd bench_buffer
-Xbuf4   b4 c4 vdd bench_buffer
-Xbuf5   b5 c5 vdd bench_buffer
+* Register inputs carry the complement of each bit, set by alter.
+Vdac0_b dac0_b 0 {vdd}
+Vdac1_b dac1_b 0 {vdd}
+Vdac2_b dac2_b 0 {vdd}
+Vdac3_b dac3_b 0 {vdd}
+Vdac4_b dac4_b 0 {vdd}
+Vdac5_b dac5_b 0 {vdd}
+Xrdac0  dac0_b dac0 vbench 0 bench_reg
+Xrdac1  dac1_b dac1 vbench 0 bench_reg
+Xrdac2  dac2_b dac2 vbench 0 bench_reg
+Xrdac3  dac3_b dac3 vbench 0 bench_reg
+Xrdac4  dac4_b dac4 vbench 0 bench_reg
+Xrdac5  dac5_b dac5 vbench 0 bench_reg
+Xzero   vbench zero vbench 0 bench_reg
 
 * ---------------------------------------------------------------------------
-* DAC and slicer
+* DACs and slicers
 * ---------------------------------------------------------------------------
-* The slicer inputs sit at 0.671 vdd behind the amplifier's 400 ohm.
-.param cm={0.671*vdd}
-Vinp    srcp 0 {cm}
-Vinn    srcn 0 {cm}
-Rsrcp   srcp inp {400*rscale}
-Rsrcn   srcn inn {400*rscale}
+Xdac_d  zero zero zero zero zero zero  ref thdp thdn  vdd 0 rx_dac
+Xdac_e  dac0 dac1 dac2 dac3 dac4 dac5  ref thep then  vdd 0 rx_dac
 
-Xdac    c0 c1 c2 c3 c4 c5 thp thn vdd 0 rx_dac
-Xslicer inp inn thp thn ck q qb vdd 0 rx_slicer
+Xslc_d0 dp dn thdp thdn ck  sd0 sd0b vdd 0 rx_slicer
+Xslc_e0 dp dn thep then ck  se0 se0b vdd 0 rx_slicer
+Xslc_d1 dp dn thdp thdn ckb sd1 sd1b vdd 0 rx_slicer
+Xslc_e1 dp dn thep then ckb se1 se1b vdd 0 rx_slicer
 
-* stand-in for the rx_des input latch
-Nldp    ld   q   vdd vdd pmos_lvt l=20n nfin=2
-Nldn    ld   q   0   0   nmos_lvt l=20n nfin=2
-Nlbp    lb   qb  vdd vdd pmos_lvt l=20n nfin=2
-Nlbn    lb   qb  0   0   nmos_lvt l=20n nfin=2
-Cld     ld   0 {0.15f*wscale}
-Clb     lb   0 {0.15f*wscale}
+* rx_des input stand-ins
+.subckt des_pin q qb vdd vss
+Nqp     lq   q    vdd vdd pmos_lvt l=20n nfin=2
+Nqn     lq   q    vss vss nmos_lvt l=20n nfin=2
+Nbp     lb   qb   vdd vdd pmos_lvt l=20n nfin=2
+Nbn     lb   qb   vss vss nmos_lvt l=20n nfin=2
+Clq     lq   vss  {0.15f*wscale}
+Clb     lb   vss  {0.15f*wscale}
+.ends des_pin
+Xpd0    sd0 sd0b vdd 0 des_pin
+Xpe0    se0 se0b vdd 0 des_pin
+Xpd1    sd1 sd1b vdd 0 des_pin
+Xpe1    se1 se1b vdd 0 des_pin
 
 * ---------------------------------------------------------------------------
 * Measurements
@@ -69,135 +81,155 @@ Clb     lb   0 {0.15f*wscale}
 * new plot
 setplot const
 let supply = 0
-let cm = 0
-let diff = vector(64)
+let outp = 0
+let level = 0
+let levels = vector(6)
+let codes = vector(5)
+let codes[0] = 0
+let codes[1] = 16
+let codes[2] = 32
+let codes[3] = 48
+let codes[4] = 63
+let count = 5
+let string = vector(5)
+let bisected = vector(5)
+let gain = 0
+let guess = 0
+let span = 0
+let index = 0
 let code = 0
 let bit = 0
-let level = 0
-let dac_zero_uv = 0
-let dac_cm_mv = 0
 let low = 0
 let high = 0
-let middle = 0
-let plus = 0
-let minus = 0
-let last = 0
-let threshold = 0
 let lowest = 0
 let highest = 0
-let thresholds = vector(4)
-let index = 0
+let width = 0
+let middle = 0
+let source = 0
+let last = 0
+let swing = 0
+let low_seen = 0
+let high_seen = 0
+let moves = 0
+let searching = 0
+let offset = 0
+let zero = 0
+
 op
 let const.supply = v(vdd)
-let const.cm = 0.671*supply
+let const.outp = v(dp)
+let const.offset = (v(thdp) - v(dp))*1e3
+let const.zero = (v(thdn) - v(thdp))*1e6
 
-* transfer over all 64 codes
-while code < 64
+* ---------------------------------------------------------------------------
+* Error slicer threshold
+* ---------------------------------------------------------------------------
+* Bisection on one CK decision of the even error slicer from its operating
+* point, with dn moved from the amplifier's outp level. The slicer reads 1
+* while v(dp) - v(dn) > -T, and the search stops at 0.5 mV. The threshold
+* rises more slowly than the DAC output at low codes (0.6 times at tt near
+* code 8, 0.99 near code 56), so five codes are bisected, and each bracket
+* is guessed from the slope of the codes below it. A search that
+* never leaves one end of its bracket moves the bracket past that end and
+* searches again, up to eight times. An unresolved decision is an error.
+while index < count
+  let const.code = codes[index]
   let const.bit = 0
   while bit < 6
-    let const.level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
-    alter vbit$&bit dc = $&level
+    let const.levels[const.bit] = supply*(1 - floor(code/2^bit) + 2*floor(code/2^(bit+1)))
     let const.bit = bit + 1
   end
+  let level0 = levels[0]
+  let level1 = levels[1]
+  let level2 = levels[2]
+  let level3 = levels[3]
+  let level4 = levels[4]
+  let level5 = levels[5]
+  alter vdac0_b dc = $&level0
+  alter vdac1_b dc = $&level1
+  alter vdac2_b dc = $&level2
+  alter vdac3_b dc = $&level3
+  alter vdac4_b dc = $&level4
+  alter vdac5_b dc = $&level5
+
+  alter vdn dc = $&outp
   op
-  let const.diff[const.code] = v(thp) - v(thn)
-  if code = 0
-    let const.dac_zero_uv = (v(thp) - v(thn))*1e6
-    let const.dac_cm_mv = 500*(v(thp) + v(thn))
+  let const.string[const.index] = v(then) - v(thep)
+  if index = 0
+    let const.low = -0.003
+    let const.high = 0.003
   end
-  let const.code = code + 1
-end
-setplot const
+  if index = 1
+    let const.span = string[1] - string[0]
+    let const.low = bisected[0] + 0.4*span
+    let const.high = bisected[0] + 1.1*span + 0.003
+  end
+  if index > 1
+    let const.span = string[index] - string[index-1]
+    let const.gain = (bisected[index-1] - bisected[index-2])/(string[index-1] - string[index-2])
+    let const.guess = bisected[index-1] + gain*span
+    let const.low = guess - 0.002
+    let const.high = guess + 0.25*span + 0.003
+  end
+  let const.width = high - low
+  let const.low_seen = 0
+  let const.high_seen = 0
+  let const.moves = 0
+  let const.searching = 1
+  while searching = 1
+    let const.lowest = low
+    let const.highest = high
+    while high - low > 0.0005
+      let const.middle = (low + high)/2
+      let const.source = outp + middle
+      alter vdn dc = $&source
+      tran 1p 110p
+      let const.last = length(v(se0)) - 1
+      let const.swing = v(se0)[last] - v(se0b)[last]
+      if abs(swing) < supply/2
+        echo "error: code $&code decision unresolved at $&middle V"
+      end
+      if swing > 0
+        let const.low = middle
+        let const.low_seen = 1
+      else
+        let const.high = middle
+        let const.high_seen = 1
+      end
+    end
+    setplot const
 
-let dac_monotonic = 1
-let step_min = 1
-let step_max = 0
-let code = 1
-while code < 64
-  let step = diff[code] - diff[code-1]
-  if step <= 0
-    let dac_monotonic = 0
-  end
-  if step < step_min
-    let step_min = step
-  end
-  if step > step_max
-    let step_max = step
-  end
-  let code = code + 1
-end
-let dac_full_scale_mv = diff[63]*1e3
-let dac_lsb_mv = diff[63]/63*1e3
-let dac_dnl_lsb = (step_max - step_min)/(diff[63]/63)
-echo "dac_monotonic = $&dac_monotonic"
-echo "dac_lsb_mv = $&dac_lsb_mv"
-echo "dac_full_scale_mv = $&dac_full_scale_mv"
-echo "dac_dnl_lsb = $&dac_dnl_lsb"
-echo "dac_zero_uv = $&dac_zero_uv"
-echo "dac_cm_mv = $&dac_cm_mv"
-
-* ---------------------------------------------------------------------------
-* Slicer thresholds
-* ---------------------------------------------------------------------------
-* Bisection on one evaluation from precharge. The bracket follows the DAC
-* output of the code, because the threshold gain behind 400 ohm is about 1.0
-* to 1.2, and the search stops at 0.5 mV. A result at either end of the
-* bracket is reported as an error instead of a figure.
-foreach target 0 16 32 63
-  let const.bit = 0
-  while bit < 6
-    let const.level = supply*(floor($target/2^bit) - 2*floor($target/2^(bit+1)))
-    alter vbit$&bit dc = $&level
-    let const.bit = bit + 1
-  end
-
-  let const.low = 0.8*diff[$target] - 0.01
-  let const.high = 1.5*diff[$target] + 0.01
-  let const.lowest = low
-  let const.highest = high
-  while high - low > 0.0005
-    let const.middle = (low + high)/2
-    let const.plus = cm + middle/2
-    let const.minus = cm - middle/2
-    alter vinp dc = $&plus
-    alter vinn dc = $&minus
-    tran 0.5p 120p
-        let const.last = length(v(q)) - 1
-    if v(q)[last] > v(qb)[last]
-      let const.high = middle
-    else
-      let const.low = middle
+    let const.searching = 0
+    if low_seen = 0
+      let const.low = lowest - width
+      let const.searching = 1
+    end
+    if high_seen = 0
+      let const.high = highest + width
+      let const.searching = 1
+    end
+    let const.moves = moves + 1
+    if moves > 8
+      echo "error: code $&code threshold outside every bracket"
+      let const.searching = 0
     end
   end
-  setplot const
-
-  if low = lowest
-    echo "error: code $target threshold below its bracket"
-  end
-  if high = highest
-    echo "error: code $target threshold above its bracket"
-  end
-  let const.threshold = 500*(low + high)
-  echo "threshold_mv_code$target = $&threshold"
-  let const.thresholds[const.index] = const.threshold
-  let const.index = const.index + 1
+  let const.bisected[const.index] = (low + high)/2
+  let const.index = index + 1
 end
 setplot const
 
-* ---------------------------------------------------------------------------
-* Step referred to the slicer input
-* ---------------------------------------------------------------------------
-* Mean step over each span of codes between the thresholds above.
-let spans = vector(3)
-let spans[0] = (thresholds[1] - thresholds[0])/16
-let spans[1] = (thresholds[2] - thresholds[1])/16
-let spans[2] = (thresholds[3] - thresholds[2])/31
-let step_mv_max = vecmax(spans)
-let step_mv_min = vecmin(spans)
-let threshold_full_scale_mv = thresholds[3] - thresholds[0]
-let threshold_gain = threshold_full_scale_mv/dac_full_scale_mv
-echo "step_mv_max = $&step_mv_max"
-echo "step_mv_min = $&step_mv_min"
-echo "threshold_full_scale_mv = $&threshold_full_scale_mv"
-echo "threshold_gain = $&threshold_gain"
+* Figures are printed after the last analysis, because ngspice's notes on
+* standard error can land inside a line printed between analyses.
+echo "dac_data_l_offset_mv = $&offset"
+echo "dac_data_zero_uv = $&zero"
+let index = 0
+while index < count
+  let code = codes[index]
+  let level = bisected[index]*1e3
+  echo "bisected_mv_code$&code = $&level"
+  let level = string[index]*1e3
+  echo "bisected_string_mv_code$&code = $&level"
+  let index = index + 1
+end
 .endc

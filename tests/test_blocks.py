@@ -127,18 +127,109 @@ def test_garbled_phase_line_fails():
         blocks.read_phase_table(table_text([(code, 150.0) for code in range(64)]) + " 12 abc\n")
 
 
-def test_dac_transfer_interpolates_between_bisected_codes():
-    transfer = blocks.read_dac_transfer({"threshold_mv_code0": 1.0, "threshold_mv_code32": 161.0,
-                                         "threshold_mv_code63": 316.0, "resolve_ps": 40.0})
-    assert transfer[16] == pytest.approx(0.081) and transfer[63] == pytest.approx(0.316)
+def string_figures(outputs_mv):
+    return {f"string_mv_code{code}": value for code, value in enumerate(outputs_mv)}
 
 
-def test_dac_transfer_refuses_too_few_or_falling_thresholds():
+def bisected_figures(thresholds_mv, outputs_mv):
+    found = {}
+    for code, value in thresholds_mv.items():
+        found[f"bisected_mv_code{code}"] = value
+        found[f"bisected_string_mv_code{code}"] = outputs_mv[code]
+    return found
+
+
+# a string whose output bends, so placing codes by output and by code differ by a factor of 2 at code 16
+BENT = [0.06 * code ** 2 + 0.01 * code for code in range(64)]
+
+
+def test_dac_transfer_places_codes_by_the_string_output():
+    transfer = blocks.read_dac_transfer(string_figures(BENT), bisected_figures({0: 0.0, 32: 64.0, 63: 200.0}, BENT))
+    assert transfer.shape == (64,)
+    assert transfer[0] == pytest.approx(0.0) and transfer[32] == pytest.approx(0.064)
+    assert transfer[63] == pytest.approx(0.2)
+    assert transfer[16] == pytest.approx(0.064 * BENT[16] / BENT[32])
+    assert transfer[16] == pytest.approx(0.0162, abs=2e-4)
+
+
+def test_small_monotonic_transfer_is_read():
+    small = [0.7 * code for code in range(64)]
+    transfer = blocks.read_dac_transfer(string_figures(small), bisected_figures({0: -0.5, 24: 10.0, 63: 40.0}, small))
+    assert np.all(np.diff(transfer) > 0) and transfer[63] == pytest.approx(0.04)
+    figures = blocks.dac_figures(transfer, 0.1)
+    assert figures["dac_monotonic"] == 1 and figures["dac_range_ratio"] < 0.4
+
+
+def test_dac_transfer_refuses_a_missing_or_garbled_string_code():
+    found = string_figures(BENT)
+    del found["string_mv_code26"]
     with pytest.raises(blocks.BlockError):
-        blocks.read_dac_transfer({"threshold_mv_code0": 1.0, "threshold_mv_code63": 316.0})
+        blocks.read_dac_transfer(found, bisected_figures({0: 0.0, 63: 200.0}, BENT))
+    found = string_figures(BENT)
+    found["string_mv_code26"] = float("nan")
     with pytest.raises(blocks.BlockError):
-        blocks.read_dac_transfer({"threshold_mv_code0": 1.0, "threshold_mv_code32": 400.0,
-                                  "threshold_mv_code63": 316.0})
+        blocks.read_dac_transfer(found, bisected_figures({0: 0.0, 63: 200.0}, BENT))
+
+
+def test_dac_transfer_refuses_falling_outputs_or_thresholds():
+    falling = list(BENT)
+    falling[40] = falling[39] - 0.1
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(falling), bisected_figures({0: 0.0, 63: 200.0}, falling))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(BENT), bisected_figures({0: 0.0, 32: 210.0, 63: 200.0}, BENT))
+
+
+def test_dac_transfer_refuses_too_few_bisected_codes():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(BENT), bisected_figures({0: 0.0, 32: 64.0}, BENT))
+
+
+def test_dac_decks_that_disagree_fail():
+    found = bisected_figures({0: 0.0, 32: 64.0, 63: 200.0}, BENT)
+    found["bisected_string_mv_code32"] += 1.0
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(BENT), found)
+    del found["bisected_string_mv_code32"]
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(BENT), found)
+
+
+def test_dac_figures_of_a_known_transfer():
+    figures = blocks.dac_figures(np.arange(64) * 3e-3, 0.1)
+    assert figures["dac_full_scale_mv"] == pytest.approx(189.0)
+    assert figures["dac_max_step_mv"] == pytest.approx(3.0) and figures["dac_min_step_mv"] == pytest.approx(3.0)
+    assert figures["dac_range_ratio"] == pytest.approx(0.189 / 0.135)
+    assert figures["dac_largest_level_mv"] == pytest.approx(100.0)
+    assert figures["dac_threshold_mv_code10"] == pytest.approx(30.0)
+    assert len([name for name in figures if name.startswith("dac_threshold_mv_code")]) == 64
+
+
+@pytest.mark.parametrize("large, small", [(10, 50), (50, 10)])
+def test_largest_and_smallest_steps_found_in_either_order(large, small):
+    steps = np.full(63, 3e-3)
+    steps[large], steps[small] = 5e-3, 1e-3
+    figures = blocks.dac_figures(np.concatenate([[0.0], np.cumsum(steps)]), 0.1)
+    assert figures["dac_max_step_mv"] == pytest.approx(5.0)
+    assert figures["dac_min_step_mv"] == pytest.approx(1.0)
+
+
+def test_falling_step_is_not_monotonic():
+    thresholds = np.arange(64) * 3e-3
+    thresholds[40] = thresholds[38]
+    figures = blocks.dac_figures(thresholds, 0.1)
+    assert figures["dac_monotonic"] == 0 and figures["dac_min_step_mv"] < 0
+
+
+@pytest.mark.parametrize("level", [0.0, -0.1, float("nan")])
+def test_dac_figures_refuse_a_level_that_is_no_level(level):
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_figures(np.arange(64) * 3e-3, level)
+
+
+def test_dac_figures_refuse_a_short_transfer():
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_figures(np.arange(63) * 3e-3, 0.1)
 
 
 # ---------------------------------------------------------------------------

@@ -47,6 +47,8 @@ class Plan:
     delay: float = 0.0
     slicer_flips: tuple = ()
     error_flips: tuple = ()
+    # the synthetic error slicer reads 1 above -error_threshold
+    error_threshold: float = THRESHOLD
     # copy faults, keyed by (kind, stage, slicer): a lag in own decisions, flipped positions, a stuck output
     lag: dict = dataclasses.field(default_factory=dict)
     flips: dict = dataclasses.field(default_factory=dict)
@@ -82,7 +84,7 @@ def lane_record(victim, plan=None):
     decided = sent.copy()
     for index in plan.slicer_flips:
         decided[index] ^= 1
-    samples = (levels > THRESHOLD).astype(np.uint8)
+    samples = (levels > -plan.error_threshold).astype(np.uint8)
     for index in plan.error_flips:
         samples[index] ^= 1
 
@@ -241,8 +243,13 @@ def test_every_decision_of_the_record_is_compared():
     assert result.instants.size == result.sent.size == result.checks["decisions_compared"]
 
 
+def first(victim, bit, start=240):
+    return start + int(np.argmax(victim[start:] == bit))
+
+
 def test_flipped_error_sample_is_counted_apart_from_bit_errors():
-    result = measure(Plan(error_flips=(241,)))
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    result = measure(Plan(error_flips=(first(victim, 0),)))
     assert result.errors == 0
     assert result.checks["error_slicer_errors"] == 1
     assert result.checks["error_sample_disagree_pct"] == pytest.approx(100 / result.checks["error_samples_judged"])
@@ -250,11 +257,52 @@ def test_flipped_error_sample_is_counted_apart_from_bit_errors():
 
 def test_error_sample_inside_guard_is_not_judged():
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
-    one = 240 + int(np.argmax(victim[240:] == 1))
-    result = measure(Plan(levels={one: THRESHOLD + GUARD / 2}, error_flips=(one,)))
+    zero = first(victim, 0)
+    result = measure(Plan(levels={zero: -THRESHOLD - GUARD / 2}, error_flips=(zero,)))
     assert result.checks["error_slicer_errors"] == 0
-    result = measure(Plan(levels={one: THRESHOLD + 2 * GUARD}, error_flips=(one,)))
+    result = measure(Plan(levels={zero: -THRESHOLD - 2 * GUARD}, error_flips=(zero,)))
     assert result.errors == 0 and result.checks["error_slicer_errors"] == 1
+
+
+# ---------------------------------------------------------------------------
+# Error samples at the -1 level
+# ---------------------------------------------------------------------------
+def spread_zeros(victim, low=-0.075, high=-0.025):
+    """Zeros from 240 on spread over low to high, so a threshold that moves by a step changes some samples."""
+    return {index: low + (high - low) * ((37 * index) % 101) / 100
+            for index in range(240, 470) if victim[index] == 0}
+
+
+def test_zeros_pass_at_the_threshold_of_their_slicer():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    result = measure(Plan(levels=spread_zeros(victim)))
+    assert result.errors == 0 and result.checks["error_samples_judged"] > 100
+    assert result.checks["error_sample_disagree_pct"] == 0
+
+
+@pytest.mark.parametrize("steps", [-2, 2])
+def test_threshold_two_steps_off_fails(steps):
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    record = lane_record(victim, Plan(levels=spread_zeros(victim)))
+    result = lane.measure_lane(record, victim, VDD, THRESHOLD + steps * GUARD, GUARD, 0.0)
+    assert result.errors == 0
+    assert result.checks["error_sample_disagree_pct"] > 2
+
+
+def test_threshold_of_the_wrong_sign_fails():
+    # the slicer decides zeros at -T, so a +T reading disagrees on every zero below it
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    result = measure(Plan(levels=spread_zeros(victim), error_threshold=-THRESHOLD))
+    assert result.checks["error_sample_disagree_pct"] > 10
+
+
+def test_ones_do_not_move_the_judgement():
+    victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
+    ones = [index for index in range(240, 470) if victim[index] == 1]
+    clean = measure(Plan(levels=spread_zeros(victim)))
+    result = measure(Plan(levels={**spread_zeros(victim), ones[0]: THRESHOLD + 2 * GUARD}, error_flips=tuple(ones)))
+    assert result.checks["error_samples_judged"] == clean.checks["error_samples_judged"]
+    assert result.checks["error_slicer_errors"] == 0
 
 
 # ---------------------------------------------------------------------------
@@ -353,10 +401,10 @@ def test_instant_after_the_data_centre_is_nearer_the_late_edge():
 
 
 def test_error_sample_is_judged_at_the_instant():
-    # an isolated one just above the threshold reads below it at the clock crossing
+    # an isolated zero just below the -1 level reads above it at the clock crossing
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
-    one = next(k for k in range(240, 400) if victim[k - 1:k + 2].tolist() == [0, 1, 0])
-    plan = Plan(levels={one: THRESHOLD + 2 * GUARD}, delay=12e-12)
+    zero = next(k for k in range(240, 400) if victim[k - 1:k + 2].tolist() == [1, 0, 1])
+    plan = Plan(levels={zero: -THRESHOLD - 2 * GUARD}, delay=12e-12)
     assert measure(plan, aperture=12e-12).checks["error_slicer_errors"] == 0
     result = measure(plan, aperture=0.0)
     assert result.checks["error_slicer_errors"] == 1 and result.errors == 0
@@ -378,7 +426,7 @@ def test_aperture_out_of_range_fails(aperture):
 
 def test_no_judged_sample_gives_no_disagreement_figure():
     victim = prbs.prbs7(8 * lane.FRAMES, lane.SEED_VICTIM)
-    # every one lies inside the guard about a threshold at the data level
+    # every zero lies inside the guard about a threshold at the data level
     result = lane.measure_lane(lane_record(victim), victim, VDD, LEVEL, 2 * GUARD, 0.0)
     assert result.checks["error_samples_judged"] == 0
     assert "error_sample_disagree_pct" not in result.checks

@@ -311,24 +311,79 @@ def phase_table(runner):
     return read_phase_table(path.read_text())
 
 
-def read_dac_transfer(found):
-    """Input-referred threshold of every code from the DAC deck's figures, linear between bisected codes."""
-    measured = {}
+DAC_CODES = 64
+# the bisection deck reads the string output again at its own codes
+STRING_AGREEMENT = 0.5e-3
+# range of the threshold against the largest data level and the error slicer's 3-sigma offset
+RANGE_FACTOR = 1.2
+ERROR_SLICER_OFFSET = 15e-3
+
+
+def coded(found, prefix):
+    """Figures named prefix + code, in volts from mV, by code."""
+    values = {}
     for name, value in found.items():
-        if name.startswith("threshold_mv_code"):
-            measured[int(name[len("threshold_mv_code"):])] = value * 1e-3
-    if len(measured) < 3 or 0 not in measured or 63 not in measured:
-        raise BlockError("the DAC deck printed too few thresholds to build a transfer")
-    codes = np.array(sorted(measured))
-    thresholds = np.array([measured[code] for code in codes])
+        if not name.startswith(prefix):
+            continue
+        code = name[len(prefix):]
+        if not code.isdigit() or not 0 <= int(code) < DAC_CODES:
+            raise BlockError(f"DAC figure {name} names no code from 0 to {DAC_CODES - 1}")
+        if not np.isfinite(value):
+            raise BlockError(f"DAC figure {name} is not a finite number")
+        values[int(code)] = value * 1e-3
+    return values
+
+
+def read_dac_transfer(string_found, threshold_found):
+    """Input-referred threshold of every code in volts.
+
+    The string deck gives the DAC output at every code, and the bisection deck the threshold at a few codes.
+    Codes between two bisected ones are placed linearly in the DAC output."""
+    string = coded(string_found, "string_mv_code")
+    if sorted(string) != list(range(DAC_CODES)):
+        raise BlockError(f"the string deck printed {len(string)} of the {DAC_CODES} DAC outputs")
+    outputs = np.array([string[code] for code in range(DAC_CODES)])
+    if np.any(np.diff(outputs) <= 0):
+        raise BlockError("the DAC output does not rise with the code")
+
+    bisected = coded(threshold_found, "bisected_mv_code")
+    if len(bisected) < 2 or 0 not in bisected or DAC_CODES - 1 not in bisected:
+        raise BlockError("the DAC deck bisected too few codes to build a transfer")
+    checked = coded(threshold_found, "bisected_string_mv_code")
+    for code in bisected:
+        if code not in checked:
+            raise BlockError(f"the DAC deck printed no DAC output at its bisected code {code}")
+        if abs(checked[code] - outputs[code]) > STRING_AGREEMENT:
+            raise BlockError(f"the two DAC decks disagree by {abs(checked[code] - outputs[code]) * 1e3:.2f} mV "
+                             f"at code {code}")
+    codes = np.array(sorted(bisected))
+    thresholds = np.array([bisected[code] for code in codes])
     if np.any(np.diff(thresholds) <= 0):
-        raise BlockError("the DAC thresholds do not rise with the code")
-    return np.interp(np.arange(64), codes, thresholds)
+        raise BlockError("the bisected DAC thresholds do not rise with the code")
+    return np.interp(outputs, outputs[codes], thresholds)
 
 
 def dac_transfer(runner):
+    _, string_log = runner.run("dac_string", "benches/rx_dac_string.sp")
     _, log = runner.run("dac", "benches/rx_dac.sp")
-    return read_dac_transfer(sim.figures(log))
+    return read_dac_transfer(sim.figures(string_log), sim.figures(log))
+
+
+def dac_figures(thresholds, largest_level):
+    """Range, steps and every code's threshold at the slicer input, and the range against the largest data level."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (DAC_CODES,) or not np.all(np.isfinite(thresholds)):
+        raise BlockError(f"a DAC transfer holds {DAC_CODES} finite thresholds")
+    if not np.isfinite(largest_level) or largest_level <= 0:
+        raise BlockError(f"largest data level {largest_level!r} is not a positive level")
+    steps = np.diff(thresholds)
+    full_scale = thresholds[-1] - thresholds[0]
+    figures = {"dac_full_scale_mv": full_scale * 1e3, "dac_max_step_mv": steps.max() * 1e3,
+               "dac_min_step_mv": steps.min() * 1e3, "dac_monotonic": int(np.all(steps > 0)),
+               "dac_largest_level_mv": largest_level * 1e3,
+               "dac_range_ratio": full_scale / (RANGE_FACTOR * largest_level + ERROR_SLICER_OFFSET)}
+    figures.update({f"dac_threshold_mv_code{code}": value * 1e3 for code, value in enumerate(thresholds)})
+    return figures
 
 
 # ---------------------------------------------------------------------------
