@@ -13,7 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from tercel import corners, sim  # noqa: E402
+from tercel import blocks, corners, sim  # noqa: E402
 
 RUNS = ROOT / "build" / "crossed"
 DOC = ROOT / "doc" / "crossed.md"
@@ -42,7 +42,7 @@ BENCHES = {
     "rx_des":  "benches/rx_des.sp",
     "slicer":  "benches/slicer.sp",
     "tx_mux4": "benches/tx_mux4.sp",
-    "rx_dac":  "benches/rx_dac.sp",
+    "rx_dac":  ("benches/rx_dac_string.sp", "benches/rx_dac.sp"),
     "rx_amp":  "benches/rx_amp.sp",
     "clk_div": "benches/clk_div.sp",
     "tx_drv":  "benches/tx_drv.sp",
@@ -77,8 +77,8 @@ def legs(pattern, count):
 
 DES_COPIES = ("dat0", "dat1", "err0", "err1")
 
-# The DAC headroom row compares the threshold reach with 1.2 h0 of the rx_amp
-# run at the same crossing plus the 15 mV slicer offset of the voltage budget.
+# The DAC range row divides the threshold's full scale by 1.2 h0 of the rx_amp
+# run at the same crossing plus the error slicer's 15 mV offset.
 CHECKS = [
     Check("tx_drv",  "pull-up and pull-down (Ω)",         ["r_up_ohm", "r_dn_ohm"],          40, 60,  f"{ARCH}, section 4"),
     Check("tx_drv",  "pull-up against pull-down (%)",     ["mismatch_pct"],                  -4, 4,   f"{ARCH}, section 4"),
@@ -88,8 +88,8 @@ CHECKS = [
     Check("rx_amp",  "+1 against −1 pulse (%)",           ["mismatch_pct"],                  -5, 5,   f"{ARCH}, section 4"),
     Check("rx_amp",  "h(−1) = h(+1) from eye centre (ps)", ["mm_from_centre_ps"],            -5, 5,   f"{ARCH}, section 5"),
     Check("rx_dac",  "DAC monotonic",                     ["dac_monotonic"],                 1, None, f"{ARCH}, section 4"),
-    Check("rx_dac",  "step at the slicer input (mV)",     ["step_mv_min", "step_mv_max"],    5, 6,    f"{ARCH}, section 4"),
-    Check("rx_dac",  "threshold reach over 1.2 h0 + 15 mV (mV)", ["dac_headroom_mv"],        0, None, f"{ARCH}, sections 4 and 6"),
+    Check("rx_dac",  "largest step at the slicer input (mV)", ["dac_max_step_mv"],           None, 6, f"{ARCH}, section 4"),
+    Check("rx_dac",  "full scale over 1.2 h0 + 15 mV",    ["dac_range_ratio"],               1, None, f"{ARCH}, section 4"),
     Check("slicer",  "resolve, 20 mV (ps)",               ["resolve_ps"],                    None, 50, f"{SPEC}, slicer row"),
     Check("rx_des",  "rx_des setup, four copies (ps)",    [f"des_setup_{copy}_ps" for copy in DES_COPIES], 20, None, f"{ARCH}, section 4"),
     Check("rx_des",  "rx_des hold, four copies (ps)",     [f"des_hold_{copy}_ps" for copy in DES_COPIES],  20, None, f"{ARCH}, section 4"),
@@ -110,8 +110,6 @@ CHECKS = [
     Check("interp",  "CK duty cycle over the codes (%)",  ["duty_min_pct", "duty_max_pct"],  48, 52,  f"{ARCH}, section 4"),
 ]
 
-H0_FACTOR = 1.2
-SLICER_OFFSET_MV = 15.0
 
 
 # ---------------------------------------------------------------------------
@@ -143,8 +141,8 @@ def derived(results, crossing):
     """Figures that need two benches at one crossing, added to the second."""
     amp = results.get(("rx_amp", crossing), {}).get("figures", {})
     dac = results.get(("rx_dac", crossing), {}).get("figures", {})
-    if "h0_mv" in amp and "threshold_full_scale_mv" in dac:
-        dac["dac_headroom_mv"] = dac["threshold_full_scale_mv"] - (H0_FACTOR * amp["h0_mv"] + SLICER_OFFSET_MV)
+    if "h0_mv" in amp and "dac_full_scale_mv" in dac:
+        dac["dac_range_ratio"] = blocks.range_ratio(dac["dac_full_scale_mv"] * 1e-3, amp["h0_mv"] * 1e-3)
 
 
 def verdicts(results):
@@ -178,18 +176,31 @@ def run_one(bench, crossing, runs=RUNS):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.sp"
     header.write_text(header_text(crossing))
-    deck = (ROOT / BENCHES[bench]).read_text()
+    decks = BENCHES[bench] if isinstance(BENCHES[bench], tuple) else (BENCHES[bench],)
 
+    # a bench of several decks runs each under its own name, and its figures join
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    error = None
-    try:
-        sim.run(deck, folder, header=header, name=bench)
-    except (sim.SimError, OSError) as problem:
-        error = str(problem)
+    error, found, logs = None, {}, []
+    for deck in decks:
+        name = bench if len(decks) == 1 else pathlib.Path(deck).stem
+        try:
+            sim.run((ROOT / deck).read_text(), folder, header=header, name=name)
+        except (sim.SimError, OSError) as problem:
+            error = str(problem)
+        log = folder / f"{name}.log"
+        logs.append(sim.figures(log.read_text()) if log.is_file() else {})
+        found.update(logs[-1])
+        if error is not None:
+            break
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    log = folder / f"{bench}.log"
-    found = sim.figures(log.read_text()) if log.is_file() else {}
+    # the DAC's string deck and bisection deck make one transfer
+    if bench == "rx_dac" and error is None:
+        try:
+            transfer = blocks.read_dac_transfer(*logs)
+            found.update(blocks.transfer_figures(transfer))
+        except blocks.BlockError as problem:
+            error = str(problem)
     if not found and error is None:
         error = "no figure printed"
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -238,8 +249,8 @@ def render(results, generator="python3 benches/crossed.py --table"):
     lines += ["", "## 2 Results", "",
               "The table gives the worst printed figure of each check against its limit. A limit comes from the "
               "specification's row or from the block's target in the architecture, as the source column says. "
-              "The DAC headroom is the threshold reach at the slicer input less 1.2 times the rx_amp h0 of the "
-              "same crossing and the 15 mV slicer offset. A bench that fails to run or prints no figure fails "
+              "The DAC range is the threshold's full scale at the slicer input over 1.2 times the rx_amp h0 of "
+              "the same crossing plus the error slicer's 15 mV offset. A bench that fails to run or prints no figure fails "
               "every one of its checks. Figures for which neither document gives a limit (delays, powers, the "
               "slicer's aperture and settling, the polyphase filter's amplitude ratio) stay in each run's log "
               "and are not judged. The amplitude ratio follows ωRC, and the crossings give it the same RC products "

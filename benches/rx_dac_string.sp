@@ -31,7 +31,10 @@ Xrdac2  dac2_b dac2 vbench 0 bench_reg
 Xrdac3  dac3_b dac3 vbench 0 bench_reg
 Xrdac4  dac4_b dac4 vbench 0 bench_reg
 Xrdac5  dac5_b dac5 vbench 0 bench_reg
+Xzero   vbench zero vbench 0 bench_reg
 
+* the data slicers' DAC shares ref, as in the lane
+Xdac_d  zero zero zero zero zero zero  ref thdp thdn  vdd 0 rx_dac
 Xdac_e  dac0 dac1 dac2 dac3 dac4 dac5  ref thep then  vdd 0 rx_dac
 
 * ---------------------------------------------------------------------------

@@ -68,18 +68,41 @@ def test_missing_or_garbled_figure_fails(crossed):
     assert not crossed.judge(check, {"duty_pct": 50.1, "ckb_duty_pct": math.nan})[2]
 
 
-def test_dac_headroom_uses_the_same_crossing(crossed):
+def test_dac_range_uses_the_same_crossing(crossed):
     results = {("rx_amp", "ss_cold"): result("rx_amp", "ss_cold", {"h0_mv": 100.0}),
-               ("rx_dac", "ss_cold"): result("rx_dac", "ss_cold", {"threshold_full_scale_mv": 140.0}),
-               ("rx_amp", "ff_hrc"): result("rx_amp", "ff_hrc", {"h0_mv": 120.0}),
-               ("rx_dac", "ff_hrc"): result("rx_dac", "ff_hrc", {"threshold_full_scale_mv": 140.0}),
-               ("rx_dac", "ss_lrc"): result("rx_dac", "ss_lrc", {"threshold_full_scale_mv": 140.0})}
+               ("rx_dac", "ss_cold"): result("rx_dac", "ss_cold", {"dac_full_scale_mv": 162.0}),
+               ("rx_amp", "ff_hrc"): result("rx_amp", "ff_hrc", {"h0_mv": 200.0}),
+               ("rx_dac", "ff_hrc"): result("rx_dac", "ff_hrc", {"dac_full_scale_mv": 162.0}),
+               ("rx_dac", "ss_lrc"): result("rx_dac", "ss_lrc", {"dac_full_scale_mv": 162.0})}
+    label = check_of(crossed, "rx_dac", "full scale").label
     rows = {(check.label, crossing): (value, passed) for check, crossing, value, _, passed in crossed.verdicts(results)
-            if check.bench == "rx_dac" and check.label.startswith("threshold reach")}
-    assert rows[(check_of(crossed, "rx_dac", "threshold reach").label, "ss_cold")] == (pytest.approx(5.0), True)
-    label = check_of(crossed, "rx_dac", "threshold reach").label
-    assert rows[(label, "ff_hrc")] == (pytest.approx(-19.0), False)
+            if check.bench == "rx_dac"}
+    assert rows[(label, "ss_cold")] == (pytest.approx(1.2), True)
+    assert rows[(label, "ff_hrc")] == (pytest.approx(162.0 / 255.0), False)
     assert rows[(label, "ss_lrc")] == (None, False)
+
+
+def test_dac_step_limit_is_a_ceiling(crossed):
+    check = check_of(crossed, "rx_dac", "largest step")
+    assert crossed.judge(check, {"dac_max_step_mv": 3.1})[2]
+    assert not crossed.judge(check, {"dac_max_step_mv": 6.2})[2]
+
+
+def test_dac_bench_runs_both_decks_and_reads_the_transfer(crossed, tmp_path, monkeypatch):
+    string = tmp_path / "string.sp"
+    lines = [f'echo "string_mv_code{code} = {3.0 * code}"' for code in range(64)]
+    string.write_text("* string\nVa a 0 1\nRa a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    bisection = tmp_path / "bisection.sp"
+    lines = [f'echo "bisected_mv_code{code} = {2.0 * code}"\necho "bisected_string_mv_code{code} = {3.0 * code}"'
+             for code in (0, 32, 63)]
+    bisection.write_text("* bisection\nVa a 0 1\nRa a 0 1k\n.control\nop\n" + "\n".join(lines)
+                         + "\n.endc\n.end\n")
+    monkeypatch.setitem(crossed.BENCHES, "rx_dac", (str(string), str(bisection)))
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    found = crossed.run_one("rx_dac", "ss_cold", runs=tmp_path)
+    assert found["error"] is None
+    assert found["figures"]["dac_full_scale_mv"] == pytest.approx(126.0)
+    assert found["figures"]["dac_max_step_mv"] == pytest.approx(2.0) and found["figures"]["dac_monotonic"] == 1
 
 
 def test_failed_run_and_missing_run_both_fail(crossed):

@@ -369,20 +369,30 @@ def dac_transfer(runner):
     return read_dac_transfer(sim.figures(string_log), sim.figures(log))
 
 
-def dac_figures(thresholds, largest_level):
-    """Range, steps and every code's threshold at the slicer input, and the range against the largest data level."""
+def transfer_figures(thresholds):
+    """Range, steps and every code's threshold at the slicer input, in mV."""
     thresholds = np.asarray(thresholds, dtype=float)
     if thresholds.shape != (DAC_CODES,) or not np.all(np.isfinite(thresholds)):
         raise BlockError(f"a DAC transfer holds {DAC_CODES} finite thresholds")
+    steps = np.diff(thresholds)
+    figures = {"dac_full_scale_mv": (thresholds[-1] - thresholds[0]) * 1e3, "dac_max_step_mv": steps.max() * 1e3,
+               "dac_min_step_mv": steps.min() * 1e3, "dac_monotonic": int(np.all(steps > 0))}
+    figures.update({f"dac_threshold_mv_code{code}": value * 1e3 for code, value in enumerate(thresholds)})
+    return figures
+
+
+def range_ratio(full_scale, largest_level):
+    """Full scale over 1.2 times the largest data level plus the error slicer's 3-sigma offset, all in volts."""
     if not np.isfinite(largest_level) or largest_level <= 0:
         raise BlockError(f"largest data level {largest_level!r} is not a positive level")
-    steps = np.diff(thresholds)
-    full_scale = thresholds[-1] - thresholds[0]
-    figures = {"dac_full_scale_mv": full_scale * 1e3, "dac_max_step_mv": steps.max() * 1e3,
-               "dac_min_step_mv": steps.min() * 1e3, "dac_monotonic": int(np.all(steps > 0)),
-               "dac_largest_level_mv": largest_level * 1e3,
-               "dac_range_ratio": full_scale / (RANGE_FACTOR * largest_level + ERROR_SLICER_OFFSET)}
-    figures.update({f"dac_threshold_mv_code{code}": value * 1e3 for code, value in enumerate(thresholds)})
+    return full_scale / (RANGE_FACTOR * largest_level + ERROR_SLICER_OFFSET)
+
+
+def dac_figures(thresholds, largest_level):
+    """The transfer's figures, and its range against the largest data level at the slicer input."""
+    figures = transfer_figures(thresholds)
+    figures["dac_largest_level_mv"] = largest_level * 1e3
+    figures["dac_range_ratio"] = range_ratio(figures["dac_full_scale_mv"] * 1e-3, largest_level)
     return figures
 
 
