@@ -227,7 +227,7 @@ let index = 0
 while index < count
   let code = codes[index]
   let level = bisected[index]*1e3
-  echo "bisected_mv_code$&code = $&level"
+  echo "threshold_mv_code$&code = $&level"
   let level = string[index]*1e3
   echo "bisected_string_mv_code$&code = $&level"
   let index = index + 1

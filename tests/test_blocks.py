@@ -134,7 +134,7 @@ def string_figures(outputs_mv):
 def bisected_figures(thresholds_mv, outputs_mv):
     found = {}
     for code, value in thresholds_mv.items():
-        found[f"bisected_mv_code{code}"] = value
+        found[f"threshold_mv_code{code}"] = value
         found[f"bisected_string_mv_code{code}"] = outputs_mv[code]
     return found
 

@@ -93,7 +93,7 @@ def test_dac_bench_runs_both_decks_and_reads_the_transfer(crossed, tmp_path, mon
     lines = [f'echo "string_mv_code{code} = {3.0 * code}"' for code in range(64)]
     string.write_text("* string\nVa a 0 1\nRa a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n")
     bisection = tmp_path / "bisection.sp"
-    lines = [f'echo "bisected_mv_code{code} = {2.0 * code}"\necho "bisected_string_mv_code{code} = {3.0 * code}"'
+    lines = [f'echo "threshold_mv_code{code} = {2.0 * code}"\necho "bisected_string_mv_code{code} = {3.0 * code}"'
              for code in (0, 32, 63)]
     bisection.write_text("* bisection\nVa a 0 1\nRa a 0 1k\n.control\nop\n" + "\n".join(lines)
                          + "\n.endc\n.end\n")

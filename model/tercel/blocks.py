@@ -346,7 +346,7 @@ def read_dac_transfer(string_found, threshold_found):
     if np.any(np.diff(outputs) <= 0):
         raise BlockError("the DAC output does not rise with the code")
 
-    bisected = coded(threshold_found, "bisected_mv_code")
+    bisected = coded(threshold_found, "threshold_mv_code")
     if len(bisected) < 2 or 0 not in bisected or DAC_CODES - 1 not in bisected:
         raise BlockError("the DAC deck bisected too few codes to build a transfer")
     checked = coded(threshold_found, "bisected_string_mv_code")
