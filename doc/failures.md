@@ -149,6 +149,42 @@ Each failure met while the blocks and benches were built is kept here with its c
   was built. The mismatch bench with the error slicer at its data-level code read 13.7, 14.4 and 13.1 mV 3σ at tt,
   ss and ff, and took 31 CPU minutes.
 
+- The -1-level rx_dac was rebuilt from the notes above: a half-size replica of rx_amp's reference side, and a string
+  of 63 units between vdd and the replica output whose binary segments are shorted in a lower and an upper chain.
+  With 200 Ω units and lower switches of 1,600 fins, the DAC output stepped 5.98 mV from code 0 to 1 at ff_hr
+  against a mean of 4.99 mV, because at code 1 five closed lower switches carry the string current under the tap,
+  while code 0 is taken from the replica output itself. 300 Ω units and lower switches of 3,000 fins bring that
+  step to 5.36 mV (operating points of the DAC behind rx_term and rx_amp, run `build/exp/dc_ff_hr`).
+- An upper switch of 1,600 fins next to the 32-unit segment leaked enough at ss and 105 °C, with its gate and source
+  both near vdd, to cut the step from code 31 to 32 to 1.33 mV against a mean of 3.43 mV. Upper switches of
+  600 fins give a smallest step of 2.87 mV there.
+- With the default reltol one operating point put the DAC output at code 22 at ff 0.65 mV off its neighbours,
+  which a tolerance of 1e-3 of 0.46 V allows. The string deck solves every code to 1e-6.
+- A transient count through the 64 codes with the slicers in the deck took 104 CPU s at tt and had not settled,
+  because the gate edges of the 3,000-fin switches kick the string nodes by 20 to 40 mV and the nodes take several
+  nanoseconds to return. The DAC output is read from one operating point a code in a deck without the slicers
+  (`benches/rx_dac_string.sp`), and the error slicer is bisected in `benches/rx_dac.sp`.
+- The error slicer's threshold does not follow the DAC output one for one, as the unmerged design's gain of 1.04 to 1.07
+  suggested. Bisected at seven codes at tt (run `build/exp/dac7_tt`, transistors), it is 0.59 times the DAC output
+  near code 8 and 0.99 times near code 56. At the decision the threshold gates behind the slicer's 400 Ω dip by
+  about 40 mV while dp and dn rise by about 20 mV as the CKB slicers precharge, so the threshold pair works at a
+  lower common mode than the signal pair and weighs less. Placed linearly between codes 0, 24 and 63, the codes
+  in between were up to 3.3 mV off, so the deck bisects codes 0, 16, 32, 48 and 63, with each bracket guessed from
+  the slope of the codes below it.
+- The threshold moves with the bench's CKB timing. At code 24 and tt it read 48.6 mV with CKB falling 20 ps before
+  CK rose and 59.1 mV with CKB falling as CK rose. The deck lets CKB fall as CK rises, as in the lane, and the
+  lane's error-slicer agreement is the check of that choice.
+- At ff a figure line of the string deck ran into a note that ngspice wrote on standard error during the next
+  operating point, so code 26 was lost and the reader refused the transfer. Both DAC decks print their figures
+  after the last analysis.
+- Under the planted slip the two DAC decks disagreed by 2.04 mV at code 16, because the slipped string loads ref
+  and the string deck held one DAC where the lane holds two. The string deck holds the data slicers' DAC as well.
+- The two DAC decks took 84 (ss) to 150 CPU s (ff_hr) a corner against the 60 CPU s aimed at, with the machine at
+  a load average of 7 to 9 on 8 cores (runs `build/run/dac_CORNER`: string deck 15 to 38 s, bisection 68 to
+  111 s). Most of it goes to the 28 to 34 bisection transients of 2 to 3 CPU s each, every one with its own
+  operating point, and ff and ff_hr need the most because their threshold bends furthest from the DAC output
+  (0.45 times it between codes 0 and 16 at ff_hr). The cost was not cut further.
+
 ## 6 Clock lane
 
 - A limiter of two stages with a 32-fin output pair gave 250 mV at the interpolator pins, not switched, because each
