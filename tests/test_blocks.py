@@ -158,6 +158,8 @@ def test_small_monotonic_transfer_is_read():
     assert np.all(np.diff(transfer) > 0) and transfer[63] == pytest.approx(0.04)
     figures = blocks.dac_figures(transfer, 0.1)
     assert figures["dac_monotonic"] == 1 and figures["dac_range_ratio"] < 0.4
+    # a level above the whole range pins the model's code at 63 rather than failing
+    assert lanemodel.dac_code(0.09, transfer) == 63
 
 
 def test_dac_transfer_refuses_a_missing_or_garbled_string_code():
