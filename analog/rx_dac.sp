@@ -97,7 +97,7 @@ Nop     thp  vss  out  vdd pmos_rvt l=20n nfin=8    ; always on, 2 to 3 kohm at 
 Noz     thn  any  out  vdd pmos_rvt l=20n nfin=8    ; closed at code 0 only
 Non     thn  zero tap  vdd pmos_rvt l=20n nfin=8    ; closed at every other code, no DC current
 
-* kickback hold, as in the previous DAC
+* kickback hold
 Chp     thp  vss  {200f*cscale}
 Chn     thn  vss  {200f*cscale}
 

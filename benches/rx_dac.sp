@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* rx_dac.sp : error slicer threshold, front end and slicers as in the lane
+* rx_dac.sp : error slicer threshold, driven as in the lane
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/bench.inc
 

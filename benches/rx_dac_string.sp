@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* rx_dac_string.sp : DAC output at every code, front end as in the lane
+* rx_dac_string.sp : DAC output at every code, as in the lane
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/bench.inc
 
