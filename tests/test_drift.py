@@ -127,6 +127,6 @@ def test_header_without_one_temperature_fails(header):
 
 def test_sources_end_with_the_short_run():
     assert drift.data_sources(VDD).rstrip().split("\n")[-1] == ".tran 2p 1000p 0 2p"
-    assert drift.clock_sources(VDD, 17).rstrip().split("\n")[-1] == ".tran 2p 1300p 0 4p"
+    assert drift.clock_sources(VDD, 17).rstrip().split("\n")[-1] == ".tran 2p 1300p 0 3p"
     with pytest.raises(drift.DriftError):
         drift.with_steps("Vx x 0 0\n", 1e-9, 3e-12)

@@ -19,13 +19,14 @@ TEMPERATURES = (0, 105)
 # 0.5 ns on the data and by 1.0 ns on CK, while the timing itself still moves, so
 # both temperatures are read over the same window. The data run keeps the pulse
 # run's 2 ps steps, because it stopped at 33 ps (tt) with 4 ps and at 52 ps (ss,
-# 105 C) with 3 ps (timestep too small).
+# 105 C) with 3 ps (timestep too small). The clock run takes 3 ps, because
+# with 4 ps it stopped at 17 ps in the clock line at ff_hr and 0 C at code 51.
 DATA_STOP = 1.0e-9
 DATA_FROM = 0.5e-9
 DATA_STEP = 2e-12
 CLOCK_STOP = 1.3e-9
 CLOCK_FROM = 1.0e-9
-CLOCK_STEP = 4e-12
+CLOCK_STEP = 3e-12
 
 
 class DriftError(RuntimeError):
