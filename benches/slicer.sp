@@ -27,40 +27,45 @@ Cckm    ckm  0 {0.15f*wscale}
 Cck     ck   0 {0.15f*wscale}
 
 * ---------------------------------------------------------------------------
+* Front end at rest
+* ---------------------------------------------------------------------------
+* rx_term and rx_amp with the pad held at vdd/2 through the driver's 50 ohm.
+* Their outp level is the lane's common mode at the slicer, and rx_term's
+* replica reference is the one that the DAC takes.
+Vrest   drive 0 {vdd/2}
+Rdrive  drive pad {50*rscale}
+Xterm   pad tap ref vdd 0 rx_term
+Xamp    tap ref restp restn vdd 0 rx_amp
+
+* ---------------------------------------------------------------------------
 * Data from the amplifier
 * ---------------------------------------------------------------------------
-* The common mode is 0.671 vdd (0.47 V at 0.7 V). Each level is applied at
-* the falling edge of ck, so it has settled through 400 ohm by the next
-* rising edge. Cycles are -20, +20, -20, +2, -2, +540 and -540 mV, and the
-* aperture runs below turn them off with main = 0.
-.param cm={0.671*vdd}
+* As in the lane, inp rests at rx_amp's outp level and the signal moves inn
+* alone, each through one 260 ohm load of rx_amp. The level cm is set from
+* the operating point of the front end above before any transient. Each
+* level is applied at the falling edge of ck, so it has settled by the next
+* rising edge. Cycles are -20, +20, -20, +2, -2, +150 and -150 mV, the last
+* two above the lane's largest data level at ff_hr, and the aperture runs
+* below turn them off with main = 0.
+.param cm={0.65*vdd}
 .param main=1
-Binp    srcp  0  V=pwl(time, 0, {cm-0.010*main},
-+                  125p, {cm-0.010*main},  145p, {cm+0.010*main},
-+                  250p, {cm+0.010*main},  270p, {cm-0.010*main},
-+                  375p, {cm-0.010*main},  395p, {cm+0.001*main},
-+                  500p, {cm+0.001*main},  520p, {cm-0.001*main},
-+                  625p, {cm-0.001*main},  645p, {cm+0.270*main},
-+                  750p, {cm+0.270*main},  770p, {cm-0.270*main},
-+                  1n,   {cm-0.270*main})
-Binn    srcn  0  V=pwl(time, 0, {cm+0.010*main},
-+                  125p, {cm+0.010*main},  145p, {cm-0.010*main},
-+                  250p, {cm-0.010*main},  270p, {cm+0.010*main},
-+                  375p, {cm+0.010*main},  395p, {cm-0.001*main},
-+                  500p, {cm-0.001*main},  520p, {cm+0.001*main},
-+                  625p, {cm+0.001*main},  645p, {cm-0.270*main},
-+                  750p, {cm-0.270*main},  770p, {cm+0.270*main},
-+                  1n,   {cm+0.270*main})
+Vinp    srcp  0  {cm}
+Binn    srcn  0  V=pwl(time, 0, {cm+0.020*main},
++                  125p, {cm+0.020*main},  145p, {cm-0.020*main},
++                  250p, {cm-0.020*main},  270p, {cm+0.020*main},
++                  375p, {cm+0.020*main},  395p, {cm-0.002*main},
++                  500p, {cm-0.002*main},  520p, {cm+0.002*main},
++                  625p, {cm+0.002*main},  645p, {cm-0.150*main},
++                  750p, {cm-0.150*main},  770p, {cm+0.150*main},
++                  1n,   {cm+0.150*main})
 * Aperture step, zero in the resolve cycles. The first decision is taken at
 * prev, then the input moves to -level and steps to +level at tstep with a
-* 10 ps edge. Both sources add to the levels above.
+* 10 ps edge, all of it on inn.
 .param prev=0 level=0 tstep=1n
-Bstepp  stepp srcp V=pwl(time, 0, {prev/2},  105p, {prev/2},  120p, {-level/2},
-+                  {tstep-5p}, {-level/2},  {tstep+5p}, {level/2},  2n, {level/2})
-Bstepn  stepn srcn V=pwl(time, 0, {-prev/2}, 105p, {-prev/2}, 120p, {level/2},
-+                  {tstep-5p}, {level/2},   {tstep+5p}, {-level/2}, 2n, {-level/2})
-Rsrcp   stepp inp {400*rscale}
-Rsrcn   stepn inn {400*rscale}
+Bstepn  stepn srcn V=pwl(time, 0, {-prev},  105p, {-prev},  120p, {level},
++                  {tstep-5p}, {level},  {tstep+5p}, {-level},  2n, {-level})
+Rsrcp   srcp  inp {260*rscale}
+Rsrcn   stepn inn {260*rscale}
 
 * ---------------------------------------------------------------------------
 * Device under test
@@ -110,6 +115,14 @@ Xdes    q qb ck4 ck4b ck2 ck2b d0 d1 d2 d3 vdd 0 rx_des
 * second rising edge of ck, kept for the aperture grid
 let clock = 0
 let centre = 0
+let lane_cm = 0
+
+* lane's common mode from the front end at rest
+op
+let const.lane_cm = v(restp)
+alterparam cm = $&const.lane_cm
+reset
+
 tran 0.5p 900p
 let half = 0.5*v(vdd)[0]
 
@@ -165,6 +178,25 @@ echo "settle_large_ps = $&settle_large_ps"
 
 * centre of the first aperture bracket, in cells, from the resolve time
 let const.centre = floor(1.4*resolve_ps + 9)
+
+* ---------------------------------------------------------------------------
+* Input common mode
+* ---------------------------------------------------------------------------
+* Mean of the two pins at the rising edges of the 20 mV cycles, where the
+* signal is +20 and -20 mV, beside rx_amp's outp level at rest.
+let half = 0.5*v(vdd)[0]
+meas tran cm_edge1 when v(ck)=$&half rise=2
+meas tran cm_edge2 when v(ck)=$&half rise=3
+meas tran cm_p1 find v(inp) at=$&cm_edge1
+meas tran cm_n1 find v(inn) at=$&cm_edge1
+meas tran cm_p2 find v(inp) at=$&cm_edge2
+meas tran cm_n2 find v(inn) at=$&cm_edge2
+let cm_deck_v = (cm_p1 + cm_n1 + cm_p2 + cm_n2)/4
+let cm_lane_v = const.lane_cm
+let cm_error_mv = (cm_deck_v - cm_lane_v)*1e3
+echo "cm_deck_v = $&cm_deck_v"
+echo "cm_lane_v = $&cm_lane_v"
+echo "cm_error_mv = $&cm_error_mv"
 
 * ---------------------------------------------------------------------------
 * Aperture and memory
