@@ -70,7 +70,7 @@ Rsrcn   stepn inn {260*rscale}
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xdac    0 0 0 0 0 0 thp thn vdd 0 rx_dac
+Xdac    0 0 0 0 0 0 ref thp thn vdd 0 rx_dac
 Xslicer inp inn thp thn ck q qb vdd 0 rx_slicer
 
 * ---------------------------------------------------------------------------
