@@ -45,7 +45,7 @@ model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER)
 # seeded offsets and interpolator steps at tt, ss and ff, and the model's offset table
 mismatch: setup
-	$(PYTHON) benches/mismatch.py --table tables/mismatch.txt
+	$(PYTHON) benches/mismatch.py --interp --table tables/mismatch.txt
 
 # block benches at the crossed corners, two runs at a time
 .PHONY: crossed

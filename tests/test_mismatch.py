@@ -137,13 +137,132 @@ def test_worst_in_both_orders():
 def test_summary_names_the_worst_corner():
     figures = {}
     for corner, value in (("tt", 10.0), ("ss", 12.0), ("ff", 11.0)):
-        for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "random_offset_rss_mv", "interp_step_max_ps",
-                    "interp_step_added_ps"):
+        for key in ("slicer_offset_3sigma_mv", "error_offset_3sigma_mv", "amp_offset_3sigma_mv",
+                    "random_offset_rss_mv", "interp_step_max_ps", "interp_step_added_ps"):
             figures[f"{key}_{corner}"] = value
     figures["amp_offset_3sigma_mv_ff"] = 20.0
+    figures["error_offset_3sigma_mv_tt"] = 14.5
     worst = bench.summary(figures, ["tt", "ss", "ff"])
     assert worst["slicer_offset_3sigma_mv_worst"] == 12.0 and worst["slicer_offset_3sigma_mv_worst_corner_ss"] == 1
     assert worst["amp_offset_3sigma_mv_worst"] == 20.0 and worst["amp_offset_3sigma_mv_worst_corner_ff"] == 1
+    assert worst["error_offset_3sigma_mv_worst"] == 14.5 and worst["error_offset_3sigma_mv_worst_corner_tt"] == 1
+    assert worst["interp_step_max_ps_worst"] == 12.0
+
+
+def test_summary_without_the_interpolator_or_with_a_missing_figure():
+    figures = {f"{key}_{corner}": 1.0 for corner in ("tt", "ss") for key in
+               ("slicer_offset_3sigma_mv", "error_offset_3sigma_mv", "amp_offset_3sigma_mv", "random_offset_rss_mv")}
+    assert "interp_step_max_ps_worst" not in bench.summary(figures, ["tt", "ss"])
+    del figures["error_offset_3sigma_mv_ss"]
+    with pytest.raises(KeyError):
+        bench.summary(figures, ["tt", "ss"])
+
+
+def test_report_of_known_offsets():
+    found = {"slicer": {1: 2e-3, 2: -2e-3, 3: 6e-3}, "error": {1: 1e-3, 2: 3e-3, 3: 5e-3},
+             "amp": {1: 0.0, 2: 1e-3, 3: -1e-3}, "slicer_nominal": (1e-3, 2e-3), "error_nominal": (-0.080, -0.082),
+             "level": {"code": 17, "zero": 0.0795, "lane_cm": 0.45, "dac_output": 0.090}, "lane_cm": 0.45}
+    figures = bench.report("ss", found)
+    assert figures["slicer_offset_mean_mv_ss"] == pytest.approx(2.0)
+    assert figures["slicer_offset_3sigma_mv_ss"] == pytest.approx(2.0 + 3 * 4.0)
+    assert figures["error_offset_mean_mv_ss"] == pytest.approx(3.0)
+    assert figures["error_offset_3sigma_mv_ss"] == pytest.approx(3.0 + 3 * 2.0)
+    assert figures["amp_offset_3sigma_mv_ss"] == pytest.approx(3.0)
+    assert figures["slicer_offset_nominal_mv_ss"] == pytest.approx(1.5)
+    assert figures["error_threshold_mv_ss"] == pytest.approx(81.0)
+    assert figures["error_code_ss"] == 17 and figures["zero_level_mv_ss"] == pytest.approx(79.5)
+    assert figures["error_threshold_gain_ss"] == pytest.approx(0.9)
+    assert "interp_step_max_ps_ss" not in figures
+
+
+# ---------------------------------------------------------------------------
+# Data-level code
+# ---------------------------------------------------------------------------
+def levels_of(threshold_codes):
+    """decide() of a DAC whose code k reads above a settled zero from code threshold_codes on, with its calls."""
+    calls = []
+
+    def decide(code):
+        calls.append(code)
+        return 0.45, 0.08, code >= threshold_codes, 0.002 * code
+
+    return decide, calls
+
+
+@pytest.mark.parametrize("first", [1, 2, 17, 31, 32, 33, 62, 63])
+def test_first_code_above_a_known_level(first):
+    decide, calls = levels_of(first)
+    code, found = offsets.first_code_above(decide)
+    assert code == first and found[2] and found[3] == pytest.approx(0.002 * first) and len(calls) <= 7
+
+
+def test_first_code_above_fails_when_the_last_code_stays_below():
+    decide, _ = levels_of(64)
+    with pytest.raises(offsets.OffsetError):
+        offsets.first_code_above(decide)
+
+
+def level_log(even=0.7, odd=0.7, zero=0.08):
+    return f"lane_cm = 0.45\nzero_level = {zero}\neven = {even}\nodd = {odd}\nsupply = 0.7\ndac_output = 0.1\n"
+
+
+def test_level_run_read():
+    assert offsets.read_level(level_log()) == (0.45, 0.08, True, 0.1)
+    assert offsets.read_level(level_log(-0.69, -0.7)) == (0.45, 0.08, False, 0.1)
+
+
+@pytest.mark.parametrize("log", [level_log(0.2, 0.7), level_log(0.7, -0.7), level_log(zero=-0.01),
+                                 level_log().replace("odd = 0.7\n", ""), level_log().replace("0.08", "0.0.8")])
+def test_unlatched_split_negative_or_garbled_level_runs_fail(log):
+    with pytest.raises((offsets.OffsetError, mismatch.MismatchError)):
+        offsets.read_level(log)
+
+
+# ---------------------------------------------------------------------------
+# Ramp deck
+# ---------------------------------------------------------------------------
+DAC = """\
+.subckt rx_dac c0 c1 c2 c3 c4 c5 ref thp thn vdd vss
+Nrep  thp ref s vss nmos_rvt l=20n nfin=96
+Rs    s vss 256
+.ends rx_dac
+.subckt rx_slicer inp inn thp thn ck q qb vdd vss
+Ntail tail ck vss vss nmos_lvt l=20n nfin=32
+.ends rx_slicer
+"""
+
+
+def test_instances_follow_the_cell_ports():
+    ports = ["c0", "c1", "c2", "c3", "c4", "c5", "ref", "thp", "thn", "vdd", "vss"]
+    assert offsets.dac_card("X1", "rx_dac", ports, 37, "r", "p", "n") == "X1  hi lo hi lo lo hi r p n vdd 0  rx_dac"
+    assert offsets.dac_card("X1", "rx_dac", ports[:6] + ports[7:], 0, "r", "p", "n").split()[1:8] == ["lo"] * 6 + ["p"]
+    with pytest.raises(offsets.OffsetError):
+        offsets.instance("X1", "rx_dac", ports + ["bias"], {port: port for port in ports})
+
+
+def test_ramp_deck_drives_each_pair_as_the_lane():
+    deck = offsets.slicer_deck(DAC, [1, 2, 3, 4], 0.452, code=17, zero_level=0.080)
+    lines = deck.splitlines()
+    assert ".param cm=0.452000" in lines and "Vsrcp  srcp  0 {cm}" in lines
+    # two unseeded and four seeded slicers of each kind, a DAC for each pair
+    assert sum(line.startswith("Xslcd") for line in lines) == 6 and sum(line.startswith("Xslce") for line in lines) == 6
+    assert sum(line.startswith("Xdacd") for line in lines) == 3 and sum(line.startswith("Xdace") for line in lines) == 3
+    assert all("{260*rscale}" in line for line in lines if line.startswith("Rin"))
+    assert "Xdace0  lo lo lo lo lo lo ref thpe0 thne0 vdd 0  rx_dac" not in lines
+    assert "Xdace0  hi lo lo lo hi lo ref thpe0 thne0 vdd 0  rx_dac" in lines
+    assert "Xdace1  hi lo lo lo hi lo ref thpe1 thne1 vdd 0  rx_dac_s1" in lines
+    assert "Xdacd1  lo lo lo lo lo lo ref thpd1 thnd1 vdd 0  rx_dac" in lines
+    assert "Xslce3  inpe1 inne1 thpe1 thne1 ck3 qe3 qbe3 vdd 0 rx_slicer_s2" in lines
+    # the error ramp is the data ramp moved down by the zero level, inn = cm - v
+    data = next(line for line in lines if line.startswith("Vsrcnd"))
+    error = next(line for line in lines if line.startswith("Vsrcne"))
+    assert "{cm+0.020000}" in data and "{cm-0.020000}" in data
+    assert "{cm+0.100000}" in error and "{cm+0.060000}" in error
+
+
+def test_ramp_deck_without_a_dac_fails():
+    with pytest.raises(offsets.OffsetError):
+        offsets.slicer_deck(DAC.split(".subckt rx_slicer")[0].replace("rx_dac", "other"), [1, 2], 0.45)
 
 
 # ---------------------------------------------------------------------------

@@ -266,10 +266,11 @@ TABLE_BANNER = """\
 
 # Static offsets at the slicer input of every seed in mV, written by
 #     {command}
-# The slicer offset is referred to the source behind 400 ohm, and the rx_amp
-# offset is its differential output less that of the unseeded amplifier. The
-# model bench gives bit b the two offsets of seed b + 1, and takes the
-# root-sum-square of their 3-sigma extents into the voltage margin.
+# The data-slicer offset is referred to the sources behind rx_amp's two 260 ohm
+# loads, with inp at rx_amp's outp level, and the rx_amp offset is its
+# differential output less that of the unseeded amplifier. The model bench
+# gives bit b the two offsets of seed b + 1, and takes the root-sum-square of
+# their 3-sigma extents into the voltage margin.
 """
 
 

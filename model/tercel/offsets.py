@@ -9,18 +9,27 @@ from . import corners, mismatch, raw, sim
 
 CORNERS = ("tt", "ss", "ff")
 SEEDS = tuple(range(1, 21))
-SLICERS_PER_RUN = 10
 
 # slicer ramp, differential at the source, up and back down
-RAMP_SPAN = 0.024
-RAMP_CYCLES = 12
-LEAD_CYCLES = 3
+RAMP_SPAN = 0.020
+RAMP_CYCLES = 10
+LEAD_CYCLES = 2
 PERIOD = mismatch.PERIOD
 # q is read this long before the slicer's next rising clock edge
 READ_BEFORE = 10e-12
 # clock source crossing plus one buffer, in the cycle
 CLOCK_PHASE = 68e-12
 PROOF_SHIFT = 0.030
+
+# rx_amp's load in front of the slicer pins, ohm times rscale
+AMP_LOAD = 260
+# A settled zero at the pad: tx_drv's 50 ohm, set against the off-die resistor
+# and so left unscaled, in series with the line's 11.4 ohm of DC resistance.
+ZERO_SOURCE = 61.4
+CODES = 64
+LEVEL_STOP = 250e-12
+# largest time step of the ramp run
+RAMP_STEP = 2e-12
 
 
 class OffsetError(RuntimeError):
@@ -78,44 +87,102 @@ def ramp_times():
     return start, top, hold, end, end + PERIOD
 
 
-def slicer_deck(netlist_text, seeds):
+def instance(name, cell, ports, nets):
+    """Instance card of a cell with its nets given by port name, in the cell's own port order."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise OffsetError(f"{cell} has ports {', '.join(missing)} that the bench does not drive")
+    return f"{name}  {' '.join(nets[port] for port in ports)}  {cell}"
+
+
+def dac_card(name, cell, ports, code, ref, thp, thn):
+    """rx_dac at a code, its lines from the static register levels of bench.inc."""
+    nets = {f"c{bit}": ("hi" if (code >> bit) & 1 else "lo") for bit in range(6)}
+    nets.update(ref=ref, thp=thp, thn=thn, vdd="vdd", vss="0")
+    return instance(name, cell, ports, nets)
+
+
+def ramp_source(name, node, centre):
+    """Signal pin source of a ramp about a differential level centre, as inn = cm - v."""
+    start, top, hold, end, stop = ramp_times()
+    points = [(0.0, -RAMP_SPAN), (start, -RAMP_SPAN), (top, RAMP_SPAN), (top + hold, RAMP_SPAN),
+              (end, -RAMP_SPAN), (stop, -RAMP_SPAN)]
+    body = " ".join(f"{time * 1e12:.1f}p {{cm{-(centre + level):+.6f}}}" for time, level in points)
+    return f"{name}  {node}  0 pwl({body})"
+
+
+def slicer_labels(seeds):
+    """Slicer cells of a ramp run: two unseeded ones, one on each clock, then the seeds in order."""
+    return [("n0", None), ("n1", None)] + [(f"s{seed}", seed) for seed in seeds]
+
+
+def slicer_deck(netlist_text, seeds, lane_cm, code=None, zero_level=None):
+    """Data slicers, and error slicers at code when it is given, each pair on its own pins as in the lane."""
+    cells = mismatch.subcircuits(netlist_text)
+    dac_ports = cells["rx_dac"][0] if "rx_dac" in cells else None
+    if dac_ports is None:
+        raise OffsetError("the netlist holds no rx_dac")
+    kinds = [("d", "srcnd", 0)]
+    if code is not None:
+        kinds.append(("e", "srcne", code))
     start, top, hold, end, stop = ramp_times()
     lines = [f"mismatch slicer offset, seeds {seeds[0]} to {seeds[-1]}",
              ".include $ROOT/benches/bench.inc", "",
-             "Vsupply vdd    0 {vdd}", "Vbench  vbench 0 {vdd}", ""]
+             "Vsupply vdd    0 {vdd}", "Vbench  vbench 0 {vdd}", f".param cm={lane_cm:.6f}", ""]
 
     # clocks, as CK and CKB from clk_c2c
     lines += ["Vclock  ckin   0 pulse(0 {vdd} 40p 20p 20p 42.5p 125p)",
               "Vclockb ckbin  0 pulse({vdd} 0 40p 20p 20p 42.5p 125p)", ""]
 
-    # The top is held so that the way down samples halfway between the levels
-    # of the way up, which halves the quantisation of the mean of the flips.
-    points = [(0.0, -RAMP_SPAN), (start, -RAMP_SPAN), (top, RAMP_SPAN), (top + hold, RAMP_SPAN),
-              (end, -RAMP_SPAN), (stop, -RAMP_SPAN)]
-    for node, sign in (("srcp", 0.5), ("srcn", -0.5)):
-        body = " ".join(f"{time * 1e12:.1f}p {{0.671*vdd{sign * level:+.6f}}}" for time, level in points)
-        lines.append(f"V{node}  {node}  0 pwl({body})")
+    # inp rests at rx_amp's outp level and the ramp moves inn alone. The top is
+    # held so that the way down samples halfway between the levels of the way
+    # up, which halves the quantisation of the mean of the flips.
+    lines.append("Vsrcp  srcp  0 {cm}")
+    lines.append(ramp_source("Vsrcnd", "srcnd", 0.0))
+    if code is not None:
+        lines.append(ramp_source("Vsrcne", "srcne", -zero_level))
     lines.append("")
 
-    # Slicers go in pairs on CK and CKB with one DAC, as the data slicers of
-    # the lane do. rx_des is left off q and qb, because the decision is taken
-    # behind the inverters that isolate sa and sb, and its 80 devices would
-    # outweigh the 27 of the slicer in every run.
-    copies, saved = [], ["v(srcp)", "v(srcn)"]
-    for index, seed in enumerate(seeds):
-        name, text, _ = mismatch.seeded_copy(netlist_text, "rx_slicer", seed)
-        copies.append(text)
-        pair, clock = index // 2, ("ckin", "ckbin")[index % 2]
-        if index % 2 == 0:
-            lines.append(f"Xdac{pair}  0 0 0 0 0 0 thp{pair} thn{pair} vdd 0 rx_dac")
-        lines += [f"Xckb{index}  {clock} ck{index} vbench 0 bench_buf nout=16 pout=24",
-                  f"Rinp{index}  srcp inp{index} {{400*rscale}}",
-                  f"Rinn{index}  srcn inn{index} {{400*rscale}}",
-                  f"Xslc{index}  inp{index} inn{index} thp{pair} thn{pair} ck{index} q{index} qb{index}"
-                  f" vdd 0 {name}", ""]
-        saved += [f"v(ck{index})", f"v(q{index})"]
+    # Slicers go in pairs, one on CK and one on CKB, each pair on its own
+    # pins through rx_amp's loads and with its own DAC, as the data and the
+    # error slicers of the lane. The data and error slicers of one place
+    # share a clock buffer, as the four slicers of the lane share clk_c2c.
+    # rx_des is left off q and qb, because the decision is taken behind the
+    # inverters that isolate sa and sb.
+    copies, saved = [], ["v(srcp)", "v(srcnd)"] + (["v(srcne)"] if code is not None else [])
+    labels = slicer_labels(seeds)
+    names = {}
+    for label, seed in labels:
+        if seed is None:
+            names[label] = "rx_slicer"
+        else:
+            names[label], text, _ = mismatch.seeded_copy(netlist_text, "rx_slicer", seed)
+            copies.append(text)
+    for index, (label, seed) in enumerate(labels):
+        place, clock = index // 2, ("ckin", "ckbin")[index % 2]
+        lines.append(f"Xck{index}  {clock} ck{index} vbench 0 bench_buf nout={16 * len(kinds)} pout={24 * len(kinds)}")
+        for kind, source, dac_code in kinds:
+            pins = f"{kind}{place}"
+            if index % 2 == 0:
+                dac_cell = "rx_dac"
+                if kind == "e" and seed is not None:
+                    dac_cell, text, _ = mismatch.seeded_copy(netlist_text, "rx_dac", seed)
+                    copies.append(text)
+                lines += [f"Rinp{pins}  srcp inp{pins} {{{AMP_LOAD}*rscale}}",
+                          f"Rinn{pins}  {source} inn{pins} {{{AMP_LOAD}*rscale}}",
+                          dac_card(f"Xdac{pins}", dac_cell, dac_ports, dac_code, "ref", f"thp{pins}", f"thn{pins}")]
+            lines.append(f"Xslc{kind}{index}  inp{pins} inn{pins} thp{pins} thn{pins} ck{index}"
+                         f" q{kind}{index} qb{kind}{index} vdd 0 {names[label]}")
+            saved.append(f"v(q{kind}{index})")
+        saved.append(f"v(ck{index})")
+        lines.append("")
+
+    # replica reference for the DACs, from rx_term with its pad at rest
+    lines += ["Vrest   drive 0 {vdd/2}", "Rdrive  drive pad {50*rscale}", "Xterm   pad tap ref vdd 0 rx_term", ""]
     lines += copies
-    lines += [f".save {' '.join(saved)}", ".control", f"tran 1p {stop * 1e12:.0f}p",
+    # A 2 ps largest step gave every seed the same offset as 1 ps, and 4 ps
+    # stopped the run on a time step too small in a NOR latch.
+    lines += [f".save {' '.join(saved)}", ".control", f"tran 1p {stop * 1e12:.0f}p 0 {RAMP_STEP * 1e12:.0f}p",
               f"write slicer.raw {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -142,24 +209,133 @@ def ramp_flips(time, level, clock, output, vdd):
     return flips
 
 
-def slicer_offsets(folder, corner, netlist, seeds, vdd):
-    """Input-referred offset of each seed in volts, the mean of the flips up and down."""
+def slicer_offsets(folder, corner, netlist, seeds, vdd, level=None):
+    """Offsets in volts of the data slicers of every seed, and of the error slicers when the data level is given.
+
+    Each offset is the mean of the flips up and down. A data slicer's is its flip itself, an error slicer's is its
+    flip less the mean flip of the two unseeded error slicers, which is the code's threshold. level is the mapping
+    that data_level gives."""
     netlist_text = pathlib.Path(netlist).read_text() if netlist else sim.block_netlist()
-    offsets = {}
-    for first in range(0, len(seeds), SLICERS_PER_RUN):
-        group = seeds[first:first + SLICERS_PER_RUN]
-        name = f"slicer_{group[0]}"
-        run_folder = folder / corner / name
-        sim.run(slicer_deck(netlist_text, group), run_folder, corner, netlist, name=name)
-        data = raw.read(run_folder / "slicer.raw")
-        level = data["v(srcp)"] - data["v(srcn)"]
-        for index, seed in enumerate(group):
+    lane_cm = level["lane_cm"] if level else lane_level(folder, corner, netlist, netlist_text)
+    code = level["code"] if level else None
+    zero = level["zero"] if level else None
+    run_folder = folder / corner / "slicer"
+    sim.run(slicer_deck(netlist_text, list(seeds), lane_cm, code, zero), run_folder, corner, netlist, name="slicer")
+    data = raw.read(run_folder / "slicer.raw")
+    kinds = {"d": data["v(srcp)"] - data["v(srcnd)"]}
+    if code is not None:
+        kinds["e"] = data["v(srcp)"] - data["v(srcne)"]
+    flips = {}
+    for kind, ramp in kinds.items():
+        for index, (label, seed) in enumerate(slicer_labels(list(seeds))):
             try:
-                up, down = ramp_flips(data["time"], level, data[f"v(ck{index})"], data[f"v(q{index})"], vdd)
+                up, down = ramp_flips(data["time"], ramp, data[f"v(ck{index})"], data[f"v(q{kind}{index})"], vdd)
             except (OffsetError, mismatch.MismatchError) as error:
-                raise OffsetError(f"{corner} seed {seed}: {error}") from error
-            offsets[seed] = (up + down) / 2
-    return offsets
+                raise OffsetError(f"{corner} {label} ({'error' if kind == 'e' else 'data'} slicer): {error}") from error
+            flips[kind, label] = (up + down) / 2
+    found = {"slicer": {seed: flips["d", f"s{seed}"] for seed in seeds},
+             "slicer_nominal": (flips["d", "n0"], flips["d", "n1"]), "lane_cm": lane_cm}
+    if code is not None:
+        threshold = (flips["e", "n0"] + flips["e", "n1"]) / 2
+        found["error"] = {seed: flips["e", f"s{seed}"] - threshold for seed in seeds}
+        found["error_nominal"] = (flips["e", "n0"], flips["e", "n1"])
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Data-level code
+# ---------------------------------------------------------------------------
+# The front end is held at a settled zero and the error slicers of the lane
+# decide it at one DAC code a run. The data-level code is the first code at
+# which they read the zero as above their threshold, where the lane's level
+# loop dithers.
+def level_deck(netlist_text, code):
+    cells = mismatch.subcircuits(netlist_text)
+    if "rx_dac" not in cells:
+        raise OffsetError("the netlist holds no rx_dac")
+    ports = cells["rx_dac"][0]
+    lines = [f"mismatch data level, code {code}", ".include $ROOT/benches/bench.inc", "",
+             "Vsupply vdd    0 {vdd}", "Vbench  vbench 0 {vdd}", "",
+             "Vclock  ckin   0 pulse(0 {vdd} 40p 20p 20p 42.5p 125p)",
+             "Vclockb ckbin  0 pulse({vdd} 0 40p 20p 20p 42.5p 125p)",
+             "Xck     ckin  ck  vbench 0 bench_buf nout=32 pout=48",
+             "Xckb    ckbin ckb vbench 0 bench_buf nout=32 pout=48", "",
+             "Vzero   drive 0 0", f"Rdrive  drive pad {ZERO_SOURCE}",
+             "Xterm   pad tap ref vdd 0 rx_term", "Xamp    tap ref dp dn vdd 0 rx_amp", "",
+             dac_card("Xdac_d", "rx_dac", ports, 0, "ref", "thdp", "thdn"),
+             dac_card("Xdac_e", "rx_dac", ports, code, "ref", "thep", "then"),
+             "Xslc_d0  dp dn thdp thdn ck  sd0 sd0b vdd 0 rx_slicer",
+             "Xslc_e0  dp dn thep then ck  se0 se0b vdd 0 rx_slicer",
+             "Xslc_d1  dp dn thdp thdn ckb sd1 sd1b vdd 0 rx_slicer",
+             "Xslc_e1  dp dn thep then ckb se1 se1b vdd 0 rx_slicer", "",
+             ".control", f"tran 1p {LEVEL_STOP * 1e12:.0f}p",
+             "let last = length(v(se0)) - 1",
+             "let lane_cm = v(dp)[0]",
+             "let zero_level = v(dn)[0] - v(dp)[0]",
+             "let even = v(se0)[last] - v(se0b)[last]",
+             "let odd = v(se1)[last] - v(se1b)[last]",
+             "let supply = v(vdd)[0]",
+             "let dac_output = v(then)[0] - v(thep)[0]",
+             'echo "lane_cm = $&lane_cm"', 'echo "zero_level = $&zero_level"', 'echo "dac_output = $&dac_output"',
+             'echo "even = $&even"', 'echo "odd = $&odd"', 'echo "supply = $&supply"',
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_level(log):
+    """(lane_cm, zero level, decision, DAC output) of a level run; both error slicers must have latched the same
+    way."""
+    found = mismatch.read_values(log, ["lane_cm", "zero_level", "even", "odd", "supply", "dac_output"])
+    half = found["supply"] / 2
+    for name in ("even", "odd"):
+        if abs(found[name]) < half:
+            raise OffsetError(f"the {name} error slicer had not latched at the end of the level run")
+    if (found["even"] > 0) != (found["odd"] > 0):
+        raise OffsetError("the even and odd error slicers decide the settled zero apart")
+    if found["zero_level"] <= 0:
+        raise OffsetError(f"the settled zero reads {found['zero_level'] * 1e3:.2f} mV, not below the rest level")
+    return found["lane_cm"], found["zero_level"], found["even"] > 0, found["dac_output"]
+
+
+def first_code_above(decide, codes=CODES):
+    """Smallest code whose decision is 1, by bisection, with code 0 taken to decide 0.
+
+    decide(code) gives (lane_cm, zero level, decision, DAC output); the answer holds the values of its own run."""
+    top = decide(codes - 1)
+    if not top[2]:
+        raise OffsetError(f"the last code stays below the settled zero of {top[1] * 1e3:.2f} mV")
+    low, high, found = 0, codes - 1, top
+    while high - low > 1:
+        middle = (low + high) // 2
+        result = decide(middle)
+        if result[2]:
+            high, found = middle, result
+        else:
+            low = middle
+    return high, found
+
+
+def data_level(folder, corner, netlist=None, netlist_text=None):
+    """Data-level code, the settled zero in volts at the slicer input, rx_amp's outp level and thn - thp at the
+    code."""
+    netlist_text = netlist_text or (pathlib.Path(netlist).read_text() if netlist else sim.block_netlist())
+
+    def decide(code):
+        name = f"level_{code}"
+        log = sim.run(level_deck(netlist_text, code), folder / corner / name, corner, netlist, name=name)
+        try:
+            return read_level(log)
+        except (OffsetError, mismatch.MismatchError) as error:
+            raise OffsetError(f"{corner} code {code}: {error}") from error
+
+    code, (lane_cm, zero, _, output) = first_code_above(decide)
+    return {"code": code, "zero": zero, "lane_cm": lane_cm, "dac_output": output}
+
+
+def lane_level(folder, corner, netlist, netlist_text):
+    """rx_amp's outp level from one level run at code 0."""
+    log = sim.run(level_deck(netlist_text, 0), folder / corner / "level_rest", corner, netlist, name="level")
+    return mismatch.read_values(log, ["lane_cm"])["lane_cm"]
 
 
 # ---------------------------------------------------------------------------
@@ -169,6 +345,9 @@ def amp_deck(netlist_text, seeds):
     lines = ["mismatch rx_amp offset", "Vsupply vdd 0 {vdd}",
              "Vpad    drive 0 {vdd/2}", "Rdrive  drive pad {50*rscale}",
              "Xterm   pad tap ref vdd 0 rx_term", ""]
+    cells = mismatch.subcircuits(netlist_text)
+    if "rx_dac" not in cells:
+        raise OffsetError("the netlist holds no rx_dac")
     names = [("nom", "rx_amp")]
     copies = []
     for seed in seeds:
@@ -179,7 +358,7 @@ def amp_deck(netlist_text, seeds):
     # the slicers are in evaluation, as in the pulse bench
     for label, cell in names:
         lines += [f"Xamp_{label}  tap ref op_{label} on_{label} vdd 0 {cell}",
-                  f"Xdac_{label}  0 0 0 0 0 0 thp_{label} thn_{label} vdd 0 rx_dac"]
+                  dac_card(f"Xdac_{label}", "rx_dac", cells["rx_dac"][0], 0, "ref", f"thp_{label}", f"thn_{label}")]
         lines += [f"Xslc_{label}_{k}  op_{label} on_{label} thp_{label} thn_{label} vdd"
                   f" q_{label}_{k} qb_{label}_{k} vdd 0 rx_slicer" for k in range(4)]
     lines += copies
@@ -295,12 +474,13 @@ def read_phase_table(path):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def measure(corner, folder, netlist=None, seeds=SEEDS, measured=None):
-    """Every seeded figure of one corner, offsets in volts and steps in seconds."""
+def measure(corner, folder, netlist=None, seeds=SEEDS):
+    """Seeded offsets of one corner in volts, with the data-level code they were taken at."""
     vdd = float(corners.corner(corner)["vdd"])
-    return {"slicer": slicer_offsets(folder, corner, netlist, list(seeds), vdd),
-            "amp": amp_offsets(folder, corner, netlist, list(seeds)),
-            "pi": interpolator_steps(folder, corner, netlist, list(seeds), measured)}
+    level = data_level(folder, corner, netlist)
+    found = slicer_offsets(folder, corner, netlist, list(seeds), vdd, level)
+    found.update(level=level, amp=amp_offsets(folder, corner, netlist, list(seeds)))
+    return found
 
 
 def random_offset(slicer_extent, amp_extent):
@@ -308,11 +488,3 @@ def random_offset(slicer_extent, amp_extent):
     if slicer_extent < 0 or amp_extent < 0:
         raise OffsetError("a 3-sigma extent cannot be negative")
     return float(np.hypot(slicer_extent, amp_extent))
-
-
-def static_offsets(corner, folder, netlist=None, seeds=SEEDS):
-    """Mean, sigma and 3-sigma extent in volts of the slicer and rx_amp offsets at the slicer input."""
-    vdd = float(corners.corner(corner)["vdd"])
-    slicer = slicer_offsets(pathlib.Path(folder), corner, netlist, list(seeds), vdd)
-    amp = amp_offsets(pathlib.Path(folder), corner, netlist, list(seeds))
-    return {"slicer": mismatch.spread(slicer.values()), "amp": mismatch.spread(amp.values())}
