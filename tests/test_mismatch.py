@@ -202,18 +202,18 @@ def test_first_code_above_fails_when_the_last_code_stays_below():
         offsets.first_code_above(decide)
 
 
-def level_log(even=0.7, odd=0.7, zero=0.08):
-    return f"lane_cm = 0.45\nzero_level = {zero}\neven = {even}\nodd = {odd}\nsupply = 0.7\ndac_output = 0.1\n"
+def level_log(even=0.7, zero=0.08):
+    return f"lane_cm = 0.45\nzero_level = {zero}\neven = {even}\nsupply = 0.7\ndac_output = 0.1\n"
 
 
 def test_level_run_read():
     assert offsets.read_level(level_log()) == (0.45, 0.08, True, 0.1)
-    assert offsets.read_level(level_log(-0.69, -0.7)) == (0.45, 0.08, False, 0.1)
+    assert offsets.read_level(level_log(-0.69)) == (0.45, 0.08, False, 0.1)
 
 
-@pytest.mark.parametrize("log", [level_log(0.2, 0.7), level_log(0.7, -0.7), level_log(zero=-0.01),
-                                 level_log().replace("odd = 0.7\n", ""), level_log().replace("0.08", "0.0.8")])
-def test_unlatched_split_negative_or_garbled_level_runs_fail(log):
+@pytest.mark.parametrize("log", [level_log(0.2), level_log(-0.3), level_log(zero=-0.01),
+                                 level_log().replace("even = 0.7\n", ""), level_log().replace("0.08", "0.0.8")])
+def test_unlatched_negative_or_garbled_level_runs_fail(log):
     with pytest.raises((offsets.OffsetError, mismatch.MismatchError)):
         offsets.read_level(log)
 

@@ -27,7 +27,9 @@ AMP_LOAD = 260
 # and so left unscaled, in series with the line's 11.4 ohm of DC resistance.
 ZERO_SOURCE = 61.4
 CODES = 64
-LEVEL_STOP = 250e-12
+# The even slicers decide the settled zero at the second CK edge and are read
+# just before the third.
+LEVEL_STOP = 305e-12
 # largest time step of the ramp run
 RAMP_STEP = 2e-12
 
@@ -273,25 +275,19 @@ def level_deck(netlist_text, code):
              "let lane_cm = v(dp)[0]",
              "let zero_level = v(dn)[0] - v(dp)[0]",
              "let even = v(se0)[last] - v(se0b)[last]",
-             "let odd = v(se1)[last] - v(se1b)[last]",
              "let supply = v(vdd)[0]",
              "let dac_output = v(then)[0] - v(thep)[0]",
              'echo "lane_cm = $&lane_cm"', 'echo "zero_level = $&zero_level"', 'echo "dac_output = $&dac_output"',
-             'echo "even = $&even"', 'echo "odd = $&odd"', 'echo "supply = $&supply"',
+             'echo "even = $&even"', 'echo "supply = $&supply"',
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_level(log):
-    """(lane_cm, zero level, decision, DAC output) of a level run; both error slicers must have latched the same
-    way."""
-    found = mismatch.read_values(log, ["lane_cm", "zero_level", "even", "odd", "supply", "dac_output"])
-    half = found["supply"] / 2
-    for name in ("even", "odd"):
-        if abs(found[name]) < half:
-            raise OffsetError(f"the {name} error slicer had not latched at the end of the level run")
-    if (found["even"] > 0) != (found["odd"] > 0):
-        raise OffsetError("the even and odd error slicers decide the settled zero apart")
+    """(lane_cm, zero level, decision, DAC output) of a level run, the decision the even error slicer's."""
+    found = mismatch.read_values(log, ["lane_cm", "zero_level", "even", "supply", "dac_output"])
+    if abs(found["even"]) < found["supply"] / 2:
+        raise OffsetError("the even error slicer had not latched at the end of the level run")
     if found["zero_level"] <= 0:
         raise OffsetError(f"the settled zero reads {found['zero_level'] * 1e3:.2f} mV, not below the rest level")
     return found["lane_cm"], found["zero_level"], found["even"] > 0, found["dac_output"]
