@@ -256,8 +256,8 @@ def test_ramp_deck_drives_each_pair_as_the_lane():
     # the error ramp is the data ramp moved down by the zero level, inn = cm - v
     data = next(line for line in lines if line.startswith("Vsrcnd"))
     error = next(line for line in lines if line.startswith("Vsrcne"))
-    assert "{cm+0.020000}" in data and "{cm-0.020000}" in data
-    assert "{cm+0.100000}" in error and "{cm+0.060000}" in error
+    assert "{cm+0.016000}" in data and "{cm-0.016000}" in data
+    assert "{cm+0.096000}" in error and "{cm+0.064000}" in error
 
 
 def test_ramp_deck_without_a_dac_fails():
@@ -355,7 +355,7 @@ def test_ramp_flips_fail_on_inverted_output_or_offset_outside_the_ramp():
     with pytest.raises(mismatch.MismatchError):
         offsets.ramp_flips(*synthetic_record(0.002, invert=True), 0.7)
     with pytest.raises(mismatch.MismatchError):
-        offsets.ramp_flips(*synthetic_record(0.030), 0.7)
+        offsets.ramp_flips(*synthetic_record(0.020), 0.7)
 
 
 def test_missing_netlist_file_fails(tmp_path, monkeypatch):

@@ -11,8 +11,8 @@ CORNERS = ("tt", "ss", "ff")
 SEEDS = tuple(range(1, 21))
 
 # slicer ramp, differential at the source, up and back down
-RAMP_SPAN = 0.020
-RAMP_CYCLES = 10
+RAMP_SPAN = 0.016
+RAMP_CYCLES = 8
 LEAD_CYCLES = 2
 PERIOD = mismatch.PERIOD
 # q is read this long before the slicer's next rising clock edge
@@ -182,8 +182,8 @@ def slicer_deck(netlist_text, seeds, lane_cm, code=None, zero_level=None):
     # replica reference for the DACs, from rx_term with its pad at rest
     lines += ["Vrest   drive 0 {vdd/2}", "Rdrive  drive pad {50*rscale}", "Xterm   pad tap ref vdd 0 rx_term", ""]
     lines += copies
-    # A 2 ps largest step gave every seed the same offset as 1 ps, and 4 ps
-    # stopped the run on a time step too small in a NOR latch.
+    # A 2 ps largest step costs 30% less than 1 ps and moved one of 60 offsets
+    # at ss by one 2 mV step. 4 ps stopped on a time step too small.
     lines += [f".save {' '.join(saved)}", ".control", f"tran 1p {stop * 1e12:.0f}p 0 {RAMP_STEP * 1e12:.0f}p",
               f"write slicer.raw {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
