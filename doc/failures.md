@@ -149,6 +149,29 @@ Each failure met while the blocks and benches were built is kept here with its c
   was built. The mismatch bench with the error slicer at its data-level code read 13.7, 14.4 and 13.1 mV 3σ at tt,
   ss and ff, and took 31 CPU minutes.
 
+- The slicer deck drove both inputs at 0.671 vdd through 400 Ω, the load of an earlier rx_amp, while in the lane
+  dp rests at rx_amp's outp level and the signal swings on dn alone through rx_amp's 260 Ω loads (design-review
+  finding 50). The deck's common mode stood 74 mV above the lane's at ff_hr and 37 mV below it at ss_lr. The deck
+  now holds inp at the outp level of an rx_term and rx_amp at rest in the same deck, read from an operating point
+  before the transients, and drives inn alone, both through 260 Ω × rscale. Its DAC takes that rx_term's replica
+  reference. The large cycles of ±270 mV a side would have put inn near 1 V, above the supply, so they are ±150 mV
+  on inn, above the lane's largest data level. At the ten corners and temperatures (runs `build/run/slicer/CORNER_T`,
+  transistors) the pins' mean at the 20 mV edges lies −8.2 to +1.2 mV from the rest level, and resolve is at most
+  43.6 ps (ss, 105 °C) against 44.9 ps with the previous drive. The +2 mV cycle after a −20 mV cycle now resolves in its own cycle
+  at every corner (29.8 to 47.2 ps), where the previous deck read it two cycles late at tt, ff and ff_hr. The
+  cause of that was not traced. memory_ps reads 0.19 to 0.20 ps at ss and ss_lr at 105 °C, against under 0.01 ps
+  with the previous drive.
+- The mismatch bench with every seed's data and error slicer and their DACs in one run (2,070 transistors) took
+  297 CPU s for the ramp run at ss on a 1 ps largest step, about 17 CPU minutes for the bench against 10. A 4 ps
+  step stopped at 2.59 ns on a time step too small at a NOR latch node (`build/exp/step_4p`, on the earlier
+  deck). A 2 ps step took 212 CPU s and gave the same offsets as 1 ps for 59 of the 60 slicers at ss, and data
+  seed 13 one 2 mV step apart (+1.18 against −0.82 mV, runs `build/exp/full2_ss_2e-12` and `full2_ss_1e-12`).
+  The bench keeps 2 ps and a ramp of ±16 mV in 8 cycles of 4 mV, which keeps the 2 mV resolution of the ±24 mV
+  ramp in 12 cycles. An offset outside the ramp stops the bench.
+- The data-level runs first read the error slicers 57 ps after the second CK edge. At ss and code 33 the even
+  slicer had not latched there, and the bench stopped. The runs now read it just before the third edge (305 ps).
+  The odd slicer's last decision then lies only 52 ps back, so it is no longer read.
+
 ## 6 Clock lane
 
 - A limiter of two stages with a 32-fin output pair gave 250 mV at the interpolator pins, not switched, because each

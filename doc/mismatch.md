@@ -2,24 +2,43 @@
 
 ## 1 Method
 
-Every transistor of rx_slicer, rx_amp and clk_pi carries a threshold offset `delvtrand` drawn from a normal
-distribution with σ = 25 mV/√nfin. The device list is read from the netlist that the bench is given, and each seed
+Every transistor of rx_slicer, rx_amp, the error slicers' rx_dac and clk_pi carries a threshold offset `delvtrand`
+drawn from a normal distribution with σ = 25 mV/√nfin. The device list is read from the netlist that the bench is given, and each seed
 gets a renamed copy of the cell. A draw is fixed by the seed, the cell and the device name, so a device added to a
 cell leaves the draws of the others unchanged. Resistors and capacitors carry no mismatch. The bench runs seeds 1
-to 20 at tt, ss and ff in one command (`make mismatch`).
+to 20 at tt, ss and ff in one command. In CI it measures the slicer and rx_amp offsets, and `make mismatch` adds
+the interpolator (`--interp`) and writes the model's offset table.
 
 In the ASAP7 BSIM-CMG model a positive `delvtrand` lowers |Vth| by exactly its value. The bench checks this before
 its loops on one nmos_lvt and one pmos_lvt of 4 fins, at the gate voltage that gives 100 nA a fin, and stops if
 either shift is more than 0.5 mV from the 30 mV set.
 
-The slicer offset is the differential input at which the decision flips, referred to the source behind the
-amplifier's 400 Ω. The input ramps from −24 mV to +24 mV over 12 clock cycles and back over 12 more, with the clock
-running at 8 GHz, and the offset is the mean of the two flips, which cancels the first-order effect of any memory
-of the previous decisions. The way down samples halfway between the levels of the way up, so the offset is
-resolved to about 2 mV. A ramp of 48 cycles each way (1 mV steps) gave seeds 3 and 9 at tt within 1.5 mV of the
-bench's figures (3.7 and 12.7 mV against 5.2 and 13.2 mV). Ten slicers share a run, in pairs on CK and CKB with
-one DAC at code 0 as in the lane. rx_des is left off the outputs because the decision is taken behind the inverters
-that isolate the latch nodes.
+The slicers are driven as the lane drives them. In the lane rx_amp's outp rests at its output level L and the
+signal swings on outn alone, so each slicer's inp is held at L and its inn carries the signal, each through
+260 Ω × rscale (rx_amp's load). L and the data-level code come from runs of the same bench, described below. The
+offset is the differential input at which the decision flips, referred to those sources. The input ramps over 16 mV
+each way in 8 clock cycles and back, with the clock running at 8 GHz, and the offset is the mean of the two flips,
+which cancels the first-order effect of any memory of the previous decisions. The way down samples halfway between
+the levels of the way up, so the offset is resolved to 2 mV. A ramp of 48 cycles each way (1 mV steps) on the
+earlier deck gave seeds 3 and 9 at tt within 1.5 mV of that deck's figures (3.7 and 12.7 mV against 5.2 and
+13.2 mV).
+
+Every seed's data and error slicer and two unseeded copies of each share one run. Slicers go in pairs, one on CK
+and one on CKB, each pair on its own pins and with its own rx_dac, as the data and the error slicers of the lane.
+The data DACs sit at code 0, where thp and thn are both taken from the replica's output, so a replica offset
+moves both alike and these DACs are left unseeded. Each error DAC carries the
+draws of the seed of its CK slicer, so its replica's share of the threshold is common to two seeds. An error
+slicer's offset is its flip less the mean flip of the two unseeded error slicers, which is the code's threshold at
+the slicer input. A data slicer's offset is its flip itself. rx_des is left off the outputs because the decision
+is taken behind the inverters that isolate the latch nodes.
+
+The data-level code is found first, at each corner, with the front end of the lane. rx_term's pad is held at a
+settled zero through 61.4 Ω (tx_drv's 50 Ω, set against the off-die resistor and left unscaled, and the line's
+11.4 Ω of DC resistance), and rx_amp drives two data and two error slicers with the lane's DACs and clocks. The even
+error slicer's decision at the second CK edge gives, by bisection over the 64 codes in seven runs, the first code
+at which the settled zero reads above the threshold. That is the code around which the lane's level loop dithers.
+The same runs give L (outp at the operating point) and the zero level v(dn) − v(dp). The error slicers' ramp is
+centred on minus the zero level. A run in which the even error slicer has not latched stops the bench.
 
 The rx_amp offset is the differential output at the operating point, less that of the unseeded amplifier. rx_term
 drives both inputs, with its pad held at VDD/2 through 50 Ω, and four slicers in evaluation load the outputs. The
