@@ -32,8 +32,8 @@ def report(corner, found):
     figures[f"slicer_offset_nominal_mv_{corner}"] = sum(found["slicer_nominal"]) / 2 * 1e3
     figures[f"error_threshold_mv_{corner}"] = -sum(found["error_nominal"]) / 2 * 1e3
     figures[f"error_code_{corner}"] = found["level"]["code"]
-    figures[f"error_dac_output_mv_{corner}"] = found["level"]["dac_output"] * 1e3
-    figures[f"error_threshold_gain_{corner}"] = figures[f"error_threshold_mv_{corner}"] / figures[f"error_dac_output_mv_{corner}"]
+    figures[f"error_dac_output_mv_{corner}"] = output = found["level"]["dac_output"] * 1e3
+    figures[f"error_threshold_gain_{corner}"] = figures[f"error_threshold_mv_{corner}"] / output
     figures[f"zero_level_mv_{corner}"] = found["level"]["zero"] * 1e3
     figures[f"lane_cm_v_{corner}"] = found["lane_cm"]
     if "pi" in found:

@@ -262,7 +262,7 @@ def test_ramp_deck_drives_each_pair_as_the_lane():
 
 def test_ramp_deck_without_a_dac_fails():
     with pytest.raises(offsets.OffsetError):
-        offsets.slicer_deck(DAC.split(".subckt rx_slicer")[0].replace("rx_dac", "other"), [1, 2], 0.45)
+        offsets.slicer_deck(DAC.split(".subckt rx_slicer")[0].replace("rx_dac", "other"), [1, 2], 0.45, 17, 0.08)
 
 
 # ---------------------------------------------------------------------------
@@ -476,3 +476,47 @@ def test_committed_table_reads():
     for corner in mismatch.TABLE_CORNERS:
         assert 5e-3 < mismatch.offset_extent(table, corner) < 30e-3
         assert all(abs(offset) < 20e-3 for offset in mismatch.bit_offsets(table, corner))
+
+
+def fake_ramp_run(monkeypatch, data_offsets, error_offsets, threshold, zero):
+    """Stands in for the ramp run: ideal slicers with the given offsets, the error slicers about -threshold."""
+    start, top, hold, end, stop = offsets.ramp_times()
+    time = np.arange(0.0, stop, 0.25e-12)
+    span = offsets.RAMP_SPAN
+    ramp = np.interp(time, [0, start, top, top + hold, end, stop], [-span, -span, span, span, -span, -span])
+    record = {"time": time, "v(srcp)": np.full_like(time, 0.45), "v(srcnd)": 0.45 - ramp,
+              "v(srcne)": 0.45 - (ramp - zero)}
+    for index, (data, error) in enumerate(zip(data_offsets, error_offsets)):
+        phase = 60e-12 + (index % 2) * offsets.PERIOD / 2
+        clock = np.where((time - phase) % offsets.PERIOD < offsets.PERIOD / 2, 0.7, 0.0)
+        clock[time < phase] = 0.0
+        record[f"v(ck{index})"] = clock
+        for kind, level, flip in (("d", ramp, data), ("e", ramp - zero, error - threshold)):
+            output = np.zeros_like(time)
+            for edge in np.arange(phase, stop, offsets.PERIOD):
+                output[time >= edge + 30e-12] = 0.7 * (np.interp(edge, time, level) > flip)
+            record[f"v(q{kind}{index})"] = output
+    monkeypatch.setattr(offsets.sim, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(offsets.raw, "read", lambda path: record)
+
+
+def test_error_offsets_are_taken_from_the_unseeded_threshold(tmp_path, monkeypatch):
+    # two unseeded slicers, then seeds 1 to 4; the error threshold is 83 mV and the zero level 81 mV
+    data = [0.0, 0.0, 0.0061, -0.0042, 0.0, 0.0101]
+    error = [0.0006, 0.0006, -0.0071, 0.0029, 0.0090, 0.0006]
+    fake_ramp_run(monkeypatch, data, error, 0.083, 0.081)
+    level = {"code": 20, "zero": 0.081, "lane_cm": 0.45, "dac_output": 0.1}
+    found = offsets.slicer_offsets(tmp_path, "tt", None, [1, 2, 3, 4], 0.7, level)
+    step = offsets.RAMP_SPAN / offsets.RAMP_CYCLES
+    for seed in (1, 2, 3, 4):
+        assert found["slicer"][seed] == pytest.approx(data[seed + 1], abs=step)
+        assert found["error"][seed] == pytest.approx(error[seed + 1] - 0.0006, abs=step)
+    assert found["error"][3] > found["error"][2] > found["error"][1]
+    assert sum(found["error_nominal"]) / 2 == pytest.approx(-0.083 + 0.0006, abs=step)
+
+
+def test_an_error_slicer_outside_its_ramp_fails(tmp_path, monkeypatch):
+    fake_ramp_run(monkeypatch, [0.0] * 4, [0.0, 0.0, 0.0, 0.030], 0.083, 0.081)
+    level = {"code": 20, "zero": 0.081, "lane_cm": 0.45, "dac_output": 0.1}
+    with pytest.raises(offsets.OffsetError, match="s2 .error slicer"):
+        offsets.slicer_offsets(tmp_path, "tt", None, [1, 2], 0.7, level)

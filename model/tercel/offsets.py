@@ -118,15 +118,13 @@ def slicer_labels(seeds):
     return [("n0", None), ("n1", None)] + [(f"s{seed}", seed) for seed in seeds]
 
 
-def slicer_deck(netlist_text, seeds, lane_cm, code=None, zero_level=None):
-    """Data slicers, and error slicers at code when it is given, each pair on its own pins as in the lane."""
+def slicer_deck(netlist_text, seeds, lane_cm, code, zero_level):
+    """Data slicers, and error slicers at code, each pair on its own pins as in the lane."""
     cells = mismatch.subcircuits(netlist_text)
     dac_ports = cells["rx_dac"][0] if "rx_dac" in cells else None
     if dac_ports is None:
         raise OffsetError("the netlist holds no rx_dac")
-    kinds = [("d", "srcnd", 0)]
-    if code is not None:
-        kinds.append(("e", "srcne", code))
+    kinds = [("d", "srcnd", 0), ("e", "srcne", code)]
     start, top, hold, end, stop = ramp_times()
     lines = [f"mismatch slicer offset, seeds {seeds[0]} to {seeds[-1]}",
              ".include $ROOT/benches/bench.inc", "",
@@ -141,8 +139,7 @@ def slicer_deck(netlist_text, seeds, lane_cm, code=None, zero_level=None):
     # up, which halves the quantisation of the mean of the flips.
     lines.append("Vsrcp  srcp  0 {cm}")
     lines.append(ramp_source("Vsrcnd", "srcnd", 0.0))
-    if code is not None:
-        lines.append(ramp_source("Vsrcne", "srcne", -zero_level))
+    lines.append(ramp_source("Vsrcne", "srcne", -zero_level))
     lines.append("")
 
     # Slicers go in pairs, one on CK and one on CKB, each pair on its own
@@ -151,7 +148,7 @@ def slicer_deck(netlist_text, seeds, lane_cm, code=None, zero_level=None):
     # share a clock buffer, as the four slicers of the lane share clk_c2c.
     # rx_des is left off q and qb, because the decision is taken behind the
     # inverters that isolate sa and sb.
-    copies, saved = [], ["v(srcp)", "v(srcnd)"] + (["v(srcne)"] if code is not None else [])
+    copies, saved = [], ["v(srcp)", "v(srcnd)", "v(srcne)"]
     labels = slicer_labels(seeds)
     names = {}
     for label, seed in labels:
@@ -162,7 +159,7 @@ def slicer_deck(netlist_text, seeds, lane_cm, code=None, zero_level=None):
             copies.append(text)
     for index, (label, seed) in enumerate(labels):
         place, clock = index // 2, ("ckin", "ckbin")[index % 2]
-        lines.append(f"Xck{index}  {clock} ck{index} vbench 0 bench_buf nout={16 * len(kinds)} pout={24 * len(kinds)}")
+        lines.append(f"Xck{index}  {clock} ck{index} vbench 0 bench_buf nout=32 pout=48")
         for kind, source, dac_code in kinds:
             pins = f"{kind}{place}"
             if index % 2 == 0:
@@ -211,22 +208,18 @@ def ramp_flips(time, level, clock, output, vdd):
     return flips
 
 
-def slicer_offsets(folder, corner, netlist, seeds, vdd, level=None):
-    """Offsets in volts of the data slicers of every seed, and of the error slicers when the data level is given.
+def slicer_offsets(folder, corner, netlist, seeds, vdd, level):
+    """Offsets in volts of the data and error slicers of every seed.
 
     Each offset is the mean of the flips up and down. A data slicer's is its flip itself, an error slicer's is its
     flip less the mean flip of the two unseeded error slicers, which is the code's threshold. level is the mapping
     that data_level gives."""
     netlist_text = pathlib.Path(netlist).read_text() if netlist else sim.block_netlist()
-    lane_cm = level["lane_cm"] if level else lane_level(folder, corner, netlist, netlist_text)
-    code = level["code"] if level else None
-    zero = level["zero"] if level else None
     run_folder = folder / corner / "slicer"
-    sim.run(slicer_deck(netlist_text, list(seeds), lane_cm, code, zero), run_folder, corner, netlist, name="slicer")
+    deck = slicer_deck(netlist_text, list(seeds), level["lane_cm"], level["code"], level["zero"])
+    sim.run(deck, run_folder, corner, netlist, name="slicer")
     data = raw.read(run_folder / "slicer.raw")
-    kinds = {"d": data["v(srcp)"] - data["v(srcnd)"]}
-    if code is not None:
-        kinds["e"] = data["v(srcp)"] - data["v(srcne)"]
+    kinds = {"d": data["v(srcp)"] - data["v(srcnd)"], "e": data["v(srcp)"] - data["v(srcne)"]}
     flips = {}
     for kind, ramp in kinds.items():
         for index, (label, seed) in enumerate(slicer_labels(list(seeds))):
@@ -235,13 +228,11 @@ def slicer_offsets(folder, corner, netlist, seeds, vdd, level=None):
             except (OffsetError, mismatch.MismatchError) as error:
                 raise OffsetError(f"{corner} {label} ({'error' if kind == 'e' else 'data'} slicer): {error}") from error
             flips[kind, label] = (up + down) / 2
-    found = {"slicer": {seed: flips["d", f"s{seed}"] for seed in seeds},
-             "slicer_nominal": (flips["d", "n0"], flips["d", "n1"]), "lane_cm": lane_cm}
-    if code is not None:
-        threshold = (flips["e", "n0"] + flips["e", "n1"]) / 2
-        found["error"] = {seed: flips["e", f"s{seed}"] - threshold for seed in seeds}
-        found["error_nominal"] = (flips["e", "n0"], flips["e", "n1"])
-    return found
+    threshold = (flips["e", "n0"] + flips["e", "n1"]) / 2
+    return {"slicer": {seed: flips["d", f"s{seed}"] for seed in seeds},
+            "slicer_nominal": (flips["d", "n0"], flips["d", "n1"]), "lane_cm": level["lane_cm"],
+            "error": {seed: flips["e", f"s{seed}"] - threshold for seed in seeds},
+            "error_nominal": (flips["e", "n0"], flips["e", "n1"])}
 
 
 # ---------------------------------------------------------------------------
@@ -326,12 +317,6 @@ def data_level(folder, corner, netlist=None, netlist_text=None):
 
     code, (lane_cm, zero, _, output) = first_code_above(decide)
     return {"code": code, "zero": zero, "lane_cm": lane_cm, "dac_output": output}
-
-
-def lane_level(folder, corner, netlist, netlist_text):
-    """rx_amp's outp level from one level run at code 0."""
-    log = sim.run(level_deck(netlist_text, 0), folder / corner / "level_rest", corner, netlist, name="level")
-    return mismatch.read_values(log, ["lane_cm"])["lane_cm"]
 
 
 # ---------------------------------------------------------------------------
