@@ -257,7 +257,24 @@ def test_ramp_deck_drives_each_pair_as_the_lane():
     data = next(line for line in lines if line.startswith("Vsrcnd"))
     error = next(line for line in lines if line.startswith("Vsrcne"))
     assert "{cm+0.016000}" in data and "{cm-0.016000}" in data
-    assert "{cm+0.096000}" in error and "{cm+0.064000}" in error
+    # centred half a step above the zero level, 80 mV x 17 / 16.5
+    assert "{cm+0.098424}" in error and "{cm+0.066424}" in error
+
+
+def test_error_ramp_centre_of_a_known_level():
+    assert offsets.error_centre(17, 0.080) == pytest.approx(0.0824242, abs=1e-7)
+    assert offsets.error_centre(1, 0.004) == pytest.approx(0.008)
+    with pytest.raises(offsets.OffsetError):
+        offsets.error_centre(0, 0.08)
+
+
+def test_level_deck_takes_the_front_end_levels_before_its_transient():
+    deck = offsets.level_deck(DAC, 37)
+    lines = deck.splitlines()
+    assert "Xdace  hi lo hi lo lo hi ref thpe thne vdd 0  rx_dac" in lines
+    assert "Xdacd  lo lo lo lo lo lo ref thpd thnd vdd 0  rx_dac" in lines
+    assert lines.index("op") < lines.index("reset") < next(k for k, line in enumerate(lines) if line.startswith("tran"))
+    assert "Vsrcn   srcn 0 {rest+zero}" in lines and "Rinne   srcn inne {260*rscale}" in lines
 
 
 def test_ramp_deck_without_a_dac_fails():

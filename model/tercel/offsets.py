@@ -113,6 +113,16 @@ def ramp_source(name, node, centre):
     return f"{name}  {node}  0 pwl({body})"
 
 
+def error_centre(code, zero_level):
+    """Estimate of the threshold at the data-level code, half a step above the zero level.
+
+    The zero reads above the threshold of code but not of code - 1, so with a transfer through the origin the
+    step at the slicer input is about zero_level / (code - 0.5)."""
+    if code < 1:
+        raise OffsetError("the data-level code must be 1 or more")
+    return zero_level * code / (code - 0.5)
+
+
 def slicer_labels(seeds):
     """Slicer cells of a ramp run: two unseeded ones, one on each clock, then the seeds in order."""
     return [("n0", None), ("n1", None)] + [(f"s{seed}", seed) for seed in seeds]
@@ -139,7 +149,7 @@ def slicer_deck(netlist_text, seeds, lane_cm, code, zero_level):
     # up, which halves the quantisation of the mean of the flips.
     lines.append("Vsrcp  srcp  0 {cm}")
     lines.append(ramp_source("Vsrcnd", "srcnd", 0.0))
-    lines.append(ramp_source("Vsrcne", "srcne", -zero_level))
+    lines.append(ramp_source("Vsrcne", "srcne", -error_centre(code, zero_level)))
     lines.append("")
 
     # Slicers go in pairs, one on CK and one on CKB, each pair on its own
@@ -238,10 +248,12 @@ def slicer_offsets(folder, corner, netlist, seeds, vdd, level):
 # ---------------------------------------------------------------------------
 # Data-level code
 # ---------------------------------------------------------------------------
-# The front end is held at a settled zero and the error slicers of the lane
-# decide it at one DAC code a run. The data-level code is the first code at
-# which they read the zero as above their threshold, where the lane's level
-# loop dithers.
+# The front end held at a settled zero gives rx_amp's outp level and the zero
+# level at the slicer input. The slicers then take those two levels through
+# rx_amp's loads, wired and clocked as in the ramp run, and the error pair
+# decides the zero at one DAC code a run. The data-level code is the first
+# code at which they read the zero as above their threshold, where the lane's
+# level loop dithers.
 def level_deck(netlist_text, code):
     cells = mismatch.subcircuits(netlist_text)
     if "rx_dac" not in cells:
@@ -251,26 +263,30 @@ def level_deck(netlist_text, code):
              "Vsupply vdd    0 {vdd}", "Vbench  vbench 0 {vdd}", "",
              "Vclock  ckin   0 pulse(0 {vdd} 40p 20p 20p 42.5p 125p)",
              "Vclockb ckbin  0 pulse({vdd} 0 40p 20p 20p 42.5p 125p)",
-             "Xck     ckin  ck  vbench 0 bench_buf nout=32 pout=48",
-             "Xckb    ckbin ckb vbench 0 bench_buf nout=32 pout=48", "",
+             "Xck0    ckin  ck0 vbench 0 bench_buf nout=32 pout=48",
+             "Xck1    ckbin ck1 vbench 0 bench_buf nout=32 pout=48", "",
              "Vzero   drive 0 0", f"Rdrive  drive pad {ZERO_SOURCE}",
              "Xterm   pad tap ref vdd 0 rx_term", "Xamp    tap ref dp dn vdd 0 rx_amp", "",
-             dac_card("Xdac_d", "rx_dac", ports, 0, "ref", "thdp", "thdn"),
-             dac_card("Xdac_e", "rx_dac", ports, code, "ref", "thep", "then"),
-             "Xslc_d0  dp dn thdp thdn ck  sd0 sd0b vdd 0 rx_slicer",
-             "Xslc_e0  dp dn thep then ck  se0 se0b vdd 0 rx_slicer",
-             "Xslc_d1  dp dn thdp thdn ckb sd1 sd1b vdd 0 rx_slicer",
-             "Xslc_e1  dp dn thep then ckb se1 se1b vdd 0 rx_slicer", "",
-             ".control", f"tran 1p {LEVEL_STOP * 1e12:.0f}p",
-             "let last = length(v(se0)) - 1",
-             "let lane_cm = v(dp)[0]",
-             "let zero_level = v(dn)[0] - v(dp)[0]",
-             "let even = v(se0)[last] - v(se0b)[last]",
-             "let supply = v(vdd)[0]",
-             "let dac_output = v(then)[0] - v(thep)[0]",
-             'echo "lane_cm = $&lane_cm"', 'echo "zero_level = $&zero_level"', 'echo "dac_output = $&dac_output"',
-             'echo "even = $&even"', 'echo "supply = $&supply"',
-             ".endc", ".end"]
+             ".param rest={0.65*vdd} zero=0",
+             "Vsrcp   srcp 0 {rest}", "Vsrcn   srcn 0 {rest+zero}"]
+    for kind, dac_code in (("d", 0), ("e", code)):
+        lines += [f"Rinp{kind}   srcp inp{kind} {{{AMP_LOAD}*rscale}}", f"Rinn{kind}   srcn inn{kind} {{{AMP_LOAD}*rscale}}",
+                  dac_card(f"Xdac{kind}", "rx_dac", ports, dac_code, "ref", f"thp{kind}", f"thn{kind}")]
+        lines += [f"Xslc{kind}{index}  inp{kind} inn{kind} thp{kind} thn{kind} ck{index}"
+                  f" q{kind}{index} qb{kind}{index} vdd 0 rx_slicer" for index in (0, 1)]
+    lines += ["", ".control", "op",
+              "let const.rest = v(dp)", "let const.zero = v(dn) - v(dp)",
+              "alterparam rest = $&const.rest", "alterparam zero = $&const.zero", "reset",
+              f"tran 1p {LEVEL_STOP * 1e12:.0f}p 0 {RAMP_STEP * 1e12:.0f}p",
+              "let last = length(v(qe0)) - 1",
+              "let lane_cm = const.rest",
+              "let zero_level = const.zero",
+              "let even = v(qe0)[last] - v(qbe0)[last]",
+              "let supply = v(vdd)[0]",
+              "let dac_output = v(thne)[0] - v(thpe)[0]",
+              'echo "lane_cm = $&lane_cm"', 'echo "zero_level = $&zero_level"', 'echo "dac_output = $&dac_output"',
+              'echo "even = $&even"', 'echo "supply = $&supply"',
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
