@@ -274,17 +274,16 @@ def level_deck(netlist_text, code):
                   dac_card(f"Xdac{kind}", "rx_dac", ports, dac_code, "ref", f"thp{kind}", f"thn{kind}")]
         lines += [f"Xslc{kind}{index}  inp{kind} inn{kind} thp{kind} thn{kind} ck{index}"
                   f" q{kind}{index} qb{kind}{index} vdd 0 rx_slicer" for index in (0, 1)]
-    lines += ["", ".control", "op",
-              "let const.rest = v(dp)", "let const.zero = v(dn) - v(dp)",
-              "alterparam rest = $&const.rest", "alterparam zero = $&const.zero", "reset",
+    lines += ["", ".control", "let lane_cm = 0", "let zero_level = 0", "op",
+              "let const.lane_cm = v(dp)", "let const.zero_level = v(dn) - v(dp)",
+              "alterparam rest = $&const.lane_cm", "alterparam zero = $&const.zero_level", "reset",
               f"tran 1p {LEVEL_STOP * 1e12:.0f}p 0 {RAMP_STEP * 1e12:.0f}p",
               "let last = length(v(qe0)) - 1",
-              "let lane_cm = const.rest",
-              "let zero_level = const.zero",
               "let even = v(qe0)[last] - v(qbe0)[last]",
               "let supply = v(vdd)[0]",
               "let dac_output = v(thne)[0] - v(thpe)[0]",
-              'echo "lane_cm = $&lane_cm"', 'echo "zero_level = $&zero_level"', 'echo "dac_output = $&dac_output"',
+              'echo "lane_cm = $&const.lane_cm"', 'echo "zero_level = $&const.zero_level"',
+              'echo "dac_output = $&dac_output"',
               'echo "even = $&even"', 'echo "supply = $&supply"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
