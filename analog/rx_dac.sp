@@ -21,7 +21,7 @@ Rlr     vdd  out  {535*rscale}                      ; in parallel with the 18.95
 * 2^i units in the lower chain, shorted while the bit is 0, and a twin in the
 * upper chain, shorted while it is 1, so code k puts k units below the tap.
 * The unit drops (vdd - out)/63, 2.9 mV (ss_lr) to 5.0 mV (ff_hr), on a
-* string current of 12 to 14 uA.
+* string current of 9.5 (ss) to 18 uA (ff).
 Ru0     vdd  u0   {300*rscale}
 Ru1     u0   u1   {600*rscale}
 Ru2     u1   u2   {1200*rscale}
@@ -44,7 +44,7 @@ Rl5     l4   out  {9600*rscale}
 * a unit, where the largest step at ff_hr stays under 6 mV. The small
 * segments sit at the upper end of each chain, where a closed switch has the
 * most gate drive. An open switch next to vdd sits at vgs = 0, and rvt keeps
-* its leakage near 0.3 nA a fin at 105 C against the 12 uA string. Ron per
+* its leakage near 0.3 nA a fin at 105 C against the 9.5 uA string. Ron per
 * fin is from an op run with 5 mV across the switch.
 Nsu0    vdd  c0b  u0   vdd pmos_rvt l=20n nfin=600  ; 24 ohm closed at 0.6 V (ss, 14 kohm a fin), 7% of a unit
 Nsu1    u0   c1b  u1   vdd pmos_rvt l=20n nfin=600  ; as Nsu0
@@ -97,7 +97,7 @@ Nop     thp  vss  out  vdd pmos_rvt l=20n nfin=8    ; always on, 2 to 3 kohm at 
 Noz     thn  any  out  vdd pmos_rvt l=20n nfin=8    ; closed at code 0 only
 Non     thn  zero tap  vdd pmos_rvt l=20n nfin=8    ; closed at every other code, no DC current
 
-* kickback hold, as in the previous DAC
+* kickback hold
 Chp     thp  vss  {200f*cscale}
 Chn     thn  vss  {200f*cscale}
 
