@@ -29,7 +29,6 @@ def report(corner, found):
         figures[f"{key}_3sigma_mv_{corner}"] = extent
     figures[f"random_offset_rss_mv_{corner}"] = offsets.random_offset(figures[f"slicer_offset_3sigma_mv_{corner}"],
                                                                        figures[f"amp_offset_3sigma_mv_{corner}"])
-    figures[f"slicer_offset_nominal_mv_{corner}"] = sum(found["slicer_nominal"]) / 2 * 1e3
     figures[f"error_threshold_mv_{corner}"] = -sum(found["error_nominal"]) / 2 * 1e3
     figures[f"error_code_{corner}"] = found["level"]["code"]
     figures[f"error_dac_output_mv_{corner}"] = output = found["level"]["dac_output"] * 1e3

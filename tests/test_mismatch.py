@@ -160,7 +160,7 @@ def test_summary_without_the_interpolator_or_with_a_missing_figure():
 
 def test_report_of_known_offsets():
     found = {"slicer": {1: 2e-3, 2: -2e-3, 3: 6e-3}, "error": {1: 1e-3, 2: 3e-3, 3: 5e-3},
-             "amp": {1: 0.0, 2: 1e-3, 3: -1e-3}, "slicer_nominal": (1e-3, 2e-3), "error_nominal": (-0.080, -0.082),
+             "amp": {1: 0.0, 2: 1e-3, 3: -1e-3}, "error_nominal": (-0.080, -0.082),
              "level": {"code": 17, "zero": 0.0795, "lane_cm": 0.45, "dac_output": 0.090}, "lane_cm": 0.45}
     figures = bench.report("ss", found)
     assert figures["slicer_offset_mean_mv_ss"] == pytest.approx(2.0)
@@ -168,7 +168,6 @@ def test_report_of_known_offsets():
     assert figures["error_offset_mean_mv_ss"] == pytest.approx(3.0)
     assert figures["error_offset_3sigma_mv_ss"] == pytest.approx(3.0 + 3 * 2.0)
     assert figures["amp_offset_3sigma_mv_ss"] == pytest.approx(3.0)
-    assert figures["slicer_offset_nominal_mv_ss"] == pytest.approx(1.5)
     assert figures["error_threshold_mv_ss"] == pytest.approx(81.0)
     assert figures["error_code_ss"] == 17 and figures["zero_level_mv_ss"] == pytest.approx(79.5)
     assert figures["error_threshold_gain_ss"] == pytest.approx(0.9)
@@ -244,9 +243,11 @@ def test_ramp_deck_drives_each_pair_as_the_lane():
     deck = offsets.slicer_deck(DAC, [1, 2, 3, 4], 0.452, code=17, zero_level=0.080)
     lines = deck.splitlines()
     assert ".param cm=0.452000" in lines and "Vsrcp  srcp  0 {cm}" in lines
-    # two unseeded and four seeded slicers of each kind, a DAC for each pair
-    assert sum(line.startswith("Xslcd") for line in lines) == 6 and sum(line.startswith("Xslce") for line in lines) == 6
-    assert sum(line.startswith("Xdacd") for line in lines) == 3 and sum(line.startswith("Xdace") for line in lines) == 3
+    # two unseeded error slicers and four seeded slicers of each kind, a DAC for each pair
+    assert sum(line.startswith("Xslcd") for line in lines) == 4 and sum(line.startswith("Xslce") for line in lines) == 6
+    assert sum(line.startswith("Xdacd") for line in lines) == 2 and sum(line.startswith("Xdace") for line in lines) == 3
+    assert "Xck0  ckin ck0 vbench 0 bench_buf nout=16 pout=24" in lines
+    assert "Xck2  ckin ck2 vbench 0 bench_buf nout=32 pout=48" in lines
     assert all("{260*rscale}" in line for line in lines if line.startswith("Rin"))
     assert "Xdace0  lo lo lo lo lo lo ref thpe0 thne0 vdd 0  rx_dac" not in lines
     assert "Xdace0  hi lo lo lo hi lo ref thpe0 thne0 vdd 0  rx_dac" in lines

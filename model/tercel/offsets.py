@@ -13,7 +13,7 @@ SEEDS = tuple(range(1, 21))
 # slicer ramp, differential at the source, up and back down
 RAMP_SPAN = 0.016
 RAMP_CYCLES = 8
-LEAD_CYCLES = 2
+LEAD_CYCLES = 1
 PERIOD = mismatch.PERIOD
 # q is read this long before the slicer's next rising clock edge
 READ_BEFORE = 10e-12
@@ -124,7 +124,7 @@ def error_centre(code, zero_level):
 
 
 def slicer_labels(seeds):
-    """Slicer cells of a ramp run: two unseeded ones, one on each clock, then the seeds in order."""
+    """Slicer places of a ramp run: two unseeded error slicers, one on each clock, then the seeds in order."""
     return [("n0", None), ("n1", None)] + [(f"s{seed}", seed) for seed in seeds]
 
 
@@ -156,8 +156,9 @@ def slicer_deck(netlist_text, seeds, lane_cm, code, zero_level):
     # pins through rx_amp's loads and with its own DAC, as the data and the
     # error slicers of the lane. The data and error slicers of one place
     # share a clock buffer, as the four slicers of the lane share clk_c2c.
-    # rx_des is left off q and qb, because the decision is taken behind the
-    # inverters that isolate sa and sb.
+    # The two unseeded places hold error slicers alone, and their buffer is
+    # halved. rx_des is left off q and qb, because the decision is taken
+    # behind the inverters that isolate sa and sb.
     copies, saved = [], ["v(srcp)", "v(srcnd)", "v(srcne)"]
     labels = slicer_labels(seeds)
     names = {}
@@ -169,8 +170,11 @@ def slicer_deck(netlist_text, seeds, lane_cm, code, zero_level):
             copies.append(text)
     for index, (label, seed) in enumerate(labels):
         place, clock = index // 2, ("ckin", "ckbin")[index % 2]
-        lines.append(f"Xck{index}  {clock} ck{index} vbench 0 bench_buf nout=32 pout=48")
+        shared = 1 if seed is None else 2
+        lines.append(f"Xck{index}  {clock} ck{index} vbench 0 bench_buf nout={16 * shared} pout={24 * shared}")
         for kind, source, dac_code in kinds:
+            if kind == "d" and seed is None:
+                continue
             pins = f"{kind}{place}"
             if index % 2 == 0:
                 dac_cell = "rx_dac"
@@ -233,14 +237,15 @@ def slicer_offsets(folder, corner, netlist, seeds, vdd, level):
     flips = {}
     for kind, ramp in kinds.items():
         for index, (label, seed) in enumerate(slicer_labels(list(seeds))):
+            if kind == "d" and seed is None:
+                continue
             try:
                 up, down = ramp_flips(data["time"], ramp, data[f"v(ck{index})"], data[f"v(q{kind}{index})"], vdd)
             except (OffsetError, mismatch.MismatchError) as error:
                 raise OffsetError(f"{corner} {label} ({'error' if kind == 'e' else 'data'} slicer): {error}") from error
             flips[kind, label] = (up + down) / 2
     threshold = (flips["e", "n0"] + flips["e", "n1"]) / 2
-    return {"slicer": {seed: flips["d", f"s{seed}"] for seed in seeds},
-            "slicer_nominal": (flips["d", "n0"], flips["d", "n1"]), "lane_cm": level["lane_cm"],
+    return {"slicer": {seed: flips["d", f"s{seed}"] for seed in seeds}, "lane_cm": level["lane_cm"],
             "error": {seed: flips["e", f"s{seed}"] - threshold for seed in seeds},
             "error_nominal": (flips["e", "n0"], flips["e", "n1"])}
 
@@ -341,9 +346,6 @@ def amp_deck(netlist_text, seeds):
     lines = ["mismatch rx_amp offset", "Vsupply vdd 0 {vdd}",
              "Vpad    drive 0 {vdd/2}", "Rdrive  drive pad {50*rscale}",
              "Xterm   pad tap ref vdd 0 rx_term", ""]
-    cells = mismatch.subcircuits(netlist_text)
-    if "rx_dac" not in cells:
-        raise OffsetError("the netlist holds no rx_dac")
     names = [("nom", "rx_amp")]
     copies = []
     for seed in seeds:
@@ -351,12 +353,11 @@ def amp_deck(netlist_text, seeds):
         names.append((f"s{seed}", name))
         copies.append(text)
 
-    # the slicers are in evaluation, as in the pulse bench
+    # The slicers that rx_amp drives in the lane are left off. At the operating
+    # point they draw only gate leakage, and four on each amplifier moved no
+    # seed's offset at ff by 0.1 uV while costing 37 CPU s against 0.02.
     for label, cell in names:
-        lines += [f"Xamp_{label}  tap ref op_{label} on_{label} vdd 0 {cell}",
-                  dac_card(f"Xdac_{label}", "rx_dac", cells["rx_dac"][0], 0, "ref", f"thp_{label}", f"thn_{label}")]
-        lines += [f"Xslc_{label}_{k}  op_{label} on_{label} thp_{label} thn_{label} vdd"
-                  f" q_{label}_{k} qb_{label}_{k} vdd 0 rx_slicer" for k in range(4)]
+        lines.append(f"Xamp_{label}  tap ref op_{label} on_{label} vdd 0 {cell}")
     lines += copies
     lines += [".control", "op"]
     for label, _ in names:
