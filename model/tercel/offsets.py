@@ -275,7 +275,8 @@ def level_deck(netlist_text, code):
              ".param rest={0.65*vdd} zero=0",
              "Vsrcp   srcp 0 {rest}", "Vsrcn   srcn 0 {rest+zero}"]
     for kind, dac_code in (("d", 0), ("e", code)):
-        lines += [f"Rinp{kind}   srcp inp{kind} {{{AMP_LOAD}*rscale}}", f"Rinn{kind}   srcn inn{kind} {{{AMP_LOAD}*rscale}}",
+        lines += [f"Rinp{kind}   srcp inp{kind} {{{AMP_LOAD}*rscale}}",
+                  f"Rinn{kind}   srcn inn{kind} {{{AMP_LOAD}*rscale}}",
                   dac_card(f"Xdac{kind}", "rx_dac", ports, dac_code, "ref", f"thp{kind}", f"thn{kind}")]
         lines += [f"Xslc{kind}{index}  inp{kind} inn{kind} thp{kind} thn{kind} ck{index}"
                   f" q{kind}{index} qb{kind}{index} vdd 0 rx_slicer" for index in (0, 1)]
