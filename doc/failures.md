@@ -171,6 +171,20 @@ Each failure met while the blocks and benches were built is kept here with its c
 - The data-level runs first read the error slicers 57 ps after the second CK edge. At ss and code 33 the even
   slicer had not latched there, and the bench stopped. The runs now read it just before the third edge (305 ps).
   The odd slicer's last decision then lies only 52 ps back, so it is no longer read.
+- The first whole mismatch run stopped at ff, where error seeds 19 and 20 flipped outside their ramp
+  (`build/run/mismatch`, first run). The level runs then drove the slicers from rx_amp itself, and the error ramp
+  was centred on the zero level, but the unseeded error slicers in the ramp run flipped at 98.1 mV at code 37,
+  8.8 mV beyond the zero level of 89.3 mV. The two runs differ in drive: four slicers sat on rx_amp's outputs in
+  the level runs, and each pair of ramp pins carries two slicers behind sources through 260 Ω. Which difference
+  moves the threshold was not traced. The level runs now drive the slicers as the ramp run does, from the front
+  end's operating point, and the ramp is centred half a step above the zero level.
+- The CI form of the mismatch bench then took 698 CPU s (`build/run/mismatch_ci`) against 600, at a load average
+  near 7 on 8 cores. The rx_amp operating point with four slicers and a DAC on each of its 21 amplifiers cost
+  12 (ss) to 37 CPU s (ff) a corner, and without them 0.02 s with every seed's offset the same to 0.1 µV, so the
+  amplifiers are now held alone. One lead cycle and the two unseeded data slicers were also dropped. The bench
+  then took 745 CPU s outside its interpolator runs (`build/run/mismatch2`, load average 6 to 7.6), so the load
+  hides the saving, and 10 CPU minutes has not been shown. Sharing a data DAC between two pairs and a 3 ps step
+  were not tried, because both change what the slicers see.
 
 ## 6 Clock lane
 
