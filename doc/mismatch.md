@@ -60,7 +60,7 @@ a table.
 
 ## 2 Results
 
-The table gives the figures of 20 seeds at each corner from the run that wrote `tables/mismatch.txt` 
+The table gives the figures of 20 seeds at each corner from the run that wrote `tables/mismatch.txt`
 (`python3 benches/mismatch.py --interp --table tables/mismatch.txt --dir build/run/mismatch2`, transistors, the -1-level
 rx_dac). The 3σ figure is |mean| + 3σ. With 20 seeds a σ carries a standard error of about 16% of its value, which
 is about 0.6 mV on the error slicer's 3σ at tt.
