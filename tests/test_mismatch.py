@@ -137,13 +137,150 @@ def test_worst_in_both_orders():
 def test_summary_names_the_worst_corner():
     figures = {}
     for corner, value in (("tt", 10.0), ("ss", 12.0), ("ff", 11.0)):
-        for key in ("slicer_offset_3sigma_mv", "amp_offset_3sigma_mv", "random_offset_rss_mv", "interp_step_max_ps",
-                    "interp_step_added_ps"):
+        for key in ("slicer_offset_3sigma_mv", "error_offset_3sigma_mv", "amp_offset_3sigma_mv",
+                    "random_offset_rss_mv", "interp_step_max_ps", "interp_step_added_ps"):
             figures[f"{key}_{corner}"] = value
     figures["amp_offset_3sigma_mv_ff"] = 20.0
+    figures["error_offset_3sigma_mv_tt"] = 14.5
     worst = bench.summary(figures, ["tt", "ss", "ff"])
     assert worst["slicer_offset_3sigma_mv_worst"] == 12.0 and worst["slicer_offset_3sigma_mv_worst_corner_ss"] == 1
     assert worst["amp_offset_3sigma_mv_worst"] == 20.0 and worst["amp_offset_3sigma_mv_worst_corner_ff"] == 1
+    assert worst["error_offset_3sigma_mv_worst"] == 14.5 and worst["error_offset_3sigma_mv_worst_corner_tt"] == 1
+    assert worst["interp_step_max_ps_worst"] == 12.0
+
+
+def test_summary_without_the_interpolator_or_with_a_missing_figure():
+    figures = {f"{key}_{corner}": 1.0 for corner in ("tt", "ss") for key in
+               ("slicer_offset_3sigma_mv", "error_offset_3sigma_mv", "amp_offset_3sigma_mv", "random_offset_rss_mv")}
+    assert "interp_step_max_ps_worst" not in bench.summary(figures, ["tt", "ss"])
+    del figures["error_offset_3sigma_mv_ss"]
+    with pytest.raises(KeyError):
+        bench.summary(figures, ["tt", "ss"])
+
+
+def test_report_of_known_offsets():
+    found = {"slicer": {1: 2e-3, 2: -2e-3, 3: 6e-3}, "error": {1: 1e-3, 2: 3e-3, 3: 5e-3},
+             "amp": {1: 0.0, 2: 1e-3, 3: -1e-3}, "error_nominal": (-0.080, -0.082),
+             "level": {"code": 17, "zero": 0.0795, "lane_cm": 0.45, "dac_output": 0.090}, "lane_cm": 0.45}
+    figures = bench.report("ss", found)
+    assert figures["slicer_offset_mean_mv_ss"] == pytest.approx(2.0)
+    assert figures["slicer_offset_3sigma_mv_ss"] == pytest.approx(2.0 + 3 * 4.0)
+    assert figures["error_offset_mean_mv_ss"] == pytest.approx(3.0)
+    assert figures["error_offset_3sigma_mv_ss"] == pytest.approx(3.0 + 3 * 2.0)
+    assert figures["amp_offset_3sigma_mv_ss"] == pytest.approx(3.0)
+    assert figures["error_threshold_mv_ss"] == pytest.approx(81.0)
+    assert figures["error_code_ss"] == 17 and figures["zero_level_mv_ss"] == pytest.approx(79.5)
+    assert figures["error_threshold_gain_ss"] == pytest.approx(0.9)
+    assert "interp_step_max_ps_ss" not in figures
+
+
+# ---------------------------------------------------------------------------
+# Data-level code
+# ---------------------------------------------------------------------------
+def levels_of(threshold_codes):
+    """decide() of a DAC whose code k reads above a settled zero from code threshold_codes on, with its calls."""
+    calls = []
+
+    def decide(code):
+        calls.append(code)
+        return 0.45, 0.08, code >= threshold_codes, 0.002 * code
+
+    return decide, calls
+
+
+@pytest.mark.parametrize("first", [1, 2, 17, 31, 32, 33, 62, 63])
+def test_first_code_above_a_known_level(first):
+    decide, calls = levels_of(first)
+    code, found = offsets.first_code_above(decide)
+    assert code == first and found[2] and found[3] == pytest.approx(0.002 * first) and len(calls) <= 7
+
+
+def test_first_code_above_fails_when_the_last_code_stays_below():
+    decide, _ = levels_of(64)
+    with pytest.raises(offsets.OffsetError):
+        offsets.first_code_above(decide)
+
+
+def level_log(even=0.7, zero=0.08):
+    return f"lane_cm = 0.45\nzero_level = {zero}\neven = {even}\nsupply = 0.7\ndac_output = 0.1\n"
+
+
+def test_level_run_read():
+    assert offsets.read_level(level_log()) == (0.45, 0.08, True, 0.1)
+    assert offsets.read_level(level_log(-0.69)) == (0.45, 0.08, False, 0.1)
+
+
+@pytest.mark.parametrize("log", [level_log(0.2), level_log(-0.3), level_log(zero=-0.01),
+                                 level_log().replace("even = 0.7\n", ""), level_log().replace("0.08", "0.0.8")])
+def test_unlatched_negative_or_garbled_level_runs_fail(log):
+    with pytest.raises((offsets.OffsetError, mismatch.MismatchError)):
+        offsets.read_level(log)
+
+
+# ---------------------------------------------------------------------------
+# Ramp deck
+# ---------------------------------------------------------------------------
+DAC = """\
+.subckt rx_dac c0 c1 c2 c3 c4 c5 ref thp thn vdd vss
+Nrep  thp ref s vss nmos_rvt l=20n nfin=96
+Rs    s vss 256
+.ends rx_dac
+.subckt rx_slicer inp inn thp thn ck q qb vdd vss
+Ntail tail ck vss vss nmos_lvt l=20n nfin=32
+.ends rx_slicer
+"""
+
+
+def test_instances_follow_the_cell_ports():
+    ports = ["c0", "c1", "c2", "c3", "c4", "c5", "ref", "thp", "thn", "vdd", "vss"]
+    assert offsets.dac_card("X1", "rx_dac", ports, 37, "r", "p", "n") == "X1  hi lo hi lo lo hi r p n vdd 0  rx_dac"
+    assert offsets.dac_card("X1", "rx_dac", ports[:6] + ports[7:], 0, "r", "p", "n").split()[1:8] == ["lo"] * 6 + ["p"]
+    with pytest.raises(offsets.OffsetError):
+        offsets.instance("X1", "rx_dac", ports + ["bias"], {port: port for port in ports})
+
+
+def test_ramp_deck_drives_each_pair_as_the_lane():
+    deck = offsets.slicer_deck(DAC, [1, 2, 3, 4], 0.452, code=17, zero_level=0.080)
+    lines = deck.splitlines()
+    assert ".param cm=0.452000" in lines and "Vsrcp  srcp  0 {cm}" in lines
+    # two unseeded error slicers and four seeded slicers of each kind, a DAC for each pair
+    assert sum(line.startswith("Xslcd") for line in lines) == 4 and sum(line.startswith("Xslce") for line in lines) == 6
+    assert sum(line.startswith("Xdacd") for line in lines) == 2 and sum(line.startswith("Xdace") for line in lines) == 3
+    assert "Xck0  ckin ck0 vbench 0 bench_buf nout=16 pout=24" in lines
+    assert "Xck2  ckin ck2 vbench 0 bench_buf nout=32 pout=48" in lines
+    assert all("{260*rscale}" in line for line in lines if line.startswith("Rin"))
+    assert "Xdace0  lo lo lo lo lo lo ref thpe0 thne0 vdd 0  rx_dac" not in lines
+    assert "Xdace0  hi lo lo lo hi lo ref thpe0 thne0 vdd 0  rx_dac" in lines
+    assert "Xdace1  hi lo lo lo hi lo ref thpe1 thne1 vdd 0  rx_dac_s1" in lines
+    assert "Xdacd1  lo lo lo lo lo lo ref thpd1 thnd1 vdd 0  rx_dac" in lines
+    assert "Xslce3  inpe1 inne1 thpe1 thne1 ck3 qe3 qbe3 vdd 0 rx_slicer_s2" in lines
+    # the error ramp is the data ramp moved down by the zero level, inn = cm - v
+    data = next(line for line in lines if line.startswith("Vsrcnd"))
+    error = next(line for line in lines if line.startswith("Vsrcne"))
+    assert "{cm+0.016000}" in data and "{cm-0.016000}" in data
+    # centred half a step above the zero level, 80 mV x 17 / 16.5
+    assert "{cm+0.098424}" in error and "{cm+0.066424}" in error
+
+
+def test_error_ramp_centre_of_a_known_level():
+    assert offsets.error_centre(17, 0.080) == pytest.approx(0.0824242, abs=1e-7)
+    assert offsets.error_centre(1, 0.004) == pytest.approx(0.008)
+    with pytest.raises(offsets.OffsetError):
+        offsets.error_centre(0, 0.08)
+
+
+def test_level_deck_takes_the_front_end_levels_before_its_transient():
+    deck = offsets.level_deck(DAC, 37)
+    lines = deck.splitlines()
+    assert "Xdace  hi lo hi lo lo hi ref thpe thne vdd 0  rx_dac" in lines
+    assert "Xdacd  lo lo lo lo lo lo ref thpd thnd vdd 0  rx_dac" in lines
+    assert lines.index("op") < lines.index("reset") < next(k for k, line in enumerate(lines) if line.startswith("tran"))
+    assert "Vsrcn   srcn 0 {rest+zero}" in lines and "Rinne   srcn inne {260*rscale}" in lines
+
+
+def test_ramp_deck_without_a_dac_fails():
+    with pytest.raises(offsets.OffsetError):
+        offsets.slicer_deck(DAC.split(".subckt rx_slicer")[0].replace("rx_dac", "other"), [1, 2], 0.45, 17, 0.08)
 
 
 # ---------------------------------------------------------------------------
@@ -236,7 +373,7 @@ def test_ramp_flips_fail_on_inverted_output_or_offset_outside_the_ramp():
     with pytest.raises(mismatch.MismatchError):
         offsets.ramp_flips(*synthetic_record(0.002, invert=True), 0.7)
     with pytest.raises(mismatch.MismatchError):
-        offsets.ramp_flips(*synthetic_record(0.030), 0.7)
+        offsets.ramp_flips(*synthetic_record(0.020), 0.7)
 
 
 def test_missing_netlist_file_fails(tmp_path, monkeypatch):
@@ -357,3 +494,47 @@ def test_committed_table_reads():
     for corner in mismatch.TABLE_CORNERS:
         assert 5e-3 < mismatch.offset_extent(table, corner) < 30e-3
         assert all(abs(offset) < 20e-3 for offset in mismatch.bit_offsets(table, corner))
+
+
+def fake_ramp_run(monkeypatch, data_offsets, error_offsets, threshold, zero):
+    """Stands in for the ramp run: ideal slicers with the given offsets, the error slicers about -threshold."""
+    start, top, hold, end, stop = offsets.ramp_times()
+    time = np.arange(0.0, stop, 0.25e-12)
+    span = offsets.RAMP_SPAN
+    ramp = np.interp(time, [0, start, top, top + hold, end, stop], [-span, -span, span, span, -span, -span])
+    record = {"time": time, "v(srcp)": np.full_like(time, 0.45), "v(srcnd)": 0.45 - ramp,
+              "v(srcne)": 0.45 - (ramp - zero)}
+    for index, (data, error) in enumerate(zip(data_offsets, error_offsets)):
+        phase = 60e-12 + (index % 2) * offsets.PERIOD / 2
+        clock = np.where((time - phase) % offsets.PERIOD < offsets.PERIOD / 2, 0.7, 0.0)
+        clock[time < phase] = 0.0
+        record[f"v(ck{index})"] = clock
+        for kind, level, flip in (("d", ramp, data), ("e", ramp - zero, error - threshold)):
+            output = np.zeros_like(time)
+            for edge in np.arange(phase, stop, offsets.PERIOD):
+                output[time >= edge + 30e-12] = 0.7 * (np.interp(edge, time, level) > flip)
+            record[f"v(q{kind}{index})"] = output
+    monkeypatch.setattr(offsets.sim, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(offsets.raw, "read", lambda path: record)
+
+
+def test_error_offsets_are_taken_from_the_unseeded_threshold(tmp_path, monkeypatch):
+    # two unseeded slicers, then seeds 1 to 4; the error threshold is 83 mV and the zero level 81 mV
+    data = [0.0, 0.0, 0.0061, -0.0042, 0.0, 0.0101]
+    error = [0.0006, 0.0006, -0.0071, 0.0029, 0.0090, 0.0006]
+    fake_ramp_run(monkeypatch, data, error, 0.083, 0.081)
+    level = {"code": 20, "zero": 0.081, "lane_cm": 0.45, "dac_output": 0.1}
+    found = offsets.slicer_offsets(tmp_path, "tt", None, [1, 2, 3, 4], 0.7, level)
+    step = offsets.RAMP_SPAN / offsets.RAMP_CYCLES
+    for seed in (1, 2, 3, 4):
+        assert found["slicer"][seed] == pytest.approx(data[seed + 1], abs=step)
+        assert found["error"][seed] == pytest.approx(error[seed + 1] - 0.0006, abs=step)
+    assert found["error"][3] > found["error"][2] > found["error"][1]
+    assert sum(found["error_nominal"]) / 2 == pytest.approx(-0.083 + 0.0006, abs=step)
+
+
+def test_an_error_slicer_outside_its_ramp_fails(tmp_path, monkeypatch):
+    fake_ramp_run(monkeypatch, [0.0] * 4, [0.0, 0.0, 0.0, 0.030], 0.083, 0.081)
+    level = {"code": 20, "zero": 0.081, "lane_cm": 0.45, "dac_output": 0.1}
+    with pytest.raises(offsets.OffsetError, match="s2 .error slicer"):
+        offsets.slicer_offsets(tmp_path, "tt", None, [1, 2], 0.7, level)
