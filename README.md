@@ -262,40 +262,60 @@ edges here. Half of the largest lane spread (1.85 ps) lies within the line.
 
 ### 2.5 Cost
 
-Finished block runs are kept by content in `build/blocks`, so the pulse, phase-table, DAC, clock and aperture runs
-are made once a corner by whichever of the interp, model and lane benches comes first, and the planted faults reuse
-every run that their patch does not reach. The benches print each ngspice run's own CPU, the training's and
-`cpu_reused_runs`, the runs taken from the store, which add no CPU. The table gives the CPU minutes of the
-clean-clone CI run of this revision (commit 5497fb4, `.ci/run` on six cores, empty HOME), where the lane benches came
-first and made the shared runs. These are benchmarks, not timed tests, and the CPU of one run moves by up to 45%
-with the machine's load.
+Every bench makes each run that it reads, in its own run folder, and a run that two of its own measurements read is
+made once. No bench takes another bench's runs and nothing is cached, so the model and lane benches both make the
+pulse, phase-table, DAC, clock and aperture runs at every corner, and a planted fault reruns its bench whole. The
+benches print the CPU of each ngspice run (`cpu_NAME_s`), of the training (`cpu_training_s`) and of the whole bench
+(`cpu_bench_s`, the process and every child it has waited for). The `--reuse` option measures again from a bench's
+own finished folder while designing and is never used in sign-off.
 
-| Part | CPU minutes a run | Runs in CI | CPU minutes in all |
-|---|---|---|---|
-| `lane`, transistor lane of 480 UI (2.77 to 3.18 CPU s a bit) | 22.2 to 25.5 | 5 | 117 |
-| `lane`, the shared block runs, the crossing run and one training | 8.9 to 10.5 | 5 | 48 |
-| `model`, drift runs and training of 18 starts, block runs reused | 1.8 to 2.0 | 5 | 9 |
-| `interp`, phase-table run reused | under 0.1 | 5 | under 1 |
-| `logic`, cocotb cases and the reset test | 5.7 | 1 | 6 |
-| unit tests | 2.8 | 1 | 3 |
-| `slicer` deck, both temperatures (bench runs `build/new`) | 0.7 to 0.9 | 5 | about 4 |
-| the three planted faults, builds and the rest | | | about 33 |
-| the whole of `.ci/run`, user and system time | | | 220 |
+The table gives the CPU seconds of each bench at tt, measured on this machine with one run at a time (`--jobs 1`)
+on transistor runs of the schematic. The lane ran at codes 20 and 19, given by `--code` and `--dac`. The 8 cores
+were shared with other work, and a run costs up to twice as much under load, so these are not the quiet-machine
+figures of the budget (architecture, section 10).
 
-The run took 47.3 minutes of wall time: unit tests 2.8 minutes, the spec stage of `signoff run` 35.6 minutes with 15
-of its 22 items met and every other on the pending list, and the three planted faults 8.8 minutes, all caught. A
-second clean-clone run of the same commit, pinned to two cores beside it, ended the same way in 115.8 minutes and 211
-CPU minutes (unit tests 2.9, spec stage 94.5, faults 18.3), so CI fits 120 minutes on two cores with 4 minutes to
-spare. The
-previous revision's clean-clone run took 288 CPU minutes. The lane's skewed sources now have tanh edges and set no
-breakpoints, which took the lane from about 45 to 27 time points a UI and from 169 to 117 CPU minutes (section 2.1,
-`doc/failures.md`, section 8). The slicer deck bisects on a first bracket placed from its resolve time and reads
-the flip from the two ends of its cell, so each corner and temperature takes 8 runs and 3,754 time points instead
-of 14 and about 8,800, and the five corners took 256 CPU s against 628 in bench runs (`build/new`, `build/base`).
-The aperture deck's runs take 2 ps steps, which moved the aperture by 0.05 ps or less. The lane at 2.8 to 3.2 CPU s a
-bit and the run at 211 to 220 CPU minutes are still over the 2 and 200 aimed at. Almost every lane step now lies at the
-3 ps limit or in the restart after one of the serialiser's two corners a UI, and those corners stay because without
-them the ff_hr lane stopped at 2.73 ns (`signoff/pending`, lane_cpu_per_bit and ci_two_cores).
+| Run | `model` | `lane`, 480 UI | `lane`, 456 UI | Budget |
+|---|---|---|---|---|
+| pulse | 58 | 43 | 52 | |
+| phase table (`benches/interp.sp`) | 237 | 235 | 244 | |
+| DAC | 64 | 53 | 40 | |
+| aperture | 25 | 19 | 19 | |
+| clock | 6 | 8 | 6 | |
+| block runs in all | 390 | 357 | 362 | 190 |
+| crossing run | | 115 | 143 | 70 |
+| drift runs at 0 and 105 °C | 80 | | | |
+| training | 44 (18 starts) | 16 (one start) | 12 (one start) | 5 |
+| transistor lane | | 1,186 | 1,392 | 690 |
+| whole bench (`cpu_bench_s`) | 516 | 1,702 | 1,938 | about 230 (model), 955 (lane) |
+| load average, start and end of the run | 5.9, 7.1 | 0.1, 6.0 | 5.9, 5.8 (9.6 between) | |
+| run folder under `build/meas/` | `model_tt` | `lane_tt_before` | `lane_tt_after` | |
+
+The lane now runs 456 UI instead of 480. A word of the word registers is shown on a ck05 fall and holds the 32
+decisions made from 2.09 to 0.16 ns before it (tt). The word copies are read from the first fall after 4 ns, 0.5 ns
+after it (their outputs change 34 ps after the fall), and the rx_des copies from the first ck2 rise after 2 ns, so
+every bit they hold was decided after the 1.5 ns allowed for settling. The dividers' start places the first fall
+read anywhere in the 2 ns after 4 ns, and 456 UI leave twelve words (384 compared bits) at every phase
+(`tests/test_lane_measure.py`). Both tt runs took 27.2 time points a UI, so the cut saves 5% of the lane's CPU at
+equal load, and the difference between their CPU figures comes from the machine's load. Their eye, margin and
+agreement figures agree to four digits, the energy a bit to 0.2%, and 50 error samples were judged against 58. The lane is still over the
+2 CPU s a bit aimed at (`signoff/pending`, lane_cpu_per_bit), and the block runs and the crossing run are over their
+budget (model_block_cost, interp_deck_cost and crossing_run_cost).
+
+No clean-clone CI run has been made without the block run store. The last one (commit 5497fb4, with the store)
+took 220 CPU minutes and 47.3 minutes on six cores, and a run of the same commit pinned to two cores took 211 CPU
+minutes and 115.8 minutes. In it the model benches took 1.8 to 2.0 CPU minutes each with every block run taken from
+the store, and the planted DAC slip's model benches took the phase table and the drift clock runs from it. From
+the runs above, making those runs adds about 34 CPU minutes over the five model benches and about 22 over the
+fault's (306 against 573 CPU s at tt, `doc/failures.md`, section 10), and the shorter lane saves about 6, so CI is
+estimated at about 270 CPU minutes against the 200 aimed at, which would take about 28 more minutes on two cores.
+The other parts of that run took the CPU given below.
+
+| Part | CPU minutes a run | Runs in CI |
+|---|---|---|
+| `logic`, cocotb cases and the reset test | 5.7 | 1 |
+| unit tests | 2.8 | 1 |
+| `slicer` deck, both temperatures | 0.7 to 0.9 | 5 |
+| the three planted faults, builds and the rest | about 33 in all | |
 
 ## 3 Tools
 

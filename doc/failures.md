@@ -539,6 +539,14 @@ Each failure met while the blocks and benches were built is kept here with its c
 - Capacitors in place of the fourteen word-register pin loads (the pins' measured charge at tt, build/pins) saved
   nothing: 206 CPU s either way for the 4 ns run with the same 1,353 time points and the same waves upstream (xn
   and xc), because quiet devices cost little. The pin loads stay transistors.
+- The lane was cut from 480 to 456 UI by reading the copies earlier, not by shortening the settling. A word is
+  shown on a ck05 fall and holds the decisions from 2.09 to 0.16 ns before it, and its outputs change 34 ps after
+  the fall (tt lane record, build/meas/lane_tt_before). The word copies were read from 5 ns, 1 ns after each fall,
+  and the rx_des copies from 3 ns. They are now read from 4 ns, 0.5 ns after the fall, and from 2 ns. With the
+  2 ns of divider phase that the first fall can take, twelve words still fit in 456 UI at every phase, and the
+  record of the 480 UI run cut at 28.6 ns gave 384 compared bits with the same eye and margins. The 456 UI lanes at
+  tt and ss_lr (build/meas/lane_tt_after, lane_ss_lr_after) held 384 bits in every copy with no PRBS error. Both
+  tt runs took 27.2 time points a UI, so the cut saves 5% and the cost of a simulated bit stays where it was.
 
 ## 9 Logic
 
