@@ -293,13 +293,16 @@ figures of the budget (architecture, section 10).
 The lane now runs 456 UI instead of 480. A word of the word registers is shown on a ck05 fall and holds the 32
 decisions made from 2.09 to 0.16 ns before it (tt). The word copies are read from the first fall after 4 ns, 0.5 ns
 after it (their outputs change 34 ps after the fall), and the rx_des copies from the first ck2 rise after 2 ns, so
-every bit they hold was decided after the 1.5 ns allowed for settling. The dividers' start places the first fall
-read anywhere in the 2 ns after 4 ns, and 456 UI leave twelve words (384 compared bits) at every phase
+every bit they hold was decided after the 1.5 ns allowed for settling. The dividers' start places the first fall read
+anywhere in the 2 ns after 4 ns, and 456 UI leave twelve words (384 compared bits) at every phase
 (`tests/test_lane_measure.py`). Both tt runs took 27.2 time points a UI, so the cut saves 5% of the lane's CPU at
 equal load, and the difference between their CPU figures comes from the machine's load. Their eye, margin and
-agreement figures agree to four digits, the energy a bit to 0.2%, and 50 error samples were judged against 58. The lane is still over the
-2 CPU s a bit aimed at (`signoff/pending`, lane_cpu_per_bit), and the block runs and the crossing run are over their
-budget (model_block_cost, interp_deck_cost and crossing_run_cost).
+agreement figures agree to four digits, the energy a bit to 0.2%, and 50 error samples were judged against 58. At ss,
+ss_lr and ff_hr the 456 UI lanes at their trained codes (`build/meas/lane_CORNER_after`) held 384 bits in every copy
+with no PRBS error, and their eye and margin figures are those of the clean-clone CI run in section 2.1 to three
+digits, with 84, 95 and 212 error samples judged. The lane is still over the 2 CPU s a bit aimed at
+(`signoff/pending`, lane_cpu_per_bit), and the block runs and the crossing run are over their budget
+(model_block_cost, interp_deck_cost and crossing_run_cost).
 
 No clean-clone CI run has been made without the block run store. The last one (commit 5497fb4, with the store)
 took 220 CPU minutes and 47.3 minutes on six cores, and a run of the same commit pinned to two cores took 211 CPU
