@@ -327,18 +327,19 @@ read once more before any of it was built. The findings below carry their fix, t
      - high
      - thp from a replica of rx_amp's reference output and the DAC deck driven as the lane drives it. A trial
        rx_dac of that kind was built and run and not adopted, because its threshold flattened below the data
-       level (finding 42, ``doc/failures.md`` section 5).
+       level (finding 42, ``doc/failures.md`` section 5). The -1-level rx_dac of finding 45 replaces it.
      - lane bench ``error_sample_disagree_pct`` (row error_slicer_agreement of the project's configuration)
-     - pending
+     - pending, see finding 45
    * - 42
      - A threshold device T below outp runs in weak inversion, so the pair's mismatch and any difference between
        dp and the thp gate are multiplied by the ratio of the currents.
      - high
-     - Not built. An error slicer at the -1 level keeps the deciding devices at the most current (a trial deck
-       at tt flipped within 4 mV for a 5 mV shift of thp), and needs error samples of data zeros in the logic,
-       the model and the lane measurement.
-     - mismatch bench at the data-level code (the trial gave 79.6, 101.8 and 44.2 mV 3 sigma at tt, ss and ff)
-     - pending
+     - The error slicer works at the -1 level (finding 45). thp sits at outp's level L and thn at L + T, so no
+       threshold device is below L, and the logic, the model and the lane take error samples of data zeros.
+     - mismatch bench at the data-level code, every seed's error slicer with its own seeded rx_dac (row
+       error_slicer_offset)
+     - covered: 11.6 (tt), 13.0 (ss) and 11.9 mV (ff) 3 sigma over 20 seeds at codes 37, 34 and 35
+       (``build/run/mismatch2`` of the mismatch bench), against 79.6, 101.8 and 44.2 mV with the earlier trial
    * - 32
      - The data-level climb rests anywhere on the level's flat top, up to 18.4 ps from the eye's centre in 314
        trainings on unseen tt cases, with `trained` raised while a bit sits 17 to 23 ps late.
@@ -430,3 +431,98 @@ read once more before any of it was built. The findings below carry their fix, t
        10.09 (ss_lr), 0.81 (ff) and 0.28 ps (ff_hr). With the eye scan every bit's model margin at its trained
        code holds the drift at every corner in the clean-clone CI run (smallest 10.54, 9.15, 10.86, 7.70 and
        8.22 ps against 2.85, 1.47, 8.82, 0.78 and 1.72 ps), and the logic bench's 15 ps drift case is a listed miss
+
+5 Review of the placed lane
+---------------------------
+
+The eye-scan lane was reviewed from a clean-clone CI run, the lane's waveforms at ss and ff_hr, the changed RTL,
+benches and pending list, and trainings of the RTL on cases and starts that the project's benches never use. The
+findings below carry their fix, test and status. Findings 47 and 49 concern the logic's size and its tracking
+loop, and come with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 44
+     - The benches shared finished block runs through a store, so the model bench's printed CPU was not its
+       cost, a planted fault reran only what its patch reached, and two benches could not fail apart.
+     - high
+     - The store is removed. Every bench makes each run it reads in its own run folder, and a run read twice
+       inside one bench is made once (``blocks.Runner``). The interp bench is gone, and the model and lane benches
+       print ``interp_monotonic`` and ``interp_max_step_ps`` from their own phase-table run.
+     - ``tests/test_runner.py``; model and lane benches at every corner; clean-clone CI
+     - covered: the model bench at tt made its seven block runs, its drift runs and its training in 563 CPU s
+       (``build/run/model_tt`` of the integration tree, load average 7 to 9), and printed interp_monotonic 1
+       and interp_max_step_ps 3.071
+   * - 45
+     - The plan's 5 to 6 mV step window blocked the repair of finding 31, and the lane's error slicer disagreed
+       with its model threshold on 50 to 98% of judged samples at every corner.
+     - high
+     - rx_dac at the -1 level. thp comes from a half-size replica of rx_amp's reference side (0.10 to 0.17 mV
+       from outp) and thn = L + k(vdd - L)/63 from a binary ratio string, code 0 exact. The error slicer reads 1
+       when v > -T, and the logic's detector, level loop and level search, the model and the lane check take
+       data zeros. The DAC decks drive the slicer through rx_term and rx_amp with four slicers and two DACs, as
+       the lane does.
+     - ``benches/rx_dac_string.sp`` and ``benches/rx_dac.sp`` in the model and lane benches at every corner
+       (``dac_monotonic``, ``dac_max_step_mv``, ``dac_full_scale_mv``, ``dac_range_ratio``);
+       ``tests/test_lane_measure.py`` (right threshold, two steps off, zeros only); lane bench
+       ``error_sample_disagree_pct``
+     - pending: monotonic at every corner, full scale 164.8 to 225.0 mV and largest step 3.11 to 4.92 mV at the
+       slicer input (``build/run/dac_CORNER`` of the DAC work), range ratio 1.56 at tt. The lane at tt
+       (``build/run/lane_tt`` of the integration tree, 384 bits) reads 93.5% of 216 judged zeros below -T at
+       code 35, whose threshold the DAC decks put at 93.5 mV, so the lane's threshold lies more than 20 mV
+       lower (``doc/failures.md`` section 5)
+   * - 46
+     - The plan asked the scan for one open run around the circle, while 64 codes span two UIs.
+     - medium
+     - The scan passes a bit only with exactly two open runs of at least 8 codes, one a UI.
+     - logic bench cases: open eyes, a marginal eye, the closed eye, stuck and dead bits
+     - covered: every placed bit finds exactly two runs, the closed eye and every dead or stuck bit find none
+       and fail their scan (``build/run/logic_final`` of the logic work, failures 0)
+   * - 47
+     - The Mueller-Muller loop never tracks, because no vote slope reaches the tracking threshold.
+     - high
+     - One tracking threshold for every corner from the vote slope and its noise.
+     - model bench slope, noise and track figures; logic bench drift case
+     - pending, not built (pending rows review_6 and clock_path_drift)
+   * - 48
+     - The placement limit took the midpoint error over runs of 20 to 24 codes, while the scan finds 25 to 34,
+       and ``benches/model.py --case`` refused the bench's own cases.
+     - medium
+     - The midpoint error is taken at the run lengths that the scan finds, per start in the logic bench and over
+       every start in the model bench. The case path takes each bit's own offset and skew.
+     - model bench ``scan_run_codes_min``, ``scan_run_codes_max`` and ``phase_midpoint_error_ps``; logic bench
+       per start; ``tests/test_placement.py``, ``tests/test_model_bench.py``
+     - covered: runs of 26 to 29 codes and a midpoint error of +4.8 ps at tt (``build/run/model_tt``); the case
+       path trains the bench's tt case and the committed ss, ss_lr, ff_hr and tt cases from 18 starts each
+   * - 49
+     - The logic is too large for a flow that must fit CI on two cores.
+     - high
+     - About 10,000 cells, once-an-update work shared over the bits in time.
+     - Yosys cell count, OpenSTA slack and the flow's cost on two cores
+     - pending, not built (pending rows bench_flow and setup_slack)
+   * - 50
+     - The slicer deck drove both inputs at 0.671 vdd through 400 ohm, while in the lane dp rests at rx_amp's
+       output level and dn alone swings through 260 ohm (common mode 74 mV off at ff_hr, 37 mV at ss_lr).
+     - low
+     - The deck holds inp at the outp level of an rx_term and rx_amp at rest in the same deck and drives the
+       signal on inn, both through 260 ohm, and prints its common mode beside the lane's.
+     - ``benches/slicer.sp`` at every corner and both temperatures (``cm_deck_v``, ``cm_lane_v``,
+       ``cm_error_mv``); ``tests/test_slicer_deck.py``
+     - covered: the deck's pins lie -8.2 to +1.2 mV from the lane's level, resolve is at most 43.6 ps (ss,
+       105 C), and the planted tail fault reads 57.4 ps at ss (``build/run/slicer`` of the slicer work)
+   * - 51
+     - The lane's energy left out the serialiser's clock buffers, which ran from the bench supply.
+     - low
+     - The last stage of every serialiser clock and quarter phase is the block tx_ckbuf on a supply of its own,
+       and every deck that drives the serialiser keeps only the source and one bench inverter ahead of it.
+     - lane bench ``energy_serialiser_clocks_pj``; ``tests/test_lane_deck.py``, ``tests/test_lane_measure.py``
+     - covered: 0.00058 pJ/bit at tt, with the pulse response within 0.0005 mV and tx_mux4's setup and hold
+       within 0.0001 ps of the bench buffers' (``build/run/lane_tt`` of the serialiser work)
