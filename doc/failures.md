@@ -985,6 +985,12 @@ Each failure met while the blocks and benches were built is kept here with its c
   (`build/meas/model_tt` and `lane_tt_before`, one run at a time, load average about 6 on 8 cores). The block runs
   are over budget again (`signoff/pending`, model_block_cost and interp_deck_cost).
 
+- The model bench under the planted DAC slip stopped at ff_hr in its drift runs, where the clock run at code 51 and
+  0 °C ended with timestep too small at 17 ps in the clock line (run `build/run/model_ff_hr` of a patched copy). The
+  code of that run follows the model's lock, which the slip moves. The same deck with 3 ps steps runs through in
+  30 CPU s, so the clock run of the drift takes 3 ps steps as the lane does. The slip then printed lock words 2,001
+  and the bench exited normally.
+
 ## 11 Crossed corners
 
 The block decks were run once at the four crossed corners of `doc/crossed.md` (slow and cold, fast and hot at low
