@@ -298,9 +298,9 @@ anywhere in the 2 ns after 4 ns, and 456 UI leave twelve words (384 compared bit
 (`tests/test_lane_measure.py`). Both tt runs took 27.2 time points a UI, so the cut saves 5% of the lane's CPU at
 equal load, and the difference between their CPU figures comes from the machine's load. Their eye, margin and
 agreement figures agree to four digits, the energy a bit to 0.2%, and 50 error samples were judged against 58. At ss,
-ss_lr and ff_hr the 456 UI lanes at their trained codes (`build/meas/lane_CORNER_after`) held 384 bits in every copy
-with no PRBS error, and their eye and margin figures are those of the clean-clone CI run in section 2.1 to three
-digits, with 84, 95 and 212 error samples judged. The lane is still over the 2 CPU s a bit aimed at
+ss_lr, ff and ff_hr the 456 UI lanes at their trained codes (`build/meas/lane_CORNER_after`) held 384 bits in every
+copy with no PRBS error, and their eye and margin figures are those of the clean-clone CI run in section 2.1 to three
+digits, with 84, 95, 128 and 212 error samples judged. The lane is still over the 2 CPU s a bit aimed at
 (`signoff/pending`, lane_cpu_per_bit), and the block runs and the crossing run are over their budget
 (model_block_cost, interp_deck_cost and crossing_run_cost).
 

@@ -545,7 +545,7 @@ Each failure met while the blocks and benches were built is kept here with its c
   and the rx_des copies from 3 ns. They are now read from 4 ns, 0.5 ns after the fall, and from 2 ns. With the
   2 ns of divider phase that the first fall can take, twelve words still fit in 456 UI at every phase, and the
   record of the 480 UI run cut at 28.6 ns gave 384 compared bits with the same eye and margins. The 456 UI lanes at
-  tt, ss, ss_lr and ff_hr (build/meas/lane_CORNER_after) held 384 bits in every copy with no PRBS error. Both
+  every corner (build/meas/lane_CORNER_after) held 384 bits in every copy with no PRBS error. Both
   tt runs took 27.2 time points a UI, so the cut saves 5% and the cost of a simulated bit stays where it was.
 
 ## 9 Logic
