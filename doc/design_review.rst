@@ -477,8 +477,10 @@ loop, and come with that work.
      - pending: monotonic at every corner, full scale 164.8 to 225.0 mV and largest step 3.11 to 4.92 mV at the
        slicer input (``build/run/dac_CORNER`` of the DAC work), range ratio 1.56 at tt. The lane at tt
        (``build/run/lane_tt`` of the integration tree, 384 bits) reads 93.5% of 216 judged zeros below -T at
-       code 35, whose threshold the DAC decks put at 93.5 mV, so the lane's threshold lies more than 20 mV
-       lower (``doc/failures.md`` section 5)
+       code 35, whose threshold the DAC decks put at 93.5 mV, because the string settles with a time constant
+       of 5 to 6 ns after the lane's code write at 50 ps, and after settling the slicers' kickback puts the
+       threshold at the sampling instant about 10 mV below the decks' static figure (``doc/failures.md``
+       section 5, pending rows error_slicer_threshold and dac_settling)
    * - 46
      - The plan asked the scan for one open run around the circle, while 64 codes span two UIs.
      - medium

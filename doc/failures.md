@@ -222,6 +222,28 @@ Each failure met while the blocks and benches were built is kept here with its c
   hides the saving, and 10 CPU minutes has not been shown. Sharing a data DAC between two pairs and a 3 ps step
   were not tried, because both change what the slicers see.
 
+- The lane at tt (456 UI, RTL codes 20 and 35) read 94% of its judged zeros below -T, where the DAC decks put T at
+  93.5 mV and the zeros lay at -70 to -87 mV. A copy of the lane deck that saves thep and then (run
+  `build/diag/laneB`) shows the cause. The lane writes the trained code at 50 ps from the reset code 31, and
+  thn - thp falls to -11 mV at 1.5 ns and recovers with a time constant of 5 to 6 ns, still 41 mV short at 8 ns and
+  3.7 mV short at 20 ns. Every error decision of 1 on a zero comes after 20 ns. Switching the gates of the
+  3,000-fin lower switches pulls the shorted string nodes about 225 mV below out, and about 1 pF of switch
+  capacitance then recharges through the 9.6 kΩ segment and the upper chain (`build/diag/dacset`). A one-step
+  write from 34 to 35 overshoots to 201 mV at 1 ns and is still 7 mV off at 12 ns. The DAC decks start from an
+  operating point at their code, so they never see it, and a clocked deck with PRBS data on dn read every zero as
+  the decks predict until its code was written the lane's way (`build/diag/mini3`). With the code in the lane's
+  operating point, the transient stopped at its first point in tx_mux2 (the start-up failure noted for phase codes
+  14 and 18). The time constant is set by the ratio of a unit to a closed switch's resistance and by the number of
+  units in a segment, not by the unit's size, so a shorting-switch string with 1.5% switches cannot settle within
+  the level loop's 16 ns update. rx_dac needs another structure (a tap tree into a lighter hold node, or a
+  reference current steered into a replica load), which is not built.
+- After settling a second effect of about 10 mV remains. At the sampling instant the four slicers' kickback lifts
+  dp by about 20 mV, so the threshold referred to the pins at CK plus the aperture offset lies below the decks'
+  static figure: 85.6 against 95.1 mV at code 35 with bench clocks, and 84.9 (even) and 80.6 mV (odd) with copies
+  of the lane's clocks (`build/diag/mini6` and `mini7`). The model's levels come from pulse runs whose slicer
+  clocks are held, so both the threshold and the levels must be referred to the same instant before the row can
+  hold.
+
 ## 6 Clock lane
 
 - A limiter of two stages with a 32-fin output pair gave 250 mV at the interpolator pins, not switched, because each
