@@ -102,18 +102,37 @@ and the lane's simulated time on standard error, and ends with a table of the ro
 ### 2.2 Blocks
 
 The table gives the block decks at the five corners. Resolve is the worse of 0 and 105 °C, and the offsets are 3σ
-over 20 seeds referred to the slicer input (`benches/mismatch.py`, run `build/run/mismatch`). All figures come from
-transistors.
+over 20 seeds referred to the slicer input, with the slicers driven as the lane drives them (`benches/mismatch.py`,
+run `build/run/mismatch2` of the mismatch work, which ss_lr and ff_hr share with ss and ff). The DAC figures are
+thresholds at the slicer input from the two DAC decks (runs `build/run/dac_CORNER` of the DAC work), and the slicer
+figures come from the slicer deck with one input at rx_amp's output level and the signal on the other
+(`build/run/slicer/CORNER_T` of the slicer work). All figures come from transistors, on machines at a load average of
+4 to 9.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
 |---|---|---|---|---|---|---|---|
-| slicer resolve, 20 mV (ps) | 34.3 | 44.9 | 44.1 | 27.6 | 28.0 | ≤ 50 | `benches/slicer.sp` |
+| slicer resolve, 20 mV (ps) | 35.9 | 43.6 | 41.2 | 29.6 | 33.2 | ≤ 50 | `benches/slicer.sp` |
+| slicer input common mode less the lane's, 20 mV edges (mV) | −8.2 to +1.2 over the corners | | | | | | `benches/slicer.sp` |
 | interpolator monotonic | 1 | 1 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
 | interpolator largest step (ps) | 3.07 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
 | interpolator deck CPU (s) | 214 | 220 | 224 | 286 | 275 | | `benches/interp.sp` |
-| DAC step at the slicer input (mV) | 5.17 to 5.49 | 5.05 to 5.18 | 5.06 | 5.29 to 5.77 | 5.43 to 5.85 | 5 to 6 | `benches/rx_dac.sp` |
-| slicer offset, 3σ (mV) | 11.5 | 13.8 | | 11.5 | | ≤ 15 | `benches/mismatch.py` |
+| DAC full scale at the slicer input (mV) | 199.0 | 191.3 | 164.8 | 216.4 | 225.0 | ≥ 1.2 × largest level + 15 | `benches/rx_dac.sp`, `benches/rx_dac_string.sp` |
+| DAC largest step at the slicer input (mV) | 4.03 | 3.56 | 3.11 | 4.50 | 4.92 | ≤ 6 | as above |
+| thp less rx_amp's outp (mV) | −0.14 | −0.12 | −0.10 | −0.16 | −0.17 | | as above |
+| data-slicer offset, 3σ (mV) | 8.3 | 9.9 | | 7.2 | | ≤ 15 | `benches/mismatch.py` |
+| error-slicer offset at its data-level code, 3σ (mV) | 11.6 | 13.0 | | 11.9 | | ≤ 15 | `benches/mismatch.py` |
 | rx_amp offset at the slicer, 3σ (mV) | 8.9 | 8.2 | | 9.2 | | ≤ 10 | `benches/mismatch.py` |
+
+The error slicers work at the −1 level. rx_dac takes thp from a half-size replica of rx_amp's reference side, so it
+sits at rx_amp's outp level, and thn from a 63-unit ratio string between vdd and the replica's output, so the
+error slicer reads 1 while the slicer input lies above −T. Its threshold devices then sit at or above outp's level,
+and the DAC decks drive the slicer through rx_term and rx_amp with four slicers and two DACs, as the lane does. The
+threshold follows the DAC output at 0.45 to 0.99 of its step over the codes, because the slicers' kickback moves
+the threshold gates at the decision, so the bisection deck measures five codes and the others are placed by the
+string's output. The range ratio against 1.2 times the largest data level plus 15 mV is 1.56 at tt
+(`build/run/model_tt` of the integration tree). The string settles slowly after a code write, with a time constant
+of 5 to 6 ns at tt, which is why the lane's error slicers disagree with the model (section 2.1 and
+`signoff/pending`, dac_settling).
 
 The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and
 `build/final_ff_hr/interp`, a machine near a load of 10). Its quiet clock-line neighbours are held low by a merged
