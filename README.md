@@ -145,14 +145,16 @@ not adopted (`doc/failures.md`, section 6, and `signoff/pending`, interp_sign_wr
 prints both rows from its own phase-table run (`interp_monotonic`, `interp_max_step_ps`), which gave 1 and 3.071 ps
 at tt (`build/meas/model_tt`, schematic), and the lane bench prints the same figures from its own run.
 
-The block decks were also run at four crossed corners outside CI (`make crossed`, table in `doc/crossed.md`): slow
-and cold, fast and hot at low supply, and slow and fast transistors with R and C at the opposite ends. No row of the
-specification fails there. Slicer resolve is at most 44.9 ps, the previous interp deck is monotonic with a largest step
-of 3.70 ps, and the dividers start in order from all 16 states. Block targets of the architecture miss at some
-crossings: the tx_drv pull-down (60.3 Ω) and its pad edge (up to 29.9 ps), the DAC step (4.91 to 4.96 mV), rx_amp's
-±1 asymmetry and its cursor-lock placement, the odd error copy's setup in rx_des (17.4 ps), the limiter's rise and
-swing at the interpolator pins and the slicer clocks' duty cycle over the codes. Each is listed in
-`signoff/pending`. The rx_des deck at the fast, high-R crossing had not finished when the table was written.
+The block decks were also run at four crossed corners outside CI (`make crossed`, table in `doc/crossed.md`, runs
+of this revision's decks): slow and cold, fast and hot at low supply, and slow and fast transistors with R and C at
+the opposite ends. Slicer resolve is at most 42.2 ps, the new DAC is monotonic with a largest step of at most
+5.05 mV and a range ratio of at least 1.25, tx_mux4 keeps at least 115.6 ps of setup and 64.2 ps of hold, and the
+dividers start in order from all 16 states. At ff_hot_lv the interp deck stopped at its first picoseconds with KLU,
+and without KLU it read monotonic with a largest step of 3.44 ps (`signoff/pending`, crossed_interp_klu). Block
+targets of the architecture miss at some crossings: the tx_drv pull-down (60.3 Ω) and its pad edge (up to 29.9 ps),
+rx_amp's ±1 asymmetry and its cursor-lock placement, the odd error copy's setup in rx_des (17.4 ps at ss_cold and
+19.4 ps at ss_lrc, 22.3 ps at ff_hrc), the limiter's rise and swing at the interpolator pins and the slicer clocks'
+duty cycle over the codes. Each is listed in `signoff/pending`.
 
 ### 2.3 Logic and training
 

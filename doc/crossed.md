@@ -28,10 +28,10 @@ The table gives the worst printed figure of each check against its limit. A limi
 | rx_dac | DAC monotonic | ≥ 1 | architecture, section 4 | 1 | 1 | 1 | 1 |
 | rx_dac | largest step at the slicer input (mV) | ≤ 6 | architecture, section 4 | 3.285 | 3.757 | 3.14 | 5.047 |
 | rx_dac | full scale over 1.2 h0 + 15 mV | ≥ 1 | architecture, section 4 | 1.248 | 1.898 | 1.826 | 1.488 |
-| slicer | resolve, 20 mV (ps) | ≤ 50 | specification, slicer row | 44.92 | 30.9 | 40.97 | 28.6 |
-| rx_des | rx_des setup, four copies (ps) | ≥ 20 | architecture, section 4 | **17.35** fails | 22.19 | **19.39** fails | fails (not run) |
-| rx_des | rx_des hold, four copies (ps) | ≥ 20 | architecture, section 4 | 49.21 | 51.34 | 47.84 | fails (not run) |
-| rx_des | rx_word bits wrong | ≤ 0 | architecture, section 4 | 0 | 0 | 0 | fails (not run) |
+| slicer | resolve, 20 mV (ps) | ≤ 50 | specification, slicer row | 42.17 | 31.59 | 39.22 | 34.5 |
+| rx_des | rx_des setup, four copies (ps) | ≥ 20 | architecture, section 4 | **17.35** fails | 22.19 | **19.39** fails | 22.31 |
+| rx_des | rx_des hold, four copies (ps) | ≥ 20 | architecture, section 4 | 49.21 | 51.34 | 47.84 | 53.23 |
+| rx_des | rx_word bits wrong | ≤ 0 | architecture, section 4 | 0 | 0 | 0 | 0 |
 | clk_div | 4 GHz order wrong, 16 starts | ≤ 0 | architecture, section 4 | 0 | 0 | 0 | 0 |
 | clk_div | 4 GHz period (ps) | 247.5 to 252.5 | architecture, section 4 | 250 | 250 | 250 | 250 |
 | clk_div | 2 GHz period (ps) | 495 to 505 | architecture, section 4 | 500 | 500 | 500 | 500 |
@@ -41,11 +41,11 @@ The table gives the worst printed figure of each check against its limit. A limi
 | clk_lim | swing at the interpolator pins (mV) | ≥ 300 | architecture, section 4 | 404.7 | 539.2 | 303.5 | 587.7 |
 | clk_lim | rise at the interpolator pins (ps) | ≥ 35 | architecture, section 4 | 41.52 | **34.77** fails | 36.67 | 43.07 |
 | clk_c2c | CK and CKB duty cycle (%) | 48 to 52 | architecture, section 4 | 49.61 | 49.66 | 49.46 | 49.88 |
-| interp | monotonic | ≥ 1 | specification, interpolator row | 1 | 1 | 1 | 1 |
-| interp | largest step (ps) | ≤ 4 | specification, interpolator row | 3.492 | 3.397 | 3.696 | 2.84 |
-| interp | swing at the interpolator pins (mV) | ≥ 300 | architecture, section 4 | 387.3 | 504.2 | **228.2** fails | 579.6 |
-| interp | rise at the interpolator pins (ps) | ≥ 35 | architecture, section 4 | 39.63 | **32.94** fails | 36.45 | 41.31 |
-| interp | CK duty cycle over the codes (%) | 48 to 52 | architecture, section 4 | **45.08** fails | **46.28** fails | **44.7** fails | **46.28** fails |
+| interp | monotonic | ≥ 1 | specification, interpolator row | 1 | **0** fails | 1 | 1 |
+| interp | largest step (ps) | ≤ 4 | specification, interpolator row | 3.429 | **1e+12** fails | 3.781 | 2.858 |
+| interp | swing at the interpolator pins (mV) | ≥ 300 | architecture, section 4 | 387.2 | **0** fails | **228.1** fails | 579.5 |
+| interp | rise at the interpolator pins (ps) | ≥ 35 | architecture, section 4 | 39.64 | fails (run failed) | 36.45 | 41.31 |
+| interp | CK duty cycle over the codes (%) | 48 to 52 | architecture, section 4 | **45.04** fails | **100** fails | **44.72** fails | **46.24** fails |
 
 ## 3 Failures
 
@@ -64,16 +64,22 @@ The checks below miss their limit or did not run.
 | rx_amp | h(−1) = h(+1) from eye centre (ps) | ff_hrc | mm_from_centre_ps | -16.97 | -5 to 5 |
 | rx_des | rx_des setup, four copies (ps) | ss_cold | des_setup_err1_ps | 17.35 | ≥ 20 |
 | rx_des | rx_des setup, four copies (ps) | ss_lrc | des_setup_err1_ps | 19.39 | ≥ 20 |
-| rx_des | rx_des setup, four copies (ps) | ff_hrc | not run | none | ≥ 20 |
-| rx_des | rx_des hold, four copies (ps) | ff_hrc | not run | none | ≥ 20 |
-| rx_des | rx_word bits wrong | ff_hrc | not run | none | ≤ 0 |
 | clk_lim | rise at the interpolator pins (ps) | ff_hot_lv | pin_rise_ps | 34.77 | ≥ 35 |
-| interp | swing at the interpolator pins (mV) | ss_lrc | pin_i_pp_mv | 228.2 | ≥ 300 |
-| interp | rise at the interpolator pins (ps) | ff_hot_lv | pin_rise_ps | 32.94 | ≥ 35 |
-| interp | CK duty cycle over the codes (%) | ss_cold | duty_min_pct | 45.08 | 48 to 52 |
-| interp | CK duty cycle over the codes (%) | ff_hot_lv | duty_min_pct | 46.28 | 48 to 52 |
-| interp | CK duty cycle over the codes (%) | ss_lrc | duty_min_pct | 44.7 | 48 to 52 |
-| interp | CK duty cycle over the codes (%) | ff_hrc | duty_min_pct | 46.28 | 48 to 52 |
+| interp | monotonic | ff_hot_lv | monotonic | 0 | ≥ 1 |
+| interp | largest step (ps) | ff_hot_lv | max_step_ps | 1e+12 | ≤ 4 |
+| interp | swing at the interpolator pins (mV) | ff_hot_lv | pin_i_pp_mv | 0 | ≥ 300 |
+| interp | swing at the interpolator pins (mV) | ss_lrc | pin_i_pp_mv | 228.1 | ≥ 300 |
+| interp | rise at the interpolator pins (ps) | ff_hot_lv | run failed | none | ≥ 35 |
+| interp | CK duty cycle over the codes (%) | ss_cold | duty_min_pct | 45.04 | 48 to 52 |
+| interp | CK duty cycle over the codes (%) | ff_hot_lv | duty_min_pct | 100 | 48 to 52 |
+| interp | CK duty cycle over the codes (%) | ss_lrc | duty_min_pct | 44.72 | 48 to 52 |
+| interp | CK duty cycle over the codes (%) | ff_hrc | duty_min_pct | 46.24 | 48 to 52 |
+
+The runs below reported an error.
+
+| Bench | Crossing | Error |
+|---|---|---|
+| interp | ff_hot_lv | ngspice exited 1; see build/crossed/ff_hot_lv/interp/interp.log |
 
 ## 4 Cost
 
@@ -81,16 +87,16 @@ The table gives the CPU seconds of each ngspice run, measured with other runs sh
 
 | Bench | ss_cold | ff_hot_lv | ss_lrc | ff_hrc |
 |---|---|---|---|---|
-| interp | 270 | 292 | 284 | 335 |
-| rx_des | 2438 | 2128 | 2112 | not run |
-| slicer | 88 | 94 | 115 | 116 |
-| tx_mux4 | 26 | 28 | 29 | 32 |
-| rx_dac | 161 | 78 | 87 | 133 |
-| rx_amp | 113 | 93 | 79 | 105 |
-| clk_div | 102 | 103 | 123 | 151 |
-| tx_drv | 36 | 24 | 18 | 21 |
-| clk_lim | 75 | 74 | 76 | 71 |
-| clk_c2c | 14 | 14 | 17 | 14 |
+| interp | 190 | 70 | 189 | 203 |
+| rx_des | 2112 | 1924 | 1697 | 2691 |
+| slicer | 19 | 21 | 26 | 28 |
+| tx_mux4 | 29 | 27 | 26 | 24 |
+| rx_dac | 83 | 84 | 83 | 104 |
+| rx_amp | 82 | 70 | 71 | 80 |
+| clk_div | 99 | 80 | 70 | 82 |
+| tx_drv | 20 | 19 | 16 | 17 |
+| clk_lim | 42 | 43 | 41 | 42 |
+| clk_c2c | 12 | 11 | 12 | 12 |
 | clk_ppf | 0 | 0 | 0 | 0 |
 
-The runs took 169.5 CPU minutes in all.
+The runs took 175.8 CPU minutes in all.
