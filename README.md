@@ -82,13 +82,17 @@ ss, where the scan places bit 7 5.4 ps early and leaves a margin of −0.18 ps, 
 sampling instant the slicers' kickback lifts the zeros by about 20 mV, which the pulse run with its slicer clocks
 held cannot see (`doc/failures.md`, section 10). Its edges lie within 1.8 ps of the lane's at every corner.
 
-The error slicers disagree with the DAC deck's threshold on half or more of the judged samples at every corner.
-rx_amp's outp stays at the amplifier's output level while the DAC's threshold pair sits near 0.671 VDD, so the
-threshold in the lane is not the one the DAC deck measures (design-review finding 31). A replica-referenced rx_dac
-was tried and not adopted, because its threshold devices in weak inversion flatten the threshold below the data
-level (`doc/failures.md`, section 5). The row of the project's configuration that holds them to 2% is pending
-(`signoff/pending`, error_slicer_agreement). The PRBS check does not use the error slicers, and the scan places the phase from the data
-slicers' errors, so the phase code does not depend on that threshold.
+The table comes from the previous revision, whose error slicers sat at the +1 level. In this revision they sit at the
+−1 level (section 2.2) and judge data zeros. A lane bench run at tt on this revision (`build/run/lane_tt` of the
+integration tree, transistors, RTL codes 20 and 35, 456 UI) compared 384 bits with no PRBS error and read an eye of
+151.6 mV and 0.717 UI, a timing margin of 7.62 ps, model errors of 15.5% in height and 11.1% in margin, and
+0.499 pJ/bit, of which the two DACs' replicas take about 0.04. Its error slicers read 93.5% of the 216 judged zeros
+below −T at code 35. The lane writes the trained code at 50 ps, and the DAC's string settles with a time constant of
+5 to 6 ns, so for most of the run the threshold lies well below the DAC decks' figure. After settling, the slicers'
+kickback at the sampling instant puts the threshold about 10 mV below the decks' static figure
+(`doc/failures.md`, section 5, and `signoff/pending`, error_slicer_threshold and dac_settling). The PRBS check does
+not use the error slicers, and the scan places the phase from the data slicers' errors, so the phase code does not
+depend on that threshold.
 
 The deck holds 1,642 FinFETs. Six of the eight data word registers and all eight of the error copies are pin
 loads, and each data rx_des keeps the full word register on its output 0, so every bit is compared at the slicer
