@@ -170,7 +170,8 @@ the level held, the Mueller-Muller vote is counted at the scanned code and 4 cod
 at the scanned code and its loop sign the measured slope, and the bit tracks only where that slope reaches the
 TRACK register (900, 15 votes a code). No bit on any model case reaches it (largest slope sums 317 to 566), so every
 bit holds its scanned code. A bit that fails its scan fails alone, no DAC floor is kept, and `trained` is raised only
-after placement.
+after placement. The error slicers sit at the −1 level, so the detector votes on the patterns 100 and 001 and the
+level loop and its search count data zeros, raising the code while most zeros lie beyond −T.
 
 The model bench trains the RTL (Verilator) on its own case from 18 starts: every bit's unstable phase and the phases
 0.4 UI from lock, each with DAC codes 0, 31 and 63. The table gives the model bench runs of the clean-clone CI run
@@ -185,6 +186,10 @@ rms of noise and 0.4 ps rms of jitter.
 | lock words, worst start | 1,618 | 1,620 | 1,610 | 1,615 | 1,612 | ≤ 2000 |
 | worst placement (ps) | −3.4 | −4.9 | +3.8 | +5.8 | +5.3 | |
 | phase table's midpoint error (ps) | +5.0 | +10.1 | −6.8 | +8.6 | +6.4 | 1 (interpolator target) |
+
+The midpoint error is now taken at the run lengths that the scan finds (26 to 29 codes at tt in the model bench of
+this revision, +4.8 ps, `build/run/model_tt` of the integration tree, which trained 18 of 18 starts in at most 1,618
+words on the −1-level DAC's transfer). The table above is from the previous revision.
 
 Placement is inside 3 ps plus the midpoint error at every corner, and outside 3 ps alone, because the
 phase table's integral nonlinearity moves the midpoint code from the midpoint in time (`signoff/pending`,
