@@ -73,6 +73,11 @@ Rsrcn   stepn inn {260*rscale}
 Xdac    0 0 0 0 0 0 ref thp thn vdd 0 rx_dac
 Xslicer inp inn thp thn ck q qb vdd 0 rx_slicer
 
+* The output latch holds at DC, and an operating point at its midpoint fails
+* with the tail halved at ff and 0 C, so it starts in the state that the first
+* decision leaves.
+.nodeset v(q)=0 v(qb)={vdd}
+
 * ---------------------------------------------------------------------------
 * Deserialiser load
 * ---------------------------------------------------------------------------
