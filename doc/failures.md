@@ -130,6 +130,14 @@ Each failure met while the blocks and benches were built is kept here with its c
   always end in gmin stepping there, saved 5% of the Newton iterations at ss but raised them from 14,923 to 23,063
   at ff and 105 °C (runs `build/exp/iter_nonoop_ss0`, `build/exp/iter_nonoop_ff105` and `build/trace/ff_105`), so
   the option was dropped.
+- With the planted tail fault (16 fins) the slicer deck at ff and 0 °C found no operating point for its seventh
+  transient, after the bisection's first change of the step source, and stopped (gmin and source stepping failed,
+  timestep too small at `ckm`). Every operating point of the deck put q and qb at 0.377 V, the midpoint of the
+  NOR output latch, which holds at DC with ck low. Allowing 1,000 iterations moved the stop to a later run
+  (`/work/x/sl_a`), and 40 gmin and source steps failed at the first operating point. A nodeset of q low and qb
+  high, the state that the deck's first decision leaves, ran every transient of the faulted deck, and without the
+  fault every corner and temperature read the same resolve time as before within 0.02 ps (signoff runs of the
+  slicer bench on copies with and without the nodeset).
 - The -1-level rx_dac was taken further and is still not merged. Its DAC deck was split in two: the DAC alone
   reads the string's output at all 64 codes in one transient (a DC sweep stopped at single codes, or with gmin of
   1e-9 put code 48 at ff_hr 2.09 mV low), and the error slicer is bisected with the lane's loads at codes 0, 24
