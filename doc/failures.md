@@ -134,7 +134,7 @@ Each failure met while the blocks and benches were built is kept here with its c
   transient, after the bisection's first change of the step source, and stopped (gmin and source stepping failed,
   timestep too small at `ckm`). Every operating point of the deck put q and qb at 0.377 V, the midpoint of the
   NOR output latch, which holds at DC with ck low. Allowing 1,000 iterations moved the stop to a later run
-  (`/work/x/sl_a`), and 40 gmin and source steps failed at the first operating point. A nodeset of q low and qb
+  (a trial run of the saved deck), and 40 gmin and source steps failed at the first operating point. A nodeset of q low and qb
   high, the state that the deck's first decision leaves, ran every transient of the faulted deck, and without the
   fault every corner and temperature read the same resolve time as before within 0.02 ps (signoff runs of the
   slicer bench on copies with and without the nodeset).
