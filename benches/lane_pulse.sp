@@ -36,6 +36,10 @@ Vbench    vbench  0  {vdd}
 .option rshunt=1e8
 .option gminsteps=0
 
+* 10 aF on every node, as in the lane deck. Under the planted DAC slip the ff
+* pulse run stopped at 23 ps in the line ladder without it (timestep too small).
+.option cshunt=1e-17
+
 .control
 run
 write pulse.raw v(dp) v(dn) v(pad_rx) v(serial)
