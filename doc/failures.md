@@ -1020,6 +1020,14 @@ Each failure met while the blocks and benches were built is kept here with its c
   code of that run follows the model's lock, which the slip moves. The same deck with 3 ps steps runs through in
   30 CPU s, so the clock run of the drift takes 3 ps steps as the lane does. The slip then printed lock words 2,001
   and the bench exited normally.
+- In a clean-clone CI run of this revision the planted DAC slip stopped the model bench at ff, where the pulse run
+  ended at 23 ps with timestep too small in the line ladder (node `xline.a12`), so the fault was not caught. The
+  slip loads rx_term's reference and moves the front end's levels by about 10 mV, which is enough to move the
+  stop. The pulse deck now carries the lane deck's 10 aF on every node. With it the patched pulse run went through
+  at all five corners, and without the slip the pulse peak moved by at most 0.15 mV and the ±1 asymmetry by at most
+  0.12 points against the deck without it (pulse runs of patched and unpatched copies at every corner). A 1 ps step
+  limit or a 1 GΩ shunt also ran the patched ff deck through, and a damped trapezoidal rule (`xmu=0.45`), a looser
+  `trtol` and a tighter `reltol` did not.
 
 ## 11 Crossed corners
 
