@@ -1026,8 +1026,8 @@ Each failure met while the blocks and benches were built is kept here with its c
   stop. The pulse deck now carries the lane deck's 10 aF on every node. With it the patched pulse run went through
   at all five corners, and without the slip the pulse peak moved by at most 0.15 mV and the ±1 asymmetry by at most
   0.12 points against the deck without it (pulse runs of patched and unpatched copies at every corner). A 1 ps step
-  limit or a 1 GΩ shunt also ran the patched ff deck through, and a damped trapezoidal rule (`xmu=0.45`), a looser
-  `trtol` and a tighter `reltol` did not.
+  limit, a 1 GΩ shunt or the Gear rule also ran the patched ff deck through, and a damped trapezoidal rule
+  (`xmu=0.4`), `trtol=1` and `reltol=5e-4` did not.
 
 ## 11 Crossed corners
 
