@@ -103,16 +103,29 @@ def bench_sources(vdd, code, dac, skews=(0.0, 0.0, 0.0), stop=None):
     return lines, victim
 
 
-def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0)):
+# Largest lane step. Without the deck's 10 aF on every node, 4 ps steps stopped the ff and ff_hr
+# transients in the line ladder at 6.6 and 1.5 ns (timestep too small). With 3 ps the ff and ff_hr lanes
+# of the 456 UI deck stopped between 16.6 and 26.9 ns in the line ladder under seven numerical settings,
+# and with 2.5 ps both ran through, so the fast corners take 2.5 ps.
+STEP = 3e-12
+FAST_STEP = 2.5e-12
+FAST_CORNERS = ("ff", "ff_hr")
+# A lane that still stops with timestep too small is run once more on this step.
+RETRY_STEP = 2e-12
+
+
+def lane_step(corner):
+    return FAST_STEP if corner in FAST_CORNERS else STEP
+
+
+def lane_sources(vdd, code, dac, stop, skews=(0.0, 0.0, 0.0), step=STEP):
     # The skewed sources have smooth edges and set no breakpoints, so that only the victim's serialiser
     # sources, whose corners share one grid, set them. As ramps each skew added its own corners to every UI,
     # and ngspice restarts with small steps after each one. Without breakpoints at the serialiser's clock
     # corners the ff_hr lane stopped at 2.73 ns at the mid node of the p0 buffer (timestep too small, with
     # the trapezoidal and the Gear rule alike), and the register steps as B sources stopped it at 0.25 ns.
     lines, victim = bench_sources(vdd, code, dac, skews, stop)
-    # Steps are held to 3 ps. Without the deck's 10 aF on every node, 4 ps steps stopped
-    # the ff and ff_hr transients in the line ladder at 6.6 and 1.5 ns (timestep too small).
-    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 3p")
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 {step * 1e12:g}p")
     lines += run_control(stop)
     return "\n".join(lines) + "\n", victim
 
@@ -436,7 +449,7 @@ class ProgressRunner(blocks.Runner):
 
     announce = False
 
-    def __init__(self, *args, followed=("lane",), stream=sys.stderr, **kwargs):
+    def __init__(self, *args, followed=("lane", "lane_retry"), stream=sys.stderr, **kwargs):
         super().__init__(*args, **kwargs)
         self.followed = followed
         self.stream = stream
@@ -528,8 +541,19 @@ def main(argv=None):
 
     # transistor lane
     stop = START + 8 * FRAMES * UI
-    sources, victim = lane_sources(vdd, code, dac, stop, skews)
-    lane_folder, _ = runner.run("lane", "benches/lane.sp", {"lane_sources.inc": sources})
+    step = lane_step(args.corner)
+    sources, victim = lane_sources(vdd, code, dac, stop, skews, step)
+    lane_run = "lane"
+    try:
+        lane_folder, _ = runner.run(lane_run, "benches/lane.sp", {"lane_sources.inc": sources})
+    except sim.SimError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        runner.report(f"lane: stopped on a {step * 1e12:g} ps step, run again on {RETRY_STEP * 1e12:g} ps")
+        step, lane_run = RETRY_STEP, "lane_retry"
+        sources, victim = lane_sources(vdd, code, dac, stop, skews, step)
+        lane_folder, _ = runner.run(lane_run, "benches/lane.sp", {"lane_sources.inc": sources})
+    figures.update(lane_step_ps=step * 1e12, lane_runs=1 + (lane_run != "lane"))
     record = raw.read(lane_folder / "lane.raw")
     result = measure_lane(record, victim, vdd, thresholds[dac], dac_step(thresholds, dac), clock.aperture)
 
@@ -546,8 +570,10 @@ def main(argv=None):
     # CPU of each run, the model part being the block runs and the training
     figures.update(runner.cost_figures())
     figures["cpu_training_s"] = cpu_training
-    figures["cpu_model_part_s"] = cpu_training + sum(seconds for name, seconds in runner.cpu.items() if name != "lane")
-    figures["cpu_lane_s_per_bit"] = runner.cpu.get("lane", float("nan")) / (8 * FRAMES)
+    lane_runs = ("lane", "lane_retry")
+    figures["cpu_model_part_s"] = cpu_training + sum(seconds for name, seconds in runner.cpu.items()
+                                                     if name not in lane_runs)
+    figures["cpu_lane_s_per_bit"] = runner.cpu.get(lane_run, float("nan")) / (8 * FRAMES)
     figures["cpu_bench_s"] = models.bench_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

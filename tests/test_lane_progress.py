@@ -68,6 +68,21 @@ def test_lane_sources_run_once(lane):
     assert text.index(".tran") < text.index(".control")
 
 
+def test_fast_corners_take_the_shorter_step(lane):
+    assert lane.lane_step("ff") == pytest.approx(2.5e-12)
+    assert lane.lane_step("ff_hr") == pytest.approx(2.5e-12)
+    assert lane.lane_step("tt") == pytest.approx(3e-12)
+    assert lane.lane_step("ss_lr") == pytest.approx(3e-12)
+    assert lane.RETRY_STEP < lane.FAST_STEP
+
+
+def test_lane_sources_hold_the_step(lane):
+    text, _ = lane.lane_sources(0.7, 17, 18, 5e-9, step=2.5e-12)
+    assert ".tran 2p 5000p 0 2.5p\n" in text
+    text, _ = lane.lane_sources(0.7, 17, 18, 5e-9)
+    assert ".tran 2p 5000p 0 3p\n" in text
+
+
 def test_pauses_are_read_from_the_log(lane):
     log = ("Initial Transient Solution\n1 : condition met: stop  when time = 2e-09\ndoAnalyses: pause requested\n"
            "2 : condition met: stop  when time = 4e-09\n")

@@ -650,6 +650,14 @@ Each failure met while the blocks and benches were built is kept here with its c
   record of the 480 UI run cut at 28.6 ns gave 384 compared bits with the same eye and margins. The 456 UI lanes at
   every corner (build/meas/lane_CORNER_after) held 384 bits in every copy with no PRBS error. Both
   tt runs took 27.2 time points a UI, so the cut saves 5% and the cost of a simulated bit stays where it was.
+- In a clean-clone CI run of this revision the ff and ff_hr lanes stopped with timestep too small at 22.5 ns in the
+  victim line's ladder and at 25.1 ns in neighbour b's bench driver, so every lane row at those corners failed. The
+  saved ff deck stopped again at 22.5 ns, and seven settings on 3 ps steps (the Gear rule, a damped trapezoidal
+  rule with `xmu=0.45`, 30 aF on every node, `reltol=5e-4`, and the Gear rule in the ff_hr bench) stopped between
+  12.2 and 26.9 ns, mostly in the line ladder. On 2.5 ps steps the saved ff and ff_hr decks ran through, at 17%
+  more time points (498 against 434 a nanosecond at ff). The fast corners now take 2.5 ps and the others keep
+  3 ps. A lane that still stops with timestep too small is run once more on 2 ps, and the bench prints the step
+  it used (`lane_step_ps`) and its number of lane runs (`lane_runs`).
 
 ## 9 Logic
 
