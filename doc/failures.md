@@ -652,9 +652,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   tt runs took 27.2 time points a UI, so the cut saves 5% and the cost of a simulated bit stays where it was.
 - In a clean-clone CI run of this revision the ff and ff_hr lanes stopped with timestep too small at 22.5 ns in the
   victim line's ladder and at 25.1 ns in neighbour b's bench driver, so every lane row at those corners failed. The
-  saved ff deck stopped again at 22.5 ns, and seven settings on 3 ps steps (the Gear rule, a damped trapezoidal
-  rule with `xmu=0.45`, 30 aF on every node, `reltol=5e-4`, and the Gear rule in the ff_hr bench) stopped between
-  12.2 and 26.9 ns, mostly in the line ladder. On 2.5 ps steps the saved ff and ff_hr decks ran through, at 17%
+  saved ff deck stopped again at 22.5 ns, and six more runs on 3 ps steps stopped between 12.2 and 26.9 ns, mostly
+  in the line ladder: the Gear rule at ff and ff_hr, 30 aF on every node at ff and ff_hr, a damped trapezoidal rule
+  (`xmu=0.45`) and `reltol=5e-4` at ff. On 2.5 ps steps the saved ff and ff_hr decks ran through, at 17%
   more time points (498 against 434 a nanosecond at ff). The fast corners now take 2.5 ps and the others keep
   3 ps. A lane that still stops with timestep too small is run once more on 2 ps, and the bench prints the step
   it used (`lane_step_ps`) and its number of lane runs (`lane_runs`).
