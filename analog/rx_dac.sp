@@ -12,120 +12,168 @@
 Nrep    out  ref  srcr vss nmos_rvt l=20n nfin=96  ; half of Nref, 0.47 mA at gm/ID 14 (gmid.txt, nmos_rvt, 0.35 V)
 Rsr     srcr vss  {256*rscale}                      ; twice Rsp, same 0.12 V drop
 Csr     srcr vss  {100f*cscale}                     ; half of Csp, same zero
-Rlr     vdd  out  {535*rscale}                      ; in parallel with the 18.95 kohm string, 520 ohm
+Rlr     vdd  out  {550*rscale}                      ; in parallel with the 9.6 kohm string, 520 ohm
 
 * ---------------------------------------------------------------------------
 * String
 * ---------------------------------------------------------------------------
-* 63 units of 300 ohm always lie between vdd and out. Bit i has a segment of
-* 2^i units in the lower chain, shorted while the bit is 0, and a twin in the
-* upper chain, shorted while it is 1, so code k puts k units below the tap.
-* The unit drops (vdd - out)/63, 2.9 mV (ss_lr) to 5.0 mV (ff_hr), on a
-* string current of 9.5 (ss) to 18 uA (ff).
-Ru0     vdd  u0   {300*rscale}
-Ru1     u0   u1   {600*rscale}
-Ru2     u1   u2   {1200*rscale}
-Ru3     u2   u3   {2400*rscale}
-Ru4     u3   u4   {4800*rscale}
-Ru5     u4   tap  {9600*rscale}
+* 63 units of 150 ohm always carry the string current from vdd to out, 25 uA
+* at tt. Seven coarse segments of 8 units sit between two fine chains of 1, 2
+* and 4 units. A fine segment is shorted in the lower chain while its bit is
+* 0 and in the upper chain while it is 1, so the coarse taps t0 to t7 stand
+* k0 + 8 m units above out, with k0 the code's three low bits and m its
+* three high bits. Only the six fine segments carry switches, which keeps the
+* kick of the switch gates small and lets the string settle within a
+* nanosecond of a write. Each fine segment is 20 ohm above its units, about
+* the Ron of a closed switch at tt and ff, so a segment adds nearly the same
+* resistance open or shorted and the carry steps stay near one unit.
+Ru0     vdd  u0   {(150+20)*rscale}                 ; one unit and a closed switch
+Ru1     u0   u1   {(300+20)*rscale}                 ; two units, as Ru0
+Ru2     u1   t7   {(600+20)*rscale}                 ; four units, as Ru0
 
-Rl0     tap  l0   {300*rscale}
-Rl1     l0   l1   {600*rscale}
-Rl2     l1   l2   {1200*rscale}
-Rl3     l2   l3   {2400*rscale}
-Rl4     l3   l4   {4800*rscale}
-Rl5     l4   out  {9600*rscale}
+Rc6     t7   t6   {1200*rscale}                     ; 8 units, one coarse step
+Rc5     t6   t5   {1200*rscale}
+Rc4     t5   t4   {1200*rscale}
+Rc3     t4   t3   {1200*rscale}
+Rc2     t3   t2   {1200*rscale}
+Rc1     t2   t1   {1200*rscale}
+Rc0     t1   t0   {1200*rscale}
 
-* ---------------------------------------------------------------------------
-* Segment switches
-* ---------------------------------------------------------------------------
-* Closed switches under the tap add their Ron to the steps at code 1 (five
-* of them) and at every carry, so the lower switches are held near 1.5% of
-* a unit, where the largest step at ff_hr stays under 6 mV. The small
-* segments sit at the upper end of each chain, where a closed switch has the
-* most gate drive. An open switch next to vdd sits at vgs = 0, and rvt keeps
-* its leakage near 0.3 nA a fin at 105 C against the 9.5 uA string. Ron per
-* fin is from an op run with 5 mV across the switch.
-Nsu0    vdd  c0b  u0   vdd pmos_rvt l=20n nfin=600  ; 24 ohm closed at 0.6 V (ss, 14 kohm a fin), 7% of a unit
-Nsu1    u0   c1b  u1   vdd pmos_rvt l=20n nfin=600  ; as Nsu0
-Nsu2    u1   c2b  u2   vdd pmos_rvt l=20n nfin=600  ; as Nsu0
-Nsu3    u2   c3b  u3   vdd pmos_rvt l=20n nfin=600  ; as Nsu0
-Nsu4    u3   c4b  u4   vdd pmos_rvt l=20n nfin=600  ; as Nsu0
-Nsu5    u4   c5b  tap  vdd pmos_rvt l=20n nfin=600  ; as Nsu0, closed only with the tap above mid-string
-
-Nsl0    tap  c0   l0   vdd pmos_rvt l=20n nfin=3000 ; 4.4 ohm closed at 0.45 V (ff, 13 kohm a fin), 8 ohm at ss
-Nsl1    l0   c1   l1   vdd pmos_rvt l=20n nfin=3000 ; as Nsl0
-Nsl2    l1   c2   l2   vdd pmos_rvt l=20n nfin=3000 ; as Nsl0
-Nsl3    l2   c3   l3   vdd pmos_rvt l=20n nfin=3000 ; as Nsl0
-Nsl4    l3   c4   l4   vdd pmos_rvt l=20n nfin=3000 ; as Nsl0
-Nsl5    l4   c5   out  vdd pmos_rvt l=20n nfin=3000 ; as Nsl0, weakest drive, next to out
+Rl2     t0   l1   {(600+20)*rscale}                 ; as Ru2
+Rl1     l1   l0   {(300+20)*rscale}                 ; as Ru1
+Rl0     l0   out  {(150+20)*rscale}                 ; as Ru0
 
 * ---------------------------------------------------------------------------
-* Code complements and code 0
+* Fine switches
 * ---------------------------------------------------------------------------
-Ncp0    c0b  c0   vdd  vdd pmos_lvt l=20n nfin=4    ; 27 fF of upper gates, static between code writes
-Ncn0    c0b  c0   vss  vss nmos_lvt l=20n nfin=2    ; as Ncp0
-Ncp1    c1b  c1   vdd  vdd pmos_lvt l=20n nfin=4    ; as Ncp0
-Ncn1    c1b  c1   vss  vss nmos_lvt l=20n nfin=2    ; as Ncp0
-Ncp2    c2b  c2   vdd  vdd pmos_lvt l=20n nfin=4    ; as Ncp0
-Ncn2    c2b  c2   vss  vss nmos_lvt l=20n nfin=2    ; as Ncp0
-Ncp3    c3b  c3   vdd  vdd pmos_lvt l=20n nfin=4    ; as Ncp0
-Ncn3    c3b  c3   vss  vss nmos_lvt l=20n nfin=2    ; as Ncp0
-Ncp4    c4b  c4   vdd  vdd pmos_lvt l=20n nfin=4    ; as Ncp0
-Ncn4    c4b  c4   vss  vss nmos_lvt l=20n nfin=2    ; as Ncp0
-Ncp5    c5b  c5   vdd  vdd pmos_lvt l=20n nfin=4    ; as Ncp0
-Ncn5    c5b  c5   vss  vss nmos_lvt l=20n nfin=2    ; as Ncp0
+* Exactly one switch of each bit is closed, so the string stays at constant
+* current when the upper and lower Ron match. An open upper switch sits at
+* vgs = 0 next to vdd, so it is rvt (0.4 nA a fin at 105 C). An open lower
+* switch has its gate 0.2 V above its source, so slvt costs no leakage there.
+Nsu0    vdd  c0b  u0   vdd pmos_rvt  l=20n nfin=300  ; 27 ohm at 0.7 V (tt), 41 at ss, near Nsl0's Ron
+Nsu1    u0   c1b  u1   vdd pmos_rvt  l=20n nfin=300  ; as Nsu0
+Nsu2    u1   c2b  t7   vdd pmos_rvt  l=20n nfin=300  ; as Nsu0
 
-* Ratioed NOR, high at code 0 only. Its load draws 1 uA in every other code.
+Nsl2    t0   c2t  l1   vdd pmos_slvt l=20n nfin=400  ; 25 ohm at 0.46 V (tt), 21 (ff) to 35 (ss), 12% of a unit at ff_hr
+Nsl1    l1   c1t  l0   vdd pmos_slvt l=20n nfin=400  ; as Nsl2
+Nsl0    l0   c0t  out  vdd pmos_slvt l=20n nfin=400  ; as Nsl2
+
+* ---------------------------------------------------------------------------
+* Coarse tap tree
+* ---------------------------------------------------------------------------
+* The tree carries no DC current, so its Ron only sets the settling of thn
+* with the hold capacitor. lvt keeps the off switches' leakage into the
+* selected path under 0.1 mV.
+Ntl0    g0   c3   t0   vdd pmos_lvt  l=20n nfin=48   ; 375 ohm at 0.45 V (ss), 0.4 ns with Non, the string and 100 fF
+Nth0    g0   c3b  t1   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Ntl1    g1   c3   t2   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Nth1    g1   c3b  t3   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Ntl2    g2   c3   t4   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Nth2    g2   c3b  t5   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Ntl3    g3   c3   t6   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Nth3    g3   c3b  t7   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+
+Nml0    h0   c4   g0   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Nmh0    h0   c4b  g1   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Nml1    h1   c4   g2   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Nmh1    h1   c4b  g3   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+
+Nrl     sel  c5   h0   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+Nrh     sel  c5b  h1   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
+
+* ---------------------------------------------------------------------------
+* Code buffers
+* ---------------------------------------------------------------------------
+* The register outputs drive only these inputs and the tree. Each fine bit
+* gets two stages, so that its 400-fin switch gate (23 fF) sees an edge of
+* about 40 ps rather than the slow edge of a 2-fin register.
+Nb0p    c0b  c0   vdd  vdd pmos_lvt  l=20n nfin=8    ; drives Nsu0 (17 fF) and Nt0
+Nb0n    c0b  c0   vss  vss nmos_lvt  l=20n nfin=6    ; as Nb0p
+Nt0p    c0t  c0b  vdd  vdd pmos_lvt  l=20n nfin=16   ; drives Nsl0's 23 fF
+Nt0n    c0t  c0b  vss  vss nmos_lvt  l=20n nfin=12   ; as Nt0p
+Nb1p    c1b  c1   vdd  vdd pmos_lvt  l=20n nfin=8    ; as Nb0p
+Nb1n    c1b  c1   vss  vss nmos_lvt  l=20n nfin=6    ; as Nb0p
+Nt1p    c1t  c1b  vdd  vdd pmos_lvt  l=20n nfin=16   ; as Nt0p
+Nt1n    c1t  c1b  vss  vss nmos_lvt  l=20n nfin=12   ; as Nt0p
+Nb2p    c2b  c2   vdd  vdd pmos_lvt  l=20n nfin=8    ; as Nb0p
+Nb2n    c2b  c2   vss  vss nmos_lvt  l=20n nfin=6    ; as Nb0p
+Nt2p    c2t  c2b  vdd  vdd pmos_lvt  l=20n nfin=16   ; as Nt0p
+Nt2n    c2t  c2b  vss  vss nmos_lvt  l=20n nfin=12   ; as Nt0p
+
+Nb3p    c3b  c3   vdd  vdd pmos_lvt  l=20n nfin=4    ; four tree gates, 11 fF
+Nb3n    c3b  c3   vss  vss nmos_lvt  l=20n nfin=2    ; as Nb3p
+Nb4p    c4b  c4   vdd  vdd pmos_lvt  l=20n nfin=4    ; as Nb3p
+Nb4n    c4b  c4   vss  vss nmos_lvt  l=20n nfin=2    ; as Nb3p
+Nb5p    c5b  c5   vdd  vdd pmos_lvt  l=20n nfin=4    ; as Nb3p
+Nb5n    c5b  c5   vss  vss nmos_lvt  l=20n nfin=2    ; as Nb3p
+
+* ---------------------------------------------------------------------------
+* Code 0
+* ---------------------------------------------------------------------------
+* At code 0 the three closed lower switches leave t0 about 2 mV above out at
+* ff_hr, which the data slicers would take as an offset. A ratioed NOR
+* detects code 0 and takes thn from out itself, through a switch that carries
+* no DC current, so thp = thn exactly. Its load draws 1 uA in every other code.
 Rzero   vdd  zero {700k*rscale}
-Nz0     zero c0   vss  vss nmos_lvt l=20n nfin=1    ; pulls 1 uA to a few mV
-Nz1     zero c1   vss  vss nmos_lvt l=20n nfin=1    ; as Nz0
-Nz2     zero c2   vss  vss nmos_lvt l=20n nfin=1    ; as Nz0
-Nz3     zero c3   vss  vss nmos_lvt l=20n nfin=1    ; as Nz0
-Nz4     zero c4   vss  vss nmos_lvt l=20n nfin=1    ; as Nz0
-Nz5     zero c5   vss  vss nmos_lvt l=20n nfin=1    ; as Nz0
-Nap     any  zero vdd  vdd pmos_lvt l=20n nfin=2    ; minimum inverter, static line
-Nan     any  zero vss  vss nmos_lvt l=20n nfin=2    ; as Nap
+Nz0     zero c0   vss  vss nmos_lvt  l=20n nfin=1    ; pulls 1 uA to a few mV
+Nz1     zero c1   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
+Nz2     zero c2   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
+Nz3     zero c3   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
+Nz4     zero c4   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
+Nz5     zero c5   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
+Nap     any  zero vdd  vdd pmos_lvt  l=20n nfin=2    ; minimum inverter, static line
+Nan     any  zero vss  vss nmos_lvt  l=20n nfin=2    ; as Nap
 
 * ---------------------------------------------------------------------------
 * Outputs
 * ---------------------------------------------------------------------------
-* At code 0 the six closed lower switches carry the string current and
-* leave the tap about 0.3 mV above out. thn is then taken from out itself,
-* through a switch that carries no DC current, so thp = thn exactly.
-Nop     thp  vss  out  vdd pmos_rvt l=20n nfin=8    ; always on, 2 to 3 kohm at 0.45 V, matches Noz
-Noz     thn  any  out  vdd pmos_rvt l=20n nfin=8    ; closed at code 0 only
-Non     thn  zero tap  vdd pmos_rvt l=20n nfin=8    ; closed at every other code, no DC current
+* thp follows out through 32 slvt fins, because the fine switches' gate
+* edges kick out, and a slower thp turned each kick into a 25 mV dip of
+* thn - thp lasting half a nanosecond.
+Nop     thp  vss  out  vdd pmos_slvt l=20n nfin=32   ; 310 ohm at 0.46 V (tt), always on, matches Noz
+Noz     thn  any  out  vdd pmos_slvt l=20n nfin=32   ; closed at code 0 only
+Non     thn  zero sel  vdd pmos_slvt l=20n nfin=48   ; closed at every other code, no DC current
 
 * kickback hold
-Chp     thp  vss  {200f*cscale}
-Chn     thn  vss  {200f*cscale}
+Chp     thp  vss  {100f*cscale}
+Chn     thn  vss  {100f*cscale}
 
 * ---------------------------------------------------------------------------
 * Local wire load
 * ---------------------------------------------------------------------------
-Cwout   out  vss  {0.15f*wscale}
-Cwsrcr  srcr vss  {0.15f*wscale}
-Cwtap   tap  vss  {0.15f*wscale}
-Cwu0    u0   vss  {0.15f*wscale}
-Cwu1    u1   vss  {0.15f*wscale}
-Cwu2    u2   vss  {0.15f*wscale}
-Cwu3    u3   vss  {0.15f*wscale}
-Cwu4    u4   vss  {0.15f*wscale}
-Cwl0    l0   vss  {0.15f*wscale}
-Cwl1    l1   vss  {0.15f*wscale}
-Cwl2    l2   vss  {0.15f*wscale}
-Cwl3    l3   vss  {0.15f*wscale}
-Cwl4    l4   vss  {0.15f*wscale}
-Cwc0b   c0b  vss  {0.15f*wscale}
-Cwc1b   c1b  vss  {0.15f*wscale}
-Cwc2b   c2b  vss  {0.15f*wscale}
-Cwc3b   c3b  vss  {0.15f*wscale}
-Cwc4b   c4b  vss  {0.15f*wscale}
-Cwc5b   c5b  vss  {0.15f*wscale}
-Cwzero  zero vss  {0.15f*wscale}
-Cwany   any  vss  {0.15f*wscale}
-Cwthp   thp  vss  {0.15f*wscale}
-Cwthn   thn  vss  {0.15f*wscale}
+Cwout    out  vss  {0.15f*wscale}
+Cwsrcr   srcr vss  {0.15f*wscale}
+Cwu0     u0   vss  {0.15f*wscale}
+Cwu1     u1   vss  {0.15f*wscale}
+Cwt7     t7   vss  {0.15f*wscale}
+Cwt6     t6   vss  {0.15f*wscale}
+Cwt5     t5   vss  {0.15f*wscale}
+Cwt4     t4   vss  {0.15f*wscale}
+Cwt3     t3   vss  {0.15f*wscale}
+Cwt2     t2   vss  {0.15f*wscale}
+Cwt1     t1   vss  {0.15f*wscale}
+Cwt0     t0   vss  {0.15f*wscale}
+Cwl1     l1   vss  {0.15f*wscale}
+Cwl0     l0   vss  {0.15f*wscale}
+Cwg0     g0   vss  {0.15f*wscale}
+Cwg1     g1   vss  {0.15f*wscale}
+Cwg2     g2   vss  {0.15f*wscale}
+Cwg3     g3   vss  {0.15f*wscale}
+Cwh0     h0   vss  {0.15f*wscale}
+Cwh1     h1   vss  {0.15f*wscale}
+Cwsel    sel  vss  {0.15f*wscale}
+Cwc0b    c0b  vss  {0.15f*wscale}
+Cwc1b    c1b  vss  {0.15f*wscale}
+Cwc2b    c2b  vss  {0.15f*wscale}
+Cwc0t    c0t  vss  {0.15f*wscale}
+Cwc1t    c1t  vss  {0.15f*wscale}
+Cwc2t    c2t  vss  {0.15f*wscale}
+Cwc3b    c3b  vss  {0.15f*wscale}
+Cwc4b    c4b  vss  {0.15f*wscale}
+Cwc5b    c5b  vss  {0.15f*wscale}
+Cwzero   zero vss  {0.15f*wscale}
+Cwany    any  vss  {0.15f*wscale}
+Cwthp    thp  vss  {0.15f*wscale}
+Cwthn    thn  vss  {0.15f*wscale}
 
 .ends rx_dac

@@ -43,7 +43,7 @@ def block_runs(runner, vdd, workers=3, edges=False):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         own = pool.submit(own_runs, runner, vdd, edges)
         table = pool.submit(blocks.interp_run, runner)
-        transfer = pool.submit(blocks.dac_transfer, runner)
+        transfer = pool.submit(blocks.dac_transfer, runner, vdd)
     responses, delays, clock = own.result()
     return responses, delays, clock, table.result(), transfer.result()
 
@@ -274,6 +274,7 @@ def main(argv=None):
     figures.update(table.figures)
     largest = max(abs(lanemodel.data_level(channel, result.lock, result.skew)) for result in results)
     figures.update(blocks.dac_figures(thresholds, largest))
+    figures.update(blocks.dac_settling(runner, vdd))
     figures["random_offset_mv"] = random_offset * 1e3
     figures.update({f"bit{bit}_static_offset_mv": static * 1e3 for bit, static in enumerate(statics)})
 

@@ -114,9 +114,19 @@ let moves = 0
 let searching = 0
 let offset = 0
 let zero = 0
+let halfway = 0
+let edge = 0
+let moment = 0
+let step = 0
+let instants = 9
+let spacing = 2e-12
+let even = vector(45)
+let odd = vector(45)
+let paired = vector(5)
 
 op
 let const.supply = v(vdd)
+let const.halfway = v(vdd)/2
 let const.outp = v(dp)
 let const.offset = (v(thdp) - v(dp))*1e3
 let const.zero = (v(thdn) - v(thdp))*1e6
@@ -127,11 +137,18 @@ let const.zero = (v(thdn) - v(thdp))*1e6
 * Bisection on one CK decision of the even error slicer from its operating
 * point, with dn moved from the amplifier's outp level. The slicer reads 1
 * while v(dp) - v(dn) > -T, and the search stops at 0.5 mV. The threshold
-* rises more slowly than the DAC output at low codes (0.6 times at tt near
-* code 8, 0.99 near code 56), so five codes are bisected, and each bracket
-* is guessed from the slope of the codes below it. A search that
-* never leaves one end of its bracket moves the bracket past that end and
-* searches again, up to eight times. An unresolved decision is an error.
+* rises more slowly than the DAC output at low codes, so five codes are
+* bisected, and each bracket is guessed from the slope of the codes below
+* it. A search that never leaves one end of its bracket moves the bracket
+* past that end and searches again, up to eight times. An unresolved
+* decision is an error.
+*
+* The odd error slicer is bisected on its CKB decision in a bracket of
+* 6 mV either side of the even one's threshold. The lane judges both against
+* the pins at the clock's crossing plus the aperture, where the slicers'
+* kickback has moved dp and dn, so on each flip point the deck prints
+* v(dn) - v(dp) at 0 to 16 ps after the crossing. The reader takes the value
+* at the aperture of the clock run.
 while index < count
   let const.code = codes[index]
   let const.bit = 0
@@ -215,6 +232,87 @@ while index < count
     end
   end
   let const.bisected[const.index] = (low + high)/2
+
+  * pins at the even slicer's instants, on the threshold just found
+  let const.source = outp + bisected[index]
+  alter vdn dc = $&source
+  tran 1p 110p
+  let pins = v(dn) - v(dp)
+  meas tran rise_ck when v(ck)=$&halfway rise=1
+  let const.edge = rise_ck
+  let const.step = 0
+  while step < instants
+    let const.moment = edge + step*spacing
+    meas tran pin find pins at=$&moment
+    let const.even[const.index*const.instants + const.step] = pin
+    let const.step = step + 1
+  end
+  setplot const
+
+  * odd error slicer on CKB, bisected near the even one's threshold
+  let const.low = bisected[index] - 0.006
+  let const.high = bisected[index] + 0.006
+  let const.width = high - low
+  let const.low_seen = 0
+  let const.high_seen = 0
+  let const.moves = 0
+  let const.searching = 1
+  while searching = 1
+    let const.lowest = low
+    let const.highest = high
+    while high - low > 0.0005
+      let const.middle = (low + high)/2
+      let const.source = outp + middle
+      alter vdn dc = $&source
+      tran 1p 150p
+      let const.last = length(v(se1)) - 1
+      let const.swing = v(se1)[last] - v(se1b)[last]
+      if abs(swing) < supply/2
+        echo "error: code $&code odd decision unresolved at $&middle V"
+      end
+      if swing > 0
+        let const.low = middle
+        let const.low_seen = 1
+      else
+        let const.high = middle
+        let const.high_seen = 1
+      end
+    end
+    setplot const
+
+    let const.searching = 0
+    if low_seen = 0
+      let const.low = lowest - width
+      let const.searching = 1
+    end
+    if high_seen = 0
+      let const.high = highest + width
+      let const.searching = 1
+    end
+    let const.moves = moves + 1
+    if moves > 8
+      echo "error: code $&code odd threshold outside every bracket"
+      let const.searching = 0
+    end
+  end
+  let const.paired[const.index] = (low + high)/2
+
+  * pins at the odd slicer's instants
+  let const.source = outp + paired[index]
+  alter vdn dc = $&source
+  tran 1p 150p
+  let pins = v(dn) - v(dp)
+  meas tran rise_ckb when v(ckb)=$&halfway rise=1
+  let const.edge = rise_ckb
+  let const.step = 0
+  while step < instants
+    let const.moment = edge + step*spacing
+    meas tran pin find pins at=$&moment
+    let const.odd[const.index*const.instants + const.step] = pin
+    let const.step = step + 1
+  end
+  setplot const
+
   let const.index = index + 1
 end
 setplot const
@@ -230,6 +328,17 @@ while index < count
   echo "threshold_mv_code$&code = $&level"
   let level = string[index]*1e3
   echo "bisected_string_mv_code$&code = $&level"
+  let level = paired[index]*1e3
+  echo "odd_threshold_mv_code$&code = $&level"
+  let step = 0
+  while step < instants
+    let delay = step*spacing*1e12
+    let level = even[index*instants + step]*1e3
+    echo pin_even_ps{$&delay}_mv_code$&code = $&level
+    let level = odd[index*instants + step]*1e3
+    echo pin_odd_ps{$&delay}_mv_code$&code = $&level
+    let step = step + 1
+  end
   let index = index + 1
 end
 .endc

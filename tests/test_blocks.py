@@ -197,6 +197,133 @@ def test_dac_decks_that_disagree_fail():
         blocks.read_dac_transfer(string_figures(BENT), found)
 
 
+def pin_figures(found, code, even_mv, odd_mv):
+    """Pin differences at 0, 2, ... ps after the clock crossing, rising 1 mV a ps from the given values."""
+    for delay in range(0, 17, 2):
+        found[f"pin_even_ps{delay}_mv_code{code}"] = even_mv + delay
+        found[f"pin_odd_ps{delay}_mv_code{code}"] = odd_mv + delay
+    return found
+
+
+def pinned_figures():
+    found = bisected_figures({0: 0.0, 32: 64.0, 63: 200.0}, BENT)
+    for code, even, odd in ((0, 1.0, -3.0), (32, 50.0, 40.0), (63, 180.0, 190.0)):
+        pin_figures(found, code, even, odd)
+    return found
+
+
+def test_dac_transfer_at_the_sampling_instant_takes_the_mean_of_both_slicers():
+    transfer = blocks.read_dac_transfer(string_figures(BENT), pinned_figures(), aperture=7e-12)
+    # mean of even and odd at 7 ps after the crossing, in either order of the two
+    assert transfer[0] == pytest.approx((1.0 + 7 - 3.0 + 7) / 2 * 1e-3)
+    assert transfer[32] == pytest.approx((50.0 + 40.0 + 14) / 2 * 1e-3)
+    assert transfer[63] == pytest.approx((180.0 + 190.0 + 14) / 2 * 1e-3)
+    static = blocks.read_dac_transfer(string_figures(BENT), pinned_figures())
+    assert static[32] == pytest.approx(0.064)
+
+
+@pytest.mark.parametrize("aperture", [-1e-12, 17e-12, float("nan")])
+def test_dac_transfer_refuses_an_aperture_outside_the_instants(aperture):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(BENT), pinned_figures(), aperture=aperture)
+
+
+def test_dac_transfer_refuses_missing_or_garbled_pin_figures():
+    found = pinned_figures()
+    for name in [name for name in found if name.startswith("pin_odd_") and name.endswith("_code32")]:
+        del found[name]
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(BENT), found, aperture=7e-12)
+    found = pinned_figures()
+    found["pin_even_ps6_mv_code63"] = float("nan")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_dac_transfer(string_figures(BENT), found, aperture=7e-12)
+
+
+# settling: codes at 4 mV a code, each write an exponential with its own time constant
+STEP = 4e-3
+
+
+def settling_record(taus, spike=None):
+    codes = blocks.SETTLE_CODES
+    writes = blocks.settle_writes()
+    t = np.arange(0.0, writes[-1] + blocks.SETTLE_WINDOW, 1e-12)
+    output = np.full(t.size, codes[0] * STEP)
+    for index, (write, tau) in enumerate(zip(writes, taus)):
+        after = t >= write
+        start, end = codes[index] * STEP, codes[index + 1] * STEP
+        output[after] = end + (start - end) * np.exp(-(t[after] - write) / tau)
+    if spike is not None:
+        index, height = spike
+        output[(t > writes[index] + 1.0e-9) & (t < writes[index] + 1.02e-9)] += height
+    return t, output, writes, codes
+
+
+def test_settling_of_known_exponentials():
+    taus = [0.2e-9] * (len(blocks.SETTLE_CODES) - 1)
+    figures = blocks.read_settling(*settling_record(taus))
+    assert figures["dac_settle_band_mv"] == pytest.approx(4.0, rel=1e-3)
+    # 31 to 63 moves 32 bands, so it leaves the band after tau ln 32
+    assert figures["dac_settle_ns_31_to_63"] == pytest.approx(0.2 * np.log(32), abs=2e-3)
+    assert figures["dac_settle_ns_63_to_0"] == pytest.approx(0.2 * np.log(63), abs=2e-3)
+    assert figures["dac_settle_ns_31_to_35"] == pytest.approx(0.2 * np.log(4), abs=2e-3)
+    assert figures["dac_settle_ns"] == pytest.approx(0.2 * np.log(63), abs=2e-3)
+    assert figures["dac_glitch_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slow", [2, 5])
+def test_settling_takes_the_slowest_write_in_either_order(slow):
+    taus = [0.1e-9] * (len(blocks.SETTLE_CODES) - 1)
+    taus[slow] = 0.35e-9
+    figures = blocks.read_settling(*settling_record(taus))
+    codes = blocks.SETTLE_CODES
+    delta = abs(codes[slow + 1] - codes[slow])
+    assert figures["dac_settle_ns"] == pytest.approx(0.35 * np.log(delta), rel=0.05)
+
+
+@pytest.mark.parametrize("height", [0.05, -0.05])
+def test_settling_reads_a_late_glitch_of_either_sign(height):
+    taus = [0.1e-9] * (len(blocks.SETTLE_CODES) - 1)
+    figures = blocks.read_settling(*settling_record(taus, spike=(5, height)))
+    # a dip counts from code 31's level, 16 mV below code 35's
+    expected = 50.0 if height > 0 else 34.0
+    assert figures["dac_glitch_mv_31_to_35"] == pytest.approx(expected, abs=0.1)
+    assert figures["dac_glitch_mv"] == pytest.approx(expected, abs=0.1)
+    assert figures["dac_settle_ns_31_to_35"] == pytest.approx(1.02, abs=2e-3)
+    assert figures["dac_settle_ns_31_to_63"] == pytest.approx(0.1 * np.log(32), abs=2e-3)
+
+
+def test_settling_refuses_a_garbled_or_short_record():
+    taus = [0.1e-9] * (len(blocks.SETTLE_CODES) - 1)
+    t, output, writes, codes = settling_record(taus)
+    bad = output.copy()
+    bad[500] = float("nan")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_settling(t, bad, writes, codes)
+    short = t < writes[-1] + 50e-12
+    with pytest.raises(blocks.BlockError):
+        blocks.read_settling(t[short], output[short], writes, codes)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_settling(t, output, writes, codes[:-1])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_settling(t, output, writes, (31, 32, 31, 60, 1, 31, 35))
+
+
+def test_settling_refuses_a_write_that_never_settles():
+    taus = [0.1e-9] * (len(blocks.SETTLE_CODES) - 1)
+    taus[3] = 2e-9
+    with pytest.raises(blocks.BlockError):
+        blocks.read_settling(*settling_record(taus))
+
+
+def test_settle_sources_step_each_bit_at_the_writes():
+    text = blocks.settle_sources(0.7)
+    lines = [line for line in text.splitlines() if line.startswith("Vdac")]
+    assert len(lines) == 6 and text.rstrip().splitlines()[-1].startswith(".tran")
+    # bit 5 is 0 at code 31, 1 at 32 and 63, and the register input carries its complement
+    assert lines[5].startswith("Vdac5_b dac5_b 0 pwl(0p 0.7 50p 0.7 70p 0 ")
+
+
 def test_dac_figures_of_a_known_transfer():
     figures = blocks.dac_figures(np.arange(64) * 3e-3, 0.1)
     assert figures["dac_full_scale_mv"] == pytest.approx(189.0)

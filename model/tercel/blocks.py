@@ -4,6 +4,7 @@
 import dataclasses
 import os
 import pathlib
+import re
 import sys
 import threading
 
@@ -364,11 +365,14 @@ def coded(found, prefix):
     return values
 
 
-def read_dac_transfer(string_found, threshold_found):
+def read_dac_transfer(string_found, threshold_found, aperture=None):
     """Input-referred threshold of every code in volts.
 
     The string deck gives the DAC output at every code, and the bisection deck the threshold at a few codes.
-    Codes between two bisected ones are placed linearly in the DAC output."""
+    Codes between two bisected ones are placed linearly in the DAC output. With aperture, the threshold of a
+    bisected code is the difference at the slicer pins at the sampling instant (clock crossing plus aperture)
+    on the flip point, the mean of the even and the odd error slicer, as the lane judges it; without it, the
+    static difference between the sources on the even slicer's flip point."""
     string = coded(string_found, "string_mv_code")
     if sorted(string) != list(range(DAC_CODES)):
         raise BlockError(f"the string deck printed {len(string)} of the {DAC_CODES} DAC outputs")
@@ -387,16 +391,43 @@ def read_dac_transfer(string_found, threshold_found):
             raise BlockError(f"the two DAC decks disagree by {abs(checked[code] - outputs[code]) * 1e3:.2f} mV "
                              f"at code {code}")
     codes = np.array(sorted(bisected))
-    thresholds = np.array([bisected[code] for code in codes])
+    if aperture is None:
+        thresholds = np.array([bisected[code] for code in codes])
+    else:
+        thresholds = np.array([np.mean([pin_threshold(threshold_found, side, code, aperture)
+                                        for side in ("even", "odd")]) for code in codes])
     if np.any(np.diff(thresholds) <= 0):
         raise BlockError("the bisected DAC thresholds do not rise with the code")
     return np.interp(outputs, outputs[codes], thresholds)
 
 
-def dac_transfer(runner):
+PIN_FIGURE = re.compile(r"^pin_(even|odd)_ps(\d+)_mv_code(\d+)$")
+
+
+def pin_threshold(found, side, code, aperture):
+    """Threshold of one error slicer at one code in volts, read at aperture after its clock's crossing from the
+    pin differences that the bisection deck prints at instants after the crossing."""
+    instants = {}
+    for name, value in found.items():
+        match = PIN_FIGURE.match(name)
+        if match and match.group(1) == side and int(match.group(3)) == code:
+            if not np.isfinite(value):
+                raise BlockError(f"DAC figure {name} is not a finite number")
+            instants[int(match.group(2)) * 1e-12] = value * 1e-3
+    if len(instants) < 2:
+        raise BlockError(f"the DAC deck printed no pin differences of the {side} slicer at code {code}")
+    times = np.array(sorted(instants))
+    if not times[0] <= aperture <= times[-1]:
+        raise BlockError(f"aperture {aperture * 1e12:.2f} ps lies outside the {side} slicer's instants "
+                         f"{times[0] * 1e12:.0f} to {times[-1] * 1e12:.0f} ps at code {code}")
+    return float(np.interp(aperture, times, [instants[time] for time in times]))
+
+
+def dac_transfer(runner, vdd):
     _, string_log = runner.run("dac_string", "benches/rx_dac_string.sp")
     _, log = runner.run("dac", "benches/rx_dac.sp")
-    return read_dac_transfer(sim.figures(string_log), sim.figures(log))
+    clock, _ = clock_and_aperture(runner, vdd)
+    return read_dac_transfer(sim.figures(string_log), sim.figures(log), clock.aperture)
 
 
 def transfer_figures(thresholds):
@@ -424,6 +455,104 @@ def dac_figures(thresholds, largest_level):
     figures["dac_largest_level_mv"] = largest_level * 1e3
     figures["dac_range_ratio"] = range_ratio(figures["dac_full_scale_mv"] * 1e-3, largest_level)
     return figures
+
+
+# ---------------------------------------------------------------------------
+# DAC settling
+# ---------------------------------------------------------------------------
+# Codes written in turn, the first from the lane's reset code at the lane's
+# load time, then one every window. They hold a carry both ways, both ends and
+# a write like the lane's own.
+SETTLE_CODES = (31, 32, 31, 63, 0, 31, 35)
+SETTLE_FIRST = 50e-12
+SETTLE_WINDOW = 2e-9
+# the settled output is the mean over the last part of each window
+SETTLED_SPAN = 100e-12
+
+
+def settle_writes():
+    return SETTLE_FIRST + SETTLE_WINDOW * np.arange(len(SETTLE_CODES) - 1)
+
+
+def settle_sources(vdd):
+    """Register inputs stepping through SETTLE_CODES, the complement of each bit, with the run's transient."""
+    writes = settle_writes()
+    lines = []
+    for bit in range(6):
+        levels = [0.0 if (code >> bit) & 1 else vdd for code in SETTLE_CODES]
+        points = [(0.0, levels[0])]
+        for time, before, after in zip(writes, levels[:-1], levels[1:]):
+            points += [(time, before), (time + EDGE, after)]
+        body = " ".join(f"{time * 1e12:.0f}p {value:g}" for time, value in points)
+        lines.append(f"Vdac{bit}_b dac{bit}_b 0 pwl({body})")
+    stop = writes[-1] + SETTLE_WINDOW
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 5p")
+    return "\n".join(lines) + "\n"
+
+
+def read_settling(t, output, writes, codes):
+    """Settling time and glitch of the DAC output (thn - thp) after each write.
+
+    writes holds the time of each write and codes the code before the first write and after each one, so one
+    more than writes. The band is one mean step, the settled full scale over 63. A write settles once the output
+    stays within the band of its settled value, and its glitch is the largest excursion outside the span between
+    the settled values before and after it."""
+    t, output = checks.floats("time", t, BlockError), checks.floats("output", output, BlockError)
+    writes = checks.floats("writes", writes, BlockError)
+    if t.shape != output.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise BlockError("the settling run holds no rising time axis with one output value a point")
+    if len(codes) != writes.size + 1 or writes.size == 0 or np.any(np.diff(writes) <= 0):
+        raise BlockError("one code before the writes and one after each write are needed, writes in order")
+    ends = np.append(writes[1:], t[-1])
+    if writes[0] <= t[0] or np.any(ends - writes <= SETTLED_SPAN):
+        raise BlockError("the settling run does not cover every write's window")
+
+    def settled(begin, end):
+        inside = (t >= max(begin, end - SETTLED_SPAN)) & (t <= end)
+        if np.count_nonzero(inside) < 2:
+            raise BlockError("too few points to read a settled output")
+        return float(np.mean(output[inside]))
+
+    # the run starts from the operating point of the first code
+    levels = [settled(t[0], writes[0])] + [settled(begin, end) for begin, end in zip(writes, ends)]
+    found = {}
+    for code, level in zip(codes, levels):
+        found.setdefault(code, level)
+    if 0 not in found or DAC_CODES - 1 not in found:
+        raise BlockError(f"the settling run writes neither code 0 nor code {DAC_CODES - 1}")
+    band = (found[DAC_CODES - 1] - found[0]) / (DAC_CODES - 1)
+    if band <= 0:
+        raise BlockError("the settled DAC output does not rise from code 0 to 63")
+
+    for begin, end in zip(writes, ends):
+        if abs(settled(begin, end - SETTLED_SPAN) - settled(begin, end)) > band / 4:
+            raise BlockError(f"the DAC output still moves at {end * 1e9:.2f} ns, at the end of a write's window")
+
+    figures = {"dac_settle_band_mv": band * 1e3}
+    times, glitches = [], []
+    for index, (begin, end) in enumerate(zip(writes, ends)):
+        before, after = levels[index], levels[index + 1]
+        inside = (t >= begin) & (t <= end)
+        window, values = t[inside], output[inside]
+        outside = np.nonzero(np.abs(values - after) > band)[0]
+        settle = window[outside[-1]] - begin if outside.size else 0.0
+        if settle > end - begin - SETTLED_SPAN:
+            raise BlockError(f"the write from code {codes[index]} to {codes[index + 1]} has not settled in its window")
+        glitch = max(values.max() - max(before, after), min(before, after) - values.min(), 0.0)
+        figures[f"dac_settle_ns_{codes[index]}_to_{codes[index + 1]}"] = settle * 1e9
+        figures[f"dac_glitch_mv_{codes[index]}_to_{codes[index + 1]}"] = glitch * 1e3
+        times.append(settle)
+        glitches.append(glitch)
+    figures["dac_settle_ns"] = max(times) * 1e9
+    figures["dac_glitch_mv"] = max(glitches) * 1e3
+    return figures
+
+
+def dac_settling(runner, vdd):
+    """Settling figures of the error DAC after the writes of SETTLE_CODES, thn - thp behind the lane's loads."""
+    folder, _ = runner.run("dac_settle", "benches/rx_dac_settle.sp", {"settle_sources.inc": settle_sources(vdd)})
+    data = raw.read(folder / "settle.raw")
+    return read_settling(data["time"], data["v(then)"] - data["v(thep)"], settle_writes(), SETTLE_CODES)
 
 
 # ---------------------------------------------------------------------------

@@ -105,7 +105,7 @@ def from_runner(runner, vdd, *, corner, generator, aperture_s, duty_error_s=0.0,
     """Case from the pulse, interpolator and DAC runs of one corner, run or read again by runner."""
     responses = blocks.pulses(runner, vdd)
     phases = blocks.phase_table(runner) + aperture_s
-    thresholds = blocks.dac_transfer(runner)
+    thresholds = blocks.dac_transfer(runner, vdd)
     return from_blocks(responses, phases, thresholds, corner=corner, generator=generator,
                        duty_error_s=duty_error_s, offsets_v=offsets_v, **options)
 
