@@ -64,7 +64,7 @@ Nsl0    l0   c0t  out  vdd pmos_slvt l=20n nfin=400  ; as Nsl2
 * The tree carries no DC current, so its Ron only sets the settling of thn
 * with the hold capacitor. lvt keeps the off switches' leakage into the
 * selected path under 0.1 mV.
-Ntl0    g0   c3   t0   vdd pmos_lvt  l=20n nfin=48   ; 375 ohm at 0.45 V (ss), 0.4 ns with Non, the string and 100 fF
+Ntl0    g0   c3   t0   vdd pmos_lvt  l=20n nfin=48   ; 375 ohm at 0.45 V (ss), 0.4 ns with Non, the string and 80 fF
 Nth0    g0   c3b  t1   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
 Ntl1    g1   c3   t2   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
 Nth1    g1   c3b  t3   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
@@ -85,20 +85,22 @@ Nrh     sel  c5b  h1   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
 * Code buffers
 * ---------------------------------------------------------------------------
 * The register outputs drive only these inputs and the tree. Each fine bit
-* gets two stages, so that its 400-fin switch gate (23 fF) sees an edge of
-* about 40 ps rather than the slow edge of a 2-fin register.
+* gets two stages, and the second is kept small on purpose: a slower edge
+* on the 400-fin switch gate (23 fF) spreads its kick, and 4 fins against
+* 16 cut the largest glitch after a write from 116 to 91 mV at tt without
+* slowing the settling.
 Nb0p    c0b  c0   vdd  vdd pmos_lvt  l=20n nfin=8    ; drives Nsu0 (17 fF) and Nt0
 Nb0n    c0b  c0   vss  vss nmos_lvt  l=20n nfin=6    ; as Nb0p
-Nt0p    c0t  c0b  vdd  vdd pmos_lvt  l=20n nfin=16   ; drives Nsl0's 23 fF
-Nt0n    c0t  c0b  vss  vss nmos_lvt  l=20n nfin=12   ; as Nt0p
+Nt0p    c0t  c0b  vdd  vdd pmos_lvt  l=20n nfin=4    ; slow edge into Nsl0's 23 fF
+Nt0n    c0t  c0b  vss  vss nmos_lvt  l=20n nfin=3    ; as Nt0p
 Nb1p    c1b  c1   vdd  vdd pmos_lvt  l=20n nfin=8    ; as Nb0p
 Nb1n    c1b  c1   vss  vss nmos_lvt  l=20n nfin=6    ; as Nb0p
-Nt1p    c1t  c1b  vdd  vdd pmos_lvt  l=20n nfin=16   ; as Nt0p
-Nt1n    c1t  c1b  vss  vss nmos_lvt  l=20n nfin=12   ; as Nt0p
+Nt1p    c1t  c1b  vdd  vdd pmos_lvt  l=20n nfin=4    ; as Nt0p
+Nt1n    c1t  c1b  vss  vss nmos_lvt  l=20n nfin=3    ; as Nt0p
 Nb2p    c2b  c2   vdd  vdd pmos_lvt  l=20n nfin=8    ; as Nb0p
 Nb2n    c2b  c2   vss  vss nmos_lvt  l=20n nfin=6    ; as Nb0p
-Nt2p    c2t  c2b  vdd  vdd pmos_lvt  l=20n nfin=16   ; as Nt0p
-Nt2n    c2t  c2b  vss  vss nmos_lvt  l=20n nfin=12   ; as Nt0p
+Nt2p    c2t  c2b  vdd  vdd pmos_lvt  l=20n nfin=4    ; as Nt0p
+Nt2n    c2t  c2b  vss  vss nmos_lvt  l=20n nfin=3    ; as Nt0p
 
 Nb3p    c3b  c3   vdd  vdd pmos_lvt  l=20n nfin=4    ; four tree gates, 11 fF
 Nb3n    c3b  c3   vss  vss nmos_lvt  l=20n nfin=2    ; as Nb3p
@@ -113,9 +115,11 @@ Nb5n    c5b  c5   vss  vss nmos_lvt  l=20n nfin=2    ; as Nb3p
 * At code 0 the three closed lower switches leave t0 about 2 mV above out at
 * ff_hr, which the data slicers would take as an offset. A ratioed NOR
 * detects code 0 and takes thn from out itself, through a switch that carries
-* no DC current, so thp = thn exactly. Its load draws 1 uA in every other code.
-Rzero   vdd  zero {700k*rscale}
-Nz0     zero c0   vss  vss nmos_lvt  l=20n nfin=1    ; pulls 1 uA to a few mV
+* no DC current, so thp = thn exactly. Its load draws 7 uA in every other
+* code, because with 700 kohm the NOR took 1.9 ns at ff to open Non's 48 fins
+* after a write to code 0, and thn stood 2.5 mV above thp meanwhile.
+Rzero   vdd  zero {100k*rscale}                     ; 0.4 ns edge into Non's gate
+Nz0     zero c0   vss  vss nmos_lvt  l=20n nfin=1    ; pulls 7 uA to 40 mV
 Nz1     zero c1   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
 Nz2     zero c2   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
 Nz3     zero c3   vss  vss nmos_lvt  l=20n nfin=1    ; as Nz0
@@ -135,8 +139,8 @@ Noz     thn  any  out  vdd pmos_slvt l=20n nfin=32   ; closed at code 0 only
 Non     thn  zero sel  vdd pmos_slvt l=20n nfin=48   ; closed at every other code, no DC current
 
 * kickback hold
-Chp     thp  vss  {100f*cscale}
-Chn     thn  vss  {100f*cscale}
+Chp     thp  vss  {80f*cscale}                       ; as Chn
+Chn     thn  vss  {80f*cscale}                       ; code 0 to 31 settles in 1.47 ns at ss, 1.59 ns with 100 fF
 
 * ---------------------------------------------------------------------------
 * Local wire load

@@ -148,7 +148,8 @@ let const.zero = (v(thdn) - v(thdp))*1e6
 * the pins at the clock's crossing plus the aperture, where the slicers'
 * kickback has moved dp and dn, so on each flip point the deck prints
 * v(dn) - v(dp) at 0 to 16 ps after the crossing. The reader takes the value
-* at the aperture of the clock run.
+* at the aperture of the clock run. The odd runs last 180 ps, because at ss
+* the odd decision had not latched at 150 ps.
 while index < count
   let const.code = codes[index]
   let const.bit = 0
@@ -264,7 +265,7 @@ while index < count
       let const.middle = (low + high)/2
       let const.source = outp + middle
       alter vdn dc = $&source
-      tran 1p 150p
+      tran 1p 180p
       let const.last = length(v(se1)) - 1
       let const.swing = v(se1)[last] - v(se1b)[last]
       if abs(swing) < supply/2
@@ -300,7 +301,7 @@ while index < count
   * pins at the odd slicer's instants
   let const.source = outp + paired[index]
   alter vdn dc = $&source
-  tran 1p 150p
+  tran 1p 180p
   let pins = v(dn) - v(dp)
   meas tran rise_ckb when v(ckb)=$&halfway rise=1
   let const.edge = rise_ckb

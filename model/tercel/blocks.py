@@ -486,7 +486,7 @@ def settle_sources(vdd):
         body = " ".join(f"{time * 1e12:.0f}p {value:g}" for time, value in points)
         lines.append(f"Vdac{bit}_b dac{bit}_b 0 pwl({body})")
     stop = writes[-1] + SETTLE_WINDOW
-    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 5p")
+    lines.append(f".tran 2p {stop * 1e12:.0f}p 0 2p")
     return "\n".join(lines) + "\n"
 
 

@@ -84,13 +84,11 @@ held cannot see (`doc/failures.md`, section 10). Its edges lie within 1.8 ps of 
 
 The table comes from the previous revision, whose error slicers sat at the +1 level. In this revision they sit at the
 −1 level (section 2.2) and judge data zeros. A lane bench run at tt on this revision (`build/run/lane_tt` of the
-integration tree, transistors, RTL codes 20 and 35, 456 UI) compared 384 bits with no PRBS error and read an eye of
-151.6 mV and 0.717 UI, a timing margin of 7.62 ps, model errors of 15.5% in height and 11.1% in margin, and
-0.499 pJ/bit, of which the two DACs' replicas take about 0.04. Its error slicers read 93.5% of the 216 judged zeros
-below −T at code 35. The lane writes the trained code at 50 ps, and the DAC's string settles with a time constant of
-5 to 6 ns, so for most of the run the threshold lies well below the DAC decks' figure. After settling, the slicers'
-kickback at the sampling instant puts the threshold about 10 mV below the decks' static figure
-(`doc/failures.md`, section 5, and `signoff/pending`, error_slicer_threshold and dac_settling). The PRBS check does
+DAC work, transistors, RTL codes 20 and 38, 456 UI) compared 384 bits with no PRBS error and read an eye of
+159.2 mV and 0.716 UI, a timing margin of 7.58 ps, model errors of 10.0% in height and 11.8% in margin, and
+0.498 pJ/bit. Its error slicers agreed with the DAC decks' threshold on all 216 judged zeros. The lane writes the
+trained code at 50 ps, rx_dac now settles within 1.5 ns of a write, and the DAC decks read the
+threshold at the pins at the sampling instant, as the lane judges it (section 2.2). The PRBS check does
 not use the error slicers, and the scan places the phase from the data slicers' errors, so the phase code does not
 depend on that threshold.
 
@@ -108,10 +106,10 @@ and the lane's simulated time on standard error, and ends with a table of the ro
 The table gives the block decks at the five corners. Resolve is the worse of 0 and 105 °C, and the offsets are 3σ
 over 20 seeds referred to the slicer input, with the slicers driven as the lane drives them (`benches/mismatch.py`,
 run `build/run/mismatch2` of the mismatch work, which ss_lr and ff_hr share with ss and ff). The DAC figures are
-thresholds at the slicer input from the two DAC decks (runs `build/run/dac_CORNER` of the DAC work), and the slicer
+thresholds at the slicer input from the three DAC decks (runs `build/run/dac_CORNER` of the DAC work), and the slicer
 figures come from the slicer deck with one input at rx_amp's output level and the signal on the other
 (`build/run/slicer/CORNER_T` of the slicer work). All figures come from transistors, on machines at a load average of
-4 to 9.
+4 to 10.
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit | Deck |
 |---|---|---|---|---|---|---|---|
@@ -120,23 +118,26 @@ figures come from the slicer deck with one input at rx_amp's output level and th
 | interpolator monotonic | 1 | 1 | 1 | 1 | 1 | 1 | `benches/interp.sp` |
 | interpolator largest step (ps) | 3.07 | 4.10 | 5.22 | 4.56 | 3.31 | ≤ 4 | `benches/interp.sp` |
 | interpolator deck CPU (s) | 214 | 220 | 224 | 286 | 275 | | `benches/interp.sp` |
-| DAC full scale at the slicer input (mV) | 199.0 | 191.3 | 164.8 | 216.4 | 225.0 | ≥ 1.2 × largest level + 15 | `benches/rx_dac.sp`, `benches/rx_dac_string.sp` |
-| DAC largest step at the slicer input (mV) | 4.03 | 3.56 | 3.11 | 4.50 | 4.92 | ≤ 6 | as above |
-| thp less rx_amp's outp (mV) | −0.14 | −0.12 | −0.10 | −0.16 | −0.17 | | as above |
+| DAC full scale at the slicer input (mV) | 179.0 | 175.4 | 149.7 | 198.0 | 214.6 | ≥ 1.2 × largest level + 15 | `benches/rx_dac.sp`, `benches/rx_dac_string.sp` |
+| DAC largest step at the slicer input (mV) | 3.89 | 3.84 | 3.83 | 4.46 | 4.96 | ≤ 6 | as above |
+| thp less rx_amp's outp (mV) | −0.06 | −0.06 | −0.08 | −0.06 | −0.04 | | as above |
+| DAC settling to one step, slowest write (ns) | 1.15 | 1.47 | 1.24 | 0.83 | 1.10 | | `benches/rx_dac_settle.sp` |
+| DAC glitch after a carry write (mV) | 102 | 78 | 63 | 127 | 144 | | as above |
 | data-slicer offset, 3σ (mV) | 8.3 | 9.9 | | 7.2 | | ≤ 15 | `benches/mismatch.py` |
 | error-slicer offset at its data-level code, 3σ (mV) | 11.6 | 13.0 | | 11.9 | | ≤ 15 | `benches/mismatch.py` |
 | rx_amp offset at the slicer, 3σ (mV) | 8.9 | 8.2 | | 9.2 | | ≤ 10 | `benches/mismatch.py` |
 
 The error slicers work at the −1 level. rx_dac takes thp from a half-size replica of rx_amp's reference side, so it
-sits at rx_amp's outp level, and thn from a 63-unit ratio string between vdd and the replica's output, so the
-error slicer reads 1 while the slicer input lies above −T. Its threshold devices then sit at or above outp's level,
-and the DAC decks drive the slicer through rx_term and rx_amp with four slicers and two DACs, as the lane does. The
-threshold follows the DAC output at 0.45 to 0.99 of its step over the codes, because the slicers' kickback moves
-the threshold gates at the decision, so the bisection deck measures five codes and the others are placed by the
-string's output. The range ratio against 1.2 times the largest data level plus 15 mV is 1.56 at tt
-(`build/run/model_tt` of the integration tree). The string settles slowly after a code write, with a time constant
-of 5 to 6 ns at tt, which is why the lane's error slicers disagree with the model (section 2.1 and
-`signoff/pending`, dac_settling).
+sits at rx_amp's outp level, and thn from a 63-unit string between vdd and the replica's output, so the error
+slicer reads 1 while the slicer input lies above −T. A tree without DC current picks one of eight coarse taps, and
+two short chains of 1, 2 and 4 units with shorting switches shift the whole string by the code's three low bits.
+The DAC decks drive the slicer through rx_term and rx_amp with four slicers and two DACs, as the lane does. Because
+the slicers' kickback moves dp and dn at the decision, the bisection deck reads the threshold on the pins at the
+clock crossing plus the aperture, as the mean of the even and the odd error slicer, 6 to 11 mV below the static
+figure at tt. The range ratio against 1.2 times the largest data level plus 15 mV is 1.40 at tt
+(`build/run/lane_tt`). After a code write the DAC settles within one step in at most 1.47 ns, but a carry write
+leaves a glitch of up to 144 mV for about 0.3 ns (`signoff/pending`, dac_settling). The offsets above were measured
+with the previous rx_dac and have not been measured again.
 
 The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and
 `build/final_ff_hr/interp`, a machine near a load of 10). Its quiet clock-line neighbours are held low by a merged

@@ -244,6 +244,44 @@ Each failure met while the blocks and benches were built is kept here with its c
   clocks are held, so both the threshold and the levels must be referred to the same instant before the row can
   hold.
 
+- The shorting-switch string could not settle within the level loop's update, as noted above. rx_dac now holds a
+  fixed string of 63 units of 150 Ω: seven coarse segments of 8 units, whose taps a three-level PMOS tree selects
+  without DC current, between an upper and a lower fine chain of 1, 2 and 4 units. Only the six fine switches carry
+  the string current, so the gate kick lands on a few short segments instead of the whole string. The two
+  instances in the lane hold 100 FinFETs against 72, and the lane deck at tt took 701 CPU s against 740 CPU s for a
+  copy of the same deck with the previous rx_dac, run beside it (runs `build/run/lane_tt_second` and
+  `build/exp/lane_old`, load average 8 to 10).
+- A first fine chain with upper switches of 100 rvt fins stepped 6.9 mV from code 31 to 32 at tt against a mean of
+  3.8 mV, because an upper switch's Ron (80 Ω) against a lower one's (25 Ω) moves the string current with the code
+  (run `build/exp/s_31_32`). Upper switches of 300 rvt fins match the lower switches' 400 slvt fins within a few
+  ohms at every corner.
+- Three closed lower switches add their Ron below the tap at every eighth code, and the carry steps of the string
+  deck reached 6.56 mV at ff_hr against a mean of 4.97 mV (run `build/exp/f_ff_hr`). Each fine segment is now
+  20 Ω above its units, near a closed switch's Ron at tt and ff, which leaves the largest string step at ff_hr
+  from code 0 to 1 (6.67 mV), where the zero path takes thn from out itself. At the slicer input the largest step
+  is 5.05 mV at ff_hr (run `build/run/dac_ff_hr`).
+- The fine switches' gate edges also kick out. With thp taken through 8 rvt fins onto its hold capacitor, thp
+  dipped 24 mV for about 0.5 ns after a write from 31 to 32 at tt (run `build/exp/p2`). thp now follows out through
+  32 slvt fins.
+- A carry write still leaves a glitch of 53 (ss_lr) to 144 mV (ff_hr) in thn − thp for about 0.3 ns
+  (`dac_glitch_mv`), from the fine switches' gate charge. Second buffer stages of 4 fins against 16 cut it from 116
+  to 91 mV at tt and from 84 to 69 mV at ss, without slowing the settling (runs `build/exp/settle_tt`, `sb_tt`,
+  `sb_ss`). Dummy switches were not tried.
+- With 100 fF hold capacitors the write from code 0 to 31 settled in 1.59 ns at ss (run `build/exp/sb_ss`),
+  because thn then moves 31 steps through the string's 2.8 kΩ at mid-scale, the tree and Non. 80 fF give 1.47 ns
+  (run `build/exp/sc_ss`).
+- The DAC decks bisected the even error slicer on the difference between its sources, a static figure. At the
+  sampling instant (CK crossing plus aperture) the kickback has moved dp and dn, and the pins of the even error
+  slicer lay 6 mV (code 32) to 11 mV (code 48) below that figure at tt, with the odd slicer 4 to 6 mV lower still
+  (run `build/exp/b_tt`). The bisection deck now bisects the odd slicer on its CKB decision as well and prints
+  v(dn) − v(dp) at 0 to 16 ps after each slicer's clock crossing on its flip point, and the reader takes the mean of
+  both slicers at the clock run's aperture. At ff_hr the two slicers differ by up to 8 mV (code 32, run
+  `build/exp/b_ff_hr`), so each lies up to 4 mV from the figure that the lane judges against.
+- At ss the odd decision had not latched 150 ps into its bisection run, so the deck stopped (first attempt of
+  `build/run/dac_ss`). The odd runs last 180 ps.
+- The settling deck stopped at 45 ps at ff_hr with a time step too small at the pad node on a 5 ps largest step
+  (first run at ff_hr, since replaced). It runs on 2 ps.
+
 ## 6 Clock lane
 
 - A limiter of two stages with a 32-fin output pair gave 250 mV at the interpolator pins, not switched, because each
