@@ -248,9 +248,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   fixed string of 63 units of 150 Ω: seven coarse segments of 8 units, whose taps a three-level PMOS tree selects
   without DC current, between an upper and a lower fine chain of 1, 2 and 4 units. Only the six fine switches carry
   the string current, so the gate kick lands on a few short segments instead of the whole string. The two
-  instances in the lane hold 100 FinFETs against 72, and the lane deck at tt took 701 CPU s against 740 CPU s for a
-  copy of the same deck with the previous rx_dac, run beside it (runs `build/run/lane_tt_second` and
-  `build/exp/lane_old`, load average 8 to 10).
+  instances in the lane hold 100 FinFETs against 72. With the zero detector's earlier 700 kΩ pull-up the lane deck
+  at tt took 701 CPU s against 740 CPU s for a copy of the same deck with the previous rx_dac, run beside it (runs
+  `build/run/lane_tt_second` and `build/exp/lane_old`, load average 8 to 10).
 - A first fine chain with upper switches of 100 rvt fins stepped 6.9 mV from code 31 to 32 at tt against a mean of
   3.8 mV, because an upper switch's Ron (80 Ω) against a lower one's (25 Ω) moves the string current with the code
   (run `build/exp/s_31_32`). Upper switches of 300 rvt fins match the lower switches' 400 slvt fins within a few
@@ -279,6 +279,10 @@ Each failure met while the blocks and benches were built is kept here with its c
   `build/exp/b_ff_hr`), so each lies up to 4 mV from the figure that the lane judges against.
 - At ss the odd decision had not latched 150 ps into its bisection run, so the deck stopped (first attempt of
   `build/run/dac_ss`). The odd runs last 180 ps.
+- After a write to code 0 at ff the ratioed NOR's 700 kΩ pull-up took 1.9 ns to open Non's 48 fins, and thn
+  stood 2.5 mV above thp meanwhile, so the settling reader refused the run because the output still moved at the
+  end of the window (first run at ff, since replaced). The pull-up is now 100 kΩ, which draws 7 µA in every other
+  code, and the write to code 0 settles in 0.34 ns at ff (run `build/exp/sd_ff`).
 - The settling deck stopped at 45 ps at ff_hr with a time step too small at the pad node on a 5 ps largest step
   (first run at ff_hr, since replaced). It runs on 2 ps.
 
