@@ -135,7 +135,7 @@ The DAC decks drive the slicer through rx_term and rx_amp with four slicers and 
 the slicers' kickback moves dp and dn at the decision, the bisection deck reads the threshold on the pins at the
 clock crossing plus the aperture, as the mean of the even and the odd error slicer, 6 to 11 mV below the static
 figure at tt. The range ratio against 1.2 times the largest data level plus 15 mV is 1.40 at tt
-(`build/run/lane_tt`). After a code write the DAC settles within one step in at most 1.47 ns, but a carry write
+(`build/run/lane_tt`), 2.69 at ss, 2.07 at ff and 1.50 at ff_hr (`build/run/model_CORNER` of the DAC work). After a code write the DAC settles within one step in at most 1.47 ns, but a carry write
 leaves a glitch of up to 144 mV for about 0.3 ns (`signoff/pending`, dac_settling). The offsets above were measured
 with the previous rx_dac and have not been measured again.
 
