@@ -88,7 +88,9 @@ DAC work, transistors, RTL codes 20 and 38, 456 UI) compared 384 bits with no PR
 159.2 mV and 0.716 UI, a timing margin of 7.58 ps, model errors of 10.0% in height and 11.8% in margin, and
 0.498 pJ/bit. Its error slicers agreed with the DAC decks' threshold on all 216 judged zeros. The lane writes the
 trained code at 50 ps, rx_dac now settles within 1.5 ns of a write, and the DAC decks read the
-threshold at the pins at the sampling instant, as the lane judges it (section 2.2). The PRBS check does
+threshold at the pins at the sampling instant, as the lane judges it (section 2.2). A lane bench run at ss_lr
+(`build/run/lane_ss_lr`, RTL codes 2 and 28) read no PRBS error, an eye of 108.7 mV and 0.654 UI, and no
+disagreement in 143 judged zeros. The PRBS check does
 not use the error slicers, and the scan places the phase from the data slicers' errors, so the phase code does not
 depend on that threshold.
 
@@ -135,9 +137,11 @@ The DAC decks drive the slicer through rx_term and rx_amp with four slicers and 
 the slicers' kickback moves dp and dn at the decision, the bisection deck reads the threshold on the pins at the
 clock crossing plus the aperture, as the mean of the even and the odd error slicer, 6 to 11 mV below the static
 figure at tt. The range ratio against 1.2 times the largest data level plus 15 mV is 1.40 at tt
-(`build/run/lane_tt`), 2.69 at ss, 2.07 at ff and 1.50 at ff_hr (`build/run/model_CORNER` of the DAC work). After a code write the DAC settles within one step in at most 1.47 ns, but a carry write
+(`build/run/lane_tt`), 2.69 at ss, 1.61 at ss_lr (`build/run/lane_ss_lr`), 2.07 at ff and 1.50 at ff_hr
+(`build/run/model_CORNER` of the DAC work). After a code write the DAC settles within one step in at most 1.47 ns, but a carry write
 leaves a glitch of up to 144 mV for about 0.3 ns (`signoff/pending`, dac_settling). The offsets above were measured
-with the previous rx_dac and have not been measured again.
+with the previous rx_dac. With this one the mismatch bench read 11.5 mV 3σ for the error slicer at tt
+(`build/run/mismatch_tt`) and stopped at ss (`signoff/pending`, error_slicer_threshold).
 
 The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and
 `build/final_ff_hr/interp`, a machine near a load of 10). Its quiet clock-line neighbours are held low by a merged
