@@ -32,12 +32,12 @@ Ru1     u0   u1   {(300+20)*rscale}                 ; two units, as Ru0
 Ru2     u1   t7   {(600+20)*rscale}                 ; four units, as Ru0
 
 Rc6     t7   t6   {1200*rscale}                     ; 8 units, one coarse step
-Rc5     t6   t5   {1200*rscale}
-Rc4     t5   t4   {1200*rscale}
-Rc3     t4   t3   {1200*rscale}
-Rc2     t3   t2   {1200*rscale}
-Rc1     t2   t1   {1200*rscale}
-Rc0     t1   t0   {1200*rscale}
+Rc5     t6   t5   {1200*rscale}                     ; as Rc6
+Rc4     t5   t4   {1200*rscale}                     ; as Rc6
+Rc3     t4   t3   {1200*rscale}                     ; as Rc6
+Rc2     t3   t2   {1200*rscale}                     ; as Rc6
+Rc1     t2   t1   {1200*rscale}                     ; as Rc6
+Rc0     t1   t0   {1200*rscale}                     ; as Rc6
 
 Rl2     t0   l1   {(600+20)*rscale}                 ; as Ru2
 Rl1     l1   l0   {(300+20)*rscale}                 ; as Ru1
@@ -62,8 +62,9 @@ Nsl0    l0   c0t  out  vdd pmos_slvt l=20n nfin=400  ; as Nsl2
 * Coarse tap tree
 * ---------------------------------------------------------------------------
 * The tree carries no DC current, so its Ron only sets the settling of thn
-* with the hold capacitor. lvt keeps the off switches' leakage into the
-* selected path under 0.1 mV.
+* with the hold capacitor. lvt rather than slvt keeps the off switches'
+* leakage into the selected path small at 105 C (2.3 against 14 nA a fin at
+* ss, gate and source at vdd).
 Ntl0    g0   c3   t0   vdd pmos_lvt  l=20n nfin=48   ; 375 ohm at 0.45 V (ss), 0.4 ns with Non, the string and 80 fF
 Nth0    g0   c3b  t1   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
 Ntl1    g1   c3   t2   vdd pmos_lvt  l=20n nfin=48   ; as Ntl0
