@@ -284,9 +284,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   end of the window (first run at ff, since replaced). The pull-up is now 100 kΩ, which draws 7 µA in every other
   code, and the write to code 0 settles in 0.34 ns at ff (run `build/exp/sd_ff`).
 - With this rx_dac the mismatch bench stopped at ss, because error seed 20's ramp did not start at 0 and end at 1
-  (run `build/run/mismatch_ss`), so that seed's flip lay at an end of its ±16 mV ramp or its decisions bubbled
-  there. At tt it read the error slicer's offset at 11.5 mV 3σ, against 11.6 mV with the previous rx_dac (run
-  `build/run/mismatch_tt`). The cause at ss was not traced.
+  (run `build/run/mismatch_ss`). The ramp ran from −105.5 to −73.5 mV, centred 2 mV above the unseeded slicers'
+  mean flip of −91.3 mV, and seed 20 flipped near −102 mV on the way up and −104 mV on the way down, about 12 mV
+  below the nominal threshold. Its first decision, at −104.9 mV, read 1. Every other seed flipped between −84.9 and
+  −97.8 mV. At tt the bench read the error slicer's offset at 11.5 mV 3σ, against 11.6 mV with the previous rx_dac
+  (run `build/run/mismatch_tt`). The ramp was not widened, so ss has no offset figure for this rx_dac.
 - The settling deck stopped at 45 ps at ff_hr with a time step too small at the pad node on a 5 ps largest step
   (first run at ff_hr, since replaced). It runs on 2 ps.
 
