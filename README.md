@@ -140,8 +140,8 @@ figure at tt. The range ratio against 1.2 times the largest data level plus 15 m
 (`build/run/lane_tt`), 2.69 at ss, 1.61 at ss_lr (`build/run/lane_ss_lr`), 2.07 at ff and 1.50 at ff_hr
 (`build/run/model_CORNER` of the DAC work). After a code write the DAC settles within one step in at most 1.47 ns, but a carry write
 leaves a glitch of up to 144 mV for about 0.3 ns (`signoff/pending`, dac_settling). The offsets above were measured
-with the previous rx_dac. With this one the mismatch bench read 11.5 mV 3σ for the error slicer at tt
-(`build/run/mismatch_tt`) and stopped at ss (`signoff/pending`, error_slicer_threshold).
+with the previous rx_dac. With this one the mismatch bench read 11.5 mV (tt) and 12.2 mV 3σ (ff) for the error
+slicer (`build/run/mismatch_CORNER`) and stopped at ss (`signoff/pending`, error_slicer_threshold).
 
 The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and
 `build/final_ff_hr/interp`, a machine near a load of 10). Its quiet clock-line neighbours are held low by a merged
