@@ -257,9 +257,9 @@ def test_ramp_deck_drives_each_pair_as_the_lane():
     # the error ramp is the data ramp moved down by the zero level, inn = cm - v
     data = next(line for line in lines if line.startswith("Vsrcnd"))
     error = next(line for line in lines if line.startswith("Vsrcne"))
-    assert "{cm+0.016000}" in data and "{cm-0.016000}" in data
+    assert "{cm+0.020000}" in data and "{cm-0.020000}" in data
     # centred half a step above the zero level, 80 mV x 17 / 16.5
-    assert "{cm+0.098424}" in error and "{cm+0.066424}" in error
+    assert "{cm+0.102424}" in error and "{cm+0.062424}" in error
 
 
 def test_error_ramp_centre_of_a_known_level():

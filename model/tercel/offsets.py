@@ -11,8 +11,8 @@ CORNERS = ("tt", "ss", "ff")
 SEEDS = tuple(range(1, 21))
 
 # slicer ramp, differential at the source, up and back down
-RAMP_SPAN = 0.016
-RAMP_CYCLES = 8
+RAMP_SPAN = 0.020
+RAMP_CYCLES = 10
 LEAD_CYCLES = 1
 PERIOD = mismatch.PERIOD
 # q is read this long before the slicer's next rising clock edge

@@ -296,8 +296,11 @@ Each failure met while the blocks and benches were built is kept here with its c
   mean flip of −91.3 mV, and seed 20 flipped near −102 mV on the way up and −104 mV on the way down, about 12 mV
   below the nominal threshold. Its first decision, at −104.9 mV, read 1. Every other seed flipped between −84.9 and
   −97.8 mV. At tt the bench read the error slicer's offset at 11.5 mV 3σ, against 11.6 mV with the previous rx_dac
-  (run `build/run/mismatch_tt`), and 12.2 mV at ff against 11.9 mV (run `build/run/mismatch_ff`). The ramp was not
-  widened, so ss has no offset figure for this rx_dac.
+  (run `build/run/mismatch_tt`), and 12.2 mV at ff against 11.9 mV (run `build/run/mismatch_ff`). The ramp now
+  spans 20 mV each way in 10 cycles, which keeps the 2 mV resolution. With it the bench ran at all three corners
+  and read the error slicer's offset at 10.6 (tt), 13.1 (ss) and 11.9 mV (ff) 3σ, the data slicer's at 8.3, 9.7 and
+  7.2 mV and rx_amp's at 8.9, 8.2 and 9.2 mV, in 193, 169 and 201 CPU s (one corner a run, three runs side by side
+  at a load average of about 3 on 8 cores, trial runs outside the tree).
 - The settling deck stopped at 45 ps at ff_hr with a time step too small at the pad node on a 5 ps largest step
   (first run at ff_hr, since replaced). It runs on 2 ps.
 

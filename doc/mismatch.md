@@ -16,7 +16,7 @@ either shift is more than 0.5 mV from the 30 mV set.
 The slicers are driven as the lane drives them. In the lane rx_amp's outp rests at its output level L and the signal
 swings on outn alone, so each slicer's inp is held at L and its inn carries the signal, each through 260 Ω × rscale
 (rx_amp's load). L and the data-level code come from runs of the same bench, described below. The offset is the
-differential input at which the decision flips, referred to those sources. The input ramps over 16 mV each way in 8
+differential input at which the decision flips, referred to those sources. The input ramps over 20 mV each way in 10
 clock cycles and back, with the clock running at 8 GHz, and the offset is the mean of the two flips, which cancels
 the first-order effect of any memory of the previous decisions. The way down samples halfway between the levels of
 the way up, so the offset is resolved to 2 mV. A ramp of 48 cycles each way (1 mV steps) on the earlier deck gave
