@@ -155,15 +155,19 @@ prints both rows from its own phase-table run (`interp_monotonic`, `interp_max_s
 at tt (`build/meas/model_tt`, schematic), and the lane bench prints the same figures from its own run.
 
 The block decks were also run at four crossed corners outside CI (`make crossed`, table in `doc/crossed.md`, runs
-of this revision's decks): slow and cold, fast and hot at low supply, and slow and fast transistors with R and C at
-the opposite ends. Slicer resolve is at most 42.2 ps, the new DAC is monotonic with a largest step of at most
-5.05 mV and a range ratio of at least 1.25, tx_mux4 keeps at least 115.6 ps of setup and 64.2 ps of hold, and the
+of the previous rx_dac): slow and cold, fast and hot at low supply, and slow and fast transistors with R and C at
+the opposite ends. Slicer resolve is at most 42.2 ps, tx_mux4 keeps at least 115.6 ps of setup and 64.2 ps of hold, and the
 dividers start in order from all 16 states. At ff_hot_lv the interp deck stopped at its first picoseconds with KLU,
 and without KLU it read monotonic with a largest step of 3.44 ps (`signoff/pending`, crossed_interp_klu). Block
 targets of the architecture miss at some crossings: the tx_drv pull-down (60.3 Ω) and its pad edge (up to 29.9 ps),
 rx_amp's ±1 asymmetry and its cursor-lock placement, the odd error copy's setup in rx_des (17.4 ps at ss_cold and
 19.4 ps at ss_lrc, 22.3 ps at ff_hrc), the limiter's rise and swing at the interpolator pins and the slicer clocks'
-duty cycle over the codes. Each is listed in `signoff/pending`.
+duty cycle over the codes. Each is listed in `signoff/pending`. The rebuilt rx_dac and rx_amp were run again at the
+four crossings with `benches/crossed.py --bench rx_dac --bench rx_amp` (trial runs outside the tree, transistors,
+7.4 CPU minutes): the DAC is monotonic at every crossing with a largest step of 3.26 (ss_cold), 4.12 (ff_hot_lv),
+3.99 (ss_lrc) and 4.90 mV (ff_hrc), a full scale of 155.6, 191.6, 158.4 and 232.2 mV, and a range ratio of 1.21,
+1.85, 1.79 and 1.47, and rx_amp's ±1 asymmetry reads 5.50% at ff_hrc. `doc/crossed.md` still holds the previous
+rx_dac's runs, because its other benches were not run again (`signoff/pending`, crossed_table_dac).
 
 ### 2.3 Logic and training
 
