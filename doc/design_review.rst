@@ -329,7 +329,7 @@ read once more before any of it was built. The findings below carry their fix, t
        rx_dac of that kind was built and run and not adopted, because its threshold flattened below the data
        level (finding 42, ``doc/failures.md`` section 5). The -1-level rx_dac of finding 45 replaces it.
      - lane bench ``error_sample_disagree_pct`` (row error_slicer_agreement of the project's configuration)
-     - pending, see finding 45
+     - pending at ff_hr, see finding 45
    * - 42
      - A threshold device T below outp runs in weak inversion, so the pair's mismatch and any difference between
        dp and the thp gate are multiplied by the ratio of the currents.
@@ -338,8 +338,9 @@ read once more before any of it was built. The findings below carry their fix, t
        threshold device is below L, and the logic, the model and the lane take error samples of data zeros.
      - mismatch bench at the data-level code, every seed's error slicer with its own seeded rx_dac (row
        error_slicer_offset)
-     - covered: 11.6 (tt), 13.0 (ss) and 11.9 mV (ff) 3 sigma over 20 seeds at codes 37, 34 and 35
-       (``build/run/mismatch2`` of the mismatch bench), against 79.6, 101.8 and 44.2 mV with the earlier trial
+     - covered: 10.6 (tt), 13.1 (ss) and 11.9 mV (ff) 3 sigma over 20 seeds with the rebuilt rx_dac
+       (``build/signoff/tercel/spec/mismatch/tt`` of the clean-clone CI run of commit 71b5727), against 79.6,
+       101.8 and 44.2 mV with the earlier trial
    * - 32
      - The data-level climb rests anywhere on the level's flat top, up to 18.4 ps from the eye's centre in 314
        trainings on unseen tt cases, with `trained` raised while a bit sits 17 to 23 ps late.
@@ -465,22 +466,22 @@ loop, and come with that work.
      - The plan's 5 to 6 mV step window blocked the repair of finding 31, and the lane's error slicer disagreed
        with its model threshold on 50 to 98% of judged samples at every corner.
      - high
-     - rx_dac at the -1 level. thp comes from a half-size replica of rx_amp's reference side (0.10 to 0.17 mV
-       from outp) and thn = L + k(vdd - L)/63 from a binary ratio string, code 0 exact. The error slicer reads 1
-       when v > -T, and the logic's detector, level loop and level search, the model and the lane check take
-       data zeros. The DAC decks drive the slicer through rx_term and rx_amp with four slicers and two DACs, as
-       the lane does.
-     - ``benches/rx_dac_string.sp`` and ``benches/rx_dac.sp`` in the model and lane benches at every corner
-       (``dac_monotonic``, ``dac_max_step_mv``, ``dac_full_scale_mv``, ``dac_range_ratio``);
+     - rx_dac at the -1 level. thp comes from a half-size replica of rx_amp's reference side and thn from a
+       fixed 63-unit string above the replica's output, tapped by a coarse tree without DC current and shifted
+       by two short fine chains, so it settles within 1.5 ns of a write. The error slicer reads 1 when
+       v > -T, and the logic's detector, level loop and level search, the model and the lane check take data
+       zeros. The DAC decks drive the slicer through rx_term and rx_amp with four slicers and two DACs, as the
+       lane does, and read the threshold on the pins at the sampling instant.
+     - ``benches/rx_dac_string.sp``, ``benches/rx_dac.sp`` and ``benches/rx_dac_settle.sp`` (``dac_monotonic``,
+       ``dac_max_step_mv``, ``dac_full_scale_mv``, ``dac_range_ratio``, ``dac_settle_ns``);
        ``tests/test_lane_measure.py`` (right threshold, two steps off, zeros only); lane bench
        ``error_sample_disagree_pct``
-     - pending: monotonic at every corner, full scale 164.8 to 225.0 mV and largest step 3.11 to 4.92 mV at the
-       slicer input (``build/run/dac_CORNER`` of the DAC work), range ratio 1.56 at tt. The lane at tt
-       (``build/run/lane_tt`` of the integration tree, 384 bits) reads 93.5% of 216 judged zeros below -T at
-       code 35, whose threshold the DAC decks put at 93.5 mV, because the string settles with a time constant
-       of 5 to 6 ns after the lane's code write at 50 ps, and after settling the slicers' kickback puts the
-       threshold at the sampling instant about 10 mV below the decks' static figure (``doc/failures.md``
-       section 5, pending rows error_slicer_threshold and dac_settling)
+     - pending at ff_hr: in the clean-clone CI run of commit 71b5727 (``build/signoff/tercel/spec/lane/CORNER``,
+       transistors, 384 bits) no judged zero disagrees at tt, ss, ss_lr and ff (138 to 216 judged), and 26.4%
+       of 216 do at ff_hr, where the odd error slicer's threshold lies about 10 mV from the decks' mean of the
+       two slicers; monotonic at every corner, full scale 149.7 to 214.6 mV and largest step 3.83 to 4.96 mV
+       at the slicer input (``build/run/dac_CORNER`` of the DAC work); a carry write leaves a glitch of up to
+       144 mV for about 0.3 ns (pending rows error_slicer_agreement, error_slicer_threshold and dac_settling)
    * - 46
      - The plan asked the scan for one open run around the circle, while 64 codes span two UIs.
      - medium

@@ -50,51 +50,54 @@ crossing plus aperture offset) to the nearer eye edge, less 13.1 ps of allowance
 edge model on the lane's own victim and neighbour bits at the lane's own sampling instants, and the model's worst
 case over every pattern is given beside them.
 
-The table gives the lane bench runs of the clean-clone CI run (`build/signoff/tercel/spec/lane/CORNER`).
+The table gives the lane bench runs of a clean-clone CI run of commit 71b5727 pinned to two cores
+(`build/signoff/tercel/spec/lane/CORNER`, transistors, 456 UI).
 
 | Figure | tt | ss | ss_lr | ff | ff_hr | Limit |
 |---|---|---|---|---|---|---|
-| bit run, the worst placed (RTL) | 5 | 7 | 2 | 4 | 4 | |
-| its skew against the clock (ps) | +5 | +12 | −5 | +2 | +2 | |
-| phase and DAC codes (RTL) | 20, 19 | 8, 17 | 3, 13 | 33, 17 | 22, 20 | |
-| code from the model eye's centre (ps, RTL) | −2.4 | −5.4 | +3.3 | +6.0 | −2.3 | |
-| word clocks to trained, from reset (RTL) | 1,563 | 1,568 | 1,550 | 1,570 | 1,566 | ≤ 2000 |
+| bit run, the worst placed (RTL) | 5 | 7 | 2 | 4 | 2 |  |
+| its skew against the clock (ps) | +5 | +12 | −5 | +2 | −5 |  |
+| phase and DAC codes (RTL) | 20, 38 | 9, 33 | 4, 29 | 33, 37 | 19, 41 |  |
+| code from the model eye's centre (ps, RTL) | −3.0 | −3.6 | +3.2 | +5.9 | −3.3 |  |
+| word clocks to trained, from reset (RTL) | 1,562 | 1,568 | 1,551 | 1,569 | 1,566 | ≤ 2000 |
 | PRBS7 errors in bits through every copy | 0 of 384 | 0 of 384 | 0 of 384 | 0 of 384 | 0 of 384 | 0, 381 bits or more |
-| eye height at the slicer inputs (mV) | 160.2 | 133.2 | 104.6 | 147.9 | 196.1 | ≥ 70 |
-| eye width (UI) | 0.696 | 0.623 | 0.642 | 0.744 | 0.711 | ≥ 0.55 |
-| eye edges about the sampling instant (ps) | −20.7, +22.9 | −12.9, +26.0 | −18.7, +21.4 | −29.3, +17.1 | −21.7, +22.7 | |
-| timing margin to the nearer edge (ps) | 7.55 | −0.18 | 5.62 | 4.04 | 8.60 | |
-| eye height, model (mV) | 175.1 | 150.8 | 121.4 | 165.1 | 204.1 | |
-| timing margin, model (ps) | 8.53 | 1.00 | 6.54 | 3.26 | 9.63 | |
-| model edges against the lane's, early and late (ps) | −0.97, −0.79 | −1.18, −1.50 | −1.11, −1.79 | −1.22, −0.78 | −1.03, +0.51 | |
-| eye height and margin, model's worst case (mV, ps) | 170.4, 8.70 | 145.9, 2.13 | 115.0, 6.96 | 157.4, 3.00 | 201.0, 9.41 | |
-| model eye height error (%) | 9.3 | 13.2 | 16.0 | 11.6 | 4.1 | ≤ 20 |
-| model timing margin error (%) | 12.9 | 656 | 16.3 | 19.4 | 11.9 | ≤ 20 |
-| error samples judged | 58 | 89 | 100 | 138 | 225 | ≥ 20 |
-| error samples that disagree with the model's threshold (%) | 51.7 | 66.3 | 98.0 | 50.0 | 67.1 | ≤ 2 |
-| slicer clock edge spread (ps pk-pk) | 2.1 | 4.8 | 3.7 | 1.8 | 2.5 | |
-| energy (pJ/bit) | 0.458 | 0.347 | 0.449 | 0.625 | 0.478 | ≤ 1.3 at tt, stretch 0.7 |
-| CPU s a simulated bit, five lanes sharing six cores | 2.85 | 2.77 | 2.83 | 3.04 | 3.18 | ≤ 2 (cost aim) |
+| eye height at the slicer inputs (mV) | 159.2 | 140.8 | 108.9 | 148.5 | 195.6 | ≥ 70 |
+| eye width (UI) | 0.716 | 0.637 | 0.650 | 0.777 | 0.772 | ≥ 0.55 |
+| eye edges about the sampling instant (ps) | −20.7, +24.0 | −14.5, +25.3 | −19.4, +21.2 | −29.8, +18.7 | −20.8, +27.5 |  |
+| timing margin to the nearer edge (ps) | 7.58 | 1.38 | 6.27 | 5.61 | 7.70 |  |
+| eye height, model (mV) | 175.0 | 152.7 | 120.9 | 165.0 | 205.0 |  |
+| timing margin, model (ps) | 7.69 | 1.46 | 6.12 | 3.46 | 7.56 |  |
+| model edges against the lane's, early and late (ps) | −0.11, −1.46 | −0.08, −1.88 | −0.09, −2.02 | −0.18, −2.15 | +0.14, −1.76 |  |
+| eye height and margin, model's worst case (mV, ps) | 170.3, 7.85 | 146.1, 2.70 | 114.6, 6.71 | 157.5, 3.20 | 202.5, 7.89 |  |
+| model eye height error (%) | 9.9 | 8.4 | 11.1 | 11.1 | 4.8 | ≤ 20 |
+| model timing margin error (%) | 1.5 | 5.8 | 2.4 | 38.3 | 1.9 | ≤ 20 |
+| error samples judged | 216 | 138 | 196 | 216 | 216 | ≥ 20 |
+| error samples that disagree with the model's threshold (%) | 0.0 | 0.0 | 0.0 | 0.0 | 26.4 | ≤ 2 |
+| slicer clock edge spread (ps pk-pk) | 2.1 | 5.4 | 3.6 | 1.8 | 2.6 |  |
+| energy (pJ/bit) | 0.498 | 0.376 | 0.484 | 0.685 | 0.523 | ≤ 1.3 at tt, stretch 0.7 |
+| lane step (ps) | 3 | 3 | 3 | 2.5 | 2.5 |  |
+| CPU s a simulated bit, two cores | 1.66 | 1.53 | 1.25 | 1.52 | 1.50 | ≤ 2 (cost aim) |
+| CPU s of the whole bench | 1,173 | 1,093 | 960 | 1,119 | 1,078 |  |
 
-The eye rows, the PRBS rows and the height agreement are met at every corner. The margin agreement misses 20% at
-ss, where the scan places bit 7 5.4 ps early and leaves a margin of −0.18 ps, so a picosecond decides the row
-(`signoff/pending`, model_margin_agreement). The model's eye lies 4 to 16% above the lane's, because at the
-sampling instant the slicers' kickback lifts the zeros by about 20 mV, which the pulse run with its slicer clocks
-held cannot see (`doc/failures.md`, section 10). Its edges lie within 1.8 ps of the lane's at every corner.
+The eye rows, the PRBS rows and the height agreement are met at every corner, and the error slicers agree with the
+model's threshold on every judged zero at tt, ss, ss_lr and ff. At ff_hr the odd error slicer (CKB) reads 0 on
+zeros up to 11.4 mV above −T while the even one agrees on all of them, so 26.4% of the judged zeros disagree
+(`signoff/pending`, error_slicer_agreement and error_slicer_threshold). At tt every judged zero lies 5.6 mV or more
+above −T, because the lane's zeros sit about 8 mV higher than the model's, so there the check sees one side of the
+threshold only. The margin agreement misses 20% at ff, where the scan places bit 4 5.9 ps late and the lane's
+margin of 5.61 ps lies 2.15 ps above the model's (`signoff/pending`, model_margin_agreement). The model's eye lies
+5 to 11% above the lane's, because at the sampling instant the slicers' kickback lifts the zeros, which the pulse
+run with its slicer clocks held cannot see (`doc/failures.md`, section 10). Its edges lie within 2.2 ps of the
+lane's at every corner.
 
-The table comes from the previous revision, whose error slicers sat at the +1 level. In this revision they sit at the
-−1 level (section 2.2) and judge data zeros. A lane bench run at tt on this revision (`build/run/lane_tt` of the
-DAC work, transistors, RTL codes 20 and 38, 456 UI) compared 384 bits with no PRBS error and read an eye of
-159.2 mV and 0.716 UI, a timing margin of 7.58 ps, model errors of 10.0% in height and 11.8% in margin, and
-0.498 pJ/bit. Its error slicers agreed with the DAC decks' threshold on all 216 judged zeros. The lane writes the
-trained code at 50 ps, rx_dac now settles within 1.5 ns of a write, and the DAC decks read the
-threshold at the pins at the sampling instant, as the lane judges it (section 2.2). A lane bench run at ss_lr
-(`build/run/lane_ss_lr`, RTL codes 2 and 28) read no PRBS error, an eye of 108.7 mV and 0.654 UI, and no
-disagreement in 143 judged zeros. The PRBS check does
-not use the error slicers, and the scan places the phase from the data slicers' errors, so the phase code does not
-depend on that threshold.
-
-The deck holds 1,642 FinFETs. Six of the eight data word registers and all eight of the error copies are pin
+The error slicers sit at the −1 level (section 2.2). The lane writes the trained codes at 50 ps, rx_dac settles
+within 1.5 ns of a write, and the DAC decks read the threshold on the pins at the sampling instant, as the lane
+judges it. The PRBS check does not use the error slicers, and the scan places the phase from the data slicers'
+errors, so the phase code does not depend on that threshold. The fast corners run on 2.5 ps steps, because on 3 ps
+steps the ff and ff_hr lanes stopped with timestep too small in the line ladder, and a lane that still stops is run
+once more on 2 ps (`lane_step_ps`, `lane_runs`, `doc/failures.md`, section 8). No lane of this run needed the
+second run.
+The deck holds 1,670 FinFETs. Six of the eight data word registers and all eight of the error copies are pin
 loads, and each data rx_des keeps the full word register on its output 0, so every bit is compared at the slicer
 and at rx_des and a quarter of the bits also at a word register. The victim's serialiser is fed by V sources with
 20 ps ramps, whose corners share one time grid. The two data neighbours, the forwarded clock and the clock line's
@@ -106,8 +109,9 @@ and the lane's simulated time on standard error, and ends with a table of the ro
 ### 2.2 Blocks
 
 The table gives the block decks at the five corners. Resolve is the worse of 0 and 105 °C, and the offsets are 3σ
-over 20 seeds referred to the slicer input, with the slicers driven as the lane drives them (`benches/mismatch.py`,
-run `build/run/mismatch2` of the mismatch work, which ss_lr and ff_hr share with ss and ff). The DAC figures are
+over 20 seeds referred to the slicer input, with the slicers driven as the lane drives them (`benches/mismatch.py`
+in the clean-clone CI run of commit 71b5727, `build/signoff/tercel/spec/mismatch/tt`, which ss_lr and ff_hr share
+with ss and ff). The DAC figures are
 thresholds at the slicer input from the three DAC decks (runs `build/run/dac_CORNER` of the DAC work), and the slicer
 figures come from the slicer deck with one input at rx_amp's output level and the signal on the other
 (`build/run/slicer/CORNER_T` of the slicer work). All figures come from transistors, on machines at a load average of
@@ -125,8 +129,8 @@ figures come from the slicer deck with one input at rx_amp's output level and th
 | thp less rx_amp's outp (mV) | −0.06 | −0.06 | −0.08 | −0.06 | −0.04 | | as above |
 | DAC settling to one step, slowest write (ns) | 1.15 | 1.47 | 1.24 | 0.83 | 1.10 | | `benches/rx_dac_settle.sp` |
 | DAC glitch after a carry write (mV) | 102 | 78 | 63 | 127 | 144 | | as above |
-| data-slicer offset, 3σ (mV) | 8.3 | 9.9 | | 7.2 | | ≤ 15 | `benches/mismatch.py` |
-| error-slicer offset at its data-level code, 3σ (mV) | 11.6 | 13.0 | | 11.9 | | ≤ 15 | `benches/mismatch.py` |
+| data-slicer offset, 3σ (mV) | 8.3 | 9.7 | | 7.2 | | ≤ 15 | `benches/mismatch.py` |
+| error-slicer offset at its data-level code, 3σ (mV) | 10.6 | 13.1 | | 11.9 | | ≤ 15 | `benches/mismatch.py` |
 | rx_amp offset at the slicer, 3σ (mV) | 8.9 | 8.2 | | 9.2 | | ≤ 10 | `benches/mismatch.py` |
 
 The error slicers work at the −1 level. rx_dac takes thp from a half-size replica of rx_amp's reference side, so it
@@ -139,9 +143,9 @@ clock crossing plus the aperture, as the mean of the even and the odd error slic
 figure at tt. The range ratio against 1.2 times the largest data level plus 15 mV is 1.40 at tt
 (`build/run/lane_tt`), 2.69 at ss, 1.61 at ss_lr (`build/run/lane_ss_lr`), 2.07 at ff and 1.50 at ff_hr
 (`build/run/model_CORNER` of the DAC work). After a code write the DAC settles within one step in at most 1.47 ns, but a carry write
-leaves a glitch of up to 144 mV for about 0.3 ns (`signoff/pending`, dac_settling). The offsets above were measured
-with the previous rx_dac. With this one the mismatch bench read 11.5 mV (tt) and 12.2 mV 3σ (ff) for the error
-slicer (`build/run/mismatch_CORNER`) and stopped at ss (`signoff/pending`, error_slicer_threshold).
+leaves a glitch of up to 144 mV for about 0.3 ns (`signoff/pending`, dac_settling). The offsets above are of this
+rx_dac. Its error ramp spans 20 mV each way, because with 16 mV error seed 20 at ss flipped 12 mV below the nominal
+threshold and its first decision read 1 (`doc/failures.md`, section 5).
 
 The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and
 `build/final_ff_hr/interp`, a machine near a load of 10). Its quiet clock-line neighbours are held low by a merged
