@@ -312,56 +312,30 @@ benches print the CPU of each ngspice run (`cpu_NAME_s`), of the training (`cpu_
 (`cpu_bench_s`, the process and every child it has waited for). The `--reuse` option measures again from a bench's
 own finished folder while designing and is never used in sign-off.
 
-The table gives the CPU seconds of each bench at tt, measured on this machine with one run at a time (`--jobs 1`)
-on transistor runs of the schematic. The lane ran at codes 20 and 19, given by `--code` and `--dac`. The 8 cores
-were shared with other work, and a run costs up to twice as much under load, so these are not the quiet-machine
-figures of the budget (architecture, section 10).
+A clean-clone CI run of commit 71b5727 (empty HOME, `CI=true`, the reference folder read-only beside the clone)
+was pinned to two cores of this 8-core machine, with nothing else running on the machine until another CI run took
+the other six cores for the last 6 minutes of the faults. It ended SIGNOFF OPEN with exit 0
+after 91.7 minutes and took 167.1 CPU minutes: 69.4 minutes for the spec stage, 21.0 for the planted faults and
+1.3 for the set-up and unit tests. Its own runs kept the load average between 1 and 5, because up to three ngspice
+runs queue on the two cores. The table gives the CPU of each bench from its `cpu_bench_s` (`cpu_s` for the logic
+bench) in that run (`build/signoff/tercel/spec/BENCH/CORNER` and `build/signoff/tercel/faults/FAULT`).
 
-| Run | `model` | `lane`, 480 UI | `lane`, 456 UI | Budget |
-|---|---|---|---|---|
-| pulse | 58 | 43 | 52 | |
-| phase table (`benches/interp.sp`) | 237 | 235 | 244 | |
-| DAC | 64 | 53 | 40 | |
-| aperture | 25 | 19 | 19 | |
-| clock | 6 | 8 | 6 | |
-| block runs in all | 390 | 357 | 362 | 190 |
-| crossing run | | 115 | 143 | 70 |
-| drift runs at 0 and 105 °C | 80 | | | |
-| training | 44 (18 starts) | 16 (one start) | 12 (one start) | 5 |
-| transistor lane | | 1,186 | 1,392 | 690 |
-| whole bench (`cpu_bench_s`) | 516 | 1,702 | 1,938 | about 230 (model), 955 (lane) |
-| load average, start and end of the run | 5.9, 7.1 | 0.1, 6.0 | 5.9, 5.8 (9.6 between) | |
-| run folder under `build/meas/` | `model_tt` | `lane_tt_before` | `lane_tt_after` | |
+| Bench | tt | ss | ss_lr | ff | ff_hr | CPU minutes in all |
+|---|---|---|---|---|---|---|
+| `lane` (block runs, crossing run, one training, 456 UI lane) | 1,173 | 1,093 | 960 | 1,119 | 1,078 | 90.4 |
+| `model` (block runs, drift runs, 18 trainings) | 298 | 304 | 274 | 380 | 380 | 27.3 |
+| `mismatch` (tt, ss and ff, 20 seeds) | 533 | | | | | 8.9 |
+| `logic` | 99 | | | | | 1.7 |
+| `model` under the planted DAC slip | 420 | 399 | 317 | 355 | 356 | 30.8 |
+| `logic` under the planted vote slip | 114 | | | | | 1.9 |
+| slicer decks with and without the tail slip, unit tests, set-up | | | | | | 6.1 |
 
-The lane now runs 456 UI instead of 480. A word of the word registers is shown on a ck05 fall and holds the 32
-decisions made from 2.09 to 0.16 ns before it (tt). The word copies are read from the first fall after 4 ns, 0.5 ns
-after it (their outputs change 34 ps after the fall), and the rx_des copies from the first ck2 rise after 2 ns, so
-every bit they hold was decided after the 1.5 ns allowed for settling. The dividers' start places the first fall read
-anywhere in the 2 ns after 4 ns, and 456 UI leave twelve words (384 compared bits) at every phase
-(`tests/test_lane_measure.py`). Both tt runs took 27.2 time points a UI, so the cut saves 5% of the lane's CPU at
-equal load, and the difference between their CPU figures comes from the machine's load. Their eye, margin and
-agreement figures agree to four digits, the energy a bit to 0.2%, and 50 error samples were judged against 58. At ss,
-ss_lr, ff and ff_hr the 456 UI lanes at their trained codes (`build/meas/lane_CORNER_after`) held 384 bits in every
-copy with no PRBS error, and their eye and margin figures are those of the clean-clone CI run in section 2.1 to three
-digits, with 84, 95, 128 and 212 error samples judged. The lane is still over the 2 CPU s a bit aimed at
-(`signoff/pending`, lane_cpu_per_bit), and the block runs and the crossing run are over their budget
-(model_block_cost, interp_deck_cost and crossing_run_cost).
-
-No clean-clone CI run has been made without the block run store. The last one (commit 5497fb4, with the store)
-took 220 CPU minutes and 47.3 minutes on six cores, and a run of the same commit pinned to two cores took 211 CPU
-minutes and 115.8 minutes. In it the model benches took 1.8 to 2.0 CPU minutes each with every block run taken from
-the store, and the planted DAC slip's model benches took the phase table and the drift clock runs from it. From
-the runs above, making those runs adds about 34 CPU minutes over the five model benches and about 22 over the
-fault's (306 against 573 CPU s at tt, `doc/failures.md`, section 10), and the shorter lane saves about 6, so CI is
-estimated at about 270 CPU minutes against the 200 aimed at, which would take about 28 more minutes on two cores.
-The other parts of that run took the CPU given below.
-
-| Part | CPU minutes a run | Runs in CI |
-|---|---|---|
-| `logic`, cocotb cases and the reset test | 5.7 | 1 |
-| unit tests | 2.8 | 1 |
-| `slicer` deck, both temperatures | 0.7 to 0.9 | 5 |
-| the three planted faults, builds and the rest | about 33 in all | |
+The transistor lane took 1.25 (ss_lr) to 1.66 (tt) CPU s a simulated bit, under the 2 aimed at, and the mismatch
+bench 533 CPU s, under its 10 CPU minutes. The whole run misses its budget of 150 CPU minutes by 17 and of 80
+minutes on two cores by 12 (`signoff/pending`, ci_two_cores). The lanes take 54% of it, and each lane bench also
+makes its own pulse, phase-table, DAC, clock and aperture runs and the crossing run, about 400 CPU s a corner
+(model_block_cost, interp_deck_cost, crossing_run_cost). The fast corners run on 2.5 ps steps, 17% more time points
+than 3 ps (section 2.1).
 
 ## 3 Tools
 

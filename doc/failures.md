@@ -303,6 +303,16 @@ Each failure met while the blocks and benches were built is kept here with its c
   at a load average of about 3 on 8 cores, trial runs outside the tree).
 - The settling deck stopped at 45 ps at ff_hr with a time step too small at the pad node on a 5 ps largest step
   (first run at ff_hr, since replaced). It runs on 2 ps.
+- In the two-core clean-clone CI run of commit 71b5727 the lanes with this rx_dac agreed with the model's threshold
+  on every judged zero at tt, ss, ss_lr and ff, but 26.4% of 216 disagreed at ff_hr (RTL codes 19 and 41,
+  `build/signoff/tercel/spec/lane/ff_hr`). Split by clock, the even error slicer agreed on all of its zeros, and the
+  odd one (CKB) read 0 on zeros up to 11.4 mV above −T and 1 from 9.5 mV, so its threshold at the lane's sampling
+  instant lies about 10 mV from the decks' mean of the two slicers, against a guard of one step (4.0 mV). A threshold
+  for each slicer, or a DAC for each clock phase, is not built. The same split at tt put every judged zero of both
+  slicers 5.6 mV or more above −T, so there the check saw one side of the threshold only.
+- With the previous rx_dac the ff lane of a clean-clone CI run (commit dee7b6f, 2.5 ps steps) read an eye of
+  135.8 mV against the model's 165.0 mV, 21.5% against 20%, because the string's slow recovery from the code write
+  kicked dp and dn for most of the run. With this rx_dac the ff lane read 148.5 mV (11.1%).
 
 ## 6 Clock lane
 
