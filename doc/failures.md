@@ -311,8 +311,9 @@ Each failure met while the blocks and benches were built is kept here with its c
   for each slicer, or a DAC for each clock phase, is not built. The same split at tt put every judged zero of both
   slicers 5.6 mV or more above −T, so there the check saw one side of the threshold only.
 - With the previous rx_dac the ff lane of a clean-clone CI run (commit dee7b6f, 2.5 ps steps) read an eye of
-  135.8 mV against the model's 165.0 mV, 21.5% against 20%, because the string's slow recovery from the code write
-  kicked dp and dn for most of the run. With this rx_dac the ff lane read 148.5 mV (11.1%).
+  135.8 mV against the model's 165.0 mV, 21.5% against 20%. With this rx_dac the ff lane read 148.5 mV (11.1%) and
+  the tt lane 159.2 against 151.6 mV. The previous string's slow recovery after the code write is the likely cause,
+  which was not traced further.
 
 ## 6 Clock lane
 
