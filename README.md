@@ -332,7 +332,8 @@ bench) in that run (`build/signoff/tercel/spec/BENCH/CORNER` and `build/signoff/
 
 The transistor lane took 1.25 (ss_lr) to 1.66 (tt) CPU s a simulated bit, under the 2 aimed at, and the mismatch
 bench 533 CPU s, under its 10 CPU minutes. The whole run misses its budget of 150 CPU minutes by 17 and of 80
-minutes on two cores by 12 (`signoff/pending`, ci_two_cores). The lanes take 54% of it, and each lane bench also
+minutes on two cores by 12 (`signoff/pending`, ci_two_cores). With the logic's flow, planned at about 35 minutes on
+two cores and not built yet, the run would take about 127 minutes, over the 120 that CI allows. The lanes take 54% of it, and each lane bench also
 makes its own pulse, phase-table, DAC, clock and aperture runs and the crossing run, about 400 CPU s a corner
 (model_block_cost, interp_deck_cost, crossing_run_cost). The fast corners run on 2.5 ps steps, 17% more time points
 than 3 ps (section 2.1).
