@@ -220,6 +220,13 @@ built, and the cases that held for the plan are kept here with their fix.
        (1.91 ps at ss_lr) is a line of the model's timing budget.
      - ``benches/clock_crosstalk.py`` at every corner, model bench ``clock_crosstalk_ps``
      - covered
+   * - R6
+     - The README drew clk_lim straight into clk_pi; without the I and Q lines' RC the limiters' third harmonic
+       reaches the interpolators.
+     - low
+     - README sections 1 and 2.2 state each line's 50 Ω and 50 fF.
+     - ``benches/interp.sp``, ``benches/clock_lane.inc``
+     - covered
 
 3 Review of the first lane
 --------------------------

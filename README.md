@@ -14,7 +14,9 @@ resistors and capacitors scaled by corner, and every local net carries 0.15 fF o
 
 ## 1 Block diagram
 
-One bit is drawn below. The clock lane is shared by eight bits.
+One bit is drawn below. The clock lane is shared by eight bits. Its four I and Q lines, from the two clk_lim to
+the eight clk_pi, are part of the lane group and carry 50 Ω and 50 fF each, scaled by corner like the other
+resistors and capacitors.
 
 ```
  TX die                                          interposer, 8 mm                 RX die
@@ -23,7 +25,8 @@ One bit is drawn below. The clock lane is shared by eight bits.
    +----------------------------------------------------------------------------------+
    +-> rx_slicer x4 (data and error, even and odd) -> rx_des x4 -> rx_word x16 -> words
           ^ thp/thn from rx_dac          ^ ck, ckb from clk_c2c    ^ 4, 2, 1, 0.5 GHz from clk_div
- 8 GHz -> tx_drv -> pad == line == pad -> rx_term -> rx_amp -> clk_ppf -> clk_lim x2 -> clk_pi -> clk_c2c
+ 8 GHz -> tx_drv -> pad == line == pad -> rx_term -> rx_amp -> clk_ppf -> clk_lim x2 -> I/Q lines -> clk_pi -> clk_c2c
+                                                                                     4 x 50 Ω, 50 fF
 ```
 
 ## 2 Results
@@ -148,15 +151,21 @@ rx_dac. Its error ramp spans 20 mV each way, because with 16 mV error seed 20 at
 threshold and its first decision read 1 (`doc/failures.md`, section 5).
 
 The interpolator rows come from the interp deck of this revision (runs `build/exp/is_CORNER` and
-`build/final_ff_hr/interp`, a machine near a load of 10). Its quiet clock-line neighbours are held low by a merged
-output leg of the driver, which moved the tt table by at most 0.05 ps against full quiet drivers. The step misses
-4 ps at ss, ss_lr and ff. At ss and ss_lr the largest is the first step of an interpolator, read while the
-converter's self-bias still moves the edge, and at ff it lies at code 54, where the clock's third harmonic gives
-quadrature error. A trial deck that steps one interpolator on the lane's own clock path through all 64 codes and
-the wrap, as the logic writes them, cost a third less but read the wrap at ss as a step back of 0.29 ps, so it was
-not adopted (`doc/failures.md`, section 6, and `signoff/pending`, interp_sign_write). In sign-off the model bench
-prints both rows from its own phase-table run (`interp_monotonic`, `interp_max_step_ps`), which gave 1 and 3.071 ps
-at tt (`build/meas/model_tt`, schematic), and the lane bench prints the same figures from its own run.
+`build/final_ff_hr/interp`, a machine near a load of 10). They hold with 50 Ω and 50 fF on each I and Q line between
+the limiters and the interpolators, whose RC filters the limiters' third harmonic. With the limiters wired straight
+to the interpolators that harmonic reaches them, and the largest step misses 4 ps at ff_hr as well: one interpolator
+on the lane's clock path, walked through codes 0 to 63 and the wrap in the logic's order of writes, each code held
+0.75 ns and read from its last two CK rises, stepped at most 3.71 (tt), 6.77 (ff) and 4.32 ps (ff_hr) without the
+lines against 2.89, 4.79 and 3.33 ps with them, and the interp deck without the lines read 3.56, 6.22 and 3.82 ps
+(trial runs outside the tree, transistors). The interp deck's quiet clock-line neighbours are held low by a merged
+output leg of the driver, which moved the tt table by at most 0.05 ps against full quiet drivers. The step misses 4
+ps at ss, ss_lr and ff. At ss and ss_lr the largest is the first step of an interpolator, read while the converter's
+self-bias still moves the edge, and at ff it lies at code 54, where the clock's third harmonic gives quadrature
+error. A trial deck that steps one interpolator on the lane's own clock path through all 64 codes and the wrap, as
+the logic writes them, cost a third less but read the wrap at ss as a step back of 0.29 ps, so it was not adopted
+(`doc/failures.md`, section 6, and `signoff/pending`, interp_sign_write). In sign-off the model bench prints both
+rows from its own phase-table run (`interp_monotonic`, `interp_max_step_ps`), which gave 1 and 3.071 ps at tt
+(`build/meas/model_tt`, schematic), and the lane bench prints the same figures from its own run.
 
 The block decks were also run at four crossed corners outside CI (`make crossed`, table in `doc/crossed.md`, runs
 of the previous rx_dac): slow and cold, fast and hot at low supply, and slow and fast transistors with R and C at
